@@ -1,0 +1,203 @@
+use std::path::Path;
+
+use serde::Deserialize;
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CaseTable {
+    pub reduction: Reduction,
+    #[serde(rename = "driver")]
+    pub drivers: Vec<Driver>,
+    #[serde(rename = "case")]
+    pub cases: Vec<Case>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Reduction {
+    pub threshold_ps: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Driver {
+    pub cell: String,
+    pub input: String,
+    pub output: String,
+    pub inverting: bool,
+    #[serde(default)]
+    pub high: Vec<String>,
+    #[serde(default)]
+    pub low: Vec<String>,
+}
+
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(rename_all = "snake_case")]
+pub enum Role {
+    Fit,
+    HeldOut,
+}
+
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[serde(rename_all = "snake_case")]
+pub enum Form {
+    Uniform,
+    Strapped,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Case {
+    pub name: String,
+    pub class: String,
+    pub form: Form,
+    pub layer: String,
+    pub width_um: f64,
+    pub length_um: f64,
+    #[serde(default)]
+    pub strap_pitch_um: Option<f64>,
+    #[serde(default)]
+    pub strap_length_um: Option<f64>,
+    #[serde(default)]
+    pub partner_width_um: Option<f64>,
+    pub load_ff: f64,
+    pub slew_ps: f64,
+    pub role: Role,
+    pub ci: bool,
+}
+
+impl Case {
+    /// Widths of its lines: one, or two for a strapped line.
+    pub fn widths(&self) -> Vec<f64> {
+        match (self.form, self.partner_width_um) {
+            (Form::Strapped, Some(partner)) => vec![self.width_um, partner],
+            _ => vec![self.width_um],
+        }
+    }
+}
+
+pub fn load(path: &Path) -> Result<CaseTable, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    parse(&text, &path.display().to_string())
+}
+
+pub fn parse(text: &str, origin: &str) -> Result<CaseTable, String> {
+    let table: CaseTable = toml::from_str(text).map_err(|e| {
+        let line = e.span().map(|span| text[..span.start].lines().count().max(1)).unwrap_or(0);
+        format!("{origin}:{line}: {}", e.message())
+    })?;
+    for case in &table.cases {
+        validate(case).map_err(|e| format!("{origin}: case {}: {e}", case.name))?;
+    }
+    for (index, case) in table.cases.iter().enumerate() {
+        if table.cases[..index].iter().any(|other| other.name == case.name) {
+            return Err(format!("{origin}: case {} is listed twice", case.name));
+        }
+    }
+    if table.drivers.is_empty() {
+        return Err(format!("{origin}: no [[driver]] is listed"));
+    }
+    if !(table.reduction.threshold_ps > 0.0) {
+        return Err(format!("{origin}: reduction.threshold_ps must be above zero"));
+    }
+    Ok(table)
+}
+
+fn validate(case: &Case) -> Result<(), String> {
+    if case.class != "ladder" {
+        return Err(format!("class {} is not built yet", case.class));
+    }
+    if case.layer != "met1" {
+        return Err(format!("layer {} is not built yet", case.layer));
+    }
+    for (name, value) in [("width_um", case.width_um), ("length_um", case.length_um), ("load_ff", case.load_ff), ("slew_ps", case.slew_ps)] {
+        if !(value > 0.0 && value.is_finite()) {
+            return Err(format!("{name} must be above zero"));
+        }
+    }
+    match case.form {
+        Form::Uniform => {
+            if case.strap_pitch_um.is_some() || case.strap_length_um.is_some() || case.partner_width_um.is_some() {
+                return Err("a uniform line has no straps".into());
+            }
+        }
+        Form::Strapped => {
+            let pitch = case.strap_pitch_um.ok_or("a strapped line needs strap_pitch_um")?;
+            let strap = case.strap_length_um.ok_or("a strapped line needs strap_length_um")?;
+            let partner = case.partner_width_um.ok_or("a strapped line needs partner_width_um")?;
+            if !(strap > 0.0 && partner > 0.0) {
+                return Err("strap_length_um and partner_width_um must be above zero".into());
+            }
+            // straps land on section nodes from the first, one-eighth refinement on
+            let eighths = pitch / (case.length_um / 8.0);
+            if !(pitch > 0.0 && pitch < case.length_um) || (eighths - eighths.round()).abs() > 1e-9 {
+                return Err("strap_pitch_um must be a multiple of one eighth of the length, and shorter than the line".into());
+            }
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const GOOD: &str = r#"
+[reduction]
+threshold_ps = 1.0
+
+[[driver]]
+cell = "sky130_fd_sc_hd__buf_8"
+input = "A"
+output = "X"
+inverting = false
+
+[[case]]
+name = "line"
+class = "ladder"
+form = "strapped"
+layer = "met1"
+width_um = 0.14
+length_um = 2000
+strap_pitch_um = 500
+strap_length_um = 1.0
+partner_width_um = 0.28
+load_ff = 5
+slew_ps = 50
+role = "held_out"
+ci = true
+"#;
+
+    #[test]
+    fn table_reads() {
+        let table = parse(GOOD, "cases.toml").unwrap();
+        assert_eq!(table.cases[0].role, Role::HeldOut);
+        assert_eq!(table.cases[0].form, Form::Strapped);
+    }
+
+    #[test]
+    fn garbled_value_names_file_and_line() {
+        let text = GOOD.replace("width_um = 0.14", "width_um = wide");
+        let error = parse(&text, "cases.toml").unwrap_err();
+        assert!(error.starts_with("cases.toml:16:"), "{error}");
+        let text = GOOD.replace("partner_width_um = 0.28\n", "");
+        assert!(parse(&text, "cases.toml").unwrap_err().contains("partner_width_um"));
+    }
+
+    #[test]
+    fn strap_pitch_off_the_eighths_fails() {
+        let text = GOOD.replace("strap_pitch_um = 500", "strap_pitch_um = 300");
+        assert!(parse(&text, "cases.toml").unwrap_err().contains("one eighth"));
+    }
+
+    #[test]
+    fn unknown_class_fails() {
+        let text = GOOD.replace("class = \"ladder\"", "class = \"nokit\"");
+        assert!(parse(&text, "cases.toml").unwrap_err().contains("nokit"));
+    }
+
+    #[test]
+    fn missing_table_fails() {
+        assert!(load(Path::new("tests/cases/absent.toml")).unwrap_err().contains("absent.toml"));
+    }
+}

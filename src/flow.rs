@@ -1,0 +1,304 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use rayon::prelude::*;
+
+use crate::cases::{Case, CaseTable, Driver};
+use crate::checks::{self, CheckResult};
+use crate::decks::{self, Edge, Setup, WireNet};
+use crate::magic::{self, PerMicron};
+use crate::network::{transfer_moments, Network};
+use crate::refine::{self, Refined};
+use crate::ticer::{self, Reduction};
+use crate::{cache, ngspice, spice};
+
+/// A far end that has not settled doubles the window at most this often.
+pub const MAX_DOUBLINGS: usize = 3;
+/// Settled means within this share of the supply of the final rail.
+pub const SETTLE_SHARE: f64 = 0.01;
+/// Delay and slew bound: the larger of 5% and 2 ps.
+pub const BOUND_SHARE: f64 = 0.05;
+pub const BOUND_FLOOR: f64 = 2e-12;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Kind {
+    Reference,
+    Reduced,
+}
+
+impl Kind {
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Reference => "reference",
+            Kind::Reduced => "reduced",
+        }
+    }
+}
+
+pub struct Prepared {
+    pub case: Case,
+    pub refined: Refined,
+    pub reduction: Reduction,
+    pub checks: CheckResult,
+}
+
+impl Prepared {
+    pub fn network(&self, kind: Kind) -> &Network {
+        match kind {
+            Kind::Reference => &self.refined.network,
+            Kind::Reduced => &self.reduction.network,
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, Default)]
+pub struct Timing {
+    pub delay: f64,
+    pub slew: f64,
+    pub wire: f64,
+}
+
+/// Timing of every case, driver, edge and network kind.
+pub type Timings = BTreeMap<(String, String, Edge, Kind), Timing>;
+
+pub fn run_root(setup: &Setup) -> PathBuf {
+    PathBuf::from("build/run").join(&setup.corner)
+}
+
+pub fn pool(jobs: usize) -> Result<rayon::ThreadPool, String> {
+    rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build().map_err(|e| e.to_string())
+}
+
+/// Per-micron values, reference, reduction and checks of every case.
+pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, pool: &rayon::ThreadPool) -> Result<Vec<Prepared>, String> {
+    let mut widths: Vec<(String, f64)> = Vec::new();
+    for case in cases {
+        for width in case.widths() {
+            if !widths.iter().any(|(l, w)| *l == case.layer && *w == width) {
+                widths.push((case.layer.clone(), width));
+            }
+        }
+    }
+    let units: Vec<PerMicron> = pool.install(|| widths.par_iter().map(|(layer, width)| magic::per_micron(layer, *width, &setup.style)).collect::<Result<_, _>>())?;
+    let unit_of = |layer: &str, width: f64| -> PerMicron { units[widths.iter().position(|(l, w)| l == layer && *w == width).unwrap()] };
+
+    let threshold = table.reduction.threshold_ps * 1e-12;
+    let root = run_root(setup).join("refine");
+    pool.install(|| {
+        cases
+            .par_iter()
+            .map(|case| {
+                let case_units: Vec<PerMicron> = case.widths().iter().map(|&w| unit_of(&case.layer, w)).collect();
+                let refined = refine::refine(case, &case_units, &root.join(&case.name))?;
+                let reduction = ticer::reduce(&refined.network, threshold);
+                let checks = checks::check(&refined.network, &reduction)?;
+                Ok(Prepared { case: case.clone(), refined, reduction, checks })
+            })
+            .collect()
+    })
+}
+
+/// Effective resistance of a driver for each far-end edge, from its delays
+/// into two lumped loads; cached by the deck's content.
+pub fn driver_resistance(setup: &Setup, driver: &Driver) -> Result<BTreeMap<Edge, f64>, String> {
+    let (deck, expected) = decks::driver_deck(setup, driver)?;
+    let key = cache::deck_key(&deck, Path::new("."), &ngspice::version()?)?;
+    let parse = |text: &str| -> Option<BTreeMap<Edge, f64>> {
+        let values: Vec<f64> = text.split_whitespace().filter_map(|v| v.parse().ok()).collect();
+        match values[..] {
+            [rise, fall] => Some(BTreeMap::from([(Edge::Rise, rise), (Edge::Fall, fall)])),
+            _ => None,
+        }
+    };
+    if let Some(found) = cache::get("driver", &key).as_deref().and_then(parse) {
+        return Ok(found);
+    }
+    let folder = run_root(setup).join("driver").join(&driver.cell);
+    let values = ngspice::run(&deck, &folder, &expected)?;
+    let mut result = BTreeMap::new();
+    for edge in Edge::BOTH {
+        let small = values[&format!("{}_small", edge.name())];
+        let large = values[&format!("{}_large", edge.name())];
+        let ohms = (large - small) / ((decks::LARGE_LOAD - decks::SMALL_LOAD) * std::f64::consts::LN_2);
+        if !(ohms > 0.0) {
+            return Err(format!("{} {}: effective resistance {ohms} ohm from delays {small} and {large}", driver.cell, edge.name()));
+        }
+        result.insert(edge, ohms);
+    }
+    cache::put("driver", &key, &format!("{:e} {:e}\n", result[&Edge::Rise], result[&Edge::Fall]))?;
+    Ok(result)
+}
+
+/// Wire Elmore delay plus driver resistance times total capacitance, load
+/// included.
+pub fn window_base(network: &Network, load: f64, driver_ohms: f64) -> Result<f64, String> {
+    let far = network.nets[0].far_ends[0];
+    let moments = transfer_moments(network, 0, &[(far, load)], 1)?;
+    Ok(-moments[1][far] + driver_ohms * (network.total_capacitance(0) + load))
+}
+
+pub fn tag(index: usize) -> String {
+    format!("n{index}")
+}
+
+/// Simulate one deck: every prepared case through one driver, one kind.
+pub fn simulate(setup: &Setup, driver: &Driver, resistance: &BTreeMap<Edge, f64>, prepared: &[Prepared], kind: Kind) -> Result<Vec<(String, Edge, Timing)>, String> {
+    let mut routes = String::new();
+    let mut nets = Vec::new();
+    let mut window: f64 = 0.0;
+    for (index, item) in prepared.iter().enumerate() {
+        let network = item.network(kind);
+        routes.push_str(&spice::write_all(network));
+        routes.push('\n');
+        let load = item.case.load_ff * 1e-15;
+        for edge in Edge::BOTH {
+            window = window.max(10.0 * window_base(network, load, resistance[&edge])?);
+        }
+        nets.push(WireNet { tag: tag(index), route: spice::subckt_name(&network.nets[0].name), load, slew: item.case.slew_ps * 1e-12 });
+    }
+
+    let name = format!("{}_{}", driver.cell.trim_start_matches("sky130_fd_sc_hd__"), kind.name());
+    let folder = run_root(setup).join("wire").join(&name);
+    let mut doublings = 0;
+    loop {
+        let title = format!("{} {} {} window {window:e}", setup.corner, driver.cell, kind.name());
+        let (deck, expected) = decks::wire_deck(setup, driver, &nets, &routes, window, &title)?;
+        let values = ngspice::run(&deck, &folder, &expected)?;
+        let mut unsettled = Vec::new();
+        let mut results = Vec::new();
+        for (index, item) in prepared.iter().enumerate() {
+            for edge in Edge::BOTH {
+                let get = |quantity: &str| values[&format!("{quantity}_{}_{}", edge.name(), tag(index))];
+                let rail = match edge {
+                    Edge::Rise => setup.vdd,
+                    Edge::Fall => 0.0,
+                };
+                if (get("end") - rail).abs() > SETTLE_SHARE * setup.vdd {
+                    unsettled.push(format!("{} {} at {:.4} V", item.case.name, edge.name(), get("end")));
+                }
+                results.push((item.case.name.clone(), edge, Timing { delay: get("delay"), slew: get("slew"), wire: get("wire") }));
+            }
+        }
+        if unsettled.is_empty() {
+            return Ok(results);
+        }
+        if doublings == MAX_DOUBLINGS {
+            return Err(format!("{}/deck.sp: far end not settled after {MAX_DOUBLINGS} doublings of the window: {}", folder.display(), unsettled.join(", ")));
+        }
+        doublings += 1;
+        window *= 2.0;
+    }
+}
+
+pub fn simulate_all(setup: &Setup, drivers: &[Driver], prepared: &[Prepared], pool: &rayon::ThreadPool) -> Result<Timings, String> {
+    let resistances: Vec<BTreeMap<Edge, f64>> = pool.install(|| drivers.par_iter().map(|d| driver_resistance(setup, d)).collect::<Result<_, _>>())?;
+    let jobs: Vec<(usize, Kind)> = (0..drivers.len()).flat_map(|d| [(d, Kind::Reference), (d, Kind::Reduced)]).collect();
+    let results: Vec<Vec<(String, Edge, Timing)>> =
+        pool.install(|| jobs.par_iter().map(|&(d, kind)| simulate(setup, &drivers[d], &resistances[d], prepared, kind)).collect::<Result<_, _>>())?;
+    let mut timings = Timings::new();
+    for (&(d, kind), rows) in jobs.iter().zip(results) {
+        for (case, edge, timing) in rows {
+            timings.insert((case, drivers[d].cell.clone(), edge, kind), timing);
+        }
+    }
+    Ok(timings)
+}
+
+/// Error of a reduced figure as a share of the larger of 5% and 2 ps.
+pub fn ratio(reference: f64, reduced: f64) -> f64 {
+    (reduced - reference).abs() / (BOUND_SHARE * reference.abs()).max(BOUND_FLOOR)
+}
+
+#[derive(Clone, Debug)]
+pub struct Comparison {
+    pub case: String,
+    pub driver: String,
+    pub edge: Edge,
+    pub reference: Timing,
+    pub reduced: Timing,
+    pub delay_ratio: f64,
+    pub slew_ratio: f64,
+}
+
+pub fn compare(timings: &Timings) -> Result<Vec<Comparison>, String> {
+    let mut rows = Vec::new();
+    for ((case, driver, edge, kind), reference) in timings {
+        if *kind != Kind::Reference {
+            continue;
+        }
+        let reduced = timings
+            .get(&(case.clone(), driver.clone(), *edge, Kind::Reduced))
+            .ok_or_else(|| format!("{case} {driver} {}: no reduced result", edge.name()))?;
+        rows.push(Comparison {
+            case: case.clone(),
+            driver: driver.clone(),
+            edge: *edge,
+            reference: *reference,
+            reduced: *reduced,
+            delay_ratio: ratio(reference.delay, reduced.delay),
+            slew_ratio: ratio(reference.slew, reduced.slew),
+        });
+    }
+    Ok(rows)
+}
+
+pub struct Figures {
+    pub heldout_delay_ratio: f64,
+    pub heldout_slew_ratio: f64,
+    pub nonpositive_elements: usize,
+    pub cap_conservation_ppm: f64,
+    pub dc_resistance_ppm: f64,
+    pub grown_networks: usize,
+}
+
+/// Sign-off figures; every net counts as held out until calibration splits them.
+pub fn figures(prepared: &[Prepared], comparisons: &[Comparison]) -> Result<Figures, String> {
+    if comparisons.is_empty() {
+        return Err("no net was simulated".into());
+    }
+    let mut result = Figures { heldout_delay_ratio: 0.0, heldout_slew_ratio: 0.0, nonpositive_elements: 0, cap_conservation_ppm: 0.0, dc_resistance_ppm: 0.0, grown_networks: 0 };
+    for row in comparisons {
+        result.heldout_delay_ratio = checks::worst(result.heldout_delay_ratio, row.delay_ratio);
+        result.heldout_slew_ratio = checks::worst(result.heldout_slew_ratio, row.slew_ratio);
+    }
+    for item in prepared {
+        result.nonpositive_elements += item.checks.nonpositive;
+        result.cap_conservation_ppm = checks::worst(result.cap_conservation_ppm, item.checks.cap_ppm);
+        result.dc_resistance_ppm = checks::worst(result.dc_resistance_ppm, item.checks.dc_ppm);
+        result.grown_networks += item.checks.grown_nets;
+    }
+    Ok(result)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(case: &str, delay_ratio: f64, slew_ratio: f64) -> Comparison {
+        Comparison { case: case.into(), driver: "d".into(), edge: Edge::Rise, reference: Timing::default(), reduced: Timing::default(), delay_ratio, slew_ratio }
+    }
+
+    #[test]
+    fn bound_is_the_larger_of_five_percent_and_two_ps() {
+        // 100 ps: 5 ps bound; 20 ps: 2 ps floor
+        assert!((ratio(100e-12, 105e-12) - 1.0).abs() < 1e-9);
+        assert!((ratio(20e-12, 22e-12) - 1.0).abs() < 1e-9);
+        assert!(ratio(100e-12, 105.1e-12) > 1.0);
+        assert!(ratio(100e-12, 94.9e-12) > 1.0);
+        assert!(ratio(20e-12, 22.1e-12) > 1.0);
+    }
+
+    #[test]
+    fn worst_row_sets_each_figure_in_either_order() {
+        for rows in [vec![row("a", 0.3, 0.9), row("b", 0.8, 0.1)], vec![row("b", 0.8, 0.1), row("a", 0.3, 0.9)]] {
+            let figures = figures(&[], &rows).unwrap();
+            assert_eq!(figures.heldout_delay_ratio, 0.8);
+            assert_eq!(figures.heldout_slew_ratio, 0.9);
+        }
+    }
+
+    #[test]
+    fn no_simulated_net_fails() {
+        assert!(figures(&[], &[]).is_err());
+    }
+}

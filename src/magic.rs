@@ -1,0 +1,134 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+use crate::{cache, ext, template};
+
+/// Internal units of sky130A in Magic under `snap internal` (0.005 um).
+const UNITS_PER_UM: f64 = 200.0;
+
+/// Lines whose per-micron values are taken; the difference of the two removes
+/// the end fringe from the capacitance.
+const SHORT_UM: f64 = 2000.0;
+const LONG_UM: f64 = 4000.0;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PerMicron {
+    pub ohms: f64,
+    pub farads: f64,
+}
+
+static RUNS: AtomicUsize = AtomicUsize::new(0);
+
+fn pdk_file(relative: &str) -> Result<PathBuf, String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let path = Path::new(&root).join("sky130A").join(relative);
+    if !path.exists() {
+        return Err(format!("{}: not found", path.display()));
+    }
+    Ok(path)
+}
+
+/// A run folder of one worker, outside the repository.
+pub fn run_folder(stage: &str) -> Result<PathBuf, String> {
+    let folder = std::env::temp_dir().join(format!("oxbow-reduce-{stage}-{}-{}", std::process::id(), RUNS.fetch_add(1, Ordering::SeqCst)));
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    }
+    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    Ok(folder)
+}
+
+pub fn version() -> Result<String, String> {
+    let output = Command::new("magic").arg("--version").output().map_err(|e| format!("magic: {e}"))?;
+    let text = String::from_utf8_lossy(&output.stdout).trim().to_string();
+    if !output.status.success() || text.is_empty() {
+        return Err("magic --version printed nothing".into());
+    }
+    Ok(text)
+}
+
+fn tail(text: &str, lines: usize) -> String {
+    let all: Vec<&str> = text.lines().collect();
+    all[all.len().saturating_sub(lines)..].join("\n")
+}
+
+fn line_script(cell: &str, layer: &str, width_um: f64, length_um: f64, style: &str, run: &str) -> Result<String, String> {
+    template::render(
+        template::load("line.tcl")?,
+        "line.tcl",
+        &[
+            ("cell", cell.to_string()),
+            ("length", format!("{}", (length_um * UNITS_PER_UM).round() as i64)),
+            ("width", format!("{}", (width_um * UNITS_PER_UM).round() as i64)),
+            ("layer", layer.to_string()),
+            ("run", run.to_string()),
+            ("style", style.to_string()),
+        ],
+    )
+}
+
+/// Run Magic on one script in its run folder and read the cell's .ext.
+pub fn extract(script: &str, cell: &str, run: &Path) -> Result<ext::ExtFile, String> {
+    let rcfile = pdk_file("libs.tech/magic/sky130A.magicrc")?;
+    std::fs::write(run.join("extract.tcl"), script).map_err(|e| format!("{}: {e}", run.display()))?;
+    let output = Command::new("magic")
+        .args(["-dnull", "-noconsole", "-rcfile"])
+        .arg(&rcfile)
+        .arg("extract.tcl")
+        .current_dir(run)
+        .stdin(std::process::Stdio::null())
+        .output()
+        .map_err(|e| format!("magic: {e}"))?;
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(run.join("magic.log"), &log).ok();
+    let ext_path = run.join(format!("{cell}.ext"));
+    if !output.status.success() || !ext_path.exists() {
+        return Err(format!("magic failed in {} ({}), no {cell}.ext; log ends:\n{}", run.display(), output.status, tail(&log, 15)));
+    }
+    ext::read(&ext_path)
+}
+
+fn line_node(file: &ext::ExtFile, origin: &str) -> Result<ext::ExtNode, String> {
+    match file.nodes.as_slice() {
+        [node] if node.name == "drv" => Ok(node.clone()),
+        _ => Err(format!("{origin}: expected the one node drv, found {:?}", file.nodes.iter().map(|n| &n.name).collect::<Vec<_>>())),
+    }
+}
+
+/// Per-micron resistance and ground capacitance of a straight line, from
+/// Magic's flat extraction at one style, cached by content.
+pub fn per_micron(layer: &str, width_um: f64, style: &str) -> Result<PerMicron, String> {
+    let tech = std::fs::read(pdk_file("libs.tech/magic/sky130A.tech")?).map_err(|e| format!("sky130A.tech: {e}"))?;
+    let magic_version = version()?;
+    let scripts: Vec<String> = [SHORT_UM, LONG_UM]
+        .iter()
+        .map(|&length| line_script(&format!("line{}", length as i64), layer, width_um, length, style, "RUN"))
+        .collect::<Result<_, _>>()?;
+    let key = cache::digest(&[scripts[0].as_bytes(), scripts[1].as_bytes(), &tech, magic_version.as_bytes()]);
+    if let Some(text) = cache::get("magic", &key) {
+        let values: Vec<f64> = text.split_whitespace().filter_map(|v| v.parse().ok()).collect();
+        if let [ohms, farads] = values[..] {
+            return Ok(PerMicron { ohms, farads });
+        }
+    }
+
+    let run = run_folder("magic")?;
+    let mut nodes = Vec::new();
+    for &length in &[SHORT_UM, LONG_UM] {
+        let cell = format!("line{}", length as i64);
+        let script = line_script(&cell, layer, width_um, length, style, &run.display().to_string())?;
+        let file = extract(&script, &cell, &run)?;
+        if file.style != style {
+            return Err(format!("{cell}.ext was extracted with style {}, not {style}", file.style));
+        }
+        nodes.push(line_node(&file, &format!("{cell}.ext"))?);
+    }
+    let value = PerMicron { ohms: nodes[1].ohms / LONG_UM, farads: (nodes[1].farads - nodes[0].farads) / (LONG_UM - SHORT_UM) };
+    if !(value.ohms > 0.0 && value.farads > 0.0) {
+        return Err(format!("{layer} {width_um} um at {style}: extracted {} ohm/um and {} F/um", value.ohms, value.farads));
+    }
+    std::fs::remove_dir_all(&run).ok();
+    cache::put("magic", &key, &format!("{:e} {:e}\n", value.ohms, value.farads))?;
+    Ok(value)
+}

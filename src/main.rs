@@ -1,0 +1,174 @@
+mod cache;
+mod cases;
+mod checks;
+mod corner;
+mod decks;
+mod ext;
+mod flow;
+mod ladder;
+mod magic;
+mod ngspice;
+mod network;
+mod output;
+mod refine;
+mod report;
+mod spice;
+mod spice_reader;
+mod template;
+mod ticer;
+
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use crate::decks::{Models, Setup};
+
+const CASE_TABLE: &str = "tests/cases/cases.toml";
+
+#[derive(Parser)]
+#[command(name = "oxbow-reduce", about = "TICER reduction of extracted sky130 routes, proved against the unreduced networks in ngspice")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Every committed case at tt, ss and ff: reduce, simulate, write routes and report
+    Run {
+        #[arg(long, default_value = CASE_TABLE)]
+        cases: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// The sign-off bench: the CI sample at the corner that signoff sets
+    Bench {
+        #[arg(long, default_value = CASE_TABLE)]
+        cases: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// One RC netlist in, reduced SPICE subcircuit out
+    Reduce {
+        netlist: PathBuf,
+        /// node that the driving cell's output joins
+        #[arg(long)]
+        driver: String,
+        /// far-end points, such as the macro's output pin
+        #[arg(long = "far-end", required = true)]
+        far_ends: Vec<String>,
+        #[arg(long)]
+        threshold_ps: Option<f64>,
+        #[arg(long, default_value = CASE_TABLE)]
+        cases: PathBuf,
+        #[arg(short, long)]
+        output: PathBuf,
+    },
+}
+
+fn jobs(requested: Option<usize>) -> usize {
+    requested.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1))
+}
+
+fn env(name: &str) -> Result<String, String> {
+    std::env::var(name).map_err(|_| format!("{name} is not set; the bench runs under signoff run"))
+}
+
+fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
+    let table = cases::load(&cases)?;
+    let sample: Vec<_> = table.cases.iter().filter(|c| c.ci).cloned().collect();
+    if sample.is_empty() {
+        return Err(format!("{}: no case has ci = true", cases.display()));
+    }
+    let corner = env("SIGNOFF_CORNER")?;
+    let vdd: f64 = env("SIGNOFF_VDD")?.parse().map_err(|_| "SIGNOFF_VDD is not a number".to_string())?;
+    let style = corner::style_for(&env("SIGNOFF_RES")?, &env("SIGNOFF_CAP")?)?;
+    let setup = Setup { corner, vdd, style, models: Models::Header(PathBuf::from(env("SIGNOFF_HEADER")?)) };
+    let pool = flow::pool(jobs(requested))?;
+
+    let prepared = flow::prepare(&table, &sample, &setup, &pool)?;
+    let timings = flow::simulate_all(&setup, &table.drivers, &prepared, &pool)?;
+    let comparisons = flow::compare(&timings)?;
+    for line in report::detail_lines(&setup, &prepared, &comparisons) {
+        eprintln!("{line}");
+    }
+    for item in &prepared {
+        for failure in &item.checks.failures {
+            eprintln!("check failed: {}: {failure}", item.case.name);
+        }
+    }
+    let figures = flow::figures(&prepared, &comparisons)?;
+    println!("heldout_delay_ratio = {:.6}", figures.heldout_delay_ratio);
+    println!("heldout_slew_ratio = {:.6}", figures.heldout_slew_ratio);
+    println!("nonpositive_elements = {}", figures.nonpositive_elements);
+    println!("cap_conservation_ppm = {:e}", figures.cap_conservation_ppm);
+    println!("dc_resistance_ppm = {:e}", figures.dc_resistance_ppm);
+    println!("grown_networks = {}", figures.grown_networks);
+    Ok(())
+}
+
+fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
+    let table = cases::load(&cases)?;
+    let pool = flow::pool(jobs(requested))?;
+    let mut corners = Vec::new();
+    for name in corner::CORNERS {
+        let corner = corner::corner(name)?;
+        let setup = Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } };
+        let prepared = flow::prepare(&table, &table.cases, &setup, &pool)?;
+        let timings = flow::simulate_all(&setup, &table.drivers, &prepared, &pool)?;
+        let comparisons = flow::compare(&timings)?;
+        for line in report::detail_lines(&setup, &prepared, &comparisons) {
+            eprintln!("{line}");
+        }
+        corners.push((setup, prepared, comparisons));
+    }
+    report::write_outputs(&table, &corners)
+}
+
+fn reduce_one(netlist: PathBuf, driver: String, far_ends: Vec<String>, threshold_ps: Option<f64>, cases: PathBuf, output: PathBuf) -> Result<bool, String> {
+    let threshold_ps = match threshold_ps {
+        Some(value) => value,
+        None => cases::load(&cases)?.reduction.threshold_ps,
+    };
+    let terminals = spice_reader::Terminals { driver, far_ends };
+    let (network, warnings) = spice_reader::read_rc_netlist(&netlist, &terminals)?;
+    for warning in &warnings {
+        eprintln!("warning: {warning}");
+    }
+    let reduction = ticer::reduce(&network, threshold_ps * 1e-12);
+    let result = checks::check(&network, &reduction)?;
+    eprintln!(
+        "{}: {} nodes and {} elements reduced to {} nodes and {} elements at {threshold_ps} ps",
+        netlist.display(),
+        network.nodes.len(),
+        network.element_count(),
+        reduction.network.nodes.len(),
+        reduction.network.element_count()
+    );
+    for failure in &result.failures {
+        eprintln!("check failed: {failure}");
+    }
+    if !result.failures.is_empty() {
+        return Ok(false);
+    }
+    output::write_atomic(&output, &spice::write_all(&reduction.network))?;
+    Ok(true)
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    let outcome = match cli.command {
+        Command::Run { cases, jobs } => main_job(cases, jobs),
+        Command::Bench { cases, jobs } => bench(cases, jobs).map(|_| true),
+        Command::Reduce { netlist, driver, far_ends, threshold_ps, cases, output } => reduce_one(netlist, driver, far_ends, threshold_ps, cases, output),
+    };
+    match outcome {
+        Ok(true) => ExitCode::SUCCESS,
+        Ok(false) => ExitCode::FAILURE,
+        Err(error) => {
+            eprintln!("error: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,332 @@
+use std::collections::BTreeMap;
+
+use nalgebra::{DMatrix, DVector};
+
+pub type NodeId = usize;
+
+#[derive(Clone, Debug)]
+pub struct Node {
+    pub name: String,
+    pub net: usize,
+}
+
+#[derive(Clone, Debug)]
+pub struct Net {
+    pub name: String,
+    pub driver: NodeId,
+    pub far_ends: Vec<NodeId>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Resistor {
+    pub a: NodeId,
+    pub b: NodeId,
+    pub ohms: f64,
+}
+
+/// `b == None` is a capacitor to ground.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Capacitor {
+    pub a: NodeId,
+    pub b: Option<NodeId>,
+    pub farads: f64,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Network {
+    pub nodes: Vec<Node>,
+    pub nets: Vec<Net>,
+    pub resistors: Vec<Resistor>,
+    pub capacitors: Vec<Capacitor>,
+}
+
+impl Network {
+    pub fn add_net(&mut self, name: &str) -> usize {
+        self.nets.push(Net { name: name.to_string(), driver: usize::MAX, far_ends: Vec::new() });
+        self.nets.len() - 1
+    }
+
+    pub fn add_node(&mut self, net: usize, name: &str) -> NodeId {
+        self.nodes.push(Node { name: name.to_string(), net });
+        self.nodes.len() - 1
+    }
+
+    pub fn node_id(&self, name: &str) -> Option<NodeId> {
+        self.nodes.iter().position(|n| n.name == name)
+    }
+
+    pub fn resistor(&mut self, a: NodeId, b: NodeId, ohms: f64) {
+        self.resistors.push(Resistor { a, b, ohms });
+    }
+
+    pub fn ground_cap(&mut self, a: NodeId, farads: f64) {
+        self.capacitors.push(Capacitor { a, b: None, farads });
+    }
+
+    pub fn cap(&mut self, a: NodeId, b: NodeId, farads: f64) {
+        self.capacitors.push(Capacitor { a, b: Some(b), farads });
+    }
+
+    pub fn is_port(&self, node: NodeId) -> bool {
+        let net = &self.nets[self.nodes[node].net];
+        net.driver == node || net.far_ends.contains(&node)
+    }
+
+    pub fn net_nodes(&self, net: usize) -> Vec<NodeId> {
+        (0..self.nodes.len()).filter(|&n| self.nodes[n].net == net).collect()
+    }
+
+    pub fn element_count(&self) -> usize {
+        self.resistors.len() + self.capacitors.len()
+    }
+
+    /// Ground plus coupling capacitance of a net; a capacitor between two of
+    /// its own nodes is not capacitance to anything else and is left out.
+    pub fn total_capacitance(&self, net: usize) -> f64 {
+        self.capacitors
+            .iter()
+            .map(|c| {
+                let on_a = self.nodes[c.a].net == net;
+                let on_b = c.b.map(|b| self.nodes[b].net == net);
+                match (on_a, on_b) {
+                    (true, None) => c.farads,
+                    (true, Some(false)) | (false, Some(true)) => c.farads,
+                    _ => 0.0,
+                }
+            })
+            .sum()
+    }
+
+    /// Wire resistance between two nodes of one net, from the net's
+    /// conductance matrix with `from` grounded.
+    pub fn dc_resistance(&self, from: NodeId, to: NodeId) -> Result<f64, String> {
+        if from == to {
+            return Ok(0.0);
+        }
+        let net = self.nodes[from].net;
+        let members: Vec<NodeId> = self.net_nodes(net).into_iter().filter(|&n| n != from).collect();
+        let index: BTreeMap<NodeId, usize> = members.iter().enumerate().map(|(i, &n)| (n, i)).collect();
+        let size = members.len();
+        let mut g = DMatrix::<f64>::zeros(size, size);
+        for r in &self.resistors {
+            if self.nodes[r.a].net != net {
+                continue;
+            }
+            let conductance = 1.0 / r.ohms;
+            let ia = index.get(&r.a).copied();
+            let ib = index.get(&r.b).copied();
+            if let Some(i) = ia {
+                g[(i, i)] += conductance;
+            }
+            if let Some(j) = ib {
+                g[(j, j)] += conductance;
+            }
+            if let (Some(i), Some(j)) = (ia, ib) {
+                g[(i, j)] -= conductance;
+                g[(j, i)] -= conductance;
+            }
+        }
+        let mut rhs = DVector::<f64>::zeros(size);
+        let target = index[&to];
+        rhs[target] = 1.0;
+        let lu = g.lu();
+        let v = lu
+            .solve(&rhs)
+            .ok_or_else(|| format!("net {} has no resistive path from {} to {}", self.nets[net].name, self.nodes[from].name, self.nodes[to].name))?;
+        if !v[target].is_finite() {
+            return Err(format!("net {}: DC resistance from {} to {} is not finite", self.nets[net].name, self.nodes[from].name, self.nodes[to].name));
+        }
+        Ok(v[target])
+    }
+
+    /// Each node's neighbours through resistors, for connectivity checks.
+    pub fn resistive_neighbours(&self) -> Vec<Vec<NodeId>> {
+        let mut adjacency = vec![Vec::new(); self.nodes.len()];
+        for r in &self.resistors {
+            adjacency[r.a].push(r.b);
+            adjacency[r.b].push(r.a);
+        }
+        adjacency
+    }
+
+    /// Every node of a net reached from its driver through resistors.
+    pub fn check_connected(&self) -> Result<(), String> {
+        let adjacency = self.resistive_neighbours();
+        for (index, net) in self.nets.iter().enumerate() {
+            let mut seen = vec![false; self.nodes.len()];
+            let mut stack = vec![net.driver];
+            seen[net.driver] = true;
+            while let Some(n) = stack.pop() {
+                for &m in &adjacency[n] {
+                    if !seen[m] {
+                        seen[m] = true;
+                        stack.push(m);
+                    }
+                }
+            }
+            for &far in &net.far_ends {
+                if !seen[far] {
+                    return Err(format!("net {}: far end {} is not reached from driver {}", net.name, self.nodes[far].name, self.nodes[net.driver].name));
+                }
+            }
+            for n in self.net_nodes(index) {
+                if !seen[n] {
+                    return Err(format!("net {}: node {} is not reached from driver {}", net.name, self.nodes[n].name, self.nodes[net.driver].name));
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Transfer moments from a held driver node to every node, far-end load
+/// included as given; moments[k][node] is m_k.
+pub fn transfer_moments(network: &Network, net: usize, load: &[(NodeId, f64)], order: usize) -> Result<Vec<Vec<f64>>, String> {
+    let driver = network.nets[net].driver;
+    let members: Vec<NodeId> = network.net_nodes(net).into_iter().filter(|&n| n != driver).collect();
+    let index: BTreeMap<NodeId, usize> = members.iter().enumerate().map(|(i, &n)| (n, i)).collect();
+    let size = members.len();
+    let mut g = DMatrix::<f64>::zeros(size, size);
+    let mut c = DMatrix::<f64>::zeros(size, size);
+
+    // conductances
+    for r in &network.resistors {
+        if network.nodes[r.a].net != net {
+            continue;
+        }
+        let conductance = 1.0 / r.ohms;
+        let ia = index.get(&r.a).copied();
+        let ib = index.get(&r.b).copied();
+        if let Some(i) = ia {
+            g[(i, i)] += conductance;
+        }
+        if let Some(j) = ib {
+            g[(j, j)] += conductance;
+        }
+        if let (Some(i), Some(j)) = (ia, ib) {
+            g[(i, j)] -= conductance;
+            g[(j, i)] -= conductance;
+        }
+    }
+
+    // capacitances, other nets grounded
+    let mut stamp = |a: Option<usize>, b: Option<usize>, farads: f64| {
+        if let Some(i) = a {
+            c[(i, i)] += farads;
+        }
+        if let Some(j) = b {
+            c[(j, j)] += farads;
+        }
+        if let (Some(i), Some(j)) = (a, b) {
+            c[(i, j)] -= farads;
+            c[(j, i)] -= farads;
+        }
+    };
+    for cap in &network.capacitors {
+        let on_a = network.nodes[cap.a].net == net;
+        let on_b = cap.b.map(|b| network.nodes[b].net == net).unwrap_or(false);
+        if !on_a && !on_b {
+            continue;
+        }
+        let a = if on_a { index.get(&cap.a).copied() } else { None };
+        let b = if on_b { cap.b.and_then(|b| index.get(&b).copied()) } else { None };
+        stamp(a, b, cap.farads);
+    }
+    for &(node, farads) in load {
+        stamp(index.get(&node).copied(), None, farads);
+    }
+
+    let lu = g.lu();
+    let mut moments = vec![vec![1.0; network.nodes.len()]];
+    let mut previous = DVector::<f64>::from_element(size, 1.0);
+    for _ in 0..order {
+        let rhs = -(&c * &previous);
+        let next = lu.solve(&rhs).ok_or_else(|| format!("net {}: conductance matrix is singular", network.nets[net].name))?;
+        let mut full = vec![0.0; network.nodes.len()];
+        for (&node, &i) in &index {
+            full[node] = next[i];
+        }
+        moments.push(full);
+        previous = next;
+    }
+    Ok(moments)
+}
+
+/// Elmore delay and the D2M estimate at one node.
+pub fn elmore_d2m(moments: &[Vec<f64>], node: NodeId) -> (f64, f64) {
+    let m1 = moments[1][node];
+    let m2 = moments[2][node];
+    (-m1, std::f64::consts::LN_2 * m1 * m1 / m2.sqrt())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn chain(sections: usize, ohms: f64, farads: f64) -> Network {
+        let mut network = Network::default();
+        let net = network.add_net("w");
+        let mut previous = network.add_node(net, "w:0");
+        network.nets[net].driver = previous;
+        for k in 1..=sections {
+            let node = network.add_node(net, &format!("w:{k}"));
+            network.resistor(previous, node, ohms);
+            network.ground_cap(node, farads);
+            previous = node;
+        }
+        network.nets[net].far_ends.push(previous);
+        network
+    }
+
+    #[test]
+    fn series_chain_resistance_adds_up() {
+        let network = chain(5, 10.0, 1e-15);
+        assert!((network.dc_resistance(0, 5).unwrap() - 50.0).abs() < 1e-9);
+        assert!((network.dc_resistance(5, 0).unwrap() - 50.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn single_section_elmore_is_rc() {
+        let network = chain(1, 1000.0, 100e-15);
+        let moments = transfer_moments(&network, 0, &[], 2).unwrap();
+        let (elmore, d2m) = elmore_d2m(&moments, 1);
+        assert!((elmore - 1e-10).abs() < 1e-18);
+        // one pole: m2 = (RC)^2, so D2M is RC ln 2
+        assert!((d2m - 1e-10 * std::f64::consts::LN_2).abs() < 1e-18);
+    }
+
+    #[test]
+    fn uniform_ladder_elmore_matches_hand_calculation() {
+        // n sections of r and c: Elmore at the far end is r c n (n + 1) / 2
+        let network = chain(4, 100.0, 10e-15);
+        let moments = transfer_moments(&network, 0, &[(4, 5e-15)], 2).unwrap();
+        let (elmore, _) = elmore_d2m(&moments, 4);
+        let hand = 100.0 * 10e-15 * 10.0 + 400.0 * 5e-15;
+        assert!((elmore - hand).abs() < 1e-6 * hand);
+    }
+
+    #[test]
+    fn disconnected_far_end_is_named() {
+        let mut network = chain(2, 10.0, 1e-15);
+        let net = 0;
+        let lost = network.add_node(net, "w:lost");
+        network.nets[net].far_ends.push(lost);
+        let error = network.check_connected().unwrap_err();
+        assert!(error.contains("w:lost"), "{error}");
+    }
+
+    #[test]
+    fn coupling_counts_once_and_same_net_caps_not_at_all() {
+        let mut network = Network::default();
+        let v = network.add_net("v");
+        let n = network.add_net("n");
+        let v0 = network.add_node(v, "v:0");
+        let v1 = network.add_node(v, "v:1");
+        let n0 = network.add_node(n, "n:0");
+        network.ground_cap(v0, 1e-15);
+        network.cap(v0, n0, 2e-15);
+        network.cap(v0, v1, 4e-15);
+        assert!((network.total_capacitance(v) - 3e-15).abs() < 1e-30);
+        assert!((network.total_capacitance(n) - 2e-15).abs() < 1e-30);
+    }
+}

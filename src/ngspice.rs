@@ -1,0 +1,111 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+use std::process::{Command, Stdio};
+
+use nom::bytes::complete::{tag, take_while1};
+use nom::character::complete::space0;
+use nom::number::complete::double;
+use nom::{IResult, Parser};
+
+pub fn version() -> Result<String, String> {
+    let output = Command::new("ngspice").arg("-v").output().map_err(|e| format!("ngspice: {e}"))?;
+    String::from_utf8_lossy(&output.stdout)
+        .lines()
+        .find(|l| l.contains("ngspice-"))
+        .map(|l| l.trim_matches(|c: char| c == '*' || c.is_whitespace()).to_string())
+        .ok_or_else(|| "ngspice -v printed no version line".to_string())
+}
+
+fn measure(input: &str) -> IResult<&str, (&str, f64)> {
+    let (input, name) = take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_').parse(input)?;
+    let (input, _) = (space0, tag("="), space0).parse(input)?;
+    let (input, value) = double.parse(input)?;
+    Ok((input, (name, value)))
+}
+
+/// The `name = value` lines of a batch run, lower case; an error line or a
+/// failed measure fails the whole run.
+pub fn parse_output(stdout: &str, stderr: &str, origin: &str) -> Result<BTreeMap<String, f64>, String> {
+    for line in stdout.lines().chain(stderr.lines()) {
+        let lower = line.to_ascii_lowercase();
+        if lower.contains("error") || lower.contains("failed") || lower.contains("timestep too small") {
+            return Err(format!("{origin}: ngspice: {}", line.trim()));
+        }
+    }
+    let mut values = BTreeMap::new();
+    for line in stdout.lines() {
+        if let Ok((rest, (name, value))) = measure(line.trim_start()) {
+            // the echo of `print` repeats a measure without the trig and targ tail
+            if rest.is_empty() || rest.trim_start().starts_with("targ=") || rest.trim_start().starts_with("trig=") {
+                values.insert(name.to_ascii_lowercase(), value);
+            }
+        }
+    }
+    Ok(values)
+}
+
+/// Run one deck in its own folder with one thread; every name in `expected`
+/// must come back with a finite value.
+pub fn run(deck: &str, folder: &Path, expected: &[String]) -> Result<BTreeMap<String, f64>, String> {
+    std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    let deck_path = folder.join("deck.sp");
+    std::fs::write(&deck_path, deck).map_err(|e| format!("{}: {e}", deck_path.display()))?;
+    let output = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|e| format!("ngspice: {e}"))?;
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    std::fs::write(folder.join("ngspice.log"), format!("{stdout}\n{stderr}")).ok();
+    let origin = deck_path.display().to_string();
+    if !output.status.success() {
+        let last = stderr.lines().chain(stdout.lines()).filter(|l| !l.trim().is_empty()).last().unwrap_or("");
+        return Err(format!("{origin}: ngspice exited with {}: {last}", output.status));
+    }
+    let values = parse_output(&stdout, &stderr, &origin)?;
+    for name in expected {
+        match values.get(name) {
+            Some(v) if v.is_finite() => {}
+            _ => return Err(format!("{origin}: measure {name} gave no value")),
+        }
+    }
+    Ok(values)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn measures_are_read() {
+        let out = "d                   =  1.128545e-10 targ=  2.628545e-10 trig=  1.500000e-10\ne = 9.471010e-02\nNo. of Data Rows : 112\n";
+        let values = parse_output(out, "", "t.sp").unwrap();
+        assert!((values["d"] - 1.128545e-10).abs() < 1e-20);
+        assert!((values["e"] - 9.47101e-2).abs() < 1e-12);
+        assert_eq!(values.len(), 2);
+    }
+
+    #[test]
+    fn failed_measure_fails_the_deck() {
+        let out = " meas tran d trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1 failed!\ne = 1\n";
+        let error = parse_output(out, "Error: measure  d  trig(TARG) : out of interval\n", "t.sp").unwrap_err();
+        assert!(error.starts_with("t.sp: ngspice:"), "{error}");
+    }
+
+    #[test]
+    fn timestep_too_small_fails() {
+        assert!(parse_output("doAnalyses: TRAN:  Timestep too small\n", "", "t.sp").is_err());
+    }
+
+    #[test]
+    fn missing_measure_fails() {
+        let folder = std::env::temp_dir().join(format!("oxbow-ngspice-test-{}", std::process::id()));
+        let deck = "* missing measure\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n";
+        let error = run(deck, &folder, &["delay".to_string()]).unwrap_err();
+        assert!(error.contains("measure delay gave no value"), "{error}");
+        std::fs::remove_dir_all(&folder).ok();
+    }
+}

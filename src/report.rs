@@ -1,0 +1,102 @@
+use std::path::PathBuf;
+
+use crate::cases::CaseTable;
+use crate::decks::Setup;
+use crate::flow::{Comparison, Prepared};
+use crate::{output, spice};
+
+pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Comparison]) -> Vec<String> {
+    let mut lines = Vec::new();
+    for item in prepared {
+        lines.push(format!(
+            "{} {}: {} nodes at {:.2} um sections, {} nodes after reduction",
+            setup.corner,
+            item.case.name,
+            item.refined.network.nodes.len(),
+            item.refined.section_um(&item.case),
+            item.reduction.network.nodes.len()
+        ));
+    }
+    for row in comparisons {
+        lines.push(format!(
+            "{} {} {} {}: delay {:.3} ps reference, {:.3} ps reduced, ratio {:.4}; slew ratio {:.4}",
+            setup.corner,
+            row.case,
+            row.driver,
+            row.edge.name(),
+            row.reference.delay * 1e12,
+            row.reduced.delay * 1e12,
+            row.delay_ratio,
+            row.slew_ratio
+        ));
+    }
+    lines
+}
+
+fn passes(item: &Prepared, comparisons: &[Comparison]) -> bool {
+    item.checks.failures.is_empty() && comparisons.iter().filter(|row| row.case == item.case.name).all(|row| row.delay_ratio <= 1.0)
+}
+
+/// Routes of every net that passed, a file a corner, and the report; a net
+/// that missed is left out and named.
+pub fn write_outputs(table: &CaseTable, corners: &[(Setup, Vec<Prepared>, Vec<Comparison>)]) -> Result<bool, String> {
+    let mut report = String::from("# oxbow-reduce run\n\n");
+    report.push_str(&format!(
+        "Written by `oxbow-reduce run` on the case table, {} cases, TICER threshold {} ps, drivers {}.\n\n",
+        table.cases.len(),
+        table.reduction.threshold_ps,
+        table.drivers.iter().map(|d| d.cell.as_str()).collect::<Vec<_>>().join(", ")
+    ));
+    let mut misses = Vec::new();
+    for (setup, prepared, comparisons) in corners {
+        report.push_str(&format!("## Corner {}\n\n", setup.corner));
+        report.push_str("| Case | Nodes | Section (um) | Reduced nodes | Elements | Reduced elements | Checks |\n| --- | --- | --- | --- | --- | --- | --- |\n");
+        let mut texts = Vec::new();
+        for item in prepared {
+            report.push_str(&format!(
+                "| {} | {} | {:.2} | {} | {} | {} | {} |\n",
+                item.case.name,
+                item.refined.network.nodes.len(),
+                item.refined.section_um(&item.case),
+                item.reduction.network.nodes.len(),
+                item.refined.network.element_count(),
+                item.reduction.network.element_count(),
+                if item.checks.failures.is_empty() { "pass".to_string() } else { item.checks.failures.join("; ") }
+            ));
+            if passes(item, comparisons) {
+                texts.push(spice::write_all(&item.reduction.network));
+            } else {
+                misses.push(format!("{} {}", setup.corner, item.case.name));
+            }
+        }
+        report.push_str("\n| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n");
+        for row in comparisons {
+            report.push_str(&format!(
+                "| {} | {} | {} | {:.3} | {:.3} | {:.4} | {:.3} | {:.3} | {:.4} |\n",
+                row.case,
+                row.driver,
+                row.edge.name(),
+                row.reference.delay * 1e12,
+                row.reduced.delay * 1e12,
+                row.delay_ratio,
+                row.reference.slew * 1e12,
+                row.reduced.slew * 1e12,
+                row.slew_ratio
+            ));
+        }
+        report.push('\n');
+        let path = PathBuf::from("build/out").join(&setup.corner).join("routes.sp");
+        let header = format!("* reduced routes at {}, written by oxbow-reduce run\n", setup.corner);
+        output::write_atomic(&path, &format!("{header}{}", texts.join("\n")))?;
+    }
+    if misses.is_empty() {
+        report.push_str("Every net passed at every corner.\n");
+    } else {
+        report.push_str(&format!("Left out of the routes because they missed: {}.\n", misses.join(", ")));
+    }
+    output::write_atomic(&PathBuf::from("build/out/report.md"), &report)?;
+    for miss in &misses {
+        eprintln!("miss: {miss}");
+    }
+    Ok(misses.is_empty())
+}

@@ -1,0 +1,119 @@
+use crate::network::Network;
+
+pub fn node_name(network: &Network, node: usize) -> String {
+    network.nodes[node].name.replace(':', "_")
+}
+
+pub fn subckt_name(net: &str) -> String {
+    format!("route_{}", net.replace(':', "_"))
+}
+
+/// Nets joined by coupling capacitors, each group in order of its first net.
+pub fn coupled_groups(network: &Network) -> Vec<Vec<usize>> {
+    let mut parent: Vec<usize> = (0..network.nets.len()).collect();
+    fn root(parent: &mut Vec<usize>, mut x: usize) -> usize {
+        while parent[x] != x {
+            parent[x] = parent[parent[x]];
+            x = parent[x];
+        }
+        x
+    }
+    for c in &network.capacitors {
+        if let Some(b) = c.b {
+            let (x, y) = (root(&mut parent, network.nodes[c.a].net), root(&mut parent, network.nodes[b].net));
+            if x != y {
+                parent[x.max(y)] = x.min(y);
+            }
+        }
+    }
+    let mut groups: Vec<Vec<usize>> = Vec::new();
+    let mut slot = vec![usize::MAX; network.nets.len()];
+    for net in 0..network.nets.len() {
+        let r = root(&mut parent, net);
+        if slot[r] == usize::MAX {
+            slot[r] = groups.len();
+            groups.push(Vec::new());
+        }
+        groups[slot[r]].push(net);
+    }
+    groups
+}
+
+/// Ports of a group: each net's driver, then its far ends, net by net.
+pub fn ports(network: &Network, group: &[usize]) -> Vec<usize> {
+    let mut list = Vec::new();
+    for &net in group {
+        list.push(network.nets[net].driver);
+        list.extend(network.nets[net].far_ends.iter().copied());
+    }
+    list
+}
+
+/// One subcircuit for a group of coupled routes, so that each coupling
+/// capacitor appears once when several routes are placed together.
+pub fn write_group(network: &Network, group: &[usize]) -> String {
+    let mut text = String::new();
+    let port_names: Vec<String> = ports(network, group).iter().map(|&n| node_name(network, n)).collect();
+    text.push_str(&format!(".subckt {} {}\n", subckt_name(&network.nets[group[0]].name), port_names.join(" ")));
+    let inside = |node: usize| group.contains(&network.nodes[node].net);
+    let mut count = 0;
+    for r in network.resistors.iter().filter(|r| inside(r.a)) {
+        count += 1;
+        text.push_str(&format!("R{count} {} {} {:.12e}\n", node_name(network, r.a), node_name(network, r.b), r.ohms));
+    }
+    count = 0;
+    for c in network.capacitors.iter().filter(|c| inside(c.a)) {
+        count += 1;
+        let other = c.b.map(|b| node_name(network, b)).unwrap_or_else(|| "0".into());
+        text.push_str(&format!("C{count} {} {other} {:.12e}\n", node_name(network, c.a), c.farads));
+    }
+    text.push_str(".ends\n");
+    text
+}
+
+pub fn write_all(network: &Network) -> String {
+    coupled_groups(network).iter().map(|group| write_group(network, group)).collect::<Vec<_>>().join("\n")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn pair() -> Network {
+        // routes v and n, 100 fF each to ground and 100 fF between them
+        let mut network = Network::default();
+        for name in ["v", "n"] {
+            let net = network.add_net(name);
+            let d = network.add_node(net, &format!("{name}:0"));
+            let f = network.add_node(net, &format!("{name}:1"));
+            network.nets[net].driver = d;
+            network.nets[net].far_ends = vec![f];
+            network.resistor(d, f, 100.0);
+            network.ground_cap(f, 100e-15);
+        }
+        network.cap(1, 3, 100e-15);
+        network
+    }
+
+    #[test]
+    fn coupled_routes_share_one_subckt_with_each_capacitor_once() {
+        let text = write_all(&pair());
+        assert_eq!(text.matches(".subckt").count(), 1);
+        assert!(text.starts_with(".subckt route_v v_0 v_1 n_0 n_1\n"), "{text}");
+        // v sees 100 fF to ground and 100 fF to n, 200 fF in all
+        let caps: f64 = text.lines().filter(|l| l.starts_with('C') && l.contains("v_1")).map(|l| l.split_whitespace().last().unwrap().parse::<f64>().unwrap()).sum();
+        assert!((caps - 200e-15).abs() < 1e-24, "{caps}");
+    }
+
+    #[test]
+    fn uncoupled_routes_get_a_subckt_each() {
+        let mut network = pair();
+        network.capacitors.pop();
+        assert_eq!(write_all(&network).matches(".subckt").count(), 2);
+    }
+
+    #[test]
+    fn no_multiplier_is_written() {
+        assert!(!write_all(&pair()).contains("m="));
+    }
+}

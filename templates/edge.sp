@@ -1,0 +1,4 @@
+* far end {{edge}}
+{{alters}}
+tran {{step}} {{stop}}
+{{measures}}

@@ -1,0 +1,4 @@
+v{{net}} in_{{net}} 0 pwl({{ramp}})
+x{{net}}_driver {{pins}} {{cell}}
+x{{net}}_route drv_{{net}} far_{{net}} {{route}}
+c{{net}}_load far_{{net}} 0 {{load}}

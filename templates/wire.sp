@@ -1,0 +1,14 @@
+* oxbow-reduce {{title}}
+{{models}}
+.include {{cells}}
+.options reltol=1e-4
+
+vpwr vpwr 0 {{vdd}}
+
+{{routes}}
+{{nets}}
+.control
+save {{saves}}
+{{edges}}
+.endc
+.end

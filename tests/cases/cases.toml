@@ -1,0 +1,69 @@
+# ladder class: minimum-width met1 from Magic's per-micron values
+# every net counts as held out until calibration splits them; the role
+# column is the split that calibration will use
+
+[reduction]
+threshold_ps = 4.0
+
+[[driver]]
+cell = "sky130_fd_sc_hd__buf_8"
+input = "A"
+output = "X"
+inverting = false
+
+[[driver]]
+cell = "sky130_fd_sc_hd__inv_2"
+input = "A"
+output = "Y"
+inverting = true
+
+[[case]]
+name = "ladder_m1_l200"
+class = "ladder"
+form = "uniform"
+layer = "met1"
+width_um = 0.14
+length_um = 200
+load_ff = 5
+slew_ps = 50
+role = "fit"
+ci = false
+
+[[case]]
+name = "ladder_m1_l1000"
+class = "ladder"
+form = "uniform"
+layer = "met1"
+width_um = 0.14
+length_um = 1000
+load_ff = 10
+slew_ps = 80
+role = "fit"
+ci = false
+
+[[case]]
+name = "ladder_m1_l2000"
+class = "ladder"
+form = "uniform"
+layer = "met1"
+width_um = 0.14
+length_um = 2000
+load_ff = 1
+slew_ps = 20
+role = "held_out"
+ci = true
+
+[[case]]
+name = "ladder_m1_strap_l2000"
+class = "ladder"
+form = "strapped"
+layer = "met1"
+width_um = 0.14
+partner_width_um = 0.28
+length_um = 2000
+strap_pitch_um = 500
+strap_length_um = 1.0
+load_ff = 5
+slew_ps = 50
+role = "held_out"
+ci = true
