@@ -44,7 +44,12 @@ fn included_path(line: &str) -> Option<String> {
     let lower = line.trim_start().to_ascii_lowercase();
     let rest = ["include", "inc", "lib"].iter().find_map(|card| lower.strip_prefix(&format!(".{card} ")).map(|_| card.len() + 2))?;
     let argument = line.trim_start()[rest..].trim();
-    let path = argument.split_whitespace().next()?;
+    let words: Vec<&str> = argument.split_whitespace().collect();
+    // `.lib NAME` opens a section; only `.lib FILE SECTION` reads a file
+    if lower.starts_with(".lib ") && words.len() < 2 {
+        return None;
+    }
+    let path = words.first()?;
     Some(path.trim_matches(|c| c == '"' || c == '\'').to_string())
 }
 
@@ -86,6 +91,13 @@ mod tests {
         assert_eq!(key("a"), key("b"));
         assert_ne!(key("a"), key("c"));
         std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn library_section_header_is_not_a_file() {
+        assert_eq!(included_path(".lib tt"), None);
+        assert_eq!(included_path(".lib /k/models.lib tt").as_deref(), Some("/k/models.lib"));
+        assert_eq!(included_path(".include 'cells.spice'").as_deref(), Some("cells.spice"));
     }
 
     #[test]

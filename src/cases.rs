@@ -38,6 +38,15 @@ pub enum Role {
     HeldOut,
 }
 
+impl Role {
+    pub fn name(self) -> &'static str {
+        match self {
+            Role::Fit => "fit",
+            Role::HeldOut => "held_out",
+        }
+    }
+}
+
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
 #[serde(rename_all = "snake_case")]
 pub enum Form {

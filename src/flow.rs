@@ -251,6 +251,21 @@ pub struct Figures {
     pub grown_networks: usize,
 }
 
+impl Figures {
+    /// The bench's `name = number` lines; the ppm figures in full precision,
+    /// since signoff compares them as printed.
+    pub fn lines(&self) -> Vec<String> {
+        vec![
+            format!("heldout_delay_ratio = {:.6}", self.heldout_delay_ratio),
+            format!("heldout_slew_ratio = {:.6}", self.heldout_slew_ratio),
+            format!("nonpositive_elements = {}", self.nonpositive_elements),
+            format!("cap_conservation_ppm = {:e}", self.cap_conservation_ppm),
+            format!("dc_resistance_ppm = {:e}", self.dc_resistance_ppm),
+            format!("grown_networks = {}", self.grown_networks),
+        ]
+    }
+}
+
 /// Sign-off figures; every net counts as held out until calibration splits them.
 pub fn figures(prepared: &[Prepared], comparisons: &[Comparison]) -> Result<Figures, String> {
     if comparisons.is_empty() {
@@ -295,6 +310,23 @@ mod tests {
             assert_eq!(figures.heldout_delay_ratio, 0.8);
             assert_eq!(figures.heldout_slew_ratio, 0.9);
         }
+    }
+
+    fn printed(figures: &Figures, name: &str) -> f64 {
+        let line = figures.lines().into_iter().find(|l| l.starts_with(&format!("{name} = "))).unwrap();
+        line.split(" = ").nth(1).unwrap().parse().unwrap()
+    }
+
+    #[test]
+    fn ppm_figures_print_without_rounding() {
+        let mut figures = Figures { heldout_delay_ratio: 0.5, heldout_slew_ratio: 0.5, nonpositive_elements: 0, cap_conservation_ppm: 1e-6, dc_resistance_ppm: 1.000001, grown_networks: 0 };
+        assert_eq!(printed(&figures, "cap_conservation_ppm"), 1e-6);
+        assert!(printed(&figures, "dc_resistance_ppm") > 1.0);
+        figures.cap_conservation_ppm = 0.9999999;
+        assert!(printed(&figures, "cap_conservation_ppm") < 1.0);
+        // a ratio just past 1 stays past 1 at six decimals
+        figures.heldout_delay_ratio = 1.000001;
+        assert!(printed(&figures, "heldout_delay_ratio") > 1.0);
     }
 
     #[test]

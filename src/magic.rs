@@ -132,3 +132,48 @@ pub fn per_micron(layer: &str, width_um: f64, style: &str) -> Result<PerMicron, 
     cache::put("magic", &key, &format!("{:e} {:e}\n", value.ohms, value.farads))?;
     Ok(value)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Sheet resistance in ohm per square of a layer's `resist` line under
+    /// one variant of the tech file's ngspice extract style.
+    fn sheet_resistance(tech: &str, layer: &str, variant: &str) -> Option<f64> {
+        let mut active = false;
+        let mut in_style = false;
+        for line in tech.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match words.as_slice() {
+                ["style", "ngspice", ..] => in_style = true,
+                ["style", ..] => in_style = false,
+                ["variants", list] if in_style => active = *list == "*" || list.split(',').any(|v| v == variant),
+                ["resist", types, value] if in_style && active && types.ends_with(&format!("/{layer}")) => return value.parse::<f64>().ok().map(|m| m / 1000.0),
+                _ => {}
+            }
+        }
+        None
+    }
+
+    #[test]
+    fn sheet_resistance_is_read_per_variant() {
+        let tech = "extract\n style ngspice variants (),(hrhc)\n variants ()\n resist (allm1)/metal1 125\n variants (hrhc)\n resist (allm1)/metal1 145\nend\n";
+        assert_eq!(sheet_resistance(tech, "metal1", "()"), Some(0.125));
+        assert_eq!(sheet_resistance(tech, "metal1", "(hrhc)"), Some(0.145));
+        assert_eq!(sheet_resistance(tech, "metal2", "()"), None);
+    }
+
+    /// Magic's per-micron resistance of minimum-width met1 is the tech file's
+    /// sheet resistance times one square per width, at each corner's style.
+    #[test]
+    fn met1_resistance_is_sheet_resistance_times_squares() {
+        let tech = std::fs::read_to_string(pdk_file("libs.tech/magic/sky130A.tech").unwrap()).unwrap();
+        for (style, variant) in [("ngspice()", "()"), ("ngspice(hrhc)", "(hrhc)"), ("ngspice(lrlc)", "(lrlc)")] {
+            let sheet = sheet_resistance(&tech, "metal1", variant).unwrap();
+            let width = 0.14;
+            let hand = sheet / width;
+            let extracted = per_micron("met1", width, style).unwrap().ohms;
+            assert!(((extracted - hand) / hand).abs() < 0.01, "{style}: Magic {extracted} ohm/um, sheet {sheet} ohm/sq over {width} um gives {hand}");
+        }
+    }
+}

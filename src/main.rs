@@ -99,12 +99,9 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
         }
     }
     let figures = flow::figures(&prepared, &comparisons)?;
-    println!("heldout_delay_ratio = {:.6}", figures.heldout_delay_ratio);
-    println!("heldout_slew_ratio = {:.6}", figures.heldout_slew_ratio);
-    println!("nonpositive_elements = {}", figures.nonpositive_elements);
-    println!("cap_conservation_ppm = {:e}", figures.cap_conservation_ppm);
-    println!("dc_resistance_ppm = {:e}", figures.dc_resistance_ppm);
-    println!("grown_networks = {}", figures.grown_networks);
+    for line in figures.lines() {
+        println!("{line}");
+    }
     Ok(())
 }
 

@@ -51,6 +51,7 @@ impl Network {
         self.nodes.len() - 1
     }
 
+    #[cfg(test)]
     pub fn node_id(&self, name: &str) -> Option<NodeId> {
         self.nodes.iter().position(|n| n.name == name)
     }

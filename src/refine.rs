@@ -48,8 +48,7 @@ pub fn refine(case: &Case, units: &[PerMicron], folder: &Path) -> Result<Refined
     let mut networks = Vec::new();
     let mut levels = Vec::new();
     let mut sections = 8;
-    let mut last_error = String::new();
-    loop {
+    let last_error = loop {
         match ladder::build(case, units, sections) {
             Ok(network) => {
                 let far = network.nets[0].far_ends[0];
@@ -59,12 +58,9 @@ pub fn refine(case: &Case, units: &[PerMicron], folder: &Path) -> Result<Refined
                 networks.push(network);
                 sections *= 2;
             }
-            Err(error) => {
-                last_error = error;
-                break;
-            }
+            Err(error) => break error,
         }
-    }
+    };
     if levels.len() < 2 {
         return Err(format!("case {}: fewer than two refinement levels fit: {last_error}", case.name));
     }

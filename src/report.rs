@@ -50,14 +50,16 @@ pub fn write_outputs(table: &CaseTable, corners: &[(Setup, Vec<Prepared>, Vec<Co
     let mut misses = Vec::new();
     for (setup, prepared, comparisons) in corners {
         report.push_str(&format!("## Corner {}\n\n", setup.corner));
-        report.push_str("| Case | Nodes | Section (um) | Reduced nodes | Elements | Reduced elements | Checks |\n| --- | --- | --- | --- | --- | --- | --- |\n");
+        report.push_str("| Case | Role | Nodes | Section (um) | Eliminated | Reduced nodes | Elements | Reduced elements | Checks |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n");
         let mut texts = Vec::new();
         for item in prepared {
             report.push_str(&format!(
-                "| {} | {} | {:.2} | {} | {} | {} | {} |\n",
+                "| {} | {} | {} | {:.2} | {} | {} | {} | {} | {} |\n",
                 item.case.name,
+                item.case.role.name(),
                 item.refined.network.nodes.len(),
                 item.refined.section_um(&item.case),
+                item.reduction.eliminated,
                 item.reduction.network.nodes.len(),
                 item.refined.network.element_count(),
                 item.reduction.network.element_count(),
@@ -69,15 +71,31 @@ pub fn write_outputs(table: &CaseTable, corners: &[(Setup, Vec<Prepared>, Vec<Co
                 misses.push(format!("{} {}", setup.corner, item.case.name));
             }
         }
-        report.push_str("\n| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n");
+        report.push_str("\nRefinement: sections, nodes, D2M and ideal-step far-end delay at each level; the marked level is the one kept.\n\n| Case | Sections | Nodes | D2M (ps) | Step delay (ps) | Kept |\n| --- | --- | --- | --- | --- | --- |\n");
+        for item in prepared {
+            for (index, level) in item.refined.levels.iter().enumerate() {
+                report.push_str(&format!(
+                    "| {} | {} | {} | {:.4} | {:.4} | {} |\n",
+                    item.case.name,
+                    level.sections,
+                    level.nodes,
+                    level.d2m * 1e12,
+                    level.step_delay * 1e12,
+                    if index == item.refined.reached { "yes" } else { "" }
+                ));
+            }
+        }
+        report.push_str("\nDelay is driver input to far end, wire delay driver output to far end, both at half the supply.\n\n| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Reference wire (ps) | Reduced wire (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n");
         for row in comparisons {
             report.push_str(&format!(
-                "| {} | {} | {} | {:.3} | {:.3} | {:.4} | {:.3} | {:.3} | {:.4} |\n",
+                "| {} | {} | {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.4} | {:.3} | {:.3} | {:.4} |\n",
                 row.case,
                 row.driver,
                 row.edge.name(),
                 row.reference.delay * 1e12,
                 row.reduced.delay * 1e12,
+                row.reference.wire * 1e12,
+                row.reduced.wire * 1e12,
                 row.delay_ratio,
                 row.reference.slew * 1e12,
                 row.reduced.slew * 1e12,

@@ -1,0 +1,62 @@
+# oxbow-reduce
+
+oxbow-reduce reduces the RC networks of long sky130 routes with TICER node elimination and proves, at every corner, that the reduced network still times like the unreduced one. The unreduced network is the reference. Each reduced network is simulated in ngspice behind the same sky130_fd_sc_hd driver as its reference, and a net whose far-end delay misses the bound is left out of the written routes and named in the report.
+
+The reduction is the topological TICER elimination described in Calibrating Reduced Order Parasitic Models, section Krylov Subspace Projection for Interconnect Networks. A verbatim copy of the article is kept in doc/reference.
+
+## Set-up and use
+
+The main job runs every case of tests/cases/cases.toml at tt, ss and ff:
+
+    cargo run --release --locked -- run
+
+The tests:
+
+    cargo test --release --locked
+
+Both commands build everything they need. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes) and `report.md` (node and element counts, refinement levels, checks, delays and slews of every case, driver and edge).
+
+A single network is reduced with
+
+    cargo run --release --locked -- reduce NETLIST --driver NODE --far-end NODE -o OUT.sp
+
+where `--driver` names the node that the driving cell's output joins and `--far-end` (repeatable) names each far-end point. Both are kept through the reduction, and a netlist in which either is missing is rejected.
+
+## Commands
+
+| Command | Does |
+| --- | --- |
+| `run` | every committed case at tt, ss and ff, with the kit's combined model library loaded once per deck |
+| `bench` | the sign-off bench: the CI sample at the corner that `signoff` sets, printing `name = number` figures |
+| `reduce` | one RC netlist in, one reduced SPICE subcircuit out |
+
+## Method in this release
+
+| Stage | What is built |
+| --- | --- |
+| Reference | ladder class only: minimum-width met1 lines of 0.2, 1 and 2 mm and a strapped 2 mm line, built from Magic's per-micron R and C at the corner's style, refined until a halving of the section moves D2M and the ideal-step delay by less than 0.1% (at most 400 nodes) |
+| Reduction | TICER with one fixed threshold (4 ps), parallel elements merged as they are created |
+| Checks | every created element greater than zero, total capacitance and port-to-port DC resistance within 1 ppm, element count smaller than the reference's |
+| Simulation | sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__inv_2 from the kit's plain cell netlists, trap integration, one transient per edge, window from each driver's effective resistance |
+
+Everything not yet built is listed in signoff/pending.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. CI runs
+
+    bash .ci/run
+
+which runs the tests, prints signoff/pending, fails if an accuracy row stands on it, and then runs `signoff run signoff/oxbow.toml` whole. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
+
+## Tools and packages
+
+| Needed | Version used |
+| --- | --- |
+| Rust (edition 2024) | 1.95 |
+| Magic | 8.3.629 |
+| ngspice | 45 |
+| sky130A kit | in `$PDK_ROOT` |
+| signoff | on `PATH` |
+
+Crates from crates.io: nalgebra, nom, rayon, clap, serde, toml and sha2.
