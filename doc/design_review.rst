@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed once before design work, and a second set of cases was
+read off the plan and the specification later. Each row gives the failing
+case, its severity, what the design does about it, and the test or run that
+covers it. A part that is not built yet names its row of signoff/pending.
+
+Figures quoted below come from ``bash .ci/run`` on a fresh clone with 2 cores
+(``taskset -c 0,1``) and from ``cargo run --release -- run``, both on the
+design as it stands after the ladder step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - A simulation window of ten wire Elmore delays ignores the driver, so a
+       weak cell on a 1 mm line crosses 50% after the deck has stopped, the
+       measure fails and heldout_delay has no value.
+     - high
+     - The window is ten times the wire Elmore delay plus the driver's
+       effective resistance times the total capacitance, load included. The
+       resistance comes from the tool's own ngspice run of each driver into
+       two lumped loads, once per corner and edge, and is cached by the deck's
+       content. Each edge is its own transient. A far end more than 1% of the
+       supply from its rail doubles the window, at most three times, and then
+       fails the deck.
+     - ``signoff run``: every delay measured at tt, ss and ff for buf_8 and
+       inv_2. The four weaker drivers wait on ``scope:driver:*``.
+   * - R2
+     - On a tree every flipped resistor is a bridge, so ngspice stops with
+       "Timestep too small" and the fault is counted as a crash.
+     - high
+     - The ladder class holds a strapped 2 mm line (0.14 um and 0.28 um lines
+       joined every 500 um). The negative_resistor patch flips the first
+       resistor created at a driver port, which lands in parallel with a
+       stronger positive one, so the network stays stable.
+     - faults check of ``signoff run``: caught by heldout_delay at 1.98 to
+       2.66 with no ngspice error (see the catch margins document). Unit test
+       ``zero_and_negative_created_elements_are_named``.
+   * - R3
+     - TICER keeps the Elmore delay, so dropping every internal node moves
+       only the higher moments and is missed on a 1 mm line.
+     - high
+     - The held-out minimum-width 2 mm line with 1 fF load and 20 ps input
+       slew is in the CI sample. The catch margin of each fault is recorded.
+     - faults check: over_elimination caught at 1.14 (ss) to 1.27 (ff). The
+       ss margin is thin.
+   * - R4
+     - OpenSTA with the kit's Liberty against ngspice with the plain cell
+       netlist differs by 12% to 13% before any wire error.
+     - high
+     - Not built. Decks use the kit's plain cell netlists in this step and
+       nothing is compared with OpenSTA.
+     - ``scope:driver:extracted``, ``scope:sta:opensta``
+   * - R5
+     - Floating fill tiles break capacitance conservation and OpenSTA's
+       reading of the SPEF.
+     - high
+     - Not built.
+     - ``scope:class:fill``
+   * - R6
+     - Round-off ppm figures near 1e-6 are read by signoff as a value missing
+       its unit prefix.
+     - high
+     - The bench prints the two ppm figures with full precision and
+       signoff/oxbow.toml lists them in ``as_printed``.
+     - Unit test ``ppm_figures_print_without_rounding`` (1e-6 and 1.000001 ppm
+       through the bench's lines). ``signoff run`` read 3.5e-10 to 8.3e-10 ppm
+       and 3.9e-8 to 8.1e-8 ppm.
+   * - R7
+     - The windowing rule accepts zero coupling and slow tails.
+     - high
+     - Not built.
+     - ``scope:study:windowing``
+   * - R8
+     - Elmore delay of a uniform ladder does not change with the number of
+       sections, so refinement on it stops at one section.
+     - high
+     - Refinement starts at eight sections and halves until D2M and an
+       ngspice ideal-step far-end delay both move by less than 0.1%. A net
+       that would need more than 400 nodes fails.
+     - Unit tests ``both_figures_must_settle``,
+       ``move_just_past_tolerance_does_not_settle``,
+       ``node_limit_just_past_fails``, ``single_rc_step_delay_is_rc_ln2``.
+       ``oxbow-reduce run`` kept 32 sections (33 nodes) on the 2 mm line.
+   * - R9
+     - Sign-off with its faults re-runs Magic and every deck in each copy and
+       exceeds the CI budget.
+     - high
+     - Magic's per-micron values and each driver's resistance are cached in
+       build/cache by content (script or deck with every included file, tech
+       file, tool version), never by path. Simulated wire decks are not cached
+       yet, and gear is not run, so no second method is in the budget.
+     - ``key_follows_content_not_path``,
+       ``library_section_header_is_not_a_file``. CI on a fresh clone took
+       118 s on 2 cores. ``scope:cache:decks``, ``scope:method:gear``
+   * - R10
+     - Decks that keep every node at a fine global step take 40 to 100 s and
+       up to 1.6 GB each, and signoff multiplies the workers.
+     - high
+     - Decks save only the input, driver output and far end of each net. The
+       input ramp carries extra breakpoints so the step is fine only while it
+       moves. The bench runs with ``--jobs 1``. References are 33 to 64 nodes.
+     - ``signoff run`` spec phase 24 s and faults phase 32 s on 2 cores.
+   * - R11
+     - Step 1 was several issues of work and could not land in parts.
+     - medium
+     - Step 1 is the method through sign-off on the ladder class, whose R and
+       C come from Magic's flat extraction of a straight line. Magic's
+       reference for layout classes is the next step.
+     - ``scope:class:bus``, ``scope:class:crossing``,
+       ``scope:class:via_chain``, ``scope:class:fill``
+   * - S1
+     - Two coupled routes written as one subcircuit each count their coupling
+       twice when both are placed. With 100 fF to ground each and 100 fF
+       between them, a 10 kohm source gave 2.080 ns instead of 1.387 ns in
+       ngspice (hand values 2.079 and 1.386 ns).
+     - high
+     - The writer puts each group of coupled routes in one subcircuit with
+       every coupling capacitor once. No bench case drives two coupled routes
+       yet.
+     - Unit test
+       ``coupled_routes_share_one_subckt_with_each_capacitor_once``.
+       ``scope:coupled:two_driven_routes``
+   * - S2
+     - Without merging of parallel elements, eliminating the three inner
+       nodes of a four-resistor chain leaves one resistor and 10 to 12
+       capacitors, and reduced files grow.
+     - medium
+     - Each created element is checked for sign and then added to any element
+       already in parallel with it. The bench prints grown_networks, the
+       number of nets whose reduced network does not have fewer elements than
+       its reference, with a limit of 0.
+     - Unit tests ``chain_collapses_to_one_resistor_and_two_capacitors``,
+       ``net_that_did_not_shrink_is_named``. ``signoff run``: grown_networks 0
+       at every corner.
+   * - S3
+     - In the user's netlist the port is the far end and the driver joins an
+       internal node, which TICER may eliminate.
+     - high
+     - ``oxbow-reduce reduce`` takes the driver node and every far-end point
+       by name, keeps them, and rejects a netlist in which one is missing or
+       unreached.
+     - Unit tests ``port_at_far_end_with_internal_driver``,
+       ``unknown_terminal_is_named``, ``empty_far_ends_fail``. Netlists made
+       by Magic's ext2spice wait on ``scope:reduce:ext2spice``.
