@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed once before design work, and a second set of cases was
-read off the plan and the specification later. Each row gives the failing
-case, its severity, what the design does about it, and the test or run that
-covers it. A part that is not built yet names its row of signoff/pending.
+Rows R1 to R11 answer the findings recorded against the plan before design
+work, and rows S1 to S3 answer three cases read off the plan and the
+specification afterwards. Each row gives the failing case, its severity, what
+the design does about it, and the test or run that covers it. A part that is not built yet names its row of signoff/pending.
 
 Figures quoted below come from ``bash .ci/run`` on a fresh clone with 2 cores
 (``taskset -c 0,1``) and from ``cargo run --release -- run``, both on the
@@ -120,14 +120,16 @@ design as it stands after the ladder step.
    * - S1
      - Two coupled routes written as one subcircuit each count their coupling
        twice when both are placed. With 100 fF to ground each and 100 fF
-       between them, a 10 kohm source gave 2.080 ns instead of 1.387 ns in
-       ngspice (hand values 2.079 and 1.386 ns).
+       between them, a 10 kohm source gives 2.08 ns instead of 1.39 ns
+       (10 kohm times 300 fF and 200 fF, times ln 2).
      - high
      - The writer puts each group of coupled routes in one subcircuit with
        every coupling capacitor once. No bench case drives two coupled routes
        yet.
-     - Unit test
-       ``coupled_routes_share_one_subckt_with_each_capacitor_once``.
+     - Unit tests
+       ``coupled_routes_share_one_subckt_with_each_capacitor_once`` and
+       ``coupled_group_delay_matches_hand_calculation`` (the written group in
+       ngspice within 2% of 10.1 kohm times 200 fF times ln 2).
        ``scope:coupled:two_driven_routes``
    * - S2
      - Without merging of parallel elements, eliminating the three inner

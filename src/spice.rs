@@ -105,6 +105,21 @@ mod tests {
         assert!((caps - 200e-15).abs() < 1e-24, "{caps}");
     }
 
+    /// The written group placed once: v through 10 kohm sees 200 fF, not the
+    /// 300 fF that a second copy of the coupling would give.
+    #[test]
+    fn coupled_group_delay_matches_hand_calculation() {
+        let deck = format!(
+            "* coupled group\n{}\nvin in 0 pwl(0 0 1e-15 1)\nrsrc in v0 10k\nxgroup v0 v1 0 n1 route_v\n.control\ntran 1p 10n\nmeas tran delay when v(v1)=0.5 rise=1\n.endc\n.end\n",
+            write_all(&pair())
+        );
+        let folder = std::env::temp_dir().join(format!("oxbow-group-test-{}", std::process::id()));
+        let delay = crate::ngspice::run(&deck, &folder, &["delay".to_string()]).unwrap()["delay"];
+        let hand = 10.1e3 * 200e-15 * std::f64::consts::LN_2;
+        assert!(((delay - hand) / hand).abs() < 0.02, "{delay} against {hand}");
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
     #[test]
     fn uncoupled_routes_get_a_subckt_each() {
         let mut network = pair();
