@@ -1,7 +1,7 @@
 * oxbow-reduce {{title}}
 {{models}}
 .include {{cells}}
-.options reltol=1e-4
+.options reltol=1e-4 method=trap
 
 vpwr vpwr 0 {{vdd}}
 
