@@ -32,7 +32,10 @@ design as it stands after the ladder step.
        supply from its rail doubles the window, at most three times, and then
        fails the deck.
      - ``signoff run``: every delay measured at tt, ss and ff for buf_8 and
-       inv_2. The four weaker drivers wait on ``scope:driver:*``.
+       inv_2. Unit tests ``window_doubles_until_the_far_end_settles`` and
+       ``window_needing_a_fourth_doubling_fails_naming_the_net`` run a 1 ns RC
+       behind an ideal step. The four weaker drivers wait on
+       ``scope:driver:*``.
    * - R2
      - On a tree every flipped resistor is a bridge, so ngspice stops with
        "Timestep too small" and the fault is counted as a crash.
@@ -152,4 +155,4 @@ design as it stands after the ladder step.
        unreached.
      - Unit tests ``port_at_far_end_with_internal_driver``,
        ``unknown_terminal_is_named``, ``empty_far_ends_fail``. Netlists made
-       by Magic's ext2spice wait on ``scope:reduce:ext2spice``.
+       by Magic's ext2spice wait on ``scope:reduce:user_extraction``.

@@ -106,10 +106,20 @@ pub fn parse(text: &str, origin: &str) -> Result<CaseTable, String> {
     if table.drivers.is_empty() {
         return Err(format!("{origin}: no [[driver]] is listed"));
     }
-    if !(table.reduction.threshold_ps > 0.0) {
-        return Err(format!("{origin}: reduction.threshold_ps must be above zero"));
+    if let Err(error) = threshold(table.reduction.threshold_ps) {
+        let line = text.lines().position(|l| l.trim_start().starts_with("threshold_ps")).map(|n| n + 1).unwrap_or(0);
+        return Err(format!("{origin}:{line}: reduction.threshold_ps: {error}"));
     }
     Ok(table)
+}
+
+/// A time-constant threshold in ps, finite and above zero.
+pub fn threshold(value: f64) -> Result<f64, String> {
+    if value.is_finite() && value > 0.0 {
+        Ok(value)
+    } else {
+        Err(format!("{value} is not a threshold; it must be a finite number of ps above zero"))
+    }
 }
 
 fn validate(case: &Case) -> Result<(), String> {
@@ -203,6 +213,25 @@ ci = true
     fn unknown_class_fails() {
         let text = GOOD.replace("class = \"ladder\"", "class = \"nokit\"");
         assert!(parse(&text, "cases.toml").unwrap_err().contains("nokit"));
+    }
+
+    #[test]
+    fn threshold_must_be_finite_and_positive() {
+        for bad in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY, 0.0, -0.0, -5.0] {
+            assert!(threshold(bad).is_err(), "{bad}");
+        }
+        let least = f64::from_bits(1);
+        assert_eq!(threshold(least), Ok(least));
+        assert_eq!(threshold(4.0), Ok(4.0));
+    }
+
+    #[test]
+    fn table_threshold_names_line() {
+        for bad in ["nan", "inf", "0.0", "-5.0"] {
+            let text = GOOD.replace("threshold_ps = 1.0", &format!("threshold_ps = {bad}"));
+            let error = parse(&text, "cases.toml").unwrap_err();
+            assert!(error.starts_with("cases.toml:3: reduction.threshold_ps"), "{error}");
+        }
     }
 
     #[test]

@@ -159,28 +159,60 @@ pub fn simulate(setup: &Setup, driver: &Driver, resistance: &BTreeMap<Edge, f64>
 
     let name = format!("{}_{}", driver.cell.trim_start_matches("sky130_fd_sc_hd__"), kind.name());
     let folder = run_root(setup).join("wire").join(&name);
+    let mut settle = Vec::new();
+    for (index, item) in prepared.iter().enumerate() {
+        for edge in Edge::BOTH {
+            let rail = match edge {
+                Edge::Rise => setup.vdd,
+                Edge::Fall => 0.0,
+            };
+            settle.push(Settle { label: format!("{} {}", item.case.name, edge.name()), measure: format!("end_{}_{}", edge.name(), tag(index)), rail });
+        }
+    }
+    let render = |window: f64| {
+        let title = format!("{} {} {} window {window:e}", setup.corner, driver.cell, kind.name());
+        decks::wire_deck(setup, driver, &nets, &routes, window, &title)
+    };
+    let (values, _) = run_settled(&folder, setup.vdd, window, render, &settle)?;
+
+    let mut results = Vec::new();
+    for (index, item) in prepared.iter().enumerate() {
+        for edge in Edge::BOTH {
+            let get = |quantity: &str| values[&format!("{quantity}_{}_{}", edge.name(), tag(index))];
+            results.push((item.case.name.clone(), edge, Timing { delay: get("delay"), slew: get("slew"), wire: get("wire") }));
+        }
+    }
+    Ok(results)
+}
+
+/// A far-end voltage measured at the end of the window, and its final rail.
+pub struct Settle {
+    pub label: String,
+    pub measure: String,
+    pub rail: f64,
+}
+
+/// Runs a deck, doubling its window until every far end has settled.
+pub fn run_settled(
+    folder: &Path,
+    vdd: f64,
+    mut window: f64,
+    render: impl Fn(f64) -> Result<(String, Vec<String>), String>,
+    settle: &[Settle],
+) -> Result<(BTreeMap<String, f64>, usize), String> {
     let mut doublings = 0;
     loop {
-        let title = format!("{} {} {} window {window:e}", setup.corner, driver.cell, kind.name());
-        let (deck, expected) = decks::wire_deck(setup, driver, &nets, &routes, window, &title)?;
-        let values = ngspice::run(&deck, &folder, &expected)?;
+        let (deck, expected) = render(window)?;
+        let values = ngspice::run(&deck, folder, &expected)?;
         let mut unsettled = Vec::new();
-        let mut results = Vec::new();
-        for (index, item) in prepared.iter().enumerate() {
-            for edge in Edge::BOTH {
-                let get = |quantity: &str| values[&format!("{quantity}_{}_{}", edge.name(), tag(index))];
-                let rail = match edge {
-                    Edge::Rise => setup.vdd,
-                    Edge::Fall => 0.0,
-                };
-                if (get("end") - rail).abs() > SETTLE_SHARE * setup.vdd {
-                    unsettled.push(format!("{} {} at {:.4} V", item.case.name, edge.name(), get("end")));
-                }
-                results.push((item.case.name.clone(), edge, Timing { delay: get("delay"), slew: get("slew"), wire: get("wire") }));
+        for point in settle {
+            let end = *values.get(&point.measure).ok_or_else(|| format!("{}/deck.sp: no measure {}", folder.display(), point.measure))?;
+            if !((end - point.rail).abs() <= SETTLE_SHARE * vdd) {
+                unsettled.push(format!("{} at {end:.4} V", point.label));
             }
         }
         if unsettled.is_empty() {
-            return Ok(results);
+            return Ok((values, doublings));
         }
         if doublings == MAX_DOUBLINGS {
             return Err(format!("{}/deck.sp: far end not settled after {MAX_DOUBLINGS} doublings of the window: {}", folder.display(), unsettled.join(", ")));
@@ -288,6 +320,39 @@ pub fn figures(prepared: &[Prepared], comparisons: &[Comparison]) -> Result<Figu
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // 1 kohm into 1 pF behind an ideal step: settled to 1% after 4.6 ns
+    fn slow_rc(window: f64) -> Result<(String, Vec<String>), String> {
+        let deck = format!(
+            "* slow rc window {window:e}\nvin in 0 pwl(0 0 1e-12 1.8)\nr1 in far 1k\nc1 far 0 1p\n.control\ntran {step:e} {window:e}\nmeas tran end_rise_slow find v(far) at={settle:e}\n.endc\n.end\n",
+            step = window / 2000.0,
+            settle = window - window / 2000.0
+        );
+        Ok((deck, vec!["end_rise_slow".into()]))
+    }
+
+    fn slow_settle() -> Vec<Settle> {
+        vec![Settle { label: "slow_rc rise".into(), measure: "end_rise_slow".into(), rail: 1.8 }]
+    }
+
+    #[test]
+    fn window_doubles_until_the_far_end_settles() {
+        let folder = std::env::temp_dir().join(format!("oxbow-window-test-{}", std::process::id()));
+        // 0.8, 1.6, 3.2, 6.4 ns: only the third doubling settles
+        let (values, doublings) = run_settled(&folder, 1.8, 0.8e-9, slow_rc, &slow_settle()).unwrap();
+        assert_eq!(doublings, 3);
+        assert!((values["end_rise_slow"] - 1.8 * (1.0 - (-6.4f64 * 0.9995).exp())).abs() < 1e-3);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn window_needing_a_fourth_doubling_fails_naming_the_net() {
+        let folder = std::env::temp_dir().join(format!("oxbow-window-fail-test-{}", std::process::id()));
+        // 0.5, 1, 2, 4 ns: still 1.8% short at 4 ns
+        let error = run_settled(&folder, 1.8, 0.5e-9, slow_rc, &slow_settle()).unwrap_err();
+        assert!(error.contains("not settled after 3 doublings") && error.contains("slow_rc rise"), "{error}");
+        std::fs::remove_dir_all(&folder).ok();
+    }
 
     fn row(case: &str, delay_ratio: f64, slew_ratio: f64) -> Comparison {
         Comparison { case: case.into(), driver: "d".into(), edge: Edge::Rise, reference: Timing::default(), reduced: Timing::default(), delay_ratio, slew_ratio }

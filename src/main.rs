@@ -17,7 +17,7 @@ mod spice_reader;
 mod template;
 mod ticer;
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
@@ -58,10 +58,11 @@ enum Command {
         /// far-end points, such as the macro's output pin
         #[arg(long = "far-end", required = true)]
         far_ends: Vec<String>,
-        #[arg(long)]
+        /// time-constant threshold; without it, the threshold of the case table given by --cases
+        #[arg(long, allow_hyphen_values = true)]
         threshold_ps: Option<f64>,
-        #[arg(long, default_value = CASE_TABLE)]
-        cases: PathBuf,
+        #[arg(long)]
+        cases: Option<PathBuf>,
         #[arg(short, long)]
         output: PathBuf,
     },
@@ -123,11 +124,16 @@ fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
     report::write_outputs(&table, &corners)
 }
 
-fn reduce_one(netlist: PathBuf, driver: String, far_ends: Vec<String>, threshold_ps: Option<f64>, cases: PathBuf, output: PathBuf) -> Result<bool, String> {
-    let threshold_ps = match threshold_ps {
-        Some(value) => value,
-        None => cases::load(&cases)?.reduction.threshold_ps,
-    };
+fn reduce_threshold(threshold_ps: Option<f64>, cases: Option<&Path>) -> Result<f64, String> {
+    match (threshold_ps, cases) {
+        (Some(value), _) => cases::threshold(value).map_err(|e| format!("--threshold-ps: {e}")),
+        (None, Some(table)) => Ok(cases::load(table)?.reduction.threshold_ps),
+        (None, None) => Err("no threshold: give one with --threshold-ps, or a case table with --cases whose reduction.threshold_ps is used".into()),
+    }
+}
+
+fn reduce_one(netlist: PathBuf, driver: String, far_ends: Vec<String>, threshold_ps: Option<f64>, cases: Option<PathBuf>, output: PathBuf) -> Result<bool, String> {
+    let threshold_ps = reduce_threshold(threshold_ps, cases.as_deref())?;
     let terminals = spice_reader::Terminals { driver, far_ends };
     let (network, warnings) = spice_reader::read_rc_netlist(&netlist, &terminals)?;
     for warning in &warnings {
@@ -166,6 +172,38 @@ fn main() -> ExitCode {
         Err(error) => {
             eprintln!("error: {error}");
             ExitCode::FAILURE
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reduce_rejects_non_thresholds() {
+        for bad in [f64::NAN, f64::INFINITY, 0.0, -5.0] {
+            let error = reduce_threshold(Some(bad), None).unwrap_err();
+            assert!(error.starts_with("--threshold-ps:"), "{error}");
+        }
+        let least = f64::from_bits(1);
+        assert_eq!(reduce_threshold(Some(least), None), Ok(least));
+    }
+
+    #[test]
+    fn reduce_without_threshold_says_where_it_comes_from() {
+        let error = reduce_threshold(None, None).unwrap_err();
+        assert!(error.contains("--threshold-ps") && error.contains("--cases"), "{error}");
+        assert_eq!(reduce_threshold(None, Some(Path::new(CASE_TABLE))), Ok(4.0));
+        assert!(reduce_threshold(None, Some(Path::new("tests/cases/absent.toml"))).unwrap_err().contains("absent.toml"));
+    }
+
+    #[test]
+    fn threshold_flag_parses_negative_and_special_values() {
+        for value in ["-5", "nan", "inf"] {
+            let cli = Cli::try_parse_from(["oxbow-reduce", "reduce", "a.sp", "--driver", "d", "--far-end", "f", "-o", "o.sp", "--threshold-ps", value]).unwrap();
+            let Command::Reduce { threshold_ps, .. } = cli.command else { panic!() };
+            assert!(reduce_threshold(threshold_ps, None).is_err(), "{value}");
         }
     }
 }

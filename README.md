@@ -18,9 +18,9 @@ Both commands build everything they need. Outputs go to build/out: `CORNER/route
 
 A single network is reduced with
 
-    cargo run --release --locked -- reduce NETLIST --driver NODE --far-end NODE -o OUT.sp
+    cargo run --release --locked -- reduce NETLIST --driver NODE --far-end NODE --threshold-ps 4 -o OUT.sp
 
-where `--driver` names the node that the driving cell's output joins and `--far-end` (repeatable) names each far-end point. Both are kept through the reduction, and a netlist in which either is missing is rejected.
+where `--driver` names the node that the driving cell's output joins and `--far-end` (repeatable) names each far-end point. Both are kept through the reduction, and a netlist in which either is missing is rejected. The threshold is given in ps with `--threshold-ps`, or taken from the `reduction.threshold_ps` of a case table named with `--cases`. It must be a finite number above zero.
 
 ## Commands
 
