@@ -47,11 +47,18 @@ impl Role {
     }
 }
 
-#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
+#[derive(Clone, Copy, Debug, Default, Deserialize, PartialEq)]
 #[serde(rename_all = "snake_case")]
 pub enum Form {
+    #[default]
     Uniform,
     Strapped,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Class {
+    Ladder,
+    Bus,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -59,10 +66,13 @@ pub enum Form {
 pub struct Case {
     pub name: String,
     pub class: String,
+    #[serde(default)]
     pub form: Form,
     pub layer: String,
     pub width_um: f64,
     pub length_um: f64,
+    #[serde(default)]
+    pub spacing_um: Option<f64>,
     #[serde(default)]
     pub strap_pitch_um: Option<f64>,
     #[serde(default)]
@@ -76,6 +86,13 @@ pub struct Case {
 }
 
 impl Case {
+    pub fn class(&self) -> Class {
+        match self.class.as_str() {
+            "bus" => Class::Bus,
+            _ => Class::Ladder,
+        }
+    }
+
     /// Widths of its lines: one, or two for a strapped line.
     pub fn widths(&self) -> Vec<f64> {
         match (self.form, self.partner_width_um) {
@@ -123,11 +140,28 @@ pub fn threshold(value: f64) -> Result<f64, String> {
 }
 
 fn validate(case: &Case) -> Result<(), String> {
-    if case.class != "ladder" {
-        return Err(format!("class {} is not built yet", case.class));
-    }
-    if case.layer != "met1" {
-        return Err(format!("layer {} is not built yet", case.layer));
+    match case.class.as_str() {
+        "ladder" => {
+            if case.layer != "met1" {
+                return Err(format!("layer {} is not built for the ladder class", case.layer));
+            }
+            if case.spacing_um.is_some() {
+                return Err("a ladder has no spacing_um".into());
+            }
+        }
+        "bus" => {
+            if case.layer != "met1" && case.layer != "met2" {
+                return Err(format!("layer {} is not built for the bus class", case.layer));
+            }
+            if case.form != Form::Uniform {
+                return Err("a bus is drawn as uniform lines".into());
+            }
+            match case.spacing_um {
+                Some(spacing) if spacing > 0.0 && spacing.is_finite() => {}
+                _ => return Err("a bus needs spacing_um above zero".into()),
+            }
+        }
+        other => return Err(format!("class {other} is not built yet")),
     }
     for (name, value) in [("width_um", case.width_um), ("length_um", case.length_um), ("load_ff", case.load_ff), ("slew_ps", case.slew_ps)] {
         if !(value > 0.0 && value.is_finite()) {

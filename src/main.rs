@@ -6,6 +6,7 @@ mod decks;
 mod ext;
 mod flow;
 mod ladder;
+mod layout;
 mod magic;
 mod ngspice;
 mod network;
@@ -48,6 +49,13 @@ enum Command {
         cases: PathBuf,
         #[arg(long)]
         jobs: Option<usize>,
+    },
+    /// The layout of every case of a layout class, under tests/cases/CLASS
+    Generate {
+        #[arg(long, default_value = CASE_TABLE)]
+        cases: PathBuf,
+        #[arg(long, default_value = "tests/cases")]
+        root: PathBuf,
     },
     /// One RC netlist in, reduced SPICE subcircuit out
     Reduce {
@@ -164,6 +172,12 @@ fn main() -> ExitCode {
     let outcome = match cli.command {
         Command::Run { cases, jobs } => main_job(cases, jobs),
         Command::Bench { cases, jobs } => bench(cases, jobs).map(|_| true),
+        Command::Generate { cases, root } => cases::load(&cases).and_then(|table| layout::generate(&table, &root)).map(|written| {
+            for path in &written {
+                eprintln!("wrote {}", path.display());
+            }
+            true
+        }),
         Command::Reduce { netlist, driver, far_ends, threshold_ps, cases, output } => reduce_one(netlist, driver, far_ends, threshold_ps, cases, output),
     };
     match outcome {

@@ -67,3 +67,78 @@ load_ff = 5
 slew_ps = 50
 role = "held_out"
 ci = true
+
+# bus class: a victim in the middle of five parallel lines, layouts in
+# tests/cases/bus made by `oxbow-reduce generate`
+
+[[case]]
+name = "bus_m1_w028_s028_l500"
+class = "bus"
+layer = "met1"
+width_um = 0.28
+spacing_um = 0.28
+length_um = 500
+load_ff = 5
+slew_ps = 50
+role = "fit"
+ci = false
+
+[[case]]
+name = "bus_m2_w014_s042_l200"
+class = "bus"
+layer = "met2"
+width_um = 0.14
+spacing_um = 0.42
+length_um = 200
+load_ff = 5
+slew_ps = 50
+role = "fit"
+ci = false
+
+[[case]]
+name = "bus_m1_s014_l1000"
+class = "bus"
+layer = "met1"
+width_um = 0.14
+spacing_um = 0.14
+length_um = 1000
+load_ff = 5
+slew_ps = 50
+role = "held_out"
+ci = true
+
+[[case]]
+name = "bus_m1_s014_l2000"
+class = "bus"
+layer = "met1"
+width_um = 0.14
+spacing_um = 0.14
+length_um = 2000
+load_ff = 2
+slew_ps = 30
+role = "held_out"
+ci = true
+
+[[case]]
+name = "bus_m2_s014_l1000"
+class = "bus"
+layer = "met2"
+width_um = 0.14
+spacing_um = 0.14
+length_um = 1000
+load_ff = 10
+slew_ps = 80
+role = "held_out"
+ci = true
+
+[[case]]
+name = "bus_m2_s014_l2000"
+class = "bus"
+layer = "met2"
+width_um = 0.14
+spacing_um = 0.14
+length_um = 2000
+load_ff = 5
+slew_ps = 50
+role = "held_out"
+ci = true
