@@ -139,8 +139,16 @@ pub fn sense(edge: Edge) -> &'static str {
 pub struct WireNet {
     pub tag: String,
     pub route: String,
+    /// instance nodes: drv_TAG, far_TAG, then quiet_TAG and open far ends
+    pub route_nodes: Vec<String>,
     pub load: f64,
     pub slew: f64,
+}
+
+/// Quiet neighbours are held at 0 V by a source at their driver ports.
+fn quiet_source(tag: &str, route_nodes: &[String]) -> String {
+    let quiet = format!("quiet_{tag}");
+    if route_nodes.contains(&quiet) { format!("v{tag}_quiet {quiet} 0 0") } else { "* no quiet neighbours".to_string() }
 }
 
 /// Time at which every input edge starts.
@@ -170,6 +178,8 @@ pub fn wire_deck(setup: &Setup, driver: &Driver, nets: &[WireNet], routes: &str,
                 ("pins", pins),
                 ("cell", driver.cell.clone()),
                 ("route", net.route.clone()),
+                ("route_nodes", net.route_nodes.join(" ")),
+                ("quiet", quiet_source(tag, &net.route_nodes)),
                 ("load", format!("{:e}", net.load)),
             ],
         )?);

@@ -3,14 +3,14 @@ use std::path::{Path, PathBuf};
 
 use rayon::prelude::*;
 
-use crate::cases::{Case, CaseTable, Driver};
+use crate::cases::{Case, CaseTable, Class, Driver};
 use crate::checks::{self, CheckResult};
 use crate::decks::{self, Edge, Setup, WireNet};
 use crate::magic::{self, PerMicron};
 use crate::network::{transfer_moments, Network};
 use crate::refine::{self, Refined};
 use crate::ticer::{self, Reduction};
-use crate::{cache, ngspice, spice};
+use crate::{cache, extract, ngspice, spice};
 
 /// A far end that has not settled doubles the window at most this often.
 pub const MAX_DOUBLINGS: usize = 3;
@@ -38,6 +38,8 @@ impl Kind {
 pub struct Prepared {
     pub case: Case,
     pub refined: Refined,
+    /// extraction checks of a layout class
+    pub extraction: Option<extract::Figures>,
     pub reduction: Reduction,
     pub checks: CheckResult,
 }
@@ -72,7 +74,7 @@ pub fn pool(jobs: usize) -> Result<rayon::ThreadPool, String> {
 /// Per-micron values, reference, reduction and checks of every case.
 pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, pool: &rayon::ThreadPool) -> Result<Vec<Prepared>, String> {
     let mut widths: Vec<(String, f64)> = Vec::new();
-    for case in cases {
+    for case in cases.iter().filter(|c| c.class() == Class::Ladder) {
         for width in case.widths() {
             if !widths.iter().any(|(l, w)| *l == case.layer && *w == width) {
                 widths.push((case.layer.clone(), width));
@@ -88,18 +90,31 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, pool: &rayon::T
         cases
             .par_iter()
             .map(|case| {
-                let case_units: Vec<PerMicron> = case.widths().iter().map(|&w| unit_of(&case.layer, w)).collect();
-                let refined = refine::refine(case, &case_units, &root.join(&case.name))?;
+                let folder = root.join(&case.name);
+                let (refined, extraction) = match case.class() {
+                    Class::Ladder => {
+                        let case_units: Vec<PerMicron> = case.widths().iter().map(|&w| unit_of(&case.layer, w)).collect();
+                        (refine::refine(case, &case_units, &folder)?, None)
+                    }
+                    Class::Bus => {
+                        let refined = refine::refine_with(case, extract::MAX_NODES, &folder, |sections| {
+                            if sections + 1 > extract::MAX_NODES {
+                                return Ok(None);
+                            }
+                            extract::network(case, &setup.style, sections).map(|e| Some(e.network))
+                        })?;
+                        let figures = extract::check_against_flat(case, &setup.style, &refined.network)?;
+                        (refined, Some(figures))
+                    }
+                };
                 let reduction = ticer::reduce(&refined.network, threshold);
                 let checks = checks::check(&refined.network, &reduction)?;
-                Ok(Prepared { case: case.clone(), refined, reduction, checks })
+                Ok(Prepared { case: case.clone(), refined, extraction, reduction, checks })
             })
             .collect()
     })
 }
 
-/// Effective resistance of a driver for each far-end edge, from its delays
-/// into two lumped loads; cached by the deck's content.
 pub fn driver_resistance(setup: &Setup, driver: &Driver) -> Result<BTreeMap<Edge, f64>, String> {
     let (deck, expected) = decks::driver_deck(setup, driver)?;
     let key = cache::deck_key(&deck, Path::new("."), &ngspice::version()?)?;
@@ -154,7 +169,9 @@ pub fn simulate(setup: &Setup, driver: &Driver, resistance: &BTreeMap<Edge, f64>
         for edge in Edge::BOTH {
             window = window.max(10.0 * window_base(network, load, resistance[&edge])?);
         }
-        nets.push(WireNet { tag: tag(index), route: spice::subckt_name(&network.nets[0].name), load, slew: item.case.slew_ps * 1e-12 });
+        let name = tag(index);
+        let route_nodes = spice::instance_nodes(network, &format!("drv_{name}"), &[format!("far_{name}")], &format!("quiet_{name}"), &format!("open_{name}"));
+        nets.push(WireNet { tag: name, route: spice::subckt_name(&network.nets[0].name), route_nodes, load, slew: item.case.slew_ps * 1e-12 });
     }
 
     let name = format!("{}_{}", driver.cell.trim_start_matches("sky130_fd_sc_hd__"), kind.name());

@@ -78,6 +78,7 @@ mod tests {
             layer: "met1".into(),
             width_um: 0.14,
             length_um: 1000.0,
+            spacing_um: None,
             strap_pitch_um: if form == Form::Strapped { Some(250.0) } else { None },
             strap_length_um: if form == Form::Strapped { Some(1.0) } else { None },
             partner_width_um: if form == Form::Strapped { Some(0.14) } else { None },

@@ -68,8 +68,9 @@ fn line_script(cell: &str, layer: &str, width_um: f64, length_um: f64, style: &s
     )
 }
 
-/// Run Magic on one script in its run folder and read the cell's .ext.
-pub fn extract(script: &str, cell: &str, run: &Path) -> Result<ext::ExtFile, String> {
+/// Run Magic on one script in its run folder; the log is kept there and
+/// returned.
+pub fn run(script: &str, run: &Path) -> Result<String, String> {
     let rcfile = pdk_file("libs.tech/magic/sky130A.magicrc")?;
     std::fs::write(run.join("extract.tcl"), script).map_err(|e| format!("{}: {e}", run.display()))?;
     let output = Command::new("magic")
@@ -82,11 +83,24 @@ pub fn extract(script: &str, cell: &str, run: &Path) -> Result<ext::ExtFile, Str
         .map_err(|e| format!("magic: {e}"))?;
     let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     std::fs::write(run.join("magic.log"), &log).ok();
-    let ext_path = run.join(format!("{cell}.ext"));
-    if !output.status.success() || !ext_path.exists() {
-        return Err(format!("magic failed in {} ({}), no {cell}.ext; log ends:\n{}", run.display(), output.status, tail(&log, 15)));
+    if !output.status.success() {
+        return Err(format!("magic failed in {} ({}); log ends:\n{}", run.display(), output.status, tail(&log, 15)));
     }
-    ext::read(&ext_path)
+    Ok(log)
+}
+
+/// An output file that Magic must have written; its absence quotes the log.
+pub fn output(run: &Path, name: &str, log: &str) -> Result<String, String> {
+    let path = run.join(name);
+    std::fs::read_to_string(&path).map_err(|e| format!("magic wrote no {name} in {} ({e}); log ends:\n{}", run.display(), tail(log, 15)))
+}
+
+/// Run Magic on one script in its run folder and read the cell's .ext.
+pub fn extract(script: &str, cell: &str, run_folder: &Path) -> Result<ext::ExtFile, String> {
+    let log = run(script, run_folder)?;
+    let name = format!("{cell}.ext");
+    let text = output(run_folder, &name, &log)?;
+    ext::parse(&text, &run_folder.join(&name).display().to_string())
 }
 
 fn line_node(file: &ext::ExtFile, origin: &str) -> Result<ext::ExtNode, String> {

@@ -4,6 +4,8 @@ mod checks;
 mod corner;
 mod decks;
 mod ext;
+mod extract;
+mod res_ext;
 mod flow;
 mod ladder;
 mod layout;
@@ -15,6 +17,7 @@ mod refine;
 mod report;
 mod spice;
 mod spice_reader;
+mod techfile;
 mod template;
 mod ticer;
 

@@ -44,44 +44,40 @@ pub fn converged(levels: &[Level]) -> Option<usize> {
 /// Refine a ladder from one eighth of its length, halving the section until
 /// D2M and an ngspice ideal-step delay both settle.
 pub fn refine(case: &Case, units: &[PerMicron], folder: &Path) -> Result<Refined, String> {
-    let load_farads = case.load_ff * 1e-15;
-    let mut networks = Vec::new();
-    let mut levels = Vec::new();
-    let mut sections = 8;
-    let last_error = loop {
-        match ladder::build(case, units, sections) {
-            Ok(network) => {
-                let far = network.nets[0].far_ends[0];
-                let moments = transfer_moments(&network, 0, &[(far, load_farads)], 2)?;
-                let (_, d2m) = elmore_d2m(&moments, far);
-                levels.push(Level { sections, nodes: network.nodes.len(), d2m, step_delay: 0.0 });
-                networks.push(network);
-                sections *= 2;
-            }
-            Err(error) => break error,
-        }
-    };
-    if levels.len() < 2 {
-        return Err(format!("case {}: fewer than two refinement levels fit: {last_error}", case.name));
-    }
+    refine_with(case, ladder::MAX_NODES, folder, |sections| match ladder::build(case, units, sections) {
+        Ok(network) => Ok(Some(network)),
+        Err(error) if sections > 8 && error.contains("more than") => Ok(None),
+        Err(error) => Err(error),
+    })
+}
 
-    let delays = step_delays(case, &networks, load_farads, folder)?;
-    for (level, delay) in levels.iter_mut().zip(delays) {
-        level.step_delay = delay;
-    }
-    match converged(&levels) {
-        Some(reached) => Ok(Refined { network: networks.swap_remove(reached), levels, reached }),
-        None => {
-            let last = levels.len() - 1;
-            Err(format!(
-                "case {}: not refined within {} nodes: the last halving moved D2M {:.4}% and the step delay {:.4}%",
-                case.name,
-                ladder::MAX_NODES,
-                100.0 * relative(levels[last].d2m, levels[last - 1].d2m),
-                100.0 * relative(levels[last].step_delay, levels[last - 1].step_delay)
-            ))
+/// The halving loop of every class: `build` gives the network at a section
+/// count, or None once it would pass the node limit.
+pub fn refine_with(case: &Case, limit: usize, folder: &Path, build: impl Fn(usize) -> Result<Option<Network>, String>) -> Result<Refined, String> {
+    let load_farads = case.load_ff * 1e-15;
+    let mut levels: Vec<Level> = Vec::new();
+    let mut sections = 8;
+    while let Some(network) = build(sections)? {
+        let far = network.nets[0].far_ends[0];
+        let moments = transfer_moments(&network, 0, &[(far, load_farads)], 2)?;
+        let (_, d2m) = elmore_d2m(&moments, far);
+        let step_delay = step_delays(case, std::slice::from_ref(&network), load_farads, &folder.join(format!("s{sections}")))?[0];
+        levels.push(Level { sections, nodes: network.nodes.len(), d2m, step_delay });
+        if let Some(reached) = converged(&levels) {
+            return Ok(Refined { network, levels, reached });
         }
+        sections *= 2;
     }
+    if levels.len() < 2 {
+        return Err(format!("case {}: fewer than two refinement levels fit within {limit} nodes a net", case.name));
+    }
+    let last = levels.len() - 1;
+    Err(format!(
+        "case {}: not refined within {limit} nodes a net: the last halving moved D2M {:.4}% and the step delay {:.4}%",
+        case.name,
+        100.0 * relative(levels[last].d2m, levels[last - 1].d2m),
+        100.0 * relative(levels[last].step_delay, levels[last - 1].step_delay)
+    ))
 }
 
 /// Far-end 50% delay of each network driven by an ideal 1 V step.
@@ -97,7 +93,8 @@ fn step_delays(case: &Case, networks: &[Network], load_farads: f64, folder: &Pat
         renamed.nets[0].name = format!("level{index}");
         routes.push_str(&spice::write_all(&renamed));
         routes.push('\n');
-        instances.push_str(&format!("xlevel{index} in far{index} {}\ncload{index} far{index} 0 {load_farads:e}\n", spice::subckt_name(&renamed.nets[0].name)));
+        let nodes = spice::instance_nodes(&renamed, "in", &[format!("far{index}")], "0", &format!("open{index}"));
+        instances.push_str(&format!("xlevel{index} {} {}\ncload{index} far{index} 0 {load_farads:e}\n", nodes.join(" "), spice::subckt_name(&renamed.nets[0].name)));
         saves.push(format!("v(far{index})"));
         measures.push(format!("meas tran step{index} when v(far{index})=0.5 rise=1"));
         expected.push(format!("step{index}"));
@@ -166,6 +163,7 @@ mod tests {
             layer: "met1".into(),
             width_um: 0.14,
             length_um: 1.0,
+            spacing_um: None,
             strap_pitch_um: None,
             strap_length_um: None,
             partner_width_um: None,

@@ -9,13 +9,18 @@ pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Compari
     let mut lines = Vec::new();
     for item in prepared {
         lines.push(format!(
-            "{} {}: {} nodes at {:.2} um sections, {} nodes after reduction",
+            "{} {}: {} nodes and {} elements at {:.2} um sections, {} nodes and {} elements after reduction",
             setup.corner,
             item.case.name,
             item.refined.network.nodes.len(),
+            item.refined.network.element_count(),
             item.refined.section_um(&item.case),
-            item.reduction.network.nodes.len()
+            item.reduction.network.nodes.len(),
+            item.reduction.network.element_count()
         ));
+        if let Some(line) = extraction_line(item) {
+            lines.push(format!("{} {}: {line}", setup.corner, item.case.name));
+        }
     }
     for row in comparisons {
         lines.push(format!(
@@ -31,6 +36,21 @@ pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Compari
         ));
     }
     lines
+}
+
+/// Worst extraction check values of a layout case.
+pub fn extraction_line(item: &Prepared) -> Option<String> {
+    let figures = item.extraction.as_ref()?;
+    Some(format!(
+        "extraction: total capacitance within {:.4}% ({}), coupling within {:.4}% ({}), DC resistance within {:.4}% of the hand calculation ({}), {}",
+        figures.cap.0 * 100.0,
+        figures.cap.1,
+        figures.coupling.0 * 100.0,
+        figures.coupling.1,
+        figures.dc.0 * 100.0,
+        figures.dc.1,
+        if figures.connected { "every port and far end connected" } else { "NOT CONNECTED" }
+    ))
 }
 
 fn passes(item: &Prepared, comparisons: &[Comparison]) -> bool {
@@ -70,6 +90,11 @@ pub fn write_outputs(table: &CaseTable, corners: &[(Setup, Vec<Prepared>, Vec<Co
             } else {
                 misses.push(format!("{} {}", setup.corner, item.case.name));
             }
+        }
+        let checked: Vec<String> = prepared.iter().filter_map(|item| extraction_line(item).map(|line| format!("| {} | {} |\n", item.case.name, line.trim_start_matches("extraction: ")))).collect();
+        if !checked.is_empty() {
+            report.push_str("\nExtraction checks against Magic's flat extraction of the same layout (worst net or pair named; limits 0.5% for capacitance and coupling, 2% for DC resistance).\n\n| Case | Worst values |\n| --- | --- |\n");
+            report.push_str(&checked.concat());
         }
         report.push_str("\nRefinement: sections, nodes, D2M and ideal-step far-end delay at each level; the marked level is the one kept.\n\n| Case | Sections | Nodes | D2M (ps) | Step delay (ps) | Kept |\n| --- | --- | --- | --- | --- | --- |\n");
         for item in prepared {

@@ -49,6 +49,24 @@ pub fn ports(network: &Network, group: &[usize]) -> Vec<usize> {
     list
 }
 
+/// Nodes of an instance of net 0's group: its driver and far ends as given,
+/// every other net held at `quiet` at its driver and open at its far ends.
+pub fn instance_nodes(network: &Network, driver: &str, far: &[String], quiet: &str, open: &str) -> Vec<String> {
+    let group = coupled_groups(network).into_iter().find(|g| g.contains(&0)).unwrap_or_default();
+    let mut nodes = Vec::new();
+    for net in group {
+        let item = &network.nets[net];
+        if net == 0 {
+            nodes.push(driver.to_string());
+            nodes.extend(far.iter().cloned());
+        } else {
+            nodes.push(quiet.to_string());
+            nodes.extend(item.far_ends.iter().map(|&n| format!("{open}_{}", node_name(network, n))));
+        }
+    }
+    nodes
+}
+
 /// One subcircuit for a group of coupled routes, so that each coupling
 /// capacitor appears once when several routes are placed together.
 pub fn write_group(network: &Network, group: &[usize]) -> String {
