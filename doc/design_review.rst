@@ -93,17 +93,25 @@ design as it stands after the ladder step.
        ``move_just_past_tolerance_does_not_settle``,
        ``node_limit_just_past_fails``, ``single_rc_step_delay_is_rc_ln2``.
        ``oxbow-reduce run`` kept 32 sections (33 nodes) on the 2 mm line.
+       The bus class uses the same halving loop, each level a Magic run with
+       breakpoint labels one section apart, and 400 nodes a net as its limit.
+       ``oxbow-reduce run`` kept 32 sections on every bus case at every corner
+       (5 nets of 33 nodes), which is 62.5 um on the 2 mm buses.
    * - R9
      - Sign-off with its faults re-runs Magic and every deck in each copy and
        exceeds the CI budget.
      - high
-     - Magic's per-micron values and each driver's resistance are cached in
-       build/cache by content (script or deck with every included file, tech
-       file, tool version), never by path. Simulated wire decks are not cached
-       yet, and gear is not run, so no second method is in the budget.
+     - Magic's per-micron values, the bus extractions and each driver's
+       resistance are cached in build/cache by content (script or deck with
+       every included file, layout, tech file, tool version), never by path.
+       A bus extraction's key holds its script with the run folder left out,
+       so style, halo and breakpoints are in it. Simulated wire decks are not
+       cached yet, and gear is not run, so no second method is in the budget.
      - ``key_follows_content_not_path``,
-       ``library_section_header_is_not_a_file``. CI on a fresh clone took
-       118 s on 2 cores. ``scope:cache:decks``, ``scope:method:gear``
+       ``library_section_header_is_not_a_file``,
+       ``cache_key_follows_every_input``. CI on a fresh clone with the four
+       bus cases in the sample took RUNTIME on 2 cores.
+       ``scope:cache:decks``, ``scope:method:gear``
    * - R10
      - Decks that keep every node at a fine global step take 40 to 100 s and
        up to 1.6 GB each, and signoff multiplies the workers.

@@ -84,7 +84,7 @@ fn run_layout(case: &Case, style: &str, labels: &str, resist: bool) -> Result<Ma
                 ("labels", labels.to_string()),
                 ("run", run.to_string()),
                 ("style", style.to_string()),
-                ("resist", if resist { "extresist tolerance 1\nextresist all".to_string() } else { String::new() }),
+                ("resist", if resist { "select top cell\nextresist tolerance 1\nextresist all".to_string() } else { String::new() }),
             ],
         )
     };

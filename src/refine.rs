@@ -146,6 +146,45 @@ mod tests {
         assert_eq!(converged(&levels), Some(1));
     }
 
+    fn single_rc(ohms: f64) -> Network {
+        let mut network = Network::default();
+        let net = network.add_net("rc");
+        let a = network.add_node(net, "rc:0");
+        let b = network.add_node(net, "rc:1");
+        network.nets[net].driver = a;
+        network.nets[net].far_ends = vec![b];
+        network.resistor(a, b, ohms);
+        network.ground_cap(b, 10e-15);
+        network
+    }
+
+    fn rc_case() -> Case {
+        let table = crate::cases::parse(&std::fs::read_to_string("tests/cases/cases.toml").unwrap(), "cases.toml").unwrap();
+        table.cases[0].clone()
+    }
+
+    #[test]
+    fn level_past_the_node_limit_fails_unsettled() {
+        // every halving doubles the resistance, so nothing settles before the limit
+        let folder = std::env::temp_dir().join(format!("oxbow-limit-test-{}", std::process::id()));
+        let error = refine_with(&rc_case(), 400, &folder, |sections| Ok((sections <= 16).then(|| single_rc(1000.0 * sections as f64)))).unwrap_err();
+        assert!(error.contains("not refined within 400 nodes"), "{error}");
+        let error = refine_with(&rc_case(), 400, &folder, |_| Ok(None)).unwrap_err();
+        assert!(error.contains("fewer than two"), "{error}");
+        let error = refine_with(&rc_case(), 400, &folder, |_| Err("magic failed".to_string())).unwrap_err();
+        assert_eq!(error, "magic failed");
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn unchanged_network_settles_at_the_first_halving() {
+        let folder = std::env::temp_dir().join(format!("oxbow-settle-test-{}", std::process::id()));
+        let refined = refine_with(&rc_case(), 400, &folder, |_| Ok(Some(single_rc(1000.0)))).unwrap();
+        assert_eq!(refined.reached, 1);
+        assert_eq!(refined.levels[1].sections, 16);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
     #[test]
     fn single_rc_step_delay_is_rc_ln2() {
         // one section of 1 kohm, no ground capacitance, 100 fF load

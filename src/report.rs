@@ -42,7 +42,7 @@ pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Compari
 pub fn extraction_line(item: &Prepared) -> Option<String> {
     let figures = item.extraction.as_ref()?;
     Some(format!(
-        "extraction: total capacitance within {:.4}% ({}), coupling within {:.4}% ({}), DC resistance within {:.4}% of the hand calculation ({}), {}",
+        "extraction: total capacitance within {:.1e}% ({}), coupling within {:.1e}% ({}), DC resistance within {:.1e}% of the hand calculation ({}), {}",
         figures.cap.0 * 100.0,
         figures.cap.1,
         figures.coupling.0 * 100.0,

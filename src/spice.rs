@@ -123,6 +123,15 @@ mod tests {
         assert!((caps - 200e-15).abs() < 1e-24, "{caps}");
     }
 
+    #[test]
+    fn neighbour_is_held_at_its_driver_and_open_at_its_far_end() {
+        let nodes = instance_nodes(&pair(), "drv", &["far".to_string()], "0", "open");
+        assert_eq!(nodes, ["drv", "far", "0", "open_n_1"]);
+        let mut single = pair();
+        single.capacitors.retain(|c| c.b.is_none());
+        assert_eq!(instance_nodes(&single, "drv", &["far".to_string()], "0", "open"), ["drv", "far"]);
+    }
+
     /// The written group placed once: v through 10 kohm sees 200 fF, not the
     /// 300 fF that a second copy of the coupling would give.
     #[test]

@@ -14,7 +14,7 @@ The tests:
 
     cargo test --release --locked
 
-Both commands build everything they need. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes) and `report.md` (node and element counts, refinement levels, checks, delays and slews of every case, driver and edge).
+Both commands build everything they need. Magic and driver results are cached in build/cache by content. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes) and `report.md` (node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge).
 
 A single network is reduced with
 
@@ -28,13 +28,16 @@ where `--driver` names the node that the driving cell's output joins and `--far-
 | --- | --- |
 | `run` | every committed case at tt, ss and ff, with the kit's combined model library loaded once per deck |
 | `bench` | the sign-off bench: the CI sample at the corner that `signoff` sets, printing `name = number` figures |
+| `generate` | the Magic layout of every case of a layout class, tests/cases/CLASS/CASE.mag |
 | `reduce` | one RC netlist in, one reduced SPICE subcircuit out |
 
 ## Method in this release
 
 | Stage | What is built |
 | --- | --- |
-| Reference | ladder class only: minimum-width met1 lines of 0.2, 1 and 2 mm and a strapped 2 mm line, built from Magic's per-micron R and C at the corner's style, refined until a halving of the section moves D2M and the ideal-step delay by less than 0.1% (at most 400 nodes) |
+| Reference, ladder class | minimum-width met1 lines of 0.2, 1 and 2 mm and a strapped 2 mm line, built from Magic's per-micron R and C at the corner's style |
+| Reference, bus class | a victim in the middle of five parallel met1 or met2 lines, generated as a layout and extracted by Magic at the corner's style and the default 8 um halo: extresist's resistors between breakpoint labels, each net's ground and coupling capacitance from .ext spread by wire length (doc/extraction_recipe.rst). Each network is checked against Magic's flat extraction of the same layout (total capacitance and coupling of every net and pair within 0.5%, DC resistance within 2% of sheet resistance times squares, every port and far end connected), and quiet neighbours are held at 0 V at their driver ports |
+| Refinement | from one eighth of the route, halved until D2M and an ngspice ideal-step delay both move by less than 0.1%, at most 400 nodes a net |
 | Reduction | TICER with one fixed threshold (4 ps), parallel elements merged as they are created |
 | Checks | every created element greater than zero, total capacitance and port-to-port DC resistance within 1 ppm, element count smaller than the reference's |
 | Simulation | sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__inv_2 from the kit's plain cell netlists, trap integration, one transient per edge, window from each driver's effective resistance |
