@@ -40,29 +40,32 @@ The figures below come from ``bash .ci/run`` on a fresh clone, restricted to
      - 236.741
    * - over_elimination
      - tt
-     - 1.186
-     - ladder_m1_l2000, inv_2, fall
-     - 352.125
-     - 373.000
+     - 1.963
+     - bus_m1_s014_l2000, inv_2, fall
+     - 837.146
+     - 919.320
    * - over_elimination
      - ss
-     - 1.136
-     - ladder_m1_l2000, buf_8, rise
-     - 453.723
-     - 479.504
+     - 1.868
+     - bus_m1_s014_l2000, buf_8, rise
+     - 962.196
+     - 1052.065
    * - over_elimination
      - ff
-     - 1.266
-     - ladder_m1_l2000, inv_2, fall
-     - 221.879
-     - 235.922
+     - 2.182
+     - bus_m1_s014_l2000, inv_2, fall
+     - 673.961
+     - 747.475
 
-The unpatched run gave 0.105 (tt), 0.090 (ss) and 0.097 (ff).
+The unpatched run gave 0.110 (tt), 0.091 (ss) and 0.097 (ff). The run had
+the four bus cases in the CI sample beside the two ladder cases.
 
 negative_resistor flips the sign of the first resistor created at a driver
 port. On the strapped line that resistor lands in parallel with a stronger
 positive one, so the merged element stays positive and the network stays
 stable. over_elimination raises the threshold a millionfold, so every internal node is
 eliminated, which keeps the Elmore delay and moves only the higher moments.
-Its margin at ss (1.136) is the thinnest of the six, and a case that made the
-2 mm line shorter or its load heavier would lose it.
+The 2 mm buses catch it by the widest margin. In the patched copy every bus
+is cut to 10 nodes, two a net, so all coupling lands on the line ends. The held-out minimum-width 2 mm ladder line still catches it on its
+own, at 1.185 (tt), 1.137 (ss) and 1.266 (ff) in the same run, and its ss
+margin is the thinnest.

@@ -110,7 +110,7 @@ design as it stands after the ladder step.
      - ``key_follows_content_not_path``,
        ``library_section_header_is_not_a_file``,
        ``cache_key_follows_every_input``. CI on a fresh clone with the four
-       bus cases in the sample took RUNTIME on 2 cores.
+       bus cases in the sample took 365 s on 2 cores.
        ``scope:cache:decks``, ``scope:method:gear``
    * - R10
      - Decks that keep every node at a fine global step take 40 to 100 s and

@@ -86,6 +86,44 @@ trial bus), and none of its ground capacitance.
 The finished network must meet the checks of architecture, section Extraction,
 against the flat extraction and the hand calculation of resistance.
 
+Checks in the main job
+----------------------
+
+``oxbow-reduce run`` on the six bus cases of the case table, at the three
+corners, gave the worst values below (from its standard error, which prints
+one extraction line a case and corner). Every refinement stopped at 32
+sections, so each reference holds 5 nets of 33 nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Total capacitance against flat
+     - Coupling against flat
+     - DC resistance against sheet resistance times squares
+     - Connected
+   * - tt
+     - 1.3e-13%
+     - 6.7e-14%
+     - 5.1e-5%
+     - every port and far end
+   * - ss
+     - 1.2e-13%
+     - 8.8e-14%
+     - 8.8e-5%
+     - every port and far end
+   * - ff
+     - 1.7e-13%
+     - 6.0e-14%
+     - 1.7e-13%
+     - every port and far end
+
+The capacitance checks agree to round-off because the labelled run's .ext
+equals the flat one, so they guard the bookkeeping of the spreading rather
+than Magic. The resistance check compares Magic's resistors with the tech
+file's sheet resistance and is the one that would see a wrong layer, width or
+style.
+
 Trial
 -----
 

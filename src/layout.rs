@@ -2,13 +2,12 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
 use crate::cases::{Case, CaseTable, Class};
+use crate::extract::LINES;
 use crate::{magic, output};
 
 /// File units of a `magscale 1 2` sky130A layout per micron (0.005 um each).
 const UNITS_PER_UM: f64 = 200.0;
 
-/// Names of the five lines, bottom to top; the victim is the middle one.
-const LINES: [&str; 5] = ["quiet1", "quiet2", "victim", "quiet3", "quiet4"];
 
 /// A value in microns as a whole number of file units, or why it is not one.
 fn units(case: &Case, field: &str, value_um: f64) -> Result<i64, String> {
