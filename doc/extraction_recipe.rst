@@ -115,7 +115,7 @@ sections, so each reference holds 5 nets of 33 nodes.
    * - ff
      - 1.7e-13%
      - 6.0e-14%
-     - 1.7e-13%
+     - 8.0e-5%
      - every port and far end
 
 The capacitance checks agree to round-off because the labelled run's .ext
