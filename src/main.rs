@@ -11,15 +11,16 @@ mod ladder;
 mod layout;
 mod magic;
 mod ngspice;
+mod netlist;
 mod network;
 mod output;
 mod refine;
 mod report;
 mod spice;
-mod spice_reader;
 mod techfile;
 mod template;
 mod ticer;
+mod user;
 
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -60,15 +61,30 @@ enum Command {
         #[arg(long, default_value = "tests/cases")]
         root: PathBuf,
     },
-    /// One RC netlist in, reduced SPICE subcircuit out
+    /// One netlist in, the same netlist with its route reduced out
     Reduce {
         netlist: PathBuf,
         /// node that the driving cell's output joins
+        #[arg(long, conflicts_with = "driver_pin", required_unless_present = "driver_pin")]
+        driver: Option<String>,
+        /// the driving cell's output pin as INSTANCE:PIN, such as Xdrv0:X
         #[arg(long)]
-        driver: String,
+        driver_pin: Option<String>,
         /// far-end points, such as the macro's output pin
         #[arg(long = "far-end", required = true)]
         far_ends: Vec<String>,
+        /// subcircuit that holds the route; the last one in the file without it
+        #[arg(long)]
+        top: Option<String>,
+        /// further supply or substrate nodes, AC ground for the reduction
+        #[arg(long = "ground")]
+        grounds: Vec<String>,
+        /// folder of the Magic run's .ext and .res.ext files
+        #[arg(long)]
+        ext_dir: Option<PathBuf>,
+        /// make every hazard an error
+        #[arg(long)]
+        strict: bool,
         /// time-constant threshold; without it, the threshold of the case table given by --cases
         #[arg(long, allow_hyphen_values = true)]
         threshold_ps: Option<f64>,
@@ -143,33 +159,6 @@ fn reduce_threshold(threshold_ps: Option<f64>, cases: Option<&Path>) -> Result<f
     }
 }
 
-fn reduce_one(netlist: PathBuf, driver: String, far_ends: Vec<String>, threshold_ps: Option<f64>, cases: Option<PathBuf>, output: PathBuf) -> Result<bool, String> {
-    let threshold_ps = reduce_threshold(threshold_ps, cases.as_deref())?;
-    let terminals = spice_reader::Terminals { driver, far_ends };
-    let (network, warnings) = spice_reader::read_rc_netlist(&netlist, &terminals)?;
-    for warning in &warnings {
-        eprintln!("warning: {warning}");
-    }
-    let reduction = ticer::reduce(&network, threshold_ps * 1e-12);
-    let result = checks::check(&network, &reduction)?;
-    eprintln!(
-        "{}: {} nodes and {} elements reduced to {} nodes and {} elements at {threshold_ps} ps",
-        netlist.display(),
-        network.nodes.len(),
-        network.element_count(),
-        reduction.network.nodes.len(),
-        reduction.network.element_count()
-    );
-    for failure in &result.failures {
-        eprintln!("check failed: {failure}");
-    }
-    if !result.failures.is_empty() {
-        return Ok(false);
-    }
-    output::write_atomic(&output, &spice::write_all(&reduction.network))?;
-    Ok(true)
-}
-
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let outcome = match cli.command {
@@ -181,7 +170,16 @@ fn main() -> ExitCode {
             }
             true
         }),
-        Command::Reduce { netlist, driver, far_ends, threshold_ps, cases, output } => reduce_one(netlist, driver, far_ends, threshold_ps, cases, output),
+        Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output } => {
+            reduce_threshold(threshold_ps, cases.as_deref()).and_then(|threshold_ps| {
+                let driver = match (driver, driver_pin) {
+                    (_, Some(pin)) => user::DriverName::Pin(pin),
+                    (Some(node), None) => user::DriverName::Node(node),
+                    (None, None) => return Err("give the driver with --driver or --driver-pin".to_string()),
+                };
+                user::reduce(&user::Request { netlist, driver, far_ends, top, grounds, ext_dir, strict, threshold_ps, output })
+            })
+        }
     };
     match outcome {
         Ok(true) => ExitCode::SUCCESS,

@@ -1,0 +1,742 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+
+use nom::branch::alt;
+use nom::bytes::complete::{tag_no_case, take_till1};
+use nom::character::complete::{alpha0, one_of};
+use nom::combinator::{all_consuming, map, opt, value};
+use nom::number::complete::recognize_float;
+use nom::{IResult, Parser};
+
+use crate::network::{Network, NodeId};
+
+/// Cell pins and nodes that are supply or substrate; AC ground for the
+/// reduction, but every capacitor keeps its own node.
+pub const SUPPLY_NAMES: [&str; 5] = ["vpwr", "vpb", "vgnd", "vnb", "vsubs"];
+pub const SUBSTRATE_NAMES: [&str; 1] = ["vsubs"];
+
+/// A logical line: continuation lines joined, comments dropped; `first` and
+/// `last` are its physical lines, counted from 1.
+#[derive(Clone, Debug)]
+pub struct Card {
+    pub first: usize,
+    pub last: usize,
+    pub text: String,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Element {
+    Resistor { name: String, a: String, b: String, ohms: f64 },
+    Capacitor { name: String, a: String, b: String, farads: f64 },
+    Instance { name: String, pins: Vec<String>, cell: String },
+}
+
+#[derive(Clone, Debug)]
+pub struct Placed {
+    pub card: usize,
+    pub element: Element,
+}
+
+#[derive(Clone, Debug)]
+pub struct Subckt {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub open: usize,
+    pub close: usize,
+}
+
+pub struct Netlist {
+    pub origin: String,
+    pub lines: Vec<String>,
+    pub cards: Vec<Card>,
+    pub subckts: Vec<Subckt>,
+}
+
+/// The cell whose route is reduced: a subcircuit, or the whole file when it
+/// holds none.
+pub struct Top {
+    pub name: Option<String>,
+    pub ports: Vec<String>,
+    pub elements: Vec<Placed>,
+    /// card of `.ends`, before which the reduced route is written
+    pub close: Option<usize>,
+}
+
+pub fn key(name: &str) -> String {
+    name.to_ascii_lowercase()
+}
+
+pub fn read(path: &Path) -> Result<Netlist, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    parse(&text, &path.display().to_string())
+}
+
+pub fn parse(text: &str, origin: &str) -> Result<Netlist, String> {
+    let cards = logical_lines(text, origin)?;
+    let mut subckts = Vec::new();
+    let mut open: Option<(usize, String, Vec<String>)> = None;
+    for (index, card) in cards.iter().enumerate() {
+        let words: Vec<&str> = card.text.split_whitespace().collect();
+        let at = |message: &str| format!("{origin}:{}: {message}: {}", card.first, card.text);
+        match key(words[0]).as_str() {
+            ".subckt" => {
+                if open.is_some() {
+                    return Err(at("nested .subckt"));
+                }
+                let name = words.get(1).ok_or_else(|| at("expected `.subckt NAME PORTS...`"))?;
+                let ports: Vec<String> = words[2..].iter().take_while(|w| !w.contains('=')).map(|w| w.to_string()).collect();
+                open = Some((index, name.to_string(), ports));
+            }
+            ".ends" => {
+                let (start, name, ports) = open.take().ok_or_else(|| at(".ends without .subckt"))?;
+                subckts.push(Subckt { name, ports, open: start, close: index });
+            }
+            ".end" => break,
+            _ => {}
+        }
+    }
+    if let Some((start, name, _)) = open {
+        return Err(format!("{origin}:{}: .subckt {name} has no .ends", cards[start].first));
+    }
+    Ok(Netlist { origin: origin.to_string(), lines: text.lines().map(str::to_string).collect(), cards, subckts })
+}
+
+impl Netlist {
+    pub fn subckt(&self, name: &str) -> Option<&Subckt> {
+        self.subckts.iter().find(|s| key(&s.name) == key(name))
+    }
+
+    /// The named subcircuit, else the last one in the file, else the file's
+    /// own elements.
+    pub fn top(&self, name: Option<&str>) -> Result<Top, String> {
+        let (range, top_name, ports, close) = match name {
+            Some(name) => {
+                let subckt = self.subckt(name).ok_or_else(|| format!("{}: no .subckt {name}", self.origin))?;
+                (subckt.open + 1..subckt.close, Some(subckt.name.clone()), subckt.ports.clone(), Some(subckt.close))
+            }
+            None => match self.subckts.last() {
+                Some(subckt) => (subckt.open + 1..subckt.close, Some(subckt.name.clone()), subckt.ports.clone(), Some(subckt.close)),
+                None => (0..self.cards.len(), None, Vec::new(), None),
+            },
+        };
+        let mut elements = Vec::new();
+        for index in range {
+            let card = &self.cards[index];
+            let at = |message: String| format!("{}:{}: {message}: {}", self.origin, card.first, card.text);
+            let word = card.text.split_whitespace().next().unwrap_or("");
+            let first = word.chars().next().unwrap_or(' ').to_ascii_lowercase();
+            let element = match first {
+                '.' => match key(word).as_str() {
+                    ".end" => break,
+                    _ => return Err(at(format!("unsupported card {word} in the cell that is reduced"))),
+                },
+                'r' | 'c' => two_terminal(&card.text, first).map_err(at)?,
+                'x' => instance(&card.text).map_err(at)?,
+                _ => return Err(at(format!("unsupported element {word}; the cell that is reduced may hold R, C and X lines"))),
+            };
+            elements.push(Placed { card: index, element });
+        }
+        Ok(Top { name: top_name, ports, elements, close })
+    }
+
+    /// Node of an instance pin, such as `Xdrv0:X`, through the pin names of
+    /// the cell's subcircuit in this file.
+    pub fn pin_node(&self, top: &Top, pin: &str) -> Result<String, String> {
+        let (instance_name, pin_name) = pin.split_once(':').ok_or_else(|| format!("--driver-pin {pin}: expected INSTANCE:PIN"))?;
+        let (card, pins, cell) = top
+            .elements
+            .iter()
+            .find_map(|placed| match &placed.element {
+                Element::Instance { name, pins, cell } if key(name) == key(instance_name) => Some((placed.card, pins, cell)),
+                _ => None,
+            })
+            .ok_or_else(|| format!("{}: no instance {instance_name} in the cell that is reduced", self.origin))?;
+        let line = self.cards[card].first;
+        let subckt = self.subckt(cell).ok_or_else(|| format!("{}:{line}: cell {cell} of {instance_name} is not defined in the file", self.origin))?;
+        if subckt.ports.len() != pins.len() {
+            return Err(format!("{}:{line}: {instance_name} has {} pins, {cell} has {} ports", self.origin, pins.len(), subckt.ports.len()));
+        }
+        let index = subckt.ports.iter().position(|p| key(p) == key(pin_name)).ok_or_else(|| format!("{}: cell {cell} has no pin {pin_name}", self.origin))?;
+        Ok(pins[index].clone())
+    }
+}
+
+fn two_terminal(text: &str, letter: char) -> Result<Element, String> {
+    let words: Vec<&str> = text.split_whitespace().collect();
+    let [name, a, b, value, rest @ ..] = words.as_slice() else {
+        return Err("expected `NAME NODE NODE VALUE`".into());
+    };
+    if rest.iter().any(|w| !w.contains('=')) || [a, b].iter().any(|n| n.contains('=')) {
+        return Err("expected `NAME NODE NODE VALUE`".into());
+    }
+    let value = match quantity(value) {
+        Ok((_, v)) if v.is_finite() => v,
+        _ => return Err(format!("bad value {value}")),
+    };
+    if letter == 'r' {
+        if value <= 0.0 {
+            return Err(format!("resistor {name} is not positive"));
+        }
+        Ok(Element::Resistor { name: name.to_string(), a: a.to_string(), b: b.to_string(), ohms: value })
+    } else {
+        Ok(Element::Capacitor { name: name.to_string(), a: a.to_string(), b: b.to_string(), farads: value })
+    }
+}
+
+fn instance(text: &str) -> Result<Element, String> {
+    let words: Vec<&str> = text.split_whitespace().collect();
+    let plain: Vec<&str> = words.iter().copied().take_while(|w| !w.contains('=')).collect();
+    if plain.len() < 3 || words[plain.len()..].iter().any(|w| !w.contains('=')) {
+        return Err("expected `XNAME PINS... CELL [PARAMETERS]`".into());
+    }
+    Ok(Element::Instance { name: plain[0].to_string(), pins: plain[1..plain.len() - 1].iter().map(|p| p.to_string()).collect(), cell: plain[plain.len() - 1].to_string() })
+}
+
+/// Joins continuation lines and drops comments; numbers are those of the
+/// physical lines.
+fn logical_lines(text: &str, origin: &str) -> Result<Vec<Card>, String> {
+    let mut cards: Vec<Card> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let body = strip_inline_comment(raw).trim();
+        if body.is_empty() || body.starts_with('*') {
+            continue;
+        }
+        if let Some(rest) = body.strip_prefix('+') {
+            let Some(last) = cards.last_mut() else {
+                return Err(format!("{origin}:{}: continuation with no line before it: {body}", index + 1));
+            };
+            last.text.push(' ');
+            last.text.push_str(rest.trim());
+            last.last = index + 1;
+            continue;
+        }
+        cards.push(Card { first: index + 1, last: index + 1, text: body.to_string() });
+    }
+    Ok(cards)
+}
+
+// as in ngspice, `$` and `;` open a comment only at the start of a line or
+// after white space, so node names may still contain them
+fn strip_inline_comment(line: &str) -> &str {
+    let mut previous = ' ';
+    for (index, character) in line.char_indices() {
+        if (character == '$' || character == ';') && previous.is_whitespace() {
+            return &line[..index];
+        }
+        previous = character;
+    }
+    line
+}
+
+fn token(input: &str) -> IResult<&str, &str> {
+    take_till1(|character: char| character.is_whitespace()).parse(input)
+}
+
+/// A number with an optional SPICE scale suffix; letters after it, such as
+/// the `F` of `fF` or `ohm`, are units and ignored.
+pub fn quantity(input: &str) -> IResult<&str, f64> {
+    let (_, input) = all_consuming(token).parse(input)?;
+    let scale = alt((
+        value(1e6, tag_no_case("meg")),
+        map(one_of("afpnumkgtAFPNUMKGT"), |letter: char| match letter.to_ascii_lowercase() {
+            'a' => 1e-18,
+            'f' => 1e-15,
+            'p' => 1e-12,
+            'n' => 1e-9,
+            'u' => 1e-6,
+            'm' => 1e-3,
+            'k' => 1e3,
+            'g' => 1e9,
+            _ => 1e12,
+        }),
+    ));
+    let (rest, (mantissa, scale, _)) = all_consuming((recognize_float, opt(scale), alpha0)).parse(input)?;
+    let mantissa: f64 = mantissa.parse().map_err(|_| nom::Err::Error(nom::error::Error::new(input, nom::error::ErrorKind::Float)))?;
+    Ok((rest, mantissa * scale.unwrap_or(1.0)))
+}
+
+/// What the caller names: the driver node, the far ends and extra AC
+/// ground nodes.
+#[derive(Clone, Debug, Default)]
+pub struct Terminals {
+    pub driver: String,
+    pub far_ends: Vec<String>,
+    pub grounds: Vec<String>,
+}
+
+/// The route of a netlist as a network: net 0 is the route, every other
+/// node that a route capacitor reaches is a net of one node, kept as it is.
+pub struct Route {
+    pub network: Network,
+    /// cards whose elements the reduced route replaces
+    pub cards: BTreeSet<usize>,
+    pub hazards: Vec<String>,
+    pub zero_caps: usize,
+    /// netlist nodes of the route, by key
+    pub members: BTreeSet<String>,
+}
+
+pub fn is_supply(name: &str, terminals: &Terminals) -> bool {
+    SUPPLY_NAMES.contains(&key(name).as_str()) || terminals.grounds.iter().any(|g| key(g) == key(name))
+}
+
+fn is_substrate(name: &str, terminals: &Terminals) -> bool {
+    SUBSTRATE_NAMES.contains(&key(name).as_str()) || terminals.grounds.iter().any(|g| key(g) == key(name))
+}
+
+/// A node named by extresist, such as `OUT.n0`.
+pub fn extresist_node(name: &str) -> bool {
+    name.rsplit_once(".n").is_some_and(|(stem, digits)| !stem.is_empty() && !digits.is_empty() && digits.chars().all(|c| c.is_ascii_digit()))
+}
+
+pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals) -> Result<Route, String> {
+    let origin = &netlist.origin;
+    let line = |card: usize| netlist.cards[card].first;
+    let mut hazards = Vec::new();
+
+    // spelling of every node, first seen
+    let mut spelling: BTreeMap<String, String> = BTreeMap::new();
+    let mut instance_pins: BTreeSet<String> = BTreeSet::new();
+    for placed in &top.elements {
+        let nodes: Vec<&String> = match &placed.element {
+            Element::Resistor { a, b, .. } | Element::Capacitor { a, b, .. } => vec![a, b],
+            Element::Instance { pins, .. } => {
+                instance_pins.extend(pins.iter().map(|p| key(p)));
+                pins.iter().collect()
+            }
+        };
+        for node in nodes {
+            spelling.entry(key(node)).or_insert_with(|| node.clone());
+        }
+    }
+
+    // ports
+    for port in &top.ports {
+        if !spelling.contains_key(&key(port)) {
+            return Err(format!("{origin}: port {port} of {} is reached by no element; ngspice would read it without a word", top.name.as_deref().unwrap_or("the file")));
+        }
+    }
+    let mut floating: BTreeSet<String> = BTreeSet::new();
+    for placed in &top.elements {
+        if let Element::Resistor { a, b, .. } | Element::Capacitor { a, b, .. } = &placed.element {
+            for node in [a, b] {
+                let loose = is_substrate(node, terminals) && !top.ports.iter().any(|p| key(p) == key(node));
+                if loose && top.name.is_some() && floating.insert(key(node)) {
+                    hazards.push(format!(
+                        "{origin}:{}: substrate node {node} is not a port of {}; its capacitors go to a floating node when the cell is placed",
+                        line(placed.card),
+                        top.name.as_deref().unwrap_or("")
+                    ));
+                }
+            }
+        }
+    }
+
+    // terminals
+    let driver = key(&terminals.driver);
+    let far_ends: Vec<String> = terminals.far_ends.iter().map(|f| key(f)).collect();
+    if far_ends.is_empty() {
+        return Err(format!("{origin}: no far end given for driver {}", terminals.driver));
+    }
+    for (role, name) in std::iter::once(("driver", &driver)).chain(far_ends.iter().map(|n| ("far end", n))) {
+        if name == "0" || is_supply(name, terminals) {
+            return Err(format!("{origin}: {role} {name} is a ground or supply node"));
+        }
+        if !spelling.contains_key(name) {
+            return Err(format!("{origin}: {role} {name} does not occur in the cell that is reduced"));
+        }
+    }
+    for (index, name) in far_ends.iter().enumerate() {
+        if *name == driver {
+            return Err(format!("{origin}: {name} is both the driver and a far end"));
+        }
+        if far_ends[..index].contains(name) {
+            return Err(format!("{origin}: far end {name} is given twice"));
+        }
+    }
+
+    // nets: groups of resistors
+    let mut parent: BTreeMap<String, String> = BTreeMap::new();
+    fn root(parent: &mut BTreeMap<String, String>, node: &str) -> String {
+        let mut current = node.to_string();
+        while let Some(up) = parent.get(&current).filter(|up| **up != current).cloned() {
+            current = up;
+        }
+        parent.insert(node.to_string(), current.clone());
+        current
+    }
+    for placed in &top.elements {
+        if let Element::Resistor { name, a, b, .. } = &placed.element {
+            if key(a) == key(b) {
+                hazards.push(format!("{origin}:{}: resistor {name} joins node {a} to itself; left out", line(placed.card)));
+                continue;
+            }
+            for node in [a, b] {
+                if key(node) == "0" || is_supply(node, terminals) {
+                    return Err(format!("{origin}:{}: resistor {name} joins {node}, a ground or supply node", line(placed.card)));
+                }
+                parent.entry(key(node)).or_insert_with(|| key(node));
+            }
+            let (x, y) = (root(&mut parent, &key(a)), root(&mut parent, &key(b)));
+            if x != y {
+                let (low, high) = if x < y { (x, y) } else { (y, x) };
+                parent.insert(high, low);
+            }
+        }
+    }
+    let group = root(&mut parent, &driver);
+    let nodes: Vec<String> = parent.keys().cloned().collect();
+    let members: BTreeSet<String> = nodes.into_iter().filter(|n| root(&mut parent, n) == group).collect();
+    let members = if members.is_empty() { BTreeSet::from([driver.clone()]) } else { members };
+    for far in &far_ends {
+        if !members.contains(far) {
+            return Err(format!("{origin}: far end {far} is not joined to driver {driver} by resistors"));
+        }
+    }
+
+    // network
+    let mut network = Network::default();
+    let route_net = network.add_net(top.name.as_deref().unwrap_or(&spelling[&driver]));
+    let mut ids: BTreeMap<String, NodeId> = BTreeMap::new();
+    for member in &members {
+        ids.insert(member.clone(), network.add_node(route_net, &spelling[member]));
+    }
+    network.nets[route_net].driver = ids[&driver];
+    network.nets[route_net].far_ends = far_ends.iter().map(|f| ids[f]).collect();
+
+    let mut cards = BTreeSet::new();
+    let mut zero_caps = 0;
+    let mut parallel: BTreeMap<(String, String), Vec<(String, f64, usize)>> = BTreeMap::new();
+    for placed in &top.elements {
+        match &placed.element {
+            Element::Resistor { name, a, b, ohms } => {
+                let (ka, kb) = (key(a), key(b));
+                if !members.contains(&ka) {
+                    continue;
+                }
+                cards.insert(placed.card);
+                if ka == kb {
+                    continue;
+                }
+                network.resistor(ids[&ka], ids[&kb], *ohms);
+                parallel.entry((ka.clone().min(kb.clone()), ka.max(kb))).or_default().push((name.clone(), *ohms, line(placed.card)));
+            }
+            Element::Capacitor { name, a, b, farads } => {
+                let (ka, kb) = (key(a), key(b));
+                if !members.contains(&ka) && !members.contains(&kb) {
+                    continue;
+                }
+                cards.insert(placed.card);
+                if *farads == 0.0 {
+                    zero_caps += 1;
+                    continue;
+                }
+                if *farads < 0.0 {
+                    hazards.push(format!("{origin}:{}: capacitor {name} is negative ({:e} F); kept, and its nodes are never eliminated", line(placed.card), farads));
+                }
+                let (inside, other) = if members.contains(&ka) { (ka, kb) } else { (kb, ka) };
+                if other == "0" {
+                    network.ground_cap(ids[&inside], *farads);
+                    continue;
+                }
+                if !ids.contains_key(&other) {
+                    let net = network.add_net(&spelling[&other]);
+                    let node = network.add_node(net, &spelling[&other]);
+                    network.nets[net].driver = node;
+                    ids.insert(other.clone(), node);
+                }
+                network.cap(ids[&inside], ids[&other], *farads);
+            }
+            Element::Instance { .. } => {}
+        }
+    }
+
+    // parallel groups at an instance pin
+    for ((a, b), group) in &parallel {
+        if group.len() > 1 && (instance_pins.contains(a) || instance_pins.contains(b)) {
+            let list: Vec<String> = group.iter().map(|(name, ohms, at)| format!("{name} {ohms} ohm (line {at})")).collect();
+            let conductance: f64 = group.iter().map(|(_, ohms, _)| 1.0 / ohms).sum();
+            hazards.push(format!(
+                "{origin}:{}: {} resistors in parallel join instance pin node {} and {}: {}, {:.4} ohm together; ext2spice may have given the pin and the port one name",
+                group[0].2,
+                group.len(),
+                spelling[if instance_pins.contains(a) { a } else { b }],
+                spelling[if instance_pins.contains(a) { b } else { a }],
+                list.join(", "),
+                1.0 / conductance
+            ));
+        }
+    }
+
+    network.check_connected().map_err(|error| format!("{origin}: {error}"))?;
+    Ok(Route { network, cards, hazards, zero_caps, members })
+}
+
+/// Text of the netlist with the route's cards replaced by `reduced`, pins
+/// renamed on the cards given, and the hazards as comments at the top.
+pub fn write(netlist: &Netlist, top: &Top, route: &Route, reduced: &Network, renamed: &BTreeMap<usize, String>, header: &[String]) -> Result<String, String> {
+    let mut used: BTreeSet<String> = top
+        .elements
+        .iter()
+        .map(|p| match &p.element {
+            Element::Resistor { name, .. } | Element::Capacitor { name, .. } | Element::Instance { name, .. } => key(name),
+        })
+        .collect();
+    let mut fresh = |prefix: &str, count: &mut usize| loop {
+        *count += 1;
+        let name = format!("{prefix}{count}");
+        if used.insert(key(&name)) {
+            return name;
+        }
+    };
+    let node = |n: Option<NodeId>| n.map(|n| reduced.nodes[n].name.clone()).unwrap_or_else(|| "0".to_string());
+    let mut body = String::new();
+    let (mut resistors, mut capacitors) = (0, 0);
+    for r in reduced.resistors.iter().filter(|r| reduced.nodes[r.a].net == 0) {
+        body.push_str(&format!("{} {} {} {:.9e}\n", fresh("Rred", &mut resistors), node(Some(r.a)), node(Some(r.b)), r.ohms));
+    }
+    for c in reduced.capacitors.iter().filter(|c| reduced.nodes[c.a].net == 0 || c.b.is_some_and(|b| reduced.nodes[b].net == 0)) {
+        body.push_str(&format!("{} {} {} {:.9e}\n", fresh("Cred", &mut capacitors), node(Some(c.a)), node(c.b), c.farads));
+    }
+
+    let mut skip: BTreeSet<usize> = BTreeSet::new();
+    let mut replace: BTreeMap<usize, String> = BTreeMap::new();
+    for &card in &route.cards {
+        skip.extend(netlist.cards[card].first..=netlist.cards[card].last);
+    }
+    for (&card, text) in renamed {
+        let c = &netlist.cards[card];
+        replace.insert(c.first, text.clone());
+        skip.extend(c.first + 1..=c.last);
+    }
+    let insert_at = match top.close {
+        Some(card) => netlist.cards[card].first,
+        None => netlist.cards.iter().find(|c| key(&c.text) == ".end").map(|c| c.first).unwrap_or(netlist.lines.len() + 1),
+    };
+
+    let mut text = String::new();
+    for line in header {
+        text.push_str(&format!("* {line}\n"));
+    }
+    for (index, line) in netlist.lines.iter().enumerate() {
+        let number = index + 1;
+        if number == insert_at {
+            text.push_str(&body);
+        }
+        if let Some(new) = replace.get(&number) {
+            text.push_str(new);
+            text.push('\n');
+        } else if !skip.contains(&number) {
+            text.push_str(line);
+            text.push('\n');
+        }
+    }
+    if insert_at > netlist.lines.len() {
+        text.push_str(&body);
+    }
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn terminals(driver: &str, far_ends: &[&str]) -> Terminals {
+        Terminals { driver: driver.into(), far_ends: far_ends.iter().map(|f| f.to_string()).collect(), grounds: Vec::new() }
+    }
+
+    fn read_route(text: &str, driver: &str, far_ends: &[&str]) -> Result<Route, String> {
+        let netlist = parse(text, "route.spice")?;
+        let top = netlist.top(None)?;
+        route(&netlist, &top, &terminals(driver, far_ends))
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-12 * a.abs().max(b.abs())
+    }
+
+    const CELL: &str = ".subckt buf A VGND VNB VPB VPWR X\nM0 X A VGND VNB nfet\n.ends\n";
+
+    #[test]
+    fn small_netlist_values() {
+        let text = "* route\nR1 a b 1.5k\nC1 b 0 2.5f $ wire\nR2 b c\n+ 2meg\nC2 c GND 3fF\nC3 a C 40f ; same net\n.end\n";
+        let route = read_route(text, "A", &["c"]).unwrap();
+        let network = &route.network;
+        let names: Vec<&str> = network.nodes.iter().map(|node| node.name.as_str()).collect();
+        assert_eq!(names, ["a", "b", "c", "GND"]);
+        assert!(close(network.resistors[0].ohms, 1500.0) && close(network.resistors[1].ohms, 2e6));
+        assert_eq!(network.capacitors[0].b, None);
+        assert!(close(network.capacitors[0].farads, 2.5e-15));
+        assert_eq!(network.capacitors[1].b, Some(3));
+        assert_eq!(network.capacitors[2].b, Some(2));
+        assert_eq!(route.cards.len(), 5);
+        assert!(route.hazards.is_empty());
+    }
+
+    #[test]
+    fn suffixes_and_units() {
+        let cases = [("1", 1.0), ("2.2p", 2.2e-12), ("3N", 3e-9), ("4uF", 4e-6), ("5ms", 5e-3), ("6Meg", 6e6), ("7g", 7e9), ("8t", 8e12), ("9ohm", 9.0), ("1e3", 1e3), (".5k", 500.0), ("40aF", 40e-18)];
+        for (text, expected) in cases {
+            let (_, value) = quantity(text).unwrap();
+            assert!(close(value, expected), "{text}: {value}");
+        }
+        assert!(quantity("abc").is_err());
+        assert!(quantity("1k2").is_err());
+    }
+
+    #[test]
+    fn garbled_line_names_file_and_line() {
+        let error = read_route("R0 a c 1\n\nR1 a b abc\n", "a", &["b"]).err().unwrap();
+        assert!(error.starts_with("route.spice:3:") && error.contains("R1 a b abc"), "{error}");
+        let error = read_route("R1 a b\n", "a", &["b"]).err().unwrap();
+        assert!(error.starts_with("route.spice:1:"), "{error}");
+        let error = read_route(".subckt top a b\nR1 a b 1\n", "a", &["b"]).err().unwrap();
+        assert!(error.contains("no .ends"), "{error}");
+    }
+
+    #[test]
+    fn transistor_in_the_reduced_cell_fails() {
+        let error = read_route("R1 a b 1\nM1 b g 0 0 nfet\n", "a", &["b"]).err().unwrap();
+        assert!(error.starts_with("route.spice:2:") && error.contains("M1"), "{error}");
+        let error = read_route(".subckt top a b\n.param w=1\nR1 a b 1\n.ends\n", "a", &["b"]).err().unwrap();
+        assert!(error.starts_with("route.spice:2:"), "{error}");
+    }
+
+    #[test]
+    fn transistors_of_an_instantiated_cell_are_carried() {
+        let text = format!("{CELL}.subckt top IN OUT VPWR VGND\nXdrv0 IN VGND VGND VPWR VPWR n1 buf\nR1 n1 OUT 10\nC1 OUT VGND 1f\n.ends\n");
+        let route = read_route(&text, "n1", &["OUT"]).unwrap();
+        assert_eq!(route.network.net_nodes(0).len(), 2);
+        assert_eq!(route.network.nets[0].name, "top");
+    }
+
+    #[test]
+    fn nonpositive_resistor_fails() {
+        let error = read_route("R1 a b 0\n", "a", &["b"]).err().unwrap();
+        assert!(error.starts_with("route.spice:1:") && error.contains("R1"), "{error}");
+    }
+
+    #[test]
+    fn missing_file_names_path() {
+        let error = read(Path::new("/nonexistent/route_missing.spice")).err().unwrap();
+        assert!(error.contains("/nonexistent/route_missing.spice"), "{error}");
+    }
+
+    #[test]
+    fn port_at_far_end_with_internal_driver() {
+        // the port label sits at the far end; the driver joins an internal node
+        let text = ".subckt route OUT VSUBS\nR1 a_10_20# a_30_20# 12\nR2 a_30_20# OUT 8.5\nC1 a_30_20# VSUBS 1f\nC2 OUT 0 2f\n.ends\n";
+        let route = read_route(text, "a_10_20#", &["OUT"]).unwrap();
+        assert!(route.hazards.is_empty(), "{:?}", route.hazards);
+        let network = &route.network;
+        let net = &network.nets[0];
+        assert_eq!(network.nodes[net.driver].name, "a_10_20#");
+        assert_eq!(network.nodes[net.far_ends[0]].name, "OUT");
+        assert!(close(network.dc_resistance(net.driver, net.far_ends[0]).unwrap(), 20.5));
+        assert_eq!(network.net_nodes(0).len(), 3);
+    }
+
+    #[test]
+    fn unknown_terminal_is_named() {
+        let error = read_route("R1 a b 1\n", "a", &["far_pin"]).err().unwrap();
+        assert!(error.contains("far_pin"), "{error}");
+        let error = read_route("R1 a b 1\nR2 c d 1\nC1 b c 1f\n", "a", &["d"]).err().unwrap();
+        assert!(error.contains("far end d is not joined"), "{error}");
+    }
+
+    #[test]
+    fn port_reached_by_no_element_fails() {
+        let error = read_route(".subckt w a b lonely\nR1 a b 1\n.ends\n", "a", &["b"]).err().unwrap();
+        assert!(error.contains("port lonely") && error.contains("no element"), "{error}");
+    }
+
+    #[test]
+    fn empty_far_ends_fail() {
+        assert!(read_route("R1 a b 1\n", "a", &[]).is_err());
+    }
+
+    #[test]
+    fn negative_capacitor_kept_and_reported() {
+        let route = read_route("R1 a b 1\nC1 b 0 -0.2f\n", "a", &["b"]).unwrap();
+        assert!(close(route.network.capacitors[0].farads, -0.2e-15));
+        assert_eq!(route.hazards.len(), 1);
+        assert!(route.hazards[0].contains("C1") && route.hazards[0].contains(":2:"), "{}", route.hazards[0]);
+    }
+
+    #[test]
+    fn zero_capacitors_are_dropped_and_counted() {
+        let route = read_route("R1 a b 1\nC1 b 0 0\nC2 a 0 -0\nC3 b 0 1f\n", "a", &["b"]).unwrap();
+        assert_eq!(route.zero_caps, 2);
+        assert_eq!(route.network.capacitors.len(), 1);
+    }
+
+    #[test]
+    fn self_resistor_is_a_hazard() {
+        let route = read_route("R1 a b 10\nR3 b b 5\n", "a", &["b"]).unwrap();
+        assert_eq!(route.network.resistors.len(), 1);
+        assert!(route.hazards[0].contains("R3") && route.hazards[0].contains(":2:"), "{:?}", route.hazards);
+    }
+
+    #[test]
+    fn parallel_resistors_at_an_instance_pin_are_a_hazard() {
+        let text = format!("{CELL}.subckt top IN OUT VPWR VGND\nXdrv0 IN VGND VGND VPWR VPWR OUT buf\nR2 OUT.n0 OUT 285.885\nR3 OUT.n0 OUT 12.8005\nR4 OUT OUT.n0 4.26717\n.ends\n");
+        let route = read_route(&text, "OUT", &["OUT.n0"]).unwrap();
+        assert_eq!(route.hazards.len(), 1, "{:?}", route.hazards);
+        assert!(route.hazards[0].contains("3 resistors in parallel") && route.hazards[0].contains("OUT") && route.hazards[0].contains("285.885"), "{}", route.hazards[0]);
+        // the same pair away from any pin is not reported
+        let text = "R2 a b 10\nR3 a b 10\n";
+        assert!(read_route(text, "a", &["b"]).unwrap().hazards.is_empty());
+    }
+
+    #[test]
+    fn substrate_node_that_is_not_a_port_is_a_hazard() {
+        let text = ".subckt top IN OUT\nR1 IN OUT 10\nC1 OUT VSUBS 1f\nC2 IN VSUBS 1f\n.ends\n";
+        let route = read_route(text, "IN", &["OUT"]).unwrap();
+        assert_eq!(route.hazards.len(), 1, "{:?}", route.hazards);
+        assert!(route.hazards[0].starts_with("route.spice:3: substrate node VSUBS"), "{}", route.hazards[0]);
+        let text = ".subckt top IN OUT VSUBS\nR1 IN OUT 10\nC1 OUT VSUBS 1f\n.ends\n";
+        assert!(read_route(text, "IN", &["OUT"]).unwrap().hazards.is_empty());
+    }
+
+    #[test]
+    fn driver_pin_resolves_through_the_cell_ports() {
+        let text = format!("{CELL}.subckt top IN OUT VPWR VGND\nXdrv0 IN VGND VGND VPWR VPWR n1 buf\nR1 n1 OUT 10\n.ends\n");
+        let netlist = parse(&text, "route.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        assert_eq!(netlist.pin_node(&top, "xdrv0:x").unwrap(), "n1");
+        assert!(netlist.pin_node(&top, "Xdrv0:Y").unwrap_err().contains("no pin Y"));
+        assert!(netlist.pin_node(&top, "Xdrv9:X").unwrap_err().contains("Xdrv9"));
+        let orphan = parse(".subckt top IN OUT\nXdrv0 IN OUT nokit\n.ends\n", "route.spice").unwrap();
+        assert!(orphan.pin_node(&orphan.top(None).unwrap(), "Xdrv0:X").unwrap_err().contains("nokit"));
+    }
+
+    #[test]
+    fn extresist_nodes_are_recognised() {
+        assert!(extresist_node("OUT.n0") && extresist_node("xdrv0/X.n12"));
+        assert!(!extresist_node("OUT") && !extresist_node("a.n") && !extresist_node(".n1") && !extresist_node("n.nx"));
+    }
+
+    #[test]
+    fn written_netlist_replaces_only_the_route() {
+        let text = format!("* kept comment\n{CELL}.subckt top IN OUT VPWR VGND VSUBS\nXdrv0 IN VGND VGND VPWR VPWR n1 buf\nR1 n1 m 10\nR2 m\n+ OUT 10\nC1 m VSUBS 2f\nC9 VPWR VGND 1f\n.ends\n.end\n");
+        let netlist = parse(&text, "route.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let route = route(&netlist, &top, &terminals("n1", &["OUT"])).unwrap();
+        let reduced = crate::ticer::reduce(&route.network, 1.0).network;
+        let written = write(&netlist, &top, &route, &reduced, &BTreeMap::new(), &["note".to_string()]).unwrap();
+        let lines: Vec<&str> = written.lines().collect();
+        assert_eq!(lines[0], "* note");
+        assert_eq!(lines[1], "* kept comment");
+        assert!(written.contains("Xdrv0 IN VGND VGND VPWR VPWR n1 buf\n") && written.contains("C9 VPWR VGND 1f\n"));
+        assert!(!written.contains("R1 n1 m") && !written.contains("+ OUT 10"));
+        // the share of C1 stays on VSUBS, never on 0
+        let caps: Vec<&str> = lines.iter().copied().filter(|l| l.starts_with("Cred")).collect();
+        assert_eq!(caps.len(), 2, "{written}");
+        assert!(caps.iter().all(|l| l.contains(" VSUBS ")), "{caps:?}");
+        assert!(lines.iter().position(|l| l.starts_with("Rred1 ")).unwrap() < lines.iter().rposition(|l| *l == ".ends").unwrap());
+        let again = parse(&written, "written.spice").unwrap();
+        let reread = super::route(&again, &again.top(None).unwrap(), &terminals("n1", &["OUT"])).unwrap();
+        assert!(close(reread.network.dc_resistance(reread.network.nets[0].driver, reread.network.nets[0].far_ends[0]).unwrap(), 20.0));
+        assert!(close(reread.network.total_capacitance(0), 2e-15));
+    }
+}
