@@ -2,7 +2,8 @@ Design review
 =============
 
 Rows R1 to R11 answer the findings recorded against the plan before design
-work, and rows S1 to S3 answer three cases read off the plan and the
+work, rows R12 to R14 those of the second round on the user's own netlists,
+and rows S1 to S3 answer three cases read off the plan and the
 specification afterwards. Each row gives the failing case, its severity, what
 the design does about it, and the test or run that covers it. A part that is not built yet names its row of signoff/pending.
 
@@ -164,3 +165,48 @@ design as it stands after the ladder step.
      - Unit tests ``port_at_far_end_with_internal_driver``,
        ``unknown_terminal_is_named``, ``empty_far_ends_fail``. Netlists made
        by Magic's ext2spice wait on ``scope:reduce:user_extraction``.
+   * - R12
+     - ext2spice gives the driver pin and the port OUT one name, so the
+       286 ohm route stands in parallel with the cell-side 12.8 and 4.27 ohm
+       resistors between OUT.n0 and OUT, and the route reads 3.2 ohm.
+     - high
+     - With ``--ext-dir`` the route is rebuilt from .res.ext, with rnodes of
+       one name (the three ``xdrv0/X``) taken as one node, so the pin and
+       the port stay apart. The instance pin is written on its own node
+       ``xdrv0/X`` and this is reported, as is every parallel group at an
+       instance pin's node. Without ``--ext-dir`` a netlist with extresist
+       nodes, or one whose driver pin is its far end, is refused with the
+       fix.
+     - ``extresist_netlist_is_rebuilt_from_ext`` (289.67 ohm read back from
+       the written netlist against 4.27 ohm parallel 12.8 ohm plus 286.47 ohm
+       by hand), ``route_keeps_pin_and_port_apart``,
+       ``extresist_netlist_without_ext_files_is_refused``,
+       ``parallel_resistors_at_an_instance_pin_are_a_hazard``.
+   * - R13
+     - With ``extresist on`` ext2spice adds each net's coupling to its
+       substrate capacitance a second time (route 45.63 fF to VGND against
+       13.24 fF in .ext, neighbour 44.19 fF against 11.81 fF).
+     - high
+     - The rebuilt route takes its ground and coupling from .ext (node line,
+       merge corrections, cap lines), and each net whose netlist ground or
+       coupling total differs from .ext by more than 0.5% is reported with
+       both values. The neighbour's own lines are left as written.
+     - ``extresist_netlist_is_rebuilt_from_ext`` (13.2384 fF ground and
+       32.4207 fF coupling read back), ``plain_netlist_agrees_with_ext``
+       (the netlist written without extresist matches .ext and raises no
+       capacitance report), ``totals_just_past_half_a_percent_are_reported``,
+       ``neighbour_totals_come_from_its_node_and_caps``.
+   * - R14
+     - Folding VSUBS into node 0 moves the route's ground capacitors off a
+       node that is local to the top cell when it is placed, and changes the
+       placed cell's delay by 13.6%.
+     - high
+     - Supply and substrate nodes (VPWR, VPB, VGND, VNB, VSUBS and each
+       ``--ground``) are AC ground for the reduction but stay nodes of their
+       own, so every moved share ends on the node it came from. A substrate
+       node that is not a port of the top cell is reported. Simulating the
+       top cell as an instance waits on ``scope:reduce:ext2spice``.
+     - ``written_netlist_replaces_only_the_route`` (shares stay on VSUBS),
+       ``substrate_node_that_is_not_a_port_is_reported`` on
+       tests/cases/ext2spice/hazards/substrate_not_a_port.spice,
+       ``substrate_node_that_is_not_a_port_is_a_hazard``.

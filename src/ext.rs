@@ -54,6 +54,8 @@ pub struct ExtFile {
     /// Node name and another label of the same node.
     pub equivs: Vec<(String, String)>,
     pub merges: Vec<ExtMerge>,
+    /// the node that Magic names the substrate
+    pub substrate: Option<String>,
 }
 
 impl ExtFile {
@@ -122,6 +124,7 @@ enum Line {
     Cap(String, String, f64),
     Port { name: String, number: u32, rect: [f64; 4], layer: String },
     Equiv(String, String),
+    Substrate(String),
     Merge { a: String, b: String, capacitance: f64, area_perimeter: Vec<(f64, f64)> },
     Other,
 }
@@ -167,6 +170,7 @@ fn line(input: &str) -> IResult<&str, Line> {
             |(_, name, number, x1, y1, x2, y2, _, layer)| Line::Port { name, number, rect: [x1, y1, x2, y2], layer: layer.to_string() },
         ),
         map((tag("equiv"), spaced_quoted, spaced_quoted), |(_, a, b)| Line::Equiv(a, b)),
+        map((tag("substrate"), spaced_quoted, rest), |(_, name, _)| Line::Substrate(name)),
         map((tag("merge"), spaced_quoted, spaced_quoted, opt((number, pairs))), |(_, a, b, tail)| {
             let (capacitance, area_perimeter) = tail.unwrap_or_default();
             Line::Merge { a, b, capacitance, area_perimeter }
@@ -178,7 +182,6 @@ fn line(input: &str) -> IResult<&str, Line> {
                     tag("version"),
                     tag("tech"),
                     tag("resistclasses"),
-                    tag("substrate"),
                     tag("parameters"),
                     tag("attr"),
                     tag("use"),
@@ -232,6 +235,7 @@ pub fn parse(text: &str, origin: &str) -> Result<ExtFile, String> {
                 file.ports.push(ExtPort { name, number, rect_um: rect.map(|v| v * unit_um), layer });
             }
             Line::Equiv(a, b) => file.equivs.push((a, b)),
+            Line::Substrate(name) => file.substrate = Some(name),
             Line::Merge { a, b, capacitance, area_perimeter } => {
                 let scale = scale.ok_or(NO_SCALE)?;
                 let unit_um = scale.unit_um;

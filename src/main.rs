@@ -14,6 +14,7 @@ mod ngspice;
 mod netlist;
 mod network;
 mod output;
+mod rebuild;
 mod refine;
 mod report;
 mod spice;

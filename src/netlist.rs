@@ -272,8 +272,6 @@ pub struct Route {
     pub cards: BTreeSet<usize>,
     pub hazards: Vec<String>,
     pub zero_caps: usize,
-    /// netlist nodes of the route, by key
-    pub members: BTreeSet<String>,
 }
 
 pub fn is_supply(name: &str, terminals: &Terminals) -> bool {
@@ -289,7 +287,7 @@ pub fn extresist_node(name: &str) -> bool {
     name.rsplit_once(".n").is_some_and(|(stem, digits)| !stem.is_empty() && !digits.is_empty() && digits.chars().all(|c| c.is_ascii_digit()))
 }
 
-pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals) -> Result<Route, String> {
+pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: bool) -> Result<Route, String> {
     let origin = &netlist.origin;
     let line = |card: usize| netlist.cards[card].first;
     let mut hazards = Vec::new();
@@ -347,7 +345,7 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals) -> Result<Rout
         }
     }
     for (index, name) in far_ends.iter().enumerate() {
-        if *name == driver {
+        if *name == driver && !collapsed {
             return Err(format!("{origin}: {name} is both the driver and a far end"));
         }
         if far_ends[..index].contains(name) {
@@ -371,10 +369,11 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals) -> Result<Rout
                 hazards.push(format!("{origin}:{}: resistor {name} joins node {a} to itself; left out", line(placed.card)));
                 continue;
             }
+            // supply rails resisted by extresist are nets of their own and never the route
+            if [a, b].iter().any(|node| key(node) == "0" || is_supply(node, terminals)) {
+                continue;
+            }
             for node in [a, b] {
-                if key(node) == "0" || is_supply(node, terminals) {
-                    return Err(format!("{origin}:{}: resistor {name} joins {node}, a ground or supply node", line(placed.card)));
-                }
                 parent.entry(key(node)).or_insert_with(|| key(node));
             }
             let (x, y) = (root(&mut parent, &key(a)), root(&mut parent, &key(b)));
@@ -469,7 +468,43 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals) -> Result<Rout
     }
 
     network.check_connected().map_err(|error| format!("{origin}: {error}"))?;
-    Ok(Route { network, cards, hazards, zero_caps, members })
+    Ok(Route { network, cards, hazards, zero_caps })
+}
+
+/// Ground and coupling capacitance of the netlist net that holds `node`:
+/// capacitors to 0 and to supply nodes are ground, the rest coupling.
+pub fn totals(top: &Top, node: &str, terminals: &Terminals) -> (f64, f64) {
+    let mut members = BTreeSet::from([key(node)]);
+    loop {
+        let before = members.len();
+        for placed in &top.elements {
+            if let Element::Resistor { a, b, .. } = &placed.element {
+                if members.contains(&key(a)) || members.contains(&key(b)) {
+                    members.insert(key(a));
+                    members.insert(key(b));
+                }
+            }
+        }
+        if members.len() == before {
+            break;
+        }
+    }
+    let (mut ground, mut coupling) = (0.0, 0.0);
+    for placed in &top.elements {
+        if let Element::Capacitor { a, b, farads, .. } = &placed.element {
+            let other = match (members.contains(&key(a)), members.contains(&key(b))) {
+                (true, false) => b,
+                (false, true) => a,
+                _ => continue,
+            };
+            if other == "0" || is_supply(other, terminals) {
+                ground += farads;
+            } else {
+                coupling += farads;
+            }
+        }
+    }
+    (ground, coupling)
 }
 
 /// Text of the netlist with the route's cards replaced by `reduced`, pins
@@ -548,7 +583,7 @@ mod tests {
     fn read_route(text: &str, driver: &str, far_ends: &[&str]) -> Result<Route, String> {
         let netlist = parse(text, "route.spice")?;
         let top = netlist.top(None)?;
-        route(&netlist, &top, &terminals(driver, far_ends))
+        route(&netlist, &top, &terminals(driver, far_ends), false)
     }
 
     fn close(a: f64, b: f64) -> bool {
@@ -721,7 +756,7 @@ mod tests {
         let text = format!("* kept comment\n{CELL}.subckt top IN OUT VPWR VGND VSUBS\nXdrv0 IN VGND VGND VPWR VPWR n1 buf\nR1 n1 m 10\nR2 m\n+ OUT 10\nC1 m VSUBS 2f\nC9 VPWR VGND 1f\n.ends\n.end\n");
         let netlist = parse(&text, "route.spice").unwrap();
         let top = netlist.top(None).unwrap();
-        let route = route(&netlist, &top, &terminals("n1", &["OUT"])).unwrap();
+        let route = route(&netlist, &top, &terminals("n1", &["OUT"]), false).unwrap();
         let reduced = crate::ticer::reduce(&route.network, 1.0).network;
         let written = write(&netlist, &top, &route, &reduced, &BTreeMap::new(), &["note".to_string()]).unwrap();
         let lines: Vec<&str> = written.lines().collect();
@@ -735,7 +770,7 @@ mod tests {
         assert!(caps.iter().all(|l| l.contains(" VSUBS ")), "{caps:?}");
         assert!(lines.iter().position(|l| l.starts_with("Rred1 ")).unwrap() < lines.iter().rposition(|l| *l == ".ends").unwrap());
         let again = parse(&written, "written.spice").unwrap();
-        let reread = super::route(&again, &again.top(None).unwrap(), &terminals("n1", &["OUT"])).unwrap();
+        let reread = super::route(&again, &again.top(None).unwrap(), &terminals("n1", &["OUT"]), false).unwrap();
         assert!(close(reread.network.dc_resistance(reread.network.nets[0].driver, reread.network.nets[0].far_ends[0]).unwrap(), 20.0));
         assert!(close(reread.network.total_capacitance(0), 2e-15));
     }

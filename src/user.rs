@@ -1,8 +1,9 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::netlist::{self, Terminals};
-use crate::{checks, output, ticer};
+use crate::netlist::{self, Element, Top, Terminals};
+use crate::network::Network;
+use crate::{checks, output, rebuild, ticer};
 
 pub enum DriverName {
     Node(String),
@@ -30,22 +31,112 @@ pub fn reduce(request: &Request) -> Result<bool, String> {
         DriverName::Node(node) => node.clone(),
         DriverName::Pin(pin) => netlist.pin_node(&top, pin)?,
     };
-    let terminals = Terminals { driver, far_ends: request.far_ends.clone(), grounds: request.grounds.clone() };
-    let route = netlist::route(&netlist, &top, &terminals)?;
-
+    let terminals = Terminals { driver: driver.clone(), far_ends: request.far_ends.clone(), grounds: request.grounds.clone() };
+    let collapsed = request.far_ends.iter().any(|f| netlist::key(f) == netlist::key(&driver));
     // extresist nodes mean ext2spice may have shorted the pin and doubled the coupling
     if request.ext_dir.is_none() {
-        if let Some(node) = route.members.iter().find(|n| netlist::extresist_node(n)) {
+        if let Some((line, node)) = extresist_node(&netlist, &top) {
             return Err(format!(
-                "{}: the route holds node {node}, so the netlist was written with extresist on, which can give the driver pin and the port one name and count coupling twice; give the folder of the run's .ext and .res.ext files with --ext-dir",
+                "{}:{line}: node {node} was named by extresist, so ext2spice wrote this netlist with extresist on, which can give the driver pin and the port one name and count coupling a second time as substrate capacitance; give the folder of the run's .ext and .res.ext files with --ext-dir",
+                netlist.origin
+            ));
+        }
+        if collapsed {
+            return Err(format!(
+                "{}: driver {driver} is also a far end, so the route has no resistance in this netlist; ext2spice may have given the driver pin and the port one name: give the run's .ext and .res.ext files with --ext-dir",
                 netlist.origin
             ));
         }
     }
-    let renamed: BTreeMap<usize, String> = BTreeMap::new();
-    let network = &route.network;
-
+    let route = netlist::route(&netlist, &top, &terminals, request.ext_dir.is_some())?;
     let mut hazards = route.hazards.clone();
+    let mut renamed: BTreeMap<usize, String> = BTreeMap::new();
+
+    let network = match &request.ext_dir {
+        None => route.network.clone(),
+        Some(dir) => {
+            let cell = top.name.clone().ok_or_else(|| format!("{}: --ext-dir needs the route's cell as a .subckt", netlist.origin))?;
+            let (ext, res) = rebuild::read(dir, &cell)?;
+            let origin = dir.join(&cell).display().to_string();
+            let spelling = node_spellings(&top);
+            let rnode = |name: &str| res.rnodes.iter().find(|r| netlist::key(&r.name) == netlist::key(name)).map(|r| r.name.clone());
+            let driver_rnode = match &request.driver {
+                DriverName::Pin(pin) => {
+                    let (instance, pin_name) = pin.split_once(':').unwrap_or((pin, ""));
+                    let stripped = instance.get(1..).unwrap_or("");
+                    [format!("{stripped}/{pin_name}"), format!("{instance}/{pin_name}")].iter().find_map(|c| rnode(c)).ok_or_else(|| format!("{origin}.res.ext: no rnode for pin {pin}"))?
+                }
+                DriverName::Node(node) => rnode(node).ok_or_else(|| format!("{origin}.res.ext: no rnode {node}"))?,
+            };
+            let far_rnodes: Vec<String> = request.far_ends.iter().map(|f| rnode(f).ok_or_else(|| format!("{origin}.res.ext: no rnode {f}"))).collect::<Result<_, _>>()?;
+            let is_supply = |name: &str| {
+                let last = name.rsplit('/').next().unwrap_or(name);
+                netlist::is_supply(last, &terminals) || ext.substrate.as_deref() == Some(name)
+            };
+            let attach = |names: &[String]| -> Result<Option<String>, String> {
+                if let Some(found) = names.iter().find_map(|n| spelling.get(&netlist::key(n))) {
+                    return Ok(if found == "0" { None } else { Some(found.clone()) });
+                }
+                // a cell's own supply pin stands for the supply net of that name
+                if let Some(supply) = names.iter().find_map(|n| spelling.get(&netlist::key(n.rsplit('/').next().unwrap_or(n))).filter(|_| is_supply(n))) {
+                    return Ok(Some(supply.clone()));
+                }
+                Err(format!("{origin}.ext: net {} couples to the route but has no node in {}", names.join(" = "), netlist.origin))
+            };
+            let mut rebuilt = rebuild::rebuild(&ext, &res, &origin, &driver_rnode, &far_rnodes, &is_supply, &attach)?;
+
+            // the rebuilt nodes take the netlist's names where it has them
+            let driver_node = rebuilt.network.nets[0].driver;
+            for (index, far) in request.far_ends.iter().enumerate() {
+                let node = rebuilt.network.nets[0].far_ends[index];
+                rebuilt.network.nodes[node].name = spelling.get(&netlist::key(far)).cloned().unwrap_or_else(|| far.clone());
+            }
+            if collapsed {
+                let DriverName::Pin(pin) = &request.driver else {
+                    return Err(format!("{}: driver {driver} is also a far end; name the driver by its pin with --driver-pin", netlist.origin));
+                };
+                let card = instance_card(&top, pin)?;
+                let text = replace_pin(&netlist, &top, card, pin, &rebuilt.network.nodes[driver_node].name)?;
+                hazards.push(format!(
+                    "{}:{}: instance pin {pin} is on node {driver}, which is also the far end: ext2spice gave the pin and the port one name; the pin is written on its own node {}",
+                    netlist.origin,
+                    netlist.cards[card].first,
+                    rebuilt.network.nodes[driver_node].name
+                ));
+                renamed.insert(card, text);
+            } else {
+                rebuilt.network.nodes[driver_node].name = spelling.get(&netlist::key(&driver)).cloned().unwrap_or(driver.clone());
+            }
+            rebuilt.network.nets[0].name = cell.clone();
+
+            // totals against .ext
+            let nets = rebuild::ExtNets::new(&ext);
+            let (ground, coupling) = netlist::totals(&top, &request.far_ends[0], &terminals);
+            compare_totals(&mut hazards, &netlist.origin, &cell, (ground, coupling), rebuilt.totals);
+            for other in neighbours(&route.network).into_iter().filter(|n| !is_supply(n)) {
+                let Some(class) = ext.nodes.iter().find(|n| netlist::key(&n.name) == netlist::key(&other)).map(|n| nets.class(&n.name)) else {
+                    continue;
+                };
+                let (ground, coupling) = netlist::totals(&top, &other, &terminals);
+                compare_totals(&mut hazards, &netlist.origin, &other, (ground, coupling), rebuild::ext_totals(&ext, &nets, &class, &is_supply));
+            }
+            let netlist_ohms = if collapsed { 0.0 } else { route.network.dc_resistance(route.network.nets[0].driver, route.network.nets[0].far_ends[0])? };
+            let rebuilt_ohms = rebuilt.network.dc_resistance(driver_node, rebuilt.network.nets[0].far_ends[0])?;
+            eprintln!(
+                "{}: route {driver_rnode} to {}: {rebuilt_ohms:.4} ohm rebuilt from .res.ext, {netlist_ohms:.4} ohm in the netlist; ground {:.4} fF and coupling {:.4} fF from .ext, {:.4} fF and {:.4} fF in the netlist; {} resistors between rnodes of one name left out",
+                netlist.origin,
+                far_rnodes[0],
+                rebuilt.totals.ground * 1e15,
+                rebuilt.totals.coupling * 1e15,
+                ground * 1e15,
+                coupling * 1e15,
+                rebuilt.self_loops
+            );
+            rebuilt.network
+        }
+    };
+    let network = &network;
+
     if route.zero_caps > 0 {
         eprintln!("{}: {} zero-valued capacitors on the route dropped", netlist.origin, route.zero_caps);
     }
@@ -87,7 +178,208 @@ pub fn reduce(request: &Request) -> Result<bool, String> {
 }
 
 /// Resistors and capacitors that touch the route.
-pub fn route_elements(network: &crate::network::Network) -> usize {
+pub fn route_elements(network: &Network) -> usize {
     let on_route = |n: usize| network.nodes[n].net == 0;
     network.resistors.iter().filter(|r| on_route(r.a)).count() + network.capacitors.iter().filter(|c| on_route(c.a) || c.b.is_some_and(on_route)).count()
+}
+
+/// Netlist spelling of every node of the cell, by key.
+fn node_spellings(top: &Top) -> BTreeMap<String, String> {
+    let mut spelling = BTreeMap::from([("0".to_string(), "0".to_string())]);
+    for placed in &top.elements {
+        let nodes: Vec<&String> = match &placed.element {
+            Element::Resistor { a, b, .. } | Element::Capacitor { a, b, .. } => vec![a, b],
+            Element::Instance { pins, .. } => pins.iter().collect(),
+        };
+        for node in nodes {
+            spelling.entry(netlist::key(node)).or_insert_with(|| node.clone());
+        }
+    }
+    spelling
+}
+
+/// Nodes of other nets that the route's capacitors reach.
+fn neighbours(network: &Network) -> Vec<String> {
+    (1..network.nets.len()).map(|net| network.nodes[network.nets[net].driver].name.clone()).collect()
+}
+
+fn instance_card(top: &Top, pin: &str) -> Result<usize, String> {
+    let (instance, _) = pin.split_once(':').unwrap_or((pin, ""));
+    top.elements
+        .iter()
+        .find(|p| matches!(&p.element, Element::Instance { name, .. } if netlist::key(name) == netlist::key(instance)))
+        .map(|p| p.card)
+        .ok_or_else(|| format!("no instance {instance}"))
+}
+
+/// The instance card with one pin moved onto `node`.
+fn replace_pin(netlist: &netlist::Netlist, top: &Top, card: usize, pin: &str, node: &str) -> Result<String, String> {
+    let (_, pin_name) = pin.split_once(':').unwrap_or((pin, ""));
+    let Some(Element::Instance { name, pins, cell }) = top.elements.iter().find(|p| p.card == card).map(|p| &p.element) else {
+        return Err(format!("no instance on card {card}"));
+    };
+    let subckt = netlist.subckt(cell).ok_or_else(|| format!("cell {cell} is not defined"))?;
+    let index = subckt.ports.iter().position(|p| netlist::key(p) == netlist::key(pin_name)).ok_or_else(|| format!("cell {cell} has no pin {pin_name}"))?;
+    let mut words: Vec<String> = netlist.cards[card].text.split_whitespace().map(str::to_string).collect();
+    debug_assert_eq!(&words[0], name);
+    if words.len() < pins.len() + 2 {
+        return Err(format!("instance {name} is shorter than its pins"));
+    }
+    words[1 + index] = node.to_string();
+    Ok(words.join(" "))
+}
+
+/// A net whose netlist total differs from .ext by more than the limit.
+pub fn compare_totals(hazards: &mut Vec<String>, origin: &str, net: &str, netlist: (f64, f64), ext: rebuild::Totals) {
+    for (what, written, extracted) in [("ground", netlist.0, ext.ground), ("coupling", netlist.1, ext.coupling)] {
+        let difference = rebuild::difference(written, extracted);
+        if !(difference <= rebuild::TOTAL_LIMIT) {
+            hazards.push(format!(
+                "{origin}: net {net}: {what} capacitance {:.4} fF in the netlist against {:.4} fF in .ext ({:.2}%, limit {}%)",
+                written * 1e15,
+                extracted * 1e15,
+                difference * 100.0,
+                rebuild::TOTAL_LIMIT * 100.0
+            ));
+        }
+    }
+}
+
+fn extresist_node(netlist: &netlist::Netlist, top: &Top) -> Option<(usize, String)> {
+    top.elements.iter().find_map(|placed| {
+        let nodes: Vec<&String> = match &placed.element {
+            Element::Resistor { a, b, .. } | Element::Capacitor { a, b, .. } => vec![a, b],
+            Element::Instance { pins, .. } => pins.iter().collect(),
+        };
+        nodes.into_iter().find(|n| netlist::extresist_node(n)).map(|n| (netlist.cards[placed.card].first, n.clone()))
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const FOLDER: &str = "tests/cases/ext2spice";
+
+    fn request(netlist: &str, ext_dir: Option<&str>, strict: bool, output: &str) -> Request {
+        Request {
+            netlist: PathBuf::from(FOLDER).join(netlist),
+            driver: DriverName::Pin("Xxdrv0:X".into()),
+            far_ends: vec!["OUT".into()],
+            top: None,
+            grounds: Vec::new(),
+            ext_dir: ext_dir.map(|d| PathBuf::from(FOLDER).join(d)),
+            strict,
+            threshold_ps: 4.0,
+            output: std::env::temp_dir().join(format!("oxbow-user-{}-{output}", std::process::id())),
+        }
+    }
+
+    fn written(request: &Request) -> String {
+        assert_eq!(reduce(request), Ok(true));
+        let text = std::fs::read_to_string(&request.output).unwrap();
+        std::fs::remove_file(&request.output).ok();
+        text
+    }
+
+    fn hazard_lines(text: &str) -> Vec<&str> {
+        text.lines().filter(|l| l.starts_with("* hazard: ")).collect()
+    }
+
+    #[test]
+    fn extresist_netlist_is_rebuilt_from_ext() {
+        let text = written(&request("extresist/route_top_extresist_hier.spice", Some("extresist"), false, "rebuilt.spice"));
+        let hazards = hazard_lines(&text);
+
+        // the pin gets its own node back, the route runs from it to OUT
+        assert!(text.contains("\nXxdrv0 IN VGND VGND VPWR VPWR xdrv0/X xdrv0/a_27_47# sky130_fd_sc_hd__buf_8\n"), "{text}");
+        assert!(hazards.iter().any(|h| h.contains("instance pin Xxdrv0:X is on node OUT")), "{hazards:?}");
+        assert!(hazards.iter().any(|h| h.contains("3 resistors in parallel join instance pin node OUT and OUT.n0")), "{hazards:?}");
+        assert!(hazards.iter().any(|h| h.contains("R12 joins node IN to itself")), "{hazards:?}");
+        assert!(hazards.iter().any(|h| h.contains("net route_top: ground capacitance 45.6266 fF in the netlist against 13.2384 fF in .ext")), "{hazards:?}");
+        assert!(hazards.iter().any(|h| h.contains("net NB: ground capacitance 44.1931 fF")), "{hazards:?}");
+
+        // read back: resistance from .res.ext, capacitance from .ext, every share on its own node
+        let netlist = netlist::parse(&text, "written.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let terminals = Terminals { driver: "xdrv0/X".into(), far_ends: vec!["OUT".into()], grounds: Vec::new() };
+        let route = netlist::route(&netlist, &top, &terminals, false).unwrap();
+        let network = &route.network;
+        let ohms = network.dc_resistance(network.nets[0].driver, network.nets[0].far_ends[0]).unwrap();
+        // 4.26667 and 12.8 ohm in parallel to OUT.n0, then 286.47 ohm
+        let hand = 1.0 / (1.0 / 4.26667 + 1.0 / 12.8) + 286.47;
+        assert!((ohms - hand).abs() < 1e-3, "{ohms} against {hand}");
+        let (ground, coupling) = netlist::totals(&top, "OUT", &terminals);
+        assert!((ground - 13.2384e-15).abs() < 1e-19 && (coupling - 32.4207e-15).abs() < 1e-19, "{ground} {coupling}");
+        assert!(!text.contains("OUT.n0 VGND") && !text.lines().any(|l| l.starts_with("Cred") && l.ends_with(" 0")));
+    }
+
+    #[test]
+    fn plain_netlist_agrees_with_ext() {
+        let text = written(&request("plain/route_top_plain_hier.spice", Some("extresist"), false, "plain.spice"));
+        let hazards = hazard_lines(&text);
+        assert_eq!(hazards.len(), 1, "{hazards:?}");
+        assert!(hazards[0].contains("instance pin Xxdrv0:X is on node OUT"));
+    }
+
+    #[test]
+    fn extresist_netlist_without_ext_files_is_refused() {
+        let error = reduce(&request("extresist/route_top_extresist_hier.spice", None, false, "refused.spice")).unwrap_err();
+        assert!(error.contains("extresist on") && error.contains("--ext-dir") && error.contains(":438:"), "{error}");
+        let error = reduce(&request("plain/route_top_plain_hier.spice", None, false, "collapsed.spice")).unwrap_err();
+        assert!(error.contains("also a far end") && error.contains("--ext-dir"), "{error}");
+    }
+
+    #[test]
+    fn strict_makes_a_hazard_an_error() {
+        let error = reduce(&request("extresist/route_top_extresist_hier.spice", Some("extresist"), true, "strict.spice")).unwrap_err();
+        assert!(error.contains("--strict"), "{error}");
+    }
+
+    #[test]
+    fn negative_capacitor_is_reported() {
+        let text = written(&request("hazards/negative_capacitor.spice", Some("extresist"), false, "negative.spice"));
+        assert!(hazard_lines(&text).iter().any(|h| h.contains(":472: capacitor C2 is negative")), "{text}");
+    }
+
+    #[test]
+    fn substrate_node_that_is_not_a_port_is_reported() {
+        let text = written(&request("hazards/substrate_not_a_port.spice", Some("extresist"), false, "substrate.spice"));
+        assert!(hazard_lines(&text).iter().any(|h| h.contains(":492: substrate node VSUBS is not a port of route_top")), "{text}");
+    }
+
+    #[test]
+    fn unreached_port_fails() {
+        let error = reduce(&request("hazards/unreached_port.spice", Some("extresist"), false, "unreached.spice")).unwrap_err();
+        assert!(error.contains("port SPARE"), "{error}");
+    }
+
+    #[test]
+    fn flat_netlist_fails_at_its_first_foreign_line() {
+        let mut flat = request("plain/route_top_plain.spice", None, false, "flat.spice");
+        flat.driver = DriverName::Node("OUT".into());
+        let error = reduce(&flat).unwrap_err();
+        assert!(error.starts_with("tests/cases/ext2spice/plain/route_top_plain.spice:"), "{error}");
+    }
+
+    #[test]
+    fn missing_ext_files_fail() {
+        let error = reduce(&request("extresist/route_top_extresist_hier.spice", Some("plain"), false, "missing.spice")).unwrap_err();
+        assert!(error.contains("route_top.res.ext"), "{error}");
+    }
+
+    #[test]
+    fn totals_just_past_half_a_percent_are_reported() {
+        let ext = rebuild::Totals { ground: 10e-15, coupling: 20e-15 };
+        for (factor, reported) in [(1.0051, true), (0.9949, true), (1.0049, false), (0.9951, false)] {
+            for (ground, coupling) in [(10e-15 * factor, 20e-15), (10e-15, 20e-15 * factor)] {
+                let mut hazards = Vec::new();
+                compare_totals(&mut hazards, "n.spice", "net", (ground, coupling), ext);
+                assert_eq!(hazards.len(), usize::from(reported), "{factor}: {hazards:?}");
+            }
+        }
+        let mut hazards = Vec::new();
+        compare_totals(&mut hazards, "n.spice", "net", (1e-18, 0.0), rebuild::Totals::default());
+        assert_eq!(hazards.len(), 1);
+    }
 }
