@@ -59,6 +59,8 @@ pub enum Form {
 pub enum Class {
     Ladder,
     Bus,
+    Crossing,
+    ViaChain,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -73,6 +75,12 @@ pub struct Case {
     pub length_um: f64,
     #[serde(default)]
     pub spacing_um: Option<f64>,
+    /// crossing pitch of a crossing, stagger pitch of a via chain
+    #[serde(default)]
+    pub pitch_um: Option<f64>,
+    /// vias a step of a via chain
+    #[serde(default)]
+    pub vias: Option<u32>,
     #[serde(default)]
     pub strap_pitch_um: Option<f64>,
     #[serde(default)]
@@ -89,6 +97,8 @@ impl Case {
     pub fn class(&self) -> Class {
         match self.class.as_str() {
             "bus" => Class::Bus,
+            "crossing" => Class::Crossing,
+            "via_chain" => Class::ViaChain,
             _ => Class::Ladder,
         }
     }
@@ -145,8 +155,8 @@ fn validate(case: &Case) -> Result<(), String> {
             if case.layer != "met1" {
                 return Err(format!("layer {} is not built for the ladder class", case.layer));
             }
-            if case.spacing_um.is_some() {
-                return Err("a ladder has no spacing_um".into());
+            if case.spacing_um.is_some() || case.pitch_um.is_some() || case.vias.is_some() {
+                return Err("a ladder has no spacing_um, pitch_um or vias".into());
             }
         }
         "bus" => {
@@ -159,6 +169,27 @@ fn validate(case: &Case) -> Result<(), String> {
             match case.spacing_um {
                 Some(spacing) if spacing > 0.0 && spacing.is_finite() => {}
                 _ => return Err("a bus needs spacing_um above zero".into()),
+            }
+        }
+        "crossing" => {
+            if case.layer != "met2" {
+                return Err("a crossing victim is drawn on met2".into());
+            }
+            match case.pitch_um {
+                Some(pitch) if pitch > 0.0 && pitch.is_finite() && pitch < case.length_um => {}
+                _ => return Err("a crossing needs pitch_um above zero and shorter than the line".into()),
+            }
+        }
+        "via_chain" => {
+            if case.layer != "met1" {
+                return Err("a via chain starts on met1".into());
+            }
+            match case.pitch_um {
+                Some(pitch) if pitch > 0.0 && pitch.is_finite() && pitch < case.length_um => {}
+                _ => return Err("a via chain needs pitch_um above zero and shorter than the line".into()),
+            }
+            if !matches!(case.vias, Some(1) | Some(2)) {
+                return Err("a via chain needs vias = 1 or 2".into());
             }
         }
         other => return Err(format!("class {other} is not built yet")),

@@ -386,6 +386,8 @@ mod tests {
             width_um: 0.14,
             length_um,
             spacing_um: Some(0.14),
+            pitch_um: None,
+            vias: None,
             strap_pitch_um: None,
             strap_length_um: None,
             partner_width_um: None,

@@ -96,7 +96,7 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, pool: &rayon::T
                         let case_units: Vec<PerMicron> = case.widths().iter().map(|&w| unit_of(&case.layer, w)).collect();
                         (refine::refine(case, &case_units, &folder)?, None)
                     }
-                    Class::Bus => {
+                    Class::Bus | Class::Crossing | Class::ViaChain => {
                         let refined = refine::refine_with(case, extract::MAX_NODES, &folder, |sections| {
                             if sections + 1 > extract::MAX_NODES {
                                 return Ok(None);

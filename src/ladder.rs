@@ -79,6 +79,8 @@ mod tests {
             width_um: 0.14,
             length_um: 1000.0,
             spacing_um: None,
+            pitch_um: None,
+            vias: None,
             strap_pitch_um: if form == Form::Strapped { Some(250.0) } else { None },
             strap_length_um: if form == Form::Strapped { Some(1.0) } else { None },
             partner_width_um: if form == Form::Strapped { Some(0.14) } else { None },

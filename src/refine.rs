@@ -203,6 +203,8 @@ mod tests {
             width_um: 0.14,
             length_um: 1.0,
             spacing_um: None,
+            pitch_um: None,
+            vias: None,
             strap_pitch_um: None,
             strap_length_um: None,
             partner_width_um: None,

@@ -142,3 +142,110 @@ load_ff = 5
 slew_ps = 50
 role = "held_out"
 ci = true
+
+# crossing class: a met2 victim over orthogonal met1 lines, 0.14 um wide and
+# 1 um past the victim on each side, one every pitch_um; layouts in
+# tests/cases/crossing
+
+[[case]]
+name = "crossing_m2_w014_p40_l1000"
+class = "crossing"
+layer = "met2"
+width_um = 0.14
+pitch_um = 40
+length_um = 1000
+load_ff = 5
+slew_ps = 50
+role = "fit"
+ci = false
+
+[[case]]
+name = "crossing_m2_w028_p20_l200"
+class = "crossing"
+layer = "met2"
+width_um = 0.28
+pitch_um = 20
+length_um = 200
+load_ff = 5
+slew_ps = 50
+role = "fit"
+ci = false
+
+[[case]]
+name = "crossing_m2_w014_p10_l500"
+class = "crossing"
+layer = "met2"
+width_um = 0.14
+pitch_um = 10
+length_um = 500
+load_ff = 10
+slew_ps = 80
+role = "held_out"
+ci = true
+
+[[case]]
+name = "crossing_m2_w014_p20_l2000"
+class = "crossing"
+layer = "met2"
+width_um = 0.14
+pitch_um = 20
+length_um = 2000
+load_ff = 2
+slew_ps = 30
+role = "held_out"
+ci = true
+
+# via_chain class: a victim that changes between met1 and met2 every
+# pitch_um through one or two vias; layouts in tests/cases/via_chain
+
+[[case]]
+name = "via_chain_w014_p100_v1_l1000"
+class = "via_chain"
+layer = "met1"
+width_um = 0.14
+pitch_um = 100
+vias = 1
+length_um = 1000
+load_ff = 5
+slew_ps = 50
+role = "fit"
+ci = false
+
+[[case]]
+name = "via_chain_w014_p50_v2_l500"
+class = "via_chain"
+layer = "met1"
+width_um = 0.14
+pitch_um = 50
+vias = 2
+length_um = 500
+load_ff = 5
+slew_ps = 50
+role = "fit"
+ci = false
+
+[[case]]
+name = "via_chain_w014_p25_v1_l1000"
+class = "via_chain"
+layer = "met1"
+width_um = 0.14
+pitch_um = 25
+vias = 1
+length_um = 1000
+load_ff = 10
+slew_ps = 80
+role = "held_out"
+ci = true
+
+[[case]]
+name = "via_chain_w014_p100_v2_l2000"
+class = "via_chain"
+layer = "met1"
+width_um = 0.14
+pitch_um = 100
+vias = 2
+length_um = 2000
+load_ff = 2
+slew_ps = 30
+role = "held_out"
+ci = true
