@@ -149,12 +149,18 @@ design as it stands after the ladder step.
        capacitors, and reduced files grow.
      - medium
      - Each created element is checked for sign and then added to any element
-       already in parallel with it. The bench prints grown_networks, the
-       number of nets whose reduced network does not have fewer elements than
-       its reference, with a limit of 0.
+       already in parallel with it. A node whose elimination would add more
+       elements than it removes is kept, which on a crossing stops a victim
+       node coupled to several crossed lines from multiplying its coupling
+       capacitors. The bench prints grown_networks, the number of groups of
+       coupled routes whose reduced network holds more elements than its
+       reference, with a limit of 0. A group is counted whole because it is
+       written as one subcircuit, and a quiet line's share may grow while the
+       victim shrinks.
      - Unit tests ``chain_collapses_to_one_resistor_and_two_capacitors``,
-       ``net_that_did_not_shrink_is_named``. ``signoff run``: grown_networks 0
-       at every corner.
+       ``net_that_grew_is_named``, ``coupled_routes_are_sized_together``,
+       ``elimination_that_would_add_elements_is_skipped``. ``signoff run``:
+       grown_networks 0 at every corner.
    * - S3
      - In the user's netlist the port is the far end and the driver joins an
        internal node, which TICER may eliminate.

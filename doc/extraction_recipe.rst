@@ -69,9 +69,12 @@ Building the network
      - Spread over the net's nodes by length share.
    * - Coupling
      - ``cap`` lines of .ext, in aF, one for each pair of nets
-     - Half is spread over the nodes of each net by length share, and each
-       share joins the nearest node of the other net. On a bus the nearest
-       node lies at the same x, so each node pair gets the full share.
+     - Two nets of one length (within 1%) each spread half over their nodes
+       by length share, and each share joins the nearest node of the other
+       net. On a bus the nearest node lies at the same x, so each node pair
+       gets the full share. Otherwise the shorter net spreads all of it, so
+       that the coupling of a short crossed line lands on the victim node
+       nearest the crossing and not along the whole victim.
 
 A node's length share is half the length of each resistor that meets it,
 measured between the rnode positions. The wire between the far rnode and the

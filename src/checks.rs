@@ -22,8 +22,8 @@ fn ppm(reference: f64, reduced: f64) -> f64 {
 }
 
 /// The reduction's checks: created elements positive, each net's total
-/// capacitance and every port-to-port DC resistance unchanged, and each net
-/// smaller than its reference.
+/// capacitance and every port-to-port DC resistance unchanged, and each group
+/// of coupled routes no larger than its reference.
 pub fn check(reference: &Network, reduction: &Reduction) -> Result<CheckResult, String> {
     let reduced = &reduction.network;
     let mut result = CheckResult::default();
@@ -57,12 +57,15 @@ pub fn check(reference: &Network, reduction: &Reduction) -> Result<CheckResult, 
                 result.dc_ppm = worst(result.dc_ppm, error);
             }
         }
+    }
 
-        let before = net_elements(reference, index);
-        let after = net_elements(reduced, index);
-        if after >= before {
+    // coupled routes are written as one subcircuit, so they are sized as one
+    for group in crate::spice::coupled_groups(reference) {
+        let before = group_elements(reference, &group);
+        let after = group_elements(reduced, &group);
+        if after > before {
             result.grown_nets += 1;
-            result.failures.push(format!("net {}: {after} elements after reduction, {before} before", net.name));
+            result.failures.push(format!("routes of net {}: {after} elements after reduction, {before} before", reference.nets[group[0]].name));
         }
     }
     Ok(result)
@@ -73,13 +76,11 @@ pub fn worst(a: f64, b: f64) -> f64 {
     if a.is_nan() || b.is_nan() { f64::NAN } else { a.max(b) }
 }
 
-pub fn net_elements(network: &Network, net: usize) -> usize {
-    let resistors = network.resistors.iter().filter(|r| network.nodes[r.a].net == net).count();
-    let capacitors = network
-        .capacitors
-        .iter()
-        .filter(|c| network.nodes[c.a].net == net || c.b.map(|b| network.nodes[b].net == net).unwrap_or(false))
-        .count();
+/// Elements of a group of nets, each coupling capacitor counted once.
+pub fn group_elements(network: &Network, group: &[usize]) -> usize {
+    let inside = |node: usize| group.contains(&network.nodes[node].net);
+    let resistors = network.resistors.iter().filter(|r| inside(r.a)).count();
+    let capacitors = network.capacitors.iter().filter(|c| inside(c.a) || c.b.is_some_and(inside)).count();
     resistors + capacitors
 }
 
@@ -182,9 +183,42 @@ mod tests {
     }
 
     #[test]
-    fn net_that_did_not_shrink_is_named() {
+    fn coupled_routes_are_sized_together() {
+        // v: a to b through two 2 ohm resistors, b coupled to quiet node c
+        let mut reference = Network::default();
+        let v = reference.add_net("v");
+        let a = reference.add_node(v, "v:a");
+        let b = reference.add_node(v, "v:b");
+        reference.nets[v].driver = a;
+        reference.nets[v].far_ends = vec![b];
+        let q = reference.add_net("q");
+        let c = reference.add_node(q, "q:c");
+        reference.nets[q].driver = c;
+        reference.resistor(a, b, 2.0);
+        reference.resistor(a, b, 2.0);
+        reference.cap(b, c, 1e-15);
+
+        // q gains a capacitor while v loses a resistor: 3 elements either way
+        let mut network = reference.clone();
+        network.resistors = vec![crate::network::Resistor { a, b, ohms: 1.0 }];
+        network.capacitors = vec![crate::network::Capacitor { a: b, b: Some(c), farads: 0.5e-15 }, crate::network::Capacitor { a, b: Some(c), farads: 0.5e-15 }];
+        let reduction = crate::ticer::Reduction { network: network.clone(), created: Vec::new(), eliminated: 0 };
+        assert_eq!(check(&reference, &reduction).unwrap().grown_nets, 0);
+        network.ground_cap(c, 1e-18);
+        let reduction = crate::ticer::Reduction { network, created: Vec::new(), eliminated: 0 };
+        let result = check(&reference, &reduction).unwrap();
+        assert_eq!(result.grown_nets, 1);
+        assert!(result.failures.iter().any(|f| f.contains("routes of net v: 4 elements after reduction, 3 before")), "{:?}", result.failures);
+    }
+
+    #[test]
+    fn net_that_grew_is_named() {
         let reference = chain();
-        let reduction = reduce(&reference, 0.0);
+        let mut reduction = reduce(&reference, 0.0);
+        let result = check(&reference, &reduction).unwrap();
+        assert_eq!(result.grown_nets, 0, "a net left as it was has not grown");
+        let far = reduction.network.nets[0].far_ends[0];
+        reduction.network.ground_cap(far, 0.0);
         let result = check(&reference, &reduction).unwrap();
         assert_eq!(result.grown_nets, 1);
         assert!(result.failures.iter().any(|f| f.contains("elements after reduction")));

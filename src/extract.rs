@@ -5,11 +5,10 @@ use crate::cases::Case;
 use crate::ext::{self, ExtFile};
 use crate::network::{Network, NodeId};
 use crate::res_ext::{self, ResExt};
-use crate::{cache, magic, techfile, template};
+use crate::{cache, layout, magic, techfile, template};
 
 /// Magic's default halo, 8 um, in lambda.
 pub const HALO_LAMBDA: u32 = 800;
-const UNITS_PER_UM: f64 = 200.0;
 
 /// Largest reference that one net may need.
 pub const MAX_NODES: usize = 400;
@@ -18,10 +17,12 @@ pub const CAP_LIMIT: f64 = 0.005;
 pub const COUPLING_LIMIT: f64 = 0.005;
 pub const DC_LIMIT: f64 = 0.02;
 
+/// Lines whose lengths differ by no more than this share split their
+/// coupling half and half.
+const SAME_LENGTH: f64 = 0.01;
+
 /// Lines of a bus, bottom to top; the victim is the middle one.
 pub const LINES: [&str; 5] = ["quiet1", "quiet2", "victim", "quiet3", "quiet4"];
-/// Network order of the lines: the victim is net 0.
-const ORDER: [usize; 5] = [2, 0, 1, 3, 4];
 
 pub fn layout_path(case: &Case) -> PathBuf {
     PathBuf::from("tests/cases").join(&case.class).join(format!("{}.mag", case.name))
@@ -29,31 +30,6 @@ pub fn layout_path(case: &Case) -> PathBuf {
 
 pub fn net_name(case: &Case, line: &str) -> String {
     if line == "victim" { case.name.clone() } else { format!("{}_{line}", case.name) }
-}
-
-fn units(value_um: f64, what: &str, case: &Case) -> Result<i64, String> {
-    let units = value_um * UNITS_PER_UM;
-    if (units - units.round()).abs() > 1e-6 {
-        return Err(format!("case {}: {what} {value_um} um is off the 0.005 um grid", case.name));
-    }
-    Ok(units.round() as i64)
-}
-
-/// Breakpoint labels on every line at each multiple of length / sections.
-pub fn breakpoints(case: &Case, sections: usize) -> Result<String, String> {
-    let width = units(case.width_um, "width", case)?;
-    let spacing = units(case.spacing_um.ok_or_else(|| format!("case {}: no spacing_um", case.name))?, "spacing", case)?;
-    let length = units(case.length_um, "length", case)?;
-    let layer = techfile::magic_layer(&case.layer)?;
-    let mut text = String::new();
-    for (row, line) in LINES.iter().enumerate() {
-        let y = row as i64 * (width + spacing);
-        for k in 1..sections {
-            let x = (k as f64 * length as f64 / sections as f64).round() as i64;
-            text.push_str(&format!("box values {x} {y} {} {}\nlabel {line}_{k} c {layer}\n", x + width, y + width));
-        }
-    }
-    Ok(text)
 }
 
 /// The script holds the style, halo and labels with the run folder left
@@ -128,45 +104,48 @@ pub struct Extracted {
     pub network: Network,
 }
 
-/// The distributed network of a bus at one section count: extresist's
+/// The distributed network of a layout at one section count: extresist's
 /// resistors between breakpoints, each net's ground and coupling capacitance
 /// from .ext spread by the wire length that each node stands for.
 pub fn network(case: &Case, style: &str, sections: usize) -> Result<Extracted, String> {
     if sections + 1 > MAX_NODES {
         return Err(format!("case {}: {sections} sections need more than {MAX_NODES} nodes a net", case.name));
     }
-    let files = run_layout(case, style, &breakpoints(case, sections)?, true)?;
+    let files = run_layout(case, style, &layout::breakpoints(case, sections)?, true)?;
     let res = files.res.as_ref().ok_or("extresist wrote no network")?;
     build(case, &files.ext, res)
 }
 
-fn line_of(ext: &ExtFile, label: &str, origin: &str) -> Result<usize, String> {
-    let node = ext.node_of(label).ok_or_else(|| format!("{origin}: {label} is on no node of the .ext"))?;
-    LINES.iter().position(|line| *line == node.name).ok_or_else(|| format!("{origin}: {label} joins Magic node {}, which is no line of the bus", node.name))
+fn line_of(ext: &ExtFile, lines: &[String], label: &str, origin: &str) -> Result<usize, String> {
+    // extresist names the nodes it adds after their net, such as victim.n0
+    let stem = match label.rsplit_once(".n") {
+        Some((stem, _)) if crate::netlist::extresist_node(label) => stem,
+        _ => label,
+    };
+    let node = ext.node_of(label).or_else(|| ext.node_of(stem)).ok_or_else(|| format!("{origin}: {label} is on no node of the .ext"))?;
+    lines.iter().position(|line| *line == node.name).ok_or_else(|| format!("{origin}: {label} joins Magic node {}, which is no net of the layout", node.name))
 }
 
 pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, String> {
     let origin = format!("{}.res.ext", case.name);
+    let lines = layout::nets(case)?;
     let mut network = Network::default();
-    let mut net_of_line = [usize::MAX; 5];
-    for &line in &ORDER {
-        net_of_line[line] = network.add_net(&net_name(case, LINES[line]));
-    }
+    let net_of_line: Vec<usize> = lines.iter().map(|line| network.add_net(&net_name(case, line))).collect();
 
     // nodes: driver :0, far end :1, breakpoints after
     let mut node_of_rnode: BTreeMap<String, NodeId> = BTreeMap::new();
     let mut position: Vec<(f64, f64)> = Vec::new();
-    for &line in &ORDER {
+    for line in 0..lines.len() {
         let net = net_of_line[line];
         let name = &network.nets[net].name.clone();
         let mut members: Vec<(usize, &res_ext::Rnode)> = Vec::new();
         for rnode in &res.rnodes {
-            if line_of(ext, &rnode.name, &origin)? != line {
+            if line_of(ext, &lines, &rnode.name, &origin)? != line {
                 continue;
             }
-            let rank = if rnode.name == LINES[line] {
+            let rank = if rnode.name == lines[line] {
                 0
-            } else if rnode.name == format!("{}_far", LINES[line]) {
+            } else if rnode.name == format!("{}_far", lines[line]) {
                 1
             } else {
                 2
@@ -175,18 +154,18 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
         }
         members.sort_by(|a, b| a.0.cmp(&b.0).then(a.1.x_um.total_cmp(&b.1.x_um)).then(a.1.y_um.total_cmp(&b.1.y_um)));
         if members.first().map(|m| m.0) != Some(0) {
-            return Err(format!("{origin}: net {name}: no rnode at the driver port {}", LINES[line]));
+            return Err(format!("{origin}: net {name}: no rnode at the driver port {}", lines[line]));
         }
         if members.get(1).map(|m| m.0) != Some(1) {
-            return Err(format!("{origin}: net {name}: no rnode at the far end {}_far", LINES[line]));
+            return Err(format!("{origin}: net {name}: no rnode at the far end {}_far", lines[line]));
         }
         for (index, (_, rnode)) in members.iter().enumerate() {
             let node = network.add_node(net, &format!("{name}:{index}"));
             node_of_rnode.insert(rnode.name.clone(), node);
             position.push((rnode.x_um, rnode.y_um));
         }
-        network.nets[net].driver = node_of_rnode[LINES[line]];
-        network.nets[net].far_ends.push(node_of_rnode[&format!("{}_far", LINES[line])]);
+        network.nets[net].driver = node_of_rnode[&lines[line]];
+        network.nets[net].far_ends.push(node_of_rnode[&format!("{}_far", lines[line])]);
     }
 
     // resistors and the wire length of each node
@@ -215,7 +194,7 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
     }
 
     // ground capacitance
-    for (line, name) in LINES.iter().enumerate() {
+    for (line, name) in lines.iter().enumerate() {
         let node = ext.node_of(name).ok_or_else(|| format!("{}.ext: no node {name}", case.name))?;
         for n in network.net_nodes(net_of_line[line]) {
             if share[n] > 0.0 {
@@ -224,14 +203,25 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
         }
     }
 
-    // coupling, half spread along each side onto the nearest node across
+    // coupling: lines of one length share it half and half, otherwise the
+    // shorter line carries it, each share onto the nearest node across
+    let net_length = |net: usize| -> f64 { network.net_nodes(net).iter().map(|&n| length[n]).sum() };
     let mut coupling: BTreeMap<(NodeId, NodeId), f64> = BTreeMap::new();
     for cap in &ext.caps {
-        let (line_a, line_b) = (line_of(ext, &cap.a, &origin)?, line_of(ext, &cap.b, &origin)?);
+        let (line_a, line_b) = (line_of(ext, &lines, &cap.a, &origin)?, line_of(ext, &lines, &cap.b, &origin)?);
         if line_a == line_b {
             return Err(format!("{}.ext: cap line from {} to itself", case.name, cap.a));
         }
-        for (from, to) in [(net_of_line[line_a], net_of_line[line_b]), (net_of_line[line_b], net_of_line[line_a])] {
+        let (a, b) = (net_of_line[line_a], net_of_line[line_b]);
+        let (length_a, length_b) = (net_length(a), net_length(b));
+        let sides: Vec<(usize, usize, f64)> = if (length_a - length_b).abs() <= SAME_LENGTH * length_a.max(length_b) {
+            vec![(a, b, 0.5), (b, a, 0.5)]
+        } else if length_a < length_b {
+            vec![(a, b, 1.0)]
+        } else {
+            vec![(b, a, 1.0)]
+        };
+        for (from, to, part) in sides {
             let across = network.net_nodes(to);
             for n in network.net_nodes(from) {
                 if share[n] == 0.0 {
@@ -240,7 +230,7 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
                 let distance = |m: &NodeId| (position[*m].0 - position[n].0).hypot(position[*m].1 - position[n].1);
                 let nearest = *across.iter().min_by(|x, y| distance(x).total_cmp(&distance(y))).ok_or("a net without nodes")?;
                 let key = (n.min(nearest), n.max(nearest));
-                *coupling.entry(key).or_insert(0.0) += 0.5 * cap.farads * share[n];
+                *coupling.entry(key).or_insert(0.0) += part * cap.farads * share[n];
             }
         }
     }
@@ -274,11 +264,12 @@ fn keep_worst(slot: &mut (f64, String), error: f64, name: &str) {
 }
 
 /// The extraction checks of a bus network against Magic's flat extraction
-/// and the hand calculation from sheet resistance and squares.
-pub fn check(case: &Case, extracted: &Network, flat: &ExtFile, sheet_ohms: f64) -> Result<(Figures, Vec<String>), String> {
+/// and the hand calculation from sheet resistance, squares and vias.
+pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile, hand_ohms: &dyn Fn(&str) -> Result<f64, String>) -> Result<(Figures, Vec<String>), String> {
     let mut figures = Figures { connected: true, ..Figures::default() };
     let mut failures = Vec::new();
     let net_of = |line: &str| extracted.nets.iter().position(|n| n.name == net_name(case, line));
+    let line_of_net = |net: usize| lines.iter().find(|line| net_name(case, line) == extracted.nets[net].name).cloned().unwrap_or_default();
 
     // every port and far end
     for port in &flat.ports {
@@ -293,7 +284,7 @@ pub fn check(case: &Case, extracted: &Network, flat: &ExtFile, sheet_ohms: f64) 
     }
 
     // total capacitance
-    for line in LINES {
+    for line in lines {
         let name = net_name(case, line);
         let net = net_of(line).ok_or_else(|| format!("net {name} is missing from the network"))?;
         let node = flat.node_of(line).ok_or_else(|| format!("net {name}: no node {line} in the flat extraction"))?;
@@ -310,8 +301,10 @@ pub fn check(case: &Case, extracted: &Network, flat: &ExtFile, sheet_ohms: f64) 
     // coupling of each pair, both ways round
     let mut pairs: BTreeMap<(usize, usize), (f64, f64)> = BTreeMap::new();
     for cap in &flat.caps {
-        let line = |label: &str| flat.node_of(label).and_then(|n| LINES.iter().position(|l| *l == n.name)).ok_or_else(|| format!("flat cap names {label}, which is no line of the bus"));
-        let (a, b) = (net_of(LINES[line(&cap.a)?]).unwrap(), net_of(LINES[line(&cap.b)?]).unwrap());
+        let line = |label: &str| flat.node_of(label).and_then(|n| lines.iter().position(|l| *l == n.name)).ok_or_else(|| format!("flat cap names {label}, which is no net of the layout"));
+        let missing = |index: usize| format!("net {} is missing from the network", net_name(case, &lines[index]));
+        let (a, b) = (line(&cap.a)?, line(&cap.b)?);
+        let (a, b) = (net_of(&lines[a]).ok_or_else(|| missing(a))?, net_of(&lines[b]).ok_or_else(|| missing(b))?);
         pairs.entry((a.min(b), a.max(b))).or_insert((0.0, 0.0)).1 += cap.farads;
     }
     for cap in &extracted.capacitors {
@@ -332,9 +325,8 @@ pub fn check(case: &Case, extracted: &Network, flat: &ExtFile, sheet_ohms: f64) 
     }
 
     // DC resistance, port label to far label
-    let squares = (case.length_um - case.width_um) / case.width_um;
-    let hand = sheet_ohms * squares;
-    for net in &extracted.nets {
+    for (index, net) in extracted.nets.iter().enumerate() {
+        let hand = hand_ohms(&line_of_net(index))?;
         for &far in &net.far_ends {
             let ohms = match extracted.dc_resistance(net.driver, far) {
                 Ok(ohms) => ohms,
@@ -348,7 +340,7 @@ pub fn check(case: &Case, extracted: &Network, flat: &ExtFile, sheet_ohms: f64) 
             keep_worst(&mut figures.dc, error, &net.name);
             if !(error <= DC_LIMIT) {
                 failures.push(format!(
-                    "net {}: DC resistance {ohms:.3} ohm against {hand:.3} ohm from {sheet_ohms} ohm/sq and {squares:.1} squares ({:.3}%, limit {}%)",
+                    "net {}: DC resistance {ohms:.3} ohm against {hand:.3} ohm by hand from sheet resistance, squares and vias ({:.3}%, limit {}%)",
                     net.name,
                     error * 100.0,
                     DC_LIMIT * 100.0
@@ -359,13 +351,14 @@ pub fn check(case: &Case, extracted: &Network, flat: &ExtFile, sheet_ohms: f64) 
     Ok((figures, failures))
 }
 
-/// The extraction checks of a refined bus network; a failure fails the case
+/// The extraction checks of a refined layout network; a failure fails the case
 /// with every failing net named.
 pub fn check_against_flat(case: &Case, style: &str, network: &Network) -> Result<Figures, String> {
     let flat = flat(case, style)?;
     let tech = techfile::read()?;
-    let sheet = techfile::sheet_resistance(&tech, techfile::magic_layer(&case.layer)?, style)?;
-    let (figures, failures) = check(case, network, &flat, sheet)?;
+    let lines = layout::nets(case)?;
+    let hand = |net: &str| layout::hand_resistance(case, net, &tech, style);
+    let (figures, failures) = check(case, &lines, network, &flat, &hand)?;
     if !failures.is_empty() {
         return Err(format!("case {} at {style}: extraction check failed: {}", case.name, failures.join("; ")));
     }
@@ -422,7 +415,7 @@ mod tests {
     fn matching_network(case: &Case) -> Network {
         let mut network = Network::default();
         let mut ends = [(0, 0); 5];
-        for &line in &ORDER {
+        for line in [2, 0, 1, 3, 4] {
             let net = network.add_net(&net_name(case, LINES[line]));
             let driver = network.add_node(net, &format!("{}:0", network.nets[net].name));
             let far = network.add_node(net, &format!("{}:1", network.nets[net].name));
@@ -441,10 +434,18 @@ mod tests {
         network
     }
 
+    fn bus_lines() -> Vec<String> {
+        ["victim", "quiet1", "quiet2", "quiet3", "quiet4"].map(String::from).to_vec()
+    }
+
+    fn hand(_: &str) -> Result<f64, String> {
+        Ok(SHEET * (100.0 - 0.14) / 0.14)
+    }
+
     fn run_check(network: &Network) -> (Figures, Vec<String>) {
         let case = bus_case(100.0);
         let flat = ext::parse(&flat_text(), "flat.ext").unwrap();
-        check(&case, network, &flat, SHEET).unwrap()
+        check(&case, &bus_lines(), network, &flat, &hand).unwrap()
     }
 
     fn net_index(network: &Network, line: &str) -> usize {
@@ -540,7 +541,7 @@ mod tests {
     fn missing_port_fails() {
         let case = bus_case(100.0);
         let flat = ext::parse(&flat_text().replace("node \"quiet3\"", "node \"stray\""), "flat.ext").unwrap();
-        assert!(check(&case, &matching_network(&case), &flat, SHEET).is_err());
+        assert!(check(&case, &bus_lines(), &matching_network(&case), &flat, &hand).is_err());
     }
 
     #[test]
@@ -569,6 +570,36 @@ mod tests {
         assert!((sorted[0] - 2000.0).abs() < 1e-6 && (sorted[1] - 2000.0).abs() < 1e-6 && (sorted[2] - 4000.0).abs() < 1e-6, "{sorted:?}");
         let ground: f64 = network.capacitors.iter().filter(|c| c.b.is_none() && network.nodes[c.a].net == 0).map(|c| c.farads * 1e18).sum();
         assert!((ground - 4000.0).abs() < 1e-6);
+    }
+
+    #[test]
+    fn shorter_line_carries_the_coupling() {
+        // quiet3 spans only 45 to 55 um of the 100 um victim
+        let mut ext_text = String::from("tech sky130A\nstyle ngspice()\nscale 1000 1 500000\n");
+        let mut res_text = String::from("scale 1000 1 500000\n");
+        for (row, line) in LINES.iter().enumerate() {
+            let y = row * 56;
+            let (start, end) = if *line == "quiet3" { (9000, 11000) } else { (0, 20000) };
+            ext_text.push_str(&format!("node \"{line}\" 0 4000 {start} {y} m1 0 0\nequiv \"{line}\" \"{line}_far\"\n"));
+            res_text.push_str(&format!("rnode \"{line}\" 0 0 {start} {y} 0\nrnode \"{line}_far\" 0 0 {end} {y} 0\n"));
+            if *line == "victim" {
+                ext_text.push_str("equiv \"victim\" \"victim_1\"\n");
+                res_text.push_str("rnode \"victim_1\" 0 0 10000 112 0\nresist \"victim\" \"victim_1\" 10\nresist \"victim_1\" \"victim_far\" 10\n");
+            } else {
+                res_text.push_str(&format!("resist \"{line}\" \"{line}_far\" 10\n"));
+            }
+        }
+        ext_text.push_str("cap \"victim\" \"quiet3\" 8000\n");
+        let ext_file = ext::parse(&ext_text, "t.ext").unwrap();
+        let res = res_ext::parse(&res_text, "t.res.ext").unwrap();
+        let network = build(&bus_case(100.0), &ext_file, &res).unwrap().network;
+        let mut total = 0.0;
+        for cap in network.capacitors.iter().filter(|c| c.b.is_some()) {
+            let victim_end = [cap.a, cap.b.unwrap()].into_iter().find(|&n| network.nodes[n].net == 0).unwrap();
+            assert_eq!(network.nodes[victim_end].name, "bus:2");
+            total += cap.farads;
+        }
+        assert!((total * 1e18 - 8000.0).abs() < 1e-6, "{total}");
     }
 
     #[test]

@@ -3,11 +3,29 @@ use std::process::{Command, Stdio};
 
 use crate::cases::{Case, CaseTable, Class};
 use crate::extract::LINES;
-use crate::{magic, output};
+use crate::{magic, output, techfile};
 
 /// File units of a `magscale 1 2` sky130A layout per micron (0.005 um each).
 const UNITS_PER_UM: f64 = 200.0;
 
+/// Crossed met1 lines of a crossing: 0.14 um wide, 1 um past the victim on
+/// each side.
+const CROSS_WIDTH: i64 = 28;
+const CROSS_OVERHANG: i64 = 200;
+
+/// Via1 as drawn in Magic: an m2c box holds one 0.15 um cut with its
+/// enclosure. These are the least box, gap between two boxes, and metal past
+/// a box on both sides in one direction that drc(full) of the kit passes.
+const VIA: i64 = 52;
+const VIA_GAP: i64 = 12;
+const VIA_SURROUND: i64 = 6;
+const VIA_CONTACT: &str = "m2c";
+
+/// Half the x span of the metal column around a change's contacts.
+const HALF_COLUMN: i64 = VIA / 2 + VIA_SURROUND;
+
+/// Least spacing of met1 and of met2 (met1.2, met2.2).
+const SPACING: i64 = 28;
 
 /// A value in microns as a whole number of file units, or why it is not one.
 fn units(case: &Case, field: &str, value_um: f64) -> Result<i64, String> {
@@ -22,8 +40,54 @@ fn units(case: &Case, field: &str, value_um: f64) -> Result<i64, String> {
     Ok(whole as i64)
 }
 
-/// Magic layout of one bus case.
-pub fn bus(case: &Case) -> Result<String, String> {
+fn required(case: &Case, field: &str, value: Option<f64>) -> Result<f64, String> {
+    value.ok_or_else(|| format!("case {}: {field} is missing; a {} needs one", case.name, case.class))
+}
+
+fn header() -> String {
+    String::from("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n")
+}
+
+fn footer() -> &'static str {
+    "<< properties >>\nstring generator oxbow-reduce\n<< end >>\n"
+}
+
+/// A port label and its line after it.
+fn port(layer: &str, [x0, y0, x1, y1]: [i64; 4], name: &str, number: usize) -> String {
+    format!("flabel {layer} s {x0} {y0} {x1} {y1} 0 FreeSans 16 0 0 0 {name}\nport {number} nsew signal input\n")
+}
+
+/// The far end is a plain label: a second port on one net crashes extresist.
+fn far(layer: &str, [x0, y0, x1, y1]: [i64; 4], name: &str) -> String {
+    format!("rlabel {layer} s {x0} {y0} {x1} {y1} 0 {name}_far\n")
+}
+
+fn rects(layer: &str, boxes: &[[i64; 4]]) -> String {
+    let mut text = format!("<< {layer} >>\n");
+    for [x0, y0, x1, y1] in boxes {
+        text += &format!("rect {x0} {y0} {x1} {y1}\n");
+    }
+    text
+}
+
+/// Magic layout of a bus, crossing or via chain case.
+pub fn layout(case: &Case) -> Result<String, String> {
+    match case.class() {
+        Class::Bus => bus(case),
+        Class::Crossing => crossing(case),
+        Class::ViaChain => via_chain(case),
+        Class::Ladder => Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
+    }
+}
+
+struct Bus {
+    layer: &'static str,
+    width: i64,
+    spacing: i64,
+    length: i64,
+}
+
+fn bus_geometry(case: &Case) -> Result<Bus, String> {
     if case.class() != Class::Bus {
         return Err(format!("case {}: class {} is not a bus", case.name, case.class));
     }
@@ -32,48 +96,320 @@ pub fn bus(case: &Case) -> Result<String, String> {
         "met2" => "metal2",
         other => return Err(format!("case {}: layer {other} is not drawn for a bus (met1 or met2)", case.name)),
     };
-    let spacing_um = case.spacing_um.ok_or_else(|| format!("case {}: spacing_um is missing; a bus needs one", case.name))?;
-    let w = units(case, "width_um", case.width_um)?;
-    let s = units(case, "spacing_um", spacing_um)?;
+    let spacing_um = required(case, "spacing_um", case.spacing_um)?;
+    let width = units(case, "width_um", case.width_um)?;
+    let spacing = units(case, "spacing_um", spacing_um)?;
     let length = units(case, "length_um", case.length_um)?;
-    if length < 2 * w {
+    if length < 2 * width {
         return Err(format!("case {}: length_um = {} is shorter than the two end labels of width_um = {}", case.name, case.length_um, case.width_um));
     }
-    if 5 * w + 4 * s > i32::MAX as i64 {
+    if 5 * width + 4 * spacing > i32::MAX as i64 {
         return Err(format!("case {}: width_um and spacing_um make the bus too tall", case.name));
     }
-
-    let mut text = String::from("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n");
-    text += &format!("<< {layer} >>\n");
-    let bottom = |k: i64| k * (w + s);
-    for k in 0..LINES.len() as i64 {
-        text += &format!("rect 0 {} {length} {}\n", bottom(k), bottom(k) + w);
-    }
-    text += "<< labels >>\n";
-    for (k, name) in LINES.iter().enumerate() {
-        let (y0, y1) = (bottom(k as i64), bottom(k as i64) + w);
-        text += &format!("flabel {layer} s 0 {y0} {w} {y1} 0 FreeSans 16 0 0 0 {name}\n");
-        text += &format!("port {} nsew signal input\n", k + 1);
-        // the far end is a plain label: a second port on one net crashes extresist
-        text += &format!("rlabel {layer} s {} {y0} {length} {y1} 0 {name}_far\n", length - w);
-    }
-    text += "<< properties >>\nstring generator oxbow-reduce\n<< end >>\n";
-    Ok(text)
+    Ok(Bus { layer, width, spacing, length })
 }
 
-/// Every bus layout of the table, written under `root`/bus.
+impl Bus {
+    fn bottom(&self, row: usize) -> i64 {
+        row as i64 * (self.width + self.spacing)
+    }
+}
+
+/// Magic layout of one bus case.
+pub fn bus(case: &Case) -> Result<String, String> {
+    let bus = bus_geometry(case)?;
+    let (w, length) = (bus.width, bus.length);
+    let lines: Vec<[i64; 4]> = (0..LINES.len()).map(|row| [0, bus.bottom(row), length, bus.bottom(row) + w]).collect();
+    let mut text = header() + &rects(bus.layer, &lines);
+    text += "<< labels >>\n";
+    for (row, name) in LINES.iter().enumerate() {
+        let (y0, y1) = (bus.bottom(row), bus.bottom(row) + w);
+        text += &port(bus.layer, [0, y0, w, y1], name, row + 1);
+        text += &far(bus.layer, [length - w, y0, length, y1], name);
+    }
+    Ok(text + footer())
+}
+
+struct Crossing {
+    width: i64,
+    length: i64,
+    /// left edge of each crossed line
+    lines: Vec<i64>,
+}
+
+/// A crossing's victim and its crossed lines: one line centred in each whole
+/// pitch of the victim, at x = (k + 1/2) pitch for k = 0 .. floor(length /
+/// pitch) - 1, so the last ends at least half a pitch before the far end.
+fn crossing_geometry(case: &Case) -> Result<Crossing, String> {
+    if case.class() != Class::Crossing {
+        return Err(format!("case {}: class {} is not a crossing", case.name, case.class));
+    }
+    if case.layer != "met2" {
+        return Err(format!("case {}: layer {} is not drawn for a crossing victim (met2)", case.name, case.layer));
+    }
+    let width = units(case, "width_um", case.width_um)?;
+    let length = units(case, "length_um", case.length_um)?;
+    let pitch_um = required(case, "pitch_um", case.pitch_um)?;
+    let pitch = units(case, "pitch_um", pitch_um)?;
+    if length < 2 * width {
+        return Err(format!("case {}: length_um = {} is shorter than the two end labels of width_um = {}", case.name, case.length_um, case.width_um));
+    }
+    if pitch % 2 != 0 {
+        return Err(format!("case {}: pitch_um = {pitch_um} puts the crossed lines' centres off the 0.005 um grid; it must be a whole number of 0.01 um", case.name));
+    }
+    if pitch < CROSS_WIDTH + SPACING {
+        return Err(format!("case {}: pitch_um = {pitch_um} is below 0.28 um, the 0.14 um crossed lines at 0.14 um spacing", case.name));
+    }
+    if pitch > length {
+        return Err(format!("case {}: pitch_um = {pitch_um} is longer than length_um = {}, so no line crosses", case.name, case.length_um));
+    }
+    if width + 2 * CROSS_OVERHANG > i32::MAX as i64 {
+        return Err(format!("case {}: width_um = {} makes the crossed lines too long", case.name, case.width_um));
+    }
+    let lines = (0..length / pitch).map(|k| k * pitch + pitch / 2 - CROSS_WIDTH / 2).collect();
+    Ok(Crossing { width, length, lines })
+}
+
+/// Magic layout of one crossing case.
+pub fn crossing(case: &Case) -> Result<String, String> {
+    let crossing = crossing_geometry(case)?;
+    let (w, length) = (crossing.width, crossing.length);
+    let (bottom, top) = (-CROSS_OVERHANG, w + CROSS_OVERHANG);
+    let crossed: Vec<[i64; 4]> = crossing.lines.iter().map(|&x| [x, bottom, x + CROSS_WIDTH, top]).collect();
+    let mut text = header() + &rects("metal1", &crossed) + &rects("metal2", &[[0, 0, length, w]]);
+    text += "<< labels >>\n";
+    text += &port("metal2", [0, 0, w, w], "victim", 1);
+    text += &far("metal2", [length - w, 0, length, w], "victim");
+    for (k, &x) in crossing.lines.iter().enumerate() {
+        let name = format!("cross{}", k + 1);
+        text += &port("metal1", [x, bottom, x + CROSS_WIDTH, bottom + CROSS_WIDTH], &name, k + 2);
+        text += &far("metal1", [x, top - CROSS_WIDTH, x + CROSS_WIDTH, top], &name);
+    }
+    Ok(text + footer())
+}
+
+struct Chain {
+    width: i64,
+    length: i64,
+    /// x of each layer change, the centre of its contacts
+    changes: Vec<i64>,
+    /// y spans of the contacts of one change, bottom up
+    contacts: Vec<(i64, i64)>,
+    /// y span of the metal around the contacts
+    column: (i64, i64),
+}
+
+/// A via chain: met1 from x = 0, a change of layer at every multiple of the
+/// pitch short of the far end, each through `vias` contacts stacked in y and
+/// centred on the wire, inside a column of met1 and met2 that reaches
+/// VIA_SURROUND past the contacts in x and covers both contacts and wire in y.
+fn chain_geometry(case: &Case) -> Result<Chain, String> {
+    if case.class() != Class::ViaChain {
+        return Err(format!("case {}: class {} is not a via chain", case.name, case.class));
+    }
+    if case.layer != "met1" {
+        return Err(format!("case {}: layer {} is not where a via chain starts (met1)", case.name, case.layer));
+    }
+    let width = units(case, "width_um", case.width_um)?;
+    let length = units(case, "length_um", case.length_um)?;
+    let pitch_um = required(case, "pitch_um", case.pitch_um)?;
+    let pitch = units(case, "pitch_um", pitch_um)?;
+    let vias = match case.vias {
+        Some(vias @ (1 | 2)) => vias as i64,
+        Some(other) => return Err(format!("case {}: vias = {other}; a via chain has 1 or 2 vias a change", case.name)),
+        None => return Err(format!("case {}: vias is missing; a via_chain needs one", case.name)),
+    };
+    if width > i32::MAX as i64 / 2 {
+        return Err(format!("case {}: width_um = {} is too wide to draw", case.name, case.width_um));
+    }
+    if pitch < 2 * HALF_COLUMN + SPACING {
+        return Err(format!("case {}: pitch_um = {pitch_um} puts the 0.32 um via columns less than 0.14 um apart", case.name));
+    }
+    if pitch < HALF_COLUMN + width {
+        return Err(format!("case {}: pitch_um = {pitch_um} puts the first via column over the port label of width_um = {}", case.name, case.width_um));
+    }
+    let changes: Vec<i64> = (1..).map(|k| k * pitch).take_while(|&x| x < length).collect();
+    match changes.last() {
+        None => return Err(format!("case {}: pitch_um = {pitch_um} is not shorter than length_um = {}, so the chain has no via", case.name, case.length_um)),
+        Some(&last) if last + HALF_COLUMN > length - width => {
+            return Err(format!("case {}: the via column at {} um reaches the far label; pitch_um = {pitch_um} does not fit length_um = {}", case.name, last as f64 / UNITS_PER_UM, case.length_um));
+        }
+        Some(_) => {}
+    }
+    let stack = vias * VIA + (vias - 1) * VIA_GAP;
+    let low = (width - stack).div_euclid(2);
+    let contacts = (0..vias).map(|k| (low + k * (VIA + VIA_GAP), low + k * (VIA + VIA_GAP) + VIA)).collect();
+    Ok(Chain { width, length, changes, contacts, column: (low.min(0), (low + stack).max(width)) })
+}
+
+impl Chain {
+    /// Layer of the route at x; inside a via column, metal1.
+    fn layer_at(&self, x: i64) -> &'static str {
+        if self.changes.iter().any(|&c| (c - HALF_COLUMN..c + HALF_COLUMN).contains(&x)) {
+            return "metal1";
+        }
+        if self.changes.iter().filter(|&&c| c <= x).count() % 2 == 0 { "metal1" } else { "metal2" }
+    }
+
+    fn last_layer(&self) -> &'static str {
+        if self.changes.len() % 2 == 0 { "metal1" } else { "metal2" }
+    }
+
+    /// Wire between the columns, metal1 first, then metal2.
+    fn segments(&self) -> [Vec<[i64; 4]>; 2] {
+        let starts = std::iter::once(0).chain(self.changes.iter().map(|c| c + HALF_COLUMN));
+        let ends = self.changes.iter().map(|c| c - HALF_COLUMN).chain(std::iter::once(self.length));
+        let mut segments = [Vec::new(), Vec::new()];
+        for (k, (x0, x1)) in starts.zip(ends).enumerate() {
+            segments[k % 2].push([x0, 0, x1, self.width]);
+        }
+        segments
+    }
+
+    /// Metal of one column around its contacts, on both layers.
+    fn column(&self, c: i64) -> Vec<[i64; 4]> {
+        let (bottom, top) = self.column;
+        let (left, right) = (c - VIA / 2, c + VIA / 2);
+        let mut boxes = vec![[c - HALF_COLUMN, bottom, left, top]];
+        let mut y = bottom;
+        for &(y0, y1) in &self.contacts {
+            if y0 > y {
+                boxes.push([left, y, right, y0]);
+            }
+            y = y1;
+        }
+        if top > y {
+            boxes.push([left, y, right, top]);
+        }
+        boxes.push([right, bottom, c + HALF_COLUMN, top]);
+        boxes
+    }
+}
+
+/// Magic layout of one via chain case.
+pub fn via_chain(case: &Case) -> Result<String, String> {
+    let chain = chain_geometry(case)?;
+    let (w, length) = (chain.width, chain.length);
+    let [met1, met2] = chain.segments();
+    let columns: Vec<[i64; 4]> = chain.changes.iter().flat_map(|&c| chain.column(c)).collect();
+    let contacts: Vec<[i64; 4]> = chain.changes.iter().flat_map(|&c| chain.contacts.iter().map(move |&(y0, y1)| [c - VIA / 2, y0, c + VIA / 2, y1])).collect();
+    let mut text = header();
+    text += &rects("metal1", &[met1, columns.clone()].concat());
+    text += &rects("via1", &contacts);
+    text += &rects("metal2", &[met2, columns].concat());
+    text += "<< labels >>\n";
+    text += &port("metal1", [0, 0, w, w], "victim", 1);
+    text += &far(chain.last_layer(), [length - w, 0, length, w], "victim");
+    Ok(text + footer())
+}
+
+/// Every generated layout of the table, each under `root`/CLASS.
 pub fn generate(table: &CaseTable, root: &Path) -> Result<Vec<PathBuf>, String> {
-    let folder = root.join("bus");
     let layouts: Vec<(PathBuf, String)> = table
         .cases
         .iter()
-        .filter(|case| case.class() == Class::Bus)
-        .map(|case| bus(case).map(|text| (folder.join(format!("{}.mag", case.name)), text)))
+        .filter(|case| case.class() != Class::Ladder)
+        .map(|case| layout(case).map(|text| (root.join(&case.class).join(format!("{}.mag", case.name)), text)))
         .collect::<Result<_, _>>()?;
     for (path, text) in &layouts {
         output::write_atomic(path, text)?;
     }
     Ok(layouts.into_iter().map(|(path, _)| path).collect())
+}
+
+/// Port label names of every net of a layout, victim first.
+pub fn nets(case: &Case) -> Result<Vec<String>, String> {
+    match case.class() {
+        Class::Bus => {
+            bus_geometry(case)?;
+            let others = LINES.iter().filter(|&&line| line != "victim");
+            Ok(std::iter::once(&"victim").chain(others).map(|line| line.to_string()).collect())
+        }
+        Class::Crossing => {
+            let crossing = crossing_geometry(case)?;
+            Ok(std::iter::once("victim".to_string()).chain((1..=crossing.lines.len()).map(|k| format!("cross{k}"))).collect())
+        }
+        Class::ViaChain => chain_geometry(case).map(|_| vec!["victim".to_string()]),
+        Class::Ladder => Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
+    }
+}
+
+/// Magic Tcl that puts plain labels NAME_1 .. NAME_{sections-1} along the
+/// route at x = round(k length / sections), in internal units under `snap
+/// internal`: on every bus line, on a crossing's victim, and on a via chain
+/// on the layer under the label's lower-left corner.
+pub fn breakpoints(case: &Case, sections: usize) -> Result<String, String> {
+    let place = |length: i64| (1..sections).map(move |k| (k, (k as f64 * length as f64 / sections as f64).round() as i64));
+    let label = |name: &str, k: usize, [x0, y0, x1, y1]: [i64; 4], layer: &str| format!("box values {x0} {y0} {x1} {y1}\nlabel {name}_{k} c {layer}\n");
+    let mut text = String::new();
+    match case.class() {
+        Class::Bus => {
+            let bus = bus_geometry(case)?;
+            for (row, line) in LINES.iter().enumerate() {
+                let y = bus.bottom(row);
+                for (k, x) in place(bus.length) {
+                    text += &label(line, k, [x, y, x + bus.width, y + bus.width], bus.layer);
+                }
+            }
+        }
+        Class::Crossing => {
+            let crossing = crossing_geometry(case)?;
+            for (k, x) in place(crossing.length) {
+                text += &label("victim", k, [x, 0, x + crossing.width, crossing.width], "metal2");
+            }
+        }
+        Class::ViaChain => {
+            let chain = chain_geometry(case)?;
+            for (k, x) in place(chain.length) {
+                text += &label("victim", k, [x, 0, x + chain.width, chain.width], chain.layer_at(x));
+            }
+        }
+        Class::Ladder => return Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
+    }
+    Ok(text)
+}
+
+/// DC resistance of a net by hand, from the lower-left corner of its port
+/// label to that of its far label, where Magic puts the two rnodes: the
+/// style's sheet resistance times the squares of each metal, and each change
+/// of a via chain at the style's contact resistance shared by its contacts.
+/// A via column is a block of both metals over its full height; current takes
+/// one metal to the contacts' centre line and the other from there on.
+pub fn hand_resistance(case: &Case, net: &str, tech: &str, style: &str) -> Result<f64, String> {
+    let names = nets(case)?;
+    if !names.iter().any(|name| name == net) {
+        return Err(format!("case {}: no net {net} in the layout; its nets are {}", case.name, names.join(", ")));
+    }
+    let sheet = |layer: &str| techfile::sheet_resistance(tech, layer, style);
+    let squares = |length: i64, width: i64| length as f64 / width as f64;
+    match case.class() {
+        Class::Bus => {
+            let bus = bus_geometry(case)?;
+            Ok(sheet(bus.layer)? * squares(bus.length - bus.width, bus.width))
+        }
+        Class::Crossing => {
+            let crossing = crossing_geometry(case)?;
+            if net == "victim" {
+                Ok(sheet("metal2")? * squares(crossing.length - crossing.width, crossing.width))
+            } else {
+                Ok(sheet("metal1")? * squares(crossing.width + 2 * CROSS_OVERHANG - CROSS_WIDTH, CROSS_WIDTH))
+            }
+        }
+        Class::ViaChain => {
+            let chain = chain_geometry(case)?;
+            let end = chain.length - chain.width;
+            let height = chain.column.1 - chain.column.0;
+            let mut total = 0.0;
+            for (layer, segments) in ["metal1", "metal2"].into_iter().zip(chain.segments()) {
+                let wire: i64 = segments.iter().map(|&[x0, _, x1, _]| (x1.min(end) - x0).max(0)).sum();
+                let columns = chain.changes.len() as f64 * squares(HALF_COLUMN, height);
+                total += sheet(layer)? * (squares(wire, chain.width) + columns);
+            }
+            let contact = techfile::via_resistance(tech, VIA_CONTACT, style)?;
+            Ok(total + chain.changes.len() as f64 * contact / chain.contacts.len() as f64)
+        }
+        Class::Ladder => Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
+    }
 }
 
 #[cfg_attr(not(test), allow(dead_code))]
@@ -141,30 +477,67 @@ mod tests {
         cases::load(&root().join("cases.toml")).unwrap()
     }
 
-    fn bus_cases(table: &CaseTable) -> Vec<&Case> {
-        let found: Vec<&Case> = table.cases.iter().filter(|case| case.class() == Class::Bus).collect();
-        assert!(!found.is_empty(), "tests/cases/cases.toml lists no bus case");
+    const CLASSES: [Class; 3] = [Class::Bus, Class::Crossing, Class::ViaChain];
+
+    fn cases_of(table: &CaseTable, class: Class) -> Vec<&Case> {
+        let found: Vec<&Case> = table.cases.iter().filter(|case| case.class() == class).collect();
+        assert!(!found.is_empty(), "tests/cases/cases.toml lists no {class:?} case");
         found
     }
 
+    fn bus_cases(table: &CaseTable) -> Vec<&Case> {
+        cases_of(table, Class::Bus)
+    }
+
+    fn one_of(class: Class) -> Case {
+        table().cases.into_iter().find(|case| case.class() == class).unwrap()
+    }
+
     fn one_bus() -> Case {
-        table().cases.into_iter().find(|case| case.class() == Class::Bus).unwrap()
+        one_of(Class::Bus)
+    }
+
+    fn committed(case: &Case) -> PathBuf {
+        root().join(&case.class).join(format!("{}.mag", case.name))
+    }
+
+    /// A via chain of 0.14 um met1 and met2, changing layer every `pitch_um`.
+    fn chain_case(pitch_um: f64, length_um: f64, vias: u32) -> Case {
+        let mut case = one_of(Class::ViaChain);
+        (case.width_um, case.pitch_um, case.length_um, case.vias) = (0.14, Some(pitch_um), length_um, Some(vias));
+        case
+    }
+
+    fn crossing_case(pitch_um: f64, length_um: f64) -> Case {
+        let mut case = one_of(Class::Crossing);
+        (case.width_um, case.pitch_um, case.length_um) = (0.14, Some(pitch_um), length_um);
+        case
+    }
+
+    /// Kit-like sheet values with metal2 set apart from metal1, so that a
+    /// mixed-up layer shows.
+    const TECH: &str = "extract\n style ngspice variants (),(hrhc)\n variants ()\n resist (allm1)/metal1 125\n resist (allm2)/metal2 100\n contact m2c 4500\nend\n";
+
+    fn near(value: f64, expected: f64) -> bool {
+        (value - expected).abs() < 1e-3
     }
 
     #[test]
     fn layout_committed_equals_regenerated() {
         let table = table();
-        let cases = bus_cases(&table);
-        for case in &cases {
-            let path = root().join("bus").join(format!("{}.mag", case.name));
-            let committed = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("case {}: {}: {e}; run `oxbow-reduce generate`", case.name, path.display()));
-            assert!(committed == bus(case).unwrap(), "case {}: {} differs from the generator's text; run `oxbow-reduce generate`", case.name, path.display());
-        }
-        for entry in std::fs::read_dir(root().join("bus")).unwrap() {
-            let path = entry.unwrap().path();
-            let stem = path.file_stem().unwrap().to_string_lossy().to_string();
-            if path.extension().is_some_and(|e| e == "mag") {
-                assert!(cases.iter().any(|case| case.name == stem), "{} belongs to no bus case", path.display());
+        for class in CLASSES {
+            let cases = cases_of(&table, class);
+            for case in &cases {
+                let path = committed(case);
+                let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("case {}: {}: {e}; run `oxbow-reduce generate`", case.name, path.display()));
+                assert!(text == layout(case).unwrap(), "case {}: {} differs from the generator's text; run `oxbow-reduce generate`", case.name, path.display());
+            }
+            for entry in std::fs::read_dir(root().join(&cases[0].class)).unwrap() {
+                let path = entry.unwrap().path();
+                let stem = path.file_stem().unwrap().to_string_lossy().to_string();
+                if path.extension().is_some_and(|e| e == "mag") {
+                    assert!(cases.iter().any(|case| case.name == stem), "{} belongs to no {} case", path.display(), cases[0].class);
+                }
             }
         }
     }
@@ -189,15 +562,223 @@ mod tests {
     }
 
     #[test]
-    fn layout_generate_writes_only_bus_cases() {
+    fn layout_generate_writes_each_class_to_its_folder() {
         let table = table();
         let run = magic::run_folder("generate").unwrap();
+        let written = generate(&table, &run).unwrap();
+        let expected: Vec<PathBuf> = table.cases.iter().filter(|case| CLASSES.contains(&case.class())).map(|case| run.join(&case.class).join(format!("{}.mag", case.name))).collect();
+        assert_eq!(written, expected);
+        for folder in ["bus", "crossing", "via_chain"] {
+            let count = written.iter().filter(|path| path.parent() == Some(&run.join(folder))).count();
+            assert!(count > 0, "nothing written to {folder}");
+            assert_eq!(std::fs::read_dir(run.join(folder)).unwrap().count(), count);
+        }
+        assert_eq!(std::fs::read_dir(&run).unwrap().count(), 3);
+        std::fs::remove_dir_all(&run).ok();
+    }
+
+    #[test]
+    fn layout_generate_of_a_bus_table_writes_only_bus_cases() {
+        let mut table = table();
+        table.cases.retain(|case| case.class() != Class::Crossing && case.class() != Class::ViaChain);
+        let run = magic::run_folder("generate-bus").unwrap();
         let written = generate(&table, &run).unwrap();
         let names: Vec<String> = bus_cases(&table).iter().map(|case| format!("{}.mag", case.name)).collect();
         assert_eq!(written, names.iter().map(|name| run.join("bus").join(name)).collect::<Vec<_>>());
         assert_eq!(std::fs::read_dir(run.join("bus")).unwrap().count(), names.len());
         assert_eq!(std::fs::read_dir(&run).unwrap().count(), 1);
         std::fs::remove_dir_all(&run).ok();
+    }
+
+    #[test]
+    fn layout_geometry_of_one_crossing() {
+        let mut case = crossing_case(20.0, 200.0);
+        case.width_um = 0.28;
+        let text = crossing(&case).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        // ten lines centred at 10, 30 .. 190 um, from 1 um below the victim to 1 um above
+        assert_eq!(lines[..6], ["magic", "tech sky130A", "magscale 1 2", "timestamp 0", "<< metal1 >>", "rect 1986 -200 2014 256"]);
+        assert_eq!(lines[14], "rect 37986 -200 38014 256");
+        assert_eq!(lines[15..17], ["<< metal2 >>", "rect 0 0 40000 56"]);
+        let at = lines.iter().position(|l| *l == "flabel metal2 s 0 0 56 56 0 FreeSans 16 0 0 0 victim").expect(&text);
+        assert_eq!(lines[at + 1..at + 3], ["port 1 nsew signal input", "rlabel metal2 s 39944 0 40000 56 0 victim_far"]);
+        let at = lines.iter().position(|l| *l == "flabel metal1 s 37986 -200 38014 -172 0 FreeSans 16 0 0 0 cross10").expect(&text);
+        assert_eq!(lines[at + 1..at + 3], ["port 11 nsew signal input", "rlabel metal1 s 37986 228 38014 256 0 cross10_far"]);
+        assert_eq!(text.matches("\nport ").count(), 11);
+        assert!(text.ends_with("<< properties >>\nstring generator oxbow-reduce\n<< end >>\n"));
+    }
+
+    #[test]
+    fn layout_crossing_count_is_whole_pitches() {
+        for (length_um, count) in [(200.0, 10), (200.005, 10), (199.995, 9), (20.0, 1)] {
+            let case = crossing_case(20.0, length_um);
+            assert_eq!(nets(&case).unwrap().len(), count + 1, "{length_um} um");
+            assert_eq!(crossing(&case).unwrap().matches("\nrect ").count(), count + 1, "{length_um} um");
+        }
+    }
+
+    #[test]
+    fn layout_crossing_pitch_limits_name_case_and_field() {
+        assert!(crossing(&crossing_case(0.28, 10.0)).is_ok());
+        for bad in [0.27, 0.285, 0.2825, 10.01] {
+            let case = crossing_case(bad, 10.0);
+            let error = crossing(&case).unwrap_err();
+            assert!(error.contains(&case.name) && error.contains("pitch_um"), "{bad}: {error}");
+        }
+        let mut case = crossing_case(20.0, 200.0);
+        case.pitch_um = None;
+        assert!(crossing(&case).unwrap_err().contains("pitch_um"));
+        case.layer = "met1".into();
+        assert!(crossing(&case).unwrap_err().contains("met1"));
+    }
+
+    #[test]
+    fn layout_geometry_of_one_via_chain() {
+        let text = via_chain(&chain_case(10.0, 30.0, 1)).unwrap();
+        // met1 to 10 um, met2 to 20 um, met1 to the end; a 0.26 um contact
+        // centred on each change and the wire, 0.03 um of both metals either side
+        let expected = "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n\
+            << metal1 >>\nrect 0 0 1968 28\nrect 4032 0 6000 28\n\
+            rect 1968 -12 1974 40\nrect 2026 -12 2032 40\nrect 3968 -12 3974 40\nrect 4026 -12 4032 40\n\
+            << via1 >>\nrect 1974 -12 2026 40\nrect 3974 -12 4026 40\n\
+            << metal2 >>\nrect 2032 0 3968 28\n\
+            rect 1968 -12 1974 40\nrect 2026 -12 2032 40\nrect 3968 -12 3974 40\nrect 4026 -12 4032 40\n\
+            << labels >>\nflabel metal1 s 0 0 28 28 0 FreeSans 16 0 0 0 victim\nport 1 nsew signal input\n\
+            rlabel metal1 s 5972 0 6000 28 0 victim_far\n\
+            << properties >>\nstring generator oxbow-reduce\n<< end >>\n";
+        assert_eq!(text, expected);
+        let text = via_chain(&chain_case(10.0, 20.0, 2)).unwrap();
+        // two contacts 0.06 um apart about the wire's centre line, the gap filled
+        for line in ["rect 1974 -44 2026 8", "rect 1974 20 2026 72", "rect 1968 -44 1974 72", "rect 1974 8 2026 20", "rect 2026 -44 2032 72"] {
+            assert!(text.contains(&format!("\n{line}\n")), "{line}:\n{text}");
+        }
+        assert!(text.contains("rlabel metal2 s 3972 0 4000 28 0 victim_far"), "{text}");
+    }
+
+    #[test]
+    fn layout_via_chain_limits_name_case_and_field() {
+        // columns 0.32 um wide and 0.14 um apart; the last clear of the far label
+        assert!(via_chain(&chain_case(0.46, 10.0, 1)).is_ok());
+        assert!(via_chain(&chain_case(10.0, 10.3, 1)).is_ok());
+        for (pitch_um, length_um) in [(0.455, 10.0), (0.4625, 10.0), (10.0, 10.295), (10.0, 10.0)] {
+            let case = chain_case(pitch_um, length_um, 1);
+            let error = via_chain(&case).unwrap_err();
+            assert!(error.contains(&case.name) && error.contains("pitch_um"), "{pitch_um} {length_um}: {error}");
+        }
+        let mut case = chain_case(0.46, 10.12, 1);
+        case.width_um = 0.3;
+        assert!(via_chain(&case).is_ok());
+        case.width_um = 0.305;
+        let error = via_chain(&case).unwrap_err();
+        assert!(error.contains(&case.name) && error.contains("port label"), "{error}");
+        for vias in [Some(0), Some(3), None] {
+            let mut case = chain_case(10.0, 30.0, 1);
+            case.vias = vias;
+            let error = via_chain(&case).unwrap_err();
+            assert!(error.contains(&case.name) && error.contains("vias"), "{vias:?}: {error}");
+        }
+    }
+
+    #[test]
+    fn layout_nets_of_each_class() {
+        assert_eq!(nets(&one_bus()).unwrap(), ["victim", "quiet1", "quiet2", "quiet3", "quiet4"]);
+        assert_eq!(nets(&crossing_case(40.0, 100.0)).unwrap(), ["victim", "cross1", "cross2"]);
+        assert_eq!(nets(&chain_case(10.0, 30.0, 2)).unwrap(), ["victim"]);
+        let ladder = table().cases.into_iter().find(|case| case.class() == Class::Ladder).unwrap();
+        assert!(nets(&ladder).unwrap_err().contains(&ladder.name));
+    }
+
+    #[test]
+    fn layout_bus_breakpoints_are_unchanged() {
+        let mut case = one_bus();
+        (case.layer, case.width_um, case.spacing_um, case.length_um) = ("met1".into(), 0.14, Some(0.14), 1.0);
+        let expected = [
+            ("quiet1", 0),
+            ("quiet2", 56),
+            ("victim", 112),
+            ("quiet3", 168),
+            ("quiet4", 224),
+        ]
+        .iter()
+        .map(|(line, y)| format!("box values 67 {y} 95 {}\nlabel {line}_1 c metal1\nbox values 133 {y} 161 {}\nlabel {line}_2 c metal1\n", y + 28, y + 28))
+        .collect::<String>();
+        assert_eq!(breakpoints(&case, 3).unwrap(), expected);
+        assert_eq!(breakpoints(&case, 1).unwrap(), "");
+    }
+
+    #[test]
+    fn layout_crossing_breakpoints_are_on_the_victim() {
+        let case = crossing_case(40.0, 100.0);
+        assert_eq!(breakpoints(&case, 2).unwrap(), "box values 10000 0 10028 28\nlabel victim_1 c metal2\n");
+    }
+
+    #[test]
+    fn layout_via_chain_breakpoint_layers() {
+        // changes at 100 .. 900 um; the fourth breakpoint falls on the fifth change
+        let text = breakpoints(&chain_case(100.0, 1000.0, 1), 8).unwrap();
+        let labels: Vec<&str> = text.lines().filter(|line| line.starts_with("label")).collect();
+        let layers = ["metal2", "metal1", "metal2", "metal1", "metal1", "metal2", "metal1"];
+        for (k, (label, layer)) in labels.iter().zip(layers).enumerate() {
+            assert_eq!(*label, format!("label victim_{} c {layer}", k + 1));
+        }
+        assert_eq!(labels.len(), 7);
+        assert!(text.contains("box values 100000 0 100028 28\nlabel victim_4 c metal1"), "{text}");
+
+        // met1 until the column at 100 um, met2 after it, met1 again from the column at 200 um
+        let chain = chain_geometry(&chain_case(100.0, 1000.0, 2)).unwrap();
+        for (x, layer) in [(19967, "metal1"), (19968, "metal1"), (20031, "metal1"), (20032, "metal2"), (39967, "metal2"), (39968, "metal1"), (40032, "metal1")] {
+            assert_eq!(chain.layer_at(x), layer, "x = {x}");
+        }
+    }
+
+    #[test]
+    fn layout_hand_resistance_of_a_bus_line() {
+        // 1 mm of 0.14 um met1, labels 0.14 um: 0.125 x 999.86 / 0.14 = 892.732 ohm
+        let case = table().cases.into_iter().find(|case| case.name == "bus_m1_s014_l1000").unwrap();
+        for net in ["victim", "quiet1", "quiet4"] {
+            let ohms = hand_resistance(&case, net, TECH, "ngspice()").unwrap();
+            assert!(near(ohms, 892.732), "{net}: {ohms}");
+        }
+        // the same line on met2 at 0.100 ohm/sq: 714.186 ohm
+        let mut case = case;
+        case.layer = "met2".into();
+        assert!(near(hand_resistance(&case, "victim", TECH, "ngspice()").unwrap(), 714.186));
+    }
+
+    #[test]
+    fn layout_hand_resistance_of_a_crossing() {
+        // victim 100 um of met2: 0.100 x 99.86 / 0.14 = 71.329 ohm; crossed line
+        // of met1 from y = -1 um to 1.14 um, labels 0.14 um: 0.125 x 2.0 / 0.14 = 1.786 ohm
+        let case = crossing_case(40.0, 100.0);
+        assert!(near(hand_resistance(&case, "victim", TECH, "ngspice()").unwrap(), 71.329));
+        assert!(near(hand_resistance(&case, "cross2", TECH, "ngspice()").unwrap(), 1.786));
+    }
+
+    #[test]
+    fn layout_hand_resistance_of_a_via_chain() {
+        // changes at 10 and 20 um of a 30 um chain; far label's corner at 29.86 um.
+        // met1 wire 9.84 + 9.70 um over 0.14 um = 139.571 sq, met2 wire 9.68 um =
+        // 69.143 sq; each column 0.16 um of each metal over its height, 0.26 um
+        // for one contact (0.615 sq), 0.58 um for two (0.276 sq).
+        // one contact: 0.125 x 140.802 + 0.100 x 70.374 + 2 x 4.5 = 33.638 ohm
+        // two contacts: 0.125 x 140.123 + 0.100 x 69.695 + 2 x 2.25 = 28.985 ohm
+        let ohms = hand_resistance(&chain_case(10.0, 30.0, 1), "victim", TECH, "ngspice()").unwrap();
+        assert!(near(ohms, 33.638), "{ohms}");
+        let ohms = hand_resistance(&chain_case(10.0, 30.0, 2), "victim", TECH, "ngspice()").unwrap();
+        assert!(near(ohms, 28.985), "{ohms}");
+    }
+
+    #[test]
+    fn layout_hand_resistance_of_an_unknown_net_fails() {
+        let chain = chain_case(10.0, 30.0, 1);
+        let crossing = crossing_case(40.0, 100.0);
+        for (case, net) in [(&one_bus(), "victim_far"), (&one_bus(), "quiet5"), (&crossing, "cross0"), (&crossing, "cross3"), (&crossing, "cross01"), (&chain, "quiet1")] {
+            let error = hand_resistance(case, net, TECH, "ngspice()").unwrap_err();
+            assert!(error.contains(&case.name) && error.contains(net), "{net}: {error}");
+        }
+        let without = TECH.replace(" contact m2c 4500\n", "");
+        assert!(hand_resistance(&chain, "victim", &without, "ngspice()").unwrap_err().contains("m2c"));
+        assert!(hand_resistance(&chain, "victim", TECH, "nokit").is_err());
     }
 
     #[test]
@@ -235,14 +816,36 @@ mod tests {
     #[test]
     fn layout_committed_layouts_pass_drc() {
         let table = table();
-        for case in bus_cases(&table) {
-            let path = root().join("bus").join(format!("{}.mag", case.name));
-            assert!(path.exists(), "case {}: {} is missing; run `oxbow-reduce generate`", case.name, path.display());
-            match drc_errors(&path) {
-                Ok(count) => assert_eq!(count, 0, "case {}: {count} DRC errors in {}", case.name, path.display()),
-                Err(error) => panic!("case {}: {error}", case.name),
+        for class in CLASSES {
+            for case in cases_of(&table, class) {
+                let path = committed(case);
+                assert!(path.exists(), "case {}: {} is missing; run `oxbow-reduce generate`", case.name, path.display());
+                match drc_errors(&path) {
+                    Ok(count) => assert_eq!(count, 0, "case {}: {count} DRC errors in {}", case.name, path.display()),
+                    Err(error) => panic!("case {}: {error}", case.name),
+                }
             }
         }
+    }
+
+    #[test]
+    fn layout_drc_finds_small_contact_and_thin_pad() {
+        let run = magic::run_folder("drc-via").unwrap();
+        // a 0.25 um contact with 0.03 um of metal, and a 0.26 um one with 0.025 um
+        for (name, half, surround) in [("small", 25, 6), ("thin", 26, 5)] {
+            let (left, right) = (2000 - half, 2000 + half);
+            let pad = format!("rect {} -12 {left} 40\nrect {right} -12 {} 40\n", left - surround, right + surround);
+            let text = format!(
+                "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< metal1 >>\nrect 0 0 {} 28\n{pad}<< via1 >>\nrect {left} -12 {right} 40\n<< metal2 >>\n{pad}rect {} 0 4000 28\n<< end >>\n",
+                left - surround,
+                right + surround
+            );
+            let path = run.join(format!("{name}.mag"));
+            std::fs::write(&path, text).unwrap();
+            let count = drc_errors(&path).unwrap_or_else(|error| panic!("{error}"));
+            assert!(count > 0, "Magic found no DRC error in {}", path.display());
+        }
+        std::fs::remove_dir_all(&run).ok();
     }
 
     #[test]

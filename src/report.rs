@@ -42,11 +42,10 @@ pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Compari
 pub fn extraction_line(item: &Prepared) -> Option<String> {
     let figures = item.extraction.as_ref()?;
     Some(format!(
-        "extraction: total capacitance within {:.1e}% ({}), coupling within {:.1e}% ({}), DC resistance within {:.1e}% of the hand calculation ({}), {}",
+        "extraction: total capacitance within {:.1e}% ({}), {}, DC resistance within {:.1e}% of the hand calculation ({}), {}",
         figures.cap.0 * 100.0,
         figures.cap.1,
-        figures.coupling.0 * 100.0,
-        figures.coupling.1,
+        if figures.coupling.1.is_empty() { "no coupling".to_string() } else { format!("coupling within {:.1e}% ({})", figures.coupling.0 * 100.0, figures.coupling.1) },
         figures.dc.0 * 100.0,
         figures.dc.1,
         if figures.connected { "every port and far end connected" } else { "NOT CONNECTED" }

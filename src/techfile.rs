@@ -50,13 +50,9 @@ pub fn sheet_resistance(tech: &str, layer: &str, style: &str) -> Result<f64, Str
     lookup(tech, style, "resist", |types| types.ends_with(&suffix))?.ok_or_else(|| format!("sky130A.tech: no resist line for {layer} under {style}"))
 }
 
-/// Magic's layer name of a case layer.
-pub fn magic_layer(layer: &str) -> Result<&'static str, String> {
-    match layer {
-        "met1" => Ok("metal1"),
-        "met2" => Ok("metal2"),
-        other => Err(format!("layer {other} has no Magic layer here")),
-    }
+/// Resistance in ohms of one contact of a type (`m2c`) under a style.
+pub fn via_resistance(tech: &str, contact: &str, style: &str) -> Result<f64, String> {
+    lookup(tech, style, "contact", |types| types.split(',').any(|t| t == contact))?.ok_or_else(|| format!("sky130A.tech: no contact line for {contact} under {style}"))
 }
 
 #[cfg(test)]
@@ -80,11 +76,30 @@ mod tests {
     }
 
     #[test]
+    fn contact_values_are_read_per_variant() {
+        assert_eq!(via_resistance(TECH, "m2c", "ngspice()"), Ok(4.5));
+        assert_eq!(via_resistance(TECH, "m2c", "ngspice(hrhc)"), Ok(15.0));
+        let listed = TECH.replace("contact m2c 4500", "contact via1,m2c 4500");
+        assert_eq!(via_resistance(&listed, "m2c", "ngspice()"), Ok(4.5));
+    }
+
+    #[test]
+    fn missing_or_garbled_contacts_fail() {
+        assert!(via_resistance(TECH, "m3c", "ngspice()").unwrap_err().contains("m3c"));
+        assert!(via_resistance(TECH, "m2", "ngspice()").is_err());
+        assert!(via_resistance(TECH, "m2c", "nokit").is_err());
+        let garbled = TECH.replace("m2c 4500", "m2c low");
+        assert!(via_resistance(&garbled, "m2c", "ngspice()").unwrap_err().contains(":5:"));
+    }
+
+    #[test]
     fn kit_tech_file_holds_the_metal_values() {
         let tech = read().unwrap();
         for (style, sheet) in [("ngspice()", 0.125), ("ngspice(hrhc)", 0.145)] {
             assert_eq!(sheet_resistance(&tech, "metal1", style), Ok(sheet));
             assert_eq!(sheet_resistance(&tech, "metal2", style), Ok(sheet));
         }
+        assert_eq!(via_resistance(&tech, "m2c", "ngspice()"), Ok(4.5));
+        assert_eq!(via_resistance(&tech, "m2c", "ngspice(hrhc)"), Ok(15.0));
     }
 }

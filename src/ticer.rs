@@ -115,6 +115,23 @@ impl<'a> State<'a> {
         Some(total_c / total_g)
     }
 
+    /// Elements that eliminating `node` would add, less those it removes.
+    /// Shares that merge into an existing element add none, and ground
+    /// shares are taken as merging, since every extracted node has ground
+    /// capacitance; coupling shares are what can multiply.
+    fn growth(&self, node: NodeId) -> isize {
+        let neighbours: Vec<NodeId> = self.conductance[node].keys().copied().collect();
+        let partners: Vec<NodeId> = self.coupling[node].keys().copied().collect();
+        let grounded = self.ground[node] != 0.0;
+        let removed = neighbours.len() + partners.len() + usize::from(grounded);
+        let mut added = 0;
+        for (x, &i) in neighbours.iter().enumerate() {
+            added += neighbours[x + 1..].iter().filter(|&&j| !self.conductance[i].contains_key(&j)).count();
+            added += partners.iter().filter(|&&k| k != i && !self.coupling[i].contains_key(&k)).count();
+        }
+        added as isize - removed as isize
+    }
+
     fn name(&self, node: Option<NodeId>) -> String {
         match node {
             Some(n) => self.source.nodes[n].name.clone(),
@@ -238,6 +255,10 @@ pub fn reduce(source: &Network, threshold: f64) -> Reduction {
             break;
         }
         let touched: Vec<NodeId> = state.conductance[node].keys().chain(state.coupling[node].keys()).copied().collect();
+        // a node whose couplings would multiply on its neighbours stays
+        if state.growth(node) > 0 {
+            continue;
+        }
         state.eliminate(node);
         eliminated += 1;
         for k in touched {
@@ -392,6 +413,36 @@ mod tests {
         }
     }
 
+    /// Port a, internal s, port b, with s coupled to `partners` quiet nodes.
+    fn coupled_star(partners: usize) -> Network {
+        let mut network = Network::default();
+        let net = network.add_net("n");
+        let a = network.add_node(net, "n:a");
+        let b = network.add_node(net, "n:b");
+        let s = network.add_node(net, "n:s");
+        network.nets[net].driver = a;
+        network.nets[net].far_ends = vec![b];
+        network.resistor(a, s, 1.0);
+        network.resistor(s, b, 1.0);
+        for k in 0..partners {
+            let quiet = network.add_net(&format!("q{k}"));
+            let node = network.add_node(quiet, &format!("q{k}:0"));
+            network.nets[quiet].driver = node;
+            network.cap(s, node, 1e-15);
+        }
+        network
+    }
+
+    #[test]
+    fn elimination_that_would_add_elements_is_skipped() {
+        // one partner: 2 R and 1 C go, 1 R and 2 C come
+        assert_eq!(reduce(&coupled_star(1), 1.0).eliminated, 1);
+        // three partners: 2 R and 3 C go, 1 R and 6 C would come
+        let reduction = reduce(&coupled_star(3), 1.0);
+        assert_eq!(reduction.eliminated, 0);
+        assert_eq!(reduction.network.element_count(), coupled_star(3).element_count());
+    }
+
     #[test]
     fn node_with_negative_capacitor_is_kept() {
         let mut network = star();
@@ -406,16 +457,19 @@ mod tests {
 
     #[test]
     fn coupling_moves_to_neighbours_and_is_conserved() {
-        let mut network = star();
+        // s between ports a (1 ohm) and b (3 ohm): shares 3/4 and 1/4
+        let mut network = coupled_star(1);
         let s = network.node_id("n:s").unwrap();
-        let other = network.add_net("m");
-        let m = network.add_node(other, "m:0");
-        network.nets[other].driver = m;
-        network.cap(s, m, 3.5e-15);
+        network.resistors[1].ohms = 3.0;
+        network.ground_cap(s, 2e-15);
         let before = network.total_capacitance(0);
         let reduced = reduce(&network, 1.0);
+        assert_eq!(reduced.eliminated, 1);
         let after = reduced.network.total_capacitance(0);
         assert!((after - before).abs() < 1e-27);
-        assert_eq!(reduced.network.capacitors.iter().filter(|c| c.b.is_some()).count(), 3);
+        let mut coupling: Vec<f64> = reduced.network.capacitors.iter().filter(|c| c.b.is_some()).map(|c| c.farads).collect();
+        coupling.sort_by(f64::total_cmp);
+        assert_eq!(coupling.len(), 2);
+        assert!((coupling[0] - 0.25e-15).abs() < 1e-27 && (coupling[1] - 0.75e-15).abs() < 1e-27, "{coupling:?}");
     }
 }

@@ -39,9 +39,11 @@ The netlist is an ext2spice netlist written with `ext2spice hierarchy on` (or an
 | --- | --- |
 | Reference, ladder class | minimum-width met1 lines of 0.2, 1 and 2 mm and a strapped 2 mm line, built from Magic's per-micron R and C at the corner's style |
 | Reference, bus class | a victim in the middle of five parallel met1 or met2 lines, generated as a layout and extracted by Magic at the corner's style and the default 8 um halo: extresist's resistors between breakpoint labels, each net's ground and coupling capacitance from .ext spread by wire length (doc/extraction_recipe.rst). Each network is checked against Magic's flat extraction of the same layout (total capacitance and coupling of every net and pair within 0.5%, DC resistance within 2% of sheet resistance times squares, every port and far end connected), and quiet neighbours are held at 0 V at their driver ports |
+| Reference, crossing class | a met2 victim over orthogonal 0.14 um met1 lines, one every crossing pitch, each a quiet net held at 0 V at its lower end, extracted and checked as the bus |
+| Reference, via_chain class | a victim that changes between met1 and met2 every stagger pitch through one or two vias, extracted and checked as the bus, with the vias counted at the tech file's via resistance in the hand calculation |
 | Refinement | from one eighth of the route, halved until D2M and an ngspice ideal-step delay both move by less than 0.1%, at most 400 nodes a net |
 | Reduction | TICER with one fixed threshold (4 ps), parallel elements merged as they are created |
-| Checks | every created element greater than zero, total capacitance and port-to-port DC resistance within 1 ppm, element count smaller than the reference's |
+| Checks | every created element greater than zero, total capacitance and port-to-port DC resistance within 1 ppm, no group of coupled routes with more elements than its reference, and no elimination that would add elements |
 | Simulation | sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__inv_2 from the kit's plain cell netlists, trap integration, one transient per edge, window from each driver's effective resistance |
 
 Everything not yet built is listed in signoff/pending.
