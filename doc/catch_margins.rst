@@ -24,20 +24,20 @@ The figures below come from ``bash .ci/run`` on a fresh clone, restricted to
      - tt
      - 2.532
      - ladder_m1_strap_l2000, buf_8, fall
-     - 294.210
-     - 331.463
+     - 294.240
+     - 331.498
    * - negative_resistor
      - ss
      - 1.979
      - ladder_m1_strap_l2000, buf_8, fall
-     - 474.244
-     - 521.179
+     - 474.315
+     - 521.256
    * - negative_resistor
      - ff
      - 2.662
      - ladder_m1_strap_l2000, buf_8, fall
-     - 208.932
-     - 236.741
+     - 208.968
+     - 236.774
    * - over_elimination
      - tt
      - 1.963
@@ -57,8 +57,9 @@ The figures below come from ``bash .ci/run`` on a fresh clone, restricted to
      - 673.961
      - 747.475
 
-The unpatched run gave 0.110 (tt), 0.091 (ss) and 0.097 (ff). The run had
-the four bus cases in the CI sample beside the two ladder cases.
+The unpatched run gave 0.147 (tt), 0.091 (ss) and 0.139 (ff). The run had
+the four bus cases and two cases each of the crossing and via_chain classes
+in the CI sample beside the two ladder cases.
 
 negative_resistor flips the sign of the first resistor created at a driver
 port. On the strapped line that resistor lands in parallel with a stronger
