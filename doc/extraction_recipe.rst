@@ -19,7 +19,7 @@ label ``NAME_far`` at its far end. Both are 1 by 1 line widths and lie on the
 line's own layer. The script adds the breakpoints, plain labels ``NAME_1``,
 ``NAME_2`` and so on, one section length apart and at the same x on every
 line, so that the committed layout stays the same for every refinement level.
-The script is the template templates/bus.tcl.
+The script is the template templates/extract.tcl, used for every layout class.
 
 .. code-block:: tcl
 

@@ -21,9 +21,6 @@ pub const DC_LIMIT: f64 = 0.02;
 /// coupling half and half.
 const SAME_LENGTH: f64 = 0.01;
 
-/// Lines of a bus, bottom to top; the victim is the middle one.
-pub const LINES: [&str; 5] = ["quiet1", "quiet2", "victim", "quiet3", "quiet4"];
-
 pub fn layout_path(case: &Case) -> PathBuf {
     PathBuf::from("tests/cases").join(&case.class).join(format!("{}.mag", case.name))
 }
@@ -52,8 +49,8 @@ fn run_layout(case: &Case, style: &str, labels: &str, resist: bool) -> Result<Ma
     let version = magic::version()?;
     let script = |run: &str| {
         template::render(
-            template::load("bus.tcl")?,
-            "bus.tcl",
+            template::load("extract.tcl")?,
+            "extract.tcl",
             &[
                 ("halo", HALO_LAMBDA.to_string()),
                 ("cell", case.name.clone()),
@@ -249,7 +246,9 @@ pub struct Figures {
     pub connected: bool,
 }
 
-fn relative(value: f64, reference: f64) -> f64 {
+/// Relative difference from a reference; any value against a zero
+/// reference is infinitely far.
+pub fn relative(value: f64, reference: f64) -> f64 {
     if reference == 0.0 {
         if value == 0.0 { 0.0 } else { f64::INFINITY }
     } else {
@@ -369,6 +368,7 @@ pub fn check_against_flat(case: &Case, style: &str, network: &Network) -> Result
 mod tests {
     use super::*;
     use crate::cases::{Form, Role};
+    use crate::layout::LINES;
 
     fn bus_case(length_um: f64) -> Case {
         Case {
@@ -459,6 +459,14 @@ mod tests {
                 cap.farads *= factor;
             }
         }
+    }
+
+    #[test]
+    fn relative_difference_of_zero_references() {
+        assert_eq!(relative(0.0, 0.0), 0.0);
+        assert!(relative(1e-18, 0.0).is_infinite());
+        assert!((relative(1.006, 1.0) - 0.006).abs() < 1e-12);
+        assert!((relative(0.994, 1.0) - 0.006).abs() < 1e-12);
     }
 
     #[test]

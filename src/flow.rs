@@ -115,6 +115,8 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, pool: &rayon::T
     })
 }
 
+/// Effective resistance of a driver for each far-end edge, from its delays
+/// into two lumped loads; cached by the deck's content.
 pub fn driver_resistance(setup: &Setup, driver: &Driver) -> Result<BTreeMap<Edge, f64>, String> {
     let (deck, expected) = decks::driver_deck(setup, driver)?;
     let key = cache::deck_key(&deck, Path::new("."), &ngspice::version()?)?;

@@ -5,6 +5,16 @@ use crate::network::{Network, NodeId};
 /// Largest reference that a net may need.
 pub const MAX_NODES: usize = 400;
 
+/// Nodes of the ladder at a section count: each line has its inner nodes,
+/// and the lines share the driver and far end.
+pub fn node_count(case: &Case, sections: usize) -> usize {
+    let lines = match case.form {
+        Form::Uniform => 1,
+        Form::Strapped => 2,
+    };
+    2 + lines * (sections - 1)
+}
+
 /// A line of `sections` pi sections; a strapped line is two such lines, one a
 /// unit of `units`, joined at both ends and by a strap at every strap pitch.
 pub fn build(case: &Case, units: &[PerMicron], sections: usize) -> Result<Network, String> {
@@ -114,5 +124,13 @@ mod tests {
         // 399 sections make 400 nodes, 400 make 401
         assert!(build(&case(Form::Uniform), &[UNIT], 399).is_ok());
         assert!(build(&case(Form::Uniform), &[UNIT], 400).unwrap_err().contains("more than 400"));
+    }
+
+    #[test]
+    fn node_count_matches_the_built_ladder() {
+        for (form, units, sections) in [(Form::Uniform, 1, 8), (Form::Uniform, 1, 399), (Form::Strapped, 2, 8), (Form::Strapped, 2, 16)] {
+            let network = build(&case(form), &[UNIT; 2][..units], sections).unwrap();
+            assert_eq!(network.nodes.len(), node_count(&case(form), sections), "{form:?} {sections}");
+        }
     }
 }

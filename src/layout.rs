@@ -2,8 +2,10 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
 use crate::cases::{Case, CaseTable, Class};
-use crate::extract::LINES;
 use crate::{magic, output, techfile};
+
+/// Lines of a bus, bottom to top; the victim is the middle one.
+pub const LINES: [&str; 5] = ["quiet1", "quiet2", "victim", "quiet3", "quiet4"];
 
 /// File units of a `magscale 1 2` sky130A layout per micron (0.005 um each).
 const UNITS_PER_UM: f64 = 200.0;

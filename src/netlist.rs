@@ -31,6 +31,26 @@ pub enum Element {
     Instance { name: String, pins: Vec<String>, cell: String },
 }
 
+impl Element {
+    pub fn nodes(&self) -> Vec<&String> {
+        match self {
+            Element::Resistor { a, b, .. } | Element::Capacitor { a, b, .. } => vec![a, b],
+            Element::Instance { pins, .. } => pins.iter().collect(),
+        }
+    }
+}
+
+/// Netlist spelling of every node of the cell, by key, as first written.
+pub fn spellings(top: &Top) -> BTreeMap<String, String> {
+    let mut spelling = BTreeMap::new();
+    for placed in &top.elements {
+        for node in placed.element.nodes() {
+            spelling.entry(key(node)).or_insert_with(|| node.clone());
+        }
+    }
+    spelling
+}
+
 #[derive(Clone, Debug)]
 pub struct Placed {
     pub card: usize,
@@ -292,19 +312,11 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
     let line = |card: usize| netlist.cards[card].first;
     let mut hazards = Vec::new();
 
-    // spelling of every node, first seen
-    let mut spelling: BTreeMap<String, String> = BTreeMap::new();
+    let spelling = spellings(top);
     let mut instance_pins: BTreeSet<String> = BTreeSet::new();
     for placed in &top.elements {
-        let nodes: Vec<&String> = match &placed.element {
-            Element::Resistor { a, b, .. } | Element::Capacitor { a, b, .. } => vec![a, b],
-            Element::Instance { pins, .. } => {
-                instance_pins.extend(pins.iter().map(|p| key(p)));
-                pins.iter().collect()
-            }
-        };
-        for node in nodes {
-            spelling.entry(key(node)).or_insert_with(|| node.clone());
+        if let Element::Instance { pins, .. } = &placed.element {
+            instance_pins.extend(pins.iter().map(|p| key(p)));
         }
     }
 

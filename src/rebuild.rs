@@ -62,15 +62,15 @@ impl ExtNets {
     }
 }
 
-/// Totals of one .ext net: its node lines and merge corrections to the
-/// substrate, caps to supply nets as ground, caps to other nets as coupling.
-pub fn ext_totals(ext: &ExtFile, nets: &ExtNets, class: &str, is_supply: &dyn Fn(&str) -> bool) -> Totals {
-    let mut totals = Totals::default();
+/// Capacitance of one .ext net: its node lines and merge corrections go to
+/// the substrate (None), each cap line to the names of the net across.
+pub fn capacitors(ext: &ExtFile, nets: &ExtNets, class: &str) -> Vec<(Option<Vec<String>>, f64)> {
+    let mut list = Vec::new();
     for node in ext.nodes.iter().filter(|n| nets.class(&n.name) == class) {
-        totals.ground += node.farads;
+        list.push((None, node.farads));
     }
     for merge in ext.merges.iter().filter(|m| nets.class(&m.a) == class && nets.class(&m.b) == class) {
-        totals.ground += merge.farads;
+        list.push((None, merge.farads));
     }
     for cap in &ext.caps {
         let (a, b) = (nets.class(&cap.a), nets.class(&cap.b));
@@ -79,22 +79,22 @@ pub fn ext_totals(ext: &ExtFile, nets: &ExtNets, class: &str, is_supply: &dyn Fn
             (false, true) => a,
             _ => continue,
         };
-        if nets.names(ext, &other).iter().any(|n| is_supply(n)) {
-            totals.ground += cap.farads;
-        } else {
-            totals.coupling += cap.farads;
+        list.push((Some(nets.names(ext, &other)), cap.farads));
+    }
+    list
+}
+
+/// Totals of one .ext net: substrate and supply nets are ground, other
+/// nets coupling.
+pub fn ext_totals(ext: &ExtFile, nets: &ExtNets, class: &str, is_supply: &dyn Fn(&str) -> bool) -> Totals {
+    let mut totals = Totals::default();
+    for (across, farads) in capacitors(ext, nets, class) {
+        match across {
+            Some(names) if !names.iter().any(|n| is_supply(n)) => totals.coupling += farads,
+            _ => totals.ground += farads,
         }
     }
     totals
-}
-
-/// Relative difference of a netlist total from its .ext total.
-pub fn difference(netlist: f64, ext: f64) -> f64 {
-    if ext == 0.0 {
-        if netlist == 0.0 { 0.0 } else { f64::INFINITY }
-    } else {
-        ((netlist - ext) / ext).abs()
-    }
 }
 
 pub struct Rebuilt {
@@ -190,31 +190,14 @@ pub fn rebuild(
     let mut shares: BTreeMap<Option<String>, f64> = BTreeMap::new();
     let substrate = ext.substrate.as_ref().map(|s| nets.names(ext, &nets.class(s))).unwrap_or_default();
     let ground_node = if substrate.is_empty() { None } else { attach(&substrate)? };
-    let mut totals = Totals::default();
-    for node in ext.nodes.iter().filter(|n| nets.class(&n.name) == class) {
-        *shares.entry(ground_node.clone()).or_insert(0.0) += node.farads;
-        totals.ground += node.farads;
-    }
-    for merge in ext.merges.iter().filter(|m| nets.class(&m.a) == class && nets.class(&m.b) == class) {
-        *shares.entry(ground_node.clone()).or_insert(0.0) += merge.farads;
-        totals.ground += merge.farads;
-    }
-    for cap in &ext.caps {
-        let (a, b) = (nets.class(&cap.a), nets.class(&cap.b));
-        let other = match (a == class, b == class) {
-            (true, false) => b,
-            (false, true) => a,
-            _ => continue,
+    for (across, farads) in capacitors(ext, &nets, &class) {
+        let node = match across {
+            None => ground_node.clone(),
+            Some(names) => attach(&names)?,
         };
-        let names = nets.names(ext, &other);
-        if names.iter().any(|n| is_supply(n)) {
-            totals.ground += cap.farads;
-        } else {
-            totals.coupling += cap.farads;
-        }
-        let node = attach(&names)?;
-        *shares.entry(node).or_insert(0.0) += cap.farads;
+        *shares.entry(node).or_insert(0.0) += farads;
     }
+    let totals = ext_totals(ext, &nets, &class, is_supply);
 
     let mut others: BTreeMap<String, NodeId> = BTreeMap::new();
     for (other, farads) in shares {
@@ -297,10 +280,4 @@ mod tests {
         assert!(error.contains("not joined to NB"), "{error}");
     }
 
-    #[test]
-    fn difference_of_zero_totals() {
-        assert_eq!(difference(0.0, 0.0), 0.0);
-        assert!(difference(1e-18, 0.0).is_infinite());
-        assert!((difference(1.006, 1.0) - 0.006).abs() < 1e-12);
-    }
 }

@@ -44,10 +44,11 @@ pub fn converged(levels: &[Level]) -> Option<usize> {
 /// Refine a ladder from one eighth of its length, halving the section until
 /// D2M and an ngspice ideal-step delay both settle.
 pub fn refine(case: &Case, units: &[PerMicron], folder: &Path) -> Result<Refined, String> {
-    refine_with(case, ladder::MAX_NODES, folder, |sections| match ladder::build(case, units, sections) {
-        Ok(network) => Ok(Some(network)),
-        Err(error) if sections > 8 && error.contains("more than") => Ok(None),
-        Err(error) => Err(error),
+    refine_with(case, ladder::MAX_NODES, folder, |sections| {
+        if ladder::node_count(case, sections) > ladder::MAX_NODES {
+            return Ok(None);
+        }
+        ladder::build(case, units, sections).map(Some)
     })
 }
 

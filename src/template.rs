@@ -7,7 +7,7 @@ pub fn load(name: &str) -> Result<&'static str, String> {
         "driver.sp" => Ok(include_str!("../templates/driver.sp")),
         "step.sp" => Ok(include_str!("../templates/step.sp")),
         "line.tcl" => Ok(include_str!("../templates/line.tcl")),
-        "bus.tcl" => Ok(include_str!("../templates/bus.tcl")),
+        "extract.tcl" => Ok(include_str!("../templates/extract.tcl")),
         other => Err(format!("no template {other}")),
     }
 }

@@ -58,7 +58,8 @@ pub fn reduce(request: &Request) -> Result<bool, String> {
             let cell = top.name.clone().ok_or_else(|| format!("{}: --ext-dir needs the route's cell as a .subckt", netlist.origin))?;
             let (ext, res) = rebuild::read(dir, &cell)?;
             let origin = dir.join(&cell).display().to_string();
-            let spelling = node_spellings(&top);
+            let mut spelling = netlist::spellings(&top);
+            spelling.insert("0".to_string(), "0".to_string());
             let rnode = |name: &str| res.rnodes.iter().find(|r| netlist::key(&r.name) == netlist::key(name)).map(|r| r.name.clone());
             let driver_rnode = match &request.driver {
                 DriverName::Pin(pin) => {
@@ -183,21 +184,6 @@ pub fn route_elements(network: &Network) -> usize {
     network.resistors.iter().filter(|r| on_route(r.a)).count() + network.capacitors.iter().filter(|c| on_route(c.a) || c.b.is_some_and(on_route)).count()
 }
 
-/// Netlist spelling of every node of the cell, by key.
-fn node_spellings(top: &Top) -> BTreeMap<String, String> {
-    let mut spelling = BTreeMap::from([("0".to_string(), "0".to_string())]);
-    for placed in &top.elements {
-        let nodes: Vec<&String> = match &placed.element {
-            Element::Resistor { a, b, .. } | Element::Capacitor { a, b, .. } => vec![a, b],
-            Element::Instance { pins, .. } => pins.iter().collect(),
-        };
-        for node in nodes {
-            spelling.entry(netlist::key(node)).or_insert_with(|| node.clone());
-        }
-    }
-    spelling
-}
-
 /// Nodes of other nets that the route's capacitors reach.
 fn neighbours(network: &Network) -> Vec<String> {
     (1..network.nets.len()).map(|net| network.nodes[network.nets[net].driver].name.clone()).collect()
@@ -232,7 +218,7 @@ fn replace_pin(netlist: &netlist::Netlist, top: &Top, card: usize, pin: &str, no
 /// A net whose netlist total differs from .ext by more than the limit.
 pub fn compare_totals(hazards: &mut Vec<String>, origin: &str, net: &str, netlist: (f64, f64), ext: rebuild::Totals) {
     for (what, written, extracted) in [("ground", netlist.0, ext.ground), ("coupling", netlist.1, ext.coupling)] {
-        let difference = rebuild::difference(written, extracted);
+        let difference = crate::extract::relative(written, extracted);
         if !(difference <= rebuild::TOTAL_LIMIT) {
             hazards.push(format!(
                 "{origin}: net {net}: {what} capacitance {:.4} fF in the netlist against {:.4} fF in .ext ({:.2}%, limit {}%)",
@@ -247,11 +233,7 @@ pub fn compare_totals(hazards: &mut Vec<String>, origin: &str, net: &str, netlis
 
 fn extresist_node(netlist: &netlist::Netlist, top: &Top) -> Option<(usize, String)> {
     top.elements.iter().find_map(|placed| {
-        let nodes: Vec<&String> = match &placed.element {
-            Element::Resistor { a, b, .. } | Element::Capacitor { a, b, .. } => vec![a, b],
-            Element::Instance { pins, .. } => pins.iter().collect(),
-        };
-        nodes.into_iter().find(|n| netlist::extresist_node(n)).map(|n| (netlist.cards[placed.card].first, n.clone()))
+        placed.element.nodes().into_iter().find(|n| netlist::extresist_node(n)).map(|n| (netlist.cards[placed.card].first, n.clone()))
     })
 }
 
