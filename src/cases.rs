@@ -10,6 +10,20 @@ pub struct CaseTable {
     pub drivers: Vec<Driver>,
     #[serde(rename = "case")]
     pub cases: Vec<Case>,
+    /// the bus class's extraction-only spacing sweep
+    #[serde(default)]
+    pub sweep: Option<Sweep>,
+}
+
+/// Bus layouts at one width and length, one for each spacing, extracted
+/// only, for the monotonicity check.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sweep {
+    pub layer: String,
+    pub width_um: f64,
+    pub length_um: f64,
+    pub spacings_um: Vec<f64>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -61,6 +75,7 @@ pub enum Class {
     Bus,
     Crossing,
     ViaChain,
+    Fill,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -81,6 +96,18 @@ pub struct Case {
     /// vias a step of a via chain
     #[serde(default)]
     pub vias: Option<u32>,
+    /// side of a square fill tile
+    #[serde(default)]
+    pub tile_um: Option<f64>,
+    /// gap from the victim's edge to the first row of tiles
+    #[serde(default)]
+    pub gap_um: Option<f64>,
+    /// share of the fill band's area that the tiles cover
+    #[serde(default)]
+    pub density: Option<f64>,
+    /// tiles on one side of the victim or on both
+    #[serde(default)]
+    pub sides: Option<u32>,
     #[serde(default)]
     pub strap_pitch_um: Option<f64>,
     #[serde(default)]
@@ -99,6 +126,7 @@ impl Case {
             "bus" => Class::Bus,
             "crossing" => Class::Crossing,
             "via_chain" => Class::ViaChain,
+            "fill" => Class::Fill,
             _ => Class::Ladder,
         }
     }
@@ -192,7 +220,29 @@ fn validate(case: &Case) -> Result<(), String> {
                 return Err("a via chain needs vias = 1 or 2".into());
             }
         }
+        "fill" => {
+            if case.layer != "met1" {
+                return Err("a fill victim and its tiles are drawn on met1".into());
+            }
+            for (name, value) in [("tile_um", case.tile_um), ("gap_um", case.gap_um)] {
+                match value {
+                    Some(v) if v > 0.0 && v.is_finite() => {}
+                    _ => return Err(format!("a fill case needs {name} above zero")),
+                }
+            }
+            match case.density {
+                Some(d) if d > 0.0 && d < 1.0 => {}
+                _ => return Err("a fill case needs a density above 0 and below 1".into()),
+            }
+            if !matches!(case.sides, Some(1) | Some(2)) {
+                return Err("a fill case needs sides = 1 or 2".into());
+            }
+        }
         other => return Err(format!("class {other} is not built yet")),
+    }
+    let fill_fields = case.tile_um.is_some() || case.gap_um.is_some() || case.density.is_some() || case.sides.is_some();
+    if fill_fields && case.class != "fill" {
+        return Err("only a fill case has tile_um, gap_um, density or sides".into());
     }
     for (name, value) in [("width_um", case.width_um), ("length_um", case.length_um), ("load_ff", case.load_ff), ("slew_ps", case.slew_ps)] {
         if !(value > 0.0 && value.is_finite()) {

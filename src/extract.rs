@@ -7,8 +7,12 @@ use crate::network::{Network, NodeId};
 use crate::res_ext::{self, ResExt};
 use crate::{cache, layout, magic, techfile, template};
 
-/// Magic's default halo, 8 um, in lambda.
-pub const HALO_LAMBDA: u32 = 800;
+/// Magic's default halo in um, the sidehalo of the kit's ngspice styles.
+pub const DEFAULT_HALO_UM: f64 = 8.0;
+
+/// Magic's internal units per um for the layouts here (magscale 1 2 under
+/// `snap internal`), in which `extract halo` reads back.
+const INTERNAL_PER_UM: f64 = 200.0;
 
 /// Largest reference that one net may need.
 pub const MAX_NODES: usize = 400;
@@ -42,7 +46,10 @@ pub struct MagicFiles {
 
 /// One Magic run on a committed layout, cached by the layout's content, the
 /// tech file's content, the script (style, halo, labels) and Magic's version.
-fn run_layout(case: &Case, style: &str, labels: &str, resist: bool) -> Result<MagicFiles, String> {
+fn run_layout(case: &Case, style: &str, halo_um: f64, labels: &str, resist: bool) -> Result<MagicFiles, String> {
+    if !(halo_um > 0.0 && halo_um.is_finite()) {
+        return Err(format!("case {}: halo {halo_um} um is not a distance above zero", case.name));
+    }
     let layout_path = layout_path(case);
     let layout = std::fs::read(&layout_path).map_err(|e| format!("{}: {e}", layout_path.display()))?;
     let tech = techfile::read()?;
@@ -52,7 +59,7 @@ fn run_layout(case: &Case, style: &str, labels: &str, resist: bool) -> Result<Ma
             template::load("extract.tcl")?,
             "extract.tcl",
             &[
-                ("halo", HALO_LAMBDA.to_string()),
+                ("halo", format!("{halo_um}")),
                 ("cell", case.name.clone()),
                 ("labels", labels.to_string()),
                 ("run", run.to_string()),
@@ -73,6 +80,7 @@ fn run_layout(case: &Case, style: &str, labels: &str, resist: bool) -> Result<Ma
             let run = magic::run_folder("extract")?;
             std::fs::write(run.join(format!("{}.mag", case.name)), &layout).map_err(|e| format!("{}: {e}", run.display()))?;
             let log = magic::run(&script(&run.display().to_string())?, &run)?;
+            halo_taken(&log, halo_um).map_err(|e| format!("case {} in {}: {e}", case.name, run.display()))?;
             let ext_text = magic::output(&run, &ext_name, &log)?;
             let res_text = if resist { Some(magic::output(&run, &res_name, &log)?) } else { None };
             cache::put("extract", &format!("{key}.ext"), &ext_text)?;
@@ -91,10 +99,27 @@ fn run_layout(case: &Case, style: &str, labels: &str, resist: bool) -> Result<Ma
     Ok(MagicFiles { ext, res })
 }
 
+/// `extract style` sets the style's own halo, so the script sets the halo
+/// after the style and prints it back; a halo that Magic did not take fails
+/// the run.
+pub fn halo_taken(log: &str, halo_um: f64) -> Result<(), String> {
+    let printed: Vec<&str> = log.lines().filter_map(|line| line.trim().strip_prefix("oxbow-reduce halo ")).collect();
+    let value = match printed.as_slice() {
+        [value] => value.trim().parse::<f64>().map_err(|_| format!("Magic printed halo {:?}, which is no number", value.trim()))?,
+        [] => return Err("Magic's log has no line \"oxbow-reduce halo N\"".to_string()),
+        _ => return Err("Magic's log has more than one line \"oxbow-reduce halo N\"".to_string()),
+    };
+    let expected = (halo_um * INTERNAL_PER_UM).round();
+    if value != expected {
+        return Err(format!("Magic's halo is {value} internal units, not {expected} ({halo_um} um)"));
+    }
+    Ok(())
+}
+
 /// Magic's flat extraction of the committed layout, without labels or
 /// extresist: the totals that the network is checked against.
-pub fn flat(case: &Case, style: &str) -> Result<ExtFile, String> {
-    Ok(run_layout(case, style, "", false)?.ext)
+pub fn flat(case: &Case, style: &str, halo_um: f64) -> Result<ExtFile, String> {
+    Ok(run_layout(case, style, halo_um, "", false)?.ext)
 }
 
 pub struct Extracted {
@@ -104,11 +129,11 @@ pub struct Extracted {
 /// The distributed network of a layout at one section count: extresist's
 /// resistors between breakpoints, each net's ground and coupling capacitance
 /// from .ext spread by the wire length that each node stands for.
-pub fn network(case: &Case, style: &str, sections: usize) -> Result<Extracted, String> {
+pub fn network(case: &Case, style: &str, halo_um: f64, sections: usize) -> Result<Extracted, String> {
     if sections + 1 > MAX_NODES {
         return Err(format!("case {}: {sections} sections need more than {MAX_NODES} nodes a net", case.name));
     }
-    let files = run_layout(case, style, &layout::breakpoints(case, sections)?, true)?;
+    let files = run_layout(case, style, halo_um, &layout::breakpoints(case, sections)?, true)?;
     let res = files.res.as_ref().ok_or("extresist wrote no network")?;
     build(case, &files.ext, res)
 }
@@ -352,8 +377,8 @@ pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile,
 
 /// The extraction checks of a refined layout network; a failure fails the case
 /// with every failing net named.
-pub fn check_against_flat(case: &Case, style: &str, network: &Network) -> Result<Figures, String> {
-    let flat = flat(case, style)?;
+pub fn check_against_flat(case: &Case, style: &str, halo_um: f64, network: &Network) -> Result<Figures, String> {
+    let flat = flat(case, style, halo_um)?;
     let tech = techfile::read()?;
     let lines = layout::nets(case)?;
     let hand = |net: &str| layout::hand_resistance(case, net, &tech, style);
@@ -381,6 +406,10 @@ mod tests {
             spacing_um: Some(0.14),
             pitch_um: None,
             vias: None,
+            tile_um: None,
+            gap_um: None,
+            density: None,
+            sides: None,
             strap_pitch_um: None,
             strap_length_um: None,
             partner_width_um: None,
@@ -647,9 +676,9 @@ mod tests {
     fn committed_bus_extracts_and_checks() {
         let table = crate::cases::load(std::path::Path::new("tests/cases/cases.toml")).unwrap();
         let case = table.cases.iter().find(|c| c.name == "bus_m1_s014_l1000").unwrap();
-        let extracted = network(case, "ngspice()", 8).unwrap();
+        let extracted = network(case, "ngspice()", DEFAULT_HALO_UM, 8).unwrap();
         assert_eq!(extracted.network.nodes.len(), 5 * 9);
-        let figures = check_against_flat(case, "ngspice()", &extracted.network).unwrap();
+        let figures = check_against_flat(case, "ngspice()", DEFAULT_HALO_UM, &extracted.network).unwrap();
         assert!(figures.connected && figures.cap.0 < CAP_LIMIT && figures.coupling.0 < COUPLING_LIMIT && figures.dc.0 < 1e-4, "{figures:?}");
         let victim = &extracted.network.nets[0];
         let ohms = extracted.network.dc_resistance(victim.driver, victim.far_ends[0]).unwrap();

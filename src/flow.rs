@@ -96,14 +96,14 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, pool: &rayon::T
                         let case_units: Vec<PerMicron> = case.widths().iter().map(|&w| unit_of(&case.layer, w)).collect();
                         (refine::refine(case, &case_units, &folder)?, None)
                     }
-                    Class::Bus | Class::Crossing | Class::ViaChain => {
+                    Class::Bus | Class::Crossing | Class::ViaChain | Class::Fill => {
                         let refined = refine::refine_with(case, extract::MAX_NODES, &folder, |sections| {
                             if sections + 1 > extract::MAX_NODES {
                                 return Ok(None);
                             }
-                            extract::network(case, &setup.style, sections).map(|e| Some(e.network))
+                            extract::network(case, &setup.style, extract::DEFAULT_HALO_UM, sections).map(|e| Some(e.network))
                         })?;
-                        let figures = extract::check_against_flat(case, &setup.style, &refined.network)?;
+                        let figures = extract::check_against_flat(case, &setup.style, extract::DEFAULT_HALO_UM, &refined.network)?;
                         (refined, Some(figures))
                     }
                 };

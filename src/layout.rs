@@ -79,6 +79,7 @@ pub fn layout(case: &Case) -> Result<String, String> {
         Class::Crossing => crossing(case),
         Class::ViaChain => via_chain(case),
         Class::Ladder => Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
+        Class::Fill => Err(format!("case {}: the fill layout is not built yet", case.name)),
     }
 }
 
@@ -333,6 +334,7 @@ pub fn nets(case: &Case) -> Result<Vec<String>, String> {
         }
         Class::ViaChain => chain_geometry(case).map(|_| vec!["victim".to_string()]),
         Class::Ladder => Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
+        Class::Fill => Err(format!("case {}: the fill layout is not built yet", case.name)),
     }
 }
 
@@ -367,6 +369,7 @@ pub fn breakpoints(case: &Case, sections: usize) -> Result<String, String> {
             }
         }
         Class::Ladder => return Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
+        Class::Fill => return Err(format!("case {}: the fill layout is not built yet", case.name)),
     }
     Ok(text)
 }
@@ -411,6 +414,7 @@ pub fn hand_resistance(case: &Case, net: &str, tech: &str, style: &str) -> Resul
             Ok(total + chain.changes.len() as f64 * contact / chain.contacts.len() as f64)
         }
         Class::Ladder => Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
+        Class::Fill => Err(format!("case {}: the fill layout is not built yet", case.name)),
     }
 }
 
