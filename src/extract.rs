@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::cases::Case;
+use crate::cases::{Case, Class};
 use crate::ext::{self, ExtFile};
 use crate::network::{Network, NodeId};
 use crate::res_ext::{self, ResExt};
@@ -148,16 +148,32 @@ fn line_of(ext: &ExtFile, lines: &[String], label: &str, origin: &str) -> Result
     lines.iter().position(|line| *line == node.name).ok_or_else(|| format!("{origin}: {label} joins Magic node {}, which is no net of the layout", node.name))
 }
 
+/// Every net of a layout that Magic names: the routes with ports, victim
+/// first, then a fill case's tiles.
+pub fn lines(case: &Case) -> Result<Vec<String>, String> {
+    let mut lines = layout::nets(case)?;
+    if case.class() == Class::Fill {
+        lines.extend(layout::tiles(case)?.into_iter().map(|(label, _)| label));
+    }
+    Ok(lines)
+}
+
+/// Tiles are floating nets of one node at the tile's centre, added along the
+/// route so that their removal sweeps them column by column.
 pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, String> {
     let origin = format!("{}.res.ext", case.name);
-    let lines = layout::nets(case)?;
+    let lines = lines(case)?;
+    let routes = layout::nets(case)?.len();
+    let mut tiles: Vec<(usize, [f64; 4])> = if case.class() == Class::Fill { layout::tiles(case)?.into_iter().enumerate().map(|(k, (_, rect))| (routes + k, rect)).collect() } else { Vec::new() };
+    tiles.sort_by(|a, b| (a.1[0] + a.1[2]).total_cmp(&(b.1[0] + b.1[2])).then((a.1[1] + a.1[3]).total_cmp(&(b.1[1] + b.1[3]))));
     let mut network = Network::default();
-    let net_of_line: Vec<usize> = lines.iter().map(|line| network.add_net(&net_name(case, line))).collect();
+    let mut net_of_line: Vec<usize> = lines[..routes].iter().map(|line| network.add_net(&net_name(case, line))).collect();
+    net_of_line.resize(lines.len(), usize::MAX);
 
     // nodes: driver :0, far end :1, breakpoints after
     let mut node_of_rnode: BTreeMap<String, NodeId> = BTreeMap::new();
     let mut position: Vec<(f64, f64)> = Vec::new();
-    for line in 0..lines.len() {
+    for line in 0..routes {
         let net = net_of_line[line];
         let name = &network.nets[net].name.clone();
         let mut members: Vec<(usize, &res_ext::Rnode)> = Vec::new();
@@ -190,8 +206,19 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
         network.nets[net].far_ends.push(node_of_rnode[&format!("{}_far", lines[line])]);
     }
 
+    let mut tile_length = Vec::new();
+    for &(line, [x0, y0, x1, y1]) in &tiles {
+        let node = network.add_floating(&net_name(case, &lines[line]));
+        net_of_line[line] = network.nodes[node].net;
+        position.push(((x0 + x1) / 2.0, (y0 + y1) / 2.0));
+        tile_length.push((node, x1 - x0));
+    }
+
     // resistors and the wire length of each node
     let mut length = vec![0.0; network.nodes.len()];
+    for &(node, span) in &tile_length {
+        length[node] = span;
+    }
     for resist in &res.resistors {
         let find = |name: &str| node_of_rnode.get(name).copied().ok_or_else(|| format!("{origin}: resist names {name}, which has no rnode"));
         let (a, b) = (find(&resist.a)?, find(&resist.b)?);
@@ -350,6 +377,9 @@ pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile,
 
     // DC resistance, port label to far label
     for (index, net) in extracted.nets.iter().enumerate() {
+        if net.far_ends.is_empty() {
+            continue;
+        }
         let hand = hand_ohms(&line_of_net(index))?;
         for &far in &net.far_ends {
             let ohms = match extracted.dc_resistance(net.driver, far) {
@@ -380,7 +410,7 @@ pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile,
 pub fn check_against_flat(case: &Case, style: &str, halo_um: f64, network: &Network) -> Result<Figures, String> {
     let flat = flat(case, style, halo_um)?;
     let tech = techfile::read()?;
-    let lines = layout::nets(case)?;
+    let lines = lines(case)?;
     let hand = |net: &str| layout::hand_resistance(case, net, &tech, style);
     let (figures, failures) = check(case, &lines, network, &flat, &hand)?;
     if !failures.is_empty() {
@@ -645,6 +675,18 @@ mod tests {
         let res_text = "scale 1000 1 500000\nrnode \"stray\" 0 0 0 0 0\n";
         let error = build(&bus_case(100.0), &ext::parse(ext_text, "t.ext").unwrap(), &res_ext::parse(res_text, "t.res.ext").unwrap()).err().unwrap();
         assert!(error.contains("stray"), "{error}");
+    }
+
+    #[test]
+    fn halo_must_read_back_as_set() {
+        assert!(halo_taken("Loading...\noxbow-reduce halo 200\n", 1.0).is_ok());
+        // the style's own 8 um, as when the halo is set before the style
+        let error = halo_taken("oxbow-reduce halo 1600\n", 1.0).unwrap_err();
+        assert!(error.contains("1600") && error.contains("not 200"), "{error}");
+        assert!(halo_taken("oxbow-reduce halo 201\n", 1.0).is_err());
+        assert!(halo_taken("no halo here\n", 8.0).unwrap_err().contains("no line"));
+        assert!(halo_taken("oxbow-reduce halo wide\n", 8.0).unwrap_err().contains("no number"));
+        assert!(halo_taken("oxbow-reduce halo 1600\noxbow-reduce halo 1600\n", 8.0).unwrap_err().contains("more than one"));
     }
 
     #[test]

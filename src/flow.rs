@@ -10,7 +10,7 @@ use crate::magic::{self, PerMicron};
 use crate::network::{transfer_moments, Network};
 use crate::refine::{self, Refined};
 use crate::ticer::{self, Reduction};
-use crate::{cache, extract, ngspice, spice};
+use crate::{cache, extract, floating, ngspice, spice};
 
 /// A far end that has not settled doubles the window at most this often.
 pub const MAX_DOUBLINGS: usize = 3;
@@ -72,7 +72,7 @@ pub fn pool(jobs: usize) -> Result<rayon::ThreadPool, String> {
 }
 
 /// Per-micron values, reference, reduction and checks of every case.
-pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, pool: &rayon::ThreadPool) -> Result<Vec<Prepared>, String> {
+pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, pool: &rayon::ThreadPool) -> Result<Vec<Prepared>, String> {
     let mut widths: Vec<(String, f64)> = Vec::new();
     for case in cases.iter().filter(|c| c.class() == Class::Ladder) {
         for width in case.widths() {
@@ -101,9 +101,13 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, pool: &rayon::T
                             if sections + 1 > extract::MAX_NODES {
                                 return Ok(None);
                             }
-                            extract::network(case, &setup.style, extract::DEFAULT_HALO_UM, sections).map(|e| Some(e.network))
+                            floating::remove(&extract::network(case, &setup.style, halo_um, sections)?.network).map(Some)
                         })?;
-                        let figures = extract::check_against_flat(case, &setup.style, extract::DEFAULT_HALO_UM, &refined.network)?;
+
+                        // checks see the tiles that the reference no longer holds
+                        let sections = refined.levels[refined.reached].sections;
+                        let extracted = extract::network(case, &setup.style, halo_um, sections)?;
+                        let figures = extract::check_against_flat(case, &setup.style, halo_um, &extracted.network)?;
                         (refined, Some(figures))
                     }
                 };

@@ -470,6 +470,10 @@ pub fn drc_errors(mag_path: &Path) -> Result<usize, String> {
     Ok(count)
 }
 
+pub fn tiles(case: &Case) -> Result<Vec<(String, [f64; 4])>, String> {
+    Err(format!("case {}: the fill layout is not built yet", case.name))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

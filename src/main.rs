@@ -6,6 +6,7 @@ mod decks;
 mod ext;
 mod extract;
 mod res_ext;
+mod floating;
 mod flow;
 mod ladder;
 mod layout;
@@ -22,6 +23,7 @@ mod techfile;
 mod template;
 mod ticer;
 mod user;
+mod window;
 
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -61,6 +63,15 @@ enum Command {
         cases: PathBuf,
         #[arg(long, default_value = "tests/cases")]
         root: PathBuf,
+    },
+    /// The windowing study: each coupled case's victim coupling at halos of 1 to 20 um, and the halo each class needs
+    Window {
+        #[arg(long, default_value = CASE_TABLE)]
+        cases: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// One netlist in, the same netlist with its route reduced out
     Reduce {
@@ -116,7 +127,11 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     let setup = Setup { corner, vdd, style, models: Models::Header(PathBuf::from(env("SIGNOFF_HEADER")?)) };
     let pool = flow::pool(jobs(requested))?;
 
-    let prepared = flow::prepare(&table, &sample, &setup, &pool)?;
+    let study = window::study(&table, &setup.style, &pool)?;
+    for line in window::lines(&study)? {
+        eprintln!("{line}");
+    }
+    let prepared = flow::prepare(&table, &sample, &setup, study.halo_um, &pool)?;
     let timings = flow::simulate_all(&setup, &table.drivers, &prepared, &pool)?;
     let comparisons = flow::compare(&timings)?;
     for line in report::detail_lines(&setup, &prepared, &comparisons) {
@@ -131,7 +146,21 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     for line in figures.lines() {
         println!("{line}");
     }
+    let (missed, case) = window::missed_pct(&study.cases, study.halo_um)?;
+    eprintln!("halo {} um misses {missed:.6}% of the coupling at 20 um on {case}", study.halo_um);
+    println!("halo_missed_pct = {missed:e}");
     Ok(())
+}
+
+fn window_study(cases: PathBuf, corner: &str, requested: Option<usize>) -> Result<bool, String> {
+    let table = cases::load(&cases)?;
+    let style = corner::corner(corner)?.style;
+    let study = window::study(&table, &style, &flow::pool(jobs(requested))?)?;
+    for line in window::lines(&study)? {
+        println!("{line}");
+    }
+    println!("\nEvery other stage extracts with a {} um halo at {corner}.", study.halo_um);
+    Ok(true)
 }
 
 fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
@@ -141,13 +170,14 @@ fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
     for name in corner::CORNERS {
         let corner = corner::corner(name)?;
         let setup = Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } };
-        let prepared = flow::prepare(&table, &table.cases, &setup, &pool)?;
+        let study = window::study(&table, &setup.style, &pool)?;
+        let prepared = flow::prepare(&table, &table.cases, &setup, study.halo_um, &pool)?;
         let timings = flow::simulate_all(&setup, &table.drivers, &prepared, &pool)?;
         let comparisons = flow::compare(&timings)?;
         for line in report::detail_lines(&setup, &prepared, &comparisons) {
             eprintln!("{line}");
         }
-        corners.push((setup, prepared, comparisons));
+        corners.push(report::CornerRun { setup, prepared, comparisons, study });
     }
     report::write_outputs(&table, &corners)
 }
@@ -171,6 +201,7 @@ fn main() -> ExitCode {
             }
             true
         }),
+        Command::Window { cases, corner, jobs } => window_study(cases, &corner, jobs),
         Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output } => {
             reduce_threshold(threshold_ps, cases.as_deref()).and_then(|threshold_ps| {
                 let driver = match (driver, driver_pin) {

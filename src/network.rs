@@ -15,6 +15,8 @@ pub struct Net {
     pub name: String,
     pub driver: NodeId,
     pub far_ends: Vec<NodeId>,
+    /// a fill tile: one node, no resistor and no port; `driver` is its node
+    pub floating: bool,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -42,8 +44,17 @@ pub struct Network {
 
 impl Network {
     pub fn add_net(&mut self, name: &str) -> usize {
-        self.nets.push(Net { name: name.to_string(), driver: usize::MAX, far_ends: Vec::new() });
+        self.nets.push(Net { name: name.to_string(), driver: usize::MAX, far_ends: Vec::new(), floating: false });
         self.nets.len() - 1
+    }
+
+    /// A floating tile net of one node.
+    pub fn add_floating(&mut self, name: &str) -> NodeId {
+        let net = self.add_net(name);
+        self.nets[net].floating = true;
+        let node = self.add_node(net, name);
+        self.nets[net].driver = node;
+        node
     }
 
     pub fn add_node(&mut self, net: usize, name: &str) -> NodeId {
@@ -223,6 +234,8 @@ pub fn transfer_moments(network: &Network, net: usize, load: &[(NodeId, f64)], o
             c[(j, i)] -= farads;
         }
     };
+    // a capacitor to the driver moves with the driver's own m0 of 1
+    let mut to_driver = DVector::<f64>::zeros(size);
     for cap in &network.capacitors {
         let on_a = network.nodes[cap.a].net == net;
         let on_b = cap.b.map(|b| network.nodes[b].net == net).unwrap_or(false);
@@ -232,6 +245,11 @@ pub fn transfer_moments(network: &Network, net: usize, load: &[(NodeId, f64)], o
         let a = if on_a { index.get(&cap.a).copied() } else { None };
         let b = if on_b { cap.b.and_then(|b| index.get(&b).copied()) } else { None };
         stamp(a, b, cap.farads);
+        match (a, b, cap.b) {
+            (Some(i), None, Some(other)) if other == driver => to_driver[i] += cap.farads,
+            (None, Some(j), _) if cap.a == driver => to_driver[j] += cap.farads,
+            _ => {}
+        }
     }
     for &(node, farads) in load {
         stamp(index.get(&node).copied(), None, farads);
@@ -240,8 +258,11 @@ pub fn transfer_moments(network: &Network, net: usize, load: &[(NodeId, f64)], o
     let lu = g.lu();
     let mut moments = vec![vec![1.0; network.nodes.len()]];
     let mut previous = DVector::<f64>::from_element(size, 1.0);
-    for _ in 0..order {
-        let rhs = -(&c * &previous);
+    for k in 0..order {
+        let mut rhs = -(&c * &previous);
+        if k == 0 {
+            rhs += &to_driver;
+        }
         let next = lu.solve(&rhs).ok_or_else(|| format!("net {}: conductance matrix is singular", network.nets[net].name))?;
         let mut full = vec![0.0; network.nodes.len()];
         for (&node, &i) in &index {
@@ -314,6 +335,19 @@ mod tests {
         network.nets[net].far_ends.push(lost);
         let error = network.check_connected().unwrap_err();
         assert!(error.contains("w:lost"), "{error}");
+    }
+
+    #[test]
+    fn capacitor_to_the_driver_adds_no_elmore_delay() {
+        let mut network = chain(1, 1000.0, 10e-15);
+        let (driver, far) = (network.nets[0].driver, network.nets[0].far_ends[0]);
+        network.cap(far, driver, 30e-15);
+        let moments = transfer_moments(&network, 0, &[], 2).unwrap();
+        assert!((-moments[1][far] - 1000.0 * 10e-15).abs() < 1e-24, "{}", moments[1][far]);
+        network.capacitors.last_mut().unwrap().a = driver;
+        network.capacitors.last_mut().unwrap().b = Some(far);
+        let moments = transfer_moments(&network, 0, &[], 2).unwrap();
+        assert!((-moments[1][far] - 1000.0 * 10e-15).abs() < 1e-24, "{}", moments[1][far]);
     }
 
     #[test]

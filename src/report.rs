@@ -3,7 +3,7 @@ use std::path::PathBuf;
 use crate::cases::CaseTable;
 use crate::decks::Setup;
 use crate::flow::{Comparison, Prepared};
-use crate::{output, spice};
+use crate::{output, spice, window};
 
 pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Comparison]) -> Vec<String> {
     let mut lines = Vec::new();
@@ -58,7 +58,14 @@ fn passes(item: &Prepared, comparisons: &[Comparison]) -> bool {
 
 /// Routes of every net that passed, a file a corner, and the report; a net
 /// that missed is left out and named.
-pub fn write_outputs(table: &CaseTable, corners: &[(Setup, Vec<Prepared>, Vec<Comparison>)]) -> Result<bool, String> {
+pub struct CornerRun {
+    pub setup: Setup,
+    pub prepared: Vec<Prepared>,
+    pub comparisons: Vec<Comparison>,
+    pub study: window::Study,
+}
+
+pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, String> {
     let mut report = String::from("# oxbow-reduce run\n\n");
     report.push_str(&format!(
         "Written by `oxbow-reduce run` on the case table, {} cases, TICER threshold {} ps, drivers {}.\n\n",
@@ -67,8 +74,19 @@ pub fn write_outputs(table: &CaseTable, corners: &[(Setup, Vec<Prepared>, Vec<Co
         table.drivers.iter().map(|d| d.cell.as_str()).collect::<Vec<_>>().join(", ")
     ));
     let mut misses = Vec::new();
-    for (setup, prepared, comparisons) in corners {
+    for CornerRun { setup, prepared, comparisons, study } in corners {
         report.push_str(&format!("## Corner {}\n\n", setup.corner));
+        report.push_str(&format!(
+            "Windowing study at {}: the victim's total coupling in Magic's flat extraction at halos of 1 to 20 um. A case needs the smallest halo that captures {}% of its coupling at 20 um, and every stage below extracts with the largest class halo, {} um. The article's claim is that halo boundaries capture at least 99 percent of the coupling of an infinite-domain 3D solver (Calibrating Reduced Order Parasitic Models, section Foundry Techfile Qualification and Signoff Flow Execution); the reference here is Magic at 20 um, not a field solver.\n\n",
+            setup.style,
+            100.0 * window::CAPTURE,
+            study.halo_um
+        ));
+        for line in window::lines(study)? {
+            report.push_str(&line);
+            report.push('\n');
+        }
+        report.push('\n');
         report.push_str("| Case | Role | Nodes | Section (um) | Eliminated | Reduced nodes | Elements | Reduced elements | Checks |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n");
         let mut texts = Vec::new();
         for item in prepared {

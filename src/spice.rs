@@ -42,7 +42,7 @@ pub fn coupled_groups(network: &Network) -> Vec<Vec<usize>> {
 /// Ports of a group: each net's driver, then its far ends, net by net.
 pub fn ports(network: &Network, group: &[usize]) -> Vec<usize> {
     let mut list = Vec::new();
-    for &net in group {
+    for &net in group.iter().filter(|&&net| !network.nets[net].floating) {
         list.push(network.nets[net].driver);
         list.extend(network.nets[net].far_ends.iter().copied());
     }
@@ -56,6 +56,9 @@ pub fn instance_nodes(network: &Network, driver: &str, far: &[String], quiet: &s
     let mut nodes = Vec::new();
     for net in group {
         let item = &network.nets[net];
+        if item.floating {
+            continue;
+        }
         if net == 0 {
             nodes.push(driver.to_string());
             nodes.extend(far.iter().cloned());
