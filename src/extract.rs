@@ -1,5 +1,5 @@
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use crate::cases::Case;
 use crate::ext::{self, ExtFile};
@@ -44,14 +44,17 @@ pub struct MagicFiles {
     pub res: Option<ResExt>,
 }
 
+fn run_layout(case: &Case, style: &str, halo_um: f64, labels: &str, resist: bool) -> Result<MagicFiles, String> {
+    run_mag(&layout_path(case), &case.name, style, halo_um, labels, resist)
+}
+
 /// One Magic run on a committed layout, cached by the layout's content, the
 /// tech file's content, the script (style, halo, labels) and Magic's version.
-fn run_layout(case: &Case, style: &str, halo_um: f64, labels: &str, resist: bool) -> Result<MagicFiles, String> {
+fn run_mag(layout_path: &Path, cell: &str, style: &str, halo_um: f64, labels: &str, resist: bool) -> Result<MagicFiles, String> {
     if !(halo_um > 0.0 && halo_um.is_finite()) {
-        return Err(format!("case {}: halo {halo_um} um is not a distance above zero", case.name));
+        return Err(format!("case {cell}: halo {halo_um} um is not a distance above zero"));
     }
-    let layout_path = layout_path(case);
-    let layout = std::fs::read(&layout_path).map_err(|e| format!("{}: {e}", layout_path.display()))?;
+    let layout = std::fs::read(layout_path).map_err(|e| format!("{}: {e}", layout_path.display()))?;
     let tech = techfile::read()?;
     let version = magic::version()?;
     let script = |run: &str| {
@@ -60,7 +63,7 @@ fn run_layout(case: &Case, style: &str, halo_um: f64, labels: &str, resist: bool
             "extract.tcl",
             &[
                 ("halo", format!("{halo_um}")),
-                ("cell", case.name.clone()),
+                ("cell", cell.to_string()),
                 ("labels", labels.to_string()),
                 ("run", run.to_string()),
                 ("style", style.to_string()),
@@ -69,8 +72,8 @@ fn run_layout(case: &Case, style: &str, halo_um: f64, labels: &str, resist: bool
         )
     };
     let key = cache_key(&script("RUN")?, &layout, &tech, &version);
-    let ext_name = format!("{}.ext", case.name);
-    let res_name = format!("{}.res.ext", case.name);
+    let ext_name = format!("{cell}.ext");
+    let res_name = format!("{cell}.res.ext");
 
     let cached_ext = cache::get("extract", &format!("{key}.ext"));
     let cached_res = if resist { cache::get("extract", &format!("{key}.res.ext")).map(Some) } else { Some(None) };
@@ -78,9 +81,9 @@ fn run_layout(case: &Case, style: &str, halo_um: f64, labels: &str, resist: bool
         (Some(ext_text), Some(res_text)) => (ext_text, res_text),
         _ => {
             let run = magic::run_folder("extract")?;
-            std::fs::write(run.join(format!("{}.mag", case.name)), &layout).map_err(|e| format!("{}: {e}", run.display()))?;
+            std::fs::write(run.join(format!("{cell}.mag")), &layout).map_err(|e| format!("{}: {e}", run.display()))?;
             let log = magic::run(&script(&run.display().to_string())?, &run)?;
-            halo_taken(&log, halo_um).map_err(|e| format!("case {} in {}: {e}", case.name, run.display()))?;
+            halo_taken(&log, halo_um).map_err(|e| format!("case {cell} in {}: {e}", run.display()))?;
             let ext_text = magic::output(&run, &ext_name, &log)?;
             let res_text = if resist { Some(magic::output(&run, &res_name, &log)?) } else { None };
             cache::put("extract", &format!("{key}.ext"), &ext_text)?;
@@ -120,6 +123,11 @@ pub fn halo_taken(log: &str, halo_um: f64) -> Result<(), String> {
 /// extresist: the totals that the network is checked against.
 pub fn flat(case: &Case, style: &str, halo_um: f64) -> Result<ExtFile, String> {
     Ok(run_layout(case, style, halo_um, "", false)?.ext)
+}
+
+/// The same flat extraction of a layout at another path, such as a sweep's.
+pub fn flat_layout(path: &Path, cell: &str, style: &str, halo_um: f64) -> Result<ExtFile, String> {
+    Ok(run_mag(path, cell, style, halo_um, "", false)?.ext)
 }
 
 pub struct Extracted {

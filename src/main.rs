@@ -18,6 +18,7 @@ mod rebuild;
 mod refine;
 mod report;
 mod spice;
+mod sweep;
 mod techfile;
 mod template;
 mod ticer;
@@ -165,7 +166,7 @@ fn main() -> ExitCode {
     let outcome = match cli.command {
         Command::Run { cases, jobs } => main_job(cases, jobs),
         Command::Bench { cases, jobs } => bench(cases, jobs).map(|_| true),
-        Command::Generate { cases, root } => cases::load(&cases).and_then(|table| layout::generate(&table, &root)).map(|written| {
+        Command::Generate { cases, root } => cases::load(&cases).and_then(|table| Ok([layout::generate(&table, &root)?, sweep::generate(&table, &root)?].concat())).map(|written| {
             for path in &written {
                 eprintln!("wrote {}", path.display());
             }

@@ -249,3 +249,11 @@ load_ff = 2
 slew_ps = 30
 role = "held_out"
 ci = true
+
+# spacing sweep, extraction only: the victim's coupling must fall as the spacing grows; layouts in tests/cases/sweep
+
+[sweep]
+layer = "met1"
+width_um = 0.14
+length_um = 100
+spacings_um = [0.14, 0.28, 0.5, 1, 2, 4, 7]
