@@ -147,6 +147,12 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     for line in figures.lines() {
         println!("{line}");
     }
+    let points = sweep::run(&table, &setup.style, jobs(requested))?;
+    for line in sweep::lines(&points) {
+        eprintln!("{line}");
+    }
+    let (violations, _) = sweep::violations(&points)?;
+    println!("monotonic_violations = {violations}");
     let (missed, case) = window::missed_pct(&study.cases, study.halo_um)?;
     eprintln!("halo {} um misses {missed:.6}% of the coupling at 20 um on {case}", study.halo_um);
     println!("halo_missed_pct = {missed:e}");
@@ -178,7 +184,8 @@ fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
         for line in report::detail_lines(&setup, &prepared, &comparisons) {
             eprintln!("{line}");
         }
-        corners.push(report::CornerRun { setup, prepared, comparisons, study });
+        let sweep = sweep::run(&table, &setup.style, jobs(requested))?;
+        corners.push(report::CornerRun { setup, prepared, comparisons, study, sweep });
     }
     report::write_outputs(&table, &corners)
 }

@@ -3,7 +3,7 @@ use std::path::PathBuf;
 use crate::cases::CaseTable;
 use crate::decks::Setup;
 use crate::flow::{Comparison, Prepared};
-use crate::{output, spice, window};
+use crate::{output, spice, sweep, window};
 
 pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Comparison]) -> Vec<String> {
     let mut lines = Vec::new();
@@ -63,6 +63,8 @@ pub struct CornerRun {
     pub prepared: Vec<Prepared>,
     pub comparisons: Vec<Comparison>,
     pub study: window::Study,
+    /// spacing in um and the victim's coupling of each sweep point
+    pub sweep: Vec<(f64, f64)>,
 }
 
 pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, String> {
@@ -74,7 +76,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         table.drivers.iter().map(|d| d.cell.as_str()).collect::<Vec<_>>().join(", ")
     ));
     let mut misses = Vec::new();
-    for CornerRun { setup, prepared, comparisons, study } in corners {
+    for CornerRun { setup, prepared, comparisons, study, sweep } in corners {
         report.push_str(&format!("## Corner {}\n\n", setup.corner));
         report.push_str(&format!(
             "Windowing study at {}: the victim's total coupling in Magic's flat extraction at halos of 1 to 20 um. A case needs the smallest halo that captures {}% of its coupling at 20 um, and every stage below extracts with the largest class halo, {} um. The article's claim is that halo boundaries capture at least 99 percent of the coupling of an infinite-domain 3D solver (Calibrating Reduced Order Parasitic Models, section Foundry Techfile Qualification and Signoff Flow Execution); the reference here is Magic at 20 um, not a field solver.\n\n",
@@ -83,6 +85,12 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
             study.halo_um
         ));
         for line in window::lines(study)? {
+            report.push_str(&line);
+            report.push('\n');
+        }
+        let (violations, _) = sweep::violations(sweep)?;
+        report.push_str(&format!("\nSpacing sweep of the bus class at the default 8 um halo, {violations} monotonicity violations.\n\n| Spacing (um) | Victim coupling (fF) | Check |\n| --- | --- | --- |\n"));
+        for line in sweep::table_rows(sweep)? {
             report.push_str(&line);
             report.push('\n');
         }

@@ -100,7 +100,6 @@ fn coupling(ext: &ExtFile) -> Result<f64, String> {
 
 /// Spacing in um and the victim's coupling in F of every point, from Magic's
 /// flat extraction at the default halo.
-#[cfg_attr(not(test), allow(dead_code))]
 pub fn run(table: &CaseTable, style: &str, jobs: usize) -> Result<Vec<(f64, f64)>, String> {
     let cases = cases(sweep_of(table)?)?;
     let root = Path::new("tests/cases");
@@ -162,13 +161,16 @@ fn judge(points: &[(f64, f64)]) -> Result<Vec<Point>, String> {
 
 /// Points whose coupling reads zero or grows over that of the next smaller
 /// spacing, with one message each.
-#[cfg_attr(not(test), allow(dead_code))]
 pub fn violations(points: &[(f64, f64)]) -> Result<(usize, Vec<String>), String> {
     let messages: Vec<String> = judge(points)?.into_iter().filter_map(|point| point.violation).collect();
     Ok((messages.len(), messages))
 }
 
-#[cfg_attr(not(test), allow(dead_code))]
+/// Markdown rows of the report.
+pub fn table_rows(points: &[(f64, f64)]) -> Result<Vec<String>, String> {
+    Ok(judge(points)?.iter().map(|point| format!("| {} | {:.4} | {} |", point.spacing, point.coupling * 1e15, point.violation.as_deref().unwrap_or("ok"))).collect())
+}
+
 pub fn lines(points: &[(f64, f64)]) -> Vec<String> {
     match judge(points) {
         Ok(judged) => judged
