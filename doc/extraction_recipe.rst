@@ -24,7 +24,6 @@ The script is the template templates/extract.tcl, used for every layout class.
 .. code-block:: tcl
 
    drc off
-   extract halo 800
    snap internal
    load CASE
    box values X Y X+W Y+W
@@ -32,6 +31,8 @@ The script is the template templates/extract.tcl, used for every layout class.
    ...
    extract path RUN
    extract style STYLE
+   extract halo HALOum
+   puts "oxbow-reduce halo [extract halo]"
    extract all
    select top cell
    extresist tolerance 1
@@ -42,6 +43,17 @@ The flat extraction that the checks compare against runs the same script
 without breakpoints and without the extresist lines. Both runs are cached in
 build/cache under a key over the script with the run folder left out, the
 layout's content, the tech file's content and Magic's version.
+
+``extract style`` loads the style's own ``sidehalo`` (8 um in every ngspice
+style of the kit), so the halo must be set after the style. Until this was
+found the script set ``extract halo 800`` first, and every run used 8 um
+whatever was asked, which the windowing study showed as identical coupling at
+every halo. The halo is now given in um after the style, Magic prints it back
+in internal units (200 a um for these layouts, which use ``magscale 1 2``), and
+a run whose printed halo differs fails. A line couples in the .ext only when
+the halo is larger than its spacing. On a 100 um met1 bus at 0.14 um width the
+victim read no coupling to lines 1 um away at a 1 um halo and 7.04 fF at
+1.5 um, and none to lines 3 um away at 3 um and 2.71 fF at 3.5 um.
 
 Magic places the rnode of a label at the label's lower-left corner. The
 driver-to-far resistance is therefore the sheet resistance times the distance
