@@ -29,6 +29,14 @@ const HALF_COLUMN: i64 = VIA / 2 + VIA_SURROUND;
 /// Least spacing of met1 and of met2 (met1.2, met2.2).
 const SPACING: i64 = 28;
 
+/// Least width of met1 (met1.1) and least area in square file units (met1.6,
+/// 0.083 um^2).
+const WIDTH: i64 = 28;
+const AREA: i64 = 3320;
+
+/// Rows of tiles on each side of a fill victim.
+const FILL_ROWS: usize = 2;
+
 /// A value in microns as a whole number of file units, or why it is not one.
 fn units(case: &Case, field: &str, value_um: f64) -> Result<i64, String> {
     if !(value_um.is_finite() && value_um > 0.0) {
@@ -59,9 +67,13 @@ fn port(layer: &str, [x0, y0, x1, y1]: [i64; 4], name: &str, number: usize) -> S
     format!("flabel {layer} s {x0} {y0} {x1} {y1} 0 FreeSans 16 0 0 0 {name}\nport {number} nsew signal input\n")
 }
 
+fn plain(layer: &str, [x0, y0, x1, y1]: [i64; 4], name: &str) -> String {
+    format!("rlabel {layer} s {x0} {y0} {x1} {y1} 0 {name}\n")
+}
+
 /// The far end is a plain label: a second port on one net crashes extresist.
-fn far(layer: &str, [x0, y0, x1, y1]: [i64; 4], name: &str) -> String {
-    format!("rlabel {layer} s {x0} {y0} {x1} {y1} 0 {name}_far\n")
+fn far(layer: &str, rect: [i64; 4], name: &str) -> String {
+    plain(layer, rect, &format!("{name}_far"))
 }
 
 fn rects(layer: &str, boxes: &[[i64; 4]]) -> String {
@@ -72,14 +84,14 @@ fn rects(layer: &str, boxes: &[[i64; 4]]) -> String {
     text
 }
 
-/// Magic layout of a bus, crossing or via chain case.
+/// Magic layout of a bus, crossing, via chain or fill case.
 pub fn layout(case: &Case) -> Result<String, String> {
     match case.class() {
         Class::Bus => bus(case),
         Class::Crossing => crossing(case),
         Class::ViaChain => via_chain(case),
+        Class::Fill => fill(case),
         Class::Ladder => Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
-        Class::Fill => Err(format!("case {}: the fill layout is not built yet", case.name)),
     }
 }
 
@@ -306,6 +318,124 @@ pub fn via_chain(case: &Case) -> Result<String, String> {
     Ok(text + footer())
 }
 
+struct Fill {
+    width: i64,
+    length: i64,
+    tile: i64,
+    pitch: i64,
+    gap: i64,
+    sides: usize,
+    columns: i64,
+}
+
+/// A fill victim and its floating tiles: FILL_ROWS rows of square tiles above
+/// the victim, and as many below it for two sides, on a square grid of pitch
+/// tile_um / sqrt(density) rounded to the 0.005 um grid. The first row lies
+/// gap_um from the victim's edge; columns start at x = 0 and go on while a
+/// tile ends within the victim's length.
+fn fill_geometry(case: &Case) -> Result<Fill, String> {
+    if case.class() != Class::Fill {
+        return Err(format!("case {}: class {} is not a fill case", case.name, case.class));
+    }
+    if case.layer != "met1" {
+        return Err(format!("case {}: layer {} is not drawn for a fill victim (met1)", case.name, case.layer));
+    }
+    let width = units(case, "width_um", case.width_um)?;
+    let length = units(case, "length_um", case.length_um)?;
+    let tile_um = required(case, "tile_um", case.tile_um)?;
+    let tile = units(case, "tile_um", tile_um)?;
+    let gap_um = required(case, "gap_um", case.gap_um)?;
+    let gap = units(case, "gap_um", gap_um)?;
+    let density = required(case, "density", case.density)?;
+    if !(density > 0.0 && density < 1.0) {
+        return Err(format!("case {}: density = {density} must lie above 0 and below 1", case.name));
+    }
+    let sides = match case.sides {
+        Some(sides @ (1 | 2)) => sides as usize,
+        Some(other) => return Err(format!("case {}: sides = {other}; a fill case has tiles on 1 or 2 sides", case.name)),
+        None => return Err(format!("case {}: sides is missing; a fill needs one", case.name)),
+    };
+
+    if length < 2 * width {
+        return Err(format!("case {}: length_um = {} is shorter than the two end labels of width_um = {}", case.name, case.length_um, case.width_um));
+    }
+    if tile < WIDTH {
+        return Err(format!("case {}: tile_um = {tile_um} is below the 0.14 um least width of met1", case.name));
+    }
+    if tile * tile < AREA {
+        return Err(format!("case {}: tile_um = {tile_um} makes a tile of {:.4} um^2, below the 0.083 um^2 least area of met1", case.name, tile_um * tile_um));
+    }
+    if gap < SPACING {
+        return Err(format!("case {}: gap_um = {gap_um} is below the 0.14 um spacing of met1", case.name));
+    }
+    if tile > length {
+        return Err(format!("case {}: tile_um = {tile_um} is longer than length_um = {}, so no tile fits", case.name, case.length_um));
+    }
+    let pitch = (tile as f64 / density.sqrt()).round();
+    if (width + gap + tile) as f64 + (FILL_ROWS - 1) as f64 * pitch > i32::MAX as f64 {
+        return Err(format!("case {}: tile_um, gap_um and density make the fill too tall", case.name));
+    }
+    let pitch = pitch as i64;
+    if pitch - tile < SPACING {
+        let apart = (pitch - tile) as f64 / UNITS_PER_UM;
+        return Err(format!(
+            "case {}: density = {density} puts tiles of tile_um = {tile_um} at a pitch of {} um, {apart} um apart, below the 0.14 um spacing of met1",
+            case.name,
+            pitch as f64 / UNITS_PER_UM
+        ));
+    }
+    let columns = (length - tile) / pitch + 1;
+    Ok(Fill { width, length, tile, pitch, gap, sides, columns })
+}
+
+impl Fill {
+    /// Tiles in label order: above the victim, then below it; rows outward
+    /// from the victim; columns from x = 0.
+    fn tiles(&self) -> Vec<[i64; 4]> {
+        let mut tiles = Vec::new();
+        for side in 0..self.sides {
+            for row in 0..FILL_ROWS as i64 {
+                let offset = self.gap + row * self.pitch;
+                let (y0, y1) = if side == 0 { (self.width + offset, self.width + offset + self.tile) } else { (-offset - self.tile, -offset) };
+                for column in 0..self.columns {
+                    let x = column * self.pitch;
+                    tiles.push([x, y0, x + self.tile, y1]);
+                }
+            }
+        }
+        tiles
+    }
+}
+
+fn tile_label(index: usize) -> String {
+    format!("fill_{}", index + 1)
+}
+
+/// Magic layout of one fill case. Each tile's plain label sits on its
+/// lower-left corner, so Magic names the tile's node after it.
+pub fn fill(case: &Case) -> Result<String, String> {
+    let fill = fill_geometry(case)?;
+    let (w, length) = (fill.width, fill.length);
+    let tiles = fill.tiles();
+    let mut text = header() + &rects("metal1", &[vec![[0, 0, length, w]], tiles.clone()].concat());
+    text += "<< labels >>\n";
+    text += &port("metal1", [0, 0, w, w], "victim", 1);
+    text += &far("metal1", [length - w, 0, length, w], "victim");
+    for (k, &[x0, y0, _, _]) in tiles.iter().enumerate() {
+        text += &plain("metal1", [x0, y0, x0, y0], &tile_label(k));
+    }
+    Ok(text + footer())
+}
+
+/// Label and rectangle (x0, y0, x1, y1) in um of each tile of a fill case,
+/// in label order. Only the tests call it so far.
+#[cfg_attr(not(test), allow(dead_code))]
+pub fn tiles(case: &Case) -> Result<Vec<(String, [f64; 4])>, String> {
+    let um = |value: i64| value as f64 / UNITS_PER_UM;
+    let tiles = fill_geometry(case)?.tiles();
+    Ok(tiles.into_iter().enumerate().map(|(k, [x0, y0, x1, y1])| (tile_label(k), [um(x0), um(y0), um(x1), um(y1)])).collect())
+}
+
 /// Every generated layout of the table, each under `root`/CLASS.
 pub fn generate(table: &CaseTable, root: &Path) -> Result<Vec<PathBuf>, String> {
     let layouts: Vec<(PathBuf, String)> = table
@@ -333,15 +463,15 @@ pub fn nets(case: &Case) -> Result<Vec<String>, String> {
             Ok(std::iter::once("victim".to_string()).chain((1..=crossing.lines.len()).map(|k| format!("cross{k}"))).collect())
         }
         Class::ViaChain => chain_geometry(case).map(|_| vec!["victim".to_string()]),
+        Class::Fill => fill_geometry(case).map(|_| vec!["victim".to_string()]),
         Class::Ladder => Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
-        Class::Fill => Err(format!("case {}: the fill layout is not built yet", case.name)),
     }
 }
 
 /// Magic Tcl that puts plain labels NAME_1 .. NAME_{sections-1} along the
 /// route at x = round(k length / sections), in internal units under `snap
-/// internal`: on every bus line, on a crossing's victim, and on a via chain
-/// on the layer under the label's lower-left corner.
+/// internal`: on every bus line, on a crossing's or a fill's victim, and on a
+/// via chain on the layer under the label's lower-left corner.
 pub fn breakpoints(case: &Case, sections: usize) -> Result<String, String> {
     let place = |length: i64| (1..sections).map(move |k| (k, (k as f64 * length as f64 / sections as f64).round() as i64));
     let label = |name: &str, k: usize, [x0, y0, x1, y1]: [i64; 4], layer: &str| format!("box values {x0} {y0} {x1} {y1}\nlabel {name}_{k} c {layer}\n");
@@ -368,8 +498,13 @@ pub fn breakpoints(case: &Case, sections: usize) -> Result<String, String> {
                 text += &label("victim", k, [x, 0, x + chain.width, chain.width], chain.layer_at(x));
             }
         }
+        Class::Fill => {
+            let fill = fill_geometry(case)?;
+            for (k, x) in place(fill.length) {
+                text += &label("victim", k, [x, 0, x + fill.width, fill.width], "metal1");
+            }
+        }
         Class::Ladder => return Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
-        Class::Fill => return Err(format!("case {}: the fill layout is not built yet", case.name)),
     }
     Ok(text)
 }
@@ -413,8 +548,11 @@ pub fn hand_resistance(case: &Case, net: &str, tech: &str, style: &str) -> Resul
             let contact = techfile::via_resistance(tech, VIA_CONTACT, style)?;
             Ok(total + chain.changes.len() as f64 * contact / chain.contacts.len() as f64)
         }
+        Class::Fill => {
+            let fill = fill_geometry(case)?;
+            Ok(sheet("metal1")? * squares(fill.length - fill.width, fill.width))
+        }
         Class::Ladder => Err(format!("case {}: class {} has no generated layout", case.name, case.class)),
-        Class::Fill => Err(format!("case {}: the fill layout is not built yet", case.name)),
     }
 }
 
@@ -483,7 +621,7 @@ mod tests {
         cases::load(&root().join("cases.toml")).unwrap()
     }
 
-    const CLASSES: [Class; 3] = [Class::Bus, Class::Crossing, Class::ViaChain];
+    const CLASSES: [Class; 4] = [Class::Bus, Class::Crossing, Class::ViaChain, Class::Fill];
 
     fn cases_of(table: &CaseTable, class: Class) -> Vec<&Case> {
         let found: Vec<&Case> = table.cases.iter().filter(|case| case.class() == class).collect();
@@ -517,6 +655,14 @@ mod tests {
     fn crossing_case(pitch_um: f64, length_um: f64) -> Case {
         let mut case = one_of(Class::Crossing);
         (case.width_um, case.pitch_um, case.length_um) = (0.14, Some(pitch_um), length_um);
+        case
+    }
+
+    /// A 20 um fill victim of 0.14 um met1, tiles 0.5 um from its edges.
+    fn fill_case(tile_um: f64, density: f64, sides: u32) -> Case {
+        let mut case = one_of(Class::Fill);
+        (case.width_um, case.length_um, case.gap_um) = (0.14, 20.0, Some(0.5));
+        (case.tile_um, case.density, case.sides) = (Some(tile_um), Some(density), Some(sides));
         case
     }
 
@@ -574,19 +720,19 @@ mod tests {
         let written = generate(&table, &run).unwrap();
         let expected: Vec<PathBuf> = table.cases.iter().filter(|case| CLASSES.contains(&case.class())).map(|case| run.join(&case.class).join(format!("{}.mag", case.name))).collect();
         assert_eq!(written, expected);
-        for folder in ["bus", "crossing", "via_chain"] {
+        for folder in ["bus", "crossing", "via_chain", "fill"] {
             let count = written.iter().filter(|path| path.parent() == Some(&run.join(folder))).count();
             assert!(count > 0, "nothing written to {folder}");
             assert_eq!(std::fs::read_dir(run.join(folder)).unwrap().count(), count);
         }
-        assert_eq!(std::fs::read_dir(&run).unwrap().count(), 3);
+        assert_eq!(std::fs::read_dir(&run).unwrap().count(), 4);
         std::fs::remove_dir_all(&run).ok();
     }
 
     #[test]
     fn layout_generate_of_a_bus_table_writes_only_bus_cases() {
         let mut table = table();
-        table.cases.retain(|case| case.class() != Class::Crossing && case.class() != Class::ViaChain);
+        table.cases.retain(|case| matches!(case.class(), Class::Bus | Class::Ladder));
         let run = magic::run_folder("generate-bus").unwrap();
         let written = generate(&table, &run).unwrap();
         let names: Vec<String> = bus_cases(&table).iter().map(|case| format!("{}.mag", case.name)).collect();
@@ -683,6 +829,99 @@ mod tests {
             let error = via_chain(&case).unwrap_err();
             assert!(error.contains(&case.name) && error.contains("vias"), "{vias:?}: {error}");
         }
+    }
+
+    #[test]
+    fn layout_geometry_of_one_fill() {
+        // pitch 2 / sqrt(0.25) = 4 um: five columns at 0 .. 16 um, the next would end at 22 um
+        let case = fill_case(2.0, 0.25, 2);
+        let found = tiles(&case).unwrap();
+        assert_eq!(found.len(), 20);
+        assert_eq!(found[0], ("fill_1".to_string(), [0.0, 0.64, 2.0, 2.64]));
+        assert_eq!(found[1].1, [4.0, 0.64, 6.0, 2.64]);
+        assert_eq!(found[4].1, [16.0, 0.64, 18.0, 2.64]);
+        assert_eq!(found[5], ("fill_6".to_string(), [0.0, 4.64, 2.0, 6.64]));
+        assert_eq!(found[10], ("fill_11".to_string(), [0.0, -2.5, 2.0, -0.5]));
+        assert_eq!(found[19], ("fill_20".to_string(), [16.0, -6.5, 18.0, -4.5]));
+
+        let text = fill(&case).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[..7], ["magic", "tech sky130A", "magscale 1 2", "timestamp 0", "<< metal1 >>", "rect 0 0 4000 28", "rect 0 128 400 528"]);
+        let at = lines.iter().position(|l| *l == "flabel metal1 s 0 0 28 28 0 FreeSans 16 0 0 0 victim").expect(&text);
+        assert_eq!(lines[at + 1..at + 4], ["port 1 nsew signal input", "rlabel metal1 s 3972 0 4000 28 0 victim_far", "rlabel metal1 s 0 128 0 128 0 fill_1"]);
+        assert!(text.contains("\nrlabel metal1 s 3200 -1300 3200 -1300 0 fill_20\n"), "{text}");
+        assert_eq!(text.matches("\nport ").count(), 1);
+        assert_eq!(text.matches("\nrlabel ").count(), 21);
+
+        // one side: above the victim only
+        let above = tiles(&fill_case(2.0, 0.25, 1)).unwrap();
+        assert_eq!(above.len(), 10);
+        assert!(above.iter().all(|(_, [_, y0, _, _])| *y0 >= 0.64), "{above:?}");
+        assert_eq!(above[..], found[..10]);
+    }
+
+    #[test]
+    fn layout_fill_pitch_is_rounded_to_the_grid() {
+        // 1 / sqrt(0.4) = 1.5811 um, drawn at 1.58 um: 13 columns to 18.96 um
+        let found = tiles(&fill_case(1.0, 0.4, 1)).unwrap();
+        assert_eq!(found.len(), 26);
+        assert_eq!(found[1].1[0], 1.58);
+        assert_eq!(found[12].1[0], 18.96);
+        assert_eq!(found[13], ("fill_14".to_string(), [0.0, 2.22, 1.0, 3.22]));
+    }
+
+    #[test]
+    fn layout_fill_limits_name_case_and_field() {
+        let fails = |case: &Case, field: &str, why: &str| {
+            let error = fill(case).unwrap_err();
+            assert!(error.starts_with(&format!("case {}: {field} = ", case.name)) && error.contains(why), "{error}");
+            assert_eq!(tiles(case).unwrap_err(), error);
+        };
+
+        // a 0.14 um tile clears met1.1 but not met1.6, which needs 0.29 um
+        fails(&fill_case(0.135, 0.01, 1), "tile_um", "least width");
+        fails(&fill_case(0.14, 0.01, 1), "tile_um", "least area");
+        fails(&fill_case(0.285, 0.1, 1), "tile_um", "least area");
+        assert!(fill(&fill_case(0.29, 0.1, 1)).is_ok());
+
+        // tiles 0.5 um at 0.635 um pitch, then at 0.64 um
+        fails(&fill_case(0.5, 0.62, 2), "density", "0.135 um apart");
+        assert!(fill(&fill_case(0.5, 0.61, 2)).is_ok());
+
+        let mut case = fill_case(2.0, 0.25, 2);
+        case.gap_um = Some(0.135);
+        fails(&case, "gap_um", "spacing");
+        case.gap_um = Some(0.14);
+        assert!(fill(&case).is_ok());
+
+        case.gap_um = Some(0.5001);
+        fails(&case, "gap_um", "grid");
+        case.gap_um = Some(0.5);
+        case.tile_um = Some(2.0025);
+        fails(&case, "tile_um", "grid");
+        case.tile_um = Some(20.005);
+        fails(&case, "tile_um", "no tile fits");
+        case.tile_um = Some(2.0);
+        case.sides = Some(3);
+        fails(&case, "sides", "1 or 2");
+        case.sides = Some(2);
+        case.density = None;
+        assert!(fill(&case).unwrap_err().contains("density is missing"));
+        case.density = Some(0.25);
+        case.layer = "met2".into();
+        assert!(fill(&case).unwrap_err().contains("met2"));
+    }
+
+    #[test]
+    fn layout_fill_nets_breakpoints_and_resistance() {
+        let case = fill_case(2.0, 0.25, 2);
+        assert_eq!(nets(&case).unwrap(), ["victim"]);
+        assert_eq!(breakpoints(&case, 2).unwrap(), "box values 2000 0 2028 28\nlabel victim_1 c metal1\n");
+        // 0.125 x 19.86 / 0.14 = 17.732 ohm
+        let ohms = hand_resistance(&case, "victim", TECH, "ngspice()").unwrap();
+        assert!(near(ohms, 17.732), "{ohms}");
+        let error = hand_resistance(&case, "fill_1", TECH, "ngspice()").unwrap_err();
+        assert!(error.contains(&case.name) && error.contains("fill_1"), "{error}");
     }
 
     #[test]

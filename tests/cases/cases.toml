@@ -249,3 +249,67 @@ load_ff = 2
 slew_ps = 30
 role = "held_out"
 ci = true
+
+# fill class: a met1 victim with two rows of floating square met1 tiles above
+# it, or on both sides, on a square grid of pitch tile_um / sqrt(density);
+# layouts in tests/cases/fill
+
+[[case]]
+name = "fill_m1_w014_t2_g05_d25_s2_l1000"
+class = "fill"
+layer = "met1"
+width_um = 0.14
+tile_um = 2
+gap_um = 0.5
+density = 0.25
+sides = 2
+length_um = 1000
+load_ff = 5
+slew_ps = 50
+role = "fit"
+ci = false
+
+[[case]]
+name = "fill_m1_w014_t1_g1_d40_s1_l500"
+class = "fill"
+layer = "met1"
+width_um = 0.14
+tile_um = 1
+gap_um = 1
+density = 0.4
+sides = 1
+length_um = 500
+load_ff = 5
+slew_ps = 50
+role = "fit"
+ci = false
+
+[[case]]
+name = "fill_m1_w014_t3_g3_d50_s2_l2000"
+class = "fill"
+layer = "met1"
+width_um = 0.14
+tile_um = 3
+gap_um = 3
+density = 0.5
+sides = 2
+length_um = 2000
+load_ff = 2
+slew_ps = 30
+role = "held_out"
+ci = true
+
+[[case]]
+name = "fill_m1_w014_t05_g02_d60_s1_l200"
+class = "fill"
+layer = "met1"
+width_um = 0.14
+tile_um = 0.5
+gap_um = 0.2
+density = 0.6
+sides = 1
+length_um = 200
+load_ff = 10
+slew_ps = 80
+role = "held_out"
+ci = true
