@@ -10,6 +10,12 @@ const GROUND: NodeId = NodeId::MAX;
 /// Tiles go in node order, so a caller that numbers them along the route
 /// keeps the fill-in to the tiles of one column at a time. Capacitors in
 /// parallel come out merged.
+///
+/// Coupling through a row of tiles falls by a constant factor a tile, so
+/// the mesh between two distant victim nodes shrinks to subnormal numbers
+/// and then to zero, which the reduction's checks rightly refuse. A share
+/// between two nodes that leaves both of their totals unchanged in double
+/// precision is therefore not added; ground shares are always added.
 pub fn remove(network: &Network) -> Result<Network, String> {
     if !network.nets.iter().any(|net| net.floating) {
         return Ok(network.clone());
@@ -24,15 +30,18 @@ pub fn remove(network: &Network) -> Result<Network, String> {
     // symmetric capacitance lists, ground as its own key
     let mut caps: Vec<BTreeMap<NodeId, f64>> = vec![BTreeMap::new(); network.nodes.len()];
     let mut ground = vec![0.0; network.nodes.len()];
+    let mut total = vec![0.0; network.nodes.len()];
     for c in &network.capacitors {
         match c.b {
             None => ground[c.a] += c.farads,
-            Some(b) if b == c.a => {}
+            Some(b) if b == c.a => continue,
             Some(b) => {
                 *caps[c.a].entry(b).or_insert(0.0) += c.farads;
                 *caps[b].entry(c.a).or_insert(0.0) += c.farads;
+                total[b] += c.farads;
             }
         }
+        total[c.a] += c.farads;
     }
 
     for tile in (0..network.nodes.len()).filter(|&n| floating(n)) {
@@ -40,28 +49,39 @@ pub fn remove(network: &Network) -> Result<Network, String> {
         if ground[tile] != 0.0 {
             star.push((GROUND, ground[tile]));
         }
-        let total: f64 = star.iter().map(|&(_, c)| c).sum();
-        if !(total > 0.0 && total.is_finite()) {
-            return Err(format!("floating node {} has total capacitance {total:e} F", network.nodes[tile].name));
+        let tile_total: f64 = star.iter().map(|&(_, c)| c).sum();
+        if !(tile_total > 0.0 && tile_total.is_finite()) {
+            return Err(format!("floating node {} has total capacitance {tile_total:e} F", network.nodes[tile].name));
         }
-        for &(k, _) in &star {
+        for &(k, c) in &star {
             if k != GROUND {
                 caps[k].remove(&tile);
+                total[k] -= c;
             }
         }
         caps[tile].clear();
         ground[tile] = 0.0;
+        total[tile] = 0.0;
 
         // mesh
         for (x, &(i, ci)) in star.iter().enumerate() {
             for &(j, cj) in &star[x + 1..] {
-                let share = ci * cj / total;
+                let share = ci * cj / tile_total;
                 match (i == GROUND, j == GROUND) {
-                    (true, _) => ground[j] += share,
-                    (_, true) => ground[i] += share,
+                    (true, _) => {
+                        ground[j] += share;
+                        total[j] += share;
+                    }
+                    (_, true) => {
+                        ground[i] += share;
+                        total[i] += share;
+                    }
+                    _ if total[i] + share == total[i] && total[j] + share == total[j] => {}
                     _ => {
                         *caps[i].entry(j).or_insert(0.0) += share;
                         *caps[j].entry(i).or_insert(0.0) += share;
+                        total[i] += share;
+                        total[j] += share;
                     }
                 }
             }
@@ -206,6 +226,28 @@ mod tests {
     }
 
     #[test]
+    fn long_row_of_tiles_leaves_no_vanishing_capacitor() {
+        // 600 tiles in a row, each coupled to the next more strongly than to
+        // ground, with one victim node a tile
+        let mut network = victim(600);
+        let tiles: Vec<NodeId> = (0..600).map(|k| network.add_floating(&format!("fill_{k}"))).collect();
+        for k in 0..600 {
+            network.cap(k + 1, tiles[k], 0.05e-15);
+            network.ground_cap(tiles[k], 0.02e-15);
+            if k + 1 < 600 {
+                network.cap(tiles[k], tiles[k + 1], 0.09e-15);
+            }
+        }
+        let removed = remove(&network).unwrap();
+        let least = removed.capacitors.iter().map(|c| c.farads).fold(f64::INFINITY, f64::min);
+        assert!(least > 1e-40, "{least:e}");
+        let expected = schur(&network);
+        let got = schur(&removed);
+        let worst = (&got - &expected).abs().max();
+        assert!(worst < 1e-12 * expected.abs().max(), "{worst:e}");
+    }
+
+    #[test]
     fn tile_with_a_resistor_or_no_capacitance_fails() {
         let mut network = victim(1);
         let tile = network.add_floating("fill_1");
@@ -254,9 +296,11 @@ mod tests {
 
     /// Far-end 50% delays of several victims, each behind 1 kohm from one
     /// ideal step into a 10 fF load. rshunt gives the kept tiles the DC path
-    /// that ngspice's operating point needs; at 1e18 ohm it moves nothing.
+    /// that ngspice's operating point needs. At 1e12 ohm on tiles of well
+    /// under 1 pF its time constant is above 1e-4 s; 1e18 ohm left the matrix
+    /// so ill-conditioned that one run took over 13 minutes.
     fn delays(networks: &[Network], folder: &std::path::Path) -> Vec<f64> {
-        let mut deck = String::from("* tile removal against the tiles kept\n.options rshunt=1e18 reltol=1e-6\nvstep in 0 pwl(0 0 1e-12 1)\n");
+        let mut deck = String::from("* tile removal against the tiles kept\n.options rshunt=1e12 reltol=1e-6\nvstep in 0 pwl(0 0 1e-12 1)\n");
         let mut measures = Vec::new();
         for (index, network) in networks.iter().enumerate() {
             let mut renamed = network.clone();

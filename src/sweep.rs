@@ -95,7 +95,7 @@ pub fn generate(table: &CaseTable, root: &Path) -> Result<Vec<PathBuf>, String> 
 fn coupling(ext: &ExtFile) -> Result<f64, String> {
     let victim = ext.node_of("victim").ok_or("no node victim in the flat extraction")?;
     let on_victim = |label: &str| ext.node_of(label).is_some_and(|node| node.name == victim.name);
-    Ok(ext.caps.iter().filter(|cap| on_victim(&cap.a) || on_victim(&cap.b)).map(|cap| cap.farads).sum())
+    Ok(ext.caps.iter().filter(|cap| on_victim(&cap.a) || on_victim(&cap.b)).map(|cap| cap.farads).fold(0.0, |sum, farads| sum + farads))
 }
 
 /// Spacing in um and the victim's coupling in F of every point, from Magic's

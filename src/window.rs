@@ -94,7 +94,7 @@ pub fn missed_pct(cases: &[CaseWindow], halo_um: f64) -> Result<(f64, String), S
 pub fn victim_coupling(ext: &ExtFile, origin: &str) -> Result<f64, String> {
     let victim = ext.node_of("victim").ok_or_else(|| format!("{origin}: no node victim"))?.name.clone();
     let on_victim = |label: &str| ext.node_of(label).map(|n| n.name == victim).unwrap_or(false);
-    Ok(ext.caps.iter().filter(|c| on_victim(&c.a) != on_victim(&c.b)).map(|c| c.farads).sum())
+    Ok(ext.caps.iter().filter(|c| on_victim(&c.a) != on_victim(&c.b)).map(|c| c.farads).fold(0.0, |sum, farads| sum + farads))
 }
 
 fn study_case(case: &Case, style: &str) -> Result<CaseWindow, String> {
