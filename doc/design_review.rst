@@ -67,8 +67,25 @@ design as it stands after the ladder step.
      - Floating fill tiles break capacitance conservation and OpenSTA's
        reading of the SPEF.
      - high
-     - Not built.
-     - ``scope:class:fill``
+     - Tiles are floating nets of one node each in the extracted network
+       (src/extract.rs). floating::remove eliminates every tile node by the
+       star-mesh transform before refinement levels are compared, so
+       simulation, moments, TICER, its checks and the written routes never
+       see a tile. The victim keeps the same-net capacitors this creates, and
+       conservation is checked on TICER alone. The extraction checks compare
+       the network with its tiles against Magic's flat extraction. A mesh
+       share that changes neither node's total in double precision is not
+       added, because coupling through a row of tiles falls by a constant
+       factor a tile and reached subnormal and then zero values on the 2 mm
+       case, which TICER's check refused. No SPEF is written yet
+       (``scope:output:spef``).
+     - Unit tests ``one_tile_by_hand``,
+       ``rows_of_tiles_match_the_schur_complement`` and
+       ``long_row_of_tiles_leaves_no_vanishing_capacitor`` (against the
+       Schur complement by nalgebra). ``removal_times_like_the_tiles_kept_in_ngspice``
+       on fill_m1_w014_t05_g02_d60_s1_l200 (620 tiles, 8 sections, 1 kohm
+       step, 10 fF): 21.66669 ps with the tiles kept as nets, 21.66668 ps
+       removed, 28.85 ps with each tile's coupling taken to ground.
    * - R6
      - Round-off ppm figures near 1e-6 are read by signoff as a value missing
        its unit prefix.
@@ -81,8 +98,24 @@ design as it stands after the ladder step.
    * - R7
      - The windowing rule accepts zero coupling and slow tails.
      - high
-     - Not built.
-     - ``scope:study:windowing``
+     - A case's halo is the smallest step of 1 to 20 um whose victim
+       coupling reaches 99% of that at 20 um, zero coupling at 20 um fails
+       the study, a class takes the largest halo of its cases, and every
+       other stage extracts with the largest class halo. The bench prints
+       halo_missed_pct, the worst share missed at that halo. The spacing
+       sweep fails a point that reads zero as well as one whose coupling
+       grows with spacing (monotonic_violations). The study also showed that
+       ``extract style`` resets the halo to the style's own 8 um, so the
+       script now sets the halo after the style and a run fails unless Magic
+       prints back the halo that was asked for.
+     - Unit tests ``gap_wider_than_two_steps_needs_the_step_past_it``,
+       ``zero_coupling_at_the_widest_halo_fails``,
+       ``slow_tail_is_not_taken_for_convergence`` (three steps of 0.9%),
+       ``capture_just_past_the_limit``, ``class_halo_is_the_largest_in_either_order``,
+       ``worst_miss_is_kept_in_either_order``, ``halo_must_read_back_as_set``,
+       ``sweep_growing_coupling_fails``, ``sweep_zero_fails`` and
+       ``sweep_limits_in_both_orders``. ``oxbow-reduce run``: the 3 um gap
+       fill case reads zero coupling at 1 to 3 um and needs 4 um.
    * - R8
      - Elmore delay of a uniform ladder does not change with the number of
        sections, so refinement on it stops at one section.

@@ -101,6 +101,30 @@ trial bus), and none of its ground capacitance.
 The finished network must meet the checks of architecture, section Extraction,
 against the flat extraction and the hand calculation of resistance.
 
+Fill tiles
+----------
+
+Every tile of a fill layout carries a plain label ``fill_K`` at its
+lower-left corner, so Magic names each tile's node after it. A tile has no
+resistor and extresist leaves it out of the .res.ext. The network gives each
+tile one node at the tile's centre, with the tile's ground capacitance, and
+its coupling follows the rule above: a tile is shorter than the victim, so it
+carries its whole coupling to the victim's nearest node, and two tiles of one
+width share theirs half and half. Tiles are added in order of their centre's
+x, so that the star-mesh removal sweeps them a column at a time.
+
+The extraction checks run on this network with its tiles, against the flat
+extraction of the same layout. The removal follows, before the refinement
+levels are compared, and gives the reference that every later stage uses.
+On the fill cases of the case table the victim couples only to the first row
+of tiles on each side, and a tile couples to its neighbours in its row and
+across. On the 200 um case with 0.5 um tiles the coupling to a neighbouring
+tile (55.7 aF) is larger than that to the victim (48.9 aF). The removal
+there leaves capacitors between victim nodes up to two sections apart (17
+nodes and 64 elements at tt at 16 sections, 16 resistors, 17 ground and 31
+same-net capacitors), while the 2 mm case with 3 um tiles keeps only those
+between neighbouring nodes at tt (97 elements).
+
 Checks in the main job
 ----------------------
 

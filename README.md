@@ -14,7 +14,7 @@ The tests:
 
     cargo test --release --locked
 
-Both commands build everything they need. Magic and driver results are cached in build/cache by content. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes) and `report.md` (node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge).
+Both commands build everything they need. Magic and driver results are cached in build/cache by content. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes) and `report.md` (windowing study, spacing sweep, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge).
 
 A route of the user's own netlist is reduced with
 
@@ -30,7 +30,8 @@ The netlist is an ext2spice netlist written with `ext2spice hierarchy on` (or an
 | --- | --- |
 | `run` | every committed case at tt, ss and ff, with the kit's combined model library loaded once per deck |
 | `bench` | the sign-off bench: the CI sample at the corner that `signoff` sets, printing `name = number` figures |
-| `generate` | the Magic layout of every case of a layout class, tests/cases/CLASS/CASE.mag |
+| `generate` | the Magic layout of every case of a layout class, tests/cases/CLASS/CASE.mag, and of every point of the spacing sweep, tests/cases/sweep |
+| `window` | the windowing study at one corner (`--corner tt`), printing each case's coupling and the halo of each class |
 | `reduce` | one netlist in, the same netlist with its route reduced out |
 
 ## Method in this release
@@ -38,9 +39,12 @@ The netlist is an ext2spice netlist written with `ext2spice hierarchy on` (or an
 | Stage | What is built |
 | --- | --- |
 | Reference, ladder class | minimum-width met1 lines of 0.2, 1 and 2 mm and a strapped 2 mm line, built from Magic's per-micron R and C at the corner's style |
-| Reference, bus class | a victim in the middle of five parallel met1 or met2 lines, generated as a layout and extracted by Magic at the corner's style and the default 8 um halo: extresist's resistors between breakpoint labels, each net's ground and coupling capacitance from .ext spread by wire length (doc/extraction_recipe.rst). Each network is checked against Magic's flat extraction of the same layout (total capacitance and coupling of every net and pair within 0.5%, DC resistance within 2% of sheet resistance times squares, every port and far end connected), and quiet neighbours are held at 0 V at their driver ports |
+| Reference, bus class | a victim in the middle of five parallel met1 or met2 lines, generated as a layout and extracted by Magic at the corner's style and the halo of the windowing study: extresist's resistors between breakpoint labels, each net's ground and coupling capacitance from .ext spread by wire length (doc/extraction_recipe.rst). Each network is checked against Magic's flat extraction of the same layout (total capacitance and coupling of every net and pair within 0.5%, DC resistance within 2% of sheet resistance times squares, every port and far end connected), and quiet neighbours are held at 0 V at their driver ports |
 | Reference, crossing class | a met2 victim over orthogonal 0.14 um met1 lines, one every crossing pitch, each a quiet net held at 0 V at its lower end, extracted and checked as the bus |
 | Reference, via_chain class | a victim that changes between met1 and met2 every stagger pitch through one or two vias, extracted and checked as the bus, with the vias counted at the tech file's via resistance in the hand calculation |
+| Reference, fill class | a met1 victim with two rows of floating square met1 tiles on one or both sides, each tile labelled and extracted as its own net, checked as the bus with the tiles in place, and then every tile removed exactly from the reference by the capacitive star-mesh transform c_i c_j / C before refinement levels are compared, simulation or reduction |
+| Windowing study | each coupled case's victim coupling in Magic's flat extraction at halos of 1 to 20 um; a case needs the smallest halo capturing 99% of its coupling at 20 um, and every stage extracts with the largest halo that any class needs. Via chains are a single net and are not studied |
+| Spacing sweep | bus layouts of 100 um met1 at 0.14 um width and spacings from 0.14 to 7 um, extracted at the default 8 um halo; the check fails a coupling that grows with spacing or reads zero |
 | Refinement | from one eighth of the route, halved until D2M and an ngspice ideal-step delay both move by less than 0.1%, at most 400 nodes a net |
 | Reduction | TICER with one fixed threshold (4 ps), parallel elements merged as they are created |
 | Checks | every created element greater than zero, total capacitance and port-to-port DC resistance within 1 ppm, no group of coupled routes with more elements than its reference, and no elimination that would add elements |
