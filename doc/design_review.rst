@@ -115,7 +115,7 @@ design as it stands after the ladder step.
        ``worst_miss_is_kept_in_either_order``, ``halo_must_read_back_as_set``,
        ``sweep_growing_coupling_fails``, ``sweep_zero_fails`` and
        ``sweep_limits_in_both_orders``. ``oxbow-reduce run``: the 3 um gap
-       fill case reads zero coupling at 1 to 3 um and needs 4 um.
+       fill case reads zero coupling at a 1 um halo and needs 4 um.
    * - R8
      - Elmore delay of a uniform ladder does not change with the number of
        sections, so refinement on it stops at one section.
