@@ -34,10 +34,10 @@ The figures below come from ``bash .ci/run`` on a fresh clone, restricted to
      - 521.256
    * - negative_resistor
      - ff
-     - 2.662
+     - 2.661
      - ladder_m1_strap_l2000, buf_8, fall
-     - 208.968
-     - 236.774
+     - 208.966
+     - 236.768
    * - over_elimination
      - tt
      - 1.963
@@ -49,17 +49,18 @@ The figures below come from ``bash .ci/run`` on a fresh clone, restricted to
      - 1.868
      - bus_m1_s014_l2000, buf_8, rise
      - 962.196
-     - 1052.065
+     - 1052.066
    * - over_elimination
      - ff
      - 2.182
      - bus_m1_s014_l2000, inv_2, fall
-     - 673.961
-     - 747.475
+     - 673.968
+     - 747.476
 
 The unpatched run gave 0.147 (tt), 0.091 (ss) and 0.139 (ff). The run had
-the four bus cases and two cases each of the crossing and via_chain classes
-in the CI sample beside the two ladder cases.
+the four bus cases and two cases each of the crossing, via_chain and fill
+classes in the CI sample beside the two ladder cases, and extracted with the
+halo of the windowing study (8 um at tt, 5 um at ss, 11 um at ff).
 
 negative_resistor flips the sign of the first resistor created at a driver
 port. On the strapped line that resistor lands in parallel with a stronger
@@ -68,5 +69,9 @@ stable. over_elimination raises the threshold a millionfold, so every internal n
 eliminated, which keeps the Elmore delay and moves only the higher moments.
 The 2 mm buses catch it by the widest margin. In the patched copy every bus
 is cut to 10 nodes, two a net, so all coupling lands on the line ends. The held-out minimum-width 2 mm ladder line still catches it on its
-own, at 1.185 (tt), 1.137 (ss) and 1.266 (ff) in the same run, and its ss
-margin is the thinnest.
+own, at 1.185 (tt), 1.137 (ss) and 1.265 (ff) in the same run, and its ss
+margin is the thinnest. The 2 mm fill case with 3 um tiles catches it at
+1.155 (tt), 1.107 (ss) and 1.220 (ff), and the 200 um fill case does not
+(0.034, 0.035, 0.029). The crossing cases read 0.000 to 0.002, because
+TICER's growth guard keeps every node of the crossed victim whatever the
+threshold.
