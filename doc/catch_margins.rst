@@ -73,5 +73,5 @@ own, at 1.185 (tt), 1.137 (ss) and 1.265 (ff) in the same run, and its ss
 margin is the thinnest. The 2 mm fill case with 3 um tiles catches it at
 1.155 (tt), 1.107 (ss) and 1.220 (ff), and the 200 um fill case does not
 (0.034, 0.035, 0.029). The crossing cases read 0.000 to 0.002, because
-TICER's growth guard keeps every node of the crossed victim whatever the
+TICER's growth guard keeps nearly every node of the crossed victim whatever the
 threshold.
