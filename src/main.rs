@@ -16,6 +16,7 @@ mod netlist;
 mod network;
 mod output;
 mod rebuild;
+mod simcheck;
 mod refine;
 mod report;
 mod spice;
@@ -105,6 +106,18 @@ enum Command {
         cases: Option<PathBuf>,
         #[arg(short, long)]
         output: PathBuf,
+        /// simulate the unreduced and reduced netlists in ngspice at this corner
+        #[arg(long, requires_all = ["input_pin", "input_slew_ps", "load_ff"])]
+        check: Option<String>,
+        /// the driver's input pin as INSTANCE:PIN, such as Xdrv0:A
+        #[arg(long)]
+        input_pin: Option<String>,
+        /// 20% to 80% time of the input ramp
+        #[arg(long)]
+        input_slew_ps: Option<f64>,
+        /// load on each far end
+        #[arg(long)]
+        load_ff: Option<f64>,
     },
 }
 
@@ -190,6 +203,20 @@ fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
     report::write_outputs(&table, &corners)
 }
 
+fn stimulus(corner: String, input_pin: String, slew_ps: f64, load_ff: f64) -> Result<simcheck::Stimulus, String> {
+    corner::corner(&corner).map_err(|e| format!("--check: {e}"))?;
+    if !(slew_ps > 0.0 && slew_ps.is_finite()) {
+        return Err(format!("--input-slew-ps {slew_ps}: must be a finite number of ps above zero"));
+    }
+    if !(load_ff >= 0.0 && load_ff.is_finite()) {
+        return Err(format!("--load-ff {load_ff}: must be a finite number of fF, zero or more"));
+    }
+    if !input_pin.contains(':') {
+        return Err(format!("--input-pin {input_pin}: expected INSTANCE:PIN"));
+    }
+    Ok(simcheck::Stimulus { corner, input_pin, slew_ps, load_ff })
+}
+
 fn reduce_threshold(threshold_ps: Option<f64>, cases: Option<&Path>) -> Result<f64, String> {
     match (threshold_ps, cases) {
         (Some(value), _) => cases::threshold(value).map_err(|e| format!("--threshold-ps: {e}")),
@@ -210,14 +237,19 @@ fn main() -> ExitCode {
             true
         }),
         Command::Window { cases, corner, jobs } => window_study(cases, &corner, jobs),
-        Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output } => {
+        Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output, check, input_pin, input_slew_ps, load_ff } => {
             reduce_threshold(threshold_ps, cases.as_deref()).and_then(|threshold_ps| {
                 let driver = match (driver, driver_pin) {
                     (_, Some(pin)) => user::DriverName::Pin(pin),
                     (Some(node), None) => user::DriverName::Node(node),
                     (None, None) => return Err("give the driver with --driver or --driver-pin".to_string()),
                 };
-                user::reduce(&user::Request { netlist, driver, far_ends, top, grounds, ext_dir, strict, threshold_ps, output })
+                let check = match (check, input_pin, input_slew_ps, load_ff) {
+                    (Some(corner), Some(input_pin), Some(slew_ps), Some(load_ff)) => Some(stimulus(corner, input_pin, slew_ps, load_ff)?),
+                    (None, ..) => None,
+                    _ => return Err("--check needs --input-pin, --input-slew-ps and --load-ff".to_string()),
+                };
+                user::reduce(&user::Request { netlist, driver, far_ends, top, grounds, ext_dir, strict, threshold_ps, output, check })
             })
         }
     };

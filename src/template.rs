@@ -6,6 +6,8 @@ pub fn load(name: &str) -> Result<&'static str, String> {
         "measure.sp" => Ok(include_str!("../templates/measure.sp")),
         "driver.sp" => Ok(include_str!("../templates/driver.sp")),
         "step.sp" => Ok(include_str!("../templates/step.sp")),
+        "check.sp" => Ok(include_str!("../templates/check.sp")),
+        "check_measure.sp" => Ok(include_str!("../templates/check_measure.sp")),
         "line.tcl" => Ok(include_str!("../templates/line.tcl")),
         "extract.tcl" => Ok(include_str!("../templates/extract.tcl")),
         other => Err(format!("no template {other}")),

@@ -1,9 +1,11 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
+use rayon::prelude::*;
+
 use crate::netlist::{self, Element, Top, Terminals};
-use crate::network::Network;
-use crate::{checks, output, rebuild, ticer};
+use crate::network::{transfer_moments, Network};
+use crate::{checks, decks, output, rebuild, simcheck, ticer};
 
 pub enum DriverName {
     Node(String),
@@ -20,11 +22,27 @@ pub struct Request {
     pub strict: bool,
     pub threshold_ps: f64,
     pub output: PathBuf,
+    pub check: Option<simcheck::Stimulus>,
+}
+
+/// Delays of `reduce --check`; the command prints them, the tests read them.
+#[cfg_attr(not(test), allow(dead_code))]
+pub struct Checked {
+    pub unreduced: PathBuf,
+    pub reference: simcheck::Results,
+    pub reduced: simcheck::Results,
+    pub written: Option<simcheck::Results>,
+    pub pass: bool,
 }
 
 /// One user netlist in, the same netlist with its route reduced out; false
-/// when a check of the reduction failed.
+/// when a check of the reduction or a delay of `--check` failed.
 pub fn reduce(request: &Request) -> Result<bool, String> {
+    let (written, checked) = reduce_and_check(request)?;
+    Ok(written && checked.is_none_or(|c| c.pass))
+}
+
+pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), String> {
     let netlist = netlist::read(&request.netlist)?;
     let top = netlist.top(request.top.as_deref())?;
     let driver = match &request.driver {
@@ -164,7 +182,7 @@ pub fn reduce(request: &Request) -> Result<bool, String> {
         eprintln!("check failed: {failure}");
     }
     if !result.failures.is_empty() {
-        return Ok(false);
+        return Ok((false, None));
     }
 
     let mut header = vec![format!("{summary}, written by oxbow-reduce reduce from {}", request.netlist.display())];
@@ -175,7 +193,45 @@ pub fn reduce(request: &Request) -> Result<bool, String> {
     header.extend(hazards);
     let text = netlist::write(&netlist, &top, &route, &reduction.network, &renamed, &header)?;
     output::write_atomic(&request.output, &text)?;
-    Ok(true)
+    let Some(stimulus) = &request.check else {
+        return Ok((true, None));
+    };
+
+    // unreduced netlist, with the route as the reduction saw it
+    let root = simcheck::root("check")?;
+    let unreduced = root.join("unreduced.spice");
+    let text = netlist::write(&netlist, &top, &route, network, &renamed, &[format!("unreduced route of {}, written by oxbow-reduce reduce --check", request.netlist.display())])?;
+    output::write_atomic(&unreduced, &text)?;
+
+    let load = stimulus.load_ff * 1e-15;
+    let loads: Vec<(usize, f64)> = network.nets[0].far_ends.iter().map(|&far| (far, load)).collect();
+    let moments = transfer_moments(network, 0, &loads, 1)?;
+    let elmore = network.nets[0].far_ends.iter().map(|&far| -moments[1][far]).fold(0.0, f64::max);
+    let bench = simcheck::Bench {
+        top: request.top.as_deref(),
+        far_ends: &request.far_ends,
+        grounds: &request.grounds,
+        stimulus,
+        window: 10.0 * (elmore + decks::ramp_time(stimulus.slew_ps * 1e-12)),
+    };
+    let mut files = vec![(unreduced.clone(), "unreduced"), (request.output.clone(), "reduced")];
+    if request.ext_dir.is_some() {
+        files.push((request.netlist.clone(), "as_written"));
+    }
+    let mut runs: Vec<(simcheck::Results, Vec<String>)> = files.par_iter().map(|(path, name)| simcheck::simulate(path, &bench, &root.join(name))).collect::<Result<_, _>>()?;
+    let written = if runs.len() == 3 { runs.pop().map(|run| run.0) } else { None };
+    let (reduced, more) = runs.pop().ok_or("no reduced run")?;
+    let (reference, mut notes) = runs.pop().ok_or("no unreduced run")?;
+    notes.extend(more);
+    for note in &notes {
+        eprintln!("check: {note}");
+    }
+    let (lines, pass) = simcheck::compare(&reference, &reduced, written.as_ref())?;
+    for line in &lines {
+        println!("check {}: {line}", stimulus.corner);
+    }
+    println!("check {}: {}", stimulus.corner, if pass { "every delay within its bound" } else { "a delay is past its bound" });
+    Ok((true, Some(Checked { unreduced, reference, reduced, written, pass })))
 }
 
 /// Resistors and capacitors that touch the route.
@@ -254,6 +310,7 @@ mod tests {
             strict,
             threshold_ps: 4.0,
             output: std::env::temp_dir().join(format!("oxbow-user-{}-{output}", std::process::id())),
+            check: None,
         }
     }
 
@@ -363,5 +420,73 @@ mod tests {
         let mut hazards = Vec::new();
         compare_totals(&mut hazards, "n.spice", "net", (1e-18, 0.0), rebuild::Totals::default());
         assert_eq!(hazards.len(), 1);
+    }
+
+    /// The test's own deck: the unreduced netlist included as it was
+    /// written, its top cell placed as an instance, a straight input ramp and
+    /// one transient for each input edge.
+    fn second_simulation(unreduced: &std::path::Path, edge: decks::Edge) -> f64 {
+        let text = std::fs::read_to_string(unreduced).unwrap();
+        let ports: Vec<&str> = text.lines().rev().find(|l| l.to_ascii_lowercase().starts_with(".subckt route_top ")).unwrap().split_whitespace().skip(2).collect();
+        let pins: Vec<&str> = ports
+            .iter()
+            .map(|p| match *p {
+                "IN" => "a",
+                "OUT" => "out",
+                "VPWR" => "vdd",
+                _ => "0",
+            })
+            .collect();
+        let (from, to) = if edge == decks::Edge::Rise { (0.0, 1.8) } else { (1.8, 0.0) };
+        let lib = std::path::Path::new(&std::env::var("PDK_ROOT").unwrap()).join("sky130A/libs.tech/combined/sky130.lib.spice");
+        let mut deck = format!(
+            "* second simulation\n.lib {} tt\n.temp 25\n.options reltol=1e-4 method=trap rshunt=1e12\nvdd vdd 0 1.8\nvin a 0 pwl(0 {from} 20p {from} {}p {to})\nxtop {} route_top\ncload out 0 10f\n",
+            lib.display(),
+            20.0 + 50.0 / 0.6,
+            pins.join(" ")
+        );
+        deck += &text.lines().filter(|l| l.trim().to_ascii_lowercase() != ".end").collect::<Vec<_>>().join("\n");
+        let sense = edge.name();
+        deck += &format!("\n.control\ntran 0.1p 3n\nmeas tran delay trig v(a) val=0.9 {sense}=1 targ v(out) val=0.9 {sense}=1\n.endc\n.end\n");
+        let folder = crate::magic::run_folder("second").unwrap();
+        let values = crate::ngspice::run(&deck, &folder, &["delay".to_string()]).unwrap();
+        std::fs::remove_dir_all(&folder).ok();
+        values["delay"]
+    }
+
+    #[test]
+    fn check_simulates_each_netlist_and_a_second_deck_agrees() {
+        use simcheck::Form;
+        for (netlist, name) in [("extresist/route_top_extresist_hier.spice", "extresist"), ("plain/route_top_plain_hier.spice", "plain")] {
+            let mut checked_request = request(netlist, Some("extresist"), false, &format!("checked-{name}.spice"));
+            checked_request.check = Some(simcheck::Stimulus { corner: "tt".into(), input_pin: "Xxdrv0:A".into(), slew_ps: 50.0, load_ff: 10.0 });
+            let (written, checked) = reduce_and_check(&checked_request).unwrap();
+            let checked = checked.unwrap();
+            assert!(written && checked.pass, "{name}");
+            assert!(checked.written.is_some(), "{name}: the netlist as written was not simulated");
+            for edge in decks::Edge::BOTH {
+                let flat = checked.reference[&(Form::Flat, "OUT".to_string(), edge)].delay;
+                let instance = checked.reference[&(Form::Instance, "OUT".to_string(), edge)].delay;
+                let reduced = checked.reduced[&(Form::Flat, "OUT".to_string(), edge)].delay;
+                let second = second_simulation(&checked.unreduced, edge);
+                eprintln!("{name} {}: unreduced {flat:e} s flat, {instance:e} s as an instance, reduced {reduced:e} s, second deck {second:e} s", edge.name());
+                assert!((second - flat).abs() <= 0.005 * flat, "{name} {}: {second:e} against {flat:e}", edge.name());
+            }
+            std::fs::remove_file(&checked_request.output).ok();
+        }
+    }
+
+    #[test]
+    fn check_needs_a_port_for_the_instance_form() {
+        let netlist = netlist::parse(".subckt top OUT VPWR VGND\nXdrv0 IN VGND VGND VPWR VPWR OUT cell\nR1 OUT OUT2 10\n.ends\n.subckt cell A VGND VNB VPB VPWR X\n.ends\n", "t.spice").unwrap();
+        let stimulus = simcheck::Stimulus { corner: "tt".into(), input_pin: "Xdrv0:A".into(), slew_ps: 50.0, load_ff: 10.0 };
+        let far_ends = vec!["OUT".to_string()];
+        let bench = simcheck::Bench { top: Some("top"), far_ends: &far_ends, grounds: &[], stimulus: &stimulus, window: 1e-9 };
+        let (forms, notes) = simcheck::forms(&netlist, &bench, "IN").unwrap();
+        assert_eq!(forms, vec![simcheck::Form::Flat]);
+        assert!(notes[0].contains("input IN is no port of top"), "{notes:?}");
+        let (forms, notes) = simcheck::forms(&netlist, &bench, "OUT").unwrap();
+        assert_eq!(forms.len(), 2);
+        assert!(notes.is_empty());
     }
 }

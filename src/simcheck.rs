@@ -1,0 +1,404 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use rayon::prelude::*;
+
+use crate::decks::{self, Edge, Models, Setup};
+use crate::flow::{BOUND_FLOOR, BOUND_SHARE, MAX_DOUBLINGS, SETTLE_SHARE};
+use crate::netlist::{self, Netlist};
+use crate::template::{load, render};
+use crate::{corner, ngspice};
+
+/// What `reduce --check` drives the netlists with.
+#[derive(Clone, Debug)]
+pub struct Stimulus {
+    pub corner: String,
+    /// instance pin of the driver's input, such as Xdrv0:A
+    pub input_pin: String,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Form {
+    /// the top cell's body placed at the top level
+    Flat,
+    /// the top cell placed as an instance, reached through its ports
+    Instance,
+}
+
+impl Form {
+    pub fn name(self) -> &'static str {
+        match self {
+            Form::Flat => "flat",
+            Form::Instance => "instance",
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Measured {
+    pub delay: f64,
+    pub slew: f64,
+}
+
+/// Far-end delays and slews by form, far end and far-end edge.
+pub type Results = BTreeMap<(Form, String, Edge), Measured>;
+
+/// The nets that one netlist is simulated with.
+pub struct Bench<'a> {
+    pub top: Option<&'a str>,
+    pub far_ends: &'a [String],
+    pub grounds: &'a [String],
+    pub stimulus: &'a Stimulus,
+    /// window after the input edge before any doubling
+    pub window: f64,
+}
+
+const HIGH: [&str; 2] = ["vpwr", "vpb"];
+
+fn level(name: &str, grounds: &[String]) -> Option<bool> {
+    let key = netlist::key(name);
+    if HIGH.contains(&key.as_str()) {
+        Some(true)
+    } else if netlist::SUPPLY_NAMES.contains(&key.as_str()) || grounds.iter().any(|g| netlist::key(g) == key) {
+        Some(false)
+    } else {
+        None
+    }
+}
+
+fn is_end_card(line: &str) -> bool {
+    netlist::key(line.trim()) == ".end"
+}
+
+/// Lines of the file for a deck: all but `.end`, and for the flat form also
+/// without the top cell's `.subckt` and `.ends` cards.
+fn body(netlist: &Netlist, flat_top: Option<&netlist::Subckt>) -> String {
+    let mut skip = Vec::new();
+    if let Some(subckt) = flat_top {
+        let (open, close) = (&netlist.cards[subckt.open], &netlist.cards[subckt.close]);
+        skip.push(open.first..=open.last);
+        skip.push(close.first..=close.last);
+    }
+    let mut text = String::new();
+    for (index, line) in netlist.lines.iter().enumerate() {
+        if is_end_card(line) || skip.iter().any(|range| range.contains(&(index + 1))) {
+            continue;
+        }
+        text.push_str(line);
+        text.push('\n');
+    }
+    text
+}
+
+struct Deck {
+    text: String,
+    expected: Vec<String>,
+    /// far end and the measure name stem of each probe
+    probes: Vec<(String, String)>,
+}
+
+fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, window: f64) -> Result<Deck, String> {
+    let stimulus = bench.stimulus;
+    let corner = corner::corner(&stimulus.corner)?;
+    let setup = Setup { corner: corner.name.clone(), vdd, style: corner.style.clone(), models: Models::Lib { corner: corner.name.clone(), temp: corner.temp } };
+    let top = netlist.top(bench.top)?;
+    let subckt = top.name.as_deref().and_then(|name| netlist.subckt(name));
+    let slew = stimulus.slew_ps * 1e-12;
+    let stop = decks::EDGE_START + decks::ramp_time(slew) + window;
+    let step = window / 2000.0;
+
+    let mut supplies = Vec::new();
+    let mut held = Vec::new();
+    let mut loads = Vec::new();
+    let mut probes = Vec::new();
+    let mut instance = String::new();
+    let deck_input;
+    match form {
+        Form::Flat => {
+            let mut nodes: Vec<&String> = top.ports.iter().collect();
+            for placed in &top.elements {
+                nodes.extend(placed.element.nodes());
+            }
+            let mut seen = std::collections::BTreeSet::new();
+            for node in nodes {
+                if !seen.insert(netlist::key(node)) || node == "0" {
+                    continue;
+                }
+                match level(node, bench.grounds) {
+                    Some(high) => supplies.push(format!("vsupply{} {node} 0 {}", supplies.len(), if high { vdd } else { 0.0 })),
+                    None if top.ports.iter().any(|p| netlist::key(p) == netlist::key(node)) && netlist::key(node) != netlist::key(input) && !bench.far_ends.iter().any(|f| netlist::key(f) == netlist::key(node)) => {
+                        held.push(format!("vheld{} {node} 0 0", held.len()))
+                    }
+                    None => {}
+                }
+            }
+            for (index, far) in bench.far_ends.iter().enumerate() {
+                loads.push(format!("cload{index} {far} 0 {:e}", stimulus.load_ff * 1e-15));
+                probes.push((far.clone(), far.clone()));
+            }
+            deck_input = input.to_string();
+        }
+        Form::Instance => {
+            let name = top.name.as_deref().ok_or("the file has no subcircuit to place")?;
+            supplies.push(format!("vsupply0 supply_high 0 {vdd}"));
+            let mut pins = Vec::new();
+            for port in &top.ports {
+                let key = netlist::key(port);
+                if key == netlist::key(input) {
+                    pins.push("in".to_string());
+                } else if let Some(index) = bench.far_ends.iter().position(|f| netlist::key(f) == key) {
+                    pins.push(format!("far{index}"));
+                } else {
+                    pins.push(match level(port, bench.grounds) {
+                        Some(true) => "supply_high".to_string(),
+                        _ => "0".to_string(),
+                    });
+                }
+            }
+            instance = format!("xcheck {} {name}\n", pins.join(" "));
+            for (index, far) in bench.far_ends.iter().enumerate() {
+                loads.push(format!("cload{index} far{index} 0 {:e}", stimulus.load_ff * 1e-15));
+                probes.push((far.clone(), format!("far{index}")));
+            }
+            deck_input = "in".to_string();
+        }
+    }
+
+    let mut edges = String::new();
+    let mut expected = Vec::new();
+    for input_edge in Edge::BOTH {
+        let mut measures = String::new();
+        for (index, (_, probe)) in probes.iter().enumerate() {
+            let tag = format!("p{index}");
+            measures.push_str(&render(
+                load("check_measure.sp")?,
+                "check_measure.sp",
+                &[
+                    ("edge", input_edge.name().to_string()),
+                    ("far", tag.clone()),
+                    ("input", deck_input.clone()),
+                    ("probe", probe.clone()),
+                    ("half", format!("{}", 0.5 * vdd)),
+                    ("low", format!("{}", 0.2 * vdd)),
+                    ("high", format!("{}", 0.8 * vdd)),
+                    ("input_sense", decks::sense(input_edge).to_string()),
+                    ("start", format!("{:e}", decks::EDGE_START / 2.0)),
+                    // ngspice cannot find a value at the very last time point
+                    ("settle", format!("{:e}", stop - step)),
+                ],
+            )?);
+            for quantity in ["delay", "low", "high", "start", "end"] {
+                expected.push(format!("{quantity}_{}_{tag}", input_edge.name()));
+            }
+        }
+        edges.push_str(&render(
+            load("edge.sp")?,
+            "edge.sp",
+            &[
+                ("edge", format!("after an input {}", input_edge.name())),
+                ("alters", format!("alter @vin[pwl] = [ {} ]", decks::ramp(vdd, input_edge, decks::EDGE_START, slew))),
+                ("step", format!("{step:e}")),
+                ("stop", format!("{stop:e}")),
+                ("measures", measures.trim_end().to_string()),
+            ],
+        )?);
+    }
+
+    let mut saves = vec![format!("v({deck_input})")];
+    saves.extend(probes.iter().map(|(_, probe)| format!("v({probe})")));
+    let text = render(
+        load("check.sp")?,
+        "check.sp",
+        &[
+            ("title", format!("{} form of {}", form.name(), netlist.origin)),
+            ("models", decks::models_text(&setup)?),
+            ("supplies", supplies.join("\n")),
+            ("input", deck_input.clone()),
+            ("ramp", decks::ramp(vdd, Edge::Rise, decks::EDGE_START, slew)),
+            ("held", held.join("\n")),
+            ("loads", loads.join("\n")),
+            ("netlist", body(netlist, if form == Form::Flat { subckt } else { None })),
+            ("instance", instance),
+            ("saves", saves.join(" ")),
+            ("edges", edges),
+        ],
+    )?;
+    Ok(Deck { text, expected, probes })
+}
+
+/// Forms that a netlist can be placed in, and why a form is left out.
+pub fn forms(netlist: &Netlist, bench: &Bench, input: &str) -> Result<(Vec<Form>, Vec<String>), String> {
+    let top = netlist.top(bench.top)?;
+    let Some(name) = top.name.as_deref() else {
+        return Ok((vec![Form::Flat], vec![format!("{}: no subcircuit holds the route, so only the flat form is run", netlist.origin)]));
+    };
+    let is_port = |node: &str| top.ports.iter().any(|p| netlist::key(p) == netlist::key(node));
+    if !is_port(input) {
+        return Ok((vec![Form::Flat], vec![format!("{}: the driver's input {input} is no port of {name}, so only the flat form is run", netlist.origin)]));
+    }
+    if let Some(far) = bench.far_ends.iter().find(|f| !is_port(f)) {
+        return Ok((vec![Form::Flat], vec![format!("{}: far end {far} is no port of {name}, so only the flat form is run", netlist.origin)]));
+    }
+    Ok((vec![Form::Flat, Form::Instance], Vec::new()))
+}
+
+/// Runs one form's deck, doubling the window until every far end has settled
+/// within 1% of the rail it moves to.
+fn run_form(netlist: &Netlist, form: Form, bench: &Bench, input: &str, folder: &Path) -> Result<Vec<(String, Edge, Measured)>, String> {
+    let vdd = corner::corner(&bench.stimulus.corner)?.vdd;
+    let mut window = bench.window;
+    for doublings in 0..=MAX_DOUBLINGS {
+        let deck = deck(netlist, form, bench, input, vdd, window)?;
+        let values = ngspice::run(&deck.text, folder, &deck.expected)?;
+        let mut rows = Vec::new();
+        let mut unsettled = Vec::new();
+        for input_edge in Edge::BOTH {
+            for (index, (far, _)) in deck.probes.iter().enumerate() {
+                let get = |quantity: &str| values[&format!("{quantity}_{}_p{index}", input_edge.name())];
+                let far_edge = if get("start") < 0.5 * vdd { Edge::Rise } else { Edge::Fall };
+                let rail = if far_edge == Edge::Rise { vdd } else { 0.0 };
+                if !((get("end") - rail).abs() <= SETTLE_SHARE * vdd) {
+                    unsettled.push(format!("{far} at {:.4} V after an input {}", get("end"), input_edge.name()));
+                }
+                rows.push((far.clone(), far_edge, Measured { delay: get("delay"), slew: (get("high") - get("low")).abs() }));
+            }
+        }
+        if unsettled.is_empty() {
+            for (far, edge, _) in &rows {
+                if rows.iter().filter(|(f, e, _)| f == far && e == edge).count() != 1 {
+                    return Err(format!("{}/deck.sp: far end {far} moved {} after both input edges", folder.display(), edge.name()));
+                }
+            }
+            return Ok(rows);
+        }
+        if doublings == MAX_DOUBLINGS {
+            return Err(format!("{}/deck.sp: far end not settled after {MAX_DOUBLINGS} doublings of the window: {}", folder.display(), unsettled.join(", ")));
+        }
+        window *= 2.0;
+    }
+    unreachable!()
+}
+
+/// Every form of one netlist file, each in its own run folder under `root`.
+pub fn simulate(path: &Path, bench: &Bench, root: &Path) -> Result<(Results, Vec<String>), String> {
+    let netlist = netlist::read(path)?;
+    let top = netlist.top(bench.top)?;
+    let input = netlist.pin_node(&top, &bench.stimulus.input_pin)?;
+    let (forms, notes) = forms(&netlist, bench, &input)?;
+    let runs: Vec<Vec<(String, Edge, Measured)>> = forms.par_iter().map(|&form| run_form(&netlist, form, bench, &input, &root.join(form.name()))).collect::<Result<_, _>>()?;
+    let mut results = Results::new();
+    for (form, rows) in forms.iter().zip(runs) {
+        for (far, edge, measured) in rows {
+            results.insert((*form, far, edge), measured);
+        }
+    }
+    Ok((results, notes))
+}
+
+/// A row for each form, far end and edge: the reference and reduced delays
+/// and slews, and the delay error against the larger of 5% and 2 ps; the
+/// netlist as written, where given, beside it and not gated.
+pub fn compare(reference: &Results, reduced: &Results, written: Option<&Results>) -> Result<(Vec<String>, bool), String> {
+    if reference.is_empty() {
+        return Err("no delay was measured".into());
+    }
+    let mut lines = Vec::new();
+    let mut pass = true;
+    for (key, before) in reference {
+        let (form, far, edge) = key;
+        let after = reduced.get(key).ok_or_else(|| format!("the reduced netlist has no {} {far} {} delay", form.name(), edge.name()))?;
+        let error = (after.delay - before.delay).abs();
+        let bound = (BOUND_SHARE * before.delay.abs()).max(BOUND_FLOOR);
+        let within = error <= bound;
+        pass &= within;
+        let mut line = format!(
+            "{} {far} {}: delay {:.3} ps unreduced, {:.3} ps reduced, error {:.3} ps against {:.3} ps {}; slew {:.3} ps unreduced, {:.3} ps reduced",
+            form.name(),
+            edge.name(),
+            before.delay * 1e12,
+            after.delay * 1e12,
+            error * 1e12,
+            bound * 1e12,
+            if within { "(pass)" } else { "(FAIL)" },
+            before.slew * 1e12,
+            after.slew * 1e12
+        );
+        if let Some(written) = written {
+            let as_written = written.get(key).ok_or_else(|| format!("the netlist as written has no {} {far} {} delay", form.name(), edge.name()))?;
+            line += &format!(
+                "; as ext2spice wrote it {:.3} ps, {:+.3} ps from the rebuilt reference (not gated)",
+                as_written.delay * 1e12,
+                (as_written.delay - before.delay) * 1e12
+            );
+        }
+        lines.push(line);
+    }
+    if let Some(key) = reduced.keys().find(|key| !reference.contains_key(key)) {
+        return Err(format!("the reduced netlist has a {} {} {} delay that the reference lacks", key.0.name(), key.1, key.2.name()));
+    }
+    Ok((lines, pass))
+}
+
+/// Folder of one check run.
+pub fn root(stage: &str) -> Result<PathBuf, String> {
+    crate::magic::run_folder(stage)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn results(delay: f64) -> Results {
+        let mut results = Results::new();
+        results.insert((Form::Flat, "OUT".into(), Edge::Rise), Measured { delay, slew: 50e-12 });
+        results
+    }
+
+    #[test]
+    fn bound_is_the_larger_of_five_percent_and_two_ps() {
+        // 2 ps floor below 40 ps
+        assert!(compare(&results(30e-12), &results(31.99e-12), None).unwrap().1);
+        assert!(!compare(&results(30e-12), &results(32.01e-12), None).unwrap().1);
+        // 5% above it, in either direction
+        assert!(compare(&results(200e-12), &results(209.9e-12), None).unwrap().1);
+        assert!(!compare(&results(200e-12), &results(210.1e-12), None).unwrap().1);
+        assert!(!compare(&results(200e-12), &results(189.9e-12), None).unwrap().1);
+    }
+
+    #[test]
+    fn written_netlist_is_printed_and_not_gated() {
+        let (lines, pass) = compare(&results(100e-12), &results(100e-12), Some(&results(150e-12))).unwrap();
+        assert!(pass);
+        assert!(lines[0].contains("+50.000 ps from the rebuilt reference (not gated)"), "{lines:?}");
+    }
+
+    #[test]
+    fn missing_or_extra_delays_fail() {
+        assert!(compare(&Results::new(), &Results::new(), None).unwrap_err().contains("no delay"));
+        assert!(compare(&results(1e-10), &Results::new(), None).unwrap_err().contains("reduced netlist has no flat OUT rise"));
+        let mut extra = results(1e-10);
+        extra.insert((Form::Instance, "OUT".into(), Edge::Fall), Measured { delay: 1e-10, slew: 1e-11 });
+        assert!(compare(&results(1e-10), &extra, None).unwrap_err().contains("reference lacks"));
+        assert!(compare(&results(1e-10), &results(1e-10), Some(&Results::new())).unwrap_err().contains("as written"));
+    }
+
+    #[test]
+    fn supplies_take_their_levels() {
+        let grounds = vec!["AGND".to_string()];
+        assert_eq!(level("VPWR", &grounds), Some(true));
+        assert_eq!(level("vpb", &grounds), Some(true));
+        assert_eq!(level("VGND", &grounds), Some(false));
+        assert_eq!(level("agnd", &grounds), Some(false));
+        assert_eq!(level("OUT", &grounds), None);
+    }
+
+    #[test]
+    fn flat_body_leaves_out_the_top_cards_and_end() {
+        let netlist = netlist::parse("* title\n.subckt top A B\n+ C\nR1 A B 1\n.ends\n.end\n", "t.spice").unwrap();
+        let top = netlist.subckt("top").unwrap();
+        assert_eq!(body(&netlist, Some(top)), "* title\nR1 A B 1\n");
+        assert_eq!(body(&netlist, None), "* title\n.subckt top A B\n+ C\nR1 A B 1\n.ends\n");
+    }
+}
