@@ -243,9 +243,15 @@ design as it stands after the ladder step.
      - Supply and substrate nodes (VPWR, VPB, VGND, VNB, VSUBS and each
        ``--ground``) are AC ground for the reduction but stay nodes of their
        own, so every moved share ends on the node it came from. A substrate
-       node that is not a port of the top cell is reported. Simulating the
-       top cell as an instance waits on ``scope:reduce:ext2spice``.
+       node that is not a port of the top cell is reported. ``reduce
+       --check`` simulates the top cell as an instance, where such a node
+       stays local, as well as flat, where a supply or substrate node is
+       held at its rail.
      - ``written_netlist_replaces_only_the_route`` (shares stay on VSUBS),
        ``substrate_node_that_is_not_a_port_is_reported`` on
        tests/cases/ext2spice/hazards/substrate_not_a_port.spice,
-       ``substrate_node_that_is_not_a_port_is_a_hazard``.
+       ``substrate_node_that_is_not_a_port_is_a_hazard``,
+       ``check_simulates_each_netlist_and_a_second_deck_agrees``. On
+       substrate_not_a_port.spice as ext2spice wrote it, ``reduce --check
+       tt`` read 180.2 ps flat and 164.2 ps as an instance (far-end rise,
+       buf_8, 50 ps input, 10 fF).
