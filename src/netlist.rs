@@ -1,4 +1,6 @@
-use std::collections::{BTreeMap, BTreeSet};
+use std::borrow::Cow;
+use std::collections::{BTreeMap, BTreeSet, HashMap};
+use std::io::{BufRead, BufReader, Write};
 use std::path::Path;
 
 use nom::branch::alt;
@@ -15,27 +17,27 @@ use crate::network::{Network, NodeId};
 pub const SUPPLY_NAMES: [&str; 5] = ["vpwr", "vpb", "vgnd", "vnb", "vsubs"];
 pub const SUBSTRATE_NAMES: [&str; 1] = ["vsubs"];
 
-/// A logical line: continuation lines joined, comments dropped; `first` and
-/// `last` are its physical lines, counted from 1.
+/// A logical line: its first and last physical lines, counted from 1, with
+/// the continuation, comment and blank lines between them.
 #[derive(Clone, Debug)]
 pub struct Card {
     pub first: usize,
     pub last: usize,
-    pub text: String,
 }
 
+/// An element of the cell; its names point into the netlist's lines.
 #[derive(Clone, Debug, PartialEq)]
-pub enum Element {
-    Resistor { name: String, a: String, b: String, ohms: f64 },
-    Capacitor { name: String, a: String, b: String, farads: f64 },
-    Instance { name: String, pins: Vec<String>, cell: String },
+pub enum Element<'a> {
+    Resistor { name: &'a str, a: &'a str, b: &'a str, ohms: f64 },
+    Capacitor { name: &'a str, a: &'a str, b: &'a str, farads: f64 },
+    Instance { name: &'a str, pins: Vec<&'a str>, cell: &'a str },
 }
 
-impl Element {
-    pub fn nodes(&self) -> Vec<&String> {
+impl<'a> Element<'a> {
+    pub fn nodes(&self) -> Vec<&'a str> {
         match self {
             Element::Resistor { a, b, .. } | Element::Capacitor { a, b, .. } => vec![a, b],
-            Element::Instance { pins, .. } => pins.iter().collect(),
+            Element::Instance { pins, .. } => pins.clone(),
         }
     }
 }
@@ -45,16 +47,16 @@ pub fn spellings(top: &Top) -> BTreeMap<String, String> {
     let mut spelling = BTreeMap::new();
     for placed in &top.elements {
         for node in placed.element.nodes() {
-            spelling.entry(key(node)).or_insert_with(|| node.clone());
+            spelling.entry(key(node)).or_insert_with(|| node.to_string());
         }
     }
     spelling
 }
 
 #[derive(Clone, Debug)]
-pub struct Placed {
+pub struct Placed<'a> {
     pub card: usize,
-    pub element: Element,
+    pub element: Element<'a>,
 }
 
 #[derive(Clone, Debug)]
@@ -74,10 +76,10 @@ pub struct Netlist {
 
 /// The cell whose route is reduced: a subcircuit, or the whole file when it
 /// holds none.
-pub struct Top {
+pub struct Top<'a> {
     pub name: Option<String>,
     pub ports: Vec<String>,
-    pub elements: Vec<Placed>,
+    pub elements: Vec<Placed<'a>>,
     /// card of `.ends`, before which the reduced route is written
     pub close: Option<usize>,
 }
@@ -87,48 +89,84 @@ pub fn key(name: &str) -> String {
 }
 
 pub fn read(path: &Path) -> Result<Netlist, String> {
-    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
-    parse(&text, &path.display().to_string())
+    let origin = path.display().to_string();
+    let file = std::fs::File::open(path).map_err(|error| format!("{origin}: {error}"))?;
+    let mut lines = Vec::new();
+    for (index, line) in BufReader::new(file).lines().enumerate() {
+        lines.push(line.map_err(|error| format!("{origin}:{}: {error}", index + 1))?);
+    }
+    from_lines(lines, &origin)
 }
 
+#[cfg(test)]
 pub fn parse(text: &str, origin: &str) -> Result<Netlist, String> {
-    let cards = logical_lines(text, origin)?;
+    from_lines(text.lines().map(str::to_string).collect(), origin)
+}
+
+fn from_lines(lines: Vec<String>, origin: &str) -> Result<Netlist, String> {
+    let mut netlist = Netlist { origin: origin.to_string(), cards: logical_lines(&lines, origin)?, lines, subckts: Vec::new() };
     let mut subckts = Vec::new();
     let mut open: Option<(usize, String, Vec<String>)> = None;
-    for (index, card) in cards.iter().enumerate() {
-        let words: Vec<&str> = card.text.split_whitespace().collect();
-        let at = |message: &str| format!("{origin}:{}: {message}: {}", card.first, card.text);
-        match key(words[0]).as_str() {
-            ".subckt" => {
-                if open.is_some() {
-                    return Err(at("nested .subckt"));
-                }
-                let name = words.get(1).ok_or_else(|| at("expected `.subckt NAME PORTS...`"))?;
-                let ports: Vec<String> = words[2..].iter().take_while(|w| !w.contains('=')).map(|w| w.to_string()).collect();
-                open = Some((index, name.to_string(), ports));
+    for index in 0..netlist.cards.len() {
+        let mut words = netlist.words(index);
+        let at = |message: &str| format!("{origin}:{}: {message}: {}", netlist.cards[index].first, netlist.text(index));
+        let word = words.next().unwrap_or("");
+        if word.eq_ignore_ascii_case(".subckt") {
+            if open.is_some() {
+                return Err(at("nested .subckt"));
             }
-            ".ends" => {
-                let (start, name, ports) = open.take().ok_or_else(|| at(".ends without .subckt"))?;
-                subckts.push(Subckt { name, ports, open: start, close: index });
-            }
-            ".end" => break,
-            _ => {}
+            let name = words.next().ok_or_else(|| at("expected `.subckt NAME PORTS...`"))?;
+            let ports: Vec<String> = words.take_while(|w| !w.contains('=')).map(str::to_string).collect();
+            open = Some((index, name.to_string(), ports));
+        } else if word.eq_ignore_ascii_case(".ends") {
+            let (start, name, ports) = open.take().ok_or_else(|| at(".ends without .subckt"))?;
+            subckts.push(Subckt { name, ports, open: start, close: index });
+        } else if word.eq_ignore_ascii_case(".end") {
+            break;
         }
     }
     if let Some((start, name, _)) = open {
-        return Err(format!("{origin}:{}: .subckt {name} has no .ends", cards[start].first));
+        return Err(format!("{origin}:{}: .subckt {name} has no .ends", netlist.cards[start].first));
     }
-    Ok(Netlist { origin: origin.to_string(), lines: text.lines().map(str::to_string).collect(), cards, subckts })
+    netlist.subckts = subckts;
+    Ok(netlist)
 }
 
 impl Netlist {
+    /// Text of a card, continuation lines joined and comments dropped; only a
+    /// card of more than one line is copied.
+    pub fn text(&self, card: usize) -> Cow<'_, str> {
+        let Card { first, last } = self.cards[card];
+        let head = body(&self.lines[first - 1]);
+        if first == last {
+            return Cow::Borrowed(head);
+        }
+        let mut text = head.to_string();
+        for line in &self.lines[first..last] {
+            if let Some(rest) = body(line).strip_prefix('+') {
+                text.push(' ');
+                text.push_str(rest.trim());
+            }
+        }
+        Cow::Owned(text)
+    }
+
+    /// Words of a card, taken from its physical lines without joining them.
+    pub fn words(&self, card: usize) -> impl Iterator<Item = &str> {
+        let Card { first, last } = self.cards[card];
+        self.lines[first - 1..last].iter().flat_map(|line| {
+            let body = body(line);
+            body.strip_prefix('+').unwrap_or(body).split_whitespace()
+        })
+    }
+
     pub fn subckt(&self, name: &str) -> Option<&Subckt> {
         self.subckts.iter().find(|s| key(&s.name) == key(name))
     }
 
     /// The named subcircuit, else the last one in the file, else the file's
     /// own elements.
-    pub fn top(&self, name: Option<&str>) -> Result<Top, String> {
+    pub fn top(&self, name: Option<&str>) -> Result<Top<'_>, String> {
         let (range, top_name, ports, close) = match name {
             Some(name) => {
                 let subckt = self.subckt(name).ok_or_else(|| format!("{}: no .subckt {name}", self.origin))?;
@@ -139,19 +177,19 @@ impl Netlist {
                 None => (0..self.cards.len(), None, Vec::new(), None),
             },
         };
-        let mut elements = Vec::new();
+        let mut elements = Vec::with_capacity(range.len());
         for index in range {
-            let card = &self.cards[index];
-            let at = |message: String| format!("{}:{}: {message}: {}", self.origin, card.first, card.text);
-            let word = card.text.split_whitespace().next().unwrap_or("");
+            let words: Vec<&str> = self.words(index).collect();
+            let at = |message: String| format!("{}:{}: {message}: {}", self.origin, self.cards[index].first, self.text(index));
+            let word = words.first().copied().unwrap_or("");
             let first = word.chars().next().unwrap_or(' ').to_ascii_lowercase();
             let element = match first {
                 '.' => match key(word).as_str() {
                     ".end" => break,
                     _ => return Err(at(format!("unsupported card {word} in the cell that is reduced"))),
                 },
-                'r' | 'c' => two_terminal(&card.text, first).map_err(at)?,
-                'x' => instance(&card.text).map_err(at)?,
+                'r' | 'c' => two_terminal(&words, first).map_err(at)?,
+                'x' => instance(&words).map_err(at)?,
                 _ => return Err(at(format!("unsupported element {word}; the cell that is reduced may hold R, C and X lines"))),
             };
             elements.push(Placed { card: index, element });
@@ -177,13 +215,12 @@ impl Netlist {
             return Err(format!("{}:{line}: {instance_name} has {} pins, {cell} has {} ports", self.origin, pins.len(), subckt.ports.len()));
         }
         let index = subckt.ports.iter().position(|p| key(p) == key(pin_name)).ok_or_else(|| format!("{}: cell {cell} has no pin {pin_name}", self.origin))?;
-        Ok(pins[index].clone())
+        Ok(pins[index].to_string())
     }
 }
 
-fn two_terminal(text: &str, letter: char) -> Result<Element, String> {
-    let words: Vec<&str> = text.split_whitespace().collect();
-    let [name, a, b, value, rest @ ..] = words.as_slice() else {
+fn two_terminal<'a>(words: &[&'a str], letter: char) -> Result<Element<'a>, String> {
+    let &[name, a, b, value, ref rest @ ..] = words else {
         return Err("expected `NAME NODE NODE VALUE`".into());
     };
     if rest.iter().any(|w| !w.contains('=')) || [a, b].iter().any(|n| n.contains('=')) {
@@ -197,42 +234,46 @@ fn two_terminal(text: &str, letter: char) -> Result<Element, String> {
         if value <= 0.0 {
             return Err(format!("resistor {name} is not positive"));
         }
-        Ok(Element::Resistor { name: name.to_string(), a: a.to_string(), b: b.to_string(), ohms: value })
+        Ok(Element::Resistor { name, a, b, ohms: value })
     } else {
-        Ok(Element::Capacitor { name: name.to_string(), a: a.to_string(), b: b.to_string(), farads: value })
+        Ok(Element::Capacitor { name, a, b, farads: value })
     }
 }
 
-fn instance(text: &str) -> Result<Element, String> {
-    let words: Vec<&str> = text.split_whitespace().collect();
-    let plain: Vec<&str> = words.iter().copied().take_while(|w| !w.contains('=')).collect();
-    if plain.len() < 3 || words[plain.len()..].iter().any(|w| !w.contains('=')) {
+fn instance<'a>(words: &[&'a str]) -> Result<Element<'a>, String> {
+    let plain = words.iter().take_while(|w| !w.contains('=')).count();
+    if plain < 3 || words[plain..].iter().any(|w| !w.contains('=')) {
         return Err("expected `XNAME PINS... CELL [PARAMETERS]`".into());
     }
-    Ok(Element::Instance { name: plain[0].to_string(), pins: plain[1..plain.len() - 1].iter().map(|p| p.to_string()).collect(), cell: plain[plain.len() - 1].to_string() })
+    Ok(Element::Instance { name: words[0], pins: words[1..plain - 1].to_vec(), cell: words[plain - 1] })
 }
 
-/// Joins continuation lines and drops comments; numbers are those of the
-/// physical lines.
-fn logical_lines(text: &str, origin: &str) -> Result<Vec<Card>, String> {
+/// Cards of the physical lines; continuation lines extend the card before
+/// them.
+fn logical_lines(lines: &[String], origin: &str) -> Result<Vec<Card>, String> {
     let mut cards: Vec<Card> = Vec::new();
-    for (index, raw) in text.lines().enumerate() {
-        let body = strip_inline_comment(raw).trim();
-        if body.is_empty() || body.starts_with('*') {
+    for (index, raw) in lines.iter().enumerate() {
+        let body = body(raw);
+        if body.is_empty() {
             continue;
         }
-        if let Some(rest) = body.strip_prefix('+') {
+        if body.starts_with('+') {
             let Some(last) = cards.last_mut() else {
                 return Err(format!("{origin}:{}: continuation with no line before it: {body}", index + 1));
             };
-            last.text.push(' ');
-            last.text.push_str(rest.trim());
             last.last = index + 1;
             continue;
         }
-        cards.push(Card { first: index + 1, last: index + 1, text: body.to_string() });
+        cards.push(Card { first: index + 1, last: index + 1 });
     }
     Ok(cards)
+}
+
+/// A physical line without its comment and surrounding white space; empty
+/// for a comment line.
+fn body(line: &str) -> &str {
+    let body = strip_inline_comment(line).trim();
+    if body.starts_with('*') { "" } else { body }
 }
 
 // as in ngspice, `$` and `;` open a comment only at the start of a line or
@@ -307,22 +348,80 @@ pub fn extresist_node(name: &str) -> bool {
     name.rsplit_once(".n").is_some_and(|(stem, digits)| !stem.is_empty() && !digits.is_empty() && digits.chars().all(|c| c.is_ascii_digit()))
 }
 
+/// Every node of a cell by key with its first spelling, and the groups that
+/// resistors join them into.
+struct Nodes<'a> {
+    index: HashMap<String, usize>,
+    spelling: Vec<&'a str>,
+    parent: Vec<usize>,
+}
+
+impl<'a> Nodes<'a> {
+    fn new(top: &Top<'a>) -> Self {
+        let mut index = HashMap::new();
+        let mut spelling = Vec::new();
+        for placed in &top.elements {
+            for node in placed.element.nodes() {
+                index.entry(key(node)).or_insert_with(|| {
+                    spelling.push(node);
+                    spelling.len() - 1
+                });
+            }
+        }
+        let parent = (0..spelling.len()).collect();
+        Nodes { index, spelling, parent }
+    }
+
+    fn id(&self, name: &str) -> Option<usize> {
+        self.index.get(&key(name)).copied()
+    }
+
+    fn spelled(&self, name: &str) -> &'a str {
+        self.spelling[self.index[&key(name)]]
+    }
+
+    fn root(&mut self, mut node: usize) -> usize {
+        while self.parent[node] != node {
+            self.parent[node] = self.parent[self.parent[node]];
+            node = self.parent[node];
+        }
+        node
+    }
+
+    fn join(&mut self, a: &str, b: &str) {
+        let (Some(a), Some(b)) = (self.id(a), self.id(b)) else {
+            return;
+        };
+        let (x, y) = (self.root(a), self.root(b));
+        self.parent[x.max(y)] = x.min(y);
+    }
+
+    /// Keys of the nodes in the group of `name`.
+    fn group(&mut self, name: &str) -> BTreeSet<String> {
+        let Some(id) = self.id(name) else {
+            return BTreeSet::from([key(name)]);
+        };
+        let root = self.root(id);
+        let mut members = BTreeSet::new();
+        for node in 0..self.parent.len() {
+            if self.root(node) == root {
+                members.insert(key(self.spelling[node]));
+            }
+        }
+        members
+    }
+}
+
 pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: bool) -> Result<Route, String> {
     let origin = &netlist.origin;
     let line = |card: usize| netlist.cards[card].first;
     let mut hazards = Vec::new();
 
-    let spelling = spellings(top);
-    let mut instance_pins: BTreeSet<String> = BTreeSet::new();
-    for placed in &top.elements {
-        if let Element::Instance { pins, .. } = &placed.element {
-            instance_pins.extend(pins.iter().map(|p| key(p)));
-        }
-    }
+    let mut nodes = Nodes::new(top);
 
     // ports
     for port in &top.ports {
-        if !spelling.contains_key(&key(port)) {
+        if nodes.id(port).is_none() {
             return Err(format!("{origin}: port {port} of {} is reached by no element; ngspice would read it without a word", top.name.as_deref().unwrap_or("the file")));
         }
     }
@@ -352,7 +451,7 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
         if name == "0" || is_supply(name, terminals) {
             return Err(format!("{origin}: {role} {name} is a ground or supply node"));
         }
-        if !spelling.contains_key(name) {
+        if nodes.id(name).is_none() {
             return Err(format!("{origin}: {role} {name} does not occur in the cell that is reduced"));
         }
     }
@@ -366,15 +465,6 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
     }
 
     // nets: groups of resistors
-    let mut parent: BTreeMap<String, String> = BTreeMap::new();
-    fn root(parent: &mut BTreeMap<String, String>, node: &str) -> String {
-        let mut current = node.to_string();
-        while let Some(up) = parent.get(&current).filter(|up| **up != current).cloned() {
-            current = up;
-        }
-        parent.insert(node.to_string(), current.clone());
-        current
-    }
     for placed in &top.elements {
         if let Element::Resistor { name, a, b, .. } = &placed.element {
             if key(a) == key(b) {
@@ -385,20 +475,10 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
             if [a, b].iter().any(|node| key(node) == "0" || is_supply(node, terminals)) {
                 continue;
             }
-            for node in [a, b] {
-                parent.entry(key(node)).or_insert_with(|| key(node));
-            }
-            let (x, y) = (root(&mut parent, &key(a)), root(&mut parent, &key(b)));
-            if x != y {
-                let (low, high) = if x < y { (x, y) } else { (y, x) };
-                parent.insert(high, low);
-            }
+            nodes.join(a, b);
         }
     }
-    let group = root(&mut parent, &driver);
-    let nodes: Vec<String> = parent.keys().cloned().collect();
-    let members: BTreeSet<String> = nodes.into_iter().filter(|n| root(&mut parent, n) == group).collect();
-    let members = if members.is_empty() { BTreeSet::from([driver.clone()]) } else { members };
+    let members = nodes.group(&driver);
     for far in &far_ends {
         if !members.contains(far) {
             return Err(format!("{origin}: far end {far} is not joined to driver {driver} by resistors"));
@@ -407,10 +487,10 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
 
     // network
     let mut network = Network::default();
-    let route_net = network.add_net(top.name.as_deref().unwrap_or(&spelling[&driver]));
+    let route_net = network.add_net(top.name.as_deref().unwrap_or(nodes.spelled(&driver)));
     let mut ids: BTreeMap<String, NodeId> = BTreeMap::new();
     for member in &members {
-        ids.insert(member.clone(), network.add_node(route_net, &spelling[member]));
+        ids.insert(member.clone(), network.add_node(route_net, nodes.spelled(member)));
     }
     network.nets[route_net].driver = ids[&driver];
     network.nets[route_net].far_ends = far_ends.iter().map(|f| ids[f]).collect();
@@ -430,7 +510,7 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
                     continue;
                 }
                 network.resistor(ids[&ka], ids[&kb], *ohms);
-                parallel.entry((ka.clone().min(kb.clone()), ka.max(kb))).or_default().push((name.clone(), *ohms, line(placed.card)));
+                parallel.entry((ka.clone().min(kb.clone()), ka.max(kb))).or_default().push((name.to_string(), *ohms, line(placed.card)));
             }
             Element::Capacitor { name, a, b, farads } => {
                 let (ka, kb) = (key(a), key(b));
@@ -451,8 +531,8 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
                     continue;
                 }
                 if !ids.contains_key(&other) {
-                    let net = network.add_net(&spelling[&other]);
-                    let node = network.add_node(net, &spelling[&other]);
+                    let net = network.add_net(nodes.spelled(&other));
+                    let node = network.add_node(net, nodes.spelled(&other));
                     network.nets[net].driver = node;
                     ids.insert(other.clone(), node);
                 }
@@ -463,6 +543,12 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
     }
 
     // parallel groups at an instance pin
+    let mut instance_pins: BTreeSet<String> = BTreeSet::new();
+    for placed in &top.elements {
+        if let Element::Instance { pins, .. } = &placed.element {
+            instance_pins.extend(pins.iter().map(|p| key(p)).filter(|p| members.contains(p)));
+        }
+    }
     for ((a, b), group) in &parallel {
         if group.len() > 1 && (instance_pins.contains(a) || instance_pins.contains(b)) {
             let list: Vec<String> = group.iter().map(|(name, ohms, at)| format!("{name} {ohms} ohm (line {at})")).collect();
@@ -471,8 +557,8 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
                 "{origin}:{}: {} resistors in parallel join instance pin node {} and {}: {}, {:.4} ohm together; ext2spice may have given the pin and the port one name",
                 group[0].2,
                 group.len(),
-                spelling[if instance_pins.contains(a) { a } else { b }],
-                spelling[if instance_pins.contains(a) { b } else { a }],
+                nodes.spelled(if instance_pins.contains(a) { a } else { b }),
+                nodes.spelled(if instance_pins.contains(a) { b } else { a }),
                 list.join(", "),
                 1.0 / conductance
             ));
@@ -486,21 +572,13 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
 /// Ground and coupling capacitance of the netlist net that holds `node`:
 /// capacitors to 0 and to supply nodes are ground, the rest coupling.
 pub fn totals(top: &Top, node: &str, terminals: &Terminals) -> (f64, f64) {
-    let mut members = BTreeSet::from([key(node)]);
-    loop {
-        let before = members.len();
-        for placed in &top.elements {
-            if let Element::Resistor { a, b, .. } = &placed.element {
-                if members.contains(&key(a)) || members.contains(&key(b)) {
-                    members.insert(key(a));
-                    members.insert(key(b));
-                }
-            }
-        }
-        if members.len() == before {
-            break;
+    let mut nodes = Nodes::new(top);
+    for placed in &top.elements {
+        if let Element::Resistor { a, b, .. } = &placed.element {
+            nodes.join(a, b);
         }
     }
+    let members = nodes.group(node);
     let (mut ground, mut coupling) = (0.0, 0.0);
     for placed in &top.elements {
         if let Element::Capacitor { a, b, farads, .. } = &placed.element {
@@ -509,7 +587,7 @@ pub fn totals(top: &Top, node: &str, terminals: &Terminals) -> (f64, f64) {
                 (false, true) => a,
                 _ => continue,
             };
-            if other == "0" || is_supply(other, terminals) {
+            if *other == "0" || is_supply(other, terminals) {
                 ground += farads;
             } else {
                 coupling += farads;
@@ -519,15 +597,18 @@ pub fn totals(top: &Top, node: &str, terminals: &Terminals) -> (f64, f64) {
     (ground, coupling)
 }
 
-/// Text of the netlist with the route's cards replaced by `reduced`, pins
-/// renamed on the cards given, and the hazards as comments at the top.
-pub fn write(netlist: &Netlist, top: &Top, route: &Route, reduced: &Network, renamed: &BTreeMap<usize, String>, header: &[String]) -> Result<String, String> {
+/// The netlist with the route's cards replaced by `reduced`, pins renamed on
+/// the cards given, and the hazards as comments at the top.
+pub fn write(netlist: &Netlist, top: &Top, route: &Route, reduced: &Network, renamed: &BTreeMap<usize, String>, header: &[String], out: &mut dyn Write) -> std::io::Result<()> {
+    // only names of the form Rred1 and Cred1 can clash with the new ones
     let mut used: BTreeSet<String> = top
         .elements
         .iter()
         .map(|p| match &p.element {
-            Element::Resistor { name, .. } | Element::Capacitor { name, .. } | Element::Instance { name, .. } => key(name),
+            Element::Resistor { name, .. } | Element::Capacitor { name, .. } | Element::Instance { name, .. } => name,
         })
+        .filter(|name| name.get(..4).is_some_and(|prefix| prefix.eq_ignore_ascii_case("rred") || prefix.eq_ignore_ascii_case("cred")))
+        .map(|name| key(name))
         .collect();
     let mut fresh = |prefix: &str, count: &mut usize| loop {
         *count += 1;
@@ -558,30 +639,27 @@ pub fn write(netlist: &Netlist, top: &Top, route: &Route, reduced: &Network, ren
     }
     let insert_at = match top.close {
         Some(card) => netlist.cards[card].first,
-        None => netlist.cards.iter().find(|c| key(&c.text) == ".end").map(|c| c.first).unwrap_or(netlist.lines.len() + 1),
+        None => (0..netlist.cards.len()).find(|&c| netlist.text(c).eq_ignore_ascii_case(".end")).map(|c| netlist.cards[c].first).unwrap_or(netlist.lines.len() + 1),
     };
 
-    let mut text = String::new();
     for line in header {
-        text.push_str(&format!("* {line}\n"));
+        writeln!(out, "* {line}")?;
     }
     for (index, line) in netlist.lines.iter().enumerate() {
         let number = index + 1;
         if number == insert_at {
-            text.push_str(&body);
+            out.write_all(body.as_bytes())?;
         }
         if let Some(new) = replace.get(&number) {
-            text.push_str(new);
-            text.push('\n');
+            writeln!(out, "{new}")?;
         } else if !skip.contains(&number) {
-            text.push_str(line);
-            text.push('\n');
+            writeln!(out, "{line}")?;
         }
     }
     if insert_at > netlist.lines.len() {
-        text.push_str(&body);
+        out.write_all(body.as_bytes())?;
     }
-    Ok(text)
+    Ok(())
 }
 
 #[cfg(test)]
@@ -661,6 +739,47 @@ mod tests {
     fn nonpositive_resistor_fails() {
         let error = read_route("R1 a b 0\n", "a", &["b"]).err().unwrap();
         assert!(error.starts_with("route.spice:1:") && error.contains("R1"), "{error}");
+    }
+
+    #[test]
+    fn card_text_is_joined_on_demand() {
+        let netlist = parse("R1 a b\n* note\n\n+ 1k $ wire\nC1 b 0 1f ; load\n", "route.spice").unwrap();
+        assert_eq!((netlist.cards[0].first, netlist.cards[0].last), (1, 4));
+        assert_eq!(netlist.text(0), "R1 a b 1k");
+        assert!(matches!(netlist.text(1), Cow::Borrowed("C1 b 0 1f")));
+    }
+
+    #[test]
+    fn unreadable_line_names_file_and_line() {
+        let path = std::env::temp_dir().join(format!("oxbow-netlist-{}.spice", std::process::id()));
+        std::fs::write(&path, b"R1 a b 1\nC1 b 0 \xff\n").unwrap();
+        let error = read(&path).err().unwrap();
+        std::fs::remove_file(&path).ok();
+        assert!(error.starts_with(&format!("{}:2:", path.display())), "{error}");
+    }
+
+    #[test]
+    fn totals_follow_resistors_in_any_order() {
+        let text = "C1 a 0 1f\nC2 d VGND 2f\nC3 c x 4f\nR3 c d 1\nR2 b c 1\nR1 a b 1\nC4 x 0 8f\n";
+        let netlist = parse(text, "route.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        for node in ["a", "D"] {
+            let (ground, coupling) = totals(&top, node, &terminals("a", &["d"]));
+            assert!(close(ground, 3e-15) && close(coupling, 4e-15), "{node}: {ground} {coupling}");
+        }
+    }
+
+    #[test]
+    fn new_names_skip_those_in_use() {
+        let text = "R1 a b 1\nRred1 b c 1\nC1 c 0 1f\nCRED1 x 0 1f\n";
+        let netlist = parse(text, "route.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let route = route(&netlist, &top, &terminals("a", &["c"]), false).unwrap();
+        let reduced = crate::ticer::reduce(&route.network, 1.0).network;
+        let mut written = Vec::new();
+        write(&netlist, &top, &route, &reduced, &BTreeMap::new(), &[], &mut written).unwrap();
+        let written = String::from_utf8(written).unwrap();
+        assert!(written.starts_with("CRED1 x 0 1f\nRred2 a c ") && written.contains("\nCred2 c 0 "), "{written}");
     }
 
     #[test]
@@ -770,7 +889,9 @@ mod tests {
         let top = netlist.top(None).unwrap();
         let route = route(&netlist, &top, &terminals("n1", &["OUT"]), false).unwrap();
         let reduced = crate::ticer::reduce(&route.network, 1.0).network;
-        let written = write(&netlist, &top, &route, &reduced, &BTreeMap::new(), &["note".to_string()]).unwrap();
+        let mut written = Vec::new();
+        write(&netlist, &top, &route, &reduced, &BTreeMap::new(), &["note".to_string()], &mut written).unwrap();
+        let written = String::from_utf8(written).unwrap();
         let lines: Vec<&str> = written.lines().collect();
         assert_eq!(lines[0], "* note");
         assert_eq!(lines[1], "* kept comment");
@@ -785,5 +906,84 @@ mod tests {
         let reread = super::route(&again, &again.top(None).unwrap(), &terminals("n1", &["OUT"]), false).unwrap();
         assert!(close(reread.network.dc_resistance(reread.network.nets[0].driver, reread.network.nets[0].far_ends[0]).unwrap(), 20.0));
         assert!(close(reread.network.total_capacitance(0), 2e-15));
+    }
+
+    const ROUTE_NODES: usize = 2000;
+    const NET_NODES: usize = 20;
+
+    /// A flat cell of `elements` resistors and capacitors and `instances`
+    /// transistors. The route runs from route_0 to route_1999, and every other
+    /// net has twenty nodes and couples to the net before it.
+    fn flat_netlist(out: &mut dyn Write, elements: usize, instances: usize) -> std::io::Result<()> {
+        let ohms = |k: usize| 0.2 + 0.01 * (k % 37) as f64;
+        let femto = |k: usize| 0.05 + 0.003 * (k % 53) as f64;
+        let route_elements = 2 * ROUTE_NODES - 1 + ROUTE_NODES.div_ceil(8);
+        let per_net = 2 * NET_NODES - 1 + 4;
+        let nets = (elements - route_elements) / per_net;
+        let spare = (elements - route_elements) % per_net;
+        let last = NET_NODES - 1;
+        writeln!(out, "* flat benchmark cell, {elements} resistors and capacitors, {instances} transistors")?;
+
+        // transistors
+        for i in 0..instances {
+            let drain = if i < 2 { "route_0".to_string() } else { format!("net{}_0", i % nets) };
+            let gate = if i == 2 { format!("route_{}", ROUTE_NODES - 1) } else { format!("net{}_{last}", (7 * i + 3) % nets) };
+            if i % 2 == 0 {
+                writeln!(out, "XM{i} {drain} {gate} VGND VGND sky130_fd_pr__nfet_01v8\n+ w=0.65 l=0.15")?;
+            } else {
+                writeln!(out, "XM{i} {drain} {gate} VPWR VPWR sky130_fd_pr__pfet_01v8_hvt\n+ w=1 l=0.15")?;
+            }
+        }
+
+        // other nets around the route
+        let net = |out: &mut dyn Write, n: usize| -> std::io::Result<()> {
+            for k in 0..last {
+                writeln!(out, "Rnet{n}_{k} net{n}_{k} net{n}_{} {:.3}", k + 1, ohms(n + k))?;
+            }
+            for k in 0..NET_NODES {
+                writeln!(out, "Cnet{n}_{k} net{n}_{k} 0 {:.3}f", femto(n + k))?;
+            }
+            let previous = (n + nets - 1) % nets;
+            for k in (0..NET_NODES).step_by(NET_NODES / 4) {
+                writeln!(out, "Cnet{n}_x{k} net{n}_{k} net{previous}_{k} {:.3}f", femto(n + k) / 4.0)?;
+            }
+            Ok(())
+        };
+        for n in 0..nets / 2 {
+            net(out, n)?;
+        }
+        for k in 0..ROUTE_NODES - 1 {
+            writeln!(out, "Rroute{k} route_{k} route_{} {:.3}", k + 1, ohms(k))?;
+        }
+        for k in 0..ROUTE_NODES {
+            writeln!(out, "Croute{k} route_{k} 0 {:.3}f", femto(k))?;
+        }
+        for k in (0..ROUTE_NODES).step_by(8) {
+            writeln!(out, "Croute_x{k} route_{k} net{}_{} {:.3}f", k / 8 % nets, k % NET_NODES, femto(k) / 4.0)?;
+        }
+        for n in nets / 2..nets {
+            net(out, n)?;
+        }
+        for k in 0..spare {
+            writeln!(out, "Cspare{k} net{k}_10 net{}_10 0.010f", (k + 1) % nets)?;
+        }
+        writeln!(out, ".end")
+    }
+
+    // run with cargo test --release --locked write_large_netlist -- --ignored
+    #[test]
+    #[ignore]
+    fn write_large_netlist() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/bench");
+        std::fs::create_dir_all(&folder).unwrap();
+        for elements in [25_000, 50_000, 100_000, 200_000, 400_000] {
+            let path = folder.join(format!("flat_{elements}.spice"));
+            crate::output::write_streamed(&path, |out| flat_netlist(out, elements, elements / 20)).unwrap();
+            let netlist = read(&path).unwrap();
+            let top = netlist.top(None).unwrap();
+            let count = |keep: fn(&Element) -> bool| top.elements.iter().filter(|p| keep(&p.element)).count();
+            assert_eq!(count(|e| !matches!(e, Element::Instance { .. })), elements);
+            assert_eq!(count(|e| matches!(e, Element::Instance { .. })), elements / 20);
+        }
     }
 }

@@ -1,7 +1,14 @@
+use std::io::{BufWriter, Write};
 use std::path::Path;
 
 /// Write to a temporary name beside the target and rename it into place.
 pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
+    write_streamed(path, |out| out.write_all(text.as_bytes()))
+}
+
+/// Stream through `fill` to a temporary name beside the target and rename it
+/// into place; on any error the temporary file is removed.
+pub fn write_streamed(path: &Path, fill: impl FnOnce(&mut dyn Write) -> std::io::Result<()>) -> Result<(), String> {
     if let Some(parent) = path.parent() {
         if !parent.as_os_str().is_empty() {
             std::fs::create_dir_all(parent).map_err(|e| format!("{}: {e}", parent.display()))?;
@@ -9,6 +16,37 @@ pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
     }
     let name = path.file_name().ok_or_else(|| format!("{}: no file name", path.display()))?.to_string_lossy();
     let temporary = path.with_file_name(format!(".{name}.{}.tmp", std::process::id()));
-    std::fs::write(&temporary, text).map_err(|e| format!("{}: {e}", temporary.display()))?;
-    std::fs::rename(&temporary, path).map_err(|e| format!("{}: {e}", path.display()))
+    let written = std::fs::File::create(&temporary).and_then(|file| {
+        let mut out = BufWriter::new(file);
+        fill(&mut out)?;
+        out.into_inner().map_err(|e| e.into_error())?;
+        Ok(())
+    });
+    let renamed = written.map_err(|e| format!("{}: {e}", temporary.display())).and_then(|()| std::fs::rename(&temporary, path).map_err(|e| format!("{}: {e}", path.display())));
+    if renamed.is_err() {
+        std::fs::remove_file(&temporary).ok();
+    }
+    renamed
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn failed_write_keeps_the_old_file_and_leaves_no_temporary() {
+        let folder = std::env::temp_dir().join(format!("oxbow-output-{}", std::process::id()));
+        let path = folder.join("out.spice");
+        write_streamed(&path, |out| out.write_all(b"R1 a b 1\n")).unwrap();
+        let error = write_streamed(&path, |out| {
+            out.write_all(b"R1 a b 2\n")?;
+            Err(std::io::Error::other("disk full"))
+        })
+        .unwrap_err();
+        assert!(error.contains(".out.spice.") && error.contains("disk full"), "{error}");
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "R1 a b 1\n");
+        let names: Vec<_> = std::fs::read_dir(&folder).unwrap().map(|e| e.unwrap().file_name()).collect();
+        assert_eq!(names, ["out.spice"]);
+        std::fs::remove_dir_all(&folder).ok();
+    }
 }

@@ -173,8 +173,7 @@ pub fn reduce(request: &Request) -> Result<bool, String> {
     }
     hazards.iter_mut().for_each(|h| *h = format!("hazard: {h}"));
     header.extend(hazards);
-    let text = netlist::write(&netlist, &top, &route, &reduction.network, &renamed, &header)?;
-    output::write_atomic(&request.output, &text)?;
+    output::write_streamed(&request.output, |out| netlist::write(&netlist, &top, &route, &reduction.network, &renamed, &header, out))?;
     Ok(true)
 }
 
@@ -206,7 +205,7 @@ fn replace_pin(netlist: &netlist::Netlist, top: &Top, card: usize, pin: &str, no
     };
     let subckt = netlist.subckt(cell).ok_or_else(|| format!("cell {cell} is not defined"))?;
     let index = subckt.ports.iter().position(|p| netlist::key(p) == netlist::key(pin_name)).ok_or_else(|| format!("cell {cell} has no pin {pin_name}"))?;
-    let mut words: Vec<String> = netlist.cards[card].text.split_whitespace().map(str::to_string).collect();
+    let mut words: Vec<String> = netlist.text(card).split_whitespace().map(str::to_string).collect();
     debug_assert_eq!(&words[0], name);
     if words.len() < pins.len() + 2 {
         return Err(format!("instance {name} is shorter than its pins"));
@@ -233,7 +232,7 @@ pub fn compare_totals(hazards: &mut Vec<String>, origin: &str, net: &str, netlis
 
 fn extresist_node(netlist: &netlist::Netlist, top: &Top) -> Option<(usize, String)> {
     top.elements.iter().find_map(|placed| {
-        placed.element.nodes().into_iter().find(|n| netlist::extresist_node(n)).map(|n| (netlist.cards[placed.card].first, n.clone()))
+        placed.element.nodes().into_iter().find(|n| netlist::extresist_node(n)).map(|n| (netlist.cards[placed.card].first, n.to_string()))
     })
 }
 
