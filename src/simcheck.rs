@@ -117,7 +117,7 @@ fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, win
     let deck_input;
     match form {
         Form::Flat => {
-            let mut nodes: Vec<&String> = top.ports.iter().collect();
+            let mut nodes: Vec<&str> = top.ports.iter().map(|p| p.as_ref()).collect();
             for placed in &top.elements {
                 nodes.extend(placed.element.nodes());
             }

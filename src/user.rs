@@ -191,8 +191,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     }
     hazards.iter_mut().for_each(|h| *h = format!("hazard: {h}"));
     header.extend(hazards);
-    let text = netlist::write(&netlist, &top, &route, &reduction.network, &renamed, &header)?;
-    output::write_atomic(&request.output, &text)?;
+    output::write_streamed(&request.output, |out| netlist::write(&netlist, &top, &route, &reduction.network, &renamed, &header, out))?;
     let Some(stimulus) = &request.check else {
         return Ok((true, None));
     };
@@ -200,8 +199,8 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     // unreduced netlist, with the route as the reduction saw it
     let root = simcheck::root("check")?;
     let unreduced = root.join("unreduced.spice");
-    let text = netlist::write(&netlist, &top, &route, network, &renamed, &[format!("unreduced route of {}, written by oxbow-reduce reduce --check", request.netlist.display())])?;
-    output::write_atomic(&unreduced, &text)?;
+    let header = [format!("unreduced route of {}, written by oxbow-reduce reduce --check", request.netlist.display())];
+    output::write_streamed(&unreduced, |out| netlist::write(&netlist, &top, &route, network, &renamed, &header, out))?;
 
     let load = stimulus.load_ff * 1e-15;
     let loads: Vec<(usize, f64)> = network.nets[0].far_ends.iter().map(|&far| (far, load)).collect();
@@ -262,7 +261,7 @@ fn replace_pin(netlist: &netlist::Netlist, top: &Top, card: usize, pin: &str, no
     };
     let subckt = netlist.subckt(cell).ok_or_else(|| format!("cell {cell} is not defined"))?;
     let index = subckt.ports.iter().position(|p| netlist::key(p) == netlist::key(pin_name)).ok_or_else(|| format!("cell {cell} has no pin {pin_name}"))?;
-    let mut words: Vec<String> = netlist.cards[card].text.split_whitespace().map(str::to_string).collect();
+    let mut words: Vec<String> = netlist.text(card).split_whitespace().map(str::to_string).collect();
     debug_assert_eq!(&words[0], name);
     if words.len() < pins.len() + 2 {
         return Err(format!("instance {name} is shorter than its pins"));
@@ -289,7 +288,7 @@ pub fn compare_totals(hazards: &mut Vec<String>, origin: &str, net: &str, netlis
 
 fn extresist_node(netlist: &netlist::Netlist, top: &Top) -> Option<(usize, String)> {
     top.elements.iter().find_map(|placed| {
-        placed.element.nodes().into_iter().find(|n| netlist::extresist_node(n)).map(|n| (netlist.cards[placed.card].first, n.clone()))
+        placed.element.nodes().into_iter().find(|n| netlist::extresist_node(n)).map(|n| (netlist.cards[placed.card].first, n.to_string()))
     })
 }
 
