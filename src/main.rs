@@ -293,4 +293,17 @@ mod tests {
             assert!(reduce_threshold(threshold_ps, None).is_err(), "{value}");
         }
     }
+
+    #[test]
+    fn check_stimulus_is_validated() {
+        assert!(stimulus("tt".into(), "Xdrv0:A".into(), 50.0, 10.0).is_ok());
+        assert!(stimulus("tt".into(), "Xdrv0:A".into(), 50.0, 0.0).is_ok());
+        assert!(stimulus("nokit".into(), "Xdrv0:A".into(), 50.0, 10.0).unwrap_err().contains("nokit"));
+        for slew in [0.0, -1.0, f64::NAN, f64::INFINITY] {
+            assert!(stimulus("tt".into(), "Xdrv0:A".into(), slew, 10.0).unwrap_err().contains("--input-slew-ps"), "{slew}");
+        }
+        assert!(stimulus("tt".into(), "Xdrv0:A".into(), 50.0, -0.1).unwrap_err().contains("--load-ff"));
+        assert!(stimulus("tt".into(), "A".into(), 50.0, 10.0).unwrap_err().contains("INSTANCE:PIN"));
+    }
+
 }
