@@ -2,8 +2,8 @@ Design review
 =============
 
 Rows R1 to R11 answer the findings recorded against the plan before design
-work, rows R12 to R14 those of the second round on the user's own netlists,
-and rows S1 to S3 answer three cases read off the plan and the
+work, rows R12 to R15 those of the second round on the user's own netlists
+and the moments, and rows S1 to S3 answer three cases read off the plan and the
 specification afterwards. Each row gives the failing case, its severity, what
 the design does about it, and the test or run that covers it. A part that is not built yet names its row of signoff/pending.
 
@@ -255,3 +255,36 @@ design as it stands after the ladder step.
        substrate_not_a_port.spice as ext2spice wrote it, ``reduce --check
        tt`` read 180.2 ps flat and 164.2 ps as an instance (far-end rise,
        buf_8, 50 ps input, 10 fF).
+   * - R15
+     - Moments that ground every quiet neighbour describe another circuit
+       than the decks, which hold each neighbour at its driver port and let
+       its far end move: on a 2 mm line between two neighbours D2M read
+       189.7 ps grounded against 169.4 ps held, and the ideal step in
+       ngspice 160.7 ps held.
+     - high
+     - The moments module holds each neighbour's driver node at 0 V and
+       keeps its other nodes as unknowns coupled through its resistors, with
+       the far-end load in the network and the victim's driver as the
+       excitation. One LU factorisation of the group's conductance matrix
+       serves four solves, y1 to y3 come from the current into the driver
+       node and m1 and m2 are taken at each far end. Refinement, the
+       simulation window and ``reduce --check`` use it, and the report gives
+       Elmore and D2M of the reference and the reduced network beside the
+       ngspice wire delay, not gated. The boundary does not move m1, since
+       the DC solution is the same either way; it enters at m2. With the
+       neighbours held, D2M reads 1.9% to 4.2% above the ideal step in
+       ngspice on the four bus cases at 8 sections (bus_m1_s014_l1000:
+       68.72 ps against 66.39 ps). The OpenSTA half of the finding waits on
+       ``scope:sta:opensta``.
+     - Unit tests ``y1_is_the_total_capacitance_with_the_load``,
+       ``uniform_ladder_elmore_is_the_closed_form_sum`` (1, 8 and 32
+       sections), ``one_pi_section_by_hand`` (y1 to y3, m1, m2, D2M),
+       ``capacitor_to_the_nets_own_driver_node``,
+       ``held_neighbour_by_hand_against_grounded``,
+       ``ladder_d2m_agrees_with_ngspice_step`` (ladder_m1_l2000 at 32
+       sections: 116.24 ps against 115.97 ps),
+       ``bus_d2m_agrees_with_ngspice_step_with_neighbours_held``
+       (bus_m2_s014_l1000 at 8 sections: 71.90 ps held and 85.25 ps
+       grounded against 70.07 ps), ``unreached_node_fails_naming_net_and_node``,
+       ``cancelling_resistors_leave_a_singular_matrix``,
+       ``garbled_networks_fail``, ``net_without_capacitance_has_no_delay``.

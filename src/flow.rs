@@ -7,7 +7,8 @@ use crate::cases::{Case, CaseTable, Class, Driver};
 use crate::checks::{self, CheckResult};
 use crate::decks::{self, Edge, Setup, WireNet};
 use crate::magic::{self, PerMicron};
-use crate::network::{transfer_moments, Network};
+use crate::moments::{self, Moments};
+use crate::network::Network;
 use crate::refine::{self, Refined};
 use crate::ticer::{self, Reduction};
 use crate::{cache, extract, floating, ngspice, spice};
@@ -42,6 +43,8 @@ pub struct Prepared {
     pub extraction: Option<extract::Figures>,
     pub reduction: Reduction,
     pub checks: CheckResult,
+    /// the victim's moments, reference then reduced
+    pub moments: [Moments; 2],
 }
 
 impl Prepared {
@@ -49,6 +52,13 @@ impl Prepared {
         match kind {
             Kind::Reference => &self.refined.network,
             Kind::Reduced => &self.reduction.network,
+        }
+    }
+
+    pub fn moments(&self, kind: Kind) -> &Moments {
+        match kind {
+            Kind::Reference => &self.moments[0],
+            Kind::Reduced => &self.moments[1],
         }
     }
 }
@@ -113,7 +123,9 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, p
                 };
                 let reduction = ticer::reduce(&refined.network, threshold);
                 let checks = checks::check(&refined.network, &reduction)?;
-                Ok(Prepared { case: case.clone(), refined, extraction, reduction, checks })
+                let load = case.load_ff * 1e-15;
+                let moments = [moments::moments(&refined.network, 0, load)?, moments::moments(&reduction.network, 0, load)?];
+                Ok(Prepared { case: case.clone(), refined, extraction, reduction, checks, moments })
             })
             .collect()
     })
@@ -152,10 +164,8 @@ pub fn driver_resistance(setup: &Setup, driver: &Driver) -> Result<BTreeMap<Edge
 
 /// Wire Elmore delay plus driver resistance times total capacitance, load
 /// included.
-pub fn window_base(network: &Network, load: f64, driver_ohms: f64) -> Result<f64, String> {
-    let far = network.nets[0].far_ends[0];
-    let moments = transfer_moments(network, 0, &[(far, load)], 1)?;
-    Ok(-moments[1][far] + driver_ohms * (network.total_capacitance(0) + load))
+pub fn window_base(network: &Network, moments: &Moments, load: f64, driver_ohms: f64) -> f64 {
+    moments.slowest().elmore() + driver_ohms * (network.total_capacitance(0) + load)
 }
 
 pub fn tag(index: usize) -> String {
@@ -173,7 +183,7 @@ pub fn simulate(setup: &Setup, driver: &Driver, resistance: &BTreeMap<Edge, f64>
         routes.push('\n');
         let load = item.case.load_ff * 1e-15;
         for edge in Edge::BOTH {
-            window = window.max(10.0 * window_base(network, load, resistance[&edge])?);
+            window = window.max(10.0 * window_base(network, item.moments(kind), load, resistance[&edge]));
         }
         let name = tag(index);
         let route_nodes = spice::instance_nodes(network, &format!("drv_{name}"), &[format!("far_{name}")], &format!("quiet_{name}"), &format!("open_{name}"));

@@ -11,6 +11,7 @@ mod flow;
 mod ladder;
 mod layout;
 mod magic;
+mod moments;
 mod ngspice;
 mod netlist;
 mod network;

@@ -191,96 +191,6 @@ impl Network {
     }
 }
 
-/// Transfer moments from a held driver node to every node, far-end load
-/// included as given; moments[k][node] is m_k.
-pub fn transfer_moments(network: &Network, net: usize, load: &[(NodeId, f64)], order: usize) -> Result<Vec<Vec<f64>>, String> {
-    let driver = network.nets[net].driver;
-    let members: Vec<NodeId> = network.net_nodes(net).into_iter().filter(|&n| n != driver).collect();
-    let index: BTreeMap<NodeId, usize> = members.iter().enumerate().map(|(i, &n)| (n, i)).collect();
-    let size = members.len();
-    let mut g = DMatrix::<f64>::zeros(size, size);
-    let mut c = DMatrix::<f64>::zeros(size, size);
-
-    // conductances
-    for r in &network.resistors {
-        if network.nodes[r.a].net != net {
-            continue;
-        }
-        let conductance = 1.0 / r.ohms;
-        let ia = index.get(&r.a).copied();
-        let ib = index.get(&r.b).copied();
-        if let Some(i) = ia {
-            g[(i, i)] += conductance;
-        }
-        if let Some(j) = ib {
-            g[(j, j)] += conductance;
-        }
-        if let (Some(i), Some(j)) = (ia, ib) {
-            g[(i, j)] -= conductance;
-            g[(j, i)] -= conductance;
-        }
-    }
-
-    // capacitances, other nets grounded
-    let mut stamp = |a: Option<usize>, b: Option<usize>, farads: f64| {
-        if let Some(i) = a {
-            c[(i, i)] += farads;
-        }
-        if let Some(j) = b {
-            c[(j, j)] += farads;
-        }
-        if let (Some(i), Some(j)) = (a, b) {
-            c[(i, j)] -= farads;
-            c[(j, i)] -= farads;
-        }
-    };
-    // a capacitor to the driver moves with the driver's own m0 of 1
-    let mut to_driver = DVector::<f64>::zeros(size);
-    for cap in &network.capacitors {
-        let on_a = network.nodes[cap.a].net == net;
-        let on_b = cap.b.map(|b| network.nodes[b].net == net).unwrap_or(false);
-        if !on_a && !on_b {
-            continue;
-        }
-        let a = if on_a { index.get(&cap.a).copied() } else { None };
-        let b = if on_b { cap.b.and_then(|b| index.get(&b).copied()) } else { None };
-        stamp(a, b, cap.farads);
-        match (a, b, cap.b) {
-            (Some(i), None, Some(other)) if other == driver => to_driver[i] += cap.farads,
-            (None, Some(j), _) if cap.a == driver => to_driver[j] += cap.farads,
-            _ => {}
-        }
-    }
-    for &(node, farads) in load {
-        stamp(index.get(&node).copied(), None, farads);
-    }
-
-    let lu = g.lu();
-    let mut moments = vec![vec![1.0; network.nodes.len()]];
-    let mut previous = DVector::<f64>::from_element(size, 1.0);
-    for k in 0..order {
-        let mut rhs = -(&c * &previous);
-        if k == 0 {
-            rhs += &to_driver;
-        }
-        let next = lu.solve(&rhs).ok_or_else(|| format!("net {}: conductance matrix is singular", network.nets[net].name))?;
-        let mut full = vec![0.0; network.nodes.len()];
-        for (&node, &i) in &index {
-            full[node] = next[i];
-        }
-        moments.push(full);
-        previous = next;
-    }
-    Ok(moments)
-}
-
-/// Elmore delay and the D2M estimate at one node.
-pub fn elmore_d2m(moments: &[Vec<f64>], node: NodeId) -> (f64, f64) {
-    let m1 = moments[1][node];
-    let m2 = moments[2][node];
-    (-m1, std::f64::consts::LN_2 * m1 * m1 / m2.sqrt())
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -308,26 +218,6 @@ mod tests {
     }
 
     #[test]
-    fn single_section_elmore_is_rc() {
-        let network = chain(1, 1000.0, 100e-15);
-        let moments = transfer_moments(&network, 0, &[], 2).unwrap();
-        let (elmore, d2m) = elmore_d2m(&moments, 1);
-        assert!((elmore - 1e-10).abs() < 1e-18);
-        // one pole: m2 = (RC)^2, so D2M is RC ln 2
-        assert!((d2m - 1e-10 * std::f64::consts::LN_2).abs() < 1e-18);
-    }
-
-    #[test]
-    fn uniform_ladder_elmore_matches_hand_calculation() {
-        // n sections of r and c: Elmore at the far end is r c n (n + 1) / 2
-        let network = chain(4, 100.0, 10e-15);
-        let moments = transfer_moments(&network, 0, &[(4, 5e-15)], 2).unwrap();
-        let (elmore, _) = elmore_d2m(&moments, 4);
-        let hand = 100.0 * 10e-15 * 10.0 + 400.0 * 5e-15;
-        assert!((elmore - hand).abs() < 1e-6 * hand);
-    }
-
-    #[test]
     fn disconnected_far_end_is_named() {
         let mut network = chain(2, 10.0, 1e-15);
         let net = 0;
@@ -335,19 +225,6 @@ mod tests {
         network.nets[net].far_ends.push(lost);
         let error = network.check_connected().unwrap_err();
         assert!(error.contains("w:lost"), "{error}");
-    }
-
-    #[test]
-    fn capacitor_to_the_driver_adds_no_elmore_delay() {
-        let mut network = chain(1, 1000.0, 10e-15);
-        let (driver, far) = (network.nets[0].driver, network.nets[0].far_ends[0]);
-        network.cap(far, driver, 30e-15);
-        let moments = transfer_moments(&network, 0, &[], 2).unwrap();
-        assert!((-moments[1][far] - 1000.0 * 10e-15).abs() < 1e-24, "{}", moments[1][far]);
-        network.capacitors.last_mut().unwrap().a = driver;
-        network.capacitors.last_mut().unwrap().b = Some(far);
-        let moments = transfer_moments(&network, 0, &[], 2).unwrap();
-        assert!((-moments[1][far] - 1000.0 * 10e-15).abs() < 1e-24, "{}", moments[1][far]);
     }
 
     #[test]

@@ -3,7 +3,8 @@ use std::path::Path;
 use crate::cases::Case;
 use crate::ladder;
 use crate::magic::PerMicron;
-use crate::network::{elmore_d2m, transfer_moments, Network};
+use crate::moments::moments;
+use crate::network::Network;
 use crate::template::{load, render};
 use crate::{ngspice, spice};
 
@@ -59,9 +60,7 @@ pub fn refine_with(case: &Case, limit: usize, folder: &Path, build: impl Fn(usiz
     let mut levels: Vec<Level> = Vec::new();
     let mut sections = 8;
     while let Some(network) = build(sections)? {
-        let far = network.nets[0].far_ends[0];
-        let moments = transfer_moments(&network, 0, &[(far, load_farads)], 2)?;
-        let (_, d2m) = elmore_d2m(&moments, far);
+        let d2m = moments(&network, 0, load_farads)?.transfers[0].d2m();
         let step_delay = step_delays(case, std::slice::from_ref(&network), load_farads, &folder.join(format!("s{sections}")))?[0];
         levels.push(Level { sections, nodes: network.nodes.len(), d2m, step_delay });
         if let Some(reached) = converged(&levels) {
@@ -81,8 +80,9 @@ pub fn refine_with(case: &Case, limit: usize, folder: &Path, build: impl Fn(usiz
     ))
 }
 
-/// Far-end 50% delay of each network driven by an ideal 1 V step.
-fn step_delays(case: &Case, networks: &[Network], load_farads: f64, folder: &Path) -> Result<Vec<f64>, String> {
+/// Far-end 50% delay of each network driven by an ideal 1 V step, quiet
+/// neighbours held at their driver ports as in the decks.
+pub fn step_delays(case: &Case, networks: &[Network], load_farads: f64, folder: &Path) -> Result<Vec<f64>, String> {
     let mut routes = String::new();
     let mut instances = String::new();
     let mut saves = Vec::new();
@@ -99,9 +99,7 @@ fn step_delays(case: &Case, networks: &[Network], load_farads: f64, folder: &Pat
         saves.push(format!("v(far{index})"));
         measures.push(format!("meas tran step{index} when v(far{index})=0.5 rise=1"));
         expected.push(format!("step{index}"));
-        let far = network.nets[0].far_ends[0];
-        let moments = transfer_moments(network, 0, &[(far, load_farads)], 1)?;
-        longest = longest.max(-moments[1][far]);
+        longest = longest.max(moments(network, 0, load_farads)?.slowest().elmore());
     }
     let stop = 10.0 * longest;
     let deck = render(

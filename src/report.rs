@@ -2,7 +2,7 @@ use std::path::PathBuf;
 
 use crate::cases::CaseTable;
 use crate::decks::Setup;
-use crate::flow::{Comparison, Prepared};
+use crate::flow::{Comparison, Kind, Prepared};
 use crate::{output, spice, sweep, window};
 
 pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Comparison]) -> Vec<String> {
@@ -34,6 +34,34 @@ pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Compari
             row.delay_ratio,
             row.slew_ratio
         ));
+    }
+    for item in prepared {
+        for kind in [Kind::Reference, Kind::Reduced] {
+            let moments = item.moments(kind);
+            let [y1, y2, y3] = moments.admittance;
+            let transfers: Vec<String> = moments
+                .transfers
+                .iter()
+                .map(|t| format!("{} m1 {:e} s m2 {:e} s^2", item.network(kind).nodes[t.node].name, t.m1, t.m2))
+                .collect();
+            lines.push(format!("{} {} {}: y1 {y1:e} F, y2 {y2:e} F s, y3 {y3:e} F s^2; {}", setup.corner, item.case.name, kind.name(), transfers.join("; ")));
+        }
+        for row in comparisons.iter().filter(|row| row.case == item.case.name) {
+            let (reference, reduced) = (&item.moments(Kind::Reference).transfers[0], &item.moments(Kind::Reduced).transfers[0]);
+            lines.push(format!(
+                "{} {} {} {}: wire {:.3} ps, Elmore {:.3} ps, D2M {:.3} ps reference; wire {:.3} ps, Elmore {:.3} ps, D2M {:.3} ps reduced",
+                setup.corner,
+                row.case,
+                row.driver,
+                row.edge.name(),
+                row.reference.wire * 1e12,
+                reference.elmore() * 1e12,
+                reference.d2m() * 1e12,
+                row.reduced.wire * 1e12,
+                reduced.elmore() * 1e12,
+                reduced.d2m() * 1e12
+            ));
+        }
     }
     lines
 }
@@ -135,21 +163,27 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
                 ));
             }
         }
-        report.push_str("\nDelay is driver input to far end, wire delay driver output to far end, both at half the supply.\n\n| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Reference wire (ps) | Reduced wire (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n");
+        report.push_str("\nDelay is driver input to far end, wire delay driver output to far end, both at half the supply. Elmore and D2M are the far end's estimates from the moments of the network driven at its driver port by an ideal step, with the load and with quiet neighbours held at their driver ports as in the decks, so they are the same for every driver and edge. None of them is gated.\n\n| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio | Reference wire (ps) | Reference Elmore (ps) | Reference D2M (ps) | Reduced wire (ps) | Reduced Elmore (ps) | Reduced D2M (ps) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n");
         for row in comparisons {
+            let item = prepared.iter().find(|item| item.case.name == row.case).ok_or_else(|| format!("{} {}: no moments for case {}", setup.corner, row.driver, row.case))?;
+            let (reference, reduced) = (&item.moments(Kind::Reference).transfers[0], &item.moments(Kind::Reduced).transfers[0]);
             report.push_str(&format!(
-                "| {} | {} | {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.4} | {:.3} | {:.3} | {:.4} |\n",
+                "| {} | {} | {} | {:.3} | {:.3} | {:.4} | {:.3} | {:.3} | {:.4} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} |\n",
                 row.case,
                 row.driver,
                 row.edge.name(),
                 row.reference.delay * 1e12,
                 row.reduced.delay * 1e12,
-                row.reference.wire * 1e12,
-                row.reduced.wire * 1e12,
                 row.delay_ratio,
                 row.reference.slew * 1e12,
                 row.reduced.slew * 1e12,
-                row.slew_ratio
+                row.slew_ratio,
+                row.reference.wire * 1e12,
+                reference.elmore() * 1e12,
+                reference.d2m() * 1e12,
+                row.reduced.wire * 1e12,
+                reduced.elmore() * 1e12,
+                reduced.d2m() * 1e12
             ));
         }
         report.push('\n');

@@ -3,8 +3,9 @@ use std::path::PathBuf;
 
 use rayon::prelude::*;
 
+use crate::moments::moments;
 use crate::netlist::{self, Element, Top, Terminals};
-use crate::network::{transfer_moments, Network};
+use crate::network::Network;
 use crate::{checks, decks, output, rebuild, simcheck, ticer};
 
 pub enum DriverName {
@@ -204,9 +205,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     output::write_atomic(&unreduced, &text)?;
 
     let load = stimulus.load_ff * 1e-15;
-    let loads: Vec<(usize, f64)> = network.nets[0].far_ends.iter().map(|&far| (far, load)).collect();
-    let moments = transfer_moments(network, 0, &loads, 1)?;
-    let elmore = network.nets[0].far_ends.iter().map(|&far| -moments[1][far]).fold(0.0, f64::max);
+    let elmore = moments(network, 0, load)?.slowest().elmore();
     let bench = simcheck::Bench {
         top: request.top.as_deref(),
         far_ends: &request.far_ends,

@@ -14,7 +14,7 @@ The tests:
 
     cargo test --release --locked
 
-Both commands build everything they need. Magic and driver results are cached in build/cache by content. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes) and `report.md` (windowing study, spacing sweep, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge).
+Both commands build everything they need. Magic and driver results are cached in build/cache by content. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes) and `report.md` (windowing study, spacing sweep, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge, with the Elmore and D2M estimates beside the wire delay).
 
 A route of the user's own netlist is reduced with
 
@@ -48,6 +48,7 @@ With `--check CORNER --input-pin Xxdrv0:A --input-slew-ps 50 --load-ff 10`, `red
 | Windowing study | each coupled case's victim coupling in Magic's flat extraction at halos of 1 to 20 um; a case needs the smallest halo capturing 99% of its coupling at 20 um, and every stage extracts with the largest halo that any class needs. Via chains are a single net and are not studied |
 | Spacing sweep | bus layouts of 100 um met1 at 0.14 um width and spacings from 0.14 to 7 um, extracted at the default 8 um halo; the check fails a coupling that grows with spacing or reads zero |
 | Refinement | from one eighth of the route, halved until D2M and an ngspice ideal-step delay both move by less than 0.1%, at most 400 nodes a net |
+| Moments | for the victim of every case, before and after reduction: y1, y2 and y3 of the driving-point admittance at the driver port and m1 and m2 to each far end, with the far-end load in the network and each quiet neighbour held at 0 V at its driver port as in the decks, from one LU factorisation of the conductance matrix. Elmore (-m1) and D2M (ln 2 m1^2 / sqrt(m2)) stand beside the ngspice wire delay in the report and are not gated. Refinement and the simulation window take their D2M and Elmore delay from here |
 | Reduction | TICER with one fixed threshold (4 ps), parallel elements merged as they are created |
 | Checks | every created element greater than zero, total capacitance and port-to-port DC resistance within 1 ppm, no group of coupled routes with more elements than its reference, and no elimination that would add elements |
 | Simulation | sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__inv_2 from the kit's plain cell netlists, trap integration, one transient per edge, window from each driver's effective resistance |
