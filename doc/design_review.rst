@@ -2,9 +2,9 @@ Design review
 =============
 
 Rows R1 to R11 answer the findings recorded against the plan before design
-work, rows R12 to R14 those of the second round on the user's own netlists,
-and rows S1 to S3 answer three cases read off the plan and the
-specification afterwards. Each row gives the failing case, its severity, what
+work, rows R12 to R14 and R16 those of the second round on the user's own
+netlists, SPEF and OpenSTA, and rows S1 to S3 answer three cases read off
+the plan and the specification afterwards. Each row gives the failing case, its severity, what
 the design does about it, and the test or run that covers it. A part that is not built yet names its row of signoff/pending.
 
 Figures quoted below come from ``bash .ci/run`` on a fresh clone with 2 cores
@@ -77,15 +77,24 @@ design as it stands after the ladder step.
        share that changes neither node's total in double precision is not
        added, because coupling through a row of tiles falls by a constant
        factor a tile and reached subnormal and then zero values on the 2 mm
-       case, which TICER's check refused. No SPEF is written yet
-       (``scope:output:spef``).
+       case, which TICER's check refused. The SPEF writer refuses a floating
+       net, so no tile D_NET and no coupling to a tile reaches OpenSTA. A
+       same-net capacitor is a two-node *CAP entry of its net; OpenSTA adds it
+       at both of its nodes, so the capacitance check holds such a net to its
+       total plus twice its same-net capacitors.
      - Unit tests ``one_tile_by_hand``,
        ``rows_of_tiles_match_the_schur_complement`` and
        ``long_row_of_tiles_leaves_no_vanishing_capacitor`` (against the
        Schur complement by nalgebra). ``removal_times_like_the_tiles_kept_in_ngspice``
        on fill_m1_w014_t05_g02_d60_s1_l200 (620 tiles, 8 sections, 1 kohm
        step, 10 fF): 21.66669 ps with the tiles kept as nets, 21.66668 ps
-       removed, 28.85 ps with each tile's coupling taken to ground.
+       removed, 28.85 ps with each tile's coupling taken to ground. Unit tests
+       ``floating_tile_and_odd_names_are_refused``,
+       ``same_net_capacitor_counts_twice_for_opensta`` and
+       ``opensta_reads_a_written_spef`` (a 0.5 fF same-net capacitor, which a
+       single count would miss by 13%). ``oxbow-reduce bench`` at tt: the two
+       fill victims of the CI sample, with 31 and 32 same-net capacitors in
+       the reference, read in OpenSTA within 2e-5% of that value.
    * - R6
      - Round-off ppm figures near 1e-6 are read by signoff as a value missing
        its unit prefix.
@@ -255,3 +264,19 @@ design as it stands after the ladder step.
        substrate_not_a_port.spice as ext2spice wrote it, ``reduce --check
        tt`` read 180.2 ps flat and 164.2 ps as an instance (far-end rise,
        buf_8, 50 ps input, 10 fF).
+   * - R16
+     - ``report_parasitic_annotation -report_unannotated`` lists the input
+       ports' nets, which no SPEF holds, so a check that every net is
+       annotated fails on correct output.
+     - medium
+     - Every net of the SPEF must be missing from OpenSTA's lists of
+       unannotated and partially unannotated drivers, where only the input
+       ports may stand, and each net's ``report_net`` must show its own
+       driver pin and ports. The hand check of OpenSTA's wire increment
+       against the tool's Elmore delay belongs to the delay comparison, which
+       is not built.
+     - Unit tests ``unannotated_net_of_the_spef_fails`` and
+       ``opensta_reads_a_written_spef``. ``oxbow-reduce bench`` at tt: all
+       178 nets of reference.spef and of reduced.spef annotated, the 178
+       input ports listed as unannotated. The delay part waits on
+       ``scope:sta:opensta``.

@@ -19,6 +19,8 @@ mod rebuild;
 mod simcheck;
 mod refine;
 mod report;
+mod spef;
+mod sta;
 mod spice;
 mod sweep;
 mod techfile;
@@ -159,6 +161,9 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     let figures = flow::figures(&prepared, &comparisons)?;
     for line in figures.lines() {
         println!("{line}");
+    }
+    for line in report::bench_spef(&table, &setup, &prepared)? {
+        eprintln!("{line}");
     }
     let points = sweep::run(&table, &setup.style, jobs(requested))?;
     for line in sweep::lines(&points) {

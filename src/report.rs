@@ -1,9 +1,10 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use crate::cases::CaseTable;
 use crate::decks::Setup;
-use crate::flow::{Comparison, Prepared};
-use crate::{output, spice, sweep, window};
+use crate::flow::{self, Comparison, Prepared};
+use crate::network::Network;
+use crate::{output, spice, sta, sweep, window};
 
 pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Comparison]) -> Vec<String> {
     let mut lines = Vec::new();
@@ -76,6 +77,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         table.drivers.iter().map(|d| d.cell.as_str()).collect::<Vec<_>>().join(", ")
     ));
     let mut misses = Vec::new();
+    let mut failures = Vec::new();
     for CornerRun { setup, prepared, comparisons, study, sweep } in corners {
         report.push_str(&format!("## Corner {}\n\n", setup.corner));
         report.push_str(&format!(
@@ -156,6 +158,16 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         let path = PathBuf::from("build/out").join(&setup.corner).join("routes.sp");
         let header = format!("* reduced routes at {}, written by oxbow-reduce run\n", setup.corner);
         output::write_atomic(&path, &format!("{header}{}", texts.join("\n")))?;
+
+        let references: Vec<&Network> = prepared.iter().map(|item| &item.refined.network).collect();
+        let passed: Vec<&Network> = prepared.iter().filter(|item| passes(item, comparisons)).map(|item| &item.reduction.network).collect();
+        let files = [
+            ("reference.spef", references, format!("reference networks at {}, written by oxbow-reduce run", setup.corner)),
+            ("routes.spef", passed, format!("reduced routes at {} that passed, written by oxbow-reduce run", setup.corner)),
+        ];
+        let readings = write_spef(table, &setup.corner, &PathBuf::from("build/out").join(&setup.corner), &flow::run_root(setup).join("sta"), &files);
+        report.push_str(&spef_table(table, &setup.corner, &readings));
+        failures.extend(readings.into_iter().filter_map(Result::err).map(|error| format!("{}: {error}", setup.corner)));
     }
     if misses.is_empty() {
         report.push_str("Every net passed at every corner.\n");
@@ -166,5 +178,66 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
     for miss in &misses {
         eprintln!("miss: {miss}");
     }
-    Ok(misses.is_empty())
+    for failure in &failures {
+        eprintln!("spef: {failure}");
+    }
+    Ok(misses.is_empty() && failures.is_empty())
+}
+
+/// Each file written into `folder`, read back against its networks and read
+/// by OpenSTA with a run folder under `run`; the case table's first driver
+/// drives every net.
+pub fn write_spef(table: &CaseTable, corner: &str, folder: &Path, run: &Path, files: &[(&str, Vec<&Network>, String)]) -> Vec<Result<sta::Reading, String>> {
+    files
+        .iter()
+        .map(|(name, networks, comment)| {
+            let stem = name.trim_end_matches(".spef");
+            sta::write_and_read(&folder.join(name), &run.join(stem), networks, &table.drivers, corner, comment)
+        })
+        .collect()
+}
+
+fn spef_table(table: &CaseTable, corner: &str, readings: &[Result<sta::Reading, String>]) -> String {
+    let driver = table.drivers.first().map(|d| d.cell.as_str()).unwrap_or("none");
+    let liberty = sta::liberty_name(corner).unwrap_or("none");
+    let mut text = format!(
+        "SPEF of the reference networks and of the routes that passed, each read back by the tool's own reader and read by OpenSTA with {liberty}.lib and a Verilog top made from the file, every net driven by {driver}. The capacitance column is the worst difference between OpenSTA's wire capacitance of a net and the network's total, limit {}%; a capacitor between two nodes of one net counts twice there, since OpenSTA adds it at both nodes.\n\n| File | Nets | Elements | Bytes | Worst capacitance difference (%) | Net |\n| --- | --- | --- | --- | --- | --- |\n",
+        sta::CAP_LIMIT * 100.0
+    );
+    for reading in readings {
+        match reading {
+            Ok(reading) => {
+                let name = reading.file.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+                text.push_str(&format!("| {name} | {} | {} | {} | {:.2e} | {} |\n", reading.nets, reading.elements, reading.bytes, reading.worst * 100.0, reading.worst_net));
+            }
+            Err(error) => text.push_str(&format!("| failed: {} | | | | | |\n", error.replace('|', "/"))),
+        }
+    }
+    text.push('\n');
+    text
+}
+
+/// The CI sample's reference and reduced networks as SPEF under
+/// build/bench/CORNER, each read back and read by OpenSTA; any failure fails
+/// the bench.
+pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared]) -> Result<Vec<String>, String> {
+    let folder = PathBuf::from("build/bench").join(&setup.corner);
+    let files = [
+        ("reference.spef", prepared.iter().map(|item| &item.refined.network).collect(), format!("reference networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),
+        ("reduced.spef", prepared.iter().map(|item| &item.reduction.network).collect(), format!("reduced networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),
+    ];
+    let mut lines = Vec::new();
+    for result in write_spef(table, &setup.corner, &folder, &folder.join("sta"), &files) {
+        let reading = result?;
+        lines.push(format!(
+            "{}: {} nets, {} elements, {} bytes, read back alike and every net annotated in OpenSTA; capacitance within {:.2e}% (net {})",
+            reading.file.display(),
+            reading.nets,
+            reading.elements,
+            reading.bytes,
+            reading.worst * 100.0,
+            reading.worst_net
+        ));
+    }
+    Ok(lines)
 }

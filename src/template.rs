@@ -10,6 +10,7 @@ pub fn load(name: &str) -> Result<&'static str, String> {
         "check_measure.sp" => Ok(include_str!("../templates/check_measure.sp")),
         "line.tcl" => Ok(include_str!("../templates/line.tcl")),
         "extract.tcl" => Ok(include_str!("../templates/extract.tcl")),
+        "sta_read.tcl" => Ok(include_str!("../templates/sta_read.tcl")),
         other => Err(format!("no template {other}")),
     }
 }

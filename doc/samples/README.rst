@@ -1,0 +1,36 @@
+Samples
+=======
+
+The files in this folder other than this one and cases.toml are generated.
+They were written by
+
+.. code-block:: sh
+
+   cargo run --release --locked -- run --cases doc/samples/cases.toml
+
+and copied unchanged from the run's outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Content
+     - Copied from
+   * - routes_tt.spef
+     - the reduced routes that passed at tt, IEEE 1481 SPEF
+     - build/out/tt/routes.spef
+   * - report.md
+     - the run's report at tt, ss and ff
+     - build/out/report.md
+   * - cases.toml
+     - the case table of the run: the held-out 2 mm ladder line
+       ladder_m1_l2000 and the 200 um fill case
+       fill_m1_w014_t05_g02_d60_s1_l200, with the spacing sweep cut to three
+       points
+     - the input of the run
+
+The fill case is the only coupled case of this table, so the windowing study
+sets a 1 um halo, where the full case table sets 8 um. The fill figures here
+therefore differ from those of the full run. In routes_tt.spef the fill
+victim is reduced to two nodes, and the capacitor between them is the
+same-net capacitor that tile removal left on the victim.

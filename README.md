@@ -14,7 +14,7 @@ The tests:
 
     cargo test --release --locked
 
-Both commands build everything they need. Magic and driver results are cached in build/cache by content. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes) and `report.md` (windowing study, spacing sweep, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge).
+Both commands build everything they need. Magic and driver results are cached in build/cache by content. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes), `CORNER/routes.spef` (the same routes in IEEE 1481 SPEF), `CORNER/reference.spef` (the reference networks of every case) and `report.md` (windowing study, spacing sweep, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge, and the reading of each SPEF). doc/samples holds a small sample of a SPEF and of the report with the command that made them.
 
 A route of the user's own netlist is reduced with
 
@@ -31,7 +31,7 @@ With `--check CORNER --input-pin Xxdrv0:A --input-slew-ps 50 --load-ff 10`, `red
 | Command | Does |
 | --- | --- |
 | `run` | every committed case at tt, ss and ff, with the kit's combined model library loaded once per deck |
-| `bench` | the sign-off bench: the CI sample at the corner that `signoff` sets, printing `name = number` figures |
+| `bench` | the sign-off bench: the CI sample at the corner that `signoff` sets, printing `name = number` figures; it also writes the sample's reference and reduced networks as build/bench/CORNER/reference.spef and reduced.spef and has both read back and read by OpenSTA, and any failure there fails the bench |
 | `generate` | the Magic layout of every case of a layout class, tests/cases/CLASS/CASE.mag, and of every point of the spacing sweep, tests/cases/sweep |
 | `window` | the windowing study at one corner (`--corner tt`), printing each case's coupling and the halo of each class |
 | `reduce` | one netlist in, the same netlist with its route reduced out |
@@ -51,6 +51,8 @@ With `--check CORNER --input-pin Xxdrv0:A --input-slew-ps 50 --load-ff 10`, `red
 | Reduction | TICER with one fixed threshold (4 ps), parallel elements merged as they are created |
 | Checks | every created element greater than zero, total capacitance and port-to-port DC resistance within 1 ppm, no group of coupled routes with more elements than its reference, and no elimination that would add elements |
 | Simulation | sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__inv_2 from the kit's plain cell netlists, trap integration, one transient per edge, window from each driver's effective resistance |
+| SPEF | IEEE 1481 SPEF of the reference networks and of the reduced routes that passed, at each corner, in units of 1 PS, 1 FF and 1 OHM. Each net is driven by an instance of the case table's first driver (`*I d_NET:X O`) and ends in output ports, the first named as the net. A quiet neighbour is a net of its own, driven the same way. Coupling is listed under both nets that it joins, because a reader that takes one net at a time adds only its own side. Inner nodes are `NET:INDEX`, and a reduced node keeps the index of its reference node |
+| SPEF checks | each file is read back by the tool's own reader and must hold the same nets, totals and elements to ten significant digits. OpenSTA then reads it with the corner's kit Liberty and a Verilog top made from the file (an input port, a driver instance and the output ports for each net). Any line with Warning or Error, any line not understood, a missing report section, a missing tool or a run past 300 s fails. Every net of the SPEF must be annotated in `report_parasitic_annotation` with its own driver pin and ports, and OpenSTA's wire capacitance of each net (`report_net`) must agree with the network's total within 0.1%. OpenSTA adds a capacitor between two nodes of one net at both nodes, so such a capacitor, which tile removal leaves on a fill victim, counts twice in the value it is held to |
 
 Everything not yet built is listed in signoff/pending.
 
@@ -69,6 +71,7 @@ which runs the tests, prints signoff/pending, fails if an accuracy row stands on
 | Rust (edition 2024) | 1.95 |
 | Magic | 8.3.629 |
 | ngspice | 45 |
+| OpenSTA (`sta`) | 3.1.0 |
 | sky130A kit | in `$PDK_ROOT` |
 | signoff | on `PATH` |
 
