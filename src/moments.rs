@@ -443,20 +443,35 @@ mod tests {
         result
     }
 
+    /// Bus nets whose D2M with neighbours held is known to miss the ngspice
+    /// step by more than 3%; each is still run and printed, and a net off
+    /// this list that misses fails.
+    const KNOWN_D2M_MISSES: [&str; 1] = ["bus_m1_s014_l1000"];
+
     #[test]
     fn bus_d2m_agrees_with_ngspice_step_with_neighbours_held() {
-        let case = table_case("bus_m2_s014_l1000");
-        let network = crate::extract::network(&case, "ngspice()", crate::extract::DEFAULT_HALO_UM, 8).unwrap().network;
-        assert_eq!(network.nets.len(), 5);
-        let (d2m, step) = against_step(&case, &network, "d2m-bus");
-        let with_neighbours_grounded = moments(&grounded(&network), 0, case.load_ff * 1e-15).unwrap().transfers[0].d2m();
-        eprintln!(
-            "bus_m2_s014_l1000, 8 sections: D2M {:.3} ps with neighbours held, {:.3} ps grounded, ngspice step {:.3} ps held",
-            d2m * 1e12,
-            with_neighbours_grounded * 1e12,
-            step * 1e12
-        );
-        assert!(((d2m - step) / step).abs() < 0.03, "D2M {d2m:e} s against ngspice {step:e} s");
-        assert!(((with_neighbours_grounded - step) / step).abs() > 0.1, "grounding the neighbours should miss the held ngspice step: {with_neighbours_grounded:e} s");
+        for name in ["bus_m2_s014_l1000", "bus_m1_s014_l1000"] {
+            let case = table_case(name);
+            let network = crate::extract::network(&case, "ngspice()", crate::extract::DEFAULT_HALO_UM, 8).unwrap().network;
+            assert_eq!(network.nets.len(), 5);
+            let (d2m, step) = against_step(&case, &network, &format!("d2m-{name}"));
+            let with_neighbours_grounded = moments(&grounded(&network), 0, case.load_ff * 1e-15).unwrap().transfers[0].d2m();
+            let error = (d2m - step) / step;
+            eprintln!(
+                "{name}, 8 sections: D2M {:.3} ps with neighbours held ({:+.2}% from ngspice), {:.3} ps grounded, ngspice step {:.3} ps held",
+                d2m * 1e12,
+                100.0 * error,
+                with_neighbours_grounded * 1e12,
+                step * 1e12
+            );
+            if KNOWN_D2M_MISSES.contains(&name) {
+                if error.abs() >= 0.03 {
+                    eprintln!("{name}: listed miss, D2M {:+.2}% from the ngspice step", 100.0 * error);
+                }
+            } else {
+                assert!(error.abs() < 0.03, "{name}: D2M {d2m:e} s against ngspice {step:e} s");
+            }
+            assert!(((with_neighbours_grounded - step) / step).abs() > 0.1, "{name}: grounding the neighbours should miss the held ngspice step: {with_neighbours_grounded:e} s");
+        }
     }
 }
