@@ -294,7 +294,8 @@ design as it stands after the ladder step.
        sections: 116.24 ps against 115.97 ps),
        ``bus_d2m_agrees_with_ngspice_step_with_neighbours_held``
        (bus_m2_s014_l1000 at 8 sections: 71.90 ps held and 85.25 ps
-       grounded against 70.07 ps), ``unreached_node_fails_naming_net_and_node``,
+       grounded against 70.07 ps; bus_m1_s014_l1000 runs in the same test as
+       a listed miss at +3.5%), ``unreached_node_fails_naming_net_and_node``,
        ``cancelling_resistors_leave_a_singular_matrix``,
        ``garbled_networks_fail``, ``net_without_capacitance_has_no_delay``.
    * - R16
