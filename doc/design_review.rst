@@ -60,9 +60,14 @@ design as it stands after the ladder step.
      - OpenSTA with the kit's Liberty against ngspice with the plain cell
        netlist differs by 12% to 13% before any wire error.
      - high
-     - Not built. Decks use the kit's plain cell netlists in this step and
-       nothing is compared with OpenSTA.
-     - ``scope:driver:extracted``, ``scope:sta:opensta``
+     - Each driver is extracted from the kit's layout by Magic, C-only and
+       RC, and checked alone against the kit's tables at one grid point of
+       each corner (doc/drivers.rst). The RC extraction is nearer (median
+       error 9.8% against 11.3%). The decks still use the kit's plain cell
+       netlists, and nothing is compared with OpenSTA.
+     - ``oxbow-reduce drivers``; unit tests of the Liberty reader and of the
+       miss and choice rules; ``scope:driver:extracted``,
+       ``scope:driver:miss:*``, ``scope:sta:opensta``
    * - R5
      - Floating fill tiles break capacitance conservation and OpenSTA's
        reading of the SPEF.

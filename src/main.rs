@@ -3,6 +3,8 @@ mod cases;
 mod checks;
 mod corner;
 mod decks;
+mod driver_check;
+mod drivers;
 mod ext;
 mod extract;
 mod res_ext;
@@ -10,6 +12,7 @@ mod floating;
 mod flow;
 mod ladder;
 mod layout;
+mod liberty;
 mod magic;
 mod moments;
 mod ngspice;
@@ -75,6 +78,16 @@ enum Command {
         cases: PathBuf,
         #[arg(long, default_value = "tt")]
         corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Each driver alone against the kit's tables with the plain netlist and both extractions of its layout
+    Drivers {
+        #[arg(long, default_value = CASE_TABLE)]
+        cases: PathBuf,
+        /// tt, ss or ff; every corner without it
+        #[arg(long)]
+        corner: Option<String>,
         #[arg(long)]
         jobs: Option<usize>,
     },
@@ -209,6 +222,22 @@ fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
     report::write_outputs(&table, &corners)
 }
 
+fn driver_check(cases: PathBuf, corner: Option<String>, requested: Option<usize>) -> Result<bool, String> {
+    let table = cases::load(&cases)?;
+    let corners: Vec<String> = match corner {
+        Some(name) => {
+            corner::corner(&name).map_err(|e| format!("--corner: {e}"))?;
+            vec![name]
+        }
+        None => corner::CORNERS.iter().map(|c| c.to_string()).collect(),
+    };
+    let check = driver_check::check(&corners, &table.drivers, &flow::pool(jobs(requested))?)?;
+    for line in driver_check::lines(&check, &table.drivers) {
+        println!("{line}");
+    }
+    Ok(true)
+}
+
 fn stimulus(corner: String, input_pin: String, slew_ps: f64, load_ff: f64) -> Result<simcheck::Stimulus, String> {
     corner::corner(&corner).map_err(|e| format!("--check: {e}"))?;
     if !(slew_ps > 0.0 && slew_ps.is_finite()) {
@@ -243,6 +272,7 @@ fn main() -> ExitCode {
             true
         }),
         Command::Window { cases, corner, jobs } => window_study(cases, &corner, jobs),
+        Command::Drivers { cases, corner, jobs } => driver_check(cases, corner, jobs),
         Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output, check, input_pin, input_slew_ps, load_ff } => {
             reduce_threshold(threshold_ps, cases.as_deref()).and_then(|threshold_ps| {
                 let driver = match (driver, driver_pin) {

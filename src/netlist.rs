@@ -98,7 +98,6 @@ pub fn read(path: &Path) -> Result<Netlist, String> {
     from_lines(lines, &origin)
 }
 
-#[cfg(test)]
 pub fn parse(text: &str, origin: &str) -> Result<Netlist, String> {
     from_lines(text.lines().map(str::to_string).collect(), origin)
 }

@@ -10,6 +10,8 @@ pub fn load(name: &str) -> Result<&'static str, String> {
         "check_measure.sp" => Ok(include_str!("../templates/check_measure.sp")),
         "line.tcl" => Ok(include_str!("../templates/line.tcl")),
         "extract.tcl" => Ok(include_str!("../templates/extract.tcl")),
+        "driver_extract.tcl" => Ok(include_str!("../templates/driver_extract.tcl")),
+        "driver_check.sp" => Ok(include_str!("../templates/driver_check.sp")),
         "sta_read.tcl" => Ok(include_str!("../templates/sta_read.tcl")),
         other => Err(format!("no template {other}")),
     }

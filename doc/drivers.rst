@@ -1,0 +1,559 @@
+Drivers
+=======
+
+Each driver of the case table is extracted by Magic from the kit's own
+layout, once with capacitance only (C-only) and once with resistance and
+capacitance (RC), at the extraction style of each corner. Each netlist is
+then checked alone against the kit's Liberty tables before any wire is
+compared. The wire decks do not use the extracted drivers yet. They still
+include the kit's plain cell netlist, and the switch is described at the end.
+
+Extraction
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extraction style
+     - Netlists
+   * - tt
+     - ``ngspice()``
+     - build/drivers/ngspice/CELL.c.spice and CELL.rc.spice
+   * - ss
+     - ``ngspice(hrhc)``
+     - build/drivers/ngspice_hrhc/CELL.c.spice and CELL.rc.spice
+   * - ff
+     - ``ngspice(lrlc)``
+     - build/drivers/ngspice_lrlc/CELL.c.spice and CELL.rc.spice
+
+The layout is $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/CELL.mag. It is
+copied into a run folder outside the repository, because Magic writes its
+.ext files beside the layouts that it reads. A layout that places subcells is
+refused, since a subcell would be read from the kit's folder. One Magic run
+writes both forms (templates/driver_extract.tcl):
+
+.. code-block:: tcl
+
+   drc off
+   load CELL
+   extract path RUN
+   extract style STYLE
+   extract all
+   ext2spice format ngspice
+   ext2spice cthresh 0
+   ext2spice subcircuit top on
+   ext2spice extresist off
+   ext2spice -o CELL.c.spice
+   select top cell
+   extresist tolerance 1
+   extresist all
+   ext2spice extresist on
+   ext2spice -o CELL.extresist.spice
+   quit -noprompt
+
+The four files of the run (the two netlists, CELL.ext and CELL.res.ext) are
+cached in build/cache/drivers under a key over the script with the run folder
+left out, the layout's content, the tech file's content and Magic's version.
+The style is part of the script. Nothing under build/ is committed.
+
+``ext2spice subcircuit top on`` writes the cell as a subcircuit whose ports
+follow the port numbers of the layout, which are the kit's order. The ports
+of both netlists are compared with the ``.subckt`` line of the kit's plain
+netlist sky130_fd_sc_hd.spice, and a difference fails the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Devices and resistors
+     - Capacitance
+   * - C-only
+     - the devices of CELL.c.spice
+     - every capacitor of CELL.c.spice, which ext2spice writes from the .ext
+       as it stands
+   * - RC
+     - the device and resistor lines of CELL.extresist.spice
+     - every capacitor of the .ext (each node's capacitance to the substrate
+       and each coupling line), spread over the rnodes of its two nets
+
+The RC form does not take the capacitors of ext2spice's own extresist
+netlist. With ``extresist on`` ext2spice writes each rnode's share of the
+coupling as a further capacitor to the substrate, so the output net carries
+1.6 to 1.9 times its .ext capacitance (table below). The RC netlist instead
+spreads each .ext capacitor half from each net. Every rnode of one net takes
+a share by its weight, half the length of the resistors that meet it between
+rnode positions, and joins the nearest rnode of the other net. A net that
+extresist leaves whole keeps its .ext name as its one node. Each net of both
+forms must carry its .ext capacitance within 0.5%.
+
+Magic joins every label of one port into one node, so resistors that
+extresist writes between two labels of a port (three labels of Y on inv_2)
+stand shorted in the netlist. The output load is joined at that node.
+
+.. list-table:: Capacitance of the output net, every capacitor that touches it
+   :header-rows: 1
+
+   * - Cell and net
+     - Style
+     - .ext (fF)
+     - C-only (fF)
+     - RC (fF)
+     - ext2spice extresist (fF)
+   * - buf_8 X
+     - ``ngspice()``
+     - 1.9078
+     - 1.9078
+     - 1.9078
+     - 3.1134
+   * - buf_8 X
+     - ``ngspice(hrhc)``
+     - 2.2816
+     - 2.2817
+     - 2.2816
+     - 3.6046
+   * - buf_8 X
+     - ``ngspice(lrlc)``
+     - 1.7003
+     - 1.7003
+     - 1.7003
+     - 2.8151
+   * - inv_2 Y
+     - ``ngspice()``
+     - 0.4926
+     - 0.4926
+     - 0.4926
+     - 0.9520
+   * - inv_2 Y
+     - ``ngspice(hrhc)``
+     - 0.6001
+     - 0.6001
+     - 0.6001
+     - 1.1636
+   * - inv_2 Y
+     - ``ngspice(lrlc)``
+     - 0.4359
+     - 0.4359
+     - 0.4359
+     - 0.8419
+
+The buf_8 netlists hold 22 devices, with 21 capacitors (C-only) or 216
+resistors and 978 capacitors (RC). The inv_2 netlists hold 4 devices, with
+15 capacitors or 27 resistors and 114 capacitors.
+
+Check against the kit's tables
+------------------------------
+
+``oxbow-reduce drivers`` (``--corner tt``, ``ss`` or ``ff``, every corner
+without it) runs the check and prints the table below. For each corner the
+tool reads the kit's Liberty (sky130_fd_sc_hd__tt_025C_1v80,
+__ss_100C_1v60 and __ff_n40C_1v95) with its own reader, which keeps only the
+library header, the lookup-table templates and the timing groups of the
+drivers' cells. The library's nom_voltage and nom_temperature must equal the
+corner's supply and temperature, and the arc's timing_sense must match the
+case table's ``inverting``.
+
+Each driver is checked at one point of each table's own grid, with no
+interpolation: entry 3 of index_1 (input transition) and entry 4 of index_2
+(output load), counted from one. The grid differs between cells and corners,
+so the point is named by its entries, and its values are read at run time.
+The cell_rise and rise_transition tables (and the fall pair) must give the
+same index values at the point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule
+   * - input
+     - a straight ramp from rail to rail, whose time between the input
+       edge's slew_lower_threshold_pct and slew_upper_threshold_pct is the
+       table's transition times slew_derate_from_library (20% to 80% and 1.0
+       in all three libraries)
+   * - load
+     - a capacitor of the index_2 value on the output
+   * - supplies and side inputs
+     - as in the wire decks, from the case table
+   * - cell delay
+     - input at input_threshold_pct to output at output_threshold_pct (50%)
+   * - output transition
+     - output between the slew thresholds of its edge, divided by
+       slew_derate_from_library
+   * - window
+     - ten times the largest table delay plus table transition of the deck,
+       after the ramp; an output more than 1% of the supply from its rail at
+       the end fails the check
+   * - decks
+     - one for each corner and netlist (plain, C-only, RC) with every driver
+       in it and each output edge in its own transient, one ngspice thread
+       each, cached by deck content in build/cache/driver_check
+   * - miss
+     - a delay or transition more than 10% from its table value
+
+The edge is the output's edge, so the rise rows of inv_2 are driven by a
+falling input.
+
+Results
+-------
+
+The figures come from ``cargo run --release --locked -- drivers`` with Magic
+8.3.629 and ngspice 45. Times are in ps, loads in fF, and each error is the
+ngspice value against the table value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Edge
+     - Input
+     - Load
+     - Quantity
+     - Table
+     - Plain
+     - C-only
+     - RC
+   * - tt
+     - buf_8
+     - rise
+     - 79.37
+     - 50.00
+     - delay
+     - 146.36
+     - 119.51 (-18.3%)
+     - 131.77 (-10.0%)
+     - 151.72 (+3.7%)
+   * - tt
+     - buf_8
+     - rise
+     - 79.37
+     - 50.00
+     - transition
+     - 91.06
+     - 73.18 (-19.6%)
+     - 78.24 (-14.1%)
+     - 95.48 (+4.9%)
+   * - tt
+     - buf_8
+     - fall
+     - 79.37
+     - 50.00
+     - delay
+     - 160.76
+     - 134.84 (-16.1%)
+     - 151.82 (-5.6%)
+     - 168.46 (+4.8%)
+   * - tt
+     - buf_8
+     - fall
+     - 79.37
+     - 50.00
+     - transition
+     - 50.55
+     - 39.00 (-22.8%)
+     - 44.17 (-12.6%)
+     - 55.29 (+9.4%)
+   * - tt
+     - inv_2
+     - rise
+     - 53.13
+     - 12.87
+     - delay
+     - 76.01
+     - 82.05 (+7.9%)
+     - 85.78 (+12.8%)
+     - 91.30 (+20.1%)
+   * - tt
+     - inv_2
+     - rise
+     - 53.13
+     - 12.87
+     - transition
+     - 65.37
+     - 73.59 (+12.6%)
+     - 78.14 (+19.5%)
+     - 84.80 (+29.7%)
+   * - tt
+     - inv_2
+     - fall
+     - 53.13
+     - 12.87
+     - delay
+     - 48.70
+     - 46.35 (-4.8%)
+     - 48.02 (-1.4%)
+     - 51.03 (+4.8%)
+   * - tt
+     - inv_2
+     - fall
+     - 53.13
+     - 12.87
+     - transition
+     - 33.58
+     - 32.29 (-3.8%)
+     - 33.78 (+0.6%)
+     - 36.51 (+8.7%)
+   * - ss
+     - buf_8
+     - rise
+     - 79.37
+     - 50.00
+     - delay
+     - 238.28
+     - 165.71 (-30.5%)
+     - 188.87 (-20.7%)
+     - 222.28 (-6.7%)
+   * - ss
+     - buf_8
+     - rise
+     - 79.37
+     - 50.00
+     - transition
+     - 143.58
+     - 100.92 (-29.7%)
+     - 109.79 (-23.5%)
+     - 137.27 (-4.4%)
+   * - ss
+     - buf_8
+     - fall
+     - 79.37
+     - 50.00
+     - delay
+     - 262.76
+     - 182.61 (-30.5%)
+     - 214.99 (-18.2%)
+     - 244.77 (-6.8%)
+   * - ss
+     - buf_8
+     - fall
+     - 79.37
+     - 50.00
+     - transition
+     - 86.28
+     - 57.74 (-33.1%)
+     - 66.96 (-22.4%)
+     - 85.66 (-0.7%)
+   * - ss
+     - inv_2
+     - rise
+     - 79.37
+     - 18.77
+     - delay
+     - 152.15
+     - 149.71 (-1.6%)
+     - 156.31 (+2.7%)
+     - 167.70 (+10.2%)
+   * - ss
+     - inv_2
+     - rise
+     - 79.37
+     - 18.77
+     - transition
+     - 144.93
+     - 142.67 (-1.6%)
+     - 150.07 (+3.6%)
+     - 164.58 (+13.6%)
+   * - ss
+     - inv_2
+     - fall
+     - 79.37
+     - 18.77
+     - delay
+     - 109.05
+     - 88.27 (-19.1%)
+     - 91.52 (-16.1%)
+     - 97.57 (-10.5%)
+   * - ss
+     - inv_2
+     - fall
+     - 79.37
+     - 18.77
+     - transition
+     - 84.50
+     - 65.77 (-22.2%)
+     - 68.87 (-18.5%)
+     - 75.74 (-10.4%)
+   * - ff
+     - buf_8
+     - rise
+     - 79.37
+     - 50.00
+     - delay
+     - 103.23
+     - 96.69 (-6.3%)
+     - 105.20 (+1.9%)
+     - 115.91 (+12.3%)
+   * - ff
+     - buf_8
+     - rise
+     - 79.37
+     - 50.00
+     - transition
+     - 68.91
+     - 66.52 (-3.5%)
+     - 70.31 (+2.0%)
+     - 79.32 (+15.1%)
+   * - ff
+     - buf_8
+     - fall
+     - 79.37
+     - 50.00
+     - delay
+     - 118.17
+     - 112.35 (-4.9%)
+     - 123.89 (+4.8%)
+     - 131.97 (+11.7%)
+   * - ff
+     - buf_8
+     - fall
+     - 79.37
+     - 50.00
+     - transition
+     - 37.64
+     - 30.60 (-18.7%)
+     - 34.43 (-8.5%)
+     - 40.30 (+7.1%)
+   * - ff
+     - inv_2
+     - rise
+     - 53.13
+     - 14.73
+     - delay
+     - 65.16
+     - 80.01 (+22.8%)
+     - 82.88 (+27.2%)
+     - 86.10 (+32.1%)
+   * - ff
+     - inv_2
+     - rise
+     - 53.13
+     - 14.73
+     - transition
+     - 55.70
+     - 76.54 (+37.4%)
+     - 80.18 (+44.0%)
+     - 84.07 (+50.9%)
+   * - ff
+     - inv_2
+     - fall
+     - 53.13
+     - 14.73
+     - delay
+     - 36.42
+     - 37.62 (+3.3%)
+     - 38.76 (+6.4%)
+     - 40.73 (+11.8%)
+   * - ff
+     - inv_2
+     - fall
+     - 53.13
+     - 14.73
+     - transition
+     - 30.44
+     - 29.10 (-4.4%)
+     - 29.90 (-1.8%)
+     - 31.36 (+3.0%)
+
+The plain netlist is 16% to 33% fast on buf_8 at tt and ss, as expected of
+a netlist without parasitics. The rise of inv_2 is slow against its table
+with every netlist, the plain one included (+7.9% delay at tt, +22.8% at ff),
+so that miss does not come from the extraction.
+
+Choice
+------
+
+The RC extraction is nearer the tables and is the form that the decks take
+when they switch (``drivers::DECK_FORM``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Median error
+     - Largest error
+     - Points past 10%
+   * - C-only
+     - 11.3%
+     - 44.0%
+     - 12 of 24
+   * - RC
+     - 9.8%
+     - 50.9%
+     - 12 of 24
+
+Nearness is the median of the absolute errors over every corner, driver,
+edge, delay and transition, which is the statistic that the specification
+holds extracted netlists to against the kit's tables (at most 10%). On an
+equal median C-only is kept, which is the form that signoff simulates under
+``parasitics = "c"``. The largest error would pick C-only, and both forms
+miss on 12 points, but the largest errors of both come from the rise of
+inv_2, where the plain netlist already misses. RC meets the tables on buf_8
+at tt and ss within 9.4%, where C-only is 5.6% to 23.5% fast. C-only is
+nearer on seven of the eight ff points.
+
+Misses
+------
+
+A driver, corner and edge whose delay or transition with the chosen
+extraction is more than 10% from its table is a miss. ``driver_check::check``
+returns the misses, so that a caller can leave them out, and the command
+prints each as a row of signoff/pending, where they stand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver, corner and edge
+     - RC error
+   * - buf_8 ff rise
+     - delay +12.3%, transition +15.1%
+   * - buf_8 ff fall
+     - delay +11.7%
+   * - inv_2 tt rise
+     - delay +20.1%, transition +29.7%
+   * - inv_2 ss rise
+     - delay +10.2%, transition +13.6%
+   * - inv_2 ss fall
+     - delay -10.5%, transition -10.4%
+   * - inv_2 ff rise
+     - delay +32.1%, transition +50.9%
+   * - inv_2 ff fall
+     - delay +11.8%
+
+Run time
+--------
+
+Magic took 0.46 to 0.96 s of wall time a cell and style. Run one at a time
+(``--corner tt --jobs 1``), the tt decks took 8.1 s (plain), 8.6 s (C-only)
+and 18.4 s (RC). With all nine decks side by side on 8 cores shared with
+other jobs, a deck took 45 to 91 s. A run that the cache answers takes about
+1.3 s.
+
+Switching the decks
+-------------------
+
+``drivers::include_line(CELL, CORNER, FORM)`` gives the ``.include`` line of
+a cell's extracted netlist at a corner, and the check itself includes the
+netlists through it. The switch needs the following.
+
+* ``decks::wire_deck`` and ``decks::driver_deck`` replace the one
+  ``.include`` of the kit's netlist with the line of each driver in
+  ``DECK_FORM``. The sign-off bench names its corner's style through
+  SIGNOFF_RES and SIGNOFF_CAP, so it takes the netlist by style
+  (``drivers::extract(CELL, STYLE)``) rather than by corner name.
+* Port order and pin levels are unchanged, so ``decks::instance_pins``
+  serves both netlists.
+* Every deck key changes with the included content, so the driver
+  resistances and every wire deck run again once.
+* An RC buf_8 adds 216 resistors and 978 capacitors to each copy of the net,
+  and the RC tt deck above took 2.3 times as long as the plain one, which
+  counts against the 15 s budget of a deck.
+* The OpenSTA comparison leaves out each missed driver, corner and edge, and
+  each stands on signoff/pending with its error until it passes.
+
+Not covered
+-----------
+
+Only buf_8 and inv_2, the drivers of the case table, were extracted and
+checked. Each was checked at one grid point. The plain netlist of inv_2
+misses on its rise at tt and ff, and no cause in the device models was
+looked for.

@@ -1,0 +1,703 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use rayon::prelude::*;
+
+use crate::cases::Driver;
+use crate::decks::{self, EDGE_START, Edge, Models, RAMP_POINTS, Setup};
+use crate::drivers::{self, DECK_FORM, Extraction, Form};
+use crate::liberty::{self, Library, TableKind};
+use crate::{cache, corner, flow, ngspice, template};
+
+/// The check point in every table: the third input transition of index_1
+/// and the fourth load of index_2, counted from one.
+pub const TRANSITION_INDEX: usize = 2;
+pub const LOAD_INDEX: usize = 3;
+
+/// A delay or transition further than this share from its table value is a
+/// miss.
+pub const MISS_LIMIT: f64 = 0.10;
+
+/// The window after the ramp, in table delays plus table transitions.
+const WINDOW_FACTOR: f64 = 10.0;
+
+/// Index values of the tables at one point may differ in their last printed
+/// digits.
+const SAME_INDEX: f64 = 1e-6;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Source {
+    Plain,
+    Extracted(Form),
+}
+
+impl Source {
+    pub const ALL: [Source; 3] = [Source::Plain, Source::Extracted(Form::C), Source::Extracted(Form::Rc)];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Source::Plain => "plain",
+            Source::Extracted(form) => form.name(),
+        }
+    }
+
+    pub fn label(self) -> &'static str {
+        match self {
+            Source::Plain => "plain",
+            Source::Extracted(form) => form.label(),
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Quantity {
+    Delay,
+    Transition,
+}
+
+impl Quantity {
+    pub const BOTH: [Quantity; 2] = [Quantity::Delay, Quantity::Transition];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Quantity::Delay => "delay",
+            Quantity::Transition => "transition",
+        }
+    }
+}
+
+/// Cell delay and output transition in seconds, the transition in the
+/// library's terms (measured between the slew thresholds and divided by the
+/// derate).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Timing {
+    pub delay: f64,
+    pub transition: f64,
+}
+
+impl Timing {
+    pub fn get(&self, quantity: Quantity) -> f64 {
+        match quantity {
+            Quantity::Delay => self.delay,
+            Quantity::Transition => self.transition,
+        }
+    }
+}
+
+/// Input transition (library terms) and load of the check point, in
+/// seconds and farads.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    pub transition: f64,
+    pub load: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub corner: String,
+    pub cell: String,
+    pub edge: Edge,
+    pub point: Point,
+    pub table: Timing,
+    pub measured: BTreeMap<Source, Timing>,
+}
+
+impl Row {
+    /// Signed share by which a source misses the table.
+    pub fn error(&self, source: Source, quantity: Quantity) -> Option<f64> {
+        let table = self.table.get(quantity);
+        self.measured.get(&source).map(|m| (m.get(quantity) - table) / table)
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Miss {
+    pub cell: String,
+    pub corner: String,
+    pub edge: Edge,
+    pub quantity: Quantity,
+    pub error: f64,
+}
+
+pub fn misses(rows: &[Row], source: Source) -> Vec<Miss> {
+    let mut found = Vec::new();
+    for row in rows {
+        for quantity in Quantity::BOTH {
+            if let Some(error) = row.error(source, quantity) {
+                if !(error.abs() <= MISS_LIMIT) {
+                    found.push(Miss { cell: row.cell.clone(), corner: row.corner.clone(), edge: row.edge, quantity, error });
+                }
+            }
+        }
+    }
+    found
+}
+
+fn absolute_errors(rows: &[Row], source: Source) -> Result<Vec<f64>, String> {
+    let errors: Vec<f64> = rows
+        .iter()
+        .flat_map(|row| Quantity::BOTH.map(|q| row.error(source, q)))
+        .collect::<Option<Vec<f64>>>()
+        .ok_or_else(|| format!("{} was not measured on every row", source.label()))?
+        .into_iter()
+        .map(f64::abs)
+        .collect();
+    if errors.is_empty() {
+        return Err("no row was measured".into());
+    }
+    Ok(errors)
+}
+
+/// Median and largest absolute error of a source over every row and
+/// quantity.
+pub fn spread(rows: &[Row], source: Source) -> Result<(f64, f64), String> {
+    let mut errors = absolute_errors(rows, source)?;
+    errors.sort_by(f64::total_cmp);
+    let middle = errors.len() / 2;
+    let median = if errors.len() % 2 == 0 { (errors[middle - 1] + errors[middle]) / 2.0 } else { errors[middle] };
+    Ok((median, errors[errors.len() - 1]))
+}
+
+/// The extraction whose median absolute error is smaller, the statistic
+/// that the specification holds extracted netlists to against the kit's
+/// tables; a tie keeps C-only, the form of signoff's `parasitics = "c"`.
+pub fn nearer(rows: &[Row]) -> Result<(Form, BTreeMap<Form, (f64, f64)>), String> {
+    let mut figures = BTreeMap::new();
+    for form in Form::BOTH {
+        figures.insert(form, spread(rows, Source::Extracted(form))?);
+    }
+    let form = if figures[&Form::Rc].0 < figures[&Form::C].0 { Form::Rc } else { Form::C };
+    Ok((form, figures))
+}
+
+/// One signoff/pending row for each driver, corner and edge that misses.
+pub fn pending_rows(misses: &[Miss], form: Form) -> Vec<String> {
+    let mut grouped: BTreeMap<(String, String, Edge), Vec<&Miss>> = BTreeMap::new();
+    for miss in misses {
+        grouped.entry((miss.cell.clone(), miss.corner.clone(), miss.edge)).or_default().push(miss);
+    }
+    grouped
+        .into_iter()
+        .map(|((cell, corner, edge), list)| {
+            let key = format!("scope:driver:miss:{}:{corner}:{}", short(&cell), edge.name());
+            let errors: Vec<String> = list.iter().map(|m| format!("{} {:+.1}%", m.quantity.name(), m.error * 100.0)).collect();
+            format!("{key:<36} {} extraction of {cell} is more than {}% from the kit's {corner} table: {}", form.label(), MISS_LIMIT * 100.0, errors.join(", "))
+        })
+        .collect()
+}
+
+/// One driver's stimulus and table values at the check point.
+struct Stimulus {
+    driver: Driver,
+    tag: String,
+    load: f64,
+    edges: Vec<(Edge, Point, Timing)>,
+}
+
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= SAME_INDEX * a.abs().max(b.abs())
+}
+
+fn stimulus(library: &Library, cell: &liberty::Cell, driver: &Driver, tag: &str) -> Result<Stimulus, String> {
+    let arc = cell.arc(&driver.output, &driver.input)?;
+    let sense = if driver.inverting { "negative_unate" } else { "positive_unate" };
+    if arc.timing_sense != sense {
+        return Err(format!("{}:{}: {} {} to {} is {}, the case table says {sense}", library.origin, arc.line, driver.cell, driver.input, driver.output, arc.timing_sense));
+    }
+    let mut edges = Vec::new();
+    let mut load: Option<f64> = None;
+    for edge in Edge::BOTH {
+        let delay = arc.table(TableKind::delay(edge))?;
+        let transition = arc.table(TableKind::transition(edge))?;
+        let mut points = Vec::new();
+        for table in [delay, transition] {
+            let at = |list: &[f64], index: usize, name: &str| list.get(index).copied().ok_or_else(|| format!("{}:{}: {name} has no entry {}", library.origin, table.line, index + 1));
+            points.push((at(&table.transitions, TRANSITION_INDEX, "index_1")?, at(&table.loads, LOAD_INDEX, "index_2")?));
+        }
+        if !(same(points[0].0, points[1].0) && same(points[0].1, points[1].1)) {
+            return Err(format!("{}:{}: {} and {} of {} differ at the check point", library.origin, delay.line, TableKind::delay(edge).name(), TableKind::transition(edge).name(), driver.cell));
+        }
+        let point = Point { transition: points[0].0 * library.time_unit, load: points[0].1 * library.capacitance_unit };
+        match load {
+            Some(first) if !same(first, point.load) => return Err(format!("{}: {} has other loads for rise and fall at the check point", library.origin, driver.cell)),
+            _ => load = Some(point.load),
+        }
+        let table = Timing { delay: delay.at(TRANSITION_INDEX, LOAD_INDEX)? * library.time_unit, transition: transition.at(TRANSITION_INDEX, LOAD_INDEX)? * library.time_unit };
+        edges.push((edge, point, table));
+    }
+    Ok(Stimulus { driver: driver.clone(), tag: tag.to_string(), load: load.unwrap_or_default(), edges })
+}
+
+/// Full swing of the library's straight ramp, whose transition spans the
+/// input edge's slew thresholds once derated.
+pub fn ramp_time(library: &Library, input: Edge, transition: f64) -> f64 {
+    let thresholds = &library.thresholds;
+    transition * thresholds.slew_derate / (thresholds.slew_upper(input) - thresholds.slew_lower(input))
+}
+
+fn ramp(vdd: f64, edge: Edge, span: f64) -> String {
+    let (from, to) = match edge {
+        Edge::Rise => (0.0, vdd),
+        Edge::Fall => (vdd, 0.0),
+    };
+    let mut points = vec![format!("0 {from}"), format!("{EDGE_START:e} {from}")];
+    for k in 1..=RAMP_POINTS {
+        let share = k as f64 / RAMP_POINTS as f64;
+        points.push(format!("{:e} {:.6}", EDGE_START + share * span, from + share * (to - from)));
+    }
+    points.join(" ")
+}
+
+fn cells_text(source: Source, corner: &str, stimuli: &[Stimulus]) -> Result<String, String> {
+    match source {
+        Source::Plain => Ok(format!(".include {}", decks::cells_path()?.display())),
+        Source::Extracted(form) => stimuli.iter().map(|item| drivers::include_line(&item.driver.cell, corner, form)).collect::<Result<Vec<_>, _>>().map(|lines| lines.join("\n")),
+    }
+}
+
+fn deck(setup: &Setup, library: &Library, source: Source, cells: &str, stimuli: &[Stimulus]) -> Result<(String, Vec<String>, Vec<(String, f64)>), String> {
+    let vdd = setup.vdd;
+    let thresholds = &library.thresholds;
+    let pins = decks::cells_path()?;
+    let mut longest: f64 = 0.0;
+    let mut shortest = f64::INFINITY;
+    let mut slowest: f64 = 0.0;
+    for item in stimuli {
+        for (edge, point, table) in &item.edges {
+            let span = ramp_time(library, decks::input_edge(&item.driver, *edge), point.transition);
+            longest = longest.max(span);
+            shortest = shortest.min(span).min(table.transition);
+            slowest = slowest.max(table.delay + table.transition);
+        }
+    }
+    let stop = EDGE_START + longest + WINDOW_FACTOR * slowest;
+    let step = shortest / RAMP_POINTS as f64;
+
+    let mut drivers_text = String::new();
+    let mut saves = Vec::new();
+    for item in stimuli {
+        let tag = &item.tag;
+        let order = decks::cell_pins(&pins, &item.driver.cell)?;
+        let (_, first_point, _) = &item.edges[0];
+        let first_input = decks::input_edge(&item.driver, Edge::Rise);
+        drivers_text.push_str(&format!(
+            "v{tag} in_{tag} 0 pwl({})\nx{tag} {} {}\nc{tag} out_{tag} 0 {:e}\n",
+            ramp(vdd, first_input, ramp_time(library, first_input, first_point.transition)),
+            decks::instance_pins(&order, &item.driver, &format!("in_{tag}"), &format!("out_{tag}"))?,
+            item.driver.cell,
+            item.load
+        ));
+        saves.push(format!("v(in_{tag}) v(out_{tag})"));
+    }
+
+    let mut expected = Vec::new();
+    let mut settle = Vec::new();
+    let mut edges = String::new();
+    for edge in Edge::BOTH {
+        let mut alters = Vec::new();
+        let mut measures = Vec::new();
+        for item in stimuli {
+            let tag = &item.tag;
+            let (_, point, _) = item.edges.iter().find(|(e, ..)| *e == edge).ok_or("stimulus without an edge")?;
+            let input = decks::input_edge(&item.driver, edge);
+            alters.push(format!("alter @v{tag}[pwl] = [ {} ]", ramp(vdd, input, ramp_time(library, input, point.transition))));
+            let (first, second) = match edge {
+                Edge::Rise => (thresholds.slew_lower(edge), thresholds.slew_upper(edge)),
+                Edge::Fall => (thresholds.slew_upper(edge), thresholds.slew_lower(edge)),
+            };
+            let name = |quantity: &str| format!("{quantity}_{}_{tag}", edge.name());
+            measures.push(format!(
+                "meas tran {} trig v(in_{tag}) val={:.6} {}=1 targ v(out_{tag}) val={:.6} {}=1",
+                name("delay"),
+                thresholds.input(input) * vdd,
+                decks::sense(input),
+                thresholds.output(edge) * vdd,
+                decks::sense(edge)
+            ));
+            measures.push(format!("meas tran {} trig v(out_{tag}) val={:.6} {sense}=1 targ v(out_{tag}) val={:.6} {sense}=1", name("transition"), first * vdd, second * vdd, sense = decks::sense(edge)));
+            // ngspice cannot find a value at the very last time point
+            measures.push(format!("meas tran {} find v(out_{tag}) at={:e}", name("end"), stop - step));
+            expected.extend([name("delay"), name("transition"), name("end")]);
+            settle.push((name("end"), if edge == Edge::Rise { vdd } else { 0.0 }));
+        }
+        edges.push_str(&template::render(
+            template::load("edge.sp")?,
+            "edge.sp",
+            &[("edge", edge.name().to_string()), ("alters", alters.join("\n")), ("step", format!("{step:e}")), ("stop", format!("{stop:e}")), ("measures", measures.join("\n"))],
+        )?);
+    }
+
+    let names: Vec<&str> = stimuli.iter().map(|item| item.driver.cell.as_str()).collect();
+    let text = template::render(
+        template::load("driver_check.sp")?,
+        "driver_check.sp",
+        &[
+            ("title", format!("{} {} {}", setup.corner, source.label(), names.join(" "))),
+            ("models", decks::models_text(setup)?),
+            ("cells", cells.to_string()),
+            ("vdd", format!("{vdd}")),
+            ("drivers", drivers_text.trim_end().to_string()),
+            ("saves", saves.join(" ")),
+            ("edges", edges.trim_end().to_string()),
+        ],
+    )?;
+    Ok((text, expected, settle))
+}
+
+fn parse_cached(text: &str) -> Option<BTreeMap<String, f64>> {
+    text.lines()
+        .map(|line| {
+            let (name, value) = line.split_once(' ')?;
+            Some((name.to_string(), value.parse().ok()?))
+        })
+        .collect()
+}
+
+/// Runs one deck, or takes its values from the cache; the time is None for
+/// a cached deck.
+fn run_deck(deck: &str, folder: &Path, expected: &[String]) -> Result<(BTreeMap<String, f64>, Option<f64>), String> {
+    let key = cache::deck_key(deck, Path::new("."), &ngspice::version()?)?;
+    if let Some(values) = cache::get("driver_check", &key).as_deref().and_then(parse_cached) {
+        if expected.iter().all(|name| values.contains_key(name)) {
+            return Ok((values, None));
+        }
+    }
+    let start = Instant::now();
+    let values = ngspice::run(deck, folder, expected)?;
+    let seconds = start.elapsed().as_secs_f64();
+    let text: String = expected.iter().map(|name| format!("{name} {:e}\n", values[name])).collect();
+    cache::put("driver_check", &key, &text)?;
+    Ok((values, Some(seconds)))
+}
+
+pub struct Check {
+    pub rows: Vec<Row>,
+    pub nearer: Form,
+    /// median and largest absolute error of each extraction
+    pub figures: BTreeMap<Form, (f64, f64)>,
+    /// misses of the nearer extraction
+    pub misses: Vec<Miss>,
+    pub extractions: Vec<Extraction>,
+    /// ngspice wall time of each deck, None where the cache answered
+    pub runs: Vec<(String, Source, Option<f64>)>,
+}
+
+struct CornerInput {
+    setup: Setup,
+    library: Library,
+    stimuli: Vec<Stimulus>,
+}
+
+fn corner_input(name: &str, drivers: &[Driver]) -> Result<CornerInput, String> {
+    let corner = corner::corner(name)?;
+    let cells: Vec<&str> = drivers.iter().map(|d| d.cell.as_str()).collect();
+    let (library, found) = liberty::read(&liberty::path(name)?, &cells)?;
+    if !same(library.nominal_voltage, corner.vdd) || !same(library.nominal_temperature, corner.temp) {
+        return Err(format!(
+            "{}: nom_voltage {} V and nom_temperature {} C, corner {name} has {} V and {} C",
+            library.origin, library.nominal_voltage, library.nominal_temperature, corner.vdd, corner.temp
+        ));
+    }
+    let stimuli = drivers.iter().zip(&found).enumerate().map(|(k, (driver, cell))| stimulus(&library, cell, driver, &format!("d{k}"))).collect::<Result<_, _>>()?;
+    let setup = Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } };
+    Ok(CornerInput { setup, library, stimuli })
+}
+
+/// Every driver alone at the check point of each corner's tables, with the
+/// plain netlist and both extractions.
+pub fn check(corners: &[String], drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<Check, String> {
+    if drivers.is_empty() || corners.is_empty() {
+        return Err("the driver check needs at least one driver and one corner".into());
+    }
+    let inputs: Vec<CornerInput> = corners.iter().map(|c| corner_input(c, drivers)).collect::<Result<_, _>>()?;
+
+    // magic runs
+    let mut jobs = Vec::new();
+    for input in &inputs {
+        for driver in drivers {
+            jobs.push((driver.cell.clone(), input.setup.style.clone()));
+        }
+    }
+    jobs.sort();
+    jobs.dedup();
+    let extractions: Vec<Extraction> = pool.install(|| jobs.par_iter().map(|(cell, style)| drivers::extract(cell, style)).collect::<Result<_, _>>())?;
+
+    // ngspice runs
+    let mut decks = Vec::new();
+    for (index, input) in inputs.iter().enumerate() {
+        for source in Source::ALL {
+            let cells = cells_text(source, &input.setup.corner, &input.stimuli)?;
+            let (text, expected, settle) = deck(&input.setup, &input.library, source, &cells, &input.stimuli)?;
+            decks.push((index, source, text, expected, settle));
+        }
+    }
+    let results: Vec<(BTreeMap<String, f64>, Option<f64>)> = pool.install(|| {
+        decks
+            .par_iter()
+            .map(|(index, source, text, expected, _)| {
+                let folder = PathBuf::from("build/run").join(&inputs[*index].setup.corner).join("driver_check").join(source.name());
+                run_deck(text, &folder, expected)
+            })
+            .collect::<Result<_, _>>()
+    })?;
+
+    // rows by corner, driver and edge
+    let mut rows: Vec<Row> = Vec::new();
+    let mut runs = Vec::new();
+    for ((index, source, _, _, settle), (values, seconds)) in decks.iter().zip(&results) {
+        let input = &inputs[*index];
+        let vdd = input.setup.vdd;
+        for (name, rail) in settle {
+            let end = values[name];
+            if !((end - rail).abs() <= flow::SETTLE_SHARE * vdd) {
+                return Err(format!("{} {}: {name} is {end:.4} V at the end of the window, not within 1% of {rail} V", input.setup.corner, source.label()));
+            }
+        }
+        runs.push((input.setup.corner.clone(), *source, *seconds));
+        for item in &input.stimuli {
+            for (edge, point, table) in &item.edges {
+                let get = |quantity: &str| values[&format!("{quantity}_{}_{}", edge.name(), item.tag)];
+                let measured = Timing { delay: get("delay"), transition: get("transition") / input.library.thresholds.slew_derate };
+                let position = rows.iter().position(|r| r.corner == input.setup.corner && r.cell == item.driver.cell && r.edge == *edge);
+                let row = match position {
+                    Some(k) => &mut rows[k],
+                    None => {
+                        rows.push(Row { corner: input.setup.corner.clone(), cell: item.driver.cell.clone(), edge: *edge, point: *point, table: *table, measured: BTreeMap::new() });
+                        rows.last_mut().expect("a row was pushed")
+                    }
+                };
+                row.measured.insert(*source, measured);
+            }
+        }
+    }
+    let (form, figures) = nearer(&rows)?;
+    let misses = misses(&rows, Source::Extracted(form));
+    Ok(Check { rows, nearer: form, figures, misses, extractions, runs })
+}
+
+fn short(cell: &str) -> &str {
+    cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)
+}
+
+/// The printed table and notes of a check.
+pub fn lines(check: &Check, drivers: &[Driver]) -> Vec<String> {
+    let mut out = vec![
+        format!("check point: entry {} of index_1 (input transition) and entry {} of index_2 (load) of each table", TRANSITION_INDEX + 1, LOAD_INDEX + 1),
+        String::new(),
+        format!("{:<7}{:<8}{:<6}{:>10}{:>10}  {:<12}{:>10}{:>18}{:>18}{:>18}", "corner", "cell", "edge", "input ps", "load fF", "quantity", "table ps", "plain ps (%)", "C-only ps (%)", "RC ps (%)"),
+    ];
+    for row in &check.rows {
+        for quantity in Quantity::BOTH {
+            let mut line = format!(
+                "{:<7}{:<8}{:<6}{:>10.2}{:>10.2}  {:<12}{:>10.2}",
+                row.corner,
+                short(&row.cell),
+                row.edge.name(),
+                row.point.transition * 1e12,
+                row.point.load * 1e15,
+                quantity.name(),
+                row.table.get(quantity) * 1e12
+            );
+            for source in Source::ALL {
+                match (row.measured.get(&source), row.error(source, quantity)) {
+                    (Some(measured), Some(error)) => line.push_str(&format!("{:>18}", format!("{:.2} ({:+.1})", measured.get(quantity) * 1e12, error * 100.0))),
+                    _ => line.push_str(&format!("{:>18}", "not run")),
+                }
+            }
+            out.push(line);
+        }
+    }
+    out.push(String::new());
+    for form in Form::BOTH {
+        let (median, largest) = check.figures[&form];
+        out.push(format!("{}: median error {:.1}%, largest {:.1}%", form.label(), median * 100.0, largest * 100.0));
+    }
+    out.push(format!(
+        "nearer the tables: {}; decks will take {}{}",
+        check.nearer.label(),
+        DECK_FORM.label(),
+        if check.nearer == DECK_FORM { "" } else { ", which this run does not bear out" }
+    ));
+    if check.misses.is_empty() {
+        out.push(format!("no {} point is more than {}% from its table", check.nearer.label(), MISS_LIMIT * 100.0));
+    } else {
+        out.push(String::new());
+        out.push(format!("misses of the {} extraction, as signoff/pending rows:", check.nearer.label()));
+        out.extend(pending_rows(&check.misses, check.nearer));
+    }
+    out.push(String::new());
+    out.push(format!("{:<28}{:<16}{:>12}{:>12}{:>12}{:>14}{:>10}", "cell", "style", ".ext fF", "C-only fF", "RC fF", "extresist fF", "magic s"));
+    for extraction in &check.extractions {
+        let outputs: Vec<&str> = drivers.iter().filter(|d| d.cell == extraction.cell).map(|d| d.output.as_str()).collect();
+        for (net, total) in extraction.totals.iter().filter(|(net, _)| outputs.contains(&net.as_str())) {
+            out.push(format!(
+                "{:<28}{:<16}{:>12.4}{:>12.4}{:>12.4}{:>14.4}{:>10}",
+                format!("{} {net}", short(&extraction.cell)),
+                extraction.style,
+                total.ext * 1e15,
+                total.c * 1e15,
+                total.rc * 1e15,
+                total.extresist * 1e15,
+                extraction.magic_seconds.map(|s| format!("{s:.2}")).unwrap_or_else(|| "cached".into())
+            ));
+        }
+    }
+    out.push(String::new());
+    for (corner, source, seconds) in &check.runs {
+        out.push(format!("ngspice {corner} {}: {}", source.label(), seconds.map(|s| format!("{s:.1} s")).unwrap_or_else(|| "cached".into())));
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(c_error: f64, rc_error: f64) -> Row {
+        let table = Timing { delay: 100e-12, transition: 50e-12 };
+        let with = |error: f64| Timing { delay: table.delay * (1.0 + error), transition: table.transition };
+        Row {
+            corner: "tt".into(),
+            cell: "nokit__buf_8".into(),
+            edge: Edge::Rise,
+            point: Point { transition: 79e-12, load: 50e-15 },
+            table,
+            measured: BTreeMap::from([(Source::Plain, with(-0.2)), (Source::Extracted(Form::C), with(c_error)), (Source::Extracted(Form::Rc), with(rc_error))]),
+        }
+    }
+
+    #[test]
+    fn miss_starts_just_past_ten_percent() {
+        for (error, missed) in [(0.0999, false), (0.1001, true), (-0.0999, false), (-0.1001, true)] {
+            let found = misses(&[row(error, 0.0)], Source::Extracted(Form::C));
+            assert_eq!(found.len(), missed as usize, "{error}");
+        }
+        let found = misses(&[row(0.0, 0.0)], Source::Plain);
+        assert_eq!(found.len(), 1);
+        assert_eq!((found[0].corner.as_str(), found[0].edge, found[0].quantity), ("tt", Edge::Rise, Quantity::Delay));
+        assert!((found[0].error + 0.2).abs() < 1e-12);
+    }
+
+    #[test]
+    fn nearer_extraction_is_picked_in_either_order() {
+        assert_eq!(nearer(&[row(0.08, 0.03)]).unwrap().0, Form::Rc);
+        assert_eq!(nearer(&[row(0.03, 0.08)]).unwrap().0, Form::C);
+        assert_eq!(nearer(&[row(-0.08, 0.03), row(0.06, -0.02)]).unwrap().0, Form::Rc);
+        assert_eq!(nearer(&[row(0.06, -0.02), row(-0.08, 0.03)]).unwrap().0, Form::Rc);
+        assert_eq!(nearer(&[row(0.03, 0.03)]).unwrap().0, Form::C);
+    }
+
+    #[test]
+    fn median_and_not_the_largest_error_decides() {
+        // C-only 0, 0, 0, 1%, 2% and 40%; RC 0, 0, 0 and three of 3%
+        let rows = [row(0.01, 0.03), row(0.02, 0.03), row(-0.40, 0.03)];
+        let (form, figures) = nearer(&rows).unwrap();
+        assert_eq!(form, Form::C);
+        assert!((figures[&Form::C].0 - 0.005).abs() < 1e-12 && (figures[&Form::C].1 - 0.40).abs() < 1e-12);
+        assert!((figures[&Form::Rc].0 - 0.015).abs() < 1e-12);
+    }
+
+    #[test]
+    fn misses_group_by_driver_corner_and_edge() {
+        let mut second = row(0.12, 0.0);
+        second.measured.get_mut(&Source::Extracted(Form::C)).unwrap().transition = 44e-12;
+        let found = misses(&[second], Source::Extracted(Form::C));
+        let rows = pending_rows(&found, Form::C);
+        assert_eq!(rows.len(), 1);
+        assert!(rows[0].starts_with("scope:driver:miss:nokit__buf_8:tt:rise "), "{}", rows[0]);
+        assert!(rows[0].ends_with("delay +12.0%, transition -12.0%"), "{}", rows[0]);
+    }
+
+    #[test]
+    fn unmeasured_extraction_cannot_be_chosen() {
+        let mut lone = row(0.0, 0.0);
+        lone.measured.remove(&Source::Extracted(Form::Rc));
+        assert!(nearer(&[lone]).unwrap_err().contains("RC"));
+        assert!(nearer(&[]).is_err());
+    }
+
+    #[test]
+    fn ramp_spans_the_slew_thresholds() {
+        let mut library = Library {
+            name: "t".into(),
+            origin: "t.lib".into(),
+            time_unit: 1e-9,
+            capacitance_unit: 1e-12,
+            nominal_voltage: 1.8,
+            nominal_temperature: 25.0,
+            thresholds: liberty::Thresholds { input: [0.5; 2], output: [0.5; 2], slew_lower: [0.2, 0.3], slew_upper: [0.8, 0.7], slew_derate: 1.0 },
+        };
+        assert!((ramp_time(&library, Edge::Rise, 60e-12) - 100e-12).abs() < 1e-24);
+        assert!((ramp_time(&library, Edge::Fall, 60e-12) - 150e-12).abs() < 1e-24);
+        library.thresholds.slew_derate = 0.5;
+        assert!((ramp_time(&library, Edge::Rise, 60e-12) - 50e-12).abs() < 1e-24);
+    }
+
+    fn small_library(sense: &str, transition_index: &str) -> String {
+        let table = |name: &str, index_1: &str, scale: f64| {
+            let rows: Vec<String> = (1..=3).map(|i| format!("\"{}\"", (1..=4).map(|j| format!("{}", scale * (10 * i + j) as f64)).collect::<Vec<_>>().join(", "))).collect();
+            format!("{name} (\"del\") {{ index_1(\"{index_1}\"); index_2(\"0.001, 0.002, 0.004, 0.008\"); values({}); }}\n", rows.join(", "))
+        };
+        let header = "time_unit : \"1ns\"; capacitive_load_unit(1, \"pf\"); nom_voltage : 1.8; nom_temperature : 25;
+            input_threshold_pct_rise : 50; input_threshold_pct_fall : 50; output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;
+            slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20; slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80;
+            slew_derate_from_library : 1;
+            lu_table_template (\"del\") { variable_1 : \"input_net_transition\"; variable_2 : \"total_output_net_capacitance\"; }";
+        format!(
+            "library (\"small\") {{ {header}\ncell (\"nokit__inv_2\") {{ pin (\"Y\") {{ timing () {{ related_pin : \"A\"; timing_sense : \"{sense}\";\n{}{}{}{} }} }} }} }}\n",
+            table("cell_rise", "0.01, 0.02, 0.05", 0.001),
+            table("cell_fall", "0.01, 0.02, 0.05", 0.002),
+            table("rise_transition", transition_index, 0.003),
+            table("fall_transition", "0.01, 0.02, 0.05", 0.004)
+        )
+    }
+
+    fn inverter() -> Driver {
+        Driver { cell: "nokit__inv_2".into(), input: "A".into(), output: "Y".into(), inverting: true, high: vec![], low: vec![] }
+    }
+
+    #[test]
+    fn stimulus_takes_the_check_point_in_library_units() {
+        let (library, cells) = liberty::parse(&small_library("negative_unate", "0.01, 0.02, 0.05"), "small.lib", &["nokit__inv_2"]).unwrap();
+        let found = stimulus(&library, &cells[0], &inverter(), "d0").unwrap();
+        assert!((found.load - 8e-15).abs() < 1e-27);
+        let (edge, point, table) = found.edges[1];
+        assert_eq!(edge, Edge::Fall);
+        assert!((point.transition - 50e-12).abs() < 1e-24);
+        // third row, fourth column: 34 units of 0.002 ns and of 0.004 ns
+        assert!((table.delay - 68e-12).abs() < 1e-22 && (table.transition - 136e-12).abs() < 1e-22);
+    }
+
+    #[test]
+    fn swapped_sense_or_split_grid_fails() {
+        let (library, cells) = liberty::parse(&small_library("positive_unate", "0.01, 0.02, 0.05"), "small.lib", &["nokit__inv_2"]).unwrap();
+        assert!(stimulus(&library, &cells[0], &inverter(), "d0").err().unwrap().contains("positive_unate"));
+        let (library, cells) = liberty::parse(&small_library("negative_unate", "0.01, 0.02, 0.06"), "small.lib", &["nokit__inv_2"]).unwrap();
+        assert!(stimulus(&library, &cells[0], &inverter(), "d0").err().unwrap().contains("differ at the check point"));
+    }
+
+    #[test]
+    fn check_without_a_known_corner_or_driver_fails() {
+        let pool = flow::pool(1).unwrap();
+        assert!(check(&["nokit".to_string()], &[inverter()], &pool).err().unwrap().contains("nokit"));
+        assert!(check(&["tt".to_string()], &[], &pool).is_err());
+        let kit_inverter = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
+        let buffer_sense = Driver { inverting: false, ..kit_inverter };
+        assert!(check(&["tt".to_string()], &[buffer_sense], &pool).err().unwrap().contains("negative_unate"));
+    }
+
+    /// The kit inverter at tt with all three netlists; a swapped edge or a
+    /// factor of two would put the plain delay far from its table.
+    #[test]
+    fn kit_inverter_is_checked_at_tt() {
+        let driver = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
+        let found = check(&["tt".to_string()], &[driver], &flow::pool(3).unwrap()).unwrap();
+        assert_eq!(found.rows.len(), 2);
+        for row in &found.rows {
+            assert_eq!(row.measured.len(), 3);
+            let error = row.error(Source::Plain, Quantity::Delay).unwrap();
+            assert!(error.abs() < 0.25, "{} {error}", row.edge.name());
+        }
+    }
+}

@@ -37,6 +37,7 @@ Reading is linear in the netlist's size and keeps each line once; doc/netlist_be
 | `generate` | the Magic layout of every case of a layout class, tests/cases/CLASS/CASE.mag, and of every point of the spacing sweep, tests/cases/sweep |
 | `window` | the windowing study at one corner (`--corner tt`), printing each case's coupling and the halo of each class |
 | `reduce` | one netlist in, the same netlist with its route reduced out |
+| `drivers` | each driver of the case table extracted by Magic from the kit's layout (C-only and RC) and checked alone, with the plain netlist and both extractions, against the kit's Liberty tables at one grid point of each corner (`--corner tt`, `ss` or `ff`, every corner without it); prints the table, the nearer extraction and its misses (doc/drivers.rst) |
 
 ## Method in this release
 
@@ -54,6 +55,7 @@ Reading is linear in the netlist's size and keeps each line once; doc/netlist_be
 | Reduction | TICER with one fixed threshold (4 ps), parallel elements merged as they are created |
 | Checks | every created element greater than zero, total capacitance and port-to-port DC resistance within 1 ppm, no group of coupled routes with more elements than its reference, and no elimination that would add elements |
 | Simulation | sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__inv_2 from the kit's plain cell netlists, trap integration, one transient per edge, window from each driver's effective resistance |
+| Drivers | each driver extracted by Magic from the kit's layout at the corner's style, C-only and RC, under build/drivers, and checked alone against the kit's tables at entry 3 of index_1 and entry 4 of index_2 (doc/drivers.rst). The RC extraction is nearer the tables (median error 9.8% against 11.3%) and is the form the decks will take, but the decks do not use it yet |
 | SPEF | IEEE 1481 SPEF of the reference networks and of the reduced routes that passed, at each corner, in units of 1 PS, 1 FF and 1 OHM. Each net is driven by an instance of the case table's first driver (`*I d_NET:X O`) and ends in output ports, the first named as the net. A quiet neighbour is a net of its own, driven the same way. Coupling is listed under both nets that it joins, because a reader that takes one net at a time adds only its own side. Inner nodes are `NET:INDEX`, and a reduced node keeps the index of its reference node |
 | SPEF checks | each file is read back by the tool's own reader and must hold the same nets, totals and elements to ten significant digits. OpenSTA then reads it with the corner's kit Liberty and a Verilog top made from the file (an input port, a driver instance and the output ports for each net). Any line with Warning or Error, any line not understood, a missing report section, a missing tool or a run past 300 s fails. Every net of the SPEF must be annotated in `report_parasitic_annotation` with its own driver pin and ports, and OpenSTA's wire capacitance of each net (`report_net`) must agree with the network's total within 0.1%. OpenSTA adds a capacitor between two nodes of one net at both nodes, so such a capacitor, which tile removal leaves on a fill victim, counts twice in the value it is held to |
 
