@@ -60,8 +60,11 @@ design as it stands after the ladder step.
      - OpenSTA with the kit's Liberty against ngspice with the plain cell
        netlist differs by 12% to 13% before any wire error.
      - high
-     - Not built. Decks use the kit's plain cell netlists in this step and
-       nothing is compared with OpenSTA.
+     - The comparison with OpenSTA is built (``oxbow-reduce sta``,
+       doc/sta_comparison.rst), and the decks still use the kit's plain cell
+       netlists. On fill_m1_w014_t05_g02_d60_s1_l200, whose wire OpenSTA and
+       ngspice time within 2%, the driver alone puts OpenSTA 19% below to 46%
+       above ngspice over tt, ss and ff.
      - ``scope:driver:extracted``, ``scope:sta:opensta``
    * - R5
      - Floating fill tiles break capacitance conservation and OpenSTA's
@@ -283,8 +286,12 @@ design as it stands after the ladder step.
        the DC solution is the same either way; it enters at m2. With the
        neighbours held, D2M reads 1.9% to 4.2% above the ideal step in
        ngspice on the four bus cases at 8 sections (bus_m1_s014_l1000:
-       68.72 ps against 66.39 ps). The OpenSTA half of the finding waits on
-       ``scope:sta:opensta``.
+       68.72 ps against 66.39 ps). The STA comparison times OpenSTA against an
+       ngspice deck in which each coupling capacitor to a quiet neighbour is
+       moved to ground on the victim's side and the neighbours are dropped,
+       and prints the held-neighbour deck's delay beside every coupled net,
+       not gated: the grounded deck reads +2.3% to +16.7% above the held one
+       on the four bus cases over tt, ss and ff (doc/sta_comparison.rst).
      - Unit tests ``y1_is_the_total_capacitance_with_the_load``,
        ``uniform_ladder_elmore_is_the_closed_form_sum`` (1, 8 and 32
        sections), ``one_pi_section_by_hand`` (y1 to y3, m1, m2, D2M),
@@ -296,7 +303,8 @@ design as it stands after the ladder step.
        (bus_m2_s014_l1000 at 8 sections: 71.90 ps held and 85.25 ps
        grounded against 70.07 ps), ``unreached_node_fails_naming_net_and_node``,
        ``cancelling_resistors_leave_a_singular_matrix``,
-       ``garbled_networks_fail``, ``net_without_capacitance_has_no_delay``.
+       ``garbled_networks_fail``, ``net_without_capacitance_has_no_delay``,
+       ``grounding_moves_coupling_to_the_victim_side``.
    * - R16
      - ``report_parasitic_annotation -report_unannotated`` lists the input
        ports' nets, which no SPEF holds, so a check that every net is
@@ -305,11 +313,15 @@ design as it stands after the ladder step.
      - Every net of the SPEF must be missing from OpenSTA's lists of
        unannotated and partially unannotated drivers, where only the input
        ports may stand, and each net's ``report_net`` must show its own
-       driver pin and ports. The hand check of OpenSTA's wire increment
-       against the tool's Elmore delay belongs to the delay comparison, which
-       is not built.
+       driver pin and ports. Two hand checks at tt go through the Tcl of the
+       delay comparison: OpenSTA's wire increment on ladder_m1_l200 against
+       the tool's Elmore delay (3.1093 and 3.0963 ps against 3.1255 ps), and
+       OpenSTA's cell delay into a lumped load on a grid point against the
+       kit table read from the .lib (buf_8 146.3633 and 160.7603 ps, inv_2
+       76.0130 and 48.7044 ps, equal to the table).
      - Unit tests ``unannotated_net_of_the_spef_fails`` and
        ``opensta_reads_a_written_spef``. ``oxbow-reduce bench`` at tt: all
        178 nets of reference.spef and of reduced.spef annotated, the 178
-       input ports listed as unannotated. The delay part waits on
-       ``scope:sta:opensta``.
+       input ports listed as unannotated. Unit tests
+       ``opensta_wire_delay_on_a_ladder_is_its_elmore_delay`` and
+       ``opensta_cell_delay_at_a_grid_point_is_the_kit_table``.

@@ -174,26 +174,40 @@ pub fn tag(index: usize) -> String {
 
 /// Simulate one deck: every prepared case through one driver, one kind.
 pub fn simulate(setup: &Setup, driver: &Driver, resistance: &BTreeMap<Edge, f64>, prepared: &[Prepared], kind: Kind) -> Result<Vec<(String, Edge, Timing)>, String> {
+    let wires: Vec<Wire> = prepared.iter().map(|item| Wire { case: &item.case, network: item.network(kind), moments: item.moments(kind) }).collect();
+    simulate_wires(setup, driver, resistance, &wires, kind.name())
+}
+
+/// A case's network as one net of a deck.
+pub struct Wire<'a> {
+    pub case: &'a Case,
+    pub network: &'a Network,
+    pub moments: &'a Moments,
+}
+
+/// Simulate one deck of networks through one driver; `label` names the
+/// deck's folder and title beside the driver.
+pub fn simulate_wires(setup: &Setup, driver: &Driver, resistance: &BTreeMap<Edge, f64>, wires: &[Wire], label: &str) -> Result<Vec<(String, Edge, Timing)>, String> {
     let mut routes = String::new();
     let mut nets = Vec::new();
     let mut window: f64 = 0.0;
-    for (index, item) in prepared.iter().enumerate() {
-        let network = item.network(kind);
+    for (index, item) in wires.iter().enumerate() {
+        let network = item.network;
         routes.push_str(&spice::write_all(network));
         routes.push('\n');
         let load = item.case.load_ff * 1e-15;
         for edge in Edge::BOTH {
-            window = window.max(10.0 * window_base(network, item.moments(kind), load, resistance[&edge]));
+            window = window.max(10.0 * window_base(network, item.moments, load, resistance[&edge]));
         }
         let name = tag(index);
         let route_nodes = spice::instance_nodes(network, &format!("drv_{name}"), &[format!("far_{name}")], &format!("quiet_{name}"), &format!("open_{name}"));
         nets.push(WireNet { tag: name, route: spice::subckt_name(&network.nets[0].name), route_nodes, load, slew: item.case.slew_ps * 1e-12 });
     }
 
-    let name = format!("{}_{}", driver.cell.trim_start_matches("sky130_fd_sc_hd__"), kind.name());
+    let name = format!("{}_{label}", driver.cell.trim_start_matches("sky130_fd_sc_hd__"));
     let folder = run_root(setup).join("wire").join(&name);
     let mut settle = Vec::new();
-    for (index, item) in prepared.iter().enumerate() {
+    for (index, item) in wires.iter().enumerate() {
         for edge in Edge::BOTH {
             let rail = match edge {
                 Edge::Rise => setup.vdd,
@@ -203,13 +217,13 @@ pub fn simulate(setup: &Setup, driver: &Driver, resistance: &BTreeMap<Edge, f64>
         }
     }
     let render = |window: f64| {
-        let title = format!("{} {} {} window {window:e}", setup.corner, driver.cell, kind.name());
+        let title = format!("{} {} {label} window {window:e}", setup.corner, driver.cell);
         decks::wire_deck(setup, driver, &nets, &routes, window, &title)
     };
     let (values, _) = run_settled(&folder, setup.vdd, window, render, &settle)?;
 
     let mut results = Vec::new();
-    for (index, item) in prepared.iter().enumerate() {
+    for (index, item) in wires.iter().enumerate() {
         for edge in Edge::BOTH {
             let get = |quantity: &str| values[&format!("{quantity}_{}_{}", edge.name(), tag(index))];
             results.push((item.case.name.clone(), edge, Timing { delay: get("delay"), slew: get("slew"), wire: get("wire") }));

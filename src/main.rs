@@ -22,6 +22,7 @@ mod refine;
 mod report;
 mod spef;
 mod sta;
+mod sta_delay;
 mod spice;
 mod sweep;
 mod techfile;
@@ -75,6 +76,18 @@ enum Command {
         cases: PathBuf,
         #[arg(long, default_value = "tt")]
         corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// OpenSTA's driver-plus-wire delay on the reference and reduced SPEF against ngspice with the coupling grounded
+    Sta {
+        #[arg(long, default_value = CASE_TABLE)]
+        cases: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// every case of the table, not only the CI sample
+        #[arg(long)]
+        all: bool,
         #[arg(long)]
         jobs: Option<usize>,
     },
@@ -243,6 +256,7 @@ fn main() -> ExitCode {
             true
         }),
         Command::Window { cases, corner, jobs } => window_study(cases, &corner, jobs),
+        Command::Sta { cases, corner, all, jobs: requested } => sta_delay::command(&cases, &corner, all, jobs(requested)),
         Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output, check, input_pin, input_slew_ps, load_ff } => {
             reduce_threshold(threshold_ps, cases.as_deref()).and_then(|threshold_ps| {
                 let driver = match (driver, driver_pin) {

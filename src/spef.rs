@@ -39,9 +39,28 @@ fn plain_name(name: &str) -> bool {
     chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_') && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
-/// Each node's SPEF name: the driver's instance pin, a far end's port, or
-/// net:index for an inner node.
-pub fn node_names(network: &Network, driver: &Driver) -> Result<Vec<String>, String> {
+/// How the nets of one network are driven in a SPEF: net 0 by an instance
+/// of `driver`, and every other net by the same cell or, with
+/// `quiet_ports`, from an input port that takes the net's name.
+#[derive(Clone, Copy, Debug)]
+pub struct Drive<'a> {
+    pub driver: &'a Driver,
+    pub quiet_ports: bool,
+}
+
+impl<'a> Drive<'a> {
+    pub fn cells(driver: &'a Driver) -> Self {
+        Drive { driver, quiet_ports: false }
+    }
+
+    fn port_driven(&self, net: usize) -> bool {
+        self.quiet_ports && net != 0
+    }
+}
+
+/// Each node's SPEF name: the driver's instance pin or the input port that
+/// drives the net, a far end's port, or net:index for an inner node.
+pub fn node_names(network: &Network, drive: Drive) -> Result<Vec<String>, String> {
     let mut names = vec![String::new(); network.nodes.len()];
     for (index, net) in network.nets.iter().enumerate() {
         if net.floating {
@@ -53,14 +72,19 @@ pub fn node_names(network: &Network, driver: &Driver) -> Result<Vec<String>, Str
         if net.far_ends.is_empty() {
             return Err(format!("net {}: no far end to write as a port", net.name));
         }
-        names[net.driver] = format!("{}:{}", instance(&net.name), driver.output);
-        for (k, &far) in net.far_ends.iter().enumerate() {
-            names[far] = far_port(&net.name, k);
+        let from_port = drive.port_driven(index);
+        if from_port {
+            names[net.driver] = net.name.clone();
+        } else {
+            names[net.driver] = format!("{}:{}", instance(&net.name), drive.driver.output);
+            for (k, &far) in net.far_ends.iter().enumerate() {
+                names[far] = far_port(&net.name, k);
+            }
         }
 
         // a reduced node keeps the index of its reference node where the network already names it net:index
         let prefix = format!("{}:", net.name);
-        let inner: Vec<usize> = network.net_nodes(index).into_iter().filter(|&n| !network.is_port(n)).collect();
+        let inner: Vec<usize> = network.net_nodes(index).into_iter().filter(|&n| n != net.driver && (from_port || !net.far_ends.contains(&n))).collect();
         let own: Option<Vec<&str>> = inner
             .iter()
             .map(|&n| network.nodes[n].name.strip_prefix(&prefix).filter(|index| !index.is_empty() && index.bytes().all(|b| b.is_ascii_digit())))
@@ -99,14 +123,20 @@ fn finite(value: f64, what: &str) -> Result<f64, String> {
 /// Every network's nets in one SPEF, each net driven by an instance of
 /// `driver` and ending in output ports.
 pub fn write(networks: &[&Network], driver: &Driver, comment: &str) -> Result<String, String> {
-    let names: Vec<Vec<String>> = networks.iter().map(|network| node_names(network, driver)).collect::<Result<_, _>>()?;
+    let driven: Vec<(&Network, Drive)> = networks.iter().map(|&network| (network, Drive::cells(driver))).collect();
+    write_driven(&driven, comment)
+}
+
+/// Every network's nets in one SPEF, each network driven its own way.
+pub fn write_driven(networks: &[(&Network, Drive)], comment: &str) -> Result<String, String> {
+    let names: Vec<Vec<String>> = networks.iter().map(|(network, drive)| node_names(network, *drive)).collect::<Result<_, _>>()?;
 
     // one name, one thing
     let mut taken = BTreeSet::new();
-    for (network, nodes) in networks.iter().zip(&names) {
-        let ports = network.nets.iter().map(|net| input_port(&net.name));
-        let instances = network.nets.iter().map(|net| instance(&net.name));
-        for name in nodes.iter().cloned().chain(ports).chain(instances) {
+    for ((network, drive), nodes) in networks.iter().zip(&names) {
+        let driven = network.nets.iter().enumerate().filter(|(index, _)| !drive.port_driven(*index)).map(|(_, net)| net);
+        let others: Vec<String> = driven.flat_map(|net| [input_port(&net.name), instance(&net.name)]).collect();
+        for name in nodes.iter().cloned().chain(others) {
             if !taken.insert(name.clone()) {
                 return Err(format!("the name {name} is given twice"));
             }
@@ -129,8 +159,12 @@ pub fn write(networks: &[&Network], driver: &Driver, comment: &str) -> Result<St
     }
 
     text.push_str("\n*PORTS\n");
-    for network in networks {
-        for net in &network.nets {
+    for (network, drive) in networks {
+        for (index, net) in network.nets.iter().enumerate() {
+            if drive.port_driven(index) {
+                text.push_str(&format!("{} I\n", net.name));
+                continue;
+            }
             text.push_str(&format!("{} I\n", input_port(&net.name)));
             for k in 0..net.far_ends.len() {
                 text.push_str(&format!("{} O\n", far_port(&net.name, k)));
@@ -138,22 +172,26 @@ pub fn write(networks: &[&Network], driver: &Driver, comment: &str) -> Result<St
         }
     }
 
-    for (network, nodes) in networks.iter().zip(&names) {
+    for ((network, drive), nodes) in networks.iter().zip(&names) {
         for index in 0..network.nets.len() {
-            write_net(&mut text, network, nodes, index, driver)?;
+            write_net(&mut text, network, nodes, index, *drive)?;
         }
     }
     Ok(text)
 }
 
-fn write_net(text: &mut String, network: &Network, nodes: &[String], index: usize, driver: &Driver) -> Result<(), String> {
+fn write_net(text: &mut String, network: &Network, nodes: &[String], index: usize, drive: Drive) -> Result<(), String> {
     let net = &network.nets[index];
     let on = |node: usize| network.nodes[node].net == index;
     let total = finite(network.total_capacitance(index) / FARADS_PER_FF, &format!("net {}: total capacitance", net.name))?;
     text.push_str(&format!("\n*D_NET {} {}\n\n*CONN\n", net.name, number(total)));
-    text.push_str(&format!("*I {} O *D {}\n", nodes[net.driver], driver.cell));
-    for k in 0..net.far_ends.len() {
-        text.push_str(&format!("*P {} O\n", far_port(&net.name, k)));
+    if drive.port_driven(index) {
+        text.push_str(&format!("*P {} I\n", net.name));
+    } else {
+        text.push_str(&format!("*I {} O *D {}\n", nodes[net.driver], drive.driver.cell));
+        for k in 0..net.far_ends.len() {
+            text.push_str(&format!("*P {} O\n", far_port(&net.name, k)));
+        }
     }
 
     // coupling is listed under both nets, since a reader that takes one net at a time adds only its own side
@@ -544,11 +582,11 @@ fn same(x: &Element, y: &Element) -> bool {
 }
 
 /// The elements and net totals that a SPEF of these networks must hold.
-pub fn expected(networks: &[&Network], driver: &Driver) -> Result<(Vec<Element>, Vec<(String, f64)>), String> {
+pub fn expected(networks: &[(&Network, Drive)]) -> Result<(Vec<Element>, Vec<(String, f64)>), String> {
     let mut elements = Vec::new();
     let mut totals = Vec::new();
-    for network in networks {
-        let names = node_names(network, driver)?;
+    for (network, drive) in networks {
+        let names = node_names(network, *drive)?;
         elements.extend(network.resistors.iter().map(|r| Element::new('R', &names[r.a], Some(&names[r.b]), r.ohms)));
         elements.extend(network.capacitors.iter().map(|c| Element::new('C', &names[c.a], c.b.map(|b| names[b].as_str()), c.farads)));
         totals.extend(network.nets.iter().enumerate().map(|(index, net)| (net.name.clone(), network.total_capacitance(index))));
@@ -560,7 +598,12 @@ pub fn expected(networks: &[&Network], driver: &Driver) -> Result<(Vec<Element>,
 /// same totals, the same elements, each to print precision. The count of
 /// elements comes back.
 pub fn compare(spef: &Spef, networks: &[&Network], driver: &Driver, origin: &str) -> Result<usize, String> {
-    let (mut written, totals) = expected(networks, driver)?;
+    let driven: Vec<(&Network, Drive)> = networks.iter().map(|&network| (network, Drive::cells(driver))).collect();
+    compare_driven(spef, &driven, origin)
+}
+
+pub fn compare_driven(spef: &Spef, networks: &[(&Network, Drive)], origin: &str) -> Result<usize, String> {
+    let (mut written, totals) = expected(networks)?;
     let mut read = spef.elements().map_err(|e| format!("{origin} {e}"))?;
 
     let names: Vec<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
@@ -649,6 +692,23 @@ pub mod tests {
         assert_eq!(text.matches("*END").count(), 3);
         // inner nodes keep their index; driver and far end are the pin and the port
         assert!(text.contains("1 d_v:X v:2 31.25\n2 v:2 v:3 32.25\n3 v:3 v 33.25\n"), "{text}");
+    }
+
+    #[test]
+    fn quiet_neighbours_are_driven_from_input_ports() {
+        let network = bus();
+        let inverter = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), input: "A".into(), output: "Y".into(), inverting: true, high: Vec::new(), low: Vec::new() };
+        let driven = [(&network, Drive { driver: &inverter, quiet_ports: true })];
+        let text = write_driven(&driven, "").unwrap();
+        for line in ["in_v I", "v O", "v_n1 I", "v_n2 I", "*I d_v:Y O *D sky130_fd_sc_hd__inv_2", "*P v_n1 I"] {
+            assert!(text.lines().any(|l| l == line), "{line} missing from\n{text}");
+        }
+        assert!(!text.contains("d_v_n1") && !text.contains("in_v_n1") && !text.contains("v_n1 O"), "{text}");
+        // the neighbour's far end is an inner node
+        assert!(text.contains("\n3 v_n1:3 v_n1:1 33.25\n"), "{text}");
+        let spef = read(&text, "quiet.spef").unwrap();
+        assert_eq!(compare_driven(&spef, &driven, "quiet.spef").unwrap(), network.element_count());
+        assert!(compare(&spef, &[&network], &buffer(), "quiet.spef").is_err());
     }
 
     #[test]
@@ -773,7 +833,7 @@ pub mod tests {
     fn other_node_names_are_numbered() {
         let mut network = bus();
         network.nodes[2].name = "OUT.n0".into();
-        let names = node_names(&network, &buffer()).unwrap();
+        let names = node_names(&network, Drive::cells(&buffer())).unwrap();
         assert_eq!(&names[..4], ["d_v:X", "v", "v:1", "v:2"]);
         let spef = read(&write(&[&network], &buffer(), "").unwrap(), "o.spef").unwrap();
         assert_eq!(compare(&spef, &[&network], &buffer(), "o.spef").unwrap(), network.element_count());

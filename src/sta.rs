@@ -41,9 +41,18 @@ pub fn liberty(corner: &str) -> Result<PathBuf, String> {
     Ok(path)
 }
 
-/// A top module for a SPEF as read back. Quiet neighbours are driven like
-/// the victim, so that every net has one form: an input port, a driver
-/// instance and its output ports.
+pub fn version() -> Result<String, String> {
+    let output = Command::new("sta").arg("-version").stdin(Stdio::null()).output().map_err(|e| format!("sta: {e}; OpenSTA must be on PATH as sta"))?;
+    let text = String::from_utf8_lossy(&output.stdout).trim().to_string();
+    if !output.status.success() || text.is_empty() || text.contains(char::is_whitespace) {
+        return Err(format!("sta -version printed '{text}'"));
+    }
+    Ok(text)
+}
+
+/// A top module for a SPEF as read back: each net that a cell drives has an
+/// input port, a driver instance and its output ports, and a net driven from
+/// an input port of its own name is that port.
 pub fn verilog(spef: &Spef, drivers: &[Driver]) -> Result<String, String> {
     let mut declarations = Vec::new();
     for (name, direction) in &spef.ports {
@@ -57,6 +66,13 @@ pub fn verilog(spef: &Spef, drivers: &[Driver]) -> Result<String, String> {
 
     let mut body = Vec::new();
     for net in &spef.nets {
+        let from_port = net.connections.iter().any(|c| matches!(c, Connection::Port { name, direction: 'I' } if name == &net.name));
+        if from_port {
+            if net.connections.len() != 1 {
+                return Err(format!("line {}: *D_NET {}: a net driven from its input port connects nothing else", net.line, net.name));
+            }
+            continue;
+        }
         let (instance, pin, cell) = net
             .connections
             .iter()
@@ -97,7 +113,7 @@ pub fn verilog(spef: &Spef, drivers: &[Driver]) -> Result<String, String> {
     Ok(format!("module {} (\n{}\n);\n{}\n{}\nendmodule\n", spef.design, names.join(",\n"), declarations.join("\n"), body.join("\n")))
 }
 
-fn tcl_path(path: &Path) -> Result<String, String> {
+pub fn tcl_path(path: &Path) -> Result<String, String> {
     let text = std::path::absolute(path).map_err(|e| format!("{}: {e}", path.display()))?.display().to_string();
     if text.contains(['{', '}', '\\']) {
         return Err(format!("{text}: a path with braces or backslashes cannot be given to OpenSTA"));
@@ -157,10 +173,19 @@ fn run_with(program: &Path, folder: &Path, script: &str, limit: Duration) -> Res
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct NetReport {
     pub name: String,
+    pub pin_ff: f64,
     pub wire_ff: f64,
     pub total_ff: f64,
     pub drivers: Vec<String>,
     pub loads: Vec<String>,
+}
+
+/// `report_arrival` of a pin or port, each edge as min and max.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Arrival {
+    pub name: String,
+    pub rise: (f64, f64),
+    pub fall: (f64, f64),
 }
 
 #[derive(Clone, Debug, Default, PartialEq)]
@@ -168,6 +193,7 @@ pub struct Report {
     pub unannotated: Vec<String>,
     pub partial: Vec<String>,
     pub nets: Vec<NetReport>,
+    pub arrivals: Vec<Arrival>,
 }
 
 fn found(kind: &'static str) -> impl Fn(&str) -> IResult<&str, u64> {
@@ -181,7 +207,14 @@ fn labelled<'a>(label: &'static str) -> impl Parser<&'a str, Output = f64, Error
 fn pin_line(input: &str) -> IResult<&str, &str> {
     let (rest, name) = take_while1(|c: char| !c.is_whitespace()).parse(input)?;
     let (rest, _) = (space1, take_while1(|c: char| c.is_ascii_alphabetic()), space1).parse(rest)?;
-    if rest == "port" || (rest.starts_with('(') && rest.ends_with(')')) { Ok(("", name)) } else { Err(nom::Err::Error(nom::error::Error::new(rest, nom::error::ErrorKind::Tag))) }
+    // a port with a load set on it also prints that load
+    let loaded = whole((tag("port pin"), space1, double), rest).is_some();
+    if rest == "port" || loaded || (rest.starts_with('(') && rest.ends_with(')')) { Ok(("", name)) } else { Err(nom::Err::Error(nom::error::Error::new(rest, nom::error::ErrorKind::Tag))) }
+}
+
+fn arrival_line(input: &str) -> IResult<&str, ((f64, f64), (f64, f64))> {
+    let pair = |input| (double, tag(":"), double).map(|(min, _, max)| (min, max)).parse(input);
+    (tag("r"), space1, pair, space1, tag("f"), space1, pair).map(|(_, _, rise, _, _, _, fall)| (rise, fall)).parse(input)
 }
 
 fn whole<'a, O>(parser: impl Parser<&'a str, Output = O, Error = nom::error::Error<&'a str>>, line: &'a str) -> Option<O> {
@@ -222,11 +255,17 @@ pub fn parse(stdout: &str, stderr: &str, origin: &str) -> Result<Report, String>
         }
     }
 
-    // nets
+    // nets and arrivals
     loop {
         let line = lines.next().ok_or_else(|| missing("end marker; the script stopped early"))?;
         if line == format!("{MARKER}end") {
             break;
+        }
+        if let Some(name) = line.strip_prefix(MARKER).and_then(|rest| rest.strip_prefix("arrival ")) {
+            let line = lines.next().ok_or_else(|| missing(&format!("arrival at {name}")))?;
+            let (rise, fall) = whole(arrival_line, line).ok_or_else(|| unparsed(line))?;
+            report.arrivals.push(Arrival { name: name.to_string(), rise, fall });
+            continue;
         }
         let name = line.strip_prefix(MARKER).and_then(|rest| rest.strip_prefix("net ")).ok_or_else(|| unparsed(line))?;
         let mut net = NetReport { name: name.to_string(), ..NetReport::default() };
@@ -235,10 +274,12 @@ pub fn parse(stdout: &str, stderr: &str, origin: &str) -> Result<Report, String>
             Some(line) => return Err(unparsed(line)),
             None => return Err(missing(&format!("report_net of {name}"))),
         }
-        let (mut wire, mut total, mut group) = (None, None, None);
+        let (mut pin_capacitance, mut wire, mut total, mut group) = (None, None, None, None);
         while let Some(line) = lines.next_if(|line| !line.starts_with(MARKER)) {
             let counted = whole(preceded(tag("Number of "), (take_while1(|c: char| c.is_ascii_alphabetic()), tag(":"), space1, unsigned)), line).is_some();
-            if let Some(value) = whole(labelled("Wire capacitance"), line) {
+            if let Some(value) = whole(labelled("Pin capacitance"), line) {
+                pin_capacitance = Some(value);
+            } else if let Some(value) = whole(labelled("Wire capacitance"), line) {
                 wire = Some(value);
             } else if let Some(value) = whole(labelled("Total capacitance"), line) {
                 total = Some(value);
@@ -246,10 +287,11 @@ pub fn parse(stdout: &str, stderr: &str, origin: &str) -> Result<Report, String>
                 group = Some(line);
             } else if let (true, Some(pin), Some(group)) = (line.starts_with(' '), whole(pin_line, line), group) {
                 if group == "Driver pins" { net.drivers.push(pin.to_string()) } else { net.loads.push(pin.to_string()) }
-            } else if !(counted || whole(labelled("Pin capacitance"), line).is_some()) {
+            } else if !counted {
                 return Err(unparsed(line));
             }
         }
+        net.pin_ff = pin_capacitance.ok_or_else(|| missing(&format!("Pin capacitance of {name}")))?;
         net.wire_ff = wire.ok_or_else(|| missing(&format!("Wire capacitance of {name}")))?;
         net.total_ff = total.ok_or_else(|| missing(&format!("Total capacitance of {name}")))?;
         report.nets.push(net);
@@ -260,10 +302,12 @@ pub fn parse(stdout: &str, stderr: &str, origin: &str) -> Result<Report, String>
     Ok(report)
 }
 
-/// Every net of the SPEF annotated and reported with its own driver pin and
-/// ports; only the input ports' nets, which no SPEF holds, may be left out.
+/// Every net of the SPEF annotated and reported with its own driver pin or
+/// input port and its ports; only the nets of the driver instances' input
+/// ports, which no SPEF holds, may be left out.
 pub fn check_annotation(report: &Report, spef: &Spef, origin: &str) -> Result<(), String> {
-    let inputs: BTreeSet<&str> = spef.ports.iter().filter(|(_, direction)| *direction == 'I').map(|(name, _)| name.as_str()).collect();
+    let nets: BTreeSet<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
+    let inputs: BTreeSet<&str> = spef.ports.iter().filter(|(name, direction)| *direction == 'I' && !nets.contains(name.as_str())).map(|(name, _)| name.as_str()).collect();
     if let Some(name) = report.unannotated.iter().find(|name| !inputs.contains(name.as_str())) {
         return Err(format!("{origin}: OpenSTA finds the driver {name} unannotated"));
     }
@@ -277,6 +321,7 @@ pub fn check_annotation(report: &Report, spef: &Spef, origin: &str) -> Result<()
         for connection in &net.connections {
             match connection {
                 Connection::Pin { instance, pin, direction: 'O', .. } => drivers.push(format!("{instance}/{pin}")),
+                Connection::Port { name, direction: 'I' } => drivers.push(name.clone()),
                 Connection::Port { name, .. } => loads.push(name.clone()),
                 Connection::Pin { instance, pin, .. } => loads.push(format!("{instance}/{pin}")),
             }
@@ -415,6 +460,83 @@ Load pins
 oxbow-reduce end
 ";
 
+    const ARRIVALS: &str = "oxbow-reduce annotation
+Found 1 unannotated drivers.
+ in_a
+Found 0 partially unannotated drivers.
+oxbow-reduce net a
+Net a
+ Pin capacitance: 5.00000000
+ Wire capacitance: 30.00000000
+ Total capacitance: 35.00000000
+ Number of drivers: 1
+ Number of loads: 1
+ Number of pins: 2
+
+Driver pins
+ d_a/Y output (sky130_fd_sc_hd__inv_2)
+
+Load pins
+ a output port pin 5.00000000
+
+oxbow-reduce net a_n1
+Net a_n1
+ Pin capacitance: 0.00000000
+ Wire capacitance: 12.50000000
+ Total capacitance: 12.50000000
+ Number of drivers: 1
+ Number of loads: 0
+ Number of pins: 1
+
+Driver pins
+ a_n1 input port
+
+oxbow-reduce arrival in_a
+ r 0.000000:0.000000 f 0.000000:0.000000
+oxbow-reduce arrival d_a/Y
+ r 76.013000:76.013000 f 48.704400:48.704400
+oxbow-reduce arrival a
+ r 1234.567890:1234.567891 f 301.250000:301.250000
+oxbow-reduce end
+";
+
+    #[test]
+    fn arrival_report_is_read() {
+        let report = parse(ARRIVALS, "", "sta.log").unwrap();
+        assert_eq!(report.nets.len(), 2);
+        assert_eq!(report.nets[0].pin_ff, 5.0);
+        assert_eq!(report.nets[0].loads, ["a"]);
+        assert_eq!(report.nets[1].drivers, ["a_n1"]);
+        assert!(report.nets[1].loads.is_empty());
+        let names: Vec<&str> = report.arrivals.iter().map(|a| a.name.as_str()).collect();
+        assert_eq!(names, ["in_a", "d_a/Y", "a"]);
+        assert_eq!(report.arrivals[1].rise, (76.013, 76.013));
+        assert_eq!(report.arrivals[1].fall, (48.7044, 48.7044));
+        assert_eq!(report.arrivals[2].rise, (1234.56789, 1234.567891));
+    }
+
+    #[test]
+    fn unparsed_or_missing_arrival_line_fails() {
+        let garbled = ARRIVALS.replace(" r 76.013000:76.013000 f", " r 76.013000 f");
+        assert_eq!(parse(&garbled, "", "s").unwrap_err(), "s: unparsed line of OpenSTA's output: ' r 76.013000 f 48.704400:48.704400'");
+        let swapped = ARRIVALS.replace(" r 76.013000:76.013000 f 48.704400:48.704400", " f 48.704400:48.704400 r 76.013000:76.013000");
+        assert!(parse(&swapped, "", "s").unwrap_err().contains("unparsed"));
+        let extra = ARRIVALS.replace(" r 0.000000:0.000000 f 0.000000:0.000000\n", " r 0.000000:0.000000 f 0.000000:0.000000\n r 0.000000:0.000000 f 0.000000:0.000000\n");
+        assert!(parse(&extra, "", "s").unwrap_err().contains("unparsed"));
+        let lost = ARRIVALS.replace("oxbow-reduce arrival a\n r 1234.567890:1234.567891 f 301.250000:301.250000\n", "oxbow-reduce arrival a\n");
+        assert!(parse(&lost, "", "s").unwrap_err().contains("'oxbow-reduce end'"));
+        let cut = ARRIVALS.replace(" r 1234.567890:1234.567891 f 301.250000:301.250000\noxbow-reduce end\n", "");
+        assert!(parse(&cut, "", "s").unwrap_err().contains("no arrival at a"));
+        let scaled = ARRIVALS.replace(" a output port pin 5.00000000", " a output port pin 5 pF");
+        assert!(parse(&scaled, "", "s").unwrap_err().contains("' a output port pin 5 pF'"));
+    }
+
+    #[test]
+    fn warning_among_the_arrivals_fails() {
+        let warned = ARRIVALS.replace("oxbow-reduce arrival a\n", "Warning 1551: sta.tcl line 30, a is not a pin.\noxbow-reduce arrival a\n");
+        assert_eq!(parse(&warned, "", "s").unwrap_err(), "s: OpenSTA: Warning 1551: sta.tcl line 30, a is not a pin.");
+    }
+
     fn rows(pairs: &[(&str, f64, f64)]) -> Vec<(String, f64, f64)> {
         pairs.iter().map(|(net, expected, found)| (net.to_string(), *expected, *found)).collect()
     }
@@ -527,6 +649,37 @@ oxbow-reduce end
         assert!(text.contains("  sky130_fd_sc_hd__buf_8 d_v_n1 (.A(in_v_n1), .X(v_n1));\n"), "{text}");
         let inverter = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), input: "A".into(), output: "Y".into(), inverting: true, high: Vec::new(), low: Vec::new() };
         assert!(verilog(&two_nets(), &[inverter]).unwrap_err().contains("no driver of the case table"));
+    }
+
+    fn quiet_on_ports() -> Spef {
+        let network = bus();
+        let text = spef::write_driven(&[(&network, spef::Drive { driver: &buffer(), quiet_ports: true })], "").unwrap();
+        spef::read(&text, "quiet.spef").unwrap()
+    }
+
+    #[test]
+    fn verilog_leaves_quiet_neighbours_on_their_input_ports() {
+        let text = verilog(&quiet_on_ports(), &[buffer()]).unwrap();
+        assert!(text.contains("  input v_n1;\n") && text.contains("  input v_n2;\n"), "{text}");
+        assert_eq!(text.matches("sky130_fd_sc_hd__buf_8 ").count(), 1, "{text}");
+        assert!(!text.contains("assign"), "{text}");
+    }
+
+    #[test]
+    fn quiet_neighbour_on_its_input_port_must_be_annotated() {
+        let spef = quiet_on_ports();
+        let mut report = Report { unannotated: vec!["in_v".into()], ..Report::default() };
+        report.nets.push(NetReport { name: "v".into(), drivers: vec!["d_v/X".into()], loads: vec!["v".into()], ..NetReport::default() });
+        for name in ["v_n1", "v_n2"] {
+            report.nets.push(NetReport { name: name.into(), drivers: vec![name.into()], ..NetReport::default() });
+        }
+        check_annotation(&report, &spef, "s").unwrap();
+        let mut left = report.clone();
+        left.unannotated.push("v_n1".into());
+        assert!(check_annotation(&left, &spef, "s").unwrap_err().contains("v_n1 unannotated"));
+        let mut driven = report;
+        driven.nets[1].drivers = vec!["d_v_n1/X".into()];
+        assert!(check_annotation(&driven, &spef, "s").unwrap_err().contains("drivers d_v_n1/X"));
     }
 
     #[test]

@@ -11,6 +11,7 @@ pub fn load(name: &str) -> Result<&'static str, String> {
         "line.tcl" => Ok(include_str!("../templates/line.tcl")),
         "extract.tcl" => Ok(include_str!("../templates/extract.tcl")),
         "sta_read.tcl" => Ok(include_str!("../templates/sta_read.tcl")),
+        "sta_delay.tcl" => Ok(include_str!("../templates/sta_delay.tcl")),
         other => Err(format!("no template {other}")),
     }
 }

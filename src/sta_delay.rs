@@ -1,0 +1,763 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use rayon::prelude::*;
+
+use crate::cases::{Case, Driver};
+use crate::decks::{self, Edge, Setup};
+use crate::flow::{self, Kind, Prepared, Timing, Timings, Wire};
+use crate::moments::{self, Moments};
+use crate::network::Network;
+use crate::spef::{self, Drive};
+use crate::{output, sta, template};
+
+/// The sign-off limit of sta_delay_err_pct; rows past it are marked, not failed.
+pub const LIMIT_PCT: f64 = 10.0;
+/// Largest difference between OpenSTA's min and max arrival, in ps; one
+/// scene without derates gives the same value twice.
+const ARRIVAL_SPREAD_PS: f64 = 1e-6;
+
+/// OpenSTA keeps capacitance in single precision.
+const LOAD_PRECISION: f64 = 1e-6;
+
+const HEADER_KEYS: [&str; 9] = [
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+];
+
+/// Slew thresholds and derate of a Liberty library, rise then fall.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Thresholds {
+    pub lower: [f64; 2],
+    pub upper: [f64; 2],
+    pub derate: f64,
+}
+
+fn side(edge: Edge) -> usize {
+    match edge {
+        Edge::Rise => 0,
+        Edge::Fall => 1,
+    }
+}
+
+impl Thresholds {
+    /// Liberty transition of a linear input ramp whose 20% to 80% time is
+    /// `slew`, for an input edge.
+    pub fn transition(&self, slew: f64, edge: Edge) -> f64 {
+        let k = side(edge);
+        decks::ramp_time(slew) * (self.upper[k] - self.lower[k]) / 100.0 / self.derate
+    }
+
+    pub fn line(&self) -> String {
+        format!(
+            "slew thresholds {}% to {}% rising, {}% to {}% falling, slew_derate_from_library {}",
+            self.lower[0], self.upper[0], self.lower[1], self.upper[1], self.derate
+        )
+    }
+}
+
+/// The slew thresholds of a Liberty file's library header, the part before
+/// its first cell. The delay thresholds must be 50%, where the decks measure.
+pub fn thresholds(text: &str, origin: &str) -> Result<Thresholds, String> {
+    let mut found: BTreeMap<&str, f64> = BTreeMap::new();
+    for (index, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.starts_with("cell ") || line.starts_with("cell(") {
+            break;
+        }
+        let Some((key, rest)) = line.split_once(':') else { continue };
+        let key = key.trim();
+        if !HEADER_KEYS.contains(&key) {
+            continue;
+        }
+        let value = rest.trim().strip_suffix(';').map(str::trim).and_then(|v| v.parse::<f64>().ok()).filter(|v| v.is_finite());
+        let value = value.ok_or_else(|| format!("{origin} line {}: garbled {key} '{}'", index + 1, rest.trim()))?;
+        if found.insert(key, value).is_some() {
+            return Err(format!("{origin} line {}: {key} is given twice", index + 1));
+        }
+    }
+    let get = |key: &str| found.get(key).copied().ok_or_else(|| format!("{origin}: the library header has no {key}"));
+    for key in &HEADER_KEYS[5..] {
+        let value = get(key)?;
+        if value != 50.0 {
+            return Err(format!("{origin}: {key} is {value}; the decks measure delay at 50% of the supply"));
+        }
+    }
+    let thresholds = Thresholds {
+        lower: [get(HEADER_KEYS[0])?, get(HEADER_KEYS[1])?],
+        upper: [get(HEADER_KEYS[2])?, get(HEADER_KEYS[3])?],
+        derate: get(HEADER_KEYS[4])?,
+    };
+    for k in 0..2 {
+        if !(0.0 < thresholds.lower[k] && thresholds.lower[k] < thresholds.upper[k] && thresholds.upper[k] < 100.0) {
+            return Err(format!("{origin}: slew thresholds {}% and {}% are not two levels inside the swing", thresholds.lower[k], thresholds.upper[k]));
+        }
+    }
+    if !(thresholds.derate > 0.0) {
+        return Err(format!("{origin}: slew_derate_from_library {} is not above zero", thresholds.derate));
+    }
+    Ok(thresholds)
+}
+
+/// The network with each net renamed `PREFIX` + name, and each node named
+/// `NET:INDEX` after its net.
+pub fn renamed(network: &Network, prefix: &str) -> Network {
+    let mut copy = network.clone();
+    for node in &mut copy.nodes {
+        if let Some(index) = node.name.strip_prefix(&format!("{}:", network.nets[node.net].name)) {
+            node.name = format!("{prefix}{}:{index}", network.nets[node.net].name);
+        }
+    }
+    for net in &mut copy.nets {
+        net.name = format!("{prefix}{}", net.name);
+    }
+    copy
+}
+
+/// The victim, net 0, alone: each capacitor between it and a quiet
+/// neighbour goes to ground on its side, and the neighbours are dropped.
+pub fn grounded(network: &Network) -> Result<Network, String> {
+    let victim = network.nets.first().ok_or("a network without nets has no victim")?;
+    if let Some(net) = network.nets.iter().find(|net| net.floating) {
+        return Err(format!("net {}: a floating tile is no quiet neighbour; tiles are removed before timing", net.name));
+    }
+    let on = |node: usize| network.nodes[node].net == 0;
+    let mut result = Network::default();
+    let net = result.add_net(&victim.name);
+    let mut index = vec![usize::MAX; network.nodes.len()];
+    for node in network.net_nodes(0) {
+        index[node] = result.add_node(net, &network.nodes[node].name);
+    }
+    result.nets[net].driver = index[victim.driver];
+    result.nets[net].far_ends = victim.far_ends.iter().map(|&node| index[node]).collect();
+    for r in &network.resistors {
+        match (on(r.a), on(r.b)) {
+            (true, true) => result.resistor(index[r.a], index[r.b], r.ohms),
+            (false, false) => {}
+            _ => return Err(format!("net {}: resistor {} to {} leaves the net", victim.name, network.nodes[r.a].name, network.nodes[r.b].name)),
+        }
+    }
+    for c in &network.capacitors {
+        match c.b {
+            Some(b) if on(c.a) && on(b) => result.cap(index[c.a], index[b], c.farads),
+            _ if on(c.a) => result.ground_cap(index[c.a], c.farads),
+            Some(b) if on(b) => result.ground_cap(index[b], c.farads),
+            _ => {}
+        }
+    }
+    Ok(result)
+}
+
+/// The slew thresholds of the corner's kit Liberty.
+pub fn liberty_thresholds(corner: &str) -> Result<Thresholds, String> {
+    let liberty = sta::liberty(corner)?;
+    let text = std::fs::read_to_string(&liberty).map_err(|e| format!("{}: {e}", liberty.display()))?;
+    thresholds(&text, &liberty.display().to_string())
+}
+
+/// Whether the victim, net 0, has a capacitor to another net.
+pub fn coupled(network: &Network) -> bool {
+    let on = |node: usize| network.nodes[node].net == 0;
+    network.capacitors.iter().any(|c| c.b.is_some_and(|b| on(c.a) != on(b)))
+}
+
+pub fn short_name(cell: &str) -> &str {
+    cell.rsplit("__").next().unwrap_or(cell)
+}
+
+/// OpenSTA's delays of one path and edge, in seconds: driver input port to
+/// driver output pin, on to the far end, and the two together.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct StaDelay {
+    pub cell: f64,
+    pub wire: f64,
+    pub total: f64,
+}
+
+/// Delays of every case, driver and edge.
+pub type StaDelays = BTreeMap<(String, String, Edge), StaDelay>;
+
+/// One victim through one driver in the comparison's SPEF.
+struct TimedPath<'a> {
+    case: &'a Case,
+    driver: &'a Driver,
+    net: String,
+}
+
+impl TimedPath<'_> {
+    fn input(&self) -> String {
+        spef::input_port(&self.net)
+    }
+
+    fn pin(&self) -> String {
+        format!("{}/{}", spef::instance(&self.net), self.driver.output)
+    }
+
+    fn far(&self) -> String {
+        spef::far_port(&self.net, 0)
+    }
+}
+
+fn arrival(arrivals: &BTreeMap<&str, &sta::Arrival>, name: &str, edge: Edge, origin: &str) -> Result<f64, String> {
+    let found = arrivals.get(name).ok_or_else(|| format!("{origin}: OpenSTA reported no arrival at {name}"))?;
+    let (min, max) = match edge {
+        Edge::Rise => found.rise,
+        Edge::Fall => found.fall,
+    };
+    if !((max - min).abs() <= ARRIVAL_SPREAD_PS) {
+        return Err(format!("{origin}: {name} {}: OpenSTA's min arrival {min} ps and max arrival {max} ps differ", edge.name()));
+    }
+    Ok(max * 1e-12)
+}
+
+/// OpenSTA's driver-plus-wire delay of every case's victim through every
+/// driver, from one SPEF in `folder` that holds a copy of each case's
+/// network for each driver, with quiet neighbours on input ports.
+pub fn opensta_delays(corner: &str, thresholds: &Thresholds, cases: &[(&Case, &Network)], drivers: &[Driver], folder: &Path, comment: &str) -> Result<StaDelays, String> {
+    let copies: Vec<Vec<Network>> = drivers.iter().map(|driver| cases.iter().map(|(_, network)| renamed(network, &format!("{}_", short_name(&driver.cell)))).collect()).collect();
+    let mut driven = Vec::new();
+    let mut paths = Vec::new();
+    for (driver, networks) in drivers.iter().zip(&copies) {
+        for ((case, _), network) in cases.iter().zip(networks) {
+            if network.nets[0].far_ends.len() != 1 {
+                return Err(format!("case {}: the victim has {} far ends; the comparison times one", case.name, network.nets[0].far_ends.len()));
+            }
+            driven.push((network, Drive { driver, quiet_ports: true }));
+            paths.push(TimedPath { case, driver, net: network.nets[0].name.clone() });
+        }
+    }
+
+    // spef, read back
+    let spef_path = folder.join("routes.spef");
+    output::write_atomic(&spef_path, &spef::write_driven(&driven, comment)?)?;
+    let origin = spef_path.display().to_string();
+    let text = std::fs::read_to_string(&spef_path).map_err(|e| format!("{origin}: {e}"))?;
+    let spef = spef::read(&text, &origin)?;
+    spef::compare_driven(&spef, &driven, &origin)?;
+
+    // verilog and script
+    let verilog_path = folder.join("top.v");
+    output::write_atomic(&verilog_path, &sta::verilog(&spef, drivers).map_err(|e| format!("{origin}: {e}"))?)?;
+    let mut rows = Vec::new();
+    for path in &paths {
+        let load = spef::number(path.case.load_ff);
+        let rise = spef::number(thresholds.transition(path.case.slew_ps, Edge::Rise));
+        let fall = spef::number(thresholds.transition(path.case.slew_ps, Edge::Fall));
+        rows.push(format!("{} {} {} {rise} {fall} {load}", path.input(), path.pin(), path.far()));
+    }
+    let nets: Vec<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
+    let script = template::render(
+        template::load("sta_delay.tcl")?,
+        "sta_delay.tcl",
+        &[
+            ("liberty", sta::tcl_path(&sta::liberty(corner)?)?),
+            ("verilog", sta::tcl_path(&verilog_path)?),
+            ("design", spef.design.clone()),
+            ("spef", sta::tcl_path(&spef_path)?),
+            ("paths", rows.join("\n")),
+            ("nets", nets.join(" ")),
+        ],
+    )?;
+
+    // annotation, capacitance and load of every net
+    let (stdout, stderr) = sta::run(folder, &script)?;
+    let log = folder.join("sta.log").display().to_string();
+    let report = sta::parse(&stdout, &stderr, &log)?;
+    sta::check_annotation(&report, &spef, &origin)?;
+    let mut capacitances = Vec::new();
+    for (network, _) in &driven {
+        for (index, net) in network.nets.iter().enumerate() {
+            let reported = report.nets.iter().find(|reported| reported.name == net.name).ok_or_else(|| format!("{log}: OpenSTA reported no net {}", net.name))?;
+            capacitances.push((net.name.clone(), sta::opensta_capacitance_ff(network, index), reported.wire_ff));
+        }
+    }
+    sta::check_capacitance(&capacitances).map_err(|e| format!("{origin}: {e}"))?;
+    for path in &paths {
+        let reported = report.nets.iter().find(|reported| reported.name == path.net).ok_or_else(|| format!("{log}: OpenSTA reported no net {}", path.net))?;
+        if !((reported.pin_ff - path.case.load_ff).abs() <= LOAD_PRECISION * path.case.load_ff) {
+            return Err(format!("{log}: net {}: OpenSTA's pin capacitance {} fF is not the far-end load {} fF", path.net, reported.pin_ff, path.case.load_ff));
+        }
+    }
+
+    // delays
+    let mut arrivals = BTreeMap::new();
+    for found in &report.arrivals {
+        if arrivals.insert(found.name.as_str(), found).is_some() {
+            return Err(format!("{log}: two arrivals at {}", found.name));
+        }
+    }
+    let mut delays = StaDelays::new();
+    for path in &paths {
+        for edge in Edge::BOTH {
+            let start = arrival(&arrivals, &path.input(), decks::input_edge(path.driver, edge), &log)?;
+            let pin = arrival(&arrivals, &path.pin(), edge, &log)?;
+            let far = arrival(&arrivals, &path.far(), edge, &log)?;
+            delays.insert((path.case.name.clone(), path.driver.cell.clone(), edge), StaDelay { cell: pin - start, wire: far - pin, total: far - start });
+        }
+    }
+    if arrivals.len() != 3 * paths.len() {
+        return Err(format!("{log}: {} arrivals reported for {} paths", arrivals.len(), paths.len()));
+    }
+    Ok(delays)
+}
+
+/// One case, driver and edge of one SPEF: OpenSTA against the ngspice deck
+/// with its coupling grounded, and the held-neighbour deck beside.
+#[derive(Clone, Debug)]
+pub struct Row {
+    pub case: String,
+    pub driver: String,
+    pub edge: Edge,
+    pub opensta: StaDelay,
+    pub grounded: Timing,
+    pub held: f64,
+    pub coupled: bool,
+}
+
+impl Row {
+    pub fn error_pct(&self) -> f64 {
+        (self.opensta.total - self.grounded.delay) / self.grounded.delay * 100.0
+    }
+
+    pub fn held_difference_pct(&self) -> f64 {
+        (self.grounded.delay - self.held) / self.held * 100.0
+    }
+
+    pub fn label(&self) -> String {
+        format!("{} {} {}", self.case, self.driver, self.edge.name())
+    }
+}
+
+/// The largest error in percent of the ngspice delay and its row; the first
+/// of equal rows.
+pub fn worst(rows: &[Row]) -> Result<(f64, &Row), String> {
+    let mut worst: Option<(f64, &Row)> = None;
+    for row in rows {
+        if !(row.grounded.delay > 0.0 && row.grounded.delay.is_finite()) {
+            return Err(format!("{}: ngspice delay {:e} s is not above zero", row.label(), row.grounded.delay));
+        }
+        if !row.opensta.total.is_finite() {
+            return Err(format!("{}: OpenSTA delay is {}", row.label(), row.opensta.total));
+        }
+        let error = row.error_pct().abs();
+        if worst.is_none_or(|(largest, _)| error > largest) {
+            worst = Some((error, row));
+        }
+    }
+    worst.ok_or_else(|| "no case, driver and edge to compare".to_string())
+}
+
+pub fn rows(delays: &StaDelays, grounded: &Timings, held: &Timings, kind: Kind, coupled: &BTreeMap<String, bool>) -> Result<Vec<Row>, String> {
+    let mut rows = Vec::new();
+    for ((case, driver, edge), opensta) in delays {
+        let key = (case.clone(), driver.clone(), *edge, kind);
+        let missing = |what: &str| format!("{case} {driver} {} {}: no {what} delay", edge.name(), kind.name());
+        rows.push(Row {
+            case: case.clone(),
+            driver: driver.clone(),
+            edge: *edge,
+            opensta: *opensta,
+            grounded: *grounded.get(&key).ok_or_else(|| missing("grounded ngspice"))?,
+            held: held.get(&key).ok_or_else(|| missing("held-neighbour ngspice"))?.delay,
+            coupled: *coupled.get(case).ok_or_else(|| missing("coupling"))?,
+        });
+    }
+    Ok(rows)
+}
+
+pub fn row_line(corner: &str, kind: Kind, row: &Row) -> String {
+    let error = row.error_pct();
+    let past = if error.abs() > LIMIT_PCT { format!(", past {LIMIT_PCT}%") } else { String::new() };
+    let held = if row.coupled {
+        format!("held neighbours {:.3} ps, grounded - held {:+.3}%", row.held * 1e12, row.held_difference_pct())
+    } else {
+        "no coupling to a neighbour".to_string()
+    };
+    format!(
+        "{corner} {} {}: OpenSTA {:.3} ps (cell {:.3} ps, wire {:.3} ps), ngspice grounded {:.3} ps (cell {:.3} ps, wire {:.3} ps), error {error:+.3}%{past}; {held}",
+        kind.name(),
+        row.label(),
+        row.opensta.total * 1e12,
+        row.opensta.cell * 1e12,
+        row.opensta.wire * 1e12,
+        row.grounded.delay * 1e12,
+        (row.grounded.delay - row.grounded.wire) * 1e12,
+        row.grounded.wire * 1e12
+    )
+}
+
+pub fn figure_line(kind: Kind, worst: f64, row: &Row) -> String {
+    let past = if worst > LIMIT_PCT { format!(", past {LIMIT_PCT}%") } else { String::new() };
+    format!("sta_delay_err_pct {} = {worst:.6} ({}){past}", kind.name(), row.label())
+}
+
+/// Each victim grounded, with its moments, in the order of `prepared`.
+fn grounded_networks(prepared: &[Prepared], kind: Kind) -> Result<Vec<(Network, Moments)>, String> {
+    prepared
+        .iter()
+        .map(|item| {
+            let network = grounded(item.network(kind)).map_err(|e| format!("{}: {e}", item.case.name))?;
+            let moments = moments::moments(&network, 0, item.case.load_ff * 1e-15)?;
+            Ok((network, moments))
+        })
+        .collect()
+}
+
+/// ngspice delays of every grounded victim, driver and edge, for both kinds.
+pub fn simulate_grounded(setup: &Setup, drivers: &[Driver], prepared: &[Prepared], pool: &rayon::ThreadPool) -> Result<Timings, String> {
+    let networks = [grounded_networks(prepared, Kind::Reference)?, grounded_networks(prepared, Kind::Reduced)?];
+    let resistances: Vec<BTreeMap<Edge, f64>> = pool.install(|| drivers.par_iter().map(|d| flow::driver_resistance(setup, d)).collect::<Result<_, _>>())?;
+    let jobs: Vec<(usize, Kind)> = (0..drivers.len()).flat_map(|d| [(d, Kind::Reference), (d, Kind::Reduced)]).collect();
+    let results: Vec<Vec<(String, Edge, Timing)>> = pool.install(|| {
+        jobs.par_iter()
+            .map(|&(d, kind)| {
+                let list = &networks[usize::from(kind == Kind::Reduced)];
+                let wires: Vec<Wire> = prepared.iter().zip(list).map(|(item, (network, moments))| Wire { case: &item.case, network, moments }).collect();
+                flow::simulate_wires(setup, &drivers[d], &resistances[d], &wires, &format!("{}_grounded", kind.name()))
+            })
+            .collect::<Result<_, _>>()
+    })?;
+    let mut timings = Timings::new();
+    for (&(d, kind), list) in jobs.iter().zip(results) {
+        for (case, edge, timing) in list {
+            timings.insert((case, drivers[d].cell.clone(), edge, kind), timing);
+        }
+    }
+    Ok(timings)
+}
+
+/// The comparison of one corner: per SPEF kind its rows and worst error.
+pub struct Comparison {
+    pub corner: String,
+    pub kinds: Vec<(Kind, Vec<Row>)>,
+}
+
+impl Comparison {
+    pub fn lines(&self) -> Result<Vec<String>, String> {
+        let mut lines = Vec::new();
+        for (kind, rows) in &self.kinds {
+            lines.extend(rows.iter().map(|row| row_line(&self.corner, *kind, row)));
+        }
+        for (kind, rows) in &self.kinds {
+            let (value, row) = worst(rows)?;
+            lines.push(figure_line(*kind, value, row));
+        }
+        Ok(lines)
+    }
+
+    /// The worst error over both SPEF kinds.
+    pub fn figure(&self) -> Result<f64, String> {
+        let mut largest: Option<f64> = None;
+        for (_, rows) in &self.kinds {
+            let (value, _) = worst(rows)?;
+            largest = Some(largest.map_or(value, |l| l.max(value)));
+        }
+        largest.ok_or_else(|| "no SPEF was compared".to_string())
+    }
+}
+
+/// OpenSTA on the reference and reduced SPEF of the prepared cases against
+/// the grounded ngspice decks, with `held` from the held-neighbour decks;
+/// each stage's time is pushed to `times`.
+pub fn compare(setup: &Setup, drivers: &[Driver], prepared: &[Prepared], held: &Timings, folder: &Path, pool: &rayon::ThreadPool, times: &mut Vec<String>) -> Result<Comparison, String> {
+    let thresholds = liberty_thresholds(&setup.corner)?;
+
+    let start = Instant::now();
+    let grounded = simulate_grounded(setup, drivers, prepared, pool)?;
+    times.push(format!("grounded ngspice decks {:.1} s", start.elapsed().as_secs_f64()));
+
+    let mut kinds = Vec::new();
+    for kind in [Kind::Reference, Kind::Reduced] {
+        let start = Instant::now();
+        let coupled: BTreeMap<String, bool> = prepared.iter().map(|item| (item.case.name.clone(), coupled(item.network(kind)))).collect();
+        let cases: Vec<(&Case, &Network)> = prepared.iter().map(|item| (&item.case, item.network(kind))).collect();
+        let comment = format!("{} networks at {}, each victim once for each driver, written by oxbow-reduce sta", kind.name(), setup.corner);
+        let delays = opensta_delays(&setup.corner, &thresholds, &cases, drivers, &folder.join(kind.name()), &comment)?;
+        times.push(format!("OpenSTA on the {} SPEF {:.1} s", kind.name(), start.elapsed().as_secs_f64()));
+        kinds.push((kind, rows(&delays, &grounded, held, kind, &coupled)?));
+    }
+    Ok(Comparison { corner: setup.corner.clone(), kinds })
+}
+
+/// What the comparison runs, for the head of its output.
+pub fn preamble(setup: &Setup) -> Result<Vec<String>, String> {
+    let thresholds = liberty_thresholds(&setup.corner)?;
+    Ok(vec![
+        format!(
+            "OpenSTA {} with {}.lib and its default delay calculator, which grounds coupling to a quiet neighbour; {}; each case's 20% to 80% input slew set as the Liberty transition of that ramp",
+            sta::version()?,
+            sta::liberty_name(&setup.corner)?,
+            thresholds.line()
+        ),
+        "ngspice: the same network with every coupling capacitor to a quiet neighbour tied to ground on the victim's side, delay from the input at 50% to the far end at 50%; the held-neighbour deck's delay is printed beside for every coupled net and is not gated".to_string(),
+        "drivers in ngspice: the kit's plain cell netlists (sky130_fd_sc_hd.spice); drivers extracted from the kit's layouts are not used yet".to_string(),
+    ])
+}
+
+pub fn run_folder(corner: &str) -> PathBuf {
+    PathBuf::from("build/sta").join(corner)
+}
+
+/// `oxbow-reduce sta`: the comparison at one corner on the CI sample, or on
+/// every case with `all`, printed; the figure is not gated here.
+pub fn command(cases: &Path, corner: &str, all: bool, jobs: usize) -> Result<bool, String> {
+    let start = Instant::now();
+    let table = crate::cases::load(cases)?;
+    let chosen: Vec<Case> = table.cases.iter().filter(|c| all || c.ci).cloned().collect();
+    if chosen.is_empty() {
+        return Err(format!("{}: no case has ci = true", cases.display()));
+    }
+    let settings = crate::corner::corner(corner)?;
+    let setup = Setup { corner: corner.to_string(), vdd: settings.vdd, style: settings.style.clone(), models: decks::Models::Lib { corner: corner.to_string(), temp: settings.temp } };
+    let pool = flow::pool(jobs)?;
+    let sample = if all { "every case" } else { "the CI sample" };
+    println!("{corner}: {sample} of {}, {} cases, drivers {}", cases.display(), chosen.len(), table.drivers.iter().map(|d| d.cell.as_str()).collect::<Vec<_>>().join(", "));
+    for line in preamble(&setup)? {
+        println!("{line}");
+    }
+
+    let mut times = Vec::new();
+    let stage = Instant::now();
+    let study = crate::window::study(&table, &setup.style, &pool)?;
+    let prepared = flow::prepare(&table, &chosen, &setup, study.halo_um, &pool)?;
+    times.push(format!("windowing study, references and reduction {:.1} s", stage.elapsed().as_secs_f64()));
+    let stage = Instant::now();
+    let held = flow::simulate_all(&setup, &table.drivers, &prepared, &pool)?;
+    times.push(format!("held-neighbour ngspice decks {:.1} s", stage.elapsed().as_secs_f64()));
+    let comparison = compare(&setup, &table.drivers, &prepared, &held, &run_folder(corner), &pool, &mut times)?;
+    for line in comparison.lines()? {
+        println!("{line}");
+    }
+    println!("sta_delay_err_pct = {:.6}", comparison.figure()?);
+    times.push(format!("whole {:.1} s with {jobs} jobs", start.elapsed().as_secs_f64()));
+    for line in times {
+        println!("run time: {line}");
+    }
+    Ok(true)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spef::tests::{buffer, bus};
+
+    const HEADER: &str = "library (lib) {
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall :  80.00000000;
+    slew_upper_threshold_pct_rise :  80.00000000;
+    cell (\"a\") {
+        slew_derate_from_library : 2;
+    }
+}
+";
+
+    #[test]
+    fn header_gives_the_slew_thresholds() {
+        let thresholds = thresholds(HEADER, "h.lib").unwrap();
+        assert_eq!(thresholds, Thresholds { lower: [20.0, 20.0], upper: [80.0, 80.0], derate: 1.0 });
+        assert!((thresholds.transition(50e-12, Edge::Rise) - 50e-12).abs() < 1e-24);
+
+        // 10% to 90% on the falling edge, derated by a half
+        let other = HEADER.replace("slew_lower_threshold_pct_fall : 20.000000000", "slew_lower_threshold_pct_fall : 10").replace("slew_upper_threshold_pct_fall :  80.00000000", "slew_upper_threshold_pct_fall : 90").replace("from_library : 1.0000000000", "from_library : 0.5");
+        let thresholds = super::thresholds(&other, "h.lib").unwrap();
+        assert!((thresholds.transition(60e-12, Edge::Fall) - 60e-12 / 0.6 * 0.8 / 0.5).abs() < 1e-24);
+        assert!((thresholds.transition(60e-12, Edge::Rise) - 120e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn missing_or_garbled_header_value_fails() {
+        let missing = HEADER.replace("    slew_derate_from_library : 1.0000000000;\n", "");
+        assert_eq!(thresholds(&missing, "h.lib").unwrap_err(), "h.lib: the library header has no slew_derate_from_library");
+        let garbled = HEADER.replace("slew_lower_threshold_pct_rise : 20.000000000;", "slew_lower_threshold_pct_rise : twenty;");
+        assert_eq!(thresholds(&garbled, "h.lib").unwrap_err(), "h.lib line 8: garbled slew_lower_threshold_pct_rise 'twenty;'");
+        let twice = HEADER.replace("library (lib) {\n", "library (lib) {\n    slew_derate_from_library : 1;\n");
+        assert!(thresholds(&twice, "h.lib").unwrap_err().contains("given twice"));
+        let delay = HEADER.replace("output_threshold_pct_rise : 50.000000000", "output_threshold_pct_rise : 40");
+        assert!(thresholds(&delay, "h.lib").unwrap_err().contains("output_threshold_pct_rise is 40"));
+        let crossed = HEADER.replace("slew_upper_threshold_pct_rise :  80.00000000", "slew_upper_threshold_pct_rise : 15");
+        assert!(thresholds(&crossed, "h.lib").unwrap_err().contains("20% and 15%"));
+        assert!(thresholds("", "h.lib").is_err());
+    }
+
+    #[test]
+    fn grounding_moves_coupling_to_the_victim_side() {
+        let network = bus();
+        let result = grounded(&network).unwrap();
+        assert_eq!(result.nets.len(), 1);
+        assert_eq!(result.nodes.len(), 4);
+        assert_eq!(result.resistors.len(), 3);
+        assert!((result.total_capacitance(0) - network.total_capacitance(0)).abs() < 1e-30);
+        assert!(result.capacitors.iter().all(|c| c.b.is_none() || result.nodes[c.b.unwrap()].net == 0));
+        // the same-net capacitor stays between its nodes
+        assert_eq!(result.capacitors.iter().filter(|c| c.b.is_some()).count(), 1);
+        assert!(coupled(&network) && !coupled(&result));
+        assert!((result.dc_resistance(result.nets[0].driver, result.nets[0].far_ends[0]).unwrap() - 96.75).abs() < 1e-9);
+
+        let mut tiled = bus();
+        tiled.add_floating("tile_1");
+        assert!(grounded(&tiled).unwrap_err().contains("tile_1"));
+    }
+
+    #[test]
+    fn renamed_copy_keeps_node_indices() {
+        let copy = renamed(&bus(), "inv_2_");
+        assert_eq!(copy.nets[1].name, "inv_2_v_n1");
+        assert_eq!(copy.nodes[5].name, "inv_2_v_n1:1");
+        let names = spef::node_names(&copy, Drive::cells(&buffer())).unwrap();
+        assert_eq!(&names[..4], ["d_inv_2_v:X", "inv_2_v", "inv_2_v:2", "inv_2_v:3"]);
+    }
+
+    fn row(case: &str, opensta: f64, grounded: f64) -> Row {
+        let grounded = Timing { delay: grounded, slew: 0.0, wire: 0.0 };
+        Row { case: case.into(), driver: "d".into(), edge: Edge::Rise, opensta: StaDelay { cell: 0.0, wire: 0.0, total: opensta }, grounded, held: grounded.delay, coupled: false }
+    }
+
+    #[test]
+    fn worst_of_two_in_either_order() {
+        let (low, high) = (row("a", 103e-12, 100e-12), row("b", 92e-12, 100e-12));
+        for rows in [vec![low.clone(), high.clone()], vec![high.clone(), low.clone()]] {
+            let (value, row) = worst(&rows).unwrap();
+            assert_eq!(row.case, "b");
+            assert!((value - 8.0).abs() < 1e-9, "{value}");
+        }
+    }
+
+    #[test]
+    fn error_just_past_ten_percent_is_reported_as_such() {
+        let past = row("a", 110.001e-12, 100e-12);
+        let (value, worst_row) = worst(std::slice::from_ref(&past)).unwrap();
+        assert!(value > LIMIT_PCT);
+        assert_eq!(figure_line(Kind::Reduced, value, worst_row), "sta_delay_err_pct reduced = 10.001000 (a d rise), past 10%");
+        assert!(row_line("tt", Kind::Reduced, &past).contains("error +10.001%, past 10%"));
+        let below = row("a", 89.999e-12, 100e-12);
+        let (value, worst_row) = worst(std::slice::from_ref(&below)).unwrap();
+        assert_eq!(figure_line(Kind::Reference, value, worst_row), "sta_delay_err_pct reference = 10.001000 (a d rise), past 10%");
+        let inside = row("a", 109.999e-12, 100e-12);
+        let (value, worst_row) = worst(std::slice::from_ref(&inside)).unwrap();
+        assert_eq!(figure_line(Kind::Reference, value, worst_row), "sta_delay_err_pct reference = 9.999000 (a d rise)");
+    }
+
+    #[test]
+    fn arrival_with_unequal_min_and_max_fails() {
+        let found = sta::Arrival { name: "d_a/X".into(), rise: (100.0, 100.000001), fall: (90.0, 90.00001) };
+        let arrivals = BTreeMap::from([("d_a/X", &found)]);
+        assert!((arrival(&arrivals, "d_a/X", Edge::Rise, "s").unwrap() - 100.000001e-12).abs() < 1e-24);
+        assert!(arrival(&arrivals, "d_a/X", Edge::Fall, "s").unwrap_err().contains("differ"));
+        assert!(arrival(&arrivals, "far", Edge::Rise, "s").unwrap_err().contains("no arrival at far"));
+    }
+
+    fn table_case(name: &str) -> Case {
+        crate::cases::load(Path::new(crate::CASE_TABLE)).unwrap().cases.into_iter().find(|c| c.name == name).unwrap()
+    }
+
+    fn folder(name: &str) -> PathBuf {
+        std::env::temp_dir().join(format!("oxbow-sta-delay-{name}-{}", std::process::id()))
+    }
+
+    /// OpenSTA's wire delay on a 0.2 mm ladder is its Elmore delay. The
+    /// default calculator passes the driver's output ramp through one pole at
+    /// the Elmore delay, which comes to the Elmore delay only where that ramp
+    /// is long next to the pole, as it is on this short line.
+    #[test]
+    fn opensta_wire_delay_on_a_ladder_is_its_elmore_delay() {
+        let case = table_case("ladder_m1_l200");
+        let unit = crate::magic::PerMicron { ohms: 0.893, farads: 0.125e-15 };
+        let network = crate::ladder::build(&case, &[unit], 32).unwrap();
+        let place = folder("elmore");
+        let delays = opensta_delays("tt", &liberty_thresholds("tt").unwrap(), &[(&case, &network)], &[buffer()], &place, "hand check").unwrap();
+        let elmore = moments::moments(&network, 0, case.load_ff * 1e-15).unwrap().transfers[0].elmore();
+        for edge in Edge::BOTH {
+            let wire = delays[&(case.name.clone(), buffer().cell, edge)].wire;
+            eprintln!("{} {}: OpenSTA wire delay {:.4} ps, Elmore {:.4} ps", case.name, edge.name(), wire * 1e12, elmore * 1e12);
+            assert!((wire / elmore - 1.0).abs() < 0.05, "{} {}: wire {wire:e} s against Elmore {elmore:e} s", case.name, edge.name());
+        }
+        std::fs::remove_dir_all(&place).ok();
+    }
+
+    /// The table of a cell's output pin in the library's units: input
+    /// transition, load and values by transition and load.
+    fn kit_table(lib: &str, cell: &str, pin: &str, table: &str) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
+        let start = lib.find(&format!("cell (\"{cell}\")")).unwrap();
+        let at = start + lib[start..].find(&format!("pin (\"{pin}\")")).unwrap();
+        let group = at + lib[at..].find(&format!("{table} (")).unwrap();
+        let body = &lib[group..group + lib[group..].find('}').unwrap()];
+        let rows = |key: &str| -> Vec<Vec<f64>> {
+            let from = body.find(&format!("{key}(")).unwrap() + key.len() + 1;
+            let text = &body[from..from + body[from..].find(");").unwrap()];
+            text.split('"').skip(1).step_by(2).map(|row| row.split(',').map(|v| v.trim().parse().unwrap()).collect()).collect()
+        };
+        (rows("index_1").remove(0), rows("index_2").remove(0), rows("values"))
+    }
+
+    /// OpenSTA's cell delay into a lumped load on a grid point is the kit
+    /// table's value; buf_8 at 79.3701 ps and 50 fF, cell_rise 0.1463633 ns
+    /// and cell_fall 0.1607603 ns, and inv_2 at 53.1329 ps and 12.873 fF,
+    /// cell_rise 0.0760130 ns and cell_fall 0.0487044 ns.
+    #[test]
+    fn opensta_cell_delay_at_a_grid_point_is_the_kit_table() {
+        let lib = std::fs::read_to_string(sta::liberty("tt").unwrap()).unwrap();
+        let thresholds = liberty_thresholds("tt").unwrap();
+        let inverter = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), input: "A".into(), output: "Y".into(), inverting: true, high: Vec::new(), low: Vec::new() };
+        let quoted = [(buffer(), [0.1463633, 0.1607603]), (inverter, [0.0760130, 0.0487044])];
+        for (driver, values) in quoted {
+            let (rise_transitions, loads, rise) = kit_table(&lib, &driver.cell, &driver.output, "cell_rise");
+            let (fall_transitions, fall_loads, fall) = kit_table(&lib, &driver.cell, &driver.output, "cell_fall");
+            assert_eq!((&rise_transitions, &loads), (&fall_transitions, &fall_loads));
+            let (transition, load) = (rise_transitions[2] * 1e-9, loads[3] * 1e-12);
+            assert_eq!([rise[2][3], fall[2][3]], values);
+
+            // the lumped load: the far end's load and as much again on a 1 mohm wire
+            let mut case = table_case("ladder_m1_l200");
+            case.name = "lumped".into();
+            case.load_ff = load / 2.0 * 1e15;
+            case.slew_ps = transition * 1e12 * thresholds.derate / ((thresholds.upper[0] - thresholds.lower[0]) / 100.0) * 0.6;
+            assert!((thresholds.transition(case.slew_ps, Edge::Rise) - transition * 1e12).abs() < 1e-9);
+            assert!((thresholds.transition(case.slew_ps, Edge::Fall) - transition * 1e12).abs() < 1e-9);
+            let mut network = Network::default();
+            let net = network.add_net("lumped");
+            let (near, far) = (network.add_node(net, "lumped:0"), network.add_node(net, "lumped:1"));
+            network.nets[net].driver = near;
+            network.nets[net].far_ends.push(far);
+            network.resistor(near, far, 1e-3);
+            network.ground_cap(far, load / 2.0);
+
+            let place = folder(short_name(&driver.cell));
+            let delays = opensta_delays("tt", &thresholds, &[(&case, &network)], std::slice::from_ref(&driver), &place, "hand check").unwrap();
+            for (edge, table) in [(Edge::Rise, rise[2][3]), (Edge::Fall, fall[2][3])] {
+                let cell = delays[&(case.name.clone(), driver.cell.clone(), edge)].cell;
+                eprintln!("{} {}: OpenSTA cell delay {:.4} ps, kit table {:.4} ps", driver.cell, edge.name(), cell * 1e12, table * 1e3);
+                assert!((cell / (table * 1e-9) - 1.0).abs() < 0.01, "{} {}: {cell:e} s against {table} ns", driver.cell, edge.name());
+            }
+            std::fs::remove_dir_all(&place).ok();
+        }
+    }
+
+    #[test]
+    fn unknown_corner_or_missing_table_fails_before_any_run() {
+        assert!(command(Path::new(crate::CASE_TABLE), "nokit", false, 1).unwrap_err().contains("nokit"));
+        assert!(command(Path::new("tests/cases/absent.toml"), "tt", false, 1).unwrap_err().contains("absent.toml"));
+    }
+
+    #[test]
+    fn missing_or_void_delay_fails() {
+        assert!(worst(&[]).unwrap_err().contains("no case"));
+        assert!(worst(&[row("a", 100e-12, 0.0)]).unwrap_err().contains("not above zero"));
+        assert!(worst(&[row("a", 100e-12, f64::NAN)]).is_err());
+        assert!(worst(&[row("a", f64::NAN, 100e-12)]).unwrap_err().contains("OpenSTA delay is NaN"));
+        assert!(worst(&[row("b", 100e-12, 100e-12), row("a", 100e-12, -1e-12)]).is_err());
+    }
+}

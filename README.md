@@ -37,6 +37,7 @@ Reading is linear in the netlist's size and keeps each line once; doc/netlist_be
 | `generate` | the Magic layout of every case of a layout class, tests/cases/CLASS/CASE.mag, and of every point of the spacing sweep, tests/cases/sweep |
 | `window` | the windowing study at one corner (`--corner tt`), printing each case's coupling and the halo of each class |
 | `reduce` | one netlist in, the same netlist with its route reduced out |
+| `sta` | OpenSTA's driver-plus-wire delay on the reference and reduced SPEF of the CI sample (every case with `--all`) at one corner (`--corner tt`), against ngspice with the coupling to quiet neighbours tied to ground; it prints each case, driver and edge, the held-neighbour difference of each coupled net, sta_delay_err_pct of each SPEF and the run times. The figure is not gated, and the bench does not print it yet |
 
 ## Method in this release
 
@@ -56,6 +57,7 @@ Reading is linear in the netlist's size and keeps each line once; doc/netlist_be
 | Simulation | sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__inv_2 from the kit's plain cell netlists, trap integration, one transient per edge, window from each driver's effective resistance |
 | SPEF | IEEE 1481 SPEF of the reference networks and of the reduced routes that passed, at each corner, in units of 1 PS, 1 FF and 1 OHM. Each net is driven by an instance of the case table's first driver (`*I d_NET:X O`) and ends in output ports, the first named as the net. A quiet neighbour is a net of its own, driven the same way. Coupling is listed under both nets that it joins, because a reader that takes one net at a time adds only its own side. Inner nodes are `NET:INDEX`, and a reduced node keeps the index of its reference node |
 | SPEF checks | each file is read back by the tool's own reader and must hold the same nets, totals and elements to ten significant digits. OpenSTA then reads it with the corner's kit Liberty and a Verilog top made from the file (an input port, a driver instance and the output ports for each net). Any line with Warning or Error, any line not understood, a missing report section, a missing tool or a run past 300 s fails. Every net of the SPEF must be annotated in `report_parasitic_annotation` with its own driver pin and ports, and OpenSTA's wire capacitance of each net (`report_net`) must agree with the network's total within 0.1%. OpenSTA adds a capacitor between two nodes of one net at both nodes, so such a capacitor, which tile removal leaves on a fill victim, counts twice in the value it is held to |
+| STA comparison | for each network kind, one SPEF that holds a copy of every case's network for each driver, its nets renamed DRIVER_NET (buf_8_ladder_m1_l2000), each victim driven by an instance of that driver (`*I d_NET:X O *D CELL`, `:Y` for inv_2) and each quiet neighbour on an input port of its own name. The Verilog top has an input port, a driver instance and an output port for each victim and an input port for each neighbour. templates/sta_delay.tcl reads the corner's kit Liberty, the Verilog and the SPEF, sets each input's transition and each far end's load, and reports the arrival at the input port, the driver's output pin and the far-end port for both edges with OpenSTA's default delay calculator. The transition is the case's 20% to 80% ramp expressed in the library's slew thresholds and `slew_derate_from_library`, read from the .lib header when the run starts, and the library's delay thresholds must be 50%. Every net must be annotated, agree in capacitance within 0.1% and carry the far-end load as its pin capacitance; any Warning or Error, any line not understood and any missing arrival fail. OpenSTA treats coupling to a quiet neighbour as capacitance to ground, so its delay from input port to far end is compared with an ngspice deck of the same network in which each coupling capacitor to a neighbour is moved to ground on the victim's side and the neighbours are dropped, through the same driver and from the input at 50% to the far end at 50%. The drivers in ngspice are still the kit's plain cell netlists. sta_delay_err_pct is the worst difference over cases, drivers and edges in percent of the ngspice delay, for each SPEF, and the held-neighbour deck's delay is printed beside each coupled net. Files go to build/sta/CORNER/reference and reduced, and doc/sta_comparison.rst gives the figures of a run at each corner |
 
 Everything not yet built is listed in signoff/pending.
 
