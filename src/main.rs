@@ -25,6 +25,7 @@ mod refine;
 mod report;
 mod spef;
 mod sta;
+mod sta_delay;
 mod spice;
 mod sweep;
 mod techfile;
@@ -88,6 +89,18 @@ enum Command {
         /// tt, ss or ff; every corner without it
         #[arg(long)]
         corner: Option<String>,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// OpenSTA's driver-plus-wire delay on the reference and reduced SPEF against ngspice with the coupling grounded
+    Sta {
+        #[arg(long, default_value = CASE_TABLE)]
+        cases: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// every case of the table, not only the CI sample
+        #[arg(long)]
+        all: bool,
         #[arg(long)]
         jobs: Option<usize>,
     },
@@ -273,6 +286,7 @@ fn main() -> ExitCode {
         }),
         Command::Window { cases, corner, jobs } => window_study(cases, &corner, jobs),
         Command::Drivers { cases, corner, jobs } => driver_check(cases, corner, jobs),
+        Command::Sta { cases, corner, all, jobs: requested } => sta_delay::command(&cases, &corner, all, jobs(requested)),
         Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output, check, input_pin, input_slew_ps, load_ff } => {
             reduce_threshold(threshold_ps, cases.as_deref()).and_then(|threshold_ps| {
                 let driver = match (driver, driver_pin) {

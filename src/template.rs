@@ -13,6 +13,7 @@ pub fn load(name: &str) -> Result<&'static str, String> {
         "driver_extract.tcl" => Ok(include_str!("../templates/driver_extract.tcl")),
         "driver_check.sp" => Ok(include_str!("../templates/driver_check.sp")),
         "sta_read.tcl" => Ok(include_str!("../templates/sta_read.tcl")),
+        "sta_delay.tcl" => Ok(include_str!("../templates/sta_delay.tcl")),
         other => Err(format!("no template {other}")),
     }
 }
