@@ -61,11 +61,11 @@ continuation line. Two of them drive ``route_0`` and one has its gate on
 Commands
 --------
 
-The netlists and the tool are built with
+The netlists and the tool are built, with ``PDK_ROOT`` set to the folder of
+the kits, by
 
 .. code-block:: sh
 
-   export PDK_ROOT=/opt/pdk
    cargo build --release --locked
    cargo test --release --locked write_large_netlist -- --ignored
 

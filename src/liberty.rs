@@ -12,15 +12,18 @@ use nom::{IResult, Parser};
 
 use crate::decks::{self, Edge};
 
-/// The kit's Liberty of a corner.
+/// The kit's Liberty library of a corner.
+pub fn name(corner: &str) -> Result<&'static str, String> {
+    match corner {
+        "tt" => Ok("sky130_fd_sc_hd__tt_025C_1v80"),
+        "ss" => Ok("sky130_fd_sc_hd__ss_100C_1v60"),
+        "ff" => Ok("sky130_fd_sc_hd__ff_n40C_1v95"),
+        other => Err(format!("corner {other} has no Liberty; it is not one of tt, ss, ff")),
+    }
+}
+
 pub fn path(corner: &str) -> Result<PathBuf, String> {
-    let name = match corner {
-        "tt" => "tt_025C_1v80",
-        "ss" => "ss_100C_1v60",
-        "ff" => "ff_n40C_1v95",
-        other => return Err(format!("corner {other} is not one of tt, ss, ff")),
-    };
-    let path = decks::pdk_root()?.join(format!("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{name}.lib"));
+    let path = decks::pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/lib").join(format!("{}.lib", name(corner)?));
     if !path.exists() {
         return Err(format!("{}: not found", path.display()));
     }

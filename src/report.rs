@@ -233,7 +233,7 @@ pub fn write_spef(table: &CaseTable, corner: &str, folder: &Path, run: &Path, fi
 
 fn spef_table(table: &CaseTable, corner: &str, readings: &[Result<sta::Reading, String>]) -> String {
     let driver = table.drivers.first().map(|d| d.cell.as_str()).unwrap_or("none");
-    let liberty = sta::liberty_name(corner).unwrap_or("none");
+    let liberty = crate::liberty::name(corner).unwrap_or("none");
     let mut text = format!(
         "SPEF of the reference networks and of the routes that passed, each read back by the tool's own reader and read by OpenSTA with {liberty}.lib and a Verilog top made from the file, every net driven by {driver}. The capacitance column is the worst difference between OpenSTA's wire capacitance of a net and the network's total, limit {}%; a capacitor between two nodes of one net counts twice there, since OpenSTA adds it at both nodes.\n\n| File | Nets | Elements | Bytes | Worst capacitance difference (%) | Net |\n| --- | --- | --- | --- | --- | --- |\n",
         sta::CAP_LIMIT * 100.0

@@ -14,7 +14,7 @@ use nom::{IResult, Parser};
 use crate::cases::Driver;
 use crate::network::Network;
 use crate::spef::{self, Connection, Spef};
-use crate::{decks, output, template};
+use crate::{output, template};
 
 /// Largest relative difference between OpenSTA's capacitance of a net and
 /// the network's.
@@ -23,23 +23,6 @@ pub const CAP_LIMIT: f64 = 0.001;
 pub const TIME_LIMIT: Duration = Duration::from_secs(300);
 
 const MARKER: &str = "oxbow-reduce ";
-
-pub fn liberty_name(corner: &str) -> Result<&'static str, String> {
-    match corner {
-        "tt" => Ok("sky130_fd_sc_hd__tt_025C_1v80"),
-        "ss" => Ok("sky130_fd_sc_hd__ss_100C_1v60"),
-        "ff" => Ok("sky130_fd_sc_hd__ff_n40C_1v95"),
-        other => Err(format!("corner {other} has no Liberty; it is not one of tt, ss, ff")),
-    }
-}
-
-pub fn liberty(corner: &str) -> Result<PathBuf, String> {
-    let path = decks::pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/lib").join(format!("{}.lib", liberty_name(corner)?));
-    if !path.exists() {
-        return Err(format!("{}: not found", path.display()));
-    }
-    Ok(path)
-}
 
 pub fn version() -> Result<String, String> {
     let output = Command::new("sta").arg("-version").stdin(Stdio::null()).output().map_err(|e| format!("sta: {e}; OpenSTA must be on PATH as sta"))?;
@@ -395,7 +378,7 @@ pub struct Reading {
 /// OpenSTA reads a SPEF with the corner's Liberty and a Verilog top made
 /// from the SPEF itself, in `folder`.
 pub fn read_with_opensta(spef: &Spef, spef_path: &Path, folder: &Path, drivers: &[Driver], corner: &str) -> Result<Report, String> {
-    let liberty = liberty(corner)?;
+    let liberty = crate::liberty::path(corner)?;
     let verilog_path = folder.join("top.v");
     output::write_atomic(&verilog_path, &verilog(spef, drivers).map_err(|e| format!("{}: {e}", spef_path.display()))?)?;
     let script = script(&liberty, &verilog_path, spef_path, spef)?;
@@ -708,11 +691,6 @@ oxbow-reduce end
         let error = run_with(&slow, &folder, "", Duration::from_millis(200)).unwrap_err();
         assert!(error.contains("did not finish in 0.2 s"), "{error}");
         std::fs::remove_dir_all(&folder).ok();
-    }
-
-    #[test]
-    fn unknown_corner_has_no_liberty() {
-        assert!(liberty_name("nokit").is_err());
     }
 
     /// OpenSTA on a written three-net SPEF with a second far end and a

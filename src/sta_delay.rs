@@ -10,7 +10,7 @@ use crate::flow::{self, Kind, Prepared, Timing, Timings, Wire};
 use crate::moments::{self, Moments};
 use crate::network::Network;
 use crate::spef::{self, Drive};
-use crate::{output, sta, template};
+use crate::{liberty, output, sta, template};
 
 /// The sign-off limit of sta_delay_err_pct; rows past it are marked, not failed.
 pub const LIMIT_PCT: f64 = 10.0;
@@ -21,90 +21,34 @@ const ARRIVAL_SPREAD_PS: f64 = 1e-6;
 /// OpenSTA keeps capacitance in single precision.
 const LOAD_PRECISION: f64 = 1e-6;
 
-const HEADER_KEYS: [&str; 9] = [
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-];
-
-/// Slew thresholds and derate of a Liberty library, rise then fall.
-#[derive(Clone, Debug, PartialEq)]
-pub struct Thresholds {
-    pub lower: [f64; 2],
-    pub upper: [f64; 2],
-    pub derate: f64,
+/// Liberty transition of a linear input ramp whose 20% to 80% time is
+/// `slew`, for an input edge, in the unit of `slew`.
+pub fn transition(thresholds: &liberty::Thresholds, slew: f64, edge: Edge) -> f64 {
+    decks::ramp_time(slew) * (thresholds.slew_upper(edge) - thresholds.slew_lower(edge)) / thresholds.slew_derate
 }
 
-fn side(edge: Edge) -> usize {
-    match edge {
-        Edge::Rise => 0,
-        Edge::Fall => 1,
-    }
+fn describe(thresholds: &liberty::Thresholds) -> String {
+    format!(
+        "slew thresholds {}% to {}% rising, {}% to {}% falling, slew_derate_from_library {}",
+        100.0 * thresholds.slew_lower(Edge::Rise),
+        100.0 * thresholds.slew_upper(Edge::Rise),
+        100.0 * thresholds.slew_lower(Edge::Fall),
+        100.0 * thresholds.slew_upper(Edge::Fall),
+        thresholds.slew_derate
+    )
 }
 
-impl Thresholds {
-    /// Liberty transition of a linear input ramp whose 20% to 80% time is
-    /// `slew`, for an input edge.
-    pub fn transition(&self, slew: f64, edge: Edge) -> f64 {
-        let k = side(edge);
-        decks::ramp_time(slew) * (self.upper[k] - self.lower[k]) / 100.0 / self.derate
-    }
-
-    pub fn line(&self) -> String {
-        format!(
-            "slew thresholds {}% to {}% rising, {}% to {}% falling, slew_derate_from_library {}",
-            self.lower[0], self.upper[0], self.lower[1], self.upper[1], self.derate
-        )
-    }
-}
-
-/// The slew thresholds of a Liberty file's library header, the part before
-/// its first cell. The delay thresholds must be 50%, where the decks measure.
-pub fn thresholds(text: &str, origin: &str) -> Result<Thresholds, String> {
-    let mut found: BTreeMap<&str, f64> = BTreeMap::new();
-    for (index, line) in text.lines().enumerate() {
-        let line = line.trim();
-        if line.starts_with("cell ") || line.starts_with("cell(") {
-            break;
-        }
-        let Some((key, rest)) = line.split_once(':') else { continue };
-        let key = key.trim();
-        if !HEADER_KEYS.contains(&key) {
-            continue;
-        }
-        let value = rest.trim().strip_suffix(';').map(str::trim).and_then(|v| v.parse::<f64>().ok()).filter(|v| v.is_finite());
-        let value = value.ok_or_else(|| format!("{origin} line {}: garbled {key} '{}'", index + 1, rest.trim()))?;
-        if found.insert(key, value).is_some() {
-            return Err(format!("{origin} line {}: {key} is given twice", index + 1));
+/// The decks measure delay at half the supply, so the library's delay
+/// thresholds must be there too.
+fn delay_at_half(thresholds: &liberty::Thresholds) -> Result<(), String> {
+    for edge in Edge::BOTH {
+        for (name, value) in [("input_threshold_pct", thresholds.input(edge)), ("output_threshold_pct", thresholds.output(edge))] {
+            if value != 0.5 {
+                return Err(format!("{name}_{} is {}; the decks measure delay at 50% of the supply", edge.name(), 100.0 * value));
+            }
         }
     }
-    let get = |key: &str| found.get(key).copied().ok_or_else(|| format!("{origin}: the library header has no {key}"));
-    for key in &HEADER_KEYS[5..] {
-        let value = get(key)?;
-        if value != 50.0 {
-            return Err(format!("{origin}: {key} is {value}; the decks measure delay at 50% of the supply"));
-        }
-    }
-    let thresholds = Thresholds {
-        lower: [get(HEADER_KEYS[0])?, get(HEADER_KEYS[1])?],
-        upper: [get(HEADER_KEYS[2])?, get(HEADER_KEYS[3])?],
-        derate: get(HEADER_KEYS[4])?,
-    };
-    for k in 0..2 {
-        if !(0.0 < thresholds.lower[k] && thresholds.lower[k] < thresholds.upper[k] && thresholds.upper[k] < 100.0) {
-            return Err(format!("{origin}: slew thresholds {}% and {}% are not two levels inside the swing", thresholds.lower[k], thresholds.upper[k]));
-        }
-    }
-    if !(thresholds.derate > 0.0) {
-        return Err(format!("{origin}: slew_derate_from_library {} is not above zero", thresholds.derate));
-    }
-    Ok(thresholds)
+    Ok(())
 }
 
 /// The network with each net renamed `PREFIX` + name, and each node named
@@ -156,11 +100,13 @@ pub fn grounded(network: &Network) -> Result<Network, String> {
     Ok(result)
 }
 
-/// The slew thresholds of the corner's kit Liberty.
-pub fn liberty_thresholds(corner: &str) -> Result<Thresholds, String> {
-    let liberty = sta::liberty(corner)?;
-    let text = std::fs::read_to_string(&liberty).map_err(|e| format!("{}: {e}", liberty.display()))?;
-    thresholds(&text, &liberty.display().to_string())
+/// The slew thresholds of the corner's kit Liberty, read by the tool's
+/// Liberty reader.
+pub fn liberty_thresholds(corner: &str) -> Result<liberty::Thresholds, String> {
+    let path = liberty::path(corner)?;
+    let (library, _) = liberty::read(&path, &[])?;
+    delay_at_half(&library.thresholds).map_err(|e| format!("{}: {e}", path.display()))?;
+    Ok(library.thresholds)
 }
 
 /// Whether the victim, net 0, has a capacitor to another net.
@@ -221,7 +167,7 @@ fn arrival(arrivals: &BTreeMap<&str, &sta::Arrival>, name: &str, edge: Edge, ori
 /// OpenSTA's driver-plus-wire delay of every case's victim through every
 /// driver, from one SPEF in `folder` that holds a copy of each case's
 /// network for each driver, with quiet neighbours on input ports.
-pub fn opensta_delays(corner: &str, thresholds: &Thresholds, cases: &[(&Case, &Network)], drivers: &[Driver], folder: &Path, comment: &str) -> Result<StaDelays, String> {
+pub fn opensta_delays(corner: &str, thresholds: &liberty::Thresholds, cases: &[(&Case, &Network)], drivers: &[Driver], folder: &Path, comment: &str) -> Result<StaDelays, String> {
     let copies: Vec<Vec<Network>> = drivers.iter().map(|driver| cases.iter().map(|(_, network)| renamed(network, &format!("{}_", short_name(&driver.cell)))).collect()).collect();
     let mut driven = Vec::new();
     let mut paths = Vec::new();
@@ -249,8 +195,8 @@ pub fn opensta_delays(corner: &str, thresholds: &Thresholds, cases: &[(&Case, &N
     let mut rows = Vec::new();
     for path in &paths {
         let load = spef::number(path.case.load_ff);
-        let rise = spef::number(thresholds.transition(path.case.slew_ps, Edge::Rise));
-        let fall = spef::number(thresholds.transition(path.case.slew_ps, Edge::Fall));
+        let rise = spef::number(transition(thresholds, path.case.slew_ps, Edge::Rise));
+        let fall = spef::number(transition(thresholds, path.case.slew_ps, Edge::Fall));
         rows.push(format!("{} {} {} {rise} {fall} {load}", path.input(), path.pin(), path.far()));
     }
     let nets: Vec<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
@@ -258,7 +204,7 @@ pub fn opensta_delays(corner: &str, thresholds: &Thresholds, cases: &[(&Case, &N
         template::load("sta_delay.tcl")?,
         "sta_delay.tcl",
         &[
-            ("liberty", sta::tcl_path(&sta::liberty(corner)?)?),
+            ("liberty", sta::tcl_path(&liberty::path(corner)?)?),
             ("verilog", sta::tcl_path(&verilog_path)?),
             ("design", spef.design.clone()),
             ("spef", sta::tcl_path(&spef_path)?),
@@ -494,8 +440,8 @@ pub fn preamble(setup: &Setup) -> Result<Vec<String>, String> {
         format!(
             "OpenSTA {} with {}.lib and its default delay calculator, which grounds coupling to a quiet neighbour; {}; each case's 20% to 80% input slew set as the Liberty transition of that ramp",
             sta::version()?,
-            sta::liberty_name(&setup.corner)?,
-            thresholds.line()
+            liberty::name(&setup.corner)?,
+            describe(&thresholds)
         ),
         "ngspice: the same network with every coupling capacitor to a quiet neighbour tied to ground on the victim's side, delay from the input at 50% to the far end at 50%; the held-neighbour deck's delay is printed beside for every coupled net and is not gated".to_string(),
         "drivers in ngspice: the kit's plain cell netlists (sky130_fd_sc_hd.spice); drivers extracted from the kit's layouts are not used yet".to_string(),
@@ -549,48 +495,35 @@ mod tests {
     use super::*;
     use crate::spef::tests::{buffer, bus};
 
-    const HEADER: &str = "library (lib) {
-    input_threshold_pct_fall : 50.000000000;
-    input_threshold_pct_rise : 50.000000000;
-    output_threshold_pct_fall : 50.000000000;
-    output_threshold_pct_rise : 50.000000000;
-    slew_derate_from_library : 1.0000000000;
-    slew_lower_threshold_pct_fall : 20.000000000;
-    slew_lower_threshold_pct_rise : 20.000000000;
-    slew_upper_threshold_pct_fall :  80.00000000;
-    slew_upper_threshold_pct_rise :  80.00000000;
-    cell (\"a\") {
-        slew_derate_from_library : 2;
+    fn shares(lower: [f64; 2], upper: [f64; 2], derate: f64) -> liberty::Thresholds {
+        liberty::Thresholds { input: [0.5; 2], output: [0.5; 2], slew_lower: lower, slew_upper: upper, slew_derate: derate }
     }
-}
-";
 
     #[test]
-    fn header_gives_the_slew_thresholds() {
-        let thresholds = thresholds(HEADER, "h.lib").unwrap();
-        assert_eq!(thresholds, Thresholds { lower: [20.0, 20.0], upper: [80.0, 80.0], derate: 1.0 });
-        assert!((thresholds.transition(50e-12, Edge::Rise) - 50e-12).abs() < 1e-24);
+    fn transition_spans_the_slew_thresholds() {
+        assert!((transition(&shares([0.2; 2], [0.8; 2], 1.0), 50e-12, Edge::Rise) - 50e-12).abs() < 1e-24);
 
         // 10% to 90% on the falling edge, derated by a half
-        let other = HEADER.replace("slew_lower_threshold_pct_fall : 20.000000000", "slew_lower_threshold_pct_fall : 10").replace("slew_upper_threshold_pct_fall :  80.00000000", "slew_upper_threshold_pct_fall : 90").replace("from_library : 1.0000000000", "from_library : 0.5");
-        let thresholds = super::thresholds(&other, "h.lib").unwrap();
-        assert!((thresholds.transition(60e-12, Edge::Fall) - 60e-12 / 0.6 * 0.8 / 0.5).abs() < 1e-24);
-        assert!((thresholds.transition(60e-12, Edge::Rise) - 120e-12).abs() < 1e-24);
+        let other = shares([0.2, 0.1], [0.8, 0.9], 0.5);
+        assert!((transition(&other, 60e-12, Edge::Fall) - 60e-12 / 0.6 * 0.8 / 0.5).abs() < 1e-24);
+        assert!((transition(&other, 60e-12, Edge::Rise) - 120e-12).abs() < 1e-24);
     }
 
     #[test]
-    fn missing_or_garbled_header_value_fails() {
-        let missing = HEADER.replace("    slew_derate_from_library : 1.0000000000;\n", "");
-        assert_eq!(thresholds(&missing, "h.lib").unwrap_err(), "h.lib: the library header has no slew_derate_from_library");
-        let garbled = HEADER.replace("slew_lower_threshold_pct_rise : 20.000000000;", "slew_lower_threshold_pct_rise : twenty;");
-        assert_eq!(thresholds(&garbled, "h.lib").unwrap_err(), "h.lib line 8: garbled slew_lower_threshold_pct_rise 'twenty;'");
-        let twice = HEADER.replace("library (lib) {\n", "library (lib) {\n    slew_derate_from_library : 1;\n");
-        assert!(thresholds(&twice, "h.lib").unwrap_err().contains("given twice"));
-        let delay = HEADER.replace("output_threshold_pct_rise : 50.000000000", "output_threshold_pct_rise : 40");
-        assert!(thresholds(&delay, "h.lib").unwrap_err().contains("output_threshold_pct_rise is 40"));
-        let crossed = HEADER.replace("slew_upper_threshold_pct_rise :  80.00000000", "slew_upper_threshold_pct_rise : 15");
-        assert!(thresholds(&crossed, "h.lib").unwrap_err().contains("20% and 15%"));
-        assert!(thresholds("", "h.lib").is_err());
+    fn delay_thresholds_must_be_half_the_supply() {
+        assert!(delay_at_half(&shares([0.2; 2], [0.8; 2], 1.0)).is_ok());
+        let mut off = shares([0.2; 2], [0.8; 2], 1.0);
+        off.output[0] = 0.4;
+        assert!(delay_at_half(&off).unwrap_err().contains("output_threshold_pct_rise is 40"));
+        let mut off = shares([0.2; 2], [0.8; 2], 1.0);
+        off.input[1] = 0.6;
+        assert!(delay_at_half(&off).unwrap_err().contains("input_threshold_pct_fall is 60"));
+    }
+
+    #[test]
+    fn kit_thresholds_are_read() {
+        let thresholds = liberty_thresholds("tt").unwrap();
+        assert_eq!((thresholds.slew_lower(Edge::Rise), thresholds.slew_upper(Edge::Fall), thresholds.slew_derate), (0.2, 0.8, 1.0));
     }
 
     #[test]
@@ -709,7 +642,7 @@ mod tests {
     /// cell_rise 0.0760130 ns and cell_fall 0.0487044 ns.
     #[test]
     fn opensta_cell_delay_at_a_grid_point_is_the_kit_table() {
-        let lib = std::fs::read_to_string(sta::liberty("tt").unwrap()).unwrap();
+        let lib = std::fs::read_to_string(liberty::path("tt").unwrap()).unwrap();
         let thresholds = liberty_thresholds("tt").unwrap();
         let inverter = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), input: "A".into(), output: "Y".into(), inverting: true, high: Vec::new(), low: Vec::new() };
         let quoted = [(buffer(), [0.1463633, 0.1607603]), (inverter, [0.0760130, 0.0487044])];
@@ -724,9 +657,9 @@ mod tests {
             let mut case = table_case("ladder_m1_l200");
             case.name = "lumped".into();
             case.load_ff = load / 2.0 * 1e15;
-            case.slew_ps = transition * 1e12 * thresholds.derate / ((thresholds.upper[0] - thresholds.lower[0]) / 100.0) * 0.6;
-            assert!((thresholds.transition(case.slew_ps, Edge::Rise) - transition * 1e12).abs() < 1e-9);
-            assert!((thresholds.transition(case.slew_ps, Edge::Fall) - transition * 1e12).abs() < 1e-9);
+            case.slew_ps = transition * 1e12 * thresholds.slew_derate / (thresholds.slew_upper(Edge::Rise) - thresholds.slew_lower(Edge::Rise)) * 0.6;
+            assert!((super::transition(&thresholds, case.slew_ps, Edge::Rise) - transition * 1e12).abs() < 1e-9);
+            assert!((super::transition(&thresholds, case.slew_ps, Edge::Fall) - transition * 1e12).abs() < 1e-9);
             let mut network = Network::default();
             let net = network.add_net("lumped");
             let (near, far) = (network.add_node(net, "lumped:0"), network.add_node(net, "lumped:1"));

@@ -3,8 +3,7 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use crate::cases::{Case, CaseTable, Form, Role, Sweep};
-use crate::ext::ExtFile;
-use crate::{extract, flow, layout, output};
+use crate::{extract, flow, layout, output, window};
 
 /// Folder of the sweep's layouts under the case root.
 const FOLDER: &str = "sweep";
@@ -91,12 +90,6 @@ pub fn generate(table: &CaseTable, root: &Path) -> Result<Vec<PathBuf>, String> 
     Ok(layouts.into_iter().map(|(path, _)| path).collect())
 }
 
-/// The victim's coupling: every cap line with the victim on either side.
-fn coupling(ext: &ExtFile) -> Result<f64, String> {
-    let victim = ext.node_of("victim").ok_or("no node victim in the flat extraction")?;
-    let on_victim = |label: &str| ext.node_of(label).is_some_and(|node| node.name == victim.name);
-    Ok(ext.caps.iter().filter(|cap| on_victim(&cap.a) || on_victim(&cap.b)).map(|cap| cap.farads).fold(0.0, |sum, farads| sum + farads))
-}
 
 /// Spacing in um and the victim's coupling in F of every point, from Magic's
 /// flat extraction at the default halo.
@@ -110,7 +103,7 @@ pub fn run(table: &CaseTable, style: &str, jobs: usize) -> Result<Vec<(f64, f64)
             .map(|case| {
                 let path = layout_path(root, case);
                 let ext = extract::flat_layout(&path, &case.name, style, extract::DEFAULT_HALO_UM).map_err(|e| format!("sweep point {}: {e}", case.name))?;
-                let farads = coupling(&ext).map_err(|e| format!("sweep point {} at {style}: {e}", case.name))?;
+                let farads = window::victim_coupling(&ext, &case.name).map_err(|e| format!("sweep point {} at {style}: {e}", case.name))?;
                 let spacing = case.spacing_um.ok_or_else(|| format!("sweep point {} has no spacing", case.name))?;
                 Ok((spacing, farads))
             })
@@ -261,9 +254,9 @@ mod tests {
     fn sweep_coupling_counts_either_side() {
         let text = "tech sky130A\nstyle ngspice()\nscale 1000 1 500000\nnode \"victim\" 0 4000 0 0 m1 0 0\nnode \"quiet2\" 0 4000 0 0 m1 0 0\nnode \"quiet3\" 0 4000 0 0 m1 0 0\nnode \"quiet4\" 0 4000 0 0 m1 0 0\nequiv \"victim\" \"victim_far\"\ncap \"victim\" \"quiet3\" 3000\ncap \"quiet2\" \"victim_far\" 2000\ncap \"quiet3\" \"quiet4\" 5000\n";
         let file = ext::parse(text, "t.ext").unwrap();
-        assert!((coupling(&file).unwrap() - 5e-15).abs() < 1e-24);
+        assert!((crate::window::victim_coupling(&file, "t.ext").unwrap() - 5e-15).abs() < 1e-24);
         let file = ext::parse(&text.replace("\"victim\"", "\"stray\""), "t.ext").unwrap();
-        assert!(coupling(&file).unwrap_err().contains("victim"));
+        assert!(crate::window::victim_coupling(&file, "t.ext").unwrap_err().contains("victim"));
     }
 
     #[test]
