@@ -62,17 +62,20 @@ design as it stands after the ladder step.
      - high
      - Each driver is extracted from the kit's layout by Magic, C-only and
        RC, and checked alone against the kit's tables at one grid point of
-       each corner (doc/drivers.rst). The RC extraction is nearer (median
-       error 9.8% against 11.3%). The comparison with OpenSTA is built
-       (``oxbow-reduce sta``, doc/sta_comparison.rst), and the decks still
-       use the kit's plain cell netlists. On
-       fill_m1_w014_t05_g02_d60_s1_l200, whose wire OpenSTA and ngspice time
-       within 2%, the plain driver alone puts OpenSTA 19% below to 46% above
-       ngspice over tt, ss and ff.
+       each corner (doc/drivers.rst). Every deck that drives a wire takes,
+       for each driver and corner, the extraction with the smaller median
+       error: RC for buf_8 at tt and ss (4.8% and 5.6%), C-only for buf_8
+       at ff (3.4%) and for inv_2 (7.1% to 16.8%). Three driver edges miss
+       (inv_2 rise at tt and ff, fall at ss) and are left out of the OpenSTA
+       comparison. With these drivers, sta_delay_err_pct on the CI sample is
+       7.07 (tt), 7.97 (ss) and 10.50 (ff) on the reduced SPEF and 7.02,
+       7.94 and 9.39 on the reference SPEF, against 23.1 to 44.5 with the
+       plain netlists (doc/sta_comparison.rst). The ff miss is inv_2 fall on
+       a 0.2 mm net, where the C-only inv_2 is 9.8% slower than the ff table
+       at its operating point; the gate is not in the bench yet.
      - ``oxbow-reduce drivers``, ``oxbow-reduce sta``; unit tests of the
-       Liberty reader and of the miss and choice rules;
-       ``scope:driver:extracted``, ``scope:driver:miss:*``,
-       ``scope:sta:opensta``
+       Liberty reader, of the miss, choice and leave-out rules and of the
+       decks' include lines; ``scope:driver:miss:*``, ``scope:sta:opensta``
    * - R5
      - Floating fill tiles break capacitance conservation and OpenSTA's
        reading of the SPEF.

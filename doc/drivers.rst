@@ -5,8 +5,10 @@ Each driver of the case table is extracted by Magic from the kit's own
 layout, once with capacitance only (C-only) and once with resistance and
 capacitance (RC), at the extraction style of each corner. Each netlist is
 then checked alone against the kit's Liberty tables before any wire is
-compared. The wire decks do not use the extracted drivers yet. They still
-include the kit's plain cell netlist, and the switch is described at the end.
+compared, and every deck that drives a wire (the driver resistance, the
+held-neighbour decks of the reduction check and the grounded decks of the
+OpenSTA comparison) takes, for each driver and corner, the extraction that
+the check found nearer the tables.
 
 Extraction
 ----------
@@ -462,93 +464,165 @@ so that miss does not come from the extraction.
 Choice
 ------
 
-The RC extraction is nearer the tables and is the form that the decks take
-when they switch (``drivers::DECK_FORM``).
+Each driver takes, at each corner, the extraction whose median absolute
+error over its four values (delay and transition of both edges) is smaller;
+the median is the statistic that the specification holds extracted netlists
+to against the kit's tables (at most 10%). On an equal median C-only is kept,
+which is the form that signoff simulates under ``parasitics = "c"``. The
+choice is made afresh by every run that simulates wires (``run``, ``bench``,
+``sta``) from the check at that run's corner, with the models that the run
+loads, so the bench decides with the header that signoff writes. A single
+form for every driver and corner, chosen by the median over all 24 values,
+would be RC (9.8% against 11.3%), and it would leave buf_8 at ff 7% to 15%
+slow against its tables where C-only is within 8.5%.
 
 .. list-table::
    :header-rows: 1
 
-   * - Form
-     - Median error
-     - Largest error
-     - Points past 10%
-   * - C-only
+   * - Corner
+     - Driver
+     - C-only median
+     - RC median
+     - Decks take
+   * - tt
+     - buf_8
      - 11.3%
-     - 44.0%
-     - 12 of 24
-   * - RC
+     - 4.8%
+     - RC
+   * - tt
+     - inv_2
+     - 7.1%
+     - 14.4%
+     - C-only
+   * - ss
+     - buf_8
+     - 21.6%
+     - 5.6%
+     - RC
+   * - ss
+     - inv_2
      - 9.8%
-     - 50.9%
-     - 12 of 24
+     - 10.4%
+     - C-only
+   * - ff
+     - buf_8
+     - 3.4%
+     - 12.0%
+     - C-only
+   * - ff
+     - inv_2
+     - 16.8%
+     - 22.0%
+     - C-only
 
-Nearness is the median of the absolute errors over every corner, driver,
-edge, delay and transition, which is the statistic that the specification
-holds extracted netlists to against the kit's tables (at most 10%). On an
-equal median C-only is kept, which is the form that signoff simulates under
-``parasitics = "c"``. The largest error would pick C-only, and both forms
-miss on 12 points, but the largest errors of both come from the rise of
-inv_2, where the plain netlist already misses. RC meets the tables on buf_8
-at tt and ss within 9.4%, where C-only is 5.6% to 23.5% fast. C-only is
-nearer on seven of the eight ff points.
+The medians are those of the results table above, which
+``cargo run --release --locked -- drivers`` printed. No physical reason is
+claimed for the split: RC adds the cell's internal wiring resistance and is
+slower than C-only at every point, and the kit's tables sit nearer RC at tt
+and ss for buf_8 and nearer C-only elsewhere.
 
 Misses
 ------
 
 A driver, corner and edge whose delay or transition with the chosen
-extraction is more than 10% from its table is a miss. ``driver_check::check``
-returns the misses, so that a caller can leave them out, and the command
-prints each as a row of signoff/pending, where they stand.
+extraction is more than 10% from its table value is a miss. Each stands on
+signoff/pending with its error, and is left out of the OpenSTA comparison
+(doc/sta_comparison.rst). The written routes and SPEF hold no driver
+netlist, so nothing else is left out for a driver miss. The reduction check
+still drives every net with every driver and edge, since it compares a
+reduced network with its reference behind the same transistor driver and
+does not use the tables.
 
 .. list-table::
    :header-rows: 1
 
    * - Driver, corner and edge
-     - RC error
-   * - buf_8 ff rise
-     - delay +12.3%, transition +15.1%
-   * - buf_8 ff fall
-     - delay +11.7%
+     - Chosen extraction
+     - Error
    * - inv_2 tt rise
-     - delay +20.1%, transition +29.7%
-   * - inv_2 ss rise
-     - delay +10.2%, transition +13.6%
+     - C-only
+     - delay +12.8%, transition +19.5%
    * - inv_2 ss fall
-     - delay -10.5%, transition -10.4%
+     - C-only
+     - delay -16.1%, transition -18.5%
    * - inv_2 ff rise
-     - delay +32.1%, transition +50.9%
-   * - inv_2 ff fall
-     - delay +11.8%
+     - C-only
+     - delay +27.2%, transition +44.0%
+
+The rise of inv_2 at tt and ff misses with every netlist, the plain one
+included, so it does not come from the extraction.
+
+Points off the check point
+--------------------------
+
+The check is at one grid point, as the specification asks. Three runs of the
+same check with the point moved, each made by editing the two index
+constants in a scratch copy of the tool (not committed), show that a driver
+that passes there can miss elsewhere in the region that the CI sample uses.
+Errors of the C-only extraction at ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver and edge
+     - Input (ps)
+     - Load (fF)
+     - Delay
+     - Transition
+   * - inv_2 fall
+     - 53.13
+     - 14.73
+     - +6.4%
+     - -1.8%
+   * - inv_2 fall
+     - 122.47
+     - 14.73
+     - +14.7%
+     - -2.4%
+   * - inv_2 fall
+     - 53.13
+     - 45.49
+     - +3.7%
+     - +1.0%
+   * - inv_2 fall
+     - 122.47
+     - 45.49
+     - +6.5%
+     - -1.5%
+   * - buf_8 fall
+     - 79.37
+     - 232.08
+     - -1.4%
+     - -17.7%
+   * - buf_8 rise
+     - 223.61
+     - 50.00
+     - +10.0% (+9.97%)
+     - +1.7%
+
+So at ff neither extraction meets the kit's tables within 10% over the whole
+region, and a check over the cells of the grid around each case's operating
+point would leave out inv_2 fall and buf_8 fall at ff, and keep buf_8 rise by
+0.03%. This is not built; the single point stands.
 
 Run time
 --------
 
 Magic took 0.46 to 0.96 s of wall time a cell and style. Run one at a time
 (``--corner tt --jobs 1``), the tt decks took 8.1 s (plain), 8.6 s (C-only)
-and 18.4 s (RC). With all nine decks side by side on 8 cores shared with
-other jobs, a deck took 45 to 91 s. A run that the cache answers takes about
-1.3 s.
+and 18.4 s (RC). A run that the cache answers takes about 1.3 s. The
+extraction and the check took 14.8 to 20.9 s of each ``sta`` run of the
+comparison (three jobs, cold ngspice cache, Magic cache warm).
 
-Switching the decks
--------------------
+The decks
+---------
 
-``drivers::include_line(CELL, CORNER, FORM)`` gives the ``.include`` line of
-a cell's extracted netlist at a corner, and the check itself includes the
-netlists through it. The switch needs the following.
-
-* ``decks::wire_deck`` and ``decks::driver_deck`` replace the one
-  ``.include`` of the kit's netlist with the line of each driver in
-  ``DECK_FORM``. The sign-off bench names its corner's style through
-  SIGNOFF_RES and SIGNOFF_CAP, so it takes the netlist by style
-  (``drivers::extract(CELL, STYLE)``) rather than by corner name.
-* Port order and pin levels are unchanged, so ``decks::instance_pins``
-  serves both netlists.
-* Every deck key changes with the included content, so the driver
-  resistances and every wire deck run again once.
-* An RC buf_8 adds 216 resistors and 978 capacitors to each copy of the net,
-  and the RC tt deck above took 2.3 times as long as the plain one, which
-  counts against the 15 s budget of a deck.
-* The OpenSTA comparison leaves out each missed driver, corner and edge, and
-  each stands on signoff/pending with its error until it passes.
+``decks::wire_deck`` and ``decks::driver_deck`` take the path of the
+chosen netlist, ``driver_check::Check::at`` gives each corner's choices, and
+port order and pin levels are the kit's, so ``decks::instance_pins`` serves
+every netlist. Every deck key changed with the included content, so the
+driver resistances and every wire deck ran again once. An RC buf_8 adds 216
+resistors and 978 capacitors to each copy of the net.
 
 Not covered
 -----------
@@ -556,4 +630,7 @@ Not covered
 Only buf_8 and inv_2, the drivers of the case table, were extracted and
 checked. Each was checked at one grid point. The plain netlist of inv_2
 misses on its rise at tt and ff, and no cause in the device models was
-looked for.
+looked for. The temperature is applied: the ff C-only deck run at -40, 27
+and 100 C gave inv_2 rise 82.9, 78.9 and 77.7 ps, so the ff misses do not
+come from a deck left at room temperature. ``reduce --check`` simulates the
+user's own driver instances with the kit's plain cell netlist, as before.

@@ -7,18 +7,40 @@ reference SPEF and once from the reduced SPEF, and compares each delay from
 the driver's input port to the far end with ngspice. OpenSTA treats coupling
 to a quiet neighbour as capacitance to ground, so the ngspice deck of the
 comparison moves every coupling capacitor to a neighbour to ground on the
-victim's side and drops the neighbours. Everything else is the deck of the
-main run: the same driver, a straight input ramp with the case's 20% to 80%
-slew and the far-end load, delay from the input at 50% to the far end at 50%.
-The drivers in ngspice are still the kit's plain cell netlists, and the
-figures below carry their difference to the kit's Liberty tables.
-sta_delay_err_pct is the worst difference in percent of the ngspice delay.
-It is computed and printed, not gated; the bench does not print it yet.
+victim's side and drops the neighbours. A victim without coupling to a
+neighbour is its own grounded network, and its delay is taken from the
+held-neighbour deck, which simulated that same network. Everything else is
+the deck of the main run: the same driver, a straight input ramp with the
+case's 20% to 80% slew and the far-end load, delay from the input at 50% to
+the far end at 50%. The drivers in ngspice are the extractions from the
+kit's layouts that the driver check chose for each driver and corner
+(doc/drivers.rst). sta_delay_err_pct is the worst difference in percent of
+the ngspice delay over the rows that are not left out. ``run`` makes the
+same comparison on every case at every corner.
+
+Two kinds of row are left out of the figure, each printed with its reason:
+
+* every row of a driver and edge that misses the driver check at that
+  corner (more than 10% from a table value at the check point), since the
+  comparison would then measure the driver and not the SPEF;
+* every row, in both SPEFs, of a net whose victim holds a resistor loop,
+  once one of its rows that is not already left out is more than 10% off in
+  either SPEF (resistor loops below). Such a net is left out of ``run``'s
+  routes.sp, routes.spef and reference.spef at that corner, and stands on
+  signoff/pending by name with its error. A loop net within 10% counts like
+  any other.
+
+The figure is computed and printed, not gated. The specification's limit is
+10% on the reduced SPEF, and at ff the reduced SPEF misses it (below), so
+the bench does not run the comparison and signoff/sta.limits.toml is not
+included; signoff/pending says so under ``scope:sta:opensta``.
 
 The figures come from ``cargo run --release --locked -- sta --corner CORNER
---jobs 4`` at tt, ss and ff on an 8-core machine that other jobs shared, with
-the Magic cache of an earlier run in build/cache. Each run printed every case, driver and edge of
-both SPEFs, and the files of each are in build/sta/CORNER.
+--jobs 1`` at tt, ss and ff, the three run side by side on an 8-core machine
+that other jobs shared, in a copy of the repository with the Magic and driver
+caches of an earlier run and no ngspice deck cached. Each run printed every
+case, driver and edge of both SPEFs, and the files of each are in
+build/sta/CORNER.
 
 Figure and worst row
 --------------------
@@ -30,46 +52,50 @@ Figure and worst row
      - SPEF
      - sta_delay_err_pct
      - Worst case, driver and edge
-     - Worst without the strapped ladder
    * - tt
      - reference
-     - 86.38
-     - ladder_m1_strap_l2000, buf_8, fall
-     - 23.12 (fill_m1_w014_t05_g02_d60_s1_l200, buf_8, rise)
+     - 7.016
+     - bus_m1_s014_l1000, buf_8, fall
    * - tt
      - reduced
-     - 27610.02
-     - ladder_m1_strap_l2000, buf_8, fall
-     - 22.60 (fill_m1_w014_t05_g02_d60_s1_l200, buf_8, rise)
+     - 7.069
+     - bus_m1_s014_l1000, buf_8, fall
    * - ss
      - reference
-     - 87.32
-     - ladder_m1_strap_l2000, buf_8, fall
-     - 44.46 (fill_m1_w014_t05_g02_d60_s1_l200, buf_8, rise)
+     - 7.935
+     - bus_m2_s014_l1000, buf_8, rise
    * - ss
      - reduced
-     - 5477.82
-     - ladder_m1_strap_l2000, buf_8, fall
-     - 43.84 (fill_m1_w014_t05_g02_d60_s1_l200, buf_8, rise)
+     - 7.970
+     - bus_m2_s014_l1000, buf_8, rise
    * - ff
      - reference
-     - 80.98
-     - ladder_m1_strap_l2000, buf_8, fall
-     - 29.90 (bus_m1_s014_l2000, inv_2, rise)
+     - 9.393
+     - fill_m1_w014_t05_g02_d60_s1_l200, inv_2, fall
    * - ff
      - reduced
-     - 27486.79
-     - ladder_m1_strap_l2000, buf_8, fall
-     - 29.88 (bus_m1_s014_l2000, inv_2, rise)
+     - 10.501 (past 10%)
+     - fill_m1_w014_t05_g02_d60_s1_l200, inv_2, fall
 
-Drivers
--------
+Left out: the rise of inv_2 at tt and ff and its fall at ss (driver misses),
+and ladder_m1_strap_l2000 at every corner (resistor loops). With the plain
+cell netlists, before this change, the same command gave 23.1% (tt), 44.5%
+(ss) and 29.9% (ff) on the reduced SPEF without the strapped ladder.
 
-On fill_m1_w014_t05_g02_d60_s1_l200, a 0.2 mm victim whose wire delay is
-about 3 ps, OpenSTA's wire delay and ngspice's agree within 2% at every
-corner, and the whole difference is the driver's: OpenSTA's cell delay (input
-port to driver pin) against ngspice's (input at 50% to driver output at 50%),
-reference SPEF.
+Every row of buf_8 at every corner is within 8.2%. At tt and ff OpenSTA is
+below ngspice on every row that counts but four (inv_2 fall on two short
+nets at tt, up to +0.5%, and buf_8 fall on the bus cases at ff, up to
++1.7%). At ss it is above ngspice on every row of buf_8 (+1.6% to +8.0%),
+whose RC extraction is 0.7% to 6.8% faster than the ss tables at the check
+point, and below on every row of inv_2 rise.
+
+The miss at ff
+--------------
+
+The worst row at ff is a 0.2 mm victim whose wire delay is about 2.6 ps, so
+the difference is the driver's. OpenSTA's cell delay (input port to driver
+pin) against ngspice's (input at 50% to driver output at 50%), with the
+reference SPEF:
 
 .. list-table::
    :header-rows: 1
@@ -80,25 +106,31 @@ reference SPEF.
      - inv_2 rise
      - inv_2 fall
    * - tt
-     - 118.905 / 95.942 ps
-     - 143.283 / 120.883 ps
-     - 131.628 / 144.583 ps
-     - 79.283 / 77.141 ps
-   * - ss
-     - 202.585 / 138.888 ps
-     - 238.523 / 165.893 ps
-     - 213.958 / 210.849 ps
-     - 145.219 / 116.413 ps
+     - 118.905 / 124.230 ps
+     - 143.283 / 151.803 ps
+     - 131.628 / 148.386 ps
+     - 79.283 / 78.897 ps
    * - ff
-     - 80.896 / 73.350 ps
-     - 104.138 / 100.649 ps
-     - 99.544 / 123.109 ps
-     - 51.656 / 56.181 ps
+     - 80.896 / 81.947 ps
+     - 104.138 / 111.778 ps
+     - 99.544 / 126.021 ps
+     - 51.656 / 57.333 ps
 
-The plain cell netlists therefore put OpenSTA 19% below to 46% above ngspice
-before any wire, which is larger than the 10% limit of sta_delay_err_pct. The
-figure means little until the decks use drivers extracted from the kit's
-layouts.
+The case drives inv_2 with an 80 ps input into 14.58 fF of wire and a 10 fF
+load. Interpolated in the kit's ff cell_fall table at 80 ps and 24.58 fF the
+table gives 52.3 ps, so the C-only inv_2 is 9.6% (reference deck) and 9.8%
+(reduced deck) slower than the table at this point, though it is 6.4% slower
+at the check point (53.13 ps, 14.73 fF), within the driver check's 10%. At
+122.47 ps and 14.73 fF it is 14.7% slower (doc/drivers.rst, Points off the
+check point). OpenSTA's cell delay is a further 1.2% (reference SPEF) and
+2.3% (reduced SPEF) below the table value at the whole capacitance, which is
+its effective capacitance and the load counted below.
+
+The reference SPEF's figure is lower because the reference fill victim holds
+42 capacitors between two of its own nodes (0.2547 fF in all), which tile
+removal leaves and which OpenSTA adds at both nodes; TICER leaves none on the
+reduced victim, so OpenSTA reads 0.25 fF less load there and is 1.1% faster
+on the reduced SPEF, while ngspice moves by 0.1%.
 
 Resistor loops
 --------------
@@ -107,26 +139,40 @@ ladder_m1_strap_l2000 is timed like every other net. OpenSTA's default
 delay calculator reduces a net to a pi model and an Elmore delay for each
 load in a depth-first walk from the driver pin, and it skips each resistor
 that closes a loop, so on a net with loops it times a tree of the walk's
-choosing. On the reference network OpenSTA's wire delay at tt is 386 ps to
-467 ps against about 108 ps in ngspice, and the errors of the whole path are
-+47.7% and +86.4% for buf_8 and -9.7% and +15.0% for inv_2, where the -9.7%
-is a cell delay 37% low against a wire delay four times too long. At tt TICER
-turns the strapped ladder into a mesh of five nodes and eight resistors from
-149 ohm to 1.16 Mohm. The first resistor from the driver pin in the reduced
-SPEF is one of 381.5 kohm, and OpenSTA's wire delay becomes 82 ns at tt,
-26 ns at ss and 58 ns at ff. Every other net of the sample's SPEFs at tt has
-one resistor fewer than nodes and no loop.
+choosing. The reduced network is a mesh of five nodes and eight resistors
+(four loops), and the first resistor from the driver pin in the reduced SPEF
+is one of 381.5 kohm at tt.
+
+.. list-table:: OpenSTA against ngspice on ladder_m1_strap_l2000
+   :header-rows: 1
+
+   * - Corner
+     - Reference SPEF
+     - Reduced SPEF
+   * - tt
+     - -10.0% to +53.1%
+     - +5854% to +22689% (OpenSTA about 82 ns)
+   * - ss
+     - +2.1% to +49.3%
+     - +1084% to +4347% (about 27 ns)
+   * - ff
+     - -25.2% to +69.7%
+     - +5311% to +25782% (about 58 ns)
+
+The ranges are over both drivers and edges, the driver misses included. The
+net is left out of the figure and of the written outputs at every corner,
+and stands on signoff/pending as ``scope:sta:miss:ladder_m1_strap_l2000``.
+No order or tree-keeping rule for loop nets is built.
 
 Held and grounded neighbours
 ----------------------------
 
 The difference of the grounded deck to the held-neighbour deck (grounded
 minus held, in percent of held) is printed for every coupled net. On the four
-bus cases it is +2.6% to +16.0% at tt, +2.3% to +15.2% at ss and +2.4% to
-+16.7% at ff, largest at each corner on bus_m1_s014_l2000 behind buf_8,
-falling. On the two crossing
-cases it is 0.000%, since each crossing line is a single node held at its
-port in both decks.
+bus cases of the reduced SPEF it is +2.6% to +13.5% at tt, +2.3% to +12.5% at
+ss and +2.4% to +16.1% at ff, smallest on bus_m2_s014_l1000 behind inv_2,
+rising. On the two crossing cases it is 0.000%, since each crossing line is
+a single node held at its port in both decks.
 
 Hand checks
 -----------
@@ -149,28 +195,36 @@ Run times
    :header-rows: 1
 
    * - Corner
+     - Driver extraction and check (s)
      - Windowing study, references and reduction (s)
      - Held-neighbour decks (s)
      - Grounded decks (s)
      - OpenSTA, reference and reduced (s)
      - Whole (s)
    * - tt
-     - 68.1
-     - 43.0
-     - 35.4
-     - 1.7 and 0.9
-     - 149.1
+     - 1.1
+     - 98.6
+     - 438.8
+     - 181.4
+     - 0.9 and 0.8
+     - 721.5
    * - ss
-     - 53.0
-     - 42.0
-     - 24.9
-     - 0.9 and 1.0
-     - 121.9
+     - 1.2
+     - 103.3
+     - 462.7
+     - 186.0
+     - 1.1 and 0.8
+     - 755.2
    * - ff
-     - 48.9
-     - 36.4
-     - 20.4
-     - 1.1 and 1.2
-     - 107.9
+     - 1.1
+     - 99.2
+     - 107.1
+     - 82.1
+     - 1.0 and 1.4
+     - 292.2
 
-Each run's peak resident memory was about 263 MiB.
+The driver check was answered by the cache. The held-neighbour decks at tt
+and ss drive buf_8 through its RC extraction, 216 resistors and 978
+capacitors a copy, and took four times as long as at ff, where both drivers
+are C-only. With the plain netlists and three jobs the same decks took 36 to
+43 s.

@@ -156,9 +156,10 @@ pub const EDGE_START: f64 = 20e-12;
 
 /// One deck: every net of a run through one driver, one network kind, one
 /// corner; each far-end edge is its own transient.
-pub fn wire_deck(setup: &Setup, driver: &Driver, nets: &[WireNet], routes: &str, window: f64, title: &str) -> Result<(String, Vec<String>), String> {
-    let cells = cells_path()?;
-    let pins = cell_pins(&cells, &driver.cell)?;
+/// `netlist` is the file that holds the driver's subcircuit, such as its
+/// extraction from the kit's layout; the port order is the kit's.
+pub fn wire_deck(setup: &Setup, driver: &Driver, netlist: &Path, nets: &[WireNet], routes: &str, window: f64, title: &str) -> Result<(String, Vec<String>), String> {
+    let pins = cell_pins(&cells_path()?, &driver.cell)?;
     let vdd = setup.vdd;
     let longest_ramp = nets.iter().map(|n| ramp_time(n.slew)).fold(0.0, f64::max);
     let stop = EDGE_START + longest_ramp + window;
@@ -237,7 +238,7 @@ pub fn wire_deck(setup: &Setup, driver: &Driver, nets: &[WireNet], routes: &str,
         &[
             ("title", title.to_string()),
             ("models", models_text(setup)?),
-            ("cells", cells.display().to_string()),
+            ("cells", netlist.display().to_string()),
             ("vdd", format!("{vdd}")),
             ("routes", routes.to_string()),
             ("nets", net_text),
@@ -254,9 +255,8 @@ pub const LARGE_LOAD: f64 = 120e-15;
 const DRIVER_SLEW: f64 = 50e-12;
 const DRIVER_WINDOW: f64 = 3e-9;
 
-pub fn driver_deck(setup: &Setup, driver: &Driver) -> Result<(String, Vec<String>), String> {
-    let cells = cells_path()?;
-    let pins = cell_pins(&cells, &driver.cell)?;
+pub fn driver_deck(setup: &Setup, driver: &Driver, netlist: &Path) -> Result<(String, Vec<String>), String> {
+    let pins = cell_pins(&cells_path()?, &driver.cell)?;
     let vdd = setup.vdd;
     let stop = EDGE_START + ramp_time(DRIVER_SLEW) + DRIVER_WINDOW;
     let mut edges = String::new();
@@ -292,7 +292,7 @@ pub fn driver_deck(setup: &Setup, driver: &Driver) -> Result<(String, Vec<String
         &[
             ("cell", driver.cell.clone()),
             ("models", models_text(setup)?),
-            ("cells", cells.display().to_string()),
+            ("cells", netlist.display().to_string()),
             ("vdd", format!("{vdd}")),
             ("ramp", ramp(vdd, input_edge(driver, Edge::Rise), EDGE_START, DRIVER_SLEW)),
             ("pins_small", instance_pins(&pins, driver, "in", "out_small")?),
@@ -339,6 +339,21 @@ mod tests {
         let mut odd = pins.clone();
         odd.push("S".into());
         assert!(instance_pins(&odd, &inverter(), "in", "out").unwrap_err().contains("pin S"));
+    }
+
+    #[test]
+    fn decks_include_the_given_driver_netlist_and_not_the_kit_cells() {
+        let setup = Setup { corner: "tt".into(), vdd: 1.8, style: "ngspice()".into(), models: Models::Header(cells_path().unwrap()) };
+        let netlist = Path::new("build/drivers/ngspice/sky130_fd_sc_hd__inv_2.c.spice");
+        let kit = format!(".include {}", cells_path().unwrap().display());
+        let (driver, _) = driver_deck(&setup, &inverter(), netlist).unwrap();
+        let net = WireNet { tag: "n0".into(), route: "r".into(), route_nodes: vec!["drv_n0".into(), "far_n0".into()], load: 1e-15, slew: 50e-12 };
+        let (wire, _) = wire_deck(&setup, &inverter(), netlist, &[net], ".subckt r a b\nr1 a b 1\n.ends", 1e-9, "t").unwrap();
+        for deck in [driver, wire] {
+            let includes: Vec<&str> = deck.lines().filter(|l| l.starts_with(".include")).collect();
+            // the header stands for the models here, so the kit's file appears once, as the models
+            assert_eq!(includes, [kit.as_str(), &format!(".include {}", netlist.display())], "{deck}");
+        }
     }
 
     #[test]

@@ -6,7 +6,7 @@ use rayon::prelude::*;
 
 use crate::cases::Driver;
 use crate::decks::{self, EDGE_START, Edge, Models, RAMP_POINTS, Setup};
-use crate::drivers::{self, DECK_FORM, Extraction, Form};
+use crate::drivers::{self, Extraction, Form};
 use crate::liberty::{self, Library, TableKind};
 use crate::{cache, corner, flow, ngspice, template};
 
@@ -159,9 +159,11 @@ pub fn spread(rows: &[Row], source: Source) -> Result<(f64, f64), String> {
     Ok((median, errors[errors.len() - 1]))
 }
 
-/// The extraction whose median absolute error is smaller, the statistic
-/// that the specification holds extracted netlists to against the kit's
-/// tables; a tie keeps C-only, the form of signoff's `parasitics = "c"`.
+/// The extraction whose median absolute error over `rows` is smaller, the
+/// statistic that the specification holds extracted netlists to against the
+/// kit's tables; a tie keeps C-only, the form of signoff's
+/// `parasitics = "c"`. The check calls it with the rows of one driver at one
+/// corner.
 pub fn nearer(rows: &[Row]) -> Result<(Form, BTreeMap<Form, (f64, f64)>), String> {
     let mut figures = BTreeMap::new();
     for form in Form::BOTH {
@@ -171,15 +173,16 @@ pub fn nearer(rows: &[Row]) -> Result<(Form, BTreeMap<Form, (f64, f64)>), String
     Ok((form, figures))
 }
 
-/// One signoff/pending row for each driver, corner and edge that misses.
-pub fn pending_rows(misses: &[Miss], form: Form) -> Vec<String> {
-    let mut grouped: BTreeMap<(String, String, Edge), Vec<&Miss>> = BTreeMap::new();
-    for miss in misses {
-        grouped.entry((miss.cell.clone(), miss.corner.clone(), miss.edge)).or_default().push(miss);
+/// One signoff/pending row for each driver, corner and edge that misses,
+/// naming the extraction that the driver takes there.
+pub fn pending_rows(misses: &[(Form, &Miss)]) -> Vec<String> {
+    let mut grouped: BTreeMap<(String, String, Edge), (Form, Vec<&Miss>)> = BTreeMap::new();
+    for (form, miss) in misses {
+        grouped.entry((miss.cell.clone(), miss.corner.clone(), miss.edge)).or_insert_with(|| (*form, Vec::new())).1.push(miss);
     }
     grouped
         .into_iter()
-        .map(|((cell, corner, edge), list)| {
+        .map(|((cell, corner, edge), (form, list))| {
             let key = format!("scope:driver:miss:{}:{corner}:{}", short(&cell), edge.name());
             let errors: Vec<String> = list.iter().map(|m| format!("{} {:+.1}%", m.quantity.name(), m.error * 100.0)).collect();
             format!("{key:<36} {} extraction of {cell} is more than {}% from the kit's {corner} table: {}", form.label(), MISS_LIMIT * 100.0, errors.join(", "))
@@ -371,16 +374,80 @@ fn run_deck(deck: &str, folder: &Path, expected: &[String]) -> Result<(BTreeMap<
     Ok((values, Some(seconds)))
 }
 
-pub struct Check {
-    pub rows: Vec<Row>,
-    pub nearer: Form,
+/// The extraction a driver takes at one corner: the nearer of the two by
+/// median absolute error over its edges and quantities, its netlist, and
+/// its points that miss the tables.
+#[derive(Clone, Debug)]
+pub struct Choice {
+    pub form: Form,
+    pub netlist: PathBuf,
     /// median and largest absolute error of each extraction
     pub figures: BTreeMap<Form, (f64, f64)>,
-    /// misses of the nearer extraction
     pub misses: Vec<Miss>,
+}
+
+impl Choice {
+    /// Whether the driver misses its table for this far-end edge.
+    pub fn misses_edge(&self, edge: Edge) -> bool {
+        self.misses.iter().any(|m| m.edge == edge)
+    }
+}
+
+pub struct Check {
+    pub rows: Vec<Row>,
+    /// by corner and cell
+    pub choices: BTreeMap<(String, String), Choice>,
     pub extractions: Vec<Extraction>,
     /// ngspice wall time of each deck, None where the cache answered
     pub runs: Vec<(String, Source, Option<f64>)>,
+}
+
+impl Check {
+    /// The choices of one corner by cell, for the decks of that corner.
+    pub fn at(&self, corner: &str) -> Result<Chosen, String> {
+        let by_cell: BTreeMap<String, Choice> = self.choices.iter().filter(|((c, _), _)| c == corner).map(|((_, cell), choice)| (cell.clone(), choice.clone())).collect();
+        if by_cell.is_empty() {
+            return Err(format!("the driver check did not run at {corner}"));
+        }
+        Ok(Chosen { corner: corner.to_string(), by_cell })
+    }
+
+    /// Every miss with the extraction its driver takes.
+    pub fn misses(&self) -> Vec<(Form, &Miss)> {
+        self.choices.values().flat_map(|choice| choice.misses.iter().map(move |m| (choice.form, m))).collect()
+    }
+}
+
+/// The drivers' netlists of one corner.
+#[derive(Clone, Debug)]
+pub struct Chosen {
+    pub corner: String,
+    pub by_cell: BTreeMap<String, Choice>,
+}
+
+impl Chosen {
+    pub fn choice(&self, cell: &str) -> Result<&Choice, String> {
+        self.by_cell.get(cell).ok_or_else(|| format!("{cell}: not in the driver check at {}", self.corner))
+    }
+
+    pub fn netlist(&self, cell: &str) -> Result<&Path, String> {
+        Ok(self.choice(cell)?.netlist.as_path())
+    }
+
+    /// One line for the head of a run's output.
+    pub fn describe(&self) -> String {
+        let parts: Vec<String> = self
+            .by_cell
+            .iter()
+            .map(|(cell, choice)| {
+                let (median, _) = choice.figures[&choice.form];
+                let missed: Vec<&str> = Edge::BOTH.iter().filter(|e| choice.misses_edge(**e)).map(|e| e.name()).collect();
+                let miss = if missed.is_empty() { String::new() } else { format!(", misses its table on the {} edge", missed.join(" and ")) };
+                format!("{} {} (median error {:.1}%{miss})", short(cell), choice.form.label(), median * 100.0)
+            })
+            .collect();
+        format!("drivers in ngspice at {}: extracted from the kit's layouts, {}", self.corner, parts.join("; "))
+    }
 }
 
 struct CornerInput {
@@ -389,28 +456,41 @@ struct CornerInput {
     stimuli: Vec<Stimulus>,
 }
 
-fn corner_input(name: &str, drivers: &[Driver]) -> Result<CornerInput, String> {
+fn corner_input(setup: Setup, drivers: &[Driver]) -> Result<CornerInput, String> {
+    let name = setup.corner.as_str();
     let corner = corner::corner(name)?;
     let cells: Vec<&str> = drivers.iter().map(|d| d.cell.as_str()).collect();
     let (library, found) = liberty::read(&liberty::path(name)?, &cells)?;
-    if !same(library.nominal_voltage, corner.vdd) || !same(library.nominal_temperature, corner.temp) {
+    if !same(library.nominal_voltage, setup.vdd) || !same(library.nominal_temperature, corner.temp) {
         return Err(format!(
             "{}: nom_voltage {} V and nom_temperature {} C, corner {name} has {} V and {} C",
-            library.origin, library.nominal_voltage, library.nominal_temperature, corner.vdd, corner.temp
+            library.origin, library.nominal_voltage, library.nominal_temperature, setup.vdd, corner.temp
         ));
     }
     let stimuli = drivers.iter().zip(&found).enumerate().map(|(k, (driver, cell))| stimulus(&library, cell, driver, &format!("d{k}"))).collect::<Result<_, _>>()?;
-    let setup = Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } };
     Ok(CornerInput { setup, library, stimuli })
 }
 
 /// Every driver alone at the check point of each corner's tables, with the
-/// plain netlist and both extractions.
+/// plain netlist and both extractions, and the kit's combined library.
 pub fn check(corners: &[String], drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<Check, String> {
-    if drivers.is_empty() || corners.is_empty() {
+    let setups = corners
+        .iter()
+        .map(|name| {
+            let corner = corner::corner(name)?;
+            Ok(Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } })
+        })
+        .collect::<Result<Vec<_>, String>>()?;
+    check_setups(setups, drivers, pool)
+}
+
+/// The check with the models of each setup, such as the header that signoff
+/// writes for the bench.
+pub fn check_setups(setups: Vec<Setup>, drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<Check, String> {
+    if drivers.is_empty() || setups.is_empty() {
         return Err("the driver check needs at least one driver and one corner".into());
     }
-    let inputs: Vec<CornerInput> = corners.iter().map(|c| corner_input(c, drivers)).collect::<Result<_, _>>()?;
+    let inputs: Vec<CornerInput> = setups.into_iter().map(|setup| corner_input(setup, drivers)).collect::<Result<_, _>>()?;
 
     // magic runs
     let mut jobs = Vec::new();
@@ -471,9 +551,20 @@ pub fn check(corners: &[String], drivers: &[Driver], pool: &rayon::ThreadPool) -
             }
         }
     }
-    let (form, figures) = nearer(&rows)?;
-    let misses = misses(&rows, Source::Extracted(form));
-    Ok(Check { rows, nearer: form, figures, misses, extractions, runs })
+    let mut choices = BTreeMap::new();
+    for input in &inputs {
+        for driver in drivers {
+            let own: Vec<Row> = rows.iter().filter(|r| r.corner == input.setup.corner && r.cell == driver.cell).cloned().collect();
+            let (form, figures) = nearer(&own).map_err(|e| format!("{} {}: {e}", input.setup.corner, driver.cell))?;
+            let extraction = extractions
+                .iter()
+                .find(|x| x.cell == driver.cell && x.style == input.setup.style)
+                .ok_or_else(|| format!("{} was not extracted with {}", driver.cell, input.setup.style))?;
+            let choice = Choice { form, netlist: extraction.path(form), figures, misses: misses(&own, Source::Extracted(form)) };
+            choices.insert((input.setup.corner.clone(), driver.cell.clone()), choice);
+        }
+    }
+    Ok(Check { rows, choices, extractions, runs })
 }
 
 fn short(cell: &str) -> &str {
@@ -509,22 +600,23 @@ pub fn lines(check: &Check, drivers: &[Driver]) -> Vec<String> {
         }
     }
     out.push(String::new());
-    for form in Form::BOTH {
-        let (median, largest) = check.figures[&form];
-        out.push(format!("{}: median error {:.1}%, largest {:.1}%", form.label(), median * 100.0, largest * 100.0));
+    for ((corner, cell), choice) in &check.choices {
+        let spread: Vec<String> = Form::BOTH
+            .iter()
+            .map(|form| {
+                let (median, largest) = choice.figures[form];
+                format!("{} median {:.1}%, largest {:.1}%", form.label(), median * 100.0, largest * 100.0)
+            })
+            .collect();
+        out.push(format!("{corner} {}: {}; decks take {}", short(cell), spread.join("; "), choice.form.label()));
     }
-    out.push(format!(
-        "nearer the tables: {}; decks will take {}{}",
-        check.nearer.label(),
-        DECK_FORM.label(),
-        if check.nearer == DECK_FORM { "" } else { ", which this run does not bear out" }
-    ));
-    if check.misses.is_empty() {
-        out.push(format!("no {} point is more than {}% from its table", check.nearer.label(), MISS_LIMIT * 100.0));
+    let misses = check.misses();
+    if misses.is_empty() {
+        out.push(format!("no point of a chosen extraction is more than {}% from its table", MISS_LIMIT * 100.0));
     } else {
         out.push(String::new());
-        out.push(format!("misses of the {} extraction, as signoff/pending rows:", check.nearer.label()));
-        out.extend(pending_rows(&check.misses, check.nearer));
+        out.push("misses of the chosen extractions, as signoff/pending rows; these drivers and edges are left out of the STA comparison:".to_string());
+        out.extend(pending_rows(&misses));
     }
     out.push(String::new());
     out.push(format!("{:<28}{:<16}{:>12}{:>12}{:>12}{:>14}{:>10}", "cell", "style", ".ext fF", "C-only fF", "RC fF", "extresist fF", "magic s"));
@@ -603,7 +695,7 @@ mod tests {
         let mut second = row(0.12, 0.0);
         second.measured.get_mut(&Source::Extracted(Form::C)).unwrap().transition = 44e-12;
         let found = misses(&[second], Source::Extracted(Form::C));
-        let rows = pending_rows(&found, Form::C);
+        let rows = pending_rows(&found.iter().map(|m| (Form::C, m)).collect::<Vec<_>>());
         assert_eq!(rows.len(), 1);
         assert!(rows[0].starts_with("scope:driver:miss:nokit__buf_8:tt:rise "), "{}", rows[0]);
         assert!(rows[0].ends_with("delay +12.0%, transition -12.0%"), "{}", rows[0]);
@@ -699,5 +791,39 @@ mod tests {
             let error = row.error(Source::Plain, Quantity::Delay).unwrap();
             assert!(error.abs() < 0.25, "{} {error}", row.edge.name());
         }
+        // the choice names the chosen extraction's own netlist
+        let models = found.at("tt").unwrap();
+        let choice = models.choice("sky130_fd_sc_hd__inv_2").unwrap();
+        assert!(choice.netlist.ends_with(format!("sky130_fd_sc_hd__inv_2.{}.spice", choice.form.name())), "{}", choice.netlist.display());
+        assert!(found.at("ss").unwrap_err().contains("did not run at ss"));
+        assert!(models.netlist("nokit__inv_2").unwrap_err().contains("nokit__inv_2"));
+    }
+
+    fn choice_of(rows: &[Row]) -> Choice {
+        let (form, figures) = nearer(rows).unwrap();
+        Choice { form, netlist: PathBuf::from("x.spice"), figures, misses: misses(rows, Source::Extracted(form)) }
+    }
+
+    #[test]
+    fn each_driver_takes_its_own_nearer_extraction() {
+        // one driver nearer with C-only, the other with RC, at one corner
+        let buffer = [row(0.02, 0.12), Row { edge: Edge::Fall, ..row(0.03, 0.11) }];
+        let inverter = [Row { cell: "nokit__inv_2".into(), ..row(0.15, 0.04) }, Row { cell: "nokit__inv_2".into(), edge: Edge::Fall, ..row(0.14, 0.12) }];
+        let (first, second) = (choice_of(&buffer), choice_of(&inverter));
+        assert_eq!((first.form, second.form), (Form::C, Form::Rc));
+        assert!(first.misses.is_empty() && !first.misses_edge(Edge::Rise));
+        // the inverter's RC misses on the fall edge only, by 12%
+        assert!(second.misses_edge(Edge::Fall) && !second.misses_edge(Edge::Rise));
+        let check = Check {
+            rows: buffer.iter().chain(&inverter).cloned().collect(),
+            choices: BTreeMap::from([(("tt".to_string(), "nokit__buf_8".to_string()), first), (("tt".to_string(), "nokit__inv_2".to_string()), second)]),
+            extractions: Vec::new(),
+            runs: Vec::new(),
+        };
+        let rows = pending_rows(&check.misses());
+        assert_eq!(rows.len(), 1);
+        assert!(rows[0].starts_with("scope:driver:miss:nokit__inv_2:tt:fall ") && rows[0].contains("RC extraction") && rows[0].ends_with("delay +12.0%"), "{}", rows[0]);
+        let described = check.at("tt").unwrap().describe();
+        assert!(described.contains("nokit__buf_8 C-only") && described.contains("nokit__inv_2 RC") && described.contains("misses its table on the fall edge"), "{described}");
     }
 }

@@ -32,10 +32,6 @@ impl Form {
     }
 }
 
-/// The form that decks take once they switch to extracted drivers; the
-/// measurement behind it is in doc/drivers.rst.
-pub const DECK_FORM: Form = Form::Rc;
-
 /// Largest share by which a net of an ext2spice netlist may differ from its
 /// .ext.
 pub const TOTAL_LIMIT: f64 = 0.005;

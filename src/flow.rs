@@ -6,6 +6,7 @@ use rayon::prelude::*;
 use crate::cases::{Case, CaseTable, Class, Driver};
 use crate::checks::{self, CheckResult};
 use crate::decks::{self, Edge, Setup, WireNet};
+use crate::driver_check::Chosen;
 use crate::magic::{self, PerMicron};
 use crate::moments::{self, Moments};
 use crate::network::Network;
@@ -133,8 +134,8 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, p
 
 /// Effective resistance of a driver for each far-end edge, from its delays
 /// into two lumped loads; cached by the deck's content.
-pub fn driver_resistance(setup: &Setup, driver: &Driver) -> Result<BTreeMap<Edge, f64>, String> {
-    let (deck, expected) = decks::driver_deck(setup, driver)?;
+pub fn driver_resistance(setup: &Setup, driver: &Driver, netlist: &Path) -> Result<BTreeMap<Edge, f64>, String> {
+    let (deck, expected) = decks::driver_deck(setup, driver, netlist)?;
     let key = cache::deck_key(&deck, Path::new("."), &ngspice::version()?)?;
     let parse = |text: &str| -> Option<BTreeMap<Edge, f64>> {
         let values: Vec<f64> = text.split_whitespace().filter_map(|v| v.parse().ok()).collect();
@@ -173,9 +174,9 @@ pub fn tag(index: usize) -> String {
 }
 
 /// Simulate one deck: every prepared case through one driver, one kind.
-pub fn simulate(setup: &Setup, driver: &Driver, resistance: &BTreeMap<Edge, f64>, prepared: &[Prepared], kind: Kind) -> Result<Vec<(String, Edge, Timing)>, String> {
+pub fn simulate(setup: &Setup, driver: &Driver, netlist: &Path, resistance: &BTreeMap<Edge, f64>, prepared: &[Prepared], kind: Kind) -> Result<Vec<(String, Edge, Timing)>, String> {
     let wires: Vec<Wire> = prepared.iter().map(|item| Wire { case: &item.case, network: item.network(kind), moments: item.moments(kind) }).collect();
-    simulate_wires(setup, driver, resistance, &wires, kind.name())
+    simulate_wires(setup, driver, netlist, resistance, &wires, kind.name())
 }
 
 /// A case's network as one net of a deck.
@@ -186,8 +187,9 @@ pub struct Wire<'a> {
 }
 
 /// Simulate one deck of networks through one driver; `label` names the
-/// deck's folder and title beside the driver.
-pub fn simulate_wires(setup: &Setup, driver: &Driver, resistance: &BTreeMap<Edge, f64>, wires: &[Wire], label: &str) -> Result<Vec<(String, Edge, Timing)>, String> {
+/// deck's folder and title beside the driver; `netlist` holds the driver's
+/// subcircuit.
+pub fn simulate_wires(setup: &Setup, driver: &Driver, netlist: &Path, resistance: &BTreeMap<Edge, f64>, wires: &[Wire], label: &str) -> Result<Vec<(String, Edge, Timing)>, String> {
     let mut routes = String::new();
     let mut nets = Vec::new();
     let mut window: f64 = 0.0;
@@ -218,7 +220,7 @@ pub fn simulate_wires(setup: &Setup, driver: &Driver, resistance: &BTreeMap<Edge
     }
     let render = |window: f64| {
         let title = format!("{} {} {label} window {window:e}", setup.corner, driver.cell);
-        decks::wire_deck(setup, driver, &nets, &routes, window, &title)
+        decks::wire_deck(setup, driver, netlist, &nets, &routes, window, &title)
     };
     let (values, _) = run_settled(&folder, setup.vdd, window, render, &settle)?;
 
@@ -269,11 +271,14 @@ pub fn run_settled(
     }
 }
 
-pub fn simulate_all(setup: &Setup, drivers: &[Driver], prepared: &[Prepared], pool: &rayon::ThreadPool) -> Result<Timings, String> {
-    let resistances: Vec<BTreeMap<Edge, f64>> = pool.install(|| drivers.par_iter().map(|d| driver_resistance(setup, d)).collect::<Result<_, _>>())?;
+/// Every prepared case through every driver, each driver the netlist that
+/// the driver check chose at this corner.
+pub fn simulate_all(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], pool: &rayon::ThreadPool) -> Result<Timings, String> {
+    let netlists: Vec<&Path> = drivers.iter().map(|d| chosen.netlist(&d.cell)).collect::<Result<_, _>>()?;
+    let resistances: Vec<BTreeMap<Edge, f64>> = pool.install(|| drivers.par_iter().zip(&netlists).map(|(d, n)| driver_resistance(setup, d, n)).collect::<Result<_, _>>())?;
     let jobs: Vec<(usize, Kind)> = (0..drivers.len()).flat_map(|d| [(d, Kind::Reference), (d, Kind::Reduced)]).collect();
     let results: Vec<Vec<(String, Edge, Timing)>> =
-        pool.install(|| jobs.par_iter().map(|&(d, kind)| simulate(setup, &drivers[d], &resistances[d], prepared, kind)).collect::<Result<_, _>>())?;
+        pool.install(|| jobs.par_iter().map(|&(d, kind)| simulate(setup, &drivers[d], netlists[d], &resistances[d], prepared, kind)).collect::<Result<_, _>>())?;
     let mut timings = Timings::new();
     for (&(d, kind), rows) in jobs.iter().zip(results) {
         for (case, edge, timing) in rows {

@@ -4,7 +4,7 @@ use crate::cases::CaseTable;
 use crate::decks::Setup;
 use crate::flow::{self, Comparison, Kind, Prepared};
 use crate::network::Network;
-use crate::{output, spice, sta, sweep, window};
+use crate::{driver_check, output, spice, sta, sta_delay, sweep, window};
 
 pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Comparison]) -> Vec<String> {
     let mut lines = Vec::new();
@@ -94,6 +94,11 @@ pub struct CornerRun {
     pub study: window::Study,
     /// spacing in um and the victim's coupling of each sweep point
     pub sweep: Vec<(f64, f64)>,
+    /// the driver check of the corner and the netlists it chose
+    pub drivers: driver_check::Check,
+    pub models: driver_check::Chosen,
+    /// OpenSTA against ngspice on the reference and reduced SPEF
+    pub sta: sta_delay::Comparison,
 }
 
 pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, String> {
@@ -106,7 +111,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
     ));
     let mut misses = Vec::new();
     let mut failures = Vec::new();
-    for CornerRun { setup, prepared, comparisons, study, sweep } in corners {
+    for CornerRun { setup, prepared, comparisons, study, sweep, drivers, models, sta } in corners {
         report.push_str(&format!("## Corner {}\n\n", setup.corner));
         report.push_str(&format!(
             "Windowing study at {}: the victim's total coupling in Magic's flat extraction at halos of 1 to 20 um. A case needs the smallest halo that captures {}% of its coupling at 20 um, and every stage below extracts with the largest class halo, {} um. The article's claim is that halo boundaries capture at least 99 percent of the coupling of an infinite-domain 3D solver (Calibrating Reduced Order Parasitic Models, section Foundry Techfile Qualification and Signoff Flow Execution); the reference here is Magic at 20 um, not a field solver.\n\n",
@@ -140,7 +145,9 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
                 item.reduction.network.element_count(),
                 if item.checks.failures.is_empty() { "pass".to_string() } else { item.checks.failures.join("; ") }
             ));
-            if passes(item, comparisons) {
+            if sta.leaves_out(&item.case.name) {
+                misses.push(format!("{} {} (OpenSTA)", setup.corner, item.case.name));
+            } else if passes(item, comparisons) {
                 texts.push(spice::write_all(&item.reduction.network));
             } else {
                 misses.push(format!("{} {}", setup.corner, item.case.name));
@@ -193,8 +200,21 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         let header = format!("* reduced routes at {}, written by oxbow-reduce run\n", setup.corner);
         output::write_atomic(&path, &format!("{header}{}", texts.join("\n")))?;
 
-        let references: Vec<&Network> = prepared.iter().map(|item| &item.refined.network).collect();
-        let passed: Vec<&Network> = prepared.iter().filter(|item| passes(item, comparisons)).map(|item| &item.reduction.network).collect();
+        report.push_str(&format!("Drivers at {}: each extracted by Magic from the kit's layout with capacitance only and with resistance and capacitance, and checked alone against the kit's tables; the decks take the extraction whose median error is smaller, and a driver and edge more than {}% from its table is left out of the STA comparison (doc/drivers.rst).\n\n```\n", setup.corner, driver_check::MISS_LIMIT * 100.0));
+        for line in driver_check::lines(drivers, &table.drivers) {
+            report.push_str(&line);
+            report.push('\n');
+        }
+        report.push_str(&format!("{}\n```\n\n", models.describe()));
+        report.push_str(&format!("OpenSTA against ngspice at {} with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than {}% is left out of the written outputs.\n\n```\n", setup.corner, sta_delay::LIMIT_PCT));
+        for line in sta.lines()? {
+            report.push_str(&line);
+            report.push('\n');
+        }
+        report.push_str("```\n\n");
+        let written = |item: &&Prepared| !sta.leaves_out(&item.case.name);
+        let references: Vec<&Network> = prepared.iter().filter(written).map(|item| &item.refined.network).collect();
+        let passed: Vec<&Network> = prepared.iter().filter(written).filter(|item| passes(item, comparisons)).map(|item| &item.reduction.network).collect();
         let files = [
             ("reference.spef", references, format!("reference networks at {}, written by oxbow-reduce run", setup.corner)),
             ("routes.spef", passed, format!("reduced routes at {} that passed, written by oxbow-reduce run", setup.corner)),
@@ -254,7 +274,7 @@ fn spef_table(table: &CaseTable, corner: &str, readings: &[Result<sta::Reading, 
 /// The CI sample's reference and reduced networks as SPEF under
 /// build/bench/CORNER, each read back and read by OpenSTA; any failure fails
 /// the bench.
-pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared]) -> Result<Vec<String>, String> {
+pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[&Prepared]) -> Result<Vec<String>, String> {
     let folder = PathBuf::from("build/bench").join(&setup.corner);
     let files = [
         ("reference.spef", prepared.iter().map(|item| &item.refined.network).collect(), format!("reference networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),

@@ -43,18 +43,72 @@ Refinement: sections, nodes, D2M and ideal-step far-end delay at each level; the
 | fill_m1_w014_t05_g02_d60_s1_l200 | 8 | 9 | 2.4243 | 2.4197 |  |
 | fill_m1_w014_t05_g02_d60_s1_l200 | 16 | 17 | 2.4262 | 2.4206 | yes |
 
-Delay is driver input to far end, wire delay driver output to far end, both at half the supply.
+Delay is driver input to far end, wire delay driver output to far end, both at half the supply. Elmore and D2M are the far end's estimates from the moments of the network driven at its driver port by an ideal step, with the load and with quiet neighbours held at their driver ports as in the decks, so they are the same for every driver and edge. None of them is gated.
 
-| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Reference wire (ps) | Reduced wire (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | rise | 99.217 | 99.325 | 3.328 | 3.337 | 0.0219 | 44.855 | 44.797 | 0.0259 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | fall | 124.134 | 124.218 | 3.252 | 3.238 | 0.0136 | 28.545 | 28.539 | 0.0030 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | rise | 147.851 | 147.977 | 3.293 | 3.297 | 0.0169 | 148.502 | 148.411 | 0.0124 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | fall | 80.449 | 80.584 | 3.306 | 3.311 | 0.0337 | 62.820 | 62.778 | 0.0134 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | rise | 289.335 | 290.584 | 163.957 | 163.622 | 0.0864 | 327.916 | 328.129 | 0.0130 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | fall | 243.465 | 244.570 | 135.673 | 135.014 | 0.0908 | 215.739 | 217.414 | 0.1552 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | rise | 721.537 | 722.852 | 156.846 | 156.949 | 0.0364 | 971.906 | 971.091 | 0.0168 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | fall | 352.106 | 353.417 | 157.925 | 157.994 | 0.0744 | 427.165 | 427.002 | 0.0076 |
+| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio | Reference wire (ps) | Reference Elmore (ps) | Reference D2M (ps) | Reduced wire (ps) | Reduced Elmore (ps) | Reduced D2M (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | rise | 127.496 | 127.593 | 0.0151 | 61.711 | 61.650 | 0.0198 | 3.316 | 3.289 | 2.426 | 3.323 | 3.289 | 2.279 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | fall | 155.070 | 155.139 | 0.0090 | 41.781 | 41.766 | 0.0072 | 3.268 | 3.289 | 2.426 | 3.261 | 3.289 | 2.279 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | rise | 151.635 | 151.755 | 0.0159 | 153.000 | 152.913 | 0.0114 | 3.304 | 3.289 | 2.426 | 3.306 | 3.289 | 2.279 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | fall | 82.176 | 82.307 | 0.0318 | 64.292 | 64.249 | 0.0134 | 3.312 | 3.289 | 2.426 | 3.314 | 3.289 | 2.279 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | rise | 342.134 | 343.358 | 0.0716 | 381.332 | 381.323 | 0.0005 | 165.619 | 153.105 | 116.240 | 165.497 | 153.105 | 115.532 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | fall | 294.121 | 295.099 | 0.0665 | 250.967 | 252.145 | 0.0939 | 144.796 | 153.105 | 116.240 | 144.151 | 153.105 | 115.532 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | rise | 725.740 | 727.055 | 0.0362 | 976.058 | 975.252 | 0.0165 | 156.824 | 153.105 | 116.240 | 156.928 | 153.105 | 115.532 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | fall | 354.210 | 355.512 | 0.0735 | 428.610 | 428.454 | 0.0073 | 157.887 | 153.105 | 116.240 | 157.955 | 153.105 | 115.532 |
+
+Drivers at tt: each extracted by Magic from the kit's layout with capacitance only and with resistance and capacitance, and checked alone against the kit's tables; the decks take the extraction whose median error is smaller, and a driver and edge more than 10% from its table is left out of the STA comparison (doc/drivers.rst).
+
+```
+check point: entry 3 of index_1 (input transition) and entry 4 of index_2 (load) of each table
+
+corner cell    edge    input ps   load fF  quantity      table ps      plain ps (%)     C-only ps (%)         RC ps (%)
+tt     buf_8   rise       79.37     50.00  delay           146.36    119.51 (-18.3)    131.77 (-10.0)     151.72 (+3.7)
+tt     buf_8   rise       79.37     50.00  transition       91.06     73.18 (-19.6)     78.24 (-14.1)      95.48 (+4.9)
+tt     buf_8   fall       79.37     50.00  delay           160.76    134.84 (-16.1)     151.82 (-5.6)     168.46 (+4.8)
+tt     buf_8   fall       79.37     50.00  transition       50.55     39.00 (-22.8)     44.17 (-12.6)      55.29 (+9.4)
+tt     inv_2   rise       53.13     12.87  delay            76.01      82.05 (+7.9)     85.78 (+12.8)     91.30 (+20.1)
+tt     inv_2   rise       53.13     12.87  transition       65.37     73.59 (+12.6)     78.14 (+19.5)     84.80 (+29.7)
+tt     inv_2   fall       53.13     12.87  delay            48.70      46.35 (-4.8)      48.02 (-1.4)      51.03 (+4.8)
+tt     inv_2   fall       53.13     12.87  transition       33.58      32.29 (-3.8)      33.78 (+0.6)      36.51 (+8.7)
+
+tt buf_8: C-only median 11.3%, largest 14.1%; RC median 4.8%, largest 9.4%; decks take RC
+tt inv_2: C-only median 7.1%, largest 19.5%; RC median 14.4%, largest 29.7%; decks take C-only
+
+misses of the chosen extractions, as signoff/pending rows; these drivers and edges are left out of the STA comparison:
+scope:driver:miss:inv_2:tt:rise      C-only extraction of sky130_fd_sc_hd__inv_2 is more than 10% from the kit's tt table: delay +12.8%, transition +19.5%
+
+cell                        style                .ext fF   C-only fF       RC fF  extresist fF   magic s
+buf_8 X                     ngspice()             1.9078      1.9078      1.9078        3.1134    cached
+inv_2 Y                     ngspice()             0.4926      0.4926      0.4926        0.9520    cached
+
+ngspice tt plain: cached
+ngspice tt C-only: cached
+ngspice tt RC: cached
+drivers in ngspice at tt: extracted from the kit's layouts, buf_8 RC (median error 4.8%); inv_2 C-only (median error 7.1%, misses its table on the rise edge)
+```
+
+OpenSTA against ngspice at tt with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than 10% is left out of the written outputs.
+
+```
+tt reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 122.212 ps (cell 118.905 ps, wire 3.307 ps), ngspice grounded 127.496 ps (cell 124.181 ps, wire 3.316 ps), error -4.145%; no coupling to a neighbour
+tt reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 146.576 ps (cell 143.283 ps, wire 3.292 ps), ngspice grounded 155.070 ps (cell 151.801 ps, wire 3.268 ps), error -5.478%; no coupling to a neighbour
+tt reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 134.945 ps (cell 131.628 ps, wire 3.317 ps), ngspice grounded 151.635 ps (cell 148.331 ps, wire 3.304 ps), error -11.007%, left out: inv_2 misses the kit's tt table on the rise edge; no coupling to a neighbour
+tt reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 82.588 ps (cell 79.283 ps, wire 3.305 ps), ngspice grounded 82.176 ps (cell 78.864 ps, wire 3.312 ps), error +0.501%; no coupling to a neighbour
+tt reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 320.746 ps (cell 179.504 ps, wire 141.242 ps), ngspice grounded 342.134 ps (cell 176.514 ps, wire 165.619 ps), error -6.251%; no coupling to a neighbour
+tt reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 275.256 ps (cell 141.704 ps, wire 133.552 ps), ngspice grounded 294.121 ps (cell 149.325 ps, wire 144.796 ps), error -6.414%; no coupling to a neighbour
+tt reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 618.720 ps (cell 471.836 ps, wire 146.884 ps), ngspice grounded 725.740 ps (cell 568.917 ps, wire 156.824 ps), error -14.746%, left out: inv_2 misses the kit's tt table on the rise edge; no coupling to a neighbour
+tt reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 343.817 ps (cell 197.221 ps, wire 146.596 ps), ngspice grounded 354.210 ps (cell 196.323 ps, wire 157.887 ps), error -2.934%; no coupling to a neighbour
+tt reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 121.833 ps (cell 118.561 ps, wire 3.272 ps), ngspice grounded 127.593 ps (cell 124.270 ps, wire 3.323 ps), error -4.514%; no coupling to a neighbour
+tt reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 146.369 ps (cell 143.111 ps, wire 3.259 ps), ngspice grounded 155.139 ps (cell 151.879 ps, wire 3.261 ps), error -5.653%; no coupling to a neighbour
+tt reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 133.819 ps (cell 130.537 ps, wire 3.282 ps), ngspice grounded 151.755 ps (cell 148.449 ps, wire 3.306 ps), error -11.819%, left out: inv_2 misses the kit's tt table on the rise edge; no coupling to a neighbour
+tt reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 82.035 ps (cell 78.764 ps, wire 3.270 ps), ngspice grounded 82.307 ps (cell 78.993 ps, wire 3.314 ps), error -0.331%; no coupling to a neighbour
+tt reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 322.137 ps (cell 181.610 ps, wire 140.527 ps), ngspice grounded 343.358 ps (cell 177.861 ps, wire 165.497 ps), error -6.180%; no coupling to a neighbour
+tt reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 276.146 ps (cell 143.493 ps, wire 132.653 ps), ngspice grounded 295.099 ps (cell 150.948 ps, wire 144.151 ps), error -6.423%; no coupling to a neighbour
+tt reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 620.246 ps (cell 473.330 ps, wire 146.916 ps), ngspice grounded 727.055 ps (cell 570.127 ps, wire 156.928 ps), error -14.691%, left out: inv_2 misses the kit's tt table on the rise edge; no coupling to a neighbour
+tt reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 345.658 ps (cell 199.794 ps, wire 145.864 ps), ngspice grounded 355.512 ps (cell 197.557 ps, wire 157.955 ps), error -2.772%; no coupling to a neighbour
+sta_delay_err_pct reference = 6.414243 (ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall)
+sta_delay_err_pct reduced = 6.422730 (ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall)
+```
 
 SPEF of the reference networks and of the routes that passed, each read back by the tool's own reader and read by OpenSTA with sky130_fd_sc_hd__tt_025C_1v80.lib and a Verilog top made from the file, every net driven by sky130_fd_sc_hd__buf_8. The capacitance column is the worst difference between OpenSTA's wire capacitance of a net and the network's total, limit 0.1%; a capacitor between two nodes of one net counts twice there, since OpenSTA adds it at both nodes.
 
@@ -104,18 +158,72 @@ Refinement: sections, nodes, D2M and ideal-step far-end delay at each level; the
 | fill_m1_w014_t05_g02_d60_s1_l200 | 8 | 9 | 3.1531 | 3.1480 |  |
 | fill_m1_w014_t05_g02_d60_s1_l200 | 16 | 17 | 3.1557 | 3.1491 | yes |
 
-Delay is driver input to far end, wire delay driver output to far end, both at half the supply.
+Delay is driver input to far end, wire delay driver output to far end, both at half the supply. Elmore and D2M are the far end's estimates from the moments of the network driven at its driver port by an ideal step, with the load and with quiet neighbours held at their driver ports as in the decks, so they are the same for every driver and edge. None of them is gated.
 
-| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Reference wire (ps) | Reduced wire (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | rise | 143.036 | 143.222 | 4.284 | 4.293 | 0.0259 | 69.592 | 69.493 | 0.0287 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | fall | 170.096 | 170.248 | 4.230 | 4.220 | 0.0179 | 44.694 | 44.666 | 0.0125 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | rise | 215.041 | 215.246 | 4.276 | 4.281 | 0.0191 | 232.642 | 232.504 | 0.0118 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | fall | 120.510 | 120.723 | 4.282 | 4.284 | 0.0353 | 106.616 | 106.525 | 0.0171 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | rise | 452.793 | 454.677 | 232.968 | 232.780 | 0.0832 | 513.891 | 513.922 | 0.0012 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | fall | 370.736 | 372.411 | 203.700 | 202.718 | 0.0904 | 337.108 | 338.917 | 0.1073 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | rise | 1189.226 | 1191.132 | 221.970 | 222.084 | 0.0321 | 1600.183 | 1599.024 | 0.0145 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | fall | 620.999 | 622.887 | 223.699 | 223.841 | 0.0608 | 777.064 | 776.471 | 0.0153 |
+| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio | Reference wire (ps) | Reference Elmore (ps) | Reference D2M (ps) | Reduced wire (ps) | Reduced Elmore (ps) | Reduced D2M (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | rise | 194.345 | 194.508 | 0.0167 | 99.176 | 99.079 | 0.0197 | 4.272 | 4.255 | 3.156 | 4.280 | 4.255 | 2.948 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | fall | 228.509 | 228.633 | 0.0109 | 68.409 | 68.355 | 0.0159 | 4.243 | 4.255 | 3.156 | 4.237 | 4.255 | 2.948 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | rise | 221.751 | 221.951 | 0.0181 | 239.992 | 239.857 | 0.0112 | 4.260 | 4.255 | 3.156 | 4.265 | 4.255 | 2.948 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | fall | 123.834 | 124.040 | 0.0333 | 109.931 | 109.831 | 0.0182 | 4.250 | 4.255 | 3.156 | 4.254 | 4.255 | 2.948 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | rise | 551.210 | 553.061 | 0.0672 | 610.794 | 610.523 | 0.0089 | 233.237 | 217.876 | 165.417 | 233.301 | 217.876 | 164.409 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | fall | 465.591 | 467.136 | 0.0664 | 402.372 | 403.509 | 0.0565 | 215.992 | 217.876 | 165.417 | 215.150 | 217.876 | 164.409 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | rise | 1196.582 | 1198.494 | 0.0320 | 1607.066 | 1605.914 | 0.0143 | 221.947 | 217.876 | 165.417 | 222.060 | 217.876 | 164.409 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | fall | 624.884 | 626.763 | 0.0601 | 779.934 | 779.335 | 0.0154 | 223.663 | 217.876 | 165.417 | 223.802 | 217.876 | 164.409 |
+
+Drivers at ss: each extracted by Magic from the kit's layout with capacitance only and with resistance and capacitance, and checked alone against the kit's tables; the decks take the extraction whose median error is smaller, and a driver and edge more than 10% from its table is left out of the STA comparison (doc/drivers.rst).
+
+```
+check point: entry 3 of index_1 (input transition) and entry 4 of index_2 (load) of each table
+
+corner cell    edge    input ps   load fF  quantity      table ps      plain ps (%)     C-only ps (%)         RC ps (%)
+ss     buf_8   rise       79.37     50.00  delay           238.28    165.71 (-30.5)    188.87 (-20.7)     222.28 (-6.7)
+ss     buf_8   rise       79.37     50.00  transition      143.58    100.92 (-29.7)    109.79 (-23.5)     137.27 (-4.4)
+ss     buf_8   fall       79.37     50.00  delay           262.76    182.61 (-30.5)    214.99 (-18.2)     244.77 (-6.8)
+ss     buf_8   fall       79.37     50.00  transition       86.28     57.74 (-33.1)     66.96 (-22.4)      85.66 (-0.7)
+ss     inv_2   rise       79.37     18.77  delay           152.15     149.71 (-1.6)     156.31 (+2.7)    167.70 (+10.2)
+ss     inv_2   rise       79.37     18.77  transition      144.93     142.67 (-1.6)     150.07 (+3.6)    164.58 (+13.6)
+ss     inv_2   fall       79.37     18.77  delay           109.05     88.27 (-19.1)     91.52 (-16.1)     97.57 (-10.5)
+ss     inv_2   fall       79.37     18.77  transition       84.50     65.77 (-22.2)     68.87 (-18.5)     75.74 (-10.4)
+
+ss buf_8: C-only median 21.6%, largest 23.5%; RC median 5.6%, largest 6.8%; decks take RC
+ss inv_2: C-only median 9.8%, largest 18.5%; RC median 10.4%, largest 13.6%; decks take C-only
+
+misses of the chosen extractions, as signoff/pending rows; these drivers and edges are left out of the STA comparison:
+scope:driver:miss:inv_2:ss:fall      C-only extraction of sky130_fd_sc_hd__inv_2 is more than 10% from the kit's ss table: delay -16.1%, transition -18.5%
+
+cell                        style                .ext fF   C-only fF       RC fF  extresist fF   magic s
+buf_8 X                     ngspice(hrhc)         2.2816      2.2817      2.2816        3.6046    cached
+inv_2 Y                     ngspice(hrhc)         0.6001      0.6001      0.6001        1.1636    cached
+
+ngspice ss plain: cached
+ngspice ss C-only: cached
+ngspice ss RC: cached
+drivers in ngspice at ss: extracted from the kit's layouts, buf_8 RC (median error 5.6%); inv_2 C-only (median error 9.8%, misses its table on the fall edge)
+```
+
+OpenSTA against ngspice at ss with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than 10% is left out of the written outputs.
+
+```
+ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 206.866 ps (cell 202.585 ps, wire 4.281 ps), ngspice grounded 194.345 ps (cell 190.073 ps, wire 4.272 ps), error +6.442%; no coupling to a neighbour
+ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 242.792 ps (cell 238.523 ps, wire 4.268 ps), ngspice grounded 228.509 ps (cell 224.267 ps, wire 4.243 ps), error +6.250%; no coupling to a neighbour
+ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 218.248 ps (cell 213.958 ps, wire 4.291 ps), ngspice grounded 221.751 ps (cell 217.491 ps, wire 4.260 ps), error -1.579%; no coupling to a neighbour
+ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 149.502 ps (cell 145.219 ps, wire 4.283 ps), ngspice grounded 123.834 ps (cell 119.584 ps, wire 4.250 ps), error +20.727%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
+ss reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 571.261 ps (cell 369.052 ps, wire 202.209 ps), ngspice grounded 551.210 ps (cell 317.973 ps, wire 233.237 ps), error +3.638%; no coupling to a neighbour
+ss reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 474.368 ps (cell 275.657 ps, wire 198.711 ps), ngspice grounded 465.591 ps (cell 249.599 ps, wire 215.992 ps), error +1.885%; no coupling to a neighbour
+ss reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 1169.831 ps (cell 957.625 ps, wire 212.207 ps), ngspice grounded 1196.582 ps (cell 974.635 ps, wire 221.947 ps), error -2.236%; no coupling to a neighbour
+ss reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 735.158 ps (cell 528.837 ps, wire 206.321 ps), ngspice grounded 624.884 ps (cell 401.221 ps, wire 223.663 ps), error +17.647%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
+ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 206.249 ps (cell 202.010 ps, wire 4.240 ps), ngspice grounded 194.508 ps (cell 190.228 ps, wire 4.280 ps), error +6.036%; no coupling to a neighbour
+ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 242.435 ps (cell 238.207 ps, wire 4.228 ps), ngspice grounded 228.633 ps (cell 224.396 ps, wire 4.237 ps), error +6.036%; no coupling to a neighbour
+ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 216.396 ps (cell 212.147 ps, wire 4.249 ps), ngspice grounded 221.951 ps (cell 217.687 ps, wire 4.265 ps), error -2.503%; no coupling to a neighbour
+ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 148.396 ps (cell 144.154 ps, wire 4.242 ps), ngspice grounded 124.040 ps (cell 119.786 ps, wire 4.254 ps), error +19.635%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
+ss reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 572.125 ps (cell 370.211 ps, wire 201.914 ps), ngspice grounded 553.061 ps (cell 319.760 ps, wire 233.301 ps), error +3.447%; no coupling to a neighbour
+ss reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 476.210 ps (cell 278.895 ps, wire 197.314 ps), ngspice grounded 467.136 ps (cell 251.985 ps, wire 215.150 ps), error +1.943%; no coupling to a neighbour
+ss reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 1171.761 ps (cell 959.532 ps, wire 212.229 ps), ngspice grounded 1198.494 ps (cell 976.434 ps, wire 222.060 ps), error -2.231%; no coupling to a neighbour
+ss reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 737.778 ps (cell 531.559 ps, wire 206.218 ps), ngspice grounded 626.763 ps (cell 402.961 ps, wire 223.802 ps), error +17.712%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
+sta_delay_err_pct reference = 6.442407 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise)
+sta_delay_err_pct reduced = 6.036486 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise)
+```
 
 SPEF of the reference networks and of the routes that passed, each read back by the tool's own reader and read by OpenSTA with sky130_fd_sc_hd__ss_100C_1v60.lib and a Verilog top made from the file, every net driven by sky130_fd_sc_hd__buf_8. The capacitance column is the worst difference between OpenSTA's wire capacitance of a net and the network's total, limit 0.1%; a capacitor between two nodes of one net counts twice there, since OpenSTA adds it at both nodes.
 
@@ -165,18 +273,72 @@ Refinement: sections, nodes, D2M and ideal-step far-end delay at each level; the
 | fill_m1_w014_t05_g02_d60_s1_l200 | 8 | 9 | 1.9033 | 1.8994 |  |
 | fill_m1_w014_t05_g02_d60_s1_l200 | 16 | 17 | 1.9047 | 1.9001 | yes |
 
-Delay is driver input to far end, wire delay driver output to far end, both at half the supply.
+Delay is driver input to far end, wire delay driver output to far end, both at half the supply. Elmore and D2M are the far end's estimates from the moments of the network driven at its driver port by an ideal step, with the load and with quiet neighbours held at their driver ports as in the decks, so they are the same for every driver and edge. None of them is gated.
 
-| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Reference wire (ps) | Reduced wire (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | rise | 75.934 | 76.001 | 2.618 | 2.624 | 0.0176 | 37.502 | 37.465 | 0.0182 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | fall | 103.209 | 103.256 | 2.553 | 2.540 | 0.0090 | 22.632 | 22.631 | 0.0005 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | rise | 125.616 | 125.695 | 2.603 | 2.605 | 0.0125 | 125.384 | 125.326 | 0.0093 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | fall | 58.743 | 58.829 | 2.565 | 2.557 | 0.0292 | 47.157 | 47.133 | 0.0101 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | rise | 217.980 | 218.831 | 116.672 | 116.546 | 0.0780 | 244.387 | 244.460 | 0.0060 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | fall | 179.601 | 180.302 | 93.306 | 92.888 | 0.0780 | 146.837 | 148.192 | 0.1845 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | rise | 562.447 | 563.368 | 111.375 | 111.446 | 0.0328 | 751.057 | 750.497 | 0.0149 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | fall | 221.864 | 222.756 | 112.758 | 112.746 | 0.0804 | 262.525 | 262.563 | 0.0029 |
+| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio | Reference wire (ps) | Reference Elmore (ps) | Reference D2M (ps) | Reduced wire (ps) | Reduced Elmore (ps) | Reduced D2M (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | rise | 84.547 | 84.609 | 0.0146 | 41.183 | 41.152 | 0.0150 | 2.618 | 2.592 | 1.905 | 2.624 | 2.592 | 1.796 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | fall | 114.347 | 114.388 | 0.0072 | 26.270 | 26.266 | 0.0021 | 2.561 | 2.592 | 1.905 | 2.551 | 2.592 | 1.796 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | rise | 128.517 | 128.594 | 0.0120 | 128.997 | 128.940 | 0.0088 | 2.604 | 2.592 | 1.905 | 2.607 | 2.592 | 1.796 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | fall | 59.896 | 59.979 | 0.0277 | 47.932 | 47.917 | 0.0063 | 2.566 | 2.592 | 1.905 | 2.557 | 2.592 | 1.796 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | rise | 226.286 | 227.116 | 0.0734 | 246.865 | 246.952 | 0.0070 | 116.371 | 108.972 | 82.733 | 116.240 | 108.972 | 82.229 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | fall | 192.675 | 193.333 | 0.0683 | 147.845 | 149.194 | 0.1824 | 93.198 | 108.972 | 82.733 | 92.795 | 108.972 | 82.229 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | rise | 565.663 | 566.583 | 0.0325 | 754.425 | 753.868 | 0.0148 | 111.360 | 108.972 | 82.733 | 111.432 | 108.972 | 82.229 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | fall | 223.165 | 224.052 | 0.0794 | 263.350 | 263.386 | 0.0027 | 112.727 | 108.972 | 82.733 | 112.713 | 108.972 | 82.229 |
+
+Drivers at ff: each extracted by Magic from the kit's layout with capacitance only and with resistance and capacitance, and checked alone against the kit's tables; the decks take the extraction whose median error is smaller, and a driver and edge more than 10% from its table is left out of the STA comparison (doc/drivers.rst).
+
+```
+check point: entry 3 of index_1 (input transition) and entry 4 of index_2 (load) of each table
+
+corner cell    edge    input ps   load fF  quantity      table ps      plain ps (%)     C-only ps (%)         RC ps (%)
+ff     buf_8   rise       79.37     50.00  delay           103.23      96.69 (-6.3)     105.20 (+1.9)    115.91 (+12.3)
+ff     buf_8   rise       79.37     50.00  transition       68.91      66.52 (-3.5)      70.31 (+2.0)     79.32 (+15.1)
+ff     buf_8   fall       79.37     50.00  delay           118.17     112.35 (-4.9)     123.89 (+4.8)    131.97 (+11.7)
+ff     buf_8   fall       79.37     50.00  transition       37.64     30.60 (-18.7)      34.43 (-8.5)      40.30 (+7.1)
+ff     inv_2   rise       53.13     14.73  delay            65.16     80.01 (+22.8)     82.88 (+27.2)     86.10 (+32.1)
+ff     inv_2   rise       53.13     14.73  transition       55.70     76.54 (+37.4)     80.18 (+44.0)     84.07 (+50.9)
+ff     inv_2   fall       53.13     14.73  delay            36.42      37.62 (+3.3)      38.76 (+6.4)     40.73 (+11.8)
+ff     inv_2   fall       53.13     14.73  transition       30.44      29.10 (-4.4)      29.90 (-1.8)      31.36 (+3.0)
+
+ff buf_8: C-only median 3.4%, largest 8.5%; RC median 12.0%, largest 15.1%; decks take C-only
+ff inv_2: C-only median 16.8%, largest 44.0%; RC median 22.0%, largest 50.9%; decks take C-only
+
+misses of the chosen extractions, as signoff/pending rows; these drivers and edges are left out of the STA comparison:
+scope:driver:miss:inv_2:ff:rise      C-only extraction of sky130_fd_sc_hd__inv_2 is more than 10% from the kit's ff table: delay +27.2%, transition +44.0%
+
+cell                        style                .ext fF   C-only fF       RC fF  extresist fF   magic s
+buf_8 X                     ngspice(lrlc)         1.7003      1.7003      1.7003        2.8151    cached
+inv_2 Y                     ngspice(lrlc)         0.4359      0.4359      0.4359        0.8419    cached
+
+ngspice ff plain: cached
+ngspice ff C-only: cached
+ngspice ff RC: cached
+drivers in ngspice at ff: extracted from the kit's layouts, buf_8 C-only (median error 3.4%); inv_2 C-only (median error 16.8%, misses its table on the rise edge)
+```
+
+OpenSTA against ngspice at ff with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than 10% is left out of the written outputs.
+
+```
+ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 83.512 ps (cell 80.896 ps, wire 2.616 ps), ngspice grounded 84.547 ps (cell 81.929 ps, wire 2.618 ps), error -1.224%; no coupling to a neighbour
+ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 106.742 ps (cell 104.138 ps, wire 2.604 ps), ngspice grounded 114.347 ps (cell 111.785 ps, wire 2.561 ps), error -6.650%; no coupling to a neighbour
+ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 102.169 ps (cell 99.544 ps, wire 2.625 ps), ngspice grounded 128.517 ps (cell 125.913 ps, wire 2.604 ps), error -20.502%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
+ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 54.272 ps (cell 51.656 ps, wire 2.616 ps), ngspice grounded 59.896 ps (cell 57.330 ps, wire 2.566 ps), error -9.389%; no coupling to a neighbour
+ff reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 214.240 ps (cell 114.353 ps, wire 99.887 ps), ngspice grounded 226.286 ps (cell 109.915 ps, wire 116.371 ps), error -5.323%; no coupling to a neighbour
+ff reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 186.960 ps (cell 94.028 ps, wire 92.932 ps), ngspice grounded 192.675 ps (cell 99.477 ps, wire 93.198 ps), error -2.966%; no coupling to a neighbour
+ff reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 399.075 ps (cell 295.228 ps, wire 103.846 ps), ngspice grounded 565.663 ps (cell 454.303 ps, wire 111.360 ps), error -29.450%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
+ff reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 212.897 ps (cell 107.402 ps, wire 105.495 ps), ngspice grounded 223.165 ps (cell 110.438 ps, wire 112.727 ps), error -4.601%; no coupling to a neighbour
+ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 83.115 ps (cell 80.536 ps, wire 2.578 ps), ngspice grounded 84.609 ps (cell 81.985 ps, wire 2.624 ps), error -1.766%; no coupling to a neighbour
+ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 106.513 ps (cell 103.945 ps, wire 2.567 ps), ngspice grounded 114.388 ps (cell 111.837 ps, wire 2.551 ps), error -6.885%; no coupling to a neighbour
+ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 101.034 ps (cell 98.447 ps, wire 2.587 ps), ngspice grounded 128.594 ps (cell 125.987 ps, wire 2.607 ps), error -21.432%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
+ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 53.683 ps (cell 51.105 ps, wire 2.578 ps), ngspice grounded 59.979 ps (cell 57.422 ps, wire 2.557 ps), error -10.496%, past 10%; no coupling to a neighbour
+ff reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 215.399 ps (cell 116.146 ps, wire 99.253 ps), ngspice grounded 227.116 ps (cell 110.877 ps, wire 116.240 ps), error -5.159%; no coupling to a neighbour
+ff reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 187.491 ps (cell 95.120 ps, wire 92.371 ps), ngspice grounded 193.333 ps (cell 100.538 ps, wire 92.795 ps), error -3.022%; no coupling to a neighbour
+ff reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 400.138 ps (cell 296.263 ps, wire 103.875 ps), ngspice grounded 566.583 ps (cell 455.151 ps, wire 111.432 ps), error -29.377%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
+ff reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 214.236 ps (cell 109.486 ps, wire 104.750 ps), ngspice grounded 224.052 ps (cell 111.339 ps, wire 112.713 ps), error -4.381%; no coupling to a neighbour
+sta_delay_err_pct reference = 9.388552 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall)
+sta_delay_err_pct reduced = 10.496412 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall), past 10%
+```
 
 SPEF of the reference networks and of the routes that passed, each read back by the tool's own reader and read by OpenSTA with sky130_fd_sc_hd__ff_n40C_1v95.lib and a Verilog top made from the file, every net driven by sky130_fd_sc_hd__buf_8. The capacitance column is the worst difference between OpenSTA's wire capacitance of a net and the network's total, limit 0.1%; a capacitor between two nodes of one net counts twice there, since OpenSTA adds it at both nodes.
 
