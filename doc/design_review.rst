@@ -54,8 +54,10 @@ design as it stands after the ladder step.
      - high
      - The held-out minimum-width 2 mm line with 1 fF load and 20 ps input
        slew is in the CI sample. The catch margin of each fault is recorded.
-     - faults check: over_elimination caught at 1.14 (ss) to 1.27 (ff). The
-       ss margin is thin.
+     - faults check: over_elimination caught at 1.63 (ss) to 2.17 (ff) by
+       the 2 mm buses (doc/catch_margins.rst). Since the decks take the
+       extracted drivers, the 2 mm line alone reads 0.976 at ss and no longer
+       catches it by itself at that corner (1.17 at tt, 1.25 at ff).
    * - R4
      - OpenSTA with the kit's Liberty against ngspice with the plain cell
        netlist differs by 12% to 13% before any wire error.

@@ -824,6 +824,41 @@ mod tests {
         std::env::temp_dir().join(format!("oxbow-sta-delay-{name}-{}", std::process::id()))
     }
 
+    fn prepared(case: Case, network: Network) -> Prepared {
+        let reduction = crate::ticer::reduce(&network, 4e-12);
+        let checks = crate::checks::check(&network, &reduction).unwrap();
+        let load = case.load_ff * 1e-15;
+        let moments = [moments::moments(&network, 0, load).unwrap(), moments::moments(&reduction.network, 0, load).unwrap()];
+        Prepared { case, refined: crate::refine::Refined { network, levels: Vec::new(), reached: 0 }, extraction: None, reduction, checks, moments }
+    }
+
+    /// An uncoupled victim runs no grounded deck: its delays are the held
+    /// decks' own, and a missing one fails instead of reading zero.
+    #[test]
+    fn uncoupled_victims_take_the_held_decks_delays() {
+        let case = table_case("ladder_m1_l200");
+        let unit = crate::magic::PerMicron { ohms: 0.893, farads: 0.125e-15 };
+        let item = prepared(case.clone(), crate::ladder::build(&case, &[unit], 8).unwrap());
+        let drivers = [Driver { cell: "d".into(), ..buffer() }];
+        let setup = Setup { corner: "tt".into(), vdd: 1.8, style: "ngspice()".into(), models: decks::Models::Header(PathBuf::from("nokit/absent.spice")) };
+        let mut held = Timings::new();
+        for (k, kind) in [Kind::Reference, Kind::Reduced].into_iter().enumerate() {
+            for edge in Edge::BOTH {
+                let delay = 100e-12 + k as f64 * 1e-12 + if edge == Edge::Fall { 5e-12 } else { 0.0 };
+                held.insert((case.name.clone(), "d".into(), edge, kind), Timing { delay, slew: 30e-12, wire: 3e-12 });
+            }
+        }
+        let pool = flow::pool(1).unwrap();
+        let found = simulate_grounded(&setup, &drivers, &chosen(&[]), std::slice::from_ref(&item), &held, &pool).unwrap();
+        assert_eq!(found.len(), held.len());
+        for (key, timing) in &held {
+            assert_eq!(found[key].delay, timing.delay, "{key:?}");
+        }
+        held.remove(&(case.name.clone(), "d".into(), Edge::Fall, Kind::Reduced));
+        let error = simulate_grounded(&setup, &drivers, &chosen(&[]), std::slice::from_ref(&item), &held, &pool).unwrap_err();
+        assert!(error.contains("fall reduced: no held-neighbour delay"), "{error}");
+    }
+
     /// OpenSTA's wire delay on a 0.2 mm ladder is its Elmore delay. The
     /// default calculator passes the driver's output ramp through one pole at
     /// the Elmore delay, which comes to the Elmore delay only where that ramp

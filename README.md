@@ -14,7 +14,7 @@ The tests:
 
     cargo test --release --locked
 
-Both commands build everything they need. Magic and driver results are cached in build/cache by content. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes), `CORNER/routes.spef` (the same routes in IEEE 1481 SPEF), `CORNER/reference.spef` (the reference networks of every case) and `report.md` (windowing study, spacing sweep, the driver check and the extraction each driver takes, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge, with the Elmore and D2M estimates beside the wire delay, OpenSTA against ngspice on both SPEFs, and the reading of each SPEF). A net with resistor loops that OpenSTA misses by more than 10% is left out of all three files and named in report.md. doc/samples holds a small sample of a SPEF and of the report with the command that made them.
+Both commands build everything they need. Magic and driver results are cached in build/cache by content. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes), `CORNER/routes.spef` (the same routes in IEEE 1481 SPEF), `CORNER/reference.spef` (the reference networks of every case) and `report.md` (windowing study, spacing sweep, the driver check and the extraction each driver takes, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge, with the Elmore and D2M estimates beside the wire delay, OpenSTA against ngspice on both SPEFs, and the reading of each SPEF). A net with resistor loops that OpenSTA misses by more than 10% is left out of all three files and named in report.md. `run` exits non-zero while any net is left out; ladder_m1_strap_l2000 is, at every corner (signoff/pending). doc/samples holds a small sample of a SPEF and of the report with the command that made them.
 
 A route of the user's own netlist is reduced with
 
