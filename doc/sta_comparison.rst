@@ -23,12 +23,13 @@ Two kinds of row are left out of the figure, each printed with its reason:
 * every row of a driver and edge that misses the driver check at that
   corner (more than 10% from a table value at the check point), since the
   comparison would then measure the driver and not the SPEF;
-* every row, in both SPEFs, of a net whose victim holds a resistor loop,
-  once one of its rows that is not already left out is more than 10% off in
-  either SPEF (resistor loops below). Such a net is left out of ``run``'s
-  routes.sp, routes.spef and reference.spef at that corner, and stands on
-  signoff/pending by name with its error. A loop net within 10% counts like
-  any other.
+* in each SPEF, every row of a net whose victim holds a resistor loop
+  there, once one of its rows of that SPEF that is not already left out is
+  more than 10% off (resistor loops below). Where the reduced SPEF misses,
+  the net is left out of ``run``'s routes.sp and routes.spef at that corner;
+  where the reference SPEF misses, it is left out of reference.spef. It
+  stands on signoff/pending by name with its error. A loop net within 10%
+  counts like any other.
 
 The figure is computed and printed, not gated. The specification's limit is
 10% on the reduced SPEF, and at ff the reduced SPEF misses it (below), so
@@ -38,7 +39,9 @@ included; signoff/pending says so under ``scope:sta:opensta``.
 The figures come from ``cargo run --release --locked -- sta --corner CORNER
 --jobs 1`` at tt, ss and ff, the three run side by side on an 8-core machine
 that other jobs shared, in a copy of the repository with the Magic and driver
-caches of an earlier run and no ngspice deck cached. Each run printed every
+caches of an earlier run and no ngspice deck cached, once before the SPEF
+writer's resistor order and once after; the figures below are the same in
+both runs except those of the strapped ladder. Each run printed every
 case, driver and edge of both SPEFs, and the files of each are in
 build/sta/CORNER.
 
@@ -78,7 +81,9 @@ Figure and worst row
      - fill_m1_w014_t05_g02_d60_s1_l200, inv_2, fall
 
 Left out: the rise of inv_2 at tt and ff and its fall at ss (driver misses),
-and ladder_m1_strap_l2000 at every corner (resistor loops). With the plain
+and ladder_m1_strap_l2000 from the reference SPEF at every corner and from
+the reduced SPEF at ss (resistor loops). The reduced strapped ladder counts
+at tt and ff, where it is within 7.2%. With the plain
 cell netlists, before this change, the same command gave 23.1% (tt), 44.5%
 (ss) and 29.9% (ff) on the reduced SPEF without the strapped ladder.
 
@@ -137,32 +142,85 @@ Resistor loops
 
 ladder_m1_strap_l2000 is timed like every other net. OpenSTA's default
 delay calculator reduces a net to a pi model and an Elmore delay for each
-load in a depth-first walk from the driver pin, and it skips each resistor
-that closes a loop, so on a net with loops it times a tree of the walk's
-choosing. The reduced network is a mesh of five nodes and eight resistors
-(four loops), and the first resistor from the driver pin in the reduced SPEF
-is one of 381.5 kohm at tt.
+load in a depth-first walk from the driver pin. It takes each node's
+resistors in the order that they were read and drops each resistor that
+leads back to a node on the current path, so on a net with loops it times
+the spanning tree of its walk (read in OpenSTA's parasitics/ReduceParasitics.cc,
+ReduceToPi::reducePiDfs). The SPEF writer therefore lists each net's
+resistors in order of increasing resistance, so that the walk takes the
+lowest resistance it meets first; on a net without loops the order changes
+nothing.
 
-.. list-table:: OpenSTA against ngspice on ladder_m1_strap_l2000
+Before that order, the first resistor from the driver pin of the reduced
+strapped ladder at tt was one of 381.5 kohm, which the walk kept while it
+dropped the 149 ohm one beside it, and OpenSTA read about 82 ns at tt, 27 ns
+at ss and 58 ns at ff against 0.2 to 2.3 ns in ngspice (+1084% to +25782%).
+With it:
+
+.. list-table:: OpenSTA against ngspice on ladder_m1_strap_l2000, driver
+   edges that miss their tables left out
    :header-rows: 1
 
    * - Corner
-     - Reference SPEF
-     - Reduced SPEF
+     - SPEF
+     - Resistors, nodes, loops
+     - buf_8 rise
+     - buf_8 fall
+     - inv_2 rise
+     - inv_2 fall
    * - tt
-     - -10.0% to +53.1%
-     - +5854% to +22689% (OpenSTA about 82 ns)
+     - reference
+     - 67, 64, 4
+     - +8.0%
+     - +14.6%
+     - (miss)
+     - +5.9%
+   * - tt
+     - reduced
+     - 8, 5, 4
+     - +1.7%
+     - -0.1%
+     - (miss)
+     - +1.9%
    * - ss
-     - +2.1% to +49.3%
-     - +1084% to +4347% (about 27 ns)
+     - reference
+     - 67, 64, 4
+     - +17.5%
+     - +20.4%
+     - +1.4%
+     - (miss)
+   * - ss
+     - reduced
+     - 15, 8, 8
+     - +24.6%
+     - +30.1%
+     - +4.0%
+     - (miss)
    * - ff
-     - -25.2% to +69.7%
-     - +5311% to +25782% (about 58 ns)
+     - reference
+     - 67, 64, 4
+     - +6.1%
+     - +25.0%
+     - (miss)
+     - +5.4%
+   * - ff
+     - reduced
+     - 8, 5, 4
+     - -0.9%
+     - +7.1%
+     - (miss)
+     - +0.1%
 
-The ranges are over both drivers and edges, the driver misses included. The
-net is left out of the figure and of the written outputs at every corner,
-and stands on signoff/pending as ``scope:sta:miss:ladder_m1_strap_l2000``.
-No order or tree-keeping rule for loop nets is built.
+The reference line has four loops of resistors of about 1 to 56 ohm, whose
+branches carry comparable current, so any spanning tree loses part of the
+conductance and OpenSTA reads 6% to 25% slow. At tt and ff TICER leaves a
+mesh of five nodes with one dominant path and four weak ones (149 ohm to
+1.16 Mohm at tt), and the tree of the walk times within 7.2%. At ss it leaves
+eight nodes and fifteen resistors of 173 ohm to 98 kohm, eight loops, more
+than the reference holds, and the tree misses by up to 30.1%. The net is
+therefore left out of reference.spef at every corner and of the routes at
+ss, and stands on signoff/pending as ``scope:sta:miss:ladder_m1_strap_l2000``.
+Nothing that keeps TICER from adding loops is built.
 
 Held and grounded neighbours
 ----------------------------
@@ -223,7 +281,9 @@ Run times
      - 1.0 and 1.4
      - 292.2
 
-The driver check was answered by the cache. The held-neighbour decks at tt
+These are the times of the first set of runs; the second took 901 s (tt),
+913 s (ss) and 490 s (ff) whole, with two other jobs beside it on the same
+cores. The driver check was answered by the cache. The held-neighbour decks at tt
 and ss drive buf_8 through its RC extraction, 216 resistors and 978
 capacitors a copy, and took four times as long as at ff, where both drivers
 are C-only. With the plain netlists and three jobs the same decks took 36 to

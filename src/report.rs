@@ -145,8 +145,11 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
                 item.reduction.network.element_count(),
                 if item.checks.failures.is_empty() { "pass".to_string() } else { item.checks.failures.join("; ") }
             ));
-            if sta.leaves_out(&item.case.name) {
-                misses.push(format!("{} {} (OpenSTA)", setup.corner, item.case.name));
+            if sta.leaves_out(&item.case.name, Kind::Reference) {
+                misses.push(format!("{} {} (OpenSTA, left out of reference.spef)", setup.corner, item.case.name));
+            }
+            if sta.leaves_out(&item.case.name, Kind::Reduced) {
+                misses.push(format!("{} {} (OpenSTA, left out of the routes)", setup.corner, item.case.name));
             } else if passes(item, comparisons) {
                 texts.push(spice::write_all(&item.reduction.network));
             } else {
@@ -206,15 +209,14 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
             report.push('\n');
         }
         report.push_str(&format!("{}\n```\n\n", models.describe()));
-        report.push_str(&format!("OpenSTA against ngspice at {} with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than {}% is left out of the written outputs.\n\n```\n", setup.corner, sta_delay::LIMIT_PCT));
+        report.push_str(&format!("OpenSTA against ngspice at {} with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than {}% in a SPEF is left out of that SPEF's written outputs (the routes for the reduced SPEF, reference.spef for the reference one).\n\n```\n", setup.corner, sta_delay::LIMIT_PCT));
         for line in sta.lines()? {
             report.push_str(&line);
             report.push('\n');
         }
         report.push_str("```\n\n");
-        let written = |item: &&Prepared| !sta.leaves_out(&item.case.name);
-        let references: Vec<&Network> = prepared.iter().filter(written).map(|item| &item.refined.network).collect();
-        let passed: Vec<&Network> = prepared.iter().filter(written).filter(|item| passes(item, comparisons)).map(|item| &item.reduction.network).collect();
+        let references: Vec<&Network> = prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, Kind::Reference)).map(|item| &item.refined.network).collect();
+        let passed: Vec<&Network> = prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, Kind::Reduced) && passes(item, comparisons)).map(|item| &item.reduction.network).collect();
         let files = [
             ("reference.spef", references, format!("reference networks at {}, written by oxbow-reduce run", setup.corner)),
             ("routes.spef", passed, format!("reduced routes at {} that passed, written by oxbow-reduce run", setup.corner)),

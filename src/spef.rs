@@ -212,9 +212,17 @@ fn write_net(text: &mut String, network: &Network, nodes: &[String], index: usiz
         }
     }
 
+    // Resistors go in order of increasing resistance, equal values in the
+    // network's order. OpenSTA's default delay calculator walks a net
+    // depth-first from the driver pin, taking each node's resistors in the
+    // order read, and drops every resistor that closes a loop; in this order
+    // the walk keeps the lowest resistance it meets first. A net without a
+    // loop times the same in any order.
     text.push_str("\n*RES\n");
     count = 0;
-    for r in network.resistors.iter().filter(|r| on(r.a) || on(r.b)) {
+    let mut resistors: Vec<_> = network.resistors.iter().filter(|r| on(r.a) || on(r.b)).collect();
+    resistors.sort_by(|x, y| x.ohms.total_cmp(&y.ohms));
+    for r in resistors {
         if !(on(r.a) && on(r.b)) {
             return Err(format!("net {}: resistor {} to {} leaves the net", net.name, nodes[r.a], nodes[r.b]));
         }
@@ -692,6 +700,22 @@ pub mod tests {
         assert_eq!(text.matches("*END").count(), 3);
         // inner nodes keep their index; driver and far end are the pin and the port
         assert!(text.contains("1 d_v:X v:2 31.25\n2 v:2 v:3 32.25\n3 v:3 v 33.25\n"), "{text}");
+    }
+
+    #[test]
+    fn resistors_are_written_lowest_first_and_equal_ones_in_order() {
+        let mut network = bus();
+        let (driver, far) = (network.nets[0].driver, network.nets[0].far_ends[0]);
+        // a loop from the driver pin: the strong branch is added last
+        network.resistor(driver, far, 500.0);
+        network.resistor(far, driver, 2.5);
+        network.resistor(driver, far, 32.25);
+        let text = write(&[&network], &buffer(), "loop").unwrap();
+        let victim = &text[text.find("*D_NET v ").unwrap()..];
+        let res: Vec<&str> = victim[victim.find("*RES\n").unwrap() + 5..victim.find("*END").unwrap()].lines().filter(|l| !l.is_empty()).collect();
+        assert_eq!(res, ["1 v d_v:X 2.5", "2 d_v:X v:2 31.25", "3 v:2 v:3 32.25", "4 d_v:X v 32.25", "5 v:3 v 33.25", "6 d_v:X v 500"], "{victim}");
+        // the order changes nothing that is read back
+        assert_eq!(compare(&read(&text, "loop.spef").unwrap(), &[&network], &buffer(), "loop.spef").unwrap(), network.element_count());
     }
 
     #[test]

@@ -340,13 +340,25 @@ pub fn worst(rows: &[Row]) -> Result<(f64, &Row), String> {
     worst.ok_or_else(|| "no case, driver and edge to compare".to_string())
 }
 
-/// Leaves out the rows of a driver and edge that miss the kit's table, and
-/// every row of a case whose victim holds resistor loops where a row that
-/// is not left out already is past the limit in any SPEF. OpenSTA's default
-/// delay calculator skips each resistor that closes a loop, so such a net
-/// is left out of the written outputs and named on the pending list rather
-/// than counted; a loop net within the limit counts like any other.
-pub fn leave_out(kinds: &mut [(Kind, Vec<Row>)], chosen: &Chosen, loop_cases: &BTreeMap<String, usize>) -> Result<Vec<(String, f64)>, String> {
+/// A net with resistor loops that OpenSTA misses in one SPEF, with the
+/// largest error of its rows there in percent.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LeftOut {
+    pub case: String,
+    pub kind: Kind,
+    pub error: f64,
+}
+
+/// Leaves out the rows of a driver and edge that miss the kit's table, and,
+/// in each SPEF, every row of a case whose victim holds resistor loops where
+/// a row of that SPEF that is not left out already is past the limit.
+/// OpenSTA's default delay calculator drops each resistor that closes a
+/// loop, so such a net is left out of that SPEF's written outputs and named
+/// on the pending list rather than counted; a loop net within the limit
+/// counts like any other.
+/// `loops` holds the loop count of each case's victim in each SPEF kind,
+/// for the cases with a loop there.
+pub fn leave_out(kinds: &mut [(Kind, Vec<Row>)], chosen: &Chosen, loops: &BTreeMap<(String, Kind), usize>) -> Result<Vec<LeftOut>, String> {
     for (_, rows) in kinds.iter_mut() {
         for row in rows.iter_mut() {
             if chosen.choice(&row.driver)?.misses_edge(row.edge) {
@@ -354,9 +366,10 @@ pub fn leave_out(kinds: &mut [(Kind, Vec<Row>)], chosen: &Chosen, loop_cases: &B
             }
         }
     }
-    let mut missed: BTreeMap<String, f64> = BTreeMap::new();
-    for (_, rows) in kinds.iter() {
-        for row in rows.iter().filter(|r| r.left_out.is_none() && loop_cases.contains_key(&r.case)) {
+    let mut found = Vec::new();
+    for (kind, rows) in kinds.iter_mut() {
+        let mut missed: BTreeMap<String, f64> = BTreeMap::new();
+        for row in rows.iter().filter(|r| r.left_out.is_none() && loops.contains_key(&(r.case.clone(), *kind))) {
             let error = row.error_pct();
             if !(error.abs() <= LIMIT_PCT) {
                 let entry = missed.entry(row.case.clone()).or_insert(error);
@@ -365,15 +378,14 @@ pub fn leave_out(kinds: &mut [(Kind, Vec<Row>)], chosen: &Chosen, loop_cases: &B
                 }
             }
         }
-    }
-    for (_, rows) in kinds.iter_mut() {
         for row in rows.iter_mut().filter(|r| r.left_out.is_none()) {
             if let Some(error) = missed.get(&row.case) {
-                row.left_out = Some(format!("{} resistor loops; OpenSTA misses this net by up to {error:+.1}%", loop_cases[&row.case]));
+                row.left_out = Some(format!("{} resistor loops; OpenSTA misses this net in the {} SPEF by up to {error:+.1}%", loops[&(row.case.clone(), *kind)], kind.name()));
             }
         }
+        found.extend(missed.into_iter().map(|(case, error)| LeftOut { case, kind: *kind, error }));
     }
-    Ok(missed.into_iter().collect())
+    Ok(found)
 }
 
 pub fn rows(delays: &StaDelays, grounded: &Timings, held: &Timings, kind: Kind, coupled: &BTreeMap<String, bool>) -> Result<Vec<Row>, String> {
@@ -481,11 +493,11 @@ pub fn simulate_grounded(setup: &Setup, drivers: &[Driver], chosen: &Chosen, pre
 }
 
 /// The comparison of one corner: per SPEF kind its rows and worst error,
-/// and the loop nets left out with their largest error in percent.
+/// and the loop nets left out of each SPEF.
 pub struct Comparison {
     pub corner: String,
     pub kinds: Vec<(Kind, Vec<Row>)>,
-    pub left_out: Vec<(String, f64)>,
+    pub left_out: Vec<LeftOut>,
 }
 
 impl Comparison {
@@ -498,8 +510,8 @@ impl Comparison {
             let (value, row) = worst(rows)?;
             lines.push(figure_line(*kind, value, row));
         }
-        for (case, error) in &self.left_out {
-            lines.push(format!("left out of the written outputs at {}: {case}, resistor loops, OpenSTA's delay off by up to {error:+.1}%", self.corner));
+        for item in &self.left_out {
+            lines.push(format!("left out of the written {} outputs at {}: {}, resistor loops, OpenSTA's delay off by up to {:+.1}%", item.kind.name(), self.corner, item.case, item.error));
         }
         Ok(lines)
     }
@@ -510,16 +522,24 @@ impl Comparison {
         Ok(worst(rows)?.0)
     }
 
-    /// Whether a case is left out of the written outputs.
-    pub fn leaves_out(&self, case: &str) -> bool {
-        self.left_out.iter().any(|(name, _)| name == case)
+    /// Whether a case is left out of the written outputs of one SPEF kind:
+    /// the reduced routes for `Reduced`, reference.spef for `Reference`.
+    pub fn leaves_out(&self, case: &str, kind: Kind) -> bool {
+        self.left_out.iter().any(|item| item.case == case && item.kind == kind)
     }
 
-    /// signoff/pending rows of the nets left out.
+    /// signoff/pending rows of the nets left out, one a case.
     pub fn pending_rows(&self) -> Vec<String> {
-        self.left_out
-            .iter()
-            .map(|(case, error)| format!("{:<36} OpenSTA's default delay calculator misses this net with resistor loops at {} by {error:+.1}% against ngspice; left out of the written outputs", format!("scope:sta:miss:{case}"), self.corner))
+        let mut by_case: BTreeMap<&str, Vec<&LeftOut>> = BTreeMap::new();
+        for item in &self.left_out {
+            by_case.entry(&item.case).or_default().push(item);
+        }
+        by_case
+            .into_iter()
+            .map(|(case, items)| {
+                let parts: Vec<String> = items.iter().map(|item| format!("{:+.1}% on the {} SPEF", item.error, item.kind.name())).collect();
+                format!("{:<36} OpenSTA's default delay calculator misses this net with resistor loops at {} by {} against ngspice; left out of those written outputs", format!("scope:sta:miss:{case}"), self.corner, parts.join(" and "))
+            })
             .collect()
     }
 }
@@ -544,12 +564,12 @@ pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[P
         times.push(format!("OpenSTA on the {} SPEF {:.1} s", kind.name(), start.elapsed().as_secs_f64()));
         kinds.push((kind, rows(&delays, &grounded, held, kind, &coupled)?));
     }
-    let loop_cases: BTreeMap<String, usize> = prepared
+    let loop_counts: BTreeMap<(String, Kind), usize> = prepared
         .iter()
-        .map(|item| (item.case.name.clone(), loops(item.network(Kind::Reference)).max(loops(item.network(Kind::Reduced)))))
+        .flat_map(|item| [Kind::Reference, Kind::Reduced].map(|kind| ((item.case.name.clone(), kind), loops(item.network(kind)))))
         .filter(|(_, count)| *count > 0)
         .collect();
-    let left_out = leave_out(&mut kinds, chosen, &loop_cases)?;
+    let left_out = leave_out(&mut kinds, chosen, &loop_counts)?;
     Ok(Comparison { corner: setup.corner.clone(), kinds, left_out })
 }
 
@@ -709,34 +729,45 @@ mod tests {
 
     #[test]
     fn a_loop_net_just_past_the_limit_is_left_out_and_one_within_stays() {
-        let loop_cases = BTreeMap::from([("strap".to_string(), 3), ("other".to_string(), 1)]);
-        // strap misses by 10.01% in the reference SPEF only; other stays at 9.99%
+        let loop_cases = BTreeMap::from([
+            (("strap".to_string(), Kind::Reference), 3),
+            (("strap".to_string(), Kind::Reduced), 4),
+            (("other".to_string(), Kind::Reference), 1),
+            (("other".to_string(), Kind::Reduced), 1),
+        ]);
+        // strap misses by 10.01% in the reference SPEF (9.51% reduced); other stays at 9.99%
         let mut found = kinds(&[("strap", "d", Edge::Rise, 10.01), ("strap", "d", Edge::Fall, 2.0), ("other", "d", Edge::Rise, 9.99), ("line", "e", Edge::Fall, 12.0)]);
         let left = leave_out(&mut found, &chosen(&[]), &loop_cases).unwrap();
-        assert_eq!(left.len(), 1);
-        assert_eq!(left[0].0, "strap");
-        assert!((left[0].1 - 10.01).abs() < 1e-6);
+        assert_eq!(left, [LeftOut { case: "strap".into(), kind: Kind::Reference, error: left[0].error }]);
+        assert!((left[0].error - 10.01).abs() < 1e-6);
         let comparison = Comparison { corner: "tt".into(), kinds: found, left_out: left };
-        assert!(comparison.leaves_out("strap") && !comparison.leaves_out("other") && !comparison.leaves_out("line"));
-        // every row of the case goes, in both SPEF kinds; a net without loops
-        // past the limit still counts and sets the figure
-        for (_, rows) in &comparison.kinds {
-            assert!(rows.iter().filter(|r| r.case == "strap").all(|r| r.left_out.is_some()));
+        assert!(comparison.leaves_out("strap", Kind::Reference) && !comparison.leaves_out("strap", Kind::Reduced));
+        assert!(!comparison.leaves_out("other", Kind::Reference) && !comparison.leaves_out("line", Kind::Reference));
+        // every row of the case goes from the SPEF that misses, none from the other;
+        // a net without loops past the limit still counts and sets the figure
+        for (kind, rows) in &comparison.kinds {
+            assert!(rows.iter().filter(|r| r.case == "strap").all(|r| r.left_out.is_some() == (*kind == Kind::Reference)));
         }
         assert!((comparison.figure(Kind::Reference).unwrap() - 12.0).abs() < 1e-9);
-        assert!(comparison.pending_rows()[0].starts_with("scope:sta:miss:strap "));
-        assert!(comparison.pending_rows()[0].contains("by +10.0%"));
-        // the larger of two misses is kept, in either order
+        let reason = comparison.kinds[0].1[0].left_out.as_deref().unwrap();
+        assert!(reason.starts_with("3 resistor loops; OpenSTA misses this net in the reference SPEF by up to +10.0%"), "{reason}");
+        let rows = comparison.pending_rows();
+        assert_eq!(rows.len(), 1);
+        assert!(rows[0].starts_with("scope:sta:miss:strap ") && rows[0].contains("by +10.0% on the reference SPEF against"), "{}", rows[0]);
+        // the larger of two misses is kept, in either order, in each SPEF
         for order in [[11.0, -15.0], [-15.0, 11.0]] {
             let mut found = kinds(&[("strap", "d", Edge::Rise, order[0]), ("strap", "d", Edge::Fall, order[1])]);
             let left = leave_out(&mut found, &chosen(&[]), &loop_cases).unwrap();
-            assert!((left[0].1 + 15.5).abs() < 1e-6, "{left:?}");
+            assert_eq!(left.len(), 2);
+            assert!((left[0].error + 15.0).abs() < 1e-6 && (left[1].error + 15.5).abs() < 1e-6, "{left:?}");
+            let comparison = Comparison { corner: "tt".into(), kinds: found, left_out: left };
+            assert!(comparison.pending_rows()[0].contains("by -15.0% on the reference SPEF and -15.5% on the reduced SPEF"), "{}", comparison.pending_rows()[0]);
         }
     }
 
     #[test]
     fn a_comparison_of_only_left_out_rows_has_no_figure() {
-        let loop_cases = BTreeMap::from([("strap".to_string(), 1)]);
+        let loop_cases = BTreeMap::from([(("strap".to_string(), Kind::Reference), 1), (("strap".to_string(), Kind::Reduced), 1)]);
         let mut found = kinds(&[("strap", "d", Edge::Rise, 50.0)]);
         let left = leave_out(&mut found, &chosen(&[]), &loop_cases).unwrap();
         let comparison = Comparison { corner: "tt".into(), kinds: found, left_out: left };

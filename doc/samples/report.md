@@ -87,7 +87,7 @@ ngspice tt RC: cached
 drivers in ngspice at tt: extracted from the kit's layouts, buf_8 RC (median error 4.8%); inv_2 C-only (median error 7.1%, misses its table on the rise edge)
 ```
 
-OpenSTA against ngspice at tt with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than 10% is left out of the written outputs.
+OpenSTA against ngspice at tt with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than 10% in a SPEF is left out of that SPEF's written outputs (the routes for the reduced SPEF, reference.spef for the reference one).
 
 ```
 tt reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 122.212 ps (cell 118.905 ps, wire 3.307 ps), ngspice grounded 127.496 ps (cell 124.181 ps, wire 3.316 ps), error -4.145%; no coupling to a neighbour
@@ -202,7 +202,7 @@ ngspice ss RC: cached
 drivers in ngspice at ss: extracted from the kit's layouts, buf_8 RC (median error 5.6%); inv_2 C-only (median error 9.8%, misses its table on the fall edge)
 ```
 
-OpenSTA against ngspice at ss with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than 10% is left out of the written outputs.
+OpenSTA against ngspice at ss with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than 10% in a SPEF is left out of that SPEF's written outputs (the routes for the reduced SPEF, reference.spef for the reference one).
 
 ```
 ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 206.866 ps (cell 202.585 ps, wire 4.281 ps), ngspice grounded 194.345 ps (cell 190.073 ps, wire 4.272 ps), error +6.442%; no coupling to a neighbour
@@ -317,7 +317,7 @@ ngspice ff RC: cached
 drivers in ngspice at ff: extracted from the kit's layouts, buf_8 C-only (median error 3.4%); inv_2 C-only (median error 16.8%, misses its table on the rise edge)
 ```
 
-OpenSTA against ngspice at ff with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than 10% is left out of the written outputs.
+OpenSTA against ngspice at ff with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than 10% in a SPEF is left out of that SPEF's written outputs (the routes for the reduced SPEF, reference.spef for the reference one).
 
 ```
 ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 83.512 ps (cell 80.896 ps, wire 2.616 ps), ngspice grounded 84.547 ps (cell 81.929 ps, wire 2.618 ps), error -1.224%; no coupling to a neighbour
