@@ -1,5 +1,5 @@
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
 use nom::bytes::complete::{tag, take_while1};
@@ -7,13 +7,53 @@ use nom::character::complete::space0;
 use nom::number::complete::double;
 use nom::{IResult, Parser};
 
+/// The variable that names the folder of ngspice's user start-up file.
+pub const INIT_DIR: &str = "SPICE_USERINIT_DIR";
+
+/// The kit's ngspice start-up file, which sets the compatibility mode that
+/// its device models are written for (`ngbehavior=hsa`).
+pub fn kit_init() -> Result<PathBuf, String> {
+    let path = crate::decks::pdk_root()?.join("sky130A/libs.tech/ngspice/spinit");
+    if !path.exists() {
+        return Err(format!("{}: not found", path.display()));
+    }
+    Ok(path)
+}
+
+/// The folder of the start-up file that every run reads: the caller's own
+/// where SPICE_USERINIT_DIR is set (signoff sets it for its benches), else
+/// build/ngspice, where the kit's spinit is copied as .spiceinit.
+pub fn init_dir() -> Result<PathBuf, String> {
+    if let Some(dir) = std::env::var_os(INIT_DIR) {
+        let dir = PathBuf::from(dir);
+        let file = dir.join(".spiceinit");
+        if !file.exists() {
+            return Err(format!("{INIT_DIR} is {}, which holds no .spiceinit", dir.display()));
+        }
+        return Ok(dir);
+    }
+    let text = std::fs::read_to_string(kit_init()?).map_err(|e| format!("{}: {e}", kit_init().map(|p| p.display().to_string()).unwrap_or_default()))?;
+    let dir = std::env::current_dir().map_err(|e| format!("current folder: {e}"))?.join("build/ngspice");
+    let file = dir.join(".spiceinit");
+    if std::fs::read_to_string(&file).ok().as_deref() != Some(text.as_str()) {
+        std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+        crate::output::write_atomic(&file, &text)?;
+    }
+    Ok(dir)
+}
+
+/// The version line of ngspice and the start-up file that runs read, which
+/// together key every cached result.
 pub fn version() -> Result<String, String> {
     let output = Command::new("ngspice").arg("-v").output().map_err(|e| format!("ngspice: {e}"))?;
-    String::from_utf8_lossy(&output.stdout)
+    let line = String::from_utf8_lossy(&output.stdout)
         .lines()
         .find(|l| l.contains("ngspice-"))
         .map(|l| l.trim_matches(|c: char| c == '*' || c.is_whitespace()).to_string())
-        .ok_or_else(|| "ngspice -v printed no version line".to_string())
+        .ok_or_else(|| "ngspice -v printed no version line".to_string())?;
+    let init = init_dir()?.join(".spiceinit");
+    let text = std::fs::read_to_string(&init).map_err(|e| format!("{}: {e}", init.display()))?;
+    Ok(format!("{line}\n{text}"))
 }
 
 fn measure(input: &str) -> IResult<&str, (&str, f64)> {
@@ -50,9 +90,11 @@ pub fn run(deck: &str, folder: &Path, expected: &[String]) -> Result<BTreeMap<St
     std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     let deck_path = folder.join("deck.sp");
     std::fs::write(&deck_path, deck).map_err(|e| format!("{}: {e}", deck_path.display()))?;
+    let init = init_dir()?;
     let output = Command::new("ngspice")
         .args(["-b", "deck.sp"])
         .current_dir(folder)
+        .env(INIT_DIR, &init)
         .env("OMP_NUM_THREADS", "1")
         .stdin(Stdio::null())
         .output()
@@ -78,6 +120,23 @@ pub fn run(deck: &str, folder: &Path, expected: &[String]) -> Result<BTreeMap<St
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Every run reads the kit's start-up file: ngspice reports the
+    /// compatibility mode that the kit's spinit sets, and the cache keys
+    /// carry the file.
+    #[test]
+    fn runs_read_the_kits_start_up_file() {
+        let folder = std::env::temp_dir().join(format!("oxbow-ngspice-init-{}", std::process::id()));
+        let deck = "* init\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n";
+        run(deck, &folder, &[]).unwrap();
+        let log = std::fs::read_to_string(folder.join("ngspice.log")).unwrap();
+        if std::env::var_os(INIT_DIR).is_none() {
+            assert!(log.contains("Compatibility modes selected: hs a"), "{log}");
+            let kit = std::fs::read_to_string(kit_init().unwrap()).unwrap();
+            assert!(version().unwrap().ends_with(&kit));
+        }
+        std::fs::remove_dir_all(&folder).ok();
+    }
 
     #[test]
     fn measures_are_read() {
