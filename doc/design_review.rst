@@ -278,7 +278,8 @@ design as it stands after the ladder step.
        ``check_simulates_each_netlist_and_a_second_deck_agrees``. On
        substrate_not_a_port.spice as ext2spice wrote it, ``reduce --check
        tt`` read 180.2 ps flat and 164.2 ps as an instance (far-end rise,
-       buf_8, 50 ps input, 10 fF).
+       buf_8, 50 ps input, 10 fF), in a run made before ngspice read the
+       kit's start-up file, so without its compatibility mode.
    * - R15
      - Moments that ground every quiet neighbour describe another circuit
        than the decks, which hold each neighbour at its driver port and let

@@ -24,6 +24,11 @@ pub fn kit_init() -> Result<PathBuf, String> {
 /// where SPICE_USERINIT_DIR is set (signoff sets it for its benches), else
 /// build/ngspice, where the kit's spinit is copied as .spiceinit.
 pub fn init_dir() -> Result<PathBuf, String> {
+    static DIR: std::sync::OnceLock<Result<PathBuf, String>> = std::sync::OnceLock::new();
+    DIR.get_or_init(find_init_dir).clone()
+}
+
+fn find_init_dir() -> Result<PathBuf, String> {
     if let Some(dir) = std::env::var_os(INIT_DIR) {
         let dir = PathBuf::from(dir);
         let file = dir.join(".spiceinit");

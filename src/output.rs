@@ -15,7 +15,10 @@ pub fn write_streamed(path: &Path, fill: impl FnOnce(&mut dyn Write) -> std::io:
         }
     }
     let name = path.file_name().ok_or_else(|| format!("{}: no file name", path.display()))?.to_string_lossy();
-    let temporary = path.with_file_name(format!(".{name}.{}.tmp", std::process::id()));
+    // one name a writer, so that two threads writing the same file do not share one
+    static WRITERS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let writer = WRITERS.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+    let temporary = path.with_file_name(format!(".{name}.{}.{writer}.tmp", std::process::id()));
     let written = std::fs::File::create(&temporary).and_then(|file| {
         let mut out = BufWriter::new(file);
         fill(&mut out)?;
@@ -47,6 +50,23 @@ mod tests {
         assert_eq!(std::fs::read_to_string(&path).unwrap(), "R1 a b 1\n");
         let names: Vec<_> = std::fs::read_dir(&folder).unwrap().map(|e| e.unwrap().file_name()).collect();
         assert_eq!(names, ["out.spice"]);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    /// Threads of one process that write the same file at once each use
+    /// their own temporary name, so none finds its temporary renamed away.
+    #[test]
+    fn threads_writing_one_file_at_once_all_succeed() {
+        let folder = std::env::temp_dir().join(format!("oxbow-output-threads-{}", std::process::id()));
+        let path = folder.join(".spiceinit");
+        let results: Vec<Result<(), String>> = std::thread::scope(|scope| {
+            let handles: Vec<_> = (0..16).map(|_| scope.spawn(|| (0..20).try_for_each(|_| write_atomic(&path, "set ngbehavior=hsa\n")))).collect();
+            handles.into_iter().map(|h| h.join().unwrap()).collect()
+        });
+        assert!(results.iter().all(Result::is_ok), "{results:?}");
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "set ngbehavior=hsa\n");
+        let names: Vec<_> = std::fs::read_dir(&folder).unwrap().map(|e| e.unwrap().file_name()).collect();
+        assert_eq!(names, [".spiceinit"]);
         std::fs::remove_dir_all(&folder).ok();
     }
 }
