@@ -66,12 +66,12 @@ design as it stands after the ladder step.
        RC, and checked alone against the kit's tables at one grid point of
        each corner (doc/drivers.rst). Every deck that drives a wire takes,
        for each driver and corner, the extraction with the smaller median
-       error: RC for buf_8 at tt and ss (4.8% and 5.6%), C-only for buf_8
-       at ff (3.4%) and for inv_2 (7.1% to 16.8%). Three driver edges miss
+       error: RC for buf_8 at tt and ss (4.8% and 5.3%), C-only for buf_8
+       at ff (2.2%) and for inv_2 (7.1% to 15.8%). Three driver edges miss
        (inv_2 rise at tt and ff, fall at ss) and are left out of the OpenSTA
        comparison. With these drivers, sta_delay_err_pct on the CI sample is
-       7.07 (tt), 7.97 (ss) and 10.50 (ff) on the reduced SPEF and 7.02,
-       7.94 and 9.39 on the reference SPEF, against 23.1 to 44.5 with the
+       7.07 (tt), 7.72 (ss) and 10.51 (ff) on the reduced SPEF and 7.02,
+       7.69 and 9.40 on the reference SPEF, against 23.1 to 44.5 with the
        plain netlists (doc/sta_comparison.rst). The ff miss is inv_2 fall on
        a 0.2 mm net, where the C-only inv_2 is 9.8% slower than the ff table
        at its operating point; the gate is not in the bench yet.

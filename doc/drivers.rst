@@ -199,7 +199,10 @@ Results
 -------
 
 The figures come from ``cargo run --release --locked -- drivers`` with Magic
-8.3.629 and ngspice 45. Times are in ps, loads in fF, and each error is the
+8.3.629 and ngspice 45, ngspice reading the kit's start-up file (README,
+Set-up and use). The run before ngspice read it gave the same tt values,
+ss values within 0.4 points and ff values up to 3.9 points further from the
+tables (transition of inv_2 rise, C-only). Times are in ps, loads in fF, and each error is the
 ngspice value against the table value.
 
 .. list-table::
@@ -302,9 +305,9 @@ ngspice value against the table value.
      - 50.00
      - delay
      - 238.28
-     - 165.71 (-30.5%)
-     - 188.87 (-20.7%)
-     - 222.28 (-6.7%)
+     - 166.02 (-30.3%)
+     - 189.21 (-20.6%)
+     - 222.68 (-6.5%)
    * - ss
      - buf_8
      - rise
@@ -312,9 +315,9 @@ ngspice value against the table value.
      - 50.00
      - transition
      - 143.58
-     - 100.92 (-29.7%)
-     - 109.79 (-23.5%)
-     - 137.27 (-4.4%)
+     - 101.25 (-29.5%)
+     - 110.14 (-23.3%)
+     - 137.66 (-4.1%)
    * - ss
      - buf_8
      - fall
@@ -322,9 +325,9 @@ ngspice value against the table value.
      - 50.00
      - delay
      - 262.76
-     - 182.61 (-30.5%)
-     - 214.99 (-18.2%)
-     - 244.77 (-6.8%)
+     - 182.99 (-30.4%)
+     - 215.45 (-18.0%)
+     - 245.28 (-6.7%)
    * - ss
      - buf_8
      - fall
@@ -332,9 +335,9 @@ ngspice value against the table value.
      - 50.00
      - transition
      - 86.28
-     - 57.74 (-33.1%)
-     - 66.96 (-22.4%)
-     - 85.66 (-0.7%)
+     - 57.80 (-33.0%)
+     - 67.05 (-22.3%)
+     - 85.75 (-0.6%)
    * - ss
      - inv_2
      - rise
@@ -342,9 +345,9 @@ ngspice value against the table value.
      - 18.77
      - delay
      - 152.15
-     - 149.71 (-1.6%)
-     - 156.31 (+2.7%)
-     - 167.70 (+10.2%)
+     - 150.13 (-1.3%)
+     - 156.75 (+3.0%)
+     - 168.16 (+10.5%)
    * - ss
      - inv_2
      - rise
@@ -352,9 +355,9 @@ ngspice value against the table value.
      - 18.77
      - transition
      - 144.93
-     - 142.67 (-1.6%)
-     - 150.07 (+3.6%)
-     - 164.58 (+13.6%)
+     - 143.14 (-1.2%)
+     - 150.57 (+3.9%)
+     - 165.10 (+13.9%)
    * - ss
      - inv_2
      - fall
@@ -362,8 +365,8 @@ ngspice value against the table value.
      - 18.77
      - delay
      - 109.05
-     - 88.27 (-19.1%)
-     - 91.52 (-16.1%)
+     - 88.28 (-19.0%)
+     - 91.53 (-16.1%)
      - 97.57 (-10.5%)
    * - ss
      - inv_2
@@ -382,9 +385,9 @@ ngspice value against the table value.
      - 50.00
      - delay
      - 103.23
-     - 96.69 (-6.3%)
-     - 105.20 (+1.9%)
-     - 115.91 (+12.3%)
+     - 95.45 (-7.5%)
+     - 103.90 (+0.6%)
+     - 114.67 (+11.1%)
    * - ff
      - buf_8
      - rise
@@ -392,9 +395,9 @@ ngspice value against the table value.
      - 50.00
      - transition
      - 68.91
-     - 66.52 (-3.5%)
-     - 70.31 (+2.0%)
-     - 79.32 (+15.1%)
+     - 64.80 (-6.0%)
+     - 68.49 (-0.6%)
+     - 77.62 (+12.6%)
    * - ff
      - buf_8
      - fall
@@ -402,9 +405,9 @@ ngspice value against the table value.
      - 50.00
      - delay
      - 118.17
-     - 112.35 (-4.9%)
-     - 123.89 (+4.8%)
-     - 131.97 (+11.7%)
+     - 111.33 (-5.8%)
+     - 122.61 (+3.8%)
+     - 130.74 (+10.6%)
    * - ff
      - buf_8
      - fall
@@ -412,9 +415,9 @@ ngspice value against the table value.
      - 50.00
      - transition
      - 37.64
-     - 30.60 (-18.7%)
-     - 34.43 (-8.5%)
-     - 40.30 (+7.1%)
+     - 30.31 (-19.5%)
+     - 34.06 (-9.5%)
+     - 39.95 (+6.2%)
    * - ff
      - inv_2
      - rise
@@ -422,9 +425,9 @@ ngspice value against the table value.
      - 14.73
      - delay
      - 65.16
-     - 80.01 (+22.8%)
-     - 82.88 (+27.2%)
-     - 86.10 (+32.1%)
+     - 78.73 (+20.8%)
+     - 81.52 (+25.1%)
+     - 84.75 (+30.1%)
    * - ff
      - inv_2
      - rise
@@ -432,9 +435,9 @@ ngspice value against the table value.
      - 14.73
      - transition
      - 55.70
-     - 76.54 (+37.4%)
-     - 80.18 (+44.0%)
-     - 84.07 (+50.9%)
+     - 74.51 (+33.8%)
+     - 78.04 (+40.1%)
+     - 81.98 (+47.2%)
    * - ff
      - inv_2
      - fall
@@ -458,7 +461,7 @@ ngspice value against the table value.
 
 The plain netlist is 16% to 33% fast on buf_8 at tt and ss, as expected of
 a netlist without parasitics. The rise of inv_2 is slow against its table
-with every netlist, the plain one included (+7.9% delay at tt, +22.8% at ff),
+with every netlist, the plain one included (+7.9% delay at tt, +20.8% at ff),
 so that miss does not come from the extraction.
 
 Choice
@@ -473,8 +476,8 @@ choice is made afresh by every run that simulates wires (``run``, ``bench``,
 ``sta``) from the check at that run's corner, with the models that the run
 loads, so the bench decides with the header that signoff writes. A single
 form for every driver and corner, chosen by the median over all 24 values,
-would be RC (9.8% against 11.3%), and it would leave buf_8 at ff 7% to 15%
-slow against its tables where C-only is within 8.5%.
+would be RC (9.9% against 11.3%), and it would leave buf_8 at ff 6% to 13%
+off its tables where C-only is within 9.5%.
 
 .. list-table::
    :header-rows: 1
@@ -496,23 +499,23 @@ slow against its tables where C-only is within 8.5%.
      - C-only
    * - ss
      - buf_8
-     - 21.6%
-     - 5.6%
+     - 21.4%
+     - 5.3%
      - RC
    * - ss
      - inv_2
-     - 9.8%
-     - 10.4%
+     - 10.0%
+     - 10.5%
      - C-only
    * - ff
      - buf_8
-     - 3.4%
-     - 12.0%
+     - 2.2%
+     - 10.9%
      - C-only
    * - ff
      - inv_2
-     - 16.8%
-     - 22.0%
+     - 15.8%
+     - 20.9%
      - C-only
 
 The medians are those of the results table above, which
@@ -547,7 +550,7 @@ does not use the tables.
      - delay -16.1%, transition -18.5%
    * - inv_2 ff rise
      - C-only
-     - delay +27.2%, transition +44.0%
+     - delay +25.1%, transition +40.1%
 
 The rise of inv_2 at tt and ff misses with every netlist, the plain one
 included, so it does not come from the extraction.
@@ -559,7 +562,8 @@ The check is at one grid point, as the specification asks. Three runs of the
 same check with the point moved, each made by editing the two index
 constants in a scratch copy of the tool (not committed), show that a driver
 that passes there can miss elsewhere in the region that the CI sample uses.
-Errors of the C-only extraction at ff:
+Errors of the C-only extraction at ff (``drivers --corner ff``, ngspice
+reading the kit's start-up file):
 
 .. list-table::
    :header-rows: 1
@@ -582,7 +586,7 @@ Errors of the C-only extraction at ff:
    * - inv_2 fall
      - 53.13
      - 45.49
-     - +3.7%
+     - +3.8%
      - +1.0%
    * - inv_2 fall
      - 122.47
@@ -592,18 +596,20 @@ Errors of the C-only extraction at ff:
    * - buf_8 fall
      - 79.37
      - 232.08
-     - -1.4%
-     - -17.7%
+     - -2.2%
+     - -17.8%
    * - buf_8 rise
      - 223.61
      - 50.00
-     - +10.0% (+9.97%)
-     - +1.7%
+     - +8.9%
+     - -0.8%
 
 So at ff neither extraction meets the kit's tables within 10% over the whole
-region, and a check over the cells of the grid around each case's operating
-point would leave out inv_2 fall and buf_8 fall at ff, and keep buf_8 rise by
-0.03%. This is not built; the single point stands.
+region, and a check over the four grid points around each case's operating
+point, which are the points that OpenSTA interpolates between, would leave
+out inv_2 fall and buf_8 fall at ff. The same runs before ngspice read the
+kit's start-up file gave +9.97% for buf_8 rise at 223.61 ps. This check is
+not built; the single point of the specification stands.
 
 Run time
 --------

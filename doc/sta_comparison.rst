@@ -37,11 +37,12 @@ the bench does not run the comparison and signoff/sta.limits.toml is not
 included; signoff/pending says so under ``scope:sta:opensta``.
 
 The figures come from ``cargo run --release --locked -- sta --corner CORNER
---jobs 1`` at tt, ss and ff, the three run side by side on an 8-core machine
-that other jobs shared, in a copy of the repository with the Magic and driver
-caches of an earlier run and no ngspice deck cached, once before the SPEF
-writer's resistor order and once after; the figures below are the same in
-both runs except those of the strapped ladder. Each run printed every
+--jobs 1`` at tt, ss and ff, the three run side by side on 4 cores of an
+8-core machine that other jobs shared, in a copy of the repository with the
+Magic cache of an earlier run and no ngspice result cached, with ngspice
+reading the kit's start-up file (README, Set-up and use). Two earlier sets of
+runs, made before ngspice read that file, gave the same figures at tt and
+figures within 0.25 points at ss and 0.01 points at ff. Each run printed every
 case, driver and edge of both SPEFs, and the files of each are in
 build/sta/CORNER.
 
@@ -65,34 +66,35 @@ Figure and worst row
      - bus_m1_s014_l1000, buf_8, fall
    * - ss
      - reference
-     - 7.935
+     - 7.687
      - bus_m2_s014_l1000, buf_8, rise
    * - ss
      - reduced
-     - 7.970
+     - 7.721
      - bus_m2_s014_l1000, buf_8, rise
    * - ff
      - reference
-     - 9.393
+     - 9.398
      - fill_m1_w014_t05_g02_d60_s1_l200, inv_2, fall
    * - ff
      - reduced
-     - 10.501 (past 10%)
+     - 10.507 (past 10%)
      - fill_m1_w014_t05_g02_d60_s1_l200, inv_2, fall
 
 Left out: the rise of inv_2 at tt and ff and its fall at ss (driver misses),
 and ladder_m1_strap_l2000 from the reference SPEF at every corner and from
 the reduced SPEF at ss (resistor loops). The reduced strapped ladder counts
-at tt and ff, where it is within 7.2%. With the plain
+at tt and ff, where it is within 7.9%. With the plain
 cell netlists, before this change, the same command gave 23.1% (tt), 44.5%
 (ss) and 29.9% (ff) on the reduced SPEF without the strapped ladder.
 
-Every row of buf_8 at every corner is within 8.2%. At tt and ff OpenSTA is
-below ngspice on every row that counts but four (inv_2 fall on two short
-nets at tt, up to +0.5%, and buf_8 fall on the bus cases at ff, up to
-+1.7%). At ss it is above ngspice on every row of buf_8 (+1.6% to +8.0%),
-whose RC extraction is 0.7% to 6.8% faster than the ss tables at the check
-point, and below on every row of inv_2 rise.
+Every row of buf_8 that counts is within 7.93%. At tt and ff OpenSTA is
+below ngspice on most rows; it is above on inv_2 fall on two short nets at
+tt (up to +0.5%), on buf_8 fall on the bus cases at ff (up to +2.0%) and on
+the reduced strapped ladder (up to +1.9% at tt and +7.9% at ff). At ss it is
+above ngspice on every row of buf_8 (+1.5% to +7.7%), whose RC extraction is
+0.6% to 6.7% faster than the ss tables at the check point, and below on
+every row of inv_2 rise.
 
 The miss at ff
 --------------
@@ -116,14 +118,14 @@ reference SPEF:
      - 131.628 / 148.386 ps
      - 79.283 / 78.897 ps
    * - ff
-     - 80.896 / 81.947 ps
-     - 104.138 / 111.778 ps
-     - 99.544 / 126.021 ps
-     - 51.656 / 57.333 ps
+     - 80.896 / 81.258 ps
+     - 104.138 / 110.620 ps
+     - 99.544 / 123.881 ps
+     - 51.656 / 57.337 ps
 
 The case drives inv_2 with an 80 ps input into 14.58 fF of wire and a 10 fF
 load. Interpolated in the kit's ff cell_fall table at 80 ps and 24.58 fF the
-table gives 52.3 ps, so the C-only inv_2 is 9.6% (reference deck) and 9.8%
+table gives 52.3 ps, so the C-only inv_2 is 9.7% (reference deck) and 9.8%
 (reduced deck) slower than the table at this point, though it is 6.4% slower
 at the check point (53.13 ps, 14.73 fF), within the driver check's 10%. At
 122.47 ps and 14.73 fF it is 14.7% slower (doc/drivers.rst, Points off the
@@ -185,39 +187,39 @@ With it:
    * - ss
      - reference
      - 67, 64, 4
-     - +17.5%
-     - +20.4%
-     - +1.4%
+     - +17.2%
+     - +20.3%
+     - +1.1%
      - (miss)
    * - ss
      - reduced
      - 15, 8, 8
-     - +24.6%
-     - +30.1%
-     - +4.0%
+     - +24.3%
+     - +29.9%
+     - +3.7%
      - (miss)
    * - ff
      - reference
      - 67, 64, 4
-     - +6.1%
-     - +25.0%
+     - +8.4%
+     - +26.0%
      - (miss)
      - +5.4%
    * - ff
      - reduced
      - 8, 5, 4
-     - -0.9%
-     - +7.1%
+     - +1.3%
+     - +7.9%
      - (miss)
      - +0.1%
 
 The reference line has four loops of resistors of about 1 to 56 ohm, whose
 branches carry comparable current, so any spanning tree loses part of the
-conductance and OpenSTA reads 6% to 25% slow. At tt and ff TICER leaves a
+conductance and OpenSTA reads 5% to 26% slow. At tt and ff TICER leaves a
 mesh of five nodes with one dominant path and four weak ones (149 ohm to
-1.16 Mohm at tt), and the tree of the walk times within 7.2%. At ss it leaves
+1.16 Mohm at tt), and the tree of the walk times within 7.9%. At ss it leaves
 eight nodes and fifteen resistors of 173 ohm to 98 kohm, eight loops, more
-than the reference holds, and the tree misses by up to 30.1%. The net is
+than the reference holds, and the tree misses by up to 29.9%. The net is
 therefore left out of reference.spef at every corner and of the routes at
 ss, and stands on signoff/pending as ``scope:sta:miss:ladder_m1_strap_l2000``.
 Nothing that keeps TICER from adding loops is built.
@@ -228,7 +230,7 @@ Held and grounded neighbours
 The difference of the grounded deck to the held-neighbour deck (grounded
 minus held, in percent of held) is printed for every coupled net. On the four
 bus cases of the reduced SPEF it is +2.6% to +13.5% at tt, +2.3% to +12.5% at
-ss and +2.4% to +16.1% at ff, smallest on bus_m2_s014_l1000 behind inv_2,
+ss and +2.4% to +16.2% at ff, smallest on bus_m2_s014_l1000 behind inv_2,
 rising. On the two crossing cases it is 0.000%, since each crossing line is
 a single node held at its port in both decks.
 
@@ -260,31 +262,29 @@ Run times
      - OpenSTA, reference and reduced (s)
      - Whole (s)
    * - tt
-     - 1.1
-     - 98.6
-     - 438.8
-     - 181.4
-     - 0.9 and 0.8
-     - 721.5
+     - 0.8
+     - 78.3
+     - 612.4
+     - 245.3
+     - 1.3 and 1.0
+     - 939.1
    * - ss
-     - 1.2
-     - 103.3
-     - 462.7
-     - 186.0
-     - 1.1 and 0.8
-     - 755.2
+     - 0.7
+     - 94.4
+     - 642.4
+     - 235.6
+     - 1.9 and 2.1
+     - 977.1
    * - ff
-     - 1.1
-     - 99.2
-     - 107.1
-     - 82.1
-     - 1.0 and 1.4
-     - 292.2
+     - 0.7
+     - 103.7
+     - 184.7
+     - 67.1
+     - 1.0 and 1.0
+     - 358.3
 
-These are the times of the first set of runs; the second took 901 s (tt),
-913 s (ss) and 490 s (ff) whole, with two other jobs beside it on the same
-cores. The driver check was answered by the cache. The held-neighbour decks at tt
-and ss drive buf_8 through its RC extraction, 216 resistors and 978
-capacitors a copy, and took four times as long as at ff, where both drivers
-are C-only. With the plain netlists and three jobs the same decks took 36 to
-43 s.
+The driver check was answered by the cache of a run just before. The
+held-neighbour decks at tt and ss drive buf_8 through its RC extraction, 216
+resistors and 978 capacitors a copy, and took three and a half times as long
+as at ff, where both drivers are C-only. With the plain netlists and three
+jobs the same decks took 36 to 43 s.

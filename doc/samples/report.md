@@ -81,9 +81,9 @@ cell                        style                .ext fF   C-only fF       RC fF
 buf_8 X                     ngspice()             1.9078      1.9078      1.9078        3.1134    cached
 inv_2 Y                     ngspice()             0.4926      0.4926      0.4926        0.9520    cached
 
-ngspice tt plain: cached
-ngspice tt C-only: cached
-ngspice tt RC: cached
+ngspice tt plain: 7.2 s
+ngspice tt C-only: 7.3 s
+ngspice tt RC: 18.4 s
 drivers in ngspice at tt: extracted from the kit's layouts, buf_8 RC (median error 4.8%); inv_2 C-only (median error 7.1%, misses its table on the rise edge)
 ```
 
@@ -162,14 +162,14 @@ Delay is driver input to far end, wire delay driver output to far end, both at h
 
 | Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio | Reference wire (ps) | Reference Elmore (ps) | Reference D2M (ps) | Reduced wire (ps) | Reduced Elmore (ps) | Reduced D2M (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | rise | 194.345 | 194.508 | 0.0167 | 99.176 | 99.079 | 0.0197 | 4.272 | 4.255 | 3.156 | 4.280 | 4.255 | 2.948 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | fall | 228.509 | 228.633 | 0.0109 | 68.409 | 68.355 | 0.0159 | 4.243 | 4.255 | 3.156 | 4.237 | 4.255 | 2.948 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | rise | 221.751 | 221.951 | 0.0181 | 239.992 | 239.857 | 0.0112 | 4.260 | 4.255 | 3.156 | 4.265 | 4.255 | 2.948 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | fall | 123.834 | 124.040 | 0.0333 | 109.931 | 109.831 | 0.0182 | 4.250 | 4.255 | 3.156 | 4.254 | 4.255 | 2.948 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | rise | 551.210 | 553.061 | 0.0672 | 610.794 | 610.523 | 0.0089 | 233.237 | 217.876 | 165.417 | 233.301 | 217.876 | 164.409 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | fall | 465.591 | 467.136 | 0.0664 | 402.372 | 403.509 | 0.0565 | 215.992 | 217.876 | 165.417 | 215.150 | 217.876 | 164.409 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | rise | 1196.582 | 1198.494 | 0.0320 | 1607.066 | 1605.914 | 0.0143 | 221.947 | 217.876 | 165.417 | 222.060 | 217.876 | 164.409 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | fall | 624.884 | 626.763 | 0.0601 | 779.934 | 779.335 | 0.0154 | 223.663 | 217.876 | 165.417 | 223.802 | 217.876 | 164.409 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | rise | 194.649 | 194.811 | 0.0167 | 99.447 | 99.349 | 0.0197 | 4.272 | 4.255 | 3.156 | 4.280 | 4.255 | 2.948 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | fall | 229.002 | 229.126 | 0.0108 | 68.491 | 68.436 | 0.0160 | 4.243 | 4.255 | 3.156 | 4.237 | 4.255 | 2.948 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | rise | 222.415 | 222.616 | 0.0180 | 240.780 | 240.645 | 0.0112 | 4.261 | 4.255 | 3.156 | 4.266 | 4.255 | 2.948 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | fall | 123.838 | 124.043 | 0.0332 | 109.943 | 109.844 | 0.0181 | 4.251 | 4.255 | 3.156 | 4.254 | 4.255 | 2.948 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | rise | 552.276 | 554.131 | 0.0672 | 612.058 | 611.784 | 0.0090 | 233.165 | 217.876 | 165.417 | 233.234 | 217.876 | 164.409 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | fall | 466.134 | 467.678 | 0.0663 | 402.414 | 403.548 | 0.0563 | 215.967 | 217.876 | 165.417 | 215.123 | 217.876 | 164.409 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | rise | 1200.354 | 1202.267 | 0.0319 | 1612.030 | 1610.877 | 0.0143 | 221.916 | 217.876 | 165.417 | 222.029 | 217.876 | 164.409 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | fall | 624.883 | 626.764 | 0.0602 | 779.931 | 779.340 | 0.0152 | 223.661 | 217.876 | 165.417 | 223.803 | 217.876 | 164.409 |
 
 Drivers at ss: each extracted by Magic from the kit's layout with capacitance only and with resistance and capacitance, and checked alone against the kit's tables; the decks take the extraction whose median error is smaller, and a driver and edge more than 10% from its table is left out of the STA comparison (doc/drivers.rst).
 
@@ -177,17 +177,17 @@ Drivers at ss: each extracted by Magic from the kit's layout with capacitance on
 check point: entry 3 of index_1 (input transition) and entry 4 of index_2 (load) of each table
 
 corner cell    edge    input ps   load fF  quantity      table ps      plain ps (%)     C-only ps (%)         RC ps (%)
-ss     buf_8   rise       79.37     50.00  delay           238.28    165.71 (-30.5)    188.87 (-20.7)     222.28 (-6.7)
-ss     buf_8   rise       79.37     50.00  transition      143.58    100.92 (-29.7)    109.79 (-23.5)     137.27 (-4.4)
-ss     buf_8   fall       79.37     50.00  delay           262.76    182.61 (-30.5)    214.99 (-18.2)     244.77 (-6.8)
-ss     buf_8   fall       79.37     50.00  transition       86.28     57.74 (-33.1)     66.96 (-22.4)      85.66 (-0.7)
-ss     inv_2   rise       79.37     18.77  delay           152.15     149.71 (-1.6)     156.31 (+2.7)    167.70 (+10.2)
-ss     inv_2   rise       79.37     18.77  transition      144.93     142.67 (-1.6)     150.07 (+3.6)    164.58 (+13.6)
-ss     inv_2   fall       79.37     18.77  delay           109.05     88.27 (-19.1)     91.52 (-16.1)     97.57 (-10.5)
+ss     buf_8   rise       79.37     50.00  delay           238.28    166.02 (-30.3)    189.21 (-20.6)     222.68 (-6.5)
+ss     buf_8   rise       79.37     50.00  transition      143.58    101.25 (-29.5)    110.14 (-23.3)     137.66 (-4.1)
+ss     buf_8   fall       79.37     50.00  delay           262.76    182.99 (-30.4)    215.45 (-18.0)     245.28 (-6.7)
+ss     buf_8   fall       79.37     50.00  transition       86.28     57.80 (-33.0)     67.05 (-22.3)      85.75 (-0.6)
+ss     inv_2   rise       79.37     18.77  delay           152.15     150.13 (-1.3)     156.75 (+3.0)    168.16 (+10.5)
+ss     inv_2   rise       79.37     18.77  transition      144.93     143.14 (-1.2)     150.57 (+3.9)    165.10 (+13.9)
+ss     inv_2   fall       79.37     18.77  delay           109.05     88.28 (-19.0)     91.53 (-16.1)     97.57 (-10.5)
 ss     inv_2   fall       79.37     18.77  transition       84.50     65.77 (-22.2)     68.87 (-18.5)     75.74 (-10.4)
 
-ss buf_8: C-only median 21.6%, largest 23.5%; RC median 5.6%, largest 6.8%; decks take RC
-ss inv_2: C-only median 9.8%, largest 18.5%; RC median 10.4%, largest 13.6%; decks take C-only
+ss buf_8: C-only median 21.4%, largest 23.3%; RC median 5.3%, largest 6.7%; decks take RC
+ss inv_2: C-only median 10.0%, largest 18.5%; RC median 10.5%, largest 13.9%; decks take C-only
 
 misses of the chosen extractions, as signoff/pending rows; these drivers and edges are left out of the STA comparison:
 scope:driver:miss:inv_2:ss:fall      C-only extraction of sky130_fd_sc_hd__inv_2 is more than 10% from the kit's ss table: delay -16.1%, transition -18.5%
@@ -196,33 +196,33 @@ cell                        style                .ext fF   C-only fF       RC fF
 buf_8 X                     ngspice(hrhc)         2.2816      2.2817      2.2816        3.6046    cached
 inv_2 Y                     ngspice(hrhc)         0.6001      0.6001      0.6001        1.1636    cached
 
-ngspice ss plain: cached
-ngspice ss C-only: cached
-ngspice ss RC: cached
-drivers in ngspice at ss: extracted from the kit's layouts, buf_8 RC (median error 5.6%); inv_2 C-only (median error 9.8%, misses its table on the fall edge)
+ngspice ss plain: 8.3 s
+ngspice ss C-only: 11.3 s
+ngspice ss RC: 16.0 s
+drivers in ngspice at ss: extracted from the kit's layouts, buf_8 RC (median error 5.3%); inv_2 C-only (median error 10.0%, misses its table on the fall edge)
 ```
 
 OpenSTA against ngspice at ss with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than 10% in a SPEF is left out of that SPEF's written outputs (the routes for the reduced SPEF, reference.spef for the reference one).
 
 ```
-ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 206.866 ps (cell 202.585 ps, wire 4.281 ps), ngspice grounded 194.345 ps (cell 190.073 ps, wire 4.272 ps), error +6.442%; no coupling to a neighbour
-ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 242.792 ps (cell 238.523 ps, wire 4.268 ps), ngspice grounded 228.509 ps (cell 224.267 ps, wire 4.243 ps), error +6.250%; no coupling to a neighbour
-ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 218.248 ps (cell 213.958 ps, wire 4.291 ps), ngspice grounded 221.751 ps (cell 217.491 ps, wire 4.260 ps), error -1.579%; no coupling to a neighbour
-ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 149.502 ps (cell 145.219 ps, wire 4.283 ps), ngspice grounded 123.834 ps (cell 119.584 ps, wire 4.250 ps), error +20.727%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
-ss reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 571.261 ps (cell 369.052 ps, wire 202.209 ps), ngspice grounded 551.210 ps (cell 317.973 ps, wire 233.237 ps), error +3.638%; no coupling to a neighbour
-ss reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 474.368 ps (cell 275.657 ps, wire 198.711 ps), ngspice grounded 465.591 ps (cell 249.599 ps, wire 215.992 ps), error +1.885%; no coupling to a neighbour
-ss reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 1169.831 ps (cell 957.625 ps, wire 212.207 ps), ngspice grounded 1196.582 ps (cell 974.635 ps, wire 221.947 ps), error -2.236%; no coupling to a neighbour
-ss reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 735.158 ps (cell 528.837 ps, wire 206.321 ps), ngspice grounded 624.884 ps (cell 401.221 ps, wire 223.663 ps), error +17.647%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
-ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 206.249 ps (cell 202.010 ps, wire 4.240 ps), ngspice grounded 194.508 ps (cell 190.228 ps, wire 4.280 ps), error +6.036%; no coupling to a neighbour
-ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 242.435 ps (cell 238.207 ps, wire 4.228 ps), ngspice grounded 228.633 ps (cell 224.396 ps, wire 4.237 ps), error +6.036%; no coupling to a neighbour
-ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 216.396 ps (cell 212.147 ps, wire 4.249 ps), ngspice grounded 221.951 ps (cell 217.687 ps, wire 4.265 ps), error -2.503%; no coupling to a neighbour
-ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 148.396 ps (cell 144.154 ps, wire 4.242 ps), ngspice grounded 124.040 ps (cell 119.786 ps, wire 4.254 ps), error +19.635%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
-ss reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 572.125 ps (cell 370.211 ps, wire 201.914 ps), ngspice grounded 553.061 ps (cell 319.760 ps, wire 233.301 ps), error +3.447%; no coupling to a neighbour
-ss reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 476.210 ps (cell 278.895 ps, wire 197.314 ps), ngspice grounded 467.136 ps (cell 251.985 ps, wire 215.150 ps), error +1.943%; no coupling to a neighbour
-ss reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 1171.761 ps (cell 959.532 ps, wire 212.229 ps), ngspice grounded 1198.494 ps (cell 976.434 ps, wire 222.060 ps), error -2.231%; no coupling to a neighbour
-ss reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 737.778 ps (cell 531.559 ps, wire 206.218 ps), ngspice grounded 626.763 ps (cell 402.961 ps, wire 223.802 ps), error +17.712%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
-sta_delay_err_pct reference = 6.442407 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise)
-sta_delay_err_pct reduced = 6.036486 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise)
+ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 206.866 ps (cell 202.585 ps, wire 4.281 ps), ngspice grounded 194.649 ps (cell 190.376 ps, wire 4.272 ps), error +6.277%; no coupling to a neighbour
+ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 242.792 ps (cell 238.523 ps, wire 4.268 ps), ngspice grounded 229.002 ps (cell 224.759 ps, wire 4.243 ps), error +6.022%; no coupling to a neighbour
+ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 218.248 ps (cell 213.958 ps, wire 4.291 ps), ngspice grounded 222.415 ps (cell 218.154 ps, wire 4.261 ps), error -1.873%; no coupling to a neighbour
+ss reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 149.502 ps (cell 145.219 ps, wire 4.283 ps), ngspice grounded 123.838 ps (cell 119.586 ps, wire 4.251 ps), error +20.724%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
+ss reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 571.261 ps (cell 369.052 ps, wire 202.209 ps), ngspice grounded 552.276 ps (cell 319.111 ps, wire 233.165 ps), error +3.438%; no coupling to a neighbour
+ss reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 474.368 ps (cell 275.657 ps, wire 198.711 ps), ngspice grounded 466.134 ps (cell 250.167 ps, wire 215.967 ps), error +1.766%; no coupling to a neighbour
+ss reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 1169.831 ps (cell 957.625 ps, wire 212.207 ps), ngspice grounded 1200.354 ps (cell 978.438 ps, wire 221.916 ps), error -2.543%; no coupling to a neighbour
+ss reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 735.158 ps (cell 528.837 ps, wire 206.321 ps), ngspice grounded 624.883 ps (cell 401.223 ps, wire 223.661 ps), error +17.647%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
+ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 206.249 ps (cell 202.010 ps, wire 4.240 ps), ngspice grounded 194.811 ps (cell 190.531 ps, wire 4.280 ps), error +5.871%; no coupling to a neighbour
+ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 242.435 ps (cell 238.207 ps, wire 4.228 ps), ngspice grounded 229.126 ps (cell 224.888 ps, wire 4.237 ps), error +5.809%; no coupling to a neighbour
+ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 216.396 ps (cell 212.147 ps, wire 4.249 ps), ngspice grounded 222.616 ps (cell 218.350 ps, wire 4.266 ps), error -2.794%; no coupling to a neighbour
+ss reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 148.396 ps (cell 144.154 ps, wire 4.242 ps), ngspice grounded 124.043 ps (cell 119.789 ps, wire 4.254 ps), error +19.632%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
+ss reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 572.125 ps (cell 370.211 ps, wire 201.914 ps), ngspice grounded 554.131 ps (cell 320.897 ps, wire 233.234 ps), error +3.247%; no coupling to a neighbour
+ss reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 476.210 ps (cell 278.895 ps, wire 197.314 ps), ngspice grounded 467.678 ps (cell 252.555 ps, wire 215.123 ps), error +1.824%; no coupling to a neighbour
+ss reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 1171.761 ps (cell 959.532 ps, wire 212.229 ps), ngspice grounded 1202.267 ps (cell 980.238 ps, wire 222.029 ps), error -2.537%; no coupling to a neighbour
+ss reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 737.778 ps (cell 531.559 ps, wire 206.218 ps), ngspice grounded 626.764 ps (cell 402.961 ps, wire 223.803 ps), error +17.712%, left out: inv_2 misses the kit's ss table on the fall edge; no coupling to a neighbour
+sta_delay_err_pct reference = 6.276604 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise)
+sta_delay_err_pct reduced = 5.871399 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise)
 ```
 
 SPEF of the reference networks and of the routes that passed, each read back by the tool's own reader and read by OpenSTA with sky130_fd_sc_hd__ss_100C_1v60.lib and a Verilog top made from the file, every net driven by sky130_fd_sc_hd__buf_8. The capacitance column is the worst difference between OpenSTA's wire capacitance of a net and the network's total, limit 0.1%; a capacitor between two nodes of one net counts twice there, since OpenSTA adds it at both nodes.
@@ -277,14 +277,14 @@ Delay is driver input to far end, wire delay driver output to far end, both at h
 
 | Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio | Reference wire (ps) | Reference Elmore (ps) | Reference D2M (ps) | Reduced wire (ps) | Reduced Elmore (ps) | Reduced D2M (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | rise | 84.547 | 84.609 | 0.0146 | 41.183 | 41.152 | 0.0150 | 2.618 | 2.592 | 1.905 | 2.624 | 2.592 | 1.796 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | fall | 114.347 | 114.388 | 0.0072 | 26.270 | 26.266 | 0.0021 | 2.561 | 2.592 | 1.905 | 2.551 | 2.592 | 1.796 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | rise | 128.517 | 128.594 | 0.0120 | 128.997 | 128.940 | 0.0088 | 2.604 | 2.592 | 1.905 | 2.607 | 2.592 | 1.796 |
-| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | fall | 59.896 | 59.979 | 0.0277 | 47.932 | 47.917 | 0.0063 | 2.566 | 2.592 | 1.905 | 2.557 | 2.592 | 1.796 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | rise | 226.286 | 227.116 | 0.0734 | 246.865 | 246.952 | 0.0070 | 116.371 | 108.972 | 82.733 | 116.240 | 108.972 | 82.229 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | fall | 192.675 | 193.333 | 0.0683 | 147.845 | 149.194 | 0.1824 | 93.198 | 108.972 | 82.733 | 92.795 | 108.972 | 82.229 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | rise | 565.663 | 566.583 | 0.0325 | 754.425 | 753.868 | 0.0148 | 111.360 | 108.972 | 82.733 | 111.432 | 108.972 | 82.229 |
-| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | fall | 223.165 | 224.052 | 0.0794 | 263.350 | 263.386 | 0.0027 | 112.727 | 108.972 | 82.733 | 112.713 | 108.972 | 82.229 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | rise | 83.848 | 83.911 | 0.0149 | 40.228 | 40.198 | 0.0148 | 2.618 | 2.592 | 1.905 | 2.624 | 2.592 | 1.796 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__buf_8 | fall | 113.180 | 113.221 | 0.0073 | 25.886 | 25.884 | 0.0013 | 2.562 | 2.592 | 1.905 | 2.552 | 2.592 | 1.796 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | rise | 126.380 | 126.458 | 0.0123 | 125.575 | 125.518 | 0.0091 | 2.600 | 2.592 | 1.905 | 2.603 | 2.592 | 1.796 |
+| fill_m1_w014_t05_g02_d60_s1_l200 | sky130_fd_sc_hd__inv_2 | fall | 59.900 | 59.983 | 0.0277 | 47.937 | 47.921 | 0.0066 | 2.566 | 2.592 | 1.905 | 2.557 | 2.592 | 1.796 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | rise | 222.787 | 223.620 | 0.0748 | 243.375 | 243.487 | 0.0092 | 116.368 | 108.972 | 82.733 | 116.206 | 108.972 | 82.229 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__buf_8 | fall | 190.919 | 191.578 | 0.0690 | 147.751 | 149.101 | 0.1828 | 93.259 | 108.972 | 82.733 | 92.850 | 108.972 | 82.229 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | rise | 551.524 | 552.446 | 0.0334 | 736.361 | 735.798 | 0.0153 | 111.437 | 108.972 | 82.733 | 111.510 | 108.972 | 82.229 |
+| ladder_m1_l2000 | sky130_fd_sc_hd__inv_2 | fall | 223.167 | 224.056 | 0.0796 | 263.353 | 263.397 | 0.0033 | 112.724 | 108.972 | 82.733 | 112.712 | 108.972 | 82.229 |
 
 Drivers at ff: each extracted by Magic from the kit's layout with capacitance only and with resistance and capacitance, and checked alone against the kit's tables; the decks take the extraction whose median error is smaller, and a driver and edge more than 10% from its table is left out of the STA comparison (doc/drivers.rst).
 
@@ -292,52 +292,52 @@ Drivers at ff: each extracted by Magic from the kit's layout with capacitance on
 check point: entry 3 of index_1 (input transition) and entry 4 of index_2 (load) of each table
 
 corner cell    edge    input ps   load fF  quantity      table ps      plain ps (%)     C-only ps (%)         RC ps (%)
-ff     buf_8   rise       79.37     50.00  delay           103.23      96.69 (-6.3)     105.20 (+1.9)    115.91 (+12.3)
-ff     buf_8   rise       79.37     50.00  transition       68.91      66.52 (-3.5)      70.31 (+2.0)     79.32 (+15.1)
-ff     buf_8   fall       79.37     50.00  delay           118.17     112.35 (-4.9)     123.89 (+4.8)    131.97 (+11.7)
-ff     buf_8   fall       79.37     50.00  transition       37.64     30.60 (-18.7)      34.43 (-8.5)      40.30 (+7.1)
-ff     inv_2   rise       53.13     14.73  delay            65.16     80.01 (+22.8)     82.88 (+27.2)     86.10 (+32.1)
-ff     inv_2   rise       53.13     14.73  transition       55.70     76.54 (+37.4)     80.18 (+44.0)     84.07 (+50.9)
+ff     buf_8   rise       79.37     50.00  delay           103.23      95.45 (-7.5)     103.90 (+0.6)    114.67 (+11.1)
+ff     buf_8   rise       79.37     50.00  transition       68.91      64.80 (-6.0)      68.49 (-0.6)     77.62 (+12.6)
+ff     buf_8   fall       79.37     50.00  delay           118.17     111.33 (-5.8)     122.61 (+3.8)    130.74 (+10.6)
+ff     buf_8   fall       79.37     50.00  transition       37.64     30.31 (-19.5)      34.06 (-9.5)      39.95 (+6.2)
+ff     inv_2   rise       53.13     14.73  delay            65.16     78.73 (+20.8)     81.52 (+25.1)     84.75 (+30.1)
+ff     inv_2   rise       53.13     14.73  transition       55.70     74.51 (+33.8)     78.04 (+40.1)     81.98 (+47.2)
 ff     inv_2   fall       53.13     14.73  delay            36.42      37.62 (+3.3)      38.76 (+6.4)     40.73 (+11.8)
 ff     inv_2   fall       53.13     14.73  transition       30.44      29.10 (-4.4)      29.90 (-1.8)      31.36 (+3.0)
 
-ff buf_8: C-only median 3.4%, largest 8.5%; RC median 12.0%, largest 15.1%; decks take C-only
-ff inv_2: C-only median 16.8%, largest 44.0%; RC median 22.0%, largest 50.9%; decks take C-only
+ff buf_8: C-only median 2.2%, largest 9.5%; RC median 10.9%, largest 12.6%; decks take C-only
+ff inv_2: C-only median 15.8%, largest 40.1%; RC median 20.9%, largest 47.2%; decks take C-only
 
 misses of the chosen extractions, as signoff/pending rows; these drivers and edges are left out of the STA comparison:
-scope:driver:miss:inv_2:ff:rise      C-only extraction of sky130_fd_sc_hd__inv_2 is more than 10% from the kit's ff table: delay +27.2%, transition +44.0%
+scope:driver:miss:inv_2:ff:rise      C-only extraction of sky130_fd_sc_hd__inv_2 is more than 10% from the kit's ff table: delay +25.1%, transition +40.1%
 
 cell                        style                .ext fF   C-only fF       RC fF  extresist fF   magic s
 buf_8 X                     ngspice(lrlc)         1.7003      1.7003      1.7003        2.8151    cached
 inv_2 Y                     ngspice(lrlc)         0.4359      0.4359      0.4359        0.8419    cached
 
-ngspice ff plain: cached
-ngspice ff C-only: cached
-ngspice ff RC: cached
-drivers in ngspice at ff: extracted from the kit's layouts, buf_8 C-only (median error 3.4%); inv_2 C-only (median error 16.8%, misses its table on the rise edge)
+ngspice ff plain: 13.4 s
+ngspice ff C-only: 10.2 s
+ngspice ff RC: 26.1 s
+drivers in ngspice at ff: extracted from the kit's layouts, buf_8 C-only (median error 2.2%); inv_2 C-only (median error 15.8%, misses its table on the rise edge)
 ```
 
 OpenSTA against ngspice at ff with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than 10% in a SPEF is left out of that SPEF's written outputs (the routes for the reduced SPEF, reference.spef for the reference one).
 
 ```
-ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 83.512 ps (cell 80.896 ps, wire 2.616 ps), ngspice grounded 84.547 ps (cell 81.929 ps, wire 2.618 ps), error -1.224%; no coupling to a neighbour
-ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 106.742 ps (cell 104.138 ps, wire 2.604 ps), ngspice grounded 114.347 ps (cell 111.785 ps, wire 2.561 ps), error -6.650%; no coupling to a neighbour
-ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 102.169 ps (cell 99.544 ps, wire 2.625 ps), ngspice grounded 128.517 ps (cell 125.913 ps, wire 2.604 ps), error -20.502%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
-ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 54.272 ps (cell 51.656 ps, wire 2.616 ps), ngspice grounded 59.896 ps (cell 57.330 ps, wire 2.566 ps), error -9.389%; no coupling to a neighbour
-ff reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 214.240 ps (cell 114.353 ps, wire 99.887 ps), ngspice grounded 226.286 ps (cell 109.915 ps, wire 116.371 ps), error -5.323%; no coupling to a neighbour
-ff reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 186.960 ps (cell 94.028 ps, wire 92.932 ps), ngspice grounded 192.675 ps (cell 99.477 ps, wire 93.198 ps), error -2.966%; no coupling to a neighbour
-ff reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 399.075 ps (cell 295.228 ps, wire 103.846 ps), ngspice grounded 565.663 ps (cell 454.303 ps, wire 111.360 ps), error -29.450%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
-ff reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 212.897 ps (cell 107.402 ps, wire 105.495 ps), ngspice grounded 223.165 ps (cell 110.438 ps, wire 112.727 ps), error -4.601%; no coupling to a neighbour
-ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 83.115 ps (cell 80.536 ps, wire 2.578 ps), ngspice grounded 84.609 ps (cell 81.985 ps, wire 2.624 ps), error -1.766%; no coupling to a neighbour
-ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 106.513 ps (cell 103.945 ps, wire 2.567 ps), ngspice grounded 114.388 ps (cell 111.837 ps, wire 2.551 ps), error -6.885%; no coupling to a neighbour
-ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 101.034 ps (cell 98.447 ps, wire 2.587 ps), ngspice grounded 128.594 ps (cell 125.987 ps, wire 2.607 ps), error -21.432%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
-ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 53.683 ps (cell 51.105 ps, wire 2.578 ps), ngspice grounded 59.979 ps (cell 57.422 ps, wire 2.557 ps), error -10.496%, past 10%; no coupling to a neighbour
-ff reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 215.399 ps (cell 116.146 ps, wire 99.253 ps), ngspice grounded 227.116 ps (cell 110.877 ps, wire 116.240 ps), error -5.159%; no coupling to a neighbour
-ff reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 187.491 ps (cell 95.120 ps, wire 92.371 ps), ngspice grounded 193.333 ps (cell 100.538 ps, wire 92.795 ps), error -3.022%; no coupling to a neighbour
-ff reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 400.138 ps (cell 296.263 ps, wire 103.875 ps), ngspice grounded 566.583 ps (cell 455.151 ps, wire 111.432 ps), error -29.377%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
-ff reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 214.236 ps (cell 109.486 ps, wire 104.750 ps), ngspice grounded 224.052 ps (cell 111.339 ps, wire 112.713 ps), error -4.381%; no coupling to a neighbour
-sta_delay_err_pct reference = 9.388552 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall)
-sta_delay_err_pct reduced = 10.496412 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall), past 10%
+ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 83.512 ps (cell 80.896 ps, wire 2.616 ps), ngspice grounded 83.848 ps (cell 81.230 ps, wire 2.618 ps), error -0.400%; no coupling to a neighbour
+ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 106.742 ps (cell 104.138 ps, wire 2.604 ps), ngspice grounded 113.180 ps (cell 110.618 ps, wire 2.562 ps), error -5.688%; no coupling to a neighbour
+ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 102.169 ps (cell 99.544 ps, wire 2.625 ps), ngspice grounded 126.380 ps (cell 123.780 ps, wire 2.600 ps), error -19.157%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
+ff reference fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 54.272 ps (cell 51.656 ps, wire 2.616 ps), ngspice grounded 59.900 ps (cell 57.334 ps, wire 2.566 ps), error -9.394%; no coupling to a neighbour
+ff reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 214.240 ps (cell 114.353 ps, wire 99.887 ps), ngspice grounded 222.787 ps (cell 106.419 ps, wire 116.368 ps), error -3.837%; no coupling to a neighbour
+ff reference ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 186.960 ps (cell 94.028 ps, wire 92.932 ps), ngspice grounded 190.919 ps (cell 97.661 ps, wire 93.259 ps), error -2.074%; no coupling to a neighbour
+ff reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 399.075 ps (cell 295.228 ps, wire 103.846 ps), ngspice grounded 551.524 ps (cell 440.087 ps, wire 111.437 ps), error -27.642%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
+ff reference ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 212.897 ps (cell 107.402 ps, wire 105.495 ps), ngspice grounded 223.167 ps (cell 110.444 ps, wire 112.724 ps), error -4.602%; no coupling to a neighbour
+ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 rise: OpenSTA 83.115 ps (cell 80.536 ps, wire 2.578 ps), ngspice grounded 83.911 ps (cell 81.286 ps, wire 2.624 ps), error -0.948%; no coupling to a neighbour
+ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__buf_8 fall: OpenSTA 106.513 ps (cell 103.945 ps, wire 2.567 ps), ngspice grounded 113.221 ps (cell 110.669 ps, wire 2.552 ps), error -5.925%; no coupling to a neighbour
+ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 rise: OpenSTA 101.034 ps (cell 98.447 ps, wire 2.587 ps), ngspice grounded 126.458 ps (cell 123.855 ps, wire 2.603 ps), error -20.105%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
+ff reduced fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall: OpenSTA 53.683 ps (cell 51.105 ps, wire 2.578 ps), ngspice grounded 59.983 ps (cell 57.425 ps, wire 2.557 ps), error -10.502%, past 10%; no coupling to a neighbour
+ff reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 rise: OpenSTA 215.399 ps (cell 116.146 ps, wire 99.253 ps), ngspice grounded 223.620 ps (cell 107.415 ps, wire 116.206 ps), error -3.676%; no coupling to a neighbour
+ff reduced ladder_m1_l2000 sky130_fd_sc_hd__buf_8 fall: OpenSTA 187.491 ps (cell 95.120 ps, wire 92.371 ps), ngspice grounded 191.578 ps (cell 98.728 ps, wire 92.850 ps), error -2.133%; no coupling to a neighbour
+ff reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 rise: OpenSTA 400.138 ps (cell 296.263 ps, wire 103.875 ps), ngspice grounded 552.446 ps (cell 440.936 ps, wire 111.510 ps), error -27.570%, left out: inv_2 misses the kit's ff table on the rise edge; no coupling to a neighbour
+ff reduced ladder_m1_l2000 sky130_fd_sc_hd__inv_2 fall: OpenSTA 214.236 ps (cell 109.486 ps, wire 104.750 ps), ngspice grounded 224.056 ps (cell 111.344 ps, wire 112.712 ps), error -4.383%; no coupling to a neighbour
+sta_delay_err_pct reference = 9.394285 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall)
+sta_delay_err_pct reduced = 10.502038 (fill_m1_w014_t05_g02_d60_s1_l200 sky130_fd_sc_hd__inv_2 fall), past 10%
 ```
 
 SPEF of the reference networks and of the routes that passed, each read back by the tool's own reader and read by OpenSTA with sky130_fd_sc_hd__ff_n40C_1v95.lib and a Verilog top made from the file, every net driven by sky130_fd_sc_hd__buf_8. The capacitance column is the worst difference between OpenSTA's wire capacitance of a net and the network's total, limit 0.1%; a capacitor between two nodes of one net counts twice there, since OpenSTA adds it at both nodes.
