@@ -39,7 +39,8 @@ included; signoff/pending says so under ``scope:sta:opensta``.
 The figures come from ``cargo run --release --locked -- sta --corner CORNER
 --jobs 1`` at tt, ss and ff, the three run side by side on 4 cores of an
 8-core machine that other jobs shared, in a copy of the repository with the
-Magic cache of an earlier run and no ngspice result cached, with ngspice
+Magic cache of an earlier run, the driver check's results cached by the
+``drivers`` run just before and no wire deck cached (none is), with ngspice
 reading the kit's start-up file (README, Set-up and use). Two earlier sets of
 runs, made before ngspice read that file, gave the same figures at tt and
 figures within 0.25 points at ss and 0.01 points at ff. Each run printed every
@@ -84,9 +85,10 @@ Figure and worst row
 Left out: the rise of inv_2 at tt and ff and its fall at ss (driver misses),
 and ladder_m1_strap_l2000 from the reference SPEF at every corner and from
 the reduced SPEF at ss (resistor loops). The reduced strapped ladder counts
-at tt and ff, where it is within 7.9%. With the plain
-cell netlists, before this change, the same command gave 23.1% (tt), 44.5%
-(ss) and 29.9% (ff) on the reduced SPEF without the strapped ladder.
+at tt and ff, where it is within 7.9%. With the plain cell netlists, in an
+earlier run that did not read the kit's start-up file, the same command gave
+23.1% (tt), 44.5% (ss) and 29.9% (ff) on the reduced SPEF without the
+strapped ladder.
 
 Every row of buf_8 that counts is within 7.93%. At tt and ff OpenSTA is
 below ngspice on most rows; it is above on inv_2 fall on two short nets at
