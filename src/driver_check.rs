@@ -484,6 +484,15 @@ pub fn check(corners: &[String], drivers: &[Driver], pool: &rayon::ThreadPool) -
     check_setups(setups, drivers, pool)
 }
 
+/// The check of one run's corner with the models that the run loads, such
+/// as the header that signoff writes for the bench, and the netlists it
+/// chose there.
+pub fn check_run(setup: &Setup, drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<(Check, Chosen), String> {
+    let check = check_setups(vec![setup.clone()], drivers, pool)?;
+    let chosen = check.at(&setup.corner)?;
+    Ok((check, chosen))
+}
+
 /// The check with the models of each setup, such as the header that signoff
 /// writes for the bench.
 pub fn check_setups(setups: Vec<Setup>, drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<Check, String> {

@@ -271,11 +271,18 @@ pub fn run_settled(
     }
 }
 
+/// Each driver's netlist as the driver check chose it at this corner, and
+/// its effective resistance through that netlist, in the order of `drivers`.
+pub fn deck_drivers<'a>(setup: &Setup, drivers: &[Driver], chosen: &'a Chosen, pool: &rayon::ThreadPool) -> Result<(Vec<&'a Path>, Vec<BTreeMap<Edge, f64>>), String> {
+    let netlists: Vec<&Path> = drivers.iter().map(|d| chosen.netlist(&d.cell)).collect::<Result<_, _>>()?;
+    let resistances = pool.install(|| drivers.par_iter().zip(&netlists).map(|(d, n)| driver_resistance(setup, d, n)).collect::<Result<_, _>>())?;
+    Ok((netlists, resistances))
+}
+
 /// Every prepared case through every driver, each driver the netlist that
 /// the driver check chose at this corner.
 pub fn simulate_all(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], pool: &rayon::ThreadPool) -> Result<Timings, String> {
-    let netlists: Vec<&Path> = drivers.iter().map(|d| chosen.netlist(&d.cell)).collect::<Result<_, _>>()?;
-    let resistances: Vec<BTreeMap<Edge, f64>> = pool.install(|| drivers.par_iter().zip(&netlists).map(|(d, n)| driver_resistance(setup, d, n)).collect::<Result<_, _>>())?;
+    let (netlists, resistances) = deck_drivers(setup, drivers, chosen, pool)?;
     let jobs: Vec<(usize, Kind)> = (0..drivers.len()).flat_map(|d| [(d, Kind::Reference), (d, Kind::Reduced)]).collect();
     let results: Vec<Vec<(String, Edge, Timing)>> =
         pool.install(|| jobs.par_iter().map(|&(d, kind)| simulate(setup, &drivers[d], netlists[d], &resistances[d], prepared, kind)).collect::<Result<_, _>>())?;

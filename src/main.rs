@@ -174,11 +174,10 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     for line in window::lines(&study)? {
         eprintln!("{line}");
     }
-    let check = driver_check::check_setups(vec![setup.clone()], &table.drivers, &pool)?;
+    let (check, models) = driver_check::check_run(&setup, &table.drivers, &pool)?;
     for line in driver_check::lines(&check, &table.drivers) {
         eprintln!("{line}");
     }
-    let models = check.at(&setup.corner)?;
     eprintln!("{}", models.describe());
     let prepared = flow::prepare(&table, &sample, &setup, study.halo_um, &pool)?;
     let timings = flow::simulate_all(&setup, &table.drivers, &models, &prepared, &pool)?;
@@ -195,8 +194,7 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     for line in figures.lines() {
         println!("{line}");
     }
-    let written: Vec<&flow::Prepared> = prepared.iter().collect();
-    for line in report::bench_spef(&table, &setup, &written)? {
+    for line in report::bench_spef(&table, &setup, &prepared)? {
         eprintln!("{line}");
     }
     let points = sweep::run(&table, &setup.style, jobs(requested))?;
@@ -230,8 +228,7 @@ fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
         let corner = corner::corner(name)?;
         let setup = Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } };
         let study = window::study(&table, &setup.style, &pool)?;
-        let drivers = driver_check::check_setups(vec![setup.clone()], &table.drivers, &pool)?;
-        let models = drivers.at(name)?;
+        let (drivers, models) = driver_check::check_run(&setup, &table.drivers, &pool)?;
         let prepared = flow::prepare(&table, &table.cases, &setup, study.halo_um, &pool)?;
         let timings = flow::simulate_all(&setup, &table.drivers, &models, &prepared, &pool)?;
         let comparisons = flow::compare(&timings)?;
@@ -241,7 +238,7 @@ fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
         let mut times = Vec::new();
         let sta = sta_delay::compare(&setup, &table.drivers, &models, &prepared, &timings, &sta_delay::run_folder(name), &pool, &mut times)?;
         let sweep = sweep::run(&table, &setup.style, jobs(requested))?;
-        corners.push(report::CornerRun { setup, prepared, comparisons, study, sweep, drivers, models, sta });
+        corners.push(report::CornerRun { setup, prepared, comparisons, study, sweep, drivers, sta });
     }
     report::write_outputs(&table, &corners)
 }

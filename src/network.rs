@@ -161,6 +161,34 @@ impl Network {
         adjacency
     }
 
+    /// Independent resistor loops of one net: its resistors less its nodes
+    /// plus its parts that resistors connect. Two resistors in parallel make
+    /// one.
+    pub fn resistor_loops(&self, net: usize) -> usize {
+        let adjacency = self.resistive_neighbours();
+        let nodes = self.net_nodes(net);
+        let mut seen = vec![false; self.nodes.len()];
+        let mut parts = 0;
+        for &start in &nodes {
+            if seen[start] {
+                continue;
+            }
+            parts += 1;
+            seen[start] = true;
+            let mut stack = vec![start];
+            while let Some(n) = stack.pop() {
+                for &m in &adjacency[n] {
+                    if !seen[m] && self.nodes[m].net == net {
+                        seen[m] = true;
+                        stack.push(m);
+                    }
+                }
+            }
+        }
+        let resistors = self.resistors.iter().filter(|r| self.nodes[r.a].net == net && self.nodes[r.b].net == net).count();
+        resistors + parts - nodes.len()
+    }
+
     /// Every node of a net reached from its driver through resistors.
     pub fn check_connected(&self) -> Result<(), String> {
         let adjacency = self.resistive_neighbours();

@@ -37,11 +37,11 @@ fn find_init_dir() -> Result<PathBuf, String> {
         }
         return Ok(dir);
     }
-    let text = std::fs::read_to_string(kit_init()?).map_err(|e| format!("{}: {e}", kit_init().map(|p| p.display().to_string()).unwrap_or_default()))?;
+    let kit = kit_init()?;
+    let text = std::fs::read_to_string(&kit).map_err(|e| format!("{}: {e}", kit.display()))?;
     let dir = std::env::current_dir().map_err(|e| format!("current folder: {e}"))?.join("build/ngspice");
     let file = dir.join(".spiceinit");
     if std::fs::read_to_string(&file).ok().as_deref() != Some(text.as_str()) {
-        std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
         crate::output::write_atomic(&file, &text)?;
     }
     Ok(dir)

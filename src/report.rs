@@ -94,9 +94,8 @@ pub struct CornerRun {
     pub study: window::Study,
     /// spacing in um and the victim's coupling of each sweep point
     pub sweep: Vec<(f64, f64)>,
-    /// the driver check of the corner and the netlists it chose
+    /// the driver check of the corner
     pub drivers: driver_check::Check,
-    pub models: driver_check::Chosen,
     /// OpenSTA against ngspice on the reference and reduced SPEF
     pub sta: sta_delay::Comparison,
 }
@@ -111,7 +110,9 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
     ));
     let mut misses = Vec::new();
     let mut failures = Vec::new();
-    for CornerRun { setup, prepared, comparisons, study, sweep, drivers, models, sta } in corners {
+    for CornerRun { setup, prepared, comparisons, study, sweep, drivers, sta } in corners {
+        // a reduced route is written when it passed the reduction checks and OpenSTA did not leave it out
+        let route_written = |item: &Prepared| !sta.leaves_out(&item.case.name, Kind::Reduced) && passes(item, comparisons);
         report.push_str(&format!("## Corner {}\n\n", setup.corner));
         report.push_str(&format!(
             "Windowing study at {}: the victim's total coupling in Magic's flat extraction at halos of 1 to 20 um. A case needs the smallest halo that captures {}% of its coupling at 20 um, and every stage below extracts with the largest class halo, {} um. The article's claim is that halo boundaries capture at least 99 percent of the coupling of an infinite-domain 3D solver (Calibrating Reduced Order Parasitic Models, section Foundry Techfile Qualification and Signoff Flow Execution); the reference here is Magic at 20 um, not a field solver.\n\n",
@@ -148,10 +149,10 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
             if sta.leaves_out(&item.case.name, Kind::Reference) {
                 misses.push(format!("{} {} (OpenSTA, left out of reference.spef)", setup.corner, item.case.name));
             }
-            if sta.leaves_out(&item.case.name, Kind::Reduced) {
-                misses.push(format!("{} {} (OpenSTA, left out of the routes)", setup.corner, item.case.name));
-            } else if passes(item, comparisons) {
+            if route_written(item) {
                 texts.push(spice::write_all(&item.reduction.network));
+            } else if sta.leaves_out(&item.case.name, Kind::Reduced) {
+                misses.push(format!("{} {} (OpenSTA, left out of the routes)", setup.corner, item.case.name));
             } else {
                 misses.push(format!("{} {}", setup.corner, item.case.name));
             }
@@ -208,7 +209,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
             report.push_str(&line);
             report.push('\n');
         }
-        report.push_str(&format!("{}\n```\n\n", models.describe()));
+        report.push_str(&format!("{}\n```\n\n", drivers.at(&setup.corner)?.describe()));
         report.push_str(&format!("OpenSTA against ngspice at {} with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than {}% in a SPEF is left out of that SPEF's written outputs (the routes for the reduced SPEF, reference.spef for the reference one).\n\n```\n", setup.corner, sta_delay::LIMIT_PCT));
         for line in sta.lines()? {
             report.push_str(&line);
@@ -216,7 +217,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         }
         report.push_str("```\n\n");
         let references: Vec<&Network> = prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, Kind::Reference)).map(|item| &item.refined.network).collect();
-        let passed: Vec<&Network> = prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, Kind::Reduced) && passes(item, comparisons)).map(|item| &item.reduction.network).collect();
+        let passed: Vec<&Network> = prepared.iter().filter(|item| route_written(item)).map(|item| &item.reduction.network).collect();
         let files = [
             ("reference.spef", references, format!("reference networks at {}, written by oxbow-reduce run", setup.corner)),
             ("routes.spef", passed, format!("reduced routes at {} that passed, written by oxbow-reduce run", setup.corner)),
@@ -276,7 +277,7 @@ fn spef_table(table: &CaseTable, corner: &str, readings: &[Result<sta::Reading, 
 /// The CI sample's reference and reduced networks as SPEF under
 /// build/bench/CORNER, each read back and read by OpenSTA; any failure fails
 /// the bench.
-pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[&Prepared]) -> Result<Vec<String>, String> {
+pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared]) -> Result<Vec<String>, String> {
     let folder = PathBuf::from("build/bench").join(&setup.corner);
     let files = [
         ("reference.spef", prepared.iter().map(|item| &item.refined.network).collect(), format!("reference networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),

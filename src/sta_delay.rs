@@ -112,34 +112,6 @@ pub fn liberty_thresholds(corner: &str) -> Result<liberty::Thresholds, String> {
     Ok(library.thresholds)
 }
 
-/// Independent resistor loops of the victim, net 0: its resistors less its
-/// nodes plus its connected parts. Two resistors in parallel make one.
-pub fn loops(network: &Network) -> usize {
-    let nodes = network.net_nodes(0);
-    let mut parent: BTreeMap<usize, usize> = nodes.iter().map(|&n| (n, n)).collect();
-    fn root(parent: &mut BTreeMap<usize, usize>, mut node: usize) -> usize {
-        while parent[&node] != node {
-            let up = parent[&parent[&node]];
-            parent.insert(node, up);
-            node = up;
-        }
-        node
-    }
-    let mut resistors = 0;
-    let mut parts = nodes.len();
-    for r in &network.resistors {
-        if network.nodes[r.a].net == 0 && network.nodes[r.b].net == 0 {
-            resistors += 1;
-            let (a, b) = (root(&mut parent, r.a), root(&mut parent, r.b));
-            if a != b {
-                parent.insert(a, b);
-                parts -= 1;
-            }
-        }
-    }
-    resistors + parts - nodes.len()
-}
-
 /// Whether the victim, net 0, has a capacitor to another net.
 pub fn coupled(network: &Network) -> bool {
     let on = |node: usize| network.nodes[node].net == 0;
@@ -472,8 +444,7 @@ pub fn simulate_grounded(setup: &Setup, drivers: &[Driver], chosen: &Chosen, pre
     if networks.iter().all(|(_, list)| list.is_empty()) {
         return Ok(timings);
     }
-    let netlists: Vec<&Path> = drivers.iter().map(|d| chosen.netlist(&d.cell)).collect::<Result<_, _>>()?;
-    let resistances: Vec<BTreeMap<Edge, f64>> = pool.install(|| drivers.par_iter().zip(&netlists).map(|(d, n)| flow::driver_resistance(setup, d, n)).collect::<Result<_, _>>())?;
+    let (netlists, resistances) = flow::deck_drivers(setup, drivers, chosen, pool)?;
     let jobs: Vec<(usize, usize)> = (0..drivers.len()).flat_map(|d| (0..networks.len()).filter(|&k| !networks[k].1.is_empty()).map(move |k| (d, k))).collect();
     let results: Vec<Vec<(String, Edge, Timing)>> = pool.install(|| {
         jobs.par_iter()
@@ -566,7 +537,7 @@ pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[P
     }
     let loop_counts: BTreeMap<(String, Kind), usize> = prepared
         .iter()
-        .flat_map(|item| [Kind::Reference, Kind::Reduced].map(|kind| ((item.case.name.clone(), kind), loops(item.network(kind)))))
+        .flat_map(|item| [Kind::Reference, Kind::Reduced].map(|kind| ((item.case.name.clone(), kind), item.network(kind).resistor_loops(0))))
         .filter(|(_, count)| *count > 0)
         .collect();
     let left_out = leave_out(&mut kinds, chosen, &loop_counts)?;
@@ -608,8 +579,7 @@ pub fn command(cases: &Path, corner: &str, all: bool, jobs: usize) -> Result<boo
     println!("{corner}: {sample} of {}, {} cases, drivers {}", cases.display(), chosen.len(), table.drivers.iter().map(|d| d.cell.as_str()).collect::<Vec<_>>().join(", "));
     let mut times = Vec::new();
     let stage = Instant::now();
-    let check = driver_check::check_setups(vec![setup.clone()], &table.drivers, &pool)?;
-    let models = check.at(corner)?;
+    let (_, models) = driver_check::check_run(&setup, &table.drivers, &pool)?;
     times.push(format!("driver extraction and check {:.1} s", stage.elapsed().as_secs_f64()));
     for line in preamble(&setup, &models)? {
         println!("{line}");
@@ -670,17 +640,17 @@ mod tests {
     #[test]
     fn loops_count_the_victims_closed_resistor_paths() {
         let mut network = bus();
-        assert_eq!(loops(&network), 0);
+        assert_eq!(network.resistor_loops(0), 0);
         // a resistor across the neighbour's nodes is no loop of the victim
         let n1: Vec<usize> = network.net_nodes(1);
         network.resistor(n1[0], n1[1], 10.0);
-        assert_eq!(loops(&network), 0);
+        assert_eq!(network.resistor_loops(0), 0);
         // driver straight to far end closes one loop, a resistor in parallel another
         let (driver, far) = (network.nets[0].driver, network.nets[0].far_ends[0]);
         network.resistor(driver, far, 100.0);
-        assert_eq!(loops(&network), 1);
+        assert_eq!(network.resistor_loops(0), 1);
         network.resistor(far, driver, 200.0);
-        assert_eq!(loops(&network), 2);
+        assert_eq!(network.resistor_loops(0), 2);
     }
 
     fn chosen(missing: &[(&str, Edge)]) -> Chosen {
