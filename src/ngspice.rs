@@ -20,9 +20,14 @@ pub fn kit_init() -> Result<PathBuf, String> {
     Ok(path)
 }
 
+/// The line that holds ngspice to one thread; ngspice 45 ignores
+/// OMP_NUM_THREADS and otherwise runs two.
+pub const ONE_THREAD: &str = "set num_threads=1";
+
 /// The folder of the start-up file that every run reads: the caller's own
 /// where SPICE_USERINIT_DIR is set (signoff sets it for its benches), else
-/// build/ngspice, where the kit's spinit is copied as .spiceinit.
+/// build/ngspice, where the kit's spinit is copied as .spiceinit with
+/// ONE_THREAD after it.
 pub fn init_dir() -> Result<PathBuf, String> {
     static DIR: std::sync::OnceLock<Result<PathBuf, String>> = std::sync::OnceLock::new();
     DIR.get_or_init(find_init_dir).clone()
@@ -39,6 +44,7 @@ fn find_init_dir() -> Result<PathBuf, String> {
     }
     let kit = kit_init()?;
     let text = std::fs::read_to_string(&kit).map_err(|e| format!("{}: {e}", kit.display()))?;
+    let text = format!("{}\n{ONE_THREAD}\n", text.trim_end());
     let dir = std::env::current_dir().map_err(|e| format!("current folder: {e}"))?.join("build/ngspice");
     let file = dir.join(".spiceinit");
     if std::fs::read_to_string(&file).ok().as_deref() != Some(text.as_str()) {
@@ -100,7 +106,6 @@ pub fn run(deck: &str, folder: &Path, expected: &[String]) -> Result<BTreeMap<St
         .args(["-b", "deck.sp"])
         .current_dir(folder)
         .env(INIT_DIR, &init)
-        .env("OMP_NUM_THREADS", "1")
         .stdin(Stdio::null())
         .output()
         .map_err(|e| format!("ngspice: {e}"))?;
@@ -138,7 +143,20 @@ mod tests {
         if std::env::var_os(INIT_DIR).is_none() {
             assert!(log.contains("Compatibility modes selected: hs a"), "{log}");
             let kit = std::fs::read_to_string(kit_init().unwrap()).unwrap();
-            assert!(version().unwrap().ends_with(&kit));
+            assert!(version().unwrap().contains(kit.trim_end()));
+        }
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    /// ngspice 45 runs two threads unless the start-up file says otherwise.
+    #[test]
+    fn runs_use_one_thread() {
+        let folder = std::env::temp_dir().join(format!("oxbow-ngspice-threads-{}", std::process::id()));
+        let deck = "* threads\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho threads = $num_threads\n.endc\n.end\n";
+        let values = run(deck, &folder, &["threads".to_string()]).unwrap();
+        assert_eq!(values["threads"], 1.0);
+        if std::env::var_os(INIT_DIR).is_none() {
+            assert!(version().unwrap().ends_with(&format!("\n{ONE_THREAD}\n")));
         }
         std::fs::remove_dir_all(&folder).ok();
     }

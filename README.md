@@ -6,7 +6,7 @@ The reduction is the topological TICER elimination described in Calibrating Redu
 
 ## Set-up and use
 
-Every ngspice run reads the kit's start-up file, $PDK_ROOT/sky130A/libs.tech/ngspice/spinit, copied to build/ngspice/.spiceinit and named by SPICE_USERINIT_DIR, which selects the compatibility mode that the kit's device models are written for (`ngbehavior=hsa`). Under `signoff run` the bench reads signoff's own start-up file, which selects the same mode.
+Every ngspice run reads the kit's start-up file, $PDK_ROOT/sky130A/libs.tech/ngspice/spinit, copied to build/ngspice/.spiceinit and named by SPICE_USERINIT_DIR, which selects the compatibility mode that the kit's device models are written for (`ngbehavior=hsa`). The copy ends with `set num_threads=1`, so that each ngspice run takes one thread: ngspice 45 ignores OMP_NUM_THREADS and otherwise runs two, and the tool already runs one deck a worker. Under `signoff run` the bench reads signoff's own start-up file, which selects the same mode and also sets one thread.
 
 The main job runs every case of tests/cases/cases.toml at tt, ss and ff:
 
