@@ -142,10 +142,10 @@ enum Command {
         #[arg(long)]
         input_pin: Option<String>,
         /// 20% to 80% time of the input ramp
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         input_slew_ps: Option<f64>,
         /// load on each far end
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         load_ff: Option<f64>,
     },
 }
@@ -362,6 +362,20 @@ mod tests {
         }
         assert!(stimulus("tt".into(), "Xdrv0:A".into(), 50.0, -0.1).unwrap_err().contains("--load-ff"));
         assert!(stimulus("tt".into(), "A".into(), 50.0, 10.0).unwrap_err().contains("INSTANCE:PIN"));
+    }
+
+    #[test]
+    fn negative_slew_and_load_reach_their_own_check() {
+        for (flag, value) in [("--input-slew-ps", "-5"), ("--load-ff", "-1"), ("--input-slew-ps", "-inf"), ("--load-ff", "-1e-3")] {
+            let mut args = vec!["oxbow-reduce", "reduce", "a.sp", "--driver", "d", "--far-end", "f", "-o", "o.sp", "--threshold-ps", "4"];
+            args.extend(["--check", "tt", "--input-pin", "Xdrv0:A", "--input-slew-ps", "50", "--load-ff", "10"]);
+            let at = args.iter().position(|a| *a == flag).unwrap();
+            args[at + 1] = value;
+            let cli = Cli::try_parse_from(&args).unwrap_or_else(|e| panic!("{flag} {value}: {e}"));
+            let Command::Reduce { check, input_pin, input_slew_ps, load_ff, .. } = cli.command else { panic!() };
+            let error = stimulus(check.unwrap(), input_pin.unwrap(), input_slew_ps.unwrap(), load_ff.unwrap()).unwrap_err();
+            assert!(error.starts_with(flag), "{error}");
+        }
     }
 
 }
