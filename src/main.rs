@@ -31,6 +31,7 @@ mod sweep;
 mod techfile;
 mod template;
 mod ticer;
+mod tools;
 mod user;
 mod window;
 
@@ -281,8 +282,28 @@ fn reduce_threshold(threshold_ps: Option<f64>, cases: Option<&Path>) -> Result<f
     }
 }
 
+/// The tools that a command runs, under the name it is given in messages.
+fn needs(command: &Command) -> (&'static str, &'static [&'static str]) {
+    use tools::{MAGIC, NGSPICE, STA};
+    match command {
+        Command::Run { .. } => ("run", &[MAGIC, NGSPICE, STA]),
+        Command::Bench { .. } => ("bench", &[MAGIC, NGSPICE, STA]),
+        Command::Generate { .. } => ("generate", &[]),
+        Command::Window { .. } => ("window", &[MAGIC]),
+        Command::Drivers { .. } => ("drivers", &[MAGIC, NGSPICE]),
+        Command::Sta { .. } => ("sta", &[MAGIC, NGSPICE, STA]),
+        Command::Reduce { check: Some(_), .. } => ("reduce --check", &[NGSPICE]),
+        Command::Reduce { .. } => ("reduce", &[]),
+    }
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
+    let (name, needed) = needs(&cli.command);
+    if let Err(error) = tools::require(name, needed) {
+        eprintln!("error: {error}");
+        return ExitCode::FAILURE;
+    }
     let outcome = match cli.command {
         Command::Run { cases, jobs } => main_job(cases, jobs),
         Command::Bench { cases, jobs } => bench(cases, jobs).map(|_| true),

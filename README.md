@@ -42,6 +42,8 @@ Reading is linear in the netlist's size and keeps each line once; doc/netlist_be
 | `drivers` | each driver of the case table extracted by Magic from the kit's layout (C-only and RC) and checked alone, with the plain netlist and both extractions, against the kit's Liberty tables at one grid point of each corner (`--corner tt`, `ss` or `ff`, every corner without it); prints the table, the nearer extraction and its misses (doc/drivers.rst) |
 | `sta` | OpenSTA's driver-plus-wire delay on the reference and reduced SPEF of the CI sample (every case with `--all`) at one corner (`--corner tt`), against ngspice with the coupling to quiet neighbours tied to ground and the drivers the driver check chose; it prints each case, driver and edge, the held-neighbour difference of each coupled net, the rows left out and why, sta_delay_err_pct of each SPEF, a line `sta_delay_err_pct = X` with the reduced SPEF's, and the run times. The figure is not gated: the bench does not run the comparison yet, because at ff it misses the specification's 10% (doc/sta_comparison.rst) |
 
+Before any work, each command checks that every tool it runs is an executable file on PATH, and stops with one error that names each missing one. `run`, `bench` and `sta` run magic, ngspice and sta, `drivers` runs magic and ngspice, `window` runs magic and `reduce --check` runs ngspice. `generate` and `reduce` without `--check` run no tool.
+
 ## Method in this release
 
 | Stage | What is built |
