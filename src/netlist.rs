@@ -486,7 +486,7 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
 
     // network
     let mut network = Network::default();
-    let route_net = network.add_net(top.name.as_deref().unwrap_or(nodes.spelled(&driver)));
+    let route_net = network.add_net(nodes.spelled(&far_ends[0]));
     let mut ids: BTreeMap<String, NodeId> = BTreeMap::new();
     for member in &members {
         ids.insert(member.clone(), network.add_node(route_net, nodes.spelled(member)));
@@ -738,7 +738,7 @@ mod tests {
         let text = format!("{CELL}.subckt top IN OUT VPWR VGND\nXdrv0 IN VGND VGND VPWR VPWR n1 buf\nR1 n1 OUT 10\nC1 OUT VGND 1f\n.ends\n");
         let route = read_route(&text, "n1", &["OUT"]).unwrap();
         assert_eq!(route.network.net_nodes(0).len(), 2);
-        assert_eq!(route.network.nets[0].name, "top");
+        assert_eq!(route.network.nets[0].name, "OUT");
     }
 
     #[test]

@@ -127,12 +127,12 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
             } else {
                 rebuilt.network.nodes[driver_node].name = spelling.get(&netlist::key(&driver)).cloned().unwrap_or(driver.clone());
             }
-            rebuilt.network.nets[0].name = cell.clone();
+            rebuilt.network.nets[0].name = rebuilt.network.nodes[rebuilt.network.nets[0].far_ends[0]].name.clone();
 
             // totals against .ext
             let nets = rebuild::ExtNets::new(&ext);
             let (ground, coupling) = netlist::totals(&top, &request.far_ends[0], &terminals);
-            compare_totals(&mut hazards, &netlist.origin, &cell, (ground, coupling), rebuilt.totals);
+            compare_totals(&mut hazards, &netlist.origin, &rebuilt.network.nets[0].name, (ground, coupling), rebuilt.totals);
             for other in neighbours(&route.network).into_iter().filter(|n| !is_supply(n)) {
                 let Some(class) = ext.nodes.iter().find(|n| netlist::key(&n.name) == netlist::key(&other)).map(|n| nets.class(&n.name)) else {
                     continue;
@@ -333,7 +333,7 @@ mod tests {
         assert!(hazards.iter().any(|h| h.contains("instance pin Xxdrv0:X is on node OUT")), "{hazards:?}");
         assert!(hazards.iter().any(|h| h.contains("3 resistors in parallel join instance pin node OUT and OUT.n0")), "{hazards:?}");
         assert!(hazards.iter().any(|h| h.contains("R12 joins node IN to itself")), "{hazards:?}");
-        assert!(hazards.iter().any(|h| h.contains("net route_top: ground capacitance 45.6266 fF in the netlist against 13.2384 fF in .ext")), "{hazards:?}");
+        assert!(hazards.iter().any(|h| h.contains("net OUT: ground capacitance 45.6266 fF in the netlist against 13.2384 fF in .ext")), "{hazards:?}");
         assert!(hazards.iter().any(|h| h.contains("net NB: ground capacitance 44.1931 fF")), "{hazards:?}");
 
         // read back: resistance from .res.ext, capacitance from .ext, every share on its own node
@@ -418,6 +418,31 @@ mod tests {
         let mut hazards = Vec::new();
         compare_totals(&mut hazards, "n.spice", "net", (1e-18, 0.0), rebuild::Totals::default());
         assert_eq!(hazards.len(), 1);
+    }
+
+    #[test]
+    fn route_net_takes_the_far_end_name_of_the_netlist() {
+        // read from the netlist, far end given in lower case
+        let netlist = netlist::parse(".subckt cell A VGND VNB VPB VPWR X\n.ends\n.subckt top IN OUT VPWR VGND\nXdrv0 IN VGND VGND VPWR VPWR n1 cell\nR1 n1 n2 10\nR2 n2 OUT 10\nC1 n2 VGND 1f\nC2 OUT VGND 1f\n.ends\n", "t.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let terminals = Terminals { driver: "n1".into(), far_ends: vec!["out".into()], grounds: Vec::new() };
+        let route = netlist::route(&netlist, &top, &terminals, false).unwrap();
+        assert_eq!(route.network.nets[0].name, "OUT");
+
+        // a failed reduction check names it: a copy of the reduction with one capacitor doubled
+        let mut reduction = ticer::reduce(&route.network, 4e-12);
+        reduction.network.capacitors[0].farads *= 2.0;
+        let failures = checks::check(&route.network, &reduction).unwrap().failures;
+        assert!(failures.iter().any(|f| f.starts_with("net OUT: ")), "{failures:?}");
+
+        // rebuilt from .ext: the summary and the hazards
+        let mut rebuilt = request("extresist/route_top_extresist_hier.spice", Some("extresist"), false, "named.spice");
+        rebuilt.far_ends = vec!["out".into()];
+        let text = written(&rebuilt);
+        assert!(text.starts_with("* route OUT: "), "{}", text.lines().next().unwrap_or(""));
+        let hazards = hazard_lines(&text);
+        assert!(hazards.iter().any(|h| h.contains(": net OUT: ground capacitance ")), "{hazards:?}");
+        assert!(!hazards.iter().any(|h| h.contains("net route_top")), "{hazards:?}");
     }
 
     /// The test's own deck: the unreduced netlist included as it was
