@@ -317,7 +317,8 @@ fn main() -> ExitCode {
         Command::Drivers { cases, corner, jobs } => driver_check(cases, corner, jobs),
         Command::Sta { cases, corner, all, jobs: requested } => sta_delay::command(&cases, &corner, all, jobs(requested)),
         Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output, check, input_pin, input_slew_ps, load_ff } => {
-            reduce_threshold(threshold_ps, cases.as_deref()).and_then(|threshold_ps| {
+            let refused = cases.as_deref().map_or(Ok(()), |table| user::refuse(&output, table, "the case table"));
+            refused.and_then(|()| reduce_threshold(threshold_ps, cases.as_deref())).and_then(|threshold_ps| {
                 let driver = match (driver, driver_pin) {
                     (_, Some(pin)) => user::DriverName::Pin(pin),
                     (Some(node), None) => user::DriverName::Node(node),

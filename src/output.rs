@@ -1,5 +1,5 @@
 use std::io::{BufWriter, Write};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// Write to a temporary name beside the target and rename it into place.
 pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
@@ -30,6 +30,28 @@ pub fn write_streamed(path: &Path, fill: impl FnOnce(&mut dyn Write) -> std::io:
         std::fs::remove_file(&temporary).ok();
     }
     renamed
+}
+
+/// The canonical path, or for a path not there yet its folder's canonical
+/// path and its name.
+fn canonical(path: &Path) -> Option<PathBuf> {
+    path.canonicalize().ok().or_else(|| {
+        let name = path.file_name()?;
+        let parent = path.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
+        Some(parent.canonicalize().ok()?.join(name))
+    })
+}
+
+/// Whether writing `output` would replace `input`: one canonical path, or
+/// one file under two names through a hard link.
+pub fn same_file(output: &Path, input: &Path) -> bool {
+    use std::os::unix::fs::MetadataExt;
+    if let (Ok(a), Ok(b)) = (std::fs::metadata(output), std::fs::metadata(input)) {
+        if (a.dev(), a.ino()) == (b.dev(), b.ino()) {
+            return true;
+        }
+    }
+    matches!((canonical(output), canonical(input)), (Some(a), Some(b)) if a == b)
 }
 
 #[cfg(test)]
@@ -67,6 +89,35 @@ mod tests {
         assert_eq!(std::fs::read_to_string(&path).unwrap(), "set ngbehavior=hsa\n");
         let names: Vec<_> = std::fs::read_dir(&folder).unwrap().map(|e| e.unwrap().file_name()).collect();
         assert_eq!(names, [".spiceinit"]);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn same_file_through_spellings_and_links() {
+        let folder = std::env::temp_dir().join(format!("oxbow-output-same-{}", std::process::id()));
+        let link = folder.with_extension("link");
+        std::fs::remove_dir_all(&folder).ok();
+        std::fs::remove_file(&link).ok();
+        std::fs::create_dir_all(folder.join("sub")).unwrap();
+        let input = folder.join("in.spice");
+        std::fs::write(&input, "R1 a b 1\n").unwrap();
+        std::fs::write(folder.join("copy.spice"), "R1 a b 1\n").unwrap();
+        std::fs::hard_link(&input, folder.join("hard.spice")).unwrap();
+        std::os::unix::fs::symlink(&input, folder.join("soft.spice")).unwrap();
+        std::os::unix::fs::symlink(&folder, &link).unwrap();
+
+        for same in [input.clone(), folder.join("./in.spice"), folder.join("sub/../in.spice"), link.join("in.spice"), folder.join("hard.spice"), folder.join("soft.spice")] {
+            assert!(same_file(&same, &input), "{}", same.display());
+            assert!(same_file(&input, &same), "{}", same.display());
+        }
+        for other in [folder.join("copy.spice"), folder.join("new.spice"), link.join("new.spice"), folder.join("sub/in.spice"), folder.join("absent/in.spice")] {
+            assert!(!same_file(&other, &input), "{}", other.display());
+        }
+
+        // neither file there yet: one folder through a link and one name
+        assert!(same_file(&link.join("new.spice"), &folder.join("new.spice")));
+        assert!(!same_file(&link.join("new.spice"), &folder.join("newer.spice")));
+        std::fs::remove_file(&link).ok();
         std::fs::remove_dir_all(&folder).ok();
     }
 }

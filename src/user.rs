@@ -1,5 +1,5 @@
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use rayon::prelude::*;
 
@@ -44,6 +44,7 @@ pub fn reduce(request: &Request) -> Result<bool, String> {
 }
 
 pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), String> {
+    refuse(&request.output, &request.netlist, "the input netlist")?;
     let netlist = netlist::read(&request.netlist)?;
     let top = netlist.top(request.top.as_deref())?;
     let driver = match &request.driver {
@@ -75,6 +76,9 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
         None => route.network.clone(),
         Some(dir) => {
             let cell = top.name.clone().ok_or_else(|| format!("{}: --ext-dir needs the route's cell as a .subckt", netlist.origin))?;
+            for suffix in ["ext", "res.ext"] {
+                refuse(&request.output, &dir.join(format!("{cell}.{suffix}")), "the --ext-dir file")?;
+            }
             let (ext, res) = rebuild::read(dir, &cell)?;
             let origin = dir.join(&cell).display().to_string();
             let mut spelling = netlist::spellings(&top);
@@ -230,6 +234,14 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     }
     println!("check {}: {}", stimulus.corner, if pass { "every delay within its bound" } else { "a delay is past its bound" });
     Ok((true, Some(Checked { unreduced, reference, reduced, written, pass })))
+}
+
+/// An output that would replace one of the command's inputs.
+pub fn refuse(output: &Path, input: &Path, what: &str) -> Result<(), String> {
+    if output::same_file(output, input) {
+        return Err(format!("-o {}: the output is {what} {}; give it another name", output.display(), input.display()));
+    }
+    Ok(())
 }
 
 /// Resistors and capacitors that touch the route.
@@ -418,6 +430,67 @@ mod tests {
         let mut hazards = Vec::new();
         compare_totals(&mut hazards, "n.spice", "net", (1e-18, 0.0), rebuild::Totals::default());
         assert_eq!(hazards.len(), 1);
+    }
+
+    /// Copies of the extresist netlist and its Magic files in a fresh folder,
+    /// with a link to the folder and a hard and a symbolic link to the netlist.
+    fn copies(name: &str) -> (PathBuf, PathBuf) {
+        let folder = std::env::temp_dir().join(format!("oxbow-user-{name}-{}", std::process::id()));
+        let link = folder.with_extension("link");
+        std::fs::remove_dir_all(&folder).ok();
+        std::fs::remove_file(&link).ok();
+        std::fs::create_dir_all(folder.join("ext")).unwrap();
+        for file in ["route_top.ext", "route_top.res.ext", "sky130_fd_sc_hd__buf_8.ext", "sky130_fd_sc_hd__buf_8.res.ext"] {
+            std::fs::copy(PathBuf::from(FOLDER).join("extresist").join(file), folder.join("ext").join(file)).unwrap();
+        }
+        std::fs::copy(PathBuf::from(FOLDER).join("extresist/route_top_extresist_hier.spice"), folder.join("route.spice")).unwrap();
+        std::fs::hard_link(folder.join("route.spice"), folder.join("hard.spice")).unwrap();
+        std::os::unix::fs::symlink(folder.join("route.spice"), folder.join("soft.spice")).unwrap();
+        std::os::unix::fs::symlink(&folder, &link).unwrap();
+        (folder, link)
+    }
+
+    #[test]
+    fn output_that_is_an_input_is_refused() {
+        let (folder, link) = copies("same");
+        let input = folder.join("route.spice");
+        let before = std::fs::read_to_string(&input).unwrap();
+        let at = |netlist: &PathBuf, output: PathBuf| Request { netlist: netlist.clone(), ext_dir: Some(folder.join("ext")), output, ..request("", None, false, "") };
+
+        // the input by every spelling
+        let up = "../".repeat(std::env::current_dir().unwrap().components().count() - 1);
+        let relative = PathBuf::from(format!("{up}{}", input.display().to_string().trim_start_matches('/')));
+        let spellings = [input.clone(), folder.join(".").join("route.spice"), folder.join("ext/../route.spice"), link.join("route.spice"), folder.join("hard.spice"), folder.join("soft.spice"), relative];
+        for output in spellings {
+            let error = reduce(&at(&input, output.clone())).unwrap_err();
+            assert!(error.contains("is the input netlist"), "{}: {error}", output.display());
+            assert_eq!(std::fs::read_to_string(&input).unwrap(), before, "{}", output.display());
+        }
+        let error = reduce(&at(&link.join("route.spice"), input.clone())).unwrap_err();
+        assert!(error.contains("is the input netlist"), "{error}");
+
+        // refused before the input is read
+        std::fs::write(folder.join("garbled.spice"), "R1 a b abc\n").unwrap();
+        let error = reduce(&at(&folder.join("garbled.spice"), folder.join("garbled.spice"))).unwrap_err();
+        assert!(error.contains("is the input netlist"), "{error}");
+
+        // the Magic files of --ext-dir
+        for output in [folder.join("ext/route_top.ext"), link.join("ext/route_top.res.ext")] {
+            let file = folder.join("ext").join(output.file_name().unwrap());
+            let extracted = std::fs::read_to_string(&file).unwrap();
+            let error = reduce(&at(&input, output.clone())).unwrap_err();
+            assert!(error.contains("--ext-dir") && error.contains(&*output.file_name().unwrap().to_string_lossy()), "{error}");
+            assert_eq!(std::fs::read_to_string(&file).unwrap(), extracted);
+        }
+
+        // a new file through the link, and another name in the folder
+        for output in [link.join("new.spice"), folder.join("other.spice")] {
+            assert_eq!(reduce(&at(&input, output.clone())), Ok(true), "{}", output.display());
+            assert!(std::fs::read_to_string(&output).unwrap().contains("Rred1 "));
+        }
+        assert_eq!(std::fs::read_to_string(&input).unwrap(), before);
+        std::fs::remove_file(&link).ok();
+        std::fs::remove_dir_all(&folder).ok();
     }
 
     #[test]

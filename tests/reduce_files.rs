@@ -1,0 +1,33 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const CELLS: &str = "tests/cases/ext2spice/plain/route_top_plain_hier.spice";
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("oxbow-reduce-files-{name}-{}", std::process::id()));
+    std::fs::remove_dir_all(&folder).ok();
+    for sub in ["tmp", "out"] {
+        std::fs::create_dir_all(folder.join(sub)).unwrap();
+    }
+    folder
+}
+
+#[test]
+fn output_that_is_the_case_table_is_refused() {
+    let folder = scratch("table");
+    let table = folder.join("cases.toml");
+    std::fs::copy(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cases.toml"), &table).unwrap();
+    let before = std::fs::read_to_string(&table).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_oxbow-reduce"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["reduce", CELLS, "--driver-pin", "Xxdrv0:X", "--far-end", "OUT", "--ext-dir", "tests/cases/ext2spice/extresist", "--cases"])
+        .arg(&table)
+        .arg("-o")
+        .arg(folder.join("./cases.toml"))
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success() && stderr.contains("the output is the case table"), "{stderr}");
+    assert_eq!(std::fs::read_to_string(&table).unwrap(), before);
+    std::fs::remove_dir_all(&folder).ok();
+}

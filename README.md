@@ -22,7 +22,7 @@ A route of the user's own netlist is reduced with
 
     cargo run --release --locked -- reduce NETLIST --driver-pin Xxdrv0:X --far-end OUT --ext-dir RUN --threshold-ps 4 -o OUT.spice
 
-The netlist is an ext2spice netlist written with `ext2spice hierarchy on` (or any SPICE netlist of R, C and X lines). The route's cell is the subcircuit named with `--top`, else the last one in the file. The driver is an instance pin (`--driver-pin`, resolved through the cell's subcircuit) or a node (`--driver`), and `--far-end` (repeatable) names each far-end point. Only the net that joins them through resistors is reduced. Supply and substrate nodes (VPWR, VPB, VGND, VNB, VSUBS and each `--ground NODE`) keep their names, and every other line of the netlist is written unchanged. The threshold is given in ps with `--threshold-ps`, or taken from the `reduction.threshold_ps` of a case table named with `--cases`, and must be a finite number above zero. The route's net is named after its first far end as the netlist spells it (OUT), in the summary line, the hazards and the check failures.
+The netlist is an ext2spice netlist written with `ext2spice hierarchy on` (or any SPICE netlist of R, C and X lines). The route's cell is the subcircuit named with `--top`, else the last one in the file. The driver is an instance pin (`--driver-pin`, resolved through the cell's subcircuit) or a node (`--driver`), and `--far-end` (repeatable) names each far-end point. Only the net that joins them through resistors is reduced. Supply and substrate nodes (VPWR, VPB, VGND, VNB, VSUBS and each `--ground NODE`) keep their names, and every other line of the netlist is written unchanged. The threshold is given in ps with `--threshold-ps`, or taken from the `reduction.threshold_ps` of a case table named with `--cases`, and must be a finite number above zero. The route's net is named after its first far end as the netlist spells it (OUT), in the summary line, the hazards and the check failures. An output that is the input netlist, the case table of `--cases` or the CELL.ext or CELL.res.ext of `--ext-dir`, under any path or through a link, is refused before that file is read.
 
 `--ext-dir` names the folder of the Magic run's CELL.ext and CELL.res.ext files. The route is then rebuilt from them by the recipe of doc/extraction_recipe.rst, because ext2spice with `extresist on` can give the driver pin and the port one name and count coupling a second time as substrate capacitance. A netlist with extresist's `.n` nodes is refused without it. Each hazard (a net whose capacitance differs from .ext by more than 0.5%, parallel resistors at an instance pin, a resistor from a node to itself, a negative capacitor, a substrate node that is not a port, an instance pin moved off the port) is printed and written as a comment at the top of the output, and `--strict` makes it an error.
 
