@@ -19,6 +19,7 @@ mod ngspice;
 mod netlist;
 mod network;
 mod output;
+mod progress;
 mod rebuild;
 mod simcheck;
 mod refine;

@@ -1,0 +1,266 @@
+use std::io::{IsTerminal, Write};
+use std::sync::Mutex;
+use std::time::Instant;
+
+use indicatif::{ProgressBar, ProgressDrawTarget, ProgressStyle};
+
+/// One stage of a long command, counted as its items finish. Every line goes
+/// to stderr, never to stdout, because the bench prints its figures there.
+pub struct Stage {
+    name: String,
+    unit: String,
+    total: usize,
+    start: Instant,
+    state: Mutex<State>,
+}
+
+struct State {
+    done: usize,
+    finished: bool,
+    output: Output,
+}
+
+enum Output {
+    Bar(ProgressBar),
+    Lines(Box<dyn Write + Send>),
+}
+
+impl Stage {
+    /// A stage on stderr: a bar on a terminal, plain lines otherwise.
+    pub fn start(name: &str, total: usize, unit: &str) -> Stage {
+        if !std::io::stderr().is_terminal() {
+            return Stage::to_writer(name, total, unit, Box::new(std::io::stderr()));
+        }
+        let bar = ProgressBar::with_draw_target(Some(total as u64), ProgressDrawTarget::stderr());
+        let style = ProgressStyle::with_template("{prefix} [{bar:32}] {pos}/{len} {msg} ({elapsed})").unwrap_or_else(|_| ProgressStyle::default_bar());
+        bar.set_style(style.progress_chars("=> "));
+        bar.set_prefix(name.to_string());
+        bar.set_message(plural(unit, total));
+        Stage::with(name, total, unit, Output::Bar(bar))
+    }
+
+    /// A stage that writes its plain lines to `writer`.
+    pub fn to_writer(name: &str, total: usize, unit: &str, writer: Box<dyn Write + Send>) -> Stage {
+        let stage = Stage::with(name, total, unit, Output::Lines(writer));
+        stage.line(&mut stage.state.lock().unwrap_or_else(|e| e.into_inner()), &format!("{total} {}", plural(unit, total)));
+        stage
+    }
+
+    fn with(name: &str, total: usize, unit: &str, output: Output) -> Stage {
+        Stage { name: name.to_string(), unit: unit.to_string(), total, start: Instant::now(), state: Mutex::new(State { done: 0, finished: false, output }) }
+    }
+
+    fn line(&self, state: &mut State, text: &str) {
+        let line = format!("{}: {text}", self.name);
+        match &mut state.output {
+            Output::Bar(bar) => bar.suspend(|| eprintln!("{line}")),
+            // a lost progress line must not stop the run
+            Output::Lines(writer) => {
+                let _ = writeln!(writer, "{line}");
+                let _ = writer.flush();
+            }
+        }
+    }
+
+    fn seconds(&self) -> f64 {
+        self.start.elapsed().as_secs_f64()
+    }
+
+    /// One item done; safe to call from any worker.
+    pub fn item(&self) {
+        let mut state = self.state.lock().unwrap_or_else(|e| e.into_inner());
+        state.done += 1;
+        let done = state.done;
+        if let Output::Bar(bar) = &state.output {
+            bar.set_position(done as u64);
+        } else if tenth_crossed(done, self.total) {
+            self.line(&mut state, &format!("{done} of {} {} ({:.1} s)", self.total, plural(&self.unit, self.total), self.seconds()));
+        }
+    }
+
+    pub fn finish(self) {
+        let mut state = self.state.lock().unwrap_or_else(|e| e.into_inner());
+        state.finished = true;
+        if let Output::Bar(bar) = &state.output {
+            bar.finish_and_clear();
+        }
+        let text = format!("{} of {} {} in {:.1} s", state.done, self.total, plural(&self.unit, self.total), self.seconds());
+        self.line(&mut state, &text);
+    }
+}
+
+impl Drop for Stage {
+    // a stage left by an error says how far it got, ahead of the error itself
+    fn drop(&mut self) {
+        let mut state = self.state.lock().unwrap_or_else(|e| e.into_inner());
+        if state.finished {
+            return;
+        }
+        if let Output::Bar(bar) = &state.output {
+            bar.abandon();
+        }
+        let text = format!("stopped after {} of {} {} ({:.1} s)", state.done, self.total, plural(&self.unit, self.total), self.seconds());
+        self.line(&mut state, &text);
+    }
+}
+
+/// Whether item `done` of `total` is the first past another tenth; the last
+/// item is left to the end line.
+fn tenth_crossed(done: usize, total: usize) -> bool {
+    done >= 1 && done < total && 10 * done / total > 10 * (done - 1) / total
+}
+
+fn plural(unit: &str, count: usize) -> String {
+    if count == 1 { unit.to_string() } else { format!("{unit}s") }
+}
+
+/// A writer that keeps what a stage prints, for tests.
+#[cfg(test)]
+#[derive(Clone, Default)]
+pub struct Buffer(std::sync::Arc<Mutex<Vec<u8>>>);
+
+#[cfg(test)]
+impl Write for Buffer {
+    fn write(&mut self, bytes: &[u8]) -> std::io::Result<usize> {
+        self.0.lock().unwrap().extend_from_slice(bytes);
+        Ok(bytes.len())
+    }
+
+    fn flush(&mut self) -> std::io::Result<()> {
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+impl Buffer {
+    pub fn lines(&self) -> Vec<String> {
+        String::from_utf8(self.0.lock().unwrap().clone()).unwrap().lines().map(|l| l.to_string()).collect()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // each line without its elapsed time
+    fn counts(buffer: &Buffer) -> Vec<String> {
+        buffer.lines().iter().map(|l| l.split(" (").next().unwrap().split(" in ").next().unwrap().to_string()).collect()
+    }
+
+    fn run(total: usize) -> Vec<String> {
+        let buffer = Buffer::default();
+        let stage = Stage::to_writer("window tt", total, "Magic run", Box::new(buffer.clone()));
+        for _ in 0..total {
+            stage.item();
+        }
+        stage.finish();
+        counts(&buffer)
+    }
+
+    fn expected(total: usize, at: &[usize]) -> Vec<String> {
+        let plural = if total == 1 { "Magic run" } else { "Magic runs" };
+        let mut lines = vec![format!("window tt: {total} {plural}")];
+        lines.extend(at.iter().map(|k| format!("window tt: {k} of {total} {plural}")));
+        lines.push(format!("window tt: {total} of {total} {plural}"));
+        lines
+    }
+
+    #[test]
+    fn one_item_prints_start_and_end() {
+        assert_eq!(run(1), expected(1, &[]));
+    }
+
+    #[test]
+    fn nine_items_print_a_line_for_each_tenth_crossed() {
+        // the ninth tenth is only reached by the last item, so the end line stands for it
+        assert_eq!(run(9), expected(9, &[1, 2, 3, 4, 5, 6, 7, 8]));
+    }
+
+    #[test]
+    fn ten_items_print_every_item() {
+        assert_eq!(run(10), expected(10, &[1, 2, 3, 4, 5, 6, 7, 8, 9]));
+    }
+
+    #[test]
+    fn twenty_five_items_print_at_each_tenth() {
+        assert_eq!(run(25), expected(25, &[3, 5, 8, 10, 13, 15, 18, 20, 23]));
+    }
+
+    #[test]
+    fn end_line_carries_the_elapsed_time() {
+        let buffer = Buffer::default();
+        let stage = Stage::to_writer("ngspice ss", 2, "deck", Box::new(buffer.clone()));
+        stage.item();
+        stage.item();
+        stage.finish();
+        let last = buffer.lines().pop().unwrap();
+        assert!(last.starts_with("ngspice ss: 2 of 2 decks in ") && last.ends_with(" s"), "{last}");
+    }
+
+    #[test]
+    fn a_stage_dropped_early_says_where_it_stopped() {
+        let buffer = Buffer::default();
+        let stage = Stage::to_writer("prepare ff", 30, "case", Box::new(buffer.clone()));
+        for _ in 0..4 {
+            stage.item();
+        }
+        drop(stage);
+        let last = buffer.lines().pop().unwrap();
+        assert!(last.starts_with("prepare ff: stopped after 4 of 30 cases ("), "{last}");
+    }
+
+    #[test]
+    fn workers_counting_at_once_lose_no_item_and_keep_the_order() {
+        let buffer = Buffer::default();
+        let stage = Stage::to_writer("window tt", 1000, "Magic run", Box::new(buffer.clone()));
+        std::thread::scope(|scope| {
+            for _ in 0..8 {
+                scope.spawn(|| {
+                    for _ in 0..125 {
+                        stage.item();
+                    }
+                });
+            }
+        });
+        stage.finish();
+        assert_eq!(counts(&buffer), expected(1000, &[100, 200, 300, 400, 500, 600, 700, 800, 900]));
+    }
+
+    #[test]
+    fn rayon_workers_count_every_item() {
+        use rayon::prelude::*;
+        let buffer = Buffer::default();
+        let stage = Stage::to_writer("ngspice tt", 25, "deck", Box::new(buffer.clone()));
+        let pool = crate::flow::pool(4).unwrap();
+        pool.install(|| (0..25).into_par_iter().for_each(|_| stage.item()));
+        stage.finish();
+        assert_eq!(counts(&buffer).len(), 11);
+        assert_eq!(counts(&buffer).last().unwrap(), "ngspice tt: 25 of 25 decks");
+    }
+
+    // run only as the child of the test below, with stdout and stderr apart
+    #[test]
+    #[ignore]
+    fn child_stage_on_stderr() {
+        let stage = Stage::start("child tt", 10, "Magic run");
+        for _ in 0..10 {
+            stage.item();
+        }
+        stage.finish();
+    }
+
+    #[test]
+    fn lines_reach_stderr_and_never_stdout() {
+        let output = std::process::Command::new(std::env::current_exe().unwrap())
+            .args(["progress::tests::child_stage_on_stderr", "--exact", "--ignored", "--nocapture", "--test-threads", "1"])
+            .output()
+            .unwrap();
+        assert!(output.status.success());
+        let stdout = String::from_utf8_lossy(&output.stdout);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(stdout.contains("1 passed") && !stdout.contains("child tt"), "{stdout}");
+        let lines: Vec<&str> = stderr.lines().filter(|l| l.starts_with("child tt: ")).collect();
+        assert_eq!(lines.len(), 11, "{stderr}");
+        assert!(lines[10].starts_with("child tt: 10 of 10 Magic runs in "), "{stderr}");
+    }
+}
