@@ -18,6 +18,12 @@ pub fn corner(name: &str) -> Result<Corner, String> {
     Ok(Corner { name: name.to_string(), vdd, temp, style: style.to_string() })
 }
 
+/// The corner that extracts with this style, to name a stage by; the style
+/// itself where no corner does.
+pub fn of_style(style: &str) -> String {
+    CORNERS.iter().find(|name| corner(name).is_ok_and(|c| c.style == style)).map(|name| name.to_string()).unwrap_or_else(|| style.to_string())
+}
+
 /// Magic's extraction style for signoff's res and cap keys.
 pub fn style_for(res: &str, cap: &str) -> Result<String, String> {
     match (res, cap) {
@@ -37,6 +43,9 @@ mod tests {
         assert_eq!(corner("ss").unwrap().style, "ngspice(hrhc)");
         assert_eq!(style_for("low", "low").unwrap(), "ngspice(lrlc)");
         assert_eq!(style_for("typ", "typ").unwrap(), corner("tt").unwrap().style);
+        assert_eq!(of_style("ngspice(hrhc)"), "ss");
+        assert_eq!(of_style("ngspice(lrlc)"), "ff");
+        assert_eq!(of_style("nokit"), "nokit");
     }
 
     #[test]

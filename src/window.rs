@@ -5,6 +5,7 @@ use rayon::prelude::*;
 use crate::cases::{Case, CaseTable, Class};
 use crate::ext::ExtFile;
 use crate::extract;
+use crate::progress::Stage;
 
 /// Halos of the study in um; the last is the reference.
 pub const HALOS_UM: [f64; 20] = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0, 14.0, 15.0, 16.0, 17.0, 18.0, 19.0, 20.0];
@@ -97,10 +98,11 @@ pub fn victim_coupling(ext: &ExtFile, origin: &str) -> Result<f64, String> {
     Ok(ext.caps.iter().filter(|c| on_victim(&c.a) != on_victim(&c.b)).map(|c| c.farads).fold(0.0, |sum, farads| sum + farads))
 }
 
-fn study_case(case: &Case, style: &str) -> Result<CaseWindow, String> {
+fn study_case(case: &Case, style: &str, stage: &Stage) -> Result<CaseWindow, String> {
     let mut coupling = Vec::new();
     for halo in HALOS_UM {
         let ext = extract::flat(case, style, halo)?;
+        stage.item();
         coupling.push((halo, victim_coupling(&ext, &format!("{}.ext at a {halo} um halo", case.name))?));
     }
     let needed_um = needed_halo(&coupling).map_err(|e| format!("windowing study of case {} at {style}: {e}", case.name))?;
@@ -114,7 +116,9 @@ pub fn study(table: &CaseTable, style: &str, pool: &rayon::ThreadPool) -> Result
     if chosen.is_empty() {
         return Err("the windowing study has no case of a coupled layout class".into());
     }
-    let cases: Vec<CaseWindow> = pool.install(|| chosen.par_iter().map(|case| study_case(case, style)).collect::<Result<_, _>>())?;
+    let stage = Stage::start(&format!("window {}", crate::corner::of_style(style)), chosen.len() * HALOS_UM.len(), "Magic run");
+    let cases: Vec<CaseWindow> = pool.install(|| chosen.par_iter().map(|case| study_case(case, style, &stage)).collect::<Result<_, _>>())?;
+    stage.finish();
     let classes = class_halos(&cases);
     let halo_um = classes.values().copied().fold(0.0, f64::max);
     Ok(Study { cases, classes, halo_um })
@@ -241,7 +245,12 @@ mod tests {
     fn committed_crossing_coupling_grows_with_the_halo() {
         let table = crate::cases::load(std::path::Path::new("tests/cases/cases.toml")).unwrap();
         let case = table.cases.iter().find(|c| c.name == "crossing_m2_w014_p10_l500").unwrap();
-        let window = study_case(case, "ngspice()").unwrap();
+        let buffer = crate::progress::Buffer::default();
+        let stage = crate::progress::Stage::to_writer("window tt", 20, "Magic run", Box::new(buffer.clone()));
+        let window = study_case(case, "ngspice()", &stage).unwrap();
+        stage.finish();
+        let end = buffer.lines().pop().unwrap();
+        assert!(end.starts_with("window tt: 20 of 20 Magic runs in "), "{end}");
         let (first, last) = (window.coupling[0].1, window.coupling[19].1);
         assert!(first > 0.0 && first < 0.95 * last, "{first:e} {last:e}");
         assert!(window.needed_um > 1.0 && window.needed_um <= 8.0, "{}", window.needed_um);
