@@ -8,6 +8,7 @@ use crate::cases::Driver;
 use crate::decks::{self, EDGE_START, Edge, Models, RAMP_POINTS, Setup};
 use crate::drivers::{self, Extraction, Form};
 use crate::liberty::{self, Library, TableKind};
+use crate::progress::Stage;
 use crate::{cache, corner, flow, ngspice, template};
 
 /// The check point in every table: the third input transition of index_1
@@ -510,7 +511,10 @@ pub fn check_setups(setups: Vec<Setup>, drivers: &[Driver], pool: &rayon::Thread
     }
     jobs.sort();
     jobs.dedup();
-    let extractions: Vec<Extraction> = pool.install(|| jobs.par_iter().map(|(cell, style)| drivers::extract(cell, style)).collect::<Result<_, _>>())?;
+    let name = format!("driver check {}", inputs.iter().map(|i| i.setup.corner.as_str()).collect::<Vec<_>>().join(" "));
+    let stage = Stage::start(&name, jobs.len(), "driver extraction");
+    let extractions: Vec<Extraction> = pool.install(|| jobs.par_iter().map(|(cell, style)| drivers::extract(cell, style).inspect(|_| stage.item())).collect::<Result<_, _>>())?;
+    stage.finish();
 
     // ngspice runs
     let mut decks = Vec::new();
@@ -521,15 +525,17 @@ pub fn check_setups(setups: Vec<Setup>, drivers: &[Driver], pool: &rayon::Thread
             decks.push((index, source, text, expected, settle));
         }
     }
+    let stage = Stage::start(&name, decks.len(), "ngspice deck");
     let results: Vec<(BTreeMap<String, f64>, Option<f64>)> = pool.install(|| {
         decks
             .par_iter()
             .map(|(index, source, text, expected, _)| {
                 let folder = PathBuf::from("build/run").join(&inputs[*index].setup.corner).join("driver_check").join(source.name());
-                run_deck(text, &folder, expected)
+                run_deck(text, &folder, expected).inspect(|_| stage.item())
             })
             .collect::<Result<_, _>>()
     })?;
+    stage.finish();
 
     // rows by corner, driver and edge
     let mut rows: Vec<Row> = Vec::new();
@@ -793,7 +799,18 @@ mod tests {
     #[test]
     fn kit_inverter_is_checked_at_tt() {
         let driver = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
-        let found = check(&["tt".to_string()], &[driver], &flow::pool(3).unwrap()).unwrap();
+        let (found, stages) = crate::progress::capture(|| check(&["tt".to_string()], &[driver], &flow::pool(3).unwrap()));
+        let found = found.unwrap();
+        let counts: Vec<&str> = stages.iter().map(|l| l.split(" in ").next().unwrap().split(" (").next().unwrap()).collect();
+        let expected = [
+            "driver check tt: 1 driver extraction",
+            "driver check tt: 1 of 1 driver extraction",
+            "driver check tt: 3 ngspice decks",
+            "driver check tt: 1 of 3 ngspice decks",
+            "driver check tt: 2 of 3 ngspice decks",
+            "driver check tt: 3 of 3 ngspice decks",
+        ];
+        assert_eq!(counts, expected, "{stages:?}");
         assert_eq!(found.rows.len(), 2);
         for row in &found.rows {
             assert_eq!(row.measured.len(), 3);

@@ -10,6 +10,7 @@ use crate::driver_check::Chosen;
 use crate::magic::{self, PerMicron};
 use crate::moments::{self, Moments};
 use crate::network::Network;
+use crate::progress::Stage;
 use crate::refine::{self, Refined};
 use crate::ticer::{self, Reduction};
 use crate::{cache, extract, floating, ngspice, spice};
@@ -92,12 +93,15 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, p
             }
         }
     }
-    let units: Vec<PerMicron> = pool.install(|| widths.par_iter().map(|(layer, width)| magic::per_micron(layer, *width, &setup.style)).collect::<Result<_, _>>())?;
+    let stage = Stage::start(&format!("per-micron {}", setup.corner), widths.len(), "Magic run");
+    let units: Vec<PerMicron> = pool.install(|| widths.par_iter().map(|(layer, width)| magic::per_micron(layer, *width, &setup.style).inspect(|_| stage.item())).collect::<Result<_, _>>())?;
+    stage.finish();
     let unit_of = |layer: &str, width: f64| -> PerMicron { units[widths.iter().position(|(l, w)| l == layer && *w == width).unwrap()] };
 
     let threshold = table.reduction.threshold_ps * 1e-12;
     let root = run_root(setup).join("refine");
-    pool.install(|| {
+    let stage = Stage::start(&format!("prepare {}", setup.corner), cases.len(), "case");
+    let prepared = pool.install(|| {
         cases
             .par_iter()
             .map(|case| {
@@ -126,10 +130,13 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, p
                 let checks = checks::check(&refined.network, &reduction)?;
                 let load = case.load_ff * 1e-15;
                 let moments = [moments::moments(&refined.network, 0, load)?, moments::moments(&reduction.network, 0, load)?];
+                stage.item();
                 Ok(Prepared { case: case.clone(), refined, extraction, reduction, checks, moments })
             })
-            .collect()
-    })
+            .collect::<Result<Vec<_>, String>>()
+    })?;
+    stage.finish();
+    Ok(prepared)
 }
 
 /// Effective resistance of a driver for each far-end edge, from its delays
@@ -273,19 +280,21 @@ pub fn run_settled(
 
 /// Each driver's netlist as the driver check chose it at this corner, and
 /// its effective resistance through that netlist, in the order of `drivers`.
-pub fn deck_drivers<'a>(setup: &Setup, drivers: &[Driver], chosen: &'a Chosen, pool: &rayon::ThreadPool) -> Result<(Vec<&'a Path>, Vec<BTreeMap<Edge, f64>>), String> {
+pub fn deck_drivers<'a>(setup: &Setup, drivers: &[Driver], chosen: &'a Chosen, pool: &rayon::ThreadPool, stage: &Stage) -> Result<(Vec<&'a Path>, Vec<BTreeMap<Edge, f64>>), String> {
     let netlists: Vec<&Path> = drivers.iter().map(|d| chosen.netlist(&d.cell)).collect::<Result<_, _>>()?;
-    let resistances = pool.install(|| drivers.par_iter().zip(&netlists).map(|(d, n)| driver_resistance(setup, d, n)).collect::<Result<_, _>>())?;
+    let resistances = pool.install(|| drivers.par_iter().zip(&netlists).map(|(d, n)| driver_resistance(setup, d, n).inspect(|_| stage.item())).collect::<Result<_, _>>())?;
     Ok((netlists, resistances))
 }
 
 /// Every prepared case through every driver, each driver the netlist that
 /// the driver check chose at this corner.
 pub fn simulate_all(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], pool: &rayon::ThreadPool) -> Result<Timings, String> {
-    let (netlists, resistances) = deck_drivers(setup, drivers, chosen, pool)?;
     let jobs: Vec<(usize, Kind)> = (0..drivers.len()).flat_map(|d| [(d, Kind::Reference), (d, Kind::Reduced)]).collect();
+    let stage = Stage::start(&format!("simulate {}", setup.corner), drivers.len() + jobs.len(), "ngspice deck");
+    let (netlists, resistances) = deck_drivers(setup, drivers, chosen, pool, &stage)?;
     let results: Vec<Vec<(String, Edge, Timing)>> =
-        pool.install(|| jobs.par_iter().map(|&(d, kind)| simulate(setup, &drivers[d], netlists[d], &resistances[d], prepared, kind)).collect::<Result<_, _>>())?;
+        pool.install(|| jobs.par_iter().map(|&(d, kind)| simulate(setup, &drivers[d], netlists[d], &resistances[d], prepared, kind).inspect(|_| stage.item())).collect::<Result<_, _>>())?;
+    stage.finish();
     let mut timings = Timings::new();
     for (&(d, kind), rows) in jobs.iter().zip(results) {
         for (case, edge, timing) in rows {

@@ -28,6 +28,10 @@ enum Output {
 impl Stage {
     /// A stage on stderr: a bar on a terminal, plain lines otherwise.
     pub fn start(name: &str, total: usize, unit: &str) -> Stage {
+        #[cfg(test)]
+        if let Some(buffer) = CAPTURED.with(|held| held.borrow().clone()) {
+            return Stage::to_writer(name, total, unit, Box::new(buffer));
+        }
         if !std::io::stderr().is_terminal() {
             return Stage::to_writer(name, total, unit, Box::new(std::io::stderr()));
         }
@@ -136,6 +140,21 @@ impl Buffer {
     pub fn lines(&self) -> Vec<String> {
         String::from_utf8(self.0.lock().unwrap().clone()).unwrap().lines().map(|l| l.to_string()).collect()
     }
+}
+
+#[cfg(test)]
+thread_local! {
+    static CAPTURED: std::cell::RefCell<Option<Buffer>> = const { std::cell::RefCell::new(None) };
+}
+
+/// The lines of every stage that `work` starts on this thread.
+#[cfg(test)]
+pub fn capture<R>(work: impl FnOnce() -> R) -> (R, Vec<String>) {
+    let buffer = Buffer::default();
+    CAPTURED.with(|held| *held.borrow_mut() = Some(buffer.clone()));
+    let result = work();
+    CAPTURED.with(|held| *held.borrow_mut() = None);
+    (result, buffer.lines())
 }
 
 #[cfg(test)]

@@ -10,6 +10,7 @@ use crate::driver_check::{self, Chosen};
 use crate::flow::{self, Kind, Prepared, Timing, Timings, Wire};
 use crate::moments;
 use crate::network::Network;
+use crate::progress::Stage;
 use crate::spef::{self, Drive};
 use crate::{liberty, output, sta, template};
 
@@ -444,17 +445,19 @@ pub fn simulate_grounded(setup: &Setup, drivers: &[Driver], chosen: &Chosen, pre
     if networks.iter().all(|(_, list)| list.is_empty()) {
         return Ok(timings);
     }
-    let (netlists, resistances) = flow::deck_drivers(setup, drivers, chosen, pool)?;
     let jobs: Vec<(usize, usize)> = (0..drivers.len()).flat_map(|d| (0..networks.len()).filter(|&k| !networks[k].1.is_empty()).map(move |k| (d, k))).collect();
+    let stage = Stage::start(&format!("grounded {}", setup.corner), drivers.len() + jobs.len(), "ngspice deck");
+    let (netlists, resistances) = flow::deck_drivers(setup, drivers, chosen, pool, &stage)?;
     let results: Vec<Vec<(String, Edge, Timing)>> = pool.install(|| {
         jobs.par_iter()
             .map(|&(d, k)| {
                 let (kind, list) = &networks[k];
                 let wires: Vec<Wire> = list.iter().map(|(item, network, moments)| Wire { case: &item.case, network, moments }).collect();
-                flow::simulate_wires(setup, &drivers[d], netlists[d], &resistances[d], &wires, &format!("{}_grounded", kind.name()))
+                flow::simulate_wires(setup, &drivers[d], netlists[d], &resistances[d], &wires, &format!("{}_grounded", kind.name())).inspect(|_| stage.item())
             })
             .collect::<Result<_, _>>()
     })?;
+    stage.finish();
     for (&(d, k), list) in jobs.iter().zip(results) {
         for (case, edge, timing) in list {
             timings.insert((case, drivers[d].cell.clone(), edge, networks[k].0), timing);
@@ -526,6 +529,7 @@ pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[P
     times.push(format!("grounded ngspice decks {:.1} s", start.elapsed().as_secs_f64()));
 
     let mut kinds = Vec::new();
+    let stage = Stage::start(&format!("sta {}", setup.corner), 2, "OpenSTA run");
     for kind in [Kind::Reference, Kind::Reduced] {
         let start = Instant::now();
         let coupled: BTreeMap<String, bool> = prepared.iter().map(|item| (item.case.name.clone(), coupled(item.network(kind)))).collect();
@@ -533,6 +537,7 @@ pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[P
         let comment = format!("{} networks at {}, each victim once for each driver, written by oxbow-reduce sta", kind.name(), setup.corner);
         let delays = opensta_delays(&setup.corner, &thresholds, &cases, drivers, &folder.join(kind.name()), &comment)?;
         times.push(format!("OpenSTA on the {} SPEF {:.1} s", kind.name(), start.elapsed().as_secs_f64()));
+        stage.item();
         kinds.push((kind, rows(&delays, &grounded, held, kind, &coupled)?));
     }
     let loop_counts: BTreeMap<(String, Kind), usize> = prepared
@@ -540,6 +545,7 @@ pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[P
         .flat_map(|item| [Kind::Reference, Kind::Reduced].map(|kind| ((item.case.name.clone(), kind), item.network(kind).resistor_loops(0))))
         .filter(|(_, count)| *count > 0)
         .collect();
+    stage.finish();
     let left_out = leave_out(&mut kinds, chosen, &loop_counts)?;
     Ok(Comparison { corner: setup.corner.clone(), kinds, left_out })
 }

@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use crate::cases::{Case, CaseTable, Form, Role, Sweep};
+use crate::progress::Stage;
 use crate::{extract, flow, layout, output, window};
 
 /// Folder of the sweep's layouts under the case root.
@@ -97,7 +98,8 @@ pub fn run(table: &CaseTable, style: &str, jobs: usize) -> Result<Vec<(f64, f64)
     let cases = cases(sweep_of(table)?)?;
     let root = Path::new("tests/cases");
     let pool = flow::pool(jobs)?;
-    pool.install(|| {
+    let stage = Stage::start(&format!("sweep {}", crate::corner::of_style(style)), cases.len(), "Magic run");
+    let points = pool.install(|| {
         cases
             .par_iter()
             .map(|case| {
@@ -105,10 +107,13 @@ pub fn run(table: &CaseTable, style: &str, jobs: usize) -> Result<Vec<(f64, f64)
                 let ext = extract::flat_layout(&path, &case.name, style, extract::DEFAULT_HALO_UM).map_err(|e| format!("sweep point {}: {e}", case.name))?;
                 let farads = window::victim_coupling(&ext, &case.name).map_err(|e| format!("sweep point {} at {style}: {e}", case.name))?;
                 let spacing = case.spacing_um.ok_or_else(|| format!("sweep point {} has no spacing", case.name))?;
+                stage.item();
                 Ok((spacing, farads))
             })
-            .collect()
-    })
+            .collect::<Result<Vec<_>, String>>()
+    })?;
+    stage.finish();
+    Ok(points)
 }
 
 struct Point {
@@ -193,7 +198,10 @@ mod tests {
 
     #[test]
     fn sweep_real_points_fall_at_ngspice() {
-        let points = run(&table(), "ngspice()", 4).unwrap_or_else(|error| panic!("{error}"));
+        let (points, stages) = crate::progress::capture(|| run(&table(), "ngspice()", 4));
+        let points = points.unwrap_or_else(|error| panic!("{error}"));
+        assert_eq!(stages.first().map(String::as_str), Some("sweep tt: 7 Magic runs"), "{stages:?}");
+        assert!(stages.last().is_some_and(|l| l.starts_with("sweep tt: 7 of 7 Magic runs in ")), "{stages:?}");
         for line in lines(&points) {
             eprintln!("{line}");
         }
