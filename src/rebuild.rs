@@ -2,7 +2,10 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 use crate::ext::{self, ExtFile};
+use crate::ladder::MAX_NODES;
+use crate::moments::moments;
 use crate::network::{Network, NodeId};
+use crate::refine::TOLERANCE;
 use crate::res_ext::{self, ResExt};
 
 /// Largest difference between a net's netlist total and its .ext total
@@ -102,6 +105,10 @@ pub struct Rebuilt {
     pub totals: Totals,
     /// resistors of .res.ext between two rnodes of one name, left out
     pub self_loops: usize,
+    /// Manhattan span in um of each resistor of `network`, in its order
+    pub spans: Vec<f64>,
+    /// capacitance of the route by the node across, None for ground
+    pub shares: Vec<(Option<NodeId>, f64)>,
 }
 
 pub fn read(dir: &Path, cell: &str) -> Result<(ExtFile, ResExt), String> {
@@ -167,8 +174,8 @@ pub fn rebuild(
     network.nets[route].driver = ids[driver];
     network.nets[route].far_ends = far_ends.iter().map(|f| ids[f.as_str()]).collect();
 
-    // resistors and wire lengths
-    let mut length = vec![0.0; network.nodes.len()];
+    // resistors and their spans
+    let mut spans = Vec::new();
     let mut self_loops = 0;
     for resist in res.resistors.iter().filter(|r| ids.contains_key(&r.a)) {
         let (a, b) = (ids[&resist.a], ids[&resist.b]);
@@ -177,11 +184,9 @@ pub fn rebuild(
             continue;
         }
         network.resistor(a, b, resist.ohms);
-        let span = (position[a].0 - position[b].0).abs() + (position[a].1 - position[b].1).abs();
-        length[a] += span / 2.0;
-        length[b] += span / 2.0;
+        spans.push((position[a].0 - position[b].0).abs() + (position[a].1 - position[b].1).abs());
     }
-    let total_length: f64 = length.iter().sum();
+    let total_length: f64 = spans.iter().sum();
     if !(total_length > 0.0) {
         return Err(format!("{origin}.res.ext: the route from {driver} to {far} has no length between its rnodes"));
     }
@@ -200,16 +205,34 @@ pub fn rebuild(
     let totals = ext_totals(ext, &nets, &class, is_supply);
 
     let mut others: BTreeMap<String, NodeId> = BTreeMap::new();
-    for (other, farads) in shares {
-        let target = match other {
-            None => None,
-            Some(name) => Some(*others.entry(name.clone()).or_insert_with(|| {
-                let net = network.add_net(&name);
-                let node = network.add_node(net, &name);
-                network.nets[net].driver = node;
-                node
-            })),
-        };
+    let shares: Vec<(Option<NodeId>, f64)> = shares
+        .into_iter()
+        .map(|(other, farads)| {
+            let target = other.map(|name| {
+                *others.entry(name.clone()).or_insert_with(|| {
+                    let net = network.add_net(&name);
+                    let node = network.add_node(net, &name);
+                    network.nets[net].driver = node;
+                    node
+                })
+            });
+            (target, farads)
+        })
+        .collect();
+    let mut length = vec![0.0; network.nodes.len()];
+    for (resistor, &span) in network.resistors.iter().zip(&spans) {
+        length[resistor.a] += span / 2.0;
+        length[resistor.b] += span / 2.0;
+    }
+    spread(&mut network, &length, &shares);
+    network.check_connected().map_err(|error| format!("{origin}.res.ext: {error}"))?;
+    Ok(Rebuilt { network, totals, self_loops, spans, shares })
+}
+
+/// Each share of capacitance over the nodes by the wire length each stands for.
+fn spread(network: &mut Network, length: &[f64], shares: &[(Option<NodeId>, f64)]) {
+    let total_length: f64 = length.iter().sum();
+    for &(target, farads) in shares {
         for (n, &wire) in length.iter().enumerate() {
             if wire > 0.0 {
                 let share = farads * wire / total_length;
@@ -220,8 +243,155 @@ pub fn rebuild(
             }
         }
     }
-    network.check_connected().map_err(|error| format!("{origin}.res.ext: {error}"))?;
-    Ok(Rebuilt { network, totals, self_loops })
+}
+
+/// One level of the route's refinement; `segment` is infinite for the route
+/// as extresist left it.
+#[derive(Clone, Debug)]
+pub struct Level {
+    pub segment: f64,
+    pub sections: usize,
+    pub nodes: usize,
+    /// at each far end, without a far-end load
+    pub d2m: Vec<f64>,
+}
+
+pub struct Refinement {
+    pub network: Network,
+    pub unrefined: Level,
+    /// the last one settled
+    pub levels: Vec<Level>,
+}
+
+impl Refinement {
+    pub fn settled(&self) -> &Level {
+        &self.levels[self.levels.len() - 1]
+    }
+
+    /// One line for the log: the settled level against the route as rebuilt.
+    pub fn summary(&self) -> String {
+        let settled = self.settled();
+        let segments: Vec<String> = self.levels.iter().map(|l| format!("{:.4}", l.segment)).collect();
+        let moves: Vec<String> = self.levels.windows(2).map(|pair| format!("{:.4}%", 100.0 * moved(&pair[0].d2m, &pair[1].d2m))).collect();
+        let ends: Vec<String> = self.network.nets[0]
+            .far_ends
+            .iter()
+            .zip(settled.d2m.iter().zip(&self.unrefined.d2m))
+            .map(|(&far, (refined, unrefined))| format!("{} {:.4} ps refined and {:.4} ps unrefined", self.network.nodes[far].name, refined * 1e12, unrefined * 1e12))
+            .collect();
+        format!(
+            "reference of route {} refined at {:.4} um segments to {} sections and {} nodes, unrefined {} sections and {} nodes; segments of {} um, each halving moving the far-end D2M {}; D2M without a far-end load at {}",
+            self.network.nets[0].name,
+            settled.segment,
+            settled.sections,
+            settled.nodes,
+            self.unrefined.sections,
+            self.unrefined.nodes,
+            segments.join(", "),
+            moves.join(", "),
+            ends.join(", ")
+        )
+    }
+}
+
+/// Sections of each resistor at a segment length: a resistor no longer than
+/// a segment stays whole.
+pub fn section_counts(spans: &[f64], segment: f64) -> Vec<usize> {
+    // a span of exactly k segments must not round up to k + 1
+    spans.iter().map(|&span| ((span / segment) * (1.0 - 1e-9)).ceil().max(1.0) as usize).collect()
+}
+
+/// The route with each resistor cut into its count of equal sections and the
+/// capacitance spread again by length. New nodes are named `stem` and a
+/// number.
+pub fn sectioned(rebuilt: &Rebuilt, counts: &[usize], stem: &str) -> Network {
+    let mut network = rebuilt.network.clone();
+    network.resistors.clear();
+    network.capacitors.clear();
+    let mut length = vec![0.0; network.nodes.len()];
+    let mut created = 0;
+    for ((resistor, &span), &count) in rebuilt.network.resistors.iter().zip(&rebuilt.spans).zip(counts) {
+        let piece = span / count as f64;
+        let mut from = resistor.a;
+        for k in 1..=count {
+            let to = if k == count {
+                resistor.b
+            } else {
+                created += 1;
+                length.push(0.0);
+                network.add_node(network.nodes[resistor.a].net, &format!("{stem}{created}"))
+            };
+            network.resistor(from, to, resistor.ohms / count as f64);
+            length[from] += piece / 2.0;
+            length[to] += piece / 2.0;
+            from = to;
+        }
+    }
+    spread(&mut network, &length, &rebuilt.shares);
+    network
+}
+
+/// A stem for new node names that no taken name and no node of the network
+/// begins with (case aside), so that no stem and number can clash.
+pub fn stem(network: &Network, taken: &[&str]) -> String {
+    let name = &network.nets[0].name;
+    let base = name.rsplit('/').next().unwrap_or(name);
+    let names: Vec<String> = taken.iter().copied().chain(network.nodes.iter().map(|n| n.name.as_str())).map(str::to_ascii_lowercase).collect();
+    let mut stem = format!("{base}.s");
+    while names.iter().any(|n| n.starts_with(&stem.to_ascii_lowercase())) {
+        stem.push('s');
+    }
+    stem
+}
+
+/// Largest relative move of D2M over the far ends.
+pub fn moved(before: &[f64], after: &[f64]) -> f64 {
+    before.iter().zip(after).map(|(b, a)| ((a - b) / b).abs()).fold(0.0, |worst: f64, m| if m > worst || m.is_nan() { m } else { worst })
+}
+
+fn measure(network: &Network, segment: f64, sections: usize, nodes: usize) -> Result<Level, String> {
+    let d2m = moments(network, 0, 0.0)?.transfers.iter().map(|t| t.d2m()).collect();
+    Ok(Level { segment, sections, nodes, d2m })
+}
+
+/// The route refined by one segment length from an eighth of its wire,
+/// halved until the far end's D2M moves by less than the tolerance. A
+/// halving that cuts no resistor further is not a level.
+pub fn refine(rebuilt: &Rebuilt, taken: &[&str]) -> Result<Refinement, String> {
+    let name = &rebuilt.network.nets[0].name;
+    let total: f64 = rebuilt.spans.iter().sum();
+    if !(total > 0.0 && total.is_finite()) {
+        return Err(format!("route {name}: no wire length to refine ({total} um)"));
+    }
+    let stem = stem(&rebuilt.network, taken);
+    let route_nodes = rebuilt.network.net_nodes(0).len();
+    let unrefined = measure(&rebuilt.network, f64::INFINITY, rebuilt.spans.len(), route_nodes)?;
+
+    let mut levels: Vec<Level> = Vec::new();
+    let mut segment = total / 8.0;
+    loop {
+        let counts = section_counts(&rebuilt.spans, segment);
+        let sections: usize = counts.iter().sum();
+        if levels.last().is_some_and(|l| l.sections == sections) {
+            segment /= 2.0;
+            continue;
+        }
+        let nodes = route_nodes + sections - counts.len();
+        if nodes > MAX_NODES {
+            let last = match levels.len() {
+                0 | 1 => String::new(),
+                n => format!(", and the last halving moved the far-end D2M {:.4}%", 100.0 * moved(&levels[n - 2].d2m, &levels[n - 1].d2m)),
+            };
+            return Err(format!("route {name}: {nodes} nodes at {segment} um segments, more than {MAX_NODES}, before the far-end D2M settled{last}"));
+        }
+        let network = sectioned(rebuilt, &counts, &stem);
+        levels.push(measure(&network, segment, sections, nodes)?);
+        let n = levels.len();
+        if n >= 2 && moved(&levels[n - 2].d2m, &levels[n - 1].d2m) < TOLERANCE {
+            return Ok(Refinement { network, unrefined, levels });
+        }
+        segment /= 2.0;
+    }
 }
 
 #[cfg(test)]
@@ -280,4 +450,129 @@ mod tests {
         assert!(error.contains("not joined to NB"), "{error}");
     }
 
+    // a straight met2 route of 800 um (160000 units of 0.005 um) beside a
+    // neighbour, with `stubs` bare resistors hung at the driver
+    fn straight(stubs: usize, short_um: f64) -> Rebuilt {
+        let ext = ext::parse("scale 1000 1 500000\nnode \"OUT\" 0 50000 0 0 m2\nnode \"NB\" 0 1000 0 40 m2\ncap \"NB\" \"OUT\" 30000\n", "straight.ext").unwrap();
+        let mut text = String::from("scale 1000 1 500000\nrnode \"drv\" 0 0 0 0 0\nrnode \"OUT\" 0 0 160000 0 0\n");
+        let short = short_um / 0.005;
+        text += &format!("rnode \"mid\" 0 0 {short} 0 0\nresist \"drv\" \"mid\" 1.5\nresist \"mid\" \"OUT\" 460\n");
+        for k in 0..stubs {
+            text += &format!("rnode \"stub{k}\" 0 0 0 0 0\nresist \"drv\" \"stub{k}\" 1\n");
+        }
+        let res = res_ext::parse(&text, "straight.res.ext").unwrap();
+        let mut rebuilt = rebuild(&ext, &res, "straight", "drv", &["OUT".to_string()], &supply, &attach).unwrap();
+        rebuilt.network.nets[0].name = "straight".into();
+        rebuilt
+    }
+
+    fn far_ohms(network: &Network) -> f64 {
+        network.dc_resistance(network.nets[0].driver, network.nets[0].far_ends[0]).unwrap()
+    }
+
+    #[test]
+    fn short_resistor_stays_whole() {
+        assert_eq!(section_counts(&[0.0, 50.0, 100.0, 100.5, 250.0], 100.0), vec![1, 1, 1, 2, 3]);
+        assert_eq!(section_counts(&[0.0, 250.0], f64::INFINITY), vec![1, 1]);
+        // 800 / 8 is 100 um, and a span of exactly eight segments is not cut nine ways
+        assert_eq!(section_counts(&[0.7, 799.3], 800.0 / 8.0), vec![1, 8]);
+
+        let rebuilt = straight(0, 2.0);
+        let refinement = refine(&rebuilt, &[]).unwrap();
+        let network = &refinement.network;
+        let (drv, mid) = (network.node_id("drv").unwrap(), network.node_id("mid").unwrap());
+        let touching: Vec<_> = network.resistors.iter().filter(|r| [r.a, r.b].contains(&drv) || [r.a, r.b].contains(&mid)).collect();
+        assert_eq!(touching.len(), 2, "{touching:?}");
+        assert!(touching.iter().any(|r| [r.a, r.b] == [drv, mid] && r.ohms == 1.5), "{touching:?}");
+        assert!(refinement.levels.len() >= 2);
+        assert_eq!(refinement.levels.last().unwrap().sections, network.resistors.len());
+    }
+
+    #[test]
+    fn halving_stops_at_the_first_move_below_a_tenth_of_a_percent() {
+        assert!(!(moved(&[100.0], &[100.101]) < crate::refine::TOLERANCE));
+        assert!(moved(&[100.0], &[100.099]) < crate::refine::TOLERANCE);
+        assert!(!(moved(&[100.0], &[99.899]) < crate::refine::TOLERANCE));
+        // the worst far end decides, in either order
+        assert!((moved(&[1.0, 2.0], &[1.01, 2.0]) - 0.01).abs() < 1e-12);
+        assert!((moved(&[2.0, 1.0], &[2.0, 1.01]) - 0.01).abs() < 1e-12);
+        assert!(moved(&[0.0], &[1.0]).is_nan() || moved(&[0.0], &[1.0]) > 1.0);
+
+        // a bare straight line: 8 to 16 sections moves D2M 0.115%, just past
+        // the tolerance, and 16 to 32 sections 0.029%
+        let rebuilt = straight(0, 0.0);
+        let refinement = refine(&rebuilt, &[]).unwrap();
+        let sections: Vec<usize> = refinement.levels.iter().map(|l| l.sections).collect();
+        assert_eq!(sections, [9, 17, 33], "{:?}", refinement.levels);
+        let levels = &refinement.levels;
+        let first = moved(&levels[0].d2m, &levels[1].d2m);
+        let second = moved(&levels[1].d2m, &levels[2].d2m);
+        assert!(first > 1.1e-3 && first < 1.2e-3, "{first}");
+        assert!(second < 0.3e-3, "{second}");
+        assert!((levels[2].segment - 25.0).abs() < 1e-9, "{}", levels[2].segment);
+        let unrefined = moved(&refinement.unrefined.d2m, &levels[2].d2m);
+        assert!(unrefined > 0.05, "{unrefined}");
+    }
+
+    #[test]
+    fn node_limit_just_past_fails() {
+        // 33 route nodes at 32 sections and the stubs
+        let refinement = refine(&straight(367 - 1, 0.0), &[]).unwrap();
+        assert_eq!(refinement.levels.last().unwrap().nodes, 400);
+        assert_eq!(refinement.network.net_nodes(0).len(), 400);
+        let error = refine(&straight(368 - 1, 0.0), &[]).err().unwrap();
+        assert!(error.contains("route straight") && error.contains("401 nodes") && error.contains("25 um"), "{error}");
+    }
+
+    #[test]
+    fn refined_route_keeps_capacitance_and_resistance() {
+        let (ext, res) = files();
+        let rebuilt = rebuild(&ext, &res, "route_top", "xdrv0/X", &["OUT".to_string()], &supply, &attach).unwrap();
+        for rebuilt in [rebuilt, straight(0, 2.0)] {
+            let refinement = refine(&rebuilt, &[]).unwrap();
+            let (before, after) = (&rebuilt.network, &refinement.network);
+            assert!(after.nodes.len() > before.nodes.len() + 8);
+            let within = |a: f64, b: f64| ((a - b) / b).abs() < 1e-6;
+            assert!(within(after.total_capacitance(0), before.total_capacitance(0)));
+            assert!(within(far_ohms(after), far_ohms(before)), "{} {}", far_ohms(after), far_ohms(before));
+            // by the node across, neighbour and supply nodes keeping their ids
+            let across = |n: &Network| {
+                let mut sums: BTreeMap<Option<NodeId>, f64> = BTreeMap::new();
+                for c in &n.capacitors {
+                    *sums.entry(c.b).or_insert(0.0) += c.farads;
+                }
+                sums
+            };
+            let (sums_before, sums_after) = (across(before), across(after));
+            assert_eq!(sums_before.keys().collect::<Vec<_>>(), sums_after.keys().collect::<Vec<_>>());
+            assert!(sums_before.len() >= 2);
+            for (target, farads) in &sums_before {
+                assert!(within(sums_after[target], *farads), "{target:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn new_nodes_clash_with_no_name() {
+        let rebuilt = straight(0, 2.0);
+        assert_eq!(stem(&rebuilt.network, &[]), "straight.s");
+        assert_eq!(stem(&rebuilt.network, &["Straight.S12"]), "straight.ss");
+        assert_eq!(stem(&rebuilt.network, &["straight.s", "STRAIGHT.SS"]), "straight.sss");
+        let refinement = refine(&rebuilt, &["straight.s3", "x"]).unwrap();
+        let mut keys: Vec<String> = refinement.network.nodes.iter().map(|n| n.name.to_ascii_lowercase()).collect();
+        assert!(keys.contains(&"straight.ss1".to_string()), "{keys:?}");
+        let count = keys.len();
+        keys.sort();
+        keys.dedup();
+        assert_eq!(keys.len(), count);
+    }
+
+    #[test]
+    fn route_without_length_fails() {
+        let mut rebuilt = straight(0, 2.0);
+        rebuilt.spans.iter_mut().for_each(|s| *s = 0.0);
+        assert!(refine(&rebuilt, &[]).err().unwrap().contains("no wire length"));
+        rebuilt.spans[0] = f64::NAN;
+        assert!(refine(&rebuilt, &[]).is_err());
+    }
 }

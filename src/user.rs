@@ -33,6 +33,7 @@ pub struct Checked {
     pub reference: simcheck::Results,
     pub reduced: simcheck::Results,
     pub written: Option<simcheck::Results>,
+    pub unrefined: Option<simcheck::Results>,
     pub pass: bool,
 }
 
@@ -70,6 +71,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     let route = netlist::route(&netlist, &top, &terminals, request.ext_dir.is_some())?;
     let mut hazards = route.hazards.clone();
     let mut renamed: BTreeMap<usize, String> = BTreeMap::new();
+    let mut unrefined = None;
 
     let network = match &request.ext_dir {
         None => route.network.clone(),
@@ -152,7 +154,11 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
                 coupling * 1e15,
                 rebuilt.self_loops
             );
-            rebuilt.network
+            let taken: Vec<&str> = spelling.keys().map(String::as_str).collect();
+            let refinement = rebuild::refine(&rebuilt, &taken)?;
+            eprintln!("{}: {}", netlist.origin, refinement.summary());
+            unrefined = Some(rebuilt.network);
+            refinement.network
         }
     };
     let network = &network;
@@ -216,7 +222,14 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     if request.ext_dir.is_some() {
         files.push((request.netlist.clone(), "as_written"));
     }
+    if let Some(unrefined) = &unrefined {
+        let path = root.join("unrefined.spice");
+        let header = [format!("route of {} as rebuilt before refinement, written by oxbow-reduce reduce --check", request.netlist.display())];
+        output::write_streamed(&path, |out| netlist::write(&netlist, &top, &route, unrefined, &renamed, &header, out))?;
+        files.push((path, "unrefined"));
+    }
     let mut runs: Vec<(simcheck::Results, Vec<String>)> = files.par_iter().map(|(path, name)| simcheck::simulate(path, &bench, &root.join(name))).collect::<Result<_, _>>()?;
+    let unrefined = if unrefined.is_some() { runs.pop().map(|run| run.0) } else { None };
     let written = if runs.len() == 3 { runs.pop().map(|run| run.0) } else { None };
     let (reduced, more) = runs.pop().ok_or("no reduced run")?;
     let (reference, mut notes) = runs.pop().ok_or("no unreduced run")?;
@@ -228,8 +241,36 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     for line in &lines {
         println!("check {}: {line}", stimulus.corner);
     }
+    if let Some(unrefined) = &unrefined {
+        for line in refinement_lines(&reference, unrefined)? {
+            println!("check {}: {line}", stimulus.corner);
+        }
+    }
     println!("check {}: {}", stimulus.corner, if pass { "every delay within its bound" } else { "a delay is past its bound" });
-    Ok((true, Some(Checked { unreduced, reference, reduced, written, pass })))
+    Ok((true, Some(Checked { unreduced, reference, reduced, written, unrefined, pass })))
+}
+
+/// The refined reference's delays beside those of the route as rebuilt, not
+/// gated.
+fn refinement_lines(refined: &simcheck::Results, unrefined: &simcheck::Results) -> Result<Vec<String>, String> {
+    let mut lines = Vec::new();
+    for (key, after) in refined {
+        let (form, far, edge) = key;
+        let before = unrefined.get(key).ok_or_else(|| format!("the unrefined reference has no {} {far} {} delay", form.name(), edge.name()))?;
+        lines.push(format!(
+            "{} {far} {}: delay {:.3} ps refined reference, {:.3} ps unrefined, {:+.3} ps ({:+.2}%) from refinement (not gated)",
+            form.name(),
+            edge.name(),
+            after.delay * 1e12,
+            before.delay * 1e12,
+            (after.delay - before.delay) * 1e12,
+            100.0 * (after.delay - before.delay) / before.delay
+        ));
+    }
+    if refined.is_empty() {
+        return Err("no delay was measured on the refined reference".into());
+    }
+    Ok(lines)
 }
 
 /// Resistors and capacitors that touch the route.
