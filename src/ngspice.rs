@@ -95,6 +95,20 @@ pub fn parse_output(stdout: &str, stderr: &str, origin: &str) -> Result<BTreeMap
     Ok(values)
 }
 
+/// The first error line of a failed run with the line of the deck that it
+/// names; the kit's start-up notes come after it on stdout, so the last line
+/// says nothing of the failure.
+fn failure(stdout: &str, stderr: &str) -> String {
+    let lines: Vec<&str> = stderr.lines().chain(stdout.lines()).map(str::trim).filter(|l| !l.is_empty()).collect();
+    match lines.iter().position(|l| l.to_ascii_lowercase().contains("error")) {
+        Some(first) => match lines.get(first + 1).filter(|next| next.starts_with("in line no.")) {
+            Some(next) => format!("{} ({next})", lines[first]),
+            None => lines[first].to_string(),
+        },
+        None => lines.last().copied().unwrap_or("no output").to_string(),
+    }
+}
+
 /// Run one deck in its own folder with one thread; every name in `expected`
 /// must come back with a finite value.
 pub fn run(deck: &str, folder: &Path, expected: &[String]) -> Result<BTreeMap<String, f64>, String> {
@@ -114,8 +128,7 @@ pub fn run(deck: &str, folder: &Path, expected: &[String]) -> Result<BTreeMap<St
     std::fs::write(folder.join("ngspice.log"), format!("{stdout}\n{stderr}")).ok();
     let origin = deck_path.display().to_string();
     if !output.status.success() {
-        let last = stderr.lines().chain(stdout.lines()).filter(|l| !l.trim().is_empty()).last().unwrap_or("");
-        return Err(format!("{origin}: ngspice exited with {}: {last}", output.status));
+        return Err(format!("{origin}: ngspice exited with {}: {}", output.status, failure(&stdout, &stderr)));
     }
     let values = parse_output(&stdout, &stderr, &origin)?;
     for name in expected {
@@ -146,6 +159,19 @@ mod tests {
             assert!(version().unwrap().contains(kit.trim_end()));
         }
         std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn failed_run_names_its_first_error() {
+        let folder = std::env::temp_dir().join(format!("oxbow-ngspice-failure-{}", std::process::id()));
+        let deck = "* failure\nx1 a 0 nokit_cell\nv1 a 0 1\n.control\nop\n.endc\n.end\n";
+        let error = run(deck, &folder, &[]).unwrap_err();
+        assert!(error.contains("ngspice exited with") && error.contains("unknown subckt: x1 a 0 nokit_cell (in line no. 2"), "{error}");
+        std::fs::remove_dir_all(&folder).ok();
+
+        assert_eq!(failure("Note: one\nNote: two\n", ""), "Note: two");
+        assert_eq!(failure("Error: first\nError: second\n", ""), "Error: first");
+        assert_eq!(failure("", ""), "no output");
     }
 
     /// ngspice 45 runs two threads unless the start-up file says otherwise.
