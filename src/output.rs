@@ -9,27 +9,94 @@ pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
 /// Stream through `fill` to a temporary name beside the target and rename it
 /// into place; on any error the temporary file is removed.
 pub fn write_streamed(path: &Path, fill: impl FnOnce(&mut dyn Write) -> std::io::Result<()>) -> Result<(), String> {
-    if let Some(parent) = path.parent() {
-        if !parent.as_os_str().is_empty() {
-            std::fs::create_dir_all(parent).map_err(|e| format!("{}: {e}", parent.display()))?;
+    Staged::write(path, fill)?.place()
+}
+
+/// A file written under a temporary name beside its target, so that `place`
+/// is one rename in one folder. Dropped before it is placed, it is removed
+/// and the target is left as it was.
+pub struct Staged {
+    target: PathBuf,
+    temporary: PathBuf,
+    placed: bool,
+}
+
+impl Staged {
+    pub fn write(path: &Path, fill: impl FnOnce(&mut dyn Write) -> std::io::Result<()>) -> Result<Staged, String> {
+        if let Some(parent) = path.parent() {
+            if !parent.as_os_str().is_empty() {
+                std::fs::create_dir_all(parent).map_err(|e| format!("{}: {e}", parent.display()))?;
+            }
+        }
+        let name = path.file_name().ok_or_else(|| format!("{}: no file name", path.display()))?.to_string_lossy();
+        // one name a writer, so that two threads writing the same file do not share one
+        static WRITERS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let writer = WRITERS.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+        let staged = Staged { target: path.to_path_buf(), temporary: path.with_file_name(format!(".{name}.{}.{writer}.tmp", std::process::id())), placed: false };
+        std::fs::File::create(&staged.temporary)
+            .and_then(|file| {
+                let mut out = BufWriter::new(file);
+                fill(&mut out)?;
+                out.into_inner().map_err(|e| e.into_error())?;
+                Ok(())
+            })
+            .map_err(|e| format!("{}: {e}", staged.temporary.display()))?;
+        Ok(staged)
+    }
+
+    /// The temporary file, complete, for a reader before it is placed.
+    pub fn path(&self) -> &Path {
+        &self.temporary
+    }
+
+    pub fn place(mut self) -> Result<(), String> {
+        std::fs::rename(&self.temporary, &self.target).map_err(|e| format!("{}: {e}", self.target.display()))?;
+        self.placed = true;
+        Ok(())
+    }
+}
+
+impl Drop for Staged {
+    fn drop(&mut self) {
+        if !self.placed {
+            std::fs::remove_file(&self.temporary).ok();
         }
     }
-    let name = path.file_name().ok_or_else(|| format!("{}: no file name", path.display()))?.to_string_lossy();
-    // one name a writer, so that two threads writing the same file do not share one
-    static WRITERS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
-    let writer = WRITERS.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
-    let temporary = path.with_file_name(format!(".{name}.{}.{writer}.tmp", std::process::id()));
-    let written = std::fs::File::create(&temporary).and_then(|file| {
-        let mut out = BufWriter::new(file);
-        fill(&mut out)?;
-        out.into_inner().map_err(|e| e.into_error())?;
-        Ok(())
-    });
-    let renamed = written.map_err(|e| format!("{}: {e}", temporary.display())).and_then(|()| std::fs::rename(&temporary, path).map_err(|e| format!("{}: {e}", path.display())));
-    if renamed.is_err() {
-        std::fs::remove_file(&temporary).ok();
+}
+
+/// A run folder that is removed when dropped after `pass`, and otherwise kept
+/// with its path printed on stderr once.
+pub struct RunFolder {
+    path: PathBuf,
+    passed: bool,
+}
+
+impl RunFolder {
+    pub fn new(path: PathBuf) -> RunFolder {
+        RunFolder { path, passed: false }
     }
-    renamed
+
+    pub fn pass(&mut self) {
+        self.passed = true;
+    }
+}
+
+impl std::ops::Deref for RunFolder {
+    type Target = Path;
+
+    fn deref(&self) -> &Path {
+        &self.path
+    }
+}
+
+impl Drop for RunFolder {
+    fn drop(&mut self) {
+        if !self.passed {
+            eprintln!("kept the run folder {}", self.path.display());
+        } else if let Err(error) = std::fs::remove_dir_all(&self.path) {
+            eprintln!("{}: not removed: {error}", self.path.display());
+        }
+    }
 }
 
 /// The canonical path, or for a path not there yet its folder's canonical
@@ -73,6 +140,46 @@ mod tests {
         let names: Vec<_> = std::fs::read_dir(&folder).unwrap().map(|e| e.unwrap().file_name()).collect();
         assert_eq!(names, ["out.spice"]);
         std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn staged_file_replaces_the_target_only_when_placed() {
+        let folder = std::env::temp_dir().join(format!("oxbow-output-staged-{}", std::process::id()));
+        let path = folder.join("out.spice");
+        write_atomic(&path, "R1 a b 1\n").unwrap();
+        let names = || -> Vec<_> { std::fs::read_dir(&folder).unwrap().map(|e| e.unwrap().file_name()).collect() };
+
+        // dropped before it is placed
+        let staged = Staged::write(&path, |out| out.write_all(b"R1 a b 2\n")).unwrap();
+        assert_eq!(staged.path().parent(), path.parent());
+        assert_eq!(std::fs::read_to_string(staged.path()).unwrap(), "R1 a b 2\n");
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "R1 a b 1\n");
+        drop(staged);
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "R1 a b 1\n");
+        assert_eq!(names(), ["out.spice"]);
+
+        // placed
+        Staged::write(&path, |out| out.write_all(b"R1 a b 3\n")).unwrap().place().unwrap();
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "R1 a b 3\n");
+        assert_eq!(names(), ["out.spice"]);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn run_folder_is_removed_after_a_pass_and_kept_otherwise() {
+        let folders: Vec<PathBuf> = ["passed", "failed"].iter().map(|name| std::env::temp_dir().join(format!("oxbow-output-run-{name}-{}", std::process::id()))).collect();
+        for folder in &folders {
+            std::fs::create_dir_all(folder.join("flat")).unwrap();
+            std::fs::write(folder.join("flat/deck.sp"), "* deck\n").unwrap();
+        }
+        let mut passed = RunFolder::new(folders[0].clone());
+        passed.pass();
+        assert!(passed.join("flat/deck.sp").is_file());
+        drop(passed);
+        drop(RunFolder::new(folders[1].clone()));
+        assert!(!folders[0].exists());
+        assert!(folders[1].join("flat/deck.sp").is_file());
+        std::fs::remove_dir_all(&folders[1]).ok();
     }
 
     /// Threads of one process that write the same file at once each use

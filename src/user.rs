@@ -35,6 +35,7 @@ pub struct Checked {
     pub written: Option<simcheck::Results>,
     pub unrefined: Option<simcheck::Results>,
     pub pass: bool,
+    pub folder: output::RunFolder,
 }
 
 /// One user netlist in, the same netlist with its route reduced out; false
@@ -202,13 +203,17 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     }
     hazards.iter_mut().for_each(|h| *h = format!("hazard: {h}"));
     header.extend(hazards);
-    output::write_streamed(&request.output, |out| netlist::write(&netlist, &top, &route, &reduction.network, &renamed, &header, out))?;
+    let write_reduced = |out: &mut dyn std::io::Write| netlist::write(&netlist, &top, &route, &reduction.network, &renamed, &header, out);
     let Some(stimulus) = &request.check else {
+        output::write_streamed(&request.output, write_reduced)?;
         return Ok((true, None));
     };
 
+    // simulated where it is staged, and placed only after every delay passes
+    let staged = output::Staged::write(&request.output, write_reduced)?;
+    let mut root = output::RunFolder::new(simcheck::root("check")?);
+
     // unreduced netlist, with the route as the reduction saw it
-    let root = simcheck::root("check")?;
     let unreduced = root.join("unreduced.spice");
     let header = [format!("unreduced route of {}, written by oxbow-reduce reduce --check", request.netlist.display())];
     output::write_streamed(&unreduced, |out| netlist::write(&netlist, &top, &route, network, &renamed, &header, out))?;
@@ -222,7 +227,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
         stimulus,
         window: 10.0 * (elmore + decks::ramp_time(stimulus.slew_ps * 1e-12)),
     };
-    let mut files = vec![(unreduced.clone(), "unreduced"), (request.output.clone(), "reduced")];
+    let mut files = vec![(unreduced.clone(), "unreduced"), (staged.path().to_path_buf(), "reduced")];
     if request.ext_dir.is_some() {
         files.push((request.netlist.clone(), "as_written"));
     }
@@ -251,7 +256,11 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
         }
     }
     println!("check {}: {}", stimulus.corner, if pass { "every delay within its bound" } else { "a delay is past its bound" });
-    Ok((true, Some(Checked { unreduced, reference, reduced, written, unrefined, pass })))
+    if pass {
+        staged.place()?;
+        root.pass();
+    }
+    Ok((true, Some(Checked { unreduced, reference, reduced, written, unrefined, pass, folder: root })))
 }
 
 /// The refined reference's delays beside those of the route as rebuilt, not
@@ -609,6 +618,9 @@ mod tests {
                 eprintln!("{name} {}: unreduced {flat:e} s flat, {instance:e} s as an instance, reduced {reduced:e} s, second deck {second:e} s", edge.name());
                 assert!((second - flat).abs() <= 0.005 * flat, "{name} {}: {second:e} against {flat:e}", edge.name());
             }
+            let folder = checked.folder.to_path_buf();
+            drop(checked);
+            assert!(!folder.exists(), "{name}: {} left after a passing check", folder.display());
             std::fs::remove_file(&checked_request.output).ok();
         }
     }

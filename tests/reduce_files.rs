@@ -31,3 +31,107 @@ fn output_that_is_the_case_table_is_refused() {
     assert_eq!(std::fs::read_to_string(&table).unwrap(), before);
     std::fs::remove_dir_all(&folder).ok();
 }
+
+const EXTRESIST: &str = "tests/cases/ext2spice/extresist";
+const EARLIER: &str = "* an earlier output\n";
+
+fn entries(folder: &Path) -> Vec<String> {
+    let mut names: Vec<String> = std::fs::read_dir(folder).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    names.sort();
+    names
+}
+
+/// `reduce --check` in a child process of its own TMPDIR, with the output
+/// in the scratch folder's out/.
+fn check(folder: &Path, netlist: &Path, args: &[&str]) -> (bool, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_oxbow-reduce"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .env("TMPDIR", folder.join("tmp"))
+        .arg("reduce")
+        .arg(netlist)
+        .args(args)
+        .args(["--far-end", "OUT", "--check", "tt", "--input-slew-ps", "50", "-o"])
+        .arg(folder.join("out/route.spice"))
+        .output()
+        .unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+/// A buf_8 from the extracted case driving 20 sections of 1 kohm and 50 fF,
+/// so that a reduction to one section is past the delay bound.
+fn ladder(folder: &Path, model: &str) -> PathBuf {
+    let cells = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(CELLS)).unwrap();
+    let cell_end = cells.find("\n.ends\n").unwrap() + "\n.ends\n".len();
+    let mut text = cells[..cell_end].replacen("sky130_fd_pr__nfet_01v8", model, 1);
+    text += ".subckt route_rc OUT IN VPWR VGND\nXdrv0 IN VGND VGND VPWR VPWR n0 inner sky130_fd_sc_hd__buf_8\n";
+    for section in 1..=20 {
+        let far = if section == 20 { "OUT".to_string() } else { format!("n{section}") };
+        text += &format!("R{section} n{} {far} 1k\nC{section} {far} VGND 50f\n", section - 1);
+    }
+    text += ".ends\n";
+    let path = folder.join("ladder.spice");
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+/// The one run folder left under TMPDIR, and that stderr names it once,
+/// beside any error that names a file in it.
+fn kept_folder(folder: &Path, stderr: &str) -> PathBuf {
+    let left = entries(&folder.join("tmp"));
+    assert_eq!(left.len(), 1, "{left:?}\n{stderr}");
+    let kept = folder.join("tmp").join(&left[0]);
+    let named = kept.display().to_string();
+    let mentions = stderr.match_indices(&named).filter(|(at, _)| !stderr[at + named.len()..].starts_with('/')).count();
+    assert_eq!(mentions, 1, "{stderr}");
+    assert!(kept.join("unreduced.spice").is_file() && kept.join("reduced").is_dir(), "{}", kept.display());
+    kept
+}
+
+#[test]
+fn passing_check_places_the_output_and_removes_its_run_folder() {
+    let folder = scratch("check-pass");
+    std::fs::write(folder.join("out/route.spice"), EARLIER).unwrap();
+    let (success, stdout, stderr) = check(&folder, Path::new(CELLS), &["--driver-pin", "Xxdrv0:X", "--ext-dir", EXTRESIST, "--threshold-ps", "4", "--input-pin", "Xxdrv0:A", "--load-ff", "10"]);
+    assert!(success && stdout.contains("every delay within its bound"), "{stdout}\n{stderr}");
+    assert!(std::fs::read_to_string(folder.join("out/route.spice")).unwrap().starts_with("* route OUT: "));
+    assert_eq!(entries(&folder.join("out")), ["route.spice"]);
+    assert_eq!(entries(&folder.join("tmp")), Vec::<String>::new(), "{stderr}");
+    assert!(!stderr.contains(&folder.join("tmp").display().to_string()), "{stderr}");
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn check_past_its_bound_keeps_the_earlier_output_and_the_run_folder() {
+    let folder = scratch("check-miss");
+    std::fs::write(folder.join("out/route.spice"), EARLIER).unwrap();
+    let netlist = ladder(&folder, "sky130_fd_pr__nfet_01v8");
+    let (success, stdout, stderr) = check(&folder, &netlist, &["--driver-pin", "Xdrv0:X", "--threshold-ps", "100000", "--input-pin", "Xdrv0:A", "--load-ff", "0"]);
+    assert!(!success && stdout.contains("(FAIL)") && stdout.contains("a delay is past its bound"), "{stdout}\n{stderr}");
+    assert_eq!(std::fs::read_to_string(folder.join("out/route.spice")).unwrap(), EARLIER);
+    assert_eq!(entries(&folder.join("out")), ["route.spice"]);
+    kept_folder(&folder, &stderr);
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn check_that_cannot_run_keeps_the_earlier_output_and_the_run_folder() {
+    let folder = scratch("check-error");
+    let netlist = ladder(&folder, "nokit_fd_pr__nfet_01v8");
+    let args = ["--driver-pin", "Xdrv0:X", "--threshold-ps", "4", "--input-pin", "Xdrv0:A", "--load-ff", "0"];
+
+    // no earlier output
+    let (success, _, stderr) = check(&folder, &netlist, &args);
+    assert!(!success && stderr.contains("ngspice exited"), "{stderr}");
+    assert_eq!(entries(&folder.join("out")), Vec::<String>::new());
+    let kept = kept_folder(&folder, &stderr);
+    std::fs::remove_dir_all(&kept).unwrap();
+
+    // an earlier output
+    std::fs::write(folder.join("out/route.spice"), EARLIER).unwrap();
+    let (success, _, stderr) = check(&folder, &netlist, &args);
+    assert!(!success && stderr.contains("ngspice exited"), "{stderr}");
+    assert_eq!(std::fs::read_to_string(folder.join("out/route.spice")).unwrap(), EARLIER);
+    assert_eq!(entries(&folder.join("out")), ["route.spice"]);
+    kept_folder(&folder, &stderr);
+    std::fs::remove_dir_all(&folder).ok();
+}
