@@ -242,7 +242,9 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     let written = if runs.len() == 3 { runs.pop().map(|run| run.0) } else { None };
     let (reduced, more) = runs.pop().ok_or("no reduced run")?;
     let (reference, mut notes) = runs.pop().ok_or("no unreduced run")?;
-    notes.extend(more);
+    // the staged file is named in its notes as the output it will become
+    let staged_name = staged.path().display().to_string();
+    notes.extend(more.iter().map(|note| note.replace(&staged_name, &request.output.display().to_string())));
     for note in &notes {
         eprintln!("check: {note}");
     }

@@ -93,6 +93,7 @@ fn passing_check_places_the_output_and_removes_its_run_folder() {
     std::fs::write(folder.join("out/route.spice"), EARLIER).unwrap();
     let (success, stdout, stderr) = check(&folder, Path::new(CELLS), &["--driver-pin", "Xxdrv0:X", "--ext-dir", EXTRESIST, "--threshold-ps", "4", "--input-pin", "Xxdrv0:A", "--load-ff", "10"]);
     assert!(success && stdout.contains("every delay within its bound"), "{stdout}\n{stderr}");
+    assert!(!format!("{stdout}{stderr}").contains(".tmp"), "the staged name is shown: {stdout}\n{stderr}");
     assert!(std::fs::read_to_string(folder.join("out/route.spice")).unwrap().starts_with("* route OUT: "));
     assert_eq!(entries(&folder.join("out")), ["route.spice"]);
     assert_eq!(entries(&folder.join("tmp")), Vec::<String>::new(), "{stderr}");
@@ -107,6 +108,7 @@ fn check_past_its_bound_keeps_the_earlier_output_and_the_run_folder() {
     let netlist = ladder(&folder, "sky130_fd_pr__nfet_01v8");
     let (success, stdout, stderr) = check(&folder, &netlist, &["--driver-pin", "Xdrv0:X", "--threshold-ps", "100000", "--input-pin", "Xdrv0:A", "--load-ff", "0"]);
     assert!(!success && stdout.contains("(FAIL)") && stdout.contains("a delay is past its bound"), "{stdout}\n{stderr}");
+    assert!(!format!("{stdout}{stderr}").contains(".tmp"), "the staged name is shown: {stdout}\n{stderr}");
     assert_eq!(std::fs::read_to_string(folder.join("out/route.spice")).unwrap(), EARLIER);
     assert_eq!(entries(&folder.join("out")), ["route.spice"]);
     kept_folder(&folder, &stderr);
@@ -133,5 +135,18 @@ fn check_that_cannot_run_keeps_the_earlier_output_and_the_run_folder() {
     assert_eq!(std::fs::read_to_string(folder.join("out/route.spice")).unwrap(), EARLIER);
     assert_eq!(entries(&folder.join("out")), ["route.spice"]);
     kept_folder(&folder, &stderr);
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn check_notes_name_the_output_and_not_its_staged_file() {
+    let folder = scratch("check-notes");
+    let netlist = ladder(&folder, "sky130_fd_pr__nfet_01v8");
+    let text = std::fs::read_to_string(&netlist).unwrap().replace(".subckt route_rc OUT IN VPWR VGND", ".subckt route_rc OUT VPWR VGND");
+    std::fs::write(&netlist, text).unwrap();
+    let (_, stdout, stderr) = check(&folder, &netlist, &["--driver-pin", "Xdrv0:X", "--threshold-ps", "100000", "--input-pin", "Xdrv0:A", "--load-ff", "0"]);
+    let output = folder.join("out/route.spice").display().to_string();
+    assert!(stderr.contains(&format!("{output}: the driver's input IN is no port of route_rc")), "{stdout}\n{stderr}");
+    assert!(!format!("{stdout}{stderr}").contains(".tmp"), "the staged name is shown: {stdout}\n{stderr}");
     std::fs::remove_dir_all(&folder).ok();
 }
