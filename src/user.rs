@@ -160,7 +160,8 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
             );
             let taken: Vec<&str> = spelling.keys().map(String::as_str).collect();
             let refinement = rebuild::refine(&rebuilt, &taken)?;
-            eprintln!("{}: {}", netlist.origin, refinement.summary());
+            let later = if request.check.is_some() { "" } else { "; ngspice times the refined and unrefined references only under --check" };
+            eprintln!("{}: {}{later}", netlist.origin, refinement.summary());
             unrefined = Some(rebuilt.network);
             refinement.network
         }
