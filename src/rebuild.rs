@@ -525,6 +525,39 @@ mod tests {
     }
 
     #[test]
+    fn thirteen_resistor_route_stays_far_below_the_node_limit() {
+        // pin side, via stack, two bends, then the straight run, in units of 0.005 um
+        let ext = ext::parse("scale 1000 1 500000\nnode \"OUT\" 0 50000 0 0 m2\nnode \"NB\" 0 1000 0 40 m2\ncap \"NB\" \"OUT\" 30000\n", "thirteen.ext").unwrap();
+        let mut points = vec![(0, 0), (60, 0), (120, 0), (180, 0)];
+        points.extend([(180, 0); 7]);
+        points.extend([(180, 1000), (1180, 1000), (161180, 1000)]);
+        let ohms = [2.0, 2.0, 2.0, 4.5, 4.5, 4.5, 4.5, 4.5, 4.5, 4.5, 1.0, 1.0, 460.0];
+        let name = |k: usize| if k == 13 { "OUT".to_string() } else { format!("p{k}") };
+        let mut text = String::from("scale 1000 1 500000\n");
+        for (k, (x, y)) in points.iter().enumerate() {
+            text += &format!("rnode \"{}\" 0 0 {x} {y} 0\n", name(k));
+        }
+        for (k, r) in ohms.iter().enumerate() {
+            text += &format!("resist \"{}\" \"{}\" {r}\n", name(k), name(k + 1));
+        }
+        let res = res_ext::parse(&text, "thirteen.res.ext").unwrap();
+        let rebuilt = rebuild(&ext, &res, "thirteen", "p0", &["OUT".to_string()], &supply, &attach).unwrap();
+        assert_eq!(rebuilt.network.resistors.len(), 13);
+
+        // every resistor cut 32 ways is past the limit
+        let even = vec![32; 13];
+        let nodes = rebuilt.network.net_nodes(0).len() + 13 * 31;
+        assert!(nodes > MAX_NODES, "{nodes}");
+
+        let refinement = refine(&rebuilt, &[]).unwrap();
+        let settled = refinement.settled();
+        assert!(settled.nodes < 50, "{:?}", refinement.levels);
+        assert_eq!(settled.nodes, refinement.network.net_nodes(0).len());
+        let split = measure(&sectioned(&rebuilt, &even, "even"), 0.0, 13 * 32, nodes).unwrap();
+        assert!(moved(&split.d2m, &settled.d2m) < crate::refine::TOLERANCE, "{:?} against {:?}", settled.d2m, split.d2m);
+    }
+
+    #[test]
     fn refined_route_keeps_capacitance_and_resistance() {
         let (ext, res) = files();
         let rebuilt = rebuild(&ext, &res, "route_top", "xdrv0/X", &["OUT".to_string()], &supply, &attach).unwrap();
