@@ -3,7 +3,8 @@ Design review
 
 Rows R1 to R11 answer the findings recorded against the plan before design
 work, rows R12 to R16 those of the second round on the user's own netlists,
-the moments, SPEF and OpenSTA, and rows S1 to S3 answer three cases read off
+the moments, SPEF and OpenSTA, row R21 the refinement of the user's
+rebuilt routes, and rows S1 to S3 answer three cases read off
 the plan and the specification afterwards. Each row gives the failing case, its severity, what
 the design does about it, and the test or run that covers it. A part that is not built yet names its row of signoff/pending.
 
@@ -339,3 +340,22 @@ design as it stands after the ladder step.
        input ports listed as unannotated. Unit tests
        ``opensta_wire_delay_on_a_ladder_is_its_elmore_delay`` and
        ``opensta_cell_delay_at_a_grid_point_is_the_kit_table``.
+   * - R21
+     - D2M of one straight resistor settles only at 32 sections, so a route
+       rebuilt as 13 resistors (three at the pin, seven in the via stack, two
+       bends and one straight run) and cut 32 ways each needs 403 new nodes
+       and is refused at the 400-node limit.
+     - medium
+     - Every rebuilt resistor is cut by one common segment length, halved
+       from one eighth of the route until the far-end D2M moves by less than
+       0.1%, and a resistor no longer than a segment stays whole. Only the
+       straight run is then cut, and such a route needs about 45 nodes at
+       32 sections of the run.
+     - ``thirteen_resistor_route_stays_far_below_the_node_limit`` (settles
+       at 16 sections of the run and 29 nodes, against 417 nodes cut 32 ways
+       each, with D2M within 0.1% of that split),
+       ``short_resistor_stays_whole``, ``node_limit_just_past_fails``,
+       ``refined_reference_times_like_a_route_split_by_hand`` (route_long,
+       buf_8 at tt, 50 ps input, 10 fF: 225.059 ps rise and 203.079 ps fall
+       refined, 225.053 ps and 203.075 ps split into 256 sections by the
+       test's own deck, 230.638 ps and 207.198 ps as rebuilt).

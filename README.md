@@ -26,7 +26,9 @@ The netlist is an ext2spice netlist written with `ext2spice hierarchy on` (or an
 
 `--ext-dir` names the folder of the Magic run's CELL.ext and CELL.res.ext files. The route is then rebuilt from them by the recipe of doc/extraction_recipe.rst, because ext2spice with `extresist on` can give the driver pin and the port one name and count coupling a second time as substrate capacitance. A netlist with extresist's `.n` nodes is refused without it. Each hazard (a net whose capacitance differs from .ext by more than 0.5%, parallel resistors at an instance pin, a resistor from a node to itself, a negative capacitor, a substrate node that is not a port, an instance pin moved off the port) is printed and written as a comment at the top of the output, and `--strict` makes it an error.
 
-With `--check CORNER --input-pin Xxdrv0:A --input-slew-ps 50 --load-ff 10`, `reduce` also simulates the netlists in ngspice with their own devices: the unreduced netlist (with its route rebuilt from .ext where `--ext-dir` is given) and the written reduced one, each with the top cell's body placed flat and with the top cell placed as an instance. A deck loads the kit's combined library at the corner once, holds VPWR and VPB at the corner's supply and the other supply, substrate and `--ground` nodes at 0 V, holds every other port that is neither the input nor a far end at 0 V, drives the input pin's node with a straight ramp whose 20% to 80% time is the given slew, and loads each far end with the given capacitance. Each input edge is its own transient, which doubles its window at most three times until every far end has settled within 1% of its rail. The command prints the far-end delay (input at half supply to far end at half supply) and 20% to 80% slew of each form and edge, and the delay error against the larger of 5% and 2 ps, and exits non-zero when an error is past that bound or a measure fails. Where the input is no port of the top cell, only the flat form runs and the output says so. With `--ext-dir`, the netlist as ext2spice wrote it is simulated too, and its difference to the rebuilt reference is printed beside, not gated. The decks set `rshunt` to 1e12 ohm, because ext2spice with extresist leaves some cell ports unconnected inside the cell.
+extresist puts no node along a straight segment, so a rebuilt resistor carries its capacitance at its two ends and a long route times slow (by 2.0% to 2.4% at tt on the 800 um route of tests/cases/ext2spice/long). The rebuilt route is therefore refined before it is reduced. Every resistor is cut into equal sections of one common segment length, with its share of the capacitance spread by length, and a resistor no longer than a segment stays whole. The segment starts at one eighth of the route's wire length and is halved until the far-end D2M without the far-end load moves by less than 0.1%. A route that would need more than 400 nodes before it settles fails with an error. Both limits are those of the test layouts' refinement, where the node limit keeps each ngspice deck small. Because the short resistors at pins and vias stay whole, a route of 13 resistors settles at a few tens of nodes, while cutting each one 32 ways would pass the limit. The settled network is the reference of the reduction and of `--check`. `reduce` prints the segment length, the section and node counts and the D2M of the refined and unrefined route, and without `--check` it says that the references are timed in ngspice only under `--check`. With `--check` the route as rebuilt is simulated as well, and its delay is printed beside that of the refined reference, not gated.
+
+With `--check CORNER --input-pin Xxdrv0:A --input-slew-ps 50 --load-ff 10`, `reduce` also simulates the netlists in ngspice with their own devices: the unreduced netlist (with its route rebuilt from .ext and refined where `--ext-dir` is given) and the written reduced one, each with the top cell's body placed flat and with the top cell placed as an instance. A deck loads the kit's combined library at the corner once, holds VPWR and VPB at the corner's supply and the other supply, substrate and `--ground` nodes at 0 V, holds every other port that is neither the input nor a far end at 0 V, drives the input pin's node with a straight ramp whose 20% to 80% time is the given slew, and loads each far end with the given capacitance. Each input edge is its own transient, which doubles its window at most three times until every far end has settled within 1% of its rail. The command prints the far-end delay (input at half supply to far end at half supply) and 20% to 80% slew of each form and edge, and the delay error against the larger of 5% and 2 ps, and exits non-zero when an error is past that bound or a measure fails. Where the input is no port of the top cell, only the flat form runs and the output says so. With `--ext-dir`, the netlist as ext2spice wrote it is simulated too, and its difference to the rebuilt reference is printed beside, not gated. The decks set `rshunt` to 1e12 ohm, because ext2spice with extresist leaves some cell ports unconnected inside the cell.
 
 Reading is linear in the netlist's size and keeps each line once; doc/netlist_benchmark.rst gives the time and peak memory of reducing one route of a generated flat netlist of 100,000 resistors and capacitors and 5,000 transistor instances.
 
