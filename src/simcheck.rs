@@ -328,7 +328,7 @@ pub fn compare(reference: &Results, reduced: &Results, written: Option<&Results>
         if let Some(written) = written {
             let as_written = written.get(key).ok_or_else(|| format!("the netlist as written has no {} {far} {} delay", form.name(), edge.name()))?;
             line += &format!(
-                "; as ext2spice wrote it {:.3} ps, {:+.3} ps from the rebuilt reference (not gated)",
+                "; as ext2spice wrote it {:.3} ps, {:+.3} ps from the reference (not gated)",
                 as_written.delay * 1e12,
                 (as_written.delay - before.delay) * 1e12
             );
@@ -371,7 +371,7 @@ mod tests {
     fn written_netlist_is_printed_and_not_gated() {
         let (lines, pass) = compare(&results(100e-12), &results(100e-12), Some(&results(150e-12))).unwrap();
         assert!(pass);
-        assert!(lines[0].contains("+50.000 ps from the rebuilt reference (not gated)"), "{lines:?}");
+        assert!(lines[0].contains("+50.000 ps from the reference (not gated)"), "{lines:?}");
     }
 
     #[test]

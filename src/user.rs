@@ -150,18 +150,22 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
             let netlist_ohms = if collapsed { 0.0 } else { route.network.dc_resistance(route.network.nets[0].driver, route.network.nets[0].far_ends[0])? };
             let rebuilt_ohms = rebuilt.network.dc_resistance(driver_node, rebuilt.network.nets[0].far_ends[0])?;
             eprintln!(
-                "{}: route {driver_rnode} to {}: {rebuilt_ohms:.4} ohm rebuilt from .res.ext, {netlist_ohms:.4} ohm in the netlist; ground {:.4} fF and coupling {:.4} fF from .ext, {:.4} fF and {:.4} fF in the netlist; {} resistors between rnodes of one name left out",
+                "{}: route {driver_rnode} to {}: {rebuilt_ohms:.4} ohm rebuilt from .res.ext, {netlist_ohms:.4} ohm in the netlist; ground {:.4} fF and coupling {:.4} fF from .ext, {:.4} fF and {:.4} fF in the netlist; {} between rnodes of one name left out",
                 netlist.origin,
                 far_rnodes[0],
                 rebuilt.totals.ground * 1e15,
                 rebuilt.totals.coupling * 1e15,
                 ground * 1e15,
                 coupling * 1e15,
-                rebuilt.self_loops
+                match rebuilt.self_loops {
+                    1 => "1 resistor".to_string(),
+                    count => format!("{count} resistors"),
+                }
             );
             let taken: Vec<&str> = spelling.keys().map(String::as_str).collect();
             let refinement = rebuild::refine(&rebuilt, &taken)?;
-            eprintln!("{}: {}", netlist.origin, refinement.summary());
+            let later = if request.check.is_some() { "" } else { "; ngspice times the refined and unrefined references only under --check" };
+            eprintln!("{}: {}{later}", netlist.origin, refinement.summary());
             unrefined = Some(rebuilt.network);
             refinement.network
         }
