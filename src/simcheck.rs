@@ -5,7 +5,8 @@ use rayon::prelude::*;
 
 use crate::decks::{self, Edge, Models, Setup};
 use crate::flow::{BOUND_FLOOR, BOUND_SHARE, MAX_DOUBLINGS, SETTLE_SHARE};
-use crate::netlist::{self, Netlist};
+use crate::netlist::{self, Element, Netlist, Top};
+use crate::network::Network;
 use crate::template::{load, render};
 use crate::{corner, ngspice};
 
@@ -70,6 +71,62 @@ fn level(name: &str, grounds: &[String]) -> Option<bool> {
 
 fn is_end_card(line: &str) -> bool {
     netlist::key(line.trim()) == ".end"
+}
+
+/// Node of `--input-pin`, which must be an input of the driver instance and
+/// off the route; `driver_pin` is the driver's pin where it was given as one.
+pub fn input_node(netlist: &Netlist, top: &Top, pin: &str, driver: &str, driver_pin: Option<&str>, route: &Network, grounds: &[String]) -> Result<String, String> {
+    let key = netlist::key;
+    let refuse = |line: Option<usize>, why: String| match line {
+        Some(line) => format!("{}:{line}: --input-pin {pin}: {why}", netlist.origin),
+        None => format!("{}: --input-pin {pin}: {why}", netlist.origin),
+    };
+    let (instance, pin_name) = pin.split_once(':').ok_or_else(|| refuse(None, "expected INSTANCE:PIN".into()))?;
+    let (card, pins, cell) = top
+        .elements
+        .iter()
+        .find_map(|placed| match &placed.element {
+            Element::Instance { name, pins, cell } if key(name) == key(instance) => Some((placed.card, pins, cell)),
+            _ => None,
+        })
+        .ok_or_else(|| refuse(None, format!("no instance {instance} in {}", top.name.as_deref().unwrap_or("the file"))))?;
+    let line = Some(netlist.cards[card].first);
+    let subckt = netlist.subckt(cell).ok_or_else(|| refuse(line, format!("cell {cell} of {instance} is not defined in the file")))?;
+    let index = subckt.ports.iter().position(|p| key(p) == key(pin_name)).ok_or_else(|| refuse(line, format!("cell {cell} has no pin {pin_name} (its pins are {})", subckt.ports.join(" "))))?;
+    let node = *pins.get(index).ok_or_else(|| refuse(line, format!("{instance} has {} pins, {cell} has {} ports", pins.len(), subckt.ports.len())))?;
+
+    if netlist::SUPPLY_NAMES.contains(&key(pin_name).as_str()) {
+        return Err(refuse(line, format!("{pin_name} is a supply pin of {cell}")));
+    }
+    match driver_pin {
+        Some(driver_pin) => {
+            let (driver_instance, driver_name) = driver_pin.split_once(':').unwrap_or((driver_pin, ""));
+            if key(driver_instance) != key(instance) {
+                return Err(refuse(line, format!("{instance} is not the driver instance {driver_instance} of --driver-pin {driver_pin}")));
+            }
+            if key(driver_name) == key(pin_name) {
+                return Err(refuse(line, format!("this is the driver's output pin (--driver-pin {driver_pin}); give an input pin of {driver_instance}")));
+            }
+        }
+        None => {
+            if !pins.iter().any(|p| key(p) == key(driver)) {
+                return Err(refuse(line, format!("{instance} has no pin on the driver node {driver}, so it is not the driver instance")));
+            }
+        }
+    }
+    if route.nodes.iter().any(|n| n.net == 0 && key(&n.name) == key(node)) {
+        return Err(refuse(line, format!("its node {node} is on the route from {driver}; the input pin must be an input of the driver instance, off the route")));
+    }
+    if node == "0" || level(node, grounds).is_some() {
+        return Err(refuse(line, format!("its node {node} is a supply or ground node")));
+    }
+    Ok(node.to_string())
+}
+
+/// Refusals of `--check` that need no simulation, in the user's own netlist.
+pub fn preflight(netlist: &Netlist, top: &Top, stimulus: &Stimulus, driver: &str, driver_pin: Option<&str>, route: &Network, grounds: &[String]) -> Result<(), String> {
+    input_node(netlist, top, &stimulus.input_pin, driver, driver_pin, route, grounds)?;
+    Ok(())
 }
 
 /// Lines of the file for a deck: all but `.end`, and for the flat form also
@@ -285,7 +342,7 @@ fn run_form(netlist: &Netlist, form: Form, bench: &Bench, input: &str, folder: &
 pub fn simulate(path: &Path, bench: &Bench, root: &Path) -> Result<(Results, Vec<String>), String> {
     let netlist = netlist::read(path)?;
     let top = netlist.top(bench.top)?;
-    let input = netlist.pin_node(&top, &bench.stimulus.input_pin)?;
+    let input = netlist.pin_node(&top, &bench.stimulus.input_pin).map_err(|e| format!("--input-pin {}: {e}", bench.stimulus.input_pin))?;
     let (forms, notes) = forms(&netlist, bench, &input)?;
     let runs: Vec<Vec<(String, Edge, Measured)>> = forms.par_iter().map(|&form| run_form(&netlist, form, bench, &input, &root.join(form.name()))).collect::<Result<_, _>>()?;
     let mut results = Results::new();
@@ -400,5 +457,86 @@ mod tests {
         let top = netlist.subckt("top").unwrap();
         assert_eq!(body(&netlist, Some(top)), "* title\nR1 A B 1\n");
         assert_eq!(body(&netlist, None), "* title\n.subckt top A B\n+ C\nR1 A B 1\n.ends\n");
+    }
+
+    const CELLS: &str = ".subckt buf A VGND VNB VPB VPWR X\n.ends\n";
+
+    fn two_drivers(extra: &str) -> Netlist {
+        let text = format!("{CELLS}.subckt top IN IN2 OUT VPWR VGND\nXdrv0 IN VGND VGND VPWR VPWR n1 buf\nXdrv1 IN2 VGND VGND VPWR VPWR n2 buf\nR1 n1 OUT 10\nR2 n2 OUT2 10\nC1 OUT VGND 1f\n{extra}.ends\n");
+        netlist::parse(&text, "top.spice").unwrap()
+    }
+
+    fn route_of(netlist: &Netlist, driver: &str) -> Network {
+        let top = netlist.top(None).unwrap();
+        let terminals = netlist::Terminals { driver: driver.into(), far_ends: vec!["OUT".into()], grounds: Vec::new() };
+        netlist::route(netlist, &top, &terminals, false).unwrap().network
+    }
+
+    #[test]
+    fn input_pin_is_an_input_of_the_driver_off_the_route() {
+        let netlist = two_drivers("");
+        let top = netlist.top(None).unwrap();
+        let route = route_of(&netlist, "n1");
+        let input = |pin: &str, driver_pin: Option<&str>| input_node(&netlist, &top, pin, "n1", driver_pin, &route, &[]);
+        assert_eq!(input("Xdrv0:A", Some("Xdrv0:X")), Ok("IN".to_string()));
+        assert_eq!(input("xdrv0:a", None), Ok("IN".to_string()));
+        for (pin, driver_pin, says) in [
+            ("Xdrv0:X", Some("Xdrv0:X"), "driver's output pin"),
+            ("Xdrv0:X", None, "node n1 is on the route"),
+            ("Xdrv1:A", Some("Xdrv0:X"), "Xdrv1 is not the driver instance Xdrv0"),
+            ("Xdrv1:A", None, "Xdrv1 has no pin on the driver node n1"),
+            ("Xdrv0:VPWR", Some("Xdrv0:X"), "VPWR is a supply pin of buf"),
+            ("Xdrv0:Q", Some("Xdrv0:X"), "cell buf has no pin Q"),
+            ("Xnope:A", Some("Xdrv0:X"), "no instance Xnope in top"),
+            ("Xdrv0", Some("Xdrv0:X"), "expected INSTANCE:PIN"),
+        ] {
+            let error = input(pin, driver_pin).unwrap_err();
+            assert!(error.starts_with("top.spice:") && error.contains(&format!("--input-pin {pin}: ")) && error.contains(says), "{pin}: {error}");
+        }
+
+        // an input pin tied to a rail, or a route that runs through the input
+        let netlist = two_drivers("Xdrv2 VGND VGND VGND VPWR VPWR n3 buf\n");
+        let top = netlist.top(None).unwrap();
+        assert!(input_node(&netlist, &top, "Xdrv2:A", "n3", None, &route, &[]).unwrap_err().contains("node VGND is a supply or ground node"));
+        let netlist = two_drivers("R3 IN OUT 10\n");
+        let top = netlist.top(None).unwrap();
+        let route = route_of(&netlist, "n1");
+        assert!(input_node(&netlist, &top, "Xdrv0:A", "n1", Some("Xdrv0:X"), &route, &[]).unwrap_err().contains("node IN is on the route"));
+    }
+
+    const ROUTES: &str = "tests/cases/ext2spice";
+
+    fn checked(netlist: &str, ext_dir: &str, input_pin: &str, slew_ps: f64, output: &str) -> crate::user::Request {
+        crate::user::Request {
+            netlist: PathBuf::from(ROUTES).join(netlist),
+            driver: crate::user::DriverName::Pin("Xxdrv0:X".into()),
+            far_ends: vec!["OUT".into()],
+            top: None,
+            grounds: Vec::new(),
+            ext_dir: Some(PathBuf::from(ROUTES).join(ext_dir)),
+            strict: false,
+            threshold_ps: 4.0,
+            output: std::env::temp_dir().join(format!("oxbow-simcheck-{}-{output}", std::process::id())),
+            check: Some(Stimulus { corner: "tt".into(), input_pin: input_pin.into(), slew_ps, load_ff: 10.0 }),
+        }
+    }
+
+    #[test]
+    fn driver_output_as_input_is_refused_before_ngspice() {
+        let request = checked("plain/route_top_plain_hier.spice", "extresist", "Xxdrv0:X", 50.0, "output-pin.spice");
+        let error = crate::user::reduce(&request).unwrap_err();
+        assert!(error.contains("--input-pin Xxdrv0:X") && error.contains("route_top_plain_hier.spice"), "{error}");
+        assert!(!request.output.exists(), "{error}");
+    }
+
+    #[test]
+    fn unknown_input_pin_names_the_users_netlist() {
+        for (pin, says) in [("Xxdrv0:Q", "no pin Q"), ("Xnope:A", "no instance Xnope")] {
+            let request = checked("plain/route_top_plain_hier.spice", "extresist", pin, 50.0, "unknown-pin.spice");
+            let error = crate::user::reduce(&request).unwrap_err();
+            assert!(error.contains(&format!("--input-pin {pin}")) && error.contains(says), "{error}");
+            assert!(error.contains("plain/route_top_plain_hier.spice") && !error.contains("unreduced.spice"), "{error}");
+            assert!(!request.output.exists(), "{error}");
+        }
     }
 }

@@ -70,6 +70,13 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
         }
     }
     let route = netlist::route(&netlist, &top, &terminals, request.ext_dir.is_some())?;
+    if let Some(stimulus) = &request.check {
+        let driver_pin = match &request.driver {
+            DriverName::Pin(pin) => Some(pin.as_str()),
+            DriverName::Node(_) => None,
+        };
+        simcheck::preflight(&netlist, &top, stimulus, &driver, driver_pin, &route.network, &request.grounds)?;
+    }
     let mut hazards = route.hazards.clone();
     let mut renamed: BTreeMap<usize, String> = BTreeMap::new();
     let mut unrefined = None;
