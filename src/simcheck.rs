@@ -56,6 +56,9 @@ pub struct Bench<'a> {
     pub window: f64,
 }
 
+/// The input ramp must end before this share of the transient's stop time.
+pub const RAMP_END_SHARE: f64 = 0.5;
+
 const HIGH: [&str; 2] = ["vpwr", "vpb"];
 
 fn level(name: &str, grounds: &[String]) -> Option<bool> {
@@ -129,6 +132,35 @@ pub fn preflight(netlist: &Netlist, top: &Top, stimulus: &Stimulus, driver: &str
     Ok(())
 }
 
+/// Fails a ramp that does not end before RAMP_END_SHARE of the stop time.
+fn ramp_inside(slew: f64, stop: f64) -> Result<(), String> {
+    let end = decks::EDGE_START + decks::ramp_time(slew);
+    if end <= RAMP_END_SHARE * stop {
+        return Ok(());
+    }
+    Err(format!(
+        "--input-slew-ps {}: the input ramp ends at {:.3} ps, past {RAMP_END_SHARE} of the transient's {:.3} ps",
+        slew * 1e12,
+        end * 1e12,
+        stop * 1e12
+    ))
+}
+
+/// A measured delay or slew that is not above zero fails, named with its value.
+fn measured(far: &str, input_edge: Edge, far_edge: Edge, delay: f64, slew: f64, slew_ps: f64) -> Result<Measured, String> {
+    for (quantity, value) in [("delay", delay), ("slew", slew)] {
+        if !(value > 0.0 && value.is_finite()) {
+            return Err(format!(
+                "far end {far} {} after an input {}: {quantity} {:.3} ps is not above zero (--input-slew-ps {slew_ps})",
+                far_edge.name(),
+                input_edge.name(),
+                value * 1e12
+            ));
+        }
+    }
+    Ok(Measured { delay, slew })
+}
+
 /// Lines of the file for a deck: all but `.end`, and for the flat form also
 /// without the top cell's `.subckt` and `.ends` cards.
 fn body(netlist: &Netlist, flat_top: Option<&netlist::Subckt>) -> String {
@@ -164,6 +196,7 @@ fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, win
     let subckt = top.name.as_deref().and_then(|name| netlist.subckt(name));
     let slew = stimulus.slew_ps * 1e-12;
     let stop = decks::EDGE_START + decks::ramp_time(slew) + window;
+    ramp_inside(slew, stop)?;
     let step = window / 2000.0;
 
     let mut supplies = Vec::new();
@@ -319,10 +352,17 @@ fn run_form(netlist: &Netlist, form: Form, bench: &Bench, input: &str, folder: &
                 if !((get("end") - rail).abs() <= SETTLE_SHARE * vdd) {
                     unsettled.push(format!("{far} at {:.4} V after an input {}", get("end"), input_edge.name()));
                 }
-                rows.push((far.clone(), far_edge, Measured { delay: get("delay"), slew: (get("high") - get("low")).abs() }));
+                rows.push((far.clone(), input_edge, far_edge, get("delay"), (get("high") - get("low")).abs()));
             }
         }
         if unsettled.is_empty() {
+            let rows: Vec<(String, Edge, Measured)> = rows
+                .into_iter()
+                .map(|(far, input_edge, far_edge, delay, slew)| {
+                    let measured = measured(&far, input_edge, far_edge, delay, slew, bench.stimulus.slew_ps).map_err(|e| format!("{}/deck.sp: {e}", folder.display()))?;
+                    Ok((far, far_edge, measured))
+                })
+                .collect::<Result<_, String>>()?;
             for (far, edge, _) in &rows {
                 if rows.iter().filter(|(f, e, _)| f == far && e == edge).count() != 1 {
                     return Err(format!("{}/deck.sp: far end {far} moved {} after both input edges", folder.display(), edge.name()));
@@ -519,6 +559,53 @@ mod tests {
             output: std::env::temp_dir().join(format!("oxbow-simcheck-{}-{output}", std::process::id())),
             check: Some(Stimulus { corner: "tt".into(), input_pin: input_pin.into(), slew_ps, load_ff: 10.0 }),
         }
+    }
+
+    #[test]
+    fn ramp_must_end_before_half_the_stop_time() {
+        let slew = 60e-12;
+        let end = decks::EDGE_START + decks::ramp_time(slew);
+        assert_eq!(ramp_inside(slew, end / RAMP_END_SHARE * (1.0 + 1e-9)), Ok(()));
+        assert_eq!(ramp_inside(slew, end / RAMP_END_SHARE), Ok(()));
+        let error = ramp_inside(slew, end / RAMP_END_SHARE * (1.0 - 1e-9)).unwrap_err();
+        assert!(error.starts_with("--input-slew-ps 60: the input ramp ends at 120.000 ps, past 0.5 of the transient's 240.000 ps"), "{error}");
+    }
+
+    #[test]
+    fn delay_or_slew_not_above_zero_fails() {
+        let tiny = 1e-18;
+        assert_eq!(measured("OUT", Edge::Rise, Edge::Fall, tiny, tiny, 50.0), Ok(Measured { delay: tiny, slew: tiny }));
+        for (delay, slew, says) in [
+            (-94876.14e-12, 10e-12, "delay -94876.140 ps"),
+            (0.0, 10e-12, "delay 0.000 ps"),
+            (-tiny, 10e-12, "delay -0.000 ps"),
+            (f64::NAN, 10e-12, "delay NaN ps"),
+            (f64::INFINITY, 10e-12, "delay inf ps"),
+            (10e-12, 0.0, "slew 0.000 ps"),
+            (10e-12, f64::NAN, "slew NaN ps"),
+            (-1e-12, -2e-12, "delay -1.000 ps"),
+        ] {
+            let error = measured("OUT", Edge::Rise, Edge::Fall, delay, slew, 50.0).unwrap_err();
+            assert!(error == format!("far end OUT fall after an input rise: {says} is not above zero (--input-slew-ps 50)"), "{error}");
+        }
+    }
+
+    /// The check folder named in an error, removed; a failed check keeps it.
+    fn remove_named_folder(error: &str) {
+        if let Some(start) = error.find("/oxbow-reduce-check-") {
+            let end = error[start + 1..].find('/').map_or(error.len(), |at| start + 1 + at);
+            let folder = std::env::temp_dir().join(&error[start + 1..end]);
+            std::fs::remove_dir_all(folder).ok();
+        }
+    }
+
+    #[test]
+    fn slow_input_ramp_fails_the_check() {
+        let request = checked("plain/route_top_plain_hier.spice", "extresist", "Xxdrv0:A", 1e9, "slow.spice");
+        let error = crate::user::reduce(&request).unwrap_err();
+        remove_named_folder(&error);
+        std::fs::remove_file(&request.output).ok();
+        assert!(error.contains("far end OUT rise after an input rise: delay -9") && error.contains("ps is not above zero (--input-slew-ps 1000000000)"), "{error}");
     }
 
     #[test]

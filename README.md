@@ -28,6 +28,8 @@ The netlist is an ext2spice netlist written with `ext2spice hierarchy on` (or an
 
 With `--check CORNER --input-pin Xxdrv0:A --input-slew-ps 50 --load-ff 10`, `reduce` also simulates the netlists in ngspice with their own devices: the unreduced netlist (with its route rebuilt from .ext where `--ext-dir` is given) and the written reduced one, each with the top cell's body placed flat and with the top cell placed as an instance. A deck loads the kit's combined library at the corner once, holds VPWR and VPB at the corner's supply and the other supply, substrate and `--ground` nodes at 0 V, holds every other port that is neither the input nor a far end at 0 V, drives the input pin's node with a straight ramp whose 20% to 80% time is the given slew, and loads each far end with the given capacitance. Each input edge is its own transient, which doubles its window at most three times until every far end has settled within 1% of its rail. The command prints the far-end delay (input at half supply to far end at half supply) and 20% to 80% slew of each form and edge, and the delay error against the larger of 5% and 2 ps, and exits non-zero when an error is past that bound or a measure fails. Where the input is no port of the top cell, only the flat form runs and the output says so. With `--ext-dir`, the netlist as ext2spice wrote it is simulated too, and its difference to the rebuilt reference is printed beside, not gated. The decks set `rshunt` to 1e12 ohm, because ext2spice with extresist leaves some cell ports unconnected inside the cell.
 
+The input ramp must end before half of each transient's stop time, and a measured delay or slew that is not above zero fails the check with its value, which is what a ramp far slower than the driver gives (`--input-slew-ps 1e9` measures a rise delay of about -94.9 us).
+
 Reading is linear in the netlist's size and keeps each line once; doc/netlist_benchmark.rst gives the time and peak memory of reducing one route of a generated flat netlist of 100,000 resistors and capacitors and 5,000 transistor instances.
 
 ## Commands
