@@ -342,6 +342,49 @@ fn is_substrate(name: &str, terminals: &Terminals) -> bool {
     SUBSTRATE_NAMES.contains(&key(name).as_str()) || terminals.grounds.iter().any(|g| key(g) == key(name))
 }
 
+/// Cell pins that power an instance, and whether each belongs on the supply
+/// (true) or on ground.
+pub const POWER_PINS: [(&str, bool); 4] = [("vpwr", true), ("vpb", true), ("vgnd", false), ("vnb", false)];
+
+/// A power pin of an instance on a node that has no supply name.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PowerPin {
+    pub card: usize,
+    /// instance and cell pin, such as Xxdrv0:VPWR
+    pub pin: String,
+    pub node: String,
+    pub high: bool,
+    pub port: bool,
+}
+
+/// Power pins (VPWR, VPB, VGND, VNB of the instance's cell) of the cell's
+/// instances on nodes other than 0, a supply name or a --ground node, in card
+/// order; and the instances whose cell the file does not define.
+pub fn unnamed_power_pins(netlist: &Netlist, top: &Top, terminals: &Terminals) -> (Vec<PowerPin>, Vec<(usize, String, String)>) {
+    let mut found = Vec::new();
+    let mut undefined = Vec::new();
+    for placed in &top.elements {
+        let Element::Instance { name, pins, cell } = &placed.element else {
+            continue;
+        };
+        let Some(subckt) = netlist.subckt(cell) else {
+            undefined.push((placed.card, name.to_string(), cell.to_string()));
+            continue;
+        };
+        for (port, node) in subckt.ports.iter().zip(pins) {
+            let Some(&(_, high)) = POWER_PINS.iter().find(|(name, _)| *name == key(port)) else {
+                continue;
+            };
+            if *node == "0" || is_supply(node, terminals) {
+                continue;
+            }
+            let is_port = top.ports.iter().any(|p| key(p) == key(node));
+            found.push(PowerPin { card: placed.card, pin: format!("{name}:{port}"), node: node.to_string(), high, port: is_port });
+        }
+    }
+    (found, undefined)
+}
+
 /// A node named by extresist, such as `OUT.n0`.
 pub fn extresist_node(name: &str) -> bool {
     name.rsplit_once(".n").is_some_and(|(stem, digits)| !stem.is_empty() && !digits.is_empty() && digits.chars().all(|c| c.is_ascii_digit()))
@@ -438,6 +481,27 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
                 }
             }
         }
+    }
+
+    // power pins off every supply
+    let (power_pins, undefined) = unnamed_power_pins(netlist, top, terminals);
+    let mut unpowered: Vec<(&str, Vec<&PowerPin>)> = Vec::new();
+    for pin in power_pins.iter().filter(|p| !p.port) {
+        match unpowered.iter_mut().find(|(node, _)| key(node) == key(&pin.node)) {
+            Some((_, pins)) => pins.push(pin),
+            None => unpowered.push((&pin.node, vec![pin])),
+        }
+    }
+    for (node, pins) in &unpowered {
+        let names: Vec<&str> = pins.iter().map(|p| p.pin.as_str()).collect();
+        hazards.push(format!(
+            "{origin}:{}: node {node} holds supply pins {} and is no port, supply name or --ground node, so nothing powers them when the cell is placed",
+            line(pins[0].card),
+            names.join(" ")
+        ));
+    }
+    for (card, instance, cell) in &undefined {
+        hazards.push(format!("{origin}:{}: cell {cell} of {instance} is not defined in the file, so its supply pins are not checked", line(*card)));
     }
 
     // terminals
@@ -868,6 +932,33 @@ mod tests {
         assert!(route.hazards[0].starts_with("route.spice:3: substrate node VSUBS"), "{}", route.hazards[0]);
         let text = ".subckt top IN OUT VSUBS\nR1 IN OUT 10\nC1 OUT VSUBS 1f\n.ends\n";
         assert!(read_route(text, "IN", &["OUT"]).unwrap().hazards.is_empty());
+    }
+
+    #[test]
+    fn supply_pins_off_every_supply_are_a_hazard() {
+        // ports, supply names, --ground nodes and 0 power a pin
+        let powered = format!("{CELL}.subckt top IN OUT VDD AGND VGND\nXdrv0 IN AGND 0 VDD VDD n1 buf\nXdrv1 IN VGND VGND VDD VDD n2 buf\nR1 n1 OUT 10\n.ends\n");
+        let netlist = parse(&powered, "route.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let mut named = terminals("n1", &["OUT"]);
+        named.grounds = vec!["agnd".into()];
+        let route = route(&netlist, &top, &named, false).unwrap();
+        assert!(route.hazards.is_empty(), "{:?}", route.hazards);
+        let (pins, _) = unnamed_power_pins(&netlist, &top, &named);
+        let ports: Vec<(&str, bool, bool)> = pins.iter().map(|p| (p.pin.as_str(), p.high, p.port)).collect();
+        assert_eq!(ports, [("Xdrv0:VPB", true, true), ("Xdrv0:VPWR", true, true), ("Xdrv1:VPB", true, true), ("Xdrv1:VPWR", true, true)]);
+
+        // one hazard a node, at its first instance
+        let loose = format!("{CELL}.subckt top IN OUT\nXdrv0 IN xdrv0/VNB xdrv0/VNB xdrv0/VPB xdrv0/VPB n1 buf\nR1 n1 OUT 10\nXdrv1 IN VGND xdrv0/VNB VPWR VPWR n2 buf\n.ends\n");
+        let route = read_route(&loose, "n1", &["OUT"]).unwrap();
+        assert_eq!(route.hazards.len(), 2, "{:?}", route.hazards);
+        assert!(route.hazards[0].starts_with("route.spice:5: node xdrv0/VNB holds supply pins Xdrv0:VGND Xdrv0:VNB Xdrv1:VNB and is no port"), "{}", route.hazards[0]);
+        assert!(route.hazards[1].starts_with("route.spice:5: node xdrv0/VPB holds supply pins Xdrv0:VPB Xdrv0:VPWR and is no port"), "{}", route.hazards[1]);
+
+        // a cell the file does not define
+        let route = read_route(".subckt top IN OUT\nXdrv0 IN OUT nokit\nR1 IN OUT 10\n.ends\n", "IN", &["OUT"]).unwrap();
+        assert_eq!(route.hazards.len(), 1, "{:?}", route.hazards);
+        assert!(route.hazards[0].starts_with("route.spice:2: cell nokit of Xdrv0 is not defined"), "{}", route.hazards[0]);
     }
 
     #[test]

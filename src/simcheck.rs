@@ -54,6 +54,17 @@ pub struct Bench<'a> {
     pub stimulus: &'a Stimulus,
     /// window after the input edge before any doubling
     pub window: f64,
+    pub ties: &'a [Tie],
+}
+
+/// A node on supply pins that has no supply name, tied by the pins' own
+/// names: VPWR and VPB to the corner's supply, VGND and VNB to 0.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Tie {
+    pub node: String,
+    pub high: bool,
+    pub port: bool,
+    pub pins: Vec<String>,
 }
 
 /// The input ramp must end before this share of the transient's stop time.
@@ -126,10 +137,56 @@ pub fn input_node(netlist: &Netlist, top: &Top, pin: &str, driver: &str, driver_
     Ok(node.to_string())
 }
 
-/// Refusals of `--check` that need no simulation, in the user's own netlist.
-pub fn preflight(netlist: &Netlist, top: &Top, stimulus: &Stimulus, driver: &str, driver_pin: Option<&str>, route: &Network, grounds: &[String]) -> Result<(), String> {
-    input_node(netlist, top, &stimulus.input_pin, driver, driver_pin, route, grounds)?;
-    Ok(())
+/// Nodes on supply pins without a supply name, each with the level its pins
+/// call for; a node on both kinds of pin, on the route or at the input is
+/// refused.
+pub fn ties(netlist: &Netlist, top: &Top, route: &Network, input: &str, grounds: &[String]) -> Result<Vec<Tie>, String> {
+    let key = netlist::key;
+    let terminals = netlist::Terminals { grounds: grounds.to_vec(), ..Default::default() };
+    let (pins, _) = netlist::unnamed_power_pins(netlist, top, &terminals);
+    let mut ties: Vec<(Tie, usize)> = Vec::new();
+    for pin in &pins {
+        let at = netlist.cards[pin.card].first;
+        if route.nodes.iter().any(|n| n.net == 0 && key(&n.name) == key(&pin.node)) {
+            return Err(format!("{}:{at}: supply pin {} is on route node {}, which --check cannot tie to a rail", netlist.origin, pin.pin, pin.node));
+        }
+        if key(&pin.node) == key(input) {
+            return Err(format!("{}:{at}: supply pin {} is on the input node {} of --input-pin", netlist.origin, pin.pin, pin.node));
+        }
+        match ties.iter_mut().find(|(tie, _)| key(&tie.node) == key(&pin.node)) {
+            Some((tie, first)) if tie.high != pin.high => {
+                let kind = |high: bool| if high { "supply" } else { "ground" };
+                return Err(format!(
+                    "{}:{at}: node {} holds {} pin {} here and {} pin {} at line {first}, so --check cannot tie it",
+                    netlist.origin,
+                    pin.node,
+                    kind(pin.high),
+                    pin.pin,
+                    kind(tie.high),
+                    tie.pins[0]
+                ));
+            }
+            Some((tie, _)) => tie.pins.push(pin.pin.clone()),
+            None => ties.push((Tie { node: pin.node.clone(), high: pin.high, port: pin.port, pins: vec![pin.pin.clone()] }, at)),
+        }
+    }
+    Ok(ties.into_iter().map(|(tie, _)| tie).collect())
+}
+
+/// Refusals of `--check` that need no simulation, in the user's own netlist,
+/// and the nodes it ties with a line for each.
+pub fn preflight(netlist: &Netlist, top: &Top, stimulus: &Stimulus, driver: &str, driver_pin: Option<&str>, route: &Network, grounds: &[String]) -> Result<(Vec<Tie>, Vec<String>), String> {
+    let input = input_node(netlist, top, &stimulus.input_pin, driver, driver_pin, route, grounds)?;
+    let vdd = corner::corner(&stimulus.corner)?.vdd;
+    let ties = ties(netlist, top, route, &input, grounds)?;
+    let notes = ties
+        .iter()
+        .map(|tie| {
+            let level = if tie.high { format!("{vdd} V (the {} supply)", stimulus.corner) } else { "0 V".to_string() };
+            format!("{}: node {} of supply pins {} has no supply name and is tied to {level} in every deck", netlist.origin, tie.node, tie.pins.join(" "))
+        })
+        .collect();
+    Ok((ties, notes))
 }
 
 /// Fails a ramp that does not end before RAMP_END_SHARE of the stop time.
@@ -162,16 +219,27 @@ fn measured(far: &str, input_edge: Edge, far_edge: Edge, delay: f64, slew: f64, 
 }
 
 /// Lines of the file for a deck: all but `.end`, and for the flat form also
-/// without the top cell's `.subckt` and `.ends` cards.
-fn body(netlist: &Netlist, flat_top: Option<&netlist::Subckt>) -> String {
+/// without the top cell's `.subckt` and `.ends` cards; `inside` goes before
+/// the top cell's `.ends`.
+fn body(netlist: &Netlist, top: Option<&netlist::Subckt>, flat: bool, inside: &[String]) -> String {
     let mut skip = Vec::new();
-    if let Some(subckt) = flat_top {
+    let mut close_line = None;
+    if let Some(subckt) = top {
         let (open, close) = (&netlist.cards[subckt.open], &netlist.cards[subckt.close]);
-        skip.push(open.first..=open.last);
-        skip.push(close.first..=close.last);
+        if flat {
+            skip.push(open.first..=open.last);
+            skip.push(close.first..=close.last);
+        }
+        close_line = Some(close.first);
     }
     let mut text = String::new();
     for (index, line) in netlist.lines.iter().enumerate() {
+        if close_line == Some(index + 1) {
+            inside.iter().for_each(|extra| {
+                text.push_str(extra);
+                text.push('\n');
+            });
+        }
         if is_end_card(line) || skip.iter().any(|range| range.contains(&(index + 1))) {
             continue;
         }
@@ -198,12 +266,14 @@ fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, win
     let stop = decks::EDGE_START + decks::ramp_time(slew) + window;
     ramp_inside(slew, stop)?;
     let step = window / 2000.0;
+    let tie = |node: &str| bench.ties.iter().find(|t| netlist::key(&t.node) == netlist::key(node));
 
     let mut supplies = Vec::new();
     let mut held = Vec::new();
     let mut loads = Vec::new();
     let mut probes = Vec::new();
     let mut instance = String::new();
+    let mut inside = Vec::new();
     let deck_input;
     match form {
         Form::Flat => {
@@ -214,6 +284,10 @@ fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, win
             let mut seen = std::collections::BTreeSet::new();
             for node in nodes {
                 if !seen.insert(netlist::key(node)) || node == "0" {
+                    continue;
+                }
+                if let Some(tie) = tie(node) {
+                    supplies.push(format!("vtie{} {node} 0 {}", supplies.len(), if tie.high { vdd } else { 0.0 }));
                     continue;
                 }
                 match level(node, bench.grounds) {
@@ -241,11 +315,15 @@ fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, win
                 } else if let Some(index) = bench.far_ends.iter().position(|f| netlist::key(f) == key) {
                     pins.push(format!("far{index}"));
                 } else {
-                    pins.push(match level(port, bench.grounds) {
+                    pins.push(match level(port, bench.grounds).or(tie(port).map(|t| t.high)) {
                         Some(true) => "supply_high".to_string(),
                         _ => "0".to_string(),
                     });
                 }
+            }
+            // the instance form reaches the cell only through its ports, so a tie inside it is a source of its own
+            for (index, tie) in bench.ties.iter().filter(|t| !t.port).enumerate() {
+                inside.push(format!("vtie{index} {} 0 {}", tie.node, if tie.high { vdd } else { 0.0 }));
             }
             instance = format!("xcheck {} {name}\n", pins.join(" "));
             for (index, far) in bench.far_ends.iter().enumerate() {
@@ -309,7 +387,7 @@ fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, win
             ("ramp", decks::ramp(vdd, Edge::Rise, decks::EDGE_START, slew)),
             ("held", held.join("\n")),
             ("loads", loads.join("\n")),
-            ("netlist", body(netlist, if form == Form::Flat { subckt } else { None })),
+            ("netlist", body(netlist, subckt, form == Form::Flat, &inside)),
             ("instance", instance),
             ("saves", saves.join(" ")),
             ("edges", edges),
@@ -495,8 +573,12 @@ mod tests {
     fn flat_body_leaves_out_the_top_cards_and_end() {
         let netlist = netlist::parse("* title\n.subckt top A B\n+ C\nR1 A B 1\n.ends\n.end\n", "t.spice").unwrap();
         let top = netlist.subckt("top").unwrap();
-        assert_eq!(body(&netlist, Some(top)), "* title\nR1 A B 1\n");
-        assert_eq!(body(&netlist, None), "* title\n.subckt top A B\n+ C\nR1 A B 1\n.ends\n");
+        assert_eq!(body(&netlist, Some(top), true, &[]), "* title\nR1 A B 1\n");
+        assert_eq!(body(&netlist, Some(top), false, &[]), "* title\n.subckt top A B\n+ C\nR1 A B 1\n.ends\n");
+        assert_eq!(body(&netlist, None, true, &[]), "* title\n.subckt top A B\n+ C\nR1 A B 1\n.ends\n");
+        let inside = ["vtie0 n 0 0".to_string()];
+        assert_eq!(body(&netlist, Some(top), false, &inside), "* title\n.subckt top A B\n+ C\nR1 A B 1\nvtie0 n 0 0\n.ends\n");
+        assert_eq!(body(&netlist, Some(top), true, &inside), "* title\nR1 A B 1\nvtie0 n 0 0\n");
     }
 
     const CELLS: &str = ".subckt buf A VGND VNB VPB VPWR X\n.ends\n";
@@ -562,6 +644,52 @@ mod tests {
     }
 
     #[test]
+    fn ties_take_the_level_of_their_pins() {
+        let text = format!("{CELLS}.subckt top IN OUT VDD\nXdrv0 IN gnd_a gnd_b VDD well n1 buf\nR1 n1 OUT 10\nXdrv1 IN2 gnd_b gnd_b well VDD n2 buf\n.ends\n");
+        let netlist = netlist::parse(&text, "top.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let route = route_of(&netlist, "n1");
+        let ties = ties(&netlist, &top, &route, "IN", &[]).unwrap();
+        let levels: Vec<(&str, bool, bool, String)> = ties.iter().map(|t| (t.node.as_str(), t.high, t.port, t.pins.join(" "))).collect();
+        assert_eq!(
+            levels,
+            [
+                ("gnd_a", false, false, "Xdrv0:VGND".to_string()),
+                ("gnd_b", false, false, "Xdrv0:VNB Xdrv1:VGND Xdrv1:VNB".to_string()),
+                ("VDD", true, true, "Xdrv0:VPB Xdrv1:VPWR".to_string()),
+                ("well", true, false, "Xdrv0:VPWR Xdrv1:VPB".to_string()),
+            ]
+        );
+
+        // a --ground node is no tie
+        assert_eq!(self::ties(&netlist, &top, &route, "IN", &["GND_A".to_string()]).unwrap().len(), 3);
+
+        // a supply pin and a ground pin on one node, in either order
+        for (first, second, says) in [
+            ("IN mixed VGND VPWR VPWR", "IN VGND VGND VPWR mixed", "supply pin Xdrv1:VPWR here and ground pin Xdrv0:VGND at line 4"),
+            ("IN VGND VGND VPWR mixed", "IN mixed VGND VPWR VPWR", "ground pin Xdrv1:VGND here and supply pin Xdrv0:VPWR at line 4"),
+        ] {
+            let text = format!("{CELLS}.subckt top IN OUT\nXdrv0 {first} n1 buf\nR1 n1 OUT 10\nXdrv1 {second} n2 buf\n.ends\n");
+            let netlist = netlist::parse(&text, "top.spice").unwrap();
+            let top = netlist.top(None).unwrap();
+            let error = self::ties(&netlist, &top, &route_of(&netlist, "n1"), "IN", &[]).unwrap_err();
+            assert_eq!(error, format!("top.spice:6: node mixed holds {says}, so --check cannot tie it"));
+        }
+
+        // a supply pin on the route or at the input
+        let text = format!("{CELLS}.subckt top IN OUT\nXdrv0 IN VGND VGND VPWR VPWR n1 buf\nR1 n1 OUT 10\nXdrv1 IN2 OUT VGND VPWR IN n2 buf\n.ends\n");
+        let netlist = netlist::parse(&text, "top.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let error = self::ties(&netlist, &top, &route_of(&netlist, "n1"), "IN", &[]).unwrap_err();
+        assert!(error.starts_with("top.spice:6: supply pin Xdrv1:VGND is on route node OUT"), "{error}");
+        let text = text.replace("Xdrv1 IN2 OUT VGND", "Xdrv1 IN2 VGND VGND");
+        let netlist = netlist::parse(&text, "top.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let error = self::ties(&netlist, &top, &route_of(&netlist, "n1"), "IN", &[]).unwrap_err();
+        assert!(error.starts_with("top.spice:6: supply pin Xdrv1:VPWR is on the input node IN"), "{error}");
+    }
+
+    #[test]
     fn ramp_must_end_before_half_the_stop_time() {
         let slew = 60e-12;
         let end = decks::EDGE_START + decks::ramp_time(slew);
@@ -606,6 +734,36 @@ mod tests {
         remove_named_folder(&error);
         std::fs::remove_file(&request.output).ok();
         assert!(error.contains("far end OUT rise after an input rise: delay -9") && error.contains("ps is not above zero (--input-slew-ps 1000000000)"), "{error}");
+    }
+
+    #[test]
+    fn unlabelled_supply_pins_are_a_hazard_and_tied_by_check() {
+        let mut request = checked("long/plain/route_long_bare_plain_hier.spice", "long/extresist", "Xxdrv0:A", 50.0, "bare.spice");
+        request.check = None;
+        assert_eq!(crate::user::reduce(&request), Ok(true));
+        let text = std::fs::read_to_string(&request.output).unwrap();
+        std::fs::remove_file(&request.output).ok();
+        for (node, pins) in [("xdrv0/VNB", "Xxdrv0:VGND Xxdrv0:VNB"), ("xdrv0/VPB", "Xxdrv0:VPB Xxdrv0:VPWR")] {
+            let hazard = format!("* hazard: {ROUTES}/long/plain/route_long_bare_plain_hier.spice:50: node {node} holds supply pins {pins} and is no port");
+            assert!(text.lines().any(|line| line.starts_with(&hazard)), "{hazard}");
+        }
+
+        // under --check both nodes are tied, and the driver switches
+        let request = checked("long/plain/route_long_bare_plain_hier.spice", "long/extresist", "Xxdrv0:A", 50.0, "bare-checked.spice");
+        let (written, checked) = crate::user::reduce_and_check(&request).unwrap_or_else(|error| {
+            remove_named_folder(&error);
+            std::fs::remove_file(&request.output).ok();
+            panic!("{error}")
+        });
+        let checked = checked.unwrap();
+        std::fs::remove_dir_all(checked.unreduced.parent().unwrap()).ok();
+        std::fs::remove_file(&request.output).ok();
+        assert!(written && checked.pass);
+        assert_eq!(checked.reference.len(), 4);
+        for (key, measured) in &checked.reference {
+            eprintln!("{} {} {}: {:.3} ps", key.0.name(), key.1, key.2.name(), measured.delay * 1e12);
+            assert!(measured.delay > 20e-12 && measured.delay < 1e-9, "{key:?}: {measured:?}");
+        }
     }
 
     #[test]

@@ -70,13 +70,18 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
         }
     }
     let route = netlist::route(&netlist, &top, &terminals, request.ext_dir.is_some())?;
-    if let Some(stimulus) = &request.check {
-        let driver_pin = match &request.driver {
-            DriverName::Pin(pin) => Some(pin.as_str()),
-            DriverName::Node(_) => None,
-        };
-        simcheck::preflight(&netlist, &top, stimulus, &driver, driver_pin, &route.network, &request.grounds)?;
-    }
+    let ties = match &request.check {
+        Some(stimulus) => {
+            let driver_pin = match &request.driver {
+                DriverName::Pin(pin) => Some(pin.as_str()),
+                DriverName::Node(_) => None,
+            };
+            let (ties, notes) = simcheck::preflight(&netlist, &top, stimulus, &driver, driver_pin, &route.network, &request.grounds)?;
+            notes.iter().for_each(|note| eprintln!("check: {note}"));
+            ties
+        }
+        None => Vec::new(),
+    };
     let mut hazards = route.hazards.clone();
     let mut renamed: BTreeMap<usize, String> = BTreeMap::new();
     let mut unrefined = None;
@@ -228,6 +233,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
         grounds: &request.grounds,
         stimulus,
         window: 10.0 * (elmore + decks::ramp_time(stimulus.slew_ps * 1e-12)),
+        ties: &ties,
     };
     let mut files = vec![(unreduced.clone(), "unreduced"), (request.output.clone(), "reduced")];
     if request.ext_dir.is_some() {
@@ -625,7 +631,7 @@ mod tests {
         let netlist = netlist::parse(".subckt top OUT VPWR VGND\nXdrv0 IN VGND VGND VPWR VPWR OUT cell\nR1 OUT OUT2 10\n.ends\n.subckt cell A VGND VNB VPB VPWR X\n.ends\n", "t.spice").unwrap();
         let stimulus = simcheck::Stimulus { corner: "tt".into(), input_pin: "Xdrv0:A".into(), slew_ps: 50.0, load_ff: 10.0 };
         let far_ends = vec!["OUT".to_string()];
-        let bench = simcheck::Bench { top: Some("top"), far_ends: &far_ends, grounds: &[], stimulus: &stimulus, window: 1e-9 };
+        let bench = simcheck::Bench { top: Some("top"), far_ends: &far_ends, grounds: &[], stimulus: &stimulus, window: 1e-9, ties: &[] };
         let (forms, notes) = simcheck::forms(&netlist, &bench, "IN").unwrap();
         assert_eq!(forms, vec![simcheck::Form::Flat]);
         assert!(notes[0].contains("input IN is no port of top"), "{notes:?}");
