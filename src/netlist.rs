@@ -657,7 +657,9 @@ pub fn totals(top: &Top, node: &str, terminals: &Terminals) -> (f64, f64) {
                 (false, true) => a,
                 _ => continue,
             };
-            if *other == "0" || is_supply(other, terminals) {
+            // an unlabelled supply keeps its instance's pin name (xdrv0/VNB), as in the rebuild from .ext
+            let pin = other.rsplit('/').next().unwrap_or(other);
+            if *other == "0" || is_supply(other, terminals) || is_supply(pin, terminals) {
                 ground += farads;
             } else {
                 coupling += farads;
@@ -837,6 +839,15 @@ mod tests {
             let (ground, coupling) = totals(&top, node, &terminals("a", &["d"]));
             assert!(close(ground, 3e-15) && close(coupling, 4e-15), "{node}: {ground} {coupling}");
         }
+    }
+
+    #[test]
+    fn capacitance_to_an_unlabelled_supply_is_ground() {
+        let text = "R1 a b 1\nC1 b xdrv0/VNB 1f\nC2 b xdrv0/VNBX 2f\nC3 a drv/x/VPWR 4f\n";
+        let netlist = parse(text, "route.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let (ground, coupling) = totals(&top, "a", &terminals("a", &["b"]));
+        assert!(close(ground, 5e-15) && close(coupling, 2e-15), "{ground} {coupling}");
     }
 
     #[test]
