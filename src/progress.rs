@@ -1,4 +1,4 @@
-use std::io::{IsTerminal, Write};
+use std::io::Write;
 use std::sync::Mutex;
 use std::time::Instant;
 
@@ -32,14 +32,23 @@ impl Stage {
         if let Some(buffer) = CAPTURED.with(|held| held.borrow().clone()) {
             return Stage::to_writer(name, total, unit, Box::new(buffer));
         }
-        if !std::io::stderr().is_terminal() {
-            return Stage::to_writer(name, total, unit, Box::new(std::io::stderr()));
+        Stage::on(name, total, unit, ProgressDrawTarget::stderr(), Box::new(std::io::stderr()))
+    }
+
+    /// A bar on `target`, or plain lines on `writer` where indicatif would hide it.
+    pub fn on(name: &str, total: usize, unit: &str, target: ProgressDrawTarget, writer: Box<dyn Write + Send>) -> Stage {
+        // indicatif also hides a bar on a terminal whose TERM is dumb or unset, and a hidden bar prints nothing
+        if target.is_hidden() {
+            return Stage::to_writer(name, total, unit, writer);
         }
-        let bar = ProgressBar::with_draw_target(Some(total as u64), ProgressDrawTarget::stderr());
         let style = ProgressStyle::with_template("{prefix} [{bar:32}] {pos}/{len} {msg} ({elapsed})").unwrap_or_else(|_| ProgressStyle::default_bar());
-        bar.set_style(style.progress_chars("=> "));
-        bar.set_prefix(name.to_string());
-        bar.set_message(plural(unit, total));
+        let bar = ProgressBar::with_draw_target(Some(total as u64), target)
+            .with_style(style.progress_chars("=> "))
+            .with_prefix(name.to_string())
+            .with_message(plural(unit, total));
+
+        // one Magic run can take minutes, so the elapsed time moves between items
+        bar.enable_steady_tick(std::time::Duration::from_secs(1));
         Stage::with(name, total, unit, Output::Bar(bar))
     }
 
@@ -57,7 +66,7 @@ impl Stage {
     fn line(&self, state: &mut State, text: &str) {
         let line = format!("{}: {text}", self.name);
         match &mut state.output {
-            Output::Bar(bar) => bar.suspend(|| eprintln!("{line}")),
+            Output::Bar(bar) => bar.println(line),
             // a lost progress line must not stop the run
             Output::Lines(writer) => {
                 let _ = writeln!(writer, "{line}");
@@ -255,6 +264,125 @@ mod tests {
         stage.finish();
         assert_eq!(counts(&buffer).len(), 11);
         assert_eq!(counts(&buffer).last().unwrap(), "ngspice tt: 25 of 25 decks");
+    }
+
+    // a terminal that keeps every text it is sent, without escapes
+    #[derive(Clone, Debug, Default)]
+    struct Screen(std::sync::Arc<Mutex<Vec<String>>>);
+
+    impl Screen {
+        fn texts(&self) -> Vec<String> {
+            self.0.lock().unwrap().clone()
+        }
+
+        fn keep(&self, text: &str) {
+            let text = text.trim();
+            if !text.is_empty() {
+                self.0.lock().unwrap().push(text.to_string());
+            }
+        }
+    }
+
+    impl indicatif::TermLike for Screen {
+        fn width(&self) -> u16 {
+            100
+        }
+
+        fn move_cursor_up(&self, _: usize) -> std::io::Result<()> {
+            Ok(())
+        }
+
+        fn move_cursor_down(&self, _: usize) -> std::io::Result<()> {
+            Ok(())
+        }
+
+        fn move_cursor_right(&self, _: usize) -> std::io::Result<()> {
+            Ok(())
+        }
+
+        fn move_cursor_left(&self, _: usize) -> std::io::Result<()> {
+            Ok(())
+        }
+
+        fn write_line(&self, text: &str) -> std::io::Result<()> {
+            self.keep(text);
+            Ok(())
+        }
+
+        fn write_str(&self, text: &str) -> std::io::Result<()> {
+            self.keep(text);
+            Ok(())
+        }
+
+        fn clear_line(&self) -> std::io::Result<()> {
+            Ok(())
+        }
+
+        fn flush(&self) -> std::io::Result<()> {
+            Ok(())
+        }
+    }
+
+    fn bar_stage(name: &str, total: usize, unit: &str) -> (Stage, Screen, Buffer) {
+        let screen = Screen::default();
+        let buffer = Buffer::default();
+        let stage = Stage::on(name, total, unit, ProgressDrawTarget::term_like(Box::new(screen.clone())), Box::new(buffer.clone()));
+        (stage, screen, buffer)
+    }
+
+    // the bar is drawn by its own ticking thread, so a test polls for at most 100 tenths of a second
+    fn wait_for(screen: &Screen, drawn: impl Fn(&str) -> bool) {
+        for _ in 0..100 {
+            if screen.texts().iter().any(|text| drawn(text)) {
+                return;
+            }
+            std::thread::sleep(std::time::Duration::from_millis(100));
+        }
+        panic!("not drawn: {:?}", screen.texts());
+    }
+
+    #[test]
+    fn a_hidden_bar_falls_back_to_lines() {
+        let buffer = Buffer::default();
+        let stage = Stage::on("window ss", 3, "Magic run", ProgressDrawTarget::hidden(), Box::new(buffer.clone()));
+        for _ in 0..3 {
+            stage.item();
+        }
+        stage.finish();
+        assert_eq!(counts(&buffer), vec!["window ss: 3 Magic runs", "window ss: 1 of 3 Magic runs", "window ss: 2 of 3 Magic runs", "window ss: 3 of 3 Magic runs"]);
+    }
+
+    #[test]
+    fn a_bar_draws_its_counts_and_leaves_the_end_line() {
+        let (stage, screen, buffer) = bar_stage("prepare tt", 10, "case");
+        for _ in 0..3 {
+            stage.item();
+        }
+        wait_for(&screen, |text| text.starts_with("prepare tt [") && text.contains("] 3/10 cases ("));
+        stage.finish();
+        let texts = screen.texts();
+        let last = texts.last().unwrap();
+        assert!(last.starts_with("prepare tt: 3 of 10 cases in ") && last.ends_with(" s"), "{texts:?}");
+        assert!(buffer.lines().is_empty(), "{:?}", buffer.lines());
+    }
+
+    #[test]
+    fn a_bar_moves_its_elapsed_time_between_items() {
+        let (stage, screen, _) = bar_stage("window ff", 280, "Magic run");
+        stage.item();
+        wait_for(&screen, |text| text.ends_with("] 1/280 Magic runs (2s)"));
+        stage.finish();
+    }
+
+    #[test]
+    fn a_bar_dropped_early_says_where_it_stopped() {
+        let (stage, screen, _) = bar_stage("simulate ss", 30, "ngspice deck");
+        for _ in 0..4 {
+            stage.item();
+        }
+        drop(stage);
+        let texts = screen.texts();
+        assert!(texts.iter().any(|t| t.starts_with("simulate ss: stopped after 4 of 30 ngspice decks (")), "{texts:?}");
     }
 
     // run only as the child of the test below, with stdout and stderr apart
