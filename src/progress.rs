@@ -1,12 +1,25 @@
 use std::io::Write;
-use std::sync::Mutex;
-use std::time::Instant;
+use std::sync::mpsc::{self, RecvTimeoutError, Sender};
+use std::sync::{Arc, Mutex, MutexGuard};
+use std::thread::JoinHandle;
+use std::time::{Duration, Instant};
 
 use indicatif::{ProgressBar, ProgressDrawTarget, ProgressStyle};
+
+/// A stage on plain lines that has printed nothing for this long says that it is still running.
+const QUIET: Duration = Duration::from_secs(60);
+
+/// How often the quiet stage is looked at.
+const WAKE: Duration = Duration::from_secs(5);
 
 /// One stage of a long command, counted as its items finish. Every line goes
 /// to stderr, never to stdout, because the bench prints its figures there.
 pub struct Stage {
+    shared: Arc<Shared>,
+    heartbeat: Option<Heartbeat>,
+}
+
+struct Shared {
     name: String,
     unit: String,
     total: usize,
@@ -17,12 +30,18 @@ pub struct Stage {
 struct State {
     done: usize,
     finished: bool,
+    last_line: Instant,
     output: Output,
 }
 
 enum Output {
     Bar(ProgressBar),
     Lines(Box<dyn Write + Send>),
+}
+
+struct Heartbeat {
+    stop: Sender<()>,
+    thread: JoinHandle<()>,
 }
 
 impl Stage {
@@ -39,32 +58,102 @@ impl Stage {
     pub fn on(name: &str, total: usize, unit: &str, target: ProgressDrawTarget, writer: Box<dyn Write + Send>) -> Stage {
         // indicatif also hides a bar on a terminal whose TERM is dumb or unset, and a hidden bar prints nothing
         if target.is_hidden() {
-            return Stage::to_writer(name, total, unit, writer);
+            // one ngspice deck of every case can run for minutes, so the log must not fall silent between items
+            return Stage::to_writer(name, total, unit, writer).with_heartbeat(QUIET, WAKE);
         }
         let style = ProgressStyle::with_template("{prefix} [{bar:32}] {pos}/{len} {msg} ({elapsed})").unwrap_or_else(|_| ProgressStyle::default_bar());
         let bar = ProgressBar::with_draw_target(Some(total as u64), target)
             .with_style(style.progress_chars("=> "))
             .with_prefix(name.to_string())
             .with_message(plural(unit, total));
-
-        // one Magic run can take minutes, so the elapsed time moves between items
-        bar.enable_steady_tick(std::time::Duration::from_secs(1));
+        bar.enable_steady_tick(Duration::from_secs(1));
         Stage::with(name, total, unit, Output::Bar(bar))
     }
 
     /// A stage that writes its plain lines to `writer`.
     pub fn to_writer(name: &str, total: usize, unit: &str, writer: Box<dyn Write + Send>) -> Stage {
         let stage = Stage::with(name, total, unit, Output::Lines(writer));
-        stage.line(&mut stage.state.lock().unwrap_or_else(|e| e.into_inner()), &format!("{total} {}", plural(unit, total)));
+        stage.shared.line(&mut stage.shared.lock(), &format!("{total} {}", plural(unit, total)));
         stage
     }
 
     fn with(name: &str, total: usize, unit: &str, output: Output) -> Stage {
-        Stage { name: name.to_string(), unit: unit.to_string(), total, start: Instant::now(), state: Mutex::new(State { done: 0, finished: false, output }) }
+        let state = Mutex::new(State { done: 0, finished: false, last_line: Instant::now(), output });
+        let shared = Shared { name: name.to_string(), unit: unit.to_string(), total, start: Instant::now(), state };
+        Stage { shared: Arc::new(shared), heartbeat: None }
+    }
+
+    /// The stage with a thread that prints a still-running line after `quiet` without one.
+    fn with_heartbeat(mut self, quiet: Duration, wake: Duration) -> Stage {
+        let shared = Arc::clone(&self.shared);
+        let (stop, stopped) = mpsc::channel::<()>();
+        let thread = std::thread::spawn(move || {
+            while let Err(RecvTimeoutError::Timeout) = stopped.recv_timeout(wake) {
+                shared.beat(Instant::now(), quiet);
+            }
+        });
+        self.heartbeat = Some(Heartbeat { stop, thread });
+        self
+    }
+
+    fn stop_heartbeat(&mut self) {
+        if let Some(Heartbeat { stop, thread }) = self.heartbeat.take() {
+            drop(stop);
+            let _ = thread.join();
+        }
+    }
+
+    /// One item done; safe to call from any worker.
+    pub fn item(&self) {
+        let shared = &self.shared;
+        let mut state = shared.lock();
+        state.done += 1;
+        let done = state.done;
+        if let Output::Bar(bar) = &state.output {
+            bar.set_position(done as u64);
+        } else if tenth_crossed(done, shared.total) {
+            shared.line(&mut state, &format!("{done} of {} ({:.1} s)", shared.units(), shared.seconds()));
+        }
+    }
+
+    pub fn finish(mut self) {
+        self.stop_heartbeat();
+        let shared = &self.shared;
+        let mut state = shared.lock();
+        state.finished = true;
+        if let Output::Bar(bar) = &state.output {
+            bar.finish_and_clear();
+        }
+        let text = format!("{} of {} in {:.1} s", state.done, shared.units(), shared.seconds());
+        shared.line(&mut state, &text);
+    }
+}
+
+impl Drop for Stage {
+    // a stage left by an error says how far it got, ahead of the error itself
+    fn drop(&mut self) {
+        self.stop_heartbeat();
+        let shared = &self.shared;
+        let mut state = shared.lock();
+        if state.finished {
+            return;
+        }
+        if let Output::Bar(bar) = &state.output {
+            bar.abandon();
+        }
+        let text = format!("stopped after {} of {} ({:.1} s)", state.done, shared.units(), shared.seconds());
+        shared.line(&mut state, &text);
+    }
+}
+
+impl Shared {
+    fn lock(&self) -> MutexGuard<'_, State> {
+        self.state.lock().unwrap_or_else(|e| e.into_inner())
     }
 
     fn line(&self, state: &mut State, text: &str) {
         let line = format!("{}: {text}", self.name);
+        state.last_line = Instant::now();
         match &mut state.output {
             Output::Bar(bar) => bar.println(line),
             // a lost progress line must not stop the run
@@ -75,45 +164,23 @@ impl Stage {
         }
     }
 
-    fn seconds(&self) -> f64 {
-        self.start.elapsed().as_secs_f64()
-    }
-
-    /// One item done; safe to call from any worker.
-    pub fn item(&self) {
-        let mut state = self.state.lock().unwrap_or_else(|e| e.into_inner());
-        state.done += 1;
-        let done = state.done;
-        if let Output::Bar(bar) = &state.output {
-            bar.set_position(done as u64);
-        } else if tenth_crossed(done, self.total) {
-            self.line(&mut state, &format!("{done} of {} {} ({:.1} s)", self.total, plural(&self.unit, self.total), self.seconds()));
-        }
-    }
-
-    pub fn finish(self) {
-        let mut state = self.state.lock().unwrap_or_else(|e| e.into_inner());
-        state.finished = true;
-        if let Output::Bar(bar) = &state.output {
-            bar.finish_and_clear();
-        }
-        let text = format!("{} of {} {} in {:.1} s", state.done, self.total, plural(&self.unit, self.total), self.seconds());
-        self.line(&mut state, &text);
-    }
-}
-
-impl Drop for Stage {
-    // a stage left by an error says how far it got, ahead of the error itself
-    fn drop(&mut self) {
-        let mut state = self.state.lock().unwrap_or_else(|e| e.into_inner());
-        if state.finished {
+    /// A still-running line where the last line is at least `quiet` older than `now`.
+    fn beat(&self, now: Instant, quiet: Duration) {
+        let mut state = self.lock();
+        if state.finished || now.saturating_duration_since(state.last_line) < quiet {
             return;
         }
-        if let Output::Bar(bar) = &state.output {
-            bar.abandon();
-        }
-        let text = format!("stopped after {} of {} {} ({:.1} s)", state.done, self.total, plural(&self.unit, self.total), self.seconds());
+        let text = format!("still running, {} of {} done ({:.1} s)", state.done, self.units(), now.saturating_duration_since(self.start).as_secs_f64());
         self.line(&mut state, &text);
+        state.last_line = now;
+    }
+
+    fn units(&self) -> String {
+        format!("{} {}", self.total, plural(&self.unit, self.total))
+    }
+
+    fn seconds(&self) -> f64 {
+        self.start.elapsed().as_secs_f64()
     }
 }
 
@@ -383,6 +450,61 @@ mod tests {
         drop(stage);
         let texts = screen.texts();
         assert!(texts.iter().any(|t| t.starts_with("simulate ss: stopped after 4 of 30 ngspice decks (")), "{texts:?}");
+    }
+
+    #[test]
+    fn a_quiet_stage_says_it_is_still_running_once_a_minute() {
+        let buffer = Buffer::default();
+        let stage = Stage::to_writer("simulate tt", 6, "ngspice deck", Box::new(buffer.clone()));
+        let base = stage.shared.lock().last_line;
+        let just_short = QUIET - Duration::from_millis(1);
+        stage.shared.beat(base + just_short, QUIET);
+        assert_eq!(buffer.lines().len(), 1, "{:?}", buffer.lines());
+        stage.shared.beat(base + QUIET, QUIET);
+        stage.shared.beat(base + QUIET + just_short, QUIET);
+        stage.shared.beat(base + QUIET + QUIET, QUIET);
+        stage.finish();
+        let lines = counts(&buffer);
+        assert_eq!(&lines[1..3], ["simulate tt: still running, 0 of 6 ngspice decks done", "simulate tt: still running, 0 of 6 ngspice decks done"], "{lines:?}");
+        assert_eq!(lines.len(), 4, "{lines:?}");
+    }
+
+    #[test]
+    fn a_finished_stage_beats_no_more() {
+        let buffer = Buffer::default();
+        let stage = Stage::to_writer("sta ff", 2, "OpenSTA run", Box::new(buffer.clone()));
+        let shared = Arc::clone(&stage.shared);
+        stage.finish();
+        let after = Instant::now() + QUIET + QUIET;
+        shared.beat(after, QUIET);
+        assert_eq!(counts(&buffer), vec!["sta ff: 2 OpenSTA runs", "sta ff: 0 of 2 OpenSTA runs"]);
+    }
+
+    #[test]
+    fn the_heartbeat_thread_prints_and_stops_with_its_stage() {
+        let buffer = Buffer::default();
+        let stage = Stage::to_writer("simulate ss", 4, "ngspice deck", Box::new(buffer.clone())).with_heartbeat(Duration::from_millis(20), Duration::from_millis(5));
+        let still = |buffer: &Buffer| buffer.lines().iter().filter(|l| l.starts_with("simulate ss: still running, 0 of 4 ngspice decks done (")).count();
+        for _ in 0..200 {
+            if still(&buffer) >= 2 {
+                break;
+            }
+            std::thread::sleep(Duration::from_millis(10));
+        }
+        assert!(still(&buffer) >= 2, "{:?}", buffer.lines());
+        stage.finish();
+        let count = buffer.lines().len();
+        std::thread::sleep(Duration::from_millis(100));
+        assert_eq!(buffer.lines().len(), count, "{:?}", buffer.lines());
+        assert!(buffer.lines().last().unwrap().starts_with("simulate ss: 0 of 4 ngspice decks in "), "{:?}", buffer.lines());
+    }
+
+    #[test]
+    fn lines_on_stderr_have_a_heartbeat_and_a_bar_has_none() {
+        let lines = Stage::on("prepare tt", 3, "case", ProgressDrawTarget::hidden(), Box::new(Buffer::default()));
+        assert!(lines.heartbeat.is_some());
+        let (bar, _, _) = bar_stage("prepare tt", 3, "case");
+        assert!(bar.heartbeat.is_none());
     }
 
     // run only as the child of the test below, with stdout and stderr apart
