@@ -150,6 +150,7 @@ pub fn extract(cell: &str, style: &str) -> Result<Extraction, String> {
         return Err(format!("{cell}.ext was extracted with style {}, not {style}", ext.style));
     }
     let res = res_ext::parse(res_text, &format!("{cell}.res.ext"))?;
+    res_ext::check_pair(&res, &ext, &format!("{cell}.res.ext"), &format!("{cell}.ext"))?;
     let pins = decks::cell_pins(&decks::cells_path()?, cell)?;
     check_ports(c_text, cell, &pins, &format!("{cell}.c.spice"))?;
     check_ports(extresist_text, cell, &pins, &format!("{cell}.extresist.spice"))?;
@@ -408,7 +409,7 @@ mod tests {
     #[test]
     fn rnodes_weigh_by_resistor_length() {
         // Y.t0 to Y.n0 is 3 um, Y.n0 to Y 1 um
-        let res = ResExt { rnodes: vec![rnode("Y.t0", 0.0, 0.0), rnode("Y.n0", 3.0, 0.0), rnode("Y", 3.0, 1.0)], resistors: vec![resist("Y.t0", "Y.n0"), resist("Y.n0", "Y")] };
+        let res = ResExt { rnodes: vec![rnode("Y.t0", 0.0, 0.0), rnode("Y.n0", 3.0, 0.0), rnode("Y", 3.0, 1.0)], resistors: vec![resist("Y.t0", "Y.n0"), resist("Y.n0", "Y")], devices: 0 };
         let by_net = places(&res);
         let weights: Vec<(String, f64)> = by_net["Y"].iter().map(|p| (p.name.clone(), p.weight)).collect();
         assert_eq!(weights, vec![("Y.t0".into(), 1.5 / 4.0), ("Y.n0".into(), 2.0 / 4.0), ("Y".into(), 0.5 / 4.0)]);
@@ -419,6 +420,7 @@ mod tests {
         let res = ResExt {
             rnodes: vec![rnode("Y.t0", 0.0, 0.0), rnode("Y", 4.0, 0.0), rnode("A.t0", 0.0, 1.0), rnode("A", 4.0, 1.0)],
             resistors: vec![resist("Y.t0", "Y"), resist("A.t0", "A")],
+            devices: 0,
         };
         let capacitors = vec![("Y".to_string(), "VNB".to_string(), 2e-15), ("A".to_string(), "Y".to_string(), 1e-15), ("a_9_9#".to_string(), "VNB".to_string(), 3e-15)];
         let pieces = spread(&capacitors, &places(&res));

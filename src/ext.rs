@@ -56,6 +56,8 @@ pub struct ExtFile {
     pub merges: Vec<ExtMerge>,
     /// the node that Magic names the substrate
     pub substrate: Option<String>,
+    /// device and fet lines
+    pub devices: usize,
 }
 
 impl ExtFile {
@@ -126,6 +128,7 @@ enum Line {
     Equiv(String, String),
     Substrate(String),
     Merge { a: String, b: String, capacitance: f64, area_perimeter: Vec<(f64, f64)> },
+    Device,
     Other,
 }
 
@@ -175,21 +178,10 @@ fn line(input: &str) -> IResult<&str, Line> {
             let (capacitance, area_perimeter) = tail.unwrap_or_default();
             Line::Merge { a, b, capacitance, area_perimeter }
         }),
+        map((alt((tag("device"), tag("fet"))), alt((space1, eof)), rest), |_| Line::Device),
         map(
             (
-                alt((
-                    tag("timestamp"),
-                    tag("version"),
-                    tag("tech"),
-                    tag("resistclasses"),
-                    tag("parameters"),
-                    tag("attr"),
-                    tag("use"),
-                    tag("killnode"),
-                    tag("device"),
-                    tag("fet"),
-                    tag("subcap"),
-                )),
+                alt((tag("timestamp"), tag("version"), tag("tech"), tag("resistclasses"), tag("parameters"), tag("attr"), tag("use"), tag("killnode"), tag("subcap"))),
                 alt((space1, eof)),
                 rest,
             ),
@@ -242,6 +234,7 @@ pub fn parse(text: &str, origin: &str) -> Result<ExtFile, String> {
                 let area_perimeter = area_perimeter.into_iter().map(|(area, perimeter)| (area * unit_um * unit_um, perimeter * unit_um)).collect();
                 file.merges.push(ExtMerge { a, b, farads: scale.farads(capacitance), area_perimeter });
             }
+            Line::Device => file.devices += 1,
             Line::Other => {}
         }
         Ok(())

@@ -99,6 +99,9 @@ fn run_mag(layout_path: &Path, cell: &str, style: &str, halo_um: f64, labels: &s
         return Err(format!("{ext_name} was extracted with style {}, not {style}", ext.style));
     }
     let res = res_text.map(|text| res_ext::parse(&text, &res_name)).transpose()?;
+    if let Some(res) = &res {
+        res_ext::check_pair(res, &ext, &res_name, &ext_name)?;
+    }
     Ok(MagicFiles { ext, res })
 }
 

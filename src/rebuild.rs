@@ -112,8 +112,10 @@ pub struct Rebuilt {
 }
 
 pub fn read(dir: &Path, cell: &str) -> Result<(ExtFile, ResExt), String> {
-    let ext = ext::read(&dir.join(format!("{cell}.ext")))?;
-    let res = res_ext::read(&dir.join(format!("{cell}.res.ext")))?;
+    let (ext_path, res_path) = (dir.join(format!("{cell}.ext")), dir.join(format!("{cell}.res.ext")));
+    let ext = ext::read(&ext_path)?;
+    let res = res_ext::read(&res_path)?;
+    res_ext::check_pair(&res, &ext, &res_path.display().to_string(), &ext_path.display().to_string())?;
     Ok((ext, res))
 }
 
