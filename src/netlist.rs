@@ -17,6 +17,17 @@ use crate::network::{Network, NodeId};
 pub const SUPPLY_NAMES: [&str; 5] = ["vpwr", "vpb", "vgnd", "vnb", "vsubs"];
 pub const SUBSTRATE_NAMES: [&str; 1] = ["vsubs"];
 
+// route element limits
+// One resistor of 1e-12 or 1e13 ohm among 100 ohm ones already moves the DC
+// check past 1 ppm in double precision (and ngspice raises anything below
+// 1e-12 ohm to that value), so the range stays three decades inside.
+const OHMS_MIN: f64 = 1e-6;
+const OHMS_MAX: f64 = 1e9;
+// The moments grow as the cube of R times C and overflowed with a 1e101 F
+// capacitor on a 400 ohm route. One microfarad is far above any on-chip net
+// and keeps them finite.
+const FARADS_MAX: f64 = 1e-6;
+
 /// A logical line: its first and last physical lines, counted from 1, with
 /// the continuation, comment and blank lines between them.
 #[derive(Clone, Debug)]
@@ -168,7 +179,7 @@ impl Netlist {
     pub fn top(&self, name: Option<&str>) -> Result<Top<'_>, String> {
         let (range, top_name, ports, close) = match name {
             Some(name) => {
-                let subckt = self.subckt(name).ok_or_else(|| format!("{}: no .subckt {name}", self.origin))?;
+                let subckt = self.subckt(name).ok_or_else(|| format!("{}: no .subckt {name}{}", self.origin, if self.subckts.is_empty() { "; the file holds no subcircuit" } else { "" }))?;
                 (subckt.open + 1..subckt.close, Some(subckt.name.clone()), subckt.ports.clone(), Some(subckt.close))
             }
             None => match self.subckts.last() {
@@ -193,6 +204,9 @@ impl Netlist {
             };
             elements.push(Placed { card: index, element });
         }
+        if top_name.is_none() && elements.is_empty() {
+            return Err(format!("{}: the file holds no subcircuit and no element", self.origin));
+        }
         Ok(Top { name: top_name, ports, elements, close })
     }
 
@@ -207,7 +221,13 @@ impl Netlist {
                 Element::Instance { name, pins, cell } if key(name) == key(instance_name) => Some((placed.card, pins, cell)),
                 _ => None,
             })
-            .ok_or_else(|| format!("{}: no instance {instance_name} in the cell that is reduced", self.origin))?;
+            .ok_or_else(|| {
+                if self.subckts.is_empty() {
+                    format!("{}: no instance {instance_name}, because the file holds no subcircuit to define its cell", self.origin)
+                } else {
+                    format!("{}: no instance {instance_name} in the cell that is reduced", self.origin)
+                }
+            })?;
         let line = self.cards[card].first;
         let subckt = self.subckt(cell).ok_or_else(|| format!("{}:{line}: cell {cell} of {instance_name} is not defined in the file", self.origin))?;
         if subckt.ports.len() != pins.len() {
@@ -296,8 +316,15 @@ fn token(input: &str) -> IResult<&str, &str> {
 /// the `F` of `fF` or `ohm`, are units and ignored.
 pub fn quantity(input: &str) -> IResult<&str, f64> {
     let (_, input) = all_consuming(token).parse(input)?;
-    let scale = alt((
+    let (rest, (mantissa, factor, _)) = all_consuming((recognize_float, opt(scale), alpha0)).parse(input)?;
+    let mantissa: f64 = mantissa.parse().map_err(|_| nom::Err::Error(nom::error::Error::new(input, nom::error::ErrorKind::Float)))?;
+    Ok((rest, mantissa * factor.unwrap_or(1.0)))
+}
+
+fn scale(input: &str) -> IResult<&str, f64> {
+    alt((
         value(1e6, tag_no_case("meg")),
+        value(25.4e-6, tag_no_case("mil")),
         map(one_of("afpnumkgtAFPNUMKGT"), |letter: char| match letter.to_ascii_lowercase() {
             'a' => 1e-18,
             'f' => 1e-15,
@@ -309,10 +336,19 @@ pub fn quantity(input: &str) -> IResult<&str, f64> {
             'g' => 1e9,
             _ => 1e12,
         }),
-    ));
-    let (rest, (mantissa, scale, _)) = all_consuming((recognize_float, opt(scale), alpha0)).parse(input)?;
-    let mantissa: f64 = mantissa.parse().map_err(|_| nom::Err::Error(nom::error::Error::new(input, nom::error::ErrorKind::Float)))?;
-    Ok((rest, mantissa * scale.unwrap_or(1.0)))
+    ))
+    .parse(input)
+}
+
+/// Letters after a value that start with no scale factor (the `O` of `5O`),
+/// which ngspice passes over as it does a unit. The element's own unit
+/// (`ohm` on a resistor) is not reported.
+fn stray_letters(text: &str, letter: char) -> Option<&str> {
+    let (letters, _) = recognize_float::<&str, nom::error::Error<&str>>(text).ok()?;
+    if letters.is_empty() || scale(letters).is_ok() || (letter == 'r' && letters.eq_ignore_ascii_case("ohm")) {
+        return None;
+    }
+    Some(letters)
 }
 
 /// What the caller names: the driver node, the far ends and extra AC
@@ -440,6 +476,19 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
         }
     }
 
+    // values read past their letters
+    for placed in &top.elements {
+        let (name, letter, kind, read, unit) = match &placed.element {
+            Element::Resistor { name, ohms, .. } => (name, 'r', "resistor", ohms, "ohm"),
+            Element::Capacitor { name, farads, .. } => (name, 'c', "capacitor", farads, "F"),
+            Element::Instance { .. } => continue,
+        };
+        let Some(text) = netlist.words(placed.card).nth(3) else { continue };
+        if let Some(letters) = stray_letters(text, letter) {
+            hazards.push(format!("{origin}:{}: {kind} {name} has the value {text}, whose letters {letters} are no scale factor; read as {read} {unit}, as ngspice reads it", line(placed.card)));
+        }
+    }
+
     // terminals
     let driver = key(&terminals.driver);
     let far_ends: Vec<String> = terminals.far_ends.iter().map(|f| key(f)).collect();
@@ -515,6 +564,9 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
                 if ka == kb {
                     continue;
                 }
+                if !(OHMS_MIN..=OHMS_MAX).contains(ohms) {
+                    return Err(format!("{origin}:{}: resistor {name} of {ohms:e} ohm is outside {OHMS_MIN:e} to {OHMS_MAX:e} ohm, the range in which the route can be solved and checked", line(placed.card)));
+                }
                 network.resistor(ids[&ka], ids[&kb], *ohms);
                 parallel.entry((ka.clone().min(kb.clone()), ka.max(kb))).or_default().push((name.to_string(), *ohms, line(placed.card)));
             }
@@ -527,6 +579,9 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
                 if *farads == 0.0 {
                     zero_caps += 1;
                     continue;
+                }
+                if !(farads.abs() <= FARADS_MAX) {
+                    return Err(format!("{origin}:{}: capacitor {name} of {farads:e} F is larger than {FARADS_MAX:e} F in size, past which the route's delay moments can overflow", line(placed.card)));
                 }
                 if *farads < 0.0 {
                     hazards.push(format!("{origin}:{}: capacitor {name} is negative ({:e} F); kept, and its nodes are never eliminated", line(placed.card), farads));
@@ -713,6 +768,70 @@ mod tests {
         }
         assert!(quantity("abc").is_err());
         assert!(quantity("1k2").is_err());
+    }
+
+    #[test]
+    fn letters_that_are_no_scale_factor_are_a_hazard() {
+        // ngspice 45 reads 5O and 5ohm as 5 ohm and 3mil as 7.62e-5 ohm
+        let cases = [
+            ("R3 n2 n3 5O", 5.0, Some("O")),
+            ("R3 n2 n3 5ohm", 5.0, None),
+            ("R3 n2 n3 5Ohms", 5.0, Some("Ohms")),
+            ("C3 n3 0 2e-15ohm", 2e-15, Some("ohm")),
+            ("C3 n3 0 1pF", 1e-12, None),
+            ("R3 n2 n3 1.5k", 1500.0, None),
+            ("R3 n2 n3 2meg", 2e6, None),
+            ("R3 n2 n3 3mil", 76.2e-6, None),
+            ("R3 n2 n3 7", 7.0, None),
+        ];
+        for (card, expected, letters) in cases {
+            let route = read_route(&format!("R1 n1 n2 10\n{card}\nR9 n2 n3 10\n"), "n1", &["n3"]).unwrap();
+            let read = route.network.resistors.iter().map(|r| r.ohms).chain(route.network.capacitors.iter().map(|c| c.farads)).find(|&v| v != 10.0).unwrap();
+            assert!(close(read, expected), "{card}: {read}");
+            let hazard = route.hazards.iter().find(|h| h.contains("no scale factor"));
+            match letters {
+                Some(letters) => {
+                    let hazard = hazard.unwrap_or_else(|| panic!("{card}: {:?}", route.hazards));
+                    assert!(hazard.starts_with("route.spice:2: ") && hazard.contains(&format!("{} has the value", &card[..2])) && hazard.contains(&format!("letters {letters} ")), "{hazard}");
+                }
+                None => assert!(hazard.is_none(), "{card}: {hazard:?}"),
+            }
+        }
+    }
+
+    #[test]
+    fn values_just_past_each_limit_fail() {
+        let resistor = |ohms: &str| read_route(&format!("R1 a b 10\nR2 b c {ohms}\nC1 c 0 1f\n"), "a", &["c"]);
+        let capacitor = |farads: &str| read_route(&format!("R1 a b 10\nR2 b c 10\nC1 c 0 {farads}\n"), "a", &["c"]);
+        for inside in ["1e-6", "1e9", "1u", "1meg"] {
+            assert!(resistor(inside).is_ok(), "{inside}: {:?}", resistor(inside).err());
+        }
+        for inside in ["1e-6", "-1e-6", "1e-300", "1f"] {
+            assert!(capacitor(inside).is_ok(), "{inside}: {:?}", capacitor(inside).err());
+        }
+        for (outside, shown) in [("0.999999e-6", "9.99999e-7"), ("1.000001e9", "1.000001e9"), ("1e20", "1e20"), ("1e300", "1e300"), ("1e-30", "1e-30"), ("1e-300", "1e-300")] {
+            let error = resistor(outside).err().unwrap();
+            assert!(error.starts_with("route.spice:2: resistor R2 of ") && error.contains(&format!(" {shown} ohm ")), "{outside}: {error}");
+        }
+        for (outside, shown) in [("1.000001e-6", "1.000001e-6"), ("-1.000001e-6", "-1.000001e-6"), ("1e300", "1e300")] {
+            let error = capacitor(outside).err().unwrap();
+            assert!(error.starts_with("route.spice:3: capacitor C1 of ") && error.contains(&format!(" {shown} F ")), "{outside}: {error}");
+        }
+    }
+
+    #[test]
+    fn empty_netlist_holds_no_subcircuit() {
+        for text in ["", "* only a comment\n\n", ".end\n"] {
+            let netlist = parse(text, "empty.spice").unwrap();
+            let error = netlist.top(None).err().unwrap();
+            assert!(error.starts_with("empty.spice: ") && error.contains("holds no subcircuit"), "{error}");
+            let error = netlist.top(Some("route_top")).err().unwrap();
+            assert!(error.contains("no .subckt route_top") && error.contains("holds no subcircuit"), "{error}");
+        }
+        let netlist = parse("R1 a b 1\n", "flat.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let error = netlist.pin_node(&top, "Xxdrv0:X").unwrap_err();
+        assert!(error.contains("no instance Xxdrv0") && error.contains("holds no subcircuit"), "{error}");
     }
 
     #[test]

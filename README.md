@@ -24,7 +24,7 @@ A route of the user's own netlist is reduced with
 
 The netlist is an ext2spice netlist written with `ext2spice hierarchy on` (or any SPICE netlist of R, C and X lines). The route's cell is the subcircuit named with `--top`, else the last one in the file. The driver is an instance pin (`--driver-pin`, resolved through the cell's subcircuit) or a node (`--driver`), and `--far-end` (repeatable) names each far-end point. Only the net that joins them through resistors is reduced. Supply and substrate nodes (VPWR, VPB, VGND, VNB, VSUBS and each `--ground NODE`) keep their names, and every other line of the netlist is written unchanged. The threshold is given in ps with `--threshold-ps`, or taken from the `reduction.threshold_ps` of a case table named with `--cases`, and must be a finite number above zero. The route's net is named after its first far end as the netlist spells it (OUT), in the summary line, the hazards and the check failures. An output that is the input netlist, the case table of `--cases` or the CELL.ext or CELL.res.ext of `--ext-dir`, under any path or through a link, is refused before that file is read.
 
-`--ext-dir` names the folder of the Magic run's CELL.ext and CELL.res.ext files. The route is then rebuilt from them by the recipe of doc/extraction_recipe.rst, because ext2spice with `extresist on` can give the driver pin and the port one name and count coupling a second time as substrate capacitance. Neither file has an end line, so the two are checked against each other before use: the .ext must end its node lines with a substrate line, every rnode must stand for a net of the .ext that has a node line, the resist lines must join the rnodes of each net into one piece, every port must have rnodes, each device must be written in both files, and the rnodes of a net must carry the sum of the .ext cap lines that name it within Magic's single-precision rounding. A file cut at a line boundary fails one of these, and the error names both files. A netlist with extresist's `.n` nodes is refused without it. Each hazard (a net whose capacitance differs from .ext by more than 0.5%, parallel resistors at an instance pin, a resistor from a node to itself, a negative capacitor, a substrate node that is not a port, an instance pin moved off the port) is printed and written as a comment at the top of the output, and `--strict` makes it an error.
+`--ext-dir` names the folder of the Magic run's CELL.ext and CELL.res.ext files. The route is then rebuilt from them by the recipe of doc/extraction_recipe.rst, because ext2spice with `extresist on` can give the driver pin and the port one name and count coupling a second time as substrate capacitance. Neither file has an end line, so the two are checked against each other before use: the .ext must end its node lines with a substrate line, every rnode must stand for a net of the .ext that has a node line, the resist lines must join the rnodes of each net into one piece, every port must have rnodes, each device must be written in both files, and the rnodes of a net must carry the sum of the .ext cap lines that name it within Magic's single-precision rounding. A file cut at a line boundary fails one of these, and the error names both files. A netlist with extresist's `.n` nodes is refused without it. Each hazard (a net whose capacitance differs from .ext by more than 0.5%, parallel resistors at an instance pin, a resistor from a node to itself, a negative capacitor, a substrate node that is not a port, an instance pin moved off the port, a value whose letters start with no scale factor) is printed and written as a comment at the top of the output, and `--strict` makes it an error. Such a value (`5O`) is read as ngspice reads it, as the number alone, while a scale factor may be followed by a unit (`1pF`, `5kohm`) and a resistor may carry `ohm` alone. A route resistor must lie within 1e-6 to 1e9 ohm and a route capacitor within 1e-6 F of zero, because outside that range the DC check and the delay moments lose their precision in double arithmetic, and a value outside is refused with its element and line.
 
 With `--check CORNER --input-pin Xxdrv0:A --input-slew-ps 50 --load-ff 10`, `reduce` also simulates the netlists in ngspice with their own devices: the unreduced netlist (with its route rebuilt from .ext where `--ext-dir` is given) and the written reduced one, each with the top cell's body placed flat and with the top cell placed as an instance. A deck loads the kit's combined library at the corner once, holds VPWR and VPB at the corner's supply and the other supply, substrate and `--ground` nodes at 0 V, holds every other port that is neither the input nor a far end at 0 V, drives the input pin's node with a straight ramp whose 20% to 80% time is the given slew, and loads each far end with the given capacitance. Each input edge is its own transient, which doubles its window at most three times until every far end has settled within 1% of its rail. The command prints the far-end delay (input at half supply to far end at half supply) and 20% to 80% slew of each form and edge, and the delay error against the larger of 5% and 2 ps, and exits non-zero when an error is past that bound or a measure fails. Where the input is no port of the top cell, only the flat form runs and the output says so. With `--ext-dir`, the netlist as ext2spice wrote it is simulated too, and its difference to the rebuilt reference is printed beside, not gated. The decks set `rshunt` to 1e12 ohm, because ext2spice with extresist leaves some cell ports unconnected inside the cell.
 
