@@ -24,7 +24,7 @@ A route of the user's own netlist is reduced with
 
 The netlist is an ext2spice netlist written with `ext2spice hierarchy on` (or any SPICE netlist of R, C and X lines). The route's cell is the subcircuit named with `--top`, else the last one in the file. The driver is an instance pin (`--driver-pin`, resolved through the cell's subcircuit) or a node (`--driver`), and `--far-end` (repeatable) names each far-end point. Only the net that joins them through resistors is reduced. Supply and substrate nodes (VPWR, VPB, VGND, VNB, VSUBS and each `--ground NODE`) keep their names, and every other line of the netlist is written unchanged. The threshold is given in ps with `--threshold-ps`, or taken from the `reduction.threshold_ps` of a case table named with `--cases`, and must be a finite number above zero. The route's net is named after its first far end as the netlist spells it (OUT), in the summary line, the hazards and the check failures. An output that is the input netlist, the case table of `--cases` or the CELL.ext or CELL.res.ext of `--ext-dir`, under any path or through a link, is refused before that file is read.
 
-`--ext-dir` names the folder of the Magic run's CELL.ext and CELL.res.ext files. The route is then rebuilt from them by the recipe of doc/extraction_recipe.rst, because ext2spice with `extresist on` can give the driver pin and the port one name and count coupling a second time as substrate capacitance. A netlist with extresist's `.n` nodes is refused without it. Each hazard (a net whose capacitance differs from .ext by more than 0.5%, parallel resistors at an instance pin, a resistor from a node to itself, a negative capacitor, a substrate node that is not a port, an instance pin moved off the port, an instance's VPWR, VPB, VGND or VNB pin on a node that is no port, supply name or `--ground` node, an instance of a cell that the file does not define) is printed and written as a comment at the top of the output, and `--strict` makes it an error.
+`--ext-dir` names the folder of the Magic run's CELL.ext and CELL.res.ext files. The route is then rebuilt from them by the recipe of doc/extraction_recipe.rst, because ext2spice with `extresist on` can give the driver pin and the port one name and count coupling a second time as substrate capacitance. Neither file has an end line, so the two are checked against each other before use: the .ext must end its node lines with a substrate line, every rnode must stand for a net of the .ext that has a node line, the resist lines must join the rnodes of each net into one piece, every port must have rnodes, each device must be written in both files, and the rnodes of a net must carry the sum of the .ext cap lines that name it within Magic's single-precision rounding. A file cut at a line boundary fails one of these, and the error names both files. A netlist with extresist's `.n` nodes is refused without it. Each hazard (a net whose capacitance differs from .ext by more than 0.5%, parallel resistors at an instance pin, a resistor from a node to itself, a negative capacitor, a substrate node that is not a port, an instance pin moved off the port, an instance's VPWR, VPB, VGND or VNB pin on a node that is no port, supply name or `--ground` node, an instance of a cell that the file does not define, a value whose letters start with no scale factor) is printed and written as a comment at the top of the output, and `--strict` makes it an error. Such a value (`5O`) is read as ngspice reads it, as the number alone, while a scale factor may be followed by a unit (`1pF`, `5kohm`) and a resistor may carry `ohm` alone. A route resistor must lie within 1e-6 to 1e9 ohm and a route capacitor within 1e-6 F of zero, because outside that range the DC check and the delay moments lose their precision in double arithmetic, and a value outside is refused with its element and line.
 
 extresist puts no node along a straight segment, so a rebuilt resistor carries its capacitance at its two ends and a long route times slow (by 2.0% to 2.4% at tt on the 800 um route of tests/cases/ext2spice/long). The rebuilt route is therefore refined before it is reduced. Every resistor is cut into equal sections of one common segment length, with its share of the capacitance spread by length, and a resistor no longer than a segment stays whole. The segment starts at one eighth of the route's wire length and is halved until the far-end D2M without the far-end load moves by less than 0.1%. A route that would need more than 400 nodes before it settles fails with an error. The limits are those of the test layouts' refinement, where the node limit keeps each ngspice deck small, but a user's route settles on D2M alone, while a test layout must also settle its ngspice ideal-step delay. Because the short resistors at pins and vias stay whole, a route of 13 resistors settles at a few tens of nodes, while cutting each one 32 ways would pass the limit. The settled network is the reference of the reduction and of `--check`. `reduce` prints the segment length, the section and node counts and the D2M of the refined and unrefined route, and without `--check` it says that the references are timed in ngspice only under `--check`. With `--check` the route as rebuilt is simulated as well, and its delay is printed beside that of the refined reference, not gated.
 
