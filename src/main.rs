@@ -34,6 +34,7 @@ mod template;
 mod ticer;
 mod tools;
 mod user;
+mod user_spef;
 mod window;
 
 use std::path::{Path, PathBuf};
@@ -137,6 +138,9 @@ enum Command {
         cases: Option<PathBuf>,
         #[arg(short, long)]
         output: PathBuf,
+        /// also write the reduced route as SPEF, and with --check time it in OpenSTA
+        #[arg(long)]
+        spef: Option<PathBuf>,
         /// simulate the unreduced and reduced netlists in ngspice at this corner
         #[arg(long, requires_all = ["input_pin", "input_slew_ps", "load_ff"])]
         check: Option<String>,
@@ -293,6 +297,7 @@ fn needs(command: &Command) -> (&'static str, &'static [&'static str]) {
         Command::Window { .. } => ("window", &[MAGIC]),
         Command::Drivers { .. } => ("drivers", &[MAGIC, NGSPICE]),
         Command::Sta { .. } => ("sta", &[MAGIC, NGSPICE, STA]),
+        Command::Reduce { check: Some(_), spef: Some(_), .. } => ("reduce --check --spef", &[NGSPICE, STA]),
         Command::Reduce { check: Some(_), .. } => ("reduce --check", &[NGSPICE]),
         Command::Reduce { .. } => ("reduce", &[]),
     }
@@ -317,8 +322,8 @@ fn main() -> ExitCode {
         Command::Window { cases, corner, jobs } => window_study(cases, &corner, jobs),
         Command::Drivers { cases, corner, jobs } => driver_check(cases, corner, jobs),
         Command::Sta { cases, corner, all, jobs: requested } => sta_delay::command(&cases, &corner, all, jobs(requested)),
-        Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output, check, input_pin, input_slew_ps, load_ff } => {
-            let refused = cases.as_deref().map_or(Ok(()), |table| user::refuse(&output, table, "the case table"));
+        Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output, spef, check, input_pin, input_slew_ps, load_ff } => {
+            let refused = cases.as_deref().map_or(Ok(()), |table| user::refuse(&output, table, "the case table").and_then(|()| spef.as_deref().map_or(Ok(()), |spef| user::refuse_as("--spef", spef, table, "the case table"))));
             refused.and_then(|()| reduce_threshold(threshold_ps, cases.as_deref())).and_then(|threshold_ps| {
                 let driver = match (driver, driver_pin) {
                     (_, Some(pin)) => user::DriverName::Pin(pin),
@@ -330,7 +335,7 @@ fn main() -> ExitCode {
                     (None, ..) => None,
                     _ => return Err("--check needs --input-pin, --input-slew-ps and --load-ff".to_string()),
                 };
-                user::reduce(&user::Request { netlist, driver, far_ends, top, grounds, ext_dir, strict, threshold_ps, output, check })
+                user::reduce(&user::Request { netlist, driver, far_ends, top, grounds, ext_dir, strict, threshold_ps, output, spef, check })
             })
         }
     };

@@ -678,6 +678,7 @@ mod tests {
             strict: false,
             threshold_ps: 4.0,
             output: std::env::temp_dir().join(format!("oxbow-rebuild-{}-hand.spice", std::process::id())),
+            spef: None,
             check: Some(Stimulus { corner: "tt".into(), input_pin: "Xxdrv0:A".into(), slew_ps: 50.0, load_ff: 10.0 }),
         };
         let (_, checked) = reduce_and_check(&request).unwrap();

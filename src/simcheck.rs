@@ -639,6 +639,7 @@ mod tests {
             strict: false,
             threshold_ps: 4.0,
             output: std::env::temp_dir().join(format!("oxbow-simcheck-{}-{output}", std::process::id())),
+            spef: None,
             check: Some(Stimulus { corner: "tt".into(), input_pin: input_pin.into(), slew_ps, load_ff: 10.0 }),
         }
     }

@@ -34,7 +34,7 @@ pub fn far_port(net: &str, k: usize) -> String {
     if k == 0 { net.to_string() } else { format!("{net}_far{}", k + 1) }
 }
 
-fn plain_name(name: &str) -> bool {
+pub fn plain_name(name: &str) -> bool {
     let mut chars = name.chars();
     chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_') && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
@@ -143,21 +143,7 @@ pub fn write_driven(networks: &[(&Network, Drive)], comment: &str) -> Result<Str
         }
     }
 
-    let mut text = String::new();
-    text.push_str("*SPEF \"IEEE 1481-1998\"\n");
-    text.push_str(&format!("*DESIGN \"{DESIGN}\"\n"));
-    // a fixed date keeps the file the same from run to run
-    text.push_str("*DATE \"not recorded\"\n");
-    text.push_str("*VENDOR \"oxbow-reduce\"\n");
-    text.push_str("*PROGRAM \"oxbow-reduce\"\n");
-    text.push_str(&format!("*VERSION \"{}\"\n", env!("CARGO_PKG_VERSION")));
-    text.push_str("*DESIGN_FLOW \"NETLIST_TYPE_VERILOG\" \"PIN_CAP NONE\"\n");
-    text.push_str("*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n");
-    text.push_str("*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n");
-    for line in comment.lines() {
-        text.push_str(&format!("// {line}\n"));
-    }
-
+    let mut text = header(DESIGN, comment);
     text.push_str("\n*PORTS\n");
     for (network, drive) in networks {
         for (index, net) in network.nets.iter().enumerate() {
@@ -174,24 +160,71 @@ pub fn write_driven(networks: &[(&Network, Drive)], comment: &str) -> Result<Str
 
     for ((network, drive), nodes) in networks.iter().zip(&names) {
         for index in 0..network.nets.len() {
-            write_net(&mut text, network, nodes, index, *drive)?;
+            write_net(&mut text, network, nodes, index, &connections(network, nodes, index, *drive))?;
         }
     }
     Ok(text)
 }
 
-fn write_net(text: &mut String, network: &Network, nodes: &[String], index: usize, drive: Drive) -> Result<(), String> {
+fn header(design: &str, comment: &str) -> String {
+    let mut text = String::new();
+    text.push_str("*SPEF \"IEEE 1481-1998\"\n");
+    text.push_str(&format!("*DESIGN \"{design}\"\n"));
+    // a fixed date keeps the file the same from run to run
+    text.push_str("*DATE \"not recorded\"\n");
+    text.push_str("*VENDOR \"oxbow-reduce\"\n");
+    text.push_str("*PROGRAM \"oxbow-reduce\"\n");
+    text.push_str(&format!("*VERSION \"{}\"\n", env!("CARGO_PKG_VERSION")));
+    text.push_str("*DESIGN_FLOW \"NETLIST_TYPE_VERILOG\" \"PIN_CAP NONE\"\n");
+    text.push_str("*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n");
+    text.push_str("*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n");
+    for line in comment.lines() {
+        text.push_str(&format!("// {line}\n"));
+    }
+    text
+}
+
+fn connections(network: &Network, nodes: &[String], index: usize, drive: Drive) -> Vec<Connection> {
+    let net = &network.nets[index];
+    if drive.port_driven(index) {
+        return vec![Connection::Port { name: net.name.clone(), direction: 'I' }];
+    }
+    let (instance, pin) = nodes[net.driver].split_once(':').unwrap_or((&nodes[net.driver], ""));
+    let mut list = vec![Connection::Pin { instance: instance.to_string(), pin: pin.to_string(), direction: 'O', cell: Some(drive.driver.cell.clone()) }];
+    list.extend((0..net.far_ends.len()).map(|k| Connection::Port { name: far_port(&net.name, k), direction: 'O' }));
+    list
+}
+
+/// A cell's own nets under the names given: its ports, and for each net
+/// the connections of its *CONN section.
+pub struct Cell<'a> {
+    pub design: &'a str,
+    pub ports: &'a [(String, char)],
+    pub network: &'a Network,
+    pub names: &'a [String],
+    pub connections: &'a [Vec<Connection>],
+}
+
+pub fn write_cell(cell: &Cell, comment: &str) -> Result<String, String> {
+    let mut text = header(cell.design, comment);
+    text.push_str("\n*PORTS\n");
+    for (name, direction) in cell.ports {
+        text.push_str(&format!("{name} {direction}\n"));
+    }
+    for index in 0..cell.network.nets.len() {
+        let connections = cell.connections.get(index).ok_or_else(|| format!("net {}: no connections given", cell.network.nets[index].name))?;
+        write_net(&mut text, cell.network, cell.names, index, connections)?;
+    }
+    Ok(text)
+}
+
+fn write_net(text: &mut String, network: &Network, nodes: &[String], index: usize, connections: &[Connection]) -> Result<(), String> {
     let net = &network.nets[index];
     let on = |node: usize| network.nodes[node].net == index;
     let total = finite(network.total_capacitance(index) / FARADS_PER_FF, &format!("net {}: total capacitance", net.name))?;
     text.push_str(&format!("\n*D_NET {} {}\n\n*CONN\n", net.name, number(total)));
-    if drive.port_driven(index) {
-        text.push_str(&format!("*P {} I\n", net.name));
-    } else {
-        text.push_str(&format!("*I {} O *D {}\n", nodes[net.driver], drive.driver.cell));
-        for k in 0..net.far_ends.len() {
-            text.push_str(&format!("*P {} O\n", far_port(&net.name, k)));
-        }
+    for connection in connections {
+        text.push_str(&format!("{}\n", connection.text()));
     }
 
     // coupling is listed under both nets, since a reader that takes one net at a time adds only its own side
@@ -238,6 +271,16 @@ fn write_net(text: &mut String, network: &Network, nodes: &[String], index: usiz
 pub enum Connection {
     Port { name: String, direction: char },
     Pin { instance: String, pin: String, direction: char, cell: Option<String> },
+}
+
+impl Connection {
+    pub fn text(&self) -> String {
+        match self {
+            Connection::Port { name, direction } => format!("*P {name} {direction}"),
+            Connection::Pin { instance, pin, direction, cell: Some(cell) } => format!("*I {instance}:{pin} {direction} *D {cell}"),
+            Connection::Pin { instance, pin, direction, cell: None } => format!("*I {instance}:{pin} {direction}"),
+        }
+    }
 }
 
 /// A *CAP or *RES entry, value in farads or ohms.
@@ -595,11 +638,15 @@ pub fn expected(networks: &[(&Network, Drive)]) -> Result<(Vec<Element>, Vec<(St
     let mut totals = Vec::new();
     for (network, drive) in networks {
         let names = node_names(network, *drive)?;
-        elements.extend(network.resistors.iter().map(|r| Element::new('R', &names[r.a], Some(&names[r.b]), r.ohms)));
-        elements.extend(network.capacitors.iter().map(|c| Element::new('C', &names[c.a], c.b.map(|b| names[b].as_str()), c.farads)));
-        totals.extend(network.nets.iter().enumerate().map(|(index, net)| (net.name.clone(), network.total_capacitance(index))));
+        named(network, &names, &mut elements, &mut totals);
     }
     Ok((elements, totals))
+}
+
+fn named(network: &Network, names: &[String], elements: &mut Vec<Element>, totals: &mut Vec<(String, f64)>) {
+    elements.extend(network.resistors.iter().map(|r| Element::new('R', &names[r.a], Some(&names[r.b]), r.ohms)));
+    elements.extend(network.capacitors.iter().map(|c| Element::new('C', &names[c.a], c.b.map(|b| names[b].as_str()), c.farads)));
+    totals.extend(network.nets.iter().enumerate().map(|(index, net)| (net.name.clone(), network.total_capacitance(index))));
 }
 
 /// A SPEF read back against the networks written: the same nets with the
@@ -611,7 +658,26 @@ pub fn compare(spef: &Spef, networks: &[&Network], driver: &Driver, origin: &str
 }
 
 pub fn compare_driven(spef: &Spef, networks: &[(&Network, Drive)], origin: &str) -> Result<usize, String> {
-    let (mut written, totals) = expected(networks)?;
+    let (written, totals) = expected(networks)?;
+    compare_elements(spef, written, &totals, origin)
+}
+
+/// A cell's SPEF read back against its network and node names.
+pub fn compare_cell(spef: &Spef, cell: &Cell, origin: &str) -> Result<usize, String> {
+    if spef.design != cell.design || spef.ports != cell.ports {
+        return Err(format!("{origin}: design {} and its ports read back are not those written", spef.design));
+    }
+    for (net, connections) in spef.nets.iter().zip(cell.connections) {
+        if &net.connections != connections {
+            return Err(format!("{origin} line {}: *CONN of *D_NET {} read back is not the one written", net.line, net.name));
+        }
+    }
+    let (mut written, mut totals) = (Vec::new(), Vec::new());
+    named(cell.network, cell.names, &mut written, &mut totals);
+    compare_elements(spef, written, &totals, origin)
+}
+
+fn compare_elements(spef: &Spef, mut written: Vec<Element>, totals: &[(String, f64)], origin: &str) -> Result<usize, String> {
     let mut read = spef.elements().map_err(|e| format!("{origin} {e}"))?;
 
     let names: Vec<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
@@ -619,7 +685,7 @@ pub fn compare_driven(spef: &Spef, networks: &[(&Network, Drive)], origin: &str)
     if names != expected_names {
         return Err(format!("{origin}: nets {} read back, {} written", names.join(" "), expected_names.join(" ")));
     }
-    for (net, (name, total)) in spef.nets.iter().zip(&totals) {
+    for (net, (name, total)) in spef.nets.iter().zip(totals) {
         if !((net.total - total).abs() <= PRINT_PRECISION * total.abs()) {
             return Err(format!("{origin} line {}: *D_NET {name} total {} fF read back, {} fF written", net.line, number(net.total / FARADS_PER_FF), number(total / FARADS_PER_FF)));
         }

@@ -290,7 +290,7 @@ pub fn parse(stdout: &str, stderr: &str, origin: &str) -> Result<Report, String>
 /// ports, which no SPEF holds, may be left out.
 pub fn check_annotation(report: &Report, spef: &Spef, origin: &str) -> Result<(), String> {
     let nets: BTreeSet<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
-    let inputs: BTreeSet<&str> = spef.ports.iter().filter(|(name, direction)| *direction == 'I' && !nets.contains(name.as_str())).map(|(name, _)| name.as_str()).collect();
+    let inputs: BTreeSet<&str> = spef.ports.iter().filter(|(name, direction)| *direction != 'O' && !nets.contains(name.as_str())).map(|(name, _)| name.as_str()).collect();
     if let Some(name) = report.unannotated.iter().find(|name| !inputs.contains(name.as_str())) {
         return Err(format!("{origin}: OpenSTA finds the driver {name} unannotated"));
     }

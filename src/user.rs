@@ -6,7 +6,7 @@ use rayon::prelude::*;
 use crate::moments::moments;
 use crate::netlist::{self, Element, Top, Terminals};
 use crate::network::Network;
-use crate::{checks, decks, output, rebuild, simcheck, ticer};
+use crate::{checks, decks, output, rebuild, simcheck, ticer, user_spef};
 
 pub enum DriverName {
     Node(String),
@@ -23,6 +23,7 @@ pub struct Request {
     pub strict: bool,
     pub threshold_ps: f64,
     pub output: PathBuf,
+    pub spef: Option<PathBuf>,
     pub check: Option<simcheck::Stimulus>,
 }
 
@@ -34,6 +35,7 @@ pub struct Checked {
     pub reduced: simcheck::Results,
     pub written: Option<simcheck::Results>,
     pub unrefined: Option<simcheck::Results>,
+    pub opensta: Option<user_spef::Delays>,
     pub pass: bool,
     pub folder: output::RunFolder,
 }
@@ -47,6 +49,10 @@ pub fn reduce(request: &Request) -> Result<bool, String> {
 
 pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), String> {
     refuse(&request.output, &request.netlist, "the input netlist")?;
+    if let Some(spef) = &request.spef {
+        refuse_as("--spef", spef, &request.netlist, "the input netlist")?;
+        refuse_as("--spef", spef, &request.output, "the netlist of -o")?;
+    }
     let netlist = netlist::read(&request.netlist)?;
     let top = netlist.top(request.top.as_deref())?;
     let driver = match &request.driver {
@@ -92,7 +98,11 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
         Some(dir) => {
             let cell = top.name.clone().ok_or_else(|| format!("{}: --ext-dir needs the route's cell as a .subckt", netlist.origin))?;
             for suffix in ["ext", "res.ext"] {
-                refuse(&request.output, &dir.join(format!("{cell}.{suffix}")), "the --ext-dir file")?;
+                let file = dir.join(format!("{cell}.{suffix}"));
+                refuse(&request.output, &file, "the --ext-dir file")?;
+                if let Some(spef) = &request.spef {
+                    refuse_as("--spef", spef, &file, "the --ext-dir file")?;
+                }
             }
             let (ext, res) = rebuild::read(dir, &cell)?;
             let origin = dir.join(&cell).display().to_string();
@@ -219,15 +229,53 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     }
     hazards.iter_mut().for_each(|h| *h = format!("hazard: {h}"));
     header.extend(hazards);
+
+    // spef, read back before anything is written
+    let route_spef = match &request.spef {
+        Some(path) => {
+            let driver_pin = match &request.driver {
+                DriverName::Pin(pin) => Some(pin.as_str()),
+                DriverName::Node(_) => None,
+            };
+            let driver = user_spef::driver_pin(&netlist, &top, driver_pin, &driver)?;
+            let built = user_spef::build(&netlist, &top, &reduction.network, driver, &terminals)?;
+            for note in &built.grounded {
+                eprintln!("{}: {note}", path.display());
+            }
+            let comment: Vec<String> = header.iter().cloned().chain(built.grounded.iter().cloned()).collect();
+            let text = built.text(&comment.join("\n"))?;
+            let spef = user_spef::read_back(&built, &text, &path.display().to_string())?;
+            Some((path, built, text, spef))
+        }
+        None => None,
+    };
+
     let write_reduced = |out: &mut dyn std::io::Write| netlist::write(&netlist, &top, &route, &reduction.network, &renamed, &header, out);
     let Some(stimulus) = &request.check else {
-        output::write_streamed(&request.output, write_reduced)?;
+        let staged = output::Staged::write(&request.output, write_reduced)?;
+        let staged_spef = route_spef.as_ref().map(|(path, _, text, _)| output::Staged::write(path, |out| out.write_all(text.as_bytes()))).transpose()?;
+        staged.place()?;
+        if let Some(staged_spef) = staged_spef {
+            staged_spef.place()?;
+        }
         return Ok((true, None));
     };
 
     // simulated where it is staged, and placed only after every delay passes
     let staged = output::Staged::write(&request.output, write_reduced)?;
+    let staged_spef = route_spef.as_ref().map(|(path, _, text, _)| output::Staged::write(path, |out| out.write_all(text.as_bytes()))).transpose()?;
     let mut root = output::RunFolder::new(simcheck::root("check")?);
+
+    // opensta on the staged spef
+    let opensta = match (&route_spef, &staged_spef) {
+        (Some((path, built, _, spef)), Some(staged_spef)) => {
+            let staged_name = staged_spef.path().display().to_string();
+            let delays = user_spef::opensta(built, spef, staged_spef.path(), &root.join("sta"), &netlist, &top, &stimulus.input_pin, stimulus.slew_ps, stimulus.load_ff, &stimulus.corner)
+                .map_err(|e| e.replace(&staged_name, &path.display().to_string()))?;
+            Some(delays)
+        }
+        _ => None,
+    };
 
     // unreduced netlist, with the route as the reduction saw it
     let unreduced = root.join("unreduced.spice");
@@ -274,12 +322,43 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
             println!("check {}: {line}", stimulus.corner);
         }
     }
+    if let Some(delays) = &opensta {
+        for line in opensta_lines(delays, &reduced)? {
+            println!("check {}: {line}", stimulus.corner);
+        }
+    }
     println!("check {}: {}", stimulus.corner, if pass { "every delay within its bound" } else { "a delay is past its bound" });
     if pass {
         staged.place()?;
+        if let Some(staged_spef) = staged_spef {
+            staged_spef.place()?;
+        }
         root.pass();
     }
-    Ok((true, Some(Checked { unreduced, reference, reduced, written, unrefined, pass, folder: root })))
+    Ok((true, Some(Checked { unreduced, reference, reduced, written, unrefined, opensta, pass, folder: root })))
+}
+
+/// OpenSTA's delay on the SPEF beside ngspice's on the reduced netlist, flat,
+/// for each far end and edge; not gated, since a user's route has no table.
+fn opensta_lines(delays: &user_spef::Delays, reduced: &simcheck::Results) -> Result<Vec<String>, String> {
+    let mut lines = Vec::new();
+    for ((far, edge), delay) in delays {
+        let simulated = reduced
+            .iter()
+            .find(|((form, name, at), _)| *form == simcheck::Form::Flat && netlist::key(name) == netlist::key(far) && at == edge)
+            .map(|(_, measured)| measured.delay)
+            .ok_or_else(|| format!("ngspice measured no flat delay at {far} {}", edge.name()))?;
+        lines.push(format!(
+            "OpenSTA {far} {}: delay {:.3} ps on the SPEF (driver {:.3} ps, wire {:.3} ps), ngspice {:.3} ps on the reduced netlist, {:+.2}% (not gated)",
+            edge.name(),
+            delay.total * 1e12,
+            delay.cell * 1e12,
+            delay.wire * 1e12,
+            simulated * 1e12,
+            100.0 * (delay.total - simulated) / simulated
+        ));
+    }
+    Ok(lines)
 }
 
 /// The refined reference's delays beside those of the route as rebuilt, not
@@ -307,8 +386,12 @@ fn refinement_lines(refined: &simcheck::Results, unrefined: &simcheck::Results) 
 
 /// An output that would replace one of the command's inputs.
 pub fn refuse(output: &Path, input: &Path, what: &str) -> Result<(), String> {
+    refuse_as("-o", output, input, what)
+}
+
+pub fn refuse_as(option: &str, output: &Path, input: &Path, what: &str) -> Result<(), String> {
     if output::same_file(output, input) {
-        return Err(format!("-o {}: the output is {what} {}; give it another name", output.display(), input.display()));
+        return Err(format!("{option} {}: the output is {what} {}; give it another name", output.display(), input.display()));
     }
     Ok(())
 }
@@ -389,6 +472,7 @@ mod tests {
             strict,
             threshold_ps: 4.0,
             output: std::env::temp_dir().join(format!("oxbow-user-{}-{output}", std::process::id())),
+            spef: None,
             check: None,
         }
     }

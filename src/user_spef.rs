@@ -1,0 +1,394 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use crate::decks::Edge;
+use crate::netlist::{self, Element, Netlist, Terminals, Top};
+use crate::network::Network;
+use crate::spef::{self, Connection, Spef};
+use crate::sta_delay::{self, StaDelay};
+use crate::{liberty, output, sta, template};
+
+/// The instance pin that drives the route.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DriverPin {
+    /// instance card as the netlist spells it (Xxdrv0)
+    pub card: String,
+    /// instance in the SPEF and the Verilog, the card without its X (xdrv0)
+    pub instance: String,
+    pub pin: String,
+    pub cell: String,
+}
+
+/// Pins of one instance card by the port names of its cell, with their nodes.
+fn instance_pins(netlist: &Netlist, top: &Top, name: &str) -> Result<Vec<(String, String)>, String> {
+    let (card, pins, cell) = top
+        .elements
+        .iter()
+        .find_map(|placed| match &placed.element {
+            Element::Instance { name: card, pins, cell } if netlist::key(card) == netlist::key(name) => Some((placed.card, pins, *cell)),
+            _ => None,
+        })
+        .ok_or_else(|| format!("{}: no instance {name} in the cell that is reduced", netlist.origin))?;
+    let line = netlist.cards[card].first;
+    let subckt = netlist.subckt(cell).ok_or_else(|| format!("{}:{line}: cell {cell} of {name} is not defined in the file", netlist.origin))?;
+    if subckt.ports.len() != pins.len() {
+        return Err(format!("{}:{line}: {name} has {} pins, {cell} has {} ports", netlist.origin, pins.len(), subckt.ports.len()));
+    }
+    Ok(subckt.ports.iter().cloned().zip(pins.iter().map(|p| p.to_string())).collect())
+}
+
+/// The driver of `--driver-pin`, or with `--driver` the one instance pin on
+/// that node.
+pub fn driver_pin(netlist: &Netlist, top: &Top, pin: Option<&str>, node: &str) -> Result<DriverPin, String> {
+    let (card, pin) = match pin {
+        Some(pin) => {
+            let (card, name) = pin.split_once(':').ok_or_else(|| format!("--driver-pin {pin}: expected INSTANCE:PIN"))?;
+            let pins = instance_pins(netlist, top, card)?;
+            let spelled = pins.iter().find(|(port, _)| netlist::key(port) == netlist::key(name)).map(|(port, _)| port.clone());
+            (card.to_string(), spelled.ok_or_else(|| format!("{}: instance {card} has no pin {name}", netlist.origin))?)
+        }
+        None => {
+            let mut found = Vec::new();
+            for placed in &top.elements {
+                if let Element::Instance { name, .. } = &placed.element {
+                    for (port, at) in instance_pins(netlist, top, name)? {
+                        if netlist::key(&at) == netlist::key(node) {
+                            found.push((name.to_string(), port));
+                        }
+                    }
+                }
+            }
+            match found.as_slice() {
+                [one] => one.clone(),
+                _ => {
+                    let list: Vec<String> = found.iter().map(|(card, port)| format!("{card}:{port}")).collect();
+                    return Err(format!("{}: --spef names the driver pin, and node {node} holds {} instance pins ({}); give it with --driver-pin", netlist.origin, found.len(), list.join(" ")));
+                }
+            }
+        }
+    };
+    let cell = top
+        .elements
+        .iter()
+        .find_map(|placed| match &placed.element {
+            Element::Instance { name, cell, .. } if netlist::key(name) == netlist::key(&card) => Some(cell.to_string()),
+            _ => None,
+        })
+        .unwrap_or_default();
+    let instance = match card.get(..1) {
+        Some("X" | "x") => card[1..].to_string(),
+        _ => card.clone(),
+    };
+    for name in [&instance, &pin, &cell] {
+        if !spef::plain_name(name) {
+            return Err(format!("{}: driver {card}:{pin} of {cell}: {name} is not a plain SPEF and Verilog name (letters, digits and _)", netlist.origin));
+        }
+    }
+    Ok(DriverPin { card, instance, pin, cell })
+}
+
+/// The reduced route as a SPEF of its own cell.
+pub struct RouteSpef {
+    pub design: String,
+    pub ports: Vec<(String, char)>,
+    pub network: Network,
+    pub names: Vec<String>,
+    pub connections: Vec<Vec<Connection>>,
+    pub driver: DriverPin,
+    /// far-end ports, in the order of --far-end
+    pub far_ports: Vec<String>,
+    /// coupling written to ground, one line a node
+    pub grounded: Vec<String>,
+}
+
+impl RouteSpef {
+    pub fn cell(&self) -> spef::Cell<'_> {
+        spef::Cell { design: &self.design, ports: &self.ports, network: &self.network, names: &self.names, connections: &self.connections }
+    }
+
+    pub fn text(&self, comment: &str) -> Result<String, String> {
+        spef::write_cell(&self.cell(), comment)
+    }
+}
+
+/// Net 0 of `reduced` is the route, and each other net is one node that a
+/// route capacitor reaches. A neighbour that is a port of the cell and holds
+/// no instance pin keeps its coupling as a net of its own. Any other
+/// neighbour takes it as capacitance to ground, because a net of one node
+/// cannot annotate the pins on it.
+pub fn build(netlist: &Netlist, top: &Top, reduced: &Network, driver: DriverPin, terminals: &Terminals) -> Result<RouteSpef, String> {
+    let origin = &netlist.origin;
+    let design = top.name.clone().ok_or_else(|| format!("{origin}: --spef needs the route's cell as a .subckt"))?;
+    let port_of = |name: &str| top.ports.iter().find(|p| netlist::key(p) == netlist::key(name)).cloned();
+    let supply = |name: &str| netlist::is_supply(name, terminals) || netlist::is_supply(name.rsplit('/').next().unwrap_or(name), terminals);
+    for name in top.ports.iter().chain([&design]) {
+        if !spef::plain_name(name) {
+            return Err(format!("{origin}: {name} of .subckt {design} is not a plain SPEF and Verilog name (letters, digits and _)"));
+        }
+    }
+
+    // far ends and ports
+    let route = &reduced.nets[0];
+    let far_ports: Vec<String> = route
+        .far_ends
+        .iter()
+        .map(|&node| port_of(&reduced.nodes[node].name).ok_or_else(|| format!("{origin}: far end {} is no port of {design}, and the SPEF ends the route at ports", reduced.nodes[node].name)))
+        .collect::<Result<_, _>>()?;
+    let ports: Vec<(String, char)> = top
+        .ports
+        .iter()
+        .map(|p| {
+            let direction = if far_ports.contains(p) {
+                'O'
+            } else if supply(p) {
+                'B'
+            } else {
+                'I'
+            };
+            (p.clone(), direction)
+        })
+        .collect();
+
+    // route net and the neighbours that are ports
+    let mut network = Network::default();
+    let mut map = vec![None; reduced.nodes.len()];
+    let mut grounded = Vec::new();
+    network.add_net(&route.name);
+    for node in reduced.net_nodes(0) {
+        map[node] = Some(network.add_node(0, &reduced.nodes[node].name));
+    }
+    network.nets[0].driver = map[route.driver].unwrap();
+    network.nets[0].far_ends = route.far_ends.iter().map(|&n| map[n].unwrap()).collect();
+    let pinned = |name: &str| {
+        top.elements.iter().any(|placed| match &placed.element {
+            Element::Instance { pins, .. } => pins.iter().any(|p| netlist::key(p) == netlist::key(name)),
+            _ => false,
+        })
+    };
+    for net in 1..reduced.nets.len() {
+        let node = reduced.nets[net].driver;
+        let name = &reduced.nodes[node].name;
+        if supply(name) {
+            continue;
+        }
+        let reason = match port_of(name) {
+            Some(port) if !pinned(name) => {
+                let index = network.add_net(&port);
+                let id = network.add_node(index, &port);
+                network.nets[index].driver = id;
+                map[node] = Some(id);
+                continue;
+            }
+            Some(_) => "a port that also holds an instance pin",
+            None => "no port of the cell",
+        };
+        let farads: f64 = reduced.capacitors.iter().filter(|c| c.a == node || c.b == Some(node)).map(|c| c.farads).sum();
+        grounded.push(format!("coupling of {} fF to {name}, {reason}, is written as capacitance to ground", spef::number(farads * 1e15)));
+    }
+    for r in &reduced.resistors {
+        match (map[r.a], map[r.b]) {
+            (Some(a), Some(b)) if reduced.nodes[r.a].net == 0 && reduced.nodes[r.b].net == 0 => network.resistor(a, b, r.ohms),
+            _ => return Err(format!("route {}: resistor {} to {} leaves the route", route.name, reduced.nodes[r.a].name, reduced.nodes[r.b].name)),
+        }
+    }
+    for c in &reduced.capacitors {
+        match (map[c.a], c.b.map(|b| map[b])) {
+            (Some(a), Some(Some(b))) => network.cap(a, b, c.farads),
+            (Some(a), None | Some(None)) => network.ground_cap(a, c.farads),
+            (None, Some(Some(b))) => network.ground_cap(b, c.farads),
+            (None, _) => {}
+        }
+    }
+
+    // node names and connections
+    let mut names = vec![String::new(); network.nodes.len()];
+    let driver_node = network.nets[0].driver;
+    names[driver_node] = format!("{}:{}", driver.instance, driver.pin);
+    let mut route_connections = vec![Connection::Pin { instance: driver.instance.clone(), pin: driver.pin.clone(), direction: 'O', cell: Some(driver.cell.clone()) }];
+    let mut inner = 0;
+    for node in network.net_nodes(0) {
+        let port = port_of(&network.nodes[node].name);
+        match port {
+            Some(port) if node == driver_node => return Err(format!("{origin}: driver node {port} is a port of {design}; the SPEF can name it only once")),
+            Some(port) => {
+                route_connections.push(Connection::Port { name: port.clone(), direction: 'O' });
+                names[node] = port;
+            }
+            None if node == driver_node => {}
+            None => {
+                inner += 1;
+                names[node] = format!("{}:{inner}", route.name);
+            }
+        }
+    }
+    let mut connections = vec![route_connections];
+    for net in 1..network.nets.len() {
+        let name = network.nets[net].name.clone();
+        names[network.nets[net].driver] = name.clone();
+        connections.push(vec![Connection::Port { name, direction: 'I' }]);
+    }
+
+    // other instance pins on the route
+    for placed in &top.elements {
+        let Element::Instance { name, .. } = &placed.element else { continue };
+        let own = netlist::key(name) == netlist::key(&driver.card);
+        for (pin, node) in instance_pins(netlist, top, name)? {
+            if own && pin == driver.pin {
+                continue;
+            }
+            if network.net_nodes(0).iter().any(|&n| netlist::key(&network.nodes[n].name) == netlist::key(&node)) {
+                return Err(format!(
+                    "{origin}:{}: pin {pin} of {name} is on the route {}, and the SPEF holds the driver {}:{} as the route's one instance pin",
+                    netlist.cards[placed.card].first,
+                    network.nets[0].name,
+                    driver.card,
+                    driver.pin
+                ));
+            }
+        }
+    }
+    Ok(RouteSpef { design, ports, network, names, connections, driver, far_ports, grounded })
+}
+
+/// The SPEF as written, read back by the tool's own reader against the
+/// network and names it was written from.
+pub fn read_back(route: &RouteSpef, text: &str, origin: &str) -> Result<Spef, String> {
+    let spef = spef::read(text, origin)?;
+    spef::compare_cell(&spef, &route.cell(), origin)?;
+    Ok(spef)
+}
+
+/// OpenSTA's delays by far-end port and far-end edge.
+pub type Delays = BTreeMap<(String, Edge), StaDelay>;
+
+/// Verilog top of the cell: its ports, and the driver instance with the pins
+/// that the kit's Liberty gives it.
+pub fn verilog(route: &RouteSpef, pins: &[(String, String)]) -> String {
+    let names: Vec<String> = route.ports.iter().map(|(name, _)| format!("  {name}")).collect();
+    let mut lines = Vec::new();
+    for (name, direction) in &route.ports {
+        let word = match direction {
+            'I' => "input",
+            'O' => "output",
+            _ => "inout",
+        };
+        lines.push(format!("  {word} {name};"));
+    }
+    let connected: Vec<String> = pins.iter().map(|(pin, net)| format!(".{pin}({net})")).collect();
+    lines.push(format!("  {} {} ({});", route.driver.cell, route.driver.instance, connected.join(", ")));
+    format!("module {} (\n{}\n);\n{}\nendmodule\n", route.design, names.join(",\n"), lines.join("\n"))
+}
+
+/// OpenSTA reads the written SPEF with the corner's kit Liberty and a
+/// Verilog top of the cell, in `folder`, and times the driver input port to
+/// each far-end port.
+pub fn opensta(route: &RouteSpef, spef: &Spef, spef_path: &Path, folder: &Path, netlist: &Netlist, top: &Top, input_pin: &str, slew_ps: f64, load_ff: f64, corner: &str) -> Result<Delays, String> {
+    let origin = spef_path.display().to_string();
+    let liberty_path = liberty::path(corner)?;
+    let thresholds = sta_delay::liberty_thresholds(corner)?;
+    let (_, cells) = liberty::read(&liberty_path, &[route.driver.cell.as_str()])?;
+    let cell = &cells[0];
+
+    // input port and pins
+    let (card, input) = input_pin.split_once(':').ok_or_else(|| format!("--input-pin {input_pin}: expected INSTANCE:PIN"))?;
+    let instance = instance_pins(netlist, top, card)?;
+    if netlist::key(card) != netlist::key(&route.driver.card) {
+        return Err(format!("--input-pin {input_pin}: OpenSTA times the driver {}, and the input pin must be one of its own", route.driver.card));
+    }
+    let mut pins = Vec::new();
+    let mut input_port = None;
+    for liberty_pin in &cell.pins {
+        let (pin, node) = instance
+            .iter()
+            .find(|(pin, _)| netlist::key(pin) == netlist::key(&liberty_pin.name))
+            .ok_or_else(|| format!("{}: pin {} of {} in the kit's Liberty is no port of its subcircuit", netlist.origin, liberty_pin.name, route.driver.cell))?;
+        let net = if *pin == route.driver.pin {
+            route.network.nets[0].name.clone()
+        } else {
+            route.ports.iter().find(|(port, _)| netlist::key(port) == netlist::key(node)).map(|(port, _)| port.clone()).ok_or_else(|| {
+                format!("{}: pin {pin} of {} is on node {node}, which is no port of {}, so the Verilog top cannot reach it", netlist.origin, route.driver.card, route.design)
+            })?
+        };
+        if netlist::key(pin) == netlist::key(input) {
+            input_port = Some(net.clone());
+        }
+        pins.push((liberty_pin.name.clone(), net));
+    }
+    let input_port = input_port.ok_or_else(|| format!("--input-pin {input_pin}: {} has no such pin in the kit's Liberty", route.driver.cell))?;
+    let inverting = cell.arc(&route.driver.pin, input)?.timing_sense == "negative_unate";
+
+    // verilog and script
+    let verilog_path = folder.join("top.v");
+    output::write_atomic(&verilog_path, &verilog(route, &pins))?;
+    let driver_pin = format!("{}/{}", route.driver.instance, route.driver.pin);
+    let rise = spef::number(sta_delay::transition(&thresholds, slew_ps, Edge::Rise));
+    let fall = spef::number(sta_delay::transition(&thresholds, slew_ps, Edge::Fall));
+    let paths: Vec<String> = route.far_ports.iter().map(|far| format!("{input_port} {driver_pin} {far} {rise} {fall} {}", spef::number(load_ff))).collect();
+    let nets: Vec<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
+    let script = template::render(
+        template::load("sta_delay.tcl")?,
+        "sta_delay.tcl",
+        &[
+            ("liberty", sta::tcl_path(&liberty_path)?),
+            ("verilog", sta::tcl_path(&verilog_path)?),
+            ("design", route.design.clone()),
+            ("spef", sta::tcl_path(spef_path)?),
+            ("paths", paths.join("\n")),
+            ("nets", nets.join(" ")),
+        ],
+    )?;
+
+    // annotation, capacitance and far-end load
+    let (stdout, stderr) = sta::run(folder, &script)?;
+    let log = folder.join("sta.log").display().to_string();
+    let report = sta::parse(&stdout, &stderr, &log)?;
+    sta::check_annotation(&report, spef, &origin)?;
+    let mut capacitances = Vec::new();
+    for (index, net) in route.network.nets.iter().enumerate() {
+        let reported = report.nets.iter().find(|reported| reported.name == net.name).ok_or_else(|| format!("{log}: OpenSTA reported no net {}", net.name))?;
+        capacitances.push((net.name.clone(), sta::opensta_capacitance_ff(&route.network, index), reported.wire_ff));
+    }
+    sta::check_capacitance(&capacitances).map_err(|e| format!("{origin}: {e}"))?;
+    let loaded = load_ff * route.far_ports.len() as f64;
+    let reported = &report.nets.iter().find(|reported| reported.name == route.network.nets[0].name).unwrap();
+    if !((reported.pin_ff - loaded).abs() <= 1e-6 * loaded) {
+        return Err(format!("{log}: net {}: OpenSTA's pin capacitance {} fF is not the far-end load {loaded} fF", reported.name, reported.pin_ff));
+    }
+
+    // delays
+    let mut arrivals: BTreeMap<&str, &sta::Arrival> = BTreeMap::new();
+    for found in &report.arrivals {
+        if let Some(earlier) = arrivals.insert(found.name.as_str(), found) {
+            if earlier != found {
+                return Err(format!("{log}: two different arrivals at {}", found.name));
+            }
+        }
+    }
+    let arrival = |name: &str, edge: Edge| -> Result<f64, String> {
+        let found = arrivals.get(name).ok_or_else(|| format!("{log}: OpenSTA reported no arrival at {name}"))?;
+        let (min, max) = if edge == Edge::Rise { found.rise } else { found.fall };
+        if !((max - min).abs() <= 1e-6) {
+            return Err(format!("{log}: {name} {}: OpenSTA's min arrival {min} ps and max arrival {max} ps differ", edge.name()));
+        }
+        Ok(max * 1e-12)
+    };
+    let mut delays = Delays::new();
+    for far in &route.far_ports {
+        for edge in Edge::BOTH {
+            let input_edge = match (inverting, edge) {
+                (false, edge) => edge,
+                (true, Edge::Rise) => Edge::Fall,
+                (true, Edge::Fall) => Edge::Rise,
+            };
+            let start = arrival(&input_port, input_edge)?;
+            let pin = arrival(&driver_pin, edge)?;
+            let end = arrival(far, edge)?;
+            let delay = StaDelay { cell: pin - start, wire: end - pin, total: end - start };
+            if !(delay.total > 0.0 && delay.cell > 0.0 && delay.wire >= 0.0) {
+                return Err(format!("{log}: {far} {}: OpenSTA's delay {} ps (cell {} ps, wire {} ps) is not above zero", edge.name(), delay.total * 1e12, delay.cell * 1e12, delay.wire * 1e12));
+            }
+            delays.insert((far.clone(), edge), delay);
+        }
+    }
+    Ok(delays)
+}
