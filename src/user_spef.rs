@@ -88,6 +88,7 @@ pub fn driver_pin(netlist: &Netlist, top: &Top, pin: Option<&str>, node: &str) -
 }
 
 /// The reduced route as a SPEF of its own cell.
+#[derive(Debug)]
 pub struct RouteSpef {
     pub design: String,
     pub ports: Vec<(String, char)>,
@@ -391,4 +392,181 @@ pub fn opensta(route: &RouteSpef, spef: &Spef, spef_path: &Path, folder: &Path, 
         }
     }
     Ok(delays)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::Terminals;
+
+    const SMALL: &str = ".subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X
+.ends
+.subckt route IN OUT NB VPWR VGND
+Xdrv IN VGND VGND VPWR VPWR n1 sky130_fd_sc_hd__buf_8
+R1 n1 n2 100
+R2 n2 OUT 50
+C1 n1 VGND 2f
+C2 n2 0 3f
+C3 n2 NB 4f
+C4 OUT VPWR 1f
+C5 OUT inner 0.5f
+.ends
+";
+
+    fn small(text: &str, driver: &str, far: &str) -> Result<RouteSpef, String> {
+        let netlist = netlist::parse(text, "small.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let terminals = Terminals { driver: driver.into(), far_ends: vec![far.into()], grounds: Vec::new() };
+        let route = netlist::route(&netlist, &top, &terminals, false)?;
+        let pin = driver_pin(&netlist, &top, Some("Xdrv:X"), driver)?;
+        build(&netlist, &top, &route.network, pin, &terminals)
+    }
+
+    #[test]
+    fn small_route_reads_back_as_written_by_hand() {
+        let route = small(SMALL, "n1", "OUT").unwrap();
+        let text = route.text("small route").unwrap();
+        let spef = read_back(&route, &text, "small.spef").unwrap();
+
+        // ports and connections
+        assert_eq!(spef.design, "route");
+        let ports: Vec<(&str, char)> = spef.ports.iter().map(|(name, direction)| (name.as_str(), *direction)).collect();
+        assert_eq!(ports, [("IN", 'I'), ("OUT", 'O'), ("NB", 'I'), ("VPWR", 'B'), ("VGND", 'B')]);
+        let names: Vec<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
+        assert_eq!(names, ["OUT", "NB"]);
+        let out = &spef.nets[0];
+        assert_eq!(out.connections, [
+            Connection::Pin { instance: "drv".into(), pin: "X".into(), direction: 'O', cell: Some("sky130_fd_sc_hd__buf_8".into()) },
+            Connection::Port { name: "OUT".into(), direction: 'O' }
+        ]);
+        assert!(text.contains("\n*I drv:X O *D sky130_fd_sc_hd__buf_8\n*P OUT O\n"), "{text}");
+        assert_eq!(spef.nets[1].connections, [Connection::Port { name: "NB".into(), direction: 'I' }]);
+
+        // nodes, totals and resistances: 2 + 3 + 4 + 1 + 0.5 fF on OUT, the coupling alone on NB
+        let mut nodes: Vec<&str> = out.resistors.iter().flat_map(|r| [r.a.as_str(), r.b.as_deref().unwrap()]).collect();
+        nodes.sort();
+        nodes.dedup();
+        assert_eq!(nodes, ["OUT", "OUT:1", "drv:X"]);
+        assert!((out.total - 10.5e-15).abs() < 1e-24, "{}", out.total);
+        assert!((spef.nets[1].total - 4e-15).abs() < 1e-24, "{}", spef.nets[1].total);
+        let ohms: Vec<(&str, &str, f64)> = out.resistors.iter().map(|r| (r.a.as_str(), r.b.as_deref().unwrap(), r.value)).collect();
+        assert_eq!(ohms, [("OUT:1", "OUT", 50.0), ("drv:X", "OUT:1", 100.0)]);
+        let grounded: f64 = out.capacitors.iter().filter(|c| c.b.is_none()).map(|c| c.value).sum();
+        assert!((grounded - 6.5e-15).abs() < 1e-24, "{grounded}");
+        assert!(out.capacitors.iter().any(|c| c.a == "OUT:1" && c.b.as_deref() == Some("NB") && (c.value - 4e-15).abs() < 1e-24));
+        assert_eq!(route.grounded, ["coupling of 0.5 fF to inner, no port of the cell, is written as capacitance to ground"]);
+    }
+
+    #[test]
+    fn changed_or_garbled_spef_fails_its_read_back() {
+        let route = small(SMALL, "n1", "OUT").unwrap();
+        let text = route.text("").unwrap();
+        let error = read_back(&route, &text.replace(" OUT 50\n", " OUT 50.5\n"), "changed.spef").unwrap_err();
+        assert!(error.contains("changed.spef") && error.contains("50.5"), "{error}");
+        let error = read_back(&route, &text.replace(" OUT 50\n", " OUT 5x0\n"), "garbled.spef").unwrap_err();
+        assert!(error.starts_with("garbled.spef line ") && error.contains("garbled *RES entry"), "{error}");
+        let error = read_back(&route, &text.replace("*P NB I", "*P NB O"), "conn.spef").unwrap_err();
+        assert!(error.contains("*CONN of *D_NET NB"), "{error}");
+        let error = read_back(&route, &text.replace("VPWR B", "VPWR I"), "ports.spef").unwrap_err();
+        assert!(error.contains("ports read back"), "{error}");
+    }
+
+    #[test]
+    fn route_the_spef_cannot_name_fails() {
+        let error = small(SMALL, "n1", "n2").unwrap_err();
+        assert!(error.contains("far end n2 is no port of route"), "{error}");
+        let loaded = SMALL.replace("C5 OUT inner 0.5f\n", "C5 OUT inner 0.5f\nXload n2 VGND VGND VPWR VPWR spare sky130_fd_sc_hd__buf_8\n");
+        let error = small(&loaded, "n1", "OUT").unwrap_err();
+        assert!(error.contains("small.spice:12: pin A of Xload is on the route OUT"), "{error}");
+        let odd = SMALL.replace(".subckt route IN OUT NB", ".subckt route IN OUT NB#");
+        let odd = odd.replace("n2 NB 4f", "n2 NB# 4f");
+        assert!(small(&odd, "n1", "OUT").unwrap_err().contains("NB# of .subckt route is not a plain"));
+
+        // a node with two instance pins needs --driver-pin
+        let netlist = netlist::parse(&SMALL.replace("n2 sky130_fd_sc_hd__buf_8\n", "n2 sky130_fd_sc_hd__buf_8\n").replace("C5 OUT inner 0.5f\n", "C5 OUT inner 0.5f\nXtwo IN VGND VGND VPWR VPWR n1 sky130_fd_sc_hd__buf_8\n"), "two.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let error = driver_pin(&netlist, &top, None, "n1").unwrap_err();
+        assert!(error.contains("node n1 holds 2 instance pins (Xdrv:X Xtwo:X)"), "{error}");
+        let netlist = netlist::parse(SMALL, "one.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        assert_eq!(driver_pin(&netlist, &top, None, "N1").unwrap().instance, "drv");
+    }
+
+    fn folder(name: &str) -> std::path::PathBuf {
+        let folder = std::env::temp_dir().join(format!("oxbow-user-spef-{name}-{}", std::process::id()));
+        std::fs::remove_dir_all(&folder).ok();
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    /// Bilinear in both indices, as OpenSTA reads a table inside its grid.
+    fn table_value(table: &liberty::Table, transition: f64, load: f64) -> f64 {
+        let bracket = |axis: &[f64], x: f64| {
+            let k = axis.windows(2).position(|w| x <= w[1]).unwrap_or(axis.len() - 2);
+            (k, (x - axis[k]) / (axis[k + 1] - axis[k]))
+        };
+        let (i, u) = bracket(&table.transitions, transition);
+        let (j, v) = bracket(&table.loads, load);
+        let at = |a: usize, b: usize| table.values[a][b];
+        (1.0 - u) * (1.0 - v) * at(i, j) + u * (1.0 - v) * at(i + 1, j) + (1.0 - u) * v * at(i, j + 1) + u * v * at(i + 1, j + 1)
+    }
+
+    /// With 1 ohm of wire the driver sees its whole load, so OpenSTA's cell
+    /// delay is the kit table's value at the input transition and total
+    /// capacitance.
+    #[test]
+    fn opensta_cell_delay_is_the_table_value() {
+        let text = SMALL.replace("R1 n1 n2 100", "R1 n1 n2 0.5").replace("R2 n2 OUT 50", "R2 n2 OUT 0.5");
+        let route = small(&text, "n1", "OUT").unwrap();
+        let netlist = netlist::parse(&text, "small.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let folder = folder("table");
+        let path = folder.join("small.spef");
+        std::fs::write(&path, route.text("").unwrap()).unwrap();
+        let spef = read_back(&route, &std::fs::read_to_string(&path).unwrap(), "small.spef").unwrap();
+        let delays = opensta(&route, &spef, &path, &folder.join("sta"), &netlist, &top, "Xdrv:A", 50.0, 10.0, "tt").unwrap();
+
+        let (library, cells) = liberty::read(&liberty::path("tt").unwrap(), &["sky130_fd_sc_hd__buf_8"]).unwrap();
+        let arc = cells[0].arc("X", "A").unwrap();
+        let load = (10.5e-15 + 10e-15) / library.capacitance_unit;
+        let mut values = Vec::new();
+        for edge in Edge::BOTH {
+            let transition = sta_delay::transition(&library.thresholds, 50e-12, edge) / library.time_unit;
+            let hand = table_value(arc.table(liberty::TableKind::delay(edge)).unwrap(), transition, load) * library.time_unit;
+            let found = delays[&("OUT".to_string(), edge)];
+            eprintln!("{}: OpenSTA cell {:.3} ps, wire {:.4} ps, table {:.3} ps", edge.name(), found.cell * 1e12, found.wire * 1e12, hand * 1e12);
+            assert!((found.cell - hand).abs() <= 0.01 * hand, "{}: {} against {hand}", edge.name(), found.cell);
+            assert!(found.wire < 0.05e-12, "{}: {}", edge.name(), found.wire);
+            values.push(hand);
+        }
+        // the edges differ by more than the tolerance, so a swapped edge fails
+        assert!((values[0] - values[1]).abs() > 0.03 * values[0], "{values:?}");
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn opensta_warning_fails() {
+        let route = small(SMALL, "n1", "OUT").unwrap();
+        let netlist = netlist::parse(SMALL, "small.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let folder = folder("warning");
+        let text = route.text("").unwrap();
+        let spef = read_back(&route, &text, "small.spef").unwrap();
+
+        // a copy whose neighbour net the Verilog does not have
+        let path = folder.join("stray.spef");
+        std::fs::write(&path, text.replace("*D_NET NB ", "*D_NET stray ")).unwrap();
+        let error = opensta(&route, &spef, &path, &folder.join("sta"), &netlist, &top, "Xdrv:A", 50.0, 10.0, "tt").unwrap_err();
+        assert!(error.contains("OpenSTA: Warning") && error.contains("stray"), "{error}");
+
+        // an input pin that is no port of the cell
+        let path = folder.join("small.spef");
+        std::fs::write(&path, &text).unwrap();
+        let inner = SMALL.replace("Xdrv IN ", "Xdrv a ").replace("C5 OUT inner 0.5f", "C5 OUT inner 0.5f\nR9 a IN 10");
+        let netlist = netlist::parse(&inner, "inner.spice").unwrap();
+        let top = netlist.top(None).unwrap();
+        let error = opensta(&route, &spef, &path, &folder.join("sta"), &netlist, &top, "Xdrv:A", 50.0, 10.0, "tt").unwrap_err();
+        assert!(error.contains("pin A of Xdrv is on node a, which is no port of route"), "{error}");
+        std::fs::remove_dir_all(&folder).ok();
+    }
 }
