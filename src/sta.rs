@@ -286,8 +286,8 @@ pub fn parse(stdout: &str, stderr: &str, origin: &str) -> Result<Report, String>
 }
 
 /// Every net of the SPEF annotated and reported with its own driver pin or
-/// input port and its ports; only the nets of the driver instances' input
-/// ports, which no SPEF holds, may be left out.
+/// input port and its ports; only a port that has no net in the SPEF (a
+/// driver's input port, a cell's supply port) may be left out.
 pub fn check_annotation(report: &Report, spef: &Spef, origin: &str) -> Result<(), String> {
     let nets: BTreeSet<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
     let inputs: BTreeSet<&str> = spef.ports.iter().filter(|(name, direction)| *direction != 'O' && !nets.contains(name.as_str())).map(|(name, _)| name.as_str()).collect();

@@ -34,6 +34,21 @@ With `--check`, the reduced netlist is written under a temporary name in the out
 
 The input pin must be an input of the driver instance (the instance of `--driver-pin`, or with `--driver` an instance with a pin on the driver node), and its node must be off the route and no supply or ground node. Otherwise, or where the instance or pin is unknown, the command stops before anything is written with an error that names `--input-pin` and the line of the user's netlist. A node that holds supply pins but has no supply name is tied by the pins' own names in every deck (VPWR and VPB to the corner's supply, VGND and VNB to 0 V), and stderr says so in one line for each node. A node that holds both kinds of pin, or one that is on the route or is the input node, stops the command before ngspice runs. The input ramp must end before half of each transient's stop time, and a measured delay or slew that is not above zero fails the check with its value, which is what a ramp far slower than the driver gives (`--input-slew-ps 1e9` measures a rise delay of about -94.9 us).
 
+With `--spef FILE`, `reduce` also writes the reduced route as IEEE 1481 SPEF of its cell, in units of 1 PS, 1 FF and 1 OHM. The design is the top cell, and *PORTS lists every port of the cell: each far end as an output (O), each supply or `--ground` port as inout (B) and every other port as an input (I). The route is one *D_NET named after its first far end. It is driven by the driver pin (`*I xdrv0:X O *D sky130_fd_sc_hd__buf_8`, the instance named without the X of its SPICE card) and ends in its ports (`*P OUT O`), and its inner nodes are `OUT:1`, `OUT:2` and so on. A neighbour that is a port of the cell and holds no instance pin (NB) is a *D_NET of one node driven by its port, and its coupling is listed under both nets. Capacitance to a supply node (VPWR, VGND, an instance's supply pin such as xdrv0/VNB) is ground, as in the netlist. Coupling to any other node is written as capacitance to ground on the route's side, because a net of one node cannot annotate the pins on it, and each such node is named on stderr and in a comment at the top of the file (`coupling of 0.0320201 fF to xdrv0/a_27_47#, no port of the cell, is written as capacitance to ground`). Every far end must be a port of the cell, the driver node must not be one, and no other instance pin may be on the route. The cell, its ports, the driver instance and its pin must have plain names (letters, digits and _). With `--driver` in place of `--driver-pin`, the driver node must hold exactly one instance pin.
+
+The SPEF is read back by the tool's own reader against the network before anything is written. The netlist and the SPEF are then written under temporary names beside their targets and renamed into place together, with `--check` only after every check has passed, so a failure leaves both earlier outputs as they were.
+
+With `--check` and `--spef`, OpenSTA (`sta`) reads the staged SPEF with the corner's kit Liberty (sky130_fd_sc_hd from $PDK_ROOT) and a Verilog top of the cell, which declares every port and places the driver instance with the pins that the Liberty gives its cell. The driver's input pin must be on a port of the cell. templates/sta_delay.tcl sets the input port's transition from `--input-slew-ps` in the library's slew thresholds, loads each far-end port with `--load-ff` and reports the arrivals at the input port, the driver pin and each far end. Every net must be annotated with its own connections and agree with the network in capacitance within 0.1%. Any Warning or Error line of OpenSTA, any line not understood and any missing arrival fail the command. The delay from the input port to each far end is printed for each edge beside ngspice's delay of the reduced netlist in the flat form, split into its driver part (input to driver pin) and wire part (driver pin to far end). It is not gated, because a user's route has no committed table. The test routes of tests/cases/ext2spice at tt (`--ext-dir` of extresist, `--input-pin Xxdrv0:A --input-slew-ps 50 --load-ff 10`) give these delays.
+
+| Route | Edge | OpenSTA (ps) | Driver part (ps) | Wire part (ps) | ngspice (ps) | OpenSTA against ngspice |
+| --- | --- | --- | --- | --- | --- | --- |
+| route_top, 300 um | rise | 148.069 | 138.619 | 9.450 | 132.214 | +11.99% |
+| route_top, 300 um | fall | 157.226 | 147.890 | 9.337 | 147.667 | +6.47% |
+| route_long, 800 um | rise | 250.878 | 200.738 | 50.140 | 226.501 | +10.76% |
+| route_long, 800 um | fall | 214.422 | 166.882 | 47.540 | 204.271 | +4.97% |
+
+Note that ngspice simulates the instance's own extracted devices, while OpenSTA takes the driver from the kit's tables.
+
 Reading is linear in the netlist's size and keeps each line once; doc/netlist_benchmark.rst gives the time and peak memory of reducing one route of a generated flat netlist of 100,000 resistors and capacitors and 5,000 transistor instances.
 
 ## Commands
@@ -44,11 +59,11 @@ Reading is linear in the netlist's size and keeps each line once; doc/netlist_be
 | `bench` | the sign-off bench: the CI sample at the corner that `signoff` sets, printing `name = number` figures; it runs the driver check at that corner first and drives every wire with the extraction it chose, and it also writes the sample's reference and reduced networks as build/bench/CORNER/reference.spef and reduced.spef and has both read back and read by OpenSTA, and any failure there fails the bench |
 | `generate` | the Magic layout of every case of a layout class, tests/cases/CLASS/CASE.mag, and of every point of the spacing sweep, tests/cases/sweep |
 | `window` | the windowing study at one corner (`--corner tt`), printing each case's coupling and the halo of each class |
-| `reduce` | one netlist in, the same netlist with its route reduced out |
+| `reduce` | one netlist in, the same netlist with its route reduced out, and with `--spef` the reduced route as SPEF |
 | `drivers` | each driver of the case table extracted by Magic from the kit's layout (C-only and RC) and checked alone, with the plain netlist and both extractions, against the kit's Liberty tables at one grid point of each corner (`--corner tt`, `ss` or `ff`, every corner without it); prints the table, the nearer extraction and its misses (doc/drivers.rst) |
 | `sta` | OpenSTA's driver-plus-wire delay on the reference and reduced SPEF of the CI sample (every case with `--all`) at one corner (`--corner tt`), against ngspice with the coupling to quiet neighbours tied to ground and the drivers the driver check chose; it prints each case, driver and edge, the held-neighbour difference of each coupled net, the rows left out and why, sta_delay_err_pct of each SPEF, a line `sta_delay_err_pct = X` with the reduced SPEF's, and the run times. The figure is not gated: the bench does not run the comparison yet, because at ff it misses the specification's 10% (doc/sta_comparison.rst) |
 
-Before any work, each command checks that every tool it runs is an executable file on PATH, and stops with one error that names each missing one. `run`, `bench` and `sta` run magic, ngspice and sta, `drivers` runs magic and ngspice, `window` runs magic and `reduce --check` runs ngspice. `generate` and `reduce` without `--check` run no tool.
+Before any work, each command checks that every tool it runs is an executable file on PATH, and stops with one error that names each missing one. `run`, `bench` and `sta` run magic, ngspice and sta, `drivers` runs magic and ngspice, `window` runs magic, `reduce --check` runs ngspice and `reduce --check --spef` runs ngspice and sta. `generate` and `reduce` without `--check` run no tool.
 
 ## Method in this release
 
