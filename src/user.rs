@@ -52,6 +52,9 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     if let Some(spef) = &request.spef {
         refuse_as("--spef", spef, &request.netlist, "the input netlist")?;
         refuse_as("--spef", spef, &request.output, "the netlist of -o")?;
+        if spef.is_dir() {
+            return Err(format!("--spef {}: a folder; give the SPEF a file name", spef.display()));
+        }
     }
     let netlist = netlist::read(&request.netlist)?;
     let top = netlist.top(request.top.as_deref())?;
@@ -740,5 +743,117 @@ mod tests {
         let (forms, notes) = simcheck::forms(&netlist, &bench, "OUT").unwrap();
         assert_eq!(forms.len(), 2);
         assert!(notes.is_empty());
+    }
+
+    /// Elmore delay from the driver pin to the first port of the SPEF's
+    /// first net, with every coupling grounded on its side and the far-end
+    /// load.
+    fn spef_elmore(spef: &crate::spef::Spef, load: f64) -> f64 {
+        use crate::spef::Connection;
+        let route = &spef.nets[0];
+        let mut network = Network::default();
+        network.add_net(&route.name);
+        let mut ids: BTreeMap<String, usize> = BTreeMap::new();
+        let mut id = |network: &mut Network, name: &str| *ids.entry(name.to_string()).or_insert_with(|| network.add_node(0, name));
+        for connection in &route.connections {
+            match connection {
+                Connection::Pin { instance, pin, direction: 'O', .. } => network.nets[0].driver = id(&mut network, &format!("{instance}:{pin}")),
+                Connection::Port { name, direction: 'O' } => {
+                    let far = id(&mut network, name);
+                    network.nets[0].far_ends.push(far);
+                }
+                _ => {}
+            }
+        }
+        for r in &route.resistors {
+            let (a, b) = (id(&mut network, &r.a), id(&mut network, r.b.as_deref().unwrap()));
+            network.resistor(a, b, r.value);
+        }
+        for c in &route.capacitors {
+            let a = id(&mut network, &c.a);
+            network.ground_cap(a, c.value);
+        }
+        moments(&network, 0, load).unwrap().slowest().elmore()
+    }
+
+    #[test]
+    fn check_times_the_spef_in_opensta_on_both_routes() {
+        use simcheck::Form;
+        for (netlist, ext_dir, name) in [("plain/route_top_plain_hier.spice", "extresist", "route_top"), ("long/plain/route_long_plain_hier.spice", "long/extresist", "route_long")] {
+            let mut timed = request(netlist, Some(ext_dir), false, &format!("sta-{name}.spice"));
+            let spef_path = timed.output.with_extension("spef");
+            timed.spef = Some(spef_path.clone());
+            timed.check = Some(simcheck::Stimulus { corner: "tt".into(), input_pin: "Xxdrv0:A".into(), slew_ps: 50.0, load_ff: 10.0 });
+            let (written, checked) = reduce_and_check(&timed).unwrap();
+            let checked = checked.unwrap();
+            assert!(written && checked.pass, "{name}");
+            let text = std::fs::read_to_string(&spef_path).unwrap();
+            let spef = crate::spef::read(&text, &spef_path.display().to_string()).unwrap();
+            assert_eq!(spef.design, name);
+            let elmore = spef_elmore(&spef, 10e-15);
+            let delays = checked.opensta.as_ref().unwrap();
+            for edge in decks::Edge::BOTH {
+                let opensta = delays[&("OUT".to_string(), edge)];
+                let ngspice = checked.reduced[&(Form::Flat, "OUT".to_string(), edge)].delay;
+                eprintln!(
+                    "{name} {}: OpenSTA {:.3} ps (driver {:.3} ps, wire {:.3} ps), ngspice {:.3} ps, {:+.2}%; Elmore of the wire {:.3} ps",
+                    edge.name(),
+                    opensta.total * 1e12,
+                    opensta.cell * 1e12,
+                    opensta.wire * 1e12,
+                    ngspice * 1e12,
+                    100.0 * (opensta.total - ngspice) / ngspice,
+                    elmore * 1e12
+                );
+                // Elmore bounds an RC tree's 50% delay from above, and the driver's own ramp at its pin brings the wire part further below it
+                assert!(opensta.wire <= elmore && opensta.wire >= 0.75 * elmore, "{name} {}: wire {:e} s against Elmore {elmore:e} s", edge.name(), opensta.wire);
+            }
+            let folder = spef_path.parent().unwrap();
+            let stem = format!("oxbow-user-{}-sta-{name}", std::process::id());
+            let left: Vec<_> = std::fs::read_dir(folder).unwrap().filter_map(|e| e.ok()).map(|e| e.file_name().to_string_lossy().to_string()).filter(|f| f.contains(&stem) && f.ends_with(".tmp")).collect();
+            assert!(left.is_empty(), "{left:?}");
+            std::fs::remove_file(&timed.output).ok();
+            std::fs::remove_file(&spef_path).ok();
+        }
+    }
+
+    #[test]
+    fn failed_spef_leaves_both_outputs_as_they_were() {
+        let folder = std::env::temp_dir().join(format!("oxbow-user-atomic-{}", std::process::id()));
+        std::fs::remove_dir_all(&folder).ok();
+        std::fs::create_dir_all(&folder).unwrap();
+        let text = std::fs::read_to_string(PathBuf::from(FOLDER).join("plain/route_top_plain_hier.spice")).unwrap();
+        let noin = text.replace(".subckt route_top OUT NB IN VPWR VGND", ".subckt route_top OUT NB VPWR VGND");
+        assert_ne!(noin, text);
+        std::fs::write(folder.join("noin.spice"), noin).unwrap();
+        let small = ".subckt cell A VGND VNB VPB VPWR X\n.ends\n.subckt top IN OUT VPWR VGND\nXdrv IN VGND VGND VPWR VPWR n1 cell\nR1 n1 n2 10\nR2 n2 OUT 10\nC1 n2 VGND 1f\nC2 OUT VGND 1f\n.ends\n";
+        std::fs::write(folder.join("small.spice"), small).unwrap();
+
+        // opensta fails after both files are staged; the far end is no port before anything is staged
+        let mut staged = Request { netlist: folder.join("noin.spice"), output: folder.join("out.spice"), spef: Some(folder.join("out.spef")), ..request("", Some("extresist"), false, "") };
+        staged.check = Some(simcheck::Stimulus { corner: "tt".into(), input_pin: "Xxdrv0:A".into(), slew_ps: 50.0, load_ff: 10.0 });
+        let unstaged = Request {
+            netlist: folder.join("small.spice"),
+            driver: DriverName::Pin("Xdrv:X".into()),
+            far_ends: vec!["n2".into()],
+            output: folder.join("out.spice"),
+            spef: Some(folder.join("out.spef")),
+            ..request("", None, false, "")
+        };
+        for (failing, expected) in [(staged, "which is no port of route_top"), (unstaged, "far end n2 is no port of top")] {
+            std::fs::write(folder.join("out.spice"), "old netlist\n").unwrap();
+            std::fs::write(folder.join("out.spef"), "old spef\n").unwrap();
+            let error = reduce(&failing).unwrap_err();
+            assert!(error.contains(expected), "{error}");
+            assert_eq!(std::fs::read_to_string(folder.join("out.spice")).unwrap(), "old netlist\n");
+            assert_eq!(std::fs::read_to_string(folder.join("out.spef")).unwrap(), "old spef\n");
+            let names: Vec<String> = std::fs::read_dir(&folder).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
+            assert_eq!(names.len(), 4, "{names:?}");
+        }
+
+        // and a folder as the spef is refused before any work
+        let error = reduce(&Request { spef: Some(folder.clone()), ..request("plain/route_top_plain_hier.spice", Some("extresist"), false, "folder.spice") }).unwrap_err();
+        assert!(error.contains("a folder"), "{error}");
+        std::fs::remove_dir_all(&folder).ok();
     }
 }

@@ -135,11 +135,12 @@ pub fn build(netlist: &Netlist, top: &Top, reduced: &Network, driver: DriverPin,
         .iter()
         .map(|&node| port_of(&reduced.nodes[node].name).ok_or_else(|| format!("{origin}: far end {} is no port of {design}, and the SPEF ends the route at ports", reduced.nodes[node].name)))
         .collect::<Result<_, _>>()?;
+    let on_route: Vec<String> = reduced.net_nodes(0).into_iter().filter_map(|node| port_of(&reduced.nodes[node].name)).collect();
     let ports: Vec<(String, char)> = top
         .ports
         .iter()
         .map(|p| {
-            let direction = if far_ports.contains(p) {
+            let direction = if on_route.contains(p) {
                 'O'
             } else if supply(p) {
                 'B'
@@ -351,7 +352,7 @@ pub fn opensta(route: &RouteSpef, spef: &Spef, spef_path: &Path, folder: &Path, 
     }
     sta::check_capacitance(&capacitances).map_err(|e| format!("{origin}: {e}"))?;
     let loaded = load_ff * route.far_ports.len() as f64;
-    let reported = &report.nets.iter().find(|reported| reported.name == route.network.nets[0].name).unwrap();
+    let reported = report.nets.iter().find(|reported| reported.name == route.network.nets[0].name).ok_or_else(|| format!("{log}: OpenSTA reported no net {}", route.network.nets[0].name))?;
     if !((reported.pin_ff - loaded).abs() <= 1e-6 * loaded) {
         return Err(format!("{log}: net {}: OpenSTA's pin capacitance {} fF is not the far-end load {loaded} fF", reported.name, reported.pin_ff));
     }
