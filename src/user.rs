@@ -856,4 +856,18 @@ mod tests {
         assert!(error.contains("a folder"), "{error}");
         std::fs::remove_dir_all(&folder).ok();
     }
+
+    #[test]
+    fn opensta_line_needs_the_flat_ngspice_delay() {
+        use crate::sta_delay::StaDelay;
+        let mut delays = user_spef::Delays::new();
+        delays.insert(("OUT".into(), decks::Edge::Rise), StaDelay { cell: 90e-12, wire: 10e-12, total: 100e-12 });
+        let mut reduced = simcheck::Results::new();
+        reduced.insert((simcheck::Form::Flat, "out".into(), decks::Edge::Rise), simcheck::Measured { delay: 80e-12, slew: 50e-12 });
+        reduced.insert((simcheck::Form::Instance, "OUT".into(), decks::Edge::Fall), simcheck::Measured { delay: 70e-12, slew: 50e-12 });
+        let lines = opensta_lines(&delays, &reduced).unwrap();
+        assert_eq!(lines, ["OpenSTA OUT rise: delay 100.000 ps on the SPEF (driver 90.000 ps, wire 10.000 ps), ngspice 80.000 ps on the reduced netlist, +25.00% (not gated)"]);
+        delays.insert(("OUT".into(), decks::Edge::Fall), StaDelay { cell: 90e-12, wire: 10e-12, total: 100e-12 });
+        assert!(opensta_lines(&delays, &reduced).unwrap_err().contains("no flat delay at OUT fall"));
+    }
 }
