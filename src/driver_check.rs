@@ -31,15 +31,19 @@ const SAME_INDEX: f64 = 1e-6;
 pub enum Source {
     Plain,
     Extracted(Form),
+    /// the plain netlist with the kit's ngspice model library, which no
+    /// deck of a wire uses
+    PlainOther,
 }
 
 impl Source {
-    pub const ALL: [Source; 3] = [Source::Plain, Source::Extracted(Form::C), Source::Extracted(Form::Rc)];
+    pub const ALL: [Source; 4] = [Source::Plain, Source::Extracted(Form::C), Source::Extracted(Form::Rc), Source::PlainOther];
 
     pub fn name(self) -> &'static str {
         match self {
             Source::Plain => "plain",
             Source::Extracted(form) => form.name(),
+            Source::PlainOther => "plain_ngspice",
         }
     }
 
@@ -47,7 +51,37 @@ impl Source {
         match self {
             Source::Plain => "plain",
             Source::Extracted(form) => form.label(),
+            Source::PlainOther => "plain, ngspice lib",
         }
+    }
+}
+
+/// The kit's other model library, libs.tech/ngspice, beside the combined
+/// one that every deck loads.
+pub fn other_library() -> Result<PathBuf, String> {
+    let path = decks::pdk_root()?.join("sky130A/libs.tech/ngspice/sky130.lib.spice");
+    if !path.exists() {
+        return Err(format!("{}: not found", path.display()));
+    }
+    Ok(path)
+}
+
+/// Model lines of a source: the other library only for the plain-other
+/// column, and only where the run loads the combined library by corner.
+fn source_models(setup: &Setup, source: Source) -> Result<String, String> {
+    match (source, &setup.models) {
+        (Source::PlainOther, Models::Lib { corner, temp }) => Ok(format!(".lib {} {corner}\n.temp {temp}", other_library()?.display())),
+        (Source::PlainOther, Models::Header(_)) => Err("the kit's ngspice library is checked only where the run loads the combined library by corner".into()),
+        _ => decks::models_text(setup),
+    }
+}
+
+/// Sources of a setup's check: the bench, which loads signoff's header, keeps
+/// its three.
+fn sources(setup: &Setup) -> Vec<Source> {
+    match setup.models {
+        Models::Lib { .. } => Source::ALL.to_vec(),
+        Models::Header(_) => Source::ALL.iter().copied().filter(|s| *s != Source::PlainOther).collect(),
     }
 }
 
@@ -204,6 +238,10 @@ fn same(a: f64, b: f64) -> bool {
 }
 
 fn stimulus(library: &Library, cell: &liberty::Cell, driver: &Driver, tag: &str) -> Result<Stimulus, String> {
+    stimulus_at(library, cell, driver, tag, TRANSITION_INDEX, LOAD_INDEX)
+}
+
+fn stimulus_at(library: &Library, cell: &liberty::Cell, driver: &Driver, tag: &str, transition_index: usize, load_index: usize) -> Result<Stimulus, String> {
     let arc = cell.arc(&driver.output, &driver.input)?;
     let sense = if driver.inverting { "negative_unate" } else { "positive_unate" };
     if arc.timing_sense != sense {
@@ -217,17 +255,17 @@ fn stimulus(library: &Library, cell: &liberty::Cell, driver: &Driver, tag: &str)
         let mut points = Vec::new();
         for table in [delay, transition] {
             let at = |list: &[f64], index: usize, name: &str| list.get(index).copied().ok_or_else(|| format!("{}:{}: {name} has no entry {}", library.origin, table.line, index + 1));
-            points.push((at(&table.transitions, TRANSITION_INDEX, "index_1")?, at(&table.loads, LOAD_INDEX, "index_2")?));
+            points.push((at(&table.transitions, transition_index, "index_1")?, at(&table.loads, load_index, "index_2")?));
         }
         if !(same(points[0].0, points[1].0) && same(points[0].1, points[1].1)) {
-            return Err(format!("{}:{}: {} and {} of {} differ at the check point", library.origin, delay.line, TableKind::delay(edge).name(), TableKind::transition(edge).name(), driver.cell));
+            return Err(format!("{}:{}: {} and {} of {} differ at point ({}, {})", library.origin, delay.line, TableKind::delay(edge).name(), TableKind::transition(edge).name(), driver.cell, transition_index + 1, load_index + 1));
         }
         let point = Point { transition: points[0].0 * library.time_unit, load: points[0].1 * library.capacitance_unit };
         match load {
-            Some(first) if !same(first, point.load) => return Err(format!("{}: {} has other loads for rise and fall at the check point", library.origin, driver.cell)),
+            Some(first) if !same(first, point.load) => return Err(format!("{}: {} has other loads for rise and fall at point ({}, {})", library.origin, driver.cell, transition_index + 1, load_index + 1)),
             _ => load = Some(point.load),
         }
-        let table = Timing { delay: delay.at(TRANSITION_INDEX, LOAD_INDEX)? * library.time_unit, transition: transition.at(TRANSITION_INDEX, LOAD_INDEX)? * library.time_unit };
+        let table = Timing { delay: delay.at(transition_index, load_index)? * library.time_unit, transition: transition.at(transition_index, load_index)? * library.time_unit };
         edges.push((edge, point, table));
     }
     Ok(Stimulus { driver: driver.clone(), tag: tag.to_string(), load: load.unwrap_or_default(), edges })
@@ -255,7 +293,7 @@ fn ramp(vdd: f64, edge: Edge, span: f64) -> String {
 
 fn cells_text(source: Source, corner: &str, stimuli: &[Stimulus]) -> Result<String, String> {
     match source {
-        Source::Plain => Ok(format!(".include {}", decks::cells_path()?.display())),
+        Source::Plain | Source::PlainOther => Ok(format!(".include {}", decks::cells_path()?.display())),
         Source::Extracted(form) => stimuli.iter().map(|item| drivers::include_line(&item.driver.cell, corner, form)).collect::<Result<Vec<_>, _>>().map(|lines| lines.join("\n")),
     }
 }
@@ -338,7 +376,7 @@ fn deck(setup: &Setup, library: &Library, source: Source, cells: &str, stimuli: 
         "driver_check.sp",
         &[
             ("title", format!("{} {} {}", setup.corner, source.label(), names.join(" "))),
-            ("models", decks::models_text(setup)?),
+            ("models", source_models(setup, source)?),
             ("cells", cells.to_string()),
             ("vdd", format!("{vdd}")),
             ("drivers", drivers_text.trim_end().to_string()),
@@ -401,6 +439,8 @@ pub struct Check {
     pub extractions: Vec<Extraction>,
     /// ngspice wall time of each deck, None where the cache answered
     pub runs: Vec<(String, Source, Option<f64>)>,
+    /// the chosen extractions over the whole grid, in `run` and `drivers`
+    pub grid: Option<Grid>,
 }
 
 impl Check {
@@ -457,7 +497,7 @@ struct CornerInput {
     stimuli: Vec<Stimulus>,
 }
 
-fn corner_input(setup: Setup, drivers: &[Driver]) -> Result<CornerInput, String> {
+fn library_of(setup: &Setup, drivers: &[Driver]) -> Result<(Library, Vec<liberty::Cell>), String> {
     let name = setup.corner.as_str();
     let corner = corner::corner(name)?;
     let cells: Vec<&str> = drivers.iter().map(|d| d.cell.as_str()).collect();
@@ -468,20 +508,42 @@ fn corner_input(setup: Setup, drivers: &[Driver]) -> Result<CornerInput, String>
             library.origin, library.nominal_voltage, library.nominal_temperature, setup.vdd, corner.temp
         ));
     }
+    Ok((library, found))
+}
+
+fn corner_input(setup: Setup, drivers: &[Driver]) -> Result<CornerInput, String> {
+    let (library, found) = library_of(&setup, drivers)?;
     let stimuli = drivers.iter().zip(&found).enumerate().map(|(k, (driver, cell))| stimulus(&library, cell, driver, &format!("d{k}"))).collect::<Result<_, _>>()?;
     Ok(CornerInput { setup, library, stimuli })
+}
+
+/// A corner as `run` and `drivers` simulate it, with the kit's combined
+/// library.
+pub fn lib_setup(name: &str) -> Result<Setup, String> {
+    let corner = corner::corner(name)?;
+    Ok(Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } })
+}
+
+/// Ends of the outputs against their rails.
+fn check_settled(setup: &Setup, source: Source, values: &BTreeMap<String, f64>, settle: &[(String, f64)]) -> Result<(), String> {
+    for (name, rail) in settle {
+        let end = values[name];
+        if !((end - rail).abs() <= flow::SETTLE_SHARE * setup.vdd) {
+            return Err(format!("{} {}: {name} is {end:.4} V at the end of the window, not within 1% of {rail} V", setup.corner, source.label()));
+        }
+    }
+    Ok(())
+}
+
+fn measured(library: &Library, values: &BTreeMap<String, f64>, tag: &str, edge: Edge) -> Timing {
+    let get = |quantity: &str| values[&format!("{quantity}_{}_{tag}", edge.name())];
+    Timing { delay: get("delay"), transition: get("transition") / library.thresholds.slew_derate }
 }
 
 /// Every driver alone at the check point of each corner's tables, with the
 /// plain netlist and both extractions, and the kit's combined library.
 pub fn check(corners: &[String], drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<Check, String> {
-    let setups = corners
-        .iter()
-        .map(|name| {
-            let corner = corner::corner(name)?;
-            Ok(Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } })
-        })
-        .collect::<Result<Vec<_>, String>>()?;
+    let setups = corners.iter().map(|name| lib_setup(name)).collect::<Result<Vec<_>, String>>()?;
     check_setups(setups, drivers, pool)
 }
 
@@ -519,7 +581,7 @@ pub fn check_setups(setups: Vec<Setup>, drivers: &[Driver], pool: &rayon::Thread
     // ngspice runs
     let mut decks = Vec::new();
     for (index, input) in inputs.iter().enumerate() {
-        for source in Source::ALL {
+        for source in sources(&input.setup) {
             let cells = cells_text(source, &input.setup.corner, &input.stimuli)?;
             let (text, expected, settle) = deck(&input.setup, &input.library, source, &cells, &input.stimuli)?;
             decks.push((index, source, text, expected, settle));
@@ -542,18 +604,11 @@ pub fn check_setups(setups: Vec<Setup>, drivers: &[Driver], pool: &rayon::Thread
     let mut runs = Vec::new();
     for ((index, source, _, _, settle), (values, seconds)) in decks.iter().zip(&results) {
         let input = &inputs[*index];
-        let vdd = input.setup.vdd;
-        for (name, rail) in settle {
-            let end = values[name];
-            if !((end - rail).abs() <= flow::SETTLE_SHARE * vdd) {
-                return Err(format!("{} {}: {name} is {end:.4} V at the end of the window, not within 1% of {rail} V", input.setup.corner, source.label()));
-            }
-        }
+        check_settled(&input.setup, *source, values, settle)?;
         runs.push((input.setup.corner.clone(), *source, *seconds));
         for item in &input.stimuli {
             for (edge, point, table) in &item.edges {
-                let get = |quantity: &str| values[&format!("{quantity}_{}_{}", edge.name(), item.tag)];
-                let measured = Timing { delay: get("delay"), transition: get("transition") / input.library.thresholds.slew_derate };
+                let measured = measured(&input.library, values, &item.tag, *edge);
                 let position = rows.iter().position(|r| r.corner == input.setup.corner && r.cell == item.driver.cell && r.edge == *edge);
                 let row = match position {
                     Some(k) => &mut rows[k],
@@ -579,7 +634,190 @@ pub fn check_setups(setups: Vec<Setup>, drivers: &[Driver], pool: &rayon::Thread
             choices.insert((input.setup.corner.clone(), driver.cell.clone()), choice);
         }
     }
-    Ok(Check { rows, choices, extractions, runs })
+    Ok(Check { rows, choices, extractions, runs, grid: None })
+}
+
+/// The chosen extraction of each driver at every point of its tables at
+/// each corner, against the table values.
+#[derive(Clone, Debug)]
+pub struct Grid {
+    /// one row a corner, driver, edge and point, measured with the chosen
+    /// extraction only
+    pub rows: Vec<Row>,
+    /// by corner and cell
+    pub forms: BTreeMap<(String, String), Form>,
+    /// entries of index_1 and index_2 by corner and cell
+    pub sizes: BTreeMap<(String, String), (usize, usize)>,
+    /// ngspice wall time of each deck, None where the cache answered
+    pub runs: Vec<Option<f64>>,
+}
+
+/// Median and worst error of one arc, edge and quantity over the grid.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figure {
+    pub corner: String,
+    pub cell: String,
+    pub edge: Edge,
+    pub form: Form,
+    pub quantity: Quantity,
+    pub points: usize,
+    /// median absolute error
+    pub median: f64,
+    /// signed error of largest size, and its point
+    pub worst: f64,
+    pub at: Point,
+    /// points more than MISS_LIMIT from the table
+    pub over: usize,
+}
+
+/// Entries of index_1 and index_2 of a driver's arc; its four tables must
+/// all have them and fill them.
+fn grid_size(library: &Library, cell: &liberty::Cell, driver: &Driver) -> Result<(usize, usize), String> {
+    let arc = cell.arc(&driver.output, &driver.input)?;
+    let first = arc.table(TableKind::CellRise)?;
+    let size = (first.transitions.len(), first.loads.len());
+    for kind in TableKind::ALL {
+        let table = arc.table(kind)?;
+        let filled = table.values.len() == size.0 && table.values.iter().all(|row| row.len() == size.1);
+        if (table.transitions.len(), table.loads.len()) != size || !filled {
+            return Err(format!("{}:{}: {} of {} does not fill the {} x {} grid of its cell_rise", library.origin, table.line, kind.name(), driver.cell, size.0, size.1));
+        }
+    }
+    if size.0 == 0 || size.1 == 0 {
+        return Err(format!("{}:{}: cell_rise of {} has an empty index", library.origin, first.line, driver.cell));
+    }
+    Ok(size)
+}
+
+/// The grid of every driver at each setup's corner, with the extraction
+/// that `check` chose there.
+pub fn grid(setups: &[Setup], drivers: &[Driver], check: &Check, pool: &rayon::ThreadPool) -> Result<Grid, String> {
+    if drivers.is_empty() || setups.is_empty() {
+        return Err("the driver grid needs at least one driver and one corner".into());
+    }
+    let mut libraries = Vec::new();
+    let mut forms = BTreeMap::new();
+    let mut sizes = BTreeMap::new();
+    let mut decks = Vec::new();
+    for (index, setup) in setups.iter().enumerate() {
+        let (library, found) = library_of(setup, drivers)?;
+        let chosen = check.at(&setup.corner)?;
+        for (driver, cell) in drivers.iter().zip(&found) {
+            let form = chosen.choice(&driver.cell)?.form;
+            let source = Source::Extracted(form);
+            let size = grid_size(&library, cell, driver)?;
+            forms.insert((setup.corner.clone(), driver.cell.clone()), form);
+            sizes.insert((setup.corner.clone(), driver.cell.clone()), size);
+
+            // one deck a point keeps each window and step to its own point
+            for i in 0..size.0 {
+                for j in 0..size.1 {
+                    let item = stimulus_at(&library, cell, driver, "g", i, j)?;
+                    let stimuli = [item];
+                    let cells = cells_text(source, &setup.corner, &stimuli)?;
+                    let (text, expected, settle) = deck(setup, &library, source, &cells, &stimuli)?;
+                    let [item] = stimuli;
+                    let folder = PathBuf::from("build/run").join(&setup.corner).join("driver_grid").join(short(&driver.cell)).join(format!("t{}_l{}", i + 1, j + 1));
+                    decks.push((index, source, item, text, expected, settle, folder));
+                }
+            }
+        }
+        libraries.push(library);
+    }
+
+    let name = format!("driver grid {}", setups.iter().map(|s| s.corner.as_str()).collect::<Vec<_>>().join(" "));
+    let stage = Stage::start(&name, decks.len(), "ngspice deck");
+    let results: Vec<(BTreeMap<String, f64>, Option<f64>)> =
+        pool.install(|| decks.par_iter().map(|(_, _, _, text, expected, _, folder)| run_deck(text, folder, expected).inspect(|_| stage.item())).collect::<Result<_, _>>())?;
+    stage.finish();
+
+    let mut rows = Vec::new();
+    let mut runs = Vec::new();
+    for ((index, source, item, _, _, settle, _), (values, seconds)) in decks.iter().zip(results) {
+        let setup = &setups[*index];
+        check_settled(setup, *source, &values, settle)?;
+        runs.push(seconds);
+        for (edge, point, table) in &item.edges {
+            let timing = measured(&libraries[*index], &values, &item.tag, *edge);
+            rows.push(Row { corner: setup.corner.clone(), cell: item.driver.cell.clone(), edge: *edge, point: *point, table: *table, measured: BTreeMap::from([(*source, timing)]) });
+        }
+    }
+    Ok(Grid { rows, forms, sizes, runs })
+}
+
+/// The check with the grid of its own setups added.
+pub fn with_grid(mut check: Check, setups: &[Setup], drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<Check, String> {
+    let found = grid(setups, drivers, &check, pool)?;
+    figures(&found)?;
+    check.grid = Some(found);
+    Ok(check)
+}
+
+/// Median and worst error of each corner, arc, edge and quantity; a
+/// point that was not measured, or whose table value or measurement is no
+/// finite number above zero, fails.
+pub fn figures(grid: &Grid) -> Result<Vec<Figure>, String> {
+    let mut groups: BTreeMap<(String, String, Edge), Vec<&Row>> = BTreeMap::new();
+    for row in &grid.rows {
+        groups.entry((row.corner.clone(), row.cell.clone(), row.edge)).or_default().push(row);
+    }
+    if groups.is_empty() {
+        return Err("the driver grid has no point".into());
+    }
+    let mut found = Vec::new();
+    for ((corner, cell, edge), rows) in groups {
+        let form = *grid.forms.get(&(corner.clone(), cell.clone())).ok_or_else(|| format!("{corner} {cell}: no chosen extraction"))?;
+        let source = Source::Extracted(form);
+        for quantity in Quantity::BOTH {
+            let mut errors = Vec::new();
+            for row in &rows {
+                let place = format!("{corner} {cell} {} {} at input {:.2} ps, load {:.2} fF", edge.name(), quantity.name(), row.point.transition * 1e12, row.point.load * 1e15);
+                let value = row.measured.get(&source).ok_or_else(|| format!("{place}: {} was not measured", source.label()))?.get(quantity);
+                let table = row.table.get(quantity);
+                if !(value.is_finite() && value > 0.0 && table.is_finite() && table > 0.0) {
+                    return Err(format!("{place}: measured {value:e} s against table {table:e} s"));
+                }
+                errors.push(((value - table) / table, row.point));
+            }
+            let mut sizes: Vec<f64> = errors.iter().map(|(e, _)| e.abs()).collect();
+            sizes.sort_by(f64::total_cmp);
+            let middle = sizes.len() / 2;
+            let median = if sizes.len() % 2 == 0 { (sizes[middle - 1] + sizes[middle]) / 2.0 } else { sizes[middle] };
+            let (worst, at) = errors.iter().copied().fold(errors[0], |kept, next| if next.0.abs() > kept.0.abs() { next } else { kept });
+            let over = sizes.iter().filter(|e| !(**e <= MISS_LIMIT)).count();
+            found.push(Figure { corner: corner.clone(), cell: cell.clone(), edge, form, quantity, points: errors.len(), median, worst, at, over });
+        }
+    }
+    Ok(found)
+}
+
+/// The printed summary of a grid.
+pub fn grid_lines(grid: &Grid) -> Result<Vec<String>, String> {
+    let mut out = vec![format!("driver grid: the chosen extraction at every point of each table, against the table value; over counts points more than {}% off", MISS_LIMIT * 100.0)];
+    for ((corner, cell), (transitions, loads)) in &grid.sizes {
+        out.push(format!("{corner} {}: {transitions} input transitions x {loads} loads, {}", short(cell), grid.forms[&(corner.clone(), cell.clone())].label()));
+    }
+    out.push(String::new());
+    out.push(format!("{:<7}{:<8}{:<6}{:<8}{:<12}{:>8}{:>10}{:>10}{:>12}{:>12}{:>6}", "corner", "cell", "edge", "form", "quantity", "points", "median %", "worst %", "at input ps", "at load fF", "over"));
+    for figure in figures(grid)? {
+        out.push(format!(
+            "{:<7}{:<8}{:<6}{:<8}{:<12}{:>8}{:>10.1}{:>10.1}{:>12.2}{:>12.2}{:>6}",
+            figure.corner,
+            short(&figure.cell),
+            figure.edge.name(),
+            figure.form.label(),
+            figure.quantity.name(),
+            figure.points,
+            figure.median * 100.0,
+            figure.worst * 100.0,
+            figure.at.transition * 1e12,
+            figure.at.load * 1e15,
+            figure.over
+        ));
+    }
+    let ran: Vec<f64> = grid.runs.iter().flatten().copied().collect();
+    out.push(format!("ngspice grid decks: {} run in {:.1} s of wall time summed, {} cached", ran.len(), ran.iter().sum::<f64>(), grid.runs.len() - ran.len()));
+    Ok(out)
 }
 
 fn short(cell: &str) -> &str {
@@ -588,10 +826,16 @@ fn short(cell: &str) -> &str {
 
 /// The printed table and notes of a check.
 pub fn lines(check: &Check, drivers: &[Driver]) -> Vec<String> {
+    let columns: Vec<Source> = Source::ALL.into_iter().filter(|s| *s != Source::PlainOther || check.rows.iter().any(|r| r.measured.contains_key(s))).collect();
+    let mut head = format!("{:<7}{:<8}{:<6}{:>10}{:>10}  {:<12}{:>10}", "corner", "cell", "edge", "input ps", "load fF", "quantity", "table ps");
+    let width = |source: &Source| (source.label().len() + 8).max(18);
+    for source in &columns {
+        head.push_str(&format!("{:>w$}", format!("{} ps (%)", source.label()), w = width(source)));
+    }
     let mut out = vec![
         format!("check point: entry {} of index_1 (input transition) and entry {} of index_2 (load) of each table", TRANSITION_INDEX + 1, LOAD_INDEX + 1),
         String::new(),
-        format!("{:<7}{:<8}{:<6}{:>10}{:>10}  {:<12}{:>10}{:>18}{:>18}{:>18}", "corner", "cell", "edge", "input ps", "load fF", "quantity", "table ps", "plain ps (%)", "C-only ps (%)", "RC ps (%)"),
+        head,
     ];
     for row in &check.rows {
         for quantity in Quantity::BOTH {
@@ -605,10 +849,10 @@ pub fn lines(check: &Check, drivers: &[Driver]) -> Vec<String> {
                 quantity.name(),
                 row.table.get(quantity) * 1e12
             );
-            for source in Source::ALL {
-                match (row.measured.get(&source), row.error(source, quantity)) {
-                    (Some(measured), Some(error)) => line.push_str(&format!("{:>18}", format!("{:.2} ({:+.1})", measured.get(quantity) * 1e12, error * 100.0))),
-                    _ => line.push_str(&format!("{:>18}", "not run")),
+            for source in &columns {
+                match (row.measured.get(source), row.error(*source, quantity)) {
+                    (Some(measured), Some(error)) => line.push_str(&format!("{:>w$}", format!("{:.2} ({:+.1})", measured.get(quantity) * 1e12, error * 100.0), w = width(source))),
+                    _ => line.push_str(&format!("{:>w$}", "not run", w = width(source))),
                 }
             }
             out.push(line);
@@ -653,6 +897,13 @@ pub fn lines(check: &Check, drivers: &[Driver]) -> Vec<String> {
     out.push(String::new());
     for (corner, source, seconds) in &check.runs {
         out.push(format!("ngspice {corner} {}: {}", source.label(), seconds.map(|s| format!("{s:.1} s")).unwrap_or_else(|| "cached".into())));
+    }
+    if let Some(grid) = &check.grid {
+        out.push(String::new());
+        match grid_lines(grid) {
+            Ok(lines) => out.extend(lines),
+            Err(error) => out.push(format!("driver grid failed: {error}")),
+        }
     }
     out
 }
@@ -781,7 +1032,7 @@ mod tests {
         let (library, cells) = liberty::parse(&small_library("positive_unate", "0.01, 0.02, 0.05"), "small.lib", &["nokit__inv_2"]).unwrap();
         assert!(stimulus(&library, &cells[0], &inverter(), "d0").err().unwrap().contains("positive_unate"));
         let (library, cells) = liberty::parse(&small_library("negative_unate", "0.01, 0.02, 0.06"), "small.lib", &["nokit__inv_2"]).unwrap();
-        assert!(stimulus(&library, &cells[0], &inverter(), "d0").err().unwrap().contains("differ at the check point"));
+        assert!(stimulus(&library, &cells[0], &inverter(), "d0").err().unwrap().contains("differ at point (3, 4)"));
     }
 
     #[test]
@@ -805,18 +1056,24 @@ mod tests {
         let expected = [
             "driver check tt: 1 driver extraction",
             "driver check tt: 1 of 1 driver extraction",
-            "driver check tt: 3 ngspice decks",
-            "driver check tt: 1 of 3 ngspice decks",
-            "driver check tt: 2 of 3 ngspice decks",
-            "driver check tt: 3 of 3 ngspice decks",
+            "driver check tt: 4 ngspice decks",
+            "driver check tt: 1 of 4 ngspice decks",
+            "driver check tt: 2 of 4 ngspice decks",
+            "driver check tt: 3 of 4 ngspice decks",
+            "driver check tt: 4 of 4 ngspice decks",
         ];
         assert_eq!(counts, expected, "{stages:?}");
         assert_eq!(found.rows.len(), 2);
         for row in &found.rows {
-            assert_eq!(row.measured.len(), 3);
-            let error = row.error(Source::Plain, Quantity::Delay).unwrap();
-            assert!(error.abs() < 0.25, "{} {error}", row.edge.name());
+            assert_eq!(row.measured.len(), 4);
+            for source in [Source::Plain, Source::PlainOther] {
+                let error = row.error(source, Quantity::Delay).unwrap();
+                assert!(error.abs() < 0.25, "{} {} {error}", source.label(), row.edge.name());
+            }
         }
+        let printed = lines(&found, &[]);
+        assert!(printed[2].ends_with("plain, ngspice lib ps (%)"), "{}", printed[2]);
+        assert!(!printed[3].contains("not run"), "{}", printed[3]);
         // the choice names the chosen extraction's own netlist
         let models = found.at("tt").unwrap();
         let choice = models.choice("sky130_fd_sc_hd__inv_2").unwrap();
@@ -845,11 +1102,144 @@ mod tests {
             choices: BTreeMap::from([(("tt".to_string(), "nokit__buf_8".to_string()), first), (("tt".to_string(), "nokit__inv_2".to_string()), second)]),
             extractions: Vec::new(),
             runs: Vec::new(),
+            grid: None,
         };
         let rows = pending_rows(&check.misses());
         assert_eq!(rows.len(), 1);
         assert!(rows[0].starts_with("scope:driver:miss:nokit__inv_2:tt:fall ") && rows[0].contains("RC extraction") && rows[0].ends_with("delay +12.0%"), "{}", rows[0]);
         let described = check.at("tt").unwrap().describe();
         assert!(described.contains("nokit__buf_8 C-only") && described.contains("nokit__inv_2 RC") && described.contains("misses its table on the fall edge"), "{described}");
+    }
+
+    fn grid_row(edge: Edge, transition: f64, load: f64, error: f64) -> Row {
+        let table = Timing { delay: 100e-12, transition: 50e-12 };
+        let measured = Timing { delay: table.delay * (1.0 + error), transition: table.transition * (1.0 - error / 2.0) };
+        Row { corner: "tt".into(), cell: "nokit__inv_2".into(), edge, point: Point { transition, load }, table, measured: BTreeMap::from([(Source::Extracted(Form::C), measured)]) }
+    }
+
+    fn grid_of(rows: Vec<Row>) -> Grid {
+        Grid { rows, forms: BTreeMap::from([(("tt".to_string(), "nokit__inv_2".to_string()), Form::C)]), sizes: BTreeMap::new(), runs: Vec::new() }
+    }
+
+    fn figure(found: &[Figure], edge: Edge, quantity: Quantity) -> Figure {
+        found.iter().find(|f| f.edge == edge && f.quantity == quantity).unwrap().clone()
+    }
+
+    #[test]
+    fn grid_worst_and_median_in_either_order() {
+        // delay errors +5%, -8% and +2%: median 5%, worst -8% at the second point
+        let rows = vec![grid_row(Edge::Rise, 10e-12, 1e-15, 0.05), grid_row(Edge::Rise, 20e-12, 2e-15, -0.08), grid_row(Edge::Rise, 30e-12, 4e-15, 0.02)];
+        let mut reversed = rows.clone();
+        reversed.reverse();
+        for order in [rows, reversed] {
+            let found = figures(&grid_of(order)).unwrap();
+            assert_eq!(found.len(), 2);
+            let delay = figure(&found, Edge::Rise, Quantity::Delay);
+            assert!((delay.median - 0.05).abs() < 1e-9 && (delay.worst + 0.08).abs() < 1e-9, "{delay:?}");
+            assert_eq!(delay.at, Point { transition: 20e-12, load: 2e-15 });
+            assert_eq!((delay.points, delay.over, delay.form), (3, 0, Form::C));
+            let transition = figure(&found, Edge::Rise, Quantity::Transition);
+            assert!((transition.median - 0.025).abs() < 1e-9 && (transition.worst - 0.04).abs() < 1e-9, "{transition:?}");
+        }
+    }
+
+    #[test]
+    fn grid_counts_points_just_past_the_limit() {
+        let rows = vec![grid_row(Edge::Fall, 10e-12, 1e-15, 0.0999), grid_row(Edge::Fall, 20e-12, 1e-15, -0.1001), grid_row(Edge::Fall, 30e-12, 1e-15, 0.1001), grid_row(Edge::Fall, 40e-12, 1e-15, 0.0)];
+        let delay = figure(&figures(&grid_of(rows)).unwrap(), Edge::Fall, Quantity::Delay);
+        assert_eq!(delay.over, 2);
+        // even count: the mean of the middle two sizes
+        assert!((delay.median - 0.1).abs() < 1e-9, "{delay:?}");
+    }
+
+    #[test]
+    fn grid_with_a_bad_or_missing_value_fails() {
+        let mut garbled = grid_row(Edge::Rise, 10e-12, 1e-15, 0.0);
+        garbled.measured.get_mut(&Source::Extracted(Form::C)).unwrap().delay = f64::NAN;
+        let error = figures(&grid_of(vec![grid_row(Edge::Rise, 20e-12, 1e-15, 0.0), garbled])).unwrap_err();
+        assert!(error.contains("rise delay at input 10.00 ps, load 1.00 fF"), "{error}");
+
+        let mut zero_table = grid_row(Edge::Rise, 10e-12, 1e-15, 0.0);
+        zero_table.table.transition = 0.0;
+        assert!(figures(&grid_of(vec![zero_table])).unwrap_err().contains("transition"));
+
+        let mut other_form = grid_row(Edge::Rise, 10e-12, 1e-15, 0.0);
+        other_form.measured = BTreeMap::from([(Source::Extracted(Form::Rc), other_form.table)]);
+        assert!(figures(&grid_of(vec![other_form])).unwrap_err().contains("C-only was not measured"));
+
+        let mut unchosen = grid_of(vec![grid_row(Edge::Rise, 10e-12, 1e-15, 0.0)]);
+        unchosen.forms.clear();
+        assert!(figures(&unchosen).unwrap_err().contains("no chosen extraction"));
+        assert!(figures(&grid_of(Vec::new())).is_err());
+    }
+
+    #[test]
+    fn grid_points_reach_the_last_entry_of_each_index() {
+        let (library, cells) = liberty::parse(&small_library("negative_unate", "0.01, 0.02, 0.05"), "small.lib", &["nokit__inv_2"]).unwrap();
+        assert_eq!(grid_size(&library, &cells[0], &inverter()).unwrap(), (3, 4));
+        let last = stimulus_at(&library, &cells[0], &inverter(), "g", 2, 3).unwrap();
+        let (_, point, table) = last.edges[0];
+        assert!((point.transition - 50e-12).abs() < 1e-24 && (last.load - 8e-15).abs() < 1e-27);
+        assert!((table.delay - 34e-12).abs() < 1e-22);
+        let first = stimulus_at(&library, &cells[0], &inverter(), "g", 0, 0).unwrap();
+        assert!((first.edges[1].2.transition - 44e-12).abs() < 1e-22 && (first.load - 1e-15).abs() < 1e-27);
+        assert!(stimulus_at(&library, &cells[0], &inverter(), "g", 3, 0).err().unwrap().contains("index_1 has no entry 4"));
+        assert!(stimulus_at(&library, &cells[0], &inverter(), "g", 0, 4).err().unwrap().contains("index_2 has no entry 5"));
+    }
+
+    #[test]
+    fn grid_without_a_table_or_with_a_short_one_fails() {
+        let text = small_library("negative_unate", "0.01, 0.02, 0.05");
+        let start = text.find("rise_transition").unwrap();
+        let end = start + text[start..].find("}\n").unwrap() + 2;
+        let missing = format!("{}{}", &text[..start], &text[end..]);
+        let (library, cells) = liberty::parse(&missing, "small.lib", &["nokit__inv_2"]).unwrap();
+        assert!(grid_size(&library, &cells[0], &inverter()).unwrap_err().contains("no rise_transition"));
+
+        let (library, mut cells) = liberty::parse(&text, "small.lib", &["nokit__inv_2"]).unwrap();
+        let fall = cells[0].pins[0].arcs[0].tables.get_mut(&TableKind::FallTransition).unwrap();
+        fall.values[2].pop();
+        assert!(grid_size(&library, &cells[0], &inverter()).unwrap_err().contains("fall_transition of nokit__inv_2 does not fill the 3 x 4 grid"));
+    }
+
+    #[test]
+    fn bench_check_keeps_its_three_sources() {
+        let header = Setup { corner: "tt".into(), vdd: 1.8, style: "ngspice()".into(), models: Models::Header(PathBuf::from("h.spice")) };
+        assert_eq!(sources(&header), vec![Source::Plain, Source::Extracted(Form::C), Source::Extracted(Form::Rc)]);
+        assert!(source_models(&header, Source::PlainOther).is_err());
+        let run = lib_setup("ff").unwrap();
+        assert_eq!(sources(&run).last(), Some(&Source::PlainOther));
+        let models = source_models(&run, Source::PlainOther).unwrap();
+        assert!(models.contains("libs.tech/ngspice/sky130.lib.spice ff") && models.ends_with(".temp -40"), "{models}");
+        assert!(decks::models_text(&run).unwrap().contains("libs.tech/combined/sky130.lib.spice ff"));
+    }
+
+    /// The kit inverter's chosen extraction at every point of the tt tables.
+    #[test]
+    fn kit_inverter_grid_at_tt() {
+        let driver = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
+        let pool = flow::pool(2).unwrap();
+        let drivers = [driver];
+        let check = check(&["tt".to_string()], &drivers, &pool).unwrap();
+        let (found, stages) = crate::progress::capture(|| with_grid(check, &[lib_setup("tt").unwrap()], &drivers, &pool));
+        let found = found.unwrap();
+        assert!(stages[0].ends_with("driver grid tt: 49 ngspice decks"), "{stages:?}");
+        let grid = found.grid.as_ref().unwrap();
+        assert_eq!(grid.rows.len(), 98);
+        let summary = figures(grid).unwrap();
+        assert_eq!(summary.len(), 4);
+        for figure in &summary {
+            assert_eq!(figure.points, 49);
+            assert!(figure.median < 0.5 && figure.worst.abs() >= figure.median, "{figure:?}");
+        }
+        // the check point is one of the grid's points and gives the same values
+        let at_check = &found.rows[0];
+        let same_point = grid.rows.iter().find(|r| r.edge == at_check.edge && r.point == at_check.point).unwrap();
+        let form = Source::Extracted(grid.forms[&("tt".to_string(), "sky130_fd_sc_hd__inv_2".to_string())]);
+        for quantity in Quantity::BOTH {
+            let (grid_value, check_value) = (same_point.measured[&form].get(quantity), at_check.measured[&form].get(quantity));
+            assert!((grid_value - check_value).abs() < 1e-3 * check_value, "{} {grid_value} {check_value}", quantity.name());
+        }
+        assert!(lines(&found, &drivers).iter().any(|l| l.starts_with("tt     inv_2   rise  C-only  delay")));
     }
 }

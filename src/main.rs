@@ -84,7 +84,7 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
-    /// Each driver alone against the kit's tables with the plain netlist and both extractions of its layout
+    /// Each driver alone against the kit's tables with the plain netlist and both extractions of its layout, and its chosen extraction over each table's grid
     Drivers {
         #[arg(long, default_value = CASE_TABLE)]
         cases: PathBuf,
@@ -231,6 +231,7 @@ fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
         let setup = Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } };
         let study = window::study(&table, &setup.style, &pool)?;
         let (drivers, models) = driver_check::check_run(&setup, &table.drivers, &pool)?;
+        let drivers = driver_check::with_grid(drivers, std::slice::from_ref(&setup), &table.drivers, &pool)?;
         let prepared = flow::prepare(&table, &table.cases, &setup, study.halo_um, &pool)?;
         let timings = flow::simulate_all(&setup, &table.drivers, &models, &prepared, &pool)?;
         let comparisons = flow::compare(&timings)?;
@@ -254,7 +255,10 @@ fn driver_check(cases: PathBuf, corner: Option<String>, requested: Option<usize>
         }
         None => corner::CORNERS.iter().map(|c| c.to_string()).collect(),
     };
-    let check = driver_check::check(&corners, &table.drivers, &flow::pool(jobs(requested))?)?;
+    let pool = flow::pool(jobs(requested))?;
+    let check = driver_check::check(&corners, &table.drivers, &pool)?;
+    let setups = corners.iter().map(|name| driver_check::lib_setup(name)).collect::<Result<Vec<_>, _>>()?;
+    let check = driver_check::with_grid(check, &setups, &table.drivers, &pool)?;
     for line in driver_check::lines(&check, &table.drivers) {
         println!("{line}");
     }
