@@ -8,7 +8,8 @@ then checked alone against the kit's Liberty tables before any wire is
 compared, and every deck that drives a wire (the driver resistance, the
 held-neighbour decks of the reduction check and the grounded decks of the
 OpenSTA comparison) takes, for each driver and corner, the extraction that
-the check found nearer the tables.
+the check found nearer the tables. ``drivers`` and ``run`` then time the
+chosen extraction at every point of each table's grid.
 
 Extraction
 ----------
@@ -186,14 +187,25 @@ same index values at the point.
        after the ramp; an output more than 1% of the supply from its rail at
        the end fails the check
    * - decks
-     - one for each corner and netlist (plain, C-only, RC) with every driver
-       in it and each output edge in its own transient, one ngspice thread
-       each, cached by deck content in build/cache/driver_check
+     - one for each corner and netlist (plain, C-only, RC, and plain with
+       the kit's ngspice library) with every driver in it and each output
+       edge in its own transient, one ngspice thread each, cached by deck
+       content in build/cache/driver_check
    * - miss
      - a delay or transition more than 10% from its table value
 
 The edge is the output's edge, so the rise rows of inv_2 are driven by a
 falling input.
+
+Every deck of the project loads the kit's combined model library
+($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice). The check also
+runs the plain netlist with the kit's other model library,
+$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice, loaded with ``.lib``
+at the corner's section and with the corner's temperature. That column takes
+no part in the choice or the misses, and no deck of a wire loads the
+library. It is run by ``drivers`` and ``run`` only, because the bench loads
+the header that signoff writes for its corner. A missing library fails the
+check.
 
 Results
 -------
@@ -555,61 +567,31 @@ does not use the tables.
 The rise of inv_2 at tt and ff misses with every netlist, the plain one
 included, so it does not come from the extraction.
 
-Points off the check point
---------------------------
+Grid of each table
+------------------
 
-The check is at one grid point, as the specification asks. Three runs of the
-same check with the point moved, each made by editing the two index
-constants in a scratch copy of the tool (not committed), show that a driver
-that passes there can miss elsewhere in the region that the CI sample uses.
-Errors of the C-only extraction at ff (``drivers --corner ff``, ngspice
-reading the kit's start-up file):
+``drivers`` and ``run`` time each driver's chosen extraction at every point
+of its arc's tables at each corner, every entry of index_1 (input
+transition) against every entry of index_2 (load). The kit's tables of both
+cells are 7 by 7, so each driver, corner and edge has 49 points. Each point
+is a deck of its own with both edges, built by the rules of the check point
+above, so its window and time step fit that point. The decks run in
+parallel with one ngspice thread each and are cached by content with the
+check's decks. The four tables of an arc must have the same number of
+entries and fill them, and at each point the rise and fall tables must give
+the same load and the delay and transition tables of an edge the same input
+transition. Values are taken at the grid points only, so nothing is
+interpolated. The bench does not run the grid, and the check point of the
+bench is unchanged.
 
-.. list-table::
-   :header-rows: 1
+For each corner, driver, edge and quantity the grid gives the median
+absolute error, the worst error (largest in size, with its sign and point)
+and the number of points more than 10% from the table. The grid is reported
+and not gated, and it does not change the choice or the misses above. A
+point that was not measured, or whose measurement or table value is not a
+number above zero, fails the command.
 
-   * - Driver and edge
-     - Input (ps)
-     - Load (fF)
-     - Delay
-     - Transition
-   * - inv_2 fall
-     - 53.13
-     - 14.73
-     - +6.4%
-     - -1.8%
-   * - inv_2 fall
-     - 122.47
-     - 14.73
-     - +14.7%
-     - -2.4%
-   * - inv_2 fall
-     - 53.13
-     - 45.49
-     - +3.8%
-     - +1.0%
-   * - inv_2 fall
-     - 122.47
-     - 45.49
-     - +6.5%
-     - -1.5%
-   * - buf_8 fall
-     - 79.37
-     - 232.08
-     - -2.2%
-     - -17.8%
-   * - buf_8 rise
-     - 223.61
-     - 50.00
-     - +8.9%
-     - -0.8%
-
-So at ff neither extraction meets the kit's tables within 10% over the whole
-region, and a check over the four grid points around each case's operating
-point, which are the points that OpenSTA interpolates between, would leave
-out inv_2 fall and buf_8 fall at ff. The same runs before ngspice read the
-kit's start-up file gave +9.97% for buf_8 rise at 223.61 ps. This check is
-not built; the single point of the specification stands.
+GRID_RESULTS
 
 Run time
 --------

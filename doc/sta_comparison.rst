@@ -130,8 +130,8 @@ load. Interpolated in the kit's ff cell_fall table at 80 ps and 24.58 fF the
 table gives 52.3 ps, so the C-only inv_2 is 9.7% (reference deck) and 9.8%
 (reduced deck) slower than the table at this point, though it is 6.4% slower
 at the check point (53.13 ps, 14.73 fF), within the driver check's 10%. At
-122.47 ps and 14.73 fF it is 14.7% slower (doc/drivers.rst, Points off the
-check point). OpenSTA's cell delay is a further 1.2% (reference SPEF) and
+122.47 ps and 14.73 fF it is 14.7% slower (Drivers, Grid of each table).
+OpenSTA's cell delay is a further 1.2% (reference SPEF) and
 2.3% (reduced SPEF) below the table value at the whole capacitance, which is
 its effective capacitance and the load counted below.
 

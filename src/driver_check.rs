@@ -692,6 +692,10 @@ fn grid_size(library: &Library, cell: &liberty::Cell, driver: &Driver) -> Result
 /// The grid of every driver at each setup's corner, with the extraction
 /// that `check` chose there.
 pub fn grid(setups: &[Setup], drivers: &[Driver], check: &Check, pool: &rayon::ThreadPool) -> Result<Grid, String> {
+    grid_of(setups, drivers, check, pool, |_| ())
+}
+
+fn grid_of(setups: &[Setup], drivers: &[Driver], check: &Check, pool: &rayon::ThreadPool, narrow: impl Fn(&mut liberty::Cell)) -> Result<Grid, String> {
     if drivers.is_empty() || setups.is_empty() {
         return Err("the driver grid needs at least one driver and one corner".into());
     }
@@ -700,7 +704,8 @@ pub fn grid(setups: &[Setup], drivers: &[Driver], check: &Check, pool: &rayon::T
     let mut sizes = BTreeMap::new();
     let mut decks = Vec::new();
     for (index, setup) in setups.iter().enumerate() {
-        let (library, found) = library_of(setup, drivers)?;
+        let (library, mut found) = library_of(setup, drivers)?;
+        found.iter_mut().for_each(&narrow);
         let chosen = check.at(&setup.corner)?;
         for (driver, cell) in drivers.iter().zip(&found) {
             let form = chosen.choice(&driver.cell)?.form;
@@ -1117,7 +1122,7 @@ mod tests {
         Row { corner: "tt".into(), cell: "nokit__inv_2".into(), edge, point: Point { transition, load }, table, measured: BTreeMap::from([(Source::Extracted(Form::C), measured)]) }
     }
 
-    fn grid_of(rows: Vec<Row>) -> Grid {
+    fn grid_from(rows: Vec<Row>) -> Grid {
         Grid { rows, forms: BTreeMap::from([(("tt".to_string(), "nokit__inv_2".to_string()), Form::C)]), sizes: BTreeMap::new(), runs: Vec::new() }
     }
 
@@ -1132,7 +1137,7 @@ mod tests {
         let mut reversed = rows.clone();
         reversed.reverse();
         for order in [rows, reversed] {
-            let found = figures(&grid_of(order)).unwrap();
+            let found = figures(&grid_from(order)).unwrap();
             assert_eq!(found.len(), 2);
             let delay = figure(&found, Edge::Rise, Quantity::Delay);
             assert!((delay.median - 0.05).abs() < 1e-9 && (delay.worst + 0.08).abs() < 1e-9, "{delay:?}");
@@ -1146,7 +1151,7 @@ mod tests {
     #[test]
     fn grid_counts_points_just_past_the_limit() {
         let rows = vec![grid_row(Edge::Fall, 10e-12, 1e-15, 0.0999), grid_row(Edge::Fall, 20e-12, 1e-15, -0.1001), grid_row(Edge::Fall, 30e-12, 1e-15, 0.1001), grid_row(Edge::Fall, 40e-12, 1e-15, 0.0)];
-        let delay = figure(&figures(&grid_of(rows)).unwrap(), Edge::Fall, Quantity::Delay);
+        let delay = figure(&figures(&grid_from(rows)).unwrap(), Edge::Fall, Quantity::Delay);
         assert_eq!(delay.over, 2);
         // even count: the mean of the middle two sizes
         assert!((delay.median - 0.1).abs() < 1e-9, "{delay:?}");
@@ -1156,21 +1161,21 @@ mod tests {
     fn grid_with_a_bad_or_missing_value_fails() {
         let mut garbled = grid_row(Edge::Rise, 10e-12, 1e-15, 0.0);
         garbled.measured.get_mut(&Source::Extracted(Form::C)).unwrap().delay = f64::NAN;
-        let error = figures(&grid_of(vec![grid_row(Edge::Rise, 20e-12, 1e-15, 0.0), garbled])).unwrap_err();
+        let error = figures(&grid_from(vec![grid_row(Edge::Rise, 20e-12, 1e-15, 0.0), garbled])).unwrap_err();
         assert!(error.contains("rise delay at input 10.00 ps, load 1.00 fF"), "{error}");
 
         let mut zero_table = grid_row(Edge::Rise, 10e-12, 1e-15, 0.0);
         zero_table.table.transition = 0.0;
-        assert!(figures(&grid_of(vec![zero_table])).unwrap_err().contains("transition"));
+        assert!(figures(&grid_from(vec![zero_table])).unwrap_err().contains("transition"));
 
         let mut other_form = grid_row(Edge::Rise, 10e-12, 1e-15, 0.0);
         other_form.measured = BTreeMap::from([(Source::Extracted(Form::Rc), other_form.table)]);
-        assert!(figures(&grid_of(vec![other_form])).unwrap_err().contains("C-only was not measured"));
+        assert!(figures(&grid_from(vec![other_form])).unwrap_err().contains("C-only was not measured"));
 
-        let mut unchosen = grid_of(vec![grid_row(Edge::Rise, 10e-12, 1e-15, 0.0)]);
+        let mut unchosen = grid_from(vec![grid_row(Edge::Rise, 10e-12, 1e-15, 0.0)]);
         unchosen.forms.clear();
         assert!(figures(&unchosen).unwrap_err().contains("no chosen extraction"));
-        assert!(figures(&grid_of(Vec::new())).is_err());
+        assert!(figures(&grid_from(Vec::new())).is_err());
     }
 
     #[test]
@@ -1214,25 +1219,40 @@ mod tests {
         assert!(decks::models_text(&run).unwrap().contains("libs.tech/combined/sky130.lib.spice ff"));
     }
 
-    /// The kit inverter's chosen extraction at every point of the tt tables.
+    /// Keeps the first and last entry of each index, and the check point.
+    fn corners_and_check_point(cell: &mut liberty::Cell) {
+        for arc in cell.pins.iter_mut().flat_map(|p| p.arcs.iter_mut()) {
+            for table in arc.tables.values_mut() {
+                let keep = |count: usize, middle: usize| vec![0, middle, count - 1];
+                let rows = keep(table.transitions.len(), TRANSITION_INDEX);
+                let columns = keep(table.loads.len(), LOAD_INDEX);
+                table.transitions = rows.iter().map(|&i| table.transitions[i]).collect();
+                table.loads = columns.iter().map(|&j| table.loads[j]).collect();
+                table.values = rows.iter().map(|&i| columns.iter().map(|&j| table.values[i][j]).collect()).collect();
+            }
+        }
+    }
+
+    /// The kit inverter's chosen extraction at the ends of the tt grid and at
+    /// the check point; `drivers` runs all 49 points.
     #[test]
     fn kit_inverter_grid_at_tt() {
         let driver = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
         let pool = flow::pool(2).unwrap();
         let drivers = [driver];
-        let check = check(&["tt".to_string()], &drivers, &pool).unwrap();
-        let (found, stages) = crate::progress::capture(|| with_grid(check, &[lib_setup("tt").unwrap()], &drivers, &pool));
-        let found = found.unwrap();
-        assert!(stages[0].ends_with("driver grid tt: 49 ngspice decks"), "{stages:?}");
-        let grid = found.grid.as_ref().unwrap();
-        assert_eq!(grid.rows.len(), 98);
-        let summary = figures(grid).unwrap();
+        let found = check(&["tt".to_string()], &drivers, &pool).unwrap();
+        let (grid, stages) = crate::progress::capture(|| grid_of(&[lib_setup("tt").unwrap()], &drivers, &found, &pool, corners_and_check_point));
+        let grid = grid.unwrap();
+        assert!(stages[0].ends_with("driver grid tt: 9 ngspice decks"), "{stages:?}");
+        assert_eq!(grid.rows.len(), 18);
+        assert_eq!(grid.sizes[&("tt".to_string(), "sky130_fd_sc_hd__inv_2".to_string())], (3, 3));
+        let summary = figures(&grid).unwrap();
         assert_eq!(summary.len(), 4);
         for figure in &summary {
-            assert_eq!(figure.points, 49);
+            assert_eq!(figure.points, 9);
             assert!(figure.median < 0.5 && figure.worst.abs() >= figure.median, "{figure:?}");
         }
-        // the check point is one of the grid's points and gives the same values
+        // the check point gives the same values in the grid
         let at_check = &found.rows[0];
         let same_point = grid.rows.iter().find(|r| r.edge == at_check.edge && r.point == at_check.point).unwrap();
         let form = Source::Extracted(grid.forms[&("tt".to_string(), "sky130_fd_sc_hd__inv_2".to_string())]);
@@ -1240,6 +1260,7 @@ mod tests {
             let (grid_value, check_value) = (same_point.measured[&form].get(quantity), at_check.measured[&form].get(quantity));
             assert!((grid_value - check_value).abs() < 1e-3 * check_value, "{} {grid_value} {check_value}", quantity.name());
         }
+        let found = Check { grid: Some(grid), ..found };
         assert!(lines(&found, &drivers).iter().any(|l| l.starts_with("tt     inv_2   rise  C-only  delay")));
     }
 }

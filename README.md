@@ -16,7 +16,7 @@ The tests:
 
     cargo test --release --locked
 
-Both commands build everything they need. Magic and driver results are cached in build/cache by content. Each long stage (the windowing study, the driver check, the preparation of the cases, the ngspice decks, the OpenSTA runs and the spacing sweep at each corner) reports its progress on stderr and never on stdout, where `bench` prints its figures. Where stderr is a terminal and TERM names one (not `dumb`), the stage draws a bar with its count and elapsed time, redrawn each second, and leaves its end line when it is done. Otherwise it prints a line when it starts (`window tt: 280 Magic runs`), a line each time another tenth of its items is done (`window tt: 28 of 280 Magic runs (12.9 s)`) and a line with its count and time when it ends. A stage that has printed nothing for a minute prints a still-running line with its count (`simulate tt: still running, 4 of 6 ngspice decks done (120.0 s)`), because one ngspice deck holds every case of a driver and can run for several minutes. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes), `CORNER/routes.spef` (the same routes in IEEE 1481 SPEF), `CORNER/reference.spef` (the reference networks of every case) and `report.md` (windowing study, spacing sweep, the driver check and the extraction each driver takes, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge, with the Elmore and D2M estimates beside the wire delay, OpenSTA against ngspice on both SPEFs, and the reading of each SPEF). A net with resistor loops that OpenSTA misses by more than 10% is left out of the routes (routes.sp and routes.spef) where the reduced SPEF misses and of reference.spef where the reference SPEF misses, and named in report.md. `run` exits non-zero while any net is left out; ladder_m1_strap_l2000 is (signoff/pending). doc/samples holds a small sample of a SPEF and of the report with the command that made them.
+Both commands build everything they need. Magic and driver results are cached in build/cache by content. Each long stage (the windowing study, the driver check and its grid, the preparation of the cases, the ngspice decks, the OpenSTA runs and the spacing sweep at each corner) reports its progress on stderr and never on stdout, where `bench` prints its figures. Where stderr is a terminal and TERM names one (not `dumb`), the stage draws a bar with its count and elapsed time, redrawn each second, and leaves its end line when it is done. Otherwise it prints a line when it starts (`window tt: 280 Magic runs`), a line each time another tenth of its items is done (`window tt: 28 of 280 Magic runs (12.9 s)`) and a line with its count and time when it ends. A stage that has printed nothing for a minute prints a still-running line with its count (`simulate tt: still running, 4 of 6 ngspice decks done (120.0 s)`), because one ngspice deck holds every case of a driver and can run for several minutes. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes), `CORNER/routes.spef` (the same routes in IEEE 1481 SPEF), `CORNER/reference.spef` (the reference networks of every case) and `report.md` (windowing study, spacing sweep, the driver check, the extraction each driver takes and that extraction over each table's grid, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge, with the Elmore and D2M estimates beside the wire delay, OpenSTA against ngspice on both SPEFs, and the reading of each SPEF). A net with resistor loops that OpenSTA misses by more than 10% is left out of the routes (routes.sp and routes.spef) where the reduced SPEF misses and of reference.spef where the reference SPEF misses, and named in report.md. `run` exits non-zero while any net is left out; ladder_m1_strap_l2000 is (signoff/pending). doc/samples holds a small sample of a SPEF and of the report with the command that made them.
 
 A route of the user's own netlist is reduced with
 
@@ -45,7 +45,7 @@ Reading is linear in the netlist's size and keeps each line once; doc/netlist_be
 | `generate` | the Magic layout of every case of a layout class, tests/cases/CLASS/CASE.mag, and of every point of the spacing sweep, tests/cases/sweep |
 | `window` | the windowing study at one corner (`--corner tt`), printing each case's coupling and the halo of each class |
 | `reduce` | one netlist in, the same netlist with its route reduced out |
-| `drivers` | each driver of the case table extracted by Magic from the kit's layout (C-only and RC) and checked alone, with the plain netlist and both extractions, against the kit's Liberty tables at one grid point of each corner (`--corner tt`, `ss` or `ff`, every corner without it); prints the table, the nearer extraction and its misses (doc/drivers.rst) |
+| `drivers` | each driver of the case table extracted by Magic from the kit's layout (C-only and RC) and checked alone, with the plain netlist and both extractions, against the kit's Liberty tables at one grid point of each corner (`--corner tt`, `ss` or `ff`, every corner without it), and the plain netlist also with the kit's ngspice model library; prints the table, the nearer extraction and its misses, then times the nearer extraction at every point of each table's grid and prints the median and worst error of each arc, edge and corner (doc/drivers.rst) |
 | `sta` | OpenSTA's driver-plus-wire delay on the reference and reduced SPEF of the CI sample (every case with `--all`) at one corner (`--corner tt`), against ngspice with the coupling to quiet neighbours tied to ground and the drivers the driver check chose; it prints each case, driver and edge, the held-neighbour difference of each coupled net, the rows left out and why, sta_delay_err_pct of each SPEF, a line `sta_delay_err_pct = X` with the reduced SPEF's, and the run times. The figure is not gated: the bench does not run the comparison yet, because at ff it misses the specification's 10% (doc/sta_comparison.rst) |
 
 Before any work, each command checks that every tool it runs is an executable file on PATH, and stops with one error that names each missing one. `run`, `bench` and `sta` run magic, ngspice and sta, `drivers` runs magic and ngspice, `window` runs magic and `reduce --check` runs ngspice. `generate` and `reduce` without `--check` run no tool.
