@@ -575,7 +575,12 @@ of its arc's tables at each corner, every entry of index_1 (input
 transition) against every entry of index_2 (load). The kit's tables of both
 cells are 7 by 7, so each driver, corner and edge has 49 points. Each point
 is a deck of its own with both edges, built by the rules of the check point
-above, so its window and time step fit that point. The decks run in
+above, so its window fits that point. One rule differs. The largest time
+step is a fiftieth of the shorter table transition of the two edges, where
+the check point also takes the input ramp, because a 16 ps ramp into 5 pF at
+ss would hold a 200 ns window to 0.3 ps steps. The ramp's 50 breakpoints
+still place time points along the input. At every check point the two rules
+give the same step. The decks run in
 parallel with one ngspice thread each and are cached by content with the
 check's decks. The four tables of an arc must have the same number of
 entries and fill them, and at each point the rise and fall tables must give

@@ -298,7 +298,15 @@ fn cells_text(source: Source, corner: &str, stimuli: &[Stimulus]) -> Result<Stri
     }
 }
 
-fn deck(setup: &Setup, library: &Library, source: Source, cells: &str, stimuli: &[Stimulus]) -> Result<(String, Vec<String>, Vec<(String, f64)>), String> {
+/// What sets a deck's largest time step: the shortest input ramp or table
+/// transition at the check point, the shortest table transition on the grid.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Resolution {
+    Ramp,
+    Output,
+}
+
+fn deck(setup: &Setup, library: &Library, source: Source, cells: &str, stimuli: &[Stimulus], resolution: Resolution) -> Result<(String, Vec<String>, Vec<(String, f64)>), String> {
     let vdd = setup.vdd;
     let thresholds = &library.thresholds;
     let pins = decks::cells_path()?;
@@ -309,7 +317,10 @@ fn deck(setup: &Setup, library: &Library, source: Source, cells: &str, stimuli: 
         for (edge, point, table) in &item.edges {
             let span = ramp_time(library, decks::input_edge(&item.driver, *edge), point.transition);
             longest = longest.max(span);
-            shortest = shortest.min(span).min(table.transition);
+            shortest = shortest.min(table.transition);
+            if resolution == Resolution::Ramp {
+                shortest = shortest.min(span);
+            }
             slowest = slowest.max(table.delay + table.transition);
         }
     }
@@ -583,7 +594,7 @@ pub fn check_setups(setups: Vec<Setup>, drivers: &[Driver], pool: &rayon::Thread
     for (index, input) in inputs.iter().enumerate() {
         for source in sources(&input.setup) {
             let cells = cells_text(source, &input.setup.corner, &input.stimuli)?;
-            let (text, expected, settle) = deck(&input.setup, &input.library, source, &cells, &input.stimuli)?;
+            let (text, expected, settle) = deck(&input.setup, &input.library, source, &cells, &input.stimuli, Resolution::Ramp)?;
             decks.push((index, source, text, expected, settle));
         }
     }
@@ -720,7 +731,8 @@ fn grid_of(setups: &[Setup], drivers: &[Driver], check: &Check, pool: &rayon::Th
                     let item = stimulus_at(&library, cell, driver, "g", i, j)?;
                     let stimuli = [item];
                     let cells = cells_text(source, &setup.corner, &stimuli)?;
-                    let (text, expected, settle) = deck(setup, &library, source, &cells, &stimuli)?;
+                    // the step follows the output alone, since a 16 ps ramp into 5 pF at ss would hold 200 ns to 0.3 ps steps; the ramp's breakpoints still place points on the input
+                    let (text, expected, settle) = deck(setup, &library, source, &cells, &stimuli, Resolution::Output)?;
                     let [item] = stimuli;
                     let folder = PathBuf::from("build/run").join(&setup.corner).join("driver_grid").join(short(&driver.cell)).join(format!("t{}_l{}", i + 1, j + 1));
                     decks.push((index, source, item, text, expected, settle, folder));
@@ -759,8 +771,8 @@ pub fn with_grid(mut check: Check, setups: &[Setup], drivers: &[Driver], pool: &
 }
 
 /// Median and worst error of each corner, arc, edge and quantity; a
-/// point that was not measured, or whose table value or measurement is no
-/// finite number above zero, fails.
+/// point that was not measured, whose measurement is no finite number or
+/// whose table value is not above zero, fails.
 pub fn figures(grid: &Grid) -> Result<Vec<Figure>, String> {
     let mut groups: BTreeMap<(String, String, Edge), Vec<&Row>> = BTreeMap::new();
     for row in &grid.rows {
@@ -779,7 +791,7 @@ pub fn figures(grid: &Grid) -> Result<Vec<Figure>, String> {
                 let place = format!("{corner} {cell} {} {} at input {:.2} ps, load {:.2} fF", edge.name(), quantity.name(), row.point.transition * 1e12, row.point.load * 1e15);
                 let value = row.measured.get(&source).ok_or_else(|| format!("{place}: {} was not measured", source.label()))?.get(quantity);
                 let table = row.table.get(quantity);
-                if !(value.is_finite() && value > 0.0 && table.is_finite() && table > 0.0) {
+                if !(value.is_finite() && table.is_finite() && table > 0.0) {
                     return Err(format!("{place}: measured {value:e} s against table {table:e} s"));
                 }
                 errors.push(((value - table) / table, row.point));
@@ -1171,6 +1183,10 @@ mod tests {
         let mut other_form = grid_row(Edge::Rise, 10e-12, 1e-15, 0.0);
         other_form.measured = BTreeMap::from([(Source::Extracted(Form::Rc), other_form.table)]);
         assert!(figures(&grid_from(vec![other_form])).unwrap_err().contains("C-only was not measured"));
+
+        // a measured delay below zero is an error like any other
+        let early = figure(&figures(&grid_from(vec![grid_row(Edge::Rise, 10e-12, 1e-15, -1.5), grid_row(Edge::Rise, 20e-12, 1e-15, 0.0)])).unwrap(), Edge::Rise, Quantity::Delay);
+        assert!((early.worst + 1.5).abs() < 1e-9 && early.over == 1);
 
         let mut unchosen = grid_from(vec![grid_row(Edge::Rise, 10e-12, 1e-15, 0.0)]);
         unchosen.forms.clear();
