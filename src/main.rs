@@ -75,7 +75,7 @@ enum Command {
         #[arg(long, default_value = "tests/cases")]
         root: PathBuf,
     },
-    /// The windowing study: each coupled case's victim coupling at halos of 1 to 20 um, and the halo each class needs
+    /// The windowing study: each coupled case's victim coupling at halos of 1 to 20 um, and the halo each class needs, written to the halo file beside the case table
     Window {
         #[arg(long, default_value = CASE_TABLE)]
         cases: PathBuf,
@@ -172,8 +172,8 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     let setup = Setup { corner, vdd, style, models: Models::Header(PathBuf::from(env("SIGNOFF_HEADER")?)) };
     let pool = flow::pool(jobs(requested))?;
 
-    let study = window::study(&table, &setup.style, &pool)?;
-    for line in window::lines(&study)? {
+    let halos = window::check_file(&table, &cases, &setup.corner, &setup.style, &pool)?;
+    for line in halos.lines()? {
         eprintln!("{line}");
     }
     let (check, models) = driver_check::check_run(&setup, &table.drivers, &pool)?;
@@ -181,7 +181,7 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
         eprintln!("{line}");
     }
     eprintln!("{}", models.describe());
-    let prepared = flow::prepare(&table, &sample, &setup, study.halo_um, &pool)?;
+    let prepared = flow::prepare(&table, &sample, &setup, halos.halo_um, &pool)?;
     let timings = flow::simulate_all(&setup, &table.drivers, &models, &prepared, &pool)?;
     let comparisons = flow::compare(&timings)?;
     for line in report::detail_lines(&setup, &prepared, &comparisons) {
@@ -205,31 +205,44 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     }
     let (violations, _) = sweep::violations(&points)?;
     println!("monotonic_violations = {violations}");
-    let (missed, case) = window::missed_pct(&study.cases, study.halo_um)?;
-    eprintln!("halo {} um misses {missed:.6}% of the coupling at 20 um on {case}", study.halo_um);
-    println!("halo_missed_pct = {missed:e}");
+    let (figures, note) = halos.figures()?;
+    eprintln!("{note}");
+    for line in figures {
+        println!("{line}");
+    }
     Ok(())
 }
 
 fn window_study(cases: PathBuf, corner: &str, requested: Option<usize>) -> Result<bool, String> {
     let table = cases::load(&cases)?;
     let style = corner::corner(corner)?.style;
+    let path = window::halo_path(&cases);
+    let mut halos = window::halos_to_update(&path)?;
+    let (cases_sha256, tech_sha256) = window::digests(&cases)?;
     let study = window::study(&table, &style, &flow::pool(jobs(requested))?)?;
     for line in window::lines(&study)? {
         println!("{line}");
     }
     println!("\nEvery other stage extracts with a {} um halo at {corner}.", study.halo_um);
+    halos.insert(corner.to_string(), window::CornerHalos::from_study(&study, &cases_sha256, &tech_sha256));
+    window::write_halos(&path, &halos)?;
+    eprintln!("wrote [{corner}] of {}", path.display());
     Ok(true)
 }
 
 fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
     let table = cases::load(&cases)?;
     let pool = flow::pool(jobs(requested))?;
+    let halo_path = window::halo_path(&cases);
+    let mut halos = window::halos_to_update(&halo_path)?;
+    let (cases_sha256, tech_sha256) = window::digests(&cases)?;
     let mut corners = Vec::new();
     for name in corner::CORNERS {
         let corner = corner::corner(name)?;
         let setup = Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } };
         let study = window::study(&table, &setup.style, &pool)?;
+        halos.insert(name.to_string(), window::CornerHalos::from_study(&study, &cases_sha256, &tech_sha256));
+        window::write_halos(&halo_path, &halos)?;
         let (drivers, models) = driver_check::check_run(&setup, &table.drivers, &pool)?;
         let prepared = flow::prepare(&table, &table.cases, &setup, study.halo_um, &pool)?;
         let timings = flow::simulate_all(&setup, &table.drivers, &models, &prepared, &pool)?;
