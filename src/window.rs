@@ -571,6 +571,25 @@ mod tests {
     }
 
     #[test]
+    fn study_replaces_its_corner_and_keeps_the_others() {
+        let folder = std::env::temp_dir().join(format!("oxbow-halo-update-test-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(HALO_FILE);
+        std::fs::remove_file(&path).ok();
+        assert!(halos_to_update(&path).unwrap().is_empty());
+        std::fs::write(&path, halo_text()).unwrap();
+        let mut file = halos_to_update(&path).unwrap();
+        file.insert("ss".into(), corner_halos(&[("bus", 2.0)]));
+        file.insert("tt".into(), corner_halos(&[("bus", 5.0)]));
+        write_halos(&path, &file).unwrap();
+        let written = read_halos(&path).unwrap();
+        assert_eq!((written["tt"].halo_um, written["ss"].halo_um, written["ff"].halo_um), (5.0, 2.0, 11.0));
+        std::fs::write(&path, halo_text().replace("bus = 3.0", "bus = -3.0")).unwrap();
+        assert!(halos_to_update(&path).unwrap_err().contains("halos.toml:"));
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
     fn figures_print_the_count_and_the_missed_share() {
         let mut values = vec![1.0; 20];
         values[3] = 0.98;

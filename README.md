@@ -60,7 +60,7 @@ Before any work, each command checks that every tool it runs is an executable fi
 | Reference, via_chain class | a victim that changes between met1 and met2 every stagger pitch through one or two vias, extracted and checked as the bus, with the vias counted at the tech file's via resistance in the hand calculation |
 | Reference, fill class | a met1 victim with two rows of floating square met1 tiles on one or both sides, each tile labelled and extracted as its own net, checked as the bus with the tiles in place, and then every tile removed exactly from the reference by the capacitive star-mesh transform c_i c_j / C before refinement levels are compared, simulation or reduction |
 | Windowing study | each coupled case's victim coupling in Magic's flat extraction at halos of 1 to 20 um; a case needs the smallest halo capturing 99% of its coupling at 20 um, and every stage extracts with the largest halo that any class needs. Via chains are a single net and are not studied |
-| Halo file | `window` and `run` write each class's halo and the halo used at each corner to tests/cases/halos.toml, with the SHA-256 of the case table and of Magic's tech file. The bench takes its halo from that file and does not run the study. It extracts every coupled case of the table at the halo the file gives its class, at the halo used and at 20 um (about 30 Magic runs a corner), and prints halo_missed_pct and halo_file_mismatches. A digest that differs, or a case that captures less than 99% of its coupling at 20 um at its class halo, counts one mismatch. A missing or unreadable file stops the bench |
+| Halo file | `window` and `run` write each class's halo and the halo used at each corner to tests/cases/halos.toml, with the SHA-256 of the case table and of Magic's tech file. The bench takes its halo from that file and does not run the study. It extracts every coupled case of the table at the halo the file gives its class, at the halo used and at 20 um (38 Magic runs a corner on the committed table), and prints halo_missed_pct and halo_file_mismatches. A digest that differs, or a case that captures less than 99% of its coupling at 20 um at its class halo, counts one mismatch. A missing or unreadable file stops the bench |
 | Spacing sweep | bus layouts of 100 um met1 at 0.14 um width and spacings from 0.14 to 7 um, extracted at the default 8 um halo; the check fails a coupling that grows with spacing or reads zero |
 | Refinement | from one eighth of the route, halved until D2M and an ngspice ideal-step delay both move by less than 0.1%, at most 400 nodes a net |
 | Moments | for the victim of every case, before and after reduction: y1, y2 and y3 of the driving-point admittance at the driver port and m1 and m2 to each far end, with the far-end load in the network and each quiet neighbour held at 0 V at its driver port as in the decks, from one LU factorisation of the conductance matrix. Elmore (-m1) and D2M (ln 2 m1^2 / sqrt(m2)) stand beside the ngspice wire delay in the report and are not gated. Refinement and the simulation window take their D2M and Elmore delay from here |
