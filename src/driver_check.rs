@@ -630,7 +630,7 @@ pub fn lines(check: &Check, drivers: &[Driver]) -> Vec<String> {
         out.push(format!("no point of a chosen extraction is more than {}% from its table", MISS_LIMIT * 100.0));
     } else {
         out.push(String::new());
-        out.push("misses of the chosen extractions, as signoff/pending rows; these drivers and edges are left out of the STA comparison:".to_string());
+        out.push("misses of the chosen extractions in the format of signoff/pending; the STA comparison leaves out only the edges listed there:".to_string());
         out.extend(pending_rows(&misses));
     }
     out.push(String::new());

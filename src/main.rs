@@ -19,6 +19,7 @@ mod ngspice;
 mod netlist;
 mod network;
 mod output;
+mod pending;
 mod progress;
 mod rebuild;
 mod simcheck;
@@ -162,6 +163,7 @@ fn env(name: &str) -> Result<String, String> {
 
 fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     let table = cases::load(&cases)?;
+    let list = pending::List::load(Path::new(pending::PATH), &table)?;
     let sample: Vec<_> = table.cases.iter().filter(|c| c.ci).cloned().collect();
     if sample.is_empty() {
         return Err(format!("{}: no case has ci = true", cases.display()));
@@ -196,7 +198,15 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     for line in figures.lines() {
         println!("{line}");
     }
-    for line in report::bench_spef(&table, &setup, &prepared)? {
+
+    let mut times = Vec::new();
+    let sta = sta_delay::compare(&setup, &table.drivers, &models, &prepared, &timings, &list, &sta_delay::run_folder(&setup.corner), &pool, &mut times)?;
+    for line in sta.lines()? {
+        eprintln!("{line}");
+    }
+    println!("sta_delay_err_pct = {:.6}", sta.worst_figure()?);
+    println!("stale_pending_rows = {}", sta.stale().len());
+    for line in report::bench_spef(&table, &setup, &prepared, &sta)? {
         eprintln!("{line}");
     }
     let points = sweep::run(&table, &setup.style, jobs(requested))?;
@@ -224,6 +234,7 @@ fn window_study(cases: PathBuf, corner: &str, requested: Option<usize>) -> Resul
 
 fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
     let table = cases::load(&cases)?;
+    let list = pending::List::load(Path::new(pending::PATH), &table)?;
     let pool = flow::pool(jobs(requested))?;
     let mut corners = Vec::new();
     for name in corner::CORNERS {
@@ -238,7 +249,10 @@ fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
             eprintln!("{line}");
         }
         let mut times = Vec::new();
-        let sta = sta_delay::compare(&setup, &table.drivers, &models, &prepared, &timings, &sta_delay::run_folder(name), &pool, &mut times)?;
+        let sta = sta_delay::compare(&setup, &table.drivers, &models, &prepared, &timings, &list, &sta_delay::run_folder(name), &pool, &mut times)?;
+        for line in sta.lines()? {
+            eprintln!("{line}");
+        }
         let sweep = sweep::run(&table, &setup.style, jobs(requested))?;
         corners.push(report::CornerRun { setup, prepared, comparisons, study, sweep, drivers, sta });
     }

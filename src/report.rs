@@ -109,6 +109,9 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         table.drivers.iter().map(|d| d.cell.as_str()).collect::<Vec<_>>().join(", ")
     ));
     let mut misses = Vec::new();
+    let mut listed = Vec::new();
+    let mut unlisted = Vec::new();
+    let mut stale = Vec::new();
     let mut failures = Vec::new();
     for CornerRun { setup, prepared, comparisons, study, sweep, drivers, sta } in corners {
         // a reduced route is written when it passed the reduction checks and OpenSTA did not leave it out
@@ -147,12 +150,12 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
                 if item.checks.failures.is_empty() { "pass".to_string() } else { item.checks.failures.join("; ") }
             ));
             if sta.leaves_out(&item.case.name, Kind::Reference) {
-                misses.push(format!("{} {} (OpenSTA, left out of reference.spef)", setup.corner, item.case.name));
+                listed.push(format!("{} {} (left out of reference.spef)", setup.corner, item.case.name));
             }
             if route_written(item) {
                 texts.push(spice::write_all(&item.reduction.network));
             } else if sta.leaves_out(&item.case.name, Kind::Reduced) {
-                misses.push(format!("{} {} (OpenSTA, left out of the routes)", setup.corner, item.case.name));
+                listed.push(format!("{} {} (left out of the routes)", setup.corner, item.case.name));
             } else {
                 misses.push(format!("{} {}", setup.corner, item.case.name));
             }
@@ -210,12 +213,14 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
             report.push('\n');
         }
         report.push_str(&format!("{}\n```\n\n", drivers.at(&setup.corner)?.describe()));
-        report.push_str(&format!("OpenSTA against ngspice at {} with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst); a net with resistor loops that OpenSTA misses by more than {}% in a SPEF is left out of that SPEF's written outputs (the routes for the reduced SPEF, reference.spef for the reference one).\n\n```\n", setup.corner, sta_delay::LIMIT_PCT));
+        report.push_str(&format!("OpenSTA against ngspice at {} with every coupling to a quiet neighbour grounded (doc/sta_comparison.rst). Each error is split at the driver's output into a cell part and a wire part. Only the items listed in signoff/pending are left out: a driver's edge from the figure, and a case from the figure and from that SPEF's written outputs (the routes for the reduced SPEF, reference.spef for the reference one).\n\n```\n", setup.corner));
         for line in sta.lines()? {
             report.push_str(&line);
             report.push('\n');
         }
         report.push_str("```\n\n");
+        unlisted.extend(sta.unlisted_misses()?);
+        stale.extend(sta.stale().into_iter().map(|item| format!("{} ({})", item.key, item.measured)));
         let references: Vec<&Network> = prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, Kind::Reference)).map(|item| &item.refined.network).collect();
         let passed: Vec<&Network> = prepared.iter().filter(|item| route_written(item)).map(|item| &item.reduction.network).collect();
         let files = [
@@ -227,18 +232,36 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         failures.extend(readings.into_iter().filter_map(Result::err).map(|error| format!("{}: {error}", setup.corner)));
     }
     if misses.is_empty() {
-        report.push_str("Every net passed at every corner.\n");
+        report.push_str("Every net passed the reduction checks and its delay bound at every corner.\n");
     } else {
         report.push_str(&format!("Left out of the routes because they missed: {}.\n", misses.join(", ")));
+    }
+    if !listed.is_empty() {
+        report.push_str(&format!("\nLeft out because signoff/pending lists them: {}.\n", listed.join(", ")));
+    }
+    if !unlisted.is_empty() {
+        report.push_str(&format!("\nMisses of OpenSTA that signoff/pending does not list: {}.\n", unlisted.join("; ")));
+    }
+    if !stale.is_empty() {
+        report.push_str(&format!("\nListed items that pass, whose rows of signoff/pending are stale: {}.\n", stale.join(", ")));
     }
     output::write_atomic(&PathBuf::from("build/out/report.md"), &report)?;
     for miss in &misses {
         eprintln!("miss: {miss}");
     }
+    for miss in &unlisted {
+        eprintln!("miss: {miss}");
+    }
+    for item in &listed {
+        eprintln!("listed: {item}");
+    }
+    for item in &stale {
+        eprintln!("stale pending row: {item}");
+    }
     for failure in &failures {
         eprintln!("spef: {failure}");
     }
-    Ok(misses.is_empty() && failures.is_empty())
+    Ok(misses.is_empty() && unlisted.is_empty() && failures.is_empty())
 }
 
 /// Each file written into `folder`, read back against its networks and read
@@ -275,13 +298,14 @@ fn spef_table(table: &CaseTable, corner: &str, readings: &[Result<sta::Reading, 
 }
 
 /// The CI sample's reference and reduced networks as SPEF under
-/// build/bench/CORNER, each read back and read by OpenSTA; any failure fails
-/// the bench.
-pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared]) -> Result<Vec<String>, String> {
+/// build/bench/CORNER, each read back and read by OpenSTA, without the cases
+/// that signoff/pending leaves out of that SPEF; any failure fails the bench.
+pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared], sta: &sta_delay::Comparison) -> Result<Vec<String>, String> {
     let folder = PathBuf::from("build/bench").join(&setup.corner);
+    let kept = |kind: Kind| -> Vec<&Network> { prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, kind)).map(|item| item.network(kind)).collect() };
     let files = [
-        ("reference.spef", prepared.iter().map(|item| &item.refined.network).collect(), format!("reference networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),
-        ("reduced.spef", prepared.iter().map(|item| &item.reduction.network).collect(), format!("reduced networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),
+        ("reference.spef", kept(Kind::Reference), format!("reference networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),
+        ("reduced.spef", kept(Kind::Reduced), format!("reduced networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),
     ];
     let mut lines = Vec::new();
     for result in write_spef(table, &setup.corner, &folder, &folder.join("sta"), &files) {

@@ -12,6 +12,7 @@ use crate::moments;
 use crate::network::Network;
 use crate::progress::Stage;
 use crate::spef::{self, Drive};
+use crate::pending::{self, Item, List};
 use crate::{liberty, output, sta, template};
 
 /// The limit of sta_delay_err_pct in the specification's sta_delay row;
@@ -270,9 +271,7 @@ pub struct Row {
     pub grounded: Timing,
     pub held: f64,
     pub coupled: bool,
-    /// why the row is left out of the figure: its driver misses the kit's
-    /// table on this edge, or its net holds resistor loops and OpenSTA
-    /// misses it
+    /// key of the pending row that leaves this row out of the figure
     pub left_out: Option<String>,
 }
 
@@ -281,12 +280,28 @@ impl Row {
         (self.opensta.total - self.grounded.delay) / self.grounded.delay * 100.0
     }
 
+    /// The error split at the driver's output: input to driver output, and
+    /// driver output to far end, each in percent of the ngspice delay so
+    /// that the two add up to the error.
+    pub fn parts_pct(&self) -> (f64, f64) {
+        let cell = (self.opensta.cell - (self.grounded.delay - self.grounded.wire)) / self.grounded.delay * 100.0;
+        let wire = (self.opensta.wire - self.grounded.wire) / self.grounded.delay * 100.0;
+        (cell, wire)
+    }
+
     pub fn held_difference_pct(&self) -> f64 {
         (self.grounded.delay - self.held) / self.held * 100.0
     }
 
     pub fn label(&self) -> String {
         format!("{} {} {}", self.case, self.driver, self.edge.name())
+    }
+
+    /// The error with its parts and the driver and edge, as a pending row
+    /// gives it.
+    pub fn measured(&self) -> String {
+        let (cell, wire) = self.parts_pct();
+        format!("{:+.2}% on {} {} (cell {cell:+.2}%, wire {wire:+.2}%)", self.error_pct(), short_name(&self.driver), self.edge.name())
     }
 }
 
@@ -313,52 +328,68 @@ pub fn worst(rows: &[Row]) -> Result<(f64, &Row), String> {
     worst.ok_or_else(|| "no case, driver and edge to compare".to_string())
 }
 
-/// A net with resistor loops that OpenSTA misses in one SPEF, with the
-/// largest error of its rows there in percent.
+/// A listed item of the corner and what the run measured for it; a stale
+/// item passes.
 #[derive(Clone, Debug, PartialEq)]
-pub struct LeftOut {
-    pub case: String,
-    pub kind: Kind,
-    pub error: f64,
+pub struct Judged {
+    pub key: String,
+    pub measured: String,
+    pub stale: bool,
 }
 
-/// Leaves out the rows of a driver and edge that miss the kit's table, and,
-/// in each SPEF, every row of a case whose victim holds resistor loops where
-/// a row of that SPEF that is not left out already is past the limit.
-/// OpenSTA's default delay calculator drops each resistor that closes a
-/// loop, so such a net is left out of that SPEF's written outputs and named
-/// on the pending list rather than counted; a loop net within the limit
-/// counts like any other.
-/// `loops` holds the loop count of each case's victim in each SPEF kind,
-/// for the cases with a loop there.
-pub fn leave_out(kinds: &mut [(Kind, Vec<Row>)], chosen: &Chosen, loops: &BTreeMap<(String, Kind), usize>) -> Result<Vec<LeftOut>, String> {
+/// Leaves out of the figure exactly what signoff/pending lists at this
+/// corner: a driver's edge in both SPEFs, or a case in one SPEF. Nothing
+/// else is left out, so a miss that is not listed counts. Each listed item
+/// is judged on the rows that its own row leaves out; a listed case that
+/// this run does not time, such as one outside the CI sample, is not judged.
+pub fn leave_out(kinds: &mut [(Kind, Vec<Row>)], chosen: &Chosen, list: &List) -> Result<Vec<Judged>, String> {
+    let corner = chosen.corner.clone();
     for (_, rows) in kinds.iter_mut() {
         for row in rows.iter_mut() {
-            if chosen.choice(&row.driver)?.misses_edge(row.edge) {
-                row.left_out = Some(format!("{} misses the kit's {} table on the {} edge", short_name(&row.driver), chosen.corner, row.edge.name()));
+            chosen.choice(&row.driver)?;
+            if let Some(listed) = list.driver(&row.driver, &corner, row.edge) {
+                row.left_out = Some(listed.item.key());
             }
         }
     }
-    let mut found = Vec::new();
-    for (kind, rows) in kinds.iter_mut() {
-        let mut missed: BTreeMap<String, f64> = BTreeMap::new();
-        for row in rows.iter().filter(|r| r.left_out.is_none() && loops.contains_key(&(r.case.clone(), *kind))) {
-            let error = row.error_pct();
-            if !(error.abs() <= LIMIT_PCT) {
-                let entry = missed.entry(row.case.clone()).or_insert(error);
-                if error.abs() > entry.abs() {
-                    *entry = error;
+
+    let mut judged = Vec::new();
+    for listed in list.at(&corner) {
+        let key = listed.item.key();
+        match &listed.item {
+            Item::Driver { cell, edge, .. } => {
+                let Some((_, choice)) = chosen.by_cell.iter().find(|(name, _)| pending::short(name) == cell) else {
+                    continue;
+                };
+                let misses: Vec<String> = choice.misses.iter().filter(|m| m.edge == *edge).map(|m| format!("{} {:+.1}%", m.quantity.name(), m.error * 100.0)).collect();
+                let measured = if misses.is_empty() {
+                    format!("{} extraction within {}% of the kit's {corner} table on this edge", choice.form.label(), driver_check::MISS_LIMIT * 100.0)
+                } else {
+                    format!("{} extraction {}", choice.form.label(), misses.join(", "))
+                };
+                judged.push(Judged { key, measured, stale: misses.is_empty() });
+            }
+            Item::Sta { kind, case, .. } => {
+                let Some((_, rows)) = kinds.iter_mut().find(|(k, _)| k == kind) else {
+                    continue;
+                };
+                if !rows.iter().any(|row| &row.case == case) {
+                    continue;
                 }
+                let counted: Vec<&Row> = rows.iter().filter(|row| &row.case == case && row.left_out.is_none()).collect();
+                let largest = counted.iter().copied().reduce(|a, b| if b.error_pct().abs() > a.error_pct().abs() { b } else { a });
+                let (measured, stale) = match largest {
+                    Some(row) => (row.measured(), row.error_pct().abs() <= LIMIT_PCT),
+                    None => ("every row is left out by its driver's row".to_string(), true),
+                };
+                for row in rows.iter_mut().filter(|row| &row.case == case && row.left_out.is_none()) {
+                    row.left_out = Some(key.clone());
+                }
+                judged.push(Judged { key, measured, stale });
             }
         }
-        for row in rows.iter_mut().filter(|r| r.left_out.is_none()) {
-            if let Some(error) = missed.get(&row.case) {
-                row.left_out = Some(format!("{} resistor loops; OpenSTA misses this net in the {} SPEF by up to {error:+.1}%", loops[&(row.case.clone(), *kind)], kind.name()));
-            }
-        }
-        found.extend(missed.into_iter().map(|(case, error)| LeftOut { case, kind: *kind, error }));
     }
-    Ok(found)
+    Ok(judged)
 }
 
 pub fn rows(delays: &StaDelays, grounded: &Timings, held: &Timings, kind: Kind, coupled: &BTreeMap<String, bool>) -> Result<Vec<Row>, String> {
@@ -382,8 +413,9 @@ pub fn rows(delays: &StaDelays, grounded: &Timings, held: &Timings, kind: Kind, 
 
 pub fn row_line(corner: &str, kind: Kind, row: &Row) -> String {
     let error = row.error_pct();
+    let (cell, wire) = row.parts_pct();
     let past = match &row.left_out {
-        Some(reason) => format!(", left out: {reason}"),
+        Some(key) => format!(", left out by {key}"),
         None if error.abs() > LIMIT_PCT => format!(", past {LIMIT_PCT}%"),
         None => String::new(),
     };
@@ -393,7 +425,7 @@ pub fn row_line(corner: &str, kind: Kind, row: &Row) -> String {
         "no coupling to a neighbour".to_string()
     };
     format!(
-        "{corner} {} {}: OpenSTA {:.3} ps (cell {:.3} ps, wire {:.3} ps), ngspice grounded {:.3} ps (cell {:.3} ps, wire {:.3} ps), error {error:+.3}%{past}; {held}",
+        "{corner} {} {}: OpenSTA {:.3} ps (cell {:.3} ps, wire {:.3} ps), ngspice grounded {:.3} ps (cell {:.3} ps, wire {:.3} ps), error {error:+.3}% (cell {cell:+.3}%, wire {wire:+.3}%){past}; {held}",
         kind.name(),
         row.label(),
         row.opensta.total * 1e12,
@@ -406,8 +438,9 @@ pub fn row_line(corner: &str, kind: Kind, row: &Row) -> String {
 }
 
 pub fn figure_line(kind: Kind, worst: f64, row: &Row) -> String {
+    let (cell, wire) = row.parts_pct();
     let past = if worst > LIMIT_PCT { format!(", past {LIMIT_PCT}%") } else { String::new() };
-    format!("sta_delay_err_pct {} = {worst:.6} ({}){past}", kind.name(), row.label())
+    format!("sta_delay_err_pct {} = {worst:.6} ({}, error {:+.3}% of which cell {cell:+.3}% and wire {wire:+.3}%){past}", kind.name(), row.label(), row.error_pct())
 }
 
 /// ngspice delays of every grounded victim, driver and edge, for both kinds.
@@ -466,12 +499,26 @@ pub fn simulate_grounded(setup: &Setup, drivers: &[Driver], chosen: &Chosen, pre
     Ok(timings)
 }
 
+/// The cases of a run that the list leaves out of each SPEF's written
+/// outputs at a corner.
+pub fn omitted(list: &List, cases: &[&str], corner: &str) -> Vec<(String, Kind)> {
+    cases
+        .iter()
+        .flat_map(|case| [Kind::Reference, Kind::Reduced].map(|kind| (case.to_string(), kind)))
+        .filter(|(case, kind)| list.case(case, *kind, corner).is_some())
+        .collect()
+}
+
 /// The comparison of one corner: per SPEF kind its rows and worst error,
-/// and the loop nets left out of each SPEF.
+/// the listed items of the corner as measured, and the cases that the list
+/// leaves out of each SPEF's written outputs.
 pub struct Comparison {
     pub corner: String,
     pub kinds: Vec<(Kind, Vec<Row>)>,
-    pub left_out: Vec<LeftOut>,
+    pub judged: Vec<Judged>,
+    pub omitted: Vec<(String, Kind)>,
+    /// resistor loops of each victim with a loop, by case and kind
+    pub loops: BTreeMap<(String, Kind), usize>,
 }
 
 impl Comparison {
@@ -484,8 +531,15 @@ impl Comparison {
             let (value, row) = worst(rows)?;
             lines.push(figure_line(*kind, value, row));
         }
-        for item in &self.left_out {
-            lines.push(format!("left out of the written {} outputs at {}: {}, resistor loops, OpenSTA's delay off by up to {:+.1}%", item.kind.name(), self.corner, item.case, item.error));
+        for item in &self.judged {
+            if item.stale {
+                lines.push(format!("stale pending row {}: {}, so the listed item passes at {}", item.key, item.measured, self.corner));
+            } else {
+                lines.push(format!("listed {}: {}", item.key, item.measured));
+            }
+        }
+        for row in self.pending_rows() {
+            lines.push(format!("not listed: {row}"));
         }
         Ok(lines)
     }
@@ -496,32 +550,67 @@ impl Comparison {
         Ok(worst(rows)?.0)
     }
 
-    /// Whether a case is left out of the written outputs of one SPEF kind:
-    /// the reduced routes for `Reduced`, reference.spef for `Reference`.
-    pub fn leaves_out(&self, case: &str, kind: Kind) -> bool {
-        self.left_out.iter().any(|item| item.case == case && item.kind == kind)
+    /// The bench's figure: the worse of the two SPEFs, since both are
+    /// written.
+    pub fn worst_figure(&self) -> Result<f64, String> {
+        Ok(self.figure(Kind::Reference)?.max(self.figure(Kind::Reduced)?))
     }
 
-    /// signoff/pending rows of the nets left out, one a case.
-    pub fn pending_rows(&self) -> Vec<String> {
-        let mut by_case: BTreeMap<&str, Vec<&LeftOut>> = BTreeMap::new();
-        for item in &self.left_out {
-            by_case.entry(&item.case).or_default().push(item);
+    /// Whether a listed row leaves a case out of the written outputs of one
+    /// SPEF kind: the reduced routes for `Reduced`, reference.spef for
+    /// `Reference`.
+    pub fn leaves_out(&self, case: &str, kind: Kind) -> bool {
+        self.omitted.iter().any(|(name, k)| name == case && *k == kind)
+    }
+
+    /// Each SPEF whose figure is past the limit with only the listed items
+    /// left out.
+    pub fn unlisted_misses(&self) -> Result<Vec<String>, String> {
+        let mut found = Vec::new();
+        for (kind, rows) in &self.kinds {
+            let (figure, row) = worst(rows)?;
+            if !(figure <= LIMIT_PCT) {
+                found.push(format!("{}: sta_delay_err_pct of the {} SPEF is {figure:.3} ({}), past {LIMIT_PCT}%", self.corner, kind.name(), row.label()));
+            }
         }
-        by_case
-            .into_iter()
-            .map(|(case, items)| {
-                let parts: Vec<String> = items.iter().map(|item| format!("{:+.1}% on the {} SPEF", item.error, item.kind.name())).collect();
-                format!("{:<36} OpenSTA's default delay calculator misses this net with resistor loops at {} by {} against ngspice; left out of those written outputs", format!("scope:sta:miss:{case}"), self.corner, parts.join(" and "))
-            })
-            .collect()
+        Ok(found)
+    }
+
+    pub fn stale(&self) -> Vec<&Judged> {
+        self.judged.iter().filter(|item| item.stale).collect()
+    }
+
+    /// Rows in signoff/pending's format for each case and SPEF whose
+    /// counted rows miss the limit, with the largest error of the case.
+    pub fn pending_rows(&self) -> Vec<String> {
+        let mut rows = Vec::new();
+        for (kind, list) in &self.kinds {
+            let mut by_case: BTreeMap<&str, &Row> = BTreeMap::new();
+            for row in list.iter().filter(|row| row.left_out.is_none() && !(row.error_pct().abs() <= LIMIT_PCT)) {
+                let entry = by_case.entry(row.case.as_str()).or_insert(row);
+                if row.error_pct().abs() > entry.error_pct().abs() {
+                    *entry = row;
+                }
+            }
+            for (case, row) in by_case {
+                let key = Item::Sta { kind: *kind, case: case.to_string(), corner: self.corner.clone() }.key();
+                let loops = match self.loops.get(&(case.to_string(), *kind)) {
+                    Some(count) => format!(" on a net with {count} resistor loops"),
+                    None => String::new(),
+                };
+                rows.push(format!("{key:<36} OpenSTA against ngspice {}{loops}", row.measured()));
+            }
+        }
+        rows
     }
 }
 
 /// OpenSTA on the reference and reduced SPEF of the prepared cases against
-/// the grounded ngspice decks, with `held` from the held-neighbour decks;
-/// each stage's time is pushed to `times`.
-pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], held: &Timings, folder: &Path, pool: &rayon::ThreadPool, times: &mut Vec<String>) -> Result<Comparison, String> {
+/// the grounded ngspice decks, with `held` from the held-neighbour decks and
+/// the rows that `list` gives left out; each stage's time is pushed to
+/// `times`.
+#[allow(clippy::too_many_arguments)]
+pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], held: &Timings, list: &List, folder: &Path, pool: &rayon::ThreadPool, times: &mut Vec<String>) -> Result<Comparison, String> {
     let thresholds = liberty_thresholds(&setup.corner)?;
 
     let start = Instant::now();
@@ -534,20 +623,22 @@ pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[P
         let start = Instant::now();
         let coupled: BTreeMap<String, bool> = prepared.iter().map(|item| (item.case.name.clone(), coupled(item.network(kind)))).collect();
         let cases: Vec<(&Case, &Network)> = prepared.iter().map(|item| (&item.case, item.network(kind))).collect();
-        let comment = format!("{} networks at {}, each victim once for each driver, written by oxbow-reduce sta", kind.name(), setup.corner);
+        let comment = format!("{} networks at {}, each victim once for each driver, written by oxbow-reduce", kind.name(), setup.corner);
         let delays = opensta_delays(&setup.corner, &thresholds, &cases, drivers, &folder.join(kind.name()), &comment)?;
         times.push(format!("OpenSTA on the {} SPEF {:.1} s", kind.name(), start.elapsed().as_secs_f64()));
         stage.item();
         kinds.push((kind, rows(&delays, &grounded, held, kind, &coupled)?));
     }
-    let loop_counts: BTreeMap<(String, Kind), usize> = prepared
+    stage.finish();
+    let loops: BTreeMap<(String, Kind), usize> = prepared
         .iter()
         .flat_map(|item| [Kind::Reference, Kind::Reduced].map(|kind| ((item.case.name.clone(), kind), item.network(kind).resistor_loops(0))))
         .filter(|(_, count)| *count > 0)
         .collect();
-    stage.finish();
-    let left_out = leave_out(&mut kinds, chosen, &loop_counts)?;
-    Ok(Comparison { corner: setup.corner.clone(), kinds, left_out })
+    let judged = leave_out(&mut kinds, chosen, list)?;
+    let names: Vec<&str> = prepared.iter().map(|item| item.case.name.as_str()).collect();
+    let omitted = omitted(list, &names, &setup.corner);
+    Ok(Comparison { corner: setup.corner.clone(), kinds, judged, omitted, loops })
 }
 
 /// What the comparison runs, for the head of its output.
@@ -574,6 +665,7 @@ pub fn run_folder(corner: &str) -> PathBuf {
 pub fn command(cases: &Path, corner: &str, all: bool, jobs: usize) -> Result<bool, String> {
     let start = Instant::now();
     let table = crate::cases::load(cases)?;
+    let list = List::load(Path::new(pending::PATH), &table)?;
     let chosen: Vec<Case> = table.cases.iter().filter(|c| all || c.ci).cloned().collect();
     if chosen.is_empty() {
         return Err(format!("{}: no case has ci = true", cases.display()));
@@ -598,14 +690,12 @@ pub fn command(cases: &Path, corner: &str, all: bool, jobs: usize) -> Result<boo
     let stage = Instant::now();
     let held = flow::simulate_all(&setup, &table.drivers, &models, &prepared, &pool)?;
     times.push(format!("held-neighbour ngspice decks {:.1} s", stage.elapsed().as_secs_f64()));
-    let comparison = compare(&setup, &table.drivers, &models, &prepared, &held, &run_folder(corner), &pool, &mut times)?;
+    let comparison = compare(&setup, &table.drivers, &models, &prepared, &held, &list, &run_folder(corner), &pool, &mut times)?;
     for line in comparison.lines()? {
         println!("{line}");
     }
-    for line in comparison.pending_rows() {
-        println!("pending: {line}");
-    }
-    println!("sta_delay_err_pct = {:.6}", comparison.figure(Kind::Reduced)?);
+    println!("sta_delay_err_pct = {:.6}", comparison.worst_figure()?);
+    println!("stale_pending_rows = {}", comparison.stale().len());
     times.push(format!("whole {:.1} s with {jobs} jobs", start.elapsed().as_secs_f64()));
     for line in times {
         println!("run time: {line}");
@@ -689,65 +779,134 @@ mod tests {
         vec![(Kind::Reference, make(0.0)), (Kind::Reduced, make(-0.5))]
     }
 
-    #[test]
-    fn a_drivers_missed_edge_is_left_out_of_the_figure() {
-        let mut found = kinds(&[("a", "d", Edge::Rise, 30.0), ("a", "d", Edge::Fall, 4.0), ("a", "e", Edge::Rise, 6.0)]);
-        let left = leave_out(&mut found, &chosen(&[("d", Edge::Rise)]), &BTreeMap::new()).unwrap();
-        assert!(left.is_empty());
-        let comparison = Comparison { corner: "tt".into(), kinds: found, left_out: left };
-        assert!((comparison.figure(Kind::Reference).unwrap() - 6.0).abs() < 1e-9);
-        assert!((comparison.figure(Kind::Reduced).unwrap() - 5.5).abs() < 1e-9);
-        assert!(comparison.kinds[0].1[0].left_out.as_deref().unwrap().contains("misses the kit's tt table on the rise edge"));
-        // a driver that is not in the check fails
-        let mut found = kinds(&[("a", "x", Edge::Rise, 1.0)]);
-        assert!(leave_out(&mut found, &chosen(&[]), &BTreeMap::new()).unwrap_err().contains("x: not in the driver check"));
+    fn listed(items: &[Item]) -> List {
+        let rows = items.iter().enumerate().map(|(k, item)| pending::Listed { item: item.clone(), line: k + 1, reason: "+1.0%".into() }).collect();
+        List { origin: "pending".into(), rows }
+    }
+
+    fn sta_item(kind: Kind, case: &str, corner: &str) -> Item {
+        Item::Sta { kind, case: case.into(), corner: corner.into() }
+    }
+
+    fn driver_item(cell: &str, corner: &str, edge: Edge) -> Item {
+        Item::Driver { cell: cell.into(), corner: corner.into(), edge }
+    }
+
+    fn judge(found: Vec<(Kind, Vec<Row>)>, missing: &[(&str, Edge)], list: &List) -> Comparison {
+        let mut kinds = found;
+        let judged = leave_out(&mut kinds, &chosen(missing), list).unwrap();
+        let mut cases: Vec<&str> = kinds.iter().flat_map(|(_, rows)| rows.iter().map(|row| row.case.as_str())).collect();
+        cases.dedup();
+        let omitted = omitted(list, &cases, "tt");
+        Comparison { corner: "tt".into(), kinds, judged, omitted, loops: BTreeMap::new() }
     }
 
     #[test]
-    fn a_loop_net_just_past_the_limit_is_left_out_and_one_within_stays() {
-        let loop_cases = BTreeMap::from([
-            (("strap".to_string(), Kind::Reference), 3),
-            (("strap".to_string(), Kind::Reduced), 4),
-            (("other".to_string(), Kind::Reference), 1),
-            (("other".to_string(), Kind::Reduced), 1),
-        ]);
-        // strap misses by 10.01% in the reference SPEF (9.51% reduced); other stays at 9.99%
-        let mut found = kinds(&[("strap", "d", Edge::Rise, 10.01), ("strap", "d", Edge::Fall, 2.0), ("other", "d", Edge::Rise, 9.99), ("line", "e", Edge::Fall, 12.0)]);
-        let left = leave_out(&mut found, &chosen(&[]), &loop_cases).unwrap();
-        assert_eq!(left, [LeftOut { case: "strap".into(), kind: Kind::Reference, error: left[0].error }]);
-        assert!((left[0].error - 10.01).abs() < 1e-6);
-        let comparison = Comparison { corner: "tt".into(), kinds: found, left_out: left };
-        assert!(comparison.leaves_out("strap", Kind::Reference) && !comparison.leaves_out("strap", Kind::Reduced));
-        assert!(!comparison.leaves_out("other", Kind::Reference) && !comparison.leaves_out("line", Kind::Reference));
-        // every row of the case goes from the SPEF that misses, none from the other;
-        // a net without loops past the limit still counts and sets the figure
-        for (kind, rows) in &comparison.kinds {
-            assert!(rows.iter().filter(|r| r.case == "strap").all(|r| r.left_out.is_some() == (*kind == Kind::Reference)));
-        }
-        assert!((comparison.figure(Kind::Reference).unwrap() - 12.0).abs() < 1e-9);
-        let reason = comparison.kinds[0].1[0].left_out.as_deref().unwrap();
-        assert!(reason.starts_with("3 resistor loops; OpenSTA misses this net in the reference SPEF by up to +10.0%"), "{reason}");
+    fn an_unlisted_miss_counts_in_the_figure() {
+        // the driver check misses d rise, but no row lists it
+        let comparison = judge(kinds(&[("a", "d", Edge::Rise, 30.0), ("a", "d", Edge::Fall, 4.0), ("b", "e", Edge::Rise, 10.01)]), &[("d", Edge::Rise)], &List::default());
+        assert!((comparison.figure(Kind::Reference).unwrap() - 30.0).abs() < 1e-9);
+        assert!((comparison.worst_figure().unwrap() - 30.0).abs() < 1e-9);
+        assert!(comparison.kinds.iter().all(|(_, rows)| rows.iter().all(|row| row.left_out.is_none())));
+        assert!(comparison.judged.is_empty() && comparison.omitted.is_empty());
         let rows = comparison.pending_rows();
-        assert_eq!(rows.len(), 1);
-        assert!(rows[0].starts_with("scope:sta:miss:strap ") && rows[0].contains("by +10.0% on the reference SPEF against"), "{}", rows[0]);
-        // the larger of two misses is kept, in either order, in each SPEF
-        for order in [[11.0, -15.0], [-15.0, 11.0]] {
-            let mut found = kinds(&[("strap", "d", Edge::Rise, order[0]), ("strap", "d", Edge::Fall, order[1])]);
-            let left = leave_out(&mut found, &chosen(&[]), &loop_cases).unwrap();
-            assert_eq!(left.len(), 2);
-            assert!((left[0].error + 15.0).abs() < 1e-6 && (left[1].error + 15.5).abs() < 1e-6, "{left:?}");
-            let comparison = Comparison { corner: "tt".into(), kinds: found, left_out: left };
-            assert!(comparison.pending_rows()[0].contains("by -15.0% on the reference SPEF and -15.5% on the reduced SPEF"), "{}", comparison.pending_rows()[0]);
+        assert_eq!(rows.len(), 3, "{rows:?}");
+        assert!(rows[0].starts_with("scope:sta:miss:reference:a:tt ") && rows[0].contains("+30.00% on d rise"), "{}", rows[0]);
+        assert!(rows[1].starts_with("scope:sta:miss:reference:b:tt ") && rows[1].contains("+10.01%"), "{}", rows[1]);
+        // b is 9.51% on the reduced SPEF, within the limit
+        assert!(rows[2].starts_with("scope:sta:miss:reduced:a:tt "), "{}", rows[2]);
+        let lines = comparison.lines().unwrap();
+        assert!(lines.iter().any(|line| line.starts_with("not listed: scope:sta:miss:reference:a:tt")), "{lines:?}");
+        let misses = comparison.unlisted_misses().unwrap();
+        assert_eq!(misses.len(), 2);
+        assert!(misses[0].starts_with("tt: sta_delay_err_pct of the reference SPEF is 30.000 (a d rise)"), "{}", misses[0]);
+
+        // a driver that is not in the check fails
+        let mut found = kinds(&[("a", "x", Edge::Rise, 1.0)]);
+        assert!(leave_out(&mut found, &chosen(&[]), &List::default()).unwrap_err().contains("x: not in the driver check"));
+    }
+
+    #[test]
+    fn a_listed_miss_is_left_out() {
+        let list = listed(&[sta_item(Kind::Reference, "a", "tt"), driver_item("d", "tt", Edge::Rise), sta_item(Kind::Reduced, "b", "ss")]);
+        let comparison = judge(kinds(&[("a", "d", Edge::Rise, 30.0), ("a", "e", Edge::Fall, 10.01), ("b", "d", Edge::Rise, 40.0), ("b", "e", Edge::Rise, 6.0)]), &[("d", Edge::Rise)], &list);
+        // reference: a by its case row, b d rise by its driver row; reduced: only the driver row
+        assert!((comparison.figure(Kind::Reference).unwrap() - 6.0).abs() < 1e-9);
+        assert!((comparison.figure(Kind::Reduced).unwrap() - 9.51).abs() < 1e-9);
+        let left: Vec<Option<&str>> = comparison.kinds[0].1.iter().map(|row| row.left_out.as_deref()).collect();
+        assert_eq!(left, [Some("scope:driver:miss:d:tt:rise"), Some("scope:sta:miss:reference:a:tt"), Some("scope:driver:miss:d:tt:rise"), None]);
+        assert!(comparison.leaves_out("a", Kind::Reference) && !comparison.leaves_out("a", Kind::Reduced));
+        assert!(!comparison.leaves_out("b", Kind::Reduced), "a row of another corner leaves nothing out here");
+        assert!(comparison.stale().is_empty(), "{:?}", comparison.judged);
+        let keys: Vec<&str> = comparison.judged.iter().map(|item| item.key.as_str()).collect();
+        assert_eq!(keys, ["scope:sta:miss:reference:a:tt", "scope:driver:miss:d:tt:rise"]);
+        // the case is judged without the row that its driver's row leaves out
+        assert!(comparison.judged[0].measured.starts_with("+10.01% on e fall"), "{}", comparison.judged[0].measured);
+        assert_eq!(comparison.judged[1].measured, "C-only extraction delay +20.0%");
+        assert!(comparison.pending_rows().is_empty());
+        assert!(comparison.unlisted_misses().unwrap().is_empty());
+        assert!(row_line("tt", Kind::Reference, &comparison.kinds[0].1[1]).contains("left out by scope:sta:miss:reference:a:tt"));
+    }
+
+    #[test]
+    fn a_listed_item_that_passes_is_counted() {
+        let list = listed(&[sta_item(Kind::Reduced, "a", "tt"), driver_item("e", "tt", Edge::Fall), sta_item(Kind::Reference, "b", "tt"), sta_item(Kind::Reference, "absent", "tt")]);
+        // a is 9.5% on the reduced SPEF; b's only row is left out by a driver row that misses
+        let list = List { rows: [list.rows, listed(&[driver_item("d", "tt", Edge::Rise)]).rows].concat(), ..list };
+        let comparison = judge(kinds(&[("a", "e", Edge::Rise, 10.0), ("b", "d", Edge::Rise, 50.0), ("c", "e", Edge::Rise, 1.0)]), &[("d", Edge::Rise)], &list);
+        let stale: Vec<&str> = comparison.stale().iter().map(|item| item.key.as_str()).collect();
+        assert_eq!(stale, ["scope:sta:miss:reduced:a:tt", "scope:driver:miss:e:tt:fall", "scope:sta:miss:reference:b:tt"]);
+        assert!(comparison.judged[0].measured.starts_with("+9.50% on e rise"), "{}", comparison.judged[0].measured);
+        assert!(comparison.judged[1].measured.contains("within 10% of the kit's tt table"));
+        assert!(comparison.judged[2].measured.contains("every row is left out"));
+        let lines = comparison.lines().unwrap();
+        assert!(lines.iter().any(|line| line.starts_with("stale pending row scope:driver:miss:e:tt:fall: ")), "{lines:?}");
+
+        // just past the limit the listed item is a miss, not stale
+        let list = listed(&[sta_item(Kind::Reduced, "a", "tt")]);
+        let comparison = judge(kinds(&[("a", "e", Edge::Rise, 10.51)]), &[], &list);
+        assert!(comparison.stale().is_empty());
+        let comparison = judge(kinds(&[("a", "e", Edge::Rise, -10.49)]), &[], &list);
+        assert!(comparison.stale().is_empty(), "-10.99% on the reduced SPEF");
+        let comparison = judge(kinds(&[("a", "e", Edge::Rise, -9.49)]), &[], &list);
+        assert_eq!(comparison.stale().len(), 1, "-9.99% on the reduced SPEF");
+    }
+
+    #[test]
+    fn two_misses_of_unequal_size_give_the_worst_in_both_orders() {
+        let list = listed(&[sta_item(Kind::Reference, "strap", "tt")]);
+        let rows = [("strap", "d", Edge::Rise, 11.0), ("strap", "d", Edge::Fall, -15.0), ("line", "e", Edge::Rise, 12.0), ("line", "e", Edge::Fall, -16.0)];
+        let reversed: Vec<_> = rows.iter().rev().copied().collect();
+        for order in [&rows[..], &reversed[..]] {
+            let comparison = judge(kinds(order), &[], &list);
+            assert!(comparison.judged[0].measured.starts_with("-15.00% on d fall"), "{}", comparison.judged[0].measured);
+            assert!((comparison.figure(Kind::Reference).unwrap() - 16.0).abs() < 1e-9);
+            let rows = comparison.pending_rows();
+            let line = rows.iter().find(|row| row.starts_with("scope:sta:miss:reference:line:tt ")).unwrap();
+            assert!(line.contains("-16.00% on e fall"), "{line}");
+            let reduced = rows.iter().find(|row| row.starts_with("scope:sta:miss:reduced:strap:tt ")).unwrap();
+            assert!(reduced.contains("-15.50% on d fall"), "{reduced}");
         }
     }
 
     #[test]
     fn a_comparison_of_only_left_out_rows_has_no_figure() {
-        let loop_cases = BTreeMap::from([(("strap".to_string(), Kind::Reference), 1), (("strap".to_string(), Kind::Reduced), 1)]);
-        let mut found = kinds(&[("strap", "d", Edge::Rise, 50.0)]);
-        let left = leave_out(&mut found, &chosen(&[]), &loop_cases).unwrap();
-        let comparison = Comparison { corner: "tt".into(), kinds: found, left_out: left };
+        let list = listed(&[sta_item(Kind::Reduced, "strap", "tt")]);
+        let comparison = judge(kinds(&[("strap", "d", Edge::Rise, 50.0)]), &[], &list);
         assert!(comparison.figure(Kind::Reduced).unwrap_err().contains("no case"));
+        assert!(comparison.worst_figure().is_err());
+    }
+
+    #[test]
+    fn cell_and_wire_parts_add_up_to_the_error() {
+        // ngspice 100 ps of which 40 ps wire; OpenSTA 70 ps cell and 45 ps wire
+        let mut past = row("a", 115e-12, 100e-12);
+        past.grounded.wire = 40e-12;
+        past.opensta = StaDelay { cell: 70e-12, wire: 45e-12, total: 115e-12 };
+        let (cell, wire) = past.parts_pct();
+        assert!((cell - 10.0).abs() < 1e-9 && (wire - 5.0).abs() < 1e-9, "{cell} {wire}");
+        assert!(row_line("tt", Kind::Reduced, &past).contains("error +15.000% (cell +10.000%, wire +5.000%), past 10%"));
+        assert!(figure_line(Kind::Reduced, 15.0, &past).contains("of which cell +10.000% and wire +5.000%"));
     }
 
     #[test]
@@ -786,7 +945,7 @@ mod tests {
 
     fn row(case: &str, opensta: f64, grounded: f64) -> Row {
         let grounded = Timing { delay: grounded, slew: 0.0, wire: 0.0 };
-        Row { case: case.into(), driver: "d".into(), edge: Edge::Rise, opensta: StaDelay { cell: 0.0, wire: 0.0, total: opensta }, grounded, held: grounded.delay, coupled: false, left_out: None }
+        Row { case: case.into(), driver: "d".into(), edge: Edge::Rise, opensta: StaDelay { cell: opensta, wire: 0.0, total: opensta }, grounded, held: grounded.delay, coupled: false, left_out: None }
     }
 
     #[test]
@@ -804,14 +963,16 @@ mod tests {
         let past = row("a", 110.001e-12, 100e-12);
         let (value, worst_row) = worst(std::slice::from_ref(&past)).unwrap();
         assert!(value > LIMIT_PCT);
-        assert_eq!(figure_line(Kind::Reduced, value, worst_row), "sta_delay_err_pct reduced = 10.001000 (a d rise), past 10%");
-        assert!(row_line("tt", Kind::Reduced, &past).contains("error +10.001%, past 10%"));
+        assert_eq!(figure_line(Kind::Reduced, value, worst_row), "sta_delay_err_pct reduced = 10.001000 (a d rise, error +10.001% of which cell +10.001% and wire +0.000%), past 10%");
+        assert!(row_line("tt", Kind::Reduced, &past).contains("error +10.001% (cell +10.001%, wire +0.000%), past 10%"));
         let below = row("a", 89.999e-12, 100e-12);
         let (value, worst_row) = worst(std::slice::from_ref(&below)).unwrap();
-        assert_eq!(figure_line(Kind::Reference, value, worst_row), "sta_delay_err_pct reference = 10.001000 (a d rise), past 10%");
+        assert!(figure_line(Kind::Reference, value, worst_row).starts_with("sta_delay_err_pct reference = 10.001000 (a d rise, error -10.001%"));
+        assert!(figure_line(Kind::Reference, value, worst_row).ends_with(", past 10%"));
         let inside = row("a", 109.999e-12, 100e-12);
         let (value, worst_row) = worst(std::slice::from_ref(&inside)).unwrap();
-        assert_eq!(figure_line(Kind::Reference, value, worst_row), "sta_delay_err_pct reference = 9.999000 (a d rise)");
+        assert!(figure_line(Kind::Reference, value, worst_row).starts_with("sta_delay_err_pct reference = 9.999000 (a d rise, "));
+        assert!(!figure_line(Kind::Reference, value, worst_row).contains("past"));
     }
 
     #[test]
