@@ -69,16 +69,28 @@ design as it stands after the ladder step.
        for each driver and corner, the extraction with the smaller median
        error: RC for buf_8 at tt and ss (4.8% and 5.3%), C-only for buf_8
        at ff (2.2%) and for inv_2 (7.1% to 15.8%). Three driver edges miss
-       (inv_2 rise at tt and ff, fall at ss) and are left out of the OpenSTA
-       comparison. With these drivers, sta_delay_err_pct on the CI sample is
-       7.07 (tt), 7.72 (ss) and 10.51 (ff) on the reduced SPEF and 7.02,
-       7.69 and 9.40 on the reference SPEF, against 23.1 to 44.5 with the
-       plain netlists (doc/sta_comparison.rst). The ff miss is inv_2 fall on
-       a 0.2 mm net, where the C-only inv_2 is 9.8% slower than the ff table
-       at its operating point; the gate is not in the bench yet.
-     - ``oxbow-reduce drivers``, ``oxbow-reduce sta``; unit tests of the
-       Liberty reader, of the miss, choice and leave-out rules and of the
-       decks' include lines; ``scope:driver:miss:*``, ``scope:sta:opensta``
+       (inv_2 rise at tt and ff, fall at ss). The bench compares OpenSTA
+       with ngspice at its corner, and signoff holds sta_delay_err_pct, the
+       worse of the two SPEFs, to the locked 10%. Only the items that
+       signoff/pending lists are left out, and a listed item that passes
+       counts in stale_pending_rows (max 0). In ``taskset -c 2-7 signoff
+       run signoff/oxbow.toml`` on the commit that added the gate the
+       figure read 7.02 (tt), 7.69 (ss) and 9.40 (ff) on the reference SPEF
+       and 7.07, 7.72 and 7.93 on the reduced SPEF, against 23.1 to 44.5
+       with the plain netlists in an earlier ``sta`` run, and
+       stale_pending_rows read 0. Listed besides the three driver edges:
+       ladder_m1_strap_l2000 on the reference SPEF at every corner (+14.6%,
+       +20.3%, +26.0%, buf_8 fall, mostly in the wire part) and on the
+       reduced SPEF at ss (+29.9%), where OpenSTA drops each resistor that
+       closes a loop, and fill_m1_w014_t05_g02_d60_s1_l200 on the reduced
+       SPEF at ff (-10.51% on inv_2 fall, of which -10.54% is the cell
+       part), a miss of the C-only inv_2 against the ff table at that net's
+       operating point (doc/sta_comparison.rst).
+     - signoff rows sta_delay and stale_pending_rows; ``oxbow-reduce
+       drivers``, ``oxbow-reduce sta``; unit tests of the Liberty reader,
+       of the pending list reader, of the miss, choice, leave-out and stale
+       rules and of the decks' include lines; ``scope:driver:miss:*``,
+       ``scope:sta:miss:*``
    * - R5
      - Floating fill tiles break capacitance conservation and OpenSTA's
        reading of the SPEF.

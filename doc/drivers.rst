@@ -528,9 +528,9 @@ Misses
 ------
 
 A driver, corner and edge whose delay or transition with the chosen
-extraction is more than 10% from its table value is a miss. Each stands on
-signoff/pending with its error, and is left out of the OpenSTA comparison
-(doc/sta_comparison.rst). The written routes and SPEF hold no driver
+extraction is more than 10% from its table value is a miss. A miss is left
+out of the OpenSTA comparison only where signoff/pending lists it with its
+error (doc/sta_comparison.rst). The written routes and SPEF hold no driver
 netlist, so nothing else is left out for a driver miss. The reduction check
 still drives every net with every driver and edge, since it compares a
 reduced network with its reference behind the same transistor driver and

@@ -15,37 +15,61 @@ case's 20% to 80% slew and the far-end load, delay from the input at 50% to
 the far end at 50%. The drivers in ngspice are the extractions from the
 kit's layouts that the driver check chose for each driver and corner
 (doc/drivers.rst). sta_delay_err_pct is the worst difference in percent of
-the ngspice delay over the rows that are not left out. ``run`` makes the
-same comparison on every case at every corner.
+the ngspice delay over the rows that are not left out. The bench makes the
+comparison on the CI sample at its corner and prints the worse of the two
+SPEFs as sta_delay_err_pct, which signoff holds to the specification's 10%
+(sta_delay row of the locked sta.limits.toml). ``run`` makes the same
+comparison on every case at every corner.
 
-Two kinds of row are left out of the figure, each printed with its reason:
+Each row is printed with its error split at the driver's output into a cell
+part (input at 50% to driver output at 50%) and a wire part (driver output
+at 50% to far end at 50%). Each part is OpenSTA minus ngspice in percent of
+the ngspice delay, so the two add up to the error. A miss in the cell part
+comes from the driver's table or its extraction, and a miss in the wire part
+from the SPEF or OpenSTA's reading of it.
 
-* every row of a driver and edge that misses the driver check at that
-  corner (more than 10% from a table value at the check point), since the
-  comparison would then measure the driver and not the SPEF;
-* in each SPEF, every row of a net whose victim holds a resistor loop
-  there, once one of its rows of that SPEF that is not already left out is
-  more than 10% off (resistor loops below). Where the reduced SPEF misses,
-  the net is left out of ``run``'s routes.sp and routes.spef at that corner;
-  where the reference SPEF misses, it is left out of reference.spef. It
-  stands on signoff/pending by name with its error. A loop net within 10%
-  counts like any other.
+Listed items
+------------
 
-The figure is computed and printed, not gated. The specification's limit is
-10% on the reduced SPEF, and at ff the reduced SPEF misses it (below), so
-the bench does not run the comparison and signoff/sta.limits.toml is not
-included; signoff/pending says so under ``scope:sta:opensta``.
+What is left out is read from signoff/pending and from nowhere else. Two
+kinds of row leave something out:
 
-The figures come from ``cargo run --release --locked -- sta --corner CORNER
---jobs 1`` at tt, ss and ff, the three run side by side on 4 cores of an
-8-core machine that other jobs shared, in a copy of the repository with the
-Magic cache of an earlier run, the driver check's results cached by the
-``drivers`` run just before and no wire deck cached (none is), with ngspice
-reading the kit's start-up file (README, Set-up and use). Two earlier sets of
-runs, made before ngspice read that file, gave the same figures at tt and
-figures within 0.25 points at ss and 0.01 points at ff. Each run printed every
-case, driver and edge of both SPEFs, and the files of each are in
-build/sta/CORNER.
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Left out
+   * - ``scope:sta:miss:KIND:CASE:CORNER``
+     - every row of the case in the SPEF of that kind (reference or reduced)
+       at that corner, and the case from that SPEF's written outputs
+       (reference.spef, or routes.sp and routes.spef)
+   * - ``scope:driver:miss:CELL:CORNER:EDGE``
+     - every row of that driver (named without its library prefix) and
+       far-end edge in both SPEFs at that corner
+
+The reason of each row must give the measured error as a signed percentage.
+A row with one of these prefixes that does not parse, names a case or driver
+that the case table lacks, repeats a key or gives no error stops the bench,
+``run`` and ``sta`` with the file and line.
+
+Nothing else is left out, so a miss that is not listed counts in the figure
+and fails the sta_delay row. The comparison prints such a miss as a row in
+the list's format after ``not listed:``. A listed item is judged on its own
+rows. A case passes when each of its rows that no driver row leaves out is
+within 10%, and a driver edge passes when its chosen extraction is within
+10% of the table at the check point. A listed item that passes is printed as
+a stale pending row and counted in stale_pending_rows, which the project's
+own row of signoff/oxbow.toml holds to 0. Both are figures and never exits
+of the bench, because a fault run whose bench stops is no catch, and a fault
+such as over_elimination can make a listed miss pass. A listed case that a
+run does not time, such as one outside the CI sample in the bench, is not
+judged. ``run`` exits 0 when every miss is a listed one.
+
+The figures below come from ``taskset -c 2-7 signoff run
+signoff/oxbow.toml`` on the commit that added the gate, read from
+build/signoff/oxbow/spec/reduce/CORNER/command.log. The bench ran at the
+three corners side by side with ``--jobs 1``, on 6 cores of an 8-core machine
+that other jobs shared.
 
 Figure and worst row
 --------------------
@@ -57,52 +81,90 @@ Figure and worst row
      - SPEF
      - sta_delay_err_pct
      - Worst case, driver and edge
+     - Error, cell part, wire part (%)
    * - tt
      - reference
      - 7.016
      - bus_m1_s014_l1000, buf_8, fall
+     - -7.016, -3.185, -3.831
    * - tt
      - reduced
      - 7.069
      - bus_m1_s014_l1000, buf_8, fall
+     - -7.069, -3.171, -3.898
    * - ss
      - reference
      - 7.687
      - bus_m2_s014_l1000, buf_8, rise
+     - +7.687, +9.670, -1.984
    * - ss
      - reduced
      - 7.721
      - bus_m2_s014_l1000, buf_8, rise
+     - +7.721, +9.717, -1.997
    * - ff
      - reference
      - 9.398
      - fill_m1_w014_t05_g02_d60_s1_l200, inv_2, fall
+     - -9.398, -9.483, +0.085
    * - ff
      - reduced
-     - 10.507 (past 10%)
-     - fill_m1_w014_t05_g02_d60_s1_l200, inv_2, fall
+     - 7.926
+     - ladder_m1_strap_l2000, buf_8, fall
+     - +7.926, +0.432, +7.494
 
-Left out: the rise of inv_2 at tt and ff and its fall at ss (driver misses),
-and ladder_m1_strap_l2000 from the reference SPEF at every corner and from
-the reduced SPEF at ss (resistor loops). The reduced strapped ladder counts
-at tt and ff, where it is within 7.9%. With the plain cell netlists, in an
-earlier run that did not read the kit's start-up file, the same command gave
-23.1% (tt), 44.5% (ss) and 29.9% (ff) on the reduced SPEF without the
-strapped ladder.
+The bench's sta_delay_err_pct was 7.069 (tt), 7.721 (ss) and 9.398 (ff), and
+stale_pending_rows was 0 at every corner. The listed items, each with the
+largest error of its rows that no driver row leaves out:
 
-Every row of buf_8 that counts is within 7.93%. At tt and ff OpenSTA is
-below ngspice on most rows; it is above on inv_2 fall on two short nets at
-tt (up to +0.5%), on buf_8 fall on the bus cases at ff (up to +2.0%) and on
-the reduced strapped ladder (up to +1.9% at tt and +7.9% at ff). At ss it is
-above ngspice on every row of buf_8 (+1.5% to +7.7%), whose RC extraction is
-0.6% to 6.7% faster than the ss tables at the check point, and below on
-every row of inv_2 rise.
+.. list-table::
+   :header-rows: 1
+
+   * - Listed item
+     - Error, cell part, wire part (%)
+     - Row
+   * - ``scope:driver:miss:inv_2:tt:rise``
+     - delay +12.8, transition +19.5 (C-only against the tt table)
+     -
+   * - ``scope:driver:miss:inv_2:ss:fall``
+     - delay -16.1, transition -18.5 (C-only against the ss table)
+     -
+   * - ``scope:driver:miss:inv_2:ff:rise``
+     - delay +25.1, transition +40.1 (C-only against the ff table)
+     -
+   * - ``scope:sta:miss:reference:ladder_m1_strap_l2000:tt``
+     - +14.60, -16.26, +30.85
+     - buf_8 fall
+   * - ``scope:sta:miss:reference:ladder_m1_strap_l2000:ss``
+     - +20.29, -8.01, +28.29
+     - buf_8 fall
+   * - ``scope:sta:miss:reference:ladder_m1_strap_l2000:ff``
+     - +25.96, -9.81, +35.77
+     - buf_8 fall
+   * - ``scope:sta:miss:reduced:ladder_m1_strap_l2000:ss``
+     - +29.94, -3.17, +33.11
+     - buf_8 fall
+   * - ``scope:sta:miss:reduced:fill_m1_w014_t05_g02_d60_s1_l200:ff``
+     - -10.51, -10.54, +0.03
+     - inv_2 fall
+
+The strapped ladder misses in the wire part, where OpenSTA times a tree of
+the looped net (Resistor loops below). Its cell part is negative, which is
+consistent with a tree of higher resistance that shields more of the net's
+capacitance from the driver. The
+fill case at ff misses in the cell part alone, so the SPEF is not the cause
+(The miss at ff below). With the plain cell netlists, in an earlier run that
+did not read the kit's start-up file, the ``sta`` command gave 23.1% (tt),
+44.5% (ss) and 29.9% (ff) on the reduced SPEF without the strapped ladder.
 
 The miss at ff
 --------------
 
-The worst row at ff is a 0.2 mm victim whose wire delay is about 2.6 ps, so
-the difference is the driver's. OpenSTA's cell delay (input port to driver
+Without its listed row, the worst row at ff on the reduced SPEF would be a
+0.2 mm victim whose wire delay is about 2.6 ps, so the difference is the
+driver's. No repair of the driver was found, so the case is listed with its
+error on the reduced SPEF, where it misses, and counts on the reference SPEF,
+where it is within 10%. OpenSTA's cell delay (input port to driver
 pin) against ngspice's (input at 50% to driver output at 50%), with the
 reference SPEF:
 
@@ -161,8 +223,8 @@ dropped the 149 ohm one beside it, and OpenSTA read about 82 ns at tt, 27 ns
 at ss and 58 ns at ff against 0.2 to 2.3 ns in ngspice (+1084% to +25782%).
 With it:
 
-.. list-table:: OpenSTA against ngspice on ladder_m1_strap_l2000, driver
-   edges that miss their tables left out
+.. list-table:: OpenSTA against ngspice on ladder_m1_strap_l2000 in an
+   earlier run of ``sta``, listed driver edges left out
    :header-rows: 1
 
    * - Corner
@@ -222,9 +284,9 @@ mesh of five nodes with one dominant path and four weak ones (149 ohm to
 1.16 Mohm at tt), and the tree of the walk times within 7.9%. At ss it leaves
 eight nodes and fifteen resistors of 173 ohm to 98 kohm, eight loops, more
 than the reference holds, and the tree misses by up to 29.9%. The net is
-therefore left out of reference.spef at every corner and of the routes at
-ss, and stands on signoff/pending as ``scope:sta:miss:ladder_m1_strap_l2000``.
-Nothing that keeps TICER from adding loops is built.
+therefore listed on the reference SPEF at every corner and on the reduced
+SPEF at ss, so it is left out of reference.spef at every corner and of the
+routes at ss. Nothing that keeps TICER from adding loops is built.
 
 Held and grounded neighbours
 ----------------------------
@@ -252,6 +314,11 @@ table's cell_rise and cell_fall.
 
 Run times
 ---------
+
+These times come from an earlier run of ``cargo run --release --locked --
+sta --corner CORNER --jobs 1`` at tt, ss and ff, the three side by side on 4
+cores of an 8-core machine that other jobs shared, with the Magic cache of an
+earlier run.
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,7 @@ The tests:
 
     cargo test --release --locked
 
-Both commands build everything they need. Magic and driver results are cached in build/cache by content. Each long stage (the windowing study, the driver check, the preparation of the cases, the ngspice decks, the OpenSTA runs and the spacing sweep at each corner) reports its progress on stderr and never on stdout, where `bench` prints its figures. Where stderr is a terminal and TERM names one (not `dumb`), the stage draws a bar with its count and elapsed time, redrawn each second, and leaves its end line when it is done. Otherwise it prints a line when it starts (`window tt: 280 Magic runs`), a line each time another tenth of its items is done (`window tt: 28 of 280 Magic runs (12.9 s)`) and a line with its count and time when it ends. A stage that has printed nothing for a minute prints a still-running line with its count (`simulate tt: still running, 4 of 6 ngspice decks done (120.0 s)`), because one ngspice deck holds every case of a driver and can run for several minutes. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes), `CORNER/routes.spef` (the same routes in IEEE 1481 SPEF), `CORNER/reference.spef` (the reference networks of every case) and `report.md` (windowing study, spacing sweep, the driver check and the extraction each driver takes, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge, with the Elmore and D2M estimates beside the wire delay, OpenSTA against ngspice on both SPEFs, and the reading of each SPEF). A net with resistor loops that OpenSTA misses by more than 10% is left out of the routes (routes.sp and routes.spef) where the reduced SPEF misses and of reference.spef where the reference SPEF misses, and named in report.md. `run` exits non-zero while any net is left out; ladder_m1_strap_l2000 is (signoff/pending). doc/samples holds a small sample of a SPEF and of the report with the command that made them.
+Both commands build everything they need. Magic and driver results are cached in build/cache by content. Each long stage (the windowing study, the driver check, the preparation of the cases, the ngspice decks, the OpenSTA runs and the spacing sweep at each corner) reports its progress on stderr and never on stdout, where `bench` prints its figures. Where stderr is a terminal and TERM names one (not `dumb`), the stage draws a bar with its count and elapsed time, redrawn each second, and leaves its end line when it is done. Otherwise it prints a line when it starts (`window tt: 280 Magic runs`), a line each time another tenth of its items is done (`window tt: 28 of 280 Magic runs (12.9 s)`) and a line with its count and time when it ends. A stage that has printed nothing for a minute prints a still-running line with its count (`simulate tt: still running, 4 of 6 ngspice decks done (120.0 s)`), because one ngspice deck holds every case of a driver and can run for several minutes. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes), `CORNER/routes.spef` (the same routes in IEEE 1481 SPEF), `CORNER/reference.spef` (the reference networks of every case) and `report.md` (windowing study, spacing sweep, the driver check and the extraction each driver takes, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge, with the Elmore and D2M estimates beside the wire delay, OpenSTA against ngspice on both SPEFs, and the reading of each SPEF). A case that signoff/pending lists as an OpenSTA miss (`scope:sta:miss:KIND:CASE:CORNER`) is left out of the routes (routes.sp and routes.spef) where KIND is reduced and of reference.spef where it is reference, and named in report.md. `run` exits 0 when every miss is a listed one. It exits 1 when a net misses its delay bound or a reduction check, when a SPEF cannot be read back, or when sta_delay_err_pct of either SPEF is past 10% at a corner with only the listed items left out. doc/samples holds a small sample of a SPEF and of the report with the command that made them.
 
 A route of the user's own netlist is reduced with
 
@@ -41,12 +41,12 @@ Reading is linear in the netlist's size and keeps each line once; doc/netlist_be
 | Command | Does |
 | --- | --- |
 | `run` | every committed case at tt, ss and ff, with the kit's combined model library loaded once per deck |
-| `bench` | the sign-off bench: the CI sample at the corner that `signoff` sets, printing `name = number` figures; it runs the driver check at that corner first and drives every wire with the extraction it chose, and it also writes the sample's reference and reduced networks as build/bench/CORNER/reference.spef and reduced.spef and has both read back and read by OpenSTA, and any failure there fails the bench |
+| `bench` | the sign-off bench: the CI sample at the corner that `signoff` sets, printing `name = number` figures; it runs the driver check at that corner first and drives every wire with the extraction it chose, it compares OpenSTA with ngspice on both SPEFs as `sta` does and prints sta_delay_err_pct (the worse SPEF) and stale_pending_rows, and it also writes the sample's reference and reduced networks, without the cases that signoff/pending leaves out of each, as build/bench/CORNER/reference.spef and reduced.spef and has both read back and read by OpenSTA, and any failure there fails the bench. The bench exits non-zero only when something cannot run, never over a figure |
 | `generate` | the Magic layout of every case of a layout class, tests/cases/CLASS/CASE.mag, and of every point of the spacing sweep, tests/cases/sweep |
 | `window` | the windowing study at one corner (`--corner tt`), printing each case's coupling and the halo of each class |
 | `reduce` | one netlist in, the same netlist with its route reduced out |
 | `drivers` | each driver of the case table extracted by Magic from the kit's layout (C-only and RC) and checked alone, with the plain netlist and both extractions, against the kit's Liberty tables at one grid point of each corner (`--corner tt`, `ss` or `ff`, every corner without it); prints the table, the nearer extraction and its misses (doc/drivers.rst) |
-| `sta` | OpenSTA's driver-plus-wire delay on the reference and reduced SPEF of the CI sample (every case with `--all`) at one corner (`--corner tt`), against ngspice with the coupling to quiet neighbours tied to ground and the drivers the driver check chose; it prints each case, driver and edge, the held-neighbour difference of each coupled net, the rows left out and why, sta_delay_err_pct of each SPEF, a line `sta_delay_err_pct = X` with the reduced SPEF's, and the run times. The figure is not gated: the bench does not run the comparison yet, because at ff it misses the specification's 10% (doc/sta_comparison.rst) |
+| `sta` | OpenSTA's driver-plus-wire delay on the reference and reduced SPEF of the CI sample (every case with `--all`) at one corner (`--corner tt`), against ngspice with the coupling to quiet neighbours tied to ground and the drivers the driver check chose; it prints each case, driver and edge with the error split into its cell and wire parts, the held-neighbour difference of each coupled net, the rows that signoff/pending leaves out, each listed item with its measured error, each miss that is not listed in the list's format, sta_delay_err_pct of each SPEF, the lines `sta_delay_err_pct = X` (the worse SPEF) and `stale_pending_rows = N`, and the run times (doc/sta_comparison.rst) |
 
 Before any work, each command checks that every tool it runs is an executable file on PATH, and stops with one error that names each missing one. `run`, `bench` and `sta` run magic, ngspice and sta, `drivers` runs magic and ngspice, `window` runs magic and `reduce --check` runs ngspice. `generate` and `reduce` without `--check` run no tool.
 
@@ -66,10 +66,10 @@ Before any work, each command checks that every tool it runs is an executable fi
 | Reduction | TICER with one fixed threshold (4 ps), parallel elements merged as they are created |
 | Checks | every created element greater than zero, total capacitance and port-to-port DC resistance within 1 ppm, no group of coupled routes with more elements than its reference, and no elimination that would add elements |
 | Simulation | sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__inv_2, each the extraction from the kit's layout that the driver check chose at the corner, trap integration, one transient per edge, window from each driver's effective resistance |
-| Drivers | each driver extracted by Magic from the kit's layout at the corner's style, C-only and RC, under build/drivers, and checked alone against the kit's tables at entry 3 of index_1 and entry 4 of index_2 (doc/drivers.rst). Each driver takes at each corner the extraction with the smaller median error: RC for buf_8 at tt and ss, C-only otherwise. A driver and edge whose chosen extraction is more than 10% from a table value stands on signoff/pending and is left out of the OpenSTA comparison |
+| Drivers | each driver extracted by Magic from the kit's layout at the corner's style, C-only and RC, under build/drivers, and checked alone against the kit's tables at entry 3 of index_1 and entry 4 of index_2 (doc/drivers.rst). Each driver takes at each corner the extraction with the smaller median error: RC for buf_8 at tt and ss, C-only otherwise. A driver and edge whose chosen extraction is more than 10% from a table value must stand on signoff/pending to be left out of the OpenSTA comparison |
 | SPEF | IEEE 1481 SPEF of the reference networks and of the reduced routes that passed, at each corner, in units of 1 PS, 1 FF and 1 OHM. Each net is driven by an instance of the case table's first driver (`*I d_NET:X O`) and ends in output ports, the first named as the net. A quiet neighbour is a net of its own, driven the same way. Coupling is listed under both nets that it joins, because a reader that takes one net at a time adds only its own side. Inner nodes are `NET:INDEX`, and a reduced node keeps the index of its reference node. Each net's resistors are written in order of increasing resistance: OpenSTA's default delay calculator walks a net depth-first from the driver pin and drops each resistor that closes a loop, and in this order it keeps the lowest resistance it meets first (no effect on a net without loops) |
 | SPEF checks | each file is read back by the tool's own reader and must hold the same nets, totals and elements to ten significant digits. OpenSTA then reads it with the corner's kit Liberty and a Verilog top made from the file (an input port, a driver instance and the output ports for each net). Any line with Warning or Error, any line not understood, a missing report section, a missing tool or a run past 300 s fails. Every net of the SPEF must be annotated in `report_parasitic_annotation` with its own driver pin and ports, and OpenSTA's wire capacitance of each net (`report_net`) must agree with the network's total within 0.1%. OpenSTA adds a capacitor between two nodes of one net at both nodes, so such a capacitor, which tile removal leaves on a fill victim, counts twice in the value it is held to |
-| STA comparison | for each network kind, one SPEF that holds a copy of every case's network for each driver, its nets renamed DRIVER_NET (buf_8_ladder_m1_l2000), each victim driven by an instance of that driver (`*I d_NET:X O *D CELL`, `:Y` for inv_2) and each quiet neighbour on an input port of its own name. The Verilog top has an input port, a driver instance and an output port for each victim and an input port for each neighbour. templates/sta_delay.tcl reads the corner's kit Liberty, the Verilog and the SPEF, sets each input's transition and each far end's load, and reports the arrival at the input port, the driver's output pin and the far-end port for both edges with OpenSTA's default delay calculator. The transition is the case's 20% to 80% ramp expressed in the library's slew thresholds and `slew_derate_from_library`, read from the .lib header when the run starts, and the library's delay thresholds must be 50%. Every net must be annotated, agree in capacitance within 0.1% and carry the far-end load as its pin capacitance; any Warning or Error, any line not understood and any missing arrival fail. OpenSTA treats coupling to a quiet neighbour as capacitance to ground, so its delay from input port to far end is compared with an ngspice deck of the same network in which each coupling capacitor to a neighbour is moved to ground on the victim's side and the neighbours are dropped, through the same driver and from the input at 50% to the far end at 50%. A victim without coupling to a neighbour is its own grounded network, so its delay comes from the held-neighbour deck. The drivers in ngspice are the extractions that the driver check chose. sta_delay_err_pct is the worst difference over cases, drivers and edges in percent of the ngspice delay, for each SPEF, and the held-neighbour deck's delay is printed beside each coupled net. A driver and edge that misses the driver check is left out of the figure, and so, in each SPEF, is every row of a net with resistor loops that misses 10% in that SPEF: OpenSTA's default calculator drops each resistor that closes a loop. Such a net is also left out of that SPEF's outputs of `run` and named in report.md. `run` makes the comparison at every corner on every case. Files go to build/sta/CORNER/reference and reduced, and doc/sta_comparison.rst gives the figures of a run at each corner |
+| STA comparison | for each network kind, one SPEF that holds a copy of every case's network for each driver, its nets renamed DRIVER_NET (buf_8_ladder_m1_l2000), each victim driven by an instance of that driver (`*I d_NET:X O *D CELL`, `:Y` for inv_2) and each quiet neighbour on an input port of its own name. The Verilog top has an input port, a driver instance and an output port for each victim and an input port for each neighbour. templates/sta_delay.tcl reads the corner's kit Liberty, the Verilog and the SPEF, sets each input's transition and each far end's load, and reports the arrival at the input port, the driver's output pin and the far-end port for both edges with OpenSTA's default delay calculator. The transition is the case's 20% to 80% ramp expressed in the library's slew thresholds and `slew_derate_from_library`, read from the .lib header when the run starts, and the library's delay thresholds must be 50%. Every net must be annotated, agree in capacitance within 0.1% and carry the far-end load as its pin capacitance; any Warning or Error, any line not understood and any missing arrival fail. OpenSTA treats coupling to a quiet neighbour as capacitance to ground, so its delay from input port to far end is compared with an ngspice deck of the same network in which each coupling capacitor to a neighbour is moved to ground on the victim's side and the neighbours are dropped, through the same driver and from the input at 50% to the far end at 50%. A victim without coupling to a neighbour is its own grounded network, so its delay comes from the held-neighbour deck. The drivers in ngspice are the extractions that the driver check chose. sta_delay_err_pct is the worst difference over cases, drivers and edges in percent of the ngspice delay, for each SPEF, and the held-neighbour deck's delay is printed beside each coupled net. Each row's error is printed split at the driver's output into a cell part and a wire part. Only what signoff/pending lists is left out: a driver's edge (`scope:driver:miss:CELL:CORNER:EDGE`) from the figure, and a case (`scope:sta:miss:KIND:CASE:CORNER`) from the figure of that SPEF and from its outputs of `run`. A listed item that passes counts in stale_pending_rows. `run` makes the comparison at every corner on every case. Files go to build/sta/CORNER/reference and reduced, and doc/sta_comparison.rst gives the figures of a run at each corner |
 
 Everything not yet built is listed in signoff/pending.
 
