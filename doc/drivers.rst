@@ -210,7 +210,7 @@ check.
 Results
 -------
 
-The figures come from ``cargo run --release --locked -- drivers`` with Magic
+The figures come from ``cargo run --release --locked -- drivers --jobs 2`` with Magic
 8.3.629 and ngspice 45, ngspice reading the kit's start-up file (README,
 Set-up and use). The run before ngspice read it gave the same tt values,
 ss values within 0.4 points and ff values up to 3.9 points further from the
@@ -230,6 +230,7 @@ ngspice value against the table value.
      - Plain
      - C-only
      - RC
+     - Plain, ngspice library
    * - tt
      - buf_8
      - rise
@@ -240,6 +241,7 @@ ngspice value against the table value.
      - 119.51 (-18.3%)
      - 131.77 (-10.0%)
      - 151.72 (+3.7%)
+     - 110.83 (-24.3%)
    * - tt
      - buf_8
      - rise
@@ -250,6 +252,7 @@ ngspice value against the table value.
      - 73.18 (-19.6%)
      - 78.24 (-14.1%)
      - 95.48 (+4.9%)
+     - 64.33 (-29.4%)
    * - tt
      - buf_8
      - fall
@@ -260,6 +263,7 @@ ngspice value against the table value.
      - 134.84 (-16.1%)
      - 151.82 (-5.6%)
      - 168.46 (+4.8%)
+     - 128.11 (-20.3%)
    * - tt
      - buf_8
      - fall
@@ -270,6 +274,7 @@ ngspice value against the table value.
      - 39.00 (-22.8%)
      - 44.17 (-12.6%)
      - 55.29 (+9.4%)
+     - 34.59 (-31.6%)
    * - tt
      - inv_2
      - rise
@@ -280,6 +285,7 @@ ngspice value against the table value.
      - 82.05 (+7.9%)
      - 85.78 (+12.8%)
      - 91.30 (+20.1%)
+     - 76.79 (+1.0%)
    * - tt
      - inv_2
      - rise
@@ -290,6 +296,7 @@ ngspice value against the table value.
      - 73.59 (+12.6%)
      - 78.14 (+19.5%)
      - 84.80 (+29.7%)
+     - 64.94 (-0.7%)
    * - tt
      - inv_2
      - fall
@@ -300,6 +307,7 @@ ngspice value against the table value.
      - 46.35 (-4.8%)
      - 48.02 (-1.4%)
      - 51.03 (+4.8%)
+     - 43.00 (-11.7%)
    * - tt
      - inv_2
      - fall
@@ -310,6 +318,7 @@ ngspice value against the table value.
      - 32.29 (-3.8%)
      - 33.78 (+0.6%)
      - 36.51 (+8.7%)
+     - 29.32 (-12.7%)
    * - ss
      - buf_8
      - rise
@@ -320,6 +329,7 @@ ngspice value against the table value.
      - 166.02 (-30.3%)
      - 189.21 (-20.6%)
      - 222.68 (-6.5%)
+     - 187.31 (-21.4%)
    * - ss
      - buf_8
      - rise
@@ -330,6 +340,7 @@ ngspice value against the table value.
      - 101.25 (-29.5%)
      - 110.14 (-23.3%)
      - 137.66 (-4.1%)
+     - 108.36 (-24.5%)
    * - ss
      - buf_8
      - fall
@@ -340,6 +351,7 @@ ngspice value against the table value.
      - 182.99 (-30.4%)
      - 215.45 (-18.0%)
      - 245.28 (-6.7%)
+     - 211.48 (-19.5%)
    * - ss
      - buf_8
      - fall
@@ -350,6 +362,7 @@ ngspice value against the table value.
      - 57.80 (-33.0%)
      - 67.05 (-22.3%)
      - 85.75 (-0.6%)
+     - 63.81 (-26.0%)
    * - ss
      - inv_2
      - rise
@@ -360,6 +373,7 @@ ngspice value against the table value.
      - 150.13 (-1.3%)
      - 156.75 (+3.0%)
      - 168.16 (+10.5%)
+     - 160.57 (+5.5%)
    * - ss
      - inv_2
      - rise
@@ -370,6 +384,7 @@ ngspice value against the table value.
      - 143.14 (-1.2%)
      - 150.57 (+3.9%)
      - 165.10 (+13.9%)
+     - 152.89 (+5.5%)
    * - ss
      - inv_2
      - fall
@@ -380,6 +395,7 @@ ngspice value against the table value.
      - 88.28 (-19.0%)
      - 91.53 (-16.1%)
      - 97.57 (-10.5%)
+     - 96.25 (-11.7%)
    * - ss
      - inv_2
      - fall
@@ -390,6 +406,7 @@ ngspice value against the table value.
      - 65.77 (-22.2%)
      - 68.87 (-18.5%)
      - 75.74 (-10.4%)
+     - 69.95 (-17.2%)
    * - ff
      - buf_8
      - rise
@@ -400,6 +417,7 @@ ngspice value against the table value.
      - 95.45 (-7.5%)
      - 103.90 (+0.6%)
      - 114.67 (+11.1%)
+     - 74.28 (-28.0%)
    * - ff
      - buf_8
      - rise
@@ -410,6 +428,7 @@ ngspice value against the table value.
      - 64.80 (-6.0%)
      - 68.49 (-0.6%)
      - 77.62 (+12.6%)
+     - 46.85 (-32.0%)
    * - ff
      - buf_8
      - fall
@@ -420,6 +439,7 @@ ngspice value against the table value.
      - 111.33 (-5.8%)
      - 122.61 (+3.8%)
      - 130.74 (+10.6%)
+     - 94.41 (-20.1%)
    * - ff
      - buf_8
      - fall
@@ -430,6 +450,7 @@ ngspice value against the table value.
      - 30.31 (-19.5%)
      - 34.06 (-9.5%)
      - 39.95 (+6.2%)
+     - 25.04 (-33.5%)
    * - ff
      - inv_2
      - rise
@@ -440,6 +461,7 @@ ngspice value against the table value.
      - 78.73 (+20.8%)
      - 81.52 (+25.1%)
      - 84.75 (+30.1%)
+     - 64.97 (-0.3%)
    * - ff
      - inv_2
      - rise
@@ -450,6 +472,7 @@ ngspice value against the table value.
      - 74.51 (+33.8%)
      - 78.04 (+40.1%)
      - 81.98 (+47.2%)
+     - 54.13 (-2.8%)
    * - ff
      - inv_2
      - fall
@@ -460,6 +483,7 @@ ngspice value against the table value.
      - 37.62 (+3.3%)
      - 38.76 (+6.4%)
      - 40.73 (+11.8%)
+     - 31.38 (-13.9%)
    * - ff
      - inv_2
      - fall
@@ -470,11 +494,32 @@ ngspice value against the table value.
      - 29.10 (-4.4%)
      - 29.90 (-1.8%)
      - 31.36 (+3.0%)
+     - 28.18 (-7.4%)
 
 The plain netlist is 16% to 33% fast on buf_8 at tt and ss, as expected of
 a netlist without parasitics. The rise of inv_2 is slow against its table
 with every netlist, the plain one included (+7.9% delay at tt, +20.8% at ff),
 so that miss does not come from the extraction.
+
+The ngspice library
+-------------------
+
+The last column of the results loads the kit's ngspice model library in
+place of the combined one. Under it the rise of inv_2, which misses its
+tables with every netlist under the combined library, is within 3% of them
+at tt and ff (delay +1.0% and -0.3%) and within 5.5% at ss. The other
+edges stay off the tables. The fall of inv_2 is 11.7% to 13.9% fast on
+delay. buf_8 is 19.5% to 28.0% fast on delay at every corner, which is 4.2
+to 20.5 points further from its tables than the plain netlist under the
+combined library at tt and ff, and 8.9 to 10.9 points nearer at ss.
+
+So the kit's Liberty tables agree with neither model library for both cells
+and both edges. The inv_2 rise misses of the driver check come from the model
+library that the decks load and not from the extraction or the deck, since
+the same plain netlist meets that table under the other library. No
+extraction was run under the ngspice library, so whether an extracted buf_8
+would meet its tables there was not measured. Every deck of a wire keeps the
+combined library, and the choice and the misses stand on it.
 
 Choice
 ------
@@ -596,7 +641,278 @@ and not gated, and it does not change the choice or the misses above. A
 point that was not measured, or whose measurement or table value is not a
 number above zero, fails the command.
 
-GRID_RESULTS
+The figures come from the same run as the results above
+(``cargo run --release --locked -- drivers --jobs 2``). An error is the
+measured value less the table value, divided by the size of the table value.
+A slow input into a light load gives table delays near zero or below it
+(buf_8 rise at ff is -0.12 ps at 1774.77 ps and 0.50 fF), where the
+relative error is large for a difference of a few ps, so the worst point is
+given with both values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Edge
+     - Extraction
+     - Quantity
+     - Median
+     - Worst
+     - Worst at input, load
+     - Measured, table
+     - Points past 10%
+   * - tt
+     - buf_8
+     - rise
+     - RC
+     - delay
+     - 4.6%
+     - +383.1%
+     - 5000.00 ps, 0.50 fF
+     - 78.10 ps, 16.17 ps
+     - 10
+   * - tt
+     - buf_8
+     - rise
+     - RC
+     - transition
+     - 4.9%
+     - +18.1%
+     - 28.17 ps, 0.50 fF
+     - 20.41 ps, 17.28 ps
+     - 16
+   * - tt
+     - buf_8
+     - fall
+     - RC
+     - delay
+     - 3.4%
+     - +7.4%
+     - 10.00 ps, 0.50 fF
+     - 96.51 ps, 89.88 ps
+     - 0
+   * - tt
+     - buf_8
+     - fall
+     - RC
+     - transition
+     - 8.2%
+     - +29.7%
+     - 28.17 ps, 0.50 fF
+     - 22.66 ps, 17.47 ps
+     - 21
+   * - tt
+     - inv_2
+     - rise
+     - C-only
+     - delay
+     - 15.0%
+     - +33.2%
+     - 1500.00 ps, 0.50 fF
+     - 256.99 ps, 192.87 ps
+     - 42
+   * - tt
+     - inv_2
+     - rise
+     - C-only
+     - transition
+     - 17.0%
+     - +29.6%
+     - 10.00 ps, 0.50 fF
+     - 13.22 ps, 10.20 ps
+     - 29
+   * - tt
+     - inv_2
+     - fall
+     - C-only
+     - delay
+     - 2.0%
+     - -458.3%
+     - 1500.00 ps, 1.48 fF
+     - -30.10 ps, -5.39 ps
+     - 7
+   * - tt
+     - inv_2
+     - fall
+     - C-only
+     - transition
+     - 1.1%
+     - +7.5%
+     - 23.05 ps, 0.50 fF
+     - 7.48 ps, 6.96 ps
+     - 0
+   * - ss
+     - buf_8
+     - rise
+     - RC
+     - delay
+     - 10.8%
+     - -35.3%
+     - 5000.00 ps, 0.50 fF
+     - 549.72 ps, 849.89 ps
+     - 29
+   * - ss
+     - buf_8
+     - rise
+     - RC
+     - transition
+     - 8.2%
+     - +13.8%
+     - 223.61 ps, 0.50 fF
+     - 34.78 ps, 30.56 ps
+     - 6
+   * - ss
+     - buf_8
+     - fall
+     - RC
+     - delay
+     - 6.1%
+     - -8.1%
+     - 10.00 ps, 5000.00 fF
+     - 3847.85 ps, 4186.44 ps
+     - 0
+   * - ss
+     - buf_8
+     - fall
+     - RC
+     - transition
+     - 6.0%
+     - +21.5%
+     - 629.96 ps, 0.50 fF
+     - 45.75 ps, 37.65 ps
+     - 14
+   * - ss
+     - inv_2
+     - rise
+     - C-only
+     - delay
+     - 3.4%
+     - +114.2%
+     - 5000.00 ps, 0.50 fF
+     - 669.06 ps, 312.32 ps
+     - 14
+   * - ss
+     - inv_2
+     - rise
+     - C-only
+     - transition
+     - 2.5%
+     - +15.5%
+     - 28.17 ps, 0.50 fF
+     - 19.65 ps, 17.01 ps
+     - 4
+   * - ss
+     - inv_2
+     - fall
+     - C-only
+     - delay
+     - 18.7%
+     - -128.0%
+     - 5000.00 ps, 0.50 fF
+     - -85.30 ps, 304.74 ps
+     - 49
+   * - ss
+     - inv_2
+     - fall
+     - C-only
+     - transition
+     - 9.3%
+     - -21.2%
+     - 10.00 ps, 62.87 fF
+     - 211.85 ps, 268.80 ps
+     - 23
+   * - ff
+     - buf_8
+     - rise
+     - C-only
+     - delay
+     - 6.6%
+     - +71311.6%
+     - 1774.77 ps, 50.00 fF
+     - 87.88 ps, -0.12 ps
+     - 20
+   * - ff
+     - buf_8
+     - rise
+     - C-only
+     - transition
+     - 0.8%
+     - +10.8%
+     - 1774.77 ps, 0.50 fF
+     - 44.69 ps, 40.32 ps
+     - 3
+   * - ff
+     - buf_8
+     - fall
+     - C-only
+     - delay
+     - 7.8%
+     - +14.5%
+     - 10.00 ps, 0.50 fF
+     - 67.88 ps, 59.27 ps
+     - 20
+   * - ff
+     - buf_8
+     - fall
+     - C-only
+     - transition
+     - 10.1%
+     - -20.3%
+     - 79.37 ps, 5000.00 fF
+     - 1872.47 ps, 2348.81 ps
+     - 25
+   * - ff
+     - inv_2
+     - rise
+     - C-only
+     - delay
+     - 18.0%
+     - +42.6%
+     - 23.05 ps, 433.97 fF
+     - 1456.19 ps, 1020.95 ps
+     - 41
+   * - ff
+     - inv_2
+     - rise
+     - C-only
+     - transition
+     - 33.1%
+     - +49.0%
+     - 10.00 ps, 0.50 fF
+     - 11.00 ps, 7.38 ps
+     - 47
+   * - ff
+     - inv_2
+     - fall
+     - C-only
+     - delay
+     - 9.5%
+     - +189.0%
+     - 282.31 ps, 1.54 fF
+     - 5.02 ps, -5.64 ps
+     - 24
+   * - ff
+     - inv_2
+     - fall
+     - C-only
+     - transition
+     - 1.3%
+     - +4.7%
+     - 122.47 ps, 0.50 fF
+     - 18.75 ps, 17.91 ps
+     - 0
+
+Over the grid the chosen extractions are further from the tables than at
+the check point. The median meets 10% except on the rise of inv_2 at tt
+(15.0% delay, 17.0% transition) and ff (18.0% and 33.1%), the fall delay of
+inv_2 at ss (18.7%), the rise delay of buf_8 at ss (10.8%) and the fall
+transition of buf_8 at ff (10.1%).
+Away from the near-zero delays the worst errors lie at the edges of the
+grid: buf_8 fall transition at ff is -20.3% at 5 pF, and inv_2 rise delay at
+ff is +42.6% at 433.97 fF. The inv_2 fall delay at ss is -85.30 ps against
+304.74 ps at a 5 ns input into 0.50 fF, so the extraction switches before
+the input reaches 50% where the table has it switch after.
 
 Run time
 --------

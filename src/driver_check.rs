@@ -674,9 +674,11 @@ pub struct Figure {
     pub points: usize,
     /// median absolute error
     pub median: f64,
-    /// signed error of largest size, and its point
+    /// signed error of largest size, its point, and the measured and table
+    /// values there
     pub worst: f64,
     pub at: Point,
+    pub worst_timing: (f64, f64),
     /// points more than MISS_LIMIT from the table
     pub over: usize,
 }
@@ -771,8 +773,8 @@ pub fn with_grid(mut check: Check, setups: &[Setup], drivers: &[Driver], pool: &
 }
 
 /// Median and worst error of each corner, arc, edge and quantity; a
-/// point that was not measured, whose measurement is no finite number or
-/// whose table value is not above zero, fails.
+/// point that was not measured, or whose measurement or table value is no
+/// finite number or whose table value is zero, fails.
 pub fn figures(grid: &Grid) -> Result<Vec<Figure>, String> {
     let mut groups: BTreeMap<(String, String, Edge), Vec<&Row>> = BTreeMap::new();
     for row in &grid.rows {
@@ -791,18 +793,19 @@ pub fn figures(grid: &Grid) -> Result<Vec<Figure>, String> {
                 let place = format!("{corner} {cell} {} {} at input {:.2} ps, load {:.2} fF", edge.name(), quantity.name(), row.point.transition * 1e12, row.point.load * 1e15);
                 let value = row.measured.get(&source).ok_or_else(|| format!("{place}: {} was not measured", source.label()))?.get(quantity);
                 let table = row.table.get(quantity);
-                if !(value.is_finite() && table.is_finite() && table > 0.0) {
+                if !(value.is_finite() && table.is_finite() && table != 0.0) {
                     return Err(format!("{place}: measured {value:e} s against table {table:e} s"));
                 }
-                errors.push(((value - table) / table, row.point));
+                // a slow ramp into a light load gives table delays below zero, so the error is taken against the size of the table value
+                errors.push(((value - table) / table.abs(), row.point, (value, table)));
             }
-            let mut sizes: Vec<f64> = errors.iter().map(|(e, _)| e.abs()).collect();
+            let mut sizes: Vec<f64> = errors.iter().map(|(e, ..)| e.abs()).collect();
             sizes.sort_by(f64::total_cmp);
             let middle = sizes.len() / 2;
             let median = if sizes.len() % 2 == 0 { (sizes[middle - 1] + sizes[middle]) / 2.0 } else { sizes[middle] };
-            let (worst, at) = errors.iter().copied().fold(errors[0], |kept, next| if next.0.abs() > kept.0.abs() { next } else { kept });
+            let (worst, at, worst_timing) = errors.iter().copied().fold(errors[0], |kept, next| if next.0.abs() > kept.0.abs() { next } else { kept });
             let over = sizes.iter().filter(|e| !(**e <= MISS_LIMIT)).count();
-            found.push(Figure { corner: corner.clone(), cell: cell.clone(), edge, form, quantity, points: errors.len(), median, worst, at, over });
+            found.push(Figure { corner: corner.clone(), cell: cell.clone(), edge, form, quantity, points: errors.len(), median, worst, at, worst_timing, over });
         }
     }
     Ok(found)
@@ -815,10 +818,10 @@ pub fn grid_lines(grid: &Grid) -> Result<Vec<String>, String> {
         out.push(format!("{corner} {}: {transitions} input transitions x {loads} loads, {}", short(cell), grid.forms[&(corner.clone(), cell.clone())].label()));
     }
     out.push(String::new());
-    out.push(format!("{:<7}{:<8}{:<6}{:<8}{:<12}{:>8}{:>10}{:>10}{:>12}{:>12}{:>6}", "corner", "cell", "edge", "form", "quantity", "points", "median %", "worst %", "at input ps", "at load fF", "over"));
+    out.push(format!("{:<7}{:<8}{:<6}{:<8}{:<12}{:>8}{:>10}{:>10}{:>12}{:>12}{:>12}{:>12}{:>6}", "corner", "cell", "edge", "form", "quantity", "points", "median %", "worst %", "at input ps", "at load fF", "measured ps", "table ps", "over"));
     for figure in figures(grid)? {
         out.push(format!(
-            "{:<7}{:<8}{:<6}{:<8}{:<12}{:>8}{:>10.1}{:>10.1}{:>12.2}{:>12.2}{:>6}",
+            "{:<7}{:<8}{:<6}{:<8}{:<12}{:>8}{:>10.1}{:>10.1}{:>12.2}{:>12.2}{:>12.2}{:>12.2}{:>6}",
             figure.corner,
             short(&figure.cell),
             figure.edge.name(),
@@ -829,6 +832,8 @@ pub fn grid_lines(grid: &Grid) -> Result<Vec<String>, String> {
             figure.worst * 100.0,
             figure.at.transition * 1e12,
             figure.at.load * 1e15,
+            figure.worst_timing.0 * 1e12,
+            figure.worst_timing.1 * 1e12,
             figure.over
         ));
     }
@@ -1067,7 +1072,7 @@ mod tests {
     #[test]
     fn kit_inverter_is_checked_at_tt() {
         let driver = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
-        let (found, stages) = crate::progress::capture(|| check(&["tt".to_string()], &[driver], &flow::pool(3).unwrap()));
+        let (found, stages) = crate::progress::capture(|| check(&["tt".to_string()], &[driver], &flow::pool(2).unwrap()));
         let found = found.unwrap();
         let counts: Vec<&str> = stages.iter().map(|l| l.split(" in ").next().unwrap().split(" (").next().unwrap()).collect();
         let expected = [
@@ -1183,6 +1188,13 @@ mod tests {
         let mut other_form = grid_row(Edge::Rise, 10e-12, 1e-15, 0.0);
         other_form.measured = BTreeMap::from([(Source::Extracted(Form::Rc), other_form.table)]);
         assert!(figures(&grid_from(vec![other_form])).unwrap_err().contains("C-only was not measured"));
+
+        // a table delay below zero is compared by its size
+        let mut negative = grid_row(Edge::Rise, 10e-12, 1e-15, 0.0);
+        negative.table.delay = -10e-12;
+        negative.measured.get_mut(&Source::Extracted(Form::C)).unwrap().delay = 5e-12;
+        let delay = figure(&figures(&grid_from(vec![negative])).unwrap(), Edge::Rise, Quantity::Delay);
+        assert!((delay.worst - 1.5).abs() < 1e-9, "{delay:?}");
 
         // a measured delay below zero is an error like any other
         let early = figure(&figures(&grid_from(vec![grid_row(Edge::Rise, 10e-12, 1e-15, -1.5), grid_row(Edge::Rise, 20e-12, 1e-15, 0.0)])).unwrap(), Edge::Rise, Quantity::Delay);
