@@ -260,6 +260,38 @@ pub fn read_back(route: &RouteSpef, text: &str, origin: &str) -> Result<Spef, St
     Ok(spef)
 }
 
+/// OpenSTA keeps capacitance in single precision.
+const LOAD_PRECISION: f64 = 1e-6;
+/// Largest difference between OpenSTA's min and max arrival, in ps; one
+/// scene without derates gives the same value twice.
+const ARRIVAL_SPREAD_PS: f64 = 1e-6;
+
+fn check_load(net: &str, pin_ff: f64, loaded: f64, log: &str) -> Result<(), String> {
+    if !((pin_ff - loaded).abs() <= LOAD_PRECISION * loaded) {
+        return Err(format!("{log}: net {net}: OpenSTA's pin capacitance {pin_ff} fF is not the far-end load {loaded} fF"));
+    }
+    Ok(())
+}
+
+fn arrival(arrivals: &BTreeMap<&str, &sta::Arrival>, name: &str, edge: Edge, log: &str) -> Result<f64, String> {
+    let found = arrivals.get(name).ok_or_else(|| format!("{log}: OpenSTA reported no arrival at {name}"))?;
+    let (min, max) = if edge == Edge::Rise { found.rise } else { found.fall };
+    if !((max - min).abs() <= ARRIVAL_SPREAD_PS) {
+        return Err(format!("{log}: {name} {}: OpenSTA's min arrival {min} ps and max arrival {max} ps differ", edge.name()));
+    }
+    Ok(max * 1e-12)
+}
+
+/// Driver and wire parts from the arrivals at the input, the driver pin and
+/// the far end, in seconds.
+fn timed(far: &str, edge: Edge, start: f64, pin: f64, end: f64, log: &str) -> Result<StaDelay, String> {
+    let delay = StaDelay { cell: pin - start, wire: end - pin, total: end - start };
+    if !(delay.total > 0.0 && delay.cell > 0.0 && delay.wire >= 0.0) {
+        return Err(format!("{log}: {far} {}: OpenSTA's delay {} ps (driver {} ps, wire {} ps) is not above zero", edge.name(), delay.total * 1e12, delay.cell * 1e12, delay.wire * 1e12));
+    }
+    Ok(delay)
+}
+
 /// OpenSTA's delays by far-end port and far-end edge.
 pub type Delays = BTreeMap<(String, Edge), StaDelay>;
 
@@ -353,9 +385,7 @@ pub fn opensta(route: &RouteSpef, spef: &Spef, spef_path: &Path, folder: &Path, 
     sta::check_capacitance(&capacitances).map_err(|e| format!("{origin}: {e}"))?;
     let loaded = load_ff * route.far_ports.len() as f64;
     let reported = report.nets.iter().find(|reported| reported.name == route.network.nets[0].name).ok_or_else(|| format!("{log}: OpenSTA reported no net {}", route.network.nets[0].name))?;
-    if !((reported.pin_ff - loaded).abs() <= 1e-6 * loaded) {
-        return Err(format!("{log}: net {}: OpenSTA's pin capacitance {} fF is not the far-end load {loaded} fF", reported.name, reported.pin_ff));
-    }
+    check_load(&reported.name, reported.pin_ff, loaded, &log)?;
 
     // delays
     let mut arrivals: BTreeMap<&str, &sta::Arrival> = BTreeMap::new();
@@ -366,14 +396,7 @@ pub fn opensta(route: &RouteSpef, spef: &Spef, spef_path: &Path, folder: &Path, 
             }
         }
     }
-    let arrival = |name: &str, edge: Edge| -> Result<f64, String> {
-        let found = arrivals.get(name).ok_or_else(|| format!("{log}: OpenSTA reported no arrival at {name}"))?;
-        let (min, max) = if edge == Edge::Rise { found.rise } else { found.fall };
-        if !((max - min).abs() <= 1e-6) {
-            return Err(format!("{log}: {name} {}: OpenSTA's min arrival {min} ps and max arrival {max} ps differ", edge.name()));
-        }
-        Ok(max * 1e-12)
-    };
+    let arrival = |name: &str, edge: Edge| arrival(&arrivals, name, edge, &log);
     let mut delays = Delays::new();
     for far in &route.far_ports {
         for edge in Edge::BOTH {
@@ -385,10 +408,7 @@ pub fn opensta(route: &RouteSpef, spef: &Spef, spef_path: &Path, folder: &Path, 
             let start = arrival(&input_port, input_edge)?;
             let pin = arrival(&driver_pin, edge)?;
             let end = arrival(far, edge)?;
-            let delay = StaDelay { cell: pin - start, wire: end - pin, total: end - start };
-            if !(delay.total > 0.0 && delay.cell > 0.0 && delay.wire >= 0.0) {
-                return Err(format!("{log}: {far} {}: OpenSTA's delay {} ps (cell {} ps, wire {} ps) is not above zero", edge.name(), delay.total * 1e12, delay.cell * 1e12, delay.wire * 1e12));
-            }
+            let delay = timed(far, edge, start, pin, end, &log)?;
             delays.insert((far.clone(), edge), delay);
         }
     }
@@ -484,7 +504,7 @@ C5 OUT inner 0.5f
         assert!(small(&odd, "n1", "OUT").unwrap_err().contains("NB# of .subckt route is not a plain"));
 
         // a node with two instance pins needs --driver-pin
-        let netlist = netlist::parse(&SMALL.replace("n2 sky130_fd_sc_hd__buf_8\n", "n2 sky130_fd_sc_hd__buf_8\n").replace("C5 OUT inner 0.5f\n", "C5 OUT inner 0.5f\nXtwo IN VGND VGND VPWR VPWR n1 sky130_fd_sc_hd__buf_8\n"), "two.spice").unwrap();
+        let netlist = netlist::parse(&SMALL.replace("C5 OUT inner 0.5f\n", "C5 OUT inner 0.5f\nXtwo IN VGND VGND VPWR VPWR n1 sky130_fd_sc_hd__buf_8\n"), "two.spice").unwrap();
         let top = netlist.top(None).unwrap();
         let error = driver_pin(&netlist, &top, None, "n1").unwrap_err();
         assert!(error.contains("node n1 holds 2 instance pins (Xdrv:X Xtwo:X)"), "{error}");
@@ -569,5 +589,34 @@ C5 OUT inner 0.5f
         let error = opensta(&route, &spef, &path, &folder.join("sta"), &netlist, &top, "Xdrv:A", 50.0, 10.0, "tt").unwrap_err();
         assert!(error.contains("pin A of Xdrv is on node a, which is no port of route"), "{error}");
         std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn load_just_past_single_precision_fails() {
+        check_load("OUT", 10.0 * (1.0 + 0.9e-6), 10.0, "s").unwrap();
+        check_load("OUT", 10.0 * (1.0 - 0.9e-6), 10.0, "s").unwrap();
+        for found in [10.0 * (1.0 + 1.1e-6), 10.0 * (1.0 - 1.1e-6), 5.0, f64::NAN] {
+            assert!(check_load("OUT", found, 10.0, "s").unwrap_err().contains("is not the far-end load 10 fF"), "{found}");
+        }
+    }
+
+    #[test]
+    fn arrival_spread_or_missing_arrival_fails() {
+        let near = sta::Arrival { name: "OUT".into(), rise: (100.0, 100.0 + 0.9e-6), fall: (90.0, 90.0) };
+        let apart = sta::Arrival { name: "xdrv0/X".into(), rise: (80.0, 80.0), fall: (70.0, 70.0 + 1.1e-6) };
+        let arrivals = BTreeMap::from([("OUT", &near), ("xdrv0/X", &apart)]);
+        assert!((arrival(&arrivals, "OUT", Edge::Rise, "s").unwrap() - 100.0000009e-12).abs() < 1e-24);
+        assert_eq!(arrival(&arrivals, "xdrv0/X", Edge::Rise, "s").unwrap(), 80e-12);
+        assert!(arrival(&arrivals, "xdrv0/X", Edge::Fall, "s").unwrap_err().contains("differ"));
+        assert!(arrival(&arrivals, "IN", Edge::Fall, "s").unwrap_err().contains("no arrival at IN"));
+    }
+
+    #[test]
+    fn delay_not_above_zero_fails() {
+        let delay = timed("OUT", Edge::Rise, 0.0, 90e-12, 100e-12, "s").unwrap();
+        assert!((delay.cell - 90e-12).abs() < 1e-24 && (delay.wire - 10e-12).abs() < 1e-24 && (delay.total - 100e-12).abs() < 1e-24);
+        for (pin, end) in [(0.0, 10e-12), (90e-12, 80e-12), (-1e-12, -0.5e-12), (f64::NAN, 1e-12)] {
+            assert!(timed("OUT", Edge::Fall, 0.0, pin, end, "s").unwrap_err().contains("OUT fall"), "{pin} {end}");
+        }
     }
 }
