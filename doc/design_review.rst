@@ -3,8 +3,8 @@ Design review
 
 Rows R1 to R11 answer the findings recorded against the plan before design
 work, rows R12 to R16 those of the second round on the user's own netlists,
-the moments, SPEF and OpenSTA, row R21 the refinement of the user's
-rebuilt routes, and rows S1 to S3 answer three cases read off
+the moments, SPEF and OpenSTA, row R20 the committed halo file, row R21 the
+refinement of the user's rebuilt routes, and rows S1 to S3 answer three cases read off
 the plan and the specification afterwards. Each row gives the failing case, its severity, what
 the design does about it, and the test or run that covers it. A part that is not built yet names its row of signoff/pending.
 
@@ -352,6 +352,34 @@ design as it stands after the ladder step.
        input ports listed as unannotated. Unit tests
        ``opensta_wire_delay_on_a_ladder_is_its_elmore_delay`` and
        ``opensta_cell_delay_at_a_grid_point_is_the_kit_table``.
+   * - R20
+     - A halo file checked only on the 8 coupled cases of the CI sample lets
+       a new fill case with a 5 um gap, which needs 6 um where the file gives
+       its class 4 um, read no tile coupling at 4 um unseen.
+     - medium
+     - The study of 280 Magic runs a corner stays whole in ``window`` and
+       ``run``, which write each class's halo and the halo used at that
+       corner to tests/cases/halos.toml with the SHA-256 of the case table
+       and of Magic's tech file. The bench reads the file and extracts all 14
+       coupled cases of the table at their class halo, the halo used and
+       20 um (38 Magic runs). halo_file_mismatches counts each digest that
+       differs and each case that captures less than 99% of its coupling at
+       20 um at its class halo, and a row of the project's own holds it at
+       0. A missing or unreadable file stops the bench. With one job and an
+       empty cache, the halo stage of the bench took 16 s at tt, 16 s at ss
+       and 15 s at ff, where the study had taken 94 s, 94 s and 112 s. The
+       other figures printed as before, except halo_missed_pct at ss in its
+       15th digit.
+     - ``stale_digest_of_each_kind_counts``,
+       ``case_needing_a_halo_just_past_the_file_counts``,
+       ``garbled_or_missing_halo_file_fails``,
+       ``figures_print_the_count_and_the_missed_share``,
+       ``study_replaces_its_corner_and_keeps_the_others``,
+       ``stale_file_and_short_class_halo_count_without_failing`` (Magic,
+       crossing_m2_w014_p10_l500 with a 1 um class halo),
+       ``committed_halo_file_is_current_at_every_corner``,
+       ``bench_without_a_halo_file_cannot_run``,
+       ``bench_with_a_garbled_halo_file_cannot_run``.
    * - R21
      - D2M of one straight resistor settles only at 32 sections, so a route
        rebuilt as 13 resistors (three at the pin, seven in the via stack, two
