@@ -74,7 +74,7 @@ design as it stands after the ladder step.
        worse of the two SPEFs, to the locked 10%. Only the items that
        signoff/pending lists are left out, and a listed item that passes
        counts in stale_pending_rows (max 0). In ``taskset -c 2-7 signoff
-       run signoff/oxbow.toml`` on the commit that added the gate the
+       run signoff/oxbow.toml`` on commit 927d0eb, which added the gate, the
        figure read 7.02 (tt), 7.69 (ss) and 9.40 (ff) on the reference SPEF
        and 7.07, 7.72 and 7.93 on the reduced SPEF, against 23.1 to 44.5
        with the plain netlists in an earlier ``sta`` run, and

@@ -66,7 +66,7 @@ run does not time, such as one outside the CI sample in the bench, is not
 judged. ``run`` exits 0 when every miss is a listed one.
 
 The figures below come from ``taskset -c 2-7 signoff run
-signoff/oxbow.toml`` on the commit that added the gate, read from
+signoff/oxbow.toml`` on commit 927d0eb, which added the gate, read from
 build/signoff/oxbow/spec/reduce/CORNER/command.log. The bench ran at the
 three corners side by side with ``--jobs 1``, on 6 cores of an 8-core machine
 that other jobs shared.
@@ -147,6 +147,11 @@ largest error of its rows that no driver row leaves out:
    * - ``scope:sta:miss:reduced:fill_m1_w014_t05_g02_d60_s1_l200:ff``
      - -10.51, -10.54, +0.03
      - inv_2 fall
+
+In the same run the fault over_elimination made the listed reduced
+strapped ladder at ss pass (+9.37% on buf_8 rise), which counted as one stale
+pending row, and the fault was still caught by heldout_delay at every corner.
+No other fault run counted a stale row.
 
 The strapped ladder misses in the wire part, where OpenSTA times a tree of
 the looped net (Resistor loops below). Its cell part is negative, which is
