@@ -609,8 +609,9 @@ does not use the tables.
      - C-only
      - delay +25.1%, transition +40.1%
 
-The rise of inv_2 at tt and ff misses with every netlist, the plain one
-included, so it does not come from the extraction.
+The rise of inv_2 at tt and ff misses with every netlist under the combined
+library, the plain one included, so it does not come from the extraction
+(The ngspice library).
 
 Grid of each table
 ------------------
@@ -923,6 +924,13 @@ and 18.4 s (RC). A run that the cache answers takes about 1.3 s. The
 extraction and the check took 14.8 to 20.9 s of each ``sta`` run of the
 comparison (three jobs, cold ngspice cache, Magic cache warm).
 
+``drivers --corner tt --jobs 2`` in an empty folder, with other work on the
+machine, took 30.2 s for the four check decks, of which the plain netlist
+under the ngspice library took 20.2 s against 4.8 s under the combined
+library. The 98 grid decks of tt took 379.2 s of wall time (750.1 s summed
+over the decks). The grid of all three corners, 294 decks, took 9.7 s when
+the cache answered every deck.
+
 The decks
 ---------
 
@@ -937,9 +945,9 @@ Not covered
 -----------
 
 Only buf_8 and inv_2, the drivers of the case table, were extracted and
-checked. Each was checked at one grid point. The plain netlist of inv_2
-misses on its rise at tt and ff, and no cause in the device models was
-looked for. The temperature is applied: the ff C-only deck run at -40, 27
+checked. The choice and the misses rest on one grid point, and the grid is
+reported without a limit. Neither extraction was run under the kit's ngspice
+library. The temperature is applied: the ff C-only deck run at -40, 27
 and 100 C gave inv_2 rise 82.9, 78.9 and 77.7 ps, so the ff misses do not
 come from a deck left at room temperature. ``reduce --check`` simulates the
 user's own driver instances with the kit's plain cell netlist, as before.
