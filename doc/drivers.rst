@@ -514,9 +514,9 @@ to 20.5 points further from its tables than the plain netlist under the
 combined library at tt and ff, and 8.9 to 10.9 points nearer at ss.
 
 So the kit's Liberty tables agree with neither model library for both cells
-and both edges. The inv_2 rise misses of the driver check come from the model
-library that the decks load and not from the extraction or the deck, since
-the same plain netlist meets that table under the other library. No
+and both edges. The inv_2 rise misses of the driver check point to the model
+library that the decks load rather than to the extraction or the deck,
+because the same plain netlist meets that table under the other library. No
 extraction was run under the ngspice library, so whether an extracted buf_8
 would meet its tables there was not measured. Every deck of a wire keeps the
 combined library, and the choice and the misses stand on it.
@@ -626,9 +626,8 @@ step is a fiftieth of the shorter table transition of the two edges, where
 the check point also takes the input ramp, because a 16 ps ramp into 5 pF at
 ss would hold a 200 ns window to 0.3 ps steps. The ramp's 50 breakpoints
 still place time points along the input. At every check point the two rules
-give the same step. The decks run in
-parallel with one ngspice thread each and are cached by content with the
-check's decks. The four tables of an arc must have the same number of
+give the same step. The decks run in parallel with one ngspice thread each
+and are cached by content with the check's decks. The four tables of an arc must have the same number of
 entries and fill them, and at each point the rise and fall tables must give
 the same load and the delay and transition tables of an edge the same input
 transition. Values are taken at the grid points only, so nothing is
@@ -639,16 +638,16 @@ For each corner, driver, edge and quantity the grid gives the median
 absolute error, the worst error (largest in size, with its sign and point)
 and the number of points more than 10% from the table. The grid is reported
 and not gated, and it does not change the choice or the misses above. A
-point that was not measured, or whose measurement or table value is not a
-number above zero, fails the command.
+point that was not measured, whose measurement is not a number, or whose
+table value is zero or not a number, fails the command.
 
 The figures come from the same run as the results above
 (``cargo run --release --locked -- drivers --jobs 2``). An error is the
 measured value less the table value, divided by the size of the table value.
-A slow input into a light load gives table delays near zero or below it
-(buf_8 rise at ff is -0.12 ps at 1774.77 ps and 0.50 fF), where the
-relative error is large for a difference of a few ps, so the worst point is
-given with both values.
+A slow input gives table delays near zero or below it (buf_8 rise at ff is
+-68.32 ps at 1774.77 ps and 0.50 fF, and -0.12 ps at 50.00 fF). There a
+difference of tens of ps is many times the table value, so the worst point
+is given with both values.
 
 .. list-table::
    :header-rows: 1
@@ -909,6 +908,7 @@ the check point. The median meets 10% except on the rise of inv_2 at tt
 (15.0% delay, 17.0% transition) and ff (18.0% and 33.1%), the fall delay of
 inv_2 at ss (18.7%), the rise delay of buf_8 at ss (10.8%) and the fall
 transition of buf_8 at ff (10.1%).
+
 Away from the near-zero delays the worst errors lie at the edges of the
 grid: buf_8 fall transition at ff is -20.3% at 5 pF, and inv_2 rise delay at
 ff is +42.6% at 433.97 fF. The inv_2 fall delay at ss is -85.30 ps against
