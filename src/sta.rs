@@ -33,19 +33,26 @@ pub fn version() -> Result<String, String> {
     Ok(text)
 }
 
+/// Verilog declarations of SPEF ports by their *PORTS direction.
+pub fn port_declarations(ports: &[(String, char)]) -> Vec<String> {
+    ports
+        .iter()
+        .map(|(name, direction)| {
+            let word = match direction {
+                'I' => "input",
+                'O' => "output",
+                _ => "inout",
+            };
+            format!("  {word} {name};")
+        })
+        .collect()
+}
+
 /// A top module for a SPEF as read back: each net that a cell drives has an
 /// input port, a driver instance and its output ports, and a net driven from
 /// an input port of its own name is that port.
 pub fn verilog(spef: &Spef, drivers: &[Driver]) -> Result<String, String> {
-    let mut declarations = Vec::new();
-    for (name, direction) in &spef.ports {
-        let word = match direction {
-            'I' => "input",
-            'O' => "output",
-            _ => "inout",
-        };
-        declarations.push(format!("  {word} {name};"));
-    }
+    let declarations = port_declarations(&spef.ports);
 
     let mut body = Vec::new();
     for net in &spef.nets {

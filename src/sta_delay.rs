@@ -171,6 +171,31 @@ fn arrival(arrivals: &BTreeMap<&str, &sta::Arrival>, name: &str, edge: Edge, ori
 
 /// OpenSTA's driver-plus-wire delay of every case's victim through every
 /// driver, from one SPEF in `folder` that holds a copy of each case's
+/// OpenSTA on a SPEF and its Verilog top with the corner's Liberty: each row
+/// of `paths` timed, every net of the SPEF reported, and every net checked
+/// as annotated. The log's path comes back for later messages.
+pub fn time_paths(folder: &Path, liberty: &Path, verilog: &Path, spef_path: &Path, spef: &crate::spef::Spef, paths: &[String]) -> Result<(sta::Report, String), String> {
+    let origin = spef_path.display().to_string();
+    let nets: Vec<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
+    let script = template::render(
+        template::load("sta_delay.tcl")?,
+        "sta_delay.tcl",
+        &[
+            ("liberty", sta::tcl_path(liberty)?),
+            ("verilog", sta::tcl_path(verilog)?),
+            ("design", spef.design.clone()),
+            ("spef", sta::tcl_path(spef_path)?),
+            ("paths", paths.join("\n")),
+            ("nets", nets.join(" ")),
+        ],
+    )?;
+    let (stdout, stderr) = sta::run(folder, &script)?;
+    let log = folder.join("sta.log").display().to_string();
+    let report = sta::parse(&stdout, &stderr, &log)?;
+    sta::check_annotation(&report, spef, &origin)?;
+    Ok((report, log))
+}
+
 /// network for each driver, with quiet neighbours on input ports.
 pub fn opensta_delays(corner: &str, thresholds: &liberty::Thresholds, cases: &[(&Case, &Network)], drivers: &[Driver], folder: &Path, comment: &str) -> Result<StaDelays, String> {
     let copies: Vec<Vec<Network>> = drivers.iter().map(|driver| cases.iter().map(|(_, network)| renamed(network, &format!("{}_", short_name(&driver.cell)))).collect()).collect();
@@ -204,25 +229,9 @@ pub fn opensta_delays(corner: &str, thresholds: &liberty::Thresholds, cases: &[(
         let fall = spef::number(transition(thresholds, path.case.slew_ps, Edge::Fall));
         rows.push(format!("{} {} {} {rise} {fall} {load}", path.input(), path.pin(), path.far()));
     }
-    let nets: Vec<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
-    let script = template::render(
-        template::load("sta_delay.tcl")?,
-        "sta_delay.tcl",
-        &[
-            ("liberty", sta::tcl_path(&liberty::path(corner)?)?),
-            ("verilog", sta::tcl_path(&verilog_path)?),
-            ("design", spef.design.clone()),
-            ("spef", sta::tcl_path(&spef_path)?),
-            ("paths", rows.join("\n")),
-            ("nets", nets.join(" ")),
-        ],
-    )?;
+    let (report, log) = time_paths(folder, &liberty::path(corner)?, &verilog_path, &spef_path, &spef, &rows)?;
 
-    // annotation, capacitance and load of every net
-    let (stdout, stderr) = sta::run(folder, &script)?;
-    let log = folder.join("sta.log").display().to_string();
-    let report = sta::parse(&stdout, &stderr, &log)?;
-    sta::check_annotation(&report, &spef, &origin)?;
+    // capacitance and load of every net
     let mut capacitances = Vec::new();
     for (network, _) in &driven {
         for (index, net) in network.nets.iter().enumerate() {

@@ -6,7 +6,7 @@ use crate::netlist::{self, Element, Netlist, Terminals, Top};
 use crate::network::Network;
 use crate::spef::{self, Connection, Spef};
 use crate::sta_delay::{self, StaDelay};
-use crate::{liberty, output, sta, template};
+use crate::{liberty, output, sta};
 
 /// The instance pin that drives the route.
 #[derive(Clone, Debug, PartialEq)]
@@ -299,15 +299,7 @@ pub type Delays = BTreeMap<(String, Edge), StaDelay>;
 /// that the kit's Liberty gives it.
 pub fn verilog(route: &RouteSpef, pins: &[(String, String)]) -> String {
     let names: Vec<String> = route.ports.iter().map(|(name, _)| format!("  {name}")).collect();
-    let mut lines = Vec::new();
-    for (name, direction) in &route.ports {
-        let word = match direction {
-            'I' => "input",
-            'O' => "output",
-            _ => "inout",
-        };
-        lines.push(format!("  {word} {name};"));
-    }
+    let mut lines = sta::port_declarations(&route.ports);
     let connected: Vec<String> = pins.iter().map(|(pin, net)| format!(".{pin}({net})")).collect();
     lines.push(format!("  {} {} ({});", route.driver.cell, route.driver.instance, connected.join(", ")));
     format!("module {} (\n{}\n);\n{}\nendmodule\n", route.design, names.join(",\n"), lines.join("\n"))
@@ -358,25 +350,9 @@ pub fn opensta(route: &RouteSpef, spef: &Spef, spef_path: &Path, folder: &Path, 
     let rise = spef::number(sta_delay::transition(&thresholds, slew_ps, Edge::Rise));
     let fall = spef::number(sta_delay::transition(&thresholds, slew_ps, Edge::Fall));
     let paths: Vec<String> = route.far_ports.iter().map(|far| format!("{input_port} {driver_pin} {far} {rise} {fall} {}", spef::number(load_ff))).collect();
-    let nets: Vec<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
-    let script = template::render(
-        template::load("sta_delay.tcl")?,
-        "sta_delay.tcl",
-        &[
-            ("liberty", sta::tcl_path(&liberty_path)?),
-            ("verilog", sta::tcl_path(&verilog_path)?),
-            ("design", route.design.clone()),
-            ("spef", sta::tcl_path(spef_path)?),
-            ("paths", paths.join("\n")),
-            ("nets", nets.join(" ")),
-        ],
-    )?;
+    let (report, log) = sta_delay::time_paths(folder, &liberty_path, &verilog_path, spef_path, spef, &paths)?;
 
-    // annotation, capacitance and far-end load
-    let (stdout, stderr) = sta::run(folder, &script)?;
-    let log = folder.join("sta.log").display().to_string();
-    let report = sta::parse(&stdout, &stderr, &log)?;
-    sta::check_annotation(&report, spef, &origin)?;
+    // capacitance and far-end load
     let mut capacitances = Vec::new();
     for (index, net) in route.network.nets.iter().enumerate() {
         let reported = report.nets.iter().find(|reported| reported.name == net.name).ok_or_else(|| format!("{log}: OpenSTA reported no net {}", net.name))?;
