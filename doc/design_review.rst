@@ -3,7 +3,8 @@ Design review
 
 Rows R1 to R11 answer the findings recorded against the plan before design
 work, rows R12 to R16 those of the second round on the user's own netlists,
-the moments, SPEF and OpenSTA, row R20 the committed halo file, row R21 the
+the moments, SPEF and OpenSTA, rows R17 to R20 those of the third round
+(calibration, listed misses, deck cache and the committed halo file), row R21 the
 refinement of the user's rebuilt routes, and rows S1 to S3 answer three cases read off
 the plan and the specification afterwards. Each row gives the failing case, its severity, what
 the design does about it, and the test or run that covers it. A part that is not built yet names its row of signoff/pending.
@@ -352,6 +353,37 @@ design as it stands after the ladder step.
        input ports listed as unannotated. Unit tests
        ``opensta_wire_delay_on_a_ladder_is_its_elmore_delay`` and
        ``opensta_cell_delay_at_a_grid_point_is_the_kit_table``.
+   * - R17
+     - TICER's choices scale with R times C, which differs by more than one
+       threshold grid step between corners on the 2 mm ladder, so a bench
+       that re-fits at its own corner never equals a class threshold taken
+       as the least of three corners.
+     - high
+     - Open. The threshold is still one fixed value (4 ps) for every class
+       and no per-corner fit is committed or re-fitted by the bench.
+     - not built: ``scope:calibration:objectives`` in signoff/pending.
+   * - R18
+     - A bench that exits non-zero on a fit or list mismatch voids the fault
+       runs, which signoff counts as no catch.
+     - high
+     - The list half is built. A listed OpenSTA or driver miss that passes is
+       counted in stale_pending_rows, printed by name and held at 0 by a
+       row of the project's own, and the bench exits non-zero only when
+       something cannot run. Under over_elimination at ss the listed reduced
+       strapped line passed and stale_pending_rows read 1 while the fault
+       run went on and was caught. The fit half (calibration_mismatches) is
+       open, because the fit is not built.
+     - ``a_listed_item_that_passes_is_counted``,
+       ``an_unlisted_miss_counts_in_the_figure``; the faults check of
+       ``bash .ci/run``; the fit half under
+       ``scope:calibration:objectives``.
+   * - R19
+     - A deck-cache key over signoff's start-up file holds the project's
+       path, so no fault copy hits the cache.
+     - medium
+     - Open. Wire decks are not cached by deck hash yet, so the key is not
+       built. Only Magic per-micron runs and driver results are cached.
+     - not built: ``scope:cache:decks`` in signoff/pending.
    * - R20
      - A halo file checked only on the 8 coupled cases of the CI sample lets
        a new fill case with a 5 um gap, which needs 6 um where the file gives
