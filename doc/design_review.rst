@@ -3,8 +3,8 @@ Design review
 
 Rows R1 to R11 answer the findings recorded against the plan before design
 work, rows R12 to R16 those of the second round on the user's own netlists,
-the moments, SPEF and OpenSTA, rows R17 to R20 those of the third round
-(calibration, listed misses, deck cache and the committed halo file), row R21 the
+the moments, SPEF and OpenSTA, rows R17 to R20 the findings of the same round
+on calibration, listed misses, the deck cache and the committed halo file, row R21 the
 refinement of the user's rebuilt routes, and rows S1 to S3 answer three cases read off
 the plan and the specification afterwards. Each row gives the failing case, its severity, what
 the design does about it, and the test or run that covers it. A part that is not built yet names its row of signoff/pending.
