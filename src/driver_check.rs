@@ -842,7 +842,7 @@ pub fn grid_lines(grid: &Grid) -> Result<Vec<String>, String> {
     Ok(out)
 }
 
-fn short(cell: &str) -> &str {
+pub fn short(cell: &str) -> &str {
     cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)
 }
 

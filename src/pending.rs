@@ -2,6 +2,7 @@ use std::path::Path;
 
 use crate::cases::CaseTable;
 use crate::corner;
+use crate::driver_check::short;
 use crate::decks::Edge;
 use crate::flow::Kind;
 
@@ -48,10 +49,6 @@ pub struct Listed {
 pub struct List {
     pub origin: String,
     pub rows: Vec<Listed>,
-}
-
-pub fn short(cell: &str) -> &str {
-    cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)
 }
 
 /// The signed percentage that a reason gives as its measured error, such

@@ -367,7 +367,7 @@ pub fn leave_out(kinds: &mut [(Kind, Vec<Row>)], chosen: &Chosen, list: &List) -
         let key = listed.item.key();
         match &listed.item {
             Item::Driver { cell, edge, .. } => {
-                let Some((_, choice)) = chosen.by_cell.iter().find(|(name, _)| pending::short(name) == cell) else {
+                let Some((_, choice)) = chosen.by_cell.iter().find(|(name, _)| driver_check::short(name) == cell) else {
                     continue;
                 };
                 let misses: Vec<String> = choice.misses.iter().filter(|m| m.edge == *edge).map(|m| format!("{} {:+.1}%", m.quantity.name(), m.error * 100.0)).collect();
