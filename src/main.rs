@@ -354,7 +354,7 @@ fn main() -> ExitCode {
         Command::Drivers { cases, corner, jobs } => driver_check(cases, corner, jobs),
         Command::Sta { cases, corner, all, jobs: requested } => sta_delay::command(&cases, &corner, all, jobs(requested)),
         Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output, spef, check, input_pin, input_slew_ps, load_ff } => {
-            let refused = cases.as_deref().map_or(Ok(()), |table| user::refuse(&output, table, "the case table").and_then(|()| spef.as_deref().map_or(Ok(()), |spef| user::refuse_as("--spef", spef, table, "the case table"))));
+            let refused = cases.as_deref().map_or(Ok(()), |table| user::refuse(&user::outputs(&output, spef.as_deref()), table, "the case table"));
             refused.and_then(|()| reduce_threshold(threshold_ps, cases.as_deref())).and_then(|threshold_ps| {
                 let driver = match (driver, driver_pin) {
                     (_, Some(pin)) => user::DriverName::Pin(pin),

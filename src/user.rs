@@ -48,10 +48,10 @@ pub fn reduce(request: &Request) -> Result<bool, String> {
 }
 
 pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), String> {
-    refuse(&request.output, &request.netlist, "the input netlist")?;
+    let outputs = outputs(&request.output, request.spef.as_deref());
+    refuse(&outputs, &request.netlist, "the input netlist")?;
     if let Some(spef) = &request.spef {
-        refuse_as("--spef", spef, &request.netlist, "the input netlist")?;
-        refuse_as("--spef", spef, &request.output, "the netlist of -o")?;
+        refuse(&[("--spef", spef)], &request.output, "the netlist of -o")?;
         if spef.is_dir() {
             return Err(format!("--spef {}: a folder; give the SPEF a file name", spef.display()));
         }
@@ -102,10 +102,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
             let cell = top.name.clone().ok_or_else(|| format!("{}: --ext-dir needs the route's cell as a .subckt", netlist.origin))?;
             for suffix in ["ext", "res.ext"] {
                 let file = dir.join(format!("{cell}.{suffix}"));
-                refuse(&request.output, &file, "the --ext-dir file")?;
-                if let Some(spef) = &request.spef {
-                    refuse_as("--spef", spef, &file, "the --ext-dir file")?;
-                }
+                refuse(&outputs, &file, "the --ext-dir file")?;
             }
             let (ext, res) = rebuild::read(dir, &cell)?;
             let origin = dir.join(&cell).display().to_string();
@@ -387,14 +384,17 @@ fn refinement_lines(refined: &simcheck::Results, unrefined: &simcheck::Results) 
     Ok(lines)
 }
 
-/// An output that would replace one of the command's inputs.
-pub fn refuse(output: &Path, input: &Path, what: &str) -> Result<(), String> {
-    refuse_as("-o", output, input, what)
+/// The files that `reduce` writes, by the option that names each.
+pub fn outputs<'a>(netlist: &'a Path, spef: Option<&'a Path>) -> Vec<(&'static str, &'a Path)> {
+    std::iter::once(("-o", netlist)).chain(spef.map(|spef| ("--spef", spef))).collect()
 }
 
-pub fn refuse_as(option: &str, output: &Path, input: &Path, what: &str) -> Result<(), String> {
-    if output::same_file(output, input) {
-        return Err(format!("{option} {}: the output is {what} {}; give it another name", output.display(), input.display()));
+/// An output that would replace one of the command's inputs.
+pub fn refuse(outputs: &[(&str, &Path)], input: &Path, what: &str) -> Result<(), String> {
+    for (option, output) in outputs {
+        if output::same_file(output, input) {
+            return Err(format!("{option} {}: the output is {what} {}; give it another name", output.display(), input.display()));
+        }
     }
     Ok(())
 }
