@@ -1261,6 +1261,36 @@ mod tests {
         }
     }
 
+    #[test]
+    fn grid_without_a_check_at_its_corner_fails_before_any_deck() {
+        let driver = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
+        let pool = flow::pool(1).unwrap();
+        let drivers = [driver];
+        let row = Row { cell: "sky130_fd_sc_hd__inv_2".into(), ..row(0.02, 0.12) };
+        let at_tt = Check {
+            rows: vec![row.clone()],
+            choices: BTreeMap::from([(("tt".to_string(), "sky130_fd_sc_hd__inv_2".to_string()), choice_of(&[row]))]),
+            extractions: Vec::new(),
+            runs: Vec::new(),
+            grid: None,
+        };
+        let setups = [lib_setup("tt").unwrap(), lib_setup("ss").unwrap()];
+        let (found, stages) = crate::progress::capture(|| grid(&setups, &drivers, &at_tt, &pool));
+        assert!(found.unwrap_err().contains("the driver check did not run at ss"));
+        assert!(stages.is_empty(), "{stages:?}");
+        // a driver the check did not choose for
+        let other = [Driver { cell: "sky130_fd_sc_hd__buf_8".into(), ..inverter() }];
+        let (found, stages) = crate::progress::capture(|| grid(&setups[..1], &other, &at_tt, &pool));
+        assert!(found.unwrap_err().contains("sky130_fd_sc_hd__buf_8"));
+        assert!(stages.is_empty(), "{stages:?}");
+        // no driver or no corner
+        for (setups, drivers) in [(&setups[..0], &drivers[..]), (&setups[..], &drivers[..0])] {
+            let (found, stages) = crate::progress::capture(|| grid(setups, drivers, &at_tt, &pool));
+            assert!(found.unwrap_err().contains("at least one driver and one corner"));
+            assert!(stages.is_empty(), "{stages:?}");
+        }
+    }
+
     /// The kit inverter's chosen extraction at the ends of the tt grid and at
     /// the check point; `drivers` runs all 49 points.
     #[test]
