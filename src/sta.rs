@@ -6,7 +6,8 @@ use std::time::{Duration, Instant};
 
 use nom::bytes::complete::{tag, take_while1};
 use nom::character::complete::{space1, u64 as unsigned};
-use nom::combinator::all_consuming;
+use nom::character::complete::satisfy;
+use nom::combinator::{all_consuming, opt, peek, verify};
 use nom::number::complete::double;
 use nom::sequence::{delimited, preceded};
 use nom::{IResult, Parser};
@@ -163,9 +164,11 @@ fn run_with(program: &Path, folder: &Path, script: &str, limit: Duration) -> Res
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct NetReport {
     pub name: String,
-    pub pin_ff: f64,
+    /// least and greatest; OpenSTA prints a range where the rise and fall
+    /// capacitances of a pin differ
+    pub pin_ff: [f64; 2],
     pub wire_ff: f64,
-    pub total_ff: f64,
+    pub total_ff: [f64; 2],
     pub drivers: Vec<String>,
     pub loads: Vec<String>,
 }
@@ -194,6 +197,13 @@ fn labelled<'a>(label: &'static str) -> impl Parser<&'a str, Output = f64, Error
     preceded((tag(label), tag(":"), space1), double)
 }
 
+/// One value, or OpenSTA's range `6.67599964-7.33700037`.
+fn labelled_range<'a>(label: &'static str) -> impl Parser<&'a str, Output = [f64; 2], Error = nom::error::Error<&'a str>> {
+    let upper = preceded((tag("-"), peek(satisfy(|c: char| c.is_ascii_digit()))), double);
+    let range = preceded((tag(label), tag(":"), space1), (double, opt(upper))).map(|(least, greatest)| [least, greatest.unwrap_or(least)]);
+    verify(range, |[least, greatest]: &[f64; 2]| least <= greatest)
+}
+
 fn pin_line(input: &str) -> IResult<&str, &str> {
     let (rest, name) = take_while1(|c: char| !c.is_whitespace()).parse(input)?;
     let (rest, _) = (space1, take_while1(|c: char| c.is_ascii_alphabetic()), space1).parse(rest)?;
@@ -209,6 +219,20 @@ fn arrival_line(input: &str) -> IResult<&str, ((f64, f64), (f64, f64))> {
 
 fn whole<'a, O>(parser: impl Parser<&'a str, Output = O, Error = nom::error::Error<&'a str>>, line: &'a str) -> Option<O> {
     all_consuming(parser).parse(line.trim()).ok().map(|(_, output)| output)
+}
+
+/// OpenSTA keeps capacitance in single precision.
+const LOAD_PRECISION: f64 = 1e-6;
+
+/// The pin capacitance of a far-end net, both ends of its range, against the
+/// load set on its ports.
+pub fn check_load(net: &str, pin_ff: [f64; 2], loaded: f64, log: &str) -> Result<(), String> {
+    for found in pin_ff {
+        if !((found - loaded).abs() <= LOAD_PRECISION * loaded) {
+            return Err(format!("{log}: net {net}: OpenSTA's pin capacitance {found} fF is not the far-end load {loaded} fF"));
+        }
+    }
+    Ok(())
 }
 
 /// OpenSTA's output for the read script. Any Warning or Error, any line on
@@ -267,11 +291,11 @@ pub fn parse(stdout: &str, stderr: &str, origin: &str) -> Result<Report, String>
         let (mut pin_capacitance, mut wire, mut total, mut group) = (None, None, None, None);
         while let Some(line) = lines.next_if(|line| !line.starts_with(MARKER)) {
             let counted = whole(preceded(tag("Number of "), (take_while1(|c: char| c.is_ascii_alphabetic()), tag(":"), space1, unsigned)), line).is_some();
-            if let Some(value) = whole(labelled("Pin capacitance"), line) {
+            if let Some(value) = whole(labelled_range("Pin capacitance"), line) {
                 pin_capacitance = Some(value);
             } else if let Some(value) = whole(labelled("Wire capacitance"), line) {
                 wire = Some(value);
-            } else if let Some(value) = whole(labelled("Total capacitance"), line) {
+            } else if let Some(value) = whole(labelled_range("Total capacitance"), line) {
                 total = Some(value);
             } else if line == "Driver pins" || line == "Load pins" {
                 group = Some(line);
@@ -491,10 +515,36 @@ oxbow-reduce end
 ";
 
     #[test]
+    fn pin_capacitance_range_is_read() {
+        let text = ARRIVALS.replacen(" Pin capacitance: 5.00000000", " Pin capacitance: 6.67599964-7.33700037", 1).replacen(" Total capacitance: 35.00000000", " Total capacitance: 36.67599964-37.33700037", 1);
+        let report = parse(&text, "", "sta.log").unwrap();
+        assert_eq!(report.nets[0].pin_ff, [6.67599964, 7.33700037]);
+        assert_eq!(report.nets[0].total_ff, [36.67599964, 37.33700037]);
+        assert_eq!(report.nets[1].pin_ff, [0.0; 2]);
+        for garbled in ["6.67599964-", "6.67599964-7.3x", "6.67599964--7.33700037", "6.67599964 7.33700037", "-", "7.33700037-6.67599964"] {
+            let text = ARRIVALS.replacen("Pin capacitance: 5.00000000", &format!("Pin capacitance: {garbled}"), 1);
+            assert!(parse(&text, "", "sta.log").unwrap_err().contains("unparsed line"), "{garbled}");
+        }
+    }
+
+    #[test]
+    fn load_just_past_single_precision_fails_at_either_end_of_a_range() {
+        check_load("OUT", [10.0 * (1.0 + 0.9e-6); 2], 10.0, "s").unwrap();
+        check_load("OUT", [10.0 * (1.0 - 0.9e-6), 10.0 * (1.0 + 0.9e-6)], 10.0, "s").unwrap();
+        for found in [10.0 * (1.0 + 1.1e-6), 10.0 * (1.0 - 1.1e-6), 5.0, f64::NAN] {
+            for range in [[found, 10.0], [10.0, found]] {
+                let error = check_load("OUT", range, 10.0, "s").unwrap_err();
+                assert!(error.contains("is not the far-end load 10 fF"), "{range:?}");
+            }
+        }
+    }
+
+    #[test]
     fn arrival_report_is_read() {
         let report = parse(ARRIVALS, "", "sta.log").unwrap();
         assert_eq!(report.nets.len(), 2);
-        assert_eq!(report.nets[0].pin_ff, 5.0);
+        assert_eq!(report.nets[0].pin_ff, [5.0; 2]);
+        assert_eq!(report.nets[0].total_ff, [35.0; 2]);
         assert_eq!(report.nets[0].loads, ["a"]);
         assert_eq!(report.nets[1].drivers, ["a_n1"]);
         assert!(report.nets[1].loads.is_empty());

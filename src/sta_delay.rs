@@ -23,9 +23,6 @@ pub const LIMIT_PCT: f64 = 10.0;
 /// scene without derates gives the same value twice.
 const ARRIVAL_SPREAD_PS: f64 = 1e-6;
 
-/// OpenSTA keeps capacitance in single precision.
-const LOAD_PRECISION: f64 = 1e-6;
-
 /// Liberty transition of a linear input ramp whose 20% to 80% time is
 /// `slew`, for an input edge, in the unit of `slew`.
 pub fn transition(thresholds: &liberty::Thresholds, slew: f64, edge: Edge) -> f64 {
@@ -242,9 +239,7 @@ pub fn opensta_delays(corner: &str, thresholds: &liberty::Thresholds, cases: &[(
     sta::check_capacitance(&capacitances).map_err(|e| format!("{origin}: {e}"))?;
     for path in &paths {
         let reported = report.nets.iter().find(|reported| reported.name == path.net).ok_or_else(|| format!("{log}: OpenSTA reported no net {}", path.net))?;
-        if !((reported.pin_ff - path.case.load_ff).abs() <= LOAD_PRECISION * path.case.load_ff) {
-            return Err(format!("{log}: net {}: OpenSTA's pin capacitance {} fF is not the far-end load {} fF", path.net, reported.pin_ff, path.case.load_ff));
-        }
+        sta::check_load(&path.net, reported.pin_ff, path.case.load_ff, &log)?;
     }
 
     // delays
@@ -693,9 +688,10 @@ pub fn command(cases: &Path, corner: &str, all: bool, jobs: usize) -> Result<boo
     }
 
     let stage = Instant::now();
-    let study = crate::window::study(&table, &setup.style, &pool)?;
-    let prepared = flow::prepare(&table, &chosen, &setup, study.halo_um, &pool)?;
-    times.push(format!("windowing study, references and reduction {:.1} s", stage.elapsed().as_secs_f64()));
+    let halo_um = crate::window::halo_from_file(cases, corner)?;
+    println!("{corner}: every case is extracted with the {halo_um} um halo of {}", crate::window::halo_path(cases).display());
+    let prepared = flow::prepare(&table, &chosen, &setup, halo_um, &pool)?;
+    times.push(format!("references and reduction {:.1} s", stage.elapsed().as_secs_f64()));
     let stage = Instant::now();
     let held = flow::simulate_all(&setup, &table.drivers, &models, &prepared, &pool)?;
     times.push(format!("held-neighbour ngspice decks {:.1} s", stage.elapsed().as_secs_f64()));

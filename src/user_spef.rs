@@ -260,18 +260,9 @@ pub fn read_back(route: &RouteSpef, text: &str, origin: &str) -> Result<Spef, St
     Ok(spef)
 }
 
-/// OpenSTA keeps capacitance in single precision.
-const LOAD_PRECISION: f64 = 1e-6;
 /// Largest difference between OpenSTA's min and max arrival, in ps; one
 /// scene without derates gives the same value twice.
 const ARRIVAL_SPREAD_PS: f64 = 1e-6;
-
-fn check_load(net: &str, pin_ff: f64, loaded: f64, log: &str) -> Result<(), String> {
-    if !((pin_ff - loaded).abs() <= LOAD_PRECISION * loaded) {
-        return Err(format!("{log}: net {net}: OpenSTA's pin capacitance {pin_ff} fF is not the far-end load {loaded} fF"));
-    }
-    Ok(())
-}
 
 fn arrival(arrivals: &BTreeMap<&str, &sta::Arrival>, name: &str, edge: Edge, log: &str) -> Result<f64, String> {
     let found = arrivals.get(name).ok_or_else(|| format!("{log}: OpenSTA reported no arrival at {name}"))?;
@@ -361,7 +352,7 @@ pub fn opensta(route: &RouteSpef, spef: &Spef, spef_path: &Path, folder: &Path, 
     sta::check_capacitance(&capacitances).map_err(|e| format!("{origin}: {e}"))?;
     let loaded = load_ff * route.far_ports.len() as f64;
     let reported = report.nets.iter().find(|reported| reported.name == route.network.nets[0].name).ok_or_else(|| format!("{log}: OpenSTA reported no net {}", route.network.nets[0].name))?;
-    check_load(&reported.name, reported.pin_ff, loaded, &log)?;
+    sta::check_load(&reported.name, reported.pin_ff, loaded, &log)?;
 
     // delays
     let mut arrivals: BTreeMap<&str, &sta::Arrival> = BTreeMap::new();
@@ -565,15 +556,6 @@ C5 OUT inner 0.5f
         let error = opensta(&route, &spef, &path, &folder.join("sta"), &netlist, &top, "Xdrv:A", 50.0, 10.0, "tt").unwrap_err();
         assert!(error.contains("pin A of Xdrv is on node a, which is no port of route"), "{error}");
         std::fs::remove_dir_all(&folder).ok();
-    }
-
-    #[test]
-    fn load_just_past_single_precision_fails() {
-        check_load("OUT", 10.0 * (1.0 + 0.9e-6), 10.0, "s").unwrap();
-        check_load("OUT", 10.0 * (1.0 - 0.9e-6), 10.0, "s").unwrap();
-        for found in [10.0 * (1.0 + 1.1e-6), 10.0 * (1.0 - 1.1e-6), 5.0, f64::NAN] {
-            assert!(check_load("OUT", found, 10.0, "s").unwrap_err().contains("is not the far-end load 10 fF"), "{found}");
-        }
     }
 
     #[test]

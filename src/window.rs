@@ -283,6 +283,24 @@ pub fn stale_digests(entry: &CornerHalos, cases_sha256: &str, tech_sha256: &str)
     stale
 }
 
+/// The halo used at a corner, from the halo file of a case table whose
+/// digests and tech file are those at hand.
+pub fn halo_from_file(cases_path: &Path, corner: &str) -> Result<f64, String> {
+    let path = halo_path(cases_path);
+    let file = read_halos(&path)?;
+    let (cases_sha256, tech_sha256) = digests(cases_path)?;
+    halo_of_corner(&file, &path, corner, &cases_sha256, &tech_sha256)
+}
+
+fn halo_of_corner(file: &HaloFile, path: &Path, corner: &str, cases_sha256: &str, tech_sha256: &str) -> Result<f64, String> {
+    let entry = file.get(corner).ok_or_else(|| format!("{}: no [{corner}] table; oxbow-reduce window --corner {corner} writes it", path.display()))?;
+    let stale = stale_digests(entry, cases_sha256, tech_sha256);
+    if !stale.is_empty() {
+        return Err(format!("{}: [{corner}] is stale: {}; oxbow-reduce window --corner {corner} writes it again", path.display(), stale.join("; ")));
+    }
+    Ok(entry.halo_um)
+}
+
 /// Cases that capture less than CAPTURE at the halo that the file gives
 /// their class, or whose class the file does not list.
 pub fn short_cases(entry: &CornerHalos, cases: &[CaseWindow]) -> Result<Vec<String>, String> {
@@ -532,6 +550,19 @@ mod tests {
         let stale = stale_digests(&entry, CASES_SHA, &other);
         assert!(stale.len() == 1 && stale[0].contains("tech file"), "{stale:?}");
         assert_eq!(stale_digests(&entry, &other, &other).len(), 2);
+    }
+
+    #[test]
+    fn halo_of_a_corner_needs_its_table_and_fresh_digests() {
+        let file = parse_halos(&halo_text(), "halos.toml").unwrap();
+        let path = Path::new("halos.toml");
+        assert_eq!(halo_of_corner(&file, path, "tt", CASES_SHA, TECH_SHA).unwrap(), 4.0);
+        assert_eq!(halo_of_corner(&file, path, "ff", CASES_SHA, TECH_SHA).unwrap(), 11.0);
+        assert!(halo_of_corner(&file, path, "ss", CASES_SHA, TECH_SHA).unwrap_err().contains("halos.toml: no [ss] table"));
+        let other = "3".repeat(64);
+        let error = halo_of_corner(&file, path, "tt", &other, TECH_SHA).unwrap_err();
+        assert!(error.contains("[tt] is stale") && error.contains("case table") && error.contains("window --corner tt"), "{error}");
+        assert!(halo_of_corner(&file, path, "ff", CASES_SHA, &other).unwrap_err().contains("tech file"));
     }
 
     #[test]

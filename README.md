@@ -61,7 +61,7 @@ Reading is linear in the netlist's size and keeps each line once; doc/netlist_be
 | `window` | the windowing study at one corner (`--corner tt`), printing each case's coupling and the halo of each class, and writing that corner's halos to tests/cases/halos.toml |
 | `reduce` | one netlist in, the same netlist with its route reduced out, and with `--spef` the reduced route as SPEF |
 | `drivers` | each driver of the case table extracted by Magic from the kit's layout (C-only and RC) and checked alone, with the plain netlist and both extractions, against the kit's Liberty tables at one grid point of each corner (`--corner tt`, `ss` or `ff`, every corner without it), and the plain netlist also with the kit's ngspice model library; prints the table, the nearer extraction and its misses, then times the nearer extraction at every point of each table's grid and prints the median and worst error of each arc, edge and corner (doc/drivers.rst) |
-| `sta` | OpenSTA's driver-plus-wire delay on the reference and reduced SPEF of the CI sample (every case with `--all`) at one corner (`--corner tt`), against ngspice with the coupling to quiet neighbours tied to ground and the drivers the driver check chose; it prints each case, driver and edge with the error split into its cell and wire parts, the held-neighbour difference of each coupled net, the rows that signoff/pending leaves out, each listed item with its measured error, each miss that is not listed in the list's format, sta_delay_err_pct of each SPEF, the lines `sta_delay_err_pct = X` (the worse SPEF) and `stale_pending_rows = N`, and the run times (doc/sta_comparison.rst) |
+| `sta` | OpenSTA's driver-plus-wire delay on the reference and reduced SPEF of the CI sample (every case with `--all`) at one corner (`--corner tt`), extracted at the halo that tests/cases/halos.toml gives that corner (a digest that differs stops it), against ngspice with the coupling to quiet neighbours tied to ground and the drivers the driver check chose; it prints each case, driver and edge with the error split into its cell and wire parts, the held-neighbour difference of each coupled net, the rows that signoff/pending leaves out, each listed item with its measured error, each miss that is not listed in the list's format, sta_delay_err_pct of each SPEF, the lines `sta_delay_err_pct = X` (the worse SPEF) and `stale_pending_rows = N`, and the run times (doc/sta_comparison.rst) |
 
 Before any work, each command checks that every tool it runs is an executable file on PATH, and stops with one error that names each missing one. `run`, `bench` and `sta` run magic, ngspice and sta, `drivers` runs magic and ngspice, `window` runs magic, `reduce --check` runs ngspice and `reduce --check --spef` runs ngspice and sta. `generate` and `reduce` without `--check` run no tool.
 
