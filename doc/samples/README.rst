@@ -22,6 +22,11 @@ and copied unchanged from the run's outputs.
    * - report.md
      - the run's report at tt, ss and ff
      - build/out/report.md
+   * - halos.toml
+     - the halo of each class and the halo used at each corner, with the
+       SHA-256 of cases.toml and of Magic's tech file; the run writes it
+       beside its case table and it is not copied
+     - doc/samples/halos.toml
    * - cases.toml
      - the case table of the run: the held-out 2 mm ladder line
        ladder_m1_l2000 and the 200 um fill case

@@ -38,14 +38,14 @@ With `--spef FILE`, `reduce` also writes the reduced route as IEEE 1481 SPEF of 
 
 The SPEF is read back by the tool's own reader against the network before anything is written. The netlist and the SPEF are then written under temporary names beside their targets and renamed into place together, with `--check` only after every check has passed, so a failure leaves both earlier outputs as they were.
 
-With `--check` and `--spef`, OpenSTA (`sta`) reads the staged SPEF with the corner's kit Liberty (sky130_fd_sc_hd from $PDK_ROOT) and a Verilog top of the cell, which declares every port and places the driver instance with the pins that the Liberty gives its cell. The driver's input pin must be on a port of the cell. templates/sta_delay.tcl sets the input port's transition from `--input-slew-ps` in the library's slew thresholds, loads each far-end port with `--load-ff` and reports the arrivals at the input port, the driver pin and each far end. Every net must be annotated with its own connections and agree with the network in capacitance within 0.1%. Any Warning or Error line of OpenSTA, any line not understood and any missing arrival fail the command. The delay from the input port to each far end is printed for each edge beside ngspice's delay of the reduced netlist in the flat form, split into its driver part (input to driver pin) and wire part (driver pin to far end). It is not gated, because a user's route has no committed table. The test routes of tests/cases/ext2spice at tt (`--ext-dir` of extresist, `--input-pin Xxdrv0:A --input-slew-ps 50 --load-ff 10`) give these delays.
+With `--check` and `--spef`, OpenSTA (`sta`) reads the staged SPEF with the corner's kit Liberty (sky130_fd_sc_hd from $PDK_ROOT) and a Verilog top of the cell, which declares every port and places the driver instance with the pins that the Liberty gives its cell. The driver's input pin must be on a port of the cell. templates/sta_delay.tcl sets the input port's transition from `--input-slew-ps` in the library's slew thresholds, loads each far-end port with `--load-ff` and reports the arrivals at the input port, the driver pin and each far end. Every net must be annotated with its own connections and agree with the network in capacitance within 0.1%. Any Warning or Error line of OpenSTA, any line not understood and any missing arrival fail the command. The delay from the input port to each far end is printed for each edge beside ngspice's delay of the reduced netlist in the flat form, split into its driver part (input to driver pin) and wire part (driver pin to far end). It is not gated, because a user's route has no committed table. The test routes of tests/cases/ext2spice at tt (`--ext-dir` of extresist, `--threshold-ps 4 --input-pin Xxdrv0:A --input-slew-ps 50 --load-ff 10`) give these delays, run on commit 603e408.
 
 | Route | Edge | OpenSTA (ps) | Driver part (ps) | Wire part (ps) | ngspice (ps) | OpenSTA against ngspice |
 | --- | --- | --- | --- | --- | --- | --- |
-| route_top, 300 um | rise | 148.069 | 138.619 | 9.450 | 132.214 | +11.99% |
-| route_top, 300 um | fall | 157.226 | 147.890 | 9.337 | 147.667 | +6.47% |
-| route_long, 800 um | rise | 250.878 | 200.738 | 50.140 | 226.501 | +10.76% |
-| route_long, 800 um | fall | 214.422 | 166.882 | 47.540 | 204.271 | +4.97% |
+| route_top, 300 um | rise | 148.069 | 138.619 | 9.450 | 150.713 | -1.75% |
+| route_top, 300 um | fall | 157.226 | 147.890 | 9.337 | 160.971 | -2.33% |
+| route_long, 800 um | rise | 250.878 | 200.738 | 50.140 | 256.784 | -2.30% |
+| route_long, 800 um | fall | 214.422 | 166.882 | 47.540 | 225.113 | -4.75% |
 
 Note that ngspice simulates the instance's own extracted devices, while OpenSTA takes the driver from the kit's tables.
 
