@@ -45,7 +45,7 @@ use clap::{Parser, Subcommand};
 
 use crate::decks::{Models, Setup};
 
-const CASE_TABLE: &str = "tests/cases/cases.toml";
+pub const CASE_TABLE: &str = "tests/cases/cases.toml";
 
 #[derive(Parser)]
 #[command(name = "oxbow-reduce", about = "TICER reduction of extracted sky130 routes, proved against the unreduced networks in ngspice")]

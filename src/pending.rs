@@ -64,7 +64,7 @@ fn measured(reason: &str) -> Option<f64> {
     })
 }
 
-fn item(key: &str, table: &CaseTable) -> Result<Option<Item>, String> {
+fn item(key: &str, tables: &[&CaseTable]) -> Result<Option<Item>, String> {
     let (fields, expected) = if let Some(rest) = key.strip_prefix(STA_PREFIX) {
         (rest, "scope:sta:miss:KIND:CASE:CORNER with KIND reference or reduced")
     } else if let Some(rest) = key.strip_prefix(DRIVER_PREFIX) {
@@ -85,14 +85,14 @@ fn item(key: &str, table: &CaseTable) -> Result<Option<Item>, String> {
             "reduced" => Kind::Reduced,
             _ => return Err(format!("kind {first}: expected {expected}")),
         };
-        if !table.cases.iter().any(|case| case.name == second) {
-            return Err(format!("case {second} is not in the case table"));
+        if !tables.iter().any(|table| table.cases.iter().any(|case| case.name == second)) {
+            return Err(format!("case {second} is in no case table of the run"));
         }
         corner::corner(third)?;
         return Ok(Some(Item::Sta { kind, case: second.to_string(), corner: third.to_string() }));
     }
-    if !table.drivers.iter().any(|driver| short(&driver.cell) == first) {
-        return Err(format!("cell {first} is no driver of the case table"));
+    if !tables.iter().any(|table| table.drivers.iter().any(|driver| short(&driver.cell) == first)) {
+        return Err(format!("cell {first} is no driver of a case table of the run"));
     }
     corner::corner(second)?;
     let edge = match third {
@@ -104,12 +104,16 @@ fn item(key: &str, table: &CaseTable) -> Result<Option<Item>, String> {
 }
 
 impl List {
+    /// The list of the committed case table, which also serves a run of
+    /// another table; a row of a case that the run does not hold is not
+    /// applied.
     pub fn load(path: &Path, table: &CaseTable) -> Result<List, String> {
+        let committed = crate::cases::load(Path::new(crate::CASE_TABLE))?;
         let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-        List::parse(&text, &path.display().to_string(), table)
+        List::parse(&text, &path.display().to_string(), &[&committed, table])
     }
 
-    pub fn parse(text: &str, origin: &str, table: &CaseTable) -> Result<List, String> {
+    pub fn parse(text: &str, origin: &str, tables: &[&CaseTable]) -> Result<List, String> {
         let mut list = List { origin: origin.to_string(), rows: Vec::new() };
         for (index, line) in text.lines().enumerate() {
             let number = index + 1;
@@ -119,7 +123,7 @@ impl List {
             }
             let (key, reason) = trimmed.split_once(char::is_whitespace).unwrap_or((trimmed, ""));
             let at = |message: String| format!("{origin}:{number}: {key}: {message}");
-            let Some(item) = item(key, table).map_err(at)? else { continue };
+            let Some(item) = item(key, tables).map_err(at)? else { continue };
             if measured(reason).is_none() {
                 return Err(at("the reason gives no measured error as a signed percentage, such as +14.6%".into()));
             }
@@ -166,7 +170,7 @@ scope:sta:miss:reduced:fill_m1_w014_t05_g02_d60_s1_l200:ff  OpenSTA -10.5% again
 
     #[test]
     fn listed_rows_are_read() {
-        let list = List::parse(LIST, "pending", &table()).unwrap();
+        let list = List::parse(LIST, "pending", &[&table()]).unwrap();
         assert_eq!(list.rows.len(), 3);
         assert_eq!(list.rows[0].line, 2);
         assert_eq!(list.rows[0].item, Item::Driver { cell: "inv_2".into(), corner: "ff".into(), edge: Edge::Rise });
@@ -182,7 +186,7 @@ scope:sta:miss:reduced:fill_m1_w014_t05_g02_d60_s1_l200:ff  OpenSTA -10.5% again
     }
 
     fn refused(row: &str) -> String {
-        List::parse(&format!("scope:later:crosstalk_aware  not built\n{row}\n"), "signoff/pending", &table()).unwrap_err()
+        List::parse(&format!("scope:later:crosstalk_aware  not built\n{row}\n"), "signoff/pending", &[&table()]).unwrap_err()
     }
 
     #[test]
@@ -191,10 +195,10 @@ scope:sta:miss:reduced:fill_m1_w014_t05_g02_d60_s1_l200:ff  OpenSTA -10.5% again
         assert!(error.starts_with("signoff/pending:2: scope:sta:miss:ladder_m1_strap_l2000: expected scope:sta:miss:KIND:CASE:CORNER"), "{error}");
         assert!(refused("scope:sta:miss:routes:ladder_m1_strap_l2000:tt  +1.0%").contains("kind routes"));
         assert!(refused("scope:sta:miss:reduced:ladder_m1_strap_l2000:nokit  +1.0%").contains("corner nokit"));
-        assert!(refused("scope:sta:miss:reduced:absent_case:tt  +1.0%").contains("case absent_case is not in the case table"));
+        assert!(refused("scope:sta:miss:reduced:absent_case:tt  +1.0%").contains("case absent_case is in no case table of the run"));
         assert!(refused("scope:driver:miss:inv_2:ff:up  +1.0%").contains("edge up"));
         assert!(refused("scope:driver:miss:inv_2:nokit:rise  +1.0%").contains("corner nokit"));
-        assert!(refused("scope:driver:miss:nokit_inv:ff:rise  +1.0%").contains("cell nokit_inv is no driver"));
+        assert!(refused("scope:driver:miss:nokit_inv:ff:rise  +1.0%").contains("cell nokit_inv is no driver of a case table"));
         assert!(refused("scope:driver:miss:inv_2:ff  +1.0%").contains("expected scope:driver:miss:CELL:CORNER:EDGE"));
         assert!(refused("scope:driver:miss:inv_2:ff:rise:extra  +1.0%").contains("expected"));
         assert!(refused("scope:sta:missed:reduced:ladder_m1_strap_l2000:tt  +1.0%").contains("expected scope:sta:miss:..."));
@@ -202,6 +206,20 @@ scope:sta:miss:reduced:fill_m1_w014_t05_g02_d60_s1_l200:ff  OpenSTA -10.5% again
         assert!(refused("scope:driver:miss:inv_2:ff:rise  delay 25.1% off").contains("no measured error"));
         let twice = "scope:driver:miss:inv_2:ff:rise  +1.0%\nscope:driver:miss:inv_2:ff:rise  +2.0%";
         assert!(refused(twice).starts_with("signoff/pending:3: ") && refused(twice).contains("listed already on line 2"));
+    }
+
+    #[test]
+    fn row_of_either_table_is_read() {
+        let mut other = table();
+        other.cases.retain(|case| case.name == "ladder_m1_l2000");
+        other.cases[0].name = "nokit_sample".into();
+        let rows = "scope:sta:miss:reduced:nokit_sample:tt  +12.0%\nscope:sta:miss:reference:ladder_m1_strap_l2000:tt  +14.6%\n";
+        let list = List::parse(rows, "pending", &[&table(), &other]).unwrap();
+        assert_eq!(list.rows.len(), 2);
+        assert!(List::parse(rows, "pending", &[&table()]).unwrap_err().contains("case nokit_sample is in no case table"));
+        // a table without the listed case still loads the committed list
+        let list = List::load(Path::new(PATH), &other).unwrap();
+        assert!(list.case("ladder_m1_strap_l2000", Kind::Reference, "tt").is_some());
     }
 
     #[test]

@@ -16,7 +16,7 @@ The tests:
 
     cargo test --release --locked
 
-Both commands build everything they need. Magic and driver results are cached in build/cache by content. Each long stage (the windowing study, the driver check and its grid, the preparation of the cases, the ngspice decks, the OpenSTA runs and the spacing sweep at each corner) reports its progress on stderr and never on stdout, where `bench` prints its figures. Where stderr is a terminal and TERM names one (not `dumb`), the stage draws a bar with its count and elapsed time, redrawn each second, and leaves its end line when it is done. Otherwise it prints a line when it starts (`window tt: 280 Magic runs`), a line each time another tenth of its items is done (`window tt: 28 of 280 Magic runs (12.9 s)`) and a line with its count and time when it ends. A stage that has printed nothing for a minute prints a still-running line with its count (`simulate tt: still running, 4 of 6 ngspice decks done (120.0 s)`), because one ngspice deck holds every case of a driver and can run for several minutes. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes), `CORNER/routes.spef` (the same routes in IEEE 1481 SPEF), `CORNER/reference.spef` (the reference networks of every case) and `report.md` (windowing study, spacing sweep, the driver check, the extraction each driver takes and that extraction over each table's grid, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge, with the Elmore and D2M estimates beside the wire delay, OpenSTA against ngspice on both SPEFs, and the reading of each SPEF). A case that signoff/pending lists as an OpenSTA miss (`scope:sta:miss:KIND:CASE:CORNER`) is left out of the routes (routes.sp and routes.spef) where KIND is reduced and of reference.spef where it is reference, and named in report.md. `run` exits 0 when every miss is a listed one. It exits 1 when a net misses its delay bound or a reduction check, when a SPEF cannot be read back, or when sta_delay_err_pct of either SPEF is past 10% at a corner with only the listed items left out. doc/samples holds a small sample of a SPEF and of the report with the command that made them.
+Both commands build everything they need. Magic and driver results are cached in build/cache by content. Each long stage (the windowing study, the driver check and its grid, the preparation of the cases, the ngspice decks, the OpenSTA runs and the spacing sweep at each corner) reports its progress on stderr and never on stdout, where `bench` prints its figures. Where stderr is a terminal and TERM names one (not `dumb`), the stage draws a bar with its count and elapsed time, redrawn each second, and leaves its end line when it is done. Otherwise it prints a line when it starts (`window tt: 280 Magic runs`), a line each time another tenth of its items is done (`window tt: 28 of 280 Magic runs (12.9 s)`) and a line with its count and time when it ends. A stage that has printed nothing for a minute prints a still-running line with its count (`simulate tt: still running, 4 of 6 ngspice decks done (120.0 s)`), because one ngspice deck holds every case of a driver and can run for several minutes. Outputs go to build/out: `CORNER/routes.sp` (one subcircuit for each group of coupled routes), `CORNER/routes.spef` (the same routes in IEEE 1481 SPEF), `CORNER/reference.spef` (the reference networks of every case) and `report.md` (windowing study, spacing sweep, the driver check, the extraction each driver takes and that extraction over each table's grid, node and element counts, extraction checks, refinement levels, reduction checks, delays and slews of every case, driver and edge, with the Elmore and D2M estimates beside the wire delay, OpenSTA against ngspice on both SPEFs, and the reading of each SPEF). A case that signoff/pending lists as an OpenSTA miss (`scope:sta:miss:KIND:CASE:CORNER`) is left out of the routes (routes.sp and routes.spef) where KIND is reduced and of reference.spef where it is reference, and named in report.md. The list is checked against tests/cases/cases.toml, and a run of another table (`--cases`) applies the rows of the cases and drivers that it holds. `run` exits 0 when every miss is a listed one. It exits 1 when a net misses its delay bound or a reduction check, when a SPEF cannot be read back, or when sta_delay_err_pct of either SPEF is past 10% at a corner with only the listed items left out. doc/samples holds a small sample of a SPEF and of the report with the command that made them.
 
 A route of the user's own netlist is reduced with
 
