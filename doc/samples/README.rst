@@ -8,7 +8,7 @@ They were written by
 
    cargo run --release --locked -- run --cases doc/samples/cases.toml
 
-and copied unchanged from the run's outputs.
+on commit 47f264b and copied unchanged from the run's outputs.
 
 .. list-table::
    :header-rows: 1
