@@ -60,7 +60,7 @@ pub fn check(reference: &Network, reduction: &Reduction) -> Result<CheckResult, 
     }
 
     // coupled routes are written as one subcircuit, so they are sized as one
-    for group in crate::spice::coupled_groups(reference) {
+    for group in crate::network::coupled_groups(reference) {
         let before = group_elements(reference, &group);
         let after = group_elements(reduced, &group);
         if after > before {

@@ -3,6 +3,9 @@ use std::path::{Path, PathBuf};
 use crate::cases::Driver;
 use crate::template::{load, render};
 
+/// settled: within this share of the supply of the final rail
+pub const SETTLE_SHARE: f64 = 0.01;
+
 #[derive(Clone, Debug)]
 pub enum Models {
     /// `run`: the kit's combined library at a corner

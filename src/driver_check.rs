@@ -9,7 +9,7 @@ use crate::decks::{self, EDGE_START, Edge, Models, RAMP_POINTS, Setup};
 use crate::drivers::{self, Extraction, Form};
 use crate::liberty::{self, Library, TableKind};
 use crate::progress::Stage;
-use crate::{cache, corner, flow, ngspice, template};
+use crate::{cache, corner, ngspice, template};
 
 /// The check point in every table: the third input transition of index_1
 /// and the fourth load of index_2, counted from one.
@@ -539,7 +539,7 @@ pub fn lib_setup(name: &str) -> Result<Setup, String> {
 fn check_settled(setup: &Setup, source: Source, values: &BTreeMap<String, f64>, settle: &[(String, f64)]) -> Result<(), String> {
     for (name, rail) in settle {
         let end = values[name];
-        if !((end - rail).abs() <= flow::SETTLE_SHARE * setup.vdd) {
+        if !((end - rail).abs() <= crate::decks::SETTLE_SHARE * setup.vdd) {
             return Err(format!("{} {}: {name} is {end:.4} V at the end of the window, not within 1% of {rail} V", setup.corner, source.label()));
         }
     }
@@ -1059,7 +1059,7 @@ mod tests {
 
     #[test]
     fn check_without_a_known_corner_or_driver_fails() {
-        let pool = flow::pool(1).unwrap();
+        let pool = crate::jobs::pool(1).unwrap();
         assert!(check(&["nokit".to_string()], &[inverter()], &pool).err().unwrap().contains("nokit"));
         assert!(check(&["tt".to_string()], &[], &pool).is_err());
         let kit_inverter = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
@@ -1072,7 +1072,7 @@ mod tests {
     #[test]
     fn kit_inverter_is_checked_at_tt() {
         let driver = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
-        let (found, stages) = crate::progress::capture(|| check(&["tt".to_string()], &[driver], &flow::pool(2).unwrap()));
+        let (found, stages) = crate::progress::capture(|| check(&["tt".to_string()], &[driver], &crate::jobs::pool(2).unwrap()));
         let found = found.unwrap();
         let counts: Vec<&str> = stages.iter().map(|l| l.split(" in ").next().unwrap().split(" (").next().unwrap()).collect();
         let expected = [
@@ -1264,7 +1264,7 @@ mod tests {
     #[test]
     fn grid_without_a_check_at_its_corner_fails_before_any_deck() {
         let driver = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
-        let pool = flow::pool(1).unwrap();
+        let pool = crate::jobs::pool(1).unwrap();
         let drivers = [driver];
         let row = Row { cell: "sky130_fd_sc_hd__inv_2".into(), ..row(0.02, 0.12) };
         let at_tt = Check {
@@ -1296,7 +1296,7 @@ mod tests {
     #[test]
     fn kit_inverter_grid_at_tt() {
         let driver = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
-        let pool = flow::pool(2).unwrap();
+        let pool = crate::jobs::pool(2).unwrap();
         let drivers = [driver];
         let found = check(&["tt".to_string()], &drivers, &pool).unwrap();
         let (grid, stages) = crate::progress::capture(|| grid_of(&[lib_setup("tt").unwrap()], &drivers, &found, &pool, corners_and_check_point));

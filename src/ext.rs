@@ -1,4 +1,4 @@
-use std::collections::HashSet;
+use std::collections::{BTreeMap, HashSet};
 use std::path::Path;
 
 use nom::branch::alt;
@@ -246,6 +246,52 @@ pub fn parse(text: &str, origin: &str) -> Result<ExtFile, String> {
 pub fn read(path: &Path) -> Result<ExtFile, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
     parse(&text, &path.display().to_string())
+}
+
+/// Nets of an .ext file: names joined by equiv and merge lines.
+pub struct ExtNets {
+    parent: BTreeMap<String, String>,
+}
+
+impl ExtNets {
+    pub fn new(ext: &ExtFile) -> ExtNets {
+        let mut nets = ExtNets { parent: BTreeMap::new() };
+        for (a, b) in &ext.equivs {
+            nets.join(a, b);
+        }
+        for merge in &ext.merges {
+            nets.join(&merge.a, &merge.b);
+        }
+        nets
+    }
+
+    pub fn class(&self, name: &str) -> String {
+        let mut current = name.to_string();
+        while let Some(up) = self.parent.get(&current).filter(|up| **up != current) {
+            current = up.clone();
+        }
+        current
+    }
+
+    fn join(&mut self, a: &str, b: &str) {
+        let (x, y) = (self.class(a), self.class(b));
+        if x != y {
+            let (low, high) = if x < y { (x, y) } else { (y, x) };
+            self.parent.insert(high, low);
+        }
+    }
+
+    /// Every name that the file joins to `class`, the class itself first.
+    pub fn names(&self, ext: &ExtFile, class: &str) -> Vec<String> {
+        let mut names = vec![class.to_string()];
+        let all = ext.nodes.iter().map(|n| n.name.clone()).chain(ext.caps.iter().flat_map(|c| [c.a.clone(), c.b.clone()])).chain(self.parent.keys().cloned());
+        for name in all {
+            if self.class(&name) == class && !names.contains(&name) {
+                names.push(name);
+            }
+        }
+        names
+    }
 }
 
 #[cfg(test)]

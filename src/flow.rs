@@ -7,9 +7,10 @@ use crate::cases::{Case, CaseTable, Class, Driver};
 use crate::checks::{self, CheckResult};
 use crate::decks::{self, Edge, Setup, WireNet};
 use crate::driver_check::Chosen;
-use crate::magic::{self, PerMicron};
+use crate::ladder::PerMicron;
+use crate::magic;
 use crate::moments::{self, Moments};
-use crate::network::Network;
+use crate::network::{Network, NetworkKind};
 use crate::progress::Stage;
 use crate::refine::{self, Refined};
 use crate::ticer::{self, Reduction};
@@ -17,26 +18,9 @@ use crate::{cache, extract, floating, ngspice, spice};
 
 /// A far end that has not settled doubles the window at most this often.
 pub const MAX_DOUBLINGS: usize = 3;
-/// Settled means within this share of the supply of the final rail.
-pub const SETTLE_SHARE: f64 = 0.01;
 /// Delay and slew bound: the larger of 5% and 2 ps.
 pub const BOUND_SHARE: f64 = 0.05;
 pub const BOUND_FLOOR: f64 = 2e-12;
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Kind {
-    Reference,
-    Reduced,
-}
-
-impl Kind {
-    pub fn name(self) -> &'static str {
-        match self {
-            Kind::Reference => "reference",
-            Kind::Reduced => "reduced",
-        }
-    }
-}
 
 pub struct Prepared {
     pub case: Case,
@@ -50,17 +34,17 @@ pub struct Prepared {
 }
 
 impl Prepared {
-    pub fn network(&self, kind: Kind) -> &Network {
+    pub fn network(&self, kind: NetworkKind) -> &Network {
         match kind {
-            Kind::Reference => &self.refined.network,
-            Kind::Reduced => &self.reduction.network,
+            NetworkKind::Reference => &self.refined.network,
+            NetworkKind::Reduced => &self.reduction.network,
         }
     }
 
-    pub fn moments(&self, kind: Kind) -> &Moments {
+    pub fn moments(&self, kind: NetworkKind) -> &Moments {
         match kind {
-            Kind::Reference => &self.moments[0],
-            Kind::Reduced => &self.moments[1],
+            NetworkKind::Reference => &self.moments[0],
+            NetworkKind::Reduced => &self.moments[1],
         }
     }
 }
@@ -73,14 +57,10 @@ pub struct Timing {
 }
 
 /// Timing of every case, driver, edge and network kind.
-pub type Timings = BTreeMap<(String, String, Edge, Kind), Timing>;
+pub type Timings = BTreeMap<(String, String, Edge, NetworkKind), Timing>;
 
 pub fn run_root(setup: &Setup) -> PathBuf {
     PathBuf::from("build/run").join(&setup.corner)
-}
-
-pub fn pool(jobs: usize) -> Result<rayon::ThreadPool, String> {
-    rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build().map_err(|e| e.to_string())
 }
 
 /// Per-micron values, reference, reduction and checks of every case.
@@ -181,7 +161,7 @@ pub fn tag(index: usize) -> String {
 }
 
 /// Simulate one deck: every prepared case through one driver, one kind.
-pub fn simulate(setup: &Setup, driver: &Driver, netlist: &Path, resistance: &BTreeMap<Edge, f64>, prepared: &[Prepared], kind: Kind) -> Result<Vec<(String, Edge, Timing)>, String> {
+pub fn simulate(setup: &Setup, driver: &Driver, netlist: &Path, resistance: &BTreeMap<Edge, f64>, prepared: &[Prepared], kind: NetworkKind) -> Result<Vec<(String, Edge, Timing)>, String> {
     let wires: Vec<Wire> = prepared.iter().map(|item| Wire { case: &item.case, network: item.network(kind), moments: item.moments(kind) }).collect();
     simulate_wires(setup, driver, netlist, resistance, &wires, kind.name())
 }
@@ -263,7 +243,7 @@ pub fn run_settled(
         let mut unsettled = Vec::new();
         for point in settle {
             let end = *values.get(&point.measure).ok_or_else(|| format!("{}/deck.sp: no measure {}", folder.display(), point.measure))?;
-            if !((end - point.rail).abs() <= SETTLE_SHARE * vdd) {
+            if !((end - point.rail).abs() <= crate::decks::SETTLE_SHARE * vdd) {
                 unsettled.push(format!("{} at {end:.4} V", point.label));
             }
         }
@@ -289,7 +269,7 @@ pub fn deck_drivers<'a>(setup: &Setup, drivers: &[Driver], chosen: &'a Chosen, p
 /// Every prepared case through every driver, each driver the netlist that
 /// the driver check chose at this corner.
 pub fn simulate_all(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], pool: &rayon::ThreadPool) -> Result<Timings, String> {
-    let jobs: Vec<(usize, Kind)> = (0..drivers.len()).flat_map(|d| [(d, Kind::Reference), (d, Kind::Reduced)]).collect();
+    let jobs: Vec<(usize, NetworkKind)> = (0..drivers.len()).flat_map(|d| [(d, NetworkKind::Reference), (d, NetworkKind::Reduced)]).collect();
     let stage = Stage::start(&format!("simulate {}", setup.corner), drivers.len() + jobs.len(), "ngspice deck");
     let (netlists, resistances) = deck_drivers(setup, drivers, chosen, pool, &stage)?;
     let results: Vec<Vec<(String, Edge, Timing)>> =
@@ -323,11 +303,11 @@ pub struct Comparison {
 pub fn compare(timings: &Timings) -> Result<Vec<Comparison>, String> {
     let mut rows = Vec::new();
     for ((case, driver, edge, kind), reference) in timings {
-        if *kind != Kind::Reference {
+        if *kind != NetworkKind::Reference {
             continue;
         }
         let reduced = timings
-            .get(&(case.clone(), driver.clone(), *edge, Kind::Reduced))
+            .get(&(case.clone(), driver.clone(), *edge, NetworkKind::Reduced))
             .ok_or_else(|| format!("{case} {driver} {}: no reduced result", edge.name()))?;
         rows.push(Comparison {
             case: case.clone(),

@@ -1,6 +1,11 @@
 use crate::cases::{Case, Form};
-use crate::magic::PerMicron;
 use crate::network::{Network, NodeId};
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PerMicron {
+    pub ohms: f64,
+    pub farads: f64,
+}
 
 /// Largest reference that a net may need.
 pub const MAX_NODES: usize = 400;

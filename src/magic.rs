@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
+use crate::ladder::PerMicron;
 use crate::{cache, ext, template};
 
 /// Internal units of sky130A in Magic under `snap internal` (0.005 um).
@@ -11,12 +12,6 @@ const UNITS_PER_UM: f64 = 200.0;
 /// the end fringe from the capacitance.
 const SHORT_UM: f64 = 2000.0;
 const LONG_UM: f64 = 4000.0;
-
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct PerMicron {
-    pub ohms: f64,
-    pub farads: f64,
-}
 
 static RUNS: AtomicUsize = AtomicUsize::new(0);
 

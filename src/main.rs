@@ -9,6 +9,7 @@ mod ext;
 mod extract;
 mod res_ext;
 mod floating;
+mod jobs;
 mod flow;
 mod ladder;
 mod layout;
@@ -44,6 +45,7 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use crate::decks::{Models, Setup};
+use crate::jobs::jobs;
 
 pub const CASE_TABLE: &str = "tests/cases/cases.toml";
 
@@ -157,10 +159,6 @@ enum Command {
     },
 }
 
-fn jobs(requested: Option<usize>) -> usize {
-    requested.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1))
-}
-
 fn env(name: &str) -> Result<String, String> {
     std::env::var(name).map_err(|_| format!("{name} is not set; the bench runs under signoff run"))
 }
@@ -176,7 +174,7 @@ fn bench(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     let vdd: f64 = env("SIGNOFF_VDD")?.parse().map_err(|_| "SIGNOFF_VDD is not a number".to_string())?;
     let style = corner::style_for(&env("SIGNOFF_RES")?, &env("SIGNOFF_CAP")?)?;
     let setup = Setup { corner, vdd, style, models: Models::Header(PathBuf::from(env("SIGNOFF_HEADER")?)) };
-    let pool = flow::pool(jobs(requested))?;
+    let pool = crate::jobs::pool(jobs(requested))?;
 
     let halos = window::check_file(&table, &cases, &setup.corner, &setup.style, &pool)?;
     for line in halos.lines()? {
@@ -233,7 +231,7 @@ fn window_study(cases: PathBuf, corner: &str, requested: Option<usize>) -> Resul
     let path = window::halo_path(&cases);
     let mut halos = window::halos_to_update(&path)?;
     let (cases_sha256, tech_sha256) = window::digests(&cases)?;
-    let study = window::study(&table, &style, &flow::pool(jobs(requested))?)?;
+    let study = window::study(&table, &style, &crate::jobs::pool(jobs(requested))?)?;
     for line in window::lines(&study)? {
         println!("{line}");
     }
@@ -247,7 +245,7 @@ fn window_study(cases: PathBuf, corner: &str, requested: Option<usize>) -> Resul
 fn main_job(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
     let table = cases::load(&cases)?;
     let list = pending::List::load(Path::new(pending::PATH), &table)?;
-    let pool = flow::pool(jobs(requested))?;
+    let pool = crate::jobs::pool(jobs(requested))?;
     let halo_path = window::halo_path(&cases);
     let mut halos = window::halos_to_update(&halo_path)?;
     let (cases_sha256, tech_sha256) = window::digests(&cases)?;
@@ -286,7 +284,7 @@ fn driver_check(cases: PathBuf, corner: Option<String>, requested: Option<usize>
         }
         None => corner::CORNERS.iter().map(|c| c.to_string()).collect(),
     };
-    let pool = flow::pool(jobs(requested))?;
+    let pool = crate::jobs::pool(jobs(requested))?;
     let check = driver_check::check(&corners, &table.drivers, &pool)?;
     let setups = corners.iter().map(|name| driver_check::lib_setup(name)).collect::<Result<Vec<_>, _>>()?;
     let check = driver_check::with_grid(check, &setups, &table.drivers, &pool)?;

@@ -4,7 +4,6 @@ use std::f64::consts::LN_2;
 use nalgebra::{DMatrix, DVector};
 
 use crate::network::{Network, NodeId};
-use crate::spice;
 
 /// Transfer moments from the driver port to one far-end point.
 #[derive(Clone, Debug, PartialEq)]
@@ -70,7 +69,7 @@ pub fn moments(network: &Network, net: usize, load: f64) -> Result<Moments, Stri
     let driver = item.driver;
 
     // terminals of the coupled group
-    let group = spice::coupled_groups(network).into_iter().find(|g| g.contains(&net)).unwrap_or_else(|| vec![net]);
+    let group = crate::network::coupled_groups(network).into_iter().find(|g| g.contains(&net)).unwrap_or_else(|| vec![net]);
     let mut terminal = vec![Terminal::Held; network.nodes.len()];
     let mut unknowns = Vec::new();
     for &member in &group {
@@ -207,7 +206,7 @@ fn reached(network: &Network, group: &[usize], terminal: &[Terminal], name: &str
 mod tests {
     use super::*;
     use crate::cases::Case;
-    use crate::magic::PerMicron;
+    use crate::ladder::PerMicron;
 
     fn close(value: f64, expected: f64) -> bool {
         ((value - expected) / expected).abs() < 1e-9

@@ -4,7 +4,7 @@ use crate::cases::CaseTable;
 use crate::corner;
 use crate::driver_check::short;
 use crate::decks::Edge;
-use crate::flow::Kind;
+use crate::network::NetworkKind;
 
 pub const PATH: &str = "signoff/pending";
 
@@ -15,7 +15,7 @@ const DRIVER_PREFIX: &str = "scope:driver:miss:";
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Item {
     /// every row of a case in one SPEF at one corner
-    Sta { kind: Kind, case: String, corner: String },
+    Sta { kind: NetworkKind, case: String, corner: String },
     /// every row of a driver and far-end edge at one corner; the cell is
     /// named without its library prefix
     Driver { cell: String, corner: String, edge: Edge },
@@ -81,8 +81,8 @@ fn item(key: &str, tables: &[&CaseTable]) -> Result<Option<Item>, String> {
 
     if key.starts_with(STA_PREFIX) {
         let kind = match first {
-            "reference" => Kind::Reference,
-            "reduced" => Kind::Reduced,
+            "reference" => NetworkKind::Reference,
+            "reduced" => NetworkKind::Reduced,
             _ => return Err(format!("kind {first}: expected {expected}")),
         };
         if !tables.iter().any(|table| table.cases.iter().any(|case| case.name == second)) {
@@ -140,7 +140,7 @@ impl List {
     }
 
     /// The row that leaves out a case in one SPEF at a corner.
-    pub fn case(&self, case: &str, kind: Kind, corner: &str) -> Option<&Listed> {
+    pub fn case(&self, case: &str, kind: NetworkKind, corner: &str) -> Option<&Listed> {
         let item = Item::Sta { kind, case: case.to_string(), corner: corner.to_string() };
         self.rows.iter().find(|row| row.item == item)
     }
@@ -175,9 +175,9 @@ scope:sta:miss:reduced:fill_m1_w014_t05_g02_d60_s1_l200:ff  OpenSTA -10.5% again
         assert_eq!(list.rows[0].line, 2);
         assert_eq!(list.rows[0].item, Item::Driver { cell: "inv_2".into(), corner: "ff".into(), edge: Edge::Rise });
         assert_eq!(list.rows[1].item.key(), "scope:sta:miss:reference:ladder_m1_strap_l2000:ss");
-        assert!(list.case("ladder_m1_strap_l2000", Kind::Reference, "ss").is_some());
-        assert!(list.case("ladder_m1_strap_l2000", Kind::Reduced, "ss").is_none());
-        assert!(list.case("ladder_m1_strap_l2000", Kind::Reference, "tt").is_none());
+        assert!(list.case("ladder_m1_strap_l2000", NetworkKind::Reference, "ss").is_some());
+        assert!(list.case("ladder_m1_strap_l2000", NetworkKind::Reduced, "ss").is_none());
+        assert!(list.case("ladder_m1_strap_l2000", NetworkKind::Reference, "tt").is_none());
         assert!(list.driver("sky130_fd_sc_hd__inv_2", "ff", Edge::Rise).is_some());
         assert!(list.driver("sky130_fd_sc_hd__inv_2", "ff", Edge::Fall).is_none());
         assert_eq!(list.at("ff").count(), 2);
@@ -219,7 +219,7 @@ scope:sta:miss:reduced:fill_m1_w014_t05_g02_d60_s1_l200:ff  OpenSTA -10.5% again
         assert!(List::parse(rows, "pending", &[&table()]).unwrap_err().contains("case nokit_sample is in no case table"));
         // a table without the listed case still loads the committed list
         let list = List::load(Path::new(PATH), &other).unwrap();
-        assert!(list.case("ladder_m1_strap_l2000", Kind::Reference, "tt").is_some());
+        assert!(list.case("ladder_m1_strap_l2000", NetworkKind::Reference, "tt").is_some());
     }
 
     #[test]

@@ -326,7 +326,7 @@ mod tests {
         use rayon::prelude::*;
         let buffer = Buffer::default();
         let stage = Stage::to_writer("ngspice tt", 25, "deck", Box::new(buffer.clone()));
-        let pool = crate::flow::pool(4).unwrap();
+        let pool = crate::jobs::pool(4).unwrap();
         pool.install(|| (0..25).into_par_iter().for_each(|_| stage.item()));
         stage.finish();
         assert_eq!(counts(&buffer).len(), 11);

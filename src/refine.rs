@@ -2,7 +2,7 @@ use std::path::Path;
 
 use crate::cases::Case;
 use crate::ladder;
-use crate::magic::PerMicron;
+use crate::ladder::PerMicron;
 use crate::moments::moments;
 use crate::network::Network;
 use crate::template::{load, render};

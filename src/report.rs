@@ -2,7 +2,8 @@ use std::path::{Path, PathBuf};
 
 use crate::cases::CaseTable;
 use crate::decks::Setup;
-use crate::flow::{self, Comparison, Kind, Prepared};
+use crate::flow::{self, Comparison, Prepared};
+use crate::network::NetworkKind;
 use crate::network::Network;
 use crate::{driver_check, output, spice, sta, sta_delay, sweep, window};
 
@@ -37,7 +38,7 @@ pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Compari
         ));
     }
     for item in prepared {
-        for kind in [Kind::Reference, Kind::Reduced] {
+        for kind in [NetworkKind::Reference, NetworkKind::Reduced] {
             let moments = item.moments(kind);
             let [y1, y2, y3] = moments.admittance;
             let transfers: Vec<String> = moments
@@ -48,7 +49,7 @@ pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Compari
             lines.push(format!("{} {} {}: y1 {y1:e} F, y2 {y2:e} F s, y3 {y3:e} F s^2; {}", setup.corner, item.case.name, kind.name(), transfers.join("; ")));
         }
         for row in comparisons.iter().filter(|row| row.case == item.case.name) {
-            let (reference, reduced) = (&item.moments(Kind::Reference).transfers[0], &item.moments(Kind::Reduced).transfers[0]);
+            let (reference, reduced) = (&item.moments(NetworkKind::Reference).transfers[0], &item.moments(NetworkKind::Reduced).transfers[0]);
             lines.push(format!(
                 "{} {} {} {}: wire {:.3} ps, Elmore {:.3} ps, D2M {:.3} ps reference; wire {:.3} ps, Elmore {:.3} ps, D2M {:.3} ps reduced",
                 setup.corner,
@@ -115,7 +116,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
     let mut failures = Vec::new();
     for CornerRun { setup, prepared, comparisons, study, sweep, drivers, sta } in corners {
         // a reduced route is written when it passed the reduction checks and OpenSTA did not leave it out
-        let route_written = |item: &Prepared| !sta.leaves_out(&item.case.name, Kind::Reduced) && passes(item, comparisons);
+        let route_written = |item: &Prepared| !sta.leaves_out(&item.case.name, NetworkKind::Reduced) && passes(item, comparisons);
         report.push_str(&format!("## Corner {}\n\n", setup.corner));
         report.push_str(&format!(
             "Windowing study at {}: the victim's total coupling in Magic's flat extraction at halos of 1 to 20 um. A case needs the smallest halo that captures {}% of its coupling at 20 um, and every stage below extracts with the largest class halo, {} um. The article's claim is that halo boundaries capture at least 99 percent of the coupling of an infinite-domain 3D solver (Calibrating Reduced Order Parasitic Models, section Foundry Techfile Qualification and Signoff Flow Execution); the reference here is Magic at 20 um, not a field solver.\n\n",
@@ -149,12 +150,12 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
                 item.reduction.network.element_count(),
                 if item.checks.failures.is_empty() { "pass".to_string() } else { item.checks.failures.join("; ") }
             ));
-            if sta.leaves_out(&item.case.name, Kind::Reference) {
+            if sta.leaves_out(&item.case.name, NetworkKind::Reference) {
                 listed.push(format!("{} {} (left out of reference.spef)", setup.corner, item.case.name));
             }
             if route_written(item) {
                 texts.push(spice::write_all(&item.reduction.network));
-            } else if sta.leaves_out(&item.case.name, Kind::Reduced) {
+            } else if sta.leaves_out(&item.case.name, NetworkKind::Reduced) {
                 listed.push(format!("{} {} (left out of the routes)", setup.corner, item.case.name));
             } else {
                 misses.push(format!("{} {}", setup.corner, item.case.name));
@@ -182,7 +183,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         report.push_str("\nDelay is driver input to far end, wire delay driver output to far end, both at half the supply. Elmore and D2M are the far end's estimates from the moments of the network driven at its driver port by an ideal step, with the load and with quiet neighbours held at their driver ports as in the decks, so they are the same for every driver and edge. None of them is gated.\n\n| Case | Driver | Edge | Reference delay (ps) | Reduced delay (ps) | Delay ratio | Reference slew (ps) | Reduced slew (ps) | Slew ratio | Reference wire (ps) | Reference Elmore (ps) | Reference D2M (ps) | Reduced wire (ps) | Reduced Elmore (ps) | Reduced D2M (ps) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n");
         for row in comparisons {
             let item = prepared.iter().find(|item| item.case.name == row.case).ok_or_else(|| format!("{} {}: no moments for case {}", setup.corner, row.driver, row.case))?;
-            let (reference, reduced) = (&item.moments(Kind::Reference).transfers[0], &item.moments(Kind::Reduced).transfers[0]);
+            let (reference, reduced) = (&item.moments(NetworkKind::Reference).transfers[0], &item.moments(NetworkKind::Reduced).transfers[0]);
             report.push_str(&format!(
                 "| {} | {} | {} | {:.3} | {:.3} | {:.4} | {:.3} | {:.3} | {:.4} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} |\n",
                 row.case,
@@ -221,7 +222,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         report.push_str("```\n\n");
         unlisted.extend(sta.unlisted_misses()?);
         stale.extend(sta.stale().into_iter().map(|item| format!("{} ({})", item.key, item.measured)));
-        let references: Vec<&Network> = prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, Kind::Reference)).map(|item| &item.refined.network).collect();
+        let references: Vec<&Network> = prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, NetworkKind::Reference)).map(|item| &item.refined.network).collect();
         let passed: Vec<&Network> = prepared.iter().filter(|item| route_written(item)).map(|item| &item.reduction.network).collect();
         let files = [
             ("reference.spef", references, format!("reference networks at {}, written by oxbow-reduce run", setup.corner)),
@@ -302,10 +303,10 @@ fn spef_table(table: &CaseTable, corner: &str, readings: &[Result<sta::Reading, 
 /// that signoff/pending leaves out of that SPEF; any failure fails the bench.
 pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared], sta: &sta_delay::Comparison) -> Result<Vec<String>, String> {
     let folder = PathBuf::from("build/bench").join(&setup.corner);
-    let kept = |kind: Kind| -> Vec<&Network> { prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, kind)).map(|item| item.network(kind)).collect() };
+    let kept = |kind: NetworkKind| -> Vec<&Network> { prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, kind)).map(|item| item.network(kind)).collect() };
     let files = [
-        ("reference.spef", kept(Kind::Reference), format!("reference networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),
-        ("reduced.spef", kept(Kind::Reduced), format!("reduced networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),
+        ("reference.spef", kept(NetworkKind::Reference), format!("reference networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),
+        ("reduced.spef", kept(NetworkKind::Reduced), format!("reduced networks of the CI sample at {}, written by oxbow-reduce bench", setup.corner)),
     ];
     let mut lines = Vec::new();
     for result in write_spef(table, &setup.corner, &folder, &folder.join("sta"), &files) {

@@ -7,8 +7,7 @@ use nom::character::complete::space1;
 use nom::combinator::{eof, map, rest};
 use nom::{IResult, Parser};
 
-use crate::ext::{ExtFile, NO_SCALE, Scale, number, read_lines, spaced_quoted, word};
-use crate::rebuild::ExtNets;
+use crate::ext::{ExtFile, ExtNets, NO_SCALE, Scale, number, read_lines, spaced_quoted, word};
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Rnode {

@@ -4,7 +4,8 @@ use std::path::{Path, PathBuf};
 use rayon::prelude::*;
 
 use crate::decks::{self, Edge, Models, Setup};
-use crate::flow::{BOUND_FLOOR, BOUND_SHARE, MAX_DOUBLINGS, SETTLE_SHARE};
+use crate::decks::SETTLE_SHARE;
+use crate::flow::{BOUND_FLOOR, BOUND_SHARE, MAX_DOUBLINGS};
 use crate::netlist::{self, Element, Netlist, Top};
 use crate::network::Network;
 use crate::template::{load, render};

@@ -932,7 +932,7 @@ pub mod tests {
     #[test]
     fn ladder_written_reads_back() {
         let case = crate::cases::load(std::path::Path::new(crate::CASE_TABLE)).unwrap().cases.into_iter().find(|c| c.name == "ladder_m1_strap_l2000").unwrap();
-        let unit = crate::magic::PerMicron { ohms: 0.893, farads: 0.125e-15 };
+        let unit = crate::ladder::PerMicron { ohms: 0.893, farads: 0.125e-15 };
         let network = crate::ladder::build(&case, &[unit, unit], 64).unwrap();
         let text = write(&[&network], &buffer(), "strapped ladder").unwrap();
         let spef = read(&text, "l.spef").unwrap();

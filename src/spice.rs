@@ -1,4 +1,4 @@
-use crate::network::Network;
+use crate::network::{coupled_groups, Network};
 
 pub fn node_name(network: &Network, node: usize) -> String {
     network.nodes[node].name.replace(':', "_")
@@ -6,37 +6,6 @@ pub fn node_name(network: &Network, node: usize) -> String {
 
 pub fn subckt_name(net: &str) -> String {
     format!("route_{}", net.replace(':', "_"))
-}
-
-/// Nets joined by coupling capacitors, each group in order of its first net.
-pub fn coupled_groups(network: &Network) -> Vec<Vec<usize>> {
-    let mut parent: Vec<usize> = (0..network.nets.len()).collect();
-    fn root(parent: &mut Vec<usize>, mut x: usize) -> usize {
-        while parent[x] != x {
-            parent[x] = parent[parent[x]];
-            x = parent[x];
-        }
-        x
-    }
-    for c in &network.capacitors {
-        if let Some(b) = c.b {
-            let (x, y) = (root(&mut parent, network.nodes[c.a].net), root(&mut parent, network.nodes[b].net));
-            if x != y {
-                parent[x.max(y)] = x.min(y);
-            }
-        }
-    }
-    let mut groups: Vec<Vec<usize>> = Vec::new();
-    let mut slot = vec![usize::MAX; network.nets.len()];
-    for net in 0..network.nets.len() {
-        let r = root(&mut parent, net);
-        if slot[r] == usize::MAX {
-            slot[r] = groups.len();
-            groups.push(Vec::new());
-        }
-        groups[slot[r]].push(net);
-    }
-    groups
 }
 
 /// Ports of a group: each net's driver, then its far ends, net by net.

@@ -7,7 +7,8 @@ use rayon::prelude::*;
 use crate::cases::{Case, Driver};
 use crate::decks::{self, Edge, Setup};
 use crate::driver_check::{self, Chosen};
-use crate::flow::{self, Kind, Prepared, Timing, Timings, Wire};
+use crate::flow::{self, Prepared, Timing, Timings, Wire};
+use crate::network::NetworkKind;
 use crate::moments;
 use crate::network::Network;
 use crate::progress::Stage;
@@ -346,7 +347,7 @@ pub struct Judged {
 /// else is left out, so a miss that is not listed counts. Each listed item
 /// is judged on the rows that its own row leaves out; a listed case that
 /// this run does not time, such as one outside the CI sample, is not judged.
-pub fn leave_out(kinds: &mut [(Kind, Vec<Row>)], chosen: &Chosen, list: &List) -> Result<Vec<Judged>, String> {
+pub fn leave_out(kinds: &mut [(NetworkKind, Vec<Row>)], chosen: &Chosen, list: &List) -> Result<Vec<Judged>, String> {
     let corner = chosen.corner.clone();
     for (_, rows) in kinds.iter_mut() {
         for row in rows.iter_mut() {
@@ -396,7 +397,7 @@ pub fn leave_out(kinds: &mut [(Kind, Vec<Row>)], chosen: &Chosen, list: &List) -
     Ok(judged)
 }
 
-pub fn rows(delays: &StaDelays, grounded: &Timings, held: &Timings, kind: Kind, coupled: &BTreeMap<String, bool>) -> Result<Vec<Row>, String> {
+pub fn rows(delays: &StaDelays, grounded: &Timings, held: &Timings, kind: NetworkKind, coupled: &BTreeMap<String, bool>) -> Result<Vec<Row>, String> {
     let mut rows = Vec::new();
     for ((case, driver, edge), opensta) in delays {
         let key = (case.clone(), driver.clone(), *edge, kind);
@@ -415,7 +416,7 @@ pub fn rows(delays: &StaDelays, grounded: &Timings, held: &Timings, kind: Kind, 
     Ok(rows)
 }
 
-pub fn row_line(corner: &str, kind: Kind, row: &Row) -> String {
+pub fn row_line(corner: &str, kind: NetworkKind, row: &Row) -> String {
     let error = row.error_pct();
     let (cell, wire) = row.parts_pct();
     let past = match &row.left_out {
@@ -441,7 +442,7 @@ pub fn row_line(corner: &str, kind: Kind, row: &Row) -> String {
     )
 }
 
-pub fn figure_line(kind: Kind, worst: f64, row: &Row) -> String {
+pub fn figure_line(kind: NetworkKind, worst: f64, row: &Row) -> String {
     let (cell, wire) = row.parts_pct();
     let past = if worst > LIMIT_PCT { format!(", past {LIMIT_PCT}%") } else { String::new() };
     format!("sta_delay_err_pct {} = {worst:.6} ({}, error {:+.3}% of which cell {cell:+.3}% and wire {wire:+.3}%){past}", kind.name(), row.label(), row.error_pct())
@@ -454,7 +455,7 @@ pub fn figure_line(kind: Kind, worst: f64, row: &Row) -> String {
 pub fn simulate_grounded(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], held: &Timings, pool: &rayon::ThreadPool) -> Result<Timings, String> {
     let mut timings = Timings::new();
     let mut networks = Vec::new();
-    for kind in [Kind::Reference, Kind::Reduced] {
+    for kind in [NetworkKind::Reference, NetworkKind::Reduced] {
         let mut coupled_items = Vec::new();
         for item in prepared {
             if coupled(item.network(kind)) {
@@ -505,10 +506,10 @@ pub fn simulate_grounded(setup: &Setup, drivers: &[Driver], chosen: &Chosen, pre
 
 /// The cases of a run that the list leaves out of each SPEF's written
 /// outputs at a corner.
-pub fn omitted(list: &List, cases: &[&str], corner: &str) -> Vec<(String, Kind)> {
+pub fn omitted(list: &List, cases: &[&str], corner: &str) -> Vec<(String, NetworkKind)> {
     cases
         .iter()
-        .flat_map(|case| [Kind::Reference, Kind::Reduced].map(|kind| (case.to_string(), kind)))
+        .flat_map(|case| [NetworkKind::Reference, NetworkKind::Reduced].map(|kind| (case.to_string(), kind)))
         .filter(|(case, kind)| list.case(case, *kind, corner).is_some())
         .collect()
 }
@@ -518,11 +519,11 @@ pub fn omitted(list: &List, cases: &[&str], corner: &str) -> Vec<(String, Kind)>
 /// leaves out of each SPEF's written outputs.
 pub struct Comparison {
     pub corner: String,
-    pub kinds: Vec<(Kind, Vec<Row>)>,
+    pub kinds: Vec<(NetworkKind, Vec<Row>)>,
     pub judged: Vec<Judged>,
-    pub omitted: Vec<(String, Kind)>,
+    pub omitted: Vec<(String, NetworkKind)>,
     /// resistor loops of each victim with a loop, by case and kind
-    pub loops: BTreeMap<(String, Kind), usize>,
+    pub loops: BTreeMap<(String, NetworkKind), usize>,
 }
 
 impl Comparison {
@@ -549,7 +550,7 @@ impl Comparison {
     }
 
     /// The worst error of one SPEF kind.
-    pub fn figure(&self, kind: Kind) -> Result<f64, String> {
+    pub fn figure(&self, kind: NetworkKind) -> Result<f64, String> {
         let (_, rows) = self.kinds.iter().find(|(k, _)| *k == kind).ok_or_else(|| format!("the {} SPEF was not compared", kind.name()))?;
         Ok(worst(rows)?.0)
     }
@@ -557,13 +558,13 @@ impl Comparison {
     /// The bench's figure: the worse of the two SPEFs, since both are
     /// written.
     pub fn worst_figure(&self) -> Result<f64, String> {
-        Ok(self.figure(Kind::Reference)?.max(self.figure(Kind::Reduced)?))
+        Ok(self.figure(NetworkKind::Reference)?.max(self.figure(NetworkKind::Reduced)?))
     }
 
     /// Whether a listed row leaves a case out of the written outputs of one
     /// SPEF kind: the reduced routes for `Reduced`, reference.spef for
     /// `Reference`.
-    pub fn leaves_out(&self, case: &str, kind: Kind) -> bool {
+    pub fn leaves_out(&self, case: &str, kind: NetworkKind) -> bool {
         self.omitted.iter().any(|(name, k)| name == case && *k == kind)
     }
 
@@ -623,7 +624,7 @@ pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[P
 
     let mut kinds = Vec::new();
     let stage = Stage::start(&format!("sta {}", setup.corner), 2, "OpenSTA run");
-    for kind in [Kind::Reference, Kind::Reduced] {
+    for kind in [NetworkKind::Reference, NetworkKind::Reduced] {
         let start = Instant::now();
         let coupled: BTreeMap<String, bool> = prepared.iter().map(|item| (item.case.name.clone(), coupled(item.network(kind)))).collect();
         let cases: Vec<(&Case, &Network)> = prepared.iter().map(|item| (&item.case, item.network(kind))).collect();
@@ -634,9 +635,9 @@ pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[P
         kinds.push((kind, rows(&delays, &grounded, held, kind, &coupled)?));
     }
     stage.finish();
-    let loops: BTreeMap<(String, Kind), usize> = prepared
+    let loops: BTreeMap<(String, NetworkKind), usize> = prepared
         .iter()
-        .flat_map(|item| [Kind::Reference, Kind::Reduced].map(|kind| ((item.case.name.clone(), kind), item.network(kind).resistor_loops(0))))
+        .flat_map(|item| [NetworkKind::Reference, NetworkKind::Reduced].map(|kind| ((item.case.name.clone(), kind), item.network(kind).resistor_loops(0))))
         .filter(|(_, count)| *count > 0)
         .collect();
     let judged = leave_out(&mut kinds, chosen, list)?;
@@ -676,7 +677,7 @@ pub fn command(cases: &Path, corner: &str, all: bool, jobs: usize) -> Result<boo
     }
     let settings = crate::corner::corner(corner)?;
     let setup = Setup { corner: corner.to_string(), vdd: settings.vdd, style: settings.style.clone(), models: decks::Models::Lib { corner: corner.to_string(), temp: settings.temp } };
-    let pool = flow::pool(jobs)?;
+    let pool = crate::jobs::pool(jobs)?;
     let sample = if all { "every case" } else { "the CI sample" };
     println!("{corner}: {sample} of {}, {} cases, drivers {}", cases.display(), chosen.len(), table.drivers.iter().map(|d| d.cell.as_str()).collect::<Vec<_>>().join(", "));
     let mut times = Vec::new();
@@ -770,7 +771,7 @@ mod tests {
         Chosen { corner: "tt".into(), by_cell }
     }
 
-    fn kinds(rows: &[(&str, &str, Edge, f64)]) -> Vec<(Kind, Vec<Row>)> {
+    fn kinds(rows: &[(&str, &str, Edge, f64)]) -> Vec<(NetworkKind, Vec<Row>)> {
         let make = |shift: f64| -> Vec<Row> {
             rows.iter()
                 .map(|&(case, driver, edge, error_pct)| {
@@ -781,7 +782,7 @@ mod tests {
                 })
                 .collect()
         };
-        vec![(Kind::Reference, make(0.0)), (Kind::Reduced, make(-0.5))]
+        vec![(NetworkKind::Reference, make(0.0)), (NetworkKind::Reduced, make(-0.5))]
     }
 
     fn listed(items: &[Item]) -> List {
@@ -789,7 +790,7 @@ mod tests {
         List { origin: "pending".into(), rows }
     }
 
-    fn sta_item(kind: Kind, case: &str, corner: &str) -> Item {
+    fn sta_item(kind: NetworkKind, case: &str, corner: &str) -> Item {
         Item::Sta { kind, case: case.into(), corner: corner.into() }
     }
 
@@ -797,7 +798,7 @@ mod tests {
         Item::Driver { cell: cell.into(), corner: corner.into(), edge }
     }
 
-    fn judge(found: Vec<(Kind, Vec<Row>)>, missing: &[(&str, Edge)], list: &List) -> Comparison {
+    fn judge(found: Vec<(NetworkKind, Vec<Row>)>, missing: &[(&str, Edge)], list: &List) -> Comparison {
         let mut kinds = found;
         let judged = leave_out(&mut kinds, &chosen(missing), list).unwrap();
         let mut cases: Vec<&str> = kinds.iter().flat_map(|(_, rows)| rows.iter().map(|row| row.case.as_str())).collect();
@@ -810,7 +811,7 @@ mod tests {
     fn an_unlisted_miss_counts_in_the_figure() {
         // the driver check misses d rise, but no row lists it
         let comparison = judge(kinds(&[("a", "d", Edge::Rise, 30.0), ("a", "d", Edge::Fall, 4.0), ("b", "e", Edge::Rise, 10.01)]), &[("d", Edge::Rise)], &List::default());
-        assert!((comparison.figure(Kind::Reference).unwrap() - 30.0).abs() < 1e-9);
+        assert!((comparison.figure(NetworkKind::Reference).unwrap() - 30.0).abs() < 1e-9);
         assert!((comparison.worst_figure().unwrap() - 30.0).abs() < 1e-9);
         assert!(comparison.kinds.iter().all(|(_, rows)| rows.iter().all(|row| row.left_out.is_none())));
         assert!(comparison.judged.is_empty() && comparison.omitted.is_empty());
@@ -833,15 +834,15 @@ mod tests {
 
     #[test]
     fn a_listed_miss_is_left_out() {
-        let list = listed(&[sta_item(Kind::Reference, "a", "tt"), driver_item("d", "tt", Edge::Rise), sta_item(Kind::Reduced, "b", "ss")]);
+        let list = listed(&[sta_item(NetworkKind::Reference, "a", "tt"), driver_item("d", "tt", Edge::Rise), sta_item(NetworkKind::Reduced, "b", "ss")]);
         let comparison = judge(kinds(&[("a", "d", Edge::Rise, 30.0), ("a", "e", Edge::Fall, 10.01), ("b", "d", Edge::Rise, 40.0), ("b", "e", Edge::Rise, 6.0)]), &[("d", Edge::Rise)], &list);
         // reference: a by its case row, b d rise by its driver row; reduced: only the driver row
-        assert!((comparison.figure(Kind::Reference).unwrap() - 6.0).abs() < 1e-9);
-        assert!((comparison.figure(Kind::Reduced).unwrap() - 9.51).abs() < 1e-9);
+        assert!((comparison.figure(NetworkKind::Reference).unwrap() - 6.0).abs() < 1e-9);
+        assert!((comparison.figure(NetworkKind::Reduced).unwrap() - 9.51).abs() < 1e-9);
         let left: Vec<Option<&str>> = comparison.kinds[0].1.iter().map(|row| row.left_out.as_deref()).collect();
         assert_eq!(left, [Some("scope:driver:miss:d:tt:rise"), Some("scope:sta:miss:reference:a:tt"), Some("scope:driver:miss:d:tt:rise"), None]);
-        assert!(comparison.leaves_out("a", Kind::Reference) && !comparison.leaves_out("a", Kind::Reduced));
-        assert!(!comparison.leaves_out("b", Kind::Reduced), "a row of another corner leaves nothing out here");
+        assert!(comparison.leaves_out("a", NetworkKind::Reference) && !comparison.leaves_out("a", NetworkKind::Reduced));
+        assert!(!comparison.leaves_out("b", NetworkKind::Reduced), "a row of another corner leaves nothing out here");
         assert!(comparison.stale().is_empty(), "{:?}", comparison.judged);
         let keys: Vec<&str> = comparison.judged.iter().map(|item| item.key.as_str()).collect();
         assert_eq!(keys, ["scope:sta:miss:reference:a:tt", "scope:driver:miss:d:tt:rise"]);
@@ -850,12 +851,12 @@ mod tests {
         assert_eq!(comparison.judged[1].measured, "C-only extraction delay +20.0%");
         assert!(comparison.pending_rows().is_empty());
         assert!(comparison.unlisted_misses().unwrap().is_empty());
-        assert!(row_line("tt", Kind::Reference, &comparison.kinds[0].1[1]).contains("left out by scope:sta:miss:reference:a:tt"));
+        assert!(row_line("tt", NetworkKind::Reference, &comparison.kinds[0].1[1]).contains("left out by scope:sta:miss:reference:a:tt"));
     }
 
     #[test]
     fn a_listed_item_that_passes_is_counted() {
-        let list = listed(&[sta_item(Kind::Reduced, "a", "tt"), driver_item("e", "tt", Edge::Fall), sta_item(Kind::Reference, "b", "tt"), sta_item(Kind::Reference, "absent", "tt")]);
+        let list = listed(&[sta_item(NetworkKind::Reduced, "a", "tt"), driver_item("e", "tt", Edge::Fall), sta_item(NetworkKind::Reference, "b", "tt"), sta_item(NetworkKind::Reference, "absent", "tt")]);
         // a is 9.5% on the reduced SPEF; b's only row is left out by a driver row that misses
         let list = List { rows: [list.rows, listed(&[driver_item("d", "tt", Edge::Rise)]).rows].concat(), ..list };
         let comparison = judge(kinds(&[("a", "e", Edge::Rise, 10.0), ("b", "d", Edge::Rise, 50.0), ("c", "e", Edge::Rise, 1.0)]), &[("d", Edge::Rise)], &list);
@@ -868,7 +869,7 @@ mod tests {
         assert!(lines.iter().any(|line| line.starts_with("stale pending row scope:driver:miss:e:tt:fall: ")), "{lines:?}");
 
         // just past the limit the listed item is a miss, not stale
-        let list = listed(&[sta_item(Kind::Reduced, "a", "tt")]);
+        let list = listed(&[sta_item(NetworkKind::Reduced, "a", "tt")]);
         let comparison = judge(kinds(&[("a", "e", Edge::Rise, 10.51)]), &[], &list);
         assert!(comparison.stale().is_empty());
         let comparison = judge(kinds(&[("a", "e", Edge::Rise, -10.49)]), &[], &list);
@@ -879,13 +880,13 @@ mod tests {
 
     #[test]
     fn two_misses_of_unequal_size_give_the_worst_in_both_orders() {
-        let list = listed(&[sta_item(Kind::Reference, "strap", "tt")]);
+        let list = listed(&[sta_item(NetworkKind::Reference, "strap", "tt")]);
         let rows = [("strap", "d", Edge::Rise, 11.0), ("strap", "d", Edge::Fall, -15.0), ("line", "e", Edge::Rise, 12.0), ("line", "e", Edge::Fall, -16.0)];
         let reversed: Vec<_> = rows.iter().rev().copied().collect();
         for order in [&rows[..], &reversed[..]] {
             let comparison = judge(kinds(order), &[], &list);
             assert!(comparison.judged[0].measured.starts_with("-15.00% on d fall"), "{}", comparison.judged[0].measured);
-            assert!((comparison.figure(Kind::Reference).unwrap() - 16.0).abs() < 1e-9);
+            assert!((comparison.figure(NetworkKind::Reference).unwrap() - 16.0).abs() < 1e-9);
             let rows = comparison.pending_rows();
             let line = rows.iter().find(|row| row.starts_with("scope:sta:miss:reference:line:tt ")).unwrap();
             assert!(line.contains("-16.00% on e fall"), "{line}");
@@ -896,9 +897,9 @@ mod tests {
 
     #[test]
     fn a_comparison_of_only_left_out_rows_has_no_figure() {
-        let list = listed(&[sta_item(Kind::Reduced, "strap", "tt")]);
+        let list = listed(&[sta_item(NetworkKind::Reduced, "strap", "tt")]);
         let comparison = judge(kinds(&[("strap", "d", Edge::Rise, 50.0)]), &[], &list);
-        assert!(comparison.figure(Kind::Reduced).unwrap_err().contains("no case"));
+        assert!(comparison.figure(NetworkKind::Reduced).unwrap_err().contains("no case"));
         assert!(comparison.worst_figure().is_err());
     }
 
@@ -910,8 +911,8 @@ mod tests {
         past.opensta = StaDelay { cell: 70e-12, wire: 45e-12, total: 115e-12 };
         let (cell, wire) = past.parts_pct();
         assert!((cell - 10.0).abs() < 1e-9 && (wire - 5.0).abs() < 1e-9, "{cell} {wire}");
-        assert!(row_line("tt", Kind::Reduced, &past).contains("error +15.000% (cell +10.000%, wire +5.000%), past 10%"));
-        assert!(figure_line(Kind::Reduced, 15.0, &past).contains("of which cell +10.000% and wire +5.000%"));
+        assert!(row_line("tt", NetworkKind::Reduced, &past).contains("error +15.000% (cell +10.000%, wire +5.000%), past 10%"));
+        assert!(figure_line(NetworkKind::Reduced, 15.0, &past).contains("of which cell +10.000% and wire +5.000%"));
     }
 
     #[test]
@@ -968,16 +969,16 @@ mod tests {
         let past = row("a", 110.001e-12, 100e-12);
         let (value, worst_row) = worst(std::slice::from_ref(&past)).unwrap();
         assert!(value > LIMIT_PCT);
-        assert_eq!(figure_line(Kind::Reduced, value, worst_row), "sta_delay_err_pct reduced = 10.001000 (a d rise, error +10.001% of which cell +10.001% and wire +0.000%), past 10%");
-        assert!(row_line("tt", Kind::Reduced, &past).contains("error +10.001% (cell +10.001%, wire +0.000%), past 10%"));
+        assert_eq!(figure_line(NetworkKind::Reduced, value, worst_row), "sta_delay_err_pct reduced = 10.001000 (a d rise, error +10.001% of which cell +10.001% and wire +0.000%), past 10%");
+        assert!(row_line("tt", NetworkKind::Reduced, &past).contains("error +10.001% (cell +10.001%, wire +0.000%), past 10%"));
         let below = row("a", 89.999e-12, 100e-12);
         let (value, worst_row) = worst(std::slice::from_ref(&below)).unwrap();
-        assert!(figure_line(Kind::Reference, value, worst_row).starts_with("sta_delay_err_pct reference = 10.001000 (a d rise, error -10.001%"));
-        assert!(figure_line(Kind::Reference, value, worst_row).ends_with(", past 10%"));
+        assert!(figure_line(NetworkKind::Reference, value, worst_row).starts_with("sta_delay_err_pct reference = 10.001000 (a d rise, error -10.001%"));
+        assert!(figure_line(NetworkKind::Reference, value, worst_row).ends_with(", past 10%"));
         let inside = row("a", 109.999e-12, 100e-12);
         let (value, worst_row) = worst(std::slice::from_ref(&inside)).unwrap();
-        assert!(figure_line(Kind::Reference, value, worst_row).starts_with("sta_delay_err_pct reference = 9.999000 (a d rise, "));
-        assert!(!figure_line(Kind::Reference, value, worst_row).contains("past"));
+        assert!(figure_line(NetworkKind::Reference, value, worst_row).starts_with("sta_delay_err_pct reference = 9.999000 (a d rise, "));
+        assert!(!figure_line(NetworkKind::Reference, value, worst_row).contains("past"));
     }
 
     #[test]
@@ -1010,24 +1011,24 @@ mod tests {
     #[test]
     fn uncoupled_victims_take_the_held_decks_delays() {
         let case = table_case("ladder_m1_l200");
-        let unit = crate::magic::PerMicron { ohms: 0.893, farads: 0.125e-15 };
+        let unit = crate::ladder::PerMicron { ohms: 0.893, farads: 0.125e-15 };
         let item = prepared(case.clone(), crate::ladder::build(&case, &[unit], 8).unwrap());
         let drivers = [Driver { cell: "d".into(), ..buffer() }];
         let setup = Setup { corner: "tt".into(), vdd: 1.8, style: "ngspice()".into(), models: decks::Models::Header(PathBuf::from("nokit/absent.spice")) };
         let mut held = Timings::new();
-        for (k, kind) in [Kind::Reference, Kind::Reduced].into_iter().enumerate() {
+        for (k, kind) in [NetworkKind::Reference, NetworkKind::Reduced].into_iter().enumerate() {
             for edge in Edge::BOTH {
                 let delay = 100e-12 + k as f64 * 1e-12 + if edge == Edge::Fall { 5e-12 } else { 0.0 };
                 held.insert((case.name.clone(), "d".into(), edge, kind), Timing { delay, slew: 30e-12, wire: 3e-12 });
             }
         }
-        let pool = flow::pool(1).unwrap();
+        let pool = crate::jobs::pool(1).unwrap();
         let found = simulate_grounded(&setup, &drivers, &chosen(&[]), std::slice::from_ref(&item), &held, &pool).unwrap();
         assert_eq!(found.len(), held.len());
         for (key, timing) in &held {
             assert_eq!(found[key].delay, timing.delay, "{key:?}");
         }
-        held.remove(&(case.name.clone(), "d".into(), Edge::Fall, Kind::Reduced));
+        held.remove(&(case.name.clone(), "d".into(), Edge::Fall, NetworkKind::Reduced));
         let error = simulate_grounded(&setup, &drivers, &chosen(&[]), std::slice::from_ref(&item), &held, &pool).unwrap_err();
         assert!(error.contains("fall reduced: no held-neighbour delay"), "{error}");
     }
@@ -1039,7 +1040,7 @@ mod tests {
     #[test]
     fn opensta_wire_delay_on_a_ladder_is_its_elmore_delay() {
         let case = table_case("ladder_m1_l200");
-        let unit = crate::magic::PerMicron { ohms: 0.893, farads: 0.125e-15 };
+        let unit = crate::ladder::PerMicron { ohms: 0.893, farads: 0.125e-15 };
         let network = crate::ladder::build(&case, &[unit], 32).unwrap();
         let place = folder("elmore");
         let delays = opensta_delays("tt", &liberty_thresholds("tt").unwrap(), &[(&case, &network)], &[buffer()], &place, "hand check").unwrap();

@@ -4,7 +4,7 @@ use rayon::prelude::*;
 
 use crate::cases::{Case, CaseTable, Form, Role, Sweep};
 use crate::progress::Stage;
-use crate::{extract, flow, layout, output, window};
+use crate::{extract, layout, output, window};
 
 /// Folder of the sweep's layouts under the case root.
 const FOLDER: &str = "sweep";
@@ -97,7 +97,7 @@ pub fn generate(table: &CaseTable, root: &Path) -> Result<Vec<PathBuf>, String> 
 pub fn run(table: &CaseTable, style: &str, jobs: usize) -> Result<Vec<(f64, f64)>, String> {
     let cases = cases(sweep_of(table)?)?;
     let root = Path::new("tests/cases");
-    let pool = flow::pool(jobs)?;
+    let pool = crate::jobs::pool(jobs)?;
     let stage = Stage::start(&format!("sweep {}", crate::corner::of_style(style)), cases.len(), "Magic run");
     let points = pool.install(|| {
         cases

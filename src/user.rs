@@ -159,7 +159,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
             rebuilt.network.nets[0].name = rebuilt.network.nodes[rebuilt.network.nets[0].far_ends[0]].name.clone();
 
             // totals against .ext
-            let nets = rebuild::ExtNets::new(&ext);
+            let nets = crate::ext::ExtNets::new(&ext);
             let (ground, coupling) = netlist::totals(&top, &request.far_ends[0], &terminals);
             compare_totals(&mut hazards, &netlist.origin, &rebuilt.network.nets[0].name, (ground, coupling), rebuilt.totals);
             for other in neighbours(&route.network).into_iter().filter(|n| !is_supply(n)) {

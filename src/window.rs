@@ -641,7 +641,7 @@ mod tests {
         let mut table = crate::cases::load(&cases).unwrap();
         table.cases.retain(|c| c.name == "crossing_m2_w014_p10_l500");
         let (cases_sha256, tech_sha256) = digests(&cases).unwrap();
-        let pool = crate::flow::pool(2).unwrap();
+        let pool = crate::jobs::pool(2).unwrap();
 
         // a 1 um crossing halo misses more than 5% of this case's coupling
         let mut entry = corner_halos(&[("crossing", 1.0)]);
