@@ -1,11 +1,11 @@
 use std::path::{Path, PathBuf};
 
-use crate::cases::CaseTable;
-use crate::decks::Setup;
-use crate::flow::{self, Comparison, Prepared};
+use crate::common::cases::CaseTable;
+use crate::simulate::decks::Setup;
+use crate::verify::reduction::{self, Comparison, Prepared};
 use crate::network::NetworkKind;
 use crate::network::Network;
-use crate::{driver_check, output, spice, sta, sta_delay, sweep, window};
+use crate::{drivers::table_check, common::output, formats::spice, sta, sta::comparison, extract::sweep, extract::halo_study};
 
 pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Comparison]) -> Vec<String> {
     let mut lines = Vec::new();
@@ -92,13 +92,13 @@ pub struct CornerRun {
     pub setup: Setup,
     pub prepared: Vec<Prepared>,
     pub comparisons: Vec<Comparison>,
-    pub study: window::Study,
+    pub study: halo_study::Study,
     /// spacing in um and the victim's coupling of each sweep point
     pub sweep: Vec<(f64, f64)>,
     /// the driver check of the corner
-    pub drivers: driver_check::Check,
+    pub drivers: table_check::Check,
     /// OpenSTA against ngspice on the reference and reduced SPEF
-    pub sta: sta_delay::Comparison,
+    pub sta: comparison::Comparison,
 }
 
 pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, String> {
@@ -121,10 +121,10 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         report.push_str(&format!(
             "Windowing study at {}: the victim's total coupling in Magic's flat extraction at halos of 1 to 20 um. A case needs the smallest halo that captures {}% of its coupling at 20 um, and every stage below extracts with the largest class halo, {} um. The article's claim is that halo boundaries capture at least 99 percent of the coupling of an infinite-domain 3D solver (Calibrating Reduced Order Parasitic Models, section Foundry Techfile Qualification and Signoff Flow Execution); the reference here is Magic at 20 um, not a field solver.\n\n",
             setup.style,
-            100.0 * window::CAPTURE,
+            100.0 * halo_study::CAPTURE,
             study.halo_um
         ));
-        for line in window::lines(study)? {
+        for line in halo_study::lines(study)? {
             report.push_str(&line);
             report.push('\n');
         }
@@ -208,8 +208,8 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         let header = format!("* reduced routes at {}, written by oxbow-reduce run\n", setup.corner);
         output::write_atomic(&path, &format!("{header}{}", texts.join("\n")))?;
 
-        report.push_str(&format!("Drivers at {}: each extracted by Magic from the kit's layout with capacitance only and with resistance and capacitance, and checked alone against the kit's tables; the decks take the extraction whose median error is smaller, and a driver and edge more than {}% from its table is left out of the STA comparison (doc/drivers.rst).\n\n```\n", setup.corner, driver_check::MISS_LIMIT * 100.0));
-        for line in driver_check::lines(drivers, &table.drivers) {
+        report.push_str(&format!("Drivers at {}: each extracted by Magic from the kit's layout with capacitance only and with resistance and capacitance, and checked alone against the kit's tables; the decks take the extraction whose median error is smaller, and a driver and edge more than {}% from its table is left out of the STA comparison (doc/drivers.rst).\n\n```\n", setup.corner, table_check::MISS_LIMIT * 100.0));
+        for line in table_check::lines(drivers, &table.drivers) {
             report.push_str(&line);
             report.push('\n');
         }
@@ -228,7 +228,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
             ("reference.spef", references, format!("reference networks at {}, written by oxbow-reduce run", setup.corner)),
             ("routes.spef", passed, format!("reduced routes at {} that passed, written by oxbow-reduce run", setup.corner)),
         ];
-        let readings = write_spef(table, &setup.corner, &PathBuf::from("build/out").join(&setup.corner), &flow::run_root(setup).join("sta"), &files);
+        let readings = write_spef(table, &setup.corner, &PathBuf::from("build/out").join(&setup.corner), &reduction::run_root(setup).join("sta"), &files);
         report.push_str(&spef_table(table, &setup.corner, &readings));
         failures.extend(readings.into_iter().filter_map(Result::err).map(|error| format!("{}: {error}", setup.corner)));
     }
@@ -280,7 +280,7 @@ pub fn write_spef(table: &CaseTable, corner: &str, folder: &Path, run: &Path, fi
 
 fn spef_table(table: &CaseTable, corner: &str, readings: &[Result<sta::Reading, String>]) -> String {
     let driver = table.drivers.first().map(|d| d.cell.as_str()).unwrap_or("none");
-    let liberty = crate::liberty::name(corner).unwrap_or("none");
+    let liberty = crate::formats::liberty::name(corner).unwrap_or("none");
     let mut text = format!(
         "SPEF of the reference networks and of the routes that passed, each read back by the tool's own reader and read by OpenSTA with {liberty}.lib and a Verilog top made from the file, every net driven by {driver}. The capacitance column is the worst difference between OpenSTA's wire capacitance of a net and the network's total, limit {}%; a capacitor between two nodes of one net counts twice there, since OpenSTA adds it at both nodes.\n\n| File | Nets | Elements | Bytes | Worst capacitance difference (%) | Net |\n| --- | --- | --- | --- | --- | --- |\n",
         sta::CAP_LIMIT * 100.0
@@ -301,7 +301,7 @@ fn spef_table(table: &CaseTable, corner: &str, readings: &[Result<sta::Reading, 
 /// The CI sample's reference and reduced networks as SPEF under
 /// build/bench/CORNER, each read back and read by OpenSTA, without the cases
 /// that signoff/pending leaves out of that SPEF; any failure fails the bench.
-pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared], sta: &sta_delay::Comparison) -> Result<Vec<String>, String> {
+pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared], sta: &comparison::Comparison) -> Result<Vec<String>, String> {
     let folder = PathBuf::from("build/bench").join(&setup.corner);
     let kept = |kind: NetworkKind| -> Vec<&Network> { prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, kind)).map(|item| item.network(kind)).collect() };
     let files = [

@@ -1,0 +1,70 @@
+use std::path::{Path, PathBuf};
+
+use crate::common::jobs::jobs;
+use crate::simulate::decks::{Models, Setup};
+
+pub fn run(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
+    let table = crate::common::cases::load(&cases)?;
+    let list = crate::sta::pending::List::load(Path::new(crate::sta::pending::PATH), &table)?;
+    let sample: Vec<_> = table.cases.iter().filter(|c| c.ci).cloned().collect();
+    if sample.is_empty() {
+        return Err(format!("{}: no case has ci = true", cases.display()));
+    }
+    let corner = env("SIGNOFF_CORNER")?;
+    let vdd: f64 = env("SIGNOFF_VDD")?.parse().map_err(|_| "SIGNOFF_VDD is not a number".to_string())?;
+    let style = crate::simulate::corner::style_for(&env("SIGNOFF_RES")?, &env("SIGNOFF_CAP")?)?;
+    let setup = Setup { corner, vdd, style, models: Models::Header(PathBuf::from(env("SIGNOFF_HEADER")?)) };
+    let pool = crate::common::jobs::pool(jobs(requested))?;
+
+    let halos = crate::extract::halo_study::check_file(&table, &cases, &setup.corner, &setup.style, &pool)?;
+    for line in halos.lines()? {
+        eprintln!("{line}");
+    }
+    let (check, models) = crate::drivers::table_check::check_run(&setup, &table.drivers, &pool)?;
+    for line in crate::drivers::table_check::lines(&check, &table.drivers) {
+        eprintln!("{line}");
+    }
+    eprintln!("{}", models.describe());
+    let prepared = crate::verify::reduction::prepare(&table, &sample, &setup, halos.halo_um, &pool)?;
+    let timings = crate::verify::reduction::simulate_all(&setup, &table.drivers, &models, &prepared, &pool)?;
+    let comparisons = crate::verify::reduction::compare(&timings)?;
+    for line in crate::report::detail_lines(&setup, &prepared, &comparisons) {
+        eprintln!("{line}");
+    }
+    for item in &prepared {
+        for failure in &item.checks.failures {
+            eprintln!("check failed: {}: {failure}", item.case.name);
+        }
+    }
+    let figures = crate::verify::reduction::figures(&prepared, &comparisons)?;
+    for line in figures.lines() {
+        println!("{line}");
+    }
+
+    let mut times = Vec::new();
+    let sta = crate::sta::comparison::compare(&setup, &table.drivers, &models, &prepared, &timings, &list, &crate::sta::comparison::run_folder(&setup.corner), &pool, &mut times)?;
+    for line in sta.lines()? {
+        eprintln!("{line}");
+    }
+    println!("sta_delay_err_pct = {:.6}", sta.worst_figure()?);
+    println!("stale_pending_rows = {}", sta.stale().len());
+    for line in crate::report::bench_spef(&table, &setup, &prepared, &sta)? {
+        eprintln!("{line}");
+    }
+    let points = crate::extract::sweep::run(&table, &setup.style, jobs(requested))?;
+    for line in crate::extract::sweep::lines(&points) {
+        eprintln!("{line}");
+    }
+    let (violations, _) = crate::extract::sweep::violations(&points)?;
+    println!("monotonic_violations = {violations}");
+    let (figures, note) = halos.figures()?;
+    eprintln!("{note}");
+    for line in figures {
+        println!("{line}");
+    }
+    Ok(())
+}
+
+fn env(name: &str) -> Result<String, String> {
+    std::env::var(name).map_err(|_| format!("{name} is not set; the bench runs under signoff run"))
+}

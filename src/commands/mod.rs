@@ -1,0 +1,7 @@
+pub mod bench;
+pub mod drivers;
+pub mod generate;
+pub mod reduce;
+pub mod run;
+pub mod sta;
+pub mod window;

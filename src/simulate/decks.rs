@@ -1,0 +1,367 @@
+use std::path::{Path, PathBuf};
+
+use crate::common::cases::Driver;
+use crate::common::template::{load, render};
+
+/// settled: within this share of the supply of the final rail
+pub const SETTLE_SHARE: f64 = 0.01;
+
+#[derive(Clone, Debug)]
+pub enum Models {
+    /// `run`: the kit's combined library at a corner
+    Lib { corner: String, temp: f64 },
+    /// `bench`: the header that signoff writes for the corner
+    Header(PathBuf),
+}
+
+#[derive(Clone, Debug)]
+pub struct Setup {
+    pub corner: String,
+    pub vdd: f64,
+    pub style: String,
+    pub models: Models,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub const BOTH: [Edge; 2] = [Edge::Rise, Edge::Fall];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+}
+
+/// Points of a ramp beyond its ends, so that ngspice keeps a fine step while
+/// the input moves and a coarse one after.
+pub const RAMP_POINTS: usize = 50;
+
+pub fn pdk_root() -> Result<PathBuf, String> {
+    std::env::var("PDK_ROOT").map(PathBuf::from).map_err(|_| "PDK_ROOT is not set".to_string())
+}
+
+pub fn cells_path() -> Result<PathBuf, String> {
+    let path = pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+    if !path.exists() {
+        return Err(format!("{}: not found", path.display()));
+    }
+    Ok(path)
+}
+
+pub fn models_text(setup: &Setup) -> Result<String, String> {
+    match &setup.models {
+        Models::Lib { corner, temp } => {
+            let lib = pdk_root()?.join("sky130A/libs.tech/combined/sky130.lib.spice");
+            if !lib.exists() {
+                return Err(format!("{}: not found", lib.display()));
+            }
+            Ok(format!(".lib {} {corner}\n.temp {temp}", lib.display()))
+        }
+        Models::Header(path) => {
+            if !path.exists() {
+                return Err(format!("{}: not found", path.display()));
+            }
+            Ok(format!(".include {}", path.display()))
+        }
+    }
+}
+
+/// Port order of a kit cell, from its subcircuit line.
+pub fn cell_pins(cells: &Path, cell: &str) -> Result<Vec<String>, String> {
+    let text = std::fs::read_to_string(cells).map_err(|e| format!("{}: {e}", cells.display()))?;
+    let prefix = format!(".subckt {cell} ");
+    text.lines()
+        .find(|l| l.to_ascii_lowercase().starts_with(&prefix.to_ascii_lowercase()))
+        .map(|l| l.split_whitespace().skip(2).map(str::to_string).collect())
+        .ok_or_else(|| format!("{}: no subcircuit {cell}", cells.display()))
+}
+
+/// Instance connections: supplies, side inputs at their levels, input and output.
+pub fn instance_pins(pins: &[String], driver: &Driver, input: &str, output: &str) -> Result<String, String> {
+    pins.iter()
+        .map(|pin| {
+            let name = pin.as_str();
+            if name == driver.input {
+                Ok(input.to_string())
+            } else if name == driver.output {
+                Ok(output.to_string())
+            } else if matches!(name, "VPWR" | "VPB") || driver.high.iter().any(|p| p == name) {
+                Ok("vpwr".to_string())
+            } else if matches!(name, "VGND" | "VNB") || driver.low.iter().any(|p| p == name) {
+                Ok("0".to_string())
+            } else {
+                Err(format!("{}: pin {name} has no level", driver.cell))
+            }
+        })
+        .collect::<Result<Vec<_>, _>>()
+        .map(|v| v.join(" "))
+}
+
+/// The input edge that gives a far-end edge through this driver.
+pub fn input_edge(driver: &Driver, edge: Edge) -> Edge {
+    match (driver.inverting, edge) {
+        (false, e) => e,
+        (true, Edge::Rise) => Edge::Fall,
+        (true, Edge::Fall) => Edge::Rise,
+    }
+}
+
+/// Full swing of a linear ramp whose 20% to 80% time is `slew`.
+pub fn ramp_time(slew: f64) -> f64 {
+    slew / 0.6
+}
+
+pub fn ramp(vdd: f64, edge: Edge, start: f64, slew: f64) -> String {
+    let (from, to) = match edge {
+        Edge::Rise => (0.0, vdd),
+        Edge::Fall => (vdd, 0.0),
+    };
+    let span = ramp_time(slew);
+    let mut points = vec![format!("0 {from}"), format!("{start:e} {from}")];
+    for k in 1..=RAMP_POINTS {
+        let share = k as f64 / RAMP_POINTS as f64;
+        points.push(format!("{:e} {}", start + share * span, from + share * (to - from)));
+    }
+    points.join(" ")
+}
+
+pub fn sense(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rise",
+        Edge::Fall => "fall",
+    }
+}
+
+pub struct WireNet {
+    pub tag: String,
+    pub route: String,
+    /// instance nodes: drv_TAG, far_TAG, then quiet_TAG and open far ends
+    pub route_nodes: Vec<String>,
+    pub load: f64,
+    pub slew: f64,
+}
+
+/// Quiet neighbours are held at 0 V by a source at their driver ports.
+fn quiet_source(tag: &str, route_nodes: &[String]) -> String {
+    let quiet = format!("quiet_{tag}");
+    if route_nodes.contains(&quiet) { format!("v{tag}_quiet {quiet} 0 0") } else { "* no quiet neighbours".to_string() }
+}
+
+/// Time at which every input edge starts.
+pub const EDGE_START: f64 = 20e-12;
+
+/// One deck: every net of a run through one driver, one network kind, one
+/// corner; each far-end edge is its own transient.
+/// `netlist` is the file that holds the driver's subcircuit, such as its
+/// extraction from the kit's layout; the port order is the kit's.
+pub fn wire_deck(setup: &Setup, driver: &Driver, netlist: &Path, nets: &[WireNet], routes: &str, window: f64, title: &str) -> Result<(String, Vec<String>), String> {
+    let pins = cell_pins(&cells_path()?, &driver.cell)?;
+    let vdd = setup.vdd;
+    let longest_ramp = nets.iter().map(|n| ramp_time(n.slew)).fold(0.0, f64::max);
+    let stop = EDGE_START + longest_ramp + window;
+    let step = window / 2000.0;
+
+    let mut net_text = String::new();
+    let mut saves = Vec::new();
+    for net in nets {
+        let tag = &net.tag;
+        let pins = instance_pins(&pins, driver, &format!("in_{tag}"), &format!("drv_{tag}"))?;
+        net_text.push_str(&render(
+            load("net.sp")?,
+            "net.sp",
+            &[
+                ("net", tag.clone()),
+                ("ramp", ramp(vdd, input_edge(driver, Edge::Rise), EDGE_START, net.slew)),
+                ("pins", pins),
+                ("cell", driver.cell.clone()),
+                ("route", net.route.clone()),
+                ("route_nodes", net.route_nodes.join(" ")),
+                ("quiet", quiet_source(tag, &net.route_nodes)),
+                ("load", format!("{:e}", net.load)),
+            ],
+        )?);
+        saves.push(format!("v(in_{tag}) v(drv_{tag}) v(far_{tag})"));
+    }
+
+    let mut expected = Vec::new();
+    let mut edges = String::new();
+    for edge in Edge::BOTH {
+        let mut alters = Vec::new();
+        let mut measures = String::new();
+        let (first, second) = match edge {
+            Edge::Rise => (0.2 * vdd, 0.8 * vdd),
+            Edge::Fall => (0.8 * vdd, 0.2 * vdd),
+        };
+        for net in nets {
+            let tag = &net.tag;
+            let input = input_edge(driver, edge);
+            alters.push(format!("alter @v{tag}[pwl] = [ {} ]", ramp(vdd, input, EDGE_START, net.slew)));
+            measures.push_str(&render(
+                load("measure.sp")?,
+                "measure.sp",
+                &[
+                    ("edge", edge.name().to_string()),
+                    ("net", tag.clone()),
+                    ("half", format!("{}", 0.5 * vdd)),
+                    ("input_sense", sense(input).to_string()),
+                    ("sense", sense(edge).to_string()),
+                    ("first", format!("{first}")),
+                    ("second", format!("{second}")),
+                    // ngspice cannot find a value at the very last time point
+                    ("settle", format!("{:e}", stop - step)),
+                ],
+            )?);
+            for quantity in ["delay", "slew", "wire", "end"] {
+                expected.push(format!("{quantity}_{}_{tag}", edge.name()));
+            }
+        }
+        edges.push_str(&render(
+            load("edge.sp")?,
+            "edge.sp",
+            &[
+                ("edge", edge.name().to_string()),
+                ("alters", alters.join("\n")),
+                ("step", format!("{step:e}")),
+                ("stop", format!("{stop:e}")),
+                ("measures", measures.trim_end().to_string()),
+            ],
+        )?);
+    }
+
+    let deck = render(
+        load("wire.sp")?,
+        "wire.sp",
+        &[
+            ("title", title.to_string()),
+            ("models", models_text(setup)?),
+            ("cells", netlist.display().to_string()),
+            ("vdd", format!("{vdd}")),
+            ("routes", routes.to_string()),
+            ("nets", net_text),
+            ("saves", saves.join(" ")),
+            ("edges", edges.trim_end().to_string()),
+        ],
+    )?;
+    Ok((deck, expected))
+}
+
+/// Lumped loads of the driver resistance deck.
+pub const SMALL_LOAD: f64 = 20e-15;
+pub const LARGE_LOAD: f64 = 120e-15;
+const DRIVER_SLEW: f64 = 50e-12;
+const DRIVER_WINDOW: f64 = 3e-9;
+
+pub fn driver_deck(setup: &Setup, driver: &Driver, netlist: &Path) -> Result<(String, Vec<String>), String> {
+    let pins = cell_pins(&cells_path()?, &driver.cell)?;
+    let vdd = setup.vdd;
+    let stop = EDGE_START + ramp_time(DRIVER_SLEW) + DRIVER_WINDOW;
+    let mut edges = String::new();
+    let mut expected = Vec::new();
+    for edge in Edge::BOTH {
+        let input = input_edge(driver, edge);
+        let mut measures = Vec::new();
+        for size in ["small", "large"] {
+            let name = format!("{}_{size}", edge.name());
+            measures.push(format!(
+                "meas tran {name} trig v(in) val={half} {} =1 targ v(out_{size}) val={half} {}=1",
+                sense(input),
+                sense(edge),
+                half = 0.5 * vdd
+            ).replace(" =1", "=1"));
+            expected.push(name);
+        }
+        edges.push_str(&render(
+            load("edge.sp")?,
+            "edge.sp",
+            &[
+                ("edge", edge.name().to_string()),
+                ("alters", format!("alter @vin[pwl] = [ {} ]", ramp(vdd, input, EDGE_START, DRIVER_SLEW))),
+                ("step", format!("{:e}", DRIVER_WINDOW / 2000.0)),
+                ("stop", format!("{stop:e}")),
+                ("measures", measures.join("\n")),
+            ],
+        )?);
+    }
+    let deck = render(
+        load("driver.sp")?,
+        "driver.sp",
+        &[
+            ("cell", driver.cell.clone()),
+            ("models", models_text(setup)?),
+            ("cells", netlist.display().to_string()),
+            ("vdd", format!("{vdd}")),
+            ("ramp", ramp(vdd, input_edge(driver, Edge::Rise), EDGE_START, DRIVER_SLEW)),
+            ("pins_small", instance_pins(&pins, driver, "in", "out_small")?),
+            ("small", format!("{SMALL_LOAD:e}")),
+            ("pins_large", instance_pins(&pins, driver, "in", "out_large")?),
+            ("large", format!("{LARGE_LOAD:e}")),
+            ("edges", edges.trim_end().to_string()),
+        ],
+    )?;
+    Ok((deck, expected))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn inverter() -> Driver {
+        Driver { cell: "sky130_fd_sc_hd__inv_2".into(), input: "A".into(), output: "Y".into(), inverting: true, high: vec![], low: vec![] }
+    }
+
+    #[test]
+    fn ramp_has_the_slew_between_20_and_80_percent() {
+        let text = ramp(1.0, Edge::Rise, 0.0, 60e-12);
+        let points: Vec<f64> = text.split_whitespace().map(|v| v.parse().unwrap()).collect();
+        let (time, level): (Vec<f64>, Vec<f64>) = points.chunks(2).map(|p| (p[0], p[1])).unzip();
+        let at = |v: f64| {
+            let k = level.iter().position(|&l| l >= v - 1e-12).unwrap();
+            time[k - 1] + (v - level[k - 1]) / (level[k] - level[k - 1]) * (time[k] - time[k - 1])
+        };
+        assert!(((at(0.8) - at(0.2)) - 60e-12).abs() < 1e-18);
+        assert_eq!(level.len(), RAMP_POINTS + 2);
+    }
+
+    #[test]
+    fn inverter_swaps_the_input_edge() {
+        assert_eq!(input_edge(&inverter(), Edge::Rise), Edge::Fall);
+        assert_eq!(input_edge(&inverter(), Edge::Fall), Edge::Rise);
+    }
+
+    #[test]
+    fn pins_follow_the_kit_order() {
+        let pins: Vec<String> = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|s| s.to_string()).collect();
+        assert_eq!(instance_pins(&pins, &inverter(), "in", "out").unwrap(), "in 0 0 vpwr vpwr out");
+        let mut odd = pins.clone();
+        odd.push("S".into());
+        assert!(instance_pins(&odd, &inverter(), "in", "out").unwrap_err().contains("pin S"));
+    }
+
+    #[test]
+    fn decks_include_the_given_driver_netlist_and_not_the_kit_cells() {
+        let setup = Setup { corner: "tt".into(), vdd: 1.8, style: "ngspice()".into(), models: Models::Header(cells_path().unwrap()) };
+        let netlist = Path::new("build/drivers/ngspice/sky130_fd_sc_hd__inv_2.c.spice");
+        let kit = format!(".include {}", cells_path().unwrap().display());
+        let (driver, _) = driver_deck(&setup, &inverter(), netlist).unwrap();
+        let net = WireNet { tag: "n0".into(), route: "r".into(), route_nodes: vec!["drv_n0".into(), "far_n0".into()], load: 1e-15, slew: 50e-12 };
+        let (wire, _) = wire_deck(&setup, &inverter(), netlist, &[net], ".subckt r a b\nr1 a b 1\n.ends", 1e-9, "t").unwrap();
+        for deck in [driver, wire] {
+            let includes: Vec<&str> = deck.lines().filter(|l| l.starts_with(".include")).collect();
+            // the header stands for the models here, so the kit's file appears once, as the models
+            assert_eq!(includes, [kit.as_str(), &format!(".include {}", netlist.display())], "{deck}");
+        }
+    }
+
+    #[test]
+    fn unknown_cell_fails() {
+        let cells = cells_path().unwrap();
+        assert!(cell_pins(&cells, "nokit__inv_2").unwrap_err().contains("nokit__inv_2"));
+    }
+}

@@ -1,0 +1,4 @@
+pub mod cache;
+pub mod corner;
+pub mod decks;
+pub mod ngspice;

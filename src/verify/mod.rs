@@ -1,0 +1,2 @@
+pub mod reduction;
+pub mod user_route;
