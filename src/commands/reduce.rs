@@ -482,6 +482,8 @@ pub fn threshold(threshold_ps: Option<f64>, cases: Option<&Path>) -> Result<f64,
 
 #[cfg(test)]
 mod tests {
+    use crate::verify::user_route::*;
+    use crate::verify::user_route::tests::ROUTES;
     use super::*;
 
     const FOLDER: &str = "tests/cases/ext2spice";
@@ -891,5 +893,173 @@ mod tests {
         assert_eq!(lines, ["OpenSTA OUT rise: delay 100.000 ps on the SPEF (driver 90.000 ps, wire 10.000 ps), ngspice 80.000 ps on the reduced netlist, +25.00% (not gated)"]);
         delays.insert(("OUT".into(), decks::Edge::Fall), StaDelay { cell: 90e-12, wire: 10e-12, total: 100e-12 });
         assert!(opensta_lines(&delays, &reduced).unwrap_err().contains("no flat delay at OUT fall"));
+    }
+
+    fn checked(netlist: &str, ext_dir: &str, input_pin: &str, slew_ps: f64, output: &str) -> crate::commands::reduce::Request {
+        crate::commands::reduce::Request {
+            netlist: PathBuf::from(ROUTES).join(netlist),
+            driver: crate::commands::reduce::DriverName::Pin("Xxdrv0:X".into()),
+            far_ends: vec!["OUT".into()],
+            top: None,
+            grounds: Vec::new(),
+            ext_dir: Some(PathBuf::from(ROUTES).join(ext_dir)),
+            strict: false,
+            threshold_ps: 4.0,
+            output: std::env::temp_dir().join(format!("oxbow-simcheck-{}-{output}", std::process::id())),
+            spef: None,
+            check: Some(Stimulus { corner: "tt".into(), input_pin: input_pin.into(), slew_ps, load_ff: 10.0 }),
+        }
+    }
+
+    /// The check folder named in an error, removed; a failed check keeps it.
+    fn remove_named_folder(error: &str) {
+        if let Some(start) = error.find("/oxbow-reduce-check-") {
+            let end = error[start + 1..].find('/').map_or(error.len(), |at| start + 1 + at);
+            let folder = std::env::temp_dir().join(&error[start + 1..end]);
+            std::fs::remove_dir_all(folder).ok();
+        }
+    }
+
+    #[test]
+    fn slow_input_ramp_fails_the_check() {
+        let request = checked("plain/route_top_plain_hier.spice", "extresist", "Xxdrv0:A", 1e9, "slow.spice");
+        let error = crate::commands::reduce::reduce(&request).unwrap_err();
+        remove_named_folder(&error);
+        std::fs::remove_file(&request.output).ok();
+        assert!(error.contains("far end OUT rise after an input rise: delay -9") && error.contains("ps is not above zero (--input-slew-ps 1000000000)"), "{error}");
+    }
+
+    #[test]
+    fn unlabelled_supply_pins_are_a_hazard_and_tied_by_check() {
+        let mut request = checked("long/plain/route_long_bare_plain_hier.spice", "long/extresist", "Xxdrv0:A", 50.0, "bare.spice");
+        request.check = None;
+        assert_eq!(crate::commands::reduce::reduce(&request), Ok(true));
+        let text = std::fs::read_to_string(&request.output).unwrap();
+        std::fs::remove_file(&request.output).ok();
+        for (node, pins) in [("xdrv0/VNB", "Xxdrv0:VGND Xxdrv0:VNB"), ("xdrv0/VPB", "Xxdrv0:VPB Xxdrv0:VPWR")] {
+            let hazard = format!("* hazard: {ROUTES}/long/plain/route_long_bare_plain_hier.spice:50: node {node} holds supply pins {pins} and is no port");
+            assert!(text.lines().any(|line| line.starts_with(&hazard)), "{hazard}");
+        }
+
+        // under --check both nodes are tied, and the driver switches
+        let request = checked("long/plain/route_long_bare_plain_hier.spice", "long/extresist", "Xxdrv0:A", 50.0, "bare-checked.spice");
+        let (written, checked) = crate::commands::reduce::reduce_and_check(&request).unwrap_or_else(|error| {
+            remove_named_folder(&error);
+            std::fs::remove_file(&request.output).ok();
+            panic!("{error}")
+        });
+        let checked = checked.unwrap();
+        std::fs::remove_dir_all(checked.unreduced.parent().unwrap()).ok();
+        std::fs::remove_file(&request.output).ok();
+        assert!(written && checked.pass);
+        assert_eq!(checked.reference.len(), 4);
+        for (key, measured) in &checked.reference {
+            eprintln!("{} {} {}: {:.3} ps", key.0.name(), key.1, key.2.name(), measured.delay * 1e12);
+            assert!(measured.delay > 20e-12 && measured.delay < 1e-9, "{key:?}: {measured:?}");
+        }
+    }
+
+    #[test]
+    fn driver_output_as_input_is_refused_before_ngspice() {
+        let request = checked("plain/route_top_plain_hier.spice", "extresist", "Xxdrv0:X", 50.0, "output-pin.spice");
+        let error = crate::commands::reduce::reduce(&request).unwrap_err();
+        assert!(error.contains("--input-pin Xxdrv0:X") && error.contains("route_top_plain_hier.spice"), "{error}");
+        assert!(!request.output.exists(), "{error}");
+    }
+
+    #[test]
+    fn unknown_input_pin_names_the_users_netlist() {
+        for (pin, says) in [("Xxdrv0:Q", "no pin Q"), ("Xnope:A", "no instance Xnope")] {
+            let request = checked("plain/route_top_plain_hier.spice", "extresist", pin, 50.0, "unknown-pin.spice");
+            let error = crate::commands::reduce::reduce(&request).unwrap_err();
+            assert!(error.contains(&format!("--input-pin {pin}")) && error.contains(says), "{error}");
+            assert!(error.contains("plain/route_top_plain_hier.spice") && !error.contains("unreduced.spice"), "{error}");
+            assert!(!request.output.exists(), "{error}");
+        }
+    }
+
+    /// Far-end delay of the long route as written here: the driver pin on a
+    /// node of its own, the two via resistors of route_long.res.ext to
+    /// OUT.n0, and the 732.898 ohm wire cut into `sections` equal pieces with
+    /// every capacitor on OUT spread along them, half a share at each end.
+    fn hand_split_delay(sections: usize, edge: crate::simulate::decks::Edge) -> f64 {
+        let text = std::fs::read_to_string("tests/cases/ext2spice/long/plain/route_long_plain_hier.spice").unwrap();
+        let node = |k: usize| if k == sections { "OUT".to_string() } else { format!("hand{k}") };
+        let mut top = false;
+        let mut cell = Vec::new();
+        for line in text.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if line.starts_with(".subckt route_long ") {
+                top = true;
+            } else if top && words.first() == Some(&".ends") {
+                top = false;
+                cell.push("rpin1 pin hand0 4.26667\nrpin2 pin hand0 12.8".to_string());
+                for k in 0..sections {
+                    cell.push(format!("rhand{k} {} {} {:e}", node(k), node(k + 1), 732.898 / sections as f64));
+                }
+            } else if top && words.first() == Some(&"Xxdrv0") {
+                assert_eq!(words[6], "OUT");
+                let mut moved = words.clone();
+                moved[6] = "pin";
+                cell.push(moved.join(" "));
+                continue;
+            } else if top && line.starts_with('C') && words[1..3].contains(&"OUT") {
+                let other = if words[1] == "OUT" { words[2] } else { words[1] };
+                let farads: f64 = words[3].trim_end_matches('f').parse::<f64>().unwrap() * 1e-15;
+                for k in 0..=sections {
+                    let share = if k == 0 || k == sections { 0.5 } else { 1.0 };
+                    cell.push(format!("{}_{k} {} {other} {:e}", words[0], node(k), share * farads / sections as f64));
+                }
+                continue;
+            }
+            cell.push(line.to_string());
+        }
+
+        let (from, to) = if edge == crate::simulate::decks::Edge::Rise { (0.0, 1.8) } else { (1.8, 0.0) };
+        let lib = Path::new(&std::env::var("PDK_ROOT").unwrap()).join("sky130A/libs.tech/combined/sky130.lib.spice");
+        let sense = edge.name();
+        let deck = format!(
+            "* route_long split by hand into {sections} sections\n.lib {} tt\n.temp 25\n.options reltol=1e-4 method=trap rshunt=1e12\nvdd vdd 0 1.8\nvin a 0 pwl(0 {from} 20p {from} {}p {to})\nxtop out 0 a vdd 0 route_long\ncload out 0 10f\n{}\n.control\ntran 0.1p 4n\nmeas tran delay trig v(a) val=0.9 {sense}=1 targ v(out) val=0.9 {sense}=1\n.endc\n.end\n",
+            lib.display(),
+            20.0 + 50.0 / 0.6,
+            cell.join("\n")
+        );
+        let folder = crate::extract::magic::run_folder("handsplit").unwrap();
+        let values = crate::simulate::ngspice::run(&deck, &folder, &["delay".to_string()]).unwrap();
+        std::fs::remove_dir_all(&folder).ok();
+        values["delay"]
+    }
+
+    #[test]
+    fn refined_reference_times_like_a_route_split_by_hand() {
+        use crate::verify::user_route::{Form, Stimulus};
+        use crate::commands::reduce::{reduce_and_check, DriverName, Request};
+        let folder = Path::new("tests/cases/ext2spice/long");
+        let request = Request {
+            netlist: folder.join("plain/route_long_plain_hier.spice"),
+            driver: DriverName::Pin("Xxdrv0:X".into()),
+            far_ends: vec!["OUT".into()],
+            top: None,
+            grounds: Vec::new(),
+            ext_dir: Some(folder.join("extresist")),
+            strict: false,
+            threshold_ps: 4.0,
+            output: std::env::temp_dir().join(format!("oxbow-rebuild-{}-hand.spice", std::process::id())),
+            spef: None,
+            check: Some(Stimulus { corner: "tt".into(), input_pin: "Xxdrv0:A".into(), slew_ps: 50.0, load_ff: 10.0 }),
+        };
+        let (_, checked) = reduce_and_check(&request).unwrap();
+        std::fs::remove_file(&request.output).ok();
+        let checked = checked.unwrap();
+        let unrefined = checked.unrefined.expect("the unrefined reference was not simulated");
+        for edge in crate::simulate::decks::Edge::BOTH {
+            let key = (Form::Instance, "OUT".to_string(), edge);
+            let (refined, coarse) = (checked.reference[&key].delay, unrefined[&key].delay);
+            let hand = hand_split_delay(256, edge);
+            eprintln!("{}: refined {refined:e} s, unrefined {coarse:e} s, split by hand into 256 sections {hand:e} s", edge.name());
+            // the route as rebuilt times 2.0% to 2.4% slow here
+            assert!(((refined - hand) / hand).abs() < 0.001, "{}: refined {refined:e} against {hand:e}", edge.name());
+            assert!(((coarse - hand) / hand).abs() > 0.01, "{}: unrefined {coarse:e} against {hand:e}", edge.name());
+        }
     }
 }

@@ -352,6 +352,7 @@ pub fn refine(rebuilt: &Rebuilt, taken: &[&str]) -> Result<Refinement, String> {
 
 #[cfg(test)]
 mod tests {
+    use crate::formats::res_ext::tests::{committed, PAIRS};
     use super::*;
 
     fn files() -> (ExtFile, ResExt) {
@@ -565,88 +566,33 @@ mod tests {
         assert!(refine(&rebuilt, &[]).is_err());
     }
 
-    /// Far-end delay of the long route as written here: the driver pin on a
-    /// node of its own, the two via resistors of route_long.res.ext to
-    /// OUT.n0, and the 732.898 ohm wire cut into `sections` equal pieces with
-    /// every capacitor on OUT spread along them, half a share at each end.
-    fn hand_split_delay(sections: usize, edge: crate::simulate::decks::Edge) -> f64 {
-        let text = std::fs::read_to_string("tests/cases/ext2spice/long/plain/route_long_plain_hier.spice").unwrap();
-        let node = |k: usize| if k == sections { "OUT".to_string() } else { format!("hand{k}") };
-        let mut top = false;
-        let mut cell = Vec::new();
-        for line in text.lines() {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            if line.starts_with(".subckt route_long ") {
-                top = true;
-            } else if top && words.first() == Some(&".ends") {
-                top = false;
-                cell.push("rpin1 pin hand0 4.26667\nrpin2 pin hand0 12.8".to_string());
-                for k in 0..sections {
-                    cell.push(format!("rhand{k} {} {} {:e}", node(k), node(k + 1), 732.898 / sections as f64));
+    /// Each cut of one file of a pair at a line boundary, read with the other
+    /// file whole; the cuts that read as a whole pair are returned.
+    fn accepted_cuts(folder: &str, cell: &str) -> Vec<String> {
+        let (ext_text, res_text) = committed(folder, cell);
+        let run = std::env::temp_dir().join(format!("oxbow-cuts-{cell}-{}", std::process::id()));
+        std::fs::create_dir_all(&run).unwrap();
+        let mut accepted = Vec::new();
+        for (cut, whole, text, other) in [("ext", "res.ext", &ext_text, &res_text), ("res.ext", "ext", &res_text, &ext_text)] {
+            let lines: Vec<&str> = text.lines().collect();
+            std::fs::write(run.join(format!("{cell}.{whole}")), other).unwrap();
+            for kept in 0..lines.len() {
+                let head: String = lines[..kept].iter().map(|line| format!("{line}\n")).collect();
+                std::fs::write(run.join(format!("{cell}.{cut}")), head).unwrap();
+                if crate::extract::rebuild::read(&run, cell).is_ok() {
+                    accepted.push(format!("{cell}.{cut} cut after line {kept} of {}, before: {}", lines.len(), lines[kept]));
                 }
-            } else if top && words.first() == Some(&"Xxdrv0") {
-                assert_eq!(words[6], "OUT");
-                let mut moved = words.clone();
-                moved[6] = "pin";
-                cell.push(moved.join(" "));
-                continue;
-            } else if top && line.starts_with('C') && words[1..3].contains(&"OUT") {
-                let other = if words[1] == "OUT" { words[2] } else { words[1] };
-                let farads: f64 = words[3].trim_end_matches('f').parse::<f64>().unwrap() * 1e-15;
-                for k in 0..=sections {
-                    let share = if k == 0 || k == sections { 0.5 } else { 1.0 };
-                    cell.push(format!("{}_{k} {} {other} {:e}", words[0], node(k), share * farads / sections as f64));
-                }
-                continue;
             }
-            cell.push(line.to_string());
         }
-
-        let (from, to) = if edge == crate::simulate::decks::Edge::Rise { (0.0, 1.8) } else { (1.8, 0.0) };
-        let lib = Path::new(&std::env::var("PDK_ROOT").unwrap()).join("sky130A/libs.tech/combined/sky130.lib.spice");
-        let sense = edge.name();
-        let deck = format!(
-            "* route_long split by hand into {sections} sections\n.lib {} tt\n.temp 25\n.options reltol=1e-4 method=trap rshunt=1e12\nvdd vdd 0 1.8\nvin a 0 pwl(0 {from} 20p {from} {}p {to})\nxtop out 0 a vdd 0 route_long\ncload out 0 10f\n{}\n.control\ntran 0.1p 4n\nmeas tran delay trig v(a) val=0.9 {sense}=1 targ v(out) val=0.9 {sense}=1\n.endc\n.end\n",
-            lib.display(),
-            20.0 + 50.0 / 0.6,
-            cell.join("\n")
-        );
-        let folder = crate::extract::magic::run_folder("handsplit").unwrap();
-        let values = crate::simulate::ngspice::run(&deck, &folder, &["delay".to_string()]).unwrap();
-        std::fs::remove_dir_all(&folder).ok();
-        values["delay"]
+        std::fs::remove_dir_all(&run).ok();
+        accepted
     }
 
     #[test]
-    fn refined_reference_times_like_a_route_split_by_hand() {
-        use crate::verify::user_route::{Form, Stimulus};
-        use crate::commands::reduce::{reduce_and_check, DriverName, Request};
-        let folder = Path::new("tests/cases/ext2spice/long");
-        let request = Request {
-            netlist: folder.join("plain/route_long_plain_hier.spice"),
-            driver: DriverName::Pin("Xxdrv0:X".into()),
-            far_ends: vec!["OUT".into()],
-            top: None,
-            grounds: Vec::new(),
-            ext_dir: Some(folder.join("extresist")),
-            strict: false,
-            threshold_ps: 4.0,
-            output: std::env::temp_dir().join(format!("oxbow-rebuild-{}-hand.spice", std::process::id())),
-            spef: None,
-            check: Some(Stimulus { corner: "tt".into(), input_pin: "Xxdrv0:A".into(), slew_ps: 50.0, load_ff: 10.0 }),
-        };
-        let (_, checked) = reduce_and_check(&request).unwrap();
-        std::fs::remove_file(&request.output).ok();
-        let checked = checked.unwrap();
-        let unrefined = checked.unrefined.expect("the unrefined reference was not simulated");
-        for edge in crate::simulate::decks::Edge::BOTH {
-            let key = (Form::Instance, "OUT".to_string(), edge);
-            let (refined, coarse) = (checked.reference[&key].delay, unrefined[&key].delay);
-            let hand = hand_split_delay(256, edge);
-            eprintln!("{}: refined {refined:e} s, unrefined {coarse:e} s, split by hand into 256 sections {hand:e} s", edge.name());
-            // the route as rebuilt times 2.0% to 2.4% slow here
-            assert!(((refined - hand) / hand).abs() < 0.001, "{}: refined {refined:e} against {hand:e}", edge.name());
-            assert!(((coarse - hand) / hand).abs() > 0.01, "{}: unrefined {coarse:e} against {hand:e}", edge.name());
+    fn every_cut_of_a_magic_pair_fails() {
+        for (folder, cell) in PAIRS {
+            let accepted = accepted_cuts(folder, cell);
+            assert!(accepted.is_empty(), "{} cuts read as whole files: {accepted:#?}", accepted.len());
         }
     }
 }

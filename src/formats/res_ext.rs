@@ -211,7 +211,7 @@ pub fn read(path: &Path) -> Result<ResExt, String> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     fn sample(name: &str) -> std::path::PathBuf {
@@ -309,35 +309,13 @@ resist \"v_1\" \"v_drv\" 22.3214
         assert!(error.contains("build/absent.res.ext"), "{error}");
     }
 
-    fn committed(folder: &str, cell: &str) -> (String, String) {
+    pub(crate) fn committed(folder: &str, cell: &str) -> (String, String) {
         let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join(folder);
         let text = |suffix: &str| std::fs::read_to_string(folder.join(format!("{cell}.{suffix}"))).unwrap();
         (text("ext"), text("res.ext"))
     }
 
-    /// Each cut of one file of a pair at a line boundary, read with the other
-    /// file whole; the cuts that read as a whole pair are returned.
-    fn accepted_cuts(folder: &str, cell: &str) -> Vec<String> {
-        let (ext_text, res_text) = committed(folder, cell);
-        let run = std::env::temp_dir().join(format!("oxbow-cuts-{cell}-{}", std::process::id()));
-        std::fs::create_dir_all(&run).unwrap();
-        let mut accepted = Vec::new();
-        for (cut, whole, text, other) in [("ext", "res.ext", &ext_text, &res_text), ("res.ext", "ext", &res_text, &ext_text)] {
-            let lines: Vec<&str> = text.lines().collect();
-            std::fs::write(run.join(format!("{cell}.{whole}")), other).unwrap();
-            for kept in 0..lines.len() {
-                let head: String = lines[..kept].iter().map(|line| format!("{line}\n")).collect();
-                std::fs::write(run.join(format!("{cell}.{cut}")), head).unwrap();
-                if crate::extract::rebuild::read(&run, cell).is_ok() {
-                    accepted.push(format!("{cell}.{cut} cut after line {kept} of {}, before: {}", lines.len(), lines[kept]));
-                }
-            }
-        }
-        std::fs::remove_dir_all(&run).ok();
-        accepted
-    }
-
-    const PAIRS: [(&str, &str); 6] = [
+    pub(crate) const PAIRS: [(&str, &str); 6] = [
         ("tests/cases/ext2spice/extresist", "route_top"),
         ("tests/cases/ext2spice/extresist", "sky130_fd_sc_hd__buf_8"),
         ("tests/cases/ext2spice/long/extresist", "route_long"),
@@ -399,11 +377,4 @@ resist \"v_1\" \"v_drv\" 22.3214
         }
     }
 
-    #[test]
-    fn every_cut_of_a_magic_pair_fails() {
-        for (folder, cell) in PAIRS {
-            let accepted = accepted_cuts(folder, cell);
-            assert!(accepted.is_empty(), "{} cuts read as whole files: {accepted:#?}", accepted.len());
-        }
-    }
 }

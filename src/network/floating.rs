@@ -123,7 +123,7 @@ pub fn remove(network: &Network) -> Result<Network, String> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use nalgebra::DMatrix;
 
@@ -261,7 +261,7 @@ mod tests {
 
     /// The same victim with each tile's coupling taken straight to ground
     /// and the tiles dropped, as an extraction without the removal would.
-    fn grounded(network: &Network) -> Network {
+    pub(crate) fn grounded(network: &Network) -> Network {
         let mut copy = network.clone();
         let floating = |node: NodeId| network.nets[network.nodes[node].net].floating;
         copy.capacitors = Vec::new();
@@ -292,48 +292,6 @@ mod tests {
             flat.capacitors.push(Capacitor { a: renumber[c.a], b: c.b.map(|b| renumber[b]), farads: c.farads });
         }
         flat
-    }
-
-    /// Far-end 50% delays of several victims, each behind 1 kohm from one
-    /// ideal step into a 10 fF load. rshunt gives the kept tiles the DC path
-    /// that ngspice's operating point needs. At 1e12 ohm on tiles of well
-    /// under 1 pF its time constant is above 1e-4 s; 1e18 ohm left the matrix
-    /// so ill-conditioned that one run took over 13 minutes.
-    fn delays(networks: &[Network], folder: &std::path::Path) -> Vec<f64> {
-        let mut deck = String::from("* tile removal against the tiles kept\n.options rshunt=1e12 reltol=1e-6\nvstep in 0 pwl(0 0 1e-12 1)\n");
-        let mut measures = Vec::new();
-        for (index, network) in networks.iter().enumerate() {
-            let mut renamed = network.clone();
-            renamed.nets[0].name = format!("form{index}");
-            deck += &crate::formats::spice::write_all(&renamed);
-            let nodes = crate::formats::spice::instance_nodes(&renamed, &format!("drv{index}"), &[format!("far{index}")], "0", &format!("open{index}"));
-            deck += &format!("rdrv{index} in drv{index} 1k\nxform{index} {} {}\ncload{index} far{index} 0 10f\n", nodes.join(" "), crate::formats::spice::subckt_name(&renamed.nets[0].name));
-            measures.push(format!("delay{index}"));
-        }
-        deck += ".control\ntran 0.1p 2n\n";
-        for (index, name) in measures.iter().enumerate() {
-            deck += &format!("meas tran {name} when v(far{index})=0.5 rise=1\n");
-        }
-        deck += ".endc\n.end\n";
-        let values = crate::simulate::ngspice::run(&deck, folder, &measures).unwrap();
-        measures.iter().map(|name| values[name]).collect()
-    }
-
-    #[test]
-    fn removal_times_like_the_tiles_kept_in_ngspice() {
-        let table = crate::common::cases::load(std::path::Path::new("tests/cases/cases.toml")).unwrap();
-        let case = table.cases.iter().find(|c| c.name == "fill_m1_w014_t05_g02_d60_s1_l200").unwrap();
-        let kept = crate::extract::network(case, "ngspice()", crate::extract::DEFAULT_HALO_UM, 8).unwrap().network;
-        assert!(kept.nets.iter().filter(|net| net.floating).count() > 100);
-        let removed = remove(&kept).unwrap();
-        let folder = crate::extract::magic::run_folder("tiles").unwrap();
-        let [with_tiles, exact, naive] = delays(&[kept.clone(), removed, grounded(&kept)], &folder)[..] else { panic!() };
-        let error = (exact - with_tiles).abs() / with_tiles;
-        let naive_error = (naive - with_tiles).abs() / with_tiles;
-        eprintln!("far-end delay {with_tiles:e} s with the tiles kept, {exact:e} s removed ({error:e}), {naive:e} s with their coupling grounded ({naive_error:e})");
-        assert!(error < 1e-4, "{error:e}");
-        assert!(naive_error > 20.0 * 1e-4, "{naive_error:e}");
-        std::fs::remove_dir_all(&folder).ok();
     }
 
     #[test]

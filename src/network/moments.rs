@@ -203,7 +203,7 @@ fn reached(network: &Network, group: &[usize], terminal: &[Terminal], name: &str
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::common::cases::Case;
     use crate::network::ladder::PerMicron;
@@ -226,7 +226,7 @@ mod tests {
         nodes
     }
 
-    fn table_case(name: &str) -> Case {
+    pub(crate) fn table_case(name: &str) -> Case {
         let table = crate::common::cases::load(std::path::Path::new("tests/cases/cases.toml")).unwrap();
         table.cases.into_iter().find(|c| c.name == name).unwrap()
     }
@@ -409,68 +409,5 @@ mod tests {
         assert!(moments(&network, 0, 1e-21).is_ok());
     }
 
-    fn against_step(case: &Case, network: &Network, folder: &str) -> (f64, f64) {
-        let load = case.load_ff * 1e-15;
-        let d2m = moments(network, 0, load).unwrap().transfers[0].d2m();
-        let folder = crate::extract::magic::run_folder(folder).unwrap();
-        let step = crate::extract::refine::step_delays(case, std::slice::from_ref(network), load, &folder).unwrap()[0];
-        std::fs::remove_dir_all(&folder).ok();
-        (d2m, step)
-    }
 
-    #[test]
-    fn ladder_d2m_agrees_with_ngspice_step() {
-        let case = table_case("ladder_m1_l2000");
-        let unit = crate::extract::magic::per_micron(&case.layer, case.width_um, "ngspice()").unwrap();
-        let network = crate::network::ladder::build(&case, &[unit], 32).unwrap();
-        let (d2m, step) = against_step(&case, &network, "d2m-ladder");
-        eprintln!("ladder_m1_l2000, 32 sections: D2M {:.3} ps, ngspice step {:.3} ps", d2m * 1e12, step * 1e12);
-        assert!(((d2m - step) / step).abs() < 0.03, "D2M {d2m:e} s against ngspice {step:e} s");
-    }
-
-    /// The victim with each coupling capacitor to a neighbour taken to ground.
-    fn grounded(network: &Network) -> Network {
-        let mut result = network.clone();
-        for cap in &mut result.capacitors {
-            let on_victim = |node: NodeId| network.nodes[node].net == 0;
-            match cap.b {
-                Some(b) if on_victim(cap.a) && !on_victim(b) => cap.b = None,
-                Some(b) if !on_victim(cap.a) && on_victim(b) => (cap.a, cap.b) = (b, None),
-                _ => {}
-            }
-        }
-        result
-    }
-
-    /// Bus nets whose D2M with neighbours held is known to miss the ngspice
-    /// step by more than 3%; each is still run and printed, and a net off
-    /// this list that misses fails.
-    const KNOWN_D2M_MISSES: [&str; 1] = ["bus_m1_s014_l1000"];
-
-    #[test]
-    fn bus_d2m_agrees_with_ngspice_step_with_neighbours_held() {
-        for name in ["bus_m2_s014_l1000", "bus_m1_s014_l1000"] {
-            let case = table_case(name);
-            let network = crate::extract::network(&case, "ngspice()", crate::extract::DEFAULT_HALO_UM, 8).unwrap().network;
-            assert_eq!(network.nets.len(), 5);
-            let (d2m, step) = against_step(&case, &network, &format!("d2m-{name}"));
-            let with_neighbours_grounded = moments(&grounded(&network), 0, case.load_ff * 1e-15).unwrap().transfers[0].d2m();
-            let error = (d2m - step) / step;
-            eprintln!(
-                "{name}, 8 sections: D2M {:.3} ps with neighbours held ({:+.2}% from ngspice), {:.3} ps grounded, ngspice step {:.3} ps held",
-                d2m * 1e12,
-                100.0 * error,
-                with_neighbours_grounded * 1e12,
-                step * 1e12
-            );
-            if KNOWN_D2M_MISSES.contains(&name) {
-                if error.abs() >= 0.03 {
-                    eprintln!("{name}: listed miss, D2M {:+.2}% from the ngspice step", 100.0 * error);
-                }
-            } else {
-                assert!(error.abs() < 0.03, "{name}: D2M {d2m:e} s against ngspice {step:e} s");
-            }
-            assert!(((with_neighbours_grounded - step) / step).abs() > 0.1, "{name}: grounding the neighbours should miss the held ngspice step: {with_neighbours_grounded:e} s");
-        }
-    }
 }

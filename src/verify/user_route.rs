@@ -523,7 +523,7 @@ pub fn root(stage: &str) -> Result<PathBuf, String> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     fn results(delay: f64) -> Results {
@@ -627,23 +627,7 @@ mod tests {
         assert!(input_node(&netlist, &top, "Xdrv0:A", "n1", Some("Xdrv0:X"), &route, &[]).unwrap_err().contains("node IN is on the route"));
     }
 
-    const ROUTES: &str = "tests/cases/ext2spice";
-
-    fn checked(netlist: &str, ext_dir: &str, input_pin: &str, slew_ps: f64, output: &str) -> crate::commands::reduce::Request {
-        crate::commands::reduce::Request {
-            netlist: PathBuf::from(ROUTES).join(netlist),
-            driver: crate::commands::reduce::DriverName::Pin("Xxdrv0:X".into()),
-            far_ends: vec!["OUT".into()],
-            top: None,
-            grounds: Vec::new(),
-            ext_dir: Some(PathBuf::from(ROUTES).join(ext_dir)),
-            strict: false,
-            threshold_ps: 4.0,
-            output: std::env::temp_dir().join(format!("oxbow-simcheck-{}-{output}", std::process::id())),
-            spef: None,
-            check: Some(Stimulus { corner: "tt".into(), input_pin: input_pin.into(), slew_ps, load_ff: 10.0 }),
-        }
-    }
+    pub(crate) const ROUTES: &str = "tests/cases/ext2spice";
 
     #[test]
     fn ties_take_the_level_of_their_pins() {
@@ -720,70 +704,4 @@ mod tests {
         }
     }
 
-    /// The check folder named in an error, removed; a failed check keeps it.
-    fn remove_named_folder(error: &str) {
-        if let Some(start) = error.find("/oxbow-reduce-check-") {
-            let end = error[start + 1..].find('/').map_or(error.len(), |at| start + 1 + at);
-            let folder = std::env::temp_dir().join(&error[start + 1..end]);
-            std::fs::remove_dir_all(folder).ok();
-        }
-    }
-
-    #[test]
-    fn slow_input_ramp_fails_the_check() {
-        let request = checked("plain/route_top_plain_hier.spice", "extresist", "Xxdrv0:A", 1e9, "slow.spice");
-        let error = crate::commands::reduce::reduce(&request).unwrap_err();
-        remove_named_folder(&error);
-        std::fs::remove_file(&request.output).ok();
-        assert!(error.contains("far end OUT rise after an input rise: delay -9") && error.contains("ps is not above zero (--input-slew-ps 1000000000)"), "{error}");
-    }
-
-    #[test]
-    fn unlabelled_supply_pins_are_a_hazard_and_tied_by_check() {
-        let mut request = checked("long/plain/route_long_bare_plain_hier.spice", "long/extresist", "Xxdrv0:A", 50.0, "bare.spice");
-        request.check = None;
-        assert_eq!(crate::commands::reduce::reduce(&request), Ok(true));
-        let text = std::fs::read_to_string(&request.output).unwrap();
-        std::fs::remove_file(&request.output).ok();
-        for (node, pins) in [("xdrv0/VNB", "Xxdrv0:VGND Xxdrv0:VNB"), ("xdrv0/VPB", "Xxdrv0:VPB Xxdrv0:VPWR")] {
-            let hazard = format!("* hazard: {ROUTES}/long/plain/route_long_bare_plain_hier.spice:50: node {node} holds supply pins {pins} and is no port");
-            assert!(text.lines().any(|line| line.starts_with(&hazard)), "{hazard}");
-        }
-
-        // under --check both nodes are tied, and the driver switches
-        let request = checked("long/plain/route_long_bare_plain_hier.spice", "long/extresist", "Xxdrv0:A", 50.0, "bare-checked.spice");
-        let (written, checked) = crate::commands::reduce::reduce_and_check(&request).unwrap_or_else(|error| {
-            remove_named_folder(&error);
-            std::fs::remove_file(&request.output).ok();
-            panic!("{error}")
-        });
-        let checked = checked.unwrap();
-        std::fs::remove_dir_all(checked.unreduced.parent().unwrap()).ok();
-        std::fs::remove_file(&request.output).ok();
-        assert!(written && checked.pass);
-        assert_eq!(checked.reference.len(), 4);
-        for (key, measured) in &checked.reference {
-            eprintln!("{} {} {}: {:.3} ps", key.0.name(), key.1, key.2.name(), measured.delay * 1e12);
-            assert!(measured.delay > 20e-12 && measured.delay < 1e-9, "{key:?}: {measured:?}");
-        }
-    }
-
-    #[test]
-    fn driver_output_as_input_is_refused_before_ngspice() {
-        let request = checked("plain/route_top_plain_hier.spice", "extresist", "Xxdrv0:X", 50.0, "output-pin.spice");
-        let error = crate::commands::reduce::reduce(&request).unwrap_err();
-        assert!(error.contains("--input-pin Xxdrv0:X") && error.contains("route_top_plain_hier.spice"), "{error}");
-        assert!(!request.output.exists(), "{error}");
-    }
-
-    #[test]
-    fn unknown_input_pin_names_the_users_netlist() {
-        for (pin, says) in [("Xxdrv0:Q", "no pin Q"), ("Xnope:A", "no instance Xnope")] {
-            let request = checked("plain/route_top_plain_hier.spice", "extresist", pin, 50.0, "unknown-pin.spice");
-            let error = crate::commands::reduce::reduce(&request).unwrap_err();
-            assert!(error.contains(&format!("--input-pin {pin}")) && error.contains(says), "{error}");
-            assert!(error.contains("plain/route_top_plain_hier.spice") && !error.contains("unreduced.spice"), "{error}");
-            assert!(!request.output.exists(), "{error}");
-        }
-    }
 }
