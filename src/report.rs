@@ -2,12 +2,12 @@ use std::path::{Path, PathBuf};
 
 use crate::common::cases::CaseTable;
 use crate::simulate::decks::Setup;
-use crate::verify::reduction::{self, Comparison, Prepared};
+use crate::verify::reduction::{self, DelayComparison, Prepared};
 use crate::network::NetworkKind;
 use crate::network::Network;
 use crate::{drivers::table_check, common::output, formats::spice, sta, sta::comparison, extract::sweep, extract::halo_study};
 
-pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[Comparison]) -> Vec<String> {
+pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[DelayComparison]) -> Vec<String> {
     let mut lines = Vec::new();
     for item in prepared {
         lines.push(format!(
@@ -82,7 +82,7 @@ pub fn extraction_line(item: &Prepared) -> Option<String> {
     ))
 }
 
-fn passes(item: &Prepared, comparisons: &[Comparison]) -> bool {
+fn passes(item: &Prepared, comparisons: &[DelayComparison]) -> bool {
     item.checks.failures.is_empty() && comparisons.iter().filter(|row| row.case == item.case.name).all(|row| row.delay_ratio <= 1.0)
 }
 
@@ -91,14 +91,14 @@ fn passes(item: &Prepared, comparisons: &[Comparison]) -> bool {
 pub struct CornerRun {
     pub setup: Setup,
     pub prepared: Vec<Prepared>,
-    pub comparisons: Vec<Comparison>,
+    pub comparisons: Vec<DelayComparison>,
     pub study: halo_study::Study,
     /// spacing in um and the victim's coupling of each sweep point
     pub sweep: Vec<(f64, f64)>,
     /// the driver check of the corner
     pub drivers: table_check::Check,
     /// OpenSTA against ngspice on the reference and reduced SPEF
-    pub sta: comparison::Comparison,
+    pub sta: comparison::StaComparison,
 }
 
 pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, String> {
@@ -301,7 +301,7 @@ fn spef_table(table: &CaseTable, corner: &str, readings: &[Result<sta::Reading, 
 /// The CI sample's reference and reduced networks as SPEF under
 /// build/bench/CORNER, each read back and read by OpenSTA, without the cases
 /// that signoff/pending leaves out of that SPEF; any failure fails the bench.
-pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared], sta: &comparison::Comparison) -> Result<Vec<String>, String> {
+pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared], sta: &comparison::StaComparison) -> Result<Vec<String>, String> {
     let folder = PathBuf::from("build/bench").join(&setup.corner);
     let kept = |kind: NetworkKind| -> Vec<&Network> { prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, kind)).map(|item| item.network(kind)).collect() };
     let files = [

@@ -309,7 +309,7 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
 }
 
 #[derive(Clone, Debug, Default)]
-pub struct Figures {
+pub struct ExtractionFigures {
     /// worst relative error of a net's total capacitance, and its net
     pub cap: (f64, String),
     pub coupling: (f64, String),
@@ -335,8 +335,8 @@ fn keep_worst(slot: &mut (f64, String), error: f64, name: &str) {
 
 /// The extraction checks of a bus network against Magic's flat extraction
 /// and the hand calculation from sheet resistance, squares and vias.
-pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile, hand_ohms: &dyn Fn(&str) -> Result<f64, String>) -> Result<(Figures, Vec<String>), String> {
-    let mut figures = Figures { connected: true, ..Figures::default() };
+pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile, hand_ohms: &dyn Fn(&str) -> Result<f64, String>) -> Result<(ExtractionFigures, Vec<String>), String> {
+    let mut figures = ExtractionFigures { connected: true, ..ExtractionFigures::default() };
     let mut failures = Vec::new();
     let net_of = |line: &str| extracted.nets.iter().position(|n| n.name == net_name(case, line));
     let line_of_net = |net: usize| lines.iter().find(|line| net_name(case, line) == extracted.nets[net].name).cloned().unwrap_or_default();
@@ -426,7 +426,7 @@ pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile,
 
 /// The extraction checks of a refined layout network; a failure fails the case
 /// with every failing net named.
-pub fn check_against_flat(case: &Case, style: &str, halo_um: f64, network: &Network) -> Result<Figures, String> {
+pub fn check_against_flat(case: &Case, style: &str, halo_um: f64, network: &Network) -> Result<ExtractionFigures, String> {
     let flat = flat(case, style, halo_um)?;
     let tech = techfile::read()?;
     let lines = lines(case)?;
@@ -522,7 +522,7 @@ mod tests {
         Ok(SHEET * (100.0 - 0.14) / 0.14)
     }
 
-    fn run_check(network: &Network) -> (Figures, Vec<String>) {
+    fn run_check(network: &Network) -> (ExtractionFigures, Vec<String>) {
         let case = bus_case(100.0);
         let flat = ext::parse(&flat_text(), "flat.ext").unwrap();
         check(&case, &bus_lines(), network, &flat, &hand).unwrap()

@@ -517,7 +517,7 @@ pub fn omitted(list: &List, cases: &[&str], corner: &str) -> Vec<(String, Networ
 /// The comparison of one corner: per SPEF kind its rows and worst error,
 /// the listed items of the corner as measured, and the cases that the list
 /// leaves out of each SPEF's written outputs.
-pub struct Comparison {
+pub struct StaComparison {
     pub corner: String,
     pub kinds: Vec<(NetworkKind, Vec<Row>)>,
     pub judged: Vec<Judged>,
@@ -526,7 +526,7 @@ pub struct Comparison {
     pub loops: BTreeMap<(String, NetworkKind), usize>,
 }
 
-impl Comparison {
+impl StaComparison {
     pub fn lines(&self) -> Result<Vec<String>, String> {
         let mut lines = Vec::new();
         for (kind, rows) in &self.kinds {
@@ -615,7 +615,7 @@ impl Comparison {
 /// the rows that `list` gives left out; each stage's time is pushed to
 /// `times`.
 #[allow(clippy::too_many_arguments)]
-pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], held: &Timings, list: &List, folder: &Path, pool: &rayon::ThreadPool, times: &mut Vec<String>) -> Result<Comparison, String> {
+pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], held: &Timings, list: &List, folder: &Path, pool: &rayon::ThreadPool, times: &mut Vec<String>) -> Result<StaComparison, String> {
     let thresholds = liberty_thresholds(&setup.corner)?;
 
     let start = Instant::now();
@@ -643,7 +643,7 @@ pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[P
     let judged = leave_out(&mut kinds, chosen, list)?;
     let names: Vec<&str> = prepared.iter().map(|item| item.case.name.as_str()).collect();
     let omitted = omitted(list, &names, &setup.corner);
-    Ok(Comparison { corner: setup.corner.clone(), kinds, judged, omitted, loops })
+    Ok(StaComparison { corner: setup.corner.clone(), kinds, judged, omitted, loops })
 }
 
 /// What the comparison runs, for the head of its output.
@@ -755,13 +755,13 @@ mod tests {
         Item::Driver { cell: cell.into(), corner: corner.into(), edge }
     }
 
-    fn judge(found: Vec<(NetworkKind, Vec<Row>)>, missing: &[(&str, Edge)], list: &List) -> Comparison {
+    fn judge(found: Vec<(NetworkKind, Vec<Row>)>, missing: &[(&str, Edge)], list: &List) -> StaComparison {
         let mut kinds = found;
         let judged = leave_out(&mut kinds, &chosen(missing), list).unwrap();
         let mut cases: Vec<&str> = kinds.iter().flat_map(|(_, rows)| rows.iter().map(|row| row.case.as_str())).collect();
         cases.dedup();
         let omitted = omitted(list, &cases, "tt");
-        Comparison { corner: "tt".into(), kinds, judged, omitted, loops: BTreeMap::new() }
+        StaComparison { corner: "tt".into(), kinds, judged, omitted, loops: BTreeMap::new() }
     }
 
     #[test]

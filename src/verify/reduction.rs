@@ -26,7 +26,7 @@ pub struct Prepared {
     pub case: Case,
     pub refined: Refined,
     /// extraction checks of a layout class
-    pub extraction: Option<extract::Figures>,
+    pub extraction: Option<extract::ExtractionFigures>,
     pub reduction: Reduction,
     pub checks: CheckResult,
     /// the victim's moments, reference then reduced
@@ -156,7 +156,7 @@ pub fn window_base(network: &Network, moments: &Moments, load: f64, driver_ohms:
     moments.slowest().elmore() + driver_ohms * (network.total_capacitance(0) + load)
 }
 
-pub fn tag(index: usize) -> String {
+pub fn deck_net(index: usize) -> String {
     format!("n{index}")
 }
 
@@ -188,7 +188,7 @@ pub fn simulate_wires(setup: &Setup, driver: &Driver, netlist: &Path, resistance
         for edge in Edge::BOTH {
             window = window.max(10.0 * window_base(network, item.moments, load, resistance[&edge]));
         }
-        let name = tag(index);
+        let name = deck_net(index);
         let route_nodes = spice::instance_nodes(network, &format!("drv_{name}"), &[format!("far_{name}")], &format!("quiet_{name}"), &format!("open_{name}"));
         nets.push(WireNet { tag: name, route: spice::subckt_name(&network.nets[0].name), route_nodes, load, slew: item.case.slew_ps * 1e-12 });
     }
@@ -202,7 +202,7 @@ pub fn simulate_wires(setup: &Setup, driver: &Driver, netlist: &Path, resistance
                 Edge::Rise => setup.vdd,
                 Edge::Fall => 0.0,
             };
-            settle.push(Settle { label: format!("{} {}", item.case.name, edge.name()), measure: format!("end_{}_{}", edge.name(), tag(index)), rail });
+            settle.push(Settle { label: format!("{} {}", item.case.name, edge.name()), measure: format!("end_{}_{}", edge.name(), deck_net(index)), rail });
         }
     }
     let render = |window: f64| {
@@ -214,7 +214,7 @@ pub fn simulate_wires(setup: &Setup, driver: &Driver, netlist: &Path, resistance
     let mut results = Vec::new();
     for (index, item) in wires.iter().enumerate() {
         for edge in Edge::BOTH {
-            let get = |quantity: &str| values[&format!("{quantity}_{}_{}", edge.name(), tag(index))];
+            let get = |quantity: &str| values[&format!("{quantity}_{}_{}", edge.name(), deck_net(index))];
             results.push((item.case.name.clone(), edge, Timing { delay: get("delay"), slew: get("slew"), wire: get("wire") }));
         }
     }
@@ -290,7 +290,7 @@ pub fn ratio(reference: f64, reduced: f64) -> f64 {
 }
 
 #[derive(Clone, Debug)]
-pub struct Comparison {
+pub struct DelayComparison {
     pub case: String,
     pub driver: String,
     pub edge: Edge,
@@ -300,7 +300,7 @@ pub struct Comparison {
     pub slew_ratio: f64,
 }
 
-pub fn compare(timings: &Timings) -> Result<Vec<Comparison>, String> {
+pub fn compare(timings: &Timings) -> Result<Vec<DelayComparison>, String> {
     let mut rows = Vec::new();
     for ((case, driver, edge, kind), reference) in timings {
         if *kind != NetworkKind::Reference {
@@ -309,7 +309,7 @@ pub fn compare(timings: &Timings) -> Result<Vec<Comparison>, String> {
         let reduced = timings
             .get(&(case.clone(), driver.clone(), *edge, NetworkKind::Reduced))
             .ok_or_else(|| format!("{case} {driver} {}: no reduced result", edge.name()))?;
-        rows.push(Comparison {
+        rows.push(DelayComparison {
             case: case.clone(),
             driver: driver.clone(),
             edge: *edge,
@@ -322,7 +322,7 @@ pub fn compare(timings: &Timings) -> Result<Vec<Comparison>, String> {
     Ok(rows)
 }
 
-pub struct Figures {
+pub struct ReductionFigures {
     pub heldout_delay_ratio: f64,
     pub heldout_slew_ratio: f64,
     pub nonpositive_elements: usize,
@@ -331,7 +331,7 @@ pub struct Figures {
     pub grown_networks: usize,
 }
 
-impl Figures {
+impl ReductionFigures {
     /// The bench's `name = number` lines; the ppm figures in full precision,
     /// since signoff compares them as printed.
     pub fn lines(&self) -> Vec<String> {
@@ -347,11 +347,11 @@ impl Figures {
 }
 
 /// Sign-off figures; every net counts as held out until calibration splits them.
-pub fn figures(prepared: &[Prepared], comparisons: &[Comparison]) -> Result<Figures, String> {
+pub fn figures(prepared: &[Prepared], comparisons: &[DelayComparison]) -> Result<ReductionFigures, String> {
     if comparisons.is_empty() {
         return Err("no net was simulated".into());
     }
-    let mut result = Figures { heldout_delay_ratio: 0.0, heldout_slew_ratio: 0.0, nonpositive_elements: 0, cap_conservation_ppm: 0.0, dc_resistance_ppm: 0.0, grown_networks: 0 };
+    let mut result = ReductionFigures { heldout_delay_ratio: 0.0, heldout_slew_ratio: 0.0, nonpositive_elements: 0, cap_conservation_ppm: 0.0, dc_resistance_ppm: 0.0, grown_networks: 0 };
     for row in comparisons {
         result.heldout_delay_ratio = invariants::worst(result.heldout_delay_ratio, row.delay_ratio);
         result.heldout_slew_ratio = invariants::worst(result.heldout_slew_ratio, row.slew_ratio);
@@ -402,8 +402,8 @@ mod tests {
         std::fs::remove_dir_all(&folder).ok();
     }
 
-    fn row(case: &str, delay_ratio: f64, slew_ratio: f64) -> Comparison {
-        Comparison { case: case.into(), driver: "d".into(), edge: Edge::Rise, reference: Timing::default(), reduced: Timing::default(), delay_ratio, slew_ratio }
+    fn row(case: &str, delay_ratio: f64, slew_ratio: f64) -> DelayComparison {
+        DelayComparison { case: case.into(), driver: "d".into(), edge: Edge::Rise, reference: Timing::default(), reduced: Timing::default(), delay_ratio, slew_ratio }
     }
 
     #[test]
@@ -425,14 +425,14 @@ mod tests {
         }
     }
 
-    fn printed(figures: &Figures, name: &str) -> f64 {
+    fn printed(figures: &ReductionFigures, name: &str) -> f64 {
         let line = figures.lines().into_iter().find(|l| l.starts_with(&format!("{name} = "))).unwrap();
         line.split(" = ").nth(1).unwrap().parse().unwrap()
     }
 
     #[test]
     fn ppm_figures_print_without_rounding() {
-        let mut figures = Figures { heldout_delay_ratio: 0.5, heldout_slew_ratio: 0.5, nonpositive_elements: 0, cap_conservation_ppm: 1e-6, dc_resistance_ppm: 1.000001, grown_networks: 0 };
+        let mut figures = ReductionFigures { heldout_delay_ratio: 0.5, heldout_slew_ratio: 0.5, nonpositive_elements: 0, cap_conservation_ppm: 1e-6, dc_resistance_ppm: 1.000001, grown_networks: 0 };
         assert_eq!(printed(&figures, "cap_conservation_ppm"), 1e-6);
         assert!(printed(&figures, "dc_resistance_ppm") > 1.0);
         figures.cap_conservation_ppm = 0.9999999;
