@@ -97,7 +97,7 @@ design as it stands after the ladder step.
        reading of the SPEF.
      - high
      - Tiles are floating nets of one node each in the extracted network
-       (src/extract.rs). floating::remove eliminates every tile node by the
+       (src/extract/mod.rs). floating::remove eliminates every tile node by the
        star-mesh transform before refinement levels are compared, so
        simulation, moments, TICER, its checks and the written routes never
        see a tile. The victim keeps the same-net capacitors this creates, and

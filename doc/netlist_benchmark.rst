@@ -14,7 +14,7 @@ an existing output is left as it was.
 Generated netlists
 ------------------
 
-The ignored test ``write_large_netlist`` in src/netlist.rs writes
+The ignored test ``write_large_netlist`` in src/formats/netlist.rs writes
 build/bench/flat_N.spice for N of 25,000, 50,000, 100,000, 200,000 and
 400,000 resistors and capacitors. The content is fixed and has no random
 part. Each file is one flat cell without a ``.subckt``.
