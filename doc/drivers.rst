@@ -148,13 +148,15 @@ Check against the kit's tables
 ------------------------------
 
 ``oxbow-reduce drivers`` (``--corner tt``, ``ss`` or ``ff``, every corner
-without it) runs the check and prints the table below. For each corner the
-tool reads the kit's Liberty (sky130_fd_sc_hd__tt_025C_1v80,
-__ss_100C_1v60 and __ff_n40C_1v95) with its own reader, which keeps only the
-library header, the lookup-table templates and the timing groups of the
-drivers' cells. The library's nom_voltage and nom_temperature must equal the
-corner's supply and temperature, and the arc's timing_sense must match the
-case table's ``inverting``.
+without it) runs the check with the plain netlist and both extractions, and
+prints the results table below, the nearer extraction of each driver and its
+misses, and then the grid of each table. For each corner the tool reads the
+kit's Liberty (sky130_fd_sc_hd__tt_025C_1v80, __ss_100C_1v60 and
+__ff_n40C_1v95) with its own reader, which keeps only the library header, the
+lookup-table templates and the timing groups of the drivers' cells. The
+library's nom_voltage and nom_temperature must equal the corner's supply and
+temperature, and the arc's timing_sense must match the case table's
+``inverting``.
 
 Each driver is checked at one point of each table's own grid, with no
 interpolation: entry 3 of index_1 (input transition) and entry 4 of index_2
@@ -210,11 +212,9 @@ check.
 Results
 -------
 
-The figures come from ``cargo run --release --locked -- drivers --jobs 2`` with Magic
-8.3.629 and ngspice 45, ngspice reading the kit's start-up file (README,
-Set-up and use). The run before ngspice read it gave the same tt values,
-ss values within 0.4 points and ff values up to 3.9 points further from the
-tables (transition of inv_2 rise, C-only). Times are in ps, loads in fF, and each error is the
+The figures come from ``cargo run --release --locked -- drivers --jobs 2``
+with Magic 8.3.629 and ngspice 45, ngspice reading the kit's start-up file
+(README, Set-up and use). Times are in ps, loads in fF, and each error is the
 ngspice value against the table value.
 
 .. list-table::
@@ -496,45 +496,41 @@ ngspice value against the table value.
      - 31.36 (+3.0%)
      - 28.18 (-7.4%)
 
-The plain netlist is 16% to 33% fast on buf_8 at tt and ss, as expected of
-a netlist without parasitics. The rise of inv_2 is slow against its table
-with every netlist, the plain one included (+7.9% delay at tt, +20.8% at ff),
-so that miss does not come from the extraction.
+The plain netlist is fast on buf_8 at tt and ss, as expected of a netlist
+without parasitics. The rise of inv_2 at tt and ff is slow against its table
+with every netlist under the combined library, the plain one included.
 
 The ngspice library
 -------------------
 
-The last column of the results loads the kit's ngspice model library in
-place of the combined one. Under it the rise of inv_2, which misses its
-tables with every netlist under the combined library, is within 3% of them
-at tt and ff (delay +1.0% and -0.3%) and within 5.5% at ss. The other
-edges stay off the tables. The fall of inv_2 is 11.7% to 13.9% fast on
-delay. buf_8 is 19.5% to 28.0% fast on delay at every corner, which is 4.2
-to 20.5 points further from its tables than the plain netlist under the
-combined library at tt and ff, and 8.9 to 10.9 points nearer at ss.
+The last column of the results loads the kit's ngspice model library in place
+of the combined one. Under it the rise of inv_2 is no miss at any corner,
+while the other edges stay off the tables. The fall of inv_2 is fast on delay
+at every corner. buf_8 is fast on delay at every corner, 4.2 to 20.5 points
+further from its tables than the plain netlist under the combined library at
+tt and ff, and 8.9 to 10.9 points nearer at ss.
 
-So the kit's Liberty tables agree with neither model library for both cells
-and both edges. The inv_2 rise misses of the driver check point to the model
-library that the decks load rather than to the extraction or the deck,
-because the same plain netlist meets that table under the other library. No
-extraction was run under the ngspice library, so whether an extracted buf_8
-would meet its tables there was not measured. Every deck of a wire keeps the
-combined library, and the choice and the misses stand on it.
+The kit's Liberty tables therefore agree with neither model library for both
+cells and both edges. The inv_2 rise misses of the driver check point to the
+model library that the decks load rather than to the extraction or the deck,
+because the same plain netlist meets that table under the other library. Every
+deck of a wire keeps the combined library, and the choice and the misses stand
+on it.
 
 Choice
 ------
 
-Each driver takes, at each corner, the extraction whose median absolute
-error over its four values (delay and transition of both edges) is smaller;
-the median is the statistic that the specification holds extracted netlists
-to against the kit's tables (at most 10%). On an equal median C-only is kept,
+Each driver takes, at each corner, the extraction whose median absolute error
+over its four values (delay and transition of both edges) is smaller. The
+median is the statistic that the specification holds extracted netlists to
+against the kit's tables (at most 10%). On an equal median C-only is kept,
 which is the form that signoff simulates under ``parasitics = "c"``. The
 choice is made afresh by every run that simulates wires (``run``, ``bench``,
 ``sta``) from the check at that run's corner, with the models that the run
-loads, so the bench decides with the header that signoff writes. A single
-form for every driver and corner, chosen by the median over all 24 values,
-would be RC (9.9% against 11.3%), and it would leave buf_8 at ff 6% to 13%
-off its tables where C-only is within 9.5%.
+loads, so the bench decides with the header that signoff writes. A single form
+for every driver and corner, chosen by the median over all 24 values, would be
+RC (9.9% against 11.3%), and it would leave buf_8 at ff more than 10% off its
+tables on three of its four values, all of which C-only meets.
 
 .. list-table::
    :header-rows: 1
@@ -575,8 +571,7 @@ off its tables where C-only is within 9.5%.
      - 20.9%
      - C-only
 
-The medians are those of the results table above, which
-``cargo run --release --locked -- drivers`` printed. No physical reason is
+The medians are taken over the results table above. No physical reason is
 claimed for the split: RC adds the cell's internal wiring resistance and is
 slower than C-only at every point, and the kit's tables sit nearer RC at tt
 and ss for buf_8 and nearer C-only elsewhere.
@@ -584,55 +579,49 @@ and ss for buf_8 and nearer C-only elsewhere.
 Misses
 ------
 
-A driver, corner and edge whose delay or transition with the chosen
-extraction is more than 10% from its table value is a miss. A miss is left
-out of the OpenSTA comparison only where signoff/pending lists it with its
-error (doc/sta_comparison.rst). The written routes and SPEF hold no driver
+A driver, corner and edge whose delay or transition with the chosen extraction
+is more than 10% from its table value is a miss. A miss is left out of the
+OpenSTA comparison only where signoff/pending lists it with its error (OpenSTA
+against ngspice, Listed items). The written routes and SPEF hold no driver
 netlist, so nothing else is left out for a driver miss. The reduction check
-still drives every net with every driver and edge, since it compares a
-reduced network with its reference behind the same transistor driver and
-does not use the tables.
+still drives every net with every driver and edge, since it compares a reduced
+network with its reference behind the same transistor driver and does not use
+the tables.
 
 .. list-table::
    :header-rows: 1
 
    * - Driver, corner and edge
      - Chosen extraction
-     - Error
    * - inv_2 tt rise
      - C-only
-     - delay +12.8%, transition +19.5%
    * - inv_2 ss fall
      - C-only
-     - delay -16.1%, transition -18.5%
    * - inv_2 ff rise
      - C-only
-     - delay +25.1%, transition +40.1%
 
-The rise of inv_2 at tt and ff misses with every netlist under the combined
-library, the plain one included, so it does not come from the extraction
-(The ngspice library).
+Each miss has both its delay and its transition past 10%, and its errors are
+those of the C-only column of the results.
 
 Grid of each table
 ------------------
 
-``drivers`` and ``run`` time each driver's chosen extraction at every point
-of its arc's tables at each corner, every entry of index_1 (input
-transition) against every entry of index_2 (load). The kit's tables of both
-cells are 7 by 7, so each driver, corner and edge has 49 points. Each point
-is a deck of its own with both edges, built by the rules of the check point
-above, so its window fits that point. One rule differs. The largest time
-step is a fiftieth of the shorter table transition of the two edges, where
-the check point also takes the input ramp, because a 16 ps ramp into 5 pF at
-ss would hold a 200 ns window to 0.3 ps steps. The ramp's 50 breakpoints
-still place time points along the input. At every check point the two rules
-give the same step. The decks run in parallel with one ngspice thread each
-and are cached by content with the check's decks. The four tables of an arc must have the same number of
+``drivers`` and ``run`` time each driver's chosen extraction at every point of
+its arc's tables at each corner, every entry of index_1 (input transition)
+against every entry of index_2 (load). The kit's tables of both cells are 7 by
+7, so each driver, corner and edge has 49 points. Each point is a deck of its
+own with both edges, built by the rules of the check point above, so its
+window fits that point. One rule differs. The largest time step is a fiftieth
+of the shorter table transition of the two edges, where the check point also
+takes the input ramp, because a 16 ps ramp into 5 pF at ss would hold a 200 ns
+window to 0.3 ps steps. The ramp's 50 breakpoints still place time points
+along the input. At every check point the two rules give the same step. The
+decks run in parallel with one ngspice thread each and are cached by content
+with the check's decks. The four tables of an arc must have the same number of
 entries and fill them, and at each point the rise and fall tables must give
 the same load and the delay and transition tables of an edge the same input
 transition. Values are taken at the grid points only, so nothing is
-interpolated. The bench does not run the grid, and the check point of the
-bench is unchanged.
+interpolated. The bench runs the check point only, not the grid.
 
 For each corner, driver, edge and quantity the grid gives the median
 absolute error, the worst error (largest in size, with its sign and point)
@@ -641,13 +630,13 @@ and not gated, and it does not change the choice or the misses above. A
 point that was not measured, whose measurement is not a number, or whose
 table value is zero or not a number, fails the command.
 
-The figures come from the same run as the results above
-(``cargo run --release --locked -- drivers --jobs 2``). An error is the
-measured value less the table value, divided by the size of the table value.
-A slow input gives table delays near zero or below it (buf_8 rise at ff is
--68.32 ps at 1774.77 ps and 0.50 fF, and -0.12 ps at 50.00 fF). There a
-difference of tens of ps is many times the table value, so the worst point
-is given with both values.
+The figures come from the same run as the results above (``cargo run --release
+--locked -- drivers --jobs 2``). An error is the measured value less the table
+value, divided by the size of the table value. A slow input gives table delays
+near zero or below it (buf_8 rise at ff is -68.32 ps at 1774.77 ps and 0.50
+fF, and its worst point below is at the same input). There a difference of
+tens of ps is many times the table value, so the worst point is given with
+both values.
 
 .. list-table::
    :header-rows: 1
@@ -903,17 +892,16 @@ is given with both values.
      - 18.75 ps, 17.91 ps
      - 0
 
-Over the grid the chosen extractions are further from the tables than at
-the check point. The median meets 10% except on the rise of inv_2 at tt
-(15.0% delay, 17.0% transition) and ff (18.0% and 33.1%), the fall delay of
-inv_2 at ss (18.7%), the rise delay of buf_8 at ss (10.8%) and the fall
-transition of buf_8 at ff (10.1%).
+Over the grid the chosen extractions are further from the tables than at the
+check point. The median meets 10% except on both quantities of the inv_2 rise
+at tt and ff, the fall delay of inv_2 at ss, the rise delay of buf_8 at ss and
+the fall transition of buf_8 at ff.
 
-Away from the near-zero delays the worst errors lie at the edges of the
-grid: buf_8 fall transition at ff is -20.3% at 5 pF, and inv_2 rise delay at
-ff is +42.6% at 433.97 fF. The inv_2 fall delay at ss is -85.30 ps against
-304.74 ps at a 5 ns input into 0.50 fF, so the extraction switches before
-the input reaches 50% where the table has it switch after.
+Away from the near-zero delays the worst errors lie at the edges of the grid,
+such as the buf_8 fall transition and the inv_2 rise delay at ff. The worst
+inv_2 fall delay at ss is measured below zero where the table is above it, so
+the extraction switches before the input reaches 50% where the table has it
+switch after.
 
 Run time
 --------
@@ -934,20 +922,21 @@ the cache answered every deck.
 The decks
 ---------
 
-``decks::wire_deck`` and ``decks::driver_deck`` take the path of the
-chosen netlist, ``driver_check::Check::at`` gives each corner's choices, and
-port order and pin levels are the kit's, so ``decks::instance_pins`` serves
-every netlist. Every deck key changed with the included content, so the
-driver resistances and every wire deck ran again once. An RC buf_8 adds 216
-resistors and 978 capacitors to each copy of the net.
+Every wire deck and driver deck includes the netlist that the check chose for
+its driver and corner. Port order and pin levels are the kit's, so one pin map
+serves every netlist. An RC buf_8 adds its resistors and capacitors
+(Extraction) to each copy of the net, and the deck key covers the included
+content.
 
 Not covered
 -----------
 
-Only buf_8 and inv_2, the drivers of the case table, were extracted and
+Only buf_8 and inv_2, the drivers of the case table, are extracted and
 checked. The choice and the misses rest on one grid point, and the grid is
-reported without a limit. Neither extraction was run under the kit's ngspice
-library. The temperature is applied: the ff C-only deck run at -40, 27
-and 100 C gave inv_2 rise 82.9, 78.9 and 77.7 ps, so the ff misses do not
-come from a deck left at room temperature. ``reduce --check`` simulates the
-user's own driver instances with the kit's plain cell netlist, as before.
+reported without a limit. Neither extraction is run under the kit's ngspice
+library, so whether an extracted buf_8 meets its tables there is not known.
+The temperature is applied: the ff C-only deck run at -40, 27 and 100 C gave
+inv_2 rise 82.9, 78.9 and 77.7 ps, so the ff misses do not come from a deck
+left at room temperature. ``reduce --check`` simulates the user's own driver
+instances with the devices that the user's netlist gives them, and the
+driver check takes no part in it.
