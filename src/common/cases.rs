@@ -10,13 +10,12 @@ pub struct CaseTable {
     pub drivers: Vec<Driver>,
     #[serde(rename = "case")]
     pub cases: Vec<Case>,
-    /// the bus class's extraction-only spacing sweep
+    // extraction-only spacing sweep
     #[serde(default)]
     pub sweep: Option<Sweep>,
 }
 
-/// Bus layouts at one width and length, one for each spacing, extracted
-/// only, for the monotonicity check.
+// bus spacings, extracted only
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Sweep {
@@ -90,22 +89,22 @@ pub struct Case {
     pub length_um: f64,
     #[serde(default)]
     pub spacing_um: Option<f64>,
-    /// crossing pitch of a crossing, stagger pitch of a via chain
+    // crossing or stagger pitch
     #[serde(default)]
     pub pitch_um: Option<f64>,
-    /// vias a step of a via chain
+    // vias a step
     #[serde(default)]
     pub vias: Option<u32>,
-    /// side of a square fill tile
+    // square tile side
     #[serde(default)]
     pub tile_um: Option<f64>,
-    /// gap from the victim's edge to the first row of tiles
+    // victim edge to the tiles
     #[serde(default)]
     pub gap_um: Option<f64>,
-    /// share of the fill band's area that the tiles cover
+    // tile share of the fill band
     #[serde(default)]
     pub density: Option<f64>,
-    /// tiles on one side of the victim or on both
+    // one side or both
     #[serde(default)]
     pub sides: Option<u32>,
     #[serde(default)]
@@ -131,7 +130,7 @@ impl Case {
         }
     }
 
-    /// Widths of its lines: one, or two for a strapped line.
+    // two for a strapped line
     pub fn widths(&self) -> Vec<f64> {
         match (self.form, self.partner_width_um) {
             (Form::Strapped, Some(partner)) => vec![self.width_um, partner],
@@ -168,7 +167,6 @@ pub fn parse(text: &str, origin: &str) -> Result<CaseTable, String> {
     Ok(table)
 }
 
-/// A time-constant threshold in ps, finite and above zero.
 pub fn threshold(value: f64) -> Result<f64, String> {
     if value.is_finite() && value > 0.0 {
         Ok(value)
@@ -262,7 +260,8 @@ fn validate(case: &Case) -> Result<(), String> {
             if !(strap > 0.0 && partner > 0.0) {
                 return Err("strap_length_um and partner_width_um must be above zero".into());
             }
-            // straps land on section nodes from the first, one-eighth refinement on
+            // Keep the strap pitch on eighths of the line so that straps land on section nodes
+            // from the first refinement on.
             let eighths = pitch / (case.length_um / 8.0);
             if !(pitch > 0.0 && pitch < case.length_um) || (eighths - eighths.round()).abs() > 1e-9 {
                 return Err("strap_pitch_um must be a multiple of one eighth of the length, and shorter than the line".into());

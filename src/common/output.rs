@@ -1,20 +1,15 @@
 use std::io::{BufWriter, Write};
 use std::path::{Path, PathBuf};
 
-/// Write to a temporary name beside the target and rename it into place.
 pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
     write_streamed(path, |out| out.write_all(text.as_bytes()))
 }
 
-/// Stream through `fill` to a temporary name beside the target and rename it
-/// into place; on any error the temporary file is removed.
 pub fn write_streamed(path: &Path, fill: impl FnOnce(&mut dyn Write) -> std::io::Result<()>) -> Result<(), String> {
     Staged::write(path, fill)?.place()
 }
 
-/// A file written under a temporary name beside its target, so that `place`
-/// is one rename in one folder. Dropped before it is placed, it is removed
-/// and the target is left as it was.
+// temporary beside its target
 pub struct Staged {
     target: PathBuf,
     temporary: PathBuf,
@@ -29,7 +24,8 @@ impl Staged {
             }
         }
         let name = path.file_name().ok_or_else(|| format!("{}: no file name", path.display()))?.to_string_lossy();
-        // one name a writer, so that two threads writing the same file do not share one
+        // Each writer takes its own temporary name because two threads can write the same file at
+        // once.
         static WRITERS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
         let writer = WRITERS.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
         let staged = Staged { target: path.to_path_buf(), temporary: path.with_file_name(format!(".{name}.{}.{writer}.tmp", std::process::id())), placed: false };
@@ -44,7 +40,6 @@ impl Staged {
         Ok(staged)
     }
 
-    /// The temporary file, complete, for a reader before it is placed.
     pub fn path(&self) -> &Path {
         &self.temporary
     }
@@ -64,8 +59,7 @@ impl Drop for Staged {
     }
 }
 
-/// A run folder that is removed when dropped after `pass`, and otherwise kept
-/// with its path printed on stderr once.
+// kept unless passed
 pub struct RunFolder {
     path: PathBuf,
     passed: bool,
@@ -99,8 +93,7 @@ impl Drop for RunFolder {
     }
 }
 
-/// The canonical path, or for a path not there yet its folder's canonical
-/// path and its name.
+// new files through their folder
 fn canonical(path: &Path) -> Option<PathBuf> {
     path.canonicalize().ok().or_else(|| {
         let name = path.file_name()?;
@@ -109,8 +102,7 @@ fn canonical(path: &Path) -> Option<PathBuf> {
     })
 }
 
-/// Whether writing `output` would replace `input`: one canonical path, or
-/// one file under two names through a hard link.
+// same path or hard link
 pub fn same_file(output: &Path, input: &Path) -> bool {
     use std::os::unix::fs::MetadataExt;
     if let (Ok(a), Ok(b)) = (std::fs::metadata(output), std::fs::metadata(input)) {
@@ -182,8 +174,6 @@ mod tests {
         std::fs::remove_dir_all(&folders[1]).ok();
     }
 
-    /// Threads of one process that write the same file at once each use
-    /// their own temporary name, so none finds its temporary renamed away.
     #[test]
     fn threads_writing_one_file_at_once_all_succeed() {
         let folder = std::env::temp_dir().join(format!("oxbow-output-threads-{}", std::process::id()));
@@ -221,7 +211,7 @@ mod tests {
             assert!(!same_file(&other, &input), "{}", other.display());
         }
 
-        // neither file there yet: one folder through a link and one name
+        // neither file there yet
         assert!(same_file(&link.join("new.spice"), &folder.join("new.spice")));
         assert!(!same_file(&link.join("new.spice"), &folder.join("newer.spice")));
         std::fs::remove_file(&link).ok();

@@ -6,14 +6,13 @@ use std::time::{Duration, Instant};
 
 use indicatif::{ProgressBar, ProgressDrawTarget, ProgressStyle};
 
-/// A stage on plain lines that has printed nothing for this long says that it is still running.
+// silence before a still-running line
 const QUIET: Duration = Duration::from_secs(60);
 
-/// How often the quiet stage is looked at.
+// heartbeat period
 const WAKE: Duration = Duration::from_secs(5);
 
-/// One stage of a long command, counted as its items finish. Every line goes
-/// to stderr, never to stdout, because the bench prints its figures there.
+// Progress goes to stderr because the bench prints its figures on stdout.
 pub struct Stage {
     shared: Arc<Shared>,
     heartbeat: Option<Heartbeat>,
@@ -45,7 +44,7 @@ struct Heartbeat {
 }
 
 impl Stage {
-    /// A stage on stderr: a bar on a terminal, plain lines otherwise.
+    // bar or lines on stderr
     pub fn start(name: &str, total: usize, unit: &str) -> Stage {
         #[cfg(test)]
         if let Some(buffer) = CAPTURED.with(|held| held.borrow().clone()) {
@@ -54,11 +53,13 @@ impl Stage {
         Stage::on(name, total, unit, ProgressDrawTarget::stderr(), Box::new(std::io::stderr()))
     }
 
-    /// A bar on `target`, or plain lines on `writer` where indicatif would hide it.
+    // bar, or lines where hidden
     pub fn on(name: &str, total: usize, unit: &str, target: ProgressDrawTarget, writer: Box<dyn Write + Send>) -> Stage {
-        // indicatif also hides a bar on a terminal whose TERM is dumb or unset, and a hidden bar prints nothing
+        // Fall back to lines because indicatif also hides a bar on a terminal whose TERM is dumb
+        // or unset, and a hidden bar prints nothing.
         if target.is_hidden() {
-            // one ngspice deck of every case can run for minutes, so the log must not fall silent between items
+            // Plain lines get a heartbeat because one ngspice deck of every case can run for
+            // minutes.
             return Stage::to_writer(name, total, unit, writer).with_heartbeat(QUIET, WAKE);
         }
         let style = ProgressStyle::with_template("{prefix} [{bar:32}] {pos}/{len} {msg} ({elapsed})").unwrap_or_else(|_| ProgressStyle::default_bar());
@@ -70,7 +71,6 @@ impl Stage {
         Stage::with(name, total, unit, Output::Bar(bar))
     }
 
-    /// A stage that writes its plain lines to `writer`.
     pub fn to_writer(name: &str, total: usize, unit: &str, writer: Box<dyn Write + Send>) -> Stage {
         let stage = Stage::with(name, total, unit, Output::Lines(writer));
         stage.shared.line(&mut stage.shared.lock(), &format!("{total} {}", plural(unit, total)));
@@ -83,7 +83,6 @@ impl Stage {
         Stage { shared: Arc::new(shared), heartbeat: None }
     }
 
-    /// The stage with a thread that prints a still-running line after `quiet` without one.
     fn with_heartbeat(mut self, quiet: Duration, wake: Duration) -> Stage {
         let shared = Arc::clone(&self.shared);
         let (stop, stopped) = mpsc::channel::<()>();
@@ -103,7 +102,6 @@ impl Stage {
         }
     }
 
-    /// One item done; safe to call from any worker.
     pub fn item(&self) {
         let shared = &self.shared;
         let mut state = shared.lock();
@@ -130,7 +128,7 @@ impl Stage {
 }
 
 impl Drop for Stage {
-    // a stage left by an error says how far it got, ahead of the error itself
+    // stopped early by an error
     fn drop(&mut self) {
         self.stop_heartbeat();
         let shared = &self.shared;
@@ -156,7 +154,6 @@ impl Shared {
         state.last_line = Instant::now();
         match &mut state.output {
             Output::Bar(bar) => bar.println(line),
-            // a lost progress line must not stop the run
             Output::Lines(writer) => {
                 let _ = writeln!(writer, "{line}");
                 let _ = writer.flush();
@@ -164,7 +161,6 @@ impl Shared {
         }
     }
 
-    /// A still-running line where the last line is at least `quiet` older than `now`.
     fn beat(&self, now: Instant, quiet: Duration) {
         let mut state = self.lock();
         if state.finished || now.saturating_duration_since(state.last_line) < quiet {
@@ -184,8 +180,7 @@ impl Shared {
     }
 }
 
-/// Whether item `done` of `total` is the first past another tenth; the last
-/// item is left to the end line.
+// last item left out
 fn tenth_crossed(done: usize, total: usize) -> bool {
     done >= 1 && done < total && 10 * done / total > 10 * (done - 1) / total
 }
@@ -194,7 +189,7 @@ fn plural(unit: &str, count: usize) -> String {
     if count == 1 { unit.to_string() } else { format!("{unit}s") }
 }
 
-/// A writer that keeps what a stage prints, for tests.
+// captured stage output
 #[cfg(test)]
 #[derive(Clone, Default)]
 pub struct Buffer(std::sync::Arc<Mutex<Vec<u8>>>);
@@ -223,7 +218,7 @@ thread_local! {
     static CAPTURED: std::cell::RefCell<Option<Buffer>> = const { std::cell::RefCell::new(None) };
 }
 
-/// The lines of every stage that `work` starts on this thread.
+// lines of this thread's stages
 #[cfg(test)]
 pub fn capture<R>(work: impl FnOnce() -> R) -> (R, Vec<String>) {
     let buffer = Buffer::default();
@@ -237,7 +232,7 @@ pub fn capture<R>(work: impl FnOnce() -> R) -> (R, Vec<String>) {
 mod tests {
     use super::*;
 
-    // each line without its elapsed time
+    // lines without elapsed time
     fn counts(buffer: &Buffer) -> Vec<String> {
         buffer.lines().iter().map(|l| l.split(" (").next().unwrap().split(" in ").next().unwrap().to_string()).collect()
     }
@@ -267,7 +262,7 @@ mod tests {
 
     #[test]
     fn nine_items_print_a_line_for_each_tenth_crossed() {
-        // the ninth tenth is only reached by the last item, so the end line stands for it
+        // The end line stands for the ninth tenth because only the last item reaches it.
         assert_eq!(run(9), expected(9, &[1, 2, 3, 4, 5, 6, 7, 8]));
     }
 
@@ -333,7 +328,7 @@ mod tests {
         assert_eq!(counts(&buffer).last().unwrap(), "ngspice tt: 25 of 25 decks");
     }
 
-    // a terminal that keeps every text it is sent, without escapes
+    // terminal without escapes
     #[derive(Clone, Debug, Default)]
     struct Screen(std::sync::Arc<Mutex<Vec<String>>>);
 
@@ -397,7 +392,7 @@ mod tests {
         (stage, screen, buffer)
     }
 
-    // the bar is drawn by its own ticking thread, so a test polls for at most 100 tenths of a second
+    // Poll for up to ten seconds because the bar is drawn by its own ticking thread.
     fn wait_for(screen: &Screen, drawn: impl Fn(&str) -> bool) {
         for _ in 0..100 {
             if screen.texts().iter().any(|text| drawn(text)) {
@@ -507,7 +502,7 @@ mod tests {
         assert!(bar.heartbeat.is_none());
     }
 
-    // run only as the child of the test below, with stdout and stderr apart
+    // Run only as the child of the test below, which keeps stdout and stderr apart.
     #[test]
     #[ignore]
     fn child_stage_on_stderr() {

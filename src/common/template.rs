@@ -18,7 +18,7 @@ pub fn load(name: &str) -> Result<&'static str, String> {
     }
 }
 
-/// Fill `{{key}}` fields; a field left unfilled or a key unused is an error.
+// strict field filling
 pub fn render(template: &str, origin: &str, values: &[(&str, String)]) -> Result<String, String> {
     let mut text = template.to_string();
     for (key, value) in values {

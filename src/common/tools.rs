@@ -26,8 +26,7 @@ fn check(command: &str, tools: &[&str], path: &OsStr) -> Result<(), String> {
     Err(format!("{command} needs {} on PATH, and {} {verb} not there", list(tools), list(&missing)))
 }
 
-/// Stops a command before its first run when a tool that it runs is not an
-/// executable file in a folder of PATH, naming every one that is missing.
+// tools checked before any run
 pub fn require(command: &str, tools: &[&str]) -> Result<(), String> {
     check(command, tools, &std::env::var_os("PATH").unwrap_or_default())
 }
@@ -51,12 +50,12 @@ mod tests {
         executable(first.join(NGSPICE), 0o644);
         let path = std::env::join_paths([&first, &second]).unwrap();
 
-        // a file without execute permission and a folder of the tool's name
+        // non-executable file and a folder
         assert_eq!(check("sta", &[MAGIC, NGSPICE, STA], &path), Err("sta needs magic, ngspice and sta on PATH, and ngspice and sta are not there".into()));
         assert_eq!(check("drivers", &[NGSPICE, MAGIC], &path), Err("drivers needs ngspice and magic on PATH, and ngspice is not there".into()));
         assert_eq!(check("window", &[MAGIC], &path), Ok(()));
 
-        // a later folder of PATH counts
+        // later PATH folder counts
         executable(second.join(NGSPICE), 0o700);
         assert_eq!(check("drivers", &[MAGIC, NGSPICE], &path), Ok(()));
         assert_eq!(check("drivers", &[MAGIC, NGSPICE], &std::env::join_paths([&first]).unwrap()), Err("drivers needs magic and ngspice on PATH, and ngspice is not there".into()));

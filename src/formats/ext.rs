@@ -29,19 +29,18 @@ pub struct ExtCap {
 pub struct ExtPort {
     pub name: String,
     pub number: u32,
-    /// Lower left and upper right corners (x1, y1, x2, y2) in um.
+    // lower left, upper right, um
     pub rect_um: [f64; 4],
     pub layer: String,
 }
 
-/// Two nodes joined across the hierarchy, with the capacitance correction
-/// and the area and perimeter correction of each resistance class.
+// join across the hierarchy
 #[derive(Clone, Debug, PartialEq)]
 pub struct ExtMerge {
     pub a: String,
     pub b: String,
     pub farads: f64,
-    /// Area in um^2 and perimeter in um, one pair per resistance class.
+    // area and perimeter per class
     pub area_perimeter: Vec<(f64, f64)>,
 }
 
@@ -51,17 +50,17 @@ pub struct ExtFile {
     pub nodes: Vec<ExtNode>,
     pub caps: Vec<ExtCap>,
     pub ports: Vec<ExtPort>,
-    /// Node name and another label of the same node.
+    // node and another label
     pub equivs: Vec<(String, String)>,
     pub merges: Vec<ExtMerge>,
-    /// the node that Magic names the substrate
+    // substrate node
     pub substrate: Option<String>,
-    /// device and fet lines
+    // device and fet lines
     pub devices: usize,
 }
 
 impl ExtFile {
-    /// The node a label belongs to, through any chain of equiv lines.
+    // through chained equiv lines
     #[cfg_attr(not(test), allow(dead_code))]
     pub fn node_of(&self, label: &str) -> Option<&ExtNode> {
         let mut names: HashSet<&str> = HashSet::from([label]);
@@ -81,7 +80,7 @@ impl ExtFile {
     }
 }
 
-/// Scale factors of a `scale rscale cscale lscale` line.
+// scale line factors
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub(crate) struct Scale {
     pub rscale: f64,
@@ -89,10 +88,10 @@ pub(crate) struct Scale {
     pub unit_um: f64,
 }
 
-/// sky130A's ngspice styles declare `lambda 1E6` so that ext2spice writes
-/// lengths in um, which makes lscale the layout unit in 1e-8 um (500000 under
-/// the 0.005 um grid). The (si) variant writes lscale in centimicrons (0.5)
-/// and is refused here rather than read a million times too small.
+// sky130A's ngspice styles declare `lambda 1E6` so that ext2spice writes
+// lengths in um, which makes lscale the layout unit in 1e-8 um (500000 under
+// the 0.005 um grid). The (si) variant writes lscale in centimicrons (0.5)
+// and is refused here rather than read a million times too small.
 const LSCALE_PER_UM: f64 = 1e8;
 const UNIT_UM_RANGE: (f64, f64) = (1e-3, 1.0);
 
@@ -108,12 +107,12 @@ impl Scale {
         Ok(Scale { rscale, cscale, unit_um })
     }
 
-    /// Resistance fields are in milliohms divided by rscale.
+    // milliohms divided by rscale
     pub(crate) fn ohms(&self, value: f64) -> f64 {
         value * self.rscale / 1000.0
     }
 
-    /// Capacitance fields are in attofarads divided by cscale.
+    // attofarads divided by cscale
     pub(crate) fn farads(&self, value: f64) -> f64 {
         value * self.cscale * 1e-18
     }
@@ -191,8 +190,7 @@ fn line(input: &str) -> IResult<&str, Line> {
     .parse(input)
 }
 
-/// Each non-blank line of `text` read with `line`, or the first line that
-/// does not read, named as `origin:LINE`.
+// first unreadable line fails
 pub(crate) fn read_lines<T>(text: &str, origin: &str, line: fn(&str) -> IResult<&str, T>, mut take: impl FnMut(T) -> Result<(), String>) -> Result<(), String> {
     for (index, raw) in text.lines().enumerate() {
         let trimmed = raw.trim_end();
@@ -208,8 +206,7 @@ pub(crate) fn read_lines<T>(text: &str, origin: &str, line: fn(&str) -> IResult<
 
 pub(crate) const NO_SCALE: &str = "no scale line above it";
 
-/// Magic's .ext: scale, style, node, cap, port, equiv and merge lines; other
-/// known keywords are passed over and anything else fails with its line.
+// unknown keywords fail
 pub fn parse(text: &str, origin: &str) -> Result<ExtFile, String> {
     let mut file = ExtFile::default();
     let mut scale: Option<Scale> = None;
@@ -248,7 +245,7 @@ pub fn read(path: &Path) -> Result<ExtFile, String> {
     parse(&text, &path.display().to_string())
 }
 
-/// Nets of an .ext file: names joined by equiv and merge lines.
+// equiv and merge joins
 pub struct ExtNets {
     parent: BTreeMap<String, String>,
 }
@@ -281,7 +278,7 @@ impl ExtNets {
         }
     }
 
-    /// Every name that the file joins to `class`, the class itself first.
+    // class name first
     pub fn names(&self, ext: &ExtFile, class: &str) -> Vec<String> {
         let mut names = vec![class.to_string()];
         let all = ext.nodes.iter().map(|n| n.name.clone()).chain(ext.caps.iter().flat_map(|c| [c.a.clone(), c.b.clone()])).chain(self.parent.keys().cloned());
@@ -396,7 +393,7 @@ cap \"drv\" \"other\" 12.5
         let bare = &file.merges[1];
         assert_eq!((bare.a.as_str(), bare.b.as_str(), bare.farads, bare.area_perimeter.len()), ("pair_0/VSUBS", "VSUBS", 0.0, 0));
 
-        // the overlap of the two 28 x 28 line ends is taken back out
+        // The overlap of the two 28 x 28 line ends is taken back out.
         let join = &file.merges[2];
         assert_eq!((join.a.as_str(), join.b.as_str()), ("pair_1/v_drv", "pair_0/v_far"));
         assert!(close(join.farads, -17.8052e-18), "{}", join.farads);

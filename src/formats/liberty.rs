@@ -12,7 +12,7 @@ use nom::{IResult, Parser};
 
 use crate::simulate::decks::{self, Edge};
 
-/// The kit's Liberty library of a corner.
+// kit library of a corner
 pub fn name(corner: &str) -> Result<&'static str, String> {
     match corner {
         "tt" => Ok("sky130_fd_sc_hd__tt_025C_1v80"),
@@ -30,7 +30,7 @@ pub fn path(corner: &str) -> Result<PathBuf, String> {
     Ok(path)
 }
 
-/// Shares of the supply, by edge.
+// supply shares, by edge
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Thresholds {
     pub input: [f64; 2],
@@ -69,9 +69,9 @@ impl Thresholds {
 pub struct Library {
     pub name: String,
     pub origin: String,
-    /// seconds a time unit
+    // seconds a unit
     pub time_unit: f64,
-    /// farads a capacitance unit
+    // farads a unit
     pub capacitance_unit: f64,
     pub nominal_voltage: f64,
     pub nominal_temperature: f64,
@@ -113,15 +113,14 @@ impl TableKind {
     }
 }
 
-/// A delay or transition table in library units, rows by input transition
-/// and columns by output load.
+// rows by transition, columns by load
 #[derive(Clone, Debug, PartialEq)]
 pub struct Table {
     pub template: String,
     pub transitions: Vec<f64>,
     pub loads: Vec<f64>,
     pub values: Vec<Vec<f64>>,
-    /// line of the group in the file
+    // line of the group
     pub line: usize,
 }
 
@@ -164,7 +163,6 @@ pub struct Cell {
 }
 
 impl Cell {
-    /// The combinational arc from `related` to `output`.
     pub fn arc(&self, output: &str, related: &str) -> Result<&Arc, String> {
         let pin = self.pins.iter().find(|p| p.name == output).ok_or_else(|| format!("{}: cell {} has no pin {output}", self.origin, self.name))?;
         let arcs: Vec<&Arc> = pin.arcs.iter().filter(|a| a.related_pin == related && a.timing_type == "combinational").collect();
@@ -217,7 +215,7 @@ impl<'a> Group<'a> {
     }
 }
 
-/// Byte offset and reason of a parse failure.
+// byte offset and reason
 type Failure = (usize, String);
 
 struct Reader<'a> {
@@ -230,7 +228,7 @@ impl<'a> Reader<'a> {
         self.text.len() - rest.len()
     }
 
-    /// White space, comments and line continuations.
+    // white space, comments, continuations
     fn space(&self, mut input: &'a str) -> Result<&'a str, Failure> {
         loop {
             let trimmed = input.trim_start();
@@ -284,7 +282,6 @@ impl<'a> Reader<'a> {
         }
     }
 
-    /// Moves past the body of a group that is not needed.
     fn skip_body(&self, input: &'a str, opened: usize) -> Result<&'a str, Failure> {
         let mut depth = 1;
         let mut rest = input;
@@ -398,7 +395,7 @@ fn numbers(input: &str) -> IResult<&str, Vec<f64>> {
     all_consuming(delimited(space0, separated_list1((space0, char(','), space0), double), space0)).parse(input)
 }
 
-/// A time unit such as `1ns`, in seconds.
+// such as 1ns, in seconds
 fn time_unit(value: &str) -> Option<f64> {
     let parsed: IResult<&str, (f64, &str)> = (double, alt((tag("ps"), tag("ns"), tag("us")))).parse(value.trim());
     match parsed {
@@ -561,8 +558,7 @@ impl Interpreter<'_> {
     }
 }
 
-/// Reads the header and the named cells of a Liberty text; every other
-/// group is passed over unread.
+// header and named cells only
 pub fn parse(text: &str, origin: &str, cells: &[&str]) -> Result<(Library, Vec<Cell>), String> {
     let reader = Reader { text, cells };
     let group = reader.library().map_err(|(offset, message)| format!("{origin}:{}: {message}", line_of(text, offset)))?;

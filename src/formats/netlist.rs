@@ -12,31 +12,29 @@ use nom::{IResult, Parser};
 
 use crate::network::{Network, NodeId};
 
-/// Cell pins and nodes that are supply or substrate; AC ground for the
-/// reduction, but every capacitor keeps its own node.
+// Supply and substrate nodes are AC ground for the reduction, but every capacitor keeps its
+// own node.
 pub const SUPPLY_NAMES: [&str; 5] = ["vpwr", "vpb", "vgnd", "vnb", "vsubs"];
 pub const SUBSTRATE_NAMES: [&str; 1] = ["vsubs"];
 
 // route element limits
-// One resistor of 1e-12 or 1e13 ohm among 100 ohm ones already moves the DC
-// check past 1 ppm in double precision (and ngspice raises anything below
-// 1e-12 ohm to that value), so the range stays three decades inside.
+// The range is kept three decades inside 1e-12 and 1e13 ohm, because one resistor of either
+// value among 100 ohm ones already moves the DC check past 1 ppm in double precision.
+// ngspice also raises anything below 1e-12 ohm to that value.
 const OHMS_MIN: f64 = 1e-6;
 const OHMS_MAX: f64 = 1e9;
-// The moments grow as the cube of R times C and overflowed with a 1e101 F
-// capacitor on a 400 ohm route. One microfarad is far above any on-chip net
-// and keeps them finite.
+// Capacitors are held to one microfarad, far above any on-chip net, because the moments
+// grow as the cube of R times C and overflowed with a 1e101 F capacitor on a 400 ohm route.
 const FARADS_MAX: f64 = 1e-6;
 
-/// A logical line: its first and last physical lines, counted from 1, with
-/// the continuation, comment and blank lines between them.
+// physical lines from 1, inclusive
 #[derive(Clone, Debug)]
 pub struct Card {
     pub first: usize,
     pub last: usize,
 }
 
-/// An element of the cell; its names point into the netlist's lines.
+// names borrowed from the lines
 #[derive(Clone, Debug, PartialEq)]
 pub enum Element<'a> {
     Resistor { name: &'a str, a: &'a str, b: &'a str, ohms: f64 },
@@ -53,7 +51,7 @@ impl<'a> Element<'a> {
     }
 }
 
-/// Netlist spelling of every node of the cell, by key, as first written.
+// first spelling of each node
 pub fn spellings(top: &Top) -> BTreeMap<String, String> {
     let mut spelling = BTreeMap::new();
     for placed in &top.elements {
@@ -85,13 +83,12 @@ pub struct Netlist {
     pub subckts: Vec<Subckt>,
 }
 
-/// The cell whose route is reduced: a subcircuit, or the whole file when it
-/// holds none.
+// subcircuit, or the whole file
 pub struct Top<'a> {
     pub name: Option<String>,
     pub ports: Vec<String>,
     pub elements: Vec<Placed<'a>>,
-    /// card of `.ends`, before which the reduced route is written
+    // reduced route goes before .ends
     pub close: Option<usize>,
 }
 
@@ -143,8 +140,7 @@ fn from_lines(lines: Vec<String>, origin: &str) -> Result<Netlist, String> {
 }
 
 impl Netlist {
-    /// Text of a card, continuation lines joined and comments dropped; only a
-    /// card of more than one line is copied.
+    // continuations joined, comments dropped
     pub fn text(&self, card: usize) -> Cow<'_, str> {
         let Card { first, last } = self.cards[card];
         let head = body(&self.lines[first - 1]);
@@ -161,7 +157,7 @@ impl Netlist {
         Cow::Owned(text)
     }
 
-    /// Words of a card, taken from its physical lines without joining them.
+    // physical lines, not joined
     pub fn words(&self, card: usize) -> impl Iterator<Item = &str> {
         let Card { first, last } = self.cards[card];
         self.lines[first - 1..last].iter().flat_map(|line| {
@@ -174,8 +170,7 @@ impl Netlist {
         self.subckts.iter().find(|s| key(&s.name) == key(name))
     }
 
-    /// The named subcircuit, else the last one in the file, else the file's
-    /// own elements.
+    // named or last subcircuit, else file
     pub fn top(&self, name: Option<&str>) -> Result<Top<'_>, String> {
         let (range, top_name, ports, close) = match name {
             Some(name) => {
@@ -210,8 +205,7 @@ impl Netlist {
         Ok(Top { name: top_name, ports, elements, close })
     }
 
-    /// Node of an instance pin, such as `Xdrv0:X`, through the pin names of
-    /// the cell's subcircuit in this file.
+    // through the cell's port names
     pub fn pin_node(&self, top: &Top, pin: &str) -> Result<String, String> {
         let (instance_name, pin_name) = pin.split_once(':').ok_or_else(|| format!("--driver-pin {pin}: expected INSTANCE:PIN"))?;
         let (card, pins, cell) = top
@@ -267,8 +261,7 @@ fn instance<'a>(words: &[&'a str]) -> Result<Element<'a>, String> {
     Ok(Element::Instance { name: words[0], pins: words[1..plain - 1].to_vec(), cell: words[plain - 1] })
 }
 
-/// Cards of the physical lines; continuation lines extend the card before
-/// them.
+// continuations extend the card before
 fn logical_lines(lines: &[String], origin: &str) -> Result<Vec<Card>, String> {
     let mut cards: Vec<Card> = Vec::new();
     for (index, raw) in lines.iter().enumerate() {
@@ -288,15 +281,14 @@ fn logical_lines(lines: &[String], origin: &str) -> Result<Vec<Card>, String> {
     Ok(cards)
 }
 
-/// A physical line without its comment and surrounding white space; empty
-/// for a comment line.
+// empty for a comment line
 fn body(line: &str) -> &str {
     let body = strip_inline_comment(line).trim();
     if body.starts_with('*') { "" } else { body }
 }
 
-// as in ngspice, `$` and `;` open a comment only at the start of a line or
-// after white space, so node names may still contain them
+// As in ngspice, `$` and `;` open a comment only at the start of a line or after white
+// space, so node names can still contain them.
 fn strip_inline_comment(line: &str) -> &str {
     let mut previous = ' ';
     for (index, character) in line.char_indices() {
@@ -312,8 +304,7 @@ fn token(input: &str) -> IResult<&str, &str> {
     take_till1(|character: char| character.is_whitespace()).parse(input)
 }
 
-/// A number with an optional SPICE scale suffix; letters after it, such as
-/// the `F` of `fF` or `ohm`, are units and ignored.
+// trailing unit letters ignored
 pub fn quantity(input: &str) -> IResult<&str, f64> {
     let (_, input) = all_consuming(token).parse(input)?;
     let (rest, (mantissa, factor, _)) = all_consuming((recognize_float, opt(scale), alpha0)).parse(input)?;
@@ -340,9 +331,8 @@ fn scale(input: &str) -> IResult<&str, f64> {
     .parse(input)
 }
 
-/// Letters after a value that start with no scale factor (the `O` of `5O`),
-/// which ngspice passes over as it does a unit. The element's own unit
-/// (`ohm` on a resistor) is not reported.
+// ngspice passes over letters that start with no scale factor (the `O` of `5O`) as it does
+// a unit. An element's own unit (`ohm` on a resistor) is not reported.
 fn stray_letters(text: &str, letter: char) -> Option<&str> {
     let (letters, _) = recognize_float::<&str, nom::error::Error<&str>>(text).ok()?;
     if letters.is_empty() || scale(letters).is_ok() || (letter == 'r' && letters.eq_ignore_ascii_case("ohm")) {
@@ -351,8 +341,7 @@ fn stray_letters(text: &str, letter: char) -> Option<&str> {
     Some(letters)
 }
 
-/// What the caller names: the driver node, the far ends and extra AC
-/// ground nodes.
+// driver, far ends, extra grounds
 #[derive(Clone, Debug, Default)]
 pub struct Terminals {
     pub driver: String,
@@ -360,11 +349,10 @@ pub struct Terminals {
     pub grounds: Vec<String>,
 }
 
-/// The route of a netlist as a network: net 0 is the route, every other
-/// node that a route capacitor reaches is a net of one node, kept as it is.
+// net 0, then one-node neighbours
 pub struct Route {
     pub network: Network,
-    /// cards whose elements the reduced route replaces
+    // cards the reduced route replaces
     pub cards: BTreeSet<usize>,
     pub hazards: Vec<String>,
     pub zero_caps: usize,
@@ -378,24 +366,21 @@ fn is_substrate(name: &str, terminals: &Terminals) -> bool {
     SUBSTRATE_NAMES.contains(&key(name).as_str()) || terminals.grounds.iter().any(|g| key(g) == key(name))
 }
 
-/// Cell pins that power an instance, and whether each belongs on the supply
-/// (true) or on ground.
+// power pins, true on supply
 pub const POWER_PINS: [(&str, bool); 4] = [("vpwr", true), ("vpb", true), ("vgnd", false), ("vnb", false)];
 
-/// A power pin of an instance on a node that has no supply name.
+// pin on an unnamed supply
 #[derive(Clone, Debug, PartialEq)]
 pub struct PowerPin {
     pub card: usize,
-    /// instance and cell pin, such as Xxdrv0:VPWR
+    // such as Xxdrv0:VPWR
     pub pin: String,
     pub node: String,
     pub high: bool,
     pub port: bool,
 }
 
-/// Power pins (VPWR, VPB, VGND, VNB of the instance's cell) of the cell's
-/// instances on nodes other than 0, a supply name or a --ground node, in card
-/// order; and the instances whose cell the file does not define.
+// unpowered pins and undefined cells
 pub fn unnamed_power_pins(netlist: &Netlist, top: &Top, terminals: &Terminals) -> (Vec<PowerPin>, Vec<(usize, String, String)>) {
     let mut found = Vec::new();
     let mut undefined = Vec::new();
@@ -421,13 +406,12 @@ pub fn unnamed_power_pins(netlist: &Netlist, top: &Top, terminals: &Terminals) -
     (found, undefined)
 }
 
-/// A node named by extresist, such as `OUT.n0`.
+// such as OUT.n0
 pub fn extresist_node(name: &str) -> bool {
     name.rsplit_once(".n").is_some_and(|(stem, digits)| !stem.is_empty() && !digits.is_empty() && digits.chars().all(|c| c.is_ascii_digit()))
 }
 
-/// Every node of a cell by key with its first spelling, and the groups that
-/// resistors join them into.
+// node keys and resistor groups
 struct Nodes<'a> {
     index: HashMap<String, usize>,
     spelling: Vec<&'a str>,
@@ -474,7 +458,6 @@ impl<'a> Nodes<'a> {
         self.parent[x.max(y)] = x.min(y);
     }
 
-    /// Keys of the nodes in the group of `name`.
     fn group(&mut self, name: &str) -> BTreeSet<String> {
         let Some(id) = self.id(name) else {
             return BTreeSet::from([key(name)]);
@@ -576,14 +559,14 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
         }
     }
 
-    // nets: groups of resistors
+    // nets as resistor groups
     for placed in &top.elements {
         if let Element::Resistor { name, a, b, .. } = &placed.element {
             if key(a) == key(b) {
                 hazards.push(format!("{origin}:{}: resistor {name} joins node {a} to itself; left out", line(placed.card)));
                 continue;
             }
-            // supply rails resisted by extresist are nets of their own and never the route
+            // Supply rails split by extresist are nets of their own and never the route.
             if [a, b].iter().any(|node| key(node) == "0" || is_supply(node, terminals)) {
                 continue;
             }
@@ -694,8 +677,7 @@ pub fn route(netlist: &Netlist, top: &Top, terminals: &Terminals, collapsed: boo
     Ok(Route { network, cards, hazards, zero_caps })
 }
 
-/// Ground and coupling capacitance of the netlist net that holds `node`:
-/// capacitors to 0 and to supply nodes are ground, the rest coupling.
+// supply capacitors count as ground
 pub fn totals(top: &Top, node: &str, terminals: &Terminals) -> (f64, f64) {
     let mut nodes = Nodes::new(top);
     for placed in &top.elements {
@@ -712,7 +694,8 @@ pub fn totals(top: &Top, node: &str, terminals: &Terminals) -> (f64, f64) {
                 (false, true) => a,
                 _ => continue,
             };
-            // an unlabelled supply keeps its instance's pin name (xdrv0/VNB), as in the rebuild from .ext
+            // An unlabelled supply keeps its instance's pin name (xdrv0/VNB), as in the rebuild
+            // from .ext.
             let pin = other.rsplit('/').next().unwrap_or(other);
             if *other == "0" || is_supply(other, terminals) || is_supply(pin, terminals) {
                 ground += farads;
@@ -724,10 +707,9 @@ pub fn totals(top: &Top, node: &str, terminals: &Terminals) -> (f64, f64) {
     (ground, coupling)
 }
 
-/// The netlist with the route's cards replaced by `reduced`, pins renamed on
-/// the cards given, and the hazards as comments at the top.
+// reduced route in place
 pub fn write(netlist: &Netlist, top: &Top, route: &Route, reduced: &Network, renamed: &BTreeMap<usize, String>, header: &[String], out: &mut dyn Write) -> std::io::Result<()> {
-    // only names of the form Rred1 and Cred1 can clash with the new ones
+    // Only names of the form Rred1 and Cred1 can clash with the new ones.
     let mut used: BTreeSet<String> = top
         .elements
         .iter()
@@ -744,6 +726,7 @@ pub fn write(netlist: &Netlist, top: &Top, route: &Route, reduced: &Network, ren
             return name;
         }
     };
+    // reduced elements
     let node = |n: Option<NodeId>| n.map(|n| reduced.nodes[n].name.clone()).unwrap_or_else(|| "0".to_string());
     let mut body = String::new();
     let (mut resistors, mut capacitors) = (0, 0);
@@ -754,6 +737,7 @@ pub fn write(netlist: &Netlist, top: &Top, route: &Route, reduced: &Network, ren
         body.push_str(&format!("{} {} {} {:.9e}\n", fresh("Cred", &mut capacitors), node(Some(c.a)), node(c.b), c.farads));
     }
 
+    // cards dropped or renamed
     let mut skip: BTreeSet<usize> = BTreeSet::new();
     let mut replace: BTreeMap<usize, String> = BTreeMap::new();
     for &card in &route.cards {
@@ -769,6 +753,7 @@ pub fn write(netlist: &Netlist, top: &Top, route: &Route, reduced: &Network, ren
         None => (0..netlist.cards.len()).find(|&c| netlist.text(c).eq_ignore_ascii_case(".end")).map(|c| netlist.cards[c].first).unwrap_or(netlist.lines.len() + 1),
     };
 
+    // output
     for line in header {
         writeln!(out, "* {line}")?;
     }
@@ -838,7 +823,7 @@ mod tests {
 
     #[test]
     fn letters_that_are_no_scale_factor_are_a_hazard() {
-        // ngspice 45 reads 5O and 5ohm as 5 ohm and 3mil as 7.62e-5 ohm
+        // ngspice 45 reads 5O and 5ohm as 5 ohm and 3mil as 7.62e-5 ohm.
         let cases = [
             ("R3 n2 n3 5O", 5.0, Some("O")),
             ("R3 n2 n3 5ohm", 5.0, None),
@@ -990,7 +975,7 @@ mod tests {
 
     #[test]
     fn port_at_far_end_with_internal_driver() {
-        // the port label sits at the far end; the driver joins an internal node
+        // port label at far end
         let text = ".subckt route OUT VSUBS\nR1 a_10_20# a_30_20# 12\nR2 a_30_20# OUT 8.5\nC1 a_30_20# VSUBS 1f\nC2 OUT 0 2f\n.ends\n";
         let route = read_route(text, "a_10_20#", &["OUT"]).unwrap();
         assert!(route.hazards.is_empty(), "{:?}", route.hazards);
@@ -1049,7 +1034,7 @@ mod tests {
         let route = read_route(&text, "OUT", &["OUT.n0"]).unwrap();
         assert_eq!(route.hazards.len(), 1, "{:?}", route.hazards);
         assert!(route.hazards[0].contains("3 resistors in parallel") && route.hazards[0].contains("OUT") && route.hazards[0].contains("285.885"), "{}", route.hazards[0]);
-        // the same pair away from any pin is not reported
+        // same pair away from pins
         let text = "R2 a b 10\nR3 a b 10\n";
         assert!(read_route(text, "a", &["b"]).unwrap().hazards.is_empty());
     }
@@ -1066,7 +1051,7 @@ mod tests {
 
     #[test]
     fn supply_pins_off_every_supply_are_a_hazard() {
-        // ports, supply names, --ground nodes and 0 power a pin
+        // pins that count as powered
         let powered = format!("{CELL}.subckt top IN OUT VDD AGND VGND\nXdrv0 IN AGND 0 VDD VDD n1 buf\nXdrv1 IN VGND VGND VDD VDD n2 buf\nR1 n1 OUT 10\n.ends\n");
         let netlist = parse(&powered, "route.spice").unwrap();
         let top = netlist.top(None).unwrap();
@@ -1078,14 +1063,14 @@ mod tests {
         let ports: Vec<(&str, bool, bool)> = pins.iter().map(|p| (p.pin.as_str(), p.high, p.port)).collect();
         assert_eq!(ports, [("Xdrv0:VPB", true, true), ("Xdrv0:VPWR", true, true), ("Xdrv1:VPB", true, true), ("Xdrv1:VPWR", true, true)]);
 
-        // one hazard a node, at its first instance
+        // one hazard a node
         let loose = format!("{CELL}.subckt top IN OUT\nXdrv0 IN xdrv0/VNB xdrv0/VNB xdrv0/VPB xdrv0/VPB n1 buf\nR1 n1 OUT 10\nXdrv1 IN VGND xdrv0/VNB VPWR VPWR n2 buf\n.ends\n");
         let route = read_route(&loose, "n1", &["OUT"]).unwrap();
         assert_eq!(route.hazards.len(), 2, "{:?}", route.hazards);
         assert!(route.hazards[0].starts_with("route.spice:5: node xdrv0/VNB holds supply pins Xdrv0:VGND Xdrv0:VNB Xdrv1:VNB and is no port"), "{}", route.hazards[0]);
         assert!(route.hazards[1].starts_with("route.spice:5: node xdrv0/VPB holds supply pins Xdrv0:VPB Xdrv0:VPWR and is no port"), "{}", route.hazards[1]);
 
-        // a cell the file does not define
+        // cell not in the file
         let route = read_route(".subckt top IN OUT\nXdrv0 IN OUT nokit\nR1 IN OUT 10\n.ends\n", "IN", &["OUT"]).unwrap();
         assert_eq!(route.hazards.len(), 1, "{:?}", route.hazards);
         assert!(route.hazards[0].starts_with("route.spice:2: cell nokit of Xdrv0 is not defined"), "{}", route.hazards[0]);
@@ -1124,7 +1109,7 @@ mod tests {
         assert_eq!(lines[1], "* kept comment");
         assert!(written.contains("Xdrv0 IN VGND VGND VPWR VPWR n1 buf\n") && written.contains("C9 VPWR VGND 1f\n"));
         assert!(!written.contains("R1 n1 m") && !written.contains("+ OUT 10"));
-        // the share of C1 stays on VSUBS, never on 0
+        // C1's share on VSUBS, not 0
         let caps: Vec<&str> = lines.iter().copied().filter(|l| l.starts_with("Cred")).collect();
         assert_eq!(caps.len(), 2, "{written}");
         assert!(caps.iter().all(|l| l.contains(" VSUBS ")), "{caps:?}");
@@ -1138,9 +1123,7 @@ mod tests {
     const ROUTE_NODES: usize = 2000;
     const NET_NODES: usize = 20;
 
-    /// A flat cell of `elements` resistors and capacitors and `instances`
-    /// transistors. The route runs from route_0 to route_1999, and every other
-    /// net has twenty nodes and couples to the net before it.
+    // flat benchmark cell
     fn flat_netlist(out: &mut dyn Write, elements: usize, instances: usize) -> std::io::Result<()> {
         let ohms = |k: usize| 0.2 + 0.01 * (k % 37) as f64;
         let femto = |k: usize| 0.05 + 0.003 * (k % 53) as f64;
@@ -1197,7 +1180,7 @@ mod tests {
         writeln!(out, ".end")
     }
 
-    // run with cargo test --release --locked write_large_netlist -- --ignored
+    // Run with cargo test --release --locked write_large_netlist -- --ignored.
     #[test]
     #[ignore]
     fn write_large_netlist() {

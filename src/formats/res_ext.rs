@@ -13,9 +13,9 @@ use crate::formats::ext::{ExtFile, ExtNets, NO_SCALE, Scale, number, read_lines,
 pub struct Rnode {
     pub name: String,
     pub ohms: f64,
-    /// Magic's share of capacitance at this node. In the committed samples the
-    /// rnodes of a net add up to its coupling capacitance alone, without the
-    /// ground capacitance of its .ext node, so this is not used as capacitance.
+    // Magic's share of capacitance at this node is not used as capacitance. In the committed
+    // samples the rnodes of a net add up to its coupling capacitance alone, without the ground
+    // capacitance of its .ext node.
     pub farads: f64,
     pub x_um: f64,
     pub y_um: f64,
@@ -33,7 +33,7 @@ pub struct Resist {
 pub struct ResExt {
     pub rnodes: Vec<Rnode>,
     pub resistors: Vec<Resist>,
-    /// device and fet lines, each a device of the .ext on its new rnodes
+    // devices rewritten on rnodes
     pub devices: usize,
 }
 
@@ -59,8 +59,7 @@ fn line(input: &str) -> IResult<&str, Line> {
     .parse(input)
 }
 
-/// Magic's .res.ext from extresist: scale, rnode and resist lines; other
-/// known keywords are passed over and anything else fails with its line.
+// unknown keywords fail
 pub fn parse(text: &str, origin: &str) -> Result<ResExt, String> {
     let mut file = ResExt::default();
     let mut scale: Option<Scale> = None;
@@ -90,9 +89,8 @@ pub fn parse(text: &str, origin: &str) -> Result<ResExt, String> {
     Ok(file)
 }
 
-/// The .ext name that an rnode stands for: its own name, or for a node that
-/// extresist added (`OUT.n0`, `a_27_47.t2`) the name before the suffix, to
-/// which extresist's own naming may have lost a trailing `#`.
+// A node that extresist added (`OUT.n0`, `a_27_47.t2`) stands for the name before its
+// suffix, which extresist's own naming may have stripped of a trailing `#`.
 fn ext_name<'a>(rnode: &'a str, known: &BTreeSet<&'a str>) -> Option<String> {
     if known.contains(rnode) {
         return Some(rnode.to_string());
@@ -105,19 +103,14 @@ fn ext_name<'a>(rnode: &'a str, known: &BTreeSet<&'a str>) -> Option<String> {
     [stem.to_string(), format!("{stem}#")].into_iter().find(|name| known.contains(name.as_str()))
 }
 
-// Magic adds a net's cap lines in single precision and prints every value to
-// six digits, so the two sums may differ by half a unit in the sixth digit of
-// each term and one single-precision rounding a term.
+// Magic adds a net's cap lines in single precision and prints every value to six digits.
+// The two sums can therefore differ by half a unit in the sixth digit of each term and one
+// single-precision rounding a term.
 const PRINTED: f64 = 5e-6;
 const ADDED: f64 = f32::EPSILON as f64 / 2.0;
 
-/// A .res.ext and its .ext as Magic 8.3.629 writes them whole. Neither file
-/// has an end line, so a file cut at a line boundary reads cleanly and is
-/// found only by what the two files hold in common: the .ext ends its node
-/// lines with one substrate line, every rnode stands for a net of the .ext
-/// that has a node line, resist lines join rnodes of one net and every rnode
-/// of it, every port has rnodes, the rnodes of a net carry the sum of the
-/// cap lines that name its node, and every device is written again.
+// Neither file has an end line, so a .res.ext or .ext cut at a line boundary reads cleanly.
+// A cut is found only by what the two files of Magic 8.3.629 hold in common.
 pub fn check_pair(res: &ResExt, ext: &ExtFile, res_origin: &str, ext_origin: &str) -> Result<(), String> {
     let cut = "so one of the files was cut or comes from another run";
     if ext.substrate.is_none() {
@@ -136,7 +129,7 @@ pub fn check_pair(res: &ResExt, ext: &ExtFile, res_origin: &str, ext_origin: &st
     let with_node: BTreeMap<String, &str> = node_lines.iter().rev().map(|&n| (nets.class(n), n)).collect();
     let named = |class: &str| with_node.get(class).map_or(class.to_string(), |n| n.to_string());
 
-    // the net of every rnode
+    // net of every rnode
     let mut net_of: BTreeMap<&str, String> = BTreeMap::new();
     for rnode in &res.rnodes {
         let name = ext_name(&rnode.name, &known).ok_or_else(|| format!("{res_origin}: rnode {} names no node of {ext_origin}, {cut}", rnode.name))?;
@@ -147,7 +140,7 @@ pub fn check_pair(res: &ResExt, ext: &ExtFile, res_origin: &str, ext_origin: &st
         net_of.insert(&rnode.name, class);
     }
 
-    // resist lines within one net, joining all of it
+    // resist lines within one net
     let mut parent: BTreeMap<&str, &str> = net_of.keys().map(|&name| (name, name)).collect();
     fn root<'a>(parent: &BTreeMap<&'a str, &'a str>, mut name: &'a str) -> &'a str {
         while let Some(&up) = parent.get(name).filter(|&&up| up != name) {
@@ -333,7 +326,6 @@ resist \"v_1\" \"v_drv\" 22.3214
         }
     }
 
-    /// The committed pair's check with an edit to each file.
     fn edited_pair(ext_edit: impl Fn(String) -> String, res_edit: impl Fn(String) -> String) -> Result<(), String> {
         let (ext_text, res_text) = committed("tests/cases/ext", "pair");
         let ext = crate::formats::ext::parse(&ext_edit(ext_text), "pair.ext")?;

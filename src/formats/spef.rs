@@ -13,9 +13,9 @@ use crate::common::cases::Driver;
 use crate::network::Network;
 
 pub const DESIGN: &str = "oxbow_routes";
-/// Significant digits of every value written.
+// significant digits written
 pub const DIGITS: i32 = 10;
-/// Relative difference within which a value read back is the one written.
+// relative read-back tolerance
 pub const PRINT_PRECISION: f64 = 1e-9;
 
 const FARADS_PER_FF: f64 = 1e-15;
@@ -28,8 +28,8 @@ pub fn input_port(net: &str) -> String {
     format!("in_{net}")
 }
 
-/// The first far end is the net's own output port, the way a net that drives
-/// a port takes the port's name; a further far end is a port of its own.
+// The first far end takes the net's own name, the way a net that drives a port takes the port's
+// name.
 pub fn far_port(net: &str, k: usize) -> String {
     if k == 0 { net.to_string() } else { format!("{net}_far{}", k + 1) }
 }
@@ -39,9 +39,7 @@ pub fn plain_name(name: &str) -> bool {
     chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_') && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
-/// How the nets of one network are driven in a SPEF: net 0 by an instance
-/// of `driver`, and every other net by the same cell or, with
-/// `quiet_ports`, from an input port that takes the net's name.
+// cell or port drive
 #[derive(Clone, Copy, Debug)]
 pub struct Drive<'a> {
     pub driver: &'a Driver,
@@ -58,8 +56,7 @@ impl<'a> Drive<'a> {
     }
 }
 
-/// Each node's SPEF name: the driver's instance pin or the input port that
-/// drives the net, a far end's port, or net:index for an inner node.
+// pin, port or net:index
 pub fn node_names(network: &Network, drive: Drive) -> Result<Vec<String>, String> {
     let mut names = vec![String::new(); network.nodes.len()];
     for (index, net) in network.nets.iter().enumerate() {
@@ -82,7 +79,8 @@ pub fn node_names(network: &Network, drive: Drive) -> Result<Vec<String>, String
             }
         }
 
-        // a reduced node keeps the index of its reference node where the network already names it net:index
+        // A reduced node keeps the index of its reference node where the network already names it
+        // net:index.
         let prefix = format!("{}:", net.name);
         let inner: Vec<usize> = network.net_nodes(index).into_iter().filter(|&n| n != net.driver && (from_port || !net.far_ends.contains(&n))).collect();
         let own: Option<Vec<&str>> = inner
@@ -105,7 +103,7 @@ pub fn node_names(network: &Network, drive: Drive) -> Result<Vec<String>, String
     Ok(names)
 }
 
-/// A value in ten significant digits, without an exponent or trailing zeros.
+// no exponent, no trailing zeros
 pub fn number(value: f64) -> String {
     if value == 0.0 {
         return "0".into();
@@ -120,18 +118,15 @@ fn finite(value: f64, what: &str) -> Result<f64, String> {
     if value.is_finite() { Ok(value) } else { Err(format!("{what} is {value}")) }
 }
 
-/// Every network's nets in one SPEF, each net driven by an instance of
-/// `driver` and ending in output ports.
 pub fn write(networks: &[&Network], driver: &Driver, comment: &str) -> Result<String, String> {
     let driven: Vec<(&Network, Drive)> = networks.iter().map(|&network| (network, Drive::cells(driver))).collect();
     write_driven(&driven, comment)
 }
 
-/// Every network's nets in one SPEF, each network driven its own way.
 pub fn write_driven(networks: &[(&Network, Drive)], comment: &str) -> Result<String, String> {
     let names: Vec<Vec<String>> = networks.iter().map(|(network, drive)| node_names(network, *drive)).collect::<Result<_, _>>()?;
 
-    // one name, one thing
+    // names given once
     let mut taken = BTreeSet::new();
     for ((network, drive), nodes) in networks.iter().zip(&names) {
         let driven = network.nets.iter().enumerate().filter(|(index, _)| !drive.port_driven(*index)).map(|(_, net)| net);
@@ -143,6 +138,7 @@ pub fn write_driven(networks: &[(&Network, Drive)], comment: &str) -> Result<Str
         }
     }
 
+    // header and ports
     let mut text = header(DESIGN, comment);
     text.push_str("\n*PORTS\n");
     for (network, drive) in networks {
@@ -158,6 +154,7 @@ pub fn write_driven(networks: &[(&Network, Drive)], comment: &str) -> Result<Str
         }
     }
 
+    // nets
     for ((network, drive), nodes) in networks.iter().zip(&names) {
         for index in 0..network.nets.len() {
             write_net(&mut text, network, nodes, index, &connections(network, nodes, index, *drive))?;
@@ -170,7 +167,7 @@ fn header(design: &str, comment: &str) -> String {
     let mut text = String::new();
     text.push_str("*SPEF \"IEEE 1481-1998\"\n");
     text.push_str(&format!("*DESIGN \"{design}\"\n"));
-    // a fixed date keeps the file the same from run to run
+    // The date is fixed so that the file is the same from run to run.
     text.push_str("*DATE \"not recorded\"\n");
     text.push_str("*VENDOR \"oxbow-reduce\"\n");
     text.push_str("*PROGRAM \"oxbow-reduce\"\n");
@@ -195,8 +192,7 @@ fn connections(network: &Network, nodes: &[String], index: usize, drive: Drive) 
     list
 }
 
-/// A cell's own nets under the names given: its ports, and for each net
-/// the connections of its *CONN section.
+// cell nets under given names
 pub struct Cell<'a> {
     pub design: &'a str,
     pub ports: &'a [(String, char)],
@@ -227,7 +223,8 @@ fn write_net(text: &mut String, network: &Network, nodes: &[String], index: usiz
         text.push_str(&format!("{}\n", connection.text()));
     }
 
-    // coupling is listed under both nets, since a reader that takes one net at a time adds only its own side
+    // Coupling is listed under both nets because a reader that takes one net at a time adds only
+    // its own side.
     text.push_str("\n*CAP\n");
     let mut count = 0;
     for c in &network.capacitors {
@@ -245,12 +242,10 @@ fn write_net(text: &mut String, network: &Network, nodes: &[String], index: usiz
         }
     }
 
-    // Resistors go in order of increasing resistance, equal values in the
-    // network's order. OpenSTA's default delay calculator walks a net
-    // depth-first from the driver pin, taking each node's resistors in the
-    // order read, and drops every resistor that closes a loop; in this order
-    // the walk keeps the lowest resistance it meets first. A net without a
-    // loop times the same in any order.
+    // Resistors go lowest first, equal values in the network's order. OpenSTA's default delay
+    // calculator walks a net depth-first from the driver pin, takes each node's resistors in the
+    // order read and drops every resistor that closes a loop, so the walk keeps the lowest
+    // resistance it meets first. A net without a loop times the same in any order.
     text.push_str("\n*RES\n");
     count = 0;
     let mut resistors: Vec<_> = network.resistors.iter().filter(|r| on(r.a) || on(r.b)).collect();
@@ -283,7 +278,7 @@ impl Connection {
     }
 }
 
-/// A *CAP or *RES entry, value in farads or ohms.
+// farads or ohms
 #[derive(Clone, Debug, PartialEq)]
 pub struct Entry {
     pub line: usize,
@@ -296,7 +291,7 @@ pub struct Entry {
 pub struct DNet {
     pub name: String,
     pub line: usize,
-    /// farads
+    // farads
     pub total: f64,
     pub connections: Vec<Connection>,
     pub capacitors: Vec<Entry>,
@@ -402,7 +397,7 @@ impl<'a> Reader<'a> {
         self.fail(self.last, format!("the file ends where {what} was expected"))
     }
 
-    /// The next line, which must start with `key`; the rest of it.
+    // rest of a keyword line
     fn keyword(&mut self, key: &str) -> Result<(usize, &'a str), String> {
         let (number, line) = self.peek().ok_or_else(|| self.end(key))?;
         let rest = line.strip_prefix(key).filter(|rest| rest.is_empty() || rest.starts_with([' ', '\t']));
@@ -416,7 +411,7 @@ impl<'a> Reader<'a> {
     }
 }
 
-/// Comments and blank lines left out, each line kept with its number.
+// numbered lines, comments dropped
 fn content_lines(text: &str) -> Vec<(usize, &str)> {
     text.lines()
         .enumerate()
@@ -458,6 +453,7 @@ pub fn read(text: &str, origin: &str) -> Result<Spef, String> {
         return Err(reader.fail(number, format!("'{line}': a name map is not read")));
     }
 
+    // ports
     reader.keyword("*PORTS")?;
     let mut ports = Vec::new();
     while let Some((number, line)) = reader.peek().filter(|(_, line)| !line.starts_with("*D_NET")) {
@@ -466,6 +462,7 @@ pub fn read(text: &str, origin: &str) -> Result<Spef, String> {
         reader.at += 1;
     }
 
+    // nets
     let mut nets = Vec::new();
     while reader.peek().is_some() {
         nets.push(read_net(&mut reader, farads, ohms)?);
@@ -521,7 +518,8 @@ fn read_net(reader: &mut Reader, farads: f64, ohms: f64) -> Result<DNet, String>
             let (index, a, b, value) = if section == 1 { whole(cap_line, line) } else { whole(res_line, line) }.ok_or_else(garbled)?;
             count += 1;
             if index != count {
-                // resistors read as coupling capacitors start again at 1
+                // A missing *RES makes resistors read as coupling capacitors, whose numbers start
+                // again at 1.
                 if index == 1 && section == 1 {
                     return Err(missing(2));
                 }
@@ -535,8 +533,7 @@ fn read_net(reader: &mut Reader, farads: f64, ohms: f64) -> Result<DNet, String>
     Ok(net)
 }
 
-/// A resistor, a capacitor to ground (`b` none) or a capacitor between two
-/// nodes; the two names of a two-node element in sorted order.
+// node names in sorted order
 #[derive(Clone, Debug, PartialEq)]
 pub struct Element {
     pub kind: char,
@@ -565,8 +562,8 @@ fn order(x: &Element, y: &Element) -> std::cmp::Ordering {
 }
 
 impl Spef {
-    /// Every element once: a coupling capacitor listed under both of its nets
-    /// must be listed alike under each.
+    // A coupling capacitor listed under both of its nets must be listed alike under each, and it
+    // is returned once.
     pub fn elements(&self) -> Result<Vec<Element>, String> {
         let mut owner: BTreeMap<String, usize> = BTreeMap::new();
         let index: BTreeMap<&str, usize> = self.nets.iter().enumerate().map(|(i, net)| (net.name.as_str(), i)).collect();
@@ -632,7 +629,6 @@ fn same(x: &Element, y: &Element) -> bool {
     x.kind == y.kind && x.a == y.a && x.b == y.b && (x.value - y.value).abs() <= PRINT_PRECISION * x.value.abs().max(y.value.abs())
 }
 
-/// The elements and net totals that a SPEF of these networks must hold.
 pub fn expected(networks: &[(&Network, Drive)]) -> Result<(Vec<Element>, Vec<(String, f64)>), String> {
     let mut elements = Vec::new();
     let mut totals = Vec::new();
@@ -649,9 +645,7 @@ fn named(network: &Network, names: &[String], elements: &mut Vec<Element>, total
     totals.extend(network.nets.iter().enumerate().map(|(index, net)| (net.name.clone(), network.total_capacitance(index))));
 }
 
-/// A SPEF read back against the networks written: the same nets with the
-/// same totals, the same elements, each to print precision. The count of
-/// elements comes back.
+// read back to print precision
 pub fn compare(spef: &Spef, networks: &[&Network], driver: &Driver, origin: &str) -> Result<usize, String> {
     let driven: Vec<(&Network, Drive)> = networks.iter().map(|&network| (network, Drive::cells(driver))).collect();
     compare_driven(spef, &driven, origin)
@@ -662,7 +656,6 @@ pub fn compare_driven(spef: &Spef, networks: &[(&Network, Drive)], origin: &str)
     compare_elements(spef, written, &totals, origin)
 }
 
-/// A cell's SPEF read back against its network and node names.
 pub fn compare_cell(spef: &Spef, cell: &Cell, origin: &str) -> Result<usize, String> {
     if spef.design != cell.design || spef.ports != cell.ports {
         return Err(format!("{origin}: design {} and its ports read back are not those written", spef.design));
@@ -680,6 +673,7 @@ pub fn compare_cell(spef: &Spef, cell: &Cell, origin: &str) -> Result<usize, Str
 fn compare_elements(spef: &Spef, mut written: Vec<Element>, totals: &[(String, f64)], origin: &str) -> Result<usize, String> {
     let mut read = spef.elements().map_err(|e| format!("{origin} {e}"))?;
 
+    // nets and totals
     let names: Vec<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
     let expected_names: Vec<&str> = totals.iter().map(|(name, _)| name.as_str()).collect();
     if names != expected_names {
@@ -691,6 +685,7 @@ fn compare_elements(spef: &Spef, mut written: Vec<Element>, totals: &[(String, f
         }
     }
 
+    // elements
     written.sort_by(order);
     read.sort_by(order);
     for k in 0..written.len().max(read.len()) {
@@ -713,8 +708,7 @@ pub mod tests {
         Driver { cell: "sky130_fd_sc_hd__buf_8".into(), input: "A".into(), output: "X".into(), inverting: false, high: Vec::new(), low: Vec::new() }
     }
 
-    /// A victim between two neighbours, 3 sections each, with a same-net
-    /// capacitor on the victim such as tile removal leaves.
+    // The victim has a same-net capacitor such as tile removal leaves.
     pub fn bus() -> Network {
         let mut network = Network::default();
         let mut rails = Vec::new();
@@ -764,7 +758,7 @@ pub mod tests {
         }
         assert_eq!(text.matches("*D_NET").count(), 3);
         assert_eq!(text.matches("*END").count(), 3);
-        // inner nodes keep their index; driver and far end are the pin and the port
+        // inner nodes keep their index
         assert!(text.contains("1 d_v:X v:2 31.25\n2 v:2 v:3 32.25\n3 v:3 v 33.25\n"), "{text}");
     }
 
@@ -772,7 +766,7 @@ pub mod tests {
     fn resistors_are_written_lowest_first_and_equal_ones_in_order() {
         let mut network = bus();
         let (driver, far) = (network.nets[0].driver, network.nets[0].far_ends[0]);
-        // a loop from the driver pin: the strong branch is added last
+        // loop, strong branch last
         network.resistor(driver, far, 500.0);
         network.resistor(far, driver, 2.5);
         network.resistor(driver, far, 32.25);
@@ -780,7 +774,7 @@ pub mod tests {
         let victim = &text[text.find("*D_NET v ").unwrap()..];
         let res: Vec<&str> = victim[victim.find("*RES\n").unwrap() + 5..victim.find("*END").unwrap()].lines().filter(|l| !l.is_empty()).collect();
         assert_eq!(res, ["1 v d_v:X 2.5", "2 d_v:X v:2 31.25", "3 v:2 v:3 32.25", "4 d_v:X v 32.25", "5 v:3 v 33.25", "6 d_v:X v 500"], "{victim}");
-        // the order changes nothing that is read back
+        // order changes nothing read back
         assert_eq!(compare(&read(&text, "loop.spef").unwrap(), &[&network], &buffer(), "loop.spef").unwrap(), network.element_count());
     }
 
@@ -794,7 +788,7 @@ pub mod tests {
             assert!(text.lines().any(|l| l == line), "{line} missing from\n{text}");
         }
         assert!(!text.contains("d_v_n1") && !text.contains("in_v_n1") && !text.contains("v_n1 O"), "{text}");
-        // the neighbour's far end is an inner node
+        // neighbour's far end is inner
         assert!(text.contains("\n3 v_n1:3 v_n1:1 33.25\n"), "{text}");
         let spef = read(&text, "quiet.spef").unwrap();
         assert_eq!(compare_driven(&spef, &driven, "quiet.spef").unwrap(), network.element_count());
@@ -806,7 +800,7 @@ pub mod tests {
         let text = written();
         assert_eq!(text.lines().filter(|l| l.ends_with(" v:2 v_n1:2 0.0123456789")).count(), 1, "{text}");
         assert_eq!(text.lines().filter(|l| l.ends_with(" v_n1:2 v:2 0.0123456789")).count(), 1, "{text}");
-        // the same-net capacitor once, under its own net
+        // same-net capacitor once
         assert_eq!(text.matches(" 0.0000015\n").count(), 1, "{text}");
         let total = text.lines().find(|l| l.starts_with("*D_NET v ")).unwrap();
         assert_eq!(total, format!("*D_NET v {}", number(bus().total_capacitance(0) * 1e15)));
@@ -837,7 +831,7 @@ pub mod tests {
     #[test]
     fn coupling_listed_under_one_net_only_fails() {
         let text: String = written().lines().filter(|l| !l.ends_with(" v_n1:3 v:3 0.0123456789")).map(|l| format!("{l}\n")).collect();
-        // renumber the entries of v_n1 after the one removed
+        // renumber v_n1 after the cut
         let mut fixed = String::new();
         let mut count = 0;
         let mut in_cap = false;

@@ -8,7 +8,7 @@ pub fn subckt_name(net: &str) -> String {
     format!("route_{}", net.replace(':', "_"))
 }
 
-/// Ports of a group: each net's driver, then its far ends, net by net.
+// each net's driver, then far ends
 pub fn ports(network: &Network, group: &[usize]) -> Vec<usize> {
     let mut list = Vec::new();
     for &net in group.iter().filter(|&&net| !network.nets[net].floating) {
@@ -18,8 +18,7 @@ pub fn ports(network: &Network, group: &[usize]) -> Vec<usize> {
     list
 }
 
-/// Nodes of an instance of net 0's group: its driver and far ends as given,
-/// every other net held at `quiet` at its driver and open at its far ends.
+// neighbours quiet, far ends open
 pub fn instance_nodes(network: &Network, driver: &str, far: &[String], quiet: &str, open: &str) -> Vec<String> {
     let group = coupled_groups(network).into_iter().find(|g| g.contains(&0)).unwrap_or_default();
     let mut nodes = Vec::new();
@@ -39,8 +38,8 @@ pub fn instance_nodes(network: &Network, driver: &str, far: &[String], quiet: &s
     nodes
 }
 
-/// One subcircuit for a group of coupled routes, so that each coupling
-/// capacitor appears once when several routes are placed together.
+// Coupled routes share one subcircuit so that each coupling capacitor appears once when
+// several routes are placed together.
 pub fn write_group(network: &Network, group: &[usize]) -> String {
     let mut text = String::new();
     let port_names: Vec<String> = ports(network, group).iter().map(|&n| node_name(network, n)).collect();
@@ -70,7 +69,7 @@ mod tests {
     use super::*;
 
     fn pair() -> Network {
-        // routes v and n, 100 fF each to ground and 100 fF between them
+        // 100 fF to ground and between
         let mut network = Network::default();
         for name in ["v", "n"] {
             let net = network.add_net(name);
@@ -90,7 +89,7 @@ mod tests {
         let text = write_all(&pair());
         assert_eq!(text.matches(".subckt").count(), 1);
         assert!(text.starts_with(".subckt route_v v_0 v_1 n_0 n_1\n"), "{text}");
-        // v sees 100 fF to ground and 100 fF to n, 200 fF in all
+        // 100 fF ground, 100 fF coupling
         let caps: f64 = text.lines().filter(|l| l.starts_with('C') && l.contains("v_1")).map(|l| l.split_whitespace().last().unwrap().parse::<f64>().unwrap()).sum();
         assert!((caps - 200e-15).abs() < 1e-24, "{caps}");
     }
@@ -104,8 +103,8 @@ mod tests {
         assert_eq!(instance_nodes(&single, "drv", &["far".to_string()], "0", "open"), ["drv", "far"]);
     }
 
-    /// The written group placed once: v through 10 kohm sees 200 fF, not the
-    /// 300 fF that a second copy of the coupling would give.
+    // Placed once, v through 10 kohm sees 200 fF, not the 300 fF that a second copy of the
+    // coupling would give.
     #[test]
     fn coupled_group_delay_matches_hand_calculation() {
         let deck = format!(

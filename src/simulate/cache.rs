@@ -30,8 +30,7 @@ pub fn put(kind: &str, key: &str, text: &str) -> Result<(), String> {
     crate::common::output::write_atomic(&folder.join(key), text)
 }
 
-/// Key of a deck: its text with every included file replaced by that file's
-/// content, recursively, so that no path enters the key.
+// included files by content
 pub fn deck_key(deck: &str, base: &Path, extra: &str) -> Result<String, String> {
     let mut hasher = Sha256::new();
     hasher.update(extra.as_bytes());
@@ -45,7 +44,7 @@ fn included_path(line: &str) -> Option<String> {
     let rest = ["include", "inc", "lib"].iter().find_map(|card| lower.strip_prefix(&format!(".{card} ")).map(|_| card.len() + 2))?;
     let argument = line.trim_start()[rest..].trim();
     let words: Vec<&str> = argument.split_whitespace().collect();
-    // `.lib NAME` opens a section; only `.lib FILE SECTION` reads a file
+    // A one-word `.lib` opens a section, and only `.lib FILE SECTION` reads a file.
     if lower.starts_with(".lib ") && words.len() < 2 {
         return None;
     }

@@ -18,13 +18,12 @@ pub fn corner(name: &str) -> Result<Corner, String> {
     Ok(Corner { name: name.to_string(), vdd, temp, style: style.to_string() })
 }
 
-/// The corner that extracts with this style, to name a stage by; the style
-/// itself where no corner does.
+// corner name, else the style
 pub fn of_style(style: &str) -> String {
     CORNERS.iter().find(|name| corner(name).is_ok_and(|c| c.style == style)).map(|name| name.to_string()).unwrap_or_else(|| style.to_string())
 }
 
-/// Magic's extraction style for signoff's res and cap keys.
+// extraction style of signoff keys
 pub fn style_for(res: &str, cap: &str) -> Result<String, String> {
     match (res, cap) {
         ("typ", "typ") => Ok("ngspice()".into()),

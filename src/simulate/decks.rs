@@ -3,14 +3,14 @@ use std::path::{Path, PathBuf};
 use crate::common::cases::Driver;
 use crate::common::template::{load, render};
 
-/// settled: within this share of the supply of the final rail
+// settling band, share of supply
 pub const SETTLE_SHARE: f64 = 0.01;
 
 #[derive(Clone, Debug)]
 pub enum Models {
-    /// `run`: the kit's combined library at a corner
+    // combined kit library (run)
     Lib { corner: String, temp: f64 },
-    /// `bench`: the header that signoff writes for the corner
+    // signoff corner header (bench)
     Header(PathBuf),
 }
 
@@ -39,8 +39,8 @@ impl Edge {
     }
 }
 
-/// Points of a ramp beyond its ends, so that ngspice keeps a fine step while
-/// the input moves and a coarse one after.
+// The ramp is given many inner points so that ngspice keeps a fine step while the input moves and
+// a coarse one after.
 pub const RAMP_POINTS: usize = 50;
 
 pub fn pdk_root() -> Result<PathBuf, String> {
@@ -73,7 +73,6 @@ pub fn models_text(setup: &Setup) -> Result<String, String> {
     }
 }
 
-/// Port order of a kit cell, from its subcircuit line.
 pub fn cell_pins(cells: &Path, cell: &str) -> Result<Vec<String>, String> {
     let text = std::fs::read_to_string(cells).map_err(|e| format!("{}: {e}", cells.display()))?;
     let prefix = format!(".subckt {cell} ");
@@ -83,7 +82,6 @@ pub fn cell_pins(cells: &Path, cell: &str) -> Result<Vec<String>, String> {
         .ok_or_else(|| format!("{}: no subcircuit {cell}", cells.display()))
 }
 
-/// Instance connections: supplies, side inputs at their levels, input and output.
 pub fn instance_pins(pins: &[String], driver: &Driver, input: &str, output: &str) -> Result<String, String> {
     pins.iter()
         .map(|pin| {
@@ -104,7 +102,6 @@ pub fn instance_pins(pins: &[String], driver: &Driver, input: &str, output: &str
         .map(|v| v.join(" "))
 }
 
-/// The input edge that gives a far-end edge through this driver.
 pub fn input_edge(driver: &Driver, edge: Edge) -> Edge {
     match (driver.inverting, edge) {
         (false, e) => e,
@@ -113,7 +110,7 @@ pub fn input_edge(driver: &Driver, edge: Edge) -> Edge {
     }
 }
 
-/// Full swing of a linear ramp whose 20% to 80% time is `slew`.
+// full swing from 20-80% slew
 pub fn ramp_time(slew: f64) -> f64 {
     slew / 0.6
 }
@@ -142,25 +139,22 @@ pub fn sense(edge: Edge) -> &'static str {
 pub struct WireNet {
     pub tag: String,
     pub route: String,
-    /// instance nodes: drv_TAG, far_TAG, then quiet_TAG and open far ends
+    // drv_TAG, far_TAG, quiet_TAG, open ends
     pub route_nodes: Vec<String>,
     pub load: f64,
     pub slew: f64,
 }
 
-/// Quiet neighbours are held at 0 V by a source at their driver ports.
+// quiet neighbours at 0 V
 fn quiet_source(tag: &str, route_nodes: &[String]) -> String {
     let quiet = format!("quiet_{tag}");
     if route_nodes.contains(&quiet) { format!("v{tag}_quiet {quiet} 0 0") } else { "* no quiet neighbours".to_string() }
 }
 
-/// Time at which every input edge starts.
 pub const EDGE_START: f64 = 20e-12;
 
-/// One deck: every net of a run through one driver, one network kind, one
-/// corner; each far-end edge is its own transient.
-/// `netlist` is the file that holds the driver's subcircuit, such as its
-/// extraction from the kit's layout; the port order is the kit's.
+// Each far-end edge is its own transient. The pins follow the kit's port order even where
+// `netlist` holds the driver's extraction from layout.
 pub fn wire_deck(setup: &Setup, driver: &Driver, netlist: &Path, nets: &[WireNet], routes: &str, window: f64, title: &str) -> Result<(String, Vec<String>), String> {
     let pins = cell_pins(&cells_path()?, &driver.cell)?;
     let vdd = setup.vdd;
@@ -168,6 +162,7 @@ pub fn wire_deck(setup: &Setup, driver: &Driver, netlist: &Path, nets: &[WireNet
     let stop = EDGE_START + longest_ramp + window;
     let step = window / 2000.0;
 
+    // nets
     let mut net_text = String::new();
     let mut saves = Vec::new();
     for net in nets {
@@ -190,6 +185,7 @@ pub fn wire_deck(setup: &Setup, driver: &Driver, netlist: &Path, nets: &[WireNet
         saves.push(format!("v(in_{tag}) v(drv_{tag}) v(far_{tag})"));
     }
 
+    // one transient an edge
     let mut expected = Vec::new();
     let mut edges = String::new();
     for edge in Edge::BOTH {
@@ -214,7 +210,8 @@ pub fn wire_deck(setup: &Setup, driver: &Driver, netlist: &Path, nets: &[WireNet
                     ("sense", sense(edge).to_string()),
                     ("first", format!("{first}")),
                     ("second", format!("{second}")),
-                    // ngspice cannot find a value at the very last time point
+                    // Settle one step early because ngspice cannot find a value at the very last
+                    // time point.
                     ("settle", format!("{:e}", stop - step)),
                 ],
             )?);
@@ -252,7 +249,7 @@ pub fn wire_deck(setup: &Setup, driver: &Driver, netlist: &Path, nets: &[WireNet
     Ok((deck, expected))
 }
 
-/// Lumped loads of the driver resistance deck.
+// driver resistance loads
 pub const SMALL_LOAD: f64 = 20e-15;
 pub const LARGE_LOAD: f64 = 120e-15;
 const DRIVER_SLEW: f64 = 50e-12;
@@ -354,7 +351,8 @@ mod tests {
         let (wire, _) = wire_deck(&setup, &inverter(), netlist, &[net], ".subckt r a b\nr1 a b 1\n.ends", 1e-9, "t").unwrap();
         for deck in [driver, wire] {
             let includes: Vec<&str> = deck.lines().filter(|l| l.starts_with(".include")).collect();
-            // the header stands for the models here, so the kit's file appears once, as the models
+            // The kit's cell file stands in for the models header here, so it appears once, as the
+            // models.
             assert_eq!(includes, [kit.as_str(), &format!(".include {}", netlist.display())], "{deck}");
         }
     }

@@ -7,11 +7,10 @@ use nom::character::complete::space0;
 use nom::number::complete::double;
 use nom::{IResult, Parser};
 
-/// The variable that names the folder of ngspice's user start-up file.
 pub const INIT_DIR: &str = "SPICE_USERINIT_DIR";
 
-/// The kit's ngspice start-up file, which sets the compatibility mode that
-/// its device models are written for (`ngbehavior=hsa`).
+// The kit's spinit sets the compatibility mode that its device models are written for
+// (ngbehavior=hsa).
 pub fn kit_init() -> Result<PathBuf, String> {
     let path = crate::simulate::decks::pdk_root()?.join("sky130A/libs.tech/ngspice/spinit");
     if !path.exists() {
@@ -20,14 +19,11 @@ pub fn kit_init() -> Result<PathBuf, String> {
     Ok(path)
 }
 
-/// The line that holds ngspice to one thread; ngspice 45 ignores
-/// OMP_NUM_THREADS and otherwise runs two.
+// Hold ngspice to one thread in its start-up file, because ngspice 45 ignores OMP_NUM_THREADS and
+// otherwise runs two.
 pub const ONE_THREAD: &str = "set num_threads=1";
 
-/// The folder of the start-up file that every run reads: the caller's own
-/// where SPICE_USERINIT_DIR is set (signoff sets it for its benches), else
-/// build/ngspice, where the kit's spinit is copied as .spiceinit with
-/// ONE_THREAD after it.
+// A caller's SPICE_USERINIT_DIR is used as it is, because signoff sets it for its benches.
 pub fn init_dir() -> Result<PathBuf, String> {
     static DIR: std::sync::OnceLock<Result<PathBuf, String>> = std::sync::OnceLock::new();
     DIR.get_or_init(find_init_dir).clone()
@@ -53,8 +49,7 @@ fn find_init_dir() -> Result<PathBuf, String> {
     Ok(dir)
 }
 
-/// The version line of ngspice and the start-up file that runs read, which
-/// together key every cached result.
+// key of every cached result
 pub fn version() -> Result<String, String> {
     let output = Command::new("ngspice").arg("-v").output().map_err(|e| format!("ngspice: {e}"))?;
     let line = String::from_utf8_lossy(&output.stdout)
@@ -74,8 +69,7 @@ fn measure(input: &str) -> IResult<&str, (&str, f64)> {
     Ok((input, (name, value)))
 }
 
-/// The `name = value` lines of a batch run, lower case; an error line or a
-/// failed measure fails the whole run.
+// measures by lower-case name
 pub fn parse_output(stdout: &str, stderr: &str, origin: &str) -> Result<BTreeMap<String, f64>, String> {
     for line in stdout.lines().chain(stderr.lines()) {
         let lower = line.to_ascii_lowercase();
@@ -86,7 +80,7 @@ pub fn parse_output(stdout: &str, stderr: &str, origin: &str) -> Result<BTreeMap
     let mut values = BTreeMap::new();
     for line in stdout.lines() {
         if let Ok((rest, (name, value))) = measure(line.trim_start()) {
-            // the echo of `print` repeats a measure without the trig and targ tail
+            // The echo of `print` repeats a measure without its trig and targ tail.
             if rest.is_empty() || rest.trim_start().starts_with("targ=") || rest.trim_start().starts_with("trig=") {
                 values.insert(name.to_ascii_lowercase(), value);
             }
@@ -95,9 +89,8 @@ pub fn parse_output(stdout: &str, stderr: &str, origin: &str) -> Result<BTreeMap
     Ok(values)
 }
 
-/// The first error line of a failed run with the line of the deck that it
-/// names; the kit's start-up notes come after it on stdout, so the last line
-/// says nothing of the failure.
+// Report the first error line with the deck line it names, because the kit's start-up notes follow
+// it on stdout.
 fn failure(stdout: &str, stderr: &str) -> String {
     let lines: Vec<&str> = stderr.lines().chain(stdout.lines()).map(str::trim).filter(|l| !l.is_empty()).collect();
     match lines.iter().position(|l| l.to_ascii_lowercase().contains("error")) {
@@ -109,8 +102,7 @@ fn failure(stdout: &str, stderr: &str) -> String {
     }
 }
 
-/// Run one deck in its own folder with one thread; every name in `expected`
-/// must come back with a finite value.
+// one deck, one thread
 pub fn run(deck: &str, folder: &Path, expected: &[String]) -> Result<BTreeMap<String, f64>, String> {
     std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     let deck_path = folder.join("deck.sp");
@@ -144,9 +136,6 @@ pub fn run(deck: &str, folder: &Path, expected: &[String]) -> Result<BTreeMap<St
 mod tests {
     use super::*;
 
-    /// Every run reads the kit's start-up file: ngspice reports the
-    /// compatibility mode that the kit's spinit sets, and the cache keys
-    /// carry the file.
     #[test]
     fn runs_read_the_kits_start_up_file() {
         let folder = std::env::temp_dir().join(format!("oxbow-ngspice-init-{}", std::process::id()));
@@ -174,7 +163,6 @@ mod tests {
         assert_eq!(failure("", ""), "no output");
     }
 
-    /// ngspice 45 runs two threads unless the start-up file says otherwise.
     #[test]
     fn runs_use_one_thread() {
         let folder = std::env::temp_dir().join(format!("oxbow-ngspice-threads-{}", std::process::id()));
