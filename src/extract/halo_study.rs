@@ -11,23 +11,22 @@ use crate::formats::ext::ExtFile;
 use crate::common::progress::Stage;
 use crate::{simulate::cache, simulate::corner, extract, common::output, extract::techfile};
 
-/// Halos of the study in um; the last is the reference.
+// study halos, widest as reference
 pub const HALOS_UM: [f64; 20] = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0, 14.0, 15.0, 16.0, 17.0, 18.0, 19.0, 20.0];
 
-/// Share of the coupling at the widest halo that a halo must capture.
+// least share to capture
 pub const CAPTURE: f64 = 0.99;
 
 #[derive(Clone, Debug)]
 pub struct CaseWindow {
     pub case: String,
     pub class: String,
-    /// victim's total coupling at each halo of HALOS_UM
+    // victim coupling at each halo
     pub coupling: Vec<(f64, f64)>,
     pub needed_um: f64,
 }
 
 impl CaseWindow {
-    /// Share of the reference coupling captured at a halo of the study.
     pub fn share_at(&self, halo_um: f64) -> Result<f64, String> {
         let reference = self.coupling.last().map(|p| p.1).ok_or("an empty study")?;
         let at = self.coupling.iter().find(|p| p.0 == halo_um).ok_or_else(|| format!("case {}: no extraction at a {halo_um} um halo", self.case))?;
@@ -38,20 +37,17 @@ impl CaseWindow {
 #[derive(Clone, Debug)]
 pub struct Study {
     pub cases: Vec<CaseWindow>,
-    /// largest halo that a case of each class needs
+    // largest needed halo by class
     pub classes: BTreeMap<String, f64>,
-    /// the halo that every other stage extracts with
+    // halo of every other stage
     pub halo_um: f64,
 }
 
-/// Classes with more than one net; a via chain is a victim alone and has no
-/// coupling to study.
+// classes with neighbours
 pub fn studied(case: &Case) -> bool {
     matches!(case.class(), Class::Bus | Class::Crossing | Class::Fill)
 }
 
-/// The smallest halo whose coupling reaches CAPTURE of the coupling at the
-/// widest halo. Points must come in rising halo order.
 pub fn needed_halo(points: &[(f64, f64)]) -> Result<f64, String> {
     let Some(&(widest, reference)) = points.last() else {
         return Err("no halo was extracted".into());
@@ -72,7 +68,6 @@ pub fn needed_halo(points: &[(f64, f64)]) -> Result<f64, String> {
     Ok(points.iter().find(|p| p.1 >= CAPTURE * reference).map(|p| p.0).unwrap_or(widest))
 }
 
-/// Largest needed halo of each class.
 pub fn class_halos(cases: &[CaseWindow]) -> BTreeMap<String, f64> {
     let mut classes: BTreeMap<String, f64> = BTreeMap::new();
     for case in cases {
@@ -82,8 +77,6 @@ pub fn class_halos(cases: &[CaseWindow]) -> BTreeMap<String, f64> {
     classes
 }
 
-/// Worst share of a victim's coupling at the widest halo that `halo_um`
-/// misses, in percent, and its case.
 pub fn missed_pct(cases: &[CaseWindow], halo_um: f64) -> Result<(f64, String), String> {
     let mut worst: Option<(f64, String)> = None;
     for case in cases {
@@ -95,7 +88,6 @@ pub fn missed_pct(cases: &[CaseWindow], halo_um: f64) -> Result<(f64, String), S
     worst.ok_or_else(|| "no case was studied".to_string())
 }
 
-/// Total coupling of the victim in one .ext, to every other node.
 pub fn victim_coupling(ext: &ExtFile, origin: &str) -> Result<f64, String> {
     let victim = ext.node_of("victim").ok_or_else(|| format!("{origin}: no node victim"))?.name.clone();
     let on_victim = |label: &str| ext.node_of(label).map(|n| n.name == victim).unwrap_or(false);
@@ -113,8 +105,8 @@ fn study_case(case: &Case, style: &str, stage: &Stage) -> Result<CaseWindow, Str
     Ok(CaseWindow { case: case.name.clone(), class: case.class.clone(), coupling, needed_um })
 }
 
-/// The study over every coupled layout case of the table, so that the run
-/// and the bench extract with one halo whichever cases they simulate.
+// Every coupled case is studied so that the run and the bench extract with one
+// halo, whichever cases they simulate.
 pub fn study(table: &CaseTable, style: &str, pool: &rayon::ThreadPool) -> Result<Study, String> {
     let chosen: Vec<&Case> = table.cases.iter().filter(|c| studied(c)).collect();
     if chosen.is_empty() {
@@ -128,8 +120,6 @@ pub fn study(table: &CaseTable, style: &str, pool: &rayon::ThreadPool) -> Result
     Ok(Study { cases, classes, halo_um })
 }
 
-/// Report lines: each case's coupling at 1, 8 and 20 um and the halo it
-/// needs, then each class's halo and the least share that 8 um captures.
 pub fn lines(study: &Study) -> Result<Vec<String>, String> {
     let mut lines = vec!["| Case | Class | Coupling at 1 um (fF) | at 8 um (fF) | at 20 um (fF) | Share at 8 um (%) | Halo needed (um) |".to_string(), "| --- | --- | --- | --- | --- | --- | --- |".to_string()];
     let at = |case: &CaseWindow, halo: f64| case.coupling.iter().find(|p| p.0 == halo).map(|p| p.1 * 1e15).unwrap_or(f64::NAN);
@@ -155,7 +145,6 @@ pub fn lines(study: &Study) -> Result<Vec<String>, String> {
     Ok(lines)
 }
 
-/// The committed halos sit beside the case table they were studied on.
 pub const HALO_FILE: &str = "halos.toml";
 
 const GENERATOR: &str = "# generated by oxbow-reduce window (one corner) and oxbow-reduce run (every corner)";
@@ -164,7 +153,6 @@ pub fn halo_path(cases: &Path) -> PathBuf {
     cases.with_file_name(HALO_FILE)
 }
 
-/// One corner of the halo file.
 #[derive(Clone, Debug, PartialEq)]
 pub struct CornerHalos {
     pub cases_sha256: String,
@@ -173,7 +161,6 @@ pub struct CornerHalos {
     pub classes: BTreeMap<String, f64>,
 }
 
-/// Corners of the halo file by name.
 pub type HaloFile = BTreeMap<String, CornerHalos>;
 
 #[derive(Deserialize)]
@@ -189,7 +176,6 @@ pub fn sha256(bytes: &[u8]) -> String {
     cache::hex(&Sha256::digest(bytes))
 }
 
-/// SHA-256 of the case table and of the kit's Magic tech file.
 pub fn digests(cases: &Path) -> Result<(String, String), String> {
     let table = std::fs::read(cases).map_err(|e| format!("{}: {e}", cases.display()))?;
     let tech_path = techfile::path()?;
@@ -261,8 +247,6 @@ pub fn read_halos(path: &Path) -> Result<HaloFile, String> {
     parse_halos(&text, &path.display().to_string())
 }
 
-/// The file as it stands before a study replaces one of its corners; none
-/// where there is no file yet.
 pub fn halos_to_update(path: &Path) -> Result<HaloFile, String> {
     if path.exists() { read_halos(path) } else { Ok(HaloFile::new()) }
 }
@@ -271,7 +255,6 @@ pub fn write_halos(path: &Path, file: &HaloFile) -> Result<(), String> {
     output::write_atomic(path, &render_halos(file))
 }
 
-/// Digests that differ from those of the files at hand.
 pub fn stale_digests(entry: &CornerHalos, cases_sha256: &str, tech_sha256: &str) -> Vec<String> {
     let mut stale = Vec::new();
     if entry.cases_sha256 != cases_sha256 {
@@ -283,8 +266,6 @@ pub fn stale_digests(entry: &CornerHalos, cases_sha256: &str, tech_sha256: &str)
     stale
 }
 
-/// The halo used at a corner, from the halo file of a case table whose
-/// digests and tech file are those at hand.
 pub fn halo_from_file(cases_path: &Path, corner: &str) -> Result<f64, String> {
     let path = halo_path(cases_path);
     let file = read_halos(&path)?;
@@ -301,8 +282,6 @@ fn halo_of_corner(file: &HaloFile, path: &Path, corner: &str, cases_sha256: &str
     Ok(entry.halo_um)
 }
 
-/// Cases that capture less than CAPTURE at the halo that the file gives
-/// their class, or whose class the file does not list.
 pub fn short_cases(entry: &CornerHalos, cases: &[CaseWindow]) -> Result<Vec<String>, String> {
     let mut short = Vec::new();
     for case in cases {
@@ -319,18 +298,15 @@ pub fn short_cases(entry: &CornerHalos, cases: &[CaseWindow]) -> Result<Vec<Stri
     Ok(short)
 }
 
-/// The bench's check of the halo file at one corner.
 #[derive(Clone, Debug)]
 pub struct FileCheck {
     pub halo_um: f64,
     pub classes: BTreeMap<String, f64>,
-    /// victim coupling at the class halo, the halo used and the widest halo
+    // coupling at three halos
     pub cases: Vec<CaseWindow>,
     pub mismatches: Vec<String>,
 }
 
-/// Every coupled case of the table at the halo that the file gives its
-/// class, at the halo used and at the widest halo.
 pub fn check_file(table: &CaseTable, cases_path: &Path, corner: &str, style: &str, pool: &rayon::ThreadPool) -> Result<FileCheck, String> {
     let path = halo_path(cases_path);
     let file = read_halos(&path)?;
@@ -372,7 +348,6 @@ pub fn check_file(table: &CaseTable, cases_path: &Path, corner: &str, style: &st
 }
 
 impl FileCheck {
-    /// Report lines: each case's share at its class halo and at the halo used.
     pub fn lines(&self) -> Result<Vec<String>, String> {
         let mut lines = vec![
             format!("Halo file: every stage extracts with {} um.", self.halo_um),
@@ -392,7 +367,6 @@ impl FileCheck {
         Ok(lines)
     }
 
-    /// The bench's figures of the halo file.
     pub fn figures(&self) -> Result<(Vec<String>, String), String> {
         let (missed, case) = missed_pct(&self.cases, self.halo_um)?;
         let note = format!("halo {} um misses {missed:.6}% of the coupling at 20 um on {case}", self.halo_um);
@@ -567,7 +541,7 @@ mod tests {
 
     #[test]
     fn case_needing_a_halo_just_past_the_file_counts() {
-        // the file gives fill 4 um; at 4 um the case holds just under 99%
+        // the file gives fill 4 um, at which the case holds just under 99%
         let entry = corner_halos(&[("fill", 4.0)]);
         let mut values = vec![1.0; 20];
         values[3] = 0.99 - 1e-9;

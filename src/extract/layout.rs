@@ -4,40 +4,37 @@ use std::process::{Command, Stdio};
 use crate::common::cases::{Case, CaseTable, Class};
 use crate::{extract::magic, common::output, extract::techfile};
 
-/// Lines of a bus, bottom to top; the victim is the middle one.
+// bus lines, bottom to top
 pub const LINES: [&str; 5] = ["quiet1", "quiet2", "victim", "quiet3", "quiet4"];
 
-/// File units of a `magscale 1 2` sky130A layout per micron (0.005 um each).
+// file units, 0.005 um each
 const UNITS_PER_UM: f64 = 200.0;
 
-/// Crossed met1 lines of a crossing: 0.14 um wide, 1 um past the victim on
-/// each side.
+// crossed met1 lines
 const CROSS_WIDTH: i64 = 28;
 const CROSS_OVERHANG: i64 = 200;
 
-/// Via1 as drawn in Magic: an m2c box holds one 0.15 um cut with its
-/// enclosure. These are the least box, gap between two boxes, and metal past
-/// a box on both sides in one direction that drc(full) of the kit passes.
+// An m2c box in Magic holds one 0.15 um via1 cut with its enclosure. These are
+// the least box, gap between boxes and metal past a box on both sides in one
+// direction that the kit's drc(full) passes.
 const VIA: i64 = 52;
 const VIA_GAP: i64 = 12;
 const VIA_SURROUND: i64 = 6;
 const VIA_CONTACT: &str = "m2c";
 
-/// Half the x span of the metal column around a change's contacts.
+// half via column in x
 const HALF_COLUMN: i64 = VIA / 2 + VIA_SURROUND;
 
-/// Least spacing of met1 and of met2 (met1.2, met2.2).
+// met1.2 and met2.2 spacing
 const SPACING: i64 = 28;
 
-/// Least width of met1 (met1.1) and least area in square file units (met1.6,
-/// 0.083 um^2).
+// met1.1 width and met1.6 area
 const WIDTH: i64 = 28;
 const AREA: i64 = 3320;
 
-/// Rows of tiles on each side of a fill victim.
+// tile rows a side
 const FILL_ROWS: usize = 2;
 
-/// A value in microns as a whole number of file units, or why it is not one.
 fn units(case: &Case, field: &str, value_um: f64) -> Result<i64, String> {
     if !(value_um.is_finite() && value_um > 0.0) {
         return Err(format!("case {}: {field} = {value_um} must be a finite number of um above zero", case.name));
@@ -62,7 +59,6 @@ fn footer() -> &'static str {
     "<< properties >>\nstring generator oxbow-reduce\n<< end >>\n"
 }
 
-/// A port label and its line after it.
 fn port(layer: &str, [x0, y0, x1, y1]: [i64; 4], name: &str, number: usize) -> String {
     format!("flabel {layer} s {x0} {y0} {x1} {y1} 0 FreeSans 16 0 0 0 {name}\nport {number} nsew signal input\n")
 }
@@ -71,7 +67,8 @@ fn plain(layer: &str, [x0, y0, x1, y1]: [i64; 4], name: &str) -> String {
     format!("rlabel {layer} s {x0} {y0} {x1} {y1} 0 {name}\n")
 }
 
-/// The far end is a plain label: a second port on one net crashes extresist.
+// The far end gets a plain label because a second port on one net crashes
+// extresist.
 fn far(layer: &str, rect: [i64; 4], name: &str) -> String {
     plain(layer, rect, &format!("{name}_far"))
 }
@@ -84,7 +81,6 @@ fn rects(layer: &str, boxes: &[[i64; 4]]) -> String {
     text
 }
 
-/// Magic layout of a bus, crossing, via chain or fill case.
 pub fn layout(case: &Case) -> Result<String, String> {
     match case.class() {
         Class::Bus => bus(case),
@@ -130,7 +126,6 @@ impl Bus {
     }
 }
 
-/// Magic layout of one bus case.
 pub fn bus(case: &Case) -> Result<String, String> {
     let bus = bus_geometry(case)?;
     let (w, length) = (bus.width, bus.length);
@@ -148,13 +143,11 @@ pub fn bus(case: &Case) -> Result<String, String> {
 struct Crossing {
     width: i64,
     length: i64,
-    /// left edge of each crossed line
+    // left edges of crossed lines
     lines: Vec<i64>,
 }
 
-/// A crossing's victim and its crossed lines: one line centred in each whole
-/// pitch of the victim, at x = (k + 1/2) pitch for k = 0 .. floor(length /
-/// pitch) - 1, so the last ends at least half a pitch before the far end.
+// one line a whole pitch
 fn crossing_geometry(case: &Case) -> Result<Crossing, String> {
     if case.class() != Class::Crossing {
         return Err(format!("case {}: class {} is not a crossing", case.name, case.class));
@@ -185,7 +178,6 @@ fn crossing_geometry(case: &Case) -> Result<Crossing, String> {
     Ok(Crossing { width, length, lines })
 }
 
-/// Magic layout of one crossing case.
 pub fn crossing(case: &Case) -> Result<String, String> {
     let crossing = crossing_geometry(case)?;
     let (w, length) = (crossing.width, crossing.length);
@@ -206,18 +198,14 @@ pub fn crossing(case: &Case) -> Result<String, String> {
 struct Chain {
     width: i64,
     length: i64,
-    /// x of each layer change, the centre of its contacts
+    // contact centre of each change
     changes: Vec<i64>,
-    /// y spans of the contacts of one change, bottom up
+    // contact y spans, bottom up
     contacts: Vec<(i64, i64)>,
-    /// y span of the metal around the contacts
+    // metal y span around contacts
     column: (i64, i64),
 }
 
-/// A via chain: met1 from x = 0, a change of layer at every multiple of the
-/// pitch short of the far end, each through `vias` contacts stacked in y and
-/// centred on the wire, inside a column of met1 and met2 that reaches
-/// VIA_SURROUND past the contacts in x and covers both contacts and wire in y.
 fn chain_geometry(case: &Case) -> Result<Chain, String> {
     if case.class() != Class::ViaChain {
         return Err(format!("case {}: class {} is not a via chain", case.name, case.class));
@@ -258,7 +246,6 @@ fn chain_geometry(case: &Case) -> Result<Chain, String> {
 }
 
 impl Chain {
-    /// Layer of the route at x; inside a via column, metal1.
     fn layer_at(&self, x: i64) -> &'static str {
         if self.changes.iter().any(|&c| (c - HALF_COLUMN..c + HALF_COLUMN).contains(&x)) {
             return "metal1";
@@ -270,7 +257,7 @@ impl Chain {
         if self.changes.len() % 2 == 0 { "metal1" } else { "metal2" }
     }
 
-    /// Wire between the columns, metal1 first, then metal2.
+    // metal1 wire, then metal2 wire
     fn segments(&self) -> [Vec<[i64; 4]>; 2] {
         let starts = std::iter::once(0).chain(self.changes.iter().map(|c| c + HALF_COLUMN));
         let ends = self.changes.iter().map(|c| c - HALF_COLUMN).chain(std::iter::once(self.length));
@@ -281,7 +268,6 @@ impl Chain {
         segments
     }
 
-    /// Metal of one column around its contacts, on both layers.
     fn column(&self, c: i64) -> Vec<[i64; 4]> {
         let (bottom, top) = self.column;
         let (left, right) = (c - VIA / 2, c + VIA / 2);
@@ -301,7 +287,6 @@ impl Chain {
     }
 }
 
-/// Magic layout of one via chain case.
 pub fn via_chain(case: &Case) -> Result<String, String> {
     let chain = chain_geometry(case)?;
     let (w, length) = (chain.width, chain.length);
@@ -328,11 +313,6 @@ struct Fill {
     columns: i64,
 }
 
-/// A fill victim and its floating tiles: FILL_ROWS rows of square tiles above
-/// the victim, and as many below it for two sides, on a square grid of pitch
-/// tile_um / sqrt(density) rounded to the 0.005 um grid. The first row lies
-/// gap_um from the victim's edge; columns start at x = 0 and go on while a
-/// tile ends within the victim's length.
 fn fill_geometry(case: &Case) -> Result<Fill, String> {
     if case.class() != Class::Fill {
         return Err(format!("case {}: class {} is not a fill case", case.name, case.class));
@@ -389,8 +369,6 @@ fn fill_geometry(case: &Case) -> Result<Fill, String> {
 }
 
 impl Fill {
-    /// Tiles in label order: above the victim, then below it; rows outward
-    /// from the victim; columns from x = 0.
     fn tiles(&self) -> Vec<[i64; 4]> {
         let mut tiles = Vec::new();
         for side in 0..self.sides {
@@ -411,8 +389,8 @@ fn tile_label(index: usize) -> String {
     format!("fill_{}", index + 1)
 }
 
-/// Magic layout of one fill case. Each tile's plain label sits on its
-/// lower-left corner, so Magic names the tile's node after it.
+// Each tile's plain label sits on its lower-left corner, so that Magic names the
+// tile's node after it.
 pub fn fill(case: &Case) -> Result<String, String> {
     let fill = fill_geometry(case)?;
     let (w, length) = (fill.width, fill.length);
@@ -427,8 +405,6 @@ pub fn fill(case: &Case) -> Result<String, String> {
     Ok(text + footer())
 }
 
-/// Label and rectangle (x0, y0, x1, y1) in um of each tile of a fill case,
-/// in label order. Only the tests call it so far.
 #[cfg_attr(not(test), allow(dead_code))]
 pub fn tiles(case: &Case) -> Result<Vec<(String, [f64; 4])>, String> {
     let um = |value: i64| value as f64 / UNITS_PER_UM;
@@ -436,7 +412,6 @@ pub fn tiles(case: &Case) -> Result<Vec<(String, [f64; 4])>, String> {
     Ok(tiles.into_iter().enumerate().map(|(k, [x0, y0, x1, y1])| (tile_label(k), [um(x0), um(y0), um(x1), um(y1)])).collect())
 }
 
-/// Every generated layout of the table, each under `root`/CLASS.
 pub fn generate(table: &CaseTable, root: &Path) -> Result<Vec<PathBuf>, String> {
     let layouts: Vec<(PathBuf, String)> = table
         .cases
@@ -450,7 +425,7 @@ pub fn generate(table: &CaseTable, root: &Path) -> Result<Vec<PathBuf>, String> 
     Ok(layouts.into_iter().map(|(path, _)| path).collect())
 }
 
-/// Port label names of every net of a layout, victim first.
+// port labels, victim first
 pub fn nets(case: &Case) -> Result<Vec<String>, String> {
     match case.class() {
         Class::Bus => {
@@ -468,10 +443,8 @@ pub fn nets(case: &Case) -> Result<Vec<String>, String> {
     }
 }
 
-/// Magic Tcl that puts plain labels NAME_1 .. NAME_{sections-1} along the
-/// route at x = round(k length / sections), in internal units under `snap
-/// internal`: on every bus line, on a crossing's or a fill's victim, and on a
-/// via chain on the layer under the label's lower-left corner.
+// Box values are in internal units because the extraction script runs under
+// `snap internal`.
 pub fn breakpoints(case: &Case, sections: usize) -> Result<String, String> {
     let place = |length: i64| (1..sections).map(move |k| (k, (k as f64 * length as f64 / sections as f64).round() as i64));
     let label = |name: &str, k: usize, [x0, y0, x1, y1]: [i64; 4], layer: &str| format!("box values {x0} {y0} {x1} {y1}\nlabel {name}_{k} c {layer}\n");
@@ -509,12 +482,10 @@ pub fn breakpoints(case: &Case, sections: usize) -> Result<String, String> {
     Ok(text)
 }
 
-/// DC resistance of a net by hand, from the lower-left corner of its port
-/// label to that of its far label, where Magic puts the two rnodes: the
-/// style's sheet resistance times the squares of each metal, and each change
-/// of a via chain at the style's contact resistance shared by its contacts.
-/// A via column is a block of both metals over its full height; current takes
-/// one metal to the contacts' centre line and the other from there on.
+// Magic puts a net's two rnodes at the lower-left corners of its port and far
+// labels, so the length is taken between those corners. A via column counts as
+// both metals over its full height, with current in one metal up to the
+// contacts' centre line and in the other after it.
 pub fn hand_resistance(case: &Case, net: &str, tech: &str, style: &str) -> Result<f64, String> {
     let names = nets(case)?;
     if !names.iter().any(|name| name == net) {
@@ -562,9 +533,6 @@ fn tail(text: &str, lines: usize) -> String {
     all[all.len().saturating_sub(lines)..].join("\n")
 }
 
-/// Number of DRC errors Magic finds in one layout under the kit's full rule
-/// style; an error when Magic is missing, fails, or prints no count. Only the
-/// tests call it so far.
 #[cfg_attr(not(test), allow(dead_code))]
 pub fn drc_errors(mag_path: &Path) -> Result<usize, String> {
     let cell = mag_path.file_stem().ok_or_else(|| format!("{}: no cell name", mag_path.display()))?.to_string_lossy().to_string();
@@ -645,7 +613,6 @@ mod tests {
         root().join(&case.class).join(format!("{}.mag", case.name))
     }
 
-    /// A via chain of 0.14 um met1 and met2, changing layer every `pitch_um`.
     fn chain_case(pitch_um: f64, length_um: f64, vias: u32) -> Case {
         let mut case = one_of(Class::ViaChain);
         (case.width_um, case.pitch_um, case.length_um, case.vias) = (0.14, Some(pitch_um), length_um, Some(vias));
@@ -658,7 +625,6 @@ mod tests {
         case
     }
 
-    /// A 20 um fill victim of 0.14 um met1, tiles 0.5 um from its edges.
     fn fill_case(tile_um: f64, density: f64, sides: u32) -> Case {
         let mut case = one_of(Class::Fill);
         (case.width_um, case.length_um, case.gap_um) = (0.14, 20.0, Some(0.5));
@@ -666,8 +632,8 @@ mod tests {
         case
     }
 
-    /// Kit-like sheet values with metal2 set apart from metal1, so that a
-    /// mixed-up layer shows.
+    // Metal2 is set apart from metal1, unlike the kit, so that a mixed-up layer
+    // shows.
     const TECH: &str = "extract\n style ngspice variants (),(hrhc)\n variants ()\n resist (allm1)/metal1 125\n resist (allm2)/metal2 100\n contact m2c 4500\nend\n";
 
     fn near(value: f64, expected: f64) -> bool {
@@ -787,8 +753,8 @@ mod tests {
     #[test]
     fn layout_geometry_of_one_via_chain() {
         let text = via_chain(&chain_case(10.0, 30.0, 1)).unwrap();
-        // met1 to 10 um, met2 to 20 um, met1 to the end; a 0.26 um contact
-        // centred on each change and the wire, 0.03 um of both metals either side
+        // met1 to 10 um, met2 to 20 um, met1 to the end
+        // a 0.26 um contact centred on each change and the wire, 0.03 um of both metals either side
         let expected = "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n\
             << metal1 >>\nrect 0 0 1968 28\nrect 4032 0 6000 28\n\
             rect 1968 -12 1974 40\nrect 2026 -12 2032 40\nrect 3968 -12 3974 40\nrect 4026 -12 4032 40\n\
@@ -809,7 +775,7 @@ mod tests {
 
     #[test]
     fn layout_via_chain_limits_name_case_and_field() {
-        // columns 0.32 um wide and 0.14 um apart; the last clear of the far label
+        // columns 0.32 um wide and 0.14 um apart, the last clear of the far label
         assert!(via_chain(&chain_case(0.46, 10.0, 1)).is_ok());
         assert!(via_chain(&chain_case(10.0, 10.3, 1)).is_ok());
         for (pitch_um, length_um) in [(0.455, 10.0), (0.4625, 10.0), (10.0, 10.295), (10.0, 10.0)] {
@@ -853,7 +819,7 @@ mod tests {
         assert_eq!(text.matches("\nport ").count(), 1);
         assert_eq!(text.matches("\nrlabel ").count(), 21);
 
-        // one side: above the victim only
+        // one side only
         let above = tiles(&fill_case(2.0, 0.25, 1)).unwrap();
         assert_eq!(above.len(), 10);
         assert!(above.iter().all(|(_, [_, y0, _, _])| *y0 >= 0.64), "{above:?}");
@@ -959,7 +925,7 @@ mod tests {
 
     #[test]
     fn layout_via_chain_breakpoint_layers() {
-        // changes at 100 .. 900 um; the fourth breakpoint falls on the fifth change
+        // changes at 100 .. 900 um, the fourth breakpoint on the fifth change
         let text = breakpoints(&chain_case(100.0, 1000.0, 1), 8).unwrap();
         let labels: Vec<&str> = text.lines().filter(|line| line.starts_with("label")).collect();
         let layers = ["metal2", "metal1", "metal2", "metal1", "metal1", "metal2", "metal1"];
@@ -992,8 +958,8 @@ mod tests {
 
     #[test]
     fn layout_hand_resistance_of_a_crossing() {
-        // victim 100 um of met2: 0.100 x 99.86 / 0.14 = 71.329 ohm; crossed line
-        // of met1 from y = -1 um to 1.14 um, labels 0.14 um: 0.125 x 2.0 / 0.14 = 1.786 ohm
+        // victim 100 um of met2: 0.100 x 99.86 / 0.14 = 71.329 ohm
+        // crossed line of met1 from y = -1 um to 1.14 um, labels 0.14 um: 0.125 x 2.0 / 0.14 = 1.786 ohm
         let case = crossing_case(40.0, 100.0);
         assert!(near(hand_resistance(&case, "victim", TECH, "ngspice()").unwrap(), 71.329));
         assert!(near(hand_resistance(&case, "cross2", TECH, "ngspice()").unwrap(), 1.786));
@@ -1001,10 +967,9 @@ mod tests {
 
     #[test]
     fn layout_hand_resistance_of_a_via_chain() {
-        // changes at 10 and 20 um of a 30 um chain; far label's corner at 29.86 um.
-        // met1 wire 9.84 + 9.70 um over 0.14 um = 139.571 sq, met2 wire 9.68 um =
-        // 69.143 sq; each column 0.16 um of each metal over its height, 0.26 um
-        // for one contact (0.615 sq), 0.58 um for two (0.276 sq).
+        // changes at 10 and 20 um of a 30 um chain, far label's corner at 29.86 um
+        // met1 wire 9.84 + 9.70 um over 0.14 um = 139.571 sq, met2 wire 9.68 um = 69.143 sq
+        // each column 0.16 um of each metal over its height, 0.26 um for one contact (0.615 sq), 0.58 um for two (0.276 sq)
         // one contact: 0.125 x 140.802 + 0.100 x 70.374 + 2 x 4.5 = 33.638 ohm
         // two contacts: 0.125 x 140.123 + 0.100 x 69.695 + 2 x 2.25 = 28.985 ohm
         let ohms = hand_resistance(&chain_case(10.0, 30.0, 1), "victim", TECH, "ngspice()").unwrap();

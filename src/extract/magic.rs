@@ -5,11 +5,10 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use crate::network::ladder::PerMicron;
 use crate::{simulate::cache, formats::ext, common::template};
 
-/// Internal units of sky130A in Magic under `snap internal` (0.005 um).
+// internal units under snap internal
 const UNITS_PER_UM: f64 = 200.0;
 
-/// Lines whose per-micron values are taken; the difference of the two removes
-/// the end fringe from the capacitance.
+// The two lengths are differenced to remove the end fringe from the capacitance.
 const SHORT_UM: f64 = 2000.0;
 const LONG_UM: f64 = 4000.0;
 
@@ -24,7 +23,6 @@ fn pdk_file(relative: &str) -> Result<PathBuf, String> {
     Ok(path)
 }
 
-/// A run folder of one worker, outside the repository.
 pub fn run_folder(stage: &str) -> Result<PathBuf, String> {
     let folder = std::env::temp_dir().join(format!("oxbow-reduce-{stage}-{}-{}", std::process::id(), RUNS.fetch_add(1, Ordering::SeqCst)));
     if folder.exists() {
@@ -63,8 +61,6 @@ fn line_script(cell: &str, layer: &str, width_um: f64, length_um: f64, style: &s
     )
 }
 
-/// Run Magic on one script in its run folder; the log is kept there and
-/// returned.
 pub fn run(script: &str, run: &Path) -> Result<String, String> {
     let rcfile = pdk_file("libs.tech/magic/sky130A.magicrc")?;
     std::fs::write(run.join("extract.tcl"), script).map_err(|e| format!("{}: {e}", run.display()))?;
@@ -84,13 +80,11 @@ pub fn run(script: &str, run: &Path) -> Result<String, String> {
     Ok(log)
 }
 
-/// An output file that Magic must have written; its absence quotes the log.
 pub fn output(run: &Path, name: &str, log: &str) -> Result<String, String> {
     let path = run.join(name);
     std::fs::read_to_string(&path).map_err(|e| format!("magic wrote no {name} in {} ({e}); log ends:\n{}", run.display(), tail(log, 15)))
 }
 
-/// Run Magic on one script in its run folder and read the cell's .ext.
 pub fn extract(script: &str, cell: &str, run_folder: &Path) -> Result<ext::ExtFile, String> {
     let log = run(script, run_folder)?;
     let name = format!("{cell}.ext");
@@ -105,8 +99,6 @@ fn line_node(file: &ext::ExtFile, origin: &str) -> Result<ext::ExtNode, String> 
     }
 }
 
-/// Per-micron resistance and ground capacitance of a straight line, from
-/// Magic's flat extraction at one style, cached by content.
 pub fn per_micron(layer: &str, width_um: f64, style: &str) -> Result<PerMicron, String> {
     let tech = std::fs::read(pdk_file("libs.tech/magic/sky130A.tech")?).map_err(|e| format!("sky130A.tech: {e}"))?;
     let magic_version = version()?;
@@ -146,8 +138,6 @@ pub fn per_micron(layer: &str, width_um: f64, style: &str) -> Result<PerMicron, 
 mod tests {
     use super::*;
 
-    /// Sheet resistance in ohm per square of a layer's `resist` line under
-    /// one variant of the tech file's ngspice extract style.
     fn sheet_resistance(tech: &str, layer: &str, variant: &str) -> Option<f64> {
         let mut active = false;
         let mut in_style = false;
@@ -172,8 +162,6 @@ mod tests {
         assert_eq!(sheet_resistance(tech, "metal2", "()"), None);
     }
 
-    /// Magic's per-micron resistance of minimum-width met1 is the tech file's
-    /// sheet resistance times one square per width, at each corner's style.
     #[test]
     fn met1_resistance_is_sheet_resistance_times_squares() {
         let tech = std::fs::read_to_string(pdk_file("libs.tech/magic/sky130A.tech").unwrap()).unwrap();

@@ -15,22 +15,21 @@ use crate::network::{Network, NodeId};
 use crate::formats::res_ext::{self, ResExt};
 use crate::{simulate::cache, common::template};
 
-/// Magic's default halo in um, the sidehalo of the kit's ngspice styles.
+// The kit's ngspice extract styles set a sidehalo of 8 um.
 pub const DEFAULT_HALO_UM: f64 = 8.0;
 
-/// Magic's internal units per um for the layouts here (magscale 1 2 under
-/// `snap internal`), in which `extract halo` reads back.
+// `extract halo` reads back in internal units, 200 a micron under magscale 1 2
+// and `snap internal`.
 const INTERNAL_PER_UM: f64 = 200.0;
 
-/// Largest reference that one net may need.
+// node limit a net
 pub const MAX_NODES: usize = 400;
 
 pub const CAP_LIMIT: f64 = 0.005;
 pub const COUPLING_LIMIT: f64 = 0.005;
 pub const DC_LIMIT: f64 = 0.02;
 
-/// Lines whose lengths differ by no more than this share split their
-/// coupling half and half.
+// same-length tolerance, relative
 const SAME_LENGTH: f64 = 0.01;
 
 pub fn layout_path(case: &Case) -> PathBuf {
@@ -41,8 +40,8 @@ pub fn net_name(case: &Case, line: &str) -> String {
     if line == "victim" { case.name.clone() } else { format!("{}_{line}", case.name) }
 }
 
-/// The script holds the style, halo and labels with the run folder left
-/// out, so that a copy of the project at another path hits the cache.
+// The script is keyed with the run folder left out, so that a copy of the
+// project at another path hits the cache.
 fn cache_key(script: &str, layout: &[u8], tech: &str, version: &str) -> String {
     cache::digest(&[script.as_bytes(), layout, tech.as_bytes(), version.as_bytes()])
 }
@@ -56,8 +55,6 @@ fn run_layout(case: &Case, style: &str, halo_um: f64, labels: &str, resist: bool
     run_mag(&layout_path(case), &case.name, style, halo_um, labels, resist)
 }
 
-/// One Magic run on a committed layout, cached by the layout's content, the
-/// tech file's content, the script (style, halo, labels) and Magic's version.
 fn run_mag(layout_path: &Path, cell: &str, style: &str, halo_um: f64, labels: &str, resist: bool) -> Result<MagicFiles, String> {
     if !(halo_um > 0.0 && halo_um.is_finite()) {
         return Err(format!("case {cell}: halo {halo_um} um is not a distance above zero"));
@@ -113,9 +110,9 @@ fn run_mag(layout_path: &Path, cell: &str, style: &str, halo_um: f64, labels: &s
     Ok(MagicFiles { ext, res })
 }
 
-/// `extract style` sets the style's own halo, so the script sets the halo
-/// after the style and prints it back; a halo that Magic did not take fails
-/// the run.
+// `extract style` resets the halo to the style's own, so the script sets the
+// halo after the style and prints it back. A halo that Magic did not take fails
+// the run.
 pub fn halo_taken(log: &str, halo_um: f64) -> Result<(), String> {
     let printed: Vec<&str> = log.lines().filter_map(|line| line.trim().strip_prefix("oxbow-reduce halo ")).collect();
     let value = match printed.as_slice() {
@@ -130,13 +127,10 @@ pub fn halo_taken(log: &str, halo_um: f64) -> Result<(), String> {
     Ok(())
 }
 
-/// Magic's flat extraction of the committed layout, without labels or
-/// extresist: the totals that the network is checked against.
 pub fn flat(case: &Case, style: &str, halo_um: f64) -> Result<ExtFile, String> {
     Ok(run_layout(case, style, halo_um, "", false)?.ext)
 }
 
-/// The same flat extraction of a layout at another path, such as a sweep's.
 pub fn flat_layout(path: &Path, cell: &str, style: &str, halo_um: f64) -> Result<ExtFile, String> {
     Ok(run_mag(path, cell, style, halo_um, "", false)?.ext)
 }
@@ -145,9 +139,6 @@ pub struct Extracted {
     pub network: Network,
 }
 
-/// The distributed network of a layout at one section count: extresist's
-/// resistors between breakpoints, each net's ground and coupling capacitance
-/// from .ext spread by the wire length that each node stands for.
 pub fn network(case: &Case, style: &str, halo_um: f64, sections: usize) -> Result<Extracted, String> {
     if sections + 1 > MAX_NODES {
         return Err(format!("case {}: {sections} sections need more than {MAX_NODES} nodes a net", case.name));
@@ -158,7 +149,7 @@ pub fn network(case: &Case, style: &str, halo_um: f64, sections: usize) -> Resul
 }
 
 fn line_of(ext: &ExtFile, lines: &[String], label: &str, origin: &str) -> Result<usize, String> {
-    // extresist names the nodes it adds after their net, such as victim.n0
+    // Extresist names the nodes it adds after their net, such as victim.n0.
     let stem = match label.rsplit_once(".n") {
         Some((stem, _)) if crate::formats::netlist::extresist_node(label) => stem,
         _ => label,
@@ -167,8 +158,7 @@ fn line_of(ext: &ExtFile, lines: &[String], label: &str, origin: &str) -> Result
     lines.iter().position(|line| *line == node.name).ok_or_else(|| format!("{origin}: {label} joins Magic node {}, which is no net of the layout", node.name))
 }
 
-/// Every net of a layout that Magic names: the routes with ports, victim
-/// first, then a fill case's tiles.
+// victim first, then tiles
 pub fn lines(case: &Case) -> Result<Vec<String>, String> {
     let mut lines = layout::nets(case)?;
     if case.class() == Class::Fill {
@@ -177,8 +167,8 @@ pub fn lines(case: &Case) -> Result<Vec<String>, String> {
     Ok(lines)
 }
 
-/// Tiles are floating nets of one node at the tile's centre, added along the
-/// route so that their removal sweeps them column by column.
+// Each tile is a floating net of one node at its centre. Tiles are sorted along
+// the route so that their removal sweeps them column by column.
 pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, String> {
     let origin = format!("{}.res.ext", case.name);
     let lines = lines(case)?;
@@ -225,6 +215,7 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
         network.nets[net].far_ends.push(node_of_rnode[&format!("{}_far", lines[line])]);
     }
 
+    // floating tiles
     let mut tile_length = Vec::new();
     for &(line, [x0, y0, x1, y1]) in &tiles {
         let node = network.add_floating(&net_name(case, &lines[line]));
@@ -233,7 +224,7 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
         tile_length.push((node, x1 - x0));
     }
 
-    // resistors and the wire length of each node
+    // resistors and wire lengths
     let mut length = vec![0.0; network.nodes.len()];
     for &(node, span) in &tile_length {
         length[node] = span;
@@ -271,8 +262,9 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
         }
     }
 
-    // coupling: lines of one length share it half and half, otherwise the
-    // shorter line carries it, each share onto the nearest node across
+    // coupling
+    // Lines of one length split a cap half and half. Otherwise the shorter line
+    // carries it, each share going to the nearest node across.
     let net_length = |net: usize| -> f64 { network.net_nodes(net).iter().map(|&n| length[n]).sum() };
     let mut coupling: BTreeMap<(NodeId, NodeId), f64> = BTreeMap::new();
     for cap in &ext.caps {
@@ -310,15 +302,13 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
 
 #[derive(Clone, Debug, Default)]
 pub struct ExtractionFigures {
-    /// worst relative error of a net's total capacitance, and its net
+    // worst relative error and net
     pub cap: (f64, String),
     pub coupling: (f64, String),
     pub dc: (f64, String),
     pub connected: bool,
 }
 
-/// Relative difference from a reference; any value against a zero
-/// reference is infinitely far.
 pub fn relative(value: f64, reference: f64) -> f64 {
     if reference == 0.0 {
         if value == 0.0 { 0.0 } else { f64::INFINITY }
@@ -333,8 +323,6 @@ fn keep_worst(slot: &mut (f64, String), error: f64, name: &str) {
     }
 }
 
-/// The extraction checks of a bus network against Magic's flat extraction
-/// and the hand calculation from sheet resistance, squares and vias.
 pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile, hand_ohms: &dyn Fn(&str) -> Result<f64, String>) -> Result<(ExtractionFigures, Vec<String>), String> {
     let mut figures = ExtractionFigures { connected: true, ..ExtractionFigures::default() };
     let mut failures = Vec::new();
@@ -368,7 +356,7 @@ pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile,
         }
     }
 
-    // coupling of each pair, both ways round
+    // coupling of each pair
     let mut pairs: BTreeMap<(usize, usize), (f64, f64)> = BTreeMap::new();
     for cap in &flat.caps {
         let line = |label: &str| flat.node_of(label).and_then(|n| lines.iter().position(|l| *l == n.name)).ok_or_else(|| format!("flat cap names {label}, which is no net of the layout"));
@@ -394,7 +382,7 @@ pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile,
         }
     }
 
-    // DC resistance, port label to far label
+    // DC resistance, port to far
     for (index, net) in extracted.nets.iter().enumerate() {
         if net.far_ends.is_empty() {
             continue;
@@ -424,8 +412,6 @@ pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile,
     Ok((figures, failures))
 }
 
-/// The extraction checks of a refined layout network; a failure fails the case
-/// with every failing net named.
 pub fn check_against_flat(case: &Case, style: &str, halo_um: f64, network: &Network) -> Result<ExtractionFigures, String> {
     let flat = flat(case, style, halo_um)?;
     let tech = techfile::read()?;
@@ -491,7 +477,6 @@ mod tests {
         text
     }
 
-    /// Two-node lines that match the flat text exactly.
     fn matching_network(case: &Case) -> Network {
         let mut network = Network::default();
         let mut ends = [(0, 0); 5];
@@ -733,8 +718,6 @@ mod tests {
         std::fs::remove_dir_all(&run).ok();
     }
 
-    /// The committed 1 mm met1 bus through Magic at eight sections: the
-    /// checks pass and the victim's resistance is the sheet value times squares.
     #[test]
     fn committed_bus_extracts_and_checks() {
         let table = crate::common::cases::load(std::path::Path::new("tests/cases/cases.toml")).unwrap();
@@ -748,11 +731,9 @@ mod tests {
         assert!((ohms - 0.125 * (1000.0 - 0.14) / 0.14).abs() < 0.1, "{ohms}");
     }
 
-    /// Far-end 50% delays of several victims, each behind 1 kohm from one
-    /// ideal step into a 10 fF load. rshunt gives the kept tiles the DC path
-    /// that ngspice's operating point needs. At 1e12 ohm on tiles of well
-    /// under 1 pF its time constant is above 1e-4 s; 1e18 ohm left the matrix
-    /// so ill-conditioned that one run took over 13 minutes.
+    // rshunt gives the kept tiles the DC path that ngspice's operating point needs.
+    // At 1e12 ohm on tiles of well under 1 pF its time constant is above 1e-4 s. At
+    // 1e18 ohm the matrix was so ill-conditioned that one run took over 13 minutes.
     fn delays(networks: &[Network], folder: &std::path::Path) -> Vec<f64> {
         let mut deck = String::from("* tile removal against the tiles kept\n.options rshunt=1e12 reltol=1e-6\nvstep in 0 pwl(0 0 1e-12 1)\n");
         let mut measures = Vec::new();

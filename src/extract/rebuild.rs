@@ -8,19 +8,16 @@ use crate::network::{Network, NodeId};
 use crate::extract::refine::TOLERANCE;
 use crate::formats::res_ext::{self, ResExt};
 
-/// Largest difference between a net's netlist total and its .ext total
-/// that passes without a report.
+// relative total mismatch limit
 pub const TOTAL_LIMIT: f64 = 0.005;
 
-/// Ground and coupling capacitance of one net.
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
 pub struct Totals {
     pub ground: f64,
     pub coupling: f64,
 }
 
-/// Capacitance of one .ext net: its node lines and merge corrections go to
-/// the substrate (None), each cap line to the names of the net across.
+// Merge corrections of the .ext count as substrate capacitance.
 pub fn capacitors(ext: &ExtFile, nets: &ExtNets, class: &str) -> Vec<(Option<Vec<String>>, f64)> {
     let mut list = Vec::new();
     for node in ext.nodes.iter().filter(|n| nets.class(&n.name) == class) {
@@ -41,8 +38,7 @@ pub fn capacitors(ext: &ExtFile, nets: &ExtNets, class: &str) -> Vec<(Option<Vec
     list
 }
 
-/// Totals of one .ext net: substrate and supply nets are ground, other
-/// nets coupling.
+// Capacitance to a supply net counts as ground.
 pub fn ext_totals(ext: &ExtFile, nets: &ExtNets, class: &str, is_supply: &dyn Fn(&str) -> bool) -> Totals {
     let mut totals = Totals::default();
     for (across, farads) in capacitors(ext, nets, class) {
@@ -57,11 +53,11 @@ pub fn ext_totals(ext: &ExtFile, nets: &ExtNets, class: &str, is_supply: &dyn Fn
 pub struct Rebuilt {
     pub network: Network,
     pub totals: Totals,
-    /// resistors of .res.ext between two rnodes of one name, left out
+    // same-name resistors, left out
     pub self_loops: usize,
-    /// Manhattan span in um of each resistor of `network`, in its order
+    // manhattan span in um
     pub spans: Vec<f64>,
-    /// capacitance of the route by the node across, None for ground
+    // capacitance by node across
     pub shares: Vec<(Option<NodeId>, f64)>,
 }
 
@@ -73,10 +69,6 @@ pub fn read(dir: &Path, cell: &str) -> Result<(ExtFile, ResExt), String> {
     Ok((ext, res))
 }
 
-/// The route rebuilt from .res.ext and .ext: extresist's resistors, rnodes
-/// of one name taken as one node, and every capacitance of the .ext net
-/// spread by wire length over the nodes. `attach` names the netlist node
-/// that stands for the given .ext names (None for ground).
 pub fn rebuild(
     ext: &ExtFile,
     res: &ResExt,
@@ -114,7 +106,7 @@ pub fn rebuild(
         }
     }
 
-    // nodes: one a name
+    // one node a name
     let nets = ExtNets::new(ext);
     let class = nets.class(far);
     let mut network = Network::default();
@@ -147,7 +139,7 @@ pub fn rebuild(
         return Err(format!("{origin}.res.ext: the route from {driver} to {far} has no length between its rnodes"));
     }
 
-    // capacitance of the .ext net, by the node it ends on
+    // capacitance by node across
     let mut shares: BTreeMap<Option<String>, f64> = BTreeMap::new();
     let substrate = ext.substrate.as_ref().map(|s| nets.names(ext, &nets.class(s))).unwrap_or_default();
     let ground_node = if substrate.is_empty() { None } else { attach(&substrate)? };
@@ -160,6 +152,7 @@ pub fn rebuild(
     }
     let totals = ext_totals(ext, &nets, &class, is_supply);
 
+    // nodes across, then spreading
     let mut others: BTreeMap<String, NodeId> = BTreeMap::new();
     let shares: Vec<(Option<NodeId>, f64)> = shares
         .into_iter()
@@ -185,7 +178,6 @@ pub fn rebuild(
     Ok(Rebuilt { network, totals, self_loops, spans, shares })
 }
 
-/// Each share of capacitance over the nodes by the wire length each stands for.
 fn spread(network: &mut Network, length: &[f64], shares: &[(Option<NodeId>, f64)]) {
     let total_length: f64 = length.iter().sum();
     for &(target, farads) in shares {
@@ -201,21 +193,20 @@ fn spread(network: &mut Network, length: &[f64], shares: &[(Option<NodeId>, f64)
     }
 }
 
-/// One level of the route's refinement; `segment` is infinite for the route
-/// as extresist left it.
+// An infinite segment stands for the route as extresist left it.
 #[derive(Clone, Debug)]
 pub struct Level {
     pub segment: f64,
     pub sections: usize,
     pub nodes: usize,
-    /// at each far end, without a far-end load
+    // each far end, unloaded
     pub d2m: Vec<f64>,
 }
 
 pub struct Refinement {
     pub network: Network,
     pub unrefined: Level,
-    /// the last one settled
+    // the last one settled
     pub levels: Vec<Level>,
 }
 
@@ -224,7 +215,6 @@ impl Refinement {
         &self.levels[self.levels.len() - 1]
     }
 
-    /// One line for the log: the settled level against the route as rebuilt.
     pub fn summary(&self) -> String {
         let settled = self.settled();
         let segments: Vec<String> = self.levels.iter().map(|l| format!("{:.4}", l.segment)).collect();
@@ -250,16 +240,11 @@ impl Refinement {
     }
 }
 
-/// Sections of each resistor at a segment length: a resistor no longer than
-/// a segment stays whole.
 pub fn section_counts(spans: &[f64], segment: f64) -> Vec<usize> {
-    // a span of exactly k segments must not round up to k + 1
+    // The 1e-9 keeps a span of exactly k segments from rounding up to k + 1.
     spans.iter().map(|&span| ((span / segment) * (1.0 - 1e-9)).ceil().max(1.0) as usize).collect()
 }
 
-/// The route with each resistor cut into its count of equal sections and the
-/// capacitance spread again by length. New nodes are named `stem` and a
-/// number.
 pub fn sectioned(rebuilt: &Rebuilt, counts: &[usize], stem: &str) -> Network {
     let mut network = rebuilt.network.clone();
     network.resistors.clear();
@@ -287,8 +272,8 @@ pub fn sectioned(rebuilt: &Rebuilt, counts: &[usize], stem: &str) -> Network {
     network
 }
 
-/// A stem for new node names that no taken name and no node of the network
-/// begins with (case aside), so that no stem and number can clash.
+// No taken name or node name may begin with the stem in any case, so that no
+// new name can clash.
 pub fn stem(network: &Network, taken: &[&str]) -> String {
     let name = &network.nets[0].name;
     let base = name.rsplit('/').next().unwrap_or(name);
@@ -300,7 +285,6 @@ pub fn stem(network: &Network, taken: &[&str]) -> String {
     stem
 }
 
-/// Largest relative move of D2M over the far ends.
 pub fn moved(before: &[f64], after: &[f64]) -> f64 {
     before.iter().zip(after).map(|(b, a)| ((a - b) / b).abs()).fold(0.0, |worst: f64, m| if m > worst || m.is_nan() { m } else { worst })
 }
@@ -310,9 +294,7 @@ fn measure(network: &Network, segment: f64, sections: usize, nodes: usize) -> Re
     Ok(Level { segment, sections, nodes, d2m })
 }
 
-/// The route refined by one segment length from an eighth of its wire,
-/// halved until the far end's D2M moves by less than the tolerance. A
-/// halving that cuts no resistor further is not a level.
+// A halving that cuts no resistor further is not counted as a level.
 pub fn refine(rebuilt: &Rebuilt, taken: &[&str]) -> Result<Refinement, String> {
     let name = &rebuilt.network.nets[0].name;
     let total: f64 = rebuilt.spans.iter().sum();
@@ -380,7 +362,8 @@ mod tests {
         let (ext, _) = files();
         let nets = ExtNets::new(&ext);
         let totals = ext_totals(&ext, &nets, &nets.class("NB"), &supply);
-        // node 11805.8 aF and 0.457 aF to the cell's VPWR; 32386.4 aF to OUT, 0.315 aF to the pin and 0.147 aF to a_27_47#
+        // ground: node 11805.8 aF and 0.457 aF to the cell's VPWR
+        // coupling: 32386.4 aF to OUT, 0.315 aF to the pin and 0.147 aF to a_27_47#
         assert!((totals.ground - 11806.26e-18).abs() < 0.01e-18, "{totals:?}");
         assert!((totals.coupling - 32386.86e-18).abs() < 0.01e-18, "{totals:?}");
     }
@@ -450,7 +433,7 @@ mod tests {
         assert!(!(moved(&[100.0], &[100.101]) < crate::extract::refine::TOLERANCE));
         assert!(moved(&[100.0], &[100.099]) < crate::extract::refine::TOLERANCE);
         assert!(!(moved(&[100.0], &[99.899]) < crate::extract::refine::TOLERANCE));
-        // the worst far end decides, in either order
+        // worst far end, both orders
         assert!((moved(&[1.0, 2.0], &[1.01, 2.0]) - 0.01).abs() < 1e-12);
         assert!((moved(&[2.0, 1.0], &[2.0, 1.01]) - 0.01).abs() < 1e-12);
         assert!(moved(&[0.0], &[1.0]).is_nan() || moved(&[0.0], &[1.0]) > 1.0);
@@ -525,7 +508,7 @@ mod tests {
             let within = |a: f64, b: f64| ((a - b) / b).abs() < 1e-6;
             assert!(within(after.total_capacitance(0), before.total_capacitance(0)));
             assert!(within(far_ohms(after), far_ohms(before)), "{} {}", far_ohms(after), far_ohms(before));
-            // by the node across, neighbour and supply nodes keeping their ids
+            // sums by node across
             let across = |n: &Network| {
                 let mut sums: BTreeMap<Option<NodeId>, f64> = BTreeMap::new();
                 for c in &n.capacitors {
@@ -566,8 +549,6 @@ mod tests {
         assert!(refine(&rebuilt, &[]).is_err());
     }
 
-    /// Each cut of one file of a pair at a line boundary, read with the other
-    /// file whole; the cuts that read as a whole pair are returned.
     fn accepted_cuts(folder: &str, cell: &str) -> Vec<String> {
         let (ext_text, res_text) = committed(folder, cell);
         let run = std::env::temp_dir().join(format!("oxbow-cuts-{cell}-{}", std::process::id()));

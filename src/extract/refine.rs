@@ -8,8 +8,7 @@ use crate::network::Network;
 use crate::common::template::{load, render};
 use crate::{simulate::ngspice, formats::spice};
 
-/// Largest move of D2M and of the ideal-step delay that one halving of the
-/// section length may still make.
+// relative settling tolerance
 pub const TOLERANCE: f64 = 1e-3;
 
 #[derive(Clone, Debug)]
@@ -37,13 +36,10 @@ fn relative(a: f64, b: f64) -> f64 {
     ((a - b) / b).abs()
 }
 
-/// First level whose halving moved both figures by less than the tolerance.
 pub fn converged(levels: &[Level]) -> Option<usize> {
     (1..levels.len()).find(|&k| relative(levels[k].d2m, levels[k - 1].d2m) < TOLERANCE && relative(levels[k].step_delay, levels[k - 1].step_delay) < TOLERANCE)
 }
 
-/// Refine a ladder from one eighth of its length, halving the section until
-/// D2M and an ngspice ideal-step delay both settle.
 pub fn refine(case: &Case, units: &[PerMicron], folder: &Path) -> Result<Refined, String> {
     refine_with(case, ladder::MAX_NODES, folder, |sections| {
         if ladder::node_count(case, sections) > ladder::MAX_NODES {
@@ -53,8 +49,6 @@ pub fn refine(case: &Case, units: &[PerMicron], folder: &Path) -> Result<Refined
     })
 }
 
-/// The halving loop of every class: `build` gives the network at a section
-/// count, or None once it would pass the node limit.
 pub fn refine_with(case: &Case, limit: usize, folder: &Path, build: impl Fn(usize) -> Result<Option<Network>, String>) -> Result<Refined, String> {
     let load_farads = case.load_ff * 1e-15;
     let mut levels: Vec<Level> = Vec::new();
@@ -80,8 +74,7 @@ pub fn refine_with(case: &Case, limit: usize, folder: &Path, build: impl Fn(usiz
     ))
 }
 
-/// Far-end 50% delay of each network driven by an ideal 1 V step, quiet
-/// neighbours held at their driver ports as in the decks.
+// neighbours held at driver ports
 pub fn step_delays(case: &Case, networks: &[Network], load_farads: f64, folder: &Path) -> Result<Vec<f64>, String> {
     let mut routes = String::new();
     let mut instances = String::new();
@@ -126,9 +119,8 @@ mod tests {
     use crate::network::moments::tests::table_case;
     use crate::network::NodeId;
 
-    /// Bus nets whose D2M with neighbours held is known to miss the ngspice
-    /// step by more than 3%; each is still run and printed, and a net off
-    /// this list that misses fails.
+    // These bus nets miss the ngspice step by more than 3% with neighbours held.
+    // They are still run and printed, and any other net that misses fails.
     const KNOWN_D2M_MISSES: [&str; 1] = ["bus_m1_s014_l1000"];
     use super::*;
 
@@ -250,7 +242,6 @@ mod tests {
         assert!(((d2m - step) / step).abs() < 0.03, "D2M {d2m:e} s against ngspice {step:e} s");
     }
 
-    /// The victim with each coupling capacitor to a neighbour taken to ground.
     fn grounded(network: &Network) -> Network {
         let mut result = network.clone();
         for cap in &mut result.capacitors {

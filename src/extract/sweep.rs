@@ -6,7 +6,6 @@ use crate::common::cases::{Case, CaseTable, Form, Role, Sweep};
 use crate::common::progress::Stage;
 use crate::{extract, extract::layout, common::output, extract::halo_study};
 
-/// Folder of the sweep's layouts under the case root.
 const FOLDER: &str = "sweep";
 
 fn field(name: &str, value: f64, step_um: f64, step_name: &str) -> Result<i64, String> {
@@ -20,8 +19,7 @@ fn field(name: &str, value: f64, step_um: f64, step_name: &str) -> Result<i64, S
     Ok(steps.round() as i64)
 }
 
-/// One bus case a spacing, in order of spacing. The spacing goes into the
-/// name in nm, zero-padded to one width, so that names sort as spacings do.
+// one bus case a spacing
 pub fn cases(sweep: &Sweep) -> Result<Vec<Case>, String> {
     let layer = match sweep.layer.as_str() {
         "met1" => "m1",
@@ -34,7 +32,7 @@ pub fn cases(sweep: &Sweep) -> Result<Vec<Case>, String> {
         return Err("sweep.spacings_um: the list is empty".into());
     }
 
-    // spacings in nm, sorted, each once
+    // sorted spacings in nm
     let mut spacings: Vec<(i64, f64)> = Vec::new();
     for &spacing in &sweep.spacings_um {
         let nm = field("spacings_um", spacing, 0.001, "nm")?;
@@ -46,7 +44,7 @@ pub fn cases(sweep: &Sweep) -> Result<Vec<Case>, String> {
     spacings.sort_by_key(|&(nm, _)| nm);
     let digits = spacings.last().map(|&(nm, _)| nm.to_string().len()).unwrap_or(0).max(4);
 
-    // extraction only: the load and slew are never simulated
+    // The load and slew are placeholders because sweep cases are never simulated.
     Ok(spacings
         .into_iter()
         .map(|(nm, spacing)| Case {
@@ -82,7 +80,6 @@ fn layout_path(root: &Path, case: &Case) -> PathBuf {
     root.join(FOLDER).join(format!("{}.mag", case.name))
 }
 
-/// The sweep's layouts, under `root`/sweep.
 pub fn generate(table: &CaseTable, root: &Path) -> Result<Vec<PathBuf>, String> {
     let layouts: Vec<(PathBuf, String)> = cases(sweep_of(table)?)?.iter().map(|case| layout::bus(case).map(|text| (layout_path(root, case), text))).collect::<Result<_, _>>()?;
     for (path, text) in &layouts {
@@ -92,8 +89,7 @@ pub fn generate(table: &CaseTable, root: &Path) -> Result<Vec<PathBuf>, String> 
 }
 
 
-/// Spacing in um and the victim's coupling in F of every point, from Magic's
-/// flat extraction at the default halo.
+// at Magic's default halo
 pub fn run(table: &CaseTable, style: &str, jobs: usize) -> Result<Vec<(f64, f64)>, String> {
     let cases = cases(sweep_of(table)?)?;
     let root = Path::new("tests/cases");
@@ -157,14 +153,11 @@ fn judge(points: &[(f64, f64)]) -> Result<Vec<Point>, String> {
     Ok(judged)
 }
 
-/// Points whose coupling reads zero or grows over that of the next smaller
-/// spacing, with one message each.
 pub fn violations(points: &[(f64, f64)]) -> Result<(usize, Vec<String>), String> {
     let messages: Vec<String> = judge(points)?.into_iter().filter_map(|point| point.violation).collect();
     Ok((messages.len(), messages))
 }
 
-/// Markdown rows of the report.
 pub fn table_rows(points: &[(f64, f64)]) -> Result<Vec<String>, String> {
     Ok(judge(points)?.iter().map(|point| format!("| {} | {:.4} | {} |", point.spacing, point.coupling * 1e15, point.violation.as_deref().unwrap_or("ok"))).collect())
 }

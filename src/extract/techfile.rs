@@ -14,13 +14,11 @@ pub fn read() -> Result<String, String> {
     std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))
 }
 
-/// Variant of an ngspice extract style, such as `(hrhc)` of `ngspice(hrhc)`.
 fn variant(style: &str) -> Result<&str, String> {
     style.strip_prefix("ngspice").filter(|v| v.starts_with('(') && v.ends_with(')')).ok_or_else(|| format!("extract style {style} is not an ngspice style"))
 }
 
-/// Value in ohms of the first `keyword` line under the style's variant whose
-/// type list matches; the file gives milliohms.
+// file values in milliohms
 fn lookup(tech: &str, style: &str, keyword: &str, matches: impl Fn(&str) -> bool) -> Result<Option<f64>, String> {
     let wanted = variant(style)?;
     let mut in_style = false;
@@ -44,13 +42,11 @@ fn lookup(tech: &str, style: &str, keyword: &str, matches: impl Fn(&str) -> bool
     Ok(None)
 }
 
-/// Sheet resistance in ohm per square of a metal layer (`metal1`) under a style.
 pub fn sheet_resistance(tech: &str, layer: &str, style: &str) -> Result<f64, String> {
     let suffix = format!("/{layer}");
     lookup(tech, style, "resist", |types| types.ends_with(&suffix))?.ok_or_else(|| format!("sky130A.tech: no resist line for {layer} under {style}"))
 }
 
-/// Resistance in ohms of one contact of a type (`m2c`) under a style.
 pub fn via_resistance(tech: &str, contact: &str, style: &str) -> Result<f64, String> {
     lookup(tech, style, "contact", |types| types.split(',').any(|t| t == contact))?.ok_or_else(|| format!("sky130A.tech: no contact line for {contact} under {style}"))
 }
