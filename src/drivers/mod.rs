@@ -34,17 +34,16 @@ impl Form {
     }
 }
 
-/// Largest share by which a net of an ext2spice netlist may differ from its
-/// .ext.
+// netlist against .ext, per net
 pub const TOTAL_LIMIT: f64 = 0.005;
 
-/// Capacitance of one net, each capacitor counted at both of its nets.
+// capacitors counted at both nets
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
 pub struct NetTotal {
     pub ext: f64,
     pub c: f64,
     pub rc: f64,
-    /// ext2spice's own netlist with `extresist on`, which is not used
+    // ext2spice's own extresist netlist, unused
     pub extresist: f64,
 }
 
@@ -53,7 +52,7 @@ pub struct Extraction {
     pub cell: String,
     pub style: String,
     pub folder: PathBuf,
-    /// None when every file came from the cache
+    // none when cached
     pub magic_seconds: Option<f64>,
     pub totals: BTreeMap<String, NetTotal>,
 }
@@ -76,8 +75,7 @@ pub fn layout_path(cell: &str) -> Result<PathBuf, String> {
     Ok(path)
 }
 
-/// Folder of a style's netlists, such as build/drivers/ngspice_hrhc; the
-/// name holds no parentheses, which SPICE include lines do not take well.
+// no parentheses, for SPICE includes
 pub fn folder(style: &str) -> Result<PathBuf, String> {
     let variant = style.strip_prefix("ngspice").filter(|v| v.starts_with('(') && v.ends_with(')')).ok_or_else(|| format!("extract style {style} is not an ngspice style"))?;
     let inner = &variant[1..variant.len() - 1];
@@ -86,7 +84,6 @@ pub fn folder(style: &str) -> Result<PathBuf, String> {
     Ok(root.join("build/drivers").join(name))
 }
 
-/// The `.include` line of a cell's extracted netlist at a corner.
 pub fn include_line(cell: &str, corner_name: &str, form: Form) -> Result<String, String> {
     let style = corner::corner(corner_name)?.style;
     Ok(format!(".include {}", extract(cell, &style)?.path(form).display()))
@@ -102,19 +99,18 @@ fn script(cell: &str, style: &str, run: &str) -> Result<String, String> {
 
 const OUTPUTS: [&str; 4] = ["c.spice", "extresist.spice", "ext", "res.ext"];
 
-/// Magic's files of one kit cell at one style, cached by the script with the
-/// run folder left out, the layout's and tech file's content and Magic's
-/// version.
 fn magic_files(cell: &str, style: &str) -> Result<(Vec<String>, Option<f64>), String> {
     let layout_path = layout_path(cell)?;
     let layout = std::fs::read(&layout_path).map_err(|e| format!("{}: {e}", layout_path.display()))?;
 
-    // a subcell would be read from the kit's folder, where Magic writes its .ext
+    // Layouts that place subcells are refused, because Magic would read the
+    // subcell from the kit's folder and write its .ext there.
     if String::from_utf8_lossy(&layout).lines().any(|l| l.starts_with("use ")) {
         return Err(format!("{}: the layout places subcells, which are not copied into the run folder", layout_path.display()));
     }
     let tech = techfile::read()?;
     let version = magic::version()?;
+    // key without the run folder
     let key = cache::digest(&[script(cell, style, "RUN")?.as_bytes(), &layout, tech.as_bytes(), version.as_bytes()]);
     let cached: Option<Vec<String>> = OUTPUTS.iter().map(|suffix| cache::get("drivers", &format!("{key}.{suffix}"))).collect();
     if let Some(texts) = cached {
@@ -140,8 +136,6 @@ fn magic_files(cell: &str, style: &str) -> Result<(Vec<String>, Option<f64>), St
     Ok((texts, Some(seconds)))
 }
 
-/// Both netlists of a kit cell at one extraction style, written under
-/// build/drivers.
 pub fn extract(cell: &str, style: &str) -> Result<Extraction, String> {
     let (texts, magic_seconds) = magic_files(cell, style)?;
     let [c_text, extresist_text, ext_text, res_text] = texts.as_slice() else {
@@ -158,6 +152,7 @@ pub fn extract(cell: &str, style: &str) -> Result<Extraction, String> {
     check_ports(extresist_text, cell, &pins, &format!("{cell}.extresist.spice"))?;
     let rc_text = compose(cell, style, extresist_text, &ext, &res, &format!("{cell}.extresist.spice"))?;
 
+    // totals against the .ext
     let by_ext = ext_totals(&ext, &format!("{cell}.ext"))?;
     let by_c = netlist_totals(c_text, cell, &format!("{cell}.c.spice"))?;
     let by_rc = netlist_totals(&rc_text, cell, &format!("{cell}.rc.spice"))?;
@@ -179,14 +174,15 @@ pub fn extract(cell: &str, style: &str) -> Result<Extraction, String> {
         return Err(format!("{cell} at {style}: netlist capacitance differs from the .ext by more than {}%: {}", TOTAL_LIMIT * 100.0, off.join(", ")));
     }
 
+    // netlists under build/drivers
     let folder = folder(style)?;
     write_if_changed(&netlist_file(&folder, cell, Form::C), c_text)?;
     write_if_changed(&netlist_file(&folder, cell, Form::Rc), &rc_text)?;
     Ok(Extraction { cell: cell.to_string(), style: style.to_string(), folder, magic_seconds, totals })
 }
 
-/// Two threads of one process that write the same file would share its
-/// temporary name, so writes are taken one at a time.
+// Writes are taken one at a time, because two threads writing one file would
+// share its temporary name.
 static WRITING: Mutex<()> = Mutex::new(());
 
 fn write_if_changed(path: &Path, text: &str) -> Result<(), String> {
@@ -206,8 +202,7 @@ fn check_ports(text: &str, cell: &str, pins: &[String], origin: &str) -> Result<
     Ok(())
 }
 
-/// Net of a node: extresist's `.tN` and `.nN` suffixes and Magic's `#` of
-/// a generated name are dropped.
+// drop extresist and Magic suffixes
 pub fn net_of(node: &str) -> &str {
     let stem = match node.rsplit_once('.') {
         Some((stem, tail)) if !stem.is_empty() && tail.len() > 1 && (tail.starts_with('t') || tail.starts_with('n')) && tail[1..].chars().all(|c| c.is_ascii_digit()) => stem,
@@ -221,8 +216,7 @@ fn add_at_both(totals: &mut BTreeMap<String, f64>, a: &str, b: &str, farads: f64
     *totals.entry(net_of(b).to_string()).or_default() += farads;
 }
 
-/// Every capacitor of the .ext: each node's capacitance to the substrate,
-/// then the coupling lines.
+// substrate, then coupling
 fn ext_capacitors(ext: &ExtFile, origin: &str) -> Result<Vec<(String, String, f64)>, String> {
     let substrate = ext.substrate.as_deref().ok_or_else(|| format!("{origin}: no substrate line"))?;
     let mut list = Vec::new();
@@ -255,10 +249,10 @@ fn netlist_totals(text: &str, cell: &str, origin: &str) -> Result<BTreeMap<Strin
     Ok(totals)
 }
 
-/// A node of a net and the share of the net's capacitance that it carries.
 #[derive(Clone, Debug, PartialEq)]
 struct Place {
     name: String,
+    // share of the net's capacitance
     weight: f64,
     positions: Vec<(f64, f64)>,
 }
@@ -271,8 +265,7 @@ fn closest(a: &[(f64, f64)], b: &[(f64, f64)]) -> f64 {
     a.iter().flat_map(|&p| b.iter().map(move |&q| manhattan(p, q))).fold(f64::INFINITY, f64::min)
 }
 
-/// The rnodes of each net, weighted by half the length of every resistor
-/// that meets them; a net of zero length weighs its rnodes alike.
+// rnodes weighed by resistor length
 fn places(res: &ResExt) -> BTreeMap<String, Vec<Place>> {
     let mut by_net: BTreeMap<String, Vec<Place>> = BTreeMap::new();
     for rnode in &res.rnodes {
@@ -309,10 +302,7 @@ fn nearest<'p>(place: &Place, others: &'p [Place]) -> &'p Place {
     others.iter().min_by(|a, b| closest(&place.positions, &a.positions).total_cmp(&closest(&place.positions, &b.positions))).expect("a net has at least one place")
 }
 
-/// Spreads each capacitor of the .ext over the rnodes of its two nets: half
-/// from each rnode of one net, by weight, to the nearest rnode of the
-/// other, and half the other way. A net that extresist left whole keeps its
-/// .ext name as its one node.
+// half each way, by weight
 fn spread(capacitors: &[(String, String, f64)], by_net: &BTreeMap<String, Vec<Place>>) -> BTreeMap<(String, String), f64> {
     let whole = |name: &str| vec![Place { name: name.to_string(), weight: 1.0, positions: Vec::new() }];
     let mut pieces: BTreeMap<(String, String), f64> = BTreeMap::new();
@@ -338,12 +328,9 @@ fn spread(capacitors: &[(String, String, f64)], by_net: &BTreeMap<String, Vec<Pl
     pieces
 }
 
-/// The RC netlist: devices and resistors as ext2spice wrote them with
-/// `extresist on`, and capacitance from the .ext.
-///
-/// ext2spice's own capacitors are dropped, because with `extresist on` it
-/// also writes each rnode's share of the coupling as a capacitor to the
-/// substrate, so a net's capacitance counts twice.
+// The capacitors of ext2spice are replaced by those of the .ext. With
+// extresist on, it also writes each rnode's share of the coupling to the
+// substrate, which counts a net's capacitance twice.
 fn compose(cell: &str, style: &str, extresist: &str, ext: &ExtFile, res: &ResExt, origin: &str) -> Result<String, String> {
     let parsed = netlist::parse(extresist, origin)?;
     let subckt = parsed.subckt(cell).ok_or_else(|| format!("{origin}: no .subckt {cell}"))?;
@@ -427,7 +414,7 @@ mod tests {
         let capacitors = vec![("Y".to_string(), "VNB".to_string(), 2e-15), ("A".to_string(), "Y".to_string(), 1e-15), ("a_9_9#".to_string(), "VNB".to_string(), 3e-15)];
         let pieces = spread(&capacitors, &places(&res));
 
-        // each half lands on the nearest rnode of the other net
+        // halves to the nearest rnode
         assert_eq!(pieces[&("A.t0".to_string(), "Y.t0".to_string())], 0.5e-15);
         assert_eq!(pieces[&("A".to_string(), "Y".to_string())], 0.5e-15);
         assert_eq!(pieces[&("VNB".to_string(), "a_9_9#".to_string())], 3e-15);
@@ -464,9 +451,6 @@ mod tests {
         assert!(folder("nokit").is_err());
     }
 
-    /// One Magic run of a kit cell: both netlists keep the kit's ports, and
-    /// each net's capacitance matches the .ext, while ext2spice's own
-    /// extresist netlist counts more on the output net.
     #[test]
     fn kit_inverter_is_extracted_in_both_forms() {
         let cell = "sky130_fd_sc_hd__inv_2";
@@ -478,6 +462,7 @@ mod tests {
         }
         let output = extraction.totals["Y"];
         assert!(output.ext > 0.0 && (output.rc - output.ext).abs() < 1e-5 * output.ext);
+        // extresist's own netlist counts more
         assert!(output.extresist > 1.1 * output.ext, "{output:?}");
         let rc = std::fs::read_to_string(extraction.path(Form::Rc)).unwrap();
         assert!(rc.lines().any(|l| l.starts_with('R')) && rc.lines().any(|l| l.starts_with('C')));

@@ -11,28 +11,24 @@ use crate::formats::liberty::{self, Library, TableKind};
 use crate::common::progress::Stage;
 use crate::{simulate::cache, simulate::corner, simulate::ngspice, common::template};
 
-/// The check point in every table: the third input transition of index_1
-/// and the fourth load of index_2, counted from one.
+// check point, counted from zero
 pub const TRANSITION_INDEX: usize = 2;
 pub const LOAD_INDEX: usize = 3;
 
-/// A delay or transition further than this share from its table value is a
-/// miss.
+// miss against the table
 pub const MISS_LIMIT: f64 = 0.10;
 
-/// The window after the ramp, in table delays plus table transitions.
+// window, in delay plus transition
 const WINDOW_FACTOR: f64 = 10.0;
 
-/// Index values of the tables at one point may differ in their last printed
-/// digits.
+// last printed digits may differ
 const SAME_INDEX: f64 = 1e-6;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Source {
     Plain,
     Extracted(Form),
-    /// the plain netlist with the kit's ngspice model library, which no
-    /// deck of a wire uses
+    // plain netlist, ngspice library
     PlainOther,
 }
 
@@ -56,8 +52,7 @@ impl Source {
     }
 }
 
-/// The kit's other model library, libs.tech/ngspice, beside the combined
-/// one that every deck loads.
+// for the plain-other column only
 pub fn other_library() -> Result<PathBuf, String> {
     let path = decks::pdk_root()?.join("sky130A/libs.tech/ngspice/sky130.lib.spice");
     if !path.exists() {
@@ -66,8 +61,6 @@ pub fn other_library() -> Result<PathBuf, String> {
     Ok(path)
 }
 
-/// Model lines of a source: the other library only for the plain-other
-/// column, and only where the run loads the combined library by corner.
 fn source_models(setup: &Setup, source: Source) -> Result<String, String> {
     match (source, &setup.models) {
         (Source::PlainOther, Models::Lib { corner, temp }) => Ok(format!(".lib {} {corner}\n.temp {temp}", other_library()?.display())),
@@ -76,11 +69,10 @@ fn source_models(setup: &Setup, source: Source) -> Result<String, String> {
     }
 }
 
-/// Sources of a setup's check: the bench, which loads signoff's header, keeps
-/// its three.
 fn sources(setup: &Setup) -> Vec<Source> {
     match setup.models {
         Models::Lib { .. } => Source::ALL.to_vec(),
+        // the bench, on signoff's header
         Models::Header(_) => Source::ALL.iter().copied().filter(|s| *s != Source::PlainOther).collect(),
     }
 }
@@ -102,9 +94,7 @@ impl Quantity {
     }
 }
 
-/// Cell delay and output transition in seconds, the transition in the
-/// library's terms (measured between the slew thresholds and divided by the
-/// derate).
+// transitions in library terms
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Timing {
     pub delay: f64,
@@ -120,8 +110,7 @@ impl Timing {
     }
 }
 
-/// Input transition (library terms) and load of the check point, in
-/// seconds and farads.
+// seconds and farads
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Point {
     pub transition: f64,
@@ -139,7 +128,6 @@ pub struct Row {
 }
 
 impl Row {
-    /// Signed share by which a source misses the table.
     pub fn error(&self, source: Source, quantity: Quantity) -> Option<f64> {
         let table = self.table.get(quantity);
         self.measured.get(&source).map(|m| (m.get(quantity) - table) / table)
@@ -184,8 +172,7 @@ fn absolute_errors(rows: &[Row], source: Source) -> Result<Vec<f64>, String> {
     Ok(errors)
 }
 
-/// Median and largest absolute error of a source over every row and
-/// quantity.
+// median and largest absolute error
 pub fn spread(rows: &[Row], source: Source) -> Result<(f64, f64), String> {
     let mut errors = absolute_errors(rows, source)?;
     errors.sort_by(f64::total_cmp);
@@ -194,11 +181,7 @@ pub fn spread(rows: &[Row], source: Source) -> Result<(f64, f64), String> {
     Ok((median, errors[errors.len() - 1]))
 }
 
-/// The extraction whose median absolute error over `rows` is smaller, the
-/// statistic that the specification holds extracted netlists to against the
-/// kit's tables; a tie keeps C-only, the form of signoff's
-/// `parasitics = "c"`. The check calls it with the rows of one driver at one
-/// corner.
+// A tie keeps C-only, the form of signoff's parasitics = "c".
 pub fn nearer(rows: &[Row]) -> Result<(Form, BTreeMap<Form, (f64, f64)>), String> {
     let mut figures = BTreeMap::new();
     for form in Form::BOTH {
@@ -208,8 +191,7 @@ pub fn nearer(rows: &[Row]) -> Result<(Form, BTreeMap<Form, (f64, f64)>), String
     Ok((form, figures))
 }
 
-/// One signoff/pending row for each driver, corner and edge that misses,
-/// naming the extraction that the driver takes there.
+// one pending row an edge
 pub fn pending_rows(misses: &[(Form, &Miss)]) -> Vec<String> {
     let mut grouped: BTreeMap<(String, String, Edge), (Form, Vec<&Miss>)> = BTreeMap::new();
     for (form, miss) in misses {
@@ -225,7 +207,6 @@ pub fn pending_rows(misses: &[(Form, &Miss)]) -> Vec<String> {
         .collect()
 }
 
-/// One driver's stimulus and table values at the check point.
 struct Stimulus {
     driver: Driver,
     tag: String,
@@ -271,8 +252,7 @@ fn stimulus_at(library: &Library, cell: &liberty::Cell, driver: &Driver, tag: &s
     Ok(Stimulus { driver: driver.clone(), tag: tag.to_string(), load: load.unwrap_or_default(), edges })
 }
 
-/// Full swing of the library's straight ramp, whose transition spans the
-/// input edge's slew thresholds once derated.
+// full swing from library transition
 pub fn ramp_time(library: &Library, input: Edge, transition: f64) -> f64 {
     let thresholds = &library.thresholds;
     transition * thresholds.slew_derate / (thresholds.slew_upper(input) - thresholds.slew_lower(input))
@@ -298,8 +278,7 @@ fn cells_text(source: Source, corner: &str, stimuli: &[Stimulus]) -> Result<Stri
     }
 }
 
-/// What sets a deck's largest time step: the shortest input ramp or table
-/// transition at the check point, the shortest table transition on the grid.
+// what sets the time step
 #[derive(Clone, Copy, Debug, PartialEq)]
 enum Resolution {
     Ramp,
@@ -310,6 +289,7 @@ fn deck(setup: &Setup, library: &Library, source: Source, cells: &str, stimuli: 
     let vdd = setup.vdd;
     let thresholds = &library.thresholds;
     let pins = decks::cells_path()?;
+    // window and step
     let mut longest: f64 = 0.0;
     let mut shortest = f64::INFINITY;
     let mut slowest: f64 = 0.0;
@@ -327,6 +307,7 @@ fn deck(setup: &Setup, library: &Library, source: Source, cells: &str, stimuli: 
     let stop = EDGE_START + longest + WINDOW_FACTOR * slowest;
     let step = shortest / RAMP_POINTS as f64;
 
+    // drivers and loads
     let mut drivers_text = String::new();
     let mut saves = Vec::new();
     for item in stimuli {
@@ -344,6 +325,7 @@ fn deck(setup: &Setup, library: &Library, source: Source, cells: &str, stimuli: 
         saves.push(format!("v(in_{tag}) v(out_{tag})"));
     }
 
+    // edges and measures
     let mut expected = Vec::new();
     let mut settle = Vec::new();
     let mut edges = String::new();
@@ -369,7 +351,8 @@ fn deck(setup: &Setup, library: &Library, source: Source, cells: &str, stimuli: 
                 decks::sense(edge)
             ));
             measures.push(format!("meas tran {} trig v(out_{tag}) val={:.6} {sense}=1 targ v(out_{tag}) val={:.6} {sense}=1", name("transition"), first * vdd, second * vdd, sense = decks::sense(edge)));
-            // ngspice cannot find a value at the very last time point
+            // The end is measured one step early, because ngspice cannot find a
+            // value at the very last time point.
             measures.push(format!("meas tran {} find v(out_{tag}) at={:e}", name("end"), stop - step));
             expected.extend([name("delay"), name("transition"), name("end")]);
             settle.push((name("end"), if edge == Edge::Rise { vdd } else { 0.0 }));
@@ -407,8 +390,6 @@ fn parse_cached(text: &str) -> Option<BTreeMap<String, f64>> {
         .collect()
 }
 
-/// Runs one deck, or takes its values from the cache; the time is None for
-/// a cached deck.
 fn run_deck(deck: &str, folder: &Path, expected: &[String]) -> Result<(BTreeMap<String, f64>, Option<f64>), String> {
     let key = cache::deck_key(deck, Path::new("."), &ngspice::version()?)?;
     if let Some(values) = cache::get("driver_check", &key).as_deref().and_then(parse_cached) {
@@ -424,20 +405,16 @@ fn run_deck(deck: &str, folder: &Path, expected: &[String]) -> Result<(BTreeMap<
     Ok((values, Some(seconds)))
 }
 
-/// The extraction a driver takes at one corner: the nearer of the two by
-/// median absolute error over its edges and quantities, its netlist, and
-/// its points that miss the tables.
 #[derive(Clone, Debug)]
 pub struct Choice {
     pub form: Form,
     pub netlist: PathBuf,
-    /// median and largest absolute error of each extraction
+    // median and largest, by form
     pub figures: BTreeMap<Form, (f64, f64)>,
     pub misses: Vec<Miss>,
 }
 
 impl Choice {
-    /// Whether the driver misses its table for this far-end edge.
     pub fn misses_edge(&self, edge: Edge) -> bool {
         self.misses.iter().any(|m| m.edge == edge)
     }
@@ -445,17 +422,16 @@ impl Choice {
 
 pub struct Check {
     pub rows: Vec<Row>,
-    /// by corner and cell
+    // by corner and cell
     pub choices: BTreeMap<(String, String), Choice>,
     pub extractions: Vec<Extraction>,
-    /// ngspice wall time of each deck, None where the cache answered
+    // ngspice seconds, none if cached
     pub runs: Vec<(String, Source, Option<f64>)>,
-    /// the chosen extractions over the whole grid, in `run` and `drivers`
+    // chosen extractions on the grid
     pub grid: Option<Grid>,
 }
 
 impl Check {
-    /// The choices of one corner by cell, for the decks of that corner.
     pub fn at(&self, corner: &str) -> Result<Chosen, String> {
         let by_cell: BTreeMap<String, Choice> = self.choices.iter().filter(|((c, _), _)| c == corner).map(|((_, cell), choice)| (cell.clone(), choice.clone())).collect();
         if by_cell.is_empty() {
@@ -464,13 +440,11 @@ impl Check {
         Ok(Chosen { corner: corner.to_string(), by_cell })
     }
 
-    /// Every miss with the extraction its driver takes.
     pub fn misses(&self) -> Vec<(Form, &Miss)> {
         self.choices.values().flat_map(|choice| choice.misses.iter().map(move |m| (choice.form, m))).collect()
     }
 }
 
-/// The drivers' netlists of one corner.
 #[derive(Clone, Debug)]
 pub struct Chosen {
     pub corner: String,
@@ -486,7 +460,6 @@ impl Chosen {
         Ok(self.choice(cell)?.netlist.as_path())
     }
 
-    /// One line for the head of a run's output.
     pub fn describe(&self) -> String {
         let parts: Vec<String> = self
             .by_cell
@@ -528,14 +501,13 @@ fn corner_input(setup: Setup, drivers: &[Driver]) -> Result<CornerInput, String>
     Ok(CornerInput { setup, library, stimuli })
 }
 
-/// A corner as `run` and `drivers` simulate it, with the kit's combined
-/// library.
+// combined library by corner
 pub fn lib_setup(name: &str) -> Result<Setup, String> {
     let corner = corner::corner(name)?;
     Ok(Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } })
 }
 
-/// Ends of the outputs against their rails.
+// output ends against rails
 fn check_settled(setup: &Setup, source: Source, values: &BTreeMap<String, f64>, settle: &[(String, f64)]) -> Result<(), String> {
     for (name, rail) in settle {
         let end = values[name];
@@ -551,24 +523,18 @@ fn measured(library: &Library, values: &BTreeMap<String, f64>, tag: &str, edge: 
     Timing { delay: get("delay"), transition: get("transition") / library.thresholds.slew_derate }
 }
 
-/// Every driver alone at the check point of each corner's tables, with the
-/// plain netlist and both extractions, and the kit's combined library.
 pub fn check(corners: &[String], drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<Check, String> {
     let setups = corners.iter().map(|name| lib_setup(name)).collect::<Result<Vec<_>, String>>()?;
     check_setups(setups, drivers, pool)
 }
 
-/// The check of one run's corner with the models that the run loads, such
-/// as the header that signoff writes for the bench, and the netlists it
-/// chose there.
+// the run's own models
 pub fn check_run(setup: &Setup, drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<(Check, Chosen), String> {
     let check = check_setups(vec![setup.clone()], drivers, pool)?;
     let chosen = check.at(&setup.corner)?;
     Ok((check, chosen))
 }
 
-/// The check with the models of each setup, such as the header that signoff
-/// writes for the bench.
 pub fn check_setups(setups: Vec<Setup>, drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<Check, String> {
     if drivers.is_empty() || setups.is_empty() {
         return Err("the driver check needs at least one driver and one corner".into());
@@ -610,7 +576,7 @@ pub fn check_setups(setups: Vec<Setup>, drivers: &[Driver], pool: &rayon::Thread
     })?;
     stage.finish();
 
-    // rows by corner, driver and edge
+    // rows by driver and edge
     let mut rows: Vec<Row> = Vec::new();
     let mut runs = Vec::new();
     for ((index, source, _, _, settle), (values, seconds)) in decks.iter().zip(&results) {
@@ -648,22 +614,18 @@ pub fn check_setups(setups: Vec<Setup>, drivers: &[Driver], pool: &rayon::Thread
     Ok(Check { rows, choices, extractions, runs, grid: None })
 }
 
-/// The chosen extraction of each driver at every point of its tables at
-/// each corner, against the table values.
 #[derive(Clone, Debug)]
 pub struct Grid {
-    /// one row a corner, driver, edge and point, measured with the chosen
-    /// extraction only
+    // chosen extraction only
     pub rows: Vec<Row>,
-    /// by corner and cell
+    // by corner and cell
     pub forms: BTreeMap<(String, String), Form>,
-    /// entries of index_1 and index_2 by corner and cell
+    // index_1 and index_2 entries
     pub sizes: BTreeMap<(String, String), (usize, usize)>,
-    /// ngspice wall time of each deck, None where the cache answered
+    // ngspice seconds, none if cached
     pub runs: Vec<Option<f64>>,
 }
 
-/// Median and worst error of one arc, edge and quantity over the grid.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Figure {
     pub corner: String,
@@ -672,19 +634,16 @@ pub struct Figure {
     pub form: Form,
     pub quantity: Quantity,
     pub points: usize,
-    /// median absolute error
+    // of absolute errors
     pub median: f64,
-    /// signed error of largest size, its point, and the measured and table
-    /// values there
+    // signed, with point and values
     pub worst: f64,
     pub at: Point,
     pub worst_timing: (f64, f64),
-    /// points more than MISS_LIMIT from the table
+    // points past MISS_LIMIT
     pub over: usize,
 }
 
-/// Entries of index_1 and index_2 of a driver's arc; its four tables must
-/// all have them and fill them.
 fn grid_size(library: &Library, cell: &liberty::Cell, driver: &Driver) -> Result<(usize, usize), String> {
     let arc = cell.arc(&driver.output, &driver.input)?;
     let first = arc.table(TableKind::CellRise)?;
@@ -702,8 +661,6 @@ fn grid_size(library: &Library, cell: &liberty::Cell, driver: &Driver) -> Result
     Ok(size)
 }
 
-/// The grid of every driver at each setup's corner, with the extraction
-/// that `check` chose there.
 pub fn grid(setups: &[Setup], drivers: &[Driver], check: &Check, pool: &rayon::ThreadPool) -> Result<Grid, String> {
     grid_of(setups, drivers, check, pool, |_| ())
 }
@@ -727,13 +684,15 @@ fn grid_of(setups: &[Setup], drivers: &[Driver], check: &Check, pool: &rayon::Th
             forms.insert((setup.corner.clone(), driver.cell.clone()), form);
             sizes.insert((setup.corner.clone(), driver.cell.clone()), size);
 
-            // one deck a point keeps each window and step to its own point
+            // one deck a point
             for i in 0..size.0 {
                 for j in 0..size.1 {
                     let item = stimulus_at(&library, cell, driver, "g", i, j)?;
                     let stimuli = [item];
                     let cells = cells_text(source, &setup.corner, &stimuli)?;
-                    // the step follows the output alone, since a 16 ps ramp into 5 pF at ss would hold 200 ns to 0.3 ps steps; the ramp's breakpoints still place points on the input
+                    // The step follows the output alone, because a 16 ps ramp into 5 pF at ss
+                    // would hold 200 ns to 0.3 ps steps. The ramp's breakpoints still place
+                    // points on the input.
                     let (text, expected, settle) = deck(setup, &library, source, &cells, &stimuli, Resolution::Output)?;
                     let [item] = stimuli;
                     let folder = PathBuf::from("build/run").join(&setup.corner).join("driver_grid").join(short(&driver.cell)).join(format!("t{}_l{}", i + 1, j + 1));
@@ -744,12 +703,14 @@ fn grid_of(setups: &[Setup], drivers: &[Driver], check: &Check, pool: &rayon::Th
         libraries.push(library);
     }
 
+    // ngspice runs
     let name = format!("driver grid {}", setups.iter().map(|s| s.corner.as_str()).collect::<Vec<_>>().join(" "));
     let stage = Stage::start(&name, decks.len(), "ngspice deck");
     let results: Vec<(BTreeMap<String, f64>, Option<f64>)> =
         pool.install(|| decks.par_iter().map(|(_, _, _, text, expected, _, folder)| run_deck(text, folder, expected).inspect(|_| stage.item())).collect::<Result<_, _>>())?;
     stage.finish();
 
+    // rows by point
     let mut rows = Vec::new();
     let mut runs = Vec::new();
     for ((index, source, item, _, _, settle, _), (values, seconds)) in decks.iter().zip(results) {
@@ -764,7 +725,6 @@ fn grid_of(setups: &[Setup], drivers: &[Driver], check: &Check, pool: &rayon::Th
     Ok(Grid { rows, forms, sizes, runs })
 }
 
-/// The check with the grid of its own setups added.
 pub fn with_grid(mut check: Check, setups: &[Setup], drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<Check, String> {
     let found = grid(setups, drivers, &check, pool)?;
     figures(&found)?;
@@ -772,9 +732,6 @@ pub fn with_grid(mut check: Check, setups: &[Setup], drivers: &[Driver], pool: &
     Ok(check)
 }
 
-/// Median and worst error of each corner, arc, edge and quantity; a
-/// point that was not measured, or whose measurement or table value is no
-/// finite number or whose table value is zero, fails.
 pub fn figures(grid: &Grid) -> Result<Vec<Figure>, String> {
     let mut groups: BTreeMap<(String, String, Edge), Vec<&Row>> = BTreeMap::new();
     for row in &grid.rows {
@@ -796,7 +753,8 @@ pub fn figures(grid: &Grid) -> Result<Vec<Figure>, String> {
                 if !(value.is_finite() && table.is_finite() && table != 0.0) {
                     return Err(format!("{place}: measured {value:e} s against table {table:e} s"));
                 }
-                // a slow ramp into a light load gives table delays below zero, so the error is taken against the size of the table value
+                // The error is taken against the table value's size, because a slow ramp
+                // into a light load gives table delays below zero.
                 errors.push(((value - table) / table.abs(), row.point, (value, table)));
             }
             let mut sizes: Vec<f64> = errors.iter().map(|(e, ..)| e.abs()).collect();
@@ -811,7 +769,6 @@ pub fn figures(grid: &Grid) -> Result<Vec<Figure>, String> {
     Ok(found)
 }
 
-/// The printed summary of a grid.
 pub fn grid_lines(grid: &Grid) -> Result<Vec<String>, String> {
     let mut out = vec![format!("driver grid: the chosen extraction at every point of each table, against the table value; over counts points more than {}% off", MISS_LIMIT * 100.0)];
     for ((corner, cell), (transitions, loads)) in &grid.sizes {
@@ -846,7 +803,6 @@ pub fn short(cell: &str) -> &str {
     cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)
 }
 
-/// The printed table and notes of a check.
 pub fn lines(check: &Check, drivers: &[Driver]) -> Vec<String> {
     let columns: Vec<Source> = Source::ALL.into_iter().filter(|s| *s != Source::PlainOther || check.rows.iter().any(|r| r.measured.contains_key(s))).collect();
     let mut head = format!("{:<7}{:<8}{:<6}{:>10}{:>10}  {:<12}{:>10}", "corner", "cell", "edge", "input ps", "load fF", "quantity", "table ps");
@@ -970,7 +926,7 @@ mod tests {
 
     #[test]
     fn median_and_not_the_largest_error_decides() {
-        // C-only 0, 0, 0, 1%, 2% and 40%; RC 0, 0, 0 and three of 3%
+        // C-only 0, 0, 0, 1%, 2% and 40% against RC 0, 0, 0 and three of 3%
         let rows = [row(0.01, 0.03), row(0.02, 0.03), row(-0.40, 0.03)];
         let (form, figures) = nearer(&rows).unwrap();
         assert_eq!(form, Form::C);
@@ -1067,8 +1023,8 @@ mod tests {
         assert!(check(&["tt".to_string()], &[buffer_sense], &pool).err().unwrap().contains("negative_unate"));
     }
 
-    /// The kit inverter at tt with all three netlists; a swapped edge or a
-    /// factor of two would put the plain delay far from its table.
+    // A swapped edge or a factor of two would put the plain delay far from its
+    // table.
     #[test]
     fn kit_inverter_is_checked_at_tt() {
         let driver = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
@@ -1096,7 +1052,7 @@ mod tests {
         let printed = lines(&found, &[]);
         assert!(printed[2].ends_with("plain, ngspice lib ps (%)"), "{}", printed[2]);
         assert!(!printed[3].contains("not run"), "{}", printed[3]);
-        // the choice names the chosen extraction's own netlist
+        // the chosen netlist
         let models = found.at("tt").unwrap();
         let choice = models.choice("sky130_fd_sc_hd__inv_2").unwrap();
         assert!(choice.netlist.ends_with(format!("sky130_fd_sc_hd__inv_2.{}.spice", choice.form.name())), "{}", choice.netlist.display());
@@ -1111,7 +1067,7 @@ mod tests {
 
     #[test]
     fn each_driver_takes_its_own_nearer_extraction() {
-        // one driver nearer with C-only, the other with RC, at one corner
+        // buffer C-only, inverter RC
         let buffer = [row(0.02, 0.12), Row { edge: Edge::Fall, ..row(0.03, 0.11) }];
         let inverter = [Row { cell: "nokit__inv_2".into(), ..row(0.15, 0.04) }, Row { cell: "nokit__inv_2".into(), edge: Edge::Fall, ..row(0.14, 0.12) }];
         let (first, second) = (choice_of(&buffer), choice_of(&inverter));
@@ -1149,7 +1105,7 @@ mod tests {
 
     #[test]
     fn grid_worst_and_median_in_either_order() {
-        // delay errors +5%, -8% and +2%: median 5%, worst -8% at the second point
+        // delay errors +5%, -8% and +2% give median 5% and worst -8% at the second point
         let rows = vec![grid_row(Edge::Rise, 10e-12, 1e-15, 0.05), grid_row(Edge::Rise, 20e-12, 2e-15, -0.08), grid_row(Edge::Rise, 30e-12, 4e-15, 0.02)];
         let mut reversed = rows.clone();
         reversed.reverse();
@@ -1170,7 +1126,7 @@ mod tests {
         let rows = vec![grid_row(Edge::Fall, 10e-12, 1e-15, 0.0999), grid_row(Edge::Fall, 20e-12, 1e-15, -0.1001), grid_row(Edge::Fall, 30e-12, 1e-15, 0.1001), grid_row(Edge::Fall, 40e-12, 1e-15, 0.0)];
         let delay = figure(&figures(&grid_from(rows)).unwrap(), Edge::Fall, Quantity::Delay);
         assert_eq!(delay.over, 2);
-        // even count: the mean of the middle two sizes
+        // mean of the middle two
         assert!((delay.median - 0.1).abs() < 1e-9, "{delay:?}");
     }
 
@@ -1189,14 +1145,14 @@ mod tests {
         other_form.measured = BTreeMap::from([(Source::Extracted(Form::Rc), other_form.table)]);
         assert!(figures(&grid_from(vec![other_form])).unwrap_err().contains("C-only was not measured"));
 
-        // a table delay below zero is compared by its size
+        // table delay below zero
         let mut negative = grid_row(Edge::Rise, 10e-12, 1e-15, 0.0);
         negative.table.delay = -10e-12;
         negative.measured.get_mut(&Source::Extracted(Form::C)).unwrap().delay = 5e-12;
         let delay = figure(&figures(&grid_from(vec![negative])).unwrap(), Edge::Rise, Quantity::Delay);
         assert!((delay.worst - 1.5).abs() < 1e-9, "{delay:?}");
 
-        // a measured delay below zero is an error like any other
+        // measured delay below zero
         let early = figure(&figures(&grid_from(vec![grid_row(Edge::Rise, 10e-12, 1e-15, -1.5), grid_row(Edge::Rise, 20e-12, 1e-15, 0.0)])).unwrap(), Edge::Rise, Quantity::Delay);
         assert!((early.worst + 1.5).abs() < 1e-9 && early.over == 1);
 
@@ -1247,7 +1203,6 @@ mod tests {
         assert!(decks::models_text(&run).unwrap().contains("libs.tech/combined/sky130.lib.spice ff"));
     }
 
-    /// Keeps the first and last entry of each index, and the check point.
     fn corners_and_check_point(cell: &mut liberty::Cell) {
         for arc in cell.pins.iter_mut().flat_map(|p| p.arcs.iter_mut()) {
             for table in arc.tables.values_mut() {
@@ -1278,7 +1233,7 @@ mod tests {
         let (found, stages) = crate::common::progress::capture(|| grid(&setups, &drivers, &at_tt, &pool));
         assert!(found.unwrap_err().contains("the driver check did not run at ss"));
         assert!(stages.is_empty(), "{stages:?}");
-        // a driver the check did not choose for
+        // driver without a choice
         let other = [Driver { cell: "sky130_fd_sc_hd__buf_8".into(), ..inverter() }];
         let (found, stages) = crate::common::progress::capture(|| grid(&setups[..1], &other, &at_tt, &pool));
         assert!(found.unwrap_err().contains("sky130_fd_sc_hd__buf_8"));
@@ -1291,8 +1246,7 @@ mod tests {
         }
     }
 
-    /// The kit inverter's chosen extraction at the ends of the tt grid and at
-    /// the check point; `drivers` runs all 49 points.
+    // 9 of the 49 points
     #[test]
     fn kit_inverter_grid_at_tt() {
         let driver = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), ..inverter() };
@@ -1310,7 +1264,7 @@ mod tests {
             assert_eq!(figure.points, 9);
             assert!(figure.median < 0.5 && figure.worst.abs() >= figure.median, "{figure:?}");
         }
-        // the check point gives the same values in the grid
+        // check point, same values
         let at_check = &found.rows[0];
         let same_point = grid.rows.iter().find(|r| r.edge == at_check.edge && r.point == at_check.point).unwrap();
         let form = Source::Extracted(grid.forms[&("tt".to_string(), "sky130_fd_sc_hd__inv_2".to_string())]);

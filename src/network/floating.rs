@@ -4,18 +4,8 @@ use crate::network::{Capacitor, Network, NodeId};
 
 const GROUND: NodeId = NodeId::MAX;
 
-/// The network with every floating net's node eliminated by the capacitive
-/// star-mesh transform: each pair of a tile's neighbours i, j gains
-/// c_i c_j / C, ground included, where C is all of the tile's capacitance.
-/// Tiles go in node order, so a caller that numbers them along the route
-/// keeps the fill-in to the tiles of one column at a time. Capacitors in
-/// parallel come out merged.
-///
-/// Coupling through a row of tiles falls by a constant factor a tile, so
-/// the mesh between two distant victim nodes shrinks to subnormal numbers
-/// and then to zero, which the reduction's checks rightly refuse. A share
-/// between two nodes that leaves both of their totals unchanged in double
-/// precision is therefore not added; ground shares are always added.
+// Tiles are eliminated in node order. Number them along the route to keep
+// the fill-in to one column of tiles at a time.
 pub fn remove(network: &Network) -> Result<Network, String> {
     if !network.nets.iter().any(|net| net.floating) {
         return Ok(network.clone());
@@ -27,7 +17,7 @@ pub fn remove(network: &Network) -> Result<Network, String> {
         }
     }
 
-    // symmetric capacitance lists, ground as its own key
+    // symmetric capacitance lists
     let mut caps: Vec<BTreeMap<NodeId, f64>> = vec![BTreeMap::new(); network.nodes.len()];
     let mut ground = vec![0.0; network.nodes.len()];
     let mut total = vec![0.0; network.nodes.len()];
@@ -44,6 +34,7 @@ pub fn remove(network: &Network) -> Result<Network, String> {
         total[c.a] += c.farads;
     }
 
+    // star of each tile
     for tile in (0..network.nodes.len()).filter(|&n| floating(n)) {
         let mut star: Vec<(NodeId, f64)> = caps[tile].iter().map(|(&k, &c)| (k, c)).collect();
         if ground[tile] != 0.0 {
@@ -76,6 +67,9 @@ pub fn remove(network: &Network) -> Result<Network, String> {
                         ground[i] += share;
                         total[i] += share;
                     }
+                    // A coupling share that changes neither total in double precision is
+                    // dropped, because coupling along a row of tiles decays to subnormal
+                    // numbers and zero, which the checks refuse. Ground shares are always kept.
                     _ if total[i] + share == total[i] && total[j] + share == total[j] => {}
                     _ => {
                         *caps[i].entry(j).or_insert(0.0) += share;
@@ -161,7 +155,7 @@ pub(crate) mod tests {
 
     #[test]
     fn one_tile_by_hand() {
-        // v:1 and v:2 each see the tile; 1 fF, 2 fF and 1 fF to ground
+        // tile to v:1 1 fF, to v:2 2 fF and to ground 1 fF
         let mut network = victim(2);
         let tile = network.add_floating("fill_1");
         network.cap(1, tile, 1e-15);
@@ -176,8 +170,6 @@ pub(crate) mod tests {
         assert_eq!(removed.resistors, network.resistors);
     }
 
-    /// Capacitance matrix over the nodes of kept nets, with every other node
-    /// eliminated by the Schur complement.
     fn schur(network: &Network) -> DMatrix<f64> {
         let count = network.nodes.len();
         let mut c = DMatrix::<f64>::zeros(count, count);
@@ -198,8 +190,7 @@ pub(crate) mod tests {
 
     #[test]
     fn rows_of_tiles_match_the_schur_complement() {
-        // two rows of tiles beside a victim, each tile coupled to its
-        // neighbours in the row and across, in an order that is not the row's
+        // tiles out of row order
         let mut network = victim(6);
         let mut tiles = Vec::new();
         for k in 0..10 {
@@ -227,8 +218,7 @@ pub(crate) mod tests {
 
     #[test]
     fn long_row_of_tiles_leaves_no_vanishing_capacitor() {
-        // 600 tiles in a row, each coupled to the next more strongly than to
-        // ground, with one victim node a tile
+        // coupling stronger than ground
         let mut network = victim(600);
         let tiles: Vec<NodeId> = (0..600).map(|k| network.add_floating(&format!("fill_{k}"))).collect();
         for k in 0..600 {
@@ -259,8 +249,7 @@ pub(crate) mod tests {
         assert!(error.contains("fill_1 has a resistor"), "{error}");
     }
 
-    /// The same victim with each tile's coupling taken straight to ground
-    /// and the tiles dropped, as an extraction without the removal would.
+    // tiles grounded instead of removed
     pub(crate) fn grounded(network: &Network) -> Network {
         let mut copy = network.clone();
         let floating = |node: NodeId| network.nets[network.nodes[node].net].floating;

@@ -21,18 +21,17 @@ fn ppm(reference: f64, reduced: f64) -> f64 {
     }
 }
 
-/// The reduction's checks: created elements positive, each net's total
-/// capacitance and every port-to-port DC resistance unchanged, and each group
-/// of coupled routes no larger than its reference.
 pub fn check(reference: &Network, reduction: &Reduction) -> Result<CheckResult, String> {
     let reduced = &reduction.network;
     let mut result = CheckResult::default();
 
+    // created elements
     for element in reduction.nonpositive() {
         result.nonpositive += 1;
         result.failures.push(format!("created {} between {} and {} is {:e}, not above zero", element.kind, element.a, element.b, element.value));
     }
 
+    // totals and port resistances
     for (index, net) in reference.nets.iter().enumerate() {
         let error = ppm(reference.total_capacitance(index), reduced.total_capacitance(index));
         if !(error <= CAP_LIMIT_PPM) {
@@ -59,7 +58,8 @@ pub fn check(reference: &Network, reduction: &Reduction) -> Result<CheckResult, 
         }
     }
 
-    // coupled routes are written as one subcircuit, so they are sized as one
+    // Coupled routes are sized as one group, because they are written as one
+    // subcircuit.
     for group in crate::network::coupled_groups(reference) {
         let before = group_elements(reference, &group);
         let after = group_elements(reduced, &group);
@@ -71,12 +71,12 @@ pub fn check(reference: &Network, reduction: &Reduction) -> Result<CheckResult, 
     Ok(result)
 }
 
-/// Larger of two errors; a NaN is the worst of all.
+// A NaN is the worst of all, because f64::max would drop it.
 pub fn worst(a: f64, b: f64) -> f64 {
     if a.is_nan() || b.is_nan() { f64::NAN } else { a.max(b) }
 }
 
-/// Elements of a group of nets, each coupling capacitor counted once.
+// each coupling capacitor once
 pub fn group_elements(network: &Network, group: &[usize]) -> usize {
     let inside = |node: usize| group.contains(&network.nodes[node].net);
     let resistors = network.resistors.iter().filter(|r| inside(r.a)).count();
@@ -184,7 +184,6 @@ mod tests {
 
     #[test]
     fn coupled_routes_are_sized_together() {
-        // v: a to b through two 2 ohm resistors, b coupled to quiet node c
         let mut reference = Network::default();
         let v = reference.add_net("v");
         let a = reference.add_node(v, "v:a");
@@ -198,7 +197,7 @@ mod tests {
         reference.resistor(a, b, 2.0);
         reference.cap(b, c, 1e-15);
 
-        // q gains a capacitor while v loses a resistor: 3 elements either way
+        // v loses a resistor and q gains a capacitor, 3 elements either way
         let mut network = reference.clone();
         network.resistors = vec![crate::network::Resistor { a, b, ohms: 1.0 }];
         network.capacitors = vec![crate::network::Capacitor { a: b, b: Some(c), farads: 0.5e-15 }, crate::network::Capacitor { a, b: Some(c), farads: 0.5e-15 }];

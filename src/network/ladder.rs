@@ -7,11 +7,9 @@ pub struct PerMicron {
     pub farads: f64,
 }
 
-/// Largest reference that a net may need.
+// largest reference of a net
 pub const MAX_NODES: usize = 400;
 
-/// Nodes of the ladder at a section count: each line has its inner nodes,
-/// and the lines share the driver and far end.
 pub fn node_count(case: &Case, sections: usize) -> usize {
     let lines = match case.form {
         Form::Uniform => 1,
@@ -20,8 +18,6 @@ pub fn node_count(case: &Case, sections: usize) -> usize {
     2 + lines * (sections - 1)
 }
 
-/// A line of `sections` pi sections; a strapped line is two such lines, one a
-/// unit of `units`, joined at both ends and by a strap at every strap pitch.
 pub fn build(case: &Case, units: &[PerMicron], sections: usize) -> Result<Network, String> {
     let mut network = Network::default();
     let net = network.add_net(&case.name);
@@ -38,6 +34,7 @@ pub fn build(case: &Case, units: &[PerMicron], sections: usize) -> Result<Networ
     if units.len() != lines {
         return Err(format!("case {}: {} per-micron values for {lines} lines", case.name, units.len()));
     }
+    // pi sections of each line
     let mut rails: Vec<Vec<NodeId>> = Vec::new();
     for &unit in units {
         let mut rail = vec![driver];
@@ -56,6 +53,7 @@ pub fn build(case: &Case, units: &[PerMicron], sections: usize) -> Result<Networ
         rails.push(rail);
     }
 
+    // straps at every strap pitch
     if case.form == Form::Strapped {
         let pitch = case.strap_pitch_um.ok_or("a strapped line needs strap_pitch_um")?;
         let strap = case.strap_length_um.ok_or("a strapped line needs strap_length_um")?;
@@ -65,7 +63,8 @@ pub fn build(case: &Case, units: &[PerMicron], sections: usize) -> Result<Networ
         }
         let mut k = step;
         while k < sections {
-            // the strap is drawn at the first line's width
+            // Straps take the first line's per-micron values, since they are
+            // drawn at its width.
             let (a, b) = (rails[0][k], rails[1][k]);
             network.resistor(a, b, units[0].ohms * strap);
             network.ground_cap(a, 0.5 * units[0].farads * strap);
@@ -123,14 +122,13 @@ mod tests {
     #[test]
     fn strapped_line_halves_resistance() {
         let network = build(&case(Form::Strapped), &[UNIT, UNIT], 8).unwrap();
-        // two equal lines strapped at equal points: half the resistance
         assert!((network.dc_resistance(0, 1).unwrap() - 450.0).abs() < 1e-9);
         assert!((network.total_capacitance(0) - (160e-15 + 3.0 * 0.08e-15)).abs() < 1e-24);
     }
 
     #[test]
     fn node_limit_just_past_fails() {
-        // 399 sections make 400 nodes, 400 make 401
+        // 400 nodes, then 401
         assert!(build(&case(Form::Uniform), &[UNIT], 399).is_ok());
         assert!(build(&case(Form::Uniform), &[UNIT], 400).unwrap_err().contains("more than 400"));
     }

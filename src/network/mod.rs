@@ -21,7 +21,7 @@ pub struct Net {
     pub name: String,
     pub driver: NodeId,
     pub far_ends: Vec<NodeId>,
-    /// a fill tile: one node, no resistor and no port; `driver` is its node
+    // one node, also the driver
     pub floating: bool,
 }
 
@@ -32,10 +32,10 @@ pub struct Resistor {
     pub ohms: f64,
 }
 
-/// `b == None` is a capacitor to ground.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Capacitor {
     pub a: NodeId,
+    // none for ground
     pub b: Option<NodeId>,
     pub farads: f64,
 }
@@ -54,7 +54,6 @@ impl Network {
         self.nets.len() - 1
     }
 
-    /// A floating tile net of one node.
     pub fn add_floating(&mut self, name: &str) -> NodeId {
         let net = self.add_net(name);
         self.nets[net].floating = true;
@@ -98,8 +97,8 @@ impl Network {
         self.resistors.len() + self.capacitors.len()
     }
 
-    /// Ground plus coupling capacitance of a net; a capacitor between two of
-    /// its own nodes is not capacitance to anything else and is left out.
+    // A capacitor between two nodes of the net is left out, because it is not
+    // capacitance to anything else.
     pub fn total_capacitance(&self, net: usize) -> f64 {
         self.capacitors
             .iter()
@@ -115,8 +114,6 @@ impl Network {
             .sum()
     }
 
-    /// Wire resistance between two nodes of one net, from the net's
-    /// conductance matrix with `from` grounded.
     pub fn dc_resistance(&self, from: NodeId, to: NodeId) -> Result<f64, String> {
         if from == to {
             return Ok(0.0);
@@ -157,7 +154,6 @@ impl Network {
         Ok(v[target])
     }
 
-    /// Each node's neighbours through resistors, for connectivity checks.
     pub fn resistive_neighbours(&self) -> Vec<Vec<NodeId>> {
         let mut adjacency = vec![Vec::new(); self.nodes.len()];
         for r in &self.resistors {
@@ -167,9 +163,7 @@ impl Network {
         adjacency
     }
 
-    /// Independent resistor loops of one net: its resistors less its nodes
-    /// plus its parts that resistors connect. Two resistors in parallel make
-    /// one.
+    // parallel pairs count as loops
     pub fn resistor_loops(&self, net: usize) -> usize {
         let adjacency = self.resistive_neighbours();
         let nodes = self.net_nodes(net);
@@ -195,7 +189,6 @@ impl Network {
         resistors + parts - nodes.len()
     }
 
-    /// Every node of a net reached from its driver through resistors.
     pub fn check_connected(&self) -> Result<(), String> {
         let adjacency = self.resistive_neighbours();
         for (index, net) in self.nets.iter().enumerate() {
@@ -225,7 +218,7 @@ impl Network {
     }
 }
 
-/// Nets joined by coupling capacitors, each group in order of its first net.
+// ordered by first net
 pub fn coupled_groups(network: &Network) -> Vec<Vec<usize>> {
     let mut parent: Vec<usize> = (0..network.nets.len()).collect();
     fn root(parent: &mut Vec<usize>, mut x: usize) -> usize {
@@ -256,7 +249,6 @@ pub fn coupled_groups(network: &Network) -> Vec<Vec<usize>> {
     groups
 }
 
-/// reference or reduced
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum NetworkKind {
     Reference,

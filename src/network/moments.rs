@@ -5,7 +5,6 @@ use nalgebra::{DMatrix, DVector};
 
 use crate::network::{Network, NodeId};
 
-/// Transfer moments from the driver port to one far-end point.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Transfer {
     pub node: NodeId,
@@ -18,24 +17,21 @@ impl Transfer {
         -self.m1
     }
 
-    /// Alpert, Devgan and Kashyap, RC delay metrics for performance
-    /// optimization.
+    // Alpert, Devgan and Kashyap, RC delay metrics for performance optimization
     pub fn d2m(&self) -> f64 {
         LN_2 * self.m1 * self.m1 / self.m2.sqrt()
     }
 }
 
-/// Moments of one driven net: `admittance` holds y1, y2 and y3 of the
-/// driving-point admittance Y(s) = y1 s + y2 s^2 + y3 s^3 + ..., and
-/// `transfers` one entry a far end in the net's order.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Moments {
+    // coefficients of s to s^3
     pub admittance: [f64; 3],
+    // one a far end
     pub transfers: Vec<Transfer>,
 }
 
 impl Moments {
-    /// The far end with the largest Elmore delay.
     pub fn slowest(&self) -> &Transfer {
         self.transfers.iter().fold(&self.transfers[0], |worst, t| if t.elmore() > worst.elmore() { t } else { worst })
     }
@@ -48,9 +44,8 @@ enum Terminal {
     Held,
 }
 
-/// Moments of `net` driven at its driver port, with `load` to ground at each
-/// of its far ends and every other net of its coupled group held at 0 V at
-/// its driver port, as the decks place them.
+// Every other net of the coupled group is held at 0 V at its driver port, as
+// the decks place them.
 pub fn moments(network: &Network, net: usize, load: f64) -> Result<Moments, String> {
     let item = network.nets.get(net).ok_or_else(|| format!("no net {net} in a network of {} nets", network.nets.len()))?;
     let name = &item.name;
@@ -129,7 +124,7 @@ pub fn moments(network: &Network, net: usize, load: f64) -> Result<Moments, Stri
         return Err(singular());
     }
 
-    // current into the driver node through its resistors and capacitors
+    // driving-point admittance
     let voltage = |side: Terminal, k: usize| match side {
         Terminal::Unknown(i) => solves[k][i],
         Terminal::Driven => f64::from(k == 0),
@@ -142,6 +137,7 @@ pub fn moments(network: &Network, net: usize, load: f64) -> Result<Moments, Stri
             + caps_at_driver.iter().map(|&(side, farads)| farads * (f64::from(k == 1) - voltage(side, k - 1))).sum::<f64>();
     }
 
+    // far-end transfers
     let mut transfers = Vec::new();
     for &far in &item.far_ends {
         let Terminal::Unknown(i) = terminal[far] else {
@@ -156,9 +152,7 @@ pub fn moments(network: &Network, net: usize, load: f64) -> Result<Moments, Stri
     Ok(Moments { admittance, transfers })
 }
 
-/// One element into a matrix: between unknowns as usual, against the driven
-/// node into `driven` and `at_driver`, and against a held node on the
-/// diagonal only.
+// held nodes stamp as ground
 fn stamp(matrix: &mut DMatrix<f64>, driven: &mut DVector<f64>, at_driver: &mut Vec<(Terminal, f64)>, a: Terminal, b: Terminal, value: f64) {
     for (near, far) in [(a, b), (b, a)] {
         match near {
@@ -176,7 +170,6 @@ fn stamp(matrix: &mut DMatrix<f64>, driven: &mut DVector<f64>, at_driver: &mut V
     }
 }
 
-/// Every unknown node of the group reaches a driver port through resistors.
 fn reached(network: &Network, group: &[usize], terminal: &[Terminal], name: &str) -> Result<(), String> {
     let adjacency = network.resistive_neighbours();
     let mut seen = vec![false; network.nodes.len()];
@@ -258,7 +251,7 @@ pub(crate) mod tests {
             let network = crate::network::ladder::build(&case, &[unit], sections).unwrap();
             let r = unit.ohms * case.length_um / sections as f64;
             let c = unit.farads * case.length_um / sections as f64;
-            // pi sections: c at each inner node, c/2 at the far end, so the sum over k of k r c_k is n^2 r c / 2
+            // c at each inner node and c/2 at the far end give n^2 r c / 2
             let n = sections as f64;
             let hand = n * n * r * c / 2.0 + n * r * load;
             let elmore = moments(&network, 0, load).unwrap().transfers[0].elmore();

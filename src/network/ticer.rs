@@ -3,11 +3,10 @@ use std::collections::{BTreeMap, BinaryHeap};
 
 use crate::network::{Network, NodeId};
 
-/// Nodes with more neighbours than this are kept, to bound the fill-in.
+// bounds the fill-in
 pub const MAX_NEIGHBOURS: usize = 8;
 
-/// An element that star-delta created, before it was added to any element
-/// already in parallel with it.
+// Values are recorded before they merge into an element in parallel.
 #[derive(Clone, Debug)]
 pub struct Created {
     pub kind: char,
@@ -40,7 +39,7 @@ impl Eq for Candidate {}
 
 impl Ord for Candidate {
     fn cmp(&self, other: &Self) -> Ordering {
-        // smallest time constant first, then lowest node index
+        // smallest tau, then lowest node
         other.tau.total_cmp(&self.tau).then_with(|| other.node.cmp(&self.node))
     }
 }
@@ -115,10 +114,8 @@ impl<'a> State<'a> {
         Some(total_c / total_g)
     }
 
-    /// Elements that eliminating `node` would add, less those it removes.
-    /// Shares that merge into an existing element add none, and ground
-    /// shares are taken as merging, since every extracted node has ground
-    /// capacitance; coupling shares are what can multiply.
+    // Ground shares are counted as merging, because every extracted node has
+    // ground capacitance.
     fn growth(&self, node: NodeId) -> isize {
         let neighbours: Vec<NodeId> = self.conductance[node].keys().copied().collect();
         let partners: Vec<NodeId> = self.coupling[node].keys().copied().collect();
@@ -170,7 +167,7 @@ impl<'a> State<'a> {
             }
         }
 
-        // capacitors move in shares g_i / G
+        // capacitor shares g_i / G
         let ground = self.ground[node];
         let partners: Vec<(NodeId, f64)> = self.coupling[node].iter().map(|(&k, &c)| (k, c)).collect();
         for &(k, _) in &partners {
@@ -181,7 +178,8 @@ impl<'a> State<'a> {
                 self.add_capacitance(i, None, ground * gi / total);
             }
             for &(k, c) in &partners {
-                // a share that lands across one node is dropped: both of its ends move together
+                // A share from a neighbour to itself is dropped, because both of its
+                // ends move together.
                 if k != i {
                     self.add_capacitance(i, Some(k), c * gi / total);
                 }
@@ -232,8 +230,7 @@ impl<'a> State<'a> {
     }
 }
 
-/// TICER: eliminate internal nodes whose time constant is below `threshold`
-/// seconds, smallest first, recomputing neighbours after each elimination.
+// TICER, threshold in seconds
 pub fn reduce(source: &Network, threshold: f64) -> Reduction {
     let mut state = State::new(source);
     let mut queue = BinaryHeap::new();
@@ -255,7 +252,7 @@ pub fn reduce(source: &Network, threshold: f64) -> Reduction {
             break;
         }
         let touched: Vec<NodeId> = state.conductance[node].keys().chain(state.coupling[node].keys()).copied().collect();
-        // a node whose couplings would multiply on its neighbours stays
+        // keep nodes that add elements
         if state.growth(node) > 0 {
             continue;
         }
@@ -280,7 +277,7 @@ mod tests {
     use super::*;
 
     fn star() -> Network {
-        // ports a, b, c around internal node s
+        // ports around internal s
         let mut network = Network::default();
         let net = network.add_net("n");
         let a = network.add_node(net, "n:a");
@@ -334,7 +331,7 @@ mod tests {
     #[test]
     fn loop_merges_into_parallel_resistor() {
         // a - s - b with 1 ohm and 3 ohm, and a direct 8 ohm a - b
-        // eliminating s adds 4 ohm in parallel with 8 ohm: 8/3 ohm
+        // eliminating s adds 4 ohm in parallel with 8 ohm, 8/3 ohm in all
         let mut network = Network::default();
         let net = network.add_net("n");
         let a = network.add_node(net, "n:a");
@@ -355,7 +352,6 @@ mod tests {
 
     #[test]
     fn chain_collapses_to_one_resistor_and_two_capacitors() {
-        // P-1-2-3-F, four resistors and five ground capacitors
         let mut network = Network::default();
         let net = network.add_net("n");
         let names = ["n:p", "n:1", "n:2", "n:3", "n:f"];
@@ -374,7 +370,7 @@ mod tests {
         assert!((find_r(&reduced.network, "n:p", "n:f") - 40.0).abs() < 1e-12);
         let total = ground_c(&reduced.network, "n:p") + ground_c(&reduced.network, "n:f");
         assert!((total - 5e-15).abs() < 1e-27);
-        // the three internal capacitors split evenly by symmetry
+        // even split by symmetry
         assert!((ground_c(&reduced.network, "n:p") - 2.5e-15).abs() < 1e-27);
     }
 
@@ -389,7 +385,7 @@ mod tests {
 
     #[test]
     fn smallest_time_constant_goes_first() {
-        // two internal nodes, either order of node index
+        // both node orders
         for swap in [false, true] {
             let mut network = Network::default();
             let net = network.add_net("n");
@@ -405,7 +401,7 @@ mod tests {
             let (fast, slow) = if swap { (y, x) } else { (x, y) };
             network.ground_cap(fast, 1e-15);
             network.ground_cap(slow, 100e-15);
-            // threshold between the two taus after the first elimination
+            // threshold between the two taus
             let reduced = reduce(&network, 10e-15);
             assert_eq!(reduced.eliminated, 1);
             assert!(reduced.network.node_id("n:slow").is_some());
@@ -413,7 +409,7 @@ mod tests {
         }
     }
 
-    /// Port a, internal s, port b, with s coupled to `partners` quiet nodes.
+    // s coupled to quiet nodes
     fn coupled_star(partners: usize) -> Network {
         let mut network = Network::default();
         let net = network.add_net("n");
@@ -457,7 +453,7 @@ mod tests {
 
     #[test]
     fn coupling_moves_to_neighbours_and_is_conserved() {
-        // s between ports a (1 ohm) and b (3 ohm): shares 3/4 and 1/4
+        // s between ports a (1 ohm) and b (3 ohm), shares 3/4 and 1/4
         let mut network = coupled_star(1);
         let s = network.node_id("n:s").unwrap();
         network.resistors[1].ohms = 3.0;

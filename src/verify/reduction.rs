@@ -16,20 +16,20 @@ use crate::extract::refine::{self, Refined};
 use crate::network::ticer::{self, Reduction};
 use crate::{simulate::cache, extract, network::floating, simulate::ngspice, formats::spice};
 
-/// A far end that has not settled doubles the window at most this often.
+// window doublings
 pub const MAX_DOUBLINGS: usize = 3;
-/// Delay and slew bound: the larger of 5% and 2 ps.
+// delay and slew bound
 pub const BOUND_SHARE: f64 = 0.05;
 pub const BOUND_FLOOR: f64 = 2e-12;
 
 pub struct Prepared {
     pub case: Case,
     pub refined: Refined,
-    /// extraction checks of a layout class
+    // layout classes only
     pub extraction: Option<extract::ExtractionFigures>,
     pub reduction: Reduction,
     pub checks: CheckResult,
-    /// the victim's moments, reference then reduced
+    // reference then reduced
     pub moments: [Moments; 2],
 }
 
@@ -56,15 +56,14 @@ pub struct Timing {
     pub wire: f64,
 }
 
-/// Timing of every case, driver, edge and network kind.
 pub type Timings = BTreeMap<(String, String, Edge, NetworkKind), Timing>;
 
 pub fn run_root(setup: &Setup) -> PathBuf {
     PathBuf::from("build/run").join(&setup.corner)
 }
 
-/// Per-micron values, reference, reduction and checks of every case.
 pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, pool: &rayon::ThreadPool) -> Result<Vec<Prepared>, String> {
+    // per-micron values
     let mut widths: Vec<(String, f64)> = Vec::new();
     for case in cases.iter().filter(|c| c.class() == Class::Ladder) {
         for width in case.widths() {
@@ -78,6 +77,7 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, p
     stage.finish();
     let unit_of = |layer: &str, width: f64| -> PerMicron { units[widths.iter().position(|(l, w)| l == layer && *w == width).unwrap()] };
 
+    // reference, reduction and checks
     let threshold = table.reduction.threshold_ps * 1e-12;
     let root = run_root(setup).join("refine");
     let stage = Stage::start(&format!("prepare {}", setup.corner), cases.len(), "case");
@@ -99,7 +99,8 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, p
                             floating::remove(&extract::network(case, &setup.style, halo_um, sections)?.network).map(Some)
                         })?;
 
-                        // checks see the tiles that the reference no longer holds
+                        // The extraction checks take a fresh extraction, because the
+                        // reference no longer holds the tiles.
                         let sections = refined.levels[refined.reached].sections;
                         let extracted = extract::network(case, &setup.style, halo_um, sections)?;
                         let figures = extract::check_against_flat(case, &setup.style, halo_um, &extracted.network)?;
@@ -119,8 +120,7 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, p
     Ok(prepared)
 }
 
-/// Effective resistance of a driver for each far-end edge, from its delays
-/// into two lumped loads; cached by the deck's content.
+// from two lumped loads
 pub fn driver_resistance(setup: &Setup, driver: &Driver, netlist: &Path) -> Result<BTreeMap<Edge, f64>, String> {
     let (deck, expected) = decks::driver_deck(setup, driver, netlist)?;
     let key = cache::deck_key(&deck, Path::new("."), &ngspice::version()?)?;
@@ -150,8 +150,6 @@ pub fn driver_resistance(setup: &Setup, driver: &Driver, netlist: &Path) -> Resu
     Ok(result)
 }
 
-/// Wire Elmore delay plus driver resistance times total capacitance, load
-/// included.
 pub fn window_base(network: &Network, moments: &Moments, load: f64, driver_ohms: f64) -> f64 {
     moments.slowest().elmore() + driver_ohms * (network.total_capacitance(0) + load)
 }
@@ -160,23 +158,19 @@ pub fn deck_net(index: usize) -> String {
     format!("n{index}")
 }
 
-/// Simulate one deck: every prepared case through one driver, one kind.
 pub fn simulate(setup: &Setup, driver: &Driver, netlist: &Path, resistance: &BTreeMap<Edge, f64>, prepared: &[Prepared], kind: NetworkKind) -> Result<Vec<(String, Edge, Timing)>, String> {
     let wires: Vec<Wire> = prepared.iter().map(|item| Wire { case: &item.case, network: item.network(kind), moments: item.moments(kind) }).collect();
     simulate_wires(setup, driver, netlist, resistance, &wires, kind.name())
 }
 
-/// A case's network as one net of a deck.
 pub struct Wire<'a> {
     pub case: &'a Case,
     pub network: &'a Network,
     pub moments: &'a Moments,
 }
 
-/// Simulate one deck of networks through one driver; `label` names the
-/// deck's folder and title beside the driver; `netlist` holds the driver's
-/// subcircuit.
 pub fn simulate_wires(setup: &Setup, driver: &Driver, netlist: &Path, resistance: &BTreeMap<Edge, f64>, wires: &[Wire], label: &str) -> Result<Vec<(String, Edge, Timing)>, String> {
+    // routes and window
     let mut routes = String::new();
     let mut nets = Vec::new();
     let mut window: f64 = 0.0;
@@ -195,6 +189,7 @@ pub fn simulate_wires(setup: &Setup, driver: &Driver, netlist: &Path, resistance
 
     let name = format!("{}_{label}", driver.cell.trim_start_matches("sky130_fd_sc_hd__"));
     let folder = run_root(setup).join("wire").join(&name);
+    // far-end rails
     let mut settle = Vec::new();
     for (index, item) in wires.iter().enumerate() {
         for edge in Edge::BOTH {
@@ -221,14 +216,12 @@ pub fn simulate_wires(setup: &Setup, driver: &Driver, netlist: &Path, resistance
     Ok(results)
 }
 
-/// A far-end voltage measured at the end of the window, and its final rail.
 pub struct Settle {
     pub label: String,
     pub measure: String,
     pub rail: f64,
 }
 
-/// Runs a deck, doubling its window until every far end has settled.
 pub fn run_settled(
     folder: &Path,
     vdd: f64,
@@ -258,16 +251,12 @@ pub fn run_settled(
     }
 }
 
-/// Each driver's netlist as the driver check chose it at this corner, and
-/// its effective resistance through that netlist, in the order of `drivers`.
 pub fn deck_drivers<'a>(setup: &Setup, drivers: &[Driver], chosen: &'a Chosen, pool: &rayon::ThreadPool, stage: &Stage) -> Result<(Vec<&'a Path>, Vec<BTreeMap<Edge, f64>>), String> {
     let netlists: Vec<&Path> = drivers.iter().map(|d| chosen.netlist(&d.cell)).collect::<Result<_, _>>()?;
     let resistances = pool.install(|| drivers.par_iter().zip(&netlists).map(|(d, n)| driver_resistance(setup, d, n).inspect(|_| stage.item())).collect::<Result<_, _>>())?;
     Ok((netlists, resistances))
 }
 
-/// Every prepared case through every driver, each driver the netlist that
-/// the driver check chose at this corner.
 pub fn simulate_all(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], pool: &rayon::ThreadPool) -> Result<Timings, String> {
     let jobs: Vec<(usize, NetworkKind)> = (0..drivers.len()).flat_map(|d| [(d, NetworkKind::Reference), (d, NetworkKind::Reduced)]).collect();
     let stage = Stage::start(&format!("simulate {}", setup.corner), drivers.len() + jobs.len(), "ngspice deck");
@@ -284,7 +273,6 @@ pub fn simulate_all(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared
     Ok(timings)
 }
 
-/// Error of a reduced figure as a share of the larger of 5% and 2 ps.
 pub fn ratio(reference: f64, reduced: f64) -> f64 {
     (reduced - reference).abs() / (BOUND_SHARE * reference.abs()).max(BOUND_FLOOR)
 }
@@ -332,8 +320,8 @@ pub struct ReductionFigures {
 }
 
 impl ReductionFigures {
-    /// The bench's `name = number` lines; the ppm figures in full precision,
-    /// since signoff compares them as printed.
+    // The ppm figures are printed in full precision, because signoff compares
+    // them as printed.
     pub fn lines(&self) -> Vec<String> {
         vec![
             format!("heldout_delay_ratio = {:.6}", self.heldout_delay_ratio),
@@ -346,7 +334,7 @@ impl ReductionFigures {
     }
 }
 
-/// Sign-off figures; every net counts as held out until calibration splits them.
+// Every net counts as held out until calibration splits them.
 pub fn figures(prepared: &[Prepared], comparisons: &[DelayComparison]) -> Result<ReductionFigures, String> {
     if comparisons.is_empty() {
         return Err("no net was simulated".into());
@@ -369,7 +357,7 @@ pub fn figures(prepared: &[Prepared], comparisons: &[DelayComparison]) -> Result
 mod tests {
     use super::*;
 
-    // 1 kohm into 1 pF behind an ideal step: settled to 1% after 4.6 ns
+    // 1% settled after 4.6 ns
     fn slow_rc(window: f64) -> Result<(String, Vec<String>), String> {
         let deck = format!(
             "* slow rc window {window:e}\nvin in 0 pwl(0 0 1e-12 1.8)\nr1 in far 1k\nc1 far 0 1p\n.control\ntran {step:e} {window:e}\nmeas tran end_rise_slow find v(far) at={settle:e}\n.endc\n.end\n",
@@ -386,7 +374,7 @@ mod tests {
     #[test]
     fn window_doubles_until_the_far_end_settles() {
         let folder = std::env::temp_dir().join(format!("oxbow-window-test-{}", std::process::id()));
-        // 0.8, 1.6, 3.2, 6.4 ns: only the third doubling settles
+        // settles at 6.4 ns
         let (values, doublings) = run_settled(&folder, 1.8, 0.8e-9, slow_rc, &slow_settle()).unwrap();
         assert_eq!(doublings, 3);
         assert!((values["end_rise_slow"] - 1.8 * (1.0 - (-6.4f64 * 0.9995).exp())).abs() < 1e-3);
@@ -396,7 +384,7 @@ mod tests {
     #[test]
     fn window_needing_a_fourth_doubling_fails_naming_the_net() {
         let folder = std::env::temp_dir().join(format!("oxbow-window-fail-test-{}", std::process::id()));
-        // 0.5, 1, 2, 4 ns: still 1.8% short at 4 ns
+        // 4 ns still 1.8% short
         let error = run_settled(&folder, 1.8, 0.5e-9, slow_rc, &slow_settle()).unwrap_err();
         assert!(error.contains("not settled after 3 doublings") && error.contains("slow_rc rise"), "{error}");
         std::fs::remove_dir_all(&folder).ok();
@@ -408,7 +396,7 @@ mod tests {
 
     #[test]
     fn bound_is_the_larger_of_five_percent_and_two_ps() {
-        // 100 ps: 5 ps bound; 20 ps: 2 ps floor
+        // 5 ps bound at 100 ps, 2 ps floor at 20 ps
         assert!((ratio(100e-12, 105e-12) - 1.0).abs() < 1e-9);
         assert!((ratio(20e-12, 22e-12) - 1.0).abs() < 1e-9);
         assert!(ratio(100e-12, 105.1e-12) > 1.0);
@@ -437,7 +425,7 @@ mod tests {
         assert!(printed(&figures, "dc_resistance_ppm") > 1.0);
         figures.cap_conservation_ppm = 0.9999999;
         assert!(printed(&figures, "cap_conservation_ppm") < 1.0);
-        // a ratio just past 1 stays past 1 at six decimals
+        // past 1 at six decimals
         figures.heldout_delay_ratio = 1.000001;
         assert!(printed(&figures, "heldout_delay_ratio") > 1.0);
     }

@@ -11,11 +11,11 @@ use crate::network::Network;
 use crate::common::template::{load, render};
 use crate::{simulate::corner, simulate::ngspice};
 
-/// What `reduce --check` drives the netlists with.
+// for reduce --check
 #[derive(Clone, Debug)]
 pub struct Stimulus {
     pub corner: String,
-    /// instance pin of the driver's input, such as Xdrv0:A
+    // such as Xdrv0:A
     pub input_pin: String,
     pub slew_ps: f64,
     pub load_ff: f64,
@@ -23,9 +23,9 @@ pub struct Stimulus {
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Form {
-    /// the top cell's body placed at the top level
+    // body at the top level
     Flat,
-    /// the top cell placed as an instance, reached through its ports
+    // placed, reached through ports
     Instance,
 }
 
@@ -44,22 +44,20 @@ pub struct Measured {
     pub slew: f64,
 }
 
-/// Far-end delays and slews by form, far end and far-end edge.
+// keyed by far-end edge
 pub type Results = BTreeMap<(Form, String, Edge), Measured>;
 
-/// The nets that one netlist is simulated with.
 pub struct Bench<'a> {
     pub top: Option<&'a str>,
     pub far_ends: &'a [String],
     pub grounds: &'a [String],
     pub stimulus: &'a Stimulus,
-    /// window after the input edge before any doubling
+    // before any doubling
     pub window: f64,
     pub ties: &'a [Tie],
 }
 
-/// A node on supply pins that has no supply name, tied by the pins' own
-/// names: VPWR and VPB to the corner's supply, VGND and VNB to 0.
+// tied by pin name
 #[derive(Clone, Debug, PartialEq)]
 pub struct Tie {
     pub node: String,
@@ -68,7 +66,7 @@ pub struct Tie {
     pub pins: Vec<String>,
 }
 
-/// The input ramp must end before this share of the transient's stop time.
+// ramp end against stop time
 pub const RAMP_END_SHARE: f64 = 0.5;
 
 const HIGH: [&str; 2] = ["vpwr", "vpb"];
@@ -88,8 +86,6 @@ fn is_end_card(line: &str) -> bool {
     netlist::key(line.trim()) == ".end"
 }
 
-/// Node of `--input-pin`, which must be an input of the driver instance and
-/// off the route; `driver_pin` is the driver's pin where it was given as one.
 pub fn input_node(netlist: &Netlist, top: &Top, pin: &str, driver: &str, driver_pin: Option<&str>, route: &Network, grounds: &[String]) -> Result<String, String> {
     let key = netlist::key;
     let refuse = |line: Option<usize>, why: String| match line {
@@ -138,9 +134,6 @@ pub fn input_node(netlist: &Netlist, top: &Top, pin: &str, driver: &str, driver_
     Ok(node.to_string())
 }
 
-/// Nodes on supply pins without a supply name, each with the level its pins
-/// call for; a node on both kinds of pin, on the route or at the input is
-/// refused.
 pub fn ties(netlist: &Netlist, top: &Top, route: &Network, input: &str, grounds: &[String]) -> Result<Vec<Tie>, String> {
     let key = netlist::key;
     let terminals = netlist::Terminals { grounds: grounds.to_vec(), ..Default::default() };
@@ -174,8 +167,7 @@ pub fn ties(netlist: &Netlist, top: &Top, route: &Network, input: &str, grounds:
     Ok(ties.into_iter().map(|(tie, _)| tie).collect())
 }
 
-/// Refusals of `--check` that need no simulation, in the user's own netlist,
-/// and the nodes it ties with a line for each.
+// refusals before any simulation
 pub fn preflight(netlist: &Netlist, top: &Top, stimulus: &Stimulus, driver: &str, driver_pin: Option<&str>, route: &Network, grounds: &[String]) -> Result<(Vec<Tie>, Vec<String>), String> {
     let input = input_node(netlist, top, &stimulus.input_pin, driver, driver_pin, route, grounds)?;
     let vdd = corner::corner(&stimulus.corner)?.vdd;
@@ -190,7 +182,6 @@ pub fn preflight(netlist: &Netlist, top: &Top, stimulus: &Stimulus, driver: &str
     Ok((ties, notes))
 }
 
-/// Fails a ramp that does not end before RAMP_END_SHARE of the stop time.
 fn ramp_inside(slew: f64, stop: f64) -> Result<(), String> {
     let end = decks::EDGE_START + decks::ramp_time(slew);
     if end <= RAMP_END_SHARE * stop {
@@ -204,7 +195,6 @@ fn ramp_inside(slew: f64, stop: f64) -> Result<(), String> {
     ))
 }
 
-/// A measured delay or slew that is not above zero fails, named with its value.
 fn measured(far: &str, input_edge: Edge, far_edge: Edge, delay: f64, slew: f64, slew_ps: f64) -> Result<Measured, String> {
     for (quantity, value) in [("delay", delay), ("slew", slew)] {
         if !(value > 0.0 && value.is_finite()) {
@@ -219,9 +209,7 @@ fn measured(far: &str, input_edge: Edge, far_edge: Edge, delay: f64, slew: f64, 
     Ok(Measured { delay, slew })
 }
 
-/// Lines of the file for a deck: all but `.end`, and for the flat form also
-/// without the top cell's `.subckt` and `.ends` cards; `inside` goes before
-/// the top cell's `.ends`.
+// file lines without .end
 fn body(netlist: &Netlist, top: Option<&netlist::Subckt>, flat: bool, inside: &[String]) -> String {
     let mut skip = Vec::new();
     let mut close_line = None;
@@ -253,7 +241,7 @@ fn body(netlist: &Netlist, top: Option<&netlist::Subckt>, flat: bool, inside: &[
 struct Deck {
     text: String,
     expected: Vec<String>,
-    /// far end and the measure name stem of each probe
+    // far end and measure stem
     probes: Vec<(String, String)>,
 }
 
@@ -269,6 +257,7 @@ fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, win
     let step = window / 2000.0;
     let tie = |node: &str| bench.ties.iter().find(|t| netlist::key(&t.node) == netlist::key(node));
 
+    // supplies, loads and probes
     let mut supplies = Vec::new();
     let mut held = Vec::new();
     let mut loads = Vec::new();
@@ -322,7 +311,8 @@ fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, win
                     });
                 }
             }
-            // the instance form reaches the cell only through its ports, so a tie inside it is a source of its own
+            // A tie that is no port gets a source inside the cell, because the
+            // instance form reaches the cell only through its ports.
             for (index, tie) in bench.ties.iter().filter(|t| !t.port).enumerate() {
                 inside.push(format!("vtie{index} {} 0 {}", tie.node, if tie.high { vdd } else { 0.0 }));
             }
@@ -335,6 +325,7 @@ fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, win
         }
     }
 
+    // edges and measures
     let mut edges = String::new();
     let mut expected = Vec::new();
     for input_edge in Edge::BOTH {
@@ -354,7 +345,8 @@ fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, win
                     ("high", format!("{}", 0.8 * vdd)),
                     ("input_sense", decks::sense(input_edge).to_string()),
                     ("start", format!("{:e}", decks::EDGE_START / 2.0)),
-                    // ngspice cannot find a value at the very last time point
+                    // The end is measured one step early, because ngspice cannot
+                    // find a value at the very last time point.
                     ("settle", format!("{:e}", stop - step)),
                 ],
             )?);
@@ -397,7 +389,6 @@ fn deck(netlist: &Netlist, form: Form, bench: &Bench, input: &str, vdd: f64, win
     Ok(Deck { text, expected, probes })
 }
 
-/// Forms that a netlist can be placed in, and why a form is left out.
 pub fn forms(netlist: &Netlist, bench: &Bench, input: &str) -> Result<(Vec<Form>, Vec<String>), String> {
     let top = netlist.top(bench.top)?;
     let Some(name) = top.name.as_deref() else {
@@ -413,8 +404,6 @@ pub fn forms(netlist: &Netlist, bench: &Bench, input: &str) -> Result<(Vec<Form>
     Ok((vec![Form::Flat, Form::Instance], Vec::new()))
 }
 
-/// Runs one form's deck, doubling the window until every far end has settled
-/// within 1% of the rail it moves to.
 fn run_form(netlist: &Netlist, form: Form, bench: &Bench, input: &str, folder: &Path) -> Result<Vec<(String, Edge, Measured)>, String> {
     let vdd = corner::corner(&bench.stimulus.corner)?.vdd;
     let mut window = bench.window;
@@ -457,7 +446,6 @@ fn run_form(netlist: &Netlist, form: Form, bench: &Bench, input: &str, folder: &
     unreachable!()
 }
 
-/// Every form of one netlist file, each in its own run folder under `root`.
 pub fn simulate(path: &Path, bench: &Bench, root: &Path) -> Result<(Results, Vec<String>), String> {
     let netlist = netlist::read(path)?;
     let top = netlist.top(bench.top)?;
@@ -473,9 +461,7 @@ pub fn simulate(path: &Path, bench: &Bench, root: &Path) -> Result<(Results, Vec
     Ok((results, notes))
 }
 
-/// A row for each form, far end and edge: the reference and reduced delays
-/// and slews, and the delay error against the larger of 5% and 2 ps; the
-/// netlist as written, where given, beside it and not gated.
+// as written, not gated
 pub fn compare(reference: &Results, reduced: &Results, written: Option<&Results>) -> Result<(Vec<String>, bool), String> {
     if reference.is_empty() {
         return Err("no delay was measured".into());
@@ -517,7 +503,6 @@ pub fn compare(reference: &Results, reduced: &Results, written: Option<&Results>
     Ok((lines, pass))
 }
 
-/// Folder of one check run.
 pub fn root(stage: &str) -> Result<PathBuf, String> {
     crate::extract::magic::run_folder(stage)
 }
@@ -537,7 +522,7 @@ pub(crate) mod tests {
         // 2 ps floor below 40 ps
         assert!(compare(&results(30e-12), &results(31.99e-12), None).unwrap().1);
         assert!(!compare(&results(30e-12), &results(32.01e-12), None).unwrap().1);
-        // 5% above it, in either direction
+        // 5% above, either direction
         assert!(compare(&results(200e-12), &results(209.9e-12), None).unwrap().1);
         assert!(!compare(&results(200e-12), &results(210.1e-12), None).unwrap().1);
         assert!(!compare(&results(200e-12), &results(189.9e-12), None).unwrap().1);
@@ -617,7 +602,7 @@ pub(crate) mod tests {
             assert!(error.starts_with("top.spice:") && error.contains(&format!("--input-pin {pin}: ")) && error.contains(says), "{pin}: {error}");
         }
 
-        // an input pin tied to a rail, or a route that runs through the input
+        // rail inputs, route through input
         let netlist = two_drivers("Xdrv2 VGND VGND VGND VPWR VPWR n3 buf\n");
         let top = netlist.top(None).unwrap();
         assert!(input_node(&netlist, &top, "Xdrv2:A", "n3", None, &route, &[]).unwrap_err().contains("node VGND is a supply or ground node"));
@@ -647,10 +632,10 @@ pub(crate) mod tests {
             ]
         );
 
-        // a --ground node is no tie
+        // --ground nodes are no ties
         assert_eq!(self::ties(&netlist, &top, &route, "IN", &["GND_A".to_string()]).unwrap().len(), 3);
 
-        // a supply pin and a ground pin on one node, in either order
+        // mixed pins, either order
         for (first, second, says) in [
             ("IN mixed VGND VPWR VPWR", "IN VGND VGND VPWR mixed", "supply pin Xdrv1:VPWR here and ground pin Xdrv0:VGND at line 4"),
             ("IN VGND VGND VPWR mixed", "IN mixed VGND VPWR VPWR", "ground pin Xdrv1:VGND here and supply pin Xdrv0:VPWR at line 4"),
@@ -662,7 +647,7 @@ pub(crate) mod tests {
             assert_eq!(error, format!("top.spice:6: node mixed holds {says}, so --check cannot tie it"));
         }
 
-        // a supply pin on the route or at the input
+        // on the route or input
         let text = format!("{CELLS}.subckt top IN OUT\nXdrv0 IN VGND VGND VPWR VPWR n1 buf\nR1 n1 OUT 10\nXdrv1 IN2 OUT VGND VPWR IN n2 buf\n.ends\n");
         let netlist = netlist::parse(&text, "top.spice").unwrap();
         let top = netlist.top(None).unwrap();
