@@ -129,7 +129,6 @@ enum Command {
     },
 }
 
-/// The tools that a command runs, under the name it is given in messages.
 fn needs(command: &Command) -> (&'static str, &'static [&'static str]) {
     use crate::common::tools::{MAGIC, NGSPICE, STA};
     match command {

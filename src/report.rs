@@ -68,7 +68,7 @@ pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[DelayCo
     lines
 }
 
-/// Worst extraction check values of a layout case.
+// worst extraction checks
 pub fn extraction_line(item: &Prepared) -> Option<String> {
     let figures = item.extraction.as_ref()?;
     Some(format!(
@@ -86,21 +86,18 @@ fn passes(item: &Prepared, comparisons: &[DelayComparison]) -> bool {
     item.checks.failures.is_empty() && comparisons.iter().filter(|row| row.case == item.case.name).all(|row| row.delay_ratio <= 1.0)
 }
 
-/// Routes of every net that passed, a file a corner, and the report; a net
-/// that missed is left out and named.
 pub struct CornerRun {
     pub setup: Setup,
     pub prepared: Vec<Prepared>,
     pub comparisons: Vec<DelayComparison>,
     pub study: halo_study::Study,
-    /// spacing in um and the victim's coupling of each sweep point
+    // spacing (um) and victim coupling
     pub sweep: Vec<(f64, f64)>,
-    /// the driver check of the corner
     pub drivers: table_check::Check,
-    /// OpenSTA against ngspice on the reference and reduced SPEF
     pub sta: comparison::StaComparison,
 }
 
+// missed nets named, not written
 pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, String> {
     let mut report = String::from("# oxbow-reduce run\n\n");
     report.push_str(&format!(
@@ -115,7 +112,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
     let mut stale = Vec::new();
     let mut failures = Vec::new();
     for CornerRun { setup, prepared, comparisons, study, sweep, drivers, sta } in corners {
-        // a reduced route is written when it passed the reduction checks and OpenSTA did not leave it out
+        // routes to write
         let route_written = |item: &Prepared| !sta.leaves_out(&item.case.name, NetworkKind::Reduced) && passes(item, comparisons);
         report.push_str(&format!("## Corner {}\n\n", setup.corner));
         report.push_str(&format!(
@@ -265,9 +262,6 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
     Ok(misses.is_empty() && unlisted.is_empty() && failures.is_empty())
 }
 
-/// Each file written into `folder`, read back against its networks and read
-/// by OpenSTA with a run folder under `run`; the case table's first driver
-/// drives every net.
 pub fn write_spef(table: &CaseTable, corner: &str, folder: &Path, run: &Path, files: &[(&str, Vec<&Network>, String)]) -> Vec<Result<sta::Reading, String>> {
     files
         .iter()
@@ -298,9 +292,8 @@ fn spef_table(table: &CaseTable, corner: &str, readings: &[Result<sta::Reading, 
     text
 }
 
-/// The CI sample's reference and reduced networks as SPEF under
-/// build/bench/CORNER, each read back and read by OpenSTA, without the cases
-/// that signoff/pending leaves out of that SPEF; any failure fails the bench.
+// A case that the pending list leaves out of a SPEF is not written to it, and
+// any failure fails the bench.
 pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared], sta: &comparison::StaComparison) -> Result<Vec<String>, String> {
     let folder = PathBuf::from("build/bench").join(&setup.corner);
     let kept = |kind: NetworkKind| -> Vec<&Network> { prepared.iter().filter(|item| !sta.leaves_out(&item.case.name, kind)).map(|item| item.network(kind)).collect() };

@@ -27,7 +27,7 @@ pub struct Request {
     pub check: Option<user_route::Stimulus>,
 }
 
-/// Delays of `reduce --check`; the command prints them, the tests read them.
+// Only the tests read these fields, so dead_code is allowed outside them.
 #[cfg_attr(not(test), allow(dead_code))]
 pub struct Checked {
     pub unreduced: PathBuf,
@@ -40,8 +40,7 @@ pub struct Checked {
     pub folder: output::RunFolder,
 }
 
-/// One user netlist in, the same netlist with its route reduced out; false
-/// when a check of the reduction or a delay of `--check` failed.
+// false on a failed check
 pub fn reduce(request: &Request) -> Result<bool, String> {
     let (written, checked) = reduce_and_check(request)?;
     Ok(written && checked.is_none_or(|c| c.pass))
@@ -64,7 +63,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     };
     let terminals = Terminals { driver: driver.clone(), far_ends: request.far_ends.clone(), grounds: request.grounds.clone() };
     let collapsed = request.far_ends.iter().any(|f| netlist::key(f) == netlist::key(&driver));
-    // extresist nodes mean ext2spice may have shorted the pin and doubled the coupling
+    // Refuse extresist nodes without --ext-dir, because ext2spice may have shorted the pin and doubled the coupling.
     if request.ext_dir.is_none() {
         if let Some((line, node)) = extresist_node(&netlist, &top) {
             return Err(format!(
@@ -134,7 +133,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
             };
             let mut rebuilt = rebuild::rebuild(&ext, &res, &origin, &driver_rnode, &far_rnodes, &is_supply, &attach)?;
 
-            // the rebuilt nodes take the netlist's names where it has them
+            // netlist's names on rebuilt nodes
             let driver_node = rebuilt.network.nets[0].driver;
             for (index, far) in request.far_ends.iter().enumerate() {
                 let node = rebuilt.network.nets[0].far_ends[index];
@@ -230,7 +229,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     hazards.iter_mut().for_each(|h| *h = format!("hazard: {h}"));
     header.extend(hazards);
 
-    // spef, read back before anything is written
+    // spef, checked before any write
     let route_spef = match &request.spef {
         Some(path) => {
             let driver_pin = match &request.driver {
@@ -261,7 +260,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
         return Ok((true, None));
     };
 
-    // simulated where it is staged, and placed only after every delay passes
+    // The outputs are simulated where staged and placed only after every delay passes.
     let staged = output::Staged::write(&request.output, write_reduced)?;
     let staged_spef = route_spef.as_ref().map(|(path, _, text, _)| output::Staged::write(path, |out| out.write_all(text.as_bytes()))).transpose()?;
     let mut root = output::RunFolder::new(user_route::root("check")?);
@@ -277,7 +276,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
         _ => None,
     };
 
-    // unreduced netlist, with the route as the reduction saw it
+    // The unreduced deck takes the route as the reduction saw it.
     let unreduced = root.join("unreduced.spice");
     let header = [format!("unreduced route of {}, written by oxbow-reduce reduce --check", request.netlist.display())];
     output::write_streamed(&unreduced, |out| netlist::write(&netlist, &top, &route, network, &renamed, &header, out))?;
@@ -307,7 +306,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     let written = if runs.len() == 3 { runs.pop().map(|run| run.0) } else { None };
     let (reduced, more) = runs.pop().ok_or("no reduced run")?;
     let (reference, mut notes) = runs.pop().ok_or("no unreduced run")?;
-    // the staged file is named in its notes as the output it will become
+    // staged name as the output
     let staged_name = staged.path().display().to_string();
     notes.extend(more.iter().map(|note| note.replace(&staged_name, &request.output.display().to_string())));
     for note in &notes {
@@ -338,8 +337,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
     Ok((true, Some(Checked { unreduced, reference, reduced, written, unrefined, opensta, pass, folder: root })))
 }
 
-/// OpenSTA's delay on the SPEF beside ngspice's on the reduced netlist, flat,
-/// for each far end and edge; not gated, since a user's route has no table.
+// These lines are not gated, because a user's route has no table.
 fn opensta_lines(delays: &route_spef::Delays, reduced: &user_route::Results) -> Result<Vec<String>, String> {
     let mut lines = Vec::new();
     for ((far, edge), delay) in delays {
@@ -361,8 +359,7 @@ fn opensta_lines(delays: &route_spef::Delays, reduced: &user_route::Results) -> 
     Ok(lines)
 }
 
-/// The refined reference's delays beside those of the route as rebuilt, not
-/// gated.
+// refined against rebuilt, not gated
 fn refinement_lines(refined: &user_route::Results, unrefined: &user_route::Results) -> Result<Vec<String>, String> {
     let mut lines = Vec::new();
     for (key, after) in refined {
@@ -384,12 +381,11 @@ fn refinement_lines(refined: &user_route::Results, unrefined: &user_route::Resul
     Ok(lines)
 }
 
-/// The files that `reduce` writes, by the option that names each.
+// outputs by option
 pub fn outputs<'a>(netlist: &'a Path, spef: Option<&'a Path>) -> Vec<(&'static str, &'a Path)> {
     std::iter::once(("-o", netlist)).chain(spef.map(|spef| ("--spef", spef))).collect()
 }
 
-/// An output that would replace one of the command's inputs.
 pub fn refuse(outputs: &[(&str, &Path)], input: &Path, what: &str) -> Result<(), String> {
     for (option, output) in outputs {
         if output::same_file(output, input) {
@@ -399,13 +395,13 @@ pub fn refuse(outputs: &[(&str, &Path)], input: &Path, what: &str) -> Result<(),
     Ok(())
 }
 
-/// Resistors and capacitors that touch the route.
+// elements touching the route
 pub fn route_elements(network: &Network) -> usize {
     let on_route = |n: usize| network.nodes[n].net == 0;
     network.resistors.iter().filter(|r| on_route(r.a)).count() + network.capacitors.iter().filter(|c| on_route(c.a) || c.b.is_some_and(on_route)).count()
 }
 
-/// Nodes of other nets that the route's capacitors reach.
+// nodes the route couples to
 fn neighbours(network: &Network) -> Vec<String> {
     (1..network.nets.len()).map(|net| network.nodes[network.nets[net].driver].name.clone()).collect()
 }
@@ -419,7 +415,6 @@ fn instance_card(top: &Top, pin: &str) -> Result<usize, String> {
         .ok_or_else(|| format!("no instance {instance}"))
 }
 
-/// The instance card with one pin moved onto `node`.
 fn replace_pin(netlist: &netlist::Netlist, top: &Top, card: usize, pin: &str, node: &str) -> Result<String, String> {
     let (_, pin_name) = pin.split_once(':').unwrap_or((pin, ""));
     let Some(Element::Instance { name, pins, cell }) = top.elements.iter().find(|p| p.card == card).map(|p| &p.element) else {
@@ -436,7 +431,7 @@ fn replace_pin(netlist: &netlist::Netlist, top: &Top, card: usize, pin: &str, no
     Ok(words.join(" "))
 }
 
-/// A net whose netlist total differs from .ext by more than the limit.
+// netlist totals against .ext
 pub fn compare_totals(hazards: &mut Vec<String>, origin: &str, net: &str, netlist: (f64, f64), ext: rebuild::Totals) {
     for (what, written, extracted) in [("ground", netlist.0, ext.ground), ("coupling", netlist.1, ext.coupling)] {
         let difference = crate::extract::relative(written, extracted);
@@ -520,7 +515,7 @@ mod tests {
         let text = written(&request("extresist/route_top_extresist_hier.spice", Some("extresist"), false, "rebuilt.spice"));
         let hazards = hazard_lines(&text);
 
-        // the pin gets its own node back, the route runs from it to OUT
+        // pin on its own node
         assert!(text.contains("\nXxdrv0 IN VGND VGND VPWR VPWR xdrv0/X xdrv0/a_27_47# sky130_fd_sc_hd__buf_8\n"), "{text}");
         assert!(hazards.iter().any(|h| h.contains("instance pin Xxdrv0:X is on node OUT")), "{hazards:?}");
         assert!(hazards.iter().any(|h| h.contains("3 resistors in parallel join instance pin node OUT and OUT.n0")), "{hazards:?}");
@@ -528,7 +523,7 @@ mod tests {
         assert!(hazards.iter().any(|h| h.contains("net OUT: ground capacitance 45.6266 fF in the netlist against 13.2384 fF in .ext")), "{hazards:?}");
         assert!(hazards.iter().any(|h| h.contains("net NB: ground capacitance 44.1931 fF")), "{hazards:?}");
 
-        // read back: resistance from .res.ext, capacitance from .ext, every share on its own node
+        // read back
         let netlist = netlist::parse(&text, "written.spice").unwrap();
         let top = netlist.top(None).unwrap();
         let terminals = Terminals { driver: "xdrv0/X".into(), far_ends: vec!["OUT".into()], grounds: Vec::new() };
@@ -612,8 +607,7 @@ mod tests {
         assert_eq!(hazards.len(), 1);
     }
 
-    /// Copies of the extresist netlist and its Magic files in a fresh folder,
-    /// with a link to the folder and a hard and a symbolic link to the netlist.
+    // copies and links
     fn copies(name: &str) -> (PathBuf, PathBuf) {
         let folder = std::env::temp_dir().join(format!("oxbow-user-{name}-{}", std::process::id()));
         let link = folder.with_extension("link");
@@ -649,7 +643,7 @@ mod tests {
         let error = reduce(&at(&link.join("route.spice"), input.clone())).unwrap_err();
         assert!(error.contains("is the input netlist"), "{error}");
 
-        // refused before the input is read
+        // refused before reading
         std::fs::write(folder.join("garbled.spice"), "R1 a b abc\n").unwrap();
         let error = reduce(&at(&folder.join("garbled.spice"), folder.join("garbled.spice"))).unwrap_err();
         assert!(error.contains("is the input netlist"), "{error}");
@@ -663,7 +657,7 @@ mod tests {
             assert_eq!(std::fs::read_to_string(&file).unwrap(), extracted);
         }
 
-        // a new file through the link, and another name in the folder
+        // new files are written
         for output in [link.join("new.spice"), folder.join("other.spice")] {
             assert_eq!(reduce(&at(&input, output.clone())), Ok(true), "{}", output.display());
             assert!(std::fs::read_to_string(&output).unwrap().contains("Rred1 "));
@@ -675,20 +669,20 @@ mod tests {
 
     #[test]
     fn route_net_takes_the_far_end_name_of_the_netlist() {
-        // read from the netlist, far end given in lower case
+        // far end in lower case
         let netlist = netlist::parse(".subckt cell A VGND VNB VPB VPWR X\n.ends\n.subckt top IN OUT VPWR VGND\nXdrv0 IN VGND VGND VPWR VPWR n1 cell\nR1 n1 n2 10\nR2 n2 OUT 10\nC1 n2 VGND 1f\nC2 OUT VGND 1f\n.ends\n", "t.spice").unwrap();
         let top = netlist.top(None).unwrap();
         let terminals = Terminals { driver: "n1".into(), far_ends: vec!["out".into()], grounds: Vec::new() };
         let route = netlist::route(&netlist, &top, &terminals, false).unwrap();
         assert_eq!(route.network.nets[0].name, "OUT");
 
-        // a failed reduction check names it: a copy of the reduction with one capacitor doubled
+        // doubled capacitor fails, naming OUT
         let mut reduction = ticer::reduce(&route.network, 4e-12);
         reduction.network.capacitors[0].farads *= 2.0;
         let failures = invariants::check(&route.network, &reduction).unwrap().failures;
         assert!(failures.iter().any(|f| f.starts_with("net OUT: ")), "{failures:?}");
 
-        // rebuilt from .ext: the summary and the hazards
+        // rebuilt from .ext
         let mut rebuilt = request("extresist/route_top_extresist_hier.spice", Some("extresist"), false, "named.spice");
         rebuilt.far_ends = vec!["out".into()];
         let text = written(&rebuilt);
@@ -698,9 +692,7 @@ mod tests {
         assert!(!hazards.iter().any(|h| h.contains("net route_top")), "{hazards:?}");
     }
 
-    /// The test's own deck: the unreduced netlist included as it was
-    /// written, its top cell placed as an instance, a straight input ramp and
-    /// one transient for each input edge.
+    // independent deck
     fn second_simulation(unreduced: &std::path::Path, edge: decks::Edge) -> f64 {
         let text = std::fs::read_to_string(unreduced).unwrap();
         let ports: Vec<&str> = text.lines().rev().find(|l| l.to_ascii_lowercase().starts_with(".subckt route_top ")).unwrap().split_whitespace().skip(2).collect();
@@ -769,9 +761,7 @@ mod tests {
         assert!(notes.is_empty());
     }
 
-    /// Elmore delay from the driver pin to the first port of the SPEF's
-    /// first net, with every coupling grounded on its side and the far-end
-    /// load.
+    // elmore delay, coupling grounded
     fn spef_elmore(spef: &crate::formats::spef::Spef, load: f64) -> f64 {
         use crate::formats::spef::Connection;
         let route = &spef.nets[0];
@@ -853,7 +843,7 @@ mod tests {
         let small = ".subckt cell A VGND VNB VPB VPWR X\n.ends\n.subckt top IN OUT VPWR VGND\nXdrv IN VGND VGND VPWR VPWR n1 cell\nR1 n1 n2 10\nR2 n2 OUT 10\nC1 n2 VGND 1f\nC2 OUT VGND 1f\n.ends\n";
         std::fs::write(folder.join("small.spice"), small).unwrap();
 
-        // opensta fails after both files are staged; the far end is no port before anything is staged
+        // failing after and before staging
         let mut staged = Request { netlist: folder.join("noin.spice"), output: folder.join("out.spice"), spef: Some(folder.join("out.spef")), ..request("", Some("extresist"), false, "") };
         staged.check = Some(user_route::Stimulus { corner: "tt".into(), input_pin: "Xxdrv0:A".into(), slew_ps: 50.0, load_ff: 10.0 });
         let unstaged = Request {
@@ -875,7 +865,7 @@ mod tests {
             assert_eq!(names.len(), 4, "{names:?}");
         }
 
-        // and a folder as the spef is refused before any work
+        // a folder as the spef
         let error = reduce(&Request { spef: Some(folder.clone()), ..request("plain/route_top_plain_hier.spice", Some("extresist"), false, "folder.spice") }).unwrap_err();
         assert!(error.contains("a folder"), "{error}");
         std::fs::remove_dir_all(&folder).ok();
@@ -911,7 +901,7 @@ mod tests {
         }
     }
 
-    /// The check folder named in an error, removed; a failed check keeps it.
+    // failed checks keep their folder
     fn remove_named_folder(error: &str) {
         if let Some(start) = error.find("/oxbow-reduce-check-") {
             let end = error[start + 1..].find('/').map_or(error.len(), |at| start + 1 + at);
@@ -941,7 +931,7 @@ mod tests {
             assert!(text.lines().any(|line| line.starts_with(&hazard)), "{hazard}");
         }
 
-        // under --check both nodes are tied, and the driver switches
+        // tied under --check
         let request = checked("long/plain/route_long_bare_plain_hier.spice", "long/extresist", "Xxdrv0:A", 50.0, "bare-checked.spice");
         let (written, checked) = crate::commands::reduce::reduce_and_check(&request).unwrap_or_else(|error| {
             remove_named_folder(&error);
@@ -978,10 +968,10 @@ mod tests {
         }
     }
 
-    /// Far-end delay of the long route as written here: the driver pin on a
-    /// node of its own, the two via resistors of route_long.res.ext to
-    /// OUT.n0, and the 732.898 ohm wire cut into `sections` equal pieces with
-    /// every capacitor on OUT spread along them, half a share at each end.
+    // The driver pin gets a node of its own, the two via resistors of
+    // route_long.res.ext lead to OUT.n0, and the 732.898 ohm wire is cut into
+    // equal sections with every capacitor on OUT spread along them, half a
+    // share at each end.
     fn hand_split_delay(sections: usize, edge: crate::simulate::decks::Edge) -> f64 {
         let text = std::fs::read_to_string("tests/cases/ext2spice/long/plain/route_long_plain_hier.spice").unwrap();
         let node = |k: usize| if k == sections { "OUT".to_string() } else { format!("hand{k}") };

@@ -8,8 +8,7 @@ use crate::sta::comparison::{compare, preamble, run_folder};
 use crate::sta::pending::{self, List};
 use crate::verify::reduction;
 
-/// `oxbow-reduce sta`: the comparison at one corner on the CI sample, or on
-/// every case with `all`, printed; the figure is not gated here.
+// printed, not gated
 pub fn run(cases: &Path, corner: &str, all: bool, jobs: usize) -> Result<bool, String> {
     let start = Instant::now();
     let table = crate::common::cases::load(cases)?;

@@ -16,16 +16,14 @@ use crate::formats::spef::{self, Drive};
 use crate::sta::pending::{Item, List};
 use crate::{formats::liberty, common::output, sta, common::template};
 
-/// The limit of sta_delay_err_pct in the specification's sta_delay row;
-/// the command marks rows past it, and the bench's figure is held to it by
-/// signoff.
+// limit of the sta_delay row
 pub const LIMIT_PCT: f64 = 10.0;
-/// Largest difference between OpenSTA's min and max arrival, in ps; one
-/// scene without derates gives the same value twice.
+// One scene without derates gives OpenSTA equal min and max arrivals, so a
+// spread past this many ps is an error.
 const ARRIVAL_SPREAD_PS: f64 = 1e-6;
 
-/// Liberty transition of a linear input ramp whose 20% to 80% time is
-/// `slew`, for an input edge, in the unit of `slew`.
+// The case slew is a 20% to 80% time, so it is rescaled to the library's
+// slew thresholds and derate.
 pub fn transition(thresholds: &liberty::Thresholds, slew: f64, edge: Edge) -> f64 {
     decks::ramp_time(slew) * (thresholds.slew_upper(edge) - thresholds.slew_lower(edge)) / thresholds.slew_derate
 }
@@ -41,8 +39,6 @@ fn describe(thresholds: &liberty::Thresholds) -> String {
     )
 }
 
-/// The decks measure delay at half the supply, so the library's delay
-/// thresholds must be there too.
 fn delay_at_half(thresholds: &liberty::Thresholds) -> Result<(), String> {
     for edge in Edge::BOTH {
         for (name, value) in [("input_threshold_pct", thresholds.input(edge)), ("output_threshold_pct", thresholds.output(edge))] {
@@ -54,8 +50,6 @@ fn delay_at_half(thresholds: &liberty::Thresholds) -> Result<(), String> {
     Ok(())
 }
 
-/// The network with each net renamed `PREFIX` + name, and each node named
-/// `NET:INDEX` after its net.
 pub fn renamed(network: &Network, prefix: &str) -> Network {
     let mut copy = network.clone();
     for node in &mut copy.nodes {
@@ -69,8 +63,7 @@ pub fn renamed(network: &Network, prefix: &str) -> Network {
     copy
 }
 
-/// The victim, net 0, alone: each capacitor between it and a quiet
-/// neighbour goes to ground on its side, and the neighbours are dropped.
+// victim alone, coupling grounded
 pub fn grounded(network: &Network) -> Result<Network, String> {
     let victim = network.nets.first().ok_or("a network without nets has no victim")?;
     if let Some(net) = network.nets.iter().find(|net| net.floating) {
@@ -103,8 +96,6 @@ pub fn grounded(network: &Network) -> Result<Network, String> {
     Ok(result)
 }
 
-/// The slew thresholds of the corner's kit Liberty, read by the tool's
-/// Liberty reader.
 pub fn liberty_thresholds(corner: &str) -> Result<liberty::Thresholds, String> {
     let path = liberty::path(corner)?;
     let (library, _) = liberty::read(&path, &[])?;
@@ -112,7 +103,6 @@ pub fn liberty_thresholds(corner: &str) -> Result<liberty::Thresholds, String> {
     Ok(library.thresholds)
 }
 
-/// Whether the victim, net 0, has a capacitor to another net.
 pub fn coupled(network: &Network) -> bool {
     let on = |node: usize| network.nodes[node].net == 0;
     network.capacitors.iter().any(|c| c.b.is_some_and(|b| on(c.a) != on(b)))
@@ -122,8 +112,7 @@ pub fn short_name(cell: &str) -> &str {
     cell.rsplit("__").next().unwrap_or(cell)
 }
 
-/// OpenSTA's delays of one path and edge, in seconds: driver input port to
-/// driver output pin, on to the far end, and the two together.
+// one path and edge, seconds
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
 pub struct StaDelay {
     pub cell: f64,
@@ -131,10 +120,10 @@ pub struct StaDelay {
     pub total: f64,
 }
 
-/// Delays of every case, driver and edge.
+// by case, driver and edge
 pub type StaDelays = BTreeMap<(String, String, Edge), StaDelay>;
 
-/// One victim through one driver in the comparison's SPEF.
+// one victim through one driver
 struct TimedPath<'a> {
     case: &'a Case,
     driver: &'a Driver,
@@ -167,11 +156,6 @@ fn arrival(arrivals: &BTreeMap<&str, &sta::Arrival>, name: &str, edge: Edge, ori
     Ok(max * 1e-12)
 }
 
-/// OpenSTA's driver-plus-wire delay of every case's victim through every
-/// driver, from one SPEF in `folder` that holds a copy of each case's
-/// OpenSTA on a SPEF and its Verilog top with the corner's Liberty: each row
-/// of `paths` timed, every net of the SPEF reported, and every net checked
-/// as annotated. The log's path comes back for later messages.
 pub fn time_paths(folder: &Path, liberty: &Path, verilog: &Path, spef_path: &Path, spef: &crate::formats::spef::Spef, paths: &[String]) -> Result<(sta::Report, String), String> {
     let origin = spef_path.display().to_string();
     let nets: Vec<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
@@ -194,7 +178,8 @@ pub fn time_paths(folder: &Path, liberty: &Path, verilog: &Path, spef_path: &Pat
     Ok((report, log))
 }
 
-/// network for each driver, with quiet neighbours on input ports.
+// One SPEF holds a copy of every case for each driver, and each quiet
+// neighbour is driven from an input port of its own.
 pub fn opensta_delays(corner: &str, thresholds: &liberty::Thresholds, cases: &[(&Case, &Network)], drivers: &[Driver], folder: &Path, comment: &str) -> Result<StaDelays, String> {
     let copies: Vec<Vec<Network>> = drivers.iter().map(|driver| cases.iter().map(|(_, network)| renamed(network, &format!("{}_", short_name(&driver.cell)))).collect()).collect();
     let mut driven = Vec::new();
@@ -229,7 +214,7 @@ pub fn opensta_delays(corner: &str, thresholds: &liberty::Thresholds, cases: &[(
     }
     let (report, log) = time_paths(folder, &liberty::path(corner)?, &verilog_path, &spef_path, &spef, &rows)?;
 
-    // capacitance and load of every net
+    // capacitance and load
     let mut capacitances = Vec::new();
     for (network, _) in &driven {
         for (index, net) in network.nets.iter().enumerate() {
@@ -265,8 +250,7 @@ pub fn opensta_delays(corner: &str, thresholds: &liberty::Thresholds, cases: &[(
     Ok(delays)
 }
 
-/// One case, driver and edge of one SPEF: OpenSTA against the ngspice deck
-/// with its coupling grounded, and the held-neighbour deck beside.
+// one case, driver and edge
 #[derive(Clone, Debug)]
 pub struct Row {
     pub case: String,
@@ -276,7 +260,7 @@ pub struct Row {
     pub grounded: Timing,
     pub held: f64,
     pub coupled: bool,
-    /// key of the pending row that leaves this row out of the figure
+    // pending row's key
     pub left_out: Option<String>,
 }
 
@@ -285,9 +269,8 @@ impl Row {
         (self.opensta.total - self.grounded.delay) / self.grounded.delay * 100.0
     }
 
-    /// The error split at the driver's output: input to driver output, and
-    /// driver output to far end, each in percent of the ngspice delay so
-    /// that the two add up to the error.
+    // Both parts are in percent of the whole ngspice delay, so that they add
+    // up to the error.
     pub fn parts_pct(&self) -> (f64, f64) {
         let cell = (self.opensta.cell - (self.grounded.delay - self.grounded.wire)) / self.grounded.delay * 100.0;
         let wire = (self.opensta.wire - self.grounded.wire) / self.grounded.delay * 100.0;
@@ -302,17 +285,14 @@ impl Row {
         format!("{} {} {}", self.case, self.driver, self.edge.name())
     }
 
-    /// The error with its parts and the driver and edge, as a pending row
-    /// gives it.
+    // in a pending row's words
     pub fn measured(&self) -> String {
         let (cell, wire) = self.parts_pct();
         format!("{:+.2}% on {} {} (cell {cell:+.2}%, wire {wire:+.2}%)", self.error_pct(), short_name(&self.driver), self.edge.name())
     }
 }
 
-/// The largest error in percent of the ngspice delay and its row over the
-/// rows that are not left out; the first of equal rows. Every row must hold
-/// two usable delays, left out or not.
+// A left-out row must still hold two usable delays.
 pub fn worst(rows: &[Row]) -> Result<(f64, &Row), String> {
     let mut worst: Option<(f64, &Row)> = None;
     for row in rows {
@@ -333,8 +313,7 @@ pub fn worst(rows: &[Row]) -> Result<(f64, &Row), String> {
     worst.ok_or_else(|| "no case, driver and edge to compare".to_string())
 }
 
-/// A listed item of the corner and what the run measured for it; a stale
-/// item passes.
+// stale: listed, yet passes
 #[derive(Clone, Debug, PartialEq)]
 pub struct Judged {
     pub key: String,
@@ -342,13 +321,12 @@ pub struct Judged {
     pub stale: bool,
 }
 
-/// Leaves out of the figure exactly what signoff/pending lists at this
-/// corner: a driver's edge in both SPEFs, or a case in one SPEF. Nothing
-/// else is left out, so a miss that is not listed counts. Each listed item
-/// is judged on the rows that its own row leaves out; a listed case that
-/// this run does not time, such as one outside the CI sample, is not judged.
+// Only what the pending list names at this corner is left out: a driver's
+// edge in both SPEFs, or a case in one SPEF. A listed case that this run does
+// not time, such as one outside the CI sample, is not judged.
 pub fn leave_out(kinds: &mut [(NetworkKind, Vec<Row>)], chosen: &Chosen, list: &List) -> Result<Vec<Judged>, String> {
     let corner = chosen.corner.clone();
+    // driver rows
     for (_, rows) in kinds.iter_mut() {
         for row in rows.iter_mut() {
             chosen.choice(&row.driver)?;
@@ -358,6 +336,7 @@ pub fn leave_out(kinds: &mut [(NetworkKind, Vec<Row>)], chosen: &Chosen, list: &
         }
     }
 
+    // listed items
     let mut judged = Vec::new();
     for listed in list.at(&corner) {
         let key = listed.item.key();
@@ -448,10 +427,8 @@ pub fn figure_line(kind: NetworkKind, worst: f64, row: &Row) -> String {
     format!("sta_delay_err_pct {} = {worst:.6} ({}, error {:+.3}% of which cell {cell:+.3}% and wire {wire:+.3}%){past}", kind.name(), row.label(), row.error_pct())
 }
 
-/// ngspice delays of every grounded victim, driver and edge, for both kinds.
-/// A victim without coupling to a neighbour is its own grounded network, so
-/// its delay is taken from the held-neighbour decks in `held`, which
-/// simulated that same network; only coupled victims get decks here.
+// An uncoupled victim is already its own grounded network, so its delay is
+// taken from the held-neighbour decks and only coupled victims get decks here.
 pub fn simulate_grounded(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], held: &Timings, pool: &rayon::ThreadPool) -> Result<Timings, String> {
     let mut timings = Timings::new();
     let mut networks = Vec::new();
@@ -504,8 +481,7 @@ pub fn simulate_grounded(setup: &Setup, drivers: &[Driver], chosen: &Chosen, pre
     Ok(timings)
 }
 
-/// The cases of a run that the list leaves out of each SPEF's written
-/// outputs at a corner.
+// cases kept from the outputs
 pub fn omitted(list: &List, cases: &[&str], corner: &str) -> Vec<(String, NetworkKind)> {
     cases
         .iter()
@@ -514,15 +490,13 @@ pub fn omitted(list: &List, cases: &[&str], corner: &str) -> Vec<(String, Networ
         .collect()
 }
 
-/// The comparison of one corner: per SPEF kind its rows and worst error,
-/// the listed items of the corner as measured, and the cases that the list
-/// leaves out of each SPEF's written outputs.
+// comparison at one corner
 pub struct StaComparison {
     pub corner: String,
     pub kinds: Vec<(NetworkKind, Vec<Row>)>,
     pub judged: Vec<Judged>,
     pub omitted: Vec<(String, NetworkKind)>,
-    /// resistor loops of each victim with a loop, by case and kind
+    // loops by case and kind
     pub loops: BTreeMap<(String, NetworkKind), usize>,
 }
 
@@ -549,27 +523,22 @@ impl StaComparison {
         Ok(lines)
     }
 
-    /// The worst error of one SPEF kind.
     pub fn figure(&self, kind: NetworkKind) -> Result<f64, String> {
         let (_, rows) = self.kinds.iter().find(|(k, _)| *k == kind).ok_or_else(|| format!("the {} SPEF was not compared", kind.name()))?;
         Ok(worst(rows)?.0)
     }
 
-    /// The bench's figure: the worse of the two SPEFs, since both are
-    /// written.
+    // worse of the written SPEFs
     pub fn worst_figure(&self) -> Result<f64, String> {
         Ok(self.figure(NetworkKind::Reference)?.max(self.figure(NetworkKind::Reduced)?))
     }
 
-    /// Whether a listed row leaves a case out of the written outputs of one
-    /// SPEF kind: the reduced routes for `Reduced`, reference.spef for
-    /// `Reference`.
+    // Reduced leaves the case out of the reduced routes, Reference out of
+    // reference.spef.
     pub fn leaves_out(&self, case: &str, kind: NetworkKind) -> bool {
         self.omitted.iter().any(|(name, k)| name == case && *k == kind)
     }
 
-    /// Each SPEF whose figure is past the limit with only the listed items
-    /// left out.
     pub fn unlisted_misses(&self) -> Result<Vec<String>, String> {
         let mut found = Vec::new();
         for (kind, rows) in &self.kinds {
@@ -585,8 +554,7 @@ impl StaComparison {
         self.judged.iter().filter(|item| item.stale).collect()
     }
 
-    /// Rows in signoff/pending's format for each case and SPEF whose
-    /// counted rows miss the limit, with the largest error of the case.
+    // pending rows for unlisted misses
     pub fn pending_rows(&self) -> Vec<String> {
         let mut rows = Vec::new();
         for (kind, list) in &self.kinds {
@@ -610,18 +578,16 @@ impl StaComparison {
     }
 }
 
-/// OpenSTA on the reference and reduced SPEF of the prepared cases against
-/// the grounded ngspice decks, with `held` from the held-neighbour decks and
-/// the rows that `list` gives left out; each stage's time is pushed to
-/// `times`.
 #[allow(clippy::too_many_arguments)]
 pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], held: &Timings, list: &List, folder: &Path, pool: &rayon::ThreadPool, times: &mut Vec<String>) -> Result<StaComparison, String> {
     let thresholds = liberty_thresholds(&setup.corner)?;
 
+    // grounded ngspice
     let start = Instant::now();
     let grounded = simulate_grounded(setup, drivers, chosen, prepared, held, pool)?;
     times.push(format!("grounded ngspice decks {:.1} s", start.elapsed().as_secs_f64()));
 
+    // opensta on each spef
     let mut kinds = Vec::new();
     let stage = Stage::start(&format!("sta {}", setup.corner), 2, "OpenSTA run");
     for kind in [NetworkKind::Reference, NetworkKind::Reduced] {
@@ -646,7 +612,7 @@ pub fn compare(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[P
     Ok(StaComparison { corner: setup.corner.clone(), kinds, judged, omitted, loops })
 }
 
-/// What the comparison runs, for the head of its output.
+// head of the output
 pub fn preamble(setup: &Setup, chosen: &Chosen) -> Result<Vec<String>, String> {
     let thresholds = liberty_thresholds(&setup.corner)?;
     Ok(vec![
@@ -679,7 +645,7 @@ mod tests {
     fn transition_spans_the_slew_thresholds() {
         assert!((transition(&shares([0.2; 2], [0.8; 2], 1.0), 50e-12, Edge::Rise) - 50e-12).abs() < 1e-24);
 
-        // 10% to 90% on the falling edge, derated by a half
+        // falling 10% to 90%, derate 0.5
         let other = shares([0.2, 0.1], [0.8, 0.9], 0.5);
         assert!((transition(&other, 60e-12, Edge::Fall) - 60e-12 / 0.6 * 0.8 / 0.5).abs() < 1e-24);
         assert!((transition(&other, 60e-12, Edge::Rise) - 120e-12).abs() < 1e-24);
@@ -700,11 +666,11 @@ mod tests {
     fn loops_count_the_victims_closed_resistor_paths() {
         let mut network = bus();
         assert_eq!(network.resistor_loops(0), 0);
-        // a resistor across the neighbour's nodes is no loop of the victim
+        // neighbour's loop, not the victim's
         let n1: Vec<usize> = network.net_nodes(1);
         network.resistor(n1[0], n1[1], 10.0);
         assert_eq!(network.resistor_loops(0), 0);
-        // driver straight to far end closes one loop, a resistor in parallel another
+        // loops on the victim
         let (driver, far) = (network.nets[0].driver, network.nets[0].far_ends[0]);
         network.resistor(driver, far, 100.0);
         assert_eq!(network.resistor_loops(0), 1);
@@ -766,7 +732,7 @@ mod tests {
 
     #[test]
     fn an_unlisted_miss_counts_in_the_figure() {
-        // the driver check misses d rise, but no row lists it
+        // d rise misses, unlisted
         let comparison = judge(kinds(&[("a", "d", Edge::Rise, 30.0), ("a", "d", Edge::Fall, 4.0), ("b", "e", Edge::Rise, 10.01)]), &[("d", Edge::Rise)], &List::default());
         assert!((comparison.figure(NetworkKind::Reference).unwrap() - 30.0).abs() < 1e-9);
         assert!((comparison.worst_figure().unwrap() - 30.0).abs() < 1e-9);
@@ -784,7 +750,7 @@ mod tests {
         assert_eq!(misses.len(), 2);
         assert!(misses[0].starts_with("tt: sta_delay_err_pct of the reference SPEF is 30.000 (a d rise)"), "{}", misses[0]);
 
-        // a driver that is not in the check fails
+        // driver outside the check
         let mut found = kinds(&[("a", "x", Edge::Rise, 1.0)]);
         assert!(leave_out(&mut found, &chosen(&[]), &List::default()).unwrap_err().contains("x: not in the driver check"));
     }
@@ -793,7 +759,7 @@ mod tests {
     fn a_listed_miss_is_left_out() {
         let list = listed(&[sta_item(NetworkKind::Reference, "a", "tt"), driver_item("d", "tt", Edge::Rise), sta_item(NetworkKind::Reduced, "b", "ss")]);
         let comparison = judge(kinds(&[("a", "d", Edge::Rise, 30.0), ("a", "e", Edge::Fall, 10.01), ("b", "d", Edge::Rise, 40.0), ("b", "e", Edge::Rise, 6.0)]), &[("d", Edge::Rise)], &list);
-        // reference: a by its case row, b d rise by its driver row; reduced: only the driver row
+        // the driver row leaves out d rise in both SPEFs, the case row a in the reference
         assert!((comparison.figure(NetworkKind::Reference).unwrap() - 6.0).abs() < 1e-9);
         assert!((comparison.figure(NetworkKind::Reduced).unwrap() - 9.51).abs() < 1e-9);
         let left: Vec<Option<&str>> = comparison.kinds[0].1.iter().map(|row| row.left_out.as_deref()).collect();
@@ -803,7 +769,7 @@ mod tests {
         assert!(comparison.stale().is_empty(), "{:?}", comparison.judged);
         let keys: Vec<&str> = comparison.judged.iter().map(|item| item.key.as_str()).collect();
         assert_eq!(keys, ["scope:sta:miss:reference:a:tt", "scope:driver:miss:d:tt:rise"]);
-        // the case is judged without the row that its driver's row leaves out
+        // case judged without d rise
         assert!(comparison.judged[0].measured.starts_with("+10.01% on e fall"), "{}", comparison.judged[0].measured);
         assert_eq!(comparison.judged[1].measured, "C-only extraction delay +20.0%");
         assert!(comparison.pending_rows().is_empty());
@@ -814,7 +780,7 @@ mod tests {
     #[test]
     fn a_listed_item_that_passes_is_counted() {
         let list = listed(&[sta_item(NetworkKind::Reduced, "a", "tt"), driver_item("e", "tt", Edge::Fall), sta_item(NetworkKind::Reference, "b", "tt"), sta_item(NetworkKind::Reference, "absent", "tt")]);
-        // a is 9.5% on the reduced SPEF; b's only row is left out by a driver row that misses
+        // a is 9.5% on the reduced SPEF, and b's only row is left out by a missing driver row
         let list = List { rows: [list.rows, listed(&[driver_item("d", "tt", Edge::Rise)]).rows].concat(), ..list };
         let comparison = judge(kinds(&[("a", "e", Edge::Rise, 10.0), ("b", "d", Edge::Rise, 50.0), ("c", "e", Edge::Rise, 1.0)]), &[("d", Edge::Rise)], &list);
         let stale: Vec<&str> = comparison.stale().iter().map(|item| item.key.as_str()).collect();
@@ -825,7 +791,7 @@ mod tests {
         let lines = comparison.lines().unwrap();
         assert!(lines.iter().any(|line| line.starts_with("stale pending row scope:driver:miss:e:tt:fall: ")), "{lines:?}");
 
-        // just past the limit the listed item is a miss, not stale
+        // just past the limit
         let list = listed(&[sta_item(NetworkKind::Reduced, "a", "tt")]);
         let comparison = judge(kinds(&[("a", "e", Edge::Rise, 10.51)]), &[], &list);
         assert!(comparison.stale().is_empty());
@@ -862,7 +828,7 @@ mod tests {
 
     #[test]
     fn cell_and_wire_parts_add_up_to_the_error() {
-        // ngspice 100 ps of which 40 ps wire; OpenSTA 70 ps cell and 45 ps wire
+        // ngspice 100 ps with 40 ps wire, OpenSTA 70 ps cell and 45 ps wire
         let mut past = row("a", 115e-12, 100e-12);
         past.grounded.wire = 40e-12;
         past.opensta = StaDelay { cell: 70e-12, wire: 45e-12, total: 115e-12 };
@@ -887,7 +853,7 @@ mod tests {
         assert_eq!(result.resistors.len(), 3);
         assert!((result.total_capacitance(0) - network.total_capacitance(0)).abs() < 1e-30);
         assert!(result.capacitors.iter().all(|c| c.b.is_none() || result.nodes[c.b.unwrap()].net == 0));
-        // the same-net capacitor stays between its nodes
+        // same-net capacitor kept
         assert_eq!(result.capacitors.iter().filter(|c| c.b.is_some()).count(), 1);
         assert!(coupled(&network) && !coupled(&result));
         assert!((result.dc_resistance(result.nets[0].driver, result.nets[0].far_ends[0]).unwrap() - 96.75).abs() < 1e-9);
@@ -963,8 +929,6 @@ mod tests {
         Prepared { case, refined: crate::extract::refine::Refined { network, levels: Vec::new(), reached: 0 }, extraction: None, reduction, checks, moments }
     }
 
-    /// An uncoupled victim runs no grounded deck: its delays are the held
-    /// decks' own, and a missing one fails instead of reading zero.
     #[test]
     fn uncoupled_victims_take_the_held_decks_delays() {
         let case = table_case("ladder_m1_l200");
@@ -990,10 +954,9 @@ mod tests {
         assert!(error.contains("fall reduced: no held-neighbour delay"), "{error}");
     }
 
-    /// OpenSTA's wire delay on a 0.2 mm ladder is its Elmore delay. The
-    /// default calculator passes the driver's output ramp through one pole at
-    /// the Elmore delay, which comes to the Elmore delay only where that ramp
-    /// is long next to the pole, as it is on this short line.
+    // OpenSTA's default calculator passes the driver's ramp through one pole
+    // at the Elmore delay. That comes to the Elmore delay only where the ramp
+    // is long next to the pole, as on this 0.2 mm line.
     #[test]
     fn opensta_wire_delay_on_a_ladder_is_its_elmore_delay() {
         let case = table_case("ladder_m1_l200");
@@ -1010,8 +973,7 @@ mod tests {
         std::fs::remove_dir_all(&place).ok();
     }
 
-    /// The table of a cell's output pin in the library's units: input
-    /// transition, load and values by transition and load.
+    // kit table in library units
     fn kit_table(lib: &str, cell: &str, pin: &str, table: &str) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
         let start = lib.find(&format!("cell (\"{cell}\")")).unwrap();
         let at = start + lib[start..].find(&format!("pin (\"{pin}\")")).unwrap();
@@ -1025,15 +987,12 @@ mod tests {
         (rows("index_1").remove(0), rows("index_2").remove(0), rows("values"))
     }
 
-    /// OpenSTA's cell delay into a lumped load on a grid point is the kit
-    /// table's value; buf_8 at 79.3701 ps and 50 fF, cell_rise 0.1463633 ns
-    /// and cell_fall 0.1607603 ns, and inv_2 at 53.1329 ps and 12.873 fF,
-    /// cell_rise 0.0760130 ns and cell_fall 0.0487044 ns.
     #[test]
     fn opensta_cell_delay_at_a_grid_point_is_the_kit_table() {
         let lib = std::fs::read_to_string(liberty::path("tt").unwrap()).unwrap();
         let thresholds = liberty_thresholds("tt").unwrap();
         let inverter = Driver { cell: "sky130_fd_sc_hd__inv_2".into(), input: "A".into(), output: "Y".into(), inverting: true, high: Vec::new(), low: Vec::new() };
+        // grid point [2][3], buf_8 at 79.3701 ps and 50 fF, inv_2 at 53.1329 ps and 12.873 fF
         let quoted = [(buffer(), [0.1463633, 0.1607603]), (inverter, [0.0760130, 0.0487044])];
         for (driver, values) in quoted {
             let (rise_transitions, loads, rise) = kit_table(&lib, &driver.cell, &driver.output, "cell_rise");
@@ -1042,7 +1001,7 @@ mod tests {
             let (transition, load) = (rise_transitions[2] * 1e-9, loads[3] * 1e-12);
             assert_eq!([rise[2][3], fall[2][3]], values);
 
-            // the lumped load: the far end's load and as much again on a 1 mohm wire
+            // far-end load and as much again on a 1 mohm wire
             let mut case = table_case("ladder_m1_l200");
             case.name = "lumped".into();
             case.load_ff = load / 2.0 * 1e15;

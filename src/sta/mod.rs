@@ -21,10 +21,9 @@ use crate::network::Network;
 use crate::formats::spef::{self, Connection, Spef};
 use crate::{common::output, common::template};
 
-/// Largest relative difference between OpenSTA's capacitance of a net and
-/// the network's.
+// OpenSTA against network capacitance
 pub const CAP_LIMIT: f64 = 0.001;
-/// OpenSTA reads a few hundred nets in seconds; a run this long has hung.
+// OpenSTA reads a few hundred nets in seconds, so a run this long has hung.
 pub const TIME_LIMIT: Duration = Duration::from_secs(300);
 
 const MARKER: &str = "oxbow-reduce ";
@@ -38,7 +37,6 @@ pub fn version() -> Result<String, String> {
     Ok(text)
 }
 
-/// Verilog declarations of SPEF ports by their *PORTS direction.
 pub fn port_declarations(ports: &[(String, char)]) -> Vec<String> {
     ports
         .iter()
@@ -53,9 +51,8 @@ pub fn port_declarations(ports: &[(String, char)]) -> Vec<String> {
         .collect()
 }
 
-/// A top module for a SPEF as read back: each net that a cell drives has an
-/// input port, a driver instance and its output ports, and a net driven from
-/// an input port of its own name is that port.
+// A net driven from an input port of its own name is that port and gets no
+// driver instance.
 pub fn verilog(spef: &Spef, drivers: &[Driver]) -> Result<String, String> {
     let declarations = port_declarations(&spef.ports);
 
@@ -125,7 +122,6 @@ pub fn script(liberty: &Path, verilog: &Path, spef_path: &Path, spef: &Spef) -> 
     )
 }
 
-/// Runs a script in its own folder; stdout and stderr come back as text.
 pub fn run(folder: &Path, script: &str) -> Result<(String, String), String> {
     run_with(Path::new("sta"), folder, script, TIME_LIMIT)
 }
@@ -168,8 +164,8 @@ fn run_with(program: &Path, folder: &Path, script: &str, limit: Duration) -> Res
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct NetReport {
     pub name: String,
-    /// least and greatest; OpenSTA prints a range where the rise and fall
-    /// capacitances of a pin differ
+    // OpenSTA prints a range where a pin's rise and fall capacitances differ,
+    // so both ends are kept.
     pub pin_ff: [f64; 2],
     pub wire_ff: f64,
     pub total_ff: [f64; 2],
@@ -177,7 +173,7 @@ pub struct NetReport {
     pub loads: Vec<String>,
 }
 
-/// `report_arrival` of a pin or port, each edge as min and max.
+// report_arrival min and max
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Arrival {
     pub name: String,
@@ -201,7 +197,7 @@ fn labelled<'a>(label: &'static str) -> impl Parser<&'a str, Output = f64, Error
     preceded((tag(label), tag(":"), space1), double)
 }
 
-/// One value, or OpenSTA's range `6.67599964-7.33700037`.
+// value or range (6.676-7.337)
 fn labelled_range<'a>(label: &'static str) -> impl Parser<&'a str, Output = [f64; 2], Error = nom::error::Error<&'a str>> {
     let upper = preceded((tag("-"), peek(satisfy(|c: char| c.is_ascii_digit()))), double);
     let range = preceded((tag(label), tag(":"), space1), (double, opt(upper))).map(|(least, greatest)| [least, greatest.unwrap_or(least)]);
@@ -225,11 +221,9 @@ fn whole<'a, O>(parser: impl Parser<&'a str, Output = O, Error = nom::error::Err
     all_consuming(parser).parse(line.trim()).ok().map(|(_, output)| output)
 }
 
-/// OpenSTA keeps capacitance in single precision.
+// OpenSTA keeps capacitance in single precision.
 const LOAD_PRECISION: f64 = 1e-6;
 
-/// The pin capacitance of a far-end net, both ends of its range, against the
-/// load set on its ports.
 pub fn check_load(net: &str, pin_ff: [f64; 2], loaded: f64, log: &str) -> Result<(), String> {
     for found in pin_ff {
         if !((found - loaded).abs() <= LOAD_PRECISION * loaded) {
@@ -239,8 +233,7 @@ pub fn check_load(net: &str, pin_ff: [f64; 2], loaded: f64, log: &str) -> Result
     Ok(())
 }
 
-/// OpenSTA's output for the read script. Any Warning or Error, any line on
-/// the error output, any line not understood and any section missing fail.
+// anything unexpected fails
 pub fn parse(stdout: &str, stderr: &str, origin: &str) -> Result<Report, String> {
     for line in stdout.lines().chain(stderr.lines()) {
         if line.contains("Warning") || line.contains("Error") {
@@ -320,9 +313,8 @@ pub fn parse(stdout: &str, stderr: &str, origin: &str) -> Result<Report, String>
     Ok(report)
 }
 
-/// Every net of the SPEF annotated and reported with its own driver pin or
-/// input port and its ports; only a port that has no net in the SPEF (a
-/// driver's input port, a cell's supply port) may be left out.
+// Only a port without a net in the SPEF (a driver's input port, a cell's
+// supply port) may be left unannotated.
 pub fn check_annotation(report: &Report, spef: &Spef, origin: &str) -> Result<(), String> {
     let nets: BTreeSet<&str> = spef.nets.iter().map(|net| net.name.as_str()).collect();
     let inputs: BTreeSet<&str> = spef.ports.iter().filter(|(name, direction)| *direction != 'O' && !nets.contains(name.as_str())).map(|(name, _)| name.as_str()).collect();
@@ -359,17 +351,15 @@ pub fn check_annotation(report: &Report, spef: &Spef, origin: &str) -> Result<()
     Ok(())
 }
 
-/// A net's capacitance as OpenSTA reads it. OpenSTA adds a capacitor between
-/// two nodes of one net at both of its nodes, the way it grounds coupling, so
-/// such a capacitor counts twice.
+// OpenSTA adds a capacitor between two nodes of one net at both nodes, the
+// way it grounds coupling, so such a capacitor counts twice.
 pub fn opensta_capacitance_ff(network: &Network, net: usize) -> f64 {
     let on = |node: usize| network.nodes[node].net == net;
     let same_net: f64 = network.capacitors.iter().filter(|c| on(c.a) && c.b.is_some_and(on)).map(|c| c.farads).sum();
     (network.total_capacitance(net) + 2.0 * same_net) * 1e15
 }
 
-/// The largest relative difference of (net, expected, found) rows, with its
-/// net.
+// rows of (net, expected, found)
 pub fn worst_capacitance(rows: &[(String, f64, f64)]) -> Result<(f64, String), String> {
     if rows.is_empty() {
         return Err("no net to compare".into());
@@ -399,7 +389,7 @@ pub fn check_capacitance(rows: &[(String, f64, f64)]) -> Result<(f64, String), S
     Ok((worst, net))
 }
 
-/// What one written SPEF gave.
+// one written SPEF
 #[derive(Clone, Debug)]
 pub struct Reading {
     pub file: PathBuf,
@@ -410,8 +400,6 @@ pub struct Reading {
     pub worst_net: String,
 }
 
-/// OpenSTA reads a SPEF with the corner's Liberty and a Verilog top made
-/// from the SPEF itself, in `folder`.
 pub fn read_with_opensta(spef: &Spef, spef_path: &Path, folder: &Path, drivers: &[Driver], corner: &str) -> Result<Report, String> {
     let liberty = crate::formats::liberty::path(corner)?;
     let verilog_path = folder.join("top.v");
@@ -421,13 +409,12 @@ pub fn read_with_opensta(spef: &Spef, spef_path: &Path, folder: &Path, drivers: 
     parse(&stdout, &stderr, &folder.join("sta.log").display().to_string())
 }
 
-/// Writes the networks' SPEF, reads it back against them, and has OpenSTA
-/// read it; the first driver of `drivers` drives every net.
+// first driver drives every net
 pub fn write_and_read(path: &Path, folder: &Path, networks: &[&Network], drivers: &[Driver], corner: &str, comment: &str) -> Result<Reading, String> {
     let driver = drivers.first().ok_or("the case table has no driver")?;
     output::write_atomic(path, &spef::write(networks, driver, comment)?)?;
 
-    // second reading, of the file on disk
+    // read back from disk
     let origin = path.display().to_string();
     let text = std::fs::read_to_string(path).map_err(|e| format!("{origin}: {e}"))?;
     let spef = spef::read(&text, &origin)?;
@@ -754,8 +741,6 @@ oxbow-reduce end
         std::fs::remove_dir_all(&folder).ok();
     }
 
-    /// OpenSTA on a written three-net SPEF with a second far end and a
-    /// same-net capacitor.
     #[test]
     fn opensta_reads_a_written_spef() {
         let mut network = bus();
@@ -774,7 +759,7 @@ oxbow-reduce end
         let verilog = std::fs::read_to_string(folder.join("sta/top.v")).unwrap();
         assert!(verilog.contains("assign v_n1_far2 = v_n1;"), "{verilog}");
 
-        // a net the Verilog lacks draws a warning, which fails the stage
+        // net unknown to the Verilog
         let spef = spef::read(&std::fs::read_to_string(folder.join("bus.spef")).unwrap(), "bus.spef").unwrap();
         std::fs::write(folder.join("stray.spef"), std::fs::read_to_string(folder.join("bus.spef")).unwrap().replace("*D_NET v_n2 ", "*D_NET stray ")).unwrap();
         let error = read_with_opensta(&spef, &folder.join("stray.spef"), &folder.join("stray"), &[buffer()], "tt").unwrap_err();

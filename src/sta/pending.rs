@@ -11,13 +11,12 @@ pub const PATH: &str = "signoff/pending";
 const STA_PREFIX: &str = "scope:sta:miss:";
 const DRIVER_PREFIX: &str = "scope:driver:miss:";
 
-/// What a row of the pending list leaves out.
+// what a pending row covers
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Item {
-    /// every row of a case in one SPEF at one corner
+    // a case in one SPEF
     Sta { kind: NetworkKind, case: String, corner: String },
-    /// every row of a driver and far-end edge at one corner; the cell is
-    /// named without its library prefix
+    // far-end edge, short cell name
     Driver { cell: String, corner: String, edge: Edge },
 }
 
@@ -43,16 +42,14 @@ pub struct Listed {
     pub reason: String,
 }
 
-/// The rows of the pending list that leave something out of the STA
-/// comparison; the other rows are not read here.
+// rows leaving out STA items
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct List {
     pub origin: String,
     pub rows: Vec<Listed>,
 }
 
-/// The signed percentage that a reason gives as its measured error, such
-/// as +14.6% or -0.3%.
+// first signed percentage (+14.6%)
 fn measured(reason: &str) -> Option<f64> {
     reason.split_whitespace().find_map(|word| {
         let word = word.trim_end_matches([',', ';', ')', '.']).trim_start_matches('(');
@@ -104,9 +101,7 @@ fn item(key: &str, tables: &[&CaseTable]) -> Result<Option<Item>, String> {
 }
 
 impl List {
-    /// The list of the committed case table, which also serves a run of
-    /// another table; a row of a case that the run does not hold is not
-    /// applied.
+    // A row of a case that the run does not hold is not applied.
     pub fn load(path: &Path, table: &CaseTable) -> Result<List, String> {
         let committed = crate::common::cases::load(Path::new(crate::CASE_TABLE))?;
         let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
@@ -139,14 +134,12 @@ impl List {
         self.rows.iter().filter(move |row| row.item.corner() == corner)
     }
 
-    /// The row that leaves out a case in one SPEF at a corner.
     pub fn case(&self, case: &str, kind: NetworkKind, corner: &str) -> Option<&Listed> {
         let item = Item::Sta { kind, case: case.to_string(), corner: corner.to_string() };
         self.rows.iter().find(|row| row.item == item)
     }
 
-    /// The row that leaves out a driver's edge at a corner; `cell` is the
-    /// full name.
+    // cell by its full name
     pub fn driver(&self, cell: &str, corner: &str, edge: Edge) -> Option<&Listed> {
         let item = Item::Driver { cell: short(cell).to_string(), corner: corner.to_string(), edge };
         self.rows.iter().find(|row| row.item == item)
@@ -217,7 +210,7 @@ scope:sta:miss:reduced:fill_m1_w014_t05_g02_d60_s1_l200:ff  OpenSTA -10.5% again
         let list = List::parse(rows, "pending", &[&table(), &other]).unwrap();
         assert_eq!(list.rows.len(), 2);
         assert!(List::parse(rows, "pending", &[&table()]).unwrap_err().contains("case nokit_sample is in no case table"));
-        // a table without the listed case still loads the committed list
+        // committed list, other table
         let list = List::load(Path::new(PATH), &other).unwrap();
         assert!(list.case("ladder_m1_strap_l2000", NetworkKind::Reference, "tt").is_some());
     }

@@ -8,18 +8,18 @@ use crate::formats::spef::{self, Connection, Spef};
 use crate::sta::comparison::{self, StaDelay};
 use crate::{formats::liberty, common::output, sta};
 
-/// The instance pin that drives the route.
+// the route's driving pin
 #[derive(Clone, Debug, PartialEq)]
 pub struct DriverPin {
-    /// instance card as the netlist spells it (Xxdrv0)
+    // card as spelled (Xxdrv0)
     pub card: String,
-    /// instance in the SPEF and the Verilog, the card without its X (xdrv0)
+    // card without its X (xdrv0)
     pub instance: String,
     pub pin: String,
     pub cell: String,
 }
 
-/// Pins of one instance card by the port names of its cell, with their nodes.
+// port names and nodes
 fn instance_pins(netlist: &Netlist, top: &Top, name: &str) -> Result<Vec<(String, String)>, String> {
     let (card, pins, cell) = top
         .elements
@@ -37,8 +37,7 @@ fn instance_pins(netlist: &Netlist, top: &Top, name: &str) -> Result<Vec<(String
     Ok(subckt.ports.iter().cloned().zip(pins.iter().map(|p| p.to_string())).collect())
 }
 
-/// The driver of `--driver-pin`, or with `--driver` the one instance pin on
-/// that node.
+// from --driver-pin or --driver
 pub fn driver_pin(netlist: &Netlist, top: &Top, pin: Option<&str>, node: &str) -> Result<DriverPin, String> {
     let (card, pin) = match pin {
         Some(pin) => {
@@ -87,7 +86,7 @@ pub fn driver_pin(netlist: &Netlist, top: &Top, pin: Option<&str>, node: &str) -
     Ok(DriverPin { card, instance, pin, cell })
 }
 
-/// The reduced route as a SPEF of its own cell.
+// route as a cell SPEF
 #[derive(Debug)]
 pub struct RouteSpef {
     pub design: String,
@@ -96,9 +95,9 @@ pub struct RouteSpef {
     pub names: Vec<String>,
     pub connections: Vec<Vec<Connection>>,
     pub driver: DriverPin,
-    /// far-end ports, in the order of --far-end
+    // in --far-end order
     pub far_ports: Vec<String>,
-    /// coupling written to ground, one line a node
+    // grounded coupling notes
     pub grounded: Vec<String>,
 }
 
@@ -112,11 +111,9 @@ impl RouteSpef {
     }
 }
 
-/// Net 0 of `reduced` is the route, and each other net is one node that a
-/// route capacitor reaches. A neighbour that is a port of the cell and holds
-/// no instance pin keeps its coupling as a net of its own. Any other
-/// neighbour takes it as capacitance to ground, because a net of one node
-/// cannot annotate the pins on it.
+// A neighbour that is a port of the cell without an instance pin keeps its
+// coupling as a net of its own. Any other neighbour takes it as capacitance to
+// ground, because a net of one node cannot annotate the pins on it.
 pub fn build(netlist: &Netlist, top: &Top, reduced: &Network, driver: DriverPin, terminals: &Terminals) -> Result<RouteSpef, String> {
     let origin = &netlist.origin;
     let design = top.name.clone().ok_or_else(|| format!("{origin}: --spef needs the route's cell as a .subckt"))?;
@@ -151,7 +148,7 @@ pub fn build(netlist: &Netlist, top: &Top, reduced: &Network, driver: DriverPin,
         })
         .collect();
 
-    // route net and the neighbours that are ports
+    // route and port neighbours
     let mut network = Network::default();
     let mut map = vec![None; reduced.nodes.len()];
     let mut grounded = Vec::new();
@@ -230,7 +227,7 @@ pub fn build(netlist: &Netlist, top: &Top, reduced: &Network, driver: DriverPin,
         connections.push(vec![Connection::Port { name, direction: 'I' }]);
     }
 
-    // other instance pins on the route
+    // other pins on the route
     for placed in &top.elements {
         let Element::Instance { name, .. } = &placed.element else { continue };
         let own = netlist::key(name) == netlist::key(&driver.card);
@@ -252,16 +249,13 @@ pub fn build(netlist: &Netlist, top: &Top, reduced: &Network, driver: DriverPin,
     Ok(RouteSpef { design, ports, network, names, connections, driver, far_ports, grounded })
 }
 
-/// The SPEF as written, read back by the tool's own reader against the
-/// network and names it was written from.
 pub fn read_back(route: &RouteSpef, text: &str, origin: &str) -> Result<Spef, String> {
     let spef = spef::read(text, origin)?;
     spef::compare_cell(&spef, &route.cell(), origin)?;
     Ok(spef)
 }
 
-/// Largest difference between OpenSTA's min and max arrival, in ps; one
-/// scene without derates gives the same value twice.
+// largest arrival spread, ps
 const ARRIVAL_SPREAD_PS: f64 = 1e-6;
 
 fn arrival(arrivals: &BTreeMap<&str, &sta::Arrival>, name: &str, edge: Edge, log: &str) -> Result<f64, String> {
@@ -273,8 +267,7 @@ fn arrival(arrivals: &BTreeMap<&str, &sta::Arrival>, name: &str, edge: Edge, log
     Ok(max * 1e-12)
 }
 
-/// Driver and wire parts from the arrivals at the input, the driver pin and
-/// the far end, in seconds.
+// driver and wire parts, seconds
 fn timed(far: &str, edge: Edge, start: f64, pin: f64, end: f64, log: &str) -> Result<StaDelay, String> {
     let delay = StaDelay { cell: pin - start, wire: end - pin, total: end - start };
     if !(delay.total > 0.0 && delay.cell > 0.0 && delay.wire >= 0.0) {
@@ -283,11 +276,10 @@ fn timed(far: &str, edge: Edge, start: f64, pin: f64, end: f64, log: &str) -> Re
     Ok(delay)
 }
 
-/// OpenSTA's delays by far-end port and far-end edge.
+// by far-end port and edge
 pub type Delays = BTreeMap<(String, Edge), StaDelay>;
 
-/// Verilog top of the cell: its ports, and the driver instance with the pins
-/// that the kit's Liberty gives it.
+// driver with its Liberty pins
 pub fn verilog(route: &RouteSpef, pins: &[(String, String)]) -> String {
     let names: Vec<String> = route.ports.iter().map(|(name, _)| format!("  {name}")).collect();
     let mut lines = sta::port_declarations(&route.ports);
@@ -296,9 +288,6 @@ pub fn verilog(route: &RouteSpef, pins: &[(String, String)]) -> String {
     format!("module {} (\n{}\n);\n{}\nendmodule\n", route.design, names.join(",\n"), lines.join("\n"))
 }
 
-/// OpenSTA reads the written SPEF with the corner's kit Liberty and a
-/// Verilog top of the cell, in `folder`, and times the driver input port to
-/// each far-end port.
 pub fn opensta(route: &RouteSpef, spef: &Spef, spef_path: &Path, folder: &Path, netlist: &Netlist, top: &Top, input_pin: &str, slew_ps: f64, load_ff: f64, corner: &str) -> Result<Delays, String> {
     let origin = spef_path.display().to_string();
     let liberty_path = liberty::path(corner)?;
@@ -470,7 +459,7 @@ C5 OUT inner 0.5f
         let odd = odd.replace("n2 NB 4f", "n2 NB# 4f");
         assert!(small(&odd, "n1", "OUT").unwrap_err().contains("NB# of .subckt route is not a plain"));
 
-        // a node with two instance pins needs --driver-pin
+        // two pins need --driver-pin
         let netlist = netlist::parse(&SMALL.replace("C5 OUT inner 0.5f\n", "C5 OUT inner 0.5f\nXtwo IN VGND VGND VPWR VPWR n1 sky130_fd_sc_hd__buf_8\n"), "two.spice").unwrap();
         let top = netlist.top(None).unwrap();
         let error = driver_pin(&netlist, &top, None, "n1").unwrap_err();
@@ -487,7 +476,7 @@ C5 OUT inner 0.5f
         folder
     }
 
-    /// Bilinear in both indices, as OpenSTA reads a table inside its grid.
+    // OpenSTA interpolates bilinearly inside a table's grid.
     fn table_value(table: &liberty::Table, transition: f64, load: f64) -> f64 {
         let bracket = |axis: &[f64], x: f64| {
             let k = axis.windows(2).position(|w| x <= w[1]).unwrap_or(axis.len() - 2);
@@ -499,11 +488,9 @@ C5 OUT inner 0.5f
         (1.0 - u) * (1.0 - v) * at(i, j) + u * (1.0 - v) * at(i + 1, j) + (1.0 - u) * v * at(i, j + 1) + u * v * at(i + 1, j + 1)
     }
 
-    /// With 1 ohm of wire the driver sees its whole load, so OpenSTA's cell
-    /// delay is the kit table's value at the input transition and total
-    /// capacitance.
     #[test]
     fn opensta_cell_delay_is_the_table_value() {
+        // with 1 ohm of wire the driver sees its whole load
         let text = SMALL.replace("R1 n1 n2 100", "R1 n1 n2 0.5").replace("R2 n2 OUT 50", "R2 n2 OUT 0.5");
         let route = small(&text, "n1", "OUT").unwrap();
         let netlist = netlist::parse(&text, "small.spice").unwrap();
@@ -527,7 +514,7 @@ C5 OUT inner 0.5f
             assert!(found.wire < 0.05e-12, "{}: {}", edge.name(), found.wire);
             values.push(hand);
         }
-        // the edges differ by more than the tolerance, so a swapped edge fails
+        // a swapped edge must fail
         assert!((values[0] - values[1]).abs() > 0.03 * values[0], "{values:?}");
         std::fs::remove_dir_all(&folder).ok();
     }
@@ -541,13 +528,13 @@ C5 OUT inner 0.5f
         let text = route.text("").unwrap();
         let spef = read_back(&route, &text, "small.spef").unwrap();
 
-        // a copy whose neighbour net the Verilog does not have
+        // neighbour unknown to the Verilog
         let path = folder.join("stray.spef");
         std::fs::write(&path, text.replace("*D_NET NB ", "*D_NET stray ")).unwrap();
         let error = opensta(&route, &spef, &path, &folder.join("sta"), &netlist, &top, "Xdrv:A", 50.0, 10.0, "tt").unwrap_err();
         assert!(error.contains("OpenSTA: Warning") && error.contains("stray"), "{error}");
 
-        // an input pin that is no port of the cell
+        // input pin off the ports
         let path = folder.join("small.spef");
         std::fs::write(&path, &text).unwrap();
         let inner = SMALL.replace("Xdrv IN ", "Xdrv a ").replace("C5 OUT inner 0.5f", "C5 OUT inner 0.5f\nR9 a IN 10");
