@@ -18,7 +18,7 @@ pub const SUPPLY_NAMES: [&str; 5] = ["vpwr", "vpb", "vgnd", "vnb", "vsubs"];
 pub const SUBSTRATE_NAMES: [&str; 1] = ["vsubs"];
 
 // route element limits
-// The range is kept three decades inside 1e-12 and 1e13 ohm, because one resistor of either
+// The range is kept at least three decades inside 1e-12 and 1e13 ohm, because one resistor of either
 // value among 100 ohm ones already moves the DC check past 1 ppm in double precision.
 // ngspice also raises anything below 1e-12 ohm to that value.
 const OHMS_MIN: f64 = 1e-6;
