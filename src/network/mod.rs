@@ -2,11 +2,14 @@ pub mod floating;
 pub mod invariants;
 pub mod ladder;
 pub mod moments;
+pub mod sparse;
 pub mod ticer;
 
 use std::collections::BTreeMap;
 
-use nalgebra::{DMatrix, DVector};
+use nalgebra::DVector;
+
+use crate::network::sparse::{Factorise, Singular, Symmetric};
 
 pub type NodeId = usize;
 
@@ -115,43 +118,47 @@ impl Network {
     }
 
     pub fn dc_resistance(&self, from: NodeId, to: NodeId) -> Result<f64, String> {
+        self.dc_resistance_with(from, to, sparse::sparse)
+    }
+
+    // Nodes of other nets on the net's resistors are held at 0 V with the
+    // driver.
+    fn dc_resistance_with(&self, from: NodeId, to: NodeId, factorise: Factorise) -> Result<f64, String> {
         if from == to {
             return Ok(0.0);
         }
         let net = self.nodes[from].net;
+        let name = &self.nets[net].name;
+        let (start, end) = (&self.nodes[from].name, &self.nodes[to].name);
         let members: Vec<NodeId> = self.net_nodes(net).into_iter().filter(|&n| n != from).collect();
         let index: BTreeMap<NodeId, usize> = members.iter().enumerate().map(|(i, &n)| (n, i)).collect();
-        let size = members.len();
-        let mut g = DMatrix::<f64>::zeros(size, size);
-        for r in &self.resistors {
-            if self.nodes[r.a].net != net {
-                continue;
-            }
+        let Some(&target) = index.get(&to) else {
+            return Err(format!("net {name}: DC resistance from {start} to {end}, a node of another net"));
+        };
+
+        // conductances
+        let mut g = Symmetric::new(members.len());
+        for r in self.resistors.iter().filter(|r| self.nodes[r.a].net == net) {
             let conductance = 1.0 / r.ohms;
-            let ia = index.get(&r.a).copied();
-            let ib = index.get(&r.b).copied();
-            if let Some(i) = ia {
-                g[(i, i)] += conductance;
-            }
-            if let Some(j) = ib {
-                g[(j, j)] += conductance;
-            }
-            if let (Some(i), Some(j)) = (ia, ib) {
-                g[(i, j)] -= conductance;
-                g[(j, i)] -= conductance;
+            match (index.get(&r.a), index.get(&r.b)) {
+                (Some(&i), Some(&j)) => g.between(i, j, conductance),
+                (Some(&i), None) | (None, Some(&i)) => g.to_fixed(i, conductance),
+                (None, None) => {}
             }
         }
-        let mut rhs = DVector::<f64>::zeros(size);
-        let target = index[&to];
+
+        let solve = factorise(&g).map_err(|error| match error {
+            Singular::Unreached(i) if i == target => format!("net {name} has no resistive path from {start} to {end}"),
+            Singular::Unreached(i) => format!("net {name}: node {} has no resistive path to {start}, so the DC resistance to {end} cannot be solved", self.nodes[members[i]].name),
+            Singular::Pivot => format!("net {name}: the conductance matrix for the DC resistance from {start} to {end} is singular"),
+        })?;
+        let mut rhs = DVector::<f64>::zeros(members.len());
         rhs[target] = 1.0;
-        let lu = g.lu();
-        let v = lu
-            .solve(&rhs)
-            .ok_or_else(|| format!("net {} has no resistive path from {} to {}", self.nets[net].name, self.nodes[from].name, self.nodes[to].name))?;
-        if !v[target].is_finite() {
-            return Err(format!("net {}: DC resistance from {} to {} is not finite", self.nets[net].name, self.nodes[from].name, self.nodes[to].name));
+        let ohms = solve(&rhs)[target];
+        if !ohms.is_finite() {
+            return Err(format!("net {name}: DC resistance from {start} to {end} is not finite"));
         }
-        Ok(v[target])
+        Ok(ohms)
     }
 
     pub fn resistive_neighbours(&self) -> Vec<Vec<NodeId>> {

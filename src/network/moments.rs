@@ -1,8 +1,9 @@
 use std::collections::BTreeMap;
 use std::f64::consts::LN_2;
 
-use nalgebra::{DMatrix, DVector};
+use nalgebra::DVector;
 
+use crate::network::sparse::{self, Factorise, Singular, Symmetric};
 use crate::network::{Network, NodeId};
 
 #[derive(Clone, Debug, PartialEq)]
@@ -47,6 +48,10 @@ enum Terminal {
 // Every other net of the coupled group is held at 0 V at its driver port, as
 // the decks place them.
 pub fn moments(network: &Network, net: usize, load: f64) -> Result<Moments, String> {
+    moments_with(network, net, load, sparse::sparse)
+}
+
+fn moments_with(network: &Network, net: usize, load: f64, factorise: Factorise) -> Result<Moments, String> {
     let item = network.nets.get(net).ok_or_else(|| format!("no net {net} in a network of {} nets", network.nets.len()))?;
     let name = &item.name;
     if item.floating {
@@ -84,7 +89,7 @@ pub fn moments(network: &Network, net: usize, load: f64) -> Result<Moments, Stri
 
     // conductances
     let size = unknowns.len();
-    let mut g = DMatrix::<f64>::zeros(size, size);
+    let mut g = Symmetric::new(size);
     let mut driven = DVector::<f64>::zeros(size);
     let mut at_driver: Vec<(Terminal, f64)> = Vec::new();
     for r in network.resistors.iter().filter(|r| inside(r.a)) {
@@ -96,7 +101,7 @@ pub fn moments(network: &Network, net: usize, load: f64) -> Result<Moments, Stri
     }
 
     // capacitances, far-end loads included
-    let mut c = DMatrix::<f64>::zeros(size, size);
+    let mut c = Symmetric::new(size);
     let mut coupled = DVector::<f64>::zeros(size);
     let mut caps_at_driver: Vec<(Terminal, f64)> = Vec::new();
     let loads = item.far_ends.iter().map(|&far| (far, None, load));
@@ -110,15 +115,18 @@ pub fn moments(network: &Network, net: usize, load: f64) -> Result<Moments, Stri
     }
 
     // repeated solves with one factorisation
-    let lu = g.lu();
     let singular = || format!("net {name}: the conductance matrix of its coupled group is singular");
-    let mut solves = vec![lu.solve(&driven).ok_or_else(singular)?];
+    let solve = factorise(&g).map_err(|error| match error {
+        Singular::Unreached(i) => format!("net {name}: node {} has no resistive path to a driver port", network.nodes[unknowns[i]].name),
+        Singular::Pivot => singular(),
+    })?;
+    let mut solves = vec![solve(&driven)];
     for k in 1..=3 {
-        let mut rhs = -(&c * &solves[k - 1]);
+        let mut rhs = -c.multiply(&solves[k - 1]);
         if k == 1 {
             rhs += &coupled;
         }
-        solves.push(lu.solve(&rhs).ok_or_else(singular)?);
+        solves.push(solve(&rhs));
     }
     if solves.iter().any(|x| x.iter().any(|v| !v.is_finite())) {
         return Err(singular());
@@ -153,19 +161,20 @@ pub fn moments(network: &Network, net: usize, load: f64) -> Result<Moments, Stri
 }
 
 // held nodes stamp as ground
-fn stamp(matrix: &mut DMatrix<f64>, driven: &mut DVector<f64>, at_driver: &mut Vec<(Terminal, f64)>, a: Terminal, b: Terminal, value: f64) {
-    for (near, far) in [(a, b), (b, a)] {
-        match near {
-            Terminal::Unknown(i) => {
-                matrix[(i, i)] += value;
-                match far {
-                    Terminal::Unknown(j) => matrix[(i, j)] -= value,
-                    Terminal::Driven => driven[i] += value,
-                    Terminal::Held => {}
-                }
+fn stamp(matrix: &mut Symmetric, driven: &mut DVector<f64>, at_driver: &mut Vec<(Terminal, f64)>, a: Terminal, b: Terminal, value: f64) {
+    match (a, b) {
+        (Terminal::Unknown(i), Terminal::Unknown(j)) => matrix.between(i, j, value),
+        (Terminal::Unknown(i), far) | (far, Terminal::Unknown(i)) => {
+            matrix.to_fixed(i, value);
+            if far == Terminal::Driven {
+                driven[i] += value;
             }
-            Terminal::Driven => at_driver.push((far, value)),
-            Terminal::Held => {}
+        }
+        _ => {}
+    }
+    for (near, far) in [(a, b), (b, a)] {
+        if near == Terminal::Driven {
+            at_driver.push((far, value));
         }
     }
 }
@@ -402,5 +411,83 @@ pub(crate) mod tests {
         assert!(moments(&network, 0, 1e-21).is_ok());
     }
 
+    fn relative(value: f64, reference: f64) -> f64 {
+        ((value - reference) / reference).abs()
+    }
 
+    #[test]
+    fn sparse_and_dense_agree_on_a_coupled_loop() {
+        let mut network = Network::default();
+        let v = chain(&mut network, "v", 6, 120.0, 9e-15);
+        let n = chain(&mut network, "n", 4, 310.0, 7e-15);
+        network.resistor(v[2], v[5], 45.0);
+        network.resistor(v[1], v[4], 260.0);
+        let branch = network.add_node(0, "v:branch");
+        network.resistor(v[3], branch, 700.0);
+        network.ground_cap(branch, 4e-15);
+        network.nets[0].far_ends.push(branch);
+        network.cap(v[2], n[3], 6e-15);
+        network.cap(v[5], n[1], 3e-15);
+        network.cap(v[0], n[2], 2e-15);
+        network.cap(v[1], v[4], 1e-15);
+
+        let sparse = moments_with(&network, 0, 5e-15, sparse::sparse).unwrap();
+        let dense = moments_with(&network, 0, 5e-15, sparse::dense).unwrap();
+        for k in 0..3 {
+            let error = relative(sparse.admittance[k], dense.admittance[k]);
+            assert!(error < 1e-9, "y{}: {:e} against {:e}", k + 1, sparse.admittance[k], dense.admittance[k]);
+        }
+        assert_eq!(sparse.transfers.len(), 2);
+        for (s, d) in sparse.transfers.iter().zip(&dense.transfers) {
+            assert_eq!(s.node, d.node);
+            assert!(relative(s.m1, d.m1) < 1e-9 && relative(s.m2, d.m2) < 1e-9, "{}: {s:?} against {d:?}", network.nodes[s.node].name);
+        }
+
+        let far_ends = network.nets[0].far_ends.clone();
+        for (from, to) in [(v[0], far_ends[0]), (v[0], far_ends[1]), (far_ends[1], v[0]), (v[3], v[5])] {
+            let sparse = network.dc_resistance_with(from, to, sparse::sparse).unwrap();
+            let dense = network.dc_resistance_with(from, to, sparse::dense).unwrap();
+            assert!(relative(sparse, dense) < 1e-9, "{from} to {to}: {sparse:e} against {dense:e} ohm");
+        }
+    }
+
+    #[test]
+    fn node_off_every_resistor_fails_the_dc_resistance() {
+        for first in [true, false] {
+            let mut network = Network::default();
+            let net = network.add_net("v");
+            let lost = if first { Some(network.add_node(net, "v:lost")) } else { None };
+            let nodes: Vec<NodeId> = (0..3).map(|k| network.add_node(net, &format!("v:{k}"))).collect();
+            let lost = lost.unwrap_or_else(|| network.add_node(net, "v:lost"));
+            network.resistor(nodes[0], nodes[1], 100.0);
+            network.resistor(nodes[1], nodes[2], 100.0);
+            network.ground_cap(lost, 1e-15);
+            for factorise in [sparse::sparse, sparse::dense] {
+                assert!(network.dc_resistance_with(nodes[0], nodes[2], factorise).is_err(), "lost first {first}");
+            }
+            let error = network.dc_resistance(nodes[0], nodes[2]).unwrap_err();
+            assert!(error.contains("net v") && error.contains("node v:lost has no resistive path to v:0"), "{error}");
+            let error = network.dc_resistance(nodes[0], lost).unwrap_err();
+            assert_eq!(error, "net v has no resistive path from v:0 to v:lost");
+        }
+    }
+
+    #[test]
+    fn dc_resistance_to_another_net_fails() {
+        let mut network = Network::default();
+        let v = chain(&mut network, "v", 2, 100.0, 1e-15);
+        let n = chain(&mut network, "n", 2, 100.0, 1e-15);
+        let error = network.dc_resistance(v[0], n[2]).unwrap_err();
+        assert!(error.contains("net v") && error.contains("n:2"), "{error}");
+    }
+
+    #[test]
+    fn cancelling_resistors_fail_the_dc_resistance() {
+        let mut network = Network::default();
+        let nodes = chain(&mut network, "v", 2, 100.0, 10e-15);
+        network.resistor(nodes[0], nodes[1], -100.0);
+        let error = network.dc_resistance(nodes[0], nodes[2]).unwrap_err();
+        assert!(error.contains("net v") && error.contains("singular"), "{error}");
+        assert!(network.dc_resistance_with(nodes[0], nodes[2], sparse::dense).is_err());
+    }
 }
