@@ -63,9 +63,9 @@ Each stage is built as follows.
        y3 of the driving-point admittance at the driver port, and m1 and m2 to
        each far end. The far-end load is in the network and each quiet
        neighbour is held at 0 V at its driver port, as in the decks. All come
-       from one LU factorisation of the conductance matrix. Elmore (-m1) and
-       D2M (ln 2 m1^2 / sqrt(m2)) stand beside the ngspice wire delay in the
-       report and are not gated. Refinement and the simulation window take
+       from one sparse LDL^T factorisation of the conductance matrix. Elmore
+       (-m1) and D2M (ln 2 m1^2 / sqrt(m2)) stand beside the ngspice wire
+       delay in the report and are not gated. Refinement and the simulation window take
        their D2M and Elmore delay from here.
    * - Reduction
      - TICER with one fixed threshold (4 ps). Parallel elements are merged as

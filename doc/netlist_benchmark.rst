@@ -11,6 +11,16 @@ writer streams the lines to a temporary file beside the output and renames it
 into place after the last line. On an error the temporary file is removed and
 an existing output is left as it was.
 
+The reduction check compares the route's DC resistance before and after
+reduction, and the delay metrics come from the moments of the route's coupled
+group. Both are solved with a sparse LDL^T factorization of the conductance
+matrix, with the driver node held. The unknown with the fewest remaining
+neighbours is eliminated first, so a chain or a tree is factored without fill
+and the 2,000-node route costs time and memory in proportion to its node
+count. A node with no resistor path to a held node fails the check with an
+error that names the node. A zero pivot fails it as a singular matrix, because
+a factorization that cannot run must not give a resistance or a delay.
+
 Generated netlists
 ------------------
 
@@ -69,18 +79,55 @@ the kits, by
    cargo build --release --locked
    cargo test --release --locked write_large_netlist -- --ignored
 
-Wall time and peak memory of each size come from
+Wall time and peak memory come from
 
 .. code-block:: sh
 
-   /usr/bin/time -v target/release/oxbow-reduce reduce build/bench/flat_N.spice \
+   taskset -c 2 /usr/bin/time -v target/release/oxbow-reduce reduce build/bench/flat_N.spice \
        --driver route_0 --far-end route_1999 --threshold-ps 4 -o build/bench/out_N.spice
 
-which was run five times per size. The tables give the median of the elapsed
-wall clock time and of the maximum resident set size. Every run reduced the
-route from 2,000 nodes and 4,249 elements to 5 nodes and 505 elements.
+which was run five times. The tables give the median of the elapsed wall clock
+time and of the maximum resident set size. Every run reduced the route from
+2,000 nodes and 4,249 elements to 5 nodes and 505 elements.
 
-The processor time outside the check's matrix factorization comes from
+The build before the sparse factorization is the tree of 6ffeb63, unpacked
+with ``git archive 6ffeb63 | tar -x -C /tmp/bench_main`` and built there with
+``cargo build --release --locked``. It ran the same command with
+``/tmp/bench_main/target/release/oxbow-reduce`` and
+``-o build/bench/main_out_N.spice``, in turn with the new build within each
+round.
+
+Results
+-------
+
+The figures were taken at 100,000 elements only, with the build of 4767687.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Build
+     - Wall time (s)
+     - Peak memory (MiB)
+   * - 6ffeb63, dense LU
+     - 1.69
+     - 57.9
+   * - 4767687, sparse LDL^T
+     - 0.20
+     - 29.3
+
+The outputs of the two builds are byte for byte the same. The builds differ
+only in how the check and the moments are solved. A dense LU of the 2,000
+route nodes grows in time with the cube of the node count and in memory with
+its square.
+
+Earlier run
+-----------
+
+The run published with 8c9565a measured the reader and writer of that commit
+against the build of 34c1272 at every size, both with the dense LU in the
+check. It used the commands above without ``taskset``, with the earlier build
+unpacked into build/bench/before. Its processor time outside the
+factorization is the median of three runs of
 
 .. code-block:: sh
 
@@ -89,39 +136,20 @@ The processor time outside the check's matrix factorization comes from
        -o build/bench/out_N.spice
    perf report -i build/bench/perf.data --stdio -n --sort symbol
 
-which was run three times per size. At 1,000 samples a second each sample is
-1 ms. The figure is the median count of all samples less those in
-``nalgebra::linalg::lu::LU::new``.
-
-The columns marked 34c1272 come from the tree of that commit, unpacked with
-``git archive 34c1272 | tar -x -C build/bench/before`` and built there with
-``cargo build --release --locked``. It ran the same commands with
-``build/bench/before/target/release/oxbow-reduce`` and
-``-o build/bench/before_out_N.spice``, in turn with the new build within each
-round. The outputs of the two builds are byte for byte the same at every size.
-
-The make-up of the peak heap at 400,000 elements comes from
-
-.. code-block:: sh
-
-   heaptrack -o build/bench/heaptrack_400000 target/release/oxbow-reduce reduce \
-       build/bench/flat_400000.spice --driver route_0 --far-end route_1999 \
-       --threshold-ps 4 -o build/bench/out_400000.spice
-   heaptrack_print build/bench/heaptrack_400000.zst
-
-Results
--------
+counting all samples of 1 ms less those in ``nalgebra::linalg::lu::LU::new``.
+The heap at 400,000 elements was read with ``heaptrack`` and
+``heaptrack_print``.
 
 .. list-table::
    :header-rows: 1
 
    * - Resistors and capacitors
      - Wall time, 34c1272 (s)
-     - Wall time, new (s)
+     - Wall time, 8c9565a (s)
      - Peak memory, 34c1272 (MiB)
-     - Peak memory, new (MiB)
+     - Peak memory, 8c9565a (MiB)
      - Outside the factorization, 34c1272 (ms)
-     - Outside the factorization, new (ms)
+     - Outside the factorization, 8c9565a (ms)
    * - 25,000
      - 4.07
      - 3.99
@@ -158,26 +186,15 @@ Results
      - 2,083
      - 891
 
-Between neighbouring sizes the new build adds 5.0 to 5.4 MiB of peak memory
-and 55 to 59 ms of processor time per MiB of netlist. The build of 34c1272
-adds 14.3 to 14.8 MiB and 127 to 146 ms. Reading, reducing and writing are
-therefore linear in the file size, and the memory per byte of netlist is
-about a third of what it was.
-
-At 400,000 elements the peak heap of the new build is 97.4 MiB. Of this the
-lines of the file take 26.7 MiB, the element list of the cell 30.1 MiB and the
-check's conductance matrix 30.5 MiB. No other copy of the netlist's text is
-held at the peak, and the output is never built in memory. While the route is
-found, an index holds the lower-case name of every node once, and it is
-freed before the check starts.
-
-The wall time changes little with the file size, because every run spends
-3.0 to 4.2 s of processor time in one LU factorization. The reduction check
-compares the route's DC resistance before and after reduction, and
-``Network::dc_resistance`` builds a dense conductance matrix of the 2,000
-route nodes for it. That cost grows with the cube of the route's node count,
-its memory with the square, and neither depends on the file size. It lies
-outside the reader and writer and was left as it is.
+Between neighbouring sizes the build of 8c9565a added 5.0 to 5.4 MiB of peak
+memory and 55 to 59 ms of processor time per MiB of netlist, and the build of
+34c1272 added 14.3 to 14.8 MiB and 127 to 146 ms. Reading, reducing and
+writing are linear in the file size. At 400,000 elements the peak heap of the
+build of 8c9565a was 97.4 MiB, of which the lines of the file took 26.7 MiB,
+the element list of the cell 30.1 MiB and the dense conductance matrix of the
+check 30.5 MiB. Every run of either build spent 3.0 to 4.2 s of processor time
+in the one LU factorization, so the wall time changed little with the file
+size.
 
 Machine
 -------
@@ -198,16 +215,21 @@ Machine
    * - Compiler
      - rustc 1.95.0
 
-The machine was shared with other jobs while the figures were taken. The
-one-minute load average read between 1.0 and 2.1 during the timed runs, which
-shows in the spread of the wall times more than in the medians.
+The machine was shared with other jobs while the figures were taken. Each run
+was held to one core, and the one-minute load average read 6.1 after the timed
+runs. The build of 6ffeb63 took 1.51 to 2.14 s and the sparse build 0.18 to
+0.20 s. The table also describes the machine of the earlier run, whose load
+average read between 1.0 and 2.1. Its figures are not comparable one to one
+with the new ones, because the dense build of 6ffeb63 took 1.69 s at 100,000
+elements where that of 8c9565a took 4.04 s.
 
 Not measured
 ------------
 
-The figures cover one flat cell with the driver given by ``--driver``. A
-hierarchical netlist, ``--driver-pin``, ``--ext-dir`` and routes of other
-lengths were not measured. With ``--ext-dir`` the net totals are computed once
+The sparse build was timed at 100,000 elements only, and its processor time
+and heap were not broken down. The figures cover one flat cell with the driver
+given by ``--driver``. A hierarchical netlist, ``--driver-pin``, ``--ext-dir``
+and routes of other lengths were not measured. With ``--ext-dir`` the net totals are computed once
 for the route and once for each neighbouring net, and each computation passes
 over the whole cell, so that path grows with the cell size times the number
 of neighbours. The page cache was not dropped before a run, and each file had
