@@ -142,7 +142,7 @@ pub fn sparse(matrix: &Symmetric) -> Result<Solve, Singular> {
     Ok(Box::new(move |rhs| factor.solve(rhs)))
 }
 
-// the dense LU that the sparse factor replaced, kept as the reference
+// dense LU reference for tests
 #[cfg(test)]
 pub fn dense(matrix: &Symmetric) -> Result<Solve, Singular> {
     let lu = matrix.dense().lu();
