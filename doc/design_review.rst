@@ -304,8 +304,8 @@ design as it stands after the ladder step.
      - The moments module holds each neighbour's driver node at 0 V and
        keeps its other nodes as unknowns coupled through its resistors, with
        the far-end load in the network and the victim's driver as the
-       excitation. One LU factorisation of the group's conductance matrix
-       serves four solves, y1 to y3 come from the current into the driver
+       excitation. One sparse LDL^T factorisation of the group's conductance
+       matrix serves four solves, y1 to y3 come from the current into the driver
        node and m1 and m2 are taken at each far end. Refinement, the
        simulation window and ``reduce --check`` use it, and the report gives
        Elmore and D2M of the reference and the reduced network beside the
