@@ -91,7 +91,11 @@ pub fn missed_pct(cases: &[CaseWindow], halo_um: f64) -> Result<(f64, String), S
 pub fn victim_coupling(ext: &ExtFile, origin: &str) -> Result<f64, String> {
     let victim = ext.node_of("victim").ok_or_else(|| format!("{origin}: no node victim"))?.name.clone();
     let on_victim = |label: &str| ext.node_of(label).map(|n| n.name == victim).unwrap_or(false);
-    Ok(ext.caps.iter().filter(|c| on_victim(&c.a) != on_victim(&c.b)).map(|c| c.farads).fold(0.0, |sum, farads| sum + farads))
+    // Magic writes the cap lines in an order that changes from run to run, so
+    // they are summed smallest first to give the same bits every time.
+    let mut farads: Vec<f64> = ext.caps.iter().filter(|c| on_victim(&c.a) != on_victim(&c.b)).map(|c| c.farads).collect();
+    farads.sort_by(f64::total_cmp);
+    Ok(farads.iter().fold(0.0, |sum, value| sum + value))
 }
 
 fn study_case(case: &Case, style: &str, stage: &Stage) -> Result<CaseWindow, String> {
@@ -477,6 +481,20 @@ mod tests {
         let (first, last) = (window.coupling[0].1, window.coupling[19].1);
         assert!(first > 0.0 && first < 0.95 * last, "{first:e} {last:e}");
         assert!(window.needed_um > 1.0 && window.needed_um <= 8.0, "{}", window.needed_um);
+    }
+
+    #[test]
+    fn victim_coupling_is_the_same_in_either_line_order() {
+        let head = "timestamp 0\nversion 8.3\ntech sky130A\nstyle ngspice()\nscale 1000 1 500000\nresistclasses 1 2\nnode \"victim\" 0 1000 0 0 m1 0 0 0 0\nnode \"fill_1\" 0 500 0 0 m1 0 0 0 0\nnode \"fill_2\" 0 500 0 0 m1 0 0 0 0\nnode \"fill_3\" 0 500 0 0 m1 0 0 0 0\n";
+        let lines = ["cap \"victim\" \"fill_1\" 1\n", "cap \"victim\" \"fill_2\" 0.00000000000000005\n", "cap \"fill_3\" \"victim\" 0.00000000000000005\n"];
+        let forward: String = lines.concat();
+        let backward: String = lines.iter().rev().copied().collect();
+        let found: Vec<f64> = [&forward, &backward].iter().map(|caps| victim_coupling(&crate::formats::ext::parse(&format!("{head}{caps}"), "t.ext").unwrap(), "t.ext").unwrap()).collect();
+        assert_eq!(found[0].to_bits(), found[1].to_bits());
+        // read in order, the small caps vanish against the large one
+        let read = |caps: &str| crate::formats::ext::parse(&format!("{head}{caps}"), "t.ext").unwrap().caps.iter().map(|c| c.farads).fold(0.0, |sum, value| sum + value);
+        assert_ne!(read(&forward).to_bits(), read(&backward).to_bits());
+        assert!(found[0] > read(&forward));
     }
 
     #[test]
