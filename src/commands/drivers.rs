@@ -13,7 +13,7 @@ pub fn run(cases: PathBuf, corner: Option<String>, requested: Option<usize>) -> 
     };
     let pool = crate::common::jobs::pool(jobs(requested))?;
     let check = crate::drivers::table_check::check(&corners, &table.drivers, &pool)?;
-    let setups = corners.iter().map(|name| crate::drivers::table_check::lib_setup(name)).collect::<Result<Vec<_>, _>>()?;
+    let setups = corners.iter().map(|name| crate::simulate::decks::Setup::kit(name)).collect::<Result<Vec<_>, _>>()?;
     let check = crate::drivers::table_check::with_grid(check, &setups, &table.drivers, &pool)?;
     for line in crate::drivers::table_check::lines(&check, &table.drivers) {
         println!("{line}");

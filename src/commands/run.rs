@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 
 use crate::common::jobs::jobs;
-use crate::simulate::decks::{Models, Setup};
+use crate::simulate::decks::Setup;
 
 pub fn run(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
     let table = crate::common::cases::load(&cases)?;
@@ -12,8 +12,7 @@ pub fn run(cases: PathBuf, requested: Option<usize>) -> Result<bool, String> {
     let (cases_sha256, tech_sha256) = crate::extract::halo_study::digests(&cases)?;
     let mut corners = Vec::new();
     for name in crate::simulate::corner::CORNERS {
-        let corner = crate::simulate::corner::corner(name)?;
-        let setup = Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } };
+        let setup = Setup::kit(name)?;
         let study = crate::extract::halo_study::study(&table, &setup.style, &pool)?;
         halos.insert(name.to_string(), crate::extract::halo_study::CornerHalos::from_study(&study, &cases_sha256, &tech_sha256));
         crate::extract::halo_study::write_halos(&halo_path, &halos)?;

@@ -3,7 +3,7 @@ use std::time::Instant;
 
 use crate::drivers::table_check;
 use crate::common::cases::Case;
-use crate::simulate::decks::{self, Setup};
+use crate::simulate::decks::Setup;
 use crate::sta::comparison::{compare, preamble, run_folder};
 use crate::sta::pending::{self, List};
 use crate::verify::reduction;
@@ -17,8 +17,7 @@ pub fn run(cases: &Path, corner: &str, all: bool, jobs: usize) -> Result<bool, S
     if chosen.is_empty() {
         return Err(format!("{}: no case has ci = true", cases.display()));
     }
-    let settings = crate::simulate::corner::corner(corner)?;
-    let setup = Setup { corner: corner.to_string(), vdd: settings.vdd, style: settings.style.clone(), models: decks::Models::Lib { corner: corner.to_string(), temp: settings.temp } };
+    let setup = Setup::kit(corner)?;
     let pool = crate::common::jobs::pool(jobs)?;
     let sample = if all { "every case" } else { "the CI sample" };
     println!("{corner}: {sample} of {}, {} cases, drivers {}", cases.display(), chosen.len(), table.drivers.iter().map(|d| d.cell.as_str()).collect::<Vec<_>>().join(", "));

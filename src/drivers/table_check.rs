@@ -502,11 +502,6 @@ fn corner_input(setup: Setup, drivers: &[Driver]) -> Result<CornerInput, String>
 }
 
 // combined library by corner
-pub fn lib_setup(name: &str) -> Result<Setup, String> {
-    let corner = corner::corner(name)?;
-    Ok(Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } })
-}
-
 // output ends against rails
 fn check_settled(setup: &Setup, source: Source, values: &BTreeMap<String, f64>, settle: &[(String, f64)]) -> Result<(), String> {
     for (name, rail) in settle {
@@ -524,7 +519,7 @@ fn measured(library: &Library, values: &BTreeMap<String, f64>, tag: &str, edge: 
 }
 
 pub fn check(corners: &[String], drivers: &[Driver], pool: &rayon::ThreadPool) -> Result<Check, String> {
-    let setups = corners.iter().map(|name| lib_setup(name)).collect::<Result<Vec<_>, String>>()?;
+    let setups = corners.iter().map(|name| Setup::kit(name)).collect::<Result<Vec<_>, String>>()?;
     check_setups(setups, drivers, pool)
 }
 
@@ -1196,7 +1191,7 @@ mod tests {
         let header = Setup { corner: "tt".into(), vdd: 1.8, style: "ngspice()".into(), models: Models::Header(PathBuf::from("h.spice")) };
         assert_eq!(sources(&header), vec![Source::Plain, Source::Extracted(Form::C), Source::Extracted(Form::Rc)]);
         assert!(source_models(&header, Source::PlainOther).is_err());
-        let run = lib_setup("ff").unwrap();
+        let run = Setup::kit("ff").unwrap();
         assert_eq!(sources(&run).last(), Some(&Source::PlainOther));
         let models = source_models(&run, Source::PlainOther).unwrap();
         assert!(models.contains("libs.tech/ngspice/sky130.lib.spice ff") && models.ends_with(".temp -40"), "{models}");
@@ -1229,7 +1224,7 @@ mod tests {
             runs: Vec::new(),
             grid: None,
         };
-        let setups = [lib_setup("tt").unwrap(), lib_setup("ss").unwrap()];
+        let setups = [Setup::kit("tt").unwrap(), Setup::kit("ss").unwrap()];
         let (found, stages) = crate::common::progress::capture(|| grid(&setups, &drivers, &at_tt, &pool));
         assert!(found.unwrap_err().contains("the driver check did not run at ss"));
         assert!(stages.is_empty(), "{stages:?}");
@@ -1253,7 +1248,7 @@ mod tests {
         let pool = crate::common::jobs::pool(2).unwrap();
         let drivers = [driver];
         let found = check(&["tt".to_string()], &drivers, &pool).unwrap();
-        let (grid, stages) = crate::common::progress::capture(|| grid_of(&[lib_setup("tt").unwrap()], &drivers, &found, &pool, corners_and_check_point));
+        let (grid, stages) = crate::common::progress::capture(|| grid_of(&[Setup::kit("tt").unwrap()], &drivers, &found, &pool, corners_and_check_point));
         let grid = grid.unwrap();
         assert!(stages[0].ends_with("driver grid tt: 9 ngspice decks"), "{stages:?}");
         assert_eq!(grid.rows.len(), 18);

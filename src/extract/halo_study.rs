@@ -277,8 +277,12 @@ pub fn halo_from_file(cases_path: &Path, corner: &str) -> Result<f64, String> {
     halo_of_corner(&file, &path, corner, &cases_sha256, &tech_sha256)
 }
 
+fn corner_entry<'a>(file: &'a HaloFile, path: &Path, corner: &str) -> Result<&'a CornerHalos, String> {
+    file.get(corner).ok_or_else(|| format!("{}: no [{corner}] table; oxbow-reduce window --corner {corner} writes it", path.display()))
+}
+
 fn halo_of_corner(file: &HaloFile, path: &Path, corner: &str, cases_sha256: &str, tech_sha256: &str) -> Result<f64, String> {
-    let entry = file.get(corner).ok_or_else(|| format!("{}: no [{corner}] table; oxbow-reduce window --corner {corner} writes it", path.display()))?;
+    let entry = corner_entry(file, path, corner)?;
     let stale = stale_digests(entry, cases_sha256, tech_sha256);
     if !stale.is_empty() {
         return Err(format!("{}: [{corner}] is stale: {}; oxbow-reduce window --corner {corner} writes it again", path.display(), stale.join("; ")));
@@ -314,7 +318,7 @@ pub struct FileCheck {
 pub fn check_file(table: &CaseTable, cases_path: &Path, corner: &str, style: &str, pool: &rayon::ThreadPool) -> Result<FileCheck, String> {
     let path = halo_path(cases_path);
     let file = read_halos(&path)?;
-    let entry = file.get(corner).ok_or_else(|| format!("{}: no [{corner}] table; oxbow-reduce window --corner {corner} writes it", path.display()))?;
+    let entry = corner_entry(&file, &path, corner)?;
     let (cases_sha256, tech_sha256) = digests(cases_path)?;
     let mut mismatches = stale_digests(entry, &cases_sha256, &tech_sha256);
 

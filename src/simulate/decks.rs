@@ -22,6 +22,14 @@ pub struct Setup {
     pub models: Models,
 }
 
+impl Setup {
+    // the kit's combined library at a named corner
+    pub fn kit(name: &str) -> Result<Setup, String> {
+        let corner = crate::simulate::corner::corner(name)?;
+        Ok(Setup { corner: name.to_string(), vdd: corner.vdd, style: corner.style.clone(), models: Models::Lib { corner: name.to_string(), temp: corner.temp } })
+    }
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Edge {
     Rise,
