@@ -1,3 +1,4 @@
+pub mod calibration;
 pub mod ext;
 pub mod liberty;
 pub mod netlist;

@@ -1,3 +1,4 @@
+pub mod fit;
 pub mod floating;
 pub mod invariants;
 pub mod ladder;

@@ -24,12 +24,23 @@ impl Transfer {
     }
 }
 
+// first two moments of the current that the victim's step draws out of a
+// held neighbour's driver port, so y1 is the coupling between the two nets
+#[derive(Clone, Debug, PartialEq)]
+pub struct Coupling {
+    pub net: usize,
+    pub y1: f64,
+    pub y2: f64,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Moments {
     // coefficients of s to s^3
     pub admittance: [f64; 3],
     // one a far end
     pub transfers: Vec<Transfer>,
+    // one a driven neighbour of the coupled group
+    pub coupling: Vec<Coupling>,
 }
 
 impl Moments {
@@ -157,7 +168,28 @@ fn moments_with(network: &Network, net: usize, load: f64, factorise: Factorise) 
         }
         transfers.push(transfer);
     }
-    Ok(Moments { admittance, transfers })
+
+    // transfer admittance to each held neighbour port
+    let mut coupling = Vec::new();
+    for &member in group.iter().filter(|&&m| m != net && !network.nets[m].floating) {
+        let port = network.nets[member].driver;
+        let mut moment = [0.0; 2];
+        for r in network.resistors.iter().filter(|r| (r.a == port) != (r.b == port)) {
+            let other = if r.a == port { r.b } else { r.a };
+            for (k, value) in moment.iter_mut().enumerate() {
+                *value += voltage(terminal[other], k + 1) / r.ohms;
+            }
+        }
+        for cap in network.capacitors.iter().filter(|cap| (cap.a == port) != (cap.b == Some(port))) {
+            let other = if cap.a == port { cap.b } else { Some(cap.a) };
+            let side = other.map_or(Terminal::Held, |n| terminal[n]);
+            for (k, value) in moment.iter_mut().enumerate() {
+                *value += cap.farads * voltage(side, k);
+            }
+        }
+        coupling.push(Coupling { net: member, y1: moment[0], y2: moment[1] });
+    }
+    Ok(Moments { admittance, transfers, coupling })
 }
 
 // held nodes stamp as ground
@@ -306,6 +338,46 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn coupling_moments_by_hand_at_either_end_of_the_neighbour() {
+        let (r1, r2, cg, cn, cc) = (1786.0, 2500.0, 60e-15, 160e-15, 100e-15);
+
+        // cc at the neighbour's held port: the victim sees it as ground
+        let mut network = Network::default();
+        let v = chain(&mut network, "v", 1, r1, cg);
+        let n = chain(&mut network, "n", 1, r2, cn);
+        network.cap(v[1], n[0], cc);
+        let result = moments(&network, 0, 0.0).unwrap();
+        assert_eq!(result.coupling.len(), 1);
+        let coupling = &result.coupling[0];
+        assert_eq!(coupling.net, 1);
+        assert!(close(coupling.y1, cc), "y1 {:e}", coupling.y1);
+        assert!(close(coupling.y2, -r1 * cc * (cg + cc)), "y2 {:e}", coupling.y2);
+
+        // cc at the neighbour's far end: the current comes through r2
+        let mut network = Network::default();
+        let v = chain(&mut network, "v", 1, r1, cg);
+        let n = chain(&mut network, "n", 1, r2, cn);
+        network.cap(n[1], v[1], cc);
+        let coupling = &moments(&network, 0, 0.0).unwrap().coupling[0];
+        assert!(close(coupling.y1, cc), "y1 {:e}", coupling.y1);
+        let y2 = -cc * (r1 * (cg + cc) + r2 * (cn + cc));
+        assert!(close(coupling.y2, y2), "y2 {:e} against {y2:e}", coupling.y2);
+
+        // the neighbour's own moments see the victim held
+        let other = &moments(&network, 1, 0.0).unwrap().coupling[0];
+        assert_eq!(other.net, 0);
+        assert!(close(other.y1, cc) && close(other.y2, y2), "{other:?}");
+    }
+
+    #[test]
+    fn net_without_neighbours_has_no_coupling_moments() {
+        let mut network = Network::default();
+        chain(&mut network, "v", 3, 100.0, 1e-15);
+        chain(&mut network, "n", 3, 100.0, 1e-15);
+        assert!(moments(&network, 0, 1e-15).unwrap().coupling.is_empty());
+    }
+
+    #[test]
     fn held_neighbour_by_hand_against_grounded() {
         // victim d -r1- v with cg to ground and cc to the neighbour's far end n, neighbour h -r2- n held at h
         let (r1, r2, cg, cc) = (1786.0, 1786.0, 60e-15, 100e-15);
@@ -441,6 +513,10 @@ pub(crate) mod tests {
         for (s, d) in sparse.transfers.iter().zip(&dense.transfers) {
             assert_eq!(s.node, d.node);
             assert!(relative(s.m1, d.m1) < 1e-9 && relative(s.m2, d.m2) < 1e-9, "{}: {s:?} against {d:?}", network.nodes[s.node].name);
+        }
+        assert_eq!(sparse.coupling.len(), 1);
+        for (s, d) in sparse.coupling.iter().zip(&dense.coupling) {
+            assert!(s.net == d.net && relative(s.y1, d.y1) < 1e-9 && relative(s.y2, d.y2) < 1e-9, "{s:?} against {d:?}");
         }
 
         let far_ends = network.nets[0].far_ends.clone();
