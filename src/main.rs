@@ -42,6 +42,16 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// TICER's threshold fitted for each class over its fit cases with both objectives, written to the calibration file beside the case table
+    Calibrate {
+        #[arg(long, default_value = CASE_TABLE)]
+        cases: PathBuf,
+        /// tt, ss or ff; every corner without it
+        #[arg(long)]
+        corner: Option<String>,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// The layout of every case of a layout class, under tests/cases/CLASS
     Generate {
         #[arg(long, default_value = CASE_TABLE)]
@@ -104,9 +114,13 @@ enum Command {
         /// make every hazard an error
         #[arg(long)]
         strict: bool,
-        /// time-constant threshold; without it, the threshold of the case table given by --cases
-        #[arg(long, allow_hyphen_values = true)]
+        /// time-constant threshold; without it, the fit of --class, or the least fit of every class
+        #[arg(long, allow_hyphen_values = true, conflicts_with = "class")]
         threshold_ps: Option<f64>,
+        /// take the class's threshold from the calibration file beside the case table
+        #[arg(long)]
+        class: Option<String>,
+        /// case table whose calibration file gives the threshold; tests/cases/cases.toml without it
         #[arg(long)]
         cases: Option<PathBuf>,
         #[arg(short, long)]
@@ -134,6 +148,7 @@ fn needs(command: &Command) -> (&'static str, &'static [&'static str]) {
     match command {
         Command::Run { .. } => ("run", &[MAGIC, NGSPICE, STA]),
         Command::Bench { .. } => ("bench", &[MAGIC, NGSPICE, STA]),
+        Command::Calibrate { .. } => ("calibrate", &[MAGIC, NGSPICE]),
         Command::Generate { .. } => ("generate", &[]),
         Command::Window { .. } => ("window", &[MAGIC]),
         Command::Drivers { .. } => ("drivers", &[MAGIC, NGSPICE]),
@@ -154,13 +169,14 @@ fn main() -> ExitCode {
     let outcome = match cli.command {
         Command::Run { cases, jobs } => commands::run::run(cases, jobs),
         Command::Bench { cases, jobs } => commands::bench::run(cases, jobs).map(|_| true),
+        Command::Calibrate { cases, corner, jobs: requested } => commands::calibrate::run(&cases, corner, jobs(requested)),
         Command::Generate { cases, root } => commands::generate::run(&cases, &root),
         Command::Window { cases, corner, jobs } => commands::window::run(cases, &corner, jobs),
         Command::Drivers { cases, corner, jobs } => commands::drivers::run(cases, corner, jobs),
         Command::Sta { cases, corner, all, jobs: requested } => commands::sta::run(&cases, &corner, all, jobs(requested)),
-        Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, cases, output, spef, check, input_pin, input_slew_ps, load_ff } => {
+        Command::Reduce { netlist, driver, driver_pin, far_ends, top, grounds, ext_dir, strict, threshold_ps, class, cases, output, spef, check, input_pin, input_slew_ps, load_ff } => {
             let refused = cases.as_deref().map_or(Ok(()), |table| reduce::refuse(&reduce::outputs(&output, spef.as_deref()), table, "the case table"));
-            refused.and_then(|()| reduce::threshold(threshold_ps, cases.as_deref())).and_then(|threshold_ps| {
+            refused.and_then(|()| reduce::threshold(threshold_ps, class.as_deref(), cases.as_deref())).and_then(|(threshold_ps, threshold_source)| {
                 let driver = match (driver, driver_pin) {
                     (_, Some(pin)) => reduce::DriverName::Pin(pin),
                     (Some(node), None) => reduce::DriverName::Node(node),
@@ -171,7 +187,7 @@ fn main() -> ExitCode {
                     (None, ..) => None,
                     _ => return Err("--check needs --input-pin, --input-slew-ps and --load-ff".to_string()),
                 };
-                reduce::reduce(&reduce::Request { netlist, driver, far_ends, top, grounds, ext_dir, strict, threshold_ps, output, spef, check })
+                reduce::reduce(&reduce::Request { netlist, driver, far_ends, top, grounds, ext_dir, strict, threshold_ps, threshold_source, output, spef, check })
             })
         }
     };
@@ -187,26 +203,53 @@ fn main() -> ExitCode {
 
 #[cfg(test)]
 mod tests {
-    use std::path::Path;
-
     use super::*;
 
     #[test]
     fn reduce_rejects_non_thresholds() {
         for bad in [f64::NAN, f64::INFINITY, 0.0, -5.0] {
-            let error = reduce::threshold(Some(bad), None).unwrap_err();
+            let error = reduce::threshold(Some(bad), None, None).unwrap_err();
             assert!(error.starts_with("--threshold-ps:"), "{error}");
         }
         let least = f64::from_bits(1);
-        assert_eq!(reduce::threshold(Some(least), None), Ok(least));
+        assert_eq!(reduce::threshold(Some(least), None, None), Ok((least, "given by --threshold-ps".to_string())));
     }
 
     #[test]
-    fn reduce_without_threshold_says_where_it_comes_from() {
-        let error = reduce::threshold(None, None).unwrap_err();
-        assert!(error.contains("--threshold-ps") && error.contains("--cases"), "{error}");
-        assert_eq!(reduce::threshold(None, Some(Path::new(CASE_TABLE))), Ok(4.0));
-        assert!(reduce::threshold(None, Some(Path::new("tests/cases/absent.toml"))).unwrap_err().contains("absent.toml"));
+    fn reduce_takes_a_class_fit_or_the_least_of_every_class() {
+        use crate::formats::calibration::{self, Calibration, Entry};
+        use crate::network::fit::{grid_value, Objective};
+        let folder = std::env::temp_dir().join(format!("oxbow-threshold-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let cases = folder.join("cases.toml");
+        let error = reduce::threshold(None, None, Some(&cases)).unwrap_err();
+        assert!(error.contains("--threshold-ps") && error.contains("calibration.toml"), "{error}");
+
+        let mut entries = Vec::new();
+        for (class, indices) in [("bus", [25, 27, 23]), ("ladder", [22, 21, 24])] {
+            for objective in Objective::BOTH {
+                for (corner, index) in crate::simulate::corner::CORNERS.iter().zip(indices) {
+                    // the unweighted fits lie lower, so a mix-up shows
+                    let index = if objective == Objective::Unweighted { index - 3 } else { index };
+                    entries.push(Entry { class: class.into(), objective, corner: corner.to_string(), index, value: 0.009, next: None, cases: vec!["a".into()] });
+                }
+            }
+        }
+        calibration::write(&folder.join("calibration.toml"), &Calibration { entries, origin: String::new() }).unwrap();
+        let (value, source) = reduce::threshold(None, Some("bus"), Some(&cases)).unwrap();
+        assert!((value - grid_value(23) * 1e12).abs() < 1e-9, "{value}");
+        assert!(source.contains("class bus") && source.contains("coupling_weighted"), "{source}");
+        let (value, source) = reduce::threshold(None, None, Some(&cases)).unwrap();
+        assert!((value - grid_value(21) * 1e12).abs() < 1e-9, "{value}");
+        assert!(source.contains("every class (class ladder)"), "{source}");
+        assert!(reduce::threshold(None, Some("nokit"), Some(&cases)).unwrap_err().contains("nokit"));
+        assert_eq!(reduce::threshold(Some(4.0), None, Some(&cases)).unwrap().0, 4.0);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn threshold_and_class_conflict() {
+        assert!(Cli::try_parse_from(["oxbow-reduce", "reduce", "a.sp", "--driver", "d", "--far-end", "f", "-o", "o.sp", "--threshold-ps", "4", "--class", "bus"]).is_err());
     }
 
     #[test]
@@ -214,7 +257,7 @@ mod tests {
         for value in ["-5", "nan", "inf"] {
             let cli = Cli::try_parse_from(["oxbow-reduce", "reduce", "a.sp", "--driver", "d", "--far-end", "f", "-o", "o.sp", "--threshold-ps", value]).unwrap();
             let Command::Reduce { threshold_ps, .. } = cli.command else { panic!() };
-            assert!(reduce::threshold(threshold_ps, None).is_err(), "{value}");
+            assert!(reduce::threshold(threshold_ps, None, None).is_err(), "{value}");
         }
     }
 

@@ -1,6 +1,8 @@
 use std::path::{Path, PathBuf};
 
 use crate::common::cases::CaseTable;
+use crate::formats::calibration::Thresholds;
+use crate::verify::calibration::ObjectiveRow;
 use crate::simulate::decks::Setup;
 use crate::verify::reduction::{self, DelayComparison, Prepared};
 use crate::network::NetworkKind;
@@ -11,14 +13,15 @@ pub fn detail_lines(setup: &Setup, prepared: &[Prepared], comparisons: &[DelayCo
     let mut lines = Vec::new();
     for item in prepared {
         lines.push(format!(
-            "{} {}: {} nodes and {} elements at {:.2} um sections, {} nodes and {} elements after reduction",
+            "{} {}: {} nodes and {} elements at {:.2} um sections, {} nodes and {} elements after reduction at {:.4} ps",
             setup.corner,
             item.case.name,
             item.refined.network.nodes.len(),
             item.refined.network.element_count(),
             item.refined.section_um(&item.case),
             item.reduction.network.nodes.len(),
-            item.reduction.network.element_count()
+            item.reduction.network.element_count(),
+            item.threshold * 1e12
         ));
         if let Some(line) = extraction_line(item) {
             lines.push(format!("{} {}: {line}", setup.corner, item.case.name));
@@ -95,15 +98,16 @@ pub struct CornerRun {
     pub sweep: Vec<(f64, f64)>,
     pub drivers: table_check::Check,
     pub sta: comparison::StaComparison,
+    pub objectives: Vec<ObjectiveRow>,
 }
 
 // missed nets named, not written
-pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, String> {
+pub fn write_outputs(table: &CaseTable, thresholds: &Thresholds, corners: &[CornerRun]) -> Result<bool, String> {
     let mut report = String::from("# oxbow-reduce run\n\n");
     report.push_str(&format!(
-        "Written by `oxbow-reduce run` on the case table, {} cases, TICER threshold {} ps, drivers {}.\n\n",
+        "Written by `oxbow-reduce run` on the case table, {} cases, TICER {}, drivers {}.\n\n",
         table.cases.len(),
-        table.reduction.threshold_ps,
+        thresholds.describe(),
         table.drivers.iter().map(|d| d.cell.as_str()).collect::<Vec<_>>().join(", ")
     ));
     let mut misses = Vec::new();
@@ -111,7 +115,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
     let mut unlisted = Vec::new();
     let mut stale = Vec::new();
     let mut failures = Vec::new();
-    for CornerRun { setup, prepared, comparisons, study, sweep, drivers, sta } in corners {
+    for CornerRun { setup, prepared, comparisons, study, sweep, drivers, sta, objectives } in corners {
         // routes to write
         let route_written = |item: &Prepared| !sta.leaves_out(&item.case.name, NetworkKind::Reduced) && passes(item, comparisons);
         report.push_str(&format!("## Corner {}\n\n", setup.corner));
@@ -158,6 +162,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
                 misses.push(format!("{} {}", setup.corner, item.case.name));
             }
         }
+        report.push_str(&objective_table(&setup.corner, objectives));
         let checked: Vec<String> = prepared.iter().filter_map(|item| extraction_line(item).map(|line| format!("| {} | {} |\n", item.case.name, line.trim_start_matches("extraction: ")))).collect();
         if !checked.is_empty() {
             report.push_str("\nExtraction checks against Magic's flat extraction of the same layout (worst net or pair named; limits 0.5% for capacitance and coupling, 2% for DC resistance).\n\n| Case | Worst values |\n| --- | --- |\n");
@@ -202,7 +207,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         }
         report.push('\n');
         let path = PathBuf::from("build/out").join(&setup.corner).join("routes.sp");
-        let header = format!("* reduced routes at {}, written by oxbow-reduce run\n", setup.corner);
+        let header = format!("* reduced routes at {}, written by oxbow-reduce run with TICER {}\n", setup.corner, thresholds.describe());
         output::write_atomic(&path, &format!("{header}{}", texts.join("\n")))?;
 
         report.push_str(&format!("Drivers at {}: each extracted by Magic from the kit's layout with capacitance only and with resistance and capacitance, and checked alone against the kit's tables; the decks take the extraction whose median error is smaller, and a driver and edge more than {}% from its table is left out of the STA comparison (doc/drivers.rst).\n\n```\n", setup.corner, table_check::MISS_LIMIT * 100.0));
@@ -223,7 +228,7 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         let passed: Vec<&Network> = prepared.iter().filter(|item| route_written(item)).map(|item| &item.reduction.network).collect();
         let files = [
             ("reference.spef", references, format!("reference networks at {}, written by oxbow-reduce run", setup.corner)),
-            ("routes.spef", passed, format!("reduced routes at {} that passed, written by oxbow-reduce run", setup.corner)),
+            ("routes.spef", passed, format!("reduced routes at {} that passed, written by oxbow-reduce run with TICER {}", setup.corner, thresholds.describe())),
         ];
         let readings = write_spef(table, &setup.corner, &PathBuf::from("build/out").join(&setup.corner), &reduction::run_root(setup).join("sta"), &files);
         report.push_str(&spef_table(table, &setup.corner, &readings));
@@ -260,6 +265,44 @@ pub fn write_outputs(table: &CaseTable, corners: &[CornerRun]) -> Result<bool, S
         eprintln!("spef: {failure}");
     }
     Ok(misses.is_empty() && unlisted.is_empty() && failures.is_empty())
+}
+
+// the two fits of each class side by side
+pub fn objective_table(corner: &str, rows: &[ObjectiveRow]) -> String {
+    let mut text = format!(
+        "\nCalibration at {corner}. Each class takes the least of its three committed corner values for each objective. The objective is evaluated here over the class's fit cases at this corner; nodes, elements and the ngspice ratios are those of its held-out cases reduced at that threshold. The written routes use the coupling-weighted threshold (Calibrating Reduced Order Parasitic Models, section Quantifying Fringing Field and Coupling Error Profiles).\n\n| Class | Objective | Threshold (ps) | Objective (% RMS) | Coupling-weighted (% RMS) | Worst coupling moment error (%) | Held-out nodes | Reduced nodes | Held-out elements | Reduced elements | Elements kept (%) | Worst delay ratio | Worst slew ratio |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n"
+    );
+    let ratio = |value: Option<f64>| value.map(|v| format!("{v:.4}")).unwrap_or_else(|| "none held out".into());
+    for row in rows {
+        text.push_str(&format!(
+            "| {} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {} | {} | {} | {} | {:.1} | {} | {} |\n",
+            row.class,
+            row.objective.name(),
+            row.threshold * 1e12,
+            row.fit.score.of(row.objective) * 100.0,
+            row.fit.score.coupling_weighted * 100.0,
+            row.fit.score.worst_coupling * 100.0,
+            row.heldout_nodes[0],
+            row.heldout_nodes[1],
+            row.heldout_elements[0],
+            row.heldout_elements[1],
+            if row.heldout_elements[0] > 0 { 100.0 * row.heldout_elements[1] as f64 / row.heldout_elements[0] as f64 } else { f64::NAN },
+            ratio(row.delay_ratio),
+            ratio(row.slew_ratio)
+        ));
+    }
+    let mut classes: Vec<&str> = rows.iter().map(|r| r.class.as_str()).collect();
+    classes.dedup();
+    text.push('\n');
+    for class in classes {
+        let sentence = match ObjectiveRow::hides_coupling(rows, class) {
+            Some(true) => format!("The unweighted fit of class {class} hides coupling error: at its threshold the coupling-weighted objective is outside the band of 1% RMS.\n"),
+            Some(false) => format!("The unweighted fit of class {class} hides no coupling error beyond the band.\n"),
+            None => format!("Class {class} has no unweighted fit.\n"),
+        };
+        text.push_str(&sentence);
+    }
+    text
 }
 
 pub fn write_spef(table: &CaseTable, corner: &str, folder: &Path, run: &Path, files: &[(&str, Vec<&Network>, String)]) -> Vec<Result<sta::Reading, String>> {

@@ -1,6 +1,8 @@
 use std::path::{Path, PathBuf};
 
+use crate::common::cases::Role;
 use crate::common::jobs::jobs;
+use crate::network::fit::Objective;
 use crate::simulate::decks::{Models, Setup};
 
 pub fn run(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
@@ -25,7 +27,25 @@ pub fn run(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
         eprintln!("{line}");
     }
     eprintln!("{}", models.describe());
-    let prepared = crate::verify::reduction::prepare(&table, &sample, &setup, halos.halo_um, &pool)?;
+    // the committed class thresholds, and the fit again at this corner
+    let calibration = crate::formats::calibration::load(&crate::formats::calibration::path_beside(&cases))?;
+    let thresholds = calibration.committed_thresholds(&table, Objective::CouplingWeighted)?;
+    let references = crate::verify::reduction::references(&sample, &setup, halos.halo_um, true, &pool)?;
+    let fit_only: Vec<_> = table.cases.iter().filter(|c| c.role == Role::Fit && !c.ci).cloned().collect();
+    let fit_references = crate::verify::reduction::references(&fit_only, &setup, halos.halo_um, false, &pool)?;
+    let all_references: Vec<_> = references.iter().chain(&fit_references).cloned().collect();
+    let results = crate::verify::calibration::fit_classes(&table, &all_references, &pool)?;
+    for line in crate::verify::calibration::lines(&setup.corner, &results) {
+        eprintln!("{line}");
+    }
+    let mut mismatches = crate::verify::calibration::mismatches(&setup.corner, &results, &calibration);
+    mismatches.extend(calibration.stale(&table));
+    for line in &mismatches {
+        eprintln!("calibration mismatch: {line}");
+    }
+    eprintln!("{} {}", setup.corner, thresholds.describe());
+
+    let prepared = crate::verify::reduction::reduce_all(&references, &thresholds, &pool)?;
     let timings = crate::verify::reduction::simulate_all(&setup, &table.drivers, &models, &prepared, &pool)?;
     let comparisons = crate::verify::reduction::compare(&timings)?;
     for line in crate::report::detail_lines(&setup, &prepared, &comparisons) {
@@ -36,10 +56,15 @@ pub fn run(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
             eprintln!("check failed: {}: {failure}", item.case.name);
         }
     }
-    let figures = crate::verify::reduction::figures(&prepared, &comparisons)?;
+    let classes: Vec<String> = crate::formats::calibration::fit_cases(&table).into_keys().collect();
+    for class in crate::verify::reduction::short_classes(&comparisons, &sample, &classes) {
+        eprintln!("class {class} has fewer than two held-out nets in the sample");
+    }
+    let figures = crate::verify::reduction::figures(&prepared, &comparisons, &sample, &classes)?;
     for line in figures.lines() {
         println!("{line}");
     }
+    println!("calibration_mismatches = {}", mismatches.len());
 
     let mut times = Vec::new();
     let sta = crate::sta::comparison::compare(&setup, &table.drivers, &models, &prepared, &timings, &list, &crate::sta::comparison::run_folder(&setup.corner), &pool, &mut times)?;

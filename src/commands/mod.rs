@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod calibrate;
 pub mod drivers;
 pub mod generate;
 pub mod reduce;

@@ -3,6 +3,8 @@ use std::path::{Path, PathBuf};
 
 use rayon::prelude::*;
 
+use crate::formats::calibration;
+use crate::network::fit::Objective;
 use crate::network::moments::moments;
 use crate::formats::netlist::{self, Element, Top, Terminals};
 use crate::network::Network;
@@ -22,6 +24,8 @@ pub struct Request {
     pub ext_dir: Option<PathBuf>,
     pub strict: bool,
     pub threshold_ps: f64,
+    // where the threshold came from, for the output's first comment line
+    pub threshold_source: String,
     pub output: PathBuf,
     pub spef: Option<PathBuf>,
     pub check: Option<user_route::Stimulus>,
@@ -222,7 +226,7 @@ pub fn reduce_and_check(request: &Request) -> Result<(bool, Option<Checked>), St
         return Ok((false, None));
     }
 
-    let mut header = vec![format!("{summary}, written by oxbow-reduce reduce from {}", request.netlist.display())];
+    let mut header = vec![format!("TICER threshold {} ps, {}", request.threshold_ps, request.threshold_source), format!("{summary}, written by oxbow-reduce reduce from {}", request.netlist.display())];
     if route.zero_caps > 0 {
         header.push(format!("{} zero-valued capacitors on the route dropped", route.zero_caps));
     }
@@ -467,11 +471,24 @@ pub fn stimulus(corner: String, input_pin: String, slew_ps: f64, load_ff: f64) -
     Ok(crate::verify::user_route::Stimulus { corner, input_pin, slew_ps, load_ff })
 }
 
-pub fn threshold(threshold_ps: Option<f64>, cases: Option<&Path>) -> Result<f64, String> {
-    match (threshold_ps, cases) {
-        (Some(value), _) => crate::common::cases::threshold(value).map_err(|e| format!("--threshold-ps: {e}")),
-        (None, Some(table)) => Ok(crate::common::cases::load(table)?.reduction.threshold_ps),
-        (None, None) => Err("no threshold: give one with --threshold-ps, or a case table with --cases whose reduction.threshold_ps is used".into()),
+// --threshold-ps, else the class's fit, else the least fit of every class
+pub fn threshold(threshold_ps: Option<f64>, class: Option<&str>, cases: Option<&Path>) -> Result<(f64, String), String> {
+    if let Some(value) = threshold_ps {
+        let value = crate::common::cases::threshold(value).map_err(|e| format!("--threshold-ps: {e}"))?;
+        return Ok((value, "given by --threshold-ps".into()));
+    }
+    let path = calibration::path_beside(cases.unwrap_or(Path::new(crate::CASE_TABLE)));
+    let file = calibration::load(&path).map_err(|e| format!("no threshold: give one with --threshold-ps, or the calibration file beside the case table of --cases: {e}"))?;
+    let objective = Objective::CouplingWeighted;
+    match class {
+        Some(class) => {
+            let seconds = file.class_threshold(class, objective)?;
+            Ok((seconds * 1e12, format!("the least corner value of the {} fit of class {class} in {}", objective.name(), path.display())))
+        }
+        None => {
+            let (seconds, class) = file.least_threshold(objective)?;
+            Ok((seconds * 1e12, format!("the least {} fit of every class (class {class}) in {}", objective.name(), path.display())))
+        }
     }
 }
 
@@ -493,6 +510,7 @@ mod tests {
             ext_dir: ext_dir.map(|d| PathBuf::from(FOLDER).join(d)),
             strict,
             threshold_ps: 4.0,
+            threshold_source: "given by the test".into(),
             output: std::env::temp_dir().join(format!("oxbow-user-{}-{output}", std::process::id())),
             spef: None,
             check: None,
@@ -686,7 +704,10 @@ mod tests {
         let mut rebuilt = request("extresist/route_top_extresist_hier.spice", Some("extresist"), false, "named.spice");
         rebuilt.far_ends = vec!["out".into()];
         let text = written(&rebuilt);
-        assert!(text.starts_with("* route OUT: "), "{}", text.lines().next().unwrap_or(""));
+        let mut lines = text.lines();
+        assert_eq!(lines.next(), Some("* TICER threshold 4 ps, given by the test"));
+        let second = lines.next().unwrap_or("");
+        assert!(second.starts_with("* route OUT: "), "{second}");
         let hazards = hazard_lines(&text);
         assert!(hazards.iter().any(|h| h.contains(": net OUT: ground capacitance ")), "{hazards:?}");
         assert!(!hazards.iter().any(|h| h.contains("net route_top")), "{hazards:?}");
@@ -895,6 +916,7 @@ mod tests {
             ext_dir: Some(PathBuf::from(ROUTES).join(ext_dir)),
             strict: false,
             threshold_ps: 4.0,
+            threshold_source: "given by the test".into(),
             output: std::env::temp_dir().join(format!("oxbow-simcheck-{}-{output}", std::process::id())),
             spef: None,
             check: Some(Stimulus { corner: "tt".into(), input_pin: input_pin.into(), slew_ps, load_ff: 10.0 }),
@@ -1034,6 +1056,7 @@ mod tests {
             ext_dir: Some(folder.join("extresist")),
             strict: false,
             threshold_ps: 4.0,
+            threshold_source: "given by the test".into(),
             output: std::env::temp_dir().join(format!("oxbow-rebuild-{}-hand.spice", std::process::id())),
             spef: None,
             check: Some(Stimulus { corner: "tt".into(), input_pin: "Xxdrv0:A".into(), slew_ps: 50.0, load_ff: 10.0 }),

@@ -32,7 +32,9 @@ pub fn run(cases: &Path, corner: &str, all: bool, jobs: usize) -> Result<bool, S
     let stage = Instant::now();
     let halo_um = crate::extract::halo_study::halo_from_file(cases, corner)?;
     println!("{corner}: every case is extracted with the {halo_um} um halo of {}", crate::extract::halo_study::halo_path(cases).display());
-    let prepared = reduction::prepare(&table, &chosen, &setup, halo_um, &pool)?;
+    let thresholds = crate::formats::calibration::load(&crate::formats::calibration::path_beside(cases))?.thresholds(&table, crate::network::fit::Objective::CouplingWeighted)?;
+    println!("{corner}: {}", thresholds.describe());
+    let prepared = reduction::prepare(&chosen, &setup, halo_um, &thresholds, &pool)?;
     times.push(format!("references and reduction {:.1} s", stage.elapsed().as_secs_f64()));
     let stage = Instant::now();
     let held = reduction::simulate_all(&setup, &table.drivers, &models, &prepared, &pool)?;

@@ -5,7 +5,6 @@ use serde::Deserialize;
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CaseTable {
-    pub reduction: Reduction,
     #[serde(rename = "driver")]
     pub drivers: Vec<Driver>,
     #[serde(rename = "case")]
@@ -23,12 +22,6 @@ pub struct Sweep {
     pub width_um: f64,
     pub length_um: f64,
     pub spacings_um: Vec<f64>,
-}
-
-#[derive(Clone, Debug, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct Reduction {
-    pub threshold_ps: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -160,10 +153,6 @@ pub fn parse(text: &str, origin: &str) -> Result<CaseTable, String> {
     if table.drivers.is_empty() {
         return Err(format!("{origin}: no [[driver]] is listed"));
     }
-    if let Err(error) = threshold(table.reduction.threshold_ps) {
-        let line = text.lines().position(|l| l.trim_start().starts_with("threshold_ps")).map(|n| n + 1).unwrap_or(0);
-        return Err(format!("{origin}:{line}: reduction.threshold_ps: {error}"));
-    }
     Ok(table)
 }
 
@@ -276,9 +265,6 @@ mod tests {
     use super::*;
 
     const GOOD: &str = r#"
-[reduction]
-threshold_ps = 1.0
-
 [[driver]]
 cell = "sky130_fd_sc_hd__buf_8"
 input = "A"
@@ -312,7 +298,7 @@ ci = true
     fn garbled_value_names_file_and_line() {
         let text = GOOD.replace("width_um = 0.14", "width_um = wide");
         let error = parse(&text, "cases.toml").unwrap_err();
-        assert!(error.starts_with("cases.toml:16:"), "{error}");
+        assert!(error.starts_with("cases.toml:13:"), "{error}");
         let text = GOOD.replace("partner_width_um = 0.28\n", "");
         assert!(parse(&text, "cases.toml").unwrap_err().contains("partner_width_um"));
     }
@@ -340,12 +326,11 @@ ci = true
     }
 
     #[test]
-    fn table_threshold_names_line() {
-        for bad in ["nan", "inf", "0.0", "-5.0"] {
-            let text = GOOD.replace("threshold_ps = 1.0", &format!("threshold_ps = {bad}"));
-            let error = parse(&text, "cases.toml").unwrap_err();
-            assert!(error.starts_with("cases.toml:3: reduction.threshold_ps"), "{error}");
-        }
+    fn table_threshold_is_refused() {
+        // thresholds come from the calibration file
+        let text = format!("[reduction]\nthreshold_ps = 4.0\n{GOOD}");
+        let error = parse(&text, "cases.toml").unwrap_err();
+        assert!(error.starts_with("cases.toml:1:") && error.contains("reduction"), "{error}");
     }
 
     #[test]

@@ -207,6 +207,11 @@ impl Calibration {
         if let Some(first) = stale.first() {
             return Err(format!("{first} ({} such problems); run oxbow-reduce calibrate", stale.len()));
         }
+        self.committed_thresholds(table, objective)
+    }
+
+    // as committed, even where the fit cases have changed since
+    pub fn committed_thresholds(&self, table: &CaseTable, objective: Objective) -> Result<Thresholds, String> {
         let mut classes = BTreeMap::new();
         for case in &table.cases {
             if !classes.contains_key(&case.class) {
@@ -237,6 +242,11 @@ pub struct Thresholds {
 }
 
 impl Thresholds {
+    pub fn describe(&self) -> String {
+        let classes: Vec<String> = self.classes.iter().map(|(class, seconds)| format!("{class} {:.4} ps", seconds * 1e12)).collect();
+        format!("class thresholds from {}: {}", self.source, classes.join(", "))
+    }
+
     pub fn of(&self, class: &str) -> Result<f64, String> {
         self.classes.get(class).copied().ok_or_else(|| format!("class {class} has no threshold in {}", self.source))
     }

@@ -7,10 +7,6 @@ pub const STEPS_A_DECADE: f64 = 10.0;
 // RMS of the residuals, as a fraction
 pub const BAND: f64 = 0.01;
 
-pub fn grid() -> Vec<f64> {
-    (0..GRID_POINTS).map(grid_value).collect()
-}
-
 pub fn grid_value(index: usize) -> f64 {
     GRID_LEAST * 10f64.powf(index as f64 / STEPS_A_DECADE)
 }
@@ -214,7 +210,7 @@ mod tests {
 
     #[test]
     fn grid_runs_ten_a_decade_from_a_hundredth_of_a_ps_to_ten_ns() {
-        let grid = grid();
+        let grid: Vec<f64> = (0..GRID_POINTS).map(grid_value).collect();
         assert_eq!(grid.len(), 61);
         assert!(close(grid[0], 1e-14) && close(grid[10], 1e-13) && close(grid[60], 1e-8));
         assert!(close(grid[35], 31.6227766017e-12), "{:e}", grid[35]);

@@ -926,7 +926,7 @@ mod tests {
         let checks = crate::network::invariants::check(&network, &reduction).unwrap();
         let load = case.load_ff * 1e-15;
         let moments = [moments::moments(&network, 0, load).unwrap(), moments::moments(&reduction.network, 0, load).unwrap()];
-        Prepared { case, refined: crate::extract::refine::Refined { network, levels: Vec::new(), reached: 0 }, extraction: None, reduction, checks, moments }
+        Prepared { case, refined: crate::extract::refine::Refined { network, levels: Vec::new(), reached: 0 }, extraction: None, reduction, threshold: 4e-12, checks, moments }
     }
 
     #[test]

@@ -1,2 +1,3 @@
+pub mod calibration;
 pub mod reduction;
 pub mod user_route;

@@ -3,7 +3,8 @@ use std::path::{Path, PathBuf};
 
 use rayon::prelude::*;
 
-use crate::common::cases::{Case, CaseTable, Class, Driver};
+use crate::common::cases::{Case, Class, Driver, Role};
+use crate::formats::calibration::Thresholds;
 use crate::network::invariants::{self, CheckResult};
 use crate::simulate::decks::{self, Edge, Setup, WireNet};
 use crate::drivers::table_check::Chosen;
@@ -28,6 +29,8 @@ pub struct Prepared {
     // layout classes only
     pub extraction: Option<extract::ExtractionFigures>,
     pub reduction: Reduction,
+    // seconds
+    pub threshold: f64,
     pub checks: CheckResult,
     // reference then reduced
     pub moments: [Moments; 2],
@@ -62,7 +65,37 @@ pub fn run_root(setup: &Setup) -> PathBuf {
     PathBuf::from("build/run").join(&setup.corner)
 }
 
-pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, pool: &rayon::ThreadPool) -> Result<Vec<Prepared>, String> {
+#[derive(Clone)]
+pub struct Reference {
+    pub case: Case,
+    pub refined: Refined,
+    // layout classes with checks only
+    pub extraction: Option<extract::ExtractionFigures>,
+}
+
+// The reduced network of every case takes its class threshold.
+pub fn prepare(cases: &[Case], setup: &Setup, halo_um: f64, thresholds: &Thresholds, pool: &rayon::ThreadPool) -> Result<Vec<Prepared>, String> {
+    let references = references(cases, setup, halo_um, true, pool)?;
+    reduce_all(&references, thresholds, pool)
+}
+
+pub fn reduce_all(references: &[Reference], thresholds: &Thresholds, pool: &rayon::ThreadPool) -> Result<Vec<Prepared>, String> {
+    pool.install(|| references.par_iter().map(|reference| reduce(reference, thresholds)).collect())
+}
+
+pub fn reduce(reference: &Reference, thresholds: &Thresholds) -> Result<Prepared, String> {
+    let Reference { case, refined, extraction } = reference.clone();
+    let threshold = thresholds.of(&case.class)?;
+    let reduction = ticer::reduce(&refined.network, threshold);
+    let checks = invariants::check(&refined.network, &reduction)?;
+    let load = case.load_ff * 1e-15;
+    let moments = [moments::moments(&refined.network, 0, load)?, moments::moments(&reduction.network, 0, load)?];
+    Ok(Prepared { case, refined, extraction, reduction, threshold, checks, moments })
+}
+
+// Refinement of every case, and for the layout classes Magic's flat
+// extraction checks when asked.
+pub fn references(cases: &[Case], setup: &Setup, halo_um: f64, checked: bool, pool: &rayon::ThreadPool) -> Result<Vec<Reference>, String> {
     // per-micron values
     let mut widths: Vec<(String, f64)> = Vec::new();
     for case in cases.iter().filter(|c| c.class() == Class::Ladder) {
@@ -77,11 +110,9 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, p
     stage.finish();
     let unit_of = |layer: &str, width: f64| -> PerMicron { units[widths.iter().position(|(l, w)| l == layer && *w == width).unwrap()] };
 
-    // reference, reduction and checks
-    let threshold = table.reduction.threshold_ps * 1e-12;
     let root = run_root(setup).join("refine");
-    let stage = Stage::start(&format!("prepare {}", setup.corner), cases.len(), "case");
-    let prepared = pool.install(|| {
+    let stage = Stage::start(&format!("references {}", setup.corner), cases.len(), "case");
+    let references = pool.install(|| {
         cases
             .par_iter()
             .map(|case| {
@@ -101,23 +132,23 @@ pub fn prepare(table: &CaseTable, cases: &[Case], setup: &Setup, halo_um: f64, p
 
                         // The extraction checks take a fresh extraction, because the
                         // reference no longer holds the tiles.
-                        let sections = refined.levels[refined.reached].sections;
-                        let extracted = extract::network(case, &setup.style, halo_um, sections)?;
-                        let figures = extract::check_against_flat(case, &setup.style, halo_um, &extracted.network)?;
-                        (refined, Some(figures))
+                        let figures = if checked {
+                            let sections = refined.levels[refined.reached].sections;
+                            let extracted = extract::network(case, &setup.style, halo_um, sections)?;
+                            Some(extract::check_against_flat(case, &setup.style, halo_um, &extracted.network)?)
+                        } else {
+                            None
+                        };
+                        (refined, figures)
                     }
                 };
-                let reduction = ticer::reduce(&refined.network, threshold);
-                let checks = invariants::check(&refined.network, &reduction)?;
-                let load = case.load_ff * 1e-15;
-                let moments = [moments::moments(&refined.network, 0, load)?, moments::moments(&reduction.network, 0, load)?];
                 stage.item();
-                Ok(Prepared { case: case.clone(), refined, extraction, reduction, checks, moments })
+                Ok(Reference { case: case.clone(), refined, extraction })
             })
             .collect::<Result<Vec<_>, String>>()
     })?;
     stage.finish();
-    Ok(prepared)
+    Ok(references)
 }
 
 // from two lumped loads
@@ -258,7 +289,11 @@ pub fn deck_drivers<'a>(setup: &Setup, drivers: &[Driver], chosen: &'a Chosen, p
 }
 
 pub fn simulate_all(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], pool: &rayon::ThreadPool) -> Result<Timings, String> {
-    let jobs: Vec<(usize, NetworkKind)> = (0..drivers.len()).flat_map(|d| [(d, NetworkKind::Reference), (d, NetworkKind::Reduced)]).collect();
+    simulate_kinds(setup, drivers, chosen, prepared, &[NetworkKind::Reference, NetworkKind::Reduced], pool)
+}
+
+pub fn simulate_kinds(setup: &Setup, drivers: &[Driver], chosen: &Chosen, prepared: &[Prepared], kinds: &[NetworkKind], pool: &rayon::ThreadPool) -> Result<Timings, String> {
+    let jobs: Vec<(usize, NetworkKind)> = (0..drivers.len()).flat_map(|d| kinds.iter().map(move |&kind| (d, kind))).collect();
     let stage = Stage::start(&format!("simulate {}", setup.corner), drivers.len() + jobs.len(), "ngspice deck");
     let (netlists, resistances) = deck_drivers(setup, drivers, chosen, pool, &stage)?;
     let results: Vec<Vec<(String, Edge, Timing)>> =
@@ -310,9 +345,12 @@ pub fn compare(timings: &Timings) -> Result<Vec<DelayComparison>, String> {
     Ok(rows)
 }
 
+#[derive(Debug)]
 pub struct ReductionFigures {
     pub heldout_delay_ratio: f64,
     pub heldout_slew_ratio: f64,
+    pub heldout_nets: usize,
+    pub fit_delay_ratio: f64,
     pub nonpositive_elements: usize,
     pub cap_conservation_ppm: f64,
     pub dc_resistance_ppm: f64,
@@ -326,6 +364,8 @@ impl ReductionFigures {
         vec![
             format!("heldout_delay_ratio = {:.6}", self.heldout_delay_ratio),
             format!("heldout_slew_ratio = {:.6}", self.heldout_slew_ratio),
+            format!("heldout_nets = {}", self.heldout_nets),
+            format!("fit_delay_ratio = {:.6}", self.fit_delay_ratio),
             format!("nonpositive_elements = {}", self.nonpositive_elements),
             format!("cap_conservation_ppm = {:e}", self.cap_conservation_ppm),
             format!("dc_resistance_ppm = {:e}", self.dc_resistance_ppm),
@@ -334,16 +374,37 @@ impl ReductionFigures {
     }
 }
 
-// Every net counts as held out until calibration splits them.
-pub fn figures(prepared: &[Prepared], comparisons: &[DelayComparison]) -> Result<ReductionFigures, String> {
+// A class with fewer than two simulated held-out nets sets heldout_nets to
+// its own count, so that one figure carries both coverage rules.
+pub fn figures(prepared: &[Prepared], comparisons: &[DelayComparison], cases: &[Case], classes: &[String]) -> Result<ReductionFigures, String> {
     if comparisons.is_empty() {
         return Err("no net was simulated".into());
     }
-    let mut result = ReductionFigures { heldout_delay_ratio: 0.0, heldout_slew_ratio: 0.0, nonpositive_elements: 0, cap_conservation_ppm: 0.0, dc_resistance_ppm: 0.0, grown_networks: 0 };
+    let mut result = ReductionFigures { heldout_delay_ratio: 0.0, heldout_slew_ratio: 0.0, heldout_nets: 0, fit_delay_ratio: 0.0, nonpositive_elements: 0, cap_conservation_ppm: 0.0, dc_resistance_ppm: 0.0, grown_networks: 0 };
+    let mut held: BTreeMap<&str, Vec<&str>> = classes.iter().map(|c| (c.as_str(), Vec::new())).collect();
+    let mut fit_rows = 0;
     for row in comparisons {
-        result.heldout_delay_ratio = invariants::worst(result.heldout_delay_ratio, row.delay_ratio);
-        result.heldout_slew_ratio = invariants::worst(result.heldout_slew_ratio, row.slew_ratio);
+        let case = cases.iter().find(|c| c.name == row.case).ok_or_else(|| format!("simulated case {} is not in the sample", row.case))?;
+        match case.role {
+            Role::HeldOut => {
+                result.heldout_delay_ratio = invariants::worst(result.heldout_delay_ratio, row.delay_ratio);
+                result.heldout_slew_ratio = invariants::worst(result.heldout_slew_ratio, row.slew_ratio);
+                let names = held.entry(case.class.as_str()).or_default();
+                if !names.contains(&case.name.as_str()) {
+                    names.push(case.name.as_str());
+                }
+            }
+            Role::Fit => {
+                result.fit_delay_ratio = invariants::worst(result.fit_delay_ratio, row.delay_ratio);
+                fit_rows += 1;
+            }
+        }
     }
+    if fit_rows == 0 {
+        return Err("no fit net was simulated, so fit_delay_ratio has nothing to measure".into());
+    }
+    let least = held.values().map(Vec::len).min().unwrap_or(0);
+    result.heldout_nets = if least >= 2 { held.values().map(Vec::len).sum() } else { least };
     for item in prepared {
         result.nonpositive_elements += item.checks.nonpositive;
         result.cap_conservation_ppm = invariants::worst(result.cap_conservation_ppm, item.checks.cap_ppm);
@@ -351,6 +412,25 @@ pub fn figures(prepared: &[Prepared], comparisons: &[DelayComparison]) -> Result
         result.grown_networks += item.checks.grown_nets;
     }
     Ok(result)
+}
+
+// classes whose simulated held-out nets are fewer than two
+pub fn short_classes(comparisons: &[DelayComparison], cases: &[Case], classes: &[String]) -> Vec<String> {
+    classes
+        .iter()
+        .filter(|class| {
+            let mut names: Vec<&str> = comparisons
+                .iter()
+                .filter_map(|row| cases.iter().find(|c| c.name == row.case))
+                .filter(|c| c.class == **class && c.role == Role::HeldOut)
+                .map(|c| c.name.as_str())
+                .collect();
+            names.sort();
+            names.dedup();
+            names.len() < 2
+        })
+        .cloned()
+        .collect()
 }
 
 #[cfg(test)]
@@ -394,6 +474,18 @@ mod tests {
         DelayComparison { case: case.into(), driver: "d".into(), edge: Edge::Rise, reference: Timing::default(), reduced: Timing::default(), delay_ratio, slew_ratio }
     }
 
+    // held-out a1, a2, b1, b2 and fit f of classes a and b
+    fn sample() -> (Vec<Case>, Vec<String>) {
+        let template = crate::network::moments::tests::table_case("ladder_m1_l2000");
+        let case = |name: &str, class: &str, role: Role| Case { name: name.into(), class: class.into(), role, ..template.clone() };
+        let cases = vec![case("a1", "a", Role::HeldOut), case("a2", "a", Role::HeldOut), case("b1", "b", Role::HeldOut), case("b2", "b", Role::HeldOut), case("f", "a", Role::Fit)];
+        (cases, vec!["a".into(), "b".into()])
+    }
+
+    fn rows(ratios: &[(&str, f64, f64)]) -> Vec<DelayComparison> {
+        ratios.iter().map(|(case, delay, slew)| row(case, *delay, *slew)).collect()
+    }
+
     #[test]
     fn bound_is_the_larger_of_five_percent_and_two_ps() {
         // 5 ps bound at 100 ps, 2 ps floor at 20 ps
@@ -406,11 +498,45 @@ mod tests {
 
     #[test]
     fn worst_row_sets_each_figure_in_either_order() {
-        for rows in [vec![row("a", 0.3, 0.9), row("b", 0.8, 0.1)], vec![row("b", 0.8, 0.1), row("a", 0.3, 0.9)]] {
-            let figures = figures(&[], &rows).unwrap();
+        let (cases, classes) = sample();
+        let mut ratios = vec![("a1", 0.3, 0.9), ("a2", 0.8, 0.1), ("b1", 0.2, 0.2), ("b2", 0.1, 0.1), ("f", 0.6, 0.95), ("f", 0.4, 0.1)];
+        for reversed in [false, true] {
+            if reversed {
+                ratios.reverse();
+            }
+            let figures = figures(&[], &rows(&ratios), &cases, &classes).unwrap();
             assert_eq!(figures.heldout_delay_ratio, 0.8);
             assert_eq!(figures.heldout_slew_ratio, 0.9);
+            assert_eq!(figures.fit_delay_ratio, 0.6);
+            assert_eq!(figures.heldout_nets, 4);
         }
+    }
+
+    #[test]
+    fn fit_nets_never_set_the_heldout_figures() {
+        let (cases, classes) = sample();
+        let figures = figures(&[], &rows(&[("a1", 0.1, 0.1), ("a2", 0.1, 0.1), ("b1", 0.1, 0.1), ("b2", 0.1, 0.1), ("f", 3.0, 3.0)]), &cases, &classes).unwrap();
+        assert_eq!((figures.heldout_delay_ratio, figures.heldout_slew_ratio, figures.fit_delay_ratio), (0.1, 0.1, 3.0));
+    }
+
+    #[test]
+    fn class_with_one_heldout_net_sets_the_count() {
+        let (cases, classes) = sample();
+        let one = rows(&[("a1", 0.1, 0.1), ("a1", 0.1, 0.1), ("a2", 0.1, 0.1), ("b1", 0.1, 0.1), ("f", 0.1, 0.1)]);
+        assert_eq!(figures(&[], &one, &cases, &classes).unwrap().heldout_nets, 1);
+        assert_eq!(short_classes(&one, &cases, &classes), vec!["b".to_string()]);
+        let mut three = classes.clone();
+        three.push("c".into());
+        let all = rows(&[("a1", 0.1, 0.1), ("a2", 0.1, 0.1), ("b1", 0.1, 0.1), ("b2", 0.1, 0.1), ("f", 0.1, 0.1)]);
+        assert_eq!(figures(&[], &all, &cases, &three).unwrap().heldout_nets, 0);
+        assert!(short_classes(&all, &cases, &classes).is_empty());
+    }
+
+    #[test]
+    fn sample_without_a_fit_net_or_with_an_unknown_case_fails() {
+        let (cases, classes) = sample();
+        assert!(figures(&[], &rows(&[("a1", 0.1, 0.1)]), &cases, &classes).unwrap_err().contains("no fit net"));
+        assert!(figures(&[], &rows(&[("nokit", 0.1, 0.1)]), &cases, &classes).unwrap_err().contains("nokit"));
     }
 
     fn printed(figures: &ReductionFigures, name: &str) -> f64 {
@@ -420,7 +546,7 @@ mod tests {
 
     #[test]
     fn ppm_figures_print_without_rounding() {
-        let mut figures = ReductionFigures { heldout_delay_ratio: 0.5, heldout_slew_ratio: 0.5, nonpositive_elements: 0, cap_conservation_ppm: 1e-6, dc_resistance_ppm: 1.000001, grown_networks: 0 };
+        let mut figures = ReductionFigures { heldout_delay_ratio: 0.5, heldout_slew_ratio: 0.5, heldout_nets: 8, fit_delay_ratio: 0.5, nonpositive_elements: 0, cap_conservation_ppm: 1e-6, dc_resistance_ppm: 1.000001, grown_networks: 0 };
         assert_eq!(printed(&figures, "cap_conservation_ppm"), 1e-6);
         assert!(printed(&figures, "dc_resistance_ppm") > 1.0);
         figures.cap_conservation_ppm = 0.9999999;
@@ -432,6 +558,7 @@ mod tests {
 
     #[test]
     fn no_simulated_net_fails() {
-        assert!(figures(&[], &[]).is_err());
+        let (cases, classes) = sample();
+        assert!(figures(&[], &[], &cases, &classes).is_err());
     }
 }

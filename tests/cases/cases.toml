@@ -1,9 +1,6 @@
 # ladder class: minimum-width met1 from Magic's per-micron values
-# every net counts as held out until calibration splits them; the role
-# column is the split that calibration will use
-
-[reduction]
-threshold_ps = 4.0
+# calibrate fits each class's threshold on its fit cases; the held-out
+# cases never enter a fit
 
 [[driver]]
 cell = "sky130_fd_sc_hd__buf_8"
