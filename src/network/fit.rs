@@ -150,23 +150,33 @@ pub struct Point {
     pub score: Score,
     pub nodes: [usize; 2],
     pub elements: [usize; 2],
+    // a reduced network without moments
+    pub failure: Option<String>,
 }
 
-// the net of each fit network is its first
+// A reduced network whose moments cannot be taken scores outside the band
+// and names itself, because the fit is a judgment and must not stop a bench.
+// The net of each fit network is its first.
 pub fn evaluate(nets: &[FitNet], threshold: f64) -> Result<Point, String> {
     let mut pairs = Vec::new();
     let mut point = Point::default();
     for net in nets {
         let reduced = ticer::reduce(net.network, threshold).network;
         let before = NetMoments::new(net.network, &moments::moments(net.network, 0, net.load).map_err(|e| format!("{}: {e}", net.name))?);
-        let after = NetMoments::new(&reduced, &moments::moments(&reduced, 0, net.load).map_err(|e| format!("{} reduced at {:e} s: {e}", net.name, threshold))?);
-        pairs.push((net.name.to_string(), before, after));
         point.nodes[0] += net.network.nodes.len();
         point.nodes[1] += reduced.nodes.len();
         point.elements[0] += net.network.element_count();
         point.elements[1] += reduced.element_count();
+        match moments::moments(&reduced, 0, net.load) {
+            Ok(after) => pairs.push((net.name.to_string(), before, NetMoments::new(&reduced, &after))),
+            Err(error) if point.failure.is_none() => point.failure = Some(format!("{} reduced at {:e} s: {error}", net.name, threshold)),
+            Err(_) => {}
+        }
     }
-    point.score = score(&pairs)?;
+    point.score = match &point.failure {
+        None => score(&pairs)?,
+        Some(_) => Score { unweighted: f64::INFINITY, coupling_weighted: f64::INFINITY, worst_coupling: f64::INFINITY },
+    };
     Ok(point)
 }
 
@@ -234,6 +244,7 @@ mod tests {
         // a value back inside the band after one outside does not count
         assert_eq!(pick(&[0.001, above, 0.002, 0.003], band), Some(0));
         assert_eq!(pick(&[0.001, f64::NAN, 0.002], band), Some(0));
+        assert_eq!(pick(&[0.001, f64::INFINITY], band), Some(0));
         assert_eq!(pick(&[], band), None);
     }
 
@@ -359,5 +370,19 @@ mod tests {
         let index = fit.fitted(Objective::Unweighted).unwrap();
         assert!(fit.points[index].score.unweighted <= BAND && fit.points[index + 1].score.unweighted > BAND);
         assert_eq!(fit.fitted(Objective::CouplingWeighted), Some(index));
+    }
+
+    #[test]
+    fn reference_without_moments_fails_the_fit() {
+        // no capacitance: the reference has moments only through its load
+        let mut network = Network::default();
+        chain(&mut network, "v", 1000.0, 0.0);
+        let nets = [FitNet { name: "v", network: &network, load: 0.0 }];
+        assert!(evaluate(&nets, 1e-12).unwrap_err().contains("v:"));
+        let mut reference = Network::default();
+        chain(&mut reference, "v", 1000.0, 10e-15);
+        let nets = [FitNet { name: "v", network: &reference, load: 1e-15 }];
+        let point = evaluate(&nets, 1e-12).unwrap();
+        assert!(point.failure.is_none() && point.score.unweighted.is_finite());
     }
 }

@@ -73,6 +73,9 @@ pub fn lines(corner: &str, results: &[ClassResult]) -> Vec<String> {
                 lines.push(format!("calibration {corner} {} {}: no grid value within the band, least {:.4}% RMS", result.class, objective.name(), result.fit.least(objective) * 100.0));
                 continue;
             };
+            if let Some(failure) = result.fit.points.iter().find_map(|p| p.failure.as_ref()) {
+                lines.push(format!("calibration {corner} {}: first reduced network without moments: {failure}", result.class));
+            }
             let point = &result.fit.points[index];
             let next = result.fit.points.get(index + 1).map(|p| format!("{:.4}%", p.score.of(objective) * 100.0)).unwrap_or_else(|| "none".into());
             lines.push(format!(
@@ -190,7 +193,7 @@ mod tests {
     use crate::network::fit::Score;
 
     fn result(class: &str, values: &[f64]) -> ClassResult {
-        let points = values.iter().map(|&v| Point { score: Score { unweighted: v, coupling_weighted: v * 2.0, worst_coupling: v }, nodes: [10, 5], elements: [20, 9] }).collect();
+        let points = values.iter().map(|&v| Point { score: Score { unweighted: v, coupling_weighted: v * 2.0, worst_coupling: v }, nodes: [10, 5], elements: [20, 9], failure: None }).collect();
         ClassResult { class: class.into(), cases: vec!["a".into(), "b".into()], fit: ClassFit { points } }
     }
 
@@ -243,5 +246,20 @@ mod tests {
             entry.cases = vec!["a".into()];
         }
         assert!(mismatches("tt", &results, &other)[0].contains("committed over a, refitted over a, b"));
+    }
+
+    fn row(class: &str, objective: Objective, weighted: f64) -> ObjectiveRow {
+        let fit = Point { score: Score { unweighted: 0.005, coupling_weighted: weighted, worst_coupling: 0.1 }, nodes: [10, 5], elements: [20, 9], failure: None };
+        ObjectiveRow { class: class.into(), objective, threshold: 1e-12, fit, heldout_nodes: [0; 2], heldout_elements: [0; 2], delay_ratio: None, slew_ratio: None }
+    }
+
+    #[test]
+    fn unweighted_fit_hides_coupling_only_past_the_band() {
+        let above = fit::BAND * (1.0 + 1e-9);
+        let below = fit::BAND * (1.0 - 1e-9);
+        let rows = [row("bus", Objective::CouplingWeighted, 0.001), row("bus", Objective::Unweighted, above), row("fill", Objective::Unweighted, below), row("fill", Objective::CouplingWeighted, 0.02)];
+        assert_eq!(ObjectiveRow::hides_coupling(&rows, "bus"), Some(true));
+        assert_eq!(ObjectiveRow::hides_coupling(&rows, "fill"), Some(false));
+        assert_eq!(ObjectiveRow::hides_coupling(&rows, "ladder"), None);
     }
 }
