@@ -262,4 +262,17 @@ mod tests {
         assert_eq!(ObjectiveRow::hides_coupling(&rows, "fill"), Some(false));
         assert_eq!(ObjectiveRow::hides_coupling(&rows, "ladder"), None);
     }
+
+    #[test]
+    fn class_without_a_fit_case_or_its_network_fails() {
+        let pool = crate::common::jobs::pool(1).unwrap();
+        let mut table = crate::common::cases::load(std::path::Path::new(crate::CASE_TABLE)).unwrap();
+        let error = fit_classes(&table, &[], &pool).err().unwrap();
+        assert!(error.contains("has no reference network"), "{error}");
+        for case in table.cases.iter_mut().filter(|c| c.class == "ladder") {
+            case.role = Role::HeldOut;
+        }
+        let error = fit_classes(&table, &[], &pool).err().unwrap();
+        assert_eq!(error, "class ladder has no fit case in the case table");
+    }
 }
