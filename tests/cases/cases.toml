@@ -27,7 +27,7 @@ length_um = 200
 load_ff = 5
 slew_ps = 50
 role = "fit"
-ci = false
+ci = true
 
 [[case]]
 name = "ladder_m1_l1000"
@@ -38,6 +38,33 @@ width_um = 0.14
 length_um = 1000
 load_ff = 10
 slew_ps = 80
+role = "fit"
+ci = false
+
+[[case]]
+name = "ladder_m1_w028_l1500"
+class = "ladder"
+form = "uniform"
+layer = "met1"
+width_um = 0.28
+length_um = 1500
+load_ff = 2
+slew_ps = 30
+role = "fit"
+ci = false
+
+[[case]]
+name = "ladder_m1_strap_l1000"
+class = "ladder"
+form = "strapped"
+layer = "met1"
+width_um = 0.14
+partner_width_um = 0.28
+length_um = 1000
+strap_pitch_um = 250
+strap_length_um = 1.0
+load_ff = 5
+slew_ps = 50
 role = "fit"
 ci = false
 
@@ -92,6 +119,30 @@ spacing_um = 0.42
 length_um = 200
 load_ff = 5
 slew_ps = 50
+role = "fit"
+ci = true
+
+[[case]]
+name = "bus_m1_w014_s014_l300"
+class = "bus"
+layer = "met1"
+width_um = 0.14
+spacing_um = 0.14
+length_um = 300
+load_ff = 2
+slew_ps = 30
+role = "fit"
+ci = false
+
+[[case]]
+name = "bus_m2_w014_s021_l1500"
+class = "bus"
+layer = "met2"
+width_um = 0.14
+spacing_um = 0.21
+length_um = 1500
+load_ff = 10
+slew_ps = 80
 role = "fit"
 ci = false
 
@@ -169,6 +220,30 @@ length_um = 200
 load_ff = 5
 slew_ps = 50
 role = "fit"
+ci = true
+
+[[case]]
+name = "crossing_m2_w014_p5_l300"
+class = "crossing"
+layer = "met2"
+width_um = 0.14
+pitch_um = 5
+length_um = 300
+load_ff = 2
+slew_ps = 30
+role = "fit"
+ci = false
+
+[[case]]
+name = "crossing_m2_w021_p25_l1500"
+class = "crossing"
+layer = "met2"
+width_um = 0.21
+pitch_um = 25
+length_um = 1500
+load_ff = 10
+slew_ps = 80
+role = "fit"
 ci = false
 
 [[case]]
@@ -221,6 +296,32 @@ vias = 2
 length_um = 500
 load_ff = 5
 slew_ps = 50
+role = "fit"
+ci = true
+
+[[case]]
+name = "via_chain_w014_p20_v2_l300"
+class = "via_chain"
+layer = "met1"
+width_um = 0.14
+pitch_um = 20
+vias = 2
+length_um = 300
+load_ff = 2
+slew_ps = 30
+role = "fit"
+ci = false
+
+[[case]]
+name = "via_chain_w014_p200_v1_l1500"
+class = "via_chain"
+layer = "met1"
+width_um = 0.14
+pitch_um = 200
+vias = 1
+length_um = 1500
+load_ff = 10
+slew_ps = 80
 role = "fit"
 ci = false
 
@@ -281,6 +382,36 @@ sides = 1
 length_um = 500
 load_ff = 5
 slew_ps = 50
+role = "fit"
+ci = true
+
+[[case]]
+name = "fill_m1_w014_t4_g2_d70_s1_l1500"
+class = "fill"
+layer = "met1"
+width_um = 0.14
+tile_um = 4
+gap_um = 2
+density = 0.7
+sides = 1
+length_um = 1500
+load_ff = 10
+slew_ps = 80
+role = "fit"
+ci = false
+
+[[case]]
+name = "fill_m1_w014_t05_g03_d30_s2_l300"
+class = "fill"
+layer = "met1"
+width_um = 0.14
+tile_um = 0.5
+gap_um = 0.3
+density = 0.3
+sides = 2
+length_um = 300
+load_ff = 2
+slew_ps = 30
 role = "fit"
 ci = false
 
