@@ -175,6 +175,106 @@ pub fn threshold(value: f64) -> Result<f64, String> {
     }
 }
 
+// least fit and held-out cases a class
+pub const MIN_FIT: usize = 4;
+pub const MIN_HELD_OUT: usize = 2;
+
+// The case is destructured whole, so that a field added to Case must be
+// placed here or left out by name.
+fn geometry(case: &Case) -> Vec<(&'static str, String)> {
+    let Case {
+        name: _,
+        class: _,
+        form,
+        layer,
+        width_um,
+        length_um,
+        spacing_um,
+        pitch_um,
+        vias,
+        tile_um,
+        gap_um,
+        density,
+        sides,
+        strap_pitch_um,
+        strap_length_um,
+        partner_width_um,
+        load_ff: _,
+        slew_ps: _,
+        role: _,
+        ci: _,
+    } = case;
+    let number = |value: &Option<f64>| value.map_or("none".to_string(), |v| v.to_string());
+    let count = |value: &Option<u32>| value.map_or("none".to_string(), |v| v.to_string());
+    let form = match form {
+        Form::Uniform => "uniform",
+        Form::Strapped => "strapped",
+    };
+    vec![
+        ("form", form.to_string()),
+        ("layer", layer.clone()),
+        ("width_um", width_um.to_string()),
+        ("length_um", length_um.to_string()),
+        ("spacing_um", number(spacing_um)),
+        ("pitch_um", number(pitch_um)),
+        ("vias", count(vias)),
+        ("tile_um", number(tile_um)),
+        ("gap_um", number(gap_um)),
+        ("density", number(density)),
+        ("sides", count(sides)),
+        ("strap_pitch_um", number(strap_pitch_um)),
+        ("strap_length_um", number(strap_length_um)),
+        ("partner_width_um", number(partner_width_um)),
+    ]
+}
+
+fn distinct(values: impl Iterator<Item = String>) -> Vec<String> {
+    let mut found: Vec<String> = Vec::new();
+    for value in values {
+        if !found.contains(&value) {
+            found.push(value);
+        }
+    }
+    found
+}
+
+// A field that is absent counts as one more value, so that a strapped line
+// among uniform ones must also be strapped among the fit cases.
+#[cfg_attr(not(test), allow(dead_code))]
+pub fn split_problems(table: &CaseTable) -> Vec<String> {
+    let mut problems = Vec::new();
+    for class in distinct(table.cases.iter().map(|case| case.class.clone())) {
+        let members: Vec<&Case> = table.cases.iter().filter(|case| case.class == class).collect();
+        let (fit, held_out): (Vec<&Case>, Vec<&Case>) = members.iter().partition(|case| case.role == Role::Fit);
+        if fit.len() < MIN_FIT {
+            problems.push(format!("class {class}: {} fit cases, fewer than {MIN_FIT}", fit.len()));
+        }
+        if held_out.len() < MIN_HELD_OUT {
+            problems.push(format!("class {class}: {} held-out cases, fewer than {MIN_HELD_OUT}", held_out.len()));
+        }
+
+        let shapes: Vec<Vec<(&str, String)>> = members.iter().map(|case| geometry(case)).collect();
+        let fit_shapes: Vec<&Vec<(&str, String)>> = members.iter().zip(&shapes).filter(|(case, _)| case.role == Role::Fit).map(|(_, shape)| shape).collect();
+        for (index, (field, _)) in shapes[0].iter().enumerate() {
+            let every = distinct(shapes.iter().map(|shape| shape[index].1.clone()));
+            let fitted = distinct(fit_shapes.iter().map(|shape| shape[index].1.clone()));
+            if every.len() > 1 && fitted.len() < 2 {
+                let shown = if fitted.is_empty() { "nothing".to_string() } else { fitted.join(", ") };
+                problems.push(format!("class {class}: {field} takes {} over its cases but {shown} over its fit cases", every.join(", ")));
+            }
+        }
+
+        for case in &held_out {
+            for other in &fit {
+                if geometry(case) == geometry(other) {
+                    problems.push(format!("class {class}: held-out case {} has the geometry of fit case {}", case.name, other.name));
+                }
+            }
+        }
+    }
+    problems
+}
+
 fn validate(case: &Case) -> Result<(), String> {
     match case.class.as_str() {
         "ladder" => {
@@ -346,6 +446,86 @@ ci = true
             let error = parse(&text, "cases.toml").unwrap_err();
             assert!(error.starts_with("cases.toml:3: reduction.threshold_ps"), "{error}");
         }
+    }
+
+    fn ladder(name: &str, role: &str, length_um: u32) -> String {
+        format!("\n[[case]]\nname = \"{name}\"\nclass = \"ladder\"\nlayer = \"met1\"\nwidth_um = 0.14\nlength_um = {length_um}\nload_ff = 5\nslew_ps = 50\nrole = \"{role}\"\nci = false\n")
+    }
+
+    // four fit lengths and two held-out ones
+    fn split_table() -> String {
+        let head = &GOOD[..GOOD.find("[[case]]").unwrap()];
+        let mut text = head.to_string();
+        for (k, length_um) in [100, 200, 300, 400].into_iter().enumerate() {
+            text += &ladder(&format!("fit{k}"), "fit", length_um);
+        }
+        text += &ladder("held0", "held_out", 500);
+        text += &ladder("held1", "held_out", 600);
+        text
+    }
+
+    fn problems(text: &str) -> Vec<String> {
+        split_problems(&parse(text, "cases.toml").unwrap())
+    }
+
+    #[test]
+    fn split_of_the_committed_table_holds() {
+        let table = load(Path::new(crate::CASE_TABLE)).unwrap();
+        assert_eq!(split_problems(&table), Vec::<String>::new());
+        for class in distinct(table.cases.iter().map(|case| case.class.clone())) {
+            let sampled = table.cases.iter().any(|case| case.class == class && case.role == Role::Fit && case.ci);
+            assert!(sampled, "class {class} has no fit case in the CI sample");
+        }
+    }
+
+    #[test]
+    fn split_counts_fit_and_held_out_cases() {
+        assert_eq!(problems(&split_table()), Vec::<String>::new());
+        let three = split_table().replace(&ladder("fit3", "fit", 400), "");
+        assert_eq!(problems(&three), ["class ladder: 3 fit cases, fewer than 4"]);
+        let one = split_table().replace(&ladder("held1", "held_out", 600), "");
+        assert_eq!(problems(&one), ["class ladder: 1 held-out cases, fewer than 2"]);
+    }
+
+    #[test]
+    fn split_finds_a_held_out_copy_of_a_fit_case() {
+        let text = split_table().replace(&ladder("held1", "held_out", 600), &ladder("held1", "held_out", 300));
+        assert_eq!(problems(&text), ["class ladder: held-out case held1 has the geometry of fit case fit2"]);
+        // the load is not geometry
+        let text = split_table().replace(&ladder("held1", "held_out", 600), &ladder("held1", "held_out", 300).replace("load_ff = 5", "load_ff = 2"));
+        assert_eq!(problems(&text).len(), 1);
+    }
+
+    #[test]
+    fn split_needs_two_fit_values_of_a_varied_field() {
+        let wide = |text: String, name: &str| text.replace(&format!("name = \"{name}\"\nclass = \"ladder\"\nlayer = \"met1\"\nwidth_um = 0.14"), &format!("name = \"{name}\"\nclass = \"ladder\"\nlayer = \"met1\"\nwidth_um = 0.28"));
+        let text = wide(split_table(), "held0");
+        assert_eq!(problems(&text), ["class ladder: width_um takes 0.14, 0.28 over its cases but 0.14 over its fit cases"]);
+        assert_eq!(problems(&wide(text.clone(), "fit0")), Vec::<String>::new());
+        assert_eq!(problems(&wide(text, "fit3")), Vec::<String>::new());
+
+        // a strapped held-out line among uniform fit lines
+        let strapped = "form = \"strapped\"\nlayer = \"met1\"\nwidth_um = 0.14\npartner_width_um = 0.28\nstrap_pitch_um = 500\nstrap_length_um = 1.0\nlength_um = 2000";
+        let text = split_table().replace("layer = \"met1\"\nwidth_um = 0.14\nlength_um = 600", strapped);
+        let found = problems(&text);
+        let fields: Vec<&str> = found.iter().map(|problem| problem.split_whitespace().nth(2).unwrap()).collect();
+        assert_eq!(fields, ["form", "strap_pitch_um", "strap_length_um", "partner_width_um"], "{found:?}");
+        assert!(found[0].ends_with("takes uniform, strapped over its cases but uniform over its fit cases"), "{found:?}");
+    }
+
+    #[test]
+    fn split_holds_each_class_apart() {
+        let bus = ladder("bus0", "held_out", 700).replace("class = \"ladder\"", "class = \"bus\"").replace("width_um = 0.14\n", "width_um = 0.14\nspacing_um = 0.14\n");
+        let found = problems(&(split_table() + &bus));
+        assert_eq!(found, ["class bus: 0 fit cases, fewer than 4", "class bus: 1 held-out cases, fewer than 2"]);
+    }
+
+    #[test]
+    fn split_of_a_garbled_table_fails() {
+        let text = split_table().replacen("role = \"fit\"", "role = \"fitted\"", 1);
+        assert!(parse(&text, "cases.toml").unwrap_err().starts_with("cases.toml:"));
+        let text = split_table().replacen("length_um = 100", "length_um = \"long\"", 1);
+        assert!(parse(&text, "cases.toml").unwrap_err().starts_with("cases.toml:"));
     }
 
     #[test]
