@@ -36,9 +36,12 @@ Options
      - a far-end point of the route (repeatable)
    * - ``--threshold-ps PS``
      - the TICER threshold in ps
+   * - ``--class NAME``
+     - takes the coupling-weighted threshold of the class from the
+       calibration file, in place of ``--threshold-ps``
    * - ``--cases FILE``
-     - a case table whose ``reduction.threshold_ps`` is taken as the
-       threshold
+     - the case table whose calibration file (calibration.toml beside it)
+       gives the threshold, tests/cases/cases.toml without it
    * - ``--ground NODE``
      - a further ground node (repeatable)
    * - ``--ext-dir RUN``
@@ -53,11 +56,28 @@ Options
    * - ``--spef FILE``
      - also writes the reduced route as SPEF
 
-The threshold must be a finite number above zero. The route's net is named
-after its first far end as the netlist spells it (OUT). That name is used in
-the summary line, the hazards and the check failures. Supply and substrate
-nodes (VPWR, VPB, VGND, VNB, VSUBS and each ``--ground`` node) keep their
-names.
+The threshold must be a finite number above zero. ``--threshold-ps`` and
+``--class`` cannot be given together. With neither, the route is reduced at
+the least coupling-weighted threshold of every class in the calibration file.
+A class threshold is the least of its tt, ss and ff values (Method,
+Calibration). The first comment line of the output gives the threshold and
+where it came from.
+
+.. code-block:: text
+
+   * TICER threshold 4 ps, given by --threshold-ps
+
+With ``--class bus`` the source reads ``the least corner value of the
+coupling_weighted fit of class bus in tests/cases/calibration.toml``, and
+with neither flag ``the least coupling_weighted fit of every class (class
+ladder) in tests/cases/calibration.toml``, naming the class that set it. A
+missing or garbled calibration file, or a class that it lacks at a corner,
+stops the command before the netlist is read.
+
+The route's net is named after its first far end as the netlist spells it
+(OUT). That name is used in the summary line, the hazards and the check
+failures. Supply and substrate nodes (VPWR, VPB, VGND, VNB, VSUBS and each
+``--ground`` node) keep their names.
 
 An output that is the input netlist, the case table of ``--cases`` or the
 CELL.ext or CELL.res.ext of ``--ext-dir`` is refused before that file is read.
