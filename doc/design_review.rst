@@ -359,24 +359,48 @@ design as it stands after the ladder step.
        that re-fits at its own corner never equals a class threshold taken
        as the least of three corners.
      - high
-     - Open. The threshold is still one fixed value (4 ps) for every class
-       and no per-corner fit is committed or re-fitted by the bench.
-     - not built: ``scope:calibration:objectives`` in signoff/pending.
+     - ``calibrate`` fits each class with both objectives at tt, ss and ff,
+       and tests/cases/calibration.toml commits one value for each class,
+       objective and corner. The bench fits every class again at its own
+       corner and compares each refitted threshold with the committed value
+       of that corner, not with the class threshold. The class threshold, at
+       which ``run``, ``bench`` and ``sta`` reduce, is the least of the three
+       committed corner values of the coupling-weighted fit. The bench prints
+       calibration_mismatches, held at 0 by the project's own row
+       ``calibration``, and prints heldout_nets and fit_delay_ratio for the
+       locked rows ``heldout_coverage`` and ``fit_delay``.
+       heldout_delay_ratio and heldout_slew_ratio count held-out nets only.
+     - Unit tests ``class_threshold_is_the_least_corner_value_in_any_order``,
+       ``least_threshold_of_all_classes_in_either_order``,
+       ``class_missing_a_corner_fails_naming_it``,
+       ``refit_that_matches_counts_nothing``,
+       ``pick_takes_the_largest_value_within_the_band``,
+       ``written_file_reads_back_alike``,
+       ``garbled_files_fail_naming_the_line``,
+       ``class_without_a_fit_case_is_stale``,
+       ``fit_nets_never_set_the_heldout_figures``,
+       ``class_with_one_heldout_net_sets_the_count``; signoff rows
+       ``calibration``, ``heldout_coverage`` and ``fit_delay``.
    * - R18
      - A bench that exits non-zero on a fit or list mismatch voids the fault
        runs, which signoff counts as no catch.
      - high
-     - The list half is built. A listed OpenSTA or driver miss that passes is
-       counted in stale_pending_rows, printed by name and held at 0 by a
-       row of the project's own, and the bench exits non-zero only when
-       something cannot run. Under over_elimination at ss the listed reduced
+     - A listed OpenSTA or driver miss that passes is counted in
+       stale_pending_rows, printed by name and held at 0 by a row of the
+       project's own. Under over_elimination at ss the listed reduced
        strapped line passed and stale_pending_rows read 1 while the fault
-       run went on and was caught. The fit half (calibration_mismatches) is
-       open, because the fit is not built.
+       run went on and was caught. A refitted threshold that differs from
+       the committed one of its corner, a class and objective with no grid
+       value within the band and a fit made over other cases than the
+       table's are counted in calibration_mismatches, named on stderr and
+       held at 0 by the project's own row ``calibration``. The bench exits
+       non-zero only when something cannot run, and never over either
+       figure.
      - ``a_listed_item_that_passes_is_counted``,
-       ``an_unlisted_miss_counts_in_the_figure``; the faults check of
-       ``bash .ci/run``; the fit half under
-       ``scope:calibration:objectives``.
+       ``an_unlisted_miss_counts_in_the_figure``,
+       ``each_differing_value_missed_band_and_missing_entry_counts``,
+       ``entries_take_the_fitted_point_and_name_each_miss``; the faults check
+       of ``bash .ci/run`` for the list half.
    * - R19
      - A deck-cache key over signoff's start-up file holds the project's
        path, so no fault copy hits the cache.

@@ -61,15 +61,18 @@ Each stage is built as follows.
    * - Moments
      - For the victim of every case, before and after reduction: y1, y2 and
        y3 of the driving-point admittance at the driver port, and m1 and m2 to
-       each far end. The far-end load is in the network and each quiet
-       neighbour is held at 0 V at its driver port, as in the decks. All come
+       each far end, and for each driven neighbour of the group y1 and y2 of
+       the current that the victim's step draws out of the neighbour's driver
+       port (y1 is the coupling capacitance between the two nets). The
+       far-end load is in the network and each quiet neighbour is held at
+       0 V at its driver port, as in the decks. All come
        from one sparse LDL^T factorisation of the conductance matrix. Elmore
        (-m1) and D2M (ln 2 m1^2 / sqrt(m2)) stand beside the ngspice wire
        delay in the report and are not gated. Refinement and the simulation window take
        their D2M and Elmore delay from here.
    * - Reduction
-     - TICER with one fixed threshold (4 ps). Parallel elements are merged as
-       they are created.
+     - TICER at the coupling-weighted threshold of the case's class
+       (Calibration). Parallel elements are merged as they are created.
    * - Checks
      - Every created element is greater than zero, total capacitance and
        port-to-port DC resistance are within 1 ppm, no group of coupled routes
@@ -125,8 +128,10 @@ SPEFs as ``sta`` does and prints sta_delay_err_pct (the worse SPEF) and
 stale_pending_rows. It also writes the reference and reduced networks of the
 sample, without the cases that signoff/pending leaves out of each, as
 build/bench/CORNER/reference.spef and reduced.spef, and has both read back and
-read by OpenSTA. Any failure there fails the bench. The bench exits non-zero
-only when something cannot run, never over a figure.
+read by OpenSTA. Any failure there fails the bench. It reduces at the
+committed class thresholds and fits every class again at its corner (Refit
+in the bench). The bench exits non-zero only when something cannot run,
+never over a figure.
 
 The bench takes its halo from tests/cases/halos.toml and does not run the
 windowing study. It extracts every coupled case of the table at the halo that
@@ -135,6 +140,167 @@ corner on the committed table), and prints halo_missed_pct and
 halo_file_mismatches. A digest that differs, or a case that captures less than
 99% of its coupling at 20 um at its class halo, counts one mismatch. A missing
 or unreadable file stops the bench.
+
+Calibration
+-----------
+
+The TICER threshold is fitted for each class over the fit cases of that
+class (``role = "fit"`` in the case table). Held-out cases never enter a
+fit. ``oxbow-reduce calibrate`` builds the reference of every fit case at
+each corner (``--corner`` for one) with Magic at the halo of
+tests/cases/halos.toml and with refinement, but without the extraction checks
+and without ngspice runs other than the step decks of refinement. It then
+fits each class with both objectives and prints one line for each class,
+objective and corner.
+
+The fit is evaluated on a grid of 61 thresholds from 0.01 ps to 10 ns, ten a
+decade. At each grid value every fit net of the class is reduced, and its
+moments (Moments above) are compared with those of its reference. A residual
+is the reduced value minus the reference value, divided by a scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Residual
+     - Taken at
+     - Scale, unweighted
+     - Scale, coupling-weighted
+   * - y2, y3
+     - the driving-point admittance at the driver port
+     - the largest reference magnitude of that moment over the class's fit
+       nets
+     - as unweighted
+   * - m1, m2
+     - each far end
+     - the largest reference magnitude of that moment over the class's fit
+       nets
+     - as unweighted
+   * - c1, c2
+     - y1 and y2 of the current drawn out of each driven neighbour's driver
+       port
+     - the largest reference magnitude of that moment over the class's fit
+       nets
+     - its own reference value
+
+The unweighted objective is the RMS of every residual. The coupling-weighted
+objective is sqrt((P + C) / 2), where P is the mean square of the y2, y3, m1
+and m2 residuals and C that of the c1 and c2 residuals, so the coupling
+moments as a group weigh as much as all other moments. Where no fit net of
+the class has a driven neighbour, both objectives are the RMS of the y2, y3,
+m1 and m2 residuals.
+
+Under the unweighted scale a weak coupling counts for little beside the
+strongest one of its class, so a fit can lose much of it unseen. Calibrating
+Reduced Order Parasitic Models describes this masking of small coupling terms
+in section Objective Function Formulation for Multi-Port Extraction, and the
+coupling-weighted objective divides each coupling moment by its own value to
+avoid it. The worst relative error of any coupling moment is reported beside
+each fit as the coupling error profile of the class (section Quantifying
+Fringing Field and Coupling Error Profiles).
+
+An objective value is within the band when it is at most 1% RMS. The fitted
+threshold is the largest grid value up to which every grid value, from
+0.01 ps on, is within the band. A value that is back inside the band after
+one outside it does not count. A class whose least grid value is outside the
+band has no fit. TICER's choices scale with R times C, which differs between
+corners, so the threshold of a class for an objective is the least of its
+tt, ss and ff values. ``run``, ``bench`` and ``sta`` reduce every case at the
+coupling-weighted threshold of its class.
+
+Calibration file
+----------------
+
+``calibrate`` writes tests/cases/calibration.toml, which is committed. Its
+first line names its generator, and a file without that line is refused. The
+file is written only when every class and objective has a value within the
+band at every corner fitted. Otherwise the committed file is left as it was
+and each class, objective and corner without a fit is named with its least
+objective value. With ``--corner`` only that corner's entries are replaced.
+
+The file holds one ``[[fit]]`` entry for each class, objective and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+   * - ``class``
+     - the class of the case table
+   * - ``objective``
+     - ``unweighted`` or ``coupling_weighted``
+   * - ``corner``
+     - tt, ss or ff
+   * - ``threshold_ps``
+     - the fitted threshold, which must be a grid value
+   * - ``objective_pct``
+     - the objective at the fitted threshold, in % RMS, which must be within
+       the band
+   * - ``next_pct``
+     - the objective at the next grid value, absent at 10 ns
+   * - ``cases``
+     - the fit cases that the fit was made over
+
+``run`` and ``sta`` stop when the file lacks a class, objective or corner of
+the case table, or when the fit cases of an entry differ from those of the
+table. A case table with a ``[reduction]`` section is refused, because
+thresholds come from this file alone.
+
+``run`` writes a table headed Calibration at CORNER into report.md for each
+corner. It gives, for each class and objective, the class threshold, the
+objective and the coupling-weighted objective over the fit cases at that
+corner, the worst coupling moment error, the nodes and elements of the
+class's held-out cases before and after reduction, the share of elements
+kept, and the worst delay and slew ratio of those held-out nets. For this,
+the held-out cases of every class whose unweighted threshold differs from its
+coupling-weighted one are also reduced at the unweighted threshold and
+simulated. A sentence for each class states whether the unweighted fit hides
+coupling error, which is the case when the coupling-weighted objective at the
+unweighted threshold is outside the band. The headers of routes.sp and
+routes.spef name the class thresholds and the file they came from.
+
+Refit in the bench
+------------------
+
+The bench reduces the CI sample at the committed coupling-weighted thresholds
+and also fits every class again at its own corner over all fit cases of the
+table. The refit uses moments only, and the fit cases outside the CI sample
+are refined without the extraction checks. Each of the following counts in
+calibration_mismatches and is named on stderr:
+
+* a refitted threshold that differs from the committed value of that corner;
+* a class and objective with no grid value within the band;
+* a fit that the file records over other cases than the table's fit cases;
+* an unweighted fit missing from the file.
+
+The bench never exits over this figure, because a fault run that stops counts
+as no catch (Design review, R18). A missing or unreadable calibration file,
+or one without the coupling-weighted value of a class at every corner, stops
+the bench, because the sample is reduced at those values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measures
+     - Row
+   * - calibration_mismatches
+     - the count above
+     - ``calibration``, max 0, the project's own row in signoff/oxbow.toml
+   * - heldout_delay_ratio, heldout_slew_ratio
+     - the worst delay and slew error of a held-out net of the sample, as a
+       ratio of the larger of 5% and 2 ps
+     - ``heldout_delay``, max 1, and ``heldout_slew``, max 1, stretch
+   * - heldout_nets
+     - the held-out nets simulated, or where a class has fewer than two,
+       the least count of a class (the class is named on stderr)
+     - ``heldout_coverage``, min 8
+   * - fit_delay_ratio
+     - the worst delay ratio of a fit net of the sample
+     - ``fit_delay``, max 1, stretch
+
+``heldout_coverage`` and ``fit_delay`` are locked rows of
+signoff/calibration.limits.toml, which signoff/oxbow.toml includes. A sample without a fit net cannot give
+fit_delay_ratio and fails the bench.
 
 Progress
 --------
