@@ -38,8 +38,8 @@ pub fn run(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
     for line in crate::verify::calibration::lines(&setup.corner, &results) {
         eprintln!("{line}");
     }
-    let mut mismatches = crate::verify::calibration::mismatches(&setup.corner, &results, &calibration);
-    mismatches.extend(calibration.stale(&table));
+    // each corner's bench judges that corner's entries
+    let mismatches = crate::verify::calibration::mismatches(&setup.corner, &results, &calibration);
     for line in &mismatches {
         eprintln!("calibration mismatch: {line}");
     }

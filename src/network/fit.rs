@@ -124,11 +124,19 @@ pub fn score(pairs: &[(String, NetMoments, NetMoments)]) -> Result<Score, String
             plain.push((after - before) / scale);
         }
         for ((kind, label, before), (_, _, after)) in reference.coupling.iter().zip(&reduced.coupling) {
-            if *before == 0.0 {
-                return Err(format!("net {name}: reference coupling moment {kind} to {label} is zero"));
+            // A neighbour coupled only through another net has no first
+            // moment, and TICER can give it one, so it is measured against
+            // the net's largest reference value of that kind.
+            let reference_scale = if *before != 0.0 {
+                before.abs()
+            } else {
+                reference.coupling.iter().filter(|(k, _, _)| k == kind).fold(0.0, |largest: f64, (_, _, value)| largest.max(value.abs()))
+            };
+            if reference_scale == 0.0 {
+                return Err(format!("net {name}: every reference coupling moment {kind} is zero, {label} included"));
             }
             shared.push((after - before) / scale(kind, true));
-            let relative = (after - before) / before.abs();
+            let relative = (after - before) / reference_scale;
             own.push(relative);
             worst_coupling = worst_coupling.max(relative.abs());
         }
@@ -352,6 +360,15 @@ mod tests {
         let mut zero = reference.clone();
         zero.coupling[0].2 = 0.0;
         assert!(score(&[("v".into(), zero.clone(), zero)]).unwrap_err().contains("zero"));
+
+        // an indirect neighbour without c1 takes the net's largest c1
+        let mut indirect = reference.clone();
+        indirect.coupling.push(("c1", "far".into(), 0.0));
+        indirect.coupling.push(("c2", "far".into(), reference.coupling[1].2 * 0.1));
+        let mut created = indirect.clone();
+        created.coupling[2].2 = 0.02 * reference.coupling[0].2;
+        let result = score(&[("v".into(), indirect, created)]).unwrap();
+        assert!(close(result.worst_coupling, 0.02), "{result:?}");
         assert!(score(&[]).is_err());
         assert!(fit(&[]).unwrap_err().contains("no fit case"));
     }
