@@ -33,6 +33,30 @@ fn output_that_is_the_case_table_is_refused() {
 }
 
 const EXTRESIST: &str = "tests/cases/ext2spice/extresist";
+
+// the least class threshold of the committed file, unless a class is named
+#[test]
+fn threshold_of_the_calibration_file_is_named_on_the_first_line() {
+    let folder = scratch("threshold");
+    for (class, first) in [
+        (None, "* TICER threshold 0.1 ps, the least coupling_weighted fit of every class (class crossing) in tests/cases/calibration.toml"),
+        (Some("ladder"), "* TICER threshold 1 ps, the least corner value of the coupling_weighted fit of class ladder in tests/cases/calibration.toml"),
+    ] {
+        let output = Command::new(env!("CARGO_BIN_EXE_oxbow-reduce"))
+            .current_dir(env!("CARGO_MANIFEST_DIR"))
+            .args(["reduce", CELLS, "--driver-pin", "Xxdrv0:X", "--far-end", "OUT", "--ext-dir", EXTRESIST])
+            .args(class.map(|c| vec!["--class", c]).unwrap_or_default())
+            .arg("-o")
+            .arg(folder.join("out/route.spice"))
+            .output()
+            .unwrap();
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(output.status.success(), "{stderr}");
+        let text = std::fs::read_to_string(folder.join("out/route.spice")).unwrap();
+        assert_eq!(text.lines().next(), Some(first));
+    }
+    std::fs::remove_dir_all(&folder).ok();
+}
 const EARLIER: &str = "* an earlier output\n";
 
 fn entries(folder: &Path) -> Vec<String> {
@@ -94,7 +118,7 @@ fn passing_check_places_the_output_and_removes_its_run_folder() {
     let (success, stdout, stderr) = check(&folder, Path::new(CELLS), &["--driver-pin", "Xxdrv0:X", "--ext-dir", EXTRESIST, "--threshold-ps", "4", "--input-pin", "Xxdrv0:A", "--load-ff", "10"]);
     assert!(success && stdout.contains("every delay within its bound"), "{stdout}\n{stderr}");
     assert!(!format!("{stdout}{stderr}").contains(".tmp"), "the staged name is shown: {stdout}\n{stderr}");
-    assert!(std::fs::read_to_string(folder.join("out/route.spice")).unwrap().starts_with("* route OUT: "));
+    assert!(std::fs::read_to_string(folder.join("out/route.spice")).unwrap().starts_with("* TICER threshold 4 ps, given by --threshold-ps\n* route OUT: "));
     assert_eq!(entries(&folder.join("out")), ["route.spice"]);
     assert_eq!(entries(&folder.join("tmp")), Vec::<String>::new(), "{stderr}");
     assert!(!stderr.contains(&folder.join("tmp").display().to_string()), "{stderr}");

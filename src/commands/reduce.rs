@@ -480,14 +480,16 @@ pub fn threshold(threshold_ps: Option<f64>, class: Option<&str>, cases: Option<&
     let path = calibration::path_beside(cases.unwrap_or(Path::new(crate::CASE_TABLE)));
     let file = calibration::load(&path).map_err(|e| format!("no threshold: give one with --threshold-ps, or the calibration file beside the case table of --cases: {e}"))?;
     let objective = Objective::CouplingWeighted;
+    // a grid value in ps to ten digits, such as 0.1 and not 0.09999999999999999
+    let ps = |seconds: f64| -> f64 { format!("{:.9e}", seconds * 1e12).parse().unwrap_or(seconds * 1e12) };
     match class {
         Some(class) => {
             let seconds = file.class_threshold(class, objective)?;
-            Ok((seconds * 1e12, format!("the least corner value of the {} fit of class {class} in {}", objective.name(), path.display())))
+            Ok((ps(seconds), format!("the least corner value of the {} fit of class {class} in {}", objective.name(), path.display())))
         }
         None => {
             let (seconds, class) = file.least_threshold(objective)?;
-            Ok((seconds * 1e12, format!("the least {} fit of every class (class {class}) in {}", objective.name(), path.display())))
+            Ok((ps(seconds), format!("the least {} fit of every class (class {class}) in {}", objective.name(), path.display())))
         }
     }
 }
