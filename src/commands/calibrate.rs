@@ -16,6 +16,10 @@ pub fn run(cases: &Path, corner: Option<String>, jobs: usize) -> Result<bool, St
         Some(name) => vec![name],
         None => crate::simulate::corner::CORNERS.iter().map(|c| c.to_string()).collect(),
     };
+    // a small table can still be fitted, so the split is printed, not refused
+    for problem in crate::common::cases::split_problems(&table) {
+        eprintln!("{}: {problem}", cases.display());
+    }
     let fit_cases: Vec<Case> = table.cases.iter().filter(|c| c.role == Role::Fit).cloned().collect();
     let pool = crate::common::jobs::pool(jobs)?;
 

@@ -229,7 +229,6 @@ fn distinct(values: impl Iterator<Item = String>) -> Vec<String> {
 
 // A field that is absent counts as one more value, so that a strapped line
 // among uniform ones must also be strapped among the fit cases.
-#[cfg_attr(not(test), allow(dead_code))]
 pub fn split_problems(table: &CaseTable) -> Vec<String> {
     let mut problems = Vec::new();
     for class in distinct(table.cases.iter().map(|case| case.class.clone())) {
