@@ -413,17 +413,19 @@ design as it stands after the ladder step.
        a new fill case with a 5 um gap, which needs 6 um where the file gives
        its class 4 um, read no tile coupling at 4 um unseen.
      - medium
-     - The study of 280 Magic runs a corner stays whole in ``window`` and
+     - The study of 20 halos a coupled case stays whole in ``window`` and
        ``run``, which write each class's halo and the halo used at that
        corner to tests/cases/halos.toml with the SHA-256 of the case table
-       and of Magic's tech file. The bench reads the file and extracts all 14
-       coupled cases of the table at their class halo, the halo used and
-       20 um (38 Magic runs). halo_file_mismatches counts each digest that
+       and of Magic's tech file. The bench reads the file and extracts every
+       coupled case of the table at its class halo, the halo used and
+       20 um. With the 20 coupled cases of the table that is 400 Magic runs a
+       corner in the study and 54 in the bench (CI on fcd3d12). halo_file_mismatches counts each digest that
        differs and each case that captures less than 99% of its coupling at
        20 um at its class halo, and a row of the project's own holds it at
-       0. A missing or unreadable file stops the bench. With one job and an
-       empty cache, the halo stage of the bench took 16 s at tt, 16 s at ss
-       and 15 s at ff, where the study had taken 94 s, 94 s and 112 s. The
+       0. A missing or unreadable file stops the bench. With one job, an
+       empty cache and the 14 coupled cases of that time, the halo stage of
+       the bench took 16 s at tt, 16 s at ss and 15 s at ff, where the study
+       had taken 94 s, 94 s and 112 s. The
        other figures printed as before, except halo_missed_pct at ss in its
        15th digit.
      - ``stale_digest_of_each_kind_counts``,
