@@ -182,6 +182,11 @@ is the reduced value minus the reference value, divided by a scale.
        nets
      - its own reference value
 
+A neighbour that couples to the victim only through another net has a
+reference c1 of zero, and TICER can give it one. Its coupling-weighted
+residuals are divided by the largest reference value of that moment among the
+net's neighbours.
+
 The unweighted objective is the RMS of every residual. The coupling-weighted
 objective is sqrt((P + C) / 2), where P is the mean square of the y2, y3, m1
 and m2 residuals and C that of the c1 and c2 residuals, so the coupling
