@@ -92,6 +92,23 @@ slew_ps = 50
 role = "held_out"
 ci = true
 
+# straps every 250 um, so that TICER at the fitted threshold joins the
+# driver port to a strap loop by star-delta
+[[case]]
+name = "ladder_m1_strap_p250_l2000"
+class = "ladder"
+form = "strapped"
+layer = "met1"
+width_um = 0.14
+partner_width_um = 0.28
+length_um = 2000
+strap_pitch_um = 250
+strap_length_um = 1.0
+load_ff = 2
+slew_ps = 30
+role = "held_out"
+ci = true
+
 # bus class: a victim in the middle of five parallel lines, layouts in
 # tests/cases/bus made by `oxbow-reduce generate`
 
