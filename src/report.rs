@@ -295,7 +295,9 @@ pub fn objective_table(corner: &str, rows: &[ObjectiveRow]) -> String {
     classes.dedup();
     text.push('\n');
     for class in classes {
+        let uncoupled = rows.iter().filter(|r| r.class == class).all(|r| r.fit.score.worst_coupling == 0.0 && r.fit.score.unweighted == r.fit.score.coupling_weighted);
         let sentence = match ObjectiveRow::hides_coupling(rows, class) {
+            Some(false) if uncoupled => format!("Class {class} has no driven neighbour in its fit cases, so both objectives are the same.\n"),
             Some(true) => format!("The unweighted fit of class {class} hides coupling error: at its threshold the coupling-weighted objective is outside the band of 1% RMS.\n"),
             Some(false) => format!("The unweighted fit of class {class} hides no coupling error beyond the band.\n"),
             None => format!("Class {class} has no unweighted fit.\n"),
@@ -358,4 +360,32 @@ pub fn bench_spef(table: &CaseTable, setup: &Setup, prepared: &[Prepared], sta: 
         ));
     }
     Ok(lines)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::network::fit::{Objective, Point, Score};
+
+    fn row(class: &str, objective: Objective, unweighted: f64, weighted: f64, worst: f64) -> ObjectiveRow {
+        let fit = Point { score: Score { unweighted, coupling_weighted: weighted, worst_coupling: worst }, nodes: [10, 5], elements: [20, 9], failure: None };
+        ObjectiveRow { class: class.into(), objective, threshold: 1e-12, fit, heldout_nodes: [40, 10], heldout_elements: [80, 20], delay_ratio: Some(0.25), slew_ratio: None }
+    }
+
+    #[test]
+    fn objective_table_says_which_fit_hides_coupling() {
+        let rows = [
+            row("bus", Objective::Unweighted, 0.004, 0.02, 0.25),
+            row("bus", Objective::CouplingWeighted, 0.004, 0.004, 0.015),
+            row("crossing", Objective::Unweighted, 0.004, 0.009, 0.05),
+            row("crossing", Objective::CouplingWeighted, 0.004, 0.009, 0.05),
+            row("fill", Objective::Unweighted, 0.006, 0.006, 0.0),
+            row("fill", Objective::CouplingWeighted, 0.006, 0.006, 0.0),
+        ];
+        let text = objective_table("tt", &rows);
+        assert!(text.contains("| bus | unweighted | 1.0000 | 0.4000 | 2.0000 | 25.0000 | 40 | 10 | 80 | 20 | 25.0 | 0.2500 | none held out |"), "{text}");
+        assert!(text.contains("The unweighted fit of class bus hides coupling error"), "{text}");
+        assert!(text.contains("The unweighted fit of class crossing hides no coupling error"), "{text}");
+        assert!(text.contains("Class fill has no driven neighbour"), "{text}");
+    }
 }
