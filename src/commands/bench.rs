@@ -57,10 +57,10 @@ pub fn run(cases: PathBuf, requested: Option<usize>) -> Result<(), String> {
         }
     }
     let classes: Vec<String> = crate::formats::calibration::fit_cases(&table).into_keys().collect();
-    for class in crate::verify::reduction::short_classes(&comparisons, &sample, &classes) {
+    let figures = crate::verify::reduction::figures(&prepared, &comparisons, &sample, &classes)?;
+    for class in &figures.short_classes {
         eprintln!("class {class} has fewer than two held-out nets in the sample");
     }
-    let figures = crate::verify::reduction::figures(&prepared, &comparisons, &sample, &classes)?;
     for line in figures.lines() {
         println!("{line}");
     }

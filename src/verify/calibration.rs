@@ -11,6 +11,16 @@ pub struct ClassResult {
     pub fit: ClassFit,
 }
 
+fn fit_nets<'a>(class: &str, cases: &'a [String], references: &'a [Reference]) -> Result<Vec<FitNet<'a>>, String> {
+    cases
+        .iter()
+        .map(|name| {
+            let reference = references.iter().find(|r| r.case.name == *name).ok_or_else(|| format!("fit case {name} of class {class} has no reference network"))?;
+            Ok(FitNet { name, network: &reference.refined.network, load: reference.case.load_ff * 1e-15 })
+        })
+        .collect()
+}
+
 // every class of the table over all of its fit cases
 pub fn fit_classes(table: &CaseTable, references: &[Reference], pool: &rayon::ThreadPool) -> Result<Vec<ClassResult>, String> {
     let classes: Vec<(String, Vec<String>)> = calibration::fit_cases(table).into_iter().collect();
@@ -21,13 +31,7 @@ pub fn fit_classes(table: &CaseTable, references: &[Reference], pool: &rayon::Th
         classes
             .par_iter()
             .map(|(class, cases)| {
-                let nets = cases
-                    .iter()
-                    .map(|name| {
-                        let reference = references.iter().find(|r| r.case.name == *name).ok_or_else(|| format!("fit case {name} of class {class} has no reference network"))?;
-                        Ok(FitNet { name, network: &reference.refined.network, load: reference.case.load_ff * 1e-15 })
-                    })
-                    .collect::<Result<Vec<_>, String>>()?;
+                let nets = fit_nets(class, cases, references)?;
                 let fit = fit::fit(&nets).map_err(|e| format!("class {class}: {e}"))?;
                 Ok(ClassResult { class: class.clone(), cases: cases.clone(), fit })
             })
@@ -155,13 +159,7 @@ pub struct Simulated<'a> {
 pub fn objective_rows(table: &CaseTable, calibration: &Calibration, references: &[Reference], simulated: &[Simulated]) -> Result<Vec<ObjectiveRow>, String> {
     let mut rows = Vec::new();
     for (class, cases) in calibration::fit_cases(table) {
-        let nets = cases
-            .iter()
-            .map(|name| {
-                let reference = references.iter().find(|r| r.case.name == *name).ok_or_else(|| format!("fit case {name} of class {class} has no reference network"))?;
-                Ok(FitNet { name, network: &reference.refined.network, load: reference.case.load_ff * 1e-15 })
-            })
-            .collect::<Result<Vec<_>, String>>()?;
+        let nets = fit_nets(&class, &cases, references)?;
         for objective in Objective::BOTH {
             let threshold = calibration.class_threshold(&class, objective)?;
             let fit = fit::evaluate(&nets, threshold).map_err(|e| format!("class {class}: {e}"))?;

@@ -355,6 +355,8 @@ pub struct ReductionFigures {
     pub cap_conservation_ppm: f64,
     pub dc_resistance_ppm: f64,
     pub grown_networks: usize,
+    // classes with fewer than two simulated held-out nets, not printed
+    pub short_classes: Vec<String>,
 }
 
 impl ReductionFigures {
@@ -380,7 +382,7 @@ pub fn figures(prepared: &[Prepared], comparisons: &[DelayComparison], cases: &[
     if comparisons.is_empty() {
         return Err("no net was simulated".into());
     }
-    let mut result = ReductionFigures { heldout_delay_ratio: 0.0, heldout_slew_ratio: 0.0, heldout_nets: 0, fit_delay_ratio: 0.0, nonpositive_elements: 0, cap_conservation_ppm: 0.0, dc_resistance_ppm: 0.0, grown_networks: 0 };
+    let mut result = ReductionFigures { heldout_delay_ratio: 0.0, heldout_slew_ratio: 0.0, heldout_nets: 0, fit_delay_ratio: 0.0, nonpositive_elements: 0, cap_conservation_ppm: 0.0, dc_resistance_ppm: 0.0, grown_networks: 0, short_classes: Vec::new() };
     let mut held: BTreeMap<&str, Vec<&str>> = classes.iter().map(|c| (c.as_str(), Vec::new())).collect();
     let mut fit_rows = 0;
     for row in comparisons {
@@ -403,6 +405,7 @@ pub fn figures(prepared: &[Prepared], comparisons: &[DelayComparison], cases: &[
     if fit_rows == 0 {
         return Err("no fit net was simulated, so fit_delay_ratio has nothing to measure".into());
     }
+    result.short_classes = held.iter().filter(|(_, names)| names.len() < 2).map(|(class, _)| class.to_string()).collect();
     let least = held.values().map(Vec::len).min().unwrap_or(0);
     result.heldout_nets = if least >= 2 { held.values().map(Vec::len).sum() } else { least };
     for item in prepared {
@@ -412,25 +415,6 @@ pub fn figures(prepared: &[Prepared], comparisons: &[DelayComparison], cases: &[
         result.grown_networks += item.checks.grown_nets;
     }
     Ok(result)
-}
-
-// classes whose simulated held-out nets are fewer than two
-pub fn short_classes(comparisons: &[DelayComparison], cases: &[Case], classes: &[String]) -> Vec<String> {
-    classes
-        .iter()
-        .filter(|class| {
-            let mut names: Vec<&str> = comparisons
-                .iter()
-                .filter_map(|row| cases.iter().find(|c| c.name == row.case))
-                .filter(|c| c.class == **class && c.role == Role::HeldOut)
-                .map(|c| c.name.as_str())
-                .collect();
-            names.sort();
-            names.dedup();
-            names.len() < 2
-        })
-        .cloned()
-        .collect()
 }
 
 #[cfg(test)]
@@ -523,13 +507,13 @@ mod tests {
     fn class_with_one_heldout_net_sets_the_count() {
         let (cases, classes) = sample();
         let one = rows(&[("a1", 0.1, 0.1), ("a1", 0.1, 0.1), ("a2", 0.1, 0.1), ("b1", 0.1, 0.1), ("f", 0.1, 0.1)]);
-        assert_eq!(figures(&[], &one, &cases, &classes).unwrap().heldout_nets, 1);
-        assert_eq!(short_classes(&one, &cases, &classes), vec!["b".to_string()]);
+        let short = figures(&[], &one, &cases, &classes).unwrap();
+        assert_eq!((short.heldout_nets, short.short_classes), (1, vec!["b".to_string()]));
         let mut three = classes.clone();
         three.push("c".into());
         let all = rows(&[("a1", 0.1, 0.1), ("a2", 0.1, 0.1), ("b1", 0.1, 0.1), ("b2", 0.1, 0.1), ("f", 0.1, 0.1)]);
         assert_eq!(figures(&[], &all, &cases, &three).unwrap().heldout_nets, 0);
-        assert!(short_classes(&all, &cases, &classes).is_empty());
+        assert!(figures(&[], &all, &cases, &classes).unwrap().short_classes.is_empty());
     }
 
     #[test]
@@ -546,7 +530,7 @@ mod tests {
 
     #[test]
     fn ppm_figures_print_without_rounding() {
-        let mut figures = ReductionFigures { heldout_delay_ratio: 0.5, heldout_slew_ratio: 0.5, heldout_nets: 8, fit_delay_ratio: 0.5, nonpositive_elements: 0, cap_conservation_ppm: 1e-6, dc_resistance_ppm: 1.000001, grown_networks: 0 };
+        let mut figures = ReductionFigures { heldout_delay_ratio: 0.5, heldout_slew_ratio: 0.5, heldout_nets: 8, fit_delay_ratio: 0.5, nonpositive_elements: 0, cap_conservation_ppm: 1e-6, dc_resistance_ppm: 1.000001, grown_networks: 0, short_classes: Vec::new() };
         assert_eq!(printed(&figures, "cap_conservation_ppm"), 1e-6);
         assert!(printed(&figures, "dc_resistance_ppm") > 1.0);
         figures.cap_conservation_ppm = 0.9999999;
