@@ -1,7 +1,7 @@
 * oxbow-reduce driver resistance: {{cell}}
 {{models}}
 .include {{cells}}
-.options reltol=1e-4 method=trap
+.options reltol=1e-4 method=trap klu
 
 vpwr vpwr 0 {{vdd}}
 vin in 0 pwl({{ramp}})

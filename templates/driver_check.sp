@@ -1,7 +1,7 @@
 * oxbow-reduce driver check: {{title}}
 {{models}}
 {{cells}}
-.options reltol=1e-4 method=trap
+.options reltol=1e-4 method=trap klu
 
 vpwr vpwr 0 {{vdd}}
 {{drivers}}

@@ -89,8 +89,9 @@ pub fn missed_pct(cases: &[CaseWindow], halo_um: f64) -> Result<(f64, String), S
 }
 
 pub fn victim_coupling(ext: &ExtFile, origin: &str) -> Result<f64, String> {
-    let victim = ext.node_of("victim").ok_or_else(|| format!("{origin}: no node victim"))?.name.clone();
-    let on_victim = |label: &str| ext.node_of(label).map(|n| n.name == victim).unwrap_or(false);
+    let labels = ext.labels();
+    let victim = labels.node("victim").ok_or_else(|| format!("{origin}: no node victim"))?.name.clone();
+    let on_victim = |label: &str| labels.node(label).map(|n| n.name == victim).unwrap_or(false);
     // Magic writes the cap lines in an order that changes from run to run, so
     // they are summed smallest first to give the same bits every time.
     let mut farads: Vec<f64> = ext.caps.iter().filter(|c| on_victim(&c.a) != on_victim(&c.b)).map(|c| c.farads).collect();

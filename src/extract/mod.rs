@@ -10,7 +10,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::common::cases::{Case, Class};
-use crate::formats::ext::{self, ExtFile};
+use crate::formats::ext::{self, ExtFile, Labels};
 use crate::network::{Network, NodeId};
 use crate::formats::res_ext::{self, ResExt};
 use crate::{simulate::cache, common::template};
@@ -148,13 +148,13 @@ pub fn network(case: &Case, style: &str, halo_um: f64, sections: usize) -> Resul
     build(case, &files.ext, res)
 }
 
-fn line_of(ext: &ExtFile, lines: &[String], label: &str, origin: &str) -> Result<usize, String> {
+fn line_of(labels: &Labels, lines: &[String], label: &str, origin: &str) -> Result<usize, String> {
     // Extresist names the nodes it adds after their net, such as victim.n0.
     let stem = match label.rsplit_once(".n") {
         Some((stem, _)) if crate::formats::netlist::extresist_node(label) => stem,
         _ => label,
     };
-    let node = ext.node_of(label).or_else(|| ext.node_of(stem)).ok_or_else(|| format!("{origin}: {label} is on no node of the .ext"))?;
+    let node = labels.node(label).or_else(|| labels.node(stem)).ok_or_else(|| format!("{origin}: {label} is on no node of the .ext"))?;
     lines.iter().position(|line| *line == node.name).ok_or_else(|| format!("{origin}: {label} joins Magic node {}, which is no net of the layout", node.name))
 }
 
@@ -172,6 +172,7 @@ pub fn lines(case: &Case) -> Result<Vec<String>, String> {
 pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, String> {
     let origin = format!("{}.res.ext", case.name);
     let lines = lines(case)?;
+    let labels = ext.labels();
     let routes = layout::nets(case)?.len();
     let mut tiles: Vec<(usize, [f64; 4])> = if case.class() == Class::Fill { layout::tiles(case)?.into_iter().enumerate().map(|(k, (_, rect))| (routes + k, rect)).collect() } else { Vec::new() };
     tiles.sort_by(|a, b| (a.1[0] + a.1[2]).total_cmp(&(b.1[0] + b.1[2])).then((a.1[1] + a.1[3]).total_cmp(&(b.1[1] + b.1[3]))));
@@ -187,7 +188,7 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
         let name = &network.nets[net].name.clone();
         let mut members: Vec<(usize, &res_ext::Rnode)> = Vec::new();
         for rnode in &res.rnodes {
-            if line_of(ext, &lines, &rnode.name, &origin)? != line {
+            if line_of(&labels, &lines, &rnode.name, &origin)? != line {
                 continue;
             }
             let rank = if rnode.name == lines[line] {
@@ -254,7 +255,7 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
 
     // ground capacitance
     for (line, name) in lines.iter().enumerate() {
-        let node = ext.node_of(name).ok_or_else(|| format!("{}.ext: no node {name}", case.name))?;
+        let node = labels.node(name).ok_or_else(|| format!("{}.ext: no node {name}", case.name))?;
         for n in network.net_nodes(net_of_line[line]) {
             if share[n] > 0.0 {
                 network.ground_cap(n, node.farads * share[n]);
@@ -268,7 +269,7 @@ pub fn build(case: &Case, ext: &ExtFile, res: &ResExt) -> Result<Extracted, Stri
     let net_length = |net: usize| -> f64 { network.net_nodes(net).iter().map(|&n| length[n]).sum() };
     let mut coupling: BTreeMap<(NodeId, NodeId), f64> = BTreeMap::new();
     for cap in &ext.caps {
-        let (line_a, line_b) = (line_of(ext, &lines, &cap.a, &origin)?, line_of(ext, &lines, &cap.b, &origin)?);
+        let (line_a, line_b) = (line_of(&labels, &lines, &cap.a, &origin)?, line_of(&labels, &lines, &cap.b, &origin)?);
         if line_a == line_b {
             return Err(format!("{}.ext: cap line from {} to itself", case.name, cap.a));
         }
@@ -342,11 +343,12 @@ pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile,
     }
 
     // total capacitance
+    let labels = flat.labels();
     for line in lines {
         let name = net_name(case, line);
         let net = net_of(line).ok_or_else(|| format!("net {name} is missing from the network"))?;
-        let node = flat.node_of(line).ok_or_else(|| format!("net {name}: no node {line} in the flat extraction"))?;
-        let coupled: f64 = flat.caps.iter().filter(|c| flat.node_of(&c.a).map(|n| &n.name) == Some(&node.name) || flat.node_of(&c.b).map(|n| &n.name) == Some(&node.name)).map(|c| c.farads).sum();
+        let node = labels.node(line).ok_or_else(|| format!("net {name}: no node {line} in the flat extraction"))?;
+        let coupled: f64 = flat.caps.iter().filter(|c| labels.node(&c.a).map(|n| &n.name) == Some(&node.name) || labels.node(&c.b).map(|n| &n.name) == Some(&node.name)).map(|c| c.farads).sum();
         let reference = node.farads + coupled;
         let total = extracted.total_capacitance(net);
         let error = relative(total, reference);
@@ -359,7 +361,7 @@ pub fn check(case: &Case, lines: &[String], extracted: &Network, flat: &ExtFile,
     // coupling of each pair
     let mut pairs: BTreeMap<(usize, usize), (f64, f64)> = BTreeMap::new();
     for cap in &flat.caps {
-        let line = |label: &str| flat.node_of(label).and_then(|n| lines.iter().position(|l| *l == n.name)).ok_or_else(|| format!("flat cap names {label}, which is no net of the layout"));
+        let line = |label: &str| labels.node(label).and_then(|n| lines.iter().position(|l| *l == n.name)).ok_or_else(|| format!("flat cap names {label}, which is no net of the layout"));
         let missing = |index: usize| format!("net {} is missing from the network", net_name(case, &lines[index]));
         let (a, b) = (line(&cap.a)?, line(&cap.b)?);
         let (a, b) = (net_of(&lines[a]).ok_or_else(|| missing(a))?, net_of(&lines[b]).ok_or_else(|| missing(b))?);

@@ -1,4 +1,4 @@
-use std::collections::{BTreeMap, HashSet};
+use std::collections::{BTreeMap, HashMap};
 use std::path::Path;
 
 use nom::branch::alt;
@@ -44,6 +44,18 @@ pub struct ExtMerge {
     pub area_perimeter: Vec<(f64, f64)>,
 }
 
+// label to node, for files with many lookups
+pub struct Labels<'a> {
+    nodes: &'a [ExtNode],
+    node: HashMap<&'a str, usize>,
+}
+
+impl<'a> Labels<'a> {
+    pub fn node(&self, label: &str) -> Option<&'a ExtNode> {
+        self.node.get(label).map(|&position| &self.nodes[position])
+    }
+}
+
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct ExtFile {
     pub style: String,
@@ -60,23 +72,41 @@ pub struct ExtFile {
 }
 
 impl ExtFile {
-    // through chained equiv lines
-    #[cfg_attr(not(test), allow(dead_code))]
-    pub fn node_of(&self, label: &str) -> Option<&ExtNode> {
-        let mut names: HashSet<&str> = HashSet::from([label]);
-        loop {
-            let before = names.len();
-            for (a, b) in &self.equivs {
-                if names.contains(a.as_str()) || names.contains(b.as_str()) {
-                    names.insert(a);
-                    names.insert(b);
+    // every node name and label, through chained equiv lines
+    pub fn labels(&self) -> Labels<'_> {
+        let mut index: HashMap<&str, usize> = HashMap::new();
+        for name in self.nodes.iter().map(|n| n.name.as_str()).chain(self.equivs.iter().flat_map(|(a, b)| [a.as_str(), b.as_str()])) {
+            let next = index.len();
+            index.entry(name).or_insert(next);
+        }
+        let mut parent: Vec<usize> = (0..index.len()).collect();
+        fn root(parent: &mut [usize], mut k: usize) -> usize {
+            while parent[k] != k {
+                parent[k] = parent[parent[k]];
+                k = parent[k];
+            }
+            k
+        }
+        for (a, b) in &self.equivs {
+            let (a, b) = (root(&mut parent, index[a.as_str()]), root(&mut parent, index[b.as_str()]));
+            parent[a.max(b)] = a.min(b);
+        }
+
+        // an exact node name first, else the first node of the label's class
+        let mut first_of_class: HashMap<usize, usize> = HashMap::new();
+        let mut node: HashMap<&str, usize> = HashMap::new();
+        for (position, item) in self.nodes.iter().enumerate() {
+            first_of_class.entry(root(&mut parent, index[item.name.as_str()])).or_insert(position);
+            node.entry(item.name.as_str()).or_insert(position);
+        }
+        for (name, k) in &index {
+            if !node.contains_key(name) {
+                if let Some(&position) = first_of_class.get(&root(&mut parent, *k)) {
+                    node.insert(name, position);
                 }
             }
-            if names.len() == before {
-                break;
-            }
         }
-        self.nodes.iter().find(|node| node.name == label).or_else(|| self.nodes.iter().find(|node| names.contains(node.name.as_str())))
+        Labels { nodes: &self.nodes, node }
     }
 }
 
@@ -347,7 +377,7 @@ cap \"drv\" \"other\" 12.5
     fn magic_pair_reads() {
         let file = read(&sample("pair.ext")).unwrap();
         assert_eq!((file.nodes.len(), file.caps.len(), file.ports.len(), file.equivs.len(), file.merges.len()), (2, 1, 2, 8, 0));
-        let node = file.node_of("a_drv").unwrap();
+        let node = file.labels().node("a_drv").unwrap();
         assert!(close(node.farads, 4615.39e-18), "{}", node.farads);
         assert!(close(node.ohms, 89.0), "{}", node.ohms);
 
@@ -370,19 +400,62 @@ cap \"drv\" \"other\" 12.5
     #[test]
     fn far_label_resolves_through_equiv() {
         let file = read(&sample("pair.ext")).unwrap();
-        assert_eq!(file.node_of("v_far").unwrap().name, "v_drv");
-        assert_eq!(file.node_of("a_2").unwrap().name, "a_drv");
-        assert_eq!(file.node_of("v_drv").unwrap().name, "v_drv");
-        assert!(file.node_of("b_far").is_none());
+        assert_eq!(file.labels().node("v_far").unwrap().name, "v_drv");
+        assert_eq!(file.labels().node("a_2").unwrap().name, "a_drv");
+        assert_eq!(file.labels().node("v_drv").unwrap().name, "v_drv");
+        assert!(file.labels().node("b_far").is_none());
     }
 
     #[test]
     fn chained_equiv_resolves_in_either_order() {
         let text = "scale 1000 1 500000\nnode \"n\" 0 1 0 0 m1\nequiv \"x\" \"y\"\nequiv \"n\" \"x\"\n";
         let file = parse(text, "chain.ext").unwrap();
-        assert_eq!(file.node_of("y").unwrap().name, "n");
+        assert_eq!(file.labels().node("y").unwrap().name, "n");
         let swapped = text.replace("equiv \"x\" \"y\"\nequiv \"n\" \"x\"", "equiv \"n\" \"x\"\nequiv \"x\" \"y\"");
-        assert_eq!(parse(&swapped, "chain.ext").unwrap().node_of("y").unwrap().name, "n");
+        assert_eq!(parse(&swapped, "chain.ext").unwrap().labels().node("y").unwrap().name, "n");
+    }
+
+    #[test]
+    fn class_with_two_nodes_gives_an_exact_name_first_and_else_the_first_node() {
+        let text = "scale 1000 1 500000\nnode \"p\" 0 1 0 0 m1\nnode \"q\" 0 2 0 0 m1\nequiv \"q\" \"z\"\nequiv \"z\" \"p\"\n";
+        let file = parse(text, "two.ext").unwrap();
+        assert_eq!(file.labels().node("q").unwrap().name, "q");
+        assert_eq!(file.labels().node("p").unwrap().name, "p");
+        assert_eq!(file.labels().node("z").unwrap().name, "p");
+        let swapped = parse(&text.replace("node \"p\" 0 1 0 0 m1\nnode \"q\" 0 2 0 0 m1", "node \"q\" 0 2 0 0 m1\nnode \"p\" 0 1 0 0 m1"), "two.ext").unwrap();
+        assert_eq!(swapped.labels().node("z").unwrap().name, "q");
+        assert!(file.labels().node("w").is_none());
+    }
+
+    // The index must give what a search of the equiv lines for each label gives.
+    #[test]
+    fn labels_resolve_as_a_search_of_the_equiv_lines() {
+        for name in ["pair.ext", "chain.ext"] {
+            let file = read(&sample(name)).unwrap();
+            let labels = file.labels();
+            for (a, b) in &file.equivs {
+                for label in [a, b] {
+                    let mut names: Vec<&str> = vec![label];
+                    loop {
+                        let before = names.len();
+                        for (x, y) in &file.equivs {
+                            if names.contains(&x.as_str()) || names.contains(&y.as_str()) {
+                                for z in [x.as_str(), y.as_str()] {
+                                    if !names.contains(&z) {
+                                        names.push(z);
+                                    }
+                                }
+                            }
+                        }
+                        if names.len() == before {
+                            break;
+                        }
+                    }
+                    let searched = file.nodes.iter().find(|n| n.name == *label).or_else(|| file.nodes.iter().find(|n| names.contains(&n.name.as_str())));
+                    assert_eq!(labels.node(label).map(|n| &n.name), searched.map(|n| &n.name), "{name}: {label}");
+                }
+            }
+        }
     }
 
     #[test]

@@ -244,7 +244,7 @@ resist \"v_1\" \"v_drv\" 22.3214
         let ext = crate::formats::ext::read(&sample("pair.ext")).unwrap();
         let net: f64 = file.rnodes.iter().filter(|node| node.name.starts_with("v_")).map(|node| node.farads).sum();
         assert!((net - ext.caps[0].farads).abs() < 0.1e-18, "{net} against {}", ext.caps[0].farads);
-        assert!((net - ext.node_of("v_drv").unwrap().farads).abs() > 1e-15);
+        assert!((net - ext.labels().node("v_drv").unwrap().farads).abs() > 1e-15);
     }
 
     #[test]
@@ -252,7 +252,7 @@ resist \"v_1\" \"v_drv\" 22.3214
         let file = pair();
         let ext = crate::formats::ext::read(&sample("pair.ext")).unwrap();
         let net: f64 = file.resistors.iter().filter(|r| r.a.starts_with("v_")).map(|r| r.ohms).sum();
-        assert!((net - ext.node_of("v_far").unwrap().ohms).abs() < 0.5, "{net}");
+        assert!((net - ext.labels().node("v_far").unwrap().ohms).abs() < 0.5, "{net}");
     }
 
     #[test]

@@ -365,6 +365,60 @@ mod tests {
         }
     }
 
+    const SOLVER_DECK: &str = "tests/cases/decks/solver.sp";
+
+    fn ladder(name: &str, sections: usize, ohms: f64, farads: f64) -> String {
+        let mut text = format!(".subckt {name} drv far\n");
+        for k in 0..sections {
+            let from = if k == 0 { "drv".to_string() } else { format!("n{k}") };
+            let to = if k + 1 == sections { "far".to_string() } else { format!("n{}", k + 1) };
+            text += &format!("r{k} {from} {to} {:e}\nc{k} {to} 0 {:e}\n", ohms / sections as f64, farads / sections as f64);
+        }
+        text + ".ends\n"
+    }
+
+    // two ladders behind the kit's buf_8 at tt, as the bench writes them
+    fn solver_deck() -> String {
+        let driver = Driver { cell: "sky130_fd_sc_hd__buf_8".into(), input: "A".into(), output: "X".into(), inverting: false, high: vec![], low: vec![] };
+        let nets = [
+            WireNet { tag: "n0".into(), route: "solver_long".into(), route_nodes: vec!["drv_n0".into(), "far_n0".into()], load: 10e-15, slew: 80e-12 },
+            WireNet { tag: "n1".into(), route: "solver_short".into(), route_nodes: vec!["drv_n1".into(), "far_n1".into()], load: 5e-15, slew: 40e-12 },
+        ];
+        let routes = ladder("solver_long", 16, 1786.0, 260e-15) + &ladder("solver_short", 4, 180.0, 30e-15);
+        let title = format!("solver comparison, written by wire_deck in the test committed_solver_deck_is_what_wire_deck_writes ({SOLVER_DECK})");
+        let (deck, _) = wire_deck(&Setup::kit("tt").unwrap(), &driver, &cells_path().unwrap(), &nets, &routes, 2e-9, &title).unwrap();
+        deck.replace(&pdk_root().unwrap().display().to_string(), "$PDK_ROOT")
+    }
+
+    #[test]
+    fn committed_solver_deck_is_what_wire_deck_writes() {
+        assert_eq!(std::fs::read_to_string(SOLVER_DECK).unwrap(), solver_deck());
+    }
+
+    // Second simulation of every measure with ngspice's default sparse solver.
+    #[test]
+    fn klu_and_sparse_give_the_same_measures() {
+        let deck = std::fs::read_to_string(SOLVER_DECK).unwrap().replace("$PDK_ROOT", &pdk_root().unwrap().display().to_string());
+        let options = deck.lines().find(|l| l.starts_with(".options")).unwrap();
+        assert!(options.split_whitespace().any(|w| w == "klu"), "{options}");
+        let sparse = deck.replace(options, &options.replace(" klu", ""));
+        let folder = std::env::temp_dir().join(format!("oxbow-solver-{}", std::process::id()));
+        let expected: Vec<String> = ["n0", "n1"]
+            .iter()
+            .flat_map(|net| Edge::BOTH.into_iter().flat_map(move |edge| ["delay", "slew", "wire", "end"].map(|q| format!("{q}_{}_{net}", edge.name()))))
+            .collect();
+        let with_klu = crate::simulate::ngspice::run(&deck, &folder.join("klu"), &expected).unwrap();
+        let without = crate::simulate::ngspice::run(&sparse, &folder.join("sparse"), &expected).unwrap();
+        assert!(std::fs::read_to_string(folder.join("klu/ngspice.log")).unwrap().contains("Using KLU as Direct Linear Solver"));
+        assert!(std::fs::read_to_string(folder.join("sparse/ngspice.log")).unwrap().contains("Using SPARSE 1.3 as Direct Linear Solver"));
+        assert_eq!(with_klu.len(), 16);
+        for name in &expected {
+            let (a, b) = (with_klu[name], without[name]);
+            assert!((a - b).abs() <= 1e-6 * b.abs(), "{name}: klu {a:e}, sparse {b:e}");
+        }
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
     #[test]
     fn unknown_cell_fails() {
         let cells = cells_path().unwrap();
