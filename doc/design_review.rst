@@ -5,8 +5,11 @@ Rows R1 to R11 answer the findings recorded against the plan before design
 work, rows R12 to R16 those of the second round on the user's own netlists,
 the moments, SPEF and OpenSTA, rows R17 to R20 the findings of the same round
 on calibration, listed misses, the deck cache and the committed halo file, row R21 the
-refinement of the user's rebuilt routes, and rows S1 to S3 answer three cases read off
-the plan and the specification afterwards. Each row gives the failing case, its severity, what
+refinement of the user's rebuilt routes, rows R22 and R23 the time of CI before six drivers
+and gear, and rows R24 and R25 the reduction of coupled routes and the branched routes,
+which are not built. Rows S1 to S3 answer three cases read off
+the plan and the specification afterwards, and rows L1 to L3 the review of writing the
+kit library's section into each deck in place of its ``.lib`` card. Each row gives the failing case, its severity, what
 the design does about it, and the test or run that covers it. A part that is not built yet names its row of signoff/pending.
 
 Figures quoted below come from ``bash .ci/run`` on a fresh clone with 2 cores
@@ -457,3 +460,89 @@ design as it stands after the ladder step.
        buf_8 at tt, 50 ps input, 10 fF: 225.059 ps rise and 203.079 ps fall
        refined, 225.053 ps and 203.075 ps split into 256 sections by the
        test's own deck, 230.638 ps and 207.198 ps as rebuilt).
+   * - R22
+     - CI on 2 cores took 2,761 s to 3,451 s with two drivers and trap alone,
+       and KLU alone does not make room for six drivers and gear.
+     - high
+     - Every deck the project writes runs KLU (``.options ... klu``). The
+       buf_8 RC wire deck of the sample at tt fell from 222.5 s to 81.3 s of
+       CPU, and every one of the 2,496 measures of the spec run's wire decks
+       printed the same digits with and without it. The check of each
+       sample reference against Magic's flat extraction resolved every
+       capacitor's labels through a search of all equiv lines, which took
+       40 to 50 s of each bench at every corner in the spec run and in each
+       fault copy. The labels of a file are now resolved once. Outside the
+       bench each deck writes the kit library's section in place of its
+       ``.lib`` card (rows L1 to L3), which took 4.2 s of the CPU of each
+       such deck and 70% of the ngspice CPU of the tests. Method (Cost of
+       the bench) gives the CPU of each kind of deck and projects CI with six
+       drivers and gear. Gear runs in the bench on a fixed subset of six
+       nets of the sample, chosen there, while ``run`` covers both methods on
+       every case.
+     - ``klu_and_sparse_give_the_same_measures``,
+       ``class_with_two_nodes_gives_an_exact_name_first_and_else_the_first_node``,
+       ``labels_resolve_as_a_search_of_the_equiv_lines``. CI on fresh clones
+       of a7f1d4e and of this change on 2 cores (Method, Cost of the bench).
+       ``scope:method:gear`` and the four driver rows stand until the six
+       drivers and gear are built.
+   * - R23
+     - A deck's step limit of one two-thousandth of its window makes every
+       transient take at least 2,000 points, so grouping nets by window saves
+       little and adds model loads.
+     - medium
+     - Grouping is dropped and one deck a driver and network kind stays. The
+       step rule is unchanged. Every wire deck of the spec run took 5,242 to
+       5,502 points for its two edges, and the same decks with gear took the
+       same counts within 0.2%.
+     - The transient point counts of all 24 wire decks of the spec run on
+       a7f1d4e, each run again alone with ``klu`` and with gear (Method,
+       Cost of the bench).
+   * - R24
+     - A crossing keeps 80% to 89% of its elements, because the crossed lines'
+       own elements stay, and a bus keeps 42% of its fit elements at the
+       coupling-weighted band.
+     - medium
+     - Open. The reduction of coupled routes is not built, so the crossing
+       and bus targets are not measured yet.
+     - not built
+   * - R25
+     - A branched route as a class of its own with no fit case, or with one
+       held-out net, stops the fit or sets heldout_nets below 8.
+     - medium
+     - Open. The branched routes and their class are not built.
+     - not built
+   * - L1
+     - A cache key over the deck and its first-level includes would miss a
+       kit update two includes down, such as a FET model file that the other
+       library's ``corners/tt.spice`` includes. A copy of the kit with every
+       ``vth0`` of the nfet file raised by 20 mV kept the key and moved a
+       far-end delay by 1.37%.
+     - medium
+     - The key hashes every file that a deck pulls in, at any depth, each
+       relative include resolved against the folder of the file that names
+       it, and an include that cannot be read fails the key.
+     - ``nested_include_changes_the_key``, ``missing_include_fails``.
+   * - L2
+     - A reader that returns an empty section for a corner that the library
+       lacks lets a deck without transistors run, where ngspice's own
+       ``.lib`` card fails.
+     - low
+     - A missing section, a section without ``.endl`` before the next
+       ``.lib`` card or the end of the file, a nested ``.lib`` card and an
+       include that is not a file each fail with the library and the line.
+       Section names are compared without regard to case, as ngspice does.
+     - ``missing_unclosed_or_nested_section_fails``,
+       ``section_is_written_with_absolute_includes``,
+       ``quoted_include_keeps_its_quotes``.
+   * - L3
+     - No deck outside the bench names sky130.lib.spice any more, so a reader
+       of a deck cannot tell which library and section its models came from.
+     - low
+     - Each deck carries the comment ``* models: section CORNER of
+       sky130A/libs.tech/combined/sky130.lib.spice``, without a path. The
+       section is still loaded once a deck, from the same files.
+       ngspice gave byte-identical waveforms with the card and with the
+       section written in, with both libraries at tt, ss and ff and with
+       gear at ss.
+     - ``section_and_lib_card_give_the_same_measures`` (all 16 measures of
+       tests/cases/decks/solver.sp equal).

@@ -202,8 +202,9 @@ falling input.
 Every deck of the project loads the kit's combined model library
 ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice). The check also
 runs the plain netlist with the kit's other model library,
-$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice, loaded with ``.lib``
-at the corner's section and with the corner's temperature. That column takes
+$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice, whose section for the
+corner is written into the deck as the combined library's is (Method,
+Simulation), with the corner's temperature. That column takes
 no part in the choice or the misses, and no deck of a wire loads the
 library. It is run by ``drivers`` and ``run`` only, because the bench loads
 the header that signoff writes for its corner. A missing library fails the

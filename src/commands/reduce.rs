@@ -729,10 +729,9 @@ mod tests {
             })
             .collect();
         let (from, to) = if edge == decks::Edge::Rise { (0.0, 1.8) } else { (1.8, 0.0) };
-        let lib = std::path::Path::new(&std::env::var("PDK_ROOT").unwrap()).join("sky130A/libs.tech/combined/sky130.lib.spice");
+        let models = decks::models_text(&decks::Setup::kit("tt").unwrap()).unwrap();
         let mut deck = format!(
-            "* second simulation\n.lib {} tt\n.temp 25\n.options reltol=1e-4 method=trap rshunt=1e12\nvdd vdd 0 1.8\nvin a 0 pwl(0 {from} 20p {from} {}p {to})\nxtop {} route_top\ncload out 0 10f\n",
-            lib.display(),
+            "* second simulation\n{models}\n.options reltol=1e-4 method=trap rshunt=1e12 klu\nvdd vdd 0 1.8\nvin a 0 pwl(0 {from} 20p {from} {}p {to})\nxtop {} route_top\ncload out 0 10f\n",
             20.0 + 50.0 / 0.6,
             pins.join(" ")
         );
@@ -1030,11 +1029,10 @@ mod tests {
         }
 
         let (from, to) = if edge == crate::simulate::decks::Edge::Rise { (0.0, 1.8) } else { (1.8, 0.0) };
-        let lib = Path::new(&std::env::var("PDK_ROOT").unwrap()).join("sky130A/libs.tech/combined/sky130.lib.spice");
+        let models = crate::simulate::decks::models_text(&crate::simulate::decks::Setup::kit("tt").unwrap()).unwrap();
         let sense = edge.name();
         let deck = format!(
-            "* route_long split by hand into {sections} sections\n.lib {} tt\n.temp 25\n.options reltol=1e-4 method=trap rshunt=1e12\nvdd vdd 0 1.8\nvin a 0 pwl(0 {from} 20p {from} {}p {to})\nxtop out 0 a vdd 0 route_long\ncload out 0 10f\n{}\n.control\ntran 0.1p 4n\nmeas tran delay trig v(a) val=0.9 {sense}=1 targ v(out) val=0.9 {sense}=1\n.endc\n.end\n",
-            lib.display(),
+            "* route_long split by hand into {sections} sections\n{models}\n.options reltol=1e-4 method=trap rshunt=1e12 klu\nvdd vdd 0 1.8\nvin a 0 pwl(0 {from} 20p {from} {}p {to})\nxtop out 0 a vdd 0 route_long\ncload out 0 10f\n{}\n.control\ntran 0.1p 4n\nmeas tran delay trig v(a) val=0.9 {sense}=1 targ v(out) val=0.9 {sense}=1\n.endc\n.end\n",
             20.0 + 50.0 / 0.6,
             cell.join("\n")
         );

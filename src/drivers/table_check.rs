@@ -53,8 +53,10 @@ impl Source {
 }
 
 // for the plain-other column only
+const OTHER_LIBRARY: &str = "sky130A/libs.tech/ngspice/sky130.lib.spice";
+
 pub fn other_library() -> Result<PathBuf, String> {
-    let path = decks::pdk_root()?.join("sky130A/libs.tech/ngspice/sky130.lib.spice");
+    let path = decks::pdk_root()?.join(OTHER_LIBRARY);
     if !path.exists() {
         return Err(format!("{}: not found", path.display()));
     }
@@ -63,7 +65,7 @@ pub fn other_library() -> Result<PathBuf, String> {
 
 fn source_models(setup: &Setup, source: Source) -> Result<String, String> {
     match (source, &setup.models) {
-        (Source::PlainOther, Models::Lib { corner, temp }) => Ok(format!(".lib {} {corner}\n.temp {temp}", other_library()?.display())),
+        (Source::PlainOther, Models::Lib { corner, temp }) => Ok(format!("{}\n.temp {temp}", decks::library_section(&other_library()?, OTHER_LIBRARY, corner)?)),
         (Source::PlainOther, Models::Header(_)) => Err("the kit's ngspice library is checked only where the run loads the combined library by corner".into()),
         _ => decks::models_text(setup),
     }
@@ -1194,8 +1196,9 @@ mod tests {
         let run = Setup::kit("ff").unwrap();
         assert_eq!(sources(&run).last(), Some(&Source::PlainOther));
         let models = source_models(&run, Source::PlainOther).unwrap();
-        assert!(models.contains("libs.tech/ngspice/sky130.lib.spice ff") && models.ends_with(".temp -40"), "{models}");
-        assert!(decks::models_text(&run).unwrap().contains("libs.tech/combined/sky130.lib.spice ff"));
+        assert!(models.starts_with("* models: section ff of sky130A/libs.tech/ngspice/sky130.lib.spice") && models.contains("corners/ff.spice") && models.ends_with(".temp -40"), "{models}");
+        let combined = decks::models_text(&run).unwrap();
+        assert!(combined.starts_with("* models: section ff of sky130A/libs.tech/combined/sky130.lib.spice") && combined.contains("parameters_fet_ff.spice"), "{combined}");
     }
 
     fn corners_and_check_point(cell: &mut liberty::Cell) {

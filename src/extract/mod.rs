@@ -737,7 +737,7 @@ mod tests {
     // At 1e12 ohm on tiles of well under 1 pF its time constant is above 1e-4 s. At
     // 1e18 ohm the matrix was so ill-conditioned that one run took over 13 minutes.
     fn delays(networks: &[Network], folder: &std::path::Path) -> Vec<f64> {
-        let mut deck = String::from("* tile removal against the tiles kept\n.options rshunt=1e12 reltol=1e-6\nvstep in 0 pwl(0 0 1e-12 1)\n");
+        let mut deck = String::from("* tile removal against the tiles kept\n.options rshunt=1e12 reltol=1e-6 klu\nvstep in 0 pwl(0 0 1e-12 1)\n");
         let mut measures = Vec::new();
         for (index, network) in networks.iter().enumerate() {
             let mut renamed = network.clone();

@@ -92,6 +92,25 @@ mod tests {
         std::fs::remove_dir_all(&root).unwrap();
     }
 
+    // A kit update two includes down, as in the other library's corner files, must change the key.
+    #[test]
+    fn nested_include_changes_the_key() {
+        let root = std::env::temp_dir().join(format!("oxbow-cache-nested-{}", std::process::id()));
+        std::fs::create_dir_all(root.join("corners")).unwrap();
+        std::fs::write(root.join("corners/tt.spice"), ".include ../models.spice\n").unwrap();
+        std::fs::write(root.join("models.spice"), ".model n nmos vth0=0.5\n").unwrap();
+        let deck = format!("* t\n.include \"{}\"\n", root.join("corners/tt.spice").display());
+        let before = deck_key(&deck, Path::new("."), "").unwrap();
+        std::fs::write(root.join("models.spice"), ".model n nmos vth0=0.52\n").unwrap();
+        let nested = deck_key(&deck, Path::new("."), "").unwrap();
+        assert_ne!(before, nested);
+        std::fs::write(root.join("corners/tt.spice"), "* updated\n.include ../models.spice\n").unwrap();
+        assert_ne!(deck_key(&deck, Path::new("."), "").unwrap(), nested);
+        std::fs::remove_file(root.join("models.spice")).unwrap();
+        assert!(deck_key(&deck, Path::new("."), "").unwrap_err().contains("models.spice"));
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
     #[test]
     fn library_section_header_is_not_a_file() {
         assert_eq!(included_path(".lib tt"), None);

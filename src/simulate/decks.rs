@@ -66,11 +66,8 @@ pub fn cells_path() -> Result<PathBuf, String> {
 pub fn models_text(setup: &Setup) -> Result<String, String> {
     match &setup.models {
         Models::Lib { corner, temp } => {
-            let lib = pdk_root()?.join("sky130A/libs.tech/combined/sky130.lib.spice");
-            if !lib.exists() {
-                return Err(format!("{}: not found", lib.display()));
-            }
-            Ok(format!(".lib {} {corner}\n.temp {temp}", lib.display()))
+            let lib = pdk_root()?.join(COMBINED_LIBRARY);
+            Ok(format!("{}\n.temp {temp}", library_section(&lib, COMBINED_LIBRARY, corner)?))
         }
         Models::Header(path) => {
             if !path.exists() {
@@ -79,6 +76,54 @@ pub fn models_text(setup: &Setup) -> Result<String, String> {
             Ok(format!(".include {}", path.display()))
         }
     }
+}
+
+pub const COMBINED_LIBRARY: &str = "sky130A/libs.tech/combined/sky130.lib.spice";
+
+// ngspice's `.lib FILE SECTION` reads the files of every section of the kit's library (4.2 s of
+// CPU a deck against 0.3 s for one section), so the named section is written into the deck in its
+// place, each include made absolute against the library's folder.
+pub fn library_section(library: &Path, name: &str, section: &str) -> Result<String, String> {
+    let origin = library.display().to_string();
+    let text = std::fs::read_to_string(library).map_err(|e| format!("{origin}: {e}"))?;
+    let folder = library.parent().unwrap_or(Path::new("."));
+    let card = |line: &str| line.split_whitespace().next().map(str::to_ascii_lowercase);
+    let lines: Vec<&str> = text.lines().collect();
+    let start = lines
+        .iter()
+        .position(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            words.len() == 2 && words[0].eq_ignore_ascii_case(".lib") && words[1].eq_ignore_ascii_case(section)
+        })
+        .ok_or_else(|| format!("{origin}: no section {section}"))?;
+    let label = lines[start].split_whitespace().nth(1).unwrap_or(section);
+    let mut body = vec![format!("* models: section {label} of {name}, written in place of its .lib card")];
+    for (offset, line) in lines[start + 1..].iter().enumerate() {
+        let number = start + offset + 2;
+        match card(line).as_deref() {
+            Some(".endl") => return Ok(body.join("\n")),
+            Some(".lib") => return Err(format!("{origin}:{number}: .lib card inside section {label}, which is not closed or holds another library")),
+            Some(".include") | Some(".inc") => {
+                let argument = line.trim_start().split_once(char::is_whitespace).map(|(_, rest)| rest.trim()).unwrap_or("");
+                let quote = argument.chars().next().filter(|c| *c == '"' || *c == '\'');
+                let path = argument.trim_matches(|c| c == '"' || c == '\'');
+                if path.is_empty() {
+                    return Err(format!("{origin}:{number}: include without a file"));
+                }
+                let full = folder.join(path);
+                if !full.is_file() {
+                    return Err(format!("{origin}:{number}: {} not found", full.display()));
+                }
+                let shown = match quote {
+                    Some(q) => format!("{q}{}{q}", full.display()),
+                    None => full.display().to_string(),
+                };
+                body.push(format!(".include {shown}"));
+            }
+            _ => body.push(line.to_string()),
+        }
+    }
+    Err(format!("{origin}: section {label} has no .endl"))
 }
 
 pub fn cell_pins(cells: &Path, cell: &str) -> Result<Vec<String>, String> {
@@ -415,6 +460,82 @@ mod tests {
         for name in &expected {
             let (a, b) = (with_klu[name], without[name]);
             assert!((a - b).abs() <= 1e-6 * b.abs(), "{name}: klu {a:e}, sparse {b:e}");
+        }
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    fn scratch_library(name: &str, text: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("oxbow-library-{name}-{}", std::process::id()));
+        std::fs::create_dir_all(folder.join("models")).unwrap();
+        std::fs::write(folder.join("models/a.spice"), "* a\n").unwrap();
+        std::fs::write(folder.join("lib.spice"), text).unwrap();
+        folder.join("lib.spice")
+    }
+
+    #[test]
+    fn section_is_written_with_absolute_includes() {
+        let lib = pdk_root().unwrap().join(COMBINED_LIBRARY);
+        let text = library_section(&lib, COMBINED_LIBRARY, "tt").unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[0], "* models: section tt of sky130A/libs.tech/combined/sky130.lib.spice, written in place of its .lib card");
+        let includes: Vec<&str> = lines.iter().filter(|l| l.starts_with(".include")).copied().collect();
+        assert_eq!(includes.len(), 13, "{text}");
+        for line in &includes {
+            let path = Path::new(line.trim_start_matches(".include ").trim_matches('"'));
+            assert!(path.is_absolute() && path.is_file(), "{line}");
+        }
+        assert!(lines.contains(&".param mismatch_factor=1") && text.contains("parameters_fet_tt.spice") && !text.contains("parameters_fet_ss.spice"));
+        assert!(!lines.iter().any(|l| l.starts_with(".lib") || l.starts_with(".endl")));
+        // ngspice takes section names in any case
+        assert_eq!(library_section(&lib, COMBINED_LIBRARY, "TT").unwrap(), text);
+    }
+
+    #[test]
+    fn quoted_include_keeps_its_quotes() {
+        let lib = scratch_library("quoted", ".lib tt\n.include \"models/a.spice\"\n.include models/a.spice\n.endl tt\n");
+        let text = library_section(&lib, "lib.spice", "tt").unwrap();
+        let folder = lib.parent().unwrap().join("models/a.spice");
+        assert_eq!(text.lines().skip(1).collect::<Vec<_>>(), [format!(".include \"{}\"", folder.display()), format!(".include {}", folder.display())]);
+        std::fs::remove_dir_all(lib.parent().unwrap()).ok();
+    }
+
+    #[test]
+    fn missing_unclosed_or_nested_section_fails() {
+        let lib = pdk_root().unwrap().join(COMBINED_LIBRARY);
+        assert!(library_section(&lib, COMBINED_LIBRARY, "nokit").unwrap_err().ends_with("sky130.lib.spice: no section nokit"));
+        for (name, text, expected) in [
+            ("unclosed", ".lib tt\n.include models/a.spice\n.lib ss\n.include models/a.spice\n.endl ss\n", "lib.spice:3: .lib card inside section tt"),
+            ("end", ".lib tt\n.include models/a.spice\n", "lib.spice: section tt has no .endl"),
+            ("nested", ".lib tt\n.lib other.spice tt\n.endl tt\n", "lib.spice:2: .lib card inside section tt"),
+            ("absent", ".lib tt\n.include models/b.spice\n.endl tt\n", "b.spice not found"),
+            ("bare", ".lib tt\n.include\n.endl tt\n", "lib.spice:2: include without a file"),
+        ] {
+            let scratch = scratch_library(name, text);
+            let error = library_section(&scratch, "lib.spice", "tt").unwrap_err();
+            assert!(error.contains(expected), "{name}: {error}");
+            std::fs::remove_dir_all(scratch.parent().unwrap()).ok();
+        }
+        assert!(library_section(Path::new("build/nokit/lib.spice"), "lib.spice", "tt").unwrap_err().contains("nokit/lib.spice"));
+    }
+
+    // Second simulation of the written section with ngspice's own .lib card.
+    #[test]
+    fn section_and_lib_card_give_the_same_measures() {
+        let root = pdk_root().unwrap().display().to_string();
+        let deck = std::fs::read_to_string(SOLVER_DECK).unwrap().replace("$PDK_ROOT", &root);
+        let start = deck.find("* models: section tt").unwrap();
+        let end = deck.find(".temp 25").unwrap();
+        let card = deck.replace(&deck[start..end], &format!(".lib {root}/{COMBINED_LIBRARY} tt\n"));
+        let folder = std::env::temp_dir().join(format!("oxbow-section-{}", std::process::id()));
+        let expected: Vec<String> = ["n0", "n1"]
+            .iter()
+            .flat_map(|net| Edge::BOTH.into_iter().flat_map(move |edge| ["delay", "slew", "wire", "end"].map(|q| format!("{q}_{}_{net}", edge.name()))))
+            .collect();
+        let written = crate::simulate::ngspice::run(&deck, &folder.join("section"), &expected).unwrap();
+        let library = crate::simulate::ngspice::run(&card, &folder.join("card"), &expected).unwrap();
+        assert_eq!(written.len(), 16);
+        for name in &expected {
+            assert_eq!(written[name], library[name], "{name}");
         }
         std::fs::remove_dir_all(&folder).ok();
     }

@@ -1,5 +1,28 @@
 * oxbow-reduce solver comparison, written by wire_deck in the test committed_solver_deck_is_what_wire_deck_writes (tests/cases/decks/solver.sp)
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* models: section tt of sky130A/libs.tech/combined/sky130.lib.spice, written in place of its .lib card
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+
+* Include the model files
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+
+* Legacy discrete models (RF, vpp caps, SONOS, and SRAM)
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
 .temp 25
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .options reltol=1e-4 method=trap klu
