@@ -476,9 +476,10 @@ design as it stands after the ladder step.
        ``.lib`` card (rows L1 to L3), which took 4.2 s of the CPU of each
        such deck and 70% of the ngspice CPU of the tests. Method (Cost of
        the bench) gives the CPU of each kind of deck and projects CI with six
-       drivers and gear. Gear runs in the bench on a fixed subset of six
-       nets of the sample, chosen there, while ``run`` covers both methods on
-       every case.
+       drivers, gear beside trap on every net and the deck cache in the fault
+       copies at 36 minutes on 2 cores. It also names the fixed gear subset
+       of the sample that is the lever if the four other drivers' decks
+       prove dearer.
      - ``klu_and_sparse_give_the_same_measures``,
        ``class_with_two_nodes_gives_an_exact_name_first_and_else_the_first_node``,
        ``labels_resolve_as_a_search_of_the_equiv_lines``. CI on fresh clones

@@ -141,6 +141,265 @@ halo_file_mismatches. A digest that differs, or a case that captures less than
 99% of its coupling at 20 um at its class halo, counts one mismatch. A missing
 or unreadable file stops the bench.
 
+Simulation
+----------
+
+Each wire deck holds every net of one run for one driver, one corner and one
+network kind (reference, reduced, and the grounded variant of each for the
+OpenSTA comparison). Each net has its own driver instance, and each far-end
+edge is its own transient. The models are loaded once a deck. Under ``signoff
+run`` the deck includes $SIGNOFF_HEADER. Elsewhere it holds the section of the
+kit's combined library for its corner, written into the deck in place of the
+library's ``.lib`` card, each include made absolute, under a comment that
+names the section and the library without a path
+(``* models: section tt of sky130A/libs.tech/combined/sky130.lib.spice``). The
+``.lib`` card itself makes ngspice read the files of every section of the
+library, which took 4.2 s of CPU a deck against 0.3 s for the section alone,
+with the same measures to the last digit. The driver check's column of the
+kit's other library is written the same way.
+
+Every deck the project writes has ``.options reltol=1e-4 method=trap klu``
+(the step decks of refinement reltol=1e-5, the reduce check's decks also
+rshunt=1e12). KLU took the buf_8 RC wire deck of the sample at tt from
+222.5 s to 81.3 s of CPU, and every measure printed the same digits. The
+transient step is limited to one two-thousandth of the window, so each edge
+takes at least 2,000 points. Grouping the nets of a deck by window was
+measured and dropped (Design review, R23).
+
+Cost of the bench
+~~~~~~~~~~~~~~~~~
+
+The figures below are CPU seconds of one ngspice process on a core of its
+own, two such runs at a time while other runs used the other cores. The decks
+are the wire decks of the spec run of CI on a7f1d4e, each run again
+with ``klu`` added to its options line, which is the deck that the bench now
+writes, and once more with ``method=gear``. Repeated runs of one deck differed
+by up to 15%. Each deck holds both edges, 18 nets in a held-neighbour deck and
+the 8 coupled victims in a grounded one.
+
+.. list-table:: Wire decks with trap, KLU
+   :header-rows: 1
+
+   * - Corner
+     - Driver
+     - Reference
+     - Reduced
+     - Reference, grounded
+     - Reduced, grounded
+   * - tt
+     - buf_8 RC (chosen)
+     - 81.3
+     - 79.5
+     - 25.0
+     - 22.0
+   * - tt
+     - buf_8 C-only
+     - 18.6
+     - 17.7
+     - 5.9
+     - 6.8
+   * - tt
+     - inv_2 C-only (chosen)
+     - 7.4
+     - 6.1
+     - 1.9
+     - 1.8
+   * - ss
+     - buf_8 RC (chosen)
+     - 87.4
+     - 75.5
+     - 23.4
+     - 24.2
+   * - ss
+     - buf_8 C-only
+     - 20.4
+     - 16.8
+     - 5.9
+     - 6.2
+   * - ss
+     - inv_2 C-only (chosen)
+     - 7.8
+     - 7.3
+     - 1.9
+     - 1.9
+   * - ff
+     - buf_8 RC
+     - 84.7
+     - 76.9
+     - 31.4
+     - 26.9
+   * - ff
+     - buf_8 C-only (chosen)
+     - 19.5
+     - 17.9
+     - 6.6
+     - 5.7
+   * - ff
+     - inv_2 C-only (chosen)
+     - 8.9
+     - 6.7
+     - 2.9
+     - 1.9
+
+Without KLU the chosen buf_8 decks took 222.5, 177.7, 52.9 and 53.4 s at tt,
+193.4, 204.7, 54.6 and 67.7 s at ss and 25.3, 24.8, 6.8 and 5.9 s at ff. The
+C-only inv_2 decks changed by less than the spread of repeated runs. With
+gear the chosen decks took 0.8 to 1.2 times their trap figure, and every wire
+deck took 5,242 to 5,502 transient points for its two edges with either
+method. The RC extraction of clkbuf_4 (10 transistors, 84 resistors and 409
+capacitors, against 22, 216 and 978 for buf_8) took 21.2, 20.7 and 7.0 s in
+the tt reference, reduced and grounded reference decks in buf_8's place.
+
+Each bench also runs the items below. Magic hits its cache in a fault copy,
+because signoff copies the build folder with the project. Nothing else is
+cached across copies yet. The driver check's cache key holds the start-up
+file, which names the copy's root (Design review, R19).
+
+.. list-table:: Other work of one bench
+   :header-rows: 1
+
+   * - Item
+     - Count
+     - Spec run (s)
+     - Fault copy (s)
+   * - model load, signoff's header with one driver
+     - each deck
+     - 0.26
+     - 0.26
+   * - driver check, both drivers in each deck
+     - 3 decks
+     - 3.6 to 6.3
+     - 3.5 to 7.0
+   * - driver resistance
+     - 2 decks
+     - about 7
+     - about 7
+   * - refinement step decks, no models
+     - about 95
+     - 8
+     - 8
+   * - halo file, references, sweep (Magic and the checks)
+     - 54, 33 and 7 cases
+     - 56 to 67
+     - 14 to 19
+   * - calibration refit, OpenSTA, SPEF writing
+     - one each
+     - 2 to 3
+     - 2 to 3
+
+CI runs the tests, then signoff runs the bench at the three corners and
+again in a patched copy for each fault. In the spec run two benches run at
+once (tt and ss, then ff). In the fault runs both patched copies are built
+side by side and each runs its three corners one after another, so each
+fault holds one core. CI therefore takes about::
+
+   tests + max(tt, ss, min(tt, ss) + ff) + build + tt' + ss' + ff'
+
+where tt, ss and ff are the times of one bench alone and the primed ones
+those of a fault copy. With the figures above the model gives 476 s for the
+spec run and 691 s for the faults. CI on 9b53b7c, alone on the machine,
+measured 436 s and 680 s. CI on 90ffad6, which shared the machine with other
+runs, measured 470 s and 759 s.
+
+.. list-table:: CI on 2 cores (``taskset -c 0,1 bash .ci/run``, fresh clone)
+   :header-rows: 1
+
+   * - Commit
+     - Build and tests (s)
+     - Spec (s)
+     - Faults (s)
+     - Whole (s)
+   * - a7f1d4e, beside measurement runs on other cores
+     - 434
+     - 784
+     - 1,460
+     - 2,678
+   * - 9b53b7c
+     - 229
+     - 436
+     - 680
+     - 1,347
+
+Six drivers and gear
+~~~~~~~~~~~~~~~~~~~~
+
+The projection below keeps buf_8 and inv_2 on the 18 nets of the sample and
+gives each of the four other drivers six nets, the two that catch the faults
+and one held-out net of each other class, two of them coupled. The grounded
+variant shares the deck of its network kind, and gear runs after trap in the
+same process. The driver check is one deck of six drivers, taken at three
+times its figure today, and the six resistance decks likewise. In a fault
+copy the deck cache returns the reference decks, the driver check and the
+resistance decks. The other drivers' extractions are not chosen yet. The
+central case takes the measured clkbuf_4 RC deck for each of them, scaled to
+ss and ff as buf_8's RC decks scale. A21oi_2, mux2i_1 and nand3_1 have at
+most clkbuf_4's 84 resistors in Magic's extraction. The bound takes buf_8's
+RC deck, and the least case buf_8's C-only deck. The tests are taken at
+269 s.
+
+.. list-table:: Projected CI on 2 cores, in minutes
+   :header-rows: 1
+
+   * - Other drivers cost as
+     - Gear on every net, no deck cache
+     - Gear on every net, deck cache in the fault copies
+     - Gear on the subset, deck cache in the fault copies
+   * - clkbuf_4 RC (central)
+     - 50.5
+     - 36.1
+     - 30.3
+   * - buf_8 RC (bound)
+     - 83.3
+     - 58.7
+     - 52.9
+   * - buf_8 C-only
+     - 49.0
+     - 35.1
+     - 29.3
+
+The central case with gear on every net and the deck cache comes to
+36.1 minutes, within the 45-minute plan, so gear runs beside trap on every net
+of the sample. The central case is the dearer one, because the driver check
+chose clkbuf_4's C-only extraction at tt and ff and its RC extraction only at
+ss (``drivers`` with clkbuf_4 added to a copy of the case table, on
+9b53b7c). Should the other drivers' decks, once built, put the
+projection past 45 minutes, the lever is to run gear in the bench on the
+fixed subset below (30.3 minutes in the central case), while ``run`` keeps
+both methods on every case. The subset is the two nets that catch the faults
+and the held-out net of each other class with the largest delay ratio at tt
+in CI on a7f1d4e (for crossing, whose two held-out nets read 0, the 2 mm
+one). The four other drivers drive the same six nets.
+
+.. list-table:: Gear subset of the CI sample
+   :header-rows: 1
+
+   * - Case
+     - Class
+     - Reason
+   * - ladder_m1_l2000
+     - ladder
+     - catches over_elimination
+   * - ladder_m1_strap_p250_l2000
+     - ladder
+     - catches negative_resistor
+   * - bus_m1_s014_l1000
+     - bus
+     - held out, ratio 0.0032
+   * - crossing_m2_w014_p20_l2000
+     - crossing
+     - held out, 2 mm
+   * - via_chain_w014_p25_v1_l1000
+     - via_chain
+     - held out, ratio 0.0650
+   * - fill_m1_w014_t3_g3_d50_s2_l2000
+     - fill
+     - held out, ratio 0.0513
+
+The subset would be named in the case table with the change that builds
+gear. With extractions as dear as buf_8's RC, even the subset projects past
+45 minutes, and the step rule would be the next lever, as a change of its own
+measured against the baseline's tolerance.
+
 Calibration
 -----------
 
