@@ -440,18 +440,25 @@ mod tests {
         assert_eq!(std::fs::read_to_string(SOLVER_DECK).unwrap(), solver_deck());
     }
 
+    // the committed deck with this machine's kit
+    fn solver_deck_here() -> String {
+        std::fs::read_to_string(SOLVER_DECK).unwrap().replace("$PDK_ROOT", &pdk_root().unwrap().display().to_string())
+    }
+
+    fn solver_measures() -> Vec<String> {
+        let names = ["n0", "n1"].iter().flat_map(|net| Edge::BOTH.into_iter().flat_map(move |edge| ["delay", "slew", "wire", "end"].map(|q| format!("{q}_{}_{net}", edge.name()))));
+        names.collect()
+    }
+
     // Second simulation of every measure with ngspice's default sparse solver.
     #[test]
     fn klu_and_sparse_give_the_same_measures() {
-        let deck = std::fs::read_to_string(SOLVER_DECK).unwrap().replace("$PDK_ROOT", &pdk_root().unwrap().display().to_string());
+        let deck = solver_deck_here();
         let options = deck.lines().find(|l| l.starts_with(".options")).unwrap();
         assert!(options.split_whitespace().any(|w| w == "klu"), "{options}");
         let sparse = deck.replace(options, &options.replace(" klu", ""));
         let folder = std::env::temp_dir().join(format!("oxbow-solver-{}", std::process::id()));
-        let expected: Vec<String> = ["n0", "n1"]
-            .iter()
-            .flat_map(|net| Edge::BOTH.into_iter().flat_map(move |edge| ["delay", "slew", "wire", "end"].map(|q| format!("{q}_{}_{net}", edge.name()))))
-            .collect();
+        let expected = solver_measures();
         let with_klu = crate::simulate::ngspice::run(&deck, &folder.join("klu"), &expected).unwrap();
         let without = crate::simulate::ngspice::run(&sparse, &folder.join("sparse"), &expected).unwrap();
         assert!(std::fs::read_to_string(folder.join("klu/ngspice.log")).unwrap().contains("Using KLU as Direct Linear Solver"));
@@ -522,15 +529,12 @@ mod tests {
     #[test]
     fn section_and_lib_card_give_the_same_measures() {
         let root = pdk_root().unwrap().display().to_string();
-        let deck = std::fs::read_to_string(SOLVER_DECK).unwrap().replace("$PDK_ROOT", &root);
+        let deck = solver_deck_here();
         let start = deck.find("* models: section tt").unwrap();
         let end = deck.find(".temp 25").unwrap();
         let card = deck.replace(&deck[start..end], &format!(".lib {root}/{COMBINED_LIBRARY} tt\n"));
         let folder = std::env::temp_dir().join(format!("oxbow-section-{}", std::process::id()));
-        let expected: Vec<String> = ["n0", "n1"]
-            .iter()
-            .flat_map(|net| Edge::BOTH.into_iter().flat_map(move |edge| ["delay", "slew", "wire", "end"].map(|q| format!("{q}_{}_{net}", edge.name()))))
-            .collect();
+        let expected = solver_measures();
         let written = crate::simulate::ngspice::run(&deck, &folder.join("section"), &expected).unwrap();
         let library = crate::simulate::ngspice::run(&card, &folder.join("card"), &expected).unwrap();
         assert_eq!(written.len(), 16);
