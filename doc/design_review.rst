@@ -534,7 +534,7 @@ design as it stands after the ladder step.
        Section names are compared without regard to case, as ngspice does.
      - ``missing_unclosed_or_nested_section_fails``,
        ``section_is_written_with_absolute_includes``,
-       ``quoted_include_keeps_its_quotes``.
+       ``quoted_and_bare_includes_are_written_quoted``.
    * - L3
      - No deck outside the bench names sky130.lib.spice any more, so a reader
        of a deck cannot tell which library and section its models came from.

@@ -39,7 +39,7 @@ pub fn deck_key(deck: &str, base: &Path, extra: &str) -> Result<String, String> 
     Ok(hex(&hasher.finalize()))
 }
 
-fn included_path(line: &str) -> Option<String> {
+pub fn included_path(line: &str) -> Option<String> {
     let lower = line.trim_start().to_ascii_lowercase();
     let rest = ["include", "inc", "lib"].iter().find_map(|card| lower.strip_prefix(&format!(".{card} ")).map(|_| card.len() + 2))?;
     let argument = line.trim_start()[rest..].trim();

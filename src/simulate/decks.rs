@@ -104,21 +104,12 @@ pub fn library_section(library: &Path, name: &str, section: &str) -> Result<Stri
             Some(".endl") => return Ok(body.join("\n")),
             Some(".lib") => return Err(format!("{origin}:{number}: .lib card inside section {label}, which is not closed or holds another library")),
             Some(".include") | Some(".inc") => {
-                let argument = line.trim_start().split_once(char::is_whitespace).map(|(_, rest)| rest.trim()).unwrap_or("");
-                let quote = argument.chars().next().filter(|c| *c == '"' || *c == '\'');
-                let path = argument.trim_matches(|c| c == '"' || c == '\'');
-                if path.is_empty() {
-                    return Err(format!("{origin}:{number}: include without a file"));
-                }
+                let path = crate::simulate::cache::included_path(line).filter(|p| !p.is_empty()).ok_or_else(|| format!("{origin}:{number}: include without a file"))?;
                 let full = folder.join(path);
                 if !full.is_file() {
                     return Err(format!("{origin}:{number}: {} not found", full.display()));
                 }
-                let shown = match quote {
-                    Some(q) => format!("{q}{}{q}", full.display()),
-                    None => full.display().to_string(),
-                };
-                body.push(format!(".include {shown}"));
+                body.push(format!(".include \"{}\"", full.display()));
             }
             _ => body.push(line.to_string()),
         }
@@ -498,11 +489,12 @@ mod tests {
     }
 
     #[test]
-    fn quoted_include_keeps_its_quotes() {
-        let lib = scratch_library("quoted", ".lib tt\n.include \"models/a.spice\"\n.include models/a.spice\n.endl tt\n");
+    fn quoted_and_bare_includes_are_written_quoted() {
+        let lib = scratch_library("quoted", ".lib tt\n.include \"models/a.spice\"\n.inc models/a.spice\n.endl tt\n");
         let text = library_section(&lib, "lib.spice", "tt").unwrap();
-        let folder = lib.parent().unwrap().join("models/a.spice");
-        assert_eq!(text.lines().skip(1).collect::<Vec<_>>(), [format!(".include \"{}\"", folder.display()), format!(".include {}", folder.display())]);
+        let file = lib.parent().unwrap().join("models/a.spice");
+        let line = format!(".include \"{}\"", file.display());
+        assert_eq!(text.lines().skip(1).collect::<Vec<_>>(), [line.as_str(), line.as_str()]);
         std::fs::remove_dir_all(lib.parent().unwrap()).ok();
     }
 

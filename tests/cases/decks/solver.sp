@@ -6,23 +6,23 @@
 .param process_mc_factor=1
 .param mismatch_factor=1
 
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
 
 * Include the model files
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice"
 
 * Legacy discrete models (RF, vpp caps, SONOS, and SRAM)
-.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.include "$PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice"
+.include "$PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice"
 .temp 25
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .options reltol=1e-4 method=trap klu
