@@ -288,7 +288,10 @@ file, which names the copy's root (Design review, R19).
      - 2 to 3
 
 CI runs the tests, then signoff runs the bench at the three corners and
-again in a patched copy for each fault. In the spec run two benches run at
+again in a patched copy for each fault. Each bench runs eight wire decks (the
+reference and reduced deck of each of its two drivers, and the grounded
+variant of each), so the spec run runs 24 and each fault copy 24 more, with
+nine driver check and six driver resistance decks in each. In the spec run two benches run at
 once (tt and ss, then ff). In the fault runs both patched copies are built
 side by side and each runs its three corners one after another, so each
 fault holds one core. CI therefore takes about::
